@@ -168,3 +168,31 @@ def test_missing_cell_and_kpex(tmp_path, monkeypatch, layout):
         pex.extract_kpex(layout, TOP, CDL, tmp_path)
     with pytest.raises(FidrailError, match="mode"):
         pex.extract_kpex(layout, TOP, CDL, tmp_path, mode="XX")
+
+
+def test_kpex_rc_through_driver(layout, tmp_path):
+    """RC with the pad-cell R settings (kpex_driver.py: network simplification, no R report,
+    merged rail-stack vias): the settings are confirmed in the netlist header and it simulates."""
+    path = pex.extract_kpex(layout, TOP, CDL, tmp_path, "RC", r_settings=pex.KPEX_FAST_R)
+    text = path.read_text()
+    assert "kpex_driver.py: simplify=True via_merge=0.5 merged_layers=" in text
+    check_common(path, need_r=True)
+    out = run_op(path, tmp_path / "ng")
+    assert current(out, "Viovdd") < -1e-6
+
+
+def test_kpex_timeout_kills_the_run(layout, tmp_path):
+    """A hard timeout ends kpex and the klayout it started (own process group), as one-line error."""
+    import os
+    with pytest.raises(FidrailError, match=r"timed out after 1 s \(killed\)") as err:
+        pex.extract_kpex(layout, TOP, CDL, tmp_path, "CC", timeout=1)
+    assert "\n" not in str(err.value)
+    assert not (tmp_path / f"{TOP}.kpex_cc.spice").exists()
+    # nothing of that run is left running
+    def cmdline(pid: str) -> str:
+        try:
+            return Path(f"/proc/{pid}/cmdline").read_bytes().decode(errors="replace")
+        except OSError:
+            return ""
+    left = [p for p in os.listdir("/proc") if p.isdigit() and str(tmp_path) in cmdline(p)]
+    assert not left, f"processes of the killed run still alive: {left}"

@@ -1,5 +1,11 @@
 """Datasheet of one clamp cell: Markdown + small PNG plots from the bench results.
 
+  python3 -m fidrail.report.datasheet [--cell NAME] [--corners ...]   (= python3 -m fidrail.report:
+      the library sheets from the schematic, Magic and klayout-pex netlists and the kit clamp,
+      library/<cell>/datasheet.md, plots/, leakage.json; see fidrail/report/__main__.py)
+
+Single-netlist sheet from one results file (the original form):
+
   python3 -m fidrail.report.datasheet --cell fidrail_clamp_rc_lv \
       --results build/sim/fidrail_clamp_rc_lv/schematic/results.json \
       --area-um2 14400 --out library/fidrail_clamp_rc_lv
@@ -250,7 +256,328 @@ def write(cell: str, results: list[Result], out: Path, area_um2: float | None = 
     return path
 
 
+# =========================================================================== library datasheet
+# One sheet per cell from every netlist Fidrail simulates: the schematic CDL, the Magic R+C and the
+# klayout-pex extractions (fidrail.simulation.extracted), beside the kit's clamp of the class.
+# Written by `python3 -m fidrail.report` (fidrail/report/__main__.py).
+
+NETLIST_LABEL = {"schematic": "schematic CDL", "magic": "Magic R+C", "kpex_cc": "klayout-pex CC",
+                 "kpex_rc": "klayout-pex RC", "kit": "kit clamp"}
+STYLE = {"schematic": dict(color="C0"), "magic": dict(color="C3"), "kpex_cc": dict(color="C2"),
+         "kpex_rc": dict(color="C2"), "kit": dict(color="grey", ls="--")}
+PLOT_DPI = 80
+PLOT_POINTS = 2500
+
+
+def _label(kind: str) -> str:
+    return NETLIST_LABEL.get(kind, kind)
+
+
+def _thin(w: np.ndarray, t_max: float | None = None, n: int = PLOT_POINTS) -> np.ndarray:
+    """At most ~n rows inside [0, t_max], keeping each bucket's extremes of column 1 and 2
+    (the peaks stay on the plot)."""
+    if t_max is not None:
+        w = w[w[:, 0] <= t_max]
+    if len(w) <= n:
+        return w
+    step = int(np.ceil(len(w) / (n / 2)))
+    keep = set()
+    for i in range(0, len(w), step):
+        seg = w[i:i + step]
+        keep.update((i, i + int(np.argmax(seg[:, 1])), i + int(np.argmax(np.abs(seg[:, 2])))))
+    return w[sorted(k for k in keep if k < len(w))]
+
+
+def _save(fig, path: Path) -> Path:
+    fig.tight_layout()
+    fig.savefig(path, dpi=PLOT_DPI, pil_kwargs={"optimize": True})
+    plt.close(fig)
+    if path.stat().st_size > 100_000:
+        raise kit.FidrailError(f"plot {path} is {path.stat().st_size // 1000} kB (limit 100 kB)")
+    return path
+
+
+def _typical(rs: list[Result], corner: str, check: str) -> Result | None:
+    c = [r for r in rs if r.corner == corner and r.check == check]
+    return next((r for r in c if r.variant in (None, "typical")), c[0] if c else None)
+
+
+def plot_hbm_overlay(runs: dict[str, list[Result]], corner: str, klass: dict, out: Path) -> Path | None:
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    drawn = 0
+    waves = {}
+    for kind, rs in runs.items():
+        r = _typical(rs, corner, "pulse")
+        w = _waves(r.waves) if r else None
+        if w is not None:
+            waves[kind] = _thin(w, 400e-9)
+    if not waves:
+        plt.close(fig)
+        return None
+    # scale to our cells and the limit; a reference far above is drawn clipped, its peak in the legend
+    top = 1.3 * max([klass["v_max"]] + [float(w[:, 1].max()) for k, w in waves.items() if k != "kit"])
+    for kind, w in waves.items():
+        label = _label(kind)
+        if w[:, 1].max() > top:
+            label += f" (peak {w[:, 1].max():.2f} V, off scale)"
+        ax1.plot(w[:, 0] * 1e9, w[:, 1], lw=1, label=label, **STYLE.get(kind, {}))
+        ax2.plot(w[:, 0] * 1e9, w[:, 2], lw=1, label=_label(kind), **STYLE.get(kind, {}))
+        drawn += 1
+    ax1.set_ylim(min(0.0, ax1.get_ylim()[0]), top)
+    ax1.axhline(klass["v_max"], color="red", lw=0.8, ls=":", label=f"v_max {klass['v_max']} V")
+    ax1.set_ylabel("rail voltage / V")
+    ax2.set_ylabel("clamp current / A")
+    ax2.set_xlabel("time / ns")
+    ax2.set_xlim(0, 400)
+    ax1.legend(fontsize=7)
+    ax1.set_title(f"HBM {klass['i_stress']} A peak, typical tester -- corner {corner} "
+                  f"({benches.CORNERS[corner]['temp']} °C), every netlist", fontsize=8)
+    return _save(fig, out / f"hbm_{corner}.png")
+
+
+def plot_rampnoise_overlay(runs: dict[str, list[Result]], corner: str, klass: dict, out: Path) -> Path | None:
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    drawn = 0
+    for kind, rs in runs.items():
+        r = _typical(rs, corner, "staysoff")
+        w = _waves(r.waves) if r else None
+        if w is None:
+            continue
+        w = _thin(w)
+        if not drawn:
+            ax1.plot(w[:, 0] * 1e6, w[:, 1], color="k", lw=0.8, label="rail")
+        ax1.plot(w[:, 0] * 1e6, w[:, 3], lw=1, label=f"clamp gate, {_label(kind)}", **STYLE.get(kind, {}))
+        ax2.semilogy(w[:, 0] * 1e6, np.maximum(np.abs(w[:, 2]), 1e-12), lw=1, label=_label(kind),
+                     **STYLE.get(kind, {}))
+        drawn += 1
+    if not drawn:
+        plt.close(fig)
+        return None
+    ax1.axhline(klass["v_th"], color="red", lw=0.8, ls=":", label=f"v_th {klass['v_th']} V")
+    ax1.set_ylabel("V")
+    ax1.legend(fontsize=6, ncol=2)
+    ax2.axhline(klass["ramp"]["i_max"], color="red", lw=0.8, ls=":", label="ramp i_max")
+    ax2.set_ylabel("|cell current| / A")
+    ax2.set_xlabel("time / µs")
+    ax2.legend(fontsize=6)
+    ax1.set_title(f"power-up ramp {klass['ramp']['t_ramp'] * 1e6:g} µs, then a step to {klass['noise']['v_to']} V "
+                  f"-- corner {corner} ({benches.CORNERS[corner]['temp']} °C)", fontsize=8)
+    return _save(fig, out / f"rampnoise_{corner}.png")
+
+
+def plot_turnoff_overlay(runs: dict[str, list[Result]], corner: str, klass: dict, out: Path) -> Path | None:
+    fig, ax = plt.subplots(figsize=(6.4, 2.8))
+    drawn = 0
+    for kind, rs in runs.items():
+        r = _typical(rs, corner, "turnoff")
+        w = _waves(r.waves) if r else None
+        if w is None:
+            continue
+        w = _thin(w)
+        ax.semilogy(w[:, 0] * 1e6, np.maximum(np.abs(w[:, 2]), 1e-12), lw=1, label=_label(kind),
+                    **STYLE.get(kind, {}))
+        drawn += 1
+    if not drawn:
+        plt.close(fig)
+        return None
+    ax.axhline(klass["turn_off"]["i_off"], color="red", lw=0.8, ls=":", label="i_off")
+    ax.axvline(klass["turn_off"]["t_off_max"] * 1e6, color="red", lw=0.8, ls="--", label="t_off_max")
+    ax.set_xlabel("time / µs")
+    ax.set_ylabel("|cell current| / A")
+    ax.legend(fontsize=6)
+    ax.set_title(f"turn-off after a {klass['turn_off']['step_rise_s'] * 1e9:g} ns supply step -- corner "
+                 f"{corner} ({benches.CORNERS[corner]['temp']} °C)", fontsize=8)
+    return _save(fig, out / f"turnoff_{corner}.png")
+
+
+def _pdk_relative(path: str) -> str:
+    """$PDK_ROOT/... for kit files (the record names them, it does not copy them)."""
+    import os
+    root = os.environ.get("PDK_ROOT")
+    if root and path.startswith(root.rstrip("/") + "/"):
+        return "$PDK_ROOT/" + path[len(root.rstrip("/")) + 1:]
+    return path
+
+
+def leakage_record(cell: str, klass_name: str, runs: dict[str, list[Result]], kinds_note: dict[str, dict]) -> dict:
+    """Machine-readable DC leakage (check 4) per netlist and corner, for the Liberty writer.
+    Keys schematic / magic / kpex (kpex carries its mode); each corner {i_leak (A), temp_c, ...}."""
+    klass = cells.load_classes()[klass_name]
+    rec: dict = {"cell": cell, "class": klass_name, "rail": klass["rail"], "ground": klass["ground"],
+                 "v_rail": klass["vdd_nom"], "unit": "A", "i_leak_max": klass["i_leak_max"],
+                 "source": "DC operating point of the leakage bench (fidrail/simulation/templates/leakage.cir.j2): "
+                           "current into the rail pin at vdd_nom, all other rails at 0 V",
+                 "written_by": "python3 -m fidrail.report"}
+    for kind, rs in runs.items():
+        key = "kpex" if kind.startswith("kpex") else kind
+        ent: dict = {}
+        for r in rs:
+            if r.check != "leakage":
+                continue
+            ent[r.corner] = {"i_leak": r.figures.get("i_leak"), "temp_c": r.temp,
+                             "models": "/".join(benches.CORNERS[r.corner][k] for k in ("mos", "res", "cap")),
+                             "verdict": r.verdict, "netlist": _pdk_relative(r.netlist)}
+        if kind in kinds_note:
+            ent.update(kinds_note[kind])
+        rec["kit_reference" if key == "kit" else key] = ent
+    return rec
+
+
+def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out: Path,
+                  area: dict, extractions: dict[str, dict], corners: list[str],
+                  ref_cell: str | None = None) -> Path:
+    """library/<cell>/datasheet.md + plots/*.png + leakage.json. `runs`: sim kind -> results
+    (schematic, magic, kpex_cc/kpex_rc, kit); `extractions`: sim kind -> fidrail.simulation.extracted
+    record; `area`: {"w", "h", "source"}."""
+    import json
+    classes = cells.load_classes()
+    klass = classes[klass_name]
+    net = network.load()
+    out.mkdir(parents=True, exist_ok=True)
+    plots = out / "plots"
+    plots.mkdir(exist_ok=True)
+    for old in plots.glob("*.png"):
+        old.unlink()
+    ours = [k for k in runs if k != "kit"]
+    kit_rs = runs.get("kit", [])
+
+    md: list[str] = [f"# {cell}", "",
+                     f"Power-rail ESD clamp, class **{klass_name}** ({klass['description']}). "
+                     f"Generated by `python3 -m fidrail.report`; every figure below names the netlist and "
+                     f"the corner it comes from.", ""]
+    md += ["| item | value |", "|---|---|",
+           f"| area | {area['w'] * area['h']:.6g} µm² = {area['w']:g} × {area['h']:g} µm ({area['source']}) |",
+           f"| stress current | {klass['i_stress']} A (2 kV HBM / 1.5 kΩ) |",
+           "| corners | " + ", ".join(f"{c}: {benches.CORNERS[c]['mos']} / {benches.CORNERS[c]['res']} / "
+                                     f"{benches.CORNERS[c]['cap']}, {benches.CORNERS[c]['temp']} °C" for c in corners)
+           + " |",
+           "| netlists | " + "; ".join(f"{_label(k)}: `{runs[k][0].netlist}`" for k in ours if runs[k]) + " |",
+           f"| reference | kit clamp `{ref_cell}` ({'same benches, same corners' if kit_rs else 'not simulated'}) |",
+           ""]
+    md += ["> **Not modelled: snapback and self-heating.** " + NOT_MODELLED, ""]
+    if "ff" in corners:
+        md += ["> ff (−40 °C) is reported for completeness; the sign-off corners are tt (25 °C) and ss (125 °C). "
+               "The leakage worst case, ff at 125 °C, is not in this set.", ""]
+
+    # --- extraction notes
+    md += ["## Netlists", ""]
+    md += [f"- **{_label('schematic')}**: `{runs['schematic'][0].netlist}`, hand-written; no wiring parasitics."
+           if runs.get("schematic") else ""]
+    for k in ours:
+        ex = extractions.get(k)
+        if not ex:
+            continue
+        st = ex.get("stats", {})
+        line = (f"- **{_label(k)}**: `{benches.display_path(Path(ex['netlist']))}` from the layout "
+                f"({st.get('n_r', 0)} R, {st.get('n_c', 0)} C, {st.get('c_total_f', 0) * 1e15:.0f} fF total; "
+                f"{ex.get('seconds', 0):.0f} s). Clamp gate probed at `{ex['probe']['gate_node']}` "
+                + (f"({ex['probe']['gate_r_from_driver_ohm']:g} Ω of gate wiring from the inverter output, the "
+                   f"farthest of {ex['probe']['gate_nodes']} finger gates)" if ex['probe']['gate_nodes'] > 1 else
+                   f"(one node for all {ex['probe']['clamp_fingers']} finger gates: no wire resistance)")
+                + f", RC node at `{ex['probe']['rc_node']}`.")
+        if ex.get("reduction"):
+            line += (f" Simulated after {ex['reduction']} (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced netlist on lv at tt); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.")
+        md.append(line)
+        if ex.get("kind") == "kpex" and ex.get("rc_outcome"):
+            md.append(f"  - **kpex mode {ex.get('mode')}.** {ex['rc_outcome']}")
+    md.append("")
+
+    md += ["## Limits", "",
+           "| check | pass mark | source |", "|---|---|---|",
+           f"| 1 HBM pulse | peak rail voltage ≤ {klass['v_max']} V at {klass['i_stress']} A | "
+           f"{' '.join(klass['v_max_source'].split()).replace('|', chr(92) + '|')} |",
+           f"| 2 turn-off | current < {_f(klass['turn_off']['i_off'], 1e6, unit='µA')} within "
+           f"{_f(klass['turn_off']['t_off_max'], 1e6, unit='µs')} of a "
+           f"{_f(klass['turn_off']['step_rise_s'], 1e9, unit='ns')} supply step | Fidrail spec, voltage_classes.yaml |",
+           f"| 3 stays off | gate < v_th {klass['v_th']} V and current ≤ {_f(klass['ramp']['i_max'], 1e6, unit='µA')} "
+           f"on a {_f(klass['ramp']['t_ramp'], 1e6, unit='µs')} power-up ramp; gate < v_th on a "
+           f"{_f(klass['noise']['rise_s'], 1e9, unit='ns')} step to {klass['noise']['v_to']} V | Fidrail spec, voltage_classes.yaml |",
+           f"| 4 leakage | ≤ {_f(klass['i_leak_max'], 1e6, unit='µA')} at {klass['vdd_nom']} V | Fidrail spec, voltage_classes.yaml |",
+           ""]
+
+    md += ["## Results", "",
+           "One row per netlist and corner; HBM figures are the worst over the tester variants "
+           f"({', '.join(net['bench_variants'])}; HBM_NETWORK.md): highest V_peak, longest delay, shortest "
+           "on-time. The kit clamp rows ran the same decks.", "",
+           "| corner | netlist | V_peak | delay to 50 % | on-time | t_off | ramp I_peak | ramp gate | noise gate | "
+           "noise I_peak | I_leak | verdicts 1/2/3/4 |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c in corners:
+        for k in ours + (["kit"] if kit_rs else []):
+            rs = runs.get(k) or []
+            if not any(r.corner == c for r in rs):
+                continue
+            o = _row_figures(rs, c)
+            name = _label(k) if k != "kit" else f"{_label('kit')} {ref_cell}"
+            md.append(f"| {c} ({benches.CORNERS[c]['temp']} °C) | {name} | {_f(o['v_peak'], unit='V')} | "
+                      f"{_f(o['t_resp'], 1e9, unit='ns')} | {_f(o['on_time'], 1e6, unit='µs')} | "
+                      f"{_f(o['t_off'], 1e6, unit='µs')} | {_f(o['i_ramp'], 1e6, unit='µA')} | "
+                      f"{_f(o['g_ramp'], unit='V')} | {_f(o['g_noise'], unit='V')} | "
+                      f"{_f(o['i_noise'], 1e3, unit='mA')} | {_f(o['i_leak'], 1e6, unit='µA')} | "
+                      f"{' '.join(o['verdicts'])} |")
+    md.append("")
+    fails = [r for k in ours for r in runs[k] if r.verdict != "PASS"]
+    if fails:
+        md += ["Failing runs (ours):", ""]
+        md += [f"- {_label(r.kind)}, {r.corner} ({r.temp:g} °C), {r.label}: {r.verdict}: {'; '.join(r.reasons)}"
+               for r in fails]
+        md.append("")
+    kfails = [r for r in kit_rs if r.verdict != "PASS"]
+    if kfails:
+        md += [f"Kit clamp {ref_cell} on the same benches (for comparison, not a Fidrail verdict):", ""]
+        md += [f"- {r.corner} ({r.temp:g} °C), {r.label}: {r.verdict}: {'; '.join(r.reasons)}" for r in kfails]
+        md.append("")
+
+    md += ["## DC leakage", "",
+           f"Current into `{klass['rail']}` at {klass['vdd_nom']} V, other rails at 0 V (check 4). "
+           "Machine-readable copy: [`leakage.json`](leakage.json).", "",
+           "| netlist | " + " | ".join(f"{c} ({benches.CORNERS[c]['temp']} °C)" for c in corners) + " |",
+           "|---|" + "---|" * len(corners)]
+    for k in ours + (["kit"] if kit_rs else []):
+        vals = []
+        for c in corners:
+            r = _typical(runs.get(k) or [], c, "leakage")
+            vals.append(_f(r.figures.get("i_leak"), 1e6, unit="µA") if r else "not run")
+        md.append(f"| {_label(k)} | " + " | ".join(vals) + " |")
+    md.append("")
+
+    md += ["## Waveforms", "",
+           "Every netlist at the same corner in one plot (HBM: the typical tester variant). Colours: "
+           + ", ".join(f"{_label(k)} {STYLE.get(k, {}).get('color', '')}" for k in runs) + ".", ""]
+    for c in [c for c in corners if c in ("tt", "ss")] or corners[:1]:
+        for title, fn in (("HBM: rail voltage and clamp current", plot_hbm_overlay),
+                          ("Power-up ramp and supply-noise step", plot_rampnoise_overlay),
+                          ("Turn-off after a fast supply step", plot_turnoff_overlay)):
+            p = fn(runs, c, klass, plots)
+            if p:
+                md += [f"**{title}** — corner {c} ({benches.CORNERS[c]['temp']} °C); netlists: "
+                       + ", ".join(_label(k) for k in runs) + ".", "", f"![{title}, {c}](plots/{p.name})", ""]
+    md += ["## Conditions", "",
+           "- ngspice 45 with the kit's PSP 103 models (OSDI), kit corner libraries as listed above.",
+           "- Clamp current = current into the cell's rail pin (clamp device incl. avalanche, plus the "
+           "cell's small displacement current). Response delay = relay close to 50 % of i_stress.",
+           f"- HBM precharge scaled so the tester's short-circuit peak is {klass['i_stress']} A; only the "
+           "typical variant's waveform is inside the JS-001 window (HBM_NETWORK.md).",
+           "- Extracted netlists: the rails are the only ports; the clamp gate / RC node are found from the "
+           "devices (fidrail/simulation/extracted.py). Figures are ngspice `.meas` results (decks, logs and "
+           "waveforms under build/sim/<cell>/<netlist>/).", ""]
+    path = out / "datasheet.md"
+    path.write_text("\n".join(md))
+    notes = {k: {"mode": extractions[k].get("mode"), "rc_outcome": extractions[k].get("rc_outcome")}
+             for k in extractions if k.startswith("kpex")}
+    (out / "leakage.json").write_text(json.dumps(leakage_record(cell, klass_name, runs, notes), indent=1) + "\n")
+    return path
+
+
 def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if "--results" not in argv and "--out" not in argv:
+        # the library sheets (schematic + extracted + kit, every cell): python3 -m fidrail.report
+        from fidrail.report.__main__ import main as library_main
+        if "--cell" in argv:
+            i = argv.index("--cell")
+            argv[i] = "--cells"
+        return library_main(argv)
     ap = argparse.ArgumentParser(prog="python3 -m fidrail.report.datasheet", description=__doc__.splitlines()[0])
     ap.add_argument("--cell", required=True)
     ap.add_argument("--results", type=Path, help="bench results.json (default: build/sim/<cell>/schematic/results.json)")

@@ -289,7 +289,50 @@ def check_verdicts(results: list[Result]) -> dict[tuple[str, str], str]:
     return out
 
 
-def save(results: list[Result], path: Path) -> Path:
+def deck_key(jobs: list[Job]) -> str:
+    """Digest of what a set of runs computes: every rendered deck and the netlist it includes.
+    Equal keys = the saved results of that set are still the answer (see load_cached)."""
+    import hashlib
+    h = hashlib.sha256()
+    seen: set[str] = set()
+    for j in sorted(jobs, key=lambda j: str(j.deck)):
+        h.update(str(j.deck).encode())
+        h.update(j.deck.read_bytes())
+        inc = str(sim_dir(j.cell) / f"{j.cell.subckt}.sp")
+        if inc not in seen:
+            seen.add(inc)
+            h.update(j.cell.include_text.encode())
+    h.update((TEMPLATES.parent / "benches.py").read_bytes())
+    return h.hexdigest()
+
+
+def load_cached(jobs: list[Job], path: Path) -> list[Result] | None:
+    """The results saved at `path` when they were made from exactly these decks (key file beside
+    them) and their waveform files are still there; else None."""
+    key_file = Path(path).with_suffix(".key")
+    try:
+        if key_file.read_text().strip() != deck_key(jobs):
+            return None
+        results = load_results(path)
+    except (OSError, kit.FidrailError):
+        return None
+    if len(results) != len(jobs) or any(r.waves and not Path(r.waves).is_file() for r in results):
+        return None
+    return results
+
+
+def save(results: list[Result], path: Path, jobs: list[Job] | None = None) -> Path:
+    """Write the results; with `jobs`, also their deck key (for load_cached)."""
+    path = save_results(results, path)
+    key_file = Path(path).with_suffix(".key")
+    if jobs is not None:
+        key_file.write_text(deck_key(jobs) + "\n")
+    elif key_file.exists():
+        key_file.unlink()
+    return path
+
+
+def save_results(results: list[Result], path: Path) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps([asdict(r) for r in results], indent=1))
     return path

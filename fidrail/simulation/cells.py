@@ -60,6 +60,8 @@ class CellSpec:
     rc: str | None = "rc"         # RC node inside the instance (plots only)
     extra_cards: str = DIODE_STUBS
     converted: dict = field(default_factory=dict)
+    spice_options: str = ""       # extra .options card (e.g. "klu" for large extracted netlists) ...
+    spice_options_checks: tuple = ("pulse",)   # ... in the decks of these checks only
 
 
 def load_classes() -> dict:

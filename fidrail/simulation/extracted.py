@@ -8,10 +8,23 @@ the CDL, the extraction code and its settings) is unchanged; mark the clamp-gate
 the benches (below); run the benches, all kinds' runs in one pool. Results:
 build/sim/<cell>/<sim kind>/results.json with sim kind magic, kpex_rc or kpex_cc.
 
-klayout-pex: RC mode is tried first, with KLayout's R-network settings for pad cells
-(pex.KPEX_FAST_R) and a hard timeout (--kpex-timeout); when it fails or times out the CC netlist
-(capacitances only, no wire resistance) is used and the reason is kept in the cache record, the
-results and every report that quotes them.
+klayout-pex runs in CC mode (coupling and ground capacitances, no wire resistance) by default:
+its 2.5D RC mode does not finish in a usable time on these cells (KPEX_RC_NOTE; measured on the lv
+cell: > 20 min as shipped, 20-23 min with KLayout via merging and/or network simplification through
+fidrail/verification/kpex_driver.py; the time goes into kpex's pure-Python distribution of each
+capacitance onto the resistor-network nodes, run twice). --kpex-mode rc tries RC (those settings,
+hard timeout --kpex-timeout) and falls back to CC with the reason recorded.
+
+Bench copies of R+C netlists are reduced before simulation with klayout-pex's TICER pass
+(`python -m klayout_pex.netlist reduce`, tau 0.1 ps, kpex's default; degree limit 12): quick nodes
+(time constant <= 0.1 ps: the rail meshes) are eliminated by the star-mesh transform, exact at DC and
+conserving the capacitance between nets, error ~2 pi f tau (< 0.1 % below 1 GHz). Device terminals,
+ports and the two probe nodes are never eliminated. On the lv cell (1752 um clamp) it takes the
+Magic netlist from 44 300 R/C elements (19 200 nodes) to 3 500 (535 nodes); every figure of the four
+checks at tt stayed within 0.05 % of the unreduced netlist's (measured once: HBM pulse 310 s instead
+of 600 s per run, both with Sparse 1.3). The unreduced netlist stays beside it. The reduced netlists are
+simulated with ngspice's KLU solver in the HBM-pulse decks (SPICE_OPTIONS_RC; ~10x faster there,
+and far slower on the other checks, which keep Sparse 1.3).
 
 Node names of an extracted netlist are the extractor's (the layout labels only the rails), so the
 clamp gate is found from the devices: the clamp is the NMOS between the class's rail and ground,
@@ -44,7 +57,23 @@ from fidrail.simulation import run as runner
 KINDS = ("magic", "kpex")
 GATE_NODE = "fidrail_gate"
 RC_NODE = "fidrail_rc"
-KPEX_TIMEOUT = 600.0            # s, RC attempt; CC takes ~1 min
+KPEX_TIMEOUT = 600.0            # s, per kpex run (RC attempt or CC)
+KPEX_MODE = "CC"
+KPEX_RC_NOTE = ("klayout-pex RC not obtained: kpex 0.6.12's 2.5D RC mode takes > 20 min per cell here. "
+                "Measured on the lv cell (744 um layout): as shipped, not done after 20 min; with KLayout's "
+                "network simplification and without the per-resistor report (fidrail/verification/kpex_driver.py) "
+                "its netlist came after 23 min, with the rail-stack vias (Via3/Via4/TopVia1/TopVia2) also merged "
+                "after 20 min. The ~10^5 via cuts of the rails running through the pad cell make thousands of "
+                "resistor-network nodes, and kpex distributes every capacitance onto them in pure Python "
+                "(a Voronoi clip per area and node; 6.5 min for its CSV summary, then again for the netlist). "
+                "The kpex figures are therefore CC: coupling and ground capacitances, no wire resistance.")
+REDUCE = {"ticer_tau": "0.1p", "ticer_max_degree": 12}
+# The HBM-pulse decks of the reduced R+C netlists run with ngspice's KLU solver: ~10x faster there
+# than Sparse 1.3 (lv, tt: 33 s vs 310 s per run; figures within 0.1 %). Not on the other checks:
+# there KLU was far slower (turn-off and stays-off > 900 s vs 23-95 s with Sparse), as the kit's
+# .spiceinit warns ("KLU solver still do not work correctly for every simulation").
+SPICE_OPTIONS_RC = "klu"
+SPICE_OPTIONS_CHECKS = ("pulse",)
 HERE = Path(__file__).resolve().parent
 PEX_CODE = [kit.REPO / "fidrail" / "verification" / f for f in ("pex.py", "magic_pex.tcl", "kpex_driver.py")]
 _print_lock = threading.Lock()
@@ -74,19 +103,32 @@ def cell_inputs(cell: str, build: bool = False) -> tuple[Path, Path, str]:
     return gds, spec.cdl, spec.vclass
 
 
+def gds_digest(path: Path) -> str:
+    """SHA-256 of a GDS stream without the BGNLIB / BGNSTR dates: the same layout built twice has
+    the same digest (the generators are deterministic; only the time stamps differ)."""
+    h = hashlib.sha256()
+    data = Path(path).read_bytes()
+    i, n = 0, len(data)
+    while i + 4 <= n:
+        length, rtype = data[i] << 8 | data[i + 1], data[i + 2]
+        if length < 4:
+            break
+        h.update(data[i:i + 4] if rtype in (0x01, 0x05) else data[i:i + length])
+        i += length
+    return h.hexdigest()
+
+
 def _sha(paths: list[Path], extra: str = "") -> str:
     h = hashlib.sha256()
     for p in paths:
         h.update(p.name.encode())
-        with open(p, "rb") as f:
-            for chunk in iter(lambda: f.read(1 << 20), b""):
-                h.update(chunk)
+        h.update(gds_digest(p).encode() if p.suffix.lower() == ".gds" else p.read_bytes())
     h.update(extra.encode())
     return h.hexdigest()
 
 
 def cache_key(kind: str, gds: Path, cdl: Path) -> str:
-    settings = json.dumps({"kind": kind, "kpex_r": _kpex_r_settings()},
+    settings = json.dumps({"kind": kind, "kpex_r": _kpex_r_settings(), "reduce": REDUCE, "probe": 1},
                           sort_keys=True, default=list)
     inputs = [gds] + ([cdl] if kind == "kpex" else []) + [p for p in PEX_CODE if p.exists()]
     return _sha(inputs, settings)
@@ -111,6 +153,7 @@ class Extraction:
     rc_outcome: str = ""          # kpex: why RC was or was not used
     probe: dict = field(default_factory=dict)
     stats: dict = field(default_factory=dict)
+    reduction: str = ""           # what the TICER pass did (R+C netlists), or ""
 
 
 def _load_cache(cell: str, kind: str, key: str) -> Extraction | None:
@@ -127,13 +170,16 @@ def _load_cache(cell: str, kind: str, key: str) -> Extraction | None:
 
 
 def extract(cell: str, kind: str, gds: Path, cdl: Path, klass: str, force: bool = False,
-            kpex_timeout: float = KPEX_TIMEOUT) -> Extraction:
+            kpex_timeout: float = KPEX_TIMEOUT, kpex_mode: str = KPEX_MODE) -> Extraction:
     from fidrail.verification import pex
     if kind not in KINDS:
         raise kit.FidrailError(f"unknown extraction kind '{kind}' (have: {', '.join(KINDS)})")
-    key = cache_key(kind, gds, cdl)
+    kpex_mode = kpex_mode.upper()
+    key = cache_key(kind if kind == "magic" else f"{kind}_{kpex_mode}", gds, cdl)
     if not force:
         ex = _load_cache(cell, kind, key)
+        if ex and kind == "kpex" and kpex_mode == "CC":
+            ex.rc_outcome = KPEX_RC_NOTE      # the current wording of the (unchanged) reason
         if ex:
             say(f"{cell} {kind}: cached netlist {display(ex.netlist)} ({ex.sim_kind})")
             return ex
@@ -146,7 +192,7 @@ def extract(cell: str, kind: str, gds: Path, cdl: Path, klass: str, force: bool 
         say(f"{cell} magic: extracting (R+C, ~2-3 min)")
         net = pex.extract_magic(gds, cell, out)
         sim_kind = "magic"
-    else:
+    elif kpex_mode == "RC":
         say(f"{cell} kpex: extracting RC (timeout {kpex_timeout:.0f} s)")
         try:
             net = pex.extract_kpex(gds, cell, cdl, out, "RC", timeout=kpex_timeout,
@@ -154,19 +200,54 @@ def extract(cell: str, kind: str, gds: Path, cdl: Path, klass: str, force: bool 
             mode, rc_outcome = "RC", (f"RC obtained in {time.monotonic() - t0:.0f} s with KLayout via "
                                       f"merging on the rail-stack vias and network simplification")
         except kit.FidrailError as exc:
-            rc_outcome = f"RC not obtained: {exc}"
+            rc_outcome = f"RC not obtained: {' '.join(str(exc).split())}; CC used"
             say(f"{cell} kpex: {rc_outcome}; falling back to CC")
             net = pex.extract_kpex(gds, cell, cdl, out, "CC", timeout=kpex_timeout)
             mode = "CC"
+    elif kpex_mode == "CC":
+        say(f"{cell} kpex: extracting CC (~1 min)")
+        net = pex.extract_kpex(gds, cell, cdl, out, "CC", timeout=kpex_timeout)
+        mode, rc_outcome = "CC", KPEX_RC_NOTE
+    else:
+        raise kit.FidrailError(f"kpex mode must be RC or CC, not {kpex_mode!r}")
+    if kind == "kpex":
         sim_kind = f"kpex_{mode.lower()}"
-    bench, probe = mark_probes(net, cell, klass)
+    probed, probe = mark_probes(net, cell, klass)
+    bench, reduction = probed, ""
+    if pex.netlist_stats(net, cell)["n_r"]:
+        bench, reduction = reduce_netlist(probed, cell)
     ex = Extraction(cell=cell, kind=kind, sim_kind=sim_kind, netlist=str(net), bench_netlist=str(bench),
                     key=key, seconds=round(time.monotonic() - t0, 1), mode=mode, rc_outcome=rc_outcome,
-                    probe=probe, stats={k: v for k, v in pex.netlist_stats(net, cell).items() if k != "ports"})
+                    probe=probe, stats={k: v for k, v in pex.netlist_stats(net, cell).items() if k != "ports"},
+                    reduction=reduction)
     (out / "extraction.json").write_text(json.dumps(ex.__dict__, indent=1))
     say(f"{cell} {kind}: {sim_kind} netlist in {ex.seconds:.0f} s: R {ex.stats['n_r']}, C {ex.stats['n_c']} "
-        f"({ex.stats['c_total_f'] * 1e15:.0f} fF); gate probe {probe['gate_node']}, rc probe {probe['rc_node']}")
+        f"({ex.stats['c_total_f'] * 1e15:.0f} fF); gate probe {probe['gate_node']}, rc probe {probe['rc_node']}"
+        + (f"; {reduction}" if reduction else ""))
     return ex
+
+
+def reduce_netlist(netlist: Path, cell: str) -> tuple[Path, str]:
+    """TICER-reduce a probed R+C netlist with klayout-pex's `netlist reduce` (see the module doc)."""
+    from fidrail.verification import pex
+    py = pex.kpex_exe().parent / "python"
+    out = Path(netlist).with_name(Path(netlist).name.replace(".bench.spice", ".bench_reduced.spice"))
+    log = out.with_suffix(".log")
+    cmd = [str(py), "-m", "klayout_pex.netlist", "reduce", str(netlist), "-o", str(out),
+           "--ticer-tau", REDUCE["ticer_tau"], "--ticer-max-degree", str(REDUCE["ticer_max_degree"]),
+           "--keep", GATE_NODE, "--keep", RC_NODE]
+    env = dict(kit.spice_env(), COLUMNS="400")
+    out.unlink(missing_ok=True)
+    proc = kit.run(cmd, cwd=out.parent, log=log, env=env, timeout=600)
+    if proc.returncode != 0 or not out.is_file():
+        raise kit.FidrailError(f"netlist reduction of {netlist.name} failed (exit {proc.returncode}); log: {log}")
+    m = re.search(r"(\d+)\s+R,\s+(\d+)\s+C,\s+(\d+)\s+nodes\s+→\s+(\d+)\s+R,\s+(\d+)\s+C,\s+(\d+)\s+nodes",
+                  " ".join(proc.stdout.split()))
+    what = (f"TICER (tau {REDUCE['ticer_tau']}s, degree <= {REDUCE['ticer_max_degree']}): "
+            + (f"{m[1]} R / {m[2]} C / {m[3]} nodes -> {m[4]} R / {m[5]} C / {m[6]} nodes" if m else "done"))
+    pex._write_atomic(out, f"* {what} (klayout_pex.netlist reduce, fidrail.simulation.extracted)\n"
+                      + out.read_text())
+    return out, what
 
 
 def display(p) -> str:
@@ -282,10 +363,16 @@ def mark_probes(netlist: Path, cell: str, klass_name: str | None = None) -> tupl
 
 def run(cell: str, kinds: list[str], corners: list[str], checks: list[str] | None = None,
         build: bool = False, force: bool = False, workers: int | None = None,
-        kpex_timeout: float = KPEX_TIMEOUT, quiet: bool = False
-        ) -> tuple[dict[str, Extraction], dict[str, list[benches.Result]]]:
-    """Extract (or reuse) and run the benches; returns the extractions and results by kind."""
-    gds, cdl, vclass = cell_inputs(cell, build)
+        kpex_timeout: float = KPEX_TIMEOUT, quiet: bool = False, kpex_mode: str = KPEX_MODE,
+        gds: Path | None = None, reuse: bool = False) -> tuple[dict[str, Extraction], dict[str, list[benches.Result]]]:
+    """Extract (or reuse) and run the benches; returns the extractions and results by kind.
+    `gds`: a layout of the cell other than build/cells/<cell>/<cell>.gds (e.g. built by a test).
+    `reuse`: keep saved bench results made from the same decks and netlist (benches.load_cached)."""
+    if gds is None:
+        gds, cdl, vclass = cell_inputs(cell, build)
+    else:
+        from fidrail.cells import registry
+        cdl, vclass = registry.cell(cell).cdl, registry.cell(cell).vclass
     if cdl.stat().st_mtime > gds.stat().st_mtime:
         say(f"{cell}: note: {display(cdl)} is newer than {display(gds)}; rebuild with --build if the "
             f"layout changed")
@@ -294,7 +381,7 @@ def run(cell: str, kinds: list[str], corners: list[str], checks: list[str] | Non
 
     def one(kind):
         try:
-            exs[kind] = extract(cell, kind, gds, cdl, vclass, force, kpex_timeout)
+            exs[kind] = extract(cell, kind, gds, cdl, vclass, force, kpex_timeout, kpex_mode)
         except kit.FidrailError as exc:
             errors[kind] = str(exc)
 
@@ -306,24 +393,33 @@ def run(cell: str, kinds: list[str], corners: list[str], checks: list[str] | Non
     if errors:
         raise kit.FidrailError("; ".join(f"{k}: {v}" for k, v in errors.items()))
 
-    jobs = []
+    jobs_of: dict[str, list[benches.Job]] = {}
+    by_kind: dict[str, list[benches.Result]] = {}
     for kind in kinds:
         ex = exs[kind]
         spec = cells.spec(cell, Path(ex.bench_netlist), ex.sim_kind, gate=GATE_NODE, rc=RC_NODE)
-        jobs += benches.prepare(spec, corners, checks or list(benches.CHECKS))
+        if ex.reduction:
+            spec.spice_options, spec.spice_options_checks = SPICE_OPTIONS_RC, SPICE_OPTIONS_CHECKS
+        jobs_of[kind] = benches.prepare(spec, corners, checks or list(benches.CHECKS))
+        out = benches.sim_dir(spec) / "results.json"
+        if reuse and (cached := benches.load_cached(jobs_of[kind], out)) is not None:
+            say(f"{cell} {ex.sim_kind}: results unchanged, reused {display(out)}")
+            by_kind[kind] = cached
 
     def progress(i, n, r):
         if not quiet:
             say(f"[{i:3}/{n}] {r.cell} {r.kind:8} {r.corner:6} {r.label:16} {r.verdict:5} "
                 f"{r.seconds:6.1f} s  {runner.headline(r)}")
 
-    results = benches.run_all(jobs, progress, workers)
-    by_kind: dict[str, list[benches.Result]] = {}
-    for kind in kinds:
+    todo = [k for k in kinds if k not in by_kind]
+    results = benches.run_all([j for k in todo for j in jobs_of[k]], progress, workers)
+    for kind in todo:
         sk = exs[kind].sim_kind
         rs = [r for r in results if r.kind == sk]
         by_kind[kind] = rs
-        benches.save(rs, kit.BUILD / "sim" / cell / sk / "results.json")
+        benches.save(rs, kit.BUILD / "sim" / cell / sk / "results.json", jobs_of[kind])
+    for kind in kinds:
+        sk = exs[kind].sim_kind
         (kit.BUILD / "sim" / cell / sk / "extraction.json").write_text(json.dumps(exs[kind].__dict__, indent=1))
     return exs, by_kind
 
@@ -337,8 +433,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--checks", default=",".join(benches.CHECKS))
     ap.add_argument("--build", action="store_true", help="rebuild the cell's GDS first")
     ap.add_argument("--force", action="store_true", help="extract again even when the cache is valid")
+    ap.add_argument("--kpex-mode", default=KPEX_MODE, choices=["CC", "RC", "cc", "rc"],
+                    help="klayout-pex mode (default CC; RC: attempt with --kpex-timeout, CC on failure)")
     ap.add_argument("--kpex-timeout", type=float, default=KPEX_TIMEOUT, help="s, per kpex run")
     ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: cores/2)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="keep saved bench results made from the same decks and netlist")
     args = ap.parse_args(argv)
     try:
         from fidrail.cells import registry
@@ -355,7 +455,8 @@ def main(argv: list[str] | None = None) -> int:
         ok = True
         for name in names:
             exs, by_kind = run(name, kinds, corners, [c for c in args.checks.split(",") if c], args.build,
-                               args.force, args.jobs, args.kpex_timeout)
+                               args.force, args.jobs, args.kpex_timeout, kpex_mode=args.kpex_mode,
+                               reuse=args.reuse)
             for kind, rs in by_kind.items():
                 ex = exs[kind]
                 print(f"\n{name} -- {ex.sim_kind} netlist {display(ex.netlist)}"

@@ -41,9 +41,18 @@ def headline(r: benches.Result) -> str:
 
 def run(cell: str, netlist: Path | None, kind: str, corners: list[str], klass: str | None = None,
         checks: list[str] | None = None, quiet: bool = False, workers: int | None = None,
-        gate: str | None = None, rc: str | None = None) -> list[benches.Result]:
+        gate: str | None = None, rc: str | None = None, reuse: bool = False) -> list[benches.Result]:
+    """Run the benches; with `reuse`, return the saved results instead when they were made from
+    the same decks and netlist (benches.load_cached)."""
     spec = cells.spec(cell, netlist, kind, klass, gate=gate, rc=rc)
     jobs = benches.prepare(spec, corners, checks or list(benches.CHECKS))
+    out = benches.sim_dir(spec) / "results.json"
+    if reuse:
+        cached = benches.load_cached(jobs, out)
+        if cached is not None:
+            if not quiet:
+                print(f"{cell} {kind}: results unchanged, reused {benches.display_path(out)}", flush=True)
+            return cached
 
     def progress(i, n, r):
         if not quiet:
@@ -51,7 +60,7 @@ def run(cell: str, netlist: Path | None, kind: str, corners: list[str], klass: s
                   f"{r.seconds:6.1f} s  {headline(r)}", flush=True)
 
     results = benches.run_all(jobs, progress, workers)
-    benches.save(results, benches.sim_dir(spec) / "results.json")
+    benches.save(results, out, jobs)
     return results
 
 

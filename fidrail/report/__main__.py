@@ -1,0 +1,110 @@
+"""Datasheets of the library cells: library/<cell>/datasheet.md, plots/*.png, leakage.json.
+
+  python3 -m fidrail.report [--cells NAME,...] [--corners tt,ss,ff] [--kinds magic,kpex] [--rerun]
+
+Per cell: the area from the GDS prBoundary (189/4) of build/cells/<cell>/<cell>.gds (built when
+missing); the four checks on the schematic CDL, on the Magic R+C and klayout-pex extractions
+(fidrail.simulation.extracted, cached by layout digest) and on the kit's clamp of the class, at
+every corner asked for. Bench results are reused when they were made from the same decks and
+netlists (build/sim/<cell>/<netlist>/results.key), so a second run only writes the sheets;
+--rerun simulates everything again. Exit code 0 when written (failing checks are reported in
+the sheet, not as an error), 2 on an error (one line).
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from fidrail import kit
+from fidrail.report import datasheet
+from fidrail.simulation import cells, extracted
+from fidrail.simulation import run as runner
+
+LIBRARY = kit.REPO / "library"
+
+
+def log(msg: str) -> None:
+    print(f"[report {time.strftime('%H:%M:%S')}] {msg}", flush=True)
+
+
+def pr_boundary(gds: Path, top: str) -> dict:
+    """Width and height (um) of the cell's prBoundary (189/4)."""
+    import klayout.db as db
+    from fidrail.layout import layers
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise kit.FidrailError(f"no cell {top} in {gds}")
+    li = ly.find_layer(*layers.DRAWING["prBoundary"])
+    if li is None:
+        raise kit.FidrailError(f"{gds}: no prBoundary (189/4) layer")
+    box = cell.dbbox_per_layer(li)
+    if box.empty():
+        raise kit.FidrailError(f"{gds}: cell {top} has no prBoundary (189/4)")
+    return {"w": round(box.width(), 4), "h": round(box.height(), 4),
+            "source": f"prBoundary 189/4 of {benches_display(gds)}"}
+
+
+def benches_display(p: Path) -> str:
+    from fidrail.simulation import benches
+    return benches.display_path(p)
+
+
+def sheet(cell: str, corners: list[str], kinds: list[str], reuse: bool, out_root: Path,
+          kpex_mode: str) -> Path:
+    gds, cdl, vclass = extracted.cell_inputs(cell)
+    area = pr_boundary(gds, cell)
+    log(f"{cell}: area {area['w']:g} x {area['h']:g} um")
+    runs: dict = {}
+    log(f"{cell}: schematic benches ({','.join(corners)})")
+    runs["schematic"] = runner.run(cell, cdl, "schematic", corners, quiet=True, reuse=reuse)
+    exs, by_kind = extracted.run(cell, kinds, corners, quiet=False, reuse=reuse, kpex_mode=kpex_mode)
+    extractions = {}
+    for k in kinds:
+        runs[exs[k].sim_kind] = by_kind[k]
+        extractions[exs[k].sim_kind] = dict(exs[k].__dict__)
+    ref = datasheet.KIT_REF_OF_CLASS.get(vclass)
+    if ref:
+        log(f"{cell}: kit clamp {ref} benches")
+        runs["kit"] = runner.run(ref, None, "kit", corners, quiet=True, reuse=reuse)
+    path = datasheet.write_library(cell, vclass, runs, out_root / cell, area, extractions, corners, ref)
+    log(f"{cell}: wrote {benches_display(path)}, {benches_display(path.with_name('leakage.json'))}")
+    return path
+
+
+def main(argv: list[str] | None = None) -> int:
+    from fidrail.cells import registry
+    ap = argparse.ArgumentParser(prog="python3 -m fidrail.report", description=__doc__.splitlines()[0])
+    ap.add_argument("--cells", default=",".join(registry.CELLS), help="comma list (default: every library cell)")
+    ap.add_argument("--corners", default="tt,ss,ff")
+    ap.add_argument("--kinds", default="magic,kpex", help="extractions to include (comma list of magic, kpex)")
+    ap.add_argument("--kpex-mode", default=extracted.KPEX_MODE, choices=["CC", "RC", "cc", "rc"])
+    ap.add_argument("--rerun", action="store_true", help="simulate again even when the results are current")
+    ap.add_argument("--out", type=Path, default=LIBRARY, help="library folder (default: library/)")
+    args = ap.parse_args(argv)
+    try:
+        names = [c for c in args.cells.split(",") if c]
+        for n in names:
+            registry.cell(n)
+        corners = [c for c in args.corners.split(",") if c]
+        from fidrail.simulation import benches
+        for c in corners:
+            if c not in benches.CORNERS:
+                raise kit.FidrailError(f"unknown corner '{c}' (have: {', '.join(benches.CORNERS)})")
+        kinds = [k for k in args.kinds.split(",") if k]
+        for k in kinds:
+            if k not in extracted.KINDS:
+                raise kit.FidrailError(f"unknown extraction kind '{k}' (have: {', '.join(extracted.KINDS)})")
+        for n in names:
+            sheet(n, corners, kinds, not args.rerun, args.out, args.kpex_mode)
+        return 0
+    except kit.FidrailError as exc:
+        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

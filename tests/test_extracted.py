@@ -1,0 +1,135 @@
+"""The four stress checks on the Magic-extracted (R+C) netlist of each cell agree with the schematic.
+
+For each cell, built at test time (conftest.built_cell, pytest's tmp folder): Magic R+C extraction
+(cached in build/pex/<cell>/magic/, keyed by the layout's digest, so a re-run on an unchanged layout
+skips it), the bench copy with the clamp-gate / RC probe nodes, TICER-reduced
+(fidrail.simulation.extracted), then the benches at CORNERS; the schematic CDL at the same corners.
+
+- per (corner, check): the extracted verdict equals the schematic verdict. Where they differ for a measured
+  reason (parasitics push a figure over a limit) the case is listed in
+  KNOWN_DIFFERENCES with its figure, as a strict xfail: an XPASS fails the run, so the entry goes
+  when the layout fixes it.
+- per HBM variant and corner: extracted peak rail voltage >= schematic's - V_TOL (the rail wiring
+  adds resistance in series with the clamp; it never helps).
+
+Runtime, measured on 2 cores without cache: lv 90 s extraction + 5 min benches (tt and ss), hv
+190 s + ~5 min; ~15 min in all (tt alone ~9 min). With an unchanged layout the extraction is reused
+from build/pex/. Corners: $FIDRAIL_EXTRACTED_CORNERS (comma list, default "tt,ss").
+"""
+from __future__ import annotations
+
+import os
+
+import pytest
+
+from fidrail.simulation import benches, cells, extracted
+from fidrail.simulation import run as runner
+
+CORNERS = [c for c in os.environ.get("FIDRAIL_EXTRACTED_CORNERS", "tt,ss").split(",") if c]
+V_TOL = 0.005      # V: numerical noise of two different netlists of the same circuit
+
+# (cell, corner, check) -> why the extracted verdict differs from the schematic one (measured).
+KNOWN_DIFFERENCES: dict[tuple[str, str, str], str] = {}
+
+
+@pytest.fixture(scope="module")
+def runs(built_cell):
+    vclass, top, gds = built_cell
+    exs, by_kind = extracted.run(top, ["magic"], CORNERS, gds=gds, quiet=True)
+    sch = runner.run(top, cells.SCHEMATICS / f"{top}.cdl", "schematic", CORNERS, quiet=True)
+    return top, exs["magic"], by_kind["magic"], sch
+
+
+def _explain(results) -> str:
+    return "\n".join(f"{r.kind} {r.corner} {r.label}: {r.verdict} {runner.headline(r)} {'; '.join(r.reasons)}"
+                     for r in results)
+
+
+def test_extraction_probes(runs):
+    top, ex, _, _ = runs
+    assert ex.stats["n_r"] > 0 and ex.stats["n_c"] > 0, ex.stats
+    p = ex.probe
+    # every clamp finger's gate is on the probed gate net (60 lv / 46 hv fingers as drawn)
+    assert p["clamp_fingers"] >= 10 and p["gate_nodes"] == p["clamp_fingers"], p
+    assert ex.reduction.startswith("TICER"), ex.reduction
+
+
+@pytest.mark.parametrize("check", benches.CHECKS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_extracted_verdict_matches_schematic(runs, corner, check, request):
+    top, ex, ext, sch = runs
+    if (top, corner, check) in KNOWN_DIFFERENCES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=KNOWN_DIFFERENCES[(top, corner, check)]))
+    v_ext = benches.check_verdicts(ext)[(corner, check)]
+    v_sch = benches.check_verdicts(sch)[(corner, check)]
+    rs = [r for r in ext + sch if r.corner == corner and r.check == check]
+    assert v_ext != "ERROR" and v_sch != "ERROR", _explain(rs)
+    assert v_ext == v_sch, f"{top} {corner} {check}: extracted {v_ext}, schematic {v_sch}\n{_explain(rs)}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_extracted_peak_not_below_schematic(runs, corner):
+    top, ex, ext, sch = runs
+    peaks = {}
+    for r in ext + sch:
+        if r.corner == corner and r.check == "pulse":
+            assert r.figures.get("v_peak") is not None, _explain([r])
+            peaks[(r.kind, r.variant)] = r.figures["v_peak"]
+    variants = {v for _, v in peaks}
+    assert variants
+    for v in sorted(variants):
+        e, s = peaks[(ex.sim_kind, v)], peaks[("schematic", v)]
+        assert e >= s - V_TOL, (f"{top} {corner} {v}: extracted peak {e:.4f} V below the schematic's "
+                                f"{s:.4f} V (parasitics cannot lower it: probe or netlist wrong?)")
+
+
+# ---------------------------------------------------------------- fast unit tests (no tools)
+
+def test_find_probes_picks_the_far_finger():
+    """Clamp gate = the gate net of the NMOS fingers between rail and ground; probe = the finger
+    gate with the most resistance from the inverter output; RC node = the inverter's input."""
+    klass = cells.load_classes()["lv"]
+    lines = """X1 vdd.t1 g.t1 vss.t1 vss.t2 sg13_lv_nmos w=1u l=0.13u
+X2 vss.t3 g.t2 vdd.t2 vss.t2 sg13_lv_nmos w=1u l=0.13u
+X3 vdd.t3 g.t3 vss.t4 vss.t2 sg13_lv_nmos w=1u l=0.13u
+X4 g.t0 a_5_5.t1 vdd.t4 vdd.t5 sg13_lv_pmos w=5u l=0.13u
+X5 g.t0 a_5_5.t2 vss.t5 vss.t2 sg13_lv_nmos w=5u l=0.13u
+R1 g.t0 g.t1 10
+R2 g.t1 g.t2 20
+R3 g.t0 g.t3 25
+R4 a_5_5.t1 a_5_5.t2 1
+C1 g.t2 vss 1f""".splitlines()
+    p = extracted.find_probes(lines, klass)
+    assert p["gate_net"] == "g" and p["clamp_fingers"] == 3 and p["gate_nodes"] == 3
+    assert p["gate_node"] == "g.t2" and p["gate_r_from_driver_ohm"] == 30.0
+    assert p["rc_node"] == "a_5_5.t1"
+
+
+def test_gds_digest_ignores_time_stamps(tmp_path):
+    import klayout.db as db
+    paths = []
+    for i in range(2):
+        ly = db.Layout()
+        top = ly.create_cell("t")
+        top.shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+        paths.append(tmp_path / f"{i}.gds")
+        ly.write(str(paths[-1]))
+        if i == 0:
+            import time
+            time.sleep(1.1)
+    assert extracted.gds_digest(paths[0]) == extracted.gds_digest(paths[1])
+    ly = db.Layout()
+    ly.create_cell("t").shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 1000, 1001))
+    ly.write(str(tmp_path / "2.gds"))
+    assert extracted.gds_digest(tmp_path / "2.gds") != extracted.gds_digest(paths[0])
+
+
+@pytest.mark.parametrize("args, message", [
+    (["--cell", "nosuchcell"], "unknown cell"),
+    (["--cell", "fidrail_clamp_rc_lv", "--kinds", "spef"], "unknown extraction kind"),
+    (["--cell", "fidrail_clamp_rc_lv", "--corners", "xx"], "unknown corner"),
+])
+def test_cli_one_line_errors(args, message, capsys):
+    assert extracted.main(args) == 2
+    err = capsys.readouterr().err.strip()
+    assert err.startswith("error: ") and message in err and "\n" not in err and "Traceback" not in err
