@@ -73,5 +73,47 @@ def unit_figures(vclass: str) -> dict:
     return figures
 
 
+_ID_DECK = """* one drain current for the Fidrail sizing model (source and bulk at 0 V)
+.lib cornerMOSlv.lib mos_{corner}
+.lib cornerMOShv.lib mos_{corner}
+.temp {temp}
+Vd d 0 {vd}
+Vg g 0 {vg}
+XM d g 0 0 {device} w={w}u l={l}u ng=1
+.control
+op
+print -i(Vd)
+.endc
+.end
+"""
+
+
+def drain_current(vclass: str, device: str, w: float, l: float, vgs: float, vds: float,
+                  corner: str = "tt", temp: float = 27) -> float:
+    """|I_D| of one kit device of the class ('nmos' or 'pmos') at the given bias (for a PMOS,
+    vgs and vds are magnitudes: both terminals below the source), by ngspice, cached."""
+    vc = voltage_class(vclass)
+    sign = -1.0 if device == "pmos" else 1.0
+    name = vc["devices"][device]
+    out = kit.BUILD / "sizing" / vclass
+    tag = f"id_{name}_w{w}_l{l}_vg{vgs}_vd{vds}_{corner}_{temp}"
+    cache = out / f"{tag}.json"
+    if cache.exists():
+        return json.loads(cache.read_text())["i_d"]
+    out.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.spiceinit(), out / ".spiceinit")
+    deck = out / f"{tag}.sp"
+    deck.write_text(_ID_DECK.format(corner=corner, temp=temp, vd=sign * vds, vg=sign * vgs,
+                                    device=name, w=w, l=l))
+    proc = kit.run(kit.ngspice_cmd(deck), cwd=out, env=kit.spice_env(), log=deck.with_suffix(".log"),
+                   timeout=120)
+    found = re.findall(r"^\S*i\(v\w+\)\)? = ([-+0-9.eE]+)\s*$", proc.stdout, re.M)
+    if not found:
+        raise kit.FidrailError(f"ngspice gave no drain current for {tag}; see {deck.with_suffix('.log')}")
+    i_d = abs(float(found[0]))
+    cache.write_text(json.dumps({"i_d": i_d}))
+    return i_d
+
+
 def rppd_resistance(l_um: float, w_um: float) -> float:
     return RPPD_OHM_PER_SQ * l_um / w_um + 2 * RPPD_HEAD_OHM_UM / w_um

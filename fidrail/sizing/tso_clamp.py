@@ -1,0 +1,128 @@
+"""Sizing of the timed-shutoff clamp (thesis ch. IV.1, the cut-off cell) for one voltage class.
+
+Method (also written into the cell's sizing note):
+  * Circuit.  A short detection RC (RT from the rail to `rc`, MOS capacitor MCT to ground) and
+    inverter MP1/MN1 give a trigger pulse `trig` on a fast rail edge.  `trig` pulls the latch node
+    `x` low (MNT); the last inverter MPI/MNI turns the clamp gate `gate` on, and the keeper
+    MNK+MNE (feedback from `gate`) holds `x` low after the trigger pulse ends, with MPK holding
+    `x` high in the off state.  The same pulse discharges the timer node `ve` (MNR).  The timer
+    is the thesis's cut-off cell: Tp1 (MPT, long PMOS, gate grounded) charges `ve`, whose
+    inverter T2 (MP2/MN2) has the capacitor C (MCM) from its output `vm` back to `ve`: Miller's
+    theorem multiplies C by (1 + A) (eq. IV.1H, tau = (1 + A) C R_Tp1), so `vm` slews down at
+    about I_Tp1 / C while `ve` sits at T2's threshold.  When `vm` crosses the threshold of T3
+    (MP3/MN3) the enable `en` (T4, MP4/MN4) falls: MNE opens the keeper and MPR pulls `x` high,
+    so the clamp turns off; Tp4 (MPH, gate `en`) then holds `ve` at the rail (ch. IV.1.4: no
+    re-start from a `ve` left half way, the oscillation of ch. IV.1.3).  At DC `en` is low, so the
+    latch is reset and the clamp held off statically.
+  * Detection: tau_det = R C = 50 ns.  The latch only needs a short pulse, so tau_det can be
+    short: the trigger needs the rail to outrun `rc` by about half the rail, i.e. a rise of
+    vdd_nom in < ~2 tau_det (HBM rises in 2-10 ns; the 10 us power-up ramp leaves `rc` a few mV
+    behind).  R: 2 rppd bars of 1 um x 48 um; C = tau_det / R from the kit's gate capacitance.
+  * On-time: longer than the HBM event (decay ~150 ns, so ~1 us for seven decay constants) and
+    well below the turn-off limit t_off_max at the slow corner.  Estimate: the enable falls when
+    `vm` has slewed by about vdd_nom / 2, so T_on ~ C_M (vdd_nom / 2) / I_Tp1, with I_Tp1 from
+    the kit model at tt (|Vgs| = vdd_nom, |Vds| = vdd_nom / 2).  C_M is sized for T_on = 3 us;
+    the benches measure the real on-time (the turn-off check's gate-off time), which is shorter:
+    the PMOS capacitor is partly depleted during the swing.
+  * Clamp MNC and its driver MPI/MNI: the RC clamp's (fidrail.sizing.rc_clamp: W from I_on at
+    mos_ss, 125 C, V_design; PMOS 5 % of W), so both cells follow any re-sizing of the clamp.
+  * Latch and timer logic: small devices at minimum length (T2 at 4 x minimum for gain), the
+    trigger NMOS MNT three times the width of the two PMOS it overrides (MPK, MPR); MP1/MN1 skewed
+    low (NMOS twice the PMOS) so that a supply-noise step, which moves the rail but not `rc` much
+    below it, does not trigger, and so that `x` stays high while the rail is below threshold.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, asdict
+
+from fidrail.sizing import model, rc_clamp
+
+TAU_DET = 50e-9
+T_ON = 3e-6
+R_BARS, R_BAR_L, R_BAR_W = 2, 48.0, 1.0
+TP1_W, TP1_L = 0.3, 20.0
+# (W um, fingers) of the logic devices, in units of the class's minimum length except T2
+LOGIC = {"MP1": (2.0, 1), "MN1": (4.0, 1), "MNT": (6.0, 1), "MPK": (1.0, 1), "MPR": (2.0, 1),
+         "MNK": (2.0, 1), "MNE": (2.0, 1), "MNR": (4.0, 1), "MP2": (1.0, 1), "MN2": (0.5, 1),
+         "MP3": (1.0, 1), "MN3": (1.0, 1), "MP4": (2.0, 1), "MN4": (1.0, 1), "MPH": (0.5, 1)}
+T2_L_FACTOR = 4
+CAP_NF_W = {"lv": (2, 10.0, 2, 20.0), "hv": (2, 20.0, 2, 20.0)}   # MCT (nf, w), MCM (nf, w)
+
+
+@dataclass(frozen=True)
+class TsoClampSizing:
+    vclass: str
+    clamp_rows: int
+    clamp_nf: int
+    clamp_wf: float
+    clamp_l: float
+    inv_p_nf: int
+    inv_p_wf: float
+    inv_n_nf: int
+    inv_n_wf: float
+    r_bars: int
+    r_bar_l: float
+    r_bar_w: float
+    cap_nf: int
+    cap_w: float
+    cap_l: float
+    cm_nf: int
+    cm_w: float
+    cm_l: float
+    tp1_w: float
+    tp1_l: float
+    t2_l: float
+    i_tp1: float             # A, tt 27 C
+    vdd_nom: float
+    i_on_a_per_um: float
+    cox_f_per_um2: float
+
+    @property
+    def clamp_w(self) -> float:
+        return self.clamp_rows * self.clamp_nf * self.clamp_wf
+
+    @property
+    def r_ohm(self) -> float:
+        return self.r_bars * model.rppd_resistance(self.r_bar_l, self.r_bar_w)
+
+    @property
+    def c_farad(self) -> float:
+        return self.cap_nf * self.cap_w * self.cap_l * self.cox_f_per_um2
+
+    @property
+    def tau(self) -> float:
+        return self.r_ohm * self.c_farad
+
+    @property
+    def cm_farad(self) -> float:
+        return self.cm_nf * self.cm_w * self.cm_l * self.cox_f_per_um2
+
+    @property
+    def t_on_estimate(self) -> float:
+        return self.cm_farad * self.vdd_nom / 2 / self.i_tp1
+
+    def as_dict(self) -> dict:
+        d = asdict(self)
+        d.update(clamp_w=self.clamp_w, r_ohm=self.r_ohm, c_farad=self.c_farad, tau=self.tau,
+                 cm_farad=self.cm_farad, t_on_estimate=self.t_on_estimate)
+        return d
+
+
+def size(vclass: str) -> TsoClampSizing:
+    vc = model.voltage_class(vclass)
+    unit = model.unit_figures(vclass)
+    rc = rc_clamp.size(vclass)
+    vdd = vc["vdd_nom"]
+    l_min = vc["devices"]["l_min_um"]
+    r = R_BARS * model.rppd_resistance(R_BAR_L, R_BAR_W)
+    cap_nf, cap_w, cm_nf, cm_w = CAP_NF_W[vclass]
+    cap_l = math.ceil(TAU_DET / r / unit["cox_f_per_um2"] / (cap_nf * cap_w) / 0.1) * 0.1
+    i_tp1 = model.drain_current(vclass, "pmos", TP1_W, TP1_L, vdd, vdd / 2)
+    cm = T_ON * i_tp1 / (vdd / 2)
+    cm_l = math.ceil(cm / unit["cox_f_per_um2"] / (cm_nf * cm_w) / 0.1) * 0.1
+    return TsoClampSizing(vclass, rc.clamp_rows, rc.clamp_nf, rc.clamp_wf, rc.clamp_l,
+                          rc.inv_p_nf, rc.inv_p_wf, rc.inv_n_nf, rc.inv_n_wf,
+                          R_BARS, R_BAR_L, R_BAR_W, cap_nf, cap_w, round(cap_l, 3),
+                          cm_nf, cm_w, round(cm_l, 3), TP1_W, TP1_L, round(T2_L_FACTOR * l_min, 3),
+                          i_tp1, vdd, unit["i_on_a_per_um"], unit["cox_f_per_um2"])
