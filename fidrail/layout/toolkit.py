@@ -71,6 +71,9 @@ class PlacedDevice:
     def bbox(self) -> Box:
         return Box.of(self.inst.dbbox())
 
+    def move(self, dx: float, dy: float) -> None:
+        self.inst.transform(db.DCplxTrans(1.0, 0, False, dx, dy))
+
     def shapes(self, layer: str) -> list[Box]:
         ly = self.builder.layout
         li = ly.layer(*layers.DRAWING[layer])
@@ -254,6 +257,66 @@ def width_needed(current_a: float, metal: str) -> float:
     rule = rules.esd_current()
     per_um = rule["dc_em"][metal]["j_ma_per_um"] * rule["pulse_factor"] * 1e-3
     return current_a / per_um
+
+
+TRACK_W = 0.6       # Metal1 track width of Wiring
+
+
+class Wiring:
+    """Metal2 spines (vertical) and Metal1 tracks (horizontal) with Via1 at each junction:
+    how every generator joins its blocks and the clamp body's spines."""
+
+    def __init__(self, b: CellBuilder):
+        self.b = b
+
+    def via(self, x: float, y: float) -> None:
+        self.b.via_array("Via1", Box(x - 0.3, y - 0.3, x + 0.3, y + 0.3), "Metal1", "Metal2")
+
+    def track(self, y: float, x0: float, x1: float, via0: bool = True) -> None:
+        """Metal1 track from a Metal2 shape at x0 to a Metal2 shape at x1, vias at both ends."""
+        lo, hi = min(x0, x1), max(x0, x1)
+        self.b.rect("Metal1", Box(lo - 0.3, y - TRACK_W / 2, hi + 0.3, y + TRACK_W / 2))
+        if via0:
+            self.via(x0, y)
+        self.via(x1, y)
+
+    def m2(self, box: Box) -> Box:
+        return self.b.rect("Metal2", box)
+
+
+@dataclass
+class ResistorBlock:
+    """rppd bars in series in one ptap ring: the ring (tie it to ground) and the Metal2 tabs
+    of the two ends, both at the bottom: `end_a` on the first (left) bar, `end_b` on the last."""
+    ring: Box
+    end_a: Box
+    end_b: Box
+
+
+def rppd_series(b: CellBuilder, dev: Device, gds: Path, bars: int, x: float, y: float) -> ResistorBlock:
+    """`bars` rppd bars side by side in one ptap ring whose lower-left is at (x, y), in series
+    by Metal1 links at alternating ends (top after the 1st bar, bottom after the 2nd, ...);
+    `bars` must be even, so that both ends are at the bottom."""
+    if bars < 2 or bars % 2:
+        raise kit.FidrailError(f"rppd_series needs an even number of bars, not {bars}")
+    placed = [b.place(dev, gds, x + 1.6, y + 1.6)]
+    pitch = placed[0].bbox.w + 0.6
+    for i in range(1, bars):
+        placed.append(b.place(dev, gds, x + 1.6 + i * pitch, y + 1.6))
+    boxes = [sorted(p.shapes("Metal1"), key=lambda m: m.y0) for p in placed]
+    inner = Box(min(p.bbox.x0 for p in placed) - 0.6, min(p.bbox.y0 for p in placed) - 0.6,
+                max(p.bbox.x1 for p in placed) + 0.6, max(p.bbox.y1 for p in placed) + 0.6)
+    ring = b.guard_ring(inner, "ptap", 0.8)
+    for i in range(bars - 1):
+        end = -1 if i % 2 == 0 else 0
+        a, c = boxes[i][end], boxes[i + 1][end]
+        b.rect("Metal1", Box(a.x0, a.y0, c.x1, a.y1))
+    ends = []
+    for term in (boxes[0][0], boxes[-1][0]):
+        tab = Box(term.x0, term.y0 - 0.1, term.x1, term.y1 + 0.1)
+        b.via_array("Via1", tab, "Metal1", "Metal2")
+        ends.append(tab)
+    return ResistorBlock(ring, *ends)
 
 
 @dataclass
