@@ -6,7 +6,7 @@ from pathlib import Path
 from types import ModuleType
 
 from fidrail import kit
-from fidrail.cells import clamp_rc
+from fidrail.cells import clamp_rc, clamp_tso
 
 SCHEMATICS = Path(__file__).with_name("schematics")
 
@@ -31,6 +31,8 @@ class CellSpec:
 CELLS = {spec.name: spec for spec in (
     CellSpec("fidrail_clamp_rc_lv", clamp_rc, "lv"),
     CellSpec("fidrail_clamp_rc_hv", clamp_rc, "hv"),
+    CellSpec("fidrail_clamp_tso_lv", clamp_tso, "lv"),
+    CellSpec("fidrail_clamp_tso_hv", clamp_tso, "hv"),
 )}
 
 

@@ -83,10 +83,11 @@ class PlacedDevice:
                       key=lambda b: (b.x0, b.y0))
 
     def sd_stripes(self) -> list[Box]:
-        """Metal1 source/drain stripes of a multi-finger MOS, left to right (S, D, S, D, ...)."""
+        """Metal1 source/drain stripes of a multi-finger MOS, left to right (S, D, S, D, ...):
+        the Metal1 inside the Activ's height (gate bars lie above and below it; a narrow finger's
+        stripe may be wider than tall)."""
         act = self.shapes("Activ")[0]
-        return [b for b in self.shapes("Metal1") if b.y0 >= act.y0 - 1e-6 and b.y1 <= act.y1 + 1e-6
-                and b.h > b.w]
+        return [b for b in self.shapes("Metal1") if b.y0 >= act.y0 - 1e-6 and b.y1 <= act.y1 + 1e-6]
 
     def gate_bars(self) -> list[Box]:
         """Metal1 gate-contact bars (above and below the channel) of a MOS drawn with conn_gates."""

@@ -4,32 +4,38 @@ Method (also written into the cell's sizing note):
   * Circuit.  A short detection RC (RT from the rail to `rc`, MOS capacitor MCT to ground) and
     inverter MP1/MN1 give a trigger pulse `trig` on a fast rail edge.  `trig` pulls the latch node
     `x` low (MNT); the last inverter MPI/MNI turns the clamp gate `gate` on, and the keeper
-    MNK+MNE (feedback from `gate`) holds `x` low after the trigger pulse ends, with MPK holding
-    `x` high in the off state.  The same pulse discharges the timer node `ve` (MNR).  The timer
-    is the thesis's cut-off cell: Tp1 (MPT, long PMOS, gate grounded) charges `ve`, whose
-    inverter T2 (MP2/MN2) has the capacitor C (MCM) from its output `vm` back to `ve`: Miller's
-    theorem multiplies C by (1 + A) (eq. IV.1H, tau = (1 + A) C R_Tp1), so `vm` slews down at
-    about I_Tp1 / C while `ve` sits at T2's threshold.  When `vm` crosses the threshold of T3
-    (MP3/MN3) the enable `en` (T4, MP4/MN4) falls: MNE opens the keeper and MPR pulls `x` high,
-    so the clamp turns off; Tp4 (MPH, gate `en`) then holds `ve` at the rail (ch. IV.1.4: no
-    re-start from a `ve` left half way, the oscillation of ch. IV.1.3).  At DC `en` is low, so the
-    latch is reset and the clamp held off statically.
+    MNK (gate `gate`) in series with MNE (gate `en`) holds `x` low after the trigger pulse ends;
+    MPK (gate `gate`) holds it high while the clamp is off: MPI/MNI and MPK/MNK are a latch
+    whose low side only exists while the timer runs (MNE), so that the latch cannot come up
+    "on" by itself during a slow power-up, when every device is below threshold.  The same
+    pulse empties the timer node `ve` (MNR).  The timer is the thesis's cut-off cell: Tp1 (MPT,
+    long PMOS, gate grounded) charges `ve`, whose inverter T2 (MP2/MN2) has the capacitor C (MCM,
+    a PMOS in its own n-well) from its output `vm` back to `ve`: Miller's theorem multiplies C by
+    (1 + A) (eq. IV.1H, tau = (1 + A) C R_Tp1), so `vm` slews down at about I_Tp1 / C while `ve`
+    sits at T2's threshold.  When `vm` crosses the threshold of T3 (MP3/MN3), the enable `en`
+    (T4, MP4/MN4) falls: MNE opens the keeper and MPR pulls `x` high: the clamp turns off.  Tp4
+    (MPH, gate `en`) then holds `ve` at the rail (ch. IV.1.4: no re-start from a `ve` left half
+    way, the oscillation of ch. IV.1.3).  At DC `en` is low: the latch is reset and the clamp held
+    off statically.  T2 is strong (W 8/4 um, 2 x minimum length) so that it refills C within the
+    trigger pulse, and Tp4 weak (4 x minimum length) so that T2 holds `vm` while Tp4 lifts `ve`:
+    C would otherwise couple that step back into `vm` and the enable would chatter (seen in the
+    hv power-up ramp as 10-20 uA spikes).
   * Detection: tau_det = R C = 50 ns.  The latch only needs a short pulse, so tau_det can be
     short: the trigger needs the rail to outrun `rc` by about half the rail, i.e. a rise of
     vdd_nom in < ~2 tau_det (HBM rises in 2-10 ns; the 10 us power-up ramp leaves `rc` a few mV
-    behind).  R: 2 rppd bars of 1 um x 48 um; C = tau_det / R from the kit's gate capacitance.
+    behind).  R: 8 rppd bars of 1 um x 12 um (short bars: the trigger rows are low); C = tau_det / R from the kit's gate capacitance.
   * On-time: longer than the HBM event (decay ~150 ns, so ~1 us for seven decay constants) and
     well below the turn-off limit t_off_max at the slow corner.  Estimate: the enable falls when
     `vm` has slewed by about vdd_nom / 2, so T_on ~ C_M (vdd_nom / 2) / I_Tp1, with I_Tp1 from
-    the kit model at tt (|Vgs| = vdd_nom, |Vds| = vdd_nom / 2).  C_M is sized for T_on = 3 us;
-    the benches measure the real on-time (the turn-off check's gate-off time), which is shorter:
-    the PMOS capacitor is partly depleted during the swing.
+    the kit model at tt (|Vgs| = vdd_nom, |Vds| = vdd_nom / 2).  C_M is sized for T_on = 2 us;
+    the benches measure the real on-time (the turn-off check's gate-off time; the note gives
+    both: the PMOS capacitor is partly depleted during the swing, and Tp1 leaves saturation).
   * Clamp MNC and its driver MPI/MNI: the RC clamp's (fidrail.sizing.rc_clamp: W from I_on at
     mos_ss, 125 C, V_design; PMOS 5 % of W), so both cells follow any re-sizing of the clamp.
-  * Latch and timer logic: small devices at minimum length (T2 at 4 x minimum for gain), the
-    trigger NMOS MNT three times the width of the two PMOS it overrides (MPK, MPR); MP1/MN1 skewed
-    low (NMOS twice the PMOS) so that a supply-noise step, which moves the rail but not `rc` much
-    below it, does not trigger, and so that `x` stays high while the rail is below threshold.
+  * Latch and timer logic: small devices, two fingers each; the trigger NMOS MNT (6 um) twice
+    the width of MPR and MPK that it overrides while `en` is still low; the keeper MNK/MNE 2 um; MP1/MN1
+    skewed low (NMOS twice the PMOS) so that a supply-noise step, which lifts the rail but leaves `rc` near the old rail,
+    does not trigger.
 """
 from __future__ import annotations
 
@@ -39,15 +45,16 @@ from dataclasses import dataclass, asdict
 from fidrail.sizing import model, rc_clamp
 
 TAU_DET = 50e-9
-T_ON = 3e-6
-R_BARS, R_BAR_L, R_BAR_W = 2, 48.0, 1.0
-TP1_W, TP1_L = 0.3, 20.0
-# (W um, fingers) of the logic devices, in units of the class's minimum length except T2
-LOGIC = {"MP1": (2.0, 1), "MN1": (4.0, 1), "MNT": (6.0, 1), "MPK": (1.0, 1), "MPR": (2.0, 1),
-         "MNK": (2.0, 1), "MNE": (2.0, 1), "MNR": (4.0, 1), "MP2": (1.0, 1), "MN2": (0.5, 1),
-         "MP3": (1.0, 1), "MN3": (1.0, 1), "MP4": (2.0, 1), "MN4": (1.0, 1), "MPH": (0.5, 1)}
-T2_L_FACTOR = 4
-CAP_NF_W = {"lv": (2, 10.0, 2, 20.0), "hv": (2, 20.0, 2, 20.0)}   # MCT (nf, w), MCM (nf, w)
+T_ON = 2e-6
+R_BARS, R_BAR_L, R_BAR_W = 8, 12.0, 1.0
+TP1_W, TP1_L = 0.5, 33.0     # 0.5 um: the narrowest finger whose stripe takes a Via1
+# Logic devices: (W um, fingers, L in units of the class's minimum length).  Two fingers of at
+# least 0.5 um each (mos_block's source/drain straps; the hv minimum width).
+LOGIC = {"MP1": (2.0, 2, 1), "MN1": (4.0, 2, 1), "MNT": (6.0, 2, 1), "MNK": (2.0, 2, 1), "MNE": (2.0, 2, 1), "MPK": (1.0, 2, 1),
+         "MPR": (2.0, 2, 1), "MNR": (4.0, 2, 1), "MP2": (8.0, 2, 2), "MN2": (4.0, 2, 2),
+         "MP3": (1.0, 2, 1), "MN3": (1.0, 2, 1), "MP4": (2.0, 2, 1), "MN4": (1.0, 2, 1),
+         "MPH": (1.0, 2, 4)}
+CAP_NF_W = {"lv": (2, 10.0, 4, 10.0), "hv": (4, 10.0, 4, 10.0)}   # MCT (nf, w), MCM (nf, w)
 
 
 @dataclass(frozen=True)
@@ -72,7 +79,6 @@ class TsoClampSizing:
     cm_l: float
     tp1_w: float
     tp1_l: float
-    t2_l: float
     i_tp1: float             # A, tt 27 C
     vdd_nom: float
     i_on_a_per_um: float
@@ -114,7 +120,6 @@ def size(vclass: str) -> TsoClampSizing:
     unit = model.unit_figures(vclass)
     rc = rc_clamp.size(vclass)
     vdd = vc["vdd_nom"]
-    l_min = vc["devices"]["l_min_um"]
     r = R_BARS * model.rppd_resistance(R_BAR_L, R_BAR_W)
     cap_nf, cap_w, cm_nf, cm_w = CAP_NF_W[vclass]
     cap_l = math.ceil(TAU_DET / r / unit["cox_f_per_um2"] / (cap_nf * cap_w) / 0.1) * 0.1
@@ -124,5 +129,5 @@ def size(vclass: str) -> TsoClampSizing:
     return TsoClampSizing(vclass, rc.clamp_rows, rc.clamp_nf, rc.clamp_wf, rc.clamp_l,
                           rc.inv_p_nf, rc.inv_p_wf, rc.inv_n_nf, rc.inv_n_wf,
                           R_BARS, R_BAR_L, R_BAR_W, cap_nf, cap_w, round(cap_l, 3),
-                          cm_nf, cm_w, round(cm_l, 3), TP1_W, TP1_L, round(T2_L_FACTOR * l_min, 3),
+                          cm_nf, cm_w, round(cm_l, 3), TP1_W, TP1_L,
                           i_tp1, vdd, unit["i_on_a_per_um"], unit["cox_f_per_um2"])

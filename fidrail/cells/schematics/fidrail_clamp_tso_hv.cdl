@@ -2,40 +2,49 @@
 * Hand-written from the circuit (thesis ch. IV.1, cut-off cell with the Tp4 hold of IV.1.4) and its
 * sizing note (library/fidrail_clamp_tso_hv/sizing.md, method in fidrail/sizing/tso_clamp.py).
 * Detection RT/MCT -> rc, MP1/MN1 -> trig; latch: MNT sets x low, MPI/MNI drive the clamp gate,
-* keeper MNK+MNE (gate, en) holds x low, MPK holds it high when off, MPR (en low) resets it;
-* timer: MNR (trig) empties ve, Tp1 = MPT charges it, T2 = MP2/MN2 with the Miller capacitor MCM
-* (vm -> ve; its n-well is vm), T3/T4 (MP3/MN3, MP4/MN4) give en, Tp4 = MPH holds ve at the rail.
+* the keeper MNK (gate) + MNE (en) holds x low, MPK (gate) holds it high, MPR (en low) resets it; timer: MNR (trig) empties ve,
+* Tp1 = MPT charges it, T2 = MP2/MN2 with the Miller capacitor MCM (vm -> ve; its n-well nw_mcm is tied to vm),
+* T3/T4 (MP3/MN3, MP4/MN4) give en, Tp4 = MPH holds ve at the rail.
 * Ports: the four pad-ring rails; vdd/vss only run through this cell.
-* sub! is the substrate, nw the PMOS n-well on iovdd. Tap devices (ptap1/ntap1) are the guard rings.
+* sub! is the substrate; every PMOS sits in its own n-well (nw_<device>, tied to its source by
+* its ntap ring). Tap devices (ptap1/ntap1) are the guard rings: A and P from the layout.
 .SUBCKT fidrail_clamp_tso_hv iovdd iovss vdd vss
-* detection: 2 bars of 1 um x 48 um = 25.1 kOhm, 2 x 20 um x 11.3 um = 2.01 pF, tau 50 ns
+* detection: 8 bars of 1 um x 12 um = 25.5 kOhm, 4 x 10 um x 11.1 um = 1.97 pF, tau 50 ns
 RT iovdd rc sub! rppd w=1u l=96u
-MCT iovss rc iovss sub! sg13_hv_nmos w=40u l=11.3u ng=2
-MP1 trig rc iovdd nw sg13_hv_pmos w=2u l=0.45u ng=1
-MN1 trig rc iovss sub! sg13_hv_nmos w=4u l=0.45u ng=1
-* latch
-MNT x trig iovss sub! sg13_hv_nmos w=6u l=0.45u ng=1
-MPK x gate iovdd nw sg13_hv_pmos w=1u l=0.45u ng=1
-MPR x en iovdd nw sg13_hv_pmos w=2u l=0.45u ng=1
-MNK x gate k sub! sg13_hv_nmos w=2u l=0.45u ng=1
-MNE k en iovss sub! sg13_hv_nmos w=2u l=0.45u ng=1
-* clamp driver
-MPI gate x iovdd nw sg13_hv_pmos w=92u l=0.45u ng=8
-MNI gate x iovss sub! sg13_hv_nmos w=23u l=0.45u ng=2
-* timer (cut-off cell): C_M 2.70 pF, I_Tp1 1.47 uA, on-time estimate 3.0 us
-MNR ve trig iovss sub! sg13_hv_nmos w=4u l=0.45u ng=1
-MPT ve iovss iovdd nw sg13_hv_pmos w=0.3u l=20u ng=1
-MP2 vm ve iovdd nw sg13_hv_pmos w=1u l=1.8u ng=1
-MN2 vm ve iovss sub! sg13_hv_nmos w=0.5u l=1.8u ng=1
-MCM vm ve vm vm sg13_hv_pmos w=40u l=15.2u ng=2
-MP3 enb vm iovdd nw sg13_hv_pmos w=1u l=0.45u ng=1
-MN3 enb vm iovss sub! sg13_hv_nmos w=1u l=0.45u ng=1
-MP4 en enb iovdd nw sg13_hv_pmos w=2u l=0.45u ng=1
-MN4 en enb iovss sub! sg13_hv_nmos w=1u l=0.45u ng=1
-MPH ve en iovdd nw sg13_hv_pmos w=0.5u l=0.45u ng=1
+MCT iovss rc iovss sub! sg13_hv_nmos w=40u l=11.1u ng=4
+MP1 trig rc iovdd nw_mp1 sg13_hv_pmos w=2u l=0.45u ng=2
+MN1 trig rc iovss sub! sg13_hv_nmos w=4u l=0.45u ng=2
+* latch and clamp driver
+MNT x trig iovss sub! sg13_hv_nmos w=6u l=0.45u ng=2
+MNK x gate k sub! sg13_hv_nmos w=2u l=0.45u ng=2
+MNE k en iovss sub! sg13_hv_nmos w=2u l=0.45u ng=2
+MPK x gate iovdd nw_mpk sg13_hv_pmos w=1u l=0.45u ng=2
+MPR x en iovdd nw_mpr sg13_hv_pmos w=2u l=0.45u ng=2
+MPI gate x iovdd nw_mpi sg13_hv_pmos w=92u l=0.45u ng=16
+MNI gate x iovss sub! sg13_hv_nmos w=23u l=0.45u ng=4
+* timer (cut-off cell): C_M 1.67 pF, I_Tp1 1.37 uA, on-time estimate 2.0 us
+MNR ve trig iovss sub! sg13_hv_nmos w=4u l=0.45u ng=2
+MPT ve iovss iovdd nw_mpt sg13_hv_pmos w=0.5u l=33u ng=1
+MP2 vm ve iovdd nw_mp2 sg13_hv_pmos w=8u l=0.9u ng=2
+MN2 vm ve iovss sub! sg13_hv_nmos w=4u l=0.9u ng=2
+MCM vm ve vm nw_mcm sg13_hv_pmos w=40u l=9.4u ng=4
+MP3 enb vm iovdd nw_mp3 sg13_hv_pmos w=1u l=0.45u ng=2
+MN3 enb vm iovss sub! sg13_hv_nmos w=1u l=0.45u ng=2
+MP4 en enb iovdd nw_mp4 sg13_hv_pmos w=2u l=0.45u ng=2
+MN4 en enb iovss sub! sg13_hv_nmos w=1u l=0.45u ng=2
+MPH ve en iovdd nw_mph sg13_hv_pmos w=1u l=1.8u ng=2
 * clamp: 60 fingers of 30.1 um
 MNC iovdd gate iovss sub! sg13_hv_nmos w=1806u l=0.45u ng=60
 * guard rings
-RN iovdd nw ntap1 A=40p P=100u
-RP iovss sub! ptap1 A=400p P=1000u
+RN1 iovdd nw_mp1 ntap1 A=18.336p P=45.84u
+RNK iovdd nw_mpk ntap1 A=17.536p P=43.84u
+RNR iovdd nw_mpr ntap1 A=18.336p P=45.84u
+RNI iovdd nw_mpi ntap1 A=52.144p P=130.36u
+RNT iovdd nw_mpt ntap1 A=67.744p P=169.36u
+RN2 iovdd nw_mp2 ntap1 A=24.576p P=61.44u
+RN3 iovdd nw_mp3 ntap1 A=17.536p P=43.84u
+RN4 iovdd nw_mp4 ntap1 A=18.336p P=45.84u
+RNH iovdd nw_mph ntap1 A=21.856p P=54.64u
+RNCM vm nw_mcm ntap1 A=93.76p P=234.4u
+RP iovss sub! ptap1 A=526.576p P=1316.44u
 .ENDS

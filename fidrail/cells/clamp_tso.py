@@ -1,0 +1,112 @@
+"""fidrail_clamp_tso_lv / _hv: the timed-shutoff clamp (thesis ch. IV.1, the cut-off cell).
+
+    rail --RT-- rc --MCT-- ground;  rc -> MP1/MN1 -> trig
+    trig -> MNT sets the latch x (MPK/MNK+MNE with MPI/MNI) -> gate -> MNC
+    trig -> MNR empties ve; Tp1 (MPT) + T2 (MP2/MN2) with Miller C (MCM) -> vm -> T3/T4 -> en
+    en low: MPR resets the latch, MPH (Tp4) holds ve at the rail
+
+Floorplan: the frame and the clamp MNC are the shared clamp body (fidrail/layout/clamp_body.py);
+the trigger's blocks sit in rows in the body's free region and are joined through the channels
+between the rows (fidrail/layout/rows.py) and the body's rail, ground and gate spines.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from fidrail import kit
+from fidrail.devices import magic_gen
+from fidrail.devices.magic_gen import Device
+from fidrail.frame import template
+from fidrail.layout import clamp_body
+from fidrail.layout.rows import Mos, Res, Rows
+from fidrail.layout.toolkit import Box, CellBuilder
+from fidrail.sizing import model
+from fidrail.sizing.tso_clamp import LOGIC, TsoClampSizing, size
+
+# Cell width in sites and rows (bottom-up) per class: (device, source, drain, gate) for MOS,
+# (RT, first end, last end, ring) for the resistor.  The driver and latch at the bottom, the timer
+# above, the capacitors and the resistor on top.  The thick-oxide capacitors of the hv class
+# (4.4 fF/um^2 against 12.7 lv) make its rows wider: a wider cell.
+WIDTH_SITES = {"lv": 110, "hv": 150}
+_DRIVER = [("MPI", "rail", "gate", "x"), ("MNI", "ground", "gate", "x"), ("MNT", "ground", "x", "trig"),
+           ("MPR", "rail", "x", "en"), ("MPK", "rail", "x", "gate"), ("MNE", "ground", "k", "en"),
+           ("MNK", "k", "x", "gate")]
+_TRIGGER = [("MP1", "rail", "trig", "rc"), ("MN1", "ground", "trig", "rc"), ("MNR", "ground", "ve", "trig"),
+            ("MPH", "rail", "ve", "en")]
+_ENABLE = [("MP3", "rail", "enb", "vm"), ("MN3", "ground", "enb", "vm"), ("MP4", "rail", "en", "enb"),
+           ("MN4", "ground", "en", "enb")]
+_T2 = [("MN2", "ground", "vm", "ve"), ("MP2", "rail", "vm", "ve"), ("MPT", "rail", "ve", "ground")]
+_CAPS = [("MCM", "vm", "vm", "ve"), ("MCT", "ground", "ground", "rc"), ("RT", "rail", "rc", "ground")]
+# The clamp driver's fingers are split in two per class (same W, half height) where the rows are
+# too tall for the free region.
+DRIVER_SPLIT = {"lv": 2, "hv": 2}
+ROWS = {
+    "lv": [_DRIVER[:4] + _DRIVER[5:], _DRIVER[4:5] + _TRIGGER + _ENABLE[:2] + _T2[:1], _ENABLE[2:] + _T2[1:],
+           _CAPS],
+    "hv": [_DRIVER, _TRIGGER + _ENABLE + _T2[:1], _T2[1:] + _CAPS[:1], _CAPS[1:]],
+}
+
+
+def devices(s: TsoClampSizing) -> dict[str, Device]:
+    vc = model.voltage_class(s.vclass)
+    nmos, pmos = vc["devices"]["nmos"], vc["devices"]["pmos"]
+    k = DRIVER_SPLIT[s.vclass]
+    devs = {
+        "MNC": Device.make(nmos, w=s.clamp_wf, l=s.clamp_l, nf=s.clamp_nf, ccols=3),
+        "MPI": Device.make(pmos, w=s.inv_p_wf / k, l=s.clamp_l, nf=s.inv_p_nf * k, ccols=2),
+        "MNI": Device.make(nmos, w=s.inv_n_wf / k, l=s.clamp_l, nf=s.inv_n_nf * k, ccols=2),
+        "MCT": Device.make(nmos, w=s.cap_w, l=s.cap_l, nf=s.cap_nf, ccols=2),
+        "MCM": Device.make(pmos, w=s.cm_w, l=s.cm_l, nf=s.cm_nf, ccols=2),
+        "MPT": Device.make(pmos, w=s.tp1_w, l=s.tp1_l, nf=1, ccols=2),
+        "RT": Device.make("rppd", w=s.r_bar_w, l=s.r_bar_l, nx=1),
+    }
+    for name, (w, nf, lf) in LOGIC.items():
+        devs[name] = Device.make(pmos if name.startswith("MP") else nmos, w=round(w / nf, 3),
+                                 l=round(lf * s.clamp_l, 3), nf=nf, ccols=2)
+    return devs
+
+
+def build(vclass: str, out_dir: Path | None = None, fault: str | None = None) -> Path:
+    if fault is not None:
+        raise kit.FidrailError(f"{fault}: the damaged copies are drawn for the RC clamp only")
+    name = f"fidrail_clamp_tso_{vclass}"
+    s = size(vclass)
+    frame = template.load()
+    width = WIDTH_SITES[vclass] * frame.site_width
+    devs = devices(s)
+    gds = magic_gen.build(devs.values())
+    b = CellBuilder(name)
+    body = clamp_body.draw(b, frame, width, vclass, devs["MNC"], gds[devs["MNC"]])
+    _trigger(b, body, s, devs, gds)
+    out = (out_dir or kit.BUILD / "cells" / name) / f"{name}.gds"
+    return b.write(out)
+
+
+def _trigger(b: CellBuilder, body: clamp_body.ClampBody, s: TsoClampSizing, devs, gds) -> None:
+    net = {"rail": body.rail, "ground": body.ground}
+    # the lowest channel's tracks (Metal1, no Activ) may run under free.y0, over the pad pin
+    rows = Rows(b, body.wiring, body.free, spines={body.rail: body.rail_x, body.ground: body.gnd_x},
+                floor=body.pad_pin.y1 + 0.4)
+    for row in ROWS[s.vclass]:
+        blocks = []
+        for dev, *terms in row:
+            n = [net.get(t, t) for t in terms]
+            if dev == "RT":
+                blocks.append(Res(dev, devs[dev], gds[devs[dev]], s.r_bars, a=n[0], b=n[1], ring=n[2]))
+            else:
+                blocks.append(Mos(dev, devs[dev], gds[devs[dev]], "ntap" if dev.startswith("MP") or dev == "MCM"
+                                  else "ptap", s=n[0], d=n[1], g=n[2], tie=n[0] in (body.ground, body.rail, "vm")))
+        rows.add_row(blocks)
+    rows.place()
+    reach = rows.route()
+    body.rail_spine(reach[body.rail][1] + 0.3)
+    body.ground_spine(reach[body.ground][0] - 0.3)
+    # The clamp is centred in the cell, so its gate spine (in the clamp ring's left gap) may lie
+    # over the rows: the gate leaves the rows on their own spine and joins the body's gate spine
+    # on a track above them.
+    y = rows.top() + 0.6
+    sp = rows.net_spines["gate"]
+    w = body.wiring
+    w.m2(Box(sp.x0, sp.y1, sp.x1, y + 0.3))
+    w.track(y, sp.cx, body.gate_x)
+    body.gate_spine(y - 0.3)
