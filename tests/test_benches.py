@@ -4,7 +4,8 @@
 - Fault copies (tests/cases/faults.yaml, applied to the current schematic at test time, written to
   pytest's tmp folder) must FAIL their check: RT shorted -> pulse; inverter removed -> leakage.
 Runs ngspice; the decks and logs go to build/sim/<cell>/<kind>/ (git-ignored).
-About 15 s per cell on 2 cores.
+About 15 s per RC cell on 2 cores; the timed-shutoff cells (more devices, a latch) take longer:
+see tests/README or the report of the tso work for the measured figure.
 """
 from __future__ import annotations
 
@@ -15,12 +16,13 @@ import pytest
 import yaml
 
 from fidrail import kit
+from fidrail.cells import registry
 from fidrail.simulation import benches, cells, netlist
 from fidrail.simulation import run as runner
 
 CASES = Path(__file__).parent / "cases"
 FAULTS = yaml.safe_load((CASES / "faults.yaml").read_text())
-CELLS = ["fidrail_clamp_rc_lv", "fidrail_clamp_rc_hv"]
+CELLS = list(registry.CELLS)
 GOOD_CORNERS = ["tt", "ss"]
 
 

@@ -14,6 +14,11 @@ from fidrail.verification.drc import run_drc
 from fidrail.verification.lvs import run_lvs
 
 CELLS = list(registry.CELLS)
+
+
+def with_fault(fault: str) -> list[str]:
+    """The cells whose generator draws this damaged copy (its FAULTS)."""
+    return [n for n in CELLS if fault in getattr(registry.cell(n).generator, "FAULTS", {})]
 CORES = max(1, (os.cpu_count() or 2))
 
 
@@ -35,7 +40,7 @@ def test_lvs_matches_hand_written_cdl(name):
     assert res.match, res.summary
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", with_fault("ring_tie_open"))
 def test_opened_guard_ring_tie_fails_lvs(name):
     spec = registry.cell(name)
     damaged = spec.build(fault="ring_tie_open")
@@ -67,8 +72,8 @@ def test_no_layout_waveform_or_extraction_output_committed():
     assert not bad, bad
 
 
-@pytest.mark.parametrize("fault", ["contact_removed", "node_cut", "nets_crossed"])
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name, fault", [(n, f) for f in ("contact_removed", "node_cut", "nets_crossed")
+                                         for n in with_fault(f)])
 def test_damaged_copy_fails_lvs(name, fault):
     spec = registry.cell(name)
     res = run_lvs(spec.build(fault=fault), spec.cdl, name, kit.BUILD / "test" / f"lvs_{fault}" / name)

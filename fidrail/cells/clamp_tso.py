@@ -17,7 +17,7 @@ from fidrail import kit
 from fidrail.devices import magic_gen
 from fidrail.devices.magic_gen import Device
 from fidrail.frame import template
-from fidrail.layout import clamp_body
+from fidrail.layout import clamp_body, layers
 from fidrail.layout.rows import Mos, Res, Rows
 from fidrail.layout.toolkit import Box, CellBuilder
 from fidrail.sizing import model
@@ -110,3 +110,8 @@ def _trigger(b: CellBuilder, body: clamp_body.ClampBody, s: TsoClampSizing, devs
     w.m2(Box(sp.x0, sp.y1, sp.x1, y + 0.3))
     w.track(y, sp.cx, body.gate_x)
     body.gate_spine(y - 0.3)
+    # Name the two nets the benches probe, so that an extracted netlist keeps them (the kit LVS
+    # reads Metal2 text as net names; the CDL uses the same names).
+    for net in ("gate", "rc"):
+        sp = rows.net_spines[net]
+        b.text(layers.text("Metal2"), net, sp.cx, sp.cy)

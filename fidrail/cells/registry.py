@@ -7,6 +7,7 @@ from types import ModuleType
 
 from fidrail import kit
 from fidrail.cells import clamp_rc, clamp_tso
+from fidrail.sizing import rc_clamp, tso_clamp
 
 SCHEMATICS = Path(__file__).with_name("schematics")
 
@@ -16,6 +17,7 @@ class CellSpec:
     name: str
     generator: ModuleType
     vclass: str
+    sizing: ModuleType           # its sizing module (size(vclass); method in its docstring)
 
     @property
     def cdl(self) -> Path:
@@ -29,10 +31,10 @@ class CellSpec:
 
 
 CELLS = {spec.name: spec for spec in (
-    CellSpec("fidrail_clamp_rc_lv", clamp_rc, "lv"),
-    CellSpec("fidrail_clamp_rc_hv", clamp_rc, "hv"),
-    CellSpec("fidrail_clamp_tso_lv", clamp_tso, "lv"),
-    CellSpec("fidrail_clamp_tso_hv", clamp_tso, "hv"),
+    CellSpec("fidrail_clamp_rc_lv", clamp_rc, "lv", rc_clamp),
+    CellSpec("fidrail_clamp_rc_hv", clamp_rc, "hv", rc_clamp),
+    CellSpec("fidrail_clamp_tso_lv", clamp_tso, "lv", tso_clamp),
+    CellSpec("fidrail_clamp_tso_hv", clamp_tso, "hv", tso_clamp),
 )}
 
 

@@ -28,8 +28,9 @@ and far slower on the other checks, which keep Sparse 1.3).
 
 Node names of an extracted netlist are the extractor's (the layout labels only the rails), so the
 clamp gate is found from the devices: the clamp is the NMOS between the class's rail and ground,
-its gate net the most common gate net among those fingers; the RC node is the gate net of the
-inverter that drives it. With a resistor network the gate net has many nodes: the one probed is the
+its gate net the most common gate net among those fingers; the RC node is the net the layout
+labels "rc" when there is one (a latch between the RC node and the clamp's inverter), else the
+gate net of the inverter that drives the clamp gate. With a resistor network the gate net has many nodes: the one probed is the
 clamp-finger gate terminal with the highest resistance from the inverter output (the last finger
 to follow the driver). These two nodes are renamed fidrail_gate / fidrail_rc in a bench copy of the
 netlist (<cell>.<kind>.bench.spice); nothing else changes.
@@ -302,6 +303,11 @@ def find_probes(lines: list[str], klass: dict) -> dict:
     if not drivers:
         raise kit.FidrailError(f"no inverter PMOS driving the clamp gate net {gate_net}")
     rc_node = sorted(rc_nodes, key=lambda n: (-rc_nodes[n], n))[0]
+    # A net the layout labels "rc" is the RC node, whatever drives the clamp gate (a latch may sit
+    # between the RC node and the clamp's inverter).
+    named = sorted({t for w in elems for t in w[1:] if _base(t).lower() == "rc"})
+    if named:
+        rc_node = "rc" if "rc" in named else named[0]
     # resistance from the driver to each finger gate (Dijkstra over the R elements)
     adj: dict[str, list[tuple[str, float]]] = defaultdict(list)
     for w in elems:

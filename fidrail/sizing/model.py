@@ -117,3 +117,14 @@ def drain_current(vclass: str, device: str, w: float, l: float, vgs: float, vds:
 
 def rppd_resistance(l_um: float, w_um: float) -> float:
     return RPPD_OHM_PER_SQ * l_um / w_um + 2 * RPPD_HEAD_OHM_UM / w_um
+
+
+def kit_figure_rows(vc: dict, i_on_a_per_um: float, cox_f_per_um2: float) -> list[tuple[str, str]]:
+    """The unit figures as rows of a sizing note."""
+    return [(f"clamp channel current at Vgs = Vds = {vc['v_design']} V", f"{i_on_a_per_um * 1e3:.3f} mA/um"),
+            (f"gate capacitance at {vc['vdd_nom']} V", f"{cox_f_per_um2 * 1e15:.2f} fF/um^2")]
+
+
+def clamp_row(vc: dict, fingers: int, wf: float, l: float) -> tuple[str, str, str]:
+    """The clamp NMOS as a row of a sizing note."""
+    return ("clamp MNC", vc["devices"]["nmos"], f"W = {fingers * wf:.1f} um (L = {l} um), {fingers} fingers of {wf} um")

@@ -66,6 +66,23 @@ class RcClampSizing:
         d.update(clamp_w=self.clamp_w, r_ohm=self.r_ohm, c_farad=self.c_farad, tau=self.tau)
         return d
 
+    def kit_figures(self, vc: dict) -> list[tuple[str, str]]:
+        return model.kit_figure_rows(vc, self.i_on_a_per_um, self.cox_f_per_um2)
+
+    def table(self, vc: dict) -> list[tuple[str, str, str]]:
+        """The sizing note's result rows: (element, device, size)."""
+        n, p = vc["devices"]["nmos"], vc["devices"]["pmos"]
+        return [
+            model.clamp_row(vc, self.clamp_rows * self.clamp_nf, self.clamp_wf, self.clamp_l),
+            ("trigger resistor RT", "rppd", f"{self.r_bars} bars of {self.r_bar_w} um x {self.r_bar_l} um in series: "
+                                            f"R = {self.r_ohm / 1e3:.1f} kOhm"),
+            ("trigger capacitor MCT", f"{n} gate", f"{self.cap_nf} fingers of {self.cap_w} um x {self.cap_l} um: "
+                                                   f"C = {self.c_farad * 1e12:.2f} pF"),
+            ("time constant", "", f"tau = R C = {self.tau * 1e6:.3f} us"),
+            ("inverter MPI / MNI", f"{p} / {n}", f"W = {self.inv_p_nf * self.inv_p_wf:.0f} / "
+                                                 f"{self.inv_n_nf * self.inv_n_wf:.0f} um, L = {self.clamp_l} um"),
+        ]
+
 
 # Layout choices per class: one row of clamp fingers, as many as the cell width takes
 # (finger pitch 1.19 um lv in 80 um, 1.51 um hv in 100 um), so that the source and drain

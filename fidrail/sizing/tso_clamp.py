@@ -23,19 +23,21 @@ Method (also written into the cell's sizing note):
   * Detection: tau_det = R C = 50 ns.  The latch only needs a short pulse, so tau_det can be
     short: the trigger needs the rail to outrun `rc` by about half the rail, i.e. a rise of
     vdd_nom in < ~2 tau_det (HBM rises in 2-10 ns; the 10 us power-up ramp leaves `rc` a few mV
-    behind).  R: 8 rppd bars of 1 um x 12 um (short bars: the trigger rows are low); C = tau_det / R from the kit's gate capacitance.
+    behind).  R: 8 rppd bars of 1 um x 12 um (short bars: the trigger rows are low);
+    C = tau_det / R from the kit's gate capacitance.
   * On-time: longer than the HBM event (decay ~150 ns, so ~1 us for seven decay constants) and
     well below the turn-off limit t_off_max at the slow corner.  Estimate: the enable falls when
     `vm` has slewed by about vdd_nom / 2, so T_on ~ C_M (vdd_nom / 2) / I_Tp1, with I_Tp1 from
-    the kit model at tt (|Vgs| = vdd_nom, |Vds| = vdd_nom / 2).  C_M is sized for T_on = 2 us;
+    the kit model at tt (Vsg = vdd_nom, Vsd = vdd_nom / 2; Tp1 0.5 um wide, the narrowest
+    finger the layout can contact, and long).  C_M is sized for T_on = 2 us;
     the benches measure the real on-time (the turn-off check's gate-off time; the note gives
     both: the PMOS capacitor is partly depleted during the swing, and Tp1 leaves saturation).
   * Clamp MNC and its driver MPI/MNI: the RC clamp's (fidrail.sizing.rc_clamp: W from I_on at
     mos_ss, 125 C, V_design; PMOS 5 % of W), so both cells follow any re-sizing of the clamp.
   * Latch and timer logic: small devices, two fingers each; the trigger NMOS MNT (6 um) twice
-    the width of MPR and MPK that it overrides while `en` is still low; the keeper MNK/MNE 2 um; MP1/MN1
-    skewed low (NMOS twice the PMOS) so that a supply-noise step, which lifts the rail but leaves `rc` near the old rail,
-    does not trigger.
+    the width of MPR and MPK that it overrides while `en` is still low; the keeper MNK/MNE 2 um;
+    MP1/MN1 skewed low (NMOS twice the PMOS) so that a supply-noise step, which lifts the rail but
+    leaves `rc` near the old rail, does not trigger.
 """
 from __future__ import annotations
 
@@ -50,7 +52,8 @@ R_BARS, R_BAR_L, R_BAR_W = 8, 12.0, 1.0
 TP1_W, TP1_L = 0.5, 33.0     # 0.5 um: the narrowest finger whose stripe takes a Via1
 # Logic devices: (W um, fingers, L in units of the class's minimum length).  Two fingers of at
 # least 0.5 um each (mos_block's source/drain straps; the hv minimum width).
-LOGIC = {"MP1": (2.0, 2, 1), "MN1": (4.0, 2, 1), "MNT": (6.0, 2, 1), "MNK": (2.0, 2, 1), "MNE": (2.0, 2, 1), "MPK": (1.0, 2, 1),
+LOGIC = {"MP1": (2.0, 2, 1), "MN1": (4.0, 2, 1), "MNT": (6.0, 2, 1), "MNK": (2.0, 2, 1), "MNE": (2.0, 2, 1),
+         "MPK": (1.0, 2, 1),
          "MPR": (2.0, 2, 1), "MNR": (4.0, 2, 1), "MP2": (8.0, 2, 2), "MN2": (4.0, 2, 2),
          "MP3": (1.0, 2, 1), "MN3": (1.0, 2, 1), "MP4": (2.0, 2, 1), "MN4": (1.0, 2, 1),
          "MPH": (1.0, 2, 4)}
@@ -113,6 +116,33 @@ class TsoClampSizing:
         d.update(clamp_w=self.clamp_w, r_ohm=self.r_ohm, c_farad=self.c_farad, tau=self.tau,
                  cm_farad=self.cm_farad, t_on_estimate=self.t_on_estimate)
         return d
+
+    def kit_figures(self, vc: dict) -> list[tuple[str, str]]:
+        return model.kit_figure_rows(vc, self.i_on_a_per_um, self.cox_f_per_um2) + [
+            (f"Tp1 ({self.tp1_w} um x {self.tp1_l} um) current at Vsg = {self.vdd_nom} V, "
+             f"Vsd = {self.vdd_nom / 2} V", f"{self.i_tp1 * 1e6:.3f} uA")]
+
+    def table(self, vc: dict) -> list[tuple[str, str, str]]:
+        """The sizing note's result rows: (element, device, size)."""
+        n, p = vc["devices"]["nmos"], vc["devices"]["pmos"]
+        logic = ", ".join(f"{k} {w:g}" for k, (w, _, _) in LOGIC.items())
+        return [
+            model.clamp_row(vc, self.clamp_rows * self.clamp_nf, self.clamp_wf, self.clamp_l),
+            ("detection resistor RT", "rppd", f"{self.r_bars} bars of {self.r_bar_w} um x {self.r_bar_l} um in "
+                                              f"series: R = {self.r_ohm / 1e3:.1f} kOhm"),
+            ("detection capacitor MCT", f"{n} gate", f"{self.cap_nf} fingers of {self.cap_w} um x {self.cap_l} um: "
+                                                     f"C = {self.c_farad * 1e12:.2f} pF"),
+            ("detection time constant", "", f"tau_det = R C = {self.tau * 1e9:.0f} ns"),
+            ("clamp driver MPI / MNI", f"{p} / {n}", f"W = {self.inv_p_nf * self.inv_p_wf:.0f} / "
+                                                     f"{self.inv_n_nf * self.inv_n_wf:.0f} um, L = {self.clamp_l} um"),
+            ("timer Tp1 (MPT)", p, f"W = {self.tp1_w} um, L = {self.tp1_l} um, gate grounded"),
+            ("Miller capacitor C (MCM)", f"{p} gate", f"{self.cm_nf} fingers of {self.cm_w} um x {self.cm_l} um: "
+                                                      f"C = {self.cm_farad * 1e12:.2f} pF"),
+            ("on-time estimate", "", f"T_on ~ C (vdd_nom / 2) / I_Tp1 = {self.t_on_estimate * 1e6:.2f} us "
+                                     f"(measured: the datasheet's turn-off gate time)"),
+            ("latch and timer logic", f"{p} / {n}", f"W (um): {logic}; L = 1, 2 or 4 x {self.clamp_l} um "
+                                                     f"(fidrail/sizing/tso_clamp.py LOGIC)"),
+        ]
 
 
 def size(vclass: str) -> TsoClampSizing:

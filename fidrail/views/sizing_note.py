@@ -1,23 +1,28 @@
-"""The sizing note of an RC clamp: the method (from fidrail.sizing.rc_clamp) and its numbers."""
+"""The sizing note of a clamp cell: the method (the docstring of its sizing module, after
+"Method (also written into the cell's sizing note):") and its numbers (the sizing's
+kit_figures() and table()), with the clamp's ESD current-rule check."""
 from __future__ import annotations
 
 from pathlib import Path
+from types import ModuleType
 
 from fidrail.frame.template import write_atomic
 from fidrail.layout import rules
 from fidrail.layout.toolkit import width_needed
-from fidrail.sizing import model, rc_clamp
+from fidrail.sizing import model
 
 
-def note_text(cell: str, vclass: str, width: float, height: float, strap_w: float) -> str:
-    s = rc_clamp.size(vclass)
+def note_text(cell: str, vclass: str, width: float, height: float, strap_w: float, sizing: ModuleType) -> str:
+    s = sizing.size(vclass)
     vc = model.voltage_class(vclass)
     esd = rules.esd_current()
     straps = s.clamp_rows * s.clamp_nf // 2
     need = width_needed(vc["i_stress"], "Metal2")
     have = straps * strap_w
     verdict = "meets" if have >= need else "does NOT meet"
-    method = rc_clamp.__doc__.split("Method (also written into the cell's sizing note):")[1].strip()
+    figures = "\n".join(f"| {f} | {v} |" for f, v in s.kit_figures(vc))
+    rows = "\n".join(f"| {e} | {d} | {z} |".replace("|  |", "| |") for e, d, z in s.table(vc))
+    method = sizing.__doc__.split("Method (also written into the cell's sizing note):")[1].strip()
     return f"""# {cell}: sizing note
 
 Voltage class **{vclass}**: {vc['description']}; nominal {vc['vdd_nom']} V, stress current
@@ -30,17 +35,12 @@ Voltage class **{vclass}**: {vc['description']}; nominal {vc['vdd_nom']} V, stre
 ## Kit-model figures (tt, 27 C, ngspice 45)
 | figure | value |
 |---|---|
-| clamp channel current at Vgs = Vds = {vc['v_design']} V | {s.i_on_a_per_um * 1e3:.3f} mA/um |
-| gate capacitance at {vc['vdd_nom']} V | {s.cox_f_per_um2 * 1e15:.2f} fF/um^2 |
+{figures}
 
 ## Result
 | element | device | size |
 |---|---|---|
-| clamp MNC | {vc['devices']['nmos']} | W = {s.clamp_w:.1f} um (L = {s.clamp_l} um), {s.clamp_rows * s.clamp_nf} fingers of {s.clamp_wf} um |
-| trigger resistor RT | rppd | {s.r_bars} bars of {s.r_bar_w} um x {s.r_bar_l} um in series: R = {s.r_ohm / 1e3:.1f} kOhm |
-| trigger capacitor MCT | {vc['devices']['nmos']} gate | {s.cap_nf} fingers of {s.cap_w} um x {s.cap_l} um: C = {s.c_farad * 1e12:.2f} pF |
-| time constant | | tau = R C = {s.tau * 1e6:.3f} us |
-| inverter MPI / MNI | {vc['devices']['pmos']} / {vc['devices']['nmos']} | W = {s.inv_p_nf * s.inv_p_wf:.0f} / {s.inv_n_nf * s.inv_n_wf:.0f} um, L = {s.clamp_l} um |
+{rows}
 | cell | | {width:.1f} um x {height:.1f} um = {width * height:.0f} um^2 |
 
 ## ESD current rule (fidrail/layout/esd_current.yaml)

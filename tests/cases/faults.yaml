@@ -3,15 +3,16 @@
 # test time, so the faults follow the provisional sizes as they change. Every edit must match
 # exactly `count` lines; if the schematic's card names change, the test says so instead of
 # silently testing an unfaulted netlist.
+# Every cell names its trigger resistor RT and its clamp-gate inverter MPI/MNI (gate input first
+# after the drain), so one list covers every schematic.
 rt_short:
   description: trigger resistor RT shorted (1 mOhm plain resistor in its place)
   must_fail: pulse          # the clamp never fires: the rail runs far above v_max
   edits:
     - {match: '^RT\s+(\S+)\s+(\S+)\s.*$', replace: 'RT \1 \2 1m', count: 1}
 no_inverter:
-  description: inverter removed (one inverter stage), clamp gate tied straight to rc
-  must_fail: leakage        # rc sits at the rail at DC, so the clamp is on
+  description: clamp-gate inverter MPI/MNI removed (one inverter stage less), clamp gate tied straight to its input
+  must_fail: leakage        # the input (rc, or the latch node x of the timed clamp) sits at the rail at DC: clamp on
   edits:
-    - {match: '^MPI\s.*$', replace: null, count: 1}
+    - {match: '^MPI\s+\S+\s+(\S+)\s.*$', replace: 'RTIE gate \1 1m', count: 1}
     - {match: '^MNI\s.*$', replace: null, count: 1}
-    - {match: '^(\.ENDS.*)$', replace: "RTIE gate rc 1m\n\\1", count: 1}
