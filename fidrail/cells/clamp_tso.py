@@ -66,9 +66,19 @@ def devices(s: TsoClampSizing) -> dict[str, Device]:
     return devs
 
 
+# Damaged copies for the tests that prove the checks catch them (each must fail LVS).
+FAULTS = {
+    "ring_tie_open": "the Metal1 bridge from MNK's ptap ring to MNE's (its only tie to ground) left out",
+    "contact_removed": "the Via1 between the clamp-gate track and the clamp body's gate spine removed",
+    "node_cut": "the rc spine cut between the detection RC and the trigger inverter",
+    "nets_crossed": "MNI's gate and drain swapped onto the clamp-gate and latch nets (inverter crossed)",
+}
+
+
 def build(vclass: str, out_dir: Path | None = None, fault: str | None = None) -> Path:
-    if fault is not None:
-        raise kit.FidrailError(f"{fault}: the damaged copies are drawn for the RC clamp only")
+    """Draw the cell; with `fault`, a damaged copy for the tests that prove the checks catch it."""
+    if fault is not None and fault not in FAULTS:
+        raise kit.FidrailError(f"unknown fault '{fault}' (known: {', '.join(FAULTS)})")
     name = f"fidrail_clamp_tso_{vclass}"
     s = size(vclass)
     frame = template.load()
@@ -77,19 +87,23 @@ def build(vclass: str, out_dir: Path | None = None, fault: str | None = None) ->
     gds = magic_gen.build(devs.values())
     b = CellBuilder(name)
     body = clamp_body.draw(b, frame, width, vclass, devs["MNC"], gds[devs["MNC"]])
-    _trigger(b, body, s, devs, gds)
-    out = (out_dir or kit.BUILD / "cells" / name) / f"{name}.gds"
+    _trigger(b, body, s, devs, gds, fault)
+    default = kit.BUILD / ("cells" if fault is None else f"faults/{fault}") / name
+    out = (out_dir or default) / f"{name}.gds"
     return b.write(out)
 
 
-def _trigger(b: CellBuilder, body: clamp_body.ClampBody, s: TsoClampSizing, devs, gds) -> None:
+def _trigger(b: CellBuilder, body: clamp_body.ClampBody, s: TsoClampSizing, devs, gds, fault=None) -> None:
     net = {"rail": body.rail, "ground": body.ground}
     # the lowest channel's tracks (Metal1, no Activ) may run under free.y0, over the pad pin
     rows = Rows(b, body.wiring, body.free, spines={body.rail: body.rail_x, body.ground: body.gnd_x},
-                floor=body.pad_pin.y1 + 0.4)
+                floor=body.pad_pin.y1 + 0.4, open_bridges=fault == "ring_tie_open",
+                cut_spine="rc" if fault == "node_cut" else None)
     for row in ROWS[s.vclass]:
         blocks = []
         for dev, *terms in row:
+            if dev == "MNI" and fault == "nets_crossed":
+                terms = [terms[0], terms[2], terms[1]]
             n = [net.get(t, t) for t in terms]
             if dev == "RT":
                 blocks.append(Res(dev, devs[dev], gds[devs[dev]], s.r_bars, a=n[0], b=n[1], ring=n[2]))
@@ -108,7 +122,7 @@ def _trigger(b: CellBuilder, body: clamp_body.ClampBody, s: TsoClampSizing, devs
     sp = rows.net_spines["gate"]
     w = body.wiring
     w.m2(Box(sp.x0, sp.y1, sp.x1, y + 0.3))
-    w.track(y, sp.cx, body.gate_x)
+    w.track(y, body.gate_x, sp.cx, via0=fault != "contact_removed")
     body.gate_spine(y - 0.3)
     # Name the two nets the benches probe, so that an extracted netlist keeps them (the kit LVS
     # reads Metal2 text as net names; the CDL uses the same names).

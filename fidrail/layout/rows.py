@@ -76,6 +76,10 @@ class Rows:
     region: Box
     spines: dict[str, float]
     floor: float | None = None   # the lowest channel may start here, below region (no Activ in it)
+    # damaged copies for the tests that prove LVS catches them: ring bridges left out; one net
+    # spine cut (1 um gap half way up)
+    open_bridges: bool = False
+    cut_spine: str | None = None
     rows: list[list] = field(default_factory=list)
     placed: dict[str, MosBlock | ResistorBlock] = field(default_factory=dict)
     _pins: list[list[_Pin]] = field(default_factory=list)     # per channel (0 = under row 0)
@@ -118,7 +122,8 @@ class Rows:
                         left = self.placed[row[row.index(blk) - 1].name] if row.index(blk) else None
                         if not isinstance(left, MosBlock) or left.ring.y0 != m.ring.y0:
                             raise kit.FidrailError(f"{blk.name}: an untied ring needs a MOS block on its left")
-                        self.b.rect("Metal1", Box(left.ring.x1 - 0.8, m.ring.y0, m.ring.x0 + 0.8, m.ring.y0 + 0.8))
+                        if not self.open_bridges:
+                            self.b.rect("Metal1", Box(left.ring.x1 - 0.8, m.ring.y0, m.ring.x0 + 0.8, m.ring.y0 + 0.8))
                     self.placed[blk.name] = m
                     col = m.ring.x0 - 1.0
                     self.w.m2(Box(col - STUB_W / 2, m.gate.y0, m.gate.x1, m.gate.y1))
@@ -169,7 +174,14 @@ class Rows:
                     reach.setdefault(n, []).append(track_y[n])
         for n, x in self._spine_x.items():
             ys = reach[n]
-            self.net_spines[n] = self.w.m2(Box(x - STUB_W / 2, min(ys) - 0.3, x + STUB_W / 2, max(ys) + 0.3))
+            sp = Box(x - STUB_W / 2, min(ys) - 0.3, x + STUB_W / 2, max(ys) + 0.3)
+            self.net_spines[n] = sp
+            if n == self.cut_spine:
+                cut = (min(ys) + max(ys)) / 2 if len(ys) > 1 else sp.y1
+                for lo, hi in ((sp.y0, cut - 0.5), (cut + 0.5, sp.y1)):
+                    self.w.m2(Box(sp.x0, lo, sp.x1, hi))
+            else:
+                self.w.m2(sp)
             for y in ys:
                 self.w.via(x, y)
         return {n: (min(ys), max(ys)) for n, ys in reach.items() if n in self.spines}
