@@ -100,8 +100,10 @@ def test_cli_malformed_netlist(tmp_path, capsys):
 
 # Measured failures of the present sizing, kept visible as strict xfails (an XPASS fails the run, so
 # an entry goes the day its check passes). The re-sized clamps (lv 1752 um, hv 1806 um as of the
-# CDLs of 16 Dec) pass the three pulse entries this list held (lv tt 1.43 V, lv ss 1.76 V <= 2.0 V;
-# hv ss 4.62 V <= 5.3 V), so they are gone. Empty: every check below must pass.
+# CDLs of 16 Dec) passed the three pulse entries this list held (lv tt 1.43 V, lv ss 1.76 V <= 2.0 V;
+# hv ss 4.62 V <= 5.3 V). lv then failed ss leakage/turn-off (1.5 uA); its clamp of 6 rows x 60
+# fingers x 5 um (1800 um) and 200 kOhm / 5 pF trigger give 0.74 uA at ss, 125 C (1.80 V ss pulse).
+# Empty: every check below must pass.
 KNOWN_FAILURES: dict[tuple[str, str, str], str] = {}
 
 

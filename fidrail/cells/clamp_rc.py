@@ -59,7 +59,7 @@ def build(vclass: str, out_dir: Path | None = None, fault: str | None = None) ->
     devs = devices(s)
     gds = magic_gen.build(devs.values())
     b = CellBuilder(name)
-    body = clamp_body.draw(b, frame, width, vclass, devs["MNC"], gds[devs["MNC"]])
+    body = clamp_body.draw(b, frame, width, vclass, devs["MNC"], gds[devs["MNC"]], rows=s.clamp_rows)
     _trigger(b, body, s, devs, gds, fault)
     default = kit.BUILD / ("cells" if fault is None else f"faults/{fault}") / name
     out = (out_dir or default) / f"{name}.gds"

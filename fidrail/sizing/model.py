@@ -26,49 +26,81 @@ def voltage_class(name: str) -> dict:
     return data[name]
 
 
-# The clamp current is taken at the slow corner, hot (mos_ss, 125 C), where the clamp is
-# weakest; the trigger capacitance at typical (it sets tau, whose spread the benches cover).
+# Standby and stress figures are taken at the slow corner, hot (mos_ss, 125 C): the clamp is
+# weakest there and the standby leakage bench fails there first (the leakage limit holds at
+# every corner); the trigger capacitance at typical (it sets tau, whose spread the benches cover).
+# The clamp NMOS is measured at the finger width it will be drawn with: its off-current per um
+# falls strongly with narrower fingers in the kit models (narrow-width effect) while its on-current
+# per um barely changes.
 _DECK = """* unit-device figures for the Fidrail sizing model
 .lib cornerMOSlv.lib mos_{corner}
 .lib cornerMOShv.lib mos_{corner}
 .temp {temp}
-Vd d 0 {v_design}
-XMC d d 0 0 {nmos} w=10u l={l_min}u ng=1
-Vg g 0 dc {vdd_nom} ac 1
-XCAP 0 g 0 0 {nmos} w=10u l=10u ng=1
+* clamp finger on at Vgs = Vds = v_design, and off at Vgs = 0, Vds = vdd_nom
+Von on 0 {v_design}
+XON on on 0 0 {nmos} w={wf}u l={l_min}u ng=1
+Voff off 0 {vdd_nom}
+XOFF off 0 0 0 {nmos} w={wf}u l={l_min}u ng=1
+* MOS capacitor (gate at vdd_nom): capacitance and gate tunnelling
+Vcap cap 0 dc {vdd_nom} ac 1
+XCAP 0 cap 0 0 {nmos} w=10u l=10u ng=1
+* inverter PMOS off (Vgs = 0, Vds = vdd_nom)
+Vpoff poff 0 {vdd_nom}
+XPOFF 0 poff poff poff {pmos} w=10u l={l_min}u ng=1
 .control
 {analysis}
 .endc
 .end
 """
-_ION = "op\nprint -i(Vd)"
-_COX = "ac lin 1 1e6 1e6\nprint imag(i(Vg))"
+_OP = "op\nprint -i(Von)\nprint -i(Voff)\nprint -i(Vcap)\nprint -i(Vpoff)"
+_COX = "ac lin 1 1e6 1e6\nprint imag(i(Vcap))"
 
 
-def unit_figures(vclass: str) -> dict:
-    """Clamp channel current per um of width at Vgs = Vds = v_design (mos_ss, 125 C), and gate
-    capacitance per um^2 at vdd_nom (the MOS trigger capacitor's bias; mos_tt, 27 C)."""
+def _ngspice(out: Path, tag: str, deck_text: str) -> str:
+    deck = out / f"unit_{tag}.sp"
+    deck.write_text(deck_text)
+    proc = kit.run(kit.ngspice_cmd(deck), cwd=out, env=kit.spice_env(), log=out / f"unit_{tag}.log", timeout=120)
+    return proc.stdout
+
+
+def _values(text: str, names: list[str], where: Path) -> list[float]:
+    vals = []
+    for name in names:
+        m = re.search(rf"^{re.escape(name)} = ([-+0-9.eE]+)\s*$", text, re.M | re.I)
+        if not m:
+            raise kit.FidrailError(f"ngspice gave no {name}; see {where}")
+        vals.append(float(m.group(1)))
+    return vals
+
+
+def unit_figures(vclass: str, finger_w: float = 10.0) -> dict:
+    """Per um of width of a clamp finger `finger_w` um wide (mos_ss, 125 C): channel current at
+    Vgs = Vds = v_design, off-current at Vds = vdd_nom; per um of inverter PMOS width: its
+    off-current (mos_ss, 125 C); per um^2 of MOS capacitor gate at vdd_nom: its capacitance
+    (mos_tt, 27 C) and its gate tunnelling current (mos_ss, 125 C)."""
     vc = voltage_class(vclass)
     out = kit.BUILD / "sizing" / vclass
-    key = f"vd{vc['v_design']}_vn{vc['vdd_nom']}_{vc['devices']['nmos']}"
+    wf = round(finger_w, 3)
+    key = f"vd{vc['v_design']}_vn{vc['vdd_nom']}_{vc['devices']['nmos']}_wf{wf}"
     cache = out / f"unit_figures_{key}.json"
     if cache.exists():
         return json.loads(cache.read_text())
     out.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.spiceinit(), out / ".spiceinit")
-    vals = []
-    for tag, corner, temp, analysis in (("ion", "ss", 125, _ION), ("cox", "tt", 27, _COX)):
-        deck = out / f"unit_{tag}.sp"
-        deck.write_text(_DECK.format(corner=corner, temp=temp, analysis=analysis, v_design=vc["v_design"],
-                                     vdd_nom=vc["vdd_nom"], nmos=vc["devices"]["nmos"],
-                                     l_min=vc["devices"]["l_min_um"]))
-        proc = kit.run(kit.ngspice_cmd(deck), cwd=out, env=kit.spice_env(), log=out / f"unit_{tag}.log", timeout=120)
-        found = re.findall(r"^\S*i\(v\w+\)\)? = ([-+0-9.eE]+)\s*$", proc.stdout, re.M)
-        if not found:
-            raise kit.FidrailError(f"ngspice gave no {tag} figure for class {vclass}; see {out}/unit_{tag}.log")
-        vals.append(float(found[0]))
-    figures = {"i_on_a_per_um": vals[0] / 10.0,
-               "cox_f_per_um2": abs(vals[1]) / (2 * math.pi * 1e6) / 100.0}
+    fill = dict(v_design=vc["v_design"], vdd_nom=vc["vdd_nom"], nmos=vc["devices"]["nmos"],
+                pmos=vc["devices"]["pmos"], l_min=vc["devices"]["l_min_um"], wf=wf)
+    tag = f"op_wf{wf}"
+    i_on, i_off, i_gate, i_poff = _values(
+        _ngspice(out, tag, _DECK.format(corner="ss", temp=125, analysis=_OP, **fill)),
+        ["-i(von)", "-i(voff)", "-i(vcap)", "-i(vpoff)"], out / f"unit_{tag}.log")
+    (c_imag,) = _values(_ngspice(out, "cox", _DECK.format(corner="tt", temp=27, analysis=_COX, **fill)),
+                        ["imag(i(vcap))"], out / "unit_cox.log")
+    figures = {"finger_w_um": wf,
+               "i_on_a_per_um": i_on / wf,
+               "i_off_a_per_um": i_off / wf,
+               "i_off_p_a_per_um": i_poff / 10.0,
+               "cox_f_per_um2": abs(c_imag) / (2 * math.pi * 1e6) / 100.0,
+               "i_gate_a_per_um2": i_gate / 100.0}
     cache.write_text(json.dumps(figures, indent=1))
     return figures
 

@@ -5,11 +5,19 @@ Method (also written into the cell's sizing note):
     the rail, i.e. after ~0.7*tau, so 0.7*tau must outlast the HBM event (decay ~150 ns: three
     decay constants ~450 ns) -> tau >= 0.65 us; and tau must stay well under the supply ramps the
     clamp must ignore (>= 10 us in the voltage class) -> tau = 1 us.
-  * R: 8 rppd bars of w = 1 um, l = 48 um (one bar per 48 um of cell height budget) ~ 100 kOhm;
-    C = tau/R from the kit model's gate capacitance per um^2 at nominal VDD (MOS capacitor).
+  * R: rppd bars of w = 1 um, l = 48 um in series, 100 kOhm per 8 bars; C = tau/R from the kit
+    model's gate capacitance per um^2 at nominal VDD (MOS capacitor).  A thin-oxide capacitor
+    tunnels (lv: 0.2 nA/um^2 at 1.2 V, mos_ss 125 C: 0.16 uA for 10 pF), so lv takes 16 bars
+    (200 kOhm) and half the capacitor; the thick-oxide hv capacitor does not tunnel: 8 bars.
   * Clamp width W = i_stress / I_on(V_design), I_on from the kit model at its slow corner
-    (mos_ss, 125 C, Vgs = Vds = V_design = 0.9 * the class's maximum rail voltage), split into
-    fingers whose Metal2 straps carry i_stress under the ESD current rule.
+    (mos_ss, 125 C, Vgs = Vds = V_design = 0.9 * the class's maximum rail voltage), measured at
+    the finger width drawn.  The fingers sit in rows of a fixed count (as many as the cell width
+    takes, so that the source and drain straps, one per column shared by every row, carry
+    i_stress under the ESD current rule).  Rows and finger width: the fewest rows whose
+    standby leakage at mos_ss 125 C (clamp off-current at that finger width -- it falls with
+    narrower fingers, the on-current per um barely does -- plus the capacitor's gate tunnelling
+    and the inverter PMOS's off-current) stays within LEAK_BUDGET of the class's leakage limit;
+    the rest of the limit is left to what the model does not count (junctions, wells).
   * Inverter: PMOS W_p = 5 % of the clamp width (turns the clamp gate on in well under 1 ns
     with the kit's PMOS), NMOS W_n = W_p/4 (low switching threshold: a slowly rising RC node
     releases the clamp early).
@@ -19,10 +27,14 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, asdict
 
+from fidrail import kit
 from fidrail.sizing import model
 
 TAU = 1e-6
-R_BARS, R_BAR_L, R_BAR_W = 8, 48.0, 1.0
+R_BAR_L, R_BAR_W = 48.0, 1.0
+R_BARS = {"lv": 16, "hv": 8}
+LEAK_BUDGET = 0.75          # share of i_leak_max the counted leakage may take (mos_ss, 125 C)
+MAX_ROWS = 12
 
 
 @dataclass(frozen=True)
@@ -42,8 +54,11 @@ class RcClampSizing:
     inv_p_wf: float
     inv_n_nf: int
     inv_n_wf: float
-    i_on_a_per_um: float
+    i_on_a_per_um: float   # at clamp_wf, mos_ss 125 C
+    i_off_a_per_um: float  # at clamp_wf, mos_ss 125 C
     cox_f_per_um2: float
+    i_gate_a_per_um2: float
+    i_leak_est: float      # A, standby leakage the model counts (mos_ss, 125 C)
 
     @property
     def clamp_w(self) -> float:
@@ -67,28 +82,49 @@ class RcClampSizing:
         return d
 
 
-# Layout choices per class: one row of clamp fingers, as many as the cell width takes
-# (finger pitch 1.19 um lv in 80 um, 1.51 um hv in 100 um), so that the source and drain
-# straps carry i_stress under the ESD current rule; capacitor fingers shaped to sit beside RT.
-ROWS = {"lv": (1, 60), "hv": (1, 60)}
+# Fingers per clamp row: as many as the cell width takes (finger pitch 1.19 um lv in 80 um,
+# 1.51 um hv in 100 um); the capacitor's fingers are shaped to sit beside RT.
+FINGERS = {"lv": 60, "hv": 60}
 CAP_FINGERS_W = {"lv": (4, 20.0), "hv": (3, 40.0)}
+
+
+def _ceil(v: float, step: float) -> float:
+    return round(math.ceil(v / step - 1e-9) * step, 3)
+
+
+def _finger_w(vclass: str, rows: int, nf: int) -> tuple[float, dict]:
+    """Narrowest finger width (0.1 um steps) whose rows carry i_stress, with the unit figures
+    measured at that width (the on-current per um depends on it, weakly)."""
+    i_stress = model.voltage_class(vclass)["i_stress"]
+    wf = _ceil(i_stress / model.unit_figures(vclass)["i_on_a_per_um"] / (rows * nf), 0.1)
+    for _ in range(5):
+        unit = model.unit_figures(vclass, wf)
+        need = _ceil(i_stress / unit["i_on_a_per_um"] / (rows * nf), 0.1)
+        if need <= wf:
+            return wf, unit
+        wf = need
+    raise kit.FidrailError(f"{vclass}: clamp finger width does not settle ({wf} um)")
 
 
 def size(vclass: str) -> RcClampSizing:
     vc = model.voltage_class(vclass)
-    unit = model.unit_figures(vclass)
     l_min = vc["devices"]["l_min_um"]
-    w_clamp = vc["i_stress"] / unit["i_on_a_per_um"]
-    rows, nf = ROWS[vclass]
-    wf = math.ceil(w_clamp / (rows * nf) / 0.1) * 0.1
-    r = R_BARS * model.rppd_resistance(R_BAR_L, R_BAR_W)
-    c = TAU / r
+    nf = FINGERS[vclass]
+    r = R_BARS[vclass] * model.rppd_resistance(R_BAR_L, R_BAR_W)
     cap_nf, cap_w = CAP_FINGERS_W[vclass]
-    cap_l = math.ceil(c / unit["cox_f_per_um2"] / (cap_nf * cap_w) / 0.1) * 0.1
-    w_p = 0.05 * rows * nf * wf
     p_nf = 8
-    p_wf = math.ceil(w_p / p_nf / 0.5) * 0.5
-    n_nf, n_wf = 2, math.ceil(p_nf * p_wf / 4 / 2 / 0.5) * 0.5
-    return RcClampSizing(vclass, rows, nf, round(wf, 3), l_min, R_BARS, R_BAR_L, R_BAR_W,
-                         cap_nf, cap_w, round(cap_l, 3), p_nf, p_wf, n_nf, n_wf,
-                         unit["i_on_a_per_um"], unit["cox_f_per_um2"])
+    for rows in range(1, MAX_ROWS + 1):
+        wf, unit = _finger_w(vclass, rows, nf)
+        cap_l = _ceil(TAU / r / unit["cox_f_per_um2"] / (cap_nf * cap_w), 0.1)
+        p_wf = _ceil(0.05 * rows * nf * wf / p_nf, 0.5)
+        leak = (rows * nf * wf * unit["i_off_a_per_um"] + cap_nf * cap_w * cap_l * unit["i_gate_a_per_um2"]
+                + p_nf * p_wf * unit["i_off_p_a_per_um"])
+        if leak <= LEAK_BUDGET * vc["i_leak_max"]:
+            break
+    else:
+        raise kit.FidrailError(f"{vclass}: no clamp of <= {MAX_ROWS} rows meets the leakage budget")
+    n_nf, n_wf = 2, _ceil(p_nf * p_wf / 4 / 2, 0.5)
+    return RcClampSizing(vclass, rows, nf, wf, l_min, R_BARS[vclass], R_BAR_L, R_BAR_W,
+                         cap_nf, cap_w, cap_l, p_nf, p_wf, n_nf, n_wf,
+                         unit["i_on_a_per_um"], unit["i_off_a_per_um"], unit["cox_f_per_um2"],
+                         unit["i_gate_a_per_um2"], leak)

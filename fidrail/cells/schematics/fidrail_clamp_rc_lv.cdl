@@ -6,16 +6,16 @@
 * sub! is the substrate, nw the inverter PMOS's n-well.  Tap devices (ptap1/ntap1) are the
 * guard rings: A and P are the ring areas and perimeters (all ptap rings in parallel).
 .SUBCKT fidrail_clamp_rc_lv iovdd iovss vdd vss
-* trigger resistor, 8 bars of 1 um x 48 um in series: 100.4 kOhm
-RT vdd rc sub! rppd w=1u l=384u
-* trigger capacitor, 4 fingers of 20 um x 9.9 um thin-oxide gate: 10.0 pF at 1.2 V
-MCT vss rc vss sub! sg13_lv_nmos w=80u l=9.9u ng=4
+* trigger resistor, 16 bars of 1 um x 48 um in series: 200.8 kOhm
+RT vdd rc sub! rppd w=1u l=768u
+* trigger capacitor, 4 fingers of 20 um x 5.0 um thin-oxide gate: 5.07 pF at 1.2 V
+MCT vss rc vss sub! sg13_lv_nmos w=80u l=5u ng=4
 * inverter driving the clamp gate
-MPI gate rc vdd nw sg13_lv_pmos w=88u l=0.13u ng=8
-MNI gate rc vss sub! sg13_lv_nmos w=22u l=0.13u ng=2
-* clamp: 60 fingers of 29.2 um
-MNC vdd gate vss sub! sg13_lv_nmos w=1752u l=0.13u ng=60
+MPI gate rc vdd nw sg13_lv_pmos w=92u l=0.13u ng=8
+MNI gate rc vss sub! sg13_lv_nmos w=23u l=0.13u ng=2
+* clamp: 6 rows of 60 fingers of 5.0 um
+MNC vdd gate vss sub! sg13_lv_nmos w=1800u l=0.13u ng=360
 * guard rings
-RN vdd nw ntap1 A=39.68p P=99.2u
-RP vss sub! ptap1 A=422.208p P=1055.52u
+RN vdd nw ntap1 A=40.48p P=101.2u
+RP vss sub! ptap1 A=422.048p P=1055.12u
 .ENDS

@@ -37,7 +37,7 @@ an unknown cell name stops with a one-line error.
 | `fidrail/kit.py` | the one place that knows kit paths and tool command lines |
 | `fidrail/frame/` | measures the pad frame from the kit's LEF; the template every cell obeys |
 | `fidrail/devices/` | Magic's sg13g2 device generators driven in batch, cached per parameter set |
-| `fidrail/layout/` | the klayout.db toolkit: via arrays by rule, tap rings marked for LVS, the pad frame, ESD current rule |
+| `fidrail/layout/` | the klayout.db toolkit: via arrays by rule, tap rings marked for LVS, wiring (spines, tracks), the rppd series resistor, the pad frame, the shared clamp body (frame + clamp rows + straps + spines, `clamp_body.py`), ESD current rule |
 | `fidrail/sizing/` | voltage classes and the sizing model (unit figures from the kit models) |
 | `fidrail/cells/` | one generator per topology, the hand-written CDL schematics, the cell registry |
 | `fidrail/views/` | LEF, Liberty, sizing note |
