@@ -84,8 +84,11 @@ class TsoClampSizing:
     tp1_l: float
     i_tp1: float             # A, tt 27 C
     vdd_nom: float
-    i_on_a_per_um: float
+    i_on_a_per_um: float     # the clamp's unit figures (rc_clamp's, at its finger width)
+    i_off_a_per_um: float
     cox_f_per_um2: float
+    i_gate_a_per_um2: float
+    i_leak_est: float        # A, standby leakage the model counts (mos_ss, 125 C)
 
     @property
     def clamp_w(self) -> float:
@@ -117,17 +120,17 @@ class TsoClampSizing:
                  cm_farad=self.cm_farad, t_on_estimate=self.t_on_estimate)
         return d
 
-    def kit_figures(self, vc: dict) -> list[tuple[str, str]]:
-        return model.kit_figure_rows(vc, self.i_on_a_per_um, self.cox_f_per_um2) + [
+    def kit_figures(self, vc: dict) -> list[tuple[str, str, str]]:
+        return model.kit_figure_rows(vc, self) + [
             (f"Tp1 ({self.tp1_w} um x {self.tp1_l} um) current at Vsg = {self.vdd_nom} V, "
-             f"Vsd = {self.vdd_nom / 2} V", f"{self.i_tp1 * 1e6:.3f} uA")]
+             f"Vsd = {self.vdd_nom / 2} V", "mos_tt, 27 C", f"{self.i_tp1 * 1e6:.3f} uA")]
 
     def table(self, vc: dict) -> list[tuple[str, str, str]]:
         """The sizing note's result rows: (element, device, size)."""
         n, p = vc["devices"]["nmos"], vc["devices"]["pmos"]
         logic = ", ".join(f"{k} {w:g}" for k, (w, _, _) in LOGIC.items())
         return [
-            model.clamp_row(vc, self.clamp_rows * self.clamp_nf, self.clamp_wf, self.clamp_l),
+            model.clamp_row(vc, self),
             ("detection resistor RT", "rppd", f"{self.r_bars} bars of {self.r_bar_w} um x {self.r_bar_l} um in "
                                               f"series: R = {self.r_ohm / 1e3:.1f} kOhm"),
             ("detection capacitor MCT", f"{n} gate", f"{self.cap_nf} fingers of {self.cap_w} um x {self.cap_l} um: "
@@ -142,6 +145,8 @@ class TsoClampSizing:
                                      f"(measured: the datasheet's turn-off gate time)"),
             ("latch and timer logic", f"{p} / {n}", f"W (um): {logic}; L = 1, 2 or 4 x {self.clamp_l} um "
                                                      f"(fidrail/sizing/tso_clamp.py LOGIC)"),
+            ("standby leakage counted (clamp, both capacitors, driver PMOS)", "",
+             f"{self.i_leak_est * 1e6:.3f} uA at mos_ss, 125 C (limit {vc['i_leak_max'] * 1e6:.0f} uA)"),
         ]
 
 
@@ -156,8 +161,14 @@ def size(vclass: str) -> TsoClampSizing:
     i_tp1 = model.drain_current(vclass, "pmos", TP1_W, TP1_L, vdd, vdd / 2)
     cm = T_ON * i_tp1 / (vdd / 2)
     cm_l = math.ceil(cm / unit["cox_f_per_um2"] / (cm_nf * cm_w) / 0.1) * 0.1
+    # standby: clamp off-current, gate tunnelling of both MOS capacitors (each has its gate at a
+    # rail at DC), off-current of the clamp driver's PMOS (its gate is at the rail)
+    unit_wf = model.unit_figures(vclass, rc.clamp_wf)
+    leak = (rc.clamp_w * rc.i_off_a_per_um + rc.i_gate_a_per_um2 * (cap_nf * cap_w * cap_l + cm_nf * cm_w * cm_l)
+            + rc.inv_p_nf * rc.inv_p_wf * unit_wf["i_off_p_a_per_um"])
     return TsoClampSizing(vclass, rc.clamp_rows, rc.clamp_nf, rc.clamp_wf, rc.clamp_l,
                           rc.inv_p_nf, rc.inv_p_wf, rc.inv_n_nf, rc.inv_n_wf,
                           R_BARS, R_BAR_L, R_BAR_W, cap_nf, cap_w, round(cap_l, 3),
                           cm_nf, cm_w, round(cm_l, 3), TP1_W, TP1_L,
-                          i_tp1, vdd, unit["i_on_a_per_um"], unit["cox_f_per_um2"])
+                          i_tp1, vdd, rc.i_on_a_per_um, rc.i_off_a_per_um, unit["cox_f_per_um2"],
+                          rc.i_gate_a_per_um2, leak)

@@ -16,11 +16,11 @@ def note_text(cell: str, vclass: str, width: float, height: float, strap_w: floa
     s = sizing.size(vclass)
     vc = model.voltage_class(vclass)
     esd = rules.esd_current()
-    straps = s.clamp_rows * s.clamp_nf // 2
+    straps = s.clamp_nf // 2      # one strap per column, shared by every row
     need = width_needed(vc["i_stress"], "Metal2")
     have = straps * strap_w
     verdict = "meets" if have >= need else "does NOT meet"
-    figures = "\n".join(f"| {f} | {v} |" for f, v in s.kit_figures(vc))
+    figures = "\n".join(f"| {f} | {c} | {v} |" for f, c, v in s.kit_figures(vc))
     rows = "\n".join(f"| {e} | {d} | {z} |".replace("|  |", "| |") for e, d, z in s.table(vc))
     method = sizing.__doc__.split("Method (also written into the cell's sizing note):")[1].strip()
     return f"""# {cell}: sizing note
@@ -32,9 +32,9 @@ Voltage class **{vclass}**: {vc['description']}; nominal {vc['vdd_nom']} V, stre
 ## Method
 {method}
 
-## Kit-model figures (tt, 27 C, ngspice 45)
-| figure | value |
-|---|---|
+## Kit-model figures (ngspice 45)
+| figure | corner | value |
+|---|---|---|
 {figures}
 
 ## Result

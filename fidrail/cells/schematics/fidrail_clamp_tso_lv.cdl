@@ -20,8 +20,8 @@ MNK x gate k sub! sg13_lv_nmos w=2u l=0.13u ng=2
 MNE k en vss sub! sg13_lv_nmos w=2u l=0.13u ng=2
 MPK x gate vdd nw_mpk sg13_lv_pmos w=1u l=0.13u ng=2
 MPR x en vdd nw_mpr sg13_lv_pmos w=2u l=0.13u ng=2
-MPI gate x vdd nw_mpi sg13_lv_pmos w=88u l=0.13u ng=16
-MNI gate x vss sub! sg13_lv_nmos w=22u l=0.13u ng=4
+MPI gate x vdd nw_mpi sg13_lv_pmos w=92u l=0.13u ng=16
+MNI gate x vss sub! sg13_lv_nmos w=23u l=0.13u ng=4
 * timer (cut-off cell): C_M 1.62 pF, I_Tp1 0.48 uA, on-time estimate 2.0 us
 MNR ve trig vss sub! sg13_lv_nmos w=4u l=0.13u ng=2
 MPT ve vss vdd nw_mpt sg13_lv_pmos w=0.5u l=33u ng=1
@@ -33,18 +33,18 @@ MN3 enb vm vss sub! sg13_lv_nmos w=1u l=0.13u ng=2
 MP4 en enb vdd nw_mp4 sg13_lv_pmos w=2u l=0.13u ng=2
 MN4 en enb vss sub! sg13_lv_nmos w=1u l=0.13u ng=2
 MPH ve en vdd nw_mph sg13_lv_pmos w=1u l=0.52u ng=2
-* clamp: 60 fingers of 29.2 um
-MNC vdd gate vss sub! sg13_lv_nmos w=1752u l=0.13u ng=60
+* clamp: 360 fingers of 5 um
+MNC vdd gate vss sub! sg13_lv_nmos w=1800u l=0.13u ng=360
 * guard rings
 RN1 vdd nw_mp1 ntap1 A=15.52p P=38.8u
 RNK vdd nw_mpk ntap1 A=14.72p P=36.8u
 RNR vdd nw_mpr ntap1 A=15.52p P=38.8u
-RNI vdd nw_mpi ntap1 A=41.76p P=104.4u
+RNI vdd nw_mpi ntap1 A=42.16p P=105.4u
 RNT vdd nw_mpt ntap1 A=65.952p P=164.88u
 RN2 vdd nw_mp2 ntap1 A=20.736p P=51.84u
 RN3 vdd nw_mp3 ntap1 A=14.72p P=36.8u
 RN4 vdd nw_mp4 ntap1 A=15.52p P=38.8u
 RNH vdd nw_mph ntap1 A=15.968p P=39.92u
 RNCM vm nw_mcm ntap1 A=52.288p P=130.72u
-RP vss sub! ptap1 A=424.864p P=1062.16u
+RP vss sub! ptap1 A=430.064p P=1075.16u
 .ENDS
