@@ -133,3 +133,21 @@ def test_cli_one_line_errors(args, message, capsys):
     assert extracted.main(args) == 2
     err = capsys.readouterr().err.strip()
     assert err.startswith("error: ") and message in err and "\n" not in err and "Traceback" not in err
+
+
+@pytest.mark.parametrize("corner", [c for c in CORNERS if c in ("tt", "ss")])
+def test_liberty_leakage_matches_extracted(runs, corner):
+    """Gate 4 of the library: the committed Liberty of the corner states the standby leakage that the
+    DC-leakage bench gives on the Magic-extracted netlist of the freshly built layout, within 10 %."""
+    import re
+    from fidrail.views import liberty
+    top, ex, ext, _ = runs
+    klass = cells.load_classes()[cells.class_of(top, None, cells.load_classes())]
+    lib = liberty.LIBRARY / top / liberty.file_name(top, corner)
+    m = re.search(r"cell_leakage_power\s*:\s*([-+0-9.eE]+)\s*;", lib.read_text())
+    assert m, f"{lib}: no cell_leakage_power (run the datasheet step, then `make views`)"
+    p_lib = float(m[1]) * 1e-9                                  # leakage_power_unit 1nW
+    (leak,) = [r for r in ext if r.corner == corner and r.check == "leakage"]
+    p_sim = leak.figures["i_leak"] * klass["vdd_nom"]
+    assert abs(p_lib - p_sim) <= 0.10 * p_sim, (f"{top} {corner}: Liberty {p_lib * 1e9:.3f} nW, extracted "
+                                                f"{p_sim * 1e9:.3f} nW (> 10 % apart)")

@@ -26,9 +26,11 @@ def write_views(name: str, folder: Path, gds: Path | None = None) -> list[Path]:
     if not gds.exists():
         raise kit.FidrailError(f"{gds} missing: run `python3 -m fidrail.flow build --cells {name}` first")
     w, h = cell_box(gds, name)
-    leak = liberty.simulated_leakage(name, spec.vclass)
+    libs = [liberty.write_liberty(folder / liberty.file_name(name, corner), name, spec.vclass, w * h,
+                                  *liberty.simulated_leakage(name, spec.vclass, corner), corner=corner)
+            for corner in liberty.CORNERS]
     return [
         lef.write_lef(gds, name, spec.vclass, folder / f"{name}.lef"),
-        liberty.write_liberty(folder / f"{name}.lib", name, spec.vclass, w * h, *leak),
+        *libs,
         sizing_note.write_note(folder / "sizing.md", name, spec.vclass, w, h, STRAP_W),
     ]
