@@ -1,7 +1,11 @@
-"""The library flow: build cells, write their views, verify them, write the reports.
+"""The library flow: build cells, verify them, simulate them into datasheets, write their views.
 
   python3 -m fidrail.flow all [--cells NAME ...]      (what `make` runs)
-  python3 -m fidrail.flow build|views|verify [--cells NAME ...]
+  python3 -m fidrail.flow build|verify|report|views [--cells NAME ...]
+
+`all` runs the steps in that order: the datasheet step (fidrail.report: schematic, Magic and
+klayout-pex netlists on the four benches at tt, ss, ff) writes library/<cell>/leakage.json, which
+the Liberty views then carry.
 """
 from __future__ import annotations
 
@@ -68,7 +72,7 @@ def verify(names) -> list[dict]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Fidrail library flow")
-    ap.add_argument("step", choices=["all", "build", "views", "verify"])
+    ap.add_argument("step", choices=["all", "build", "verify", "report", "views"])
     ap.add_argument("--cells", nargs="*", default=list(registry.CELLS))
     args = ap.parse_args(argv)
     try:
@@ -77,13 +81,17 @@ def main(argv=None) -> int:
         kit.pdk_root()
         if args.step in ("all", "build"):
             build(args.cells)
-        if args.step in ("all", "views"):
-            views(args.cells)
         if args.step in ("all", "verify"):
             results = verify(args.cells)
             if any(r["drc"].markers or not r["lvs"].match for r in results):
                 log("verification FAILED (see reports/verification.md)")
                 return 1
+        if args.step in ("all", "report"):
+            from fidrail.report.__main__ import main as datasheets
+            if datasheets(["--cells", ",".join(args.cells)]) != 0:
+                return 2
+        if args.step in ("all", "views"):
+            views(args.cells)
     except kit.FidrailError as exc:
         print(f"fidrail: error: {exc}", file=sys.stderr)
         return 2

@@ -19,7 +19,7 @@ from pathlib import Path
 
 from fidrail import kit
 from fidrail.report import datasheet
-from fidrail.simulation import cells, extracted
+from fidrail.simulation import extracted
 from fidrail.simulation import run as runner
 
 LIBRARY = kit.REPO / "library"
