@@ -15,7 +15,6 @@ from pathlib import Path
 import pytest
 import yaml
 
-from fidrail import kit
 from fidrail.cells import registry
 from fidrail.simulation import benches, cells, netlist
 from fidrail.simulation import run as runner
