@@ -33,7 +33,9 @@ Method (also written into the cell's sizing note):
     the benches measure the real on-time (the turn-off check's gate-off time; the note gives
     both: the PMOS capacitor is partly depleted during the swing, and Tp1 leaves saturation).
   * Clamp MNC and its driver MPI/MNI: the RC clamp's (fidrail.sizing.rc_clamp: W from I_on at
-    mos_ss, 125 C, V_design; PMOS 5 % of W), so both cells follow any re-sizing of the clamp.
+    mos_ss, 125 C, V_design, in rows of fingers narrow enough for the leakage budget; PMOS 5 % of
+    W), so both cells follow any re-sizing of the clamp.  The standby leakage counted adds this
+    cell's second capacitor (MCM tunnels like MCT on thin oxide).
   * Latch and timer logic: small devices, two fingers each; the trigger NMOS MNT (6 um) twice
     the width of MPR and MPK that it overrides while `en` is still low; the keeper MNK/MNE 2 um;
     MP1/MN1 skewed low (NMOS twice the PMOS) so that a supply-noise step, which lifts the rail but
@@ -142,7 +144,7 @@ class TsoClampSizing:
             ("Miller capacitor C (MCM)", f"{p} gate", f"{self.cm_nf} fingers of {self.cm_w} um x {self.cm_l} um: "
                                                       f"C = {self.cm_farad * 1e12:.2f} pF"),
             ("on-time estimate", "", f"T_on ~ C (vdd_nom / 2) / I_Tp1 = {self.t_on_estimate * 1e6:.2f} us "
-                                     f"(measured: the datasheet's turn-off gate time)"),
+                                     f"(measured: turn-off check, gate below v_th)"),
             ("latch and timer logic", f"{p} / {n}", f"W (um): {logic}; L = 1, 2 or 4 x {self.clamp_l} um "
                                                      f"(fidrail/sizing/tso_clamp.py LOGIC)"),
             ("standby leakage counted (clamp, both capacitors, driver PMOS)", "",

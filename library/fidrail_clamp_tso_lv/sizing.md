@@ -37,7 +37,9 @@ Voltage class **lv**: 1.2 V core domain, sg13_lv devices, clamps vdd -> vss; nom
     the benches measure the real on-time (the turn-off check's gate-off time; the note gives
     both: the PMOS capacitor is partly depleted during the swing, and Tp1 leaves saturation).
   * Clamp MNC and its driver MPI/MNI: the RC clamp's (fidrail.sizing.rc_clamp: W from I_on at
-    mos_ss, 125 C, V_design; PMOS 5 % of W), so both cells follow any re-sizing of the clamp.
+    mos_ss, 125 C, V_design, in rows of fingers narrow enough for the leakage budget; PMOS 5 % of
+    W), so both cells follow any re-sizing of the clamp.  The standby leakage counted adds this
+    cell's second capacitor (MCM tunnels like MCT on thin oxide).
   * Latch and timer logic: small devices, two fingers each; the trigger NMOS MNT (6 um) twice
     the width of MPR and MPK that it overrides while `en` is still low; the keeper MNK/MNE 2 um;
     MP1/MN1 skewed low (NMOS twice the PMOS) so that a supply-noise step, which lifts the rail but
@@ -62,7 +64,7 @@ Voltage class **lv**: 1.2 V core domain, sg13_lv devices, clamps vdd -> vss; nom
 | clamp driver MPI / MNI | sg13_lv_pmos / sg13_lv_nmos | W = 92 / 23 um, L = 0.13 um |
 | timer Tp1 (MPT) | sg13_lv_pmos | W = 0.5 um, L = 33.0 um, gate grounded |
 | Miller capacitor C (MCM) | sg13_lv_pmos gate | 4 fingers of 10.0 um x 3.2 um: C = 1.62 pF |
-| on-time estimate | | T_on ~ C (vdd_nom / 2) / I_Tp1 = 2.03 us (measured: the datasheet's turn-off gate time) |
+| on-time estimate | | T_on ~ C (vdd_nom / 2) / I_Tp1 = 2.03 us (measured: turn-off check, gate below v_th) |
 | latch and timer logic | sg13_lv_pmos / sg13_lv_nmos | W (um): MP1 2, MN1 4, MNT 6, MNK 2, MNE 2, MPK 1, MPR 2, MNR 4, MP2 8, MN2 4, MP3 1, MN3 1, MP4 2, MN4 1, MPH 1; L = 1, 2 or 4 x 0.13 um (fidrail/sizing/tso_clamp.py LOGIC) |
 | standby leakage counted (clamp, both capacitors, driver PMOS) | | 0.704 uA at mos_ss, 125 C (limit 1 uA) |
 | cell | | 110.0 um x 180.0 um = 19800 um^2 |
