@@ -105,5 +105,66 @@ def unit_figures(vclass: str, finger_w: float = 10.0) -> dict:
     return figures
 
 
+_ID_DECK = """* one drain current for the Fidrail sizing model (source and bulk at 0 V)
+.lib cornerMOSlv.lib mos_{corner}
+.lib cornerMOShv.lib mos_{corner}
+.temp {temp}
+Vd d 0 {vd}
+Vg g 0 {vg}
+XM d g 0 0 {device} w={w}u l={l}u ng=1
+.control
+op
+print -i(Vd)
+.endc
+.end
+"""
+
+
+def drain_current(vclass: str, device: str, w: float, l: float, vgs: float, vds: float,
+                  corner: str = "tt", temp: float = 27) -> float:
+    """|I_D| of one kit device of the class ('nmos' or 'pmos') at the given bias (for a PMOS,
+    vgs and vds are magnitudes: both terminals below the source), by ngspice, cached."""
+    vc = voltage_class(vclass)
+    sign = -1.0 if device == "pmos" else 1.0
+    name = vc["devices"][device]
+    out = kit.BUILD / "sizing" / vclass
+    tag = f"id_{name}_w{w}_l{l}_vg{vgs}_vd{vds}_{corner}_{temp}"
+    cache = out / f"{tag}.json"
+    if cache.exists():
+        return json.loads(cache.read_text())["i_d"]
+    out.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.spiceinit(), out / ".spiceinit")
+    deck = out / f"{tag}.sp"
+    deck.write_text(_ID_DECK.format(corner=corner, temp=temp, vd=sign * vds, vg=sign * vgs,
+                                    device=name, w=w, l=l))
+    proc = kit.run(kit.ngspice_cmd(deck), cwd=out, env=kit.spice_env(), log=deck.with_suffix(".log"),
+                   timeout=120)
+    found = re.findall(r"^\S*i\(v\w+\)\)? = ([-+0-9.eE]+)\s*$", proc.stdout, re.M)
+    if not found:
+        raise kit.FidrailError(f"ngspice gave no drain current for {tag}; see {deck.with_suffix('.log')}")
+    i_d = abs(float(found[0]))
+    cache.write_text(json.dumps({"i_d": i_d}))
+    return i_d
+
+
 def rppd_resistance(l_um: float, w_um: float) -> float:
     return RPPD_OHM_PER_SQ * l_um / w_um + 2 * RPPD_HEAD_OHM_UM / w_um
+
+
+def kit_figure_rows(vc: dict, s) -> list[tuple[str, str, str]]:
+    """The clamp's unit figures (fields of a clamp sizing `s`) as rows of a sizing note:
+    (figure, corner, value)."""
+    return [
+        (f"clamp channel current at Vgs = Vds = {vc['v_design']} V, fingers of {s.clamp_wf} um", "mos_ss, 125 C",
+         f"{s.i_on_a_per_um * 1e3:.3f} mA/um"),
+        (f"clamp off-current at Vds = {vc['vdd_nom']} V, fingers of {s.clamp_wf} um", "mos_ss, 125 C",
+         f"{s.i_off_a_per_um * 1e9:.4f} nA/um"),
+        (f"gate capacitance at {vc['vdd_nom']} V", "mos_tt, 27 C", f"{s.cox_f_per_um2 * 1e15:.2f} fF/um^2"),
+        (f"gate tunnelling at {vc['vdd_nom']} V", "mos_ss, 125 C", f"{s.i_gate_a_per_um2 * 1e9:.4f} nA/um^2"),
+    ]
+
+
+def clamp_row(vc: dict, s) -> tuple[str, str, str]:
+    """The clamp NMOS of a clamp sizing `s` as a row of a sizing note."""
+    return ("clamp MNC", vc["devices"]["nmos"], f"W = {s.clamp_w:.1f} um (L = {s.clamp_l} um), {s.clamp_rows} row(s) "
+                                                f"of {s.clamp_nf} fingers of {s.clamp_wf} um")

@@ -32,5 +32,5 @@ def write_views(name: str, folder: Path, gds: Path | None = None) -> list[Path]:
     return [
         lef.write_lef(gds, name, spec.vclass, folder / f"{name}.lef"),
         *libs,
-        sizing_note.write_note(folder / "sizing.md", name, spec.vclass, w, h, STRAP_W),
+        sizing_note.write_note(folder / "sizing.md", name, spec.vclass, w, h, STRAP_W, spec.sizing),
     ]
