@@ -7,6 +7,10 @@ Checks (limits in fidrail/sizing/voltage_classes.yaml, network in hbm_network.ya
   staysoff  3  slow power-up ramp (gate < v_th, ramp current <= i_max), then a supply-noise step
                (gate < v_th)
   leakage   4  DC current at vdd_nom <= i_leak_max
+  ramplimit    (study figure, not a pass/fail check, not in the default set) the slowest power-up
+               ramp that makes the clamp fire (gate >= v_th or current > ramp i_max), by bisection
+With `samples`, prepare() renders each deck as a Monte Carlo loop (one mismatch draw per seed,
+setseed + reset per sample, results echoed after `FIDRAIL sample = k`; parse_samples splits them).
 The clamp current is the current into the cell's rail port (probe Vmeas): it carries the clamp
 device's terminal current (avalanche included) plus the small displacement current of the cell.
 Every figure comes from ngspice .meas results echoed as `FIDRAIL name = value`; nothing is read
@@ -16,6 +20,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -31,6 +36,7 @@ from fidrail.simulation.cells import CellSpec, load_classes
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 CHECKS = ("pulse", "turnoff", "staysoff", "leakage")
+STUDY_CHECKS = ("ramplimit",)
 
 # Corner bundles: MOS corner, resistor / capacitor corner, temperature. ss pairs with the high
 # (wcs) R and C values, ff with the low (bcs) ones. ff_hot is the leakage worst case (ff at 125 C,
@@ -40,10 +46,26 @@ CORNERS = {
     "ss": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": 125},
     "ff": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "temp": -40},
     "ff_hot": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "temp": 125},
+    # the comparative study's corners (thesis ch. III.1.2.1: the MOS cross corners and the R / C
+    # bounds one at a time, at 25 C)
+    "sf": {"mos": "mos_sf", "res": "res_typ", "cap": "cap_typ", "temp": 25},
+    "fs": {"mos": "mos_fs", "res": "res_typ", "cap": "cap_typ", "temp": 25},
+    "r_wcs": {"mos": "mos_tt", "res": "res_wcs", "cap": "cap_typ", "temp": 25},
+    "r_bcs": {"mos": "mos_tt", "res": "res_bcs", "cap": "cap_typ", "temp": 25},
+    "c_wcs": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_wcs", "temp": 25},
+    "c_bcs": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_bcs", "temp": 25},
+    # Monte Carlo: the kit's mismatch sections at tt, 25 C (MOS lv/hv, rppd/rsil/rhigh, cmim), plus
+    # Fidrail's stated spread on the diode stand-ins, which have no kit statistics (cells.DIODE_STUBS)
+    "mc": {"mos": "mos_tt_mismatch", "res": "res_typ_mismatch", "cap": "cap_typ_mismatch", "temp": 25,
+           "dio_sigma": 0.10},
 }
+DIODE_SIGMA_MC = CORNERS["mc"]["dio_sigma"]
 
 PULSE_TSTOP = 10e-6        # long enough for the RC timer to release the gate (on-time figure)
 STAYSOFF_SETTLE = 2.0      # noise step at (1 + STAYSOFF_SETTLE) x t_ramp
+# ramplimit: default bisection bracket (rise time, s) and steps; 11 steps over 6 decades resolve 0.7 %
+RAMP_BRACKET = (1e-9, 1e-3)
+RAMP_STEPS = 11
 
 
 @dataclass
@@ -103,14 +125,21 @@ def _dut_nodes(cell: CellSpec, klass: dict) -> str:
     return " ".join("rail" if p.lower() == klass["rail"] else "0" for p in cell.ports)
 
 
-def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)) -> list[Job]:
-    """Write the adapted netlist, the decks and .spiceinit; return the runs to do."""
+def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS),
+            samples: range | None = None, variants: list[str] | None = None,
+            ramp: tuple[float, float, int] | None = None) -> list[Job]:
+    """Write the adapted netlist, the decks and .spiceinit; return the runs to do.
+    `samples`: seeds of a Monte Carlo loop inside each deck (use with the 'mc' corner);
+    `variants`: the HBM variants of the pulse check (default: all of hbm_network.yaml);
+    `ramp`: (t_lo, t_hi, steps) of the ramplimit bisection (default RAMP_BRACKET, RAMP_STEPS)."""
     for c in corners:
         if c not in CORNERS:
             raise kit.FidrailError(f"unknown corner '{c}' (have: {', '.join(CORNERS)})")
     for ch in checks:
-        if ch not in CHECKS:
-            raise kit.FidrailError(f"unknown check '{ch}' (have: {', '.join(CHECKS)})")
+        if ch not in CHECKS + STUDY_CHECKS:
+            raise kit.FidrailError(f"unknown check '{ch}' (have: {', '.join(CHECKS + STUDY_CHECKS)})")
+    t_lo, t_hi, steps = ramp or (*RAMP_BRACKET, RAMP_STEPS)
+    loop = {"start": samples.start, "stop": samples.stop} if samples is not None else None
     classes = load_classes()
     klass = classes[cell.klass]
     net = network.load()
@@ -128,13 +157,18 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
             run_dir = base / cname / check
             run_dir.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(spiceinit, run_dir / ".spiceinit")
-            variants = list(net["bench_variants"]) if check == "pulse" else [None]
-            for var in variants:
+            vars_ = [None]
+            if check == "pulse":
+                vars_ = list(variants or net["bench_variants"])
+            for var in vars_:
                 stem = check if var is None else f"{check}_{var}"
-                waves = None if check == "leakage" else run_dir / f"{stem}.waves.txt"
+                if loop:
+                    stem += f"_s{loop['start']}-{loop['stop'] - 1}"
+                waves = None if check in ("leakage", "ramplimit") or loop else run_dir / f"{stem}.waves.txt"
                 ctx = dict(check=check, variant=var, cell=cell, klass=klass, klass_name=cell.klass,
                            corner=corner, models=models, include=include, template=f"{check}.cir.j2",
-                           dut_nodes=_dut_nodes(cell, klass), waves=waves.name if waves else None)
+                           dut_nodes=_dut_nodes(cell, klass), waves=waves.name if waves else None,
+                           samples=loop)
                 if check == "pulse":
                     vc = network.stress_charge(net, var, klass["i_stress"])
                     ctx.update(v_charge=vc, hbm_cards=network.cards(net, var, vc, "pin"),
@@ -145,6 +179,8 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
                     t_noise = (1 + STAYSOFF_SETTLE) * klass["ramp"]["t_ramp"]
                     ctx.update(t_noise=t_noise, tstep="1n",
                                tstop=t_noise + klass["noise"]["t_hold"], tmax="10n")
+                elif check == "ramplimit":
+                    ctx.update(t_lo=f"{t_lo:.6g}", t_hi=f"{t_hi:.6g}", steps=steps)
                 deck = run_dir / f"{stem}.cir"
                 deck.write_text(env.get_template(f"{check}.cir.j2").render(**ctx))
                 jobs.append(Job(cell, cname, check, var, deck, waves))
@@ -221,6 +257,16 @@ def _judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list
                        f"to {klass['noise']['v_to']} V")
         return ("PASS" if ok else "FAIL"), fig, why
 
+    if job.check == "ramplimit":
+        if not need("tlo", "thi"):
+            return "ERROR", fig, why
+        # tlo: slowest rise seen to fire; when it is still the bracket's lower end nothing fired
+        lo_end, hi_end = _ramp_bracket(job.deck)
+        fig.update(t_fire=res["tlo"], t_safe=res["thi"],
+                   below_bracket=res["tlo"] <= lo_end * (1 + 1e-9),
+                   above_bracket=res["thi"] >= hi_end * (1 - 1e-9))
+        return "PASS", fig, why
+
     if job.check == "leakage":
         if not need("ileak"):
             return "ERROR", fig, why
@@ -230,6 +276,20 @@ def _judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list
             return "FAIL", fig, why
         return "PASS", fig, why
     raise AssertionError(job.check)
+
+
+def _ramp_bracket(deck: Path) -> tuple[float, float]:
+    """The bisection bracket written into a ramplimit deck (set fidrail_lo / fidrail_hi)."""
+    text = Path(deck).read_text()
+    lo = float(re.search(r"^set fidrail_lo = (\S+)$", text, re.M).group(1))
+    hi = float(re.search(r"^set fidrail_hi = (\S+)$", text, re.M).group(1))
+    return lo, hi
+
+
+def parse_samples(text: str) -> dict[int, dict]:
+    """Per seed, the results a Monte Carlo deck echoed after its `FIDRAIL sample = k` line."""
+    parts = re.split(r"^FIDRAIL sample = (\d+)\s*$", text, flags=re.M)
+    return {int(parts[i]): network.parse_results(parts[i + 1]) for i in range(1, len(parts) - 1, 2)}
 
 
 def display_path(p: Path) -> str:

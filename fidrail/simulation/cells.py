@@ -31,13 +31,16 @@ KIT_REFS = {
 # (no tt, no breakdown; is and cj per um2 in the order of the process spec's junction figures) and
 # the kit's cornerDIO.lib is NOT loaded. The kit clamps use one (its gate diode, 0.64 x 0.48 um);
 # an extracted netlist may carry more.
+# The kit has no mismatch statistics for these diodes (cornerDIO.lib has no *_mismatch section): the
+# stand-ins scale their area (I_S and C_j together) by agauss(1, fidrail_dio_sigma), a Fidrail
+# assumption that the deck head sets (0 outside Monte Carlo; benches.DIODE_SIGMA_MC in it).
 DIODE_STUBS = """* dantenna / dpantenna stand-ins without transit time: the kit cards stall ngspice 45 transients
-* (TOOLCHAIN.md); cornerDIO.lib is not loaded in Fidrail benches.
+* (TOOLCHAIN.md); cornerDIO.lib is not loaded in Fidrail benches. Area spread: fidrail_dio_sigma (Fidrail's).
 .subckt dantenna 1 2 l=780n w=780n
-D1 1 2 fidrail_dio_stub area={l*w/1p}
+D1 1 2 fidrail_dio_stub area={l*w/1p*agauss(1, fidrail_dio_sigma, 1)}
 .ends dantenna
 .subckt dpantenna 1 2 l=780n w=780n
-D1 1 2 fidrail_dio_stub area={l*w/1p}
+D1 1 2 fidrail_dio_stub area={l*w/1p*agauss(1, fidrail_dio_sigma, 1)}
 .ends dpantenna
 .model fidrail_dio_stub d is=1e-19 cjo=0.95f"""
 

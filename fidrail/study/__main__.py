@@ -1,0 +1,119 @@
+"""Run the comparative study: corners, then Monte Carlo, for every registered cell and the kit clamps.
+
+  python3 -m fidrail.study [--samples 200] [--seed 1] [--cells A,B] [--netlist auto|schematic] [--jobs N]
+
+Per cell into build/study/<cell>/: corners.json (bench results), mc.json (per-seed figures) and
+summary.json (what fidrail.report.comparison reads). Corner results are reused when their decks
+are unchanged (benches.load_cached); --rerun simulates them again. Exit code 0 when written (failing
+checks are study results, not errors), 2 on an error (one line).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from dataclasses import asdict
+
+from fidrail import kit
+from fidrail.simulation import benches
+from fidrail.study import cells as studycells
+from fidrail.study import corners, montecarlo
+
+OUT = kit.BUILD / "study"
+
+
+def log(msg: str) -> None:
+    print(f"[study {time.strftime('%H:%M:%S')}] {msg}", flush=True)
+
+
+def nominal_ramp(results: list[benches.Result]) -> float:
+    """The tt ramp limit, centre of the Monte Carlo bisection bracket."""
+    for r in results:
+        if r.corner == "tt" and r.check == "ramplimit" and r.figures.get("t_fire"):
+            return r.figures["t_fire"]
+    raise kit.FidrailError(f"{results[0].cell}: no tt ramp limit to centre the Monte Carlo bracket on")
+
+
+def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", workers: int | None = None,
+        rerun: bool = False, corner_list=corners.CORNERS, mc_corner: str = "mc", quiet: bool = False) -> dict:
+    workers = workers or benches.parallel_jobs()
+    say = (lambda m: None) if quiet else log
+    cells = [studycells.load(n, prefer) for n in names]
+    t0 = time.monotonic()
+    # 1. corners, all cells in one pool
+    corner_res: dict[str, list[benches.Result]] = {}
+    todo = []
+    for c in cells:
+        jobs = corners.prepare(c.spec, corner_list)
+        path = OUT / c.name / "corners.json"
+        cached = None if rerun else benches.load_cached(jobs, path)
+        if cached is not None:
+            corner_res[c.name] = cached
+            say(f"{c.name}: corner results unchanged, reused")
+        else:
+            todo.append((c, jobs, path))
+    if todo:
+        all_jobs = [j for _, js, _ in todo for j in js]
+        say(f"corners: {len(all_jobs)} runs, {workers} at once")
+        res = benches.run_all(all_jobs, None, workers)
+        for c, jobs, path in todo:
+            mine = [r for r in res if r.cell == c.name]
+            benches.save(mine, path, jobs)
+            corner_res[c.name] = mine
+    t_corners = time.monotonic() - t0
+    say(f"corners done in {t_corners:.0f} s")
+    # 2. Monte Carlo, all cells in one pool
+    seeds = range(seed, seed + samples)
+    mc_jobs = {c.name: montecarlo.prepare(c.spec, seeds, nominal_ramp(corner_res[c.name]), workers, mc_corner)
+               for c in cells}
+    say(f"Monte Carlo: {samples} samples x {len(cells)} cells, {workers} ngspice at once")
+
+    def progress(cell, job, secs):
+        say(f"  {cell} {job.deck.name} {secs:.1f} s")
+
+    mc = montecarlo.run(mc_jobs, workers, None if quiet else progress)
+    summaries = {}
+    for c in cells:
+        r = mc[c.name]
+        d = OUT / c.name
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "mc.json").write_text(json.dumps(asdict(r), indent=0))
+        w, h, area_src = studycells.area(c.name)
+        rs = corner_res[c.name]
+        s = {"cell": c.name, "klass": c.klass, "kind": c.spec.kind, "netlist": c.netlist_note,
+             "area_um2": w * h, "size_um": [w, h], "area_source": area_src,
+             "corners": {name: {cn: corners.figure(rs, cn, name) for cn in corner_list}
+                         for name in corners.WORST},
+             "worst": {name: dict(zip(("corner", "value"), corners.worst(rs, name, corner_list)))
+                       for name in corners.WORST},
+             "not_passing": corners.verdicts(rs),
+             "mc": montecarlo.summary(r)}
+        (d / "summary.json").write_text(json.dumps(s, indent=1))
+        summaries[c.name] = s
+        say(f"{c.name}: MC {samples} samples, leakage median {s['mc']['figures']['i_leak'].get('median')}, "
+            f"samples/s {s['mc']['samples_per_s']}")
+    say(f"study done in {time.monotonic() - t0:.0f} s")
+    return summaries
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m fidrail.study", description=__doc__.splitlines()[0])
+    ap.add_argument("--samples", type=int, default=200)
+    ap.add_argument("--seed", type=int, default=1, help="first seed (seeds seed .. seed+samples-1)")
+    ap.add_argument("--cells", help="comma list (default: every registered cell and the kit clamps)")
+    ap.add_argument("--netlist", default="auto", choices=("auto", "schematic"))
+    ap.add_argument("--jobs", type=int, help="ngspice processes at once (default cores/2)")
+    ap.add_argument("--rerun", action="store_true", help="simulate the corners again even when unchanged")
+    args = ap.parse_args(argv)
+    try:
+        names = args.cells.split(",") if args.cells else studycells.names()
+        run(names, args.samples, args.seed, args.netlist, args.jobs, args.rerun)
+        return 0
+    except kit.FidrailError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,164 @@
+"""Monte Carlo of a clamp cell under the kit's mismatch models, at tt / 25 C.
+
+Mismatch: the 'mc' bench corner loads the kit's mos_tt_mismatch (lv and hv MOS: delvto, factuo, dw,
+dl per device, sigma / sqrt(m w l)), res_typ_mismatch (rppd / rsil / rhigh: sheet resistance, w, l)
+and cap_typ_mismatch (cmim) sections; the diode stand-ins, which have no kit statistics, get
+Fidrail's stated area spread (benches.DIODE_SIGMA_MC). One deck per (check, chunk of seeds) loops
+over its seeds inside ngspice (setseed k, reset, analysis): the netlist is read once per process,
+and the same seed gives the same draw, so every number here is reproducible from its seed.
+
+Figures per sample: standby leakage (op at vdd_nom), the HBM pulse (typical tester variant: peak
+rail voltage at the stress current, response delay, on-time) and the false-trigger ramp limit
+(bisection on the power-up rise time within RAMP_SPAN of the cell's nominal limit; a sample
+outside that bracket is reported as censored). A Monte Carlo whose figures show no spread at all
+means the mismatch was not switched on: that is an error (MismatchOff), never a result.
+"""
+from __future__ import annotations
+
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from fidrail import kit
+from fidrail.simulation import benches, network
+from fidrail.simulation.cells import CellSpec, load_classes
+
+CHECKS = ("leakage", "pulse", "ramplimit")
+VARIANT = "typical"
+RAMP_SPAN = 1.5          # per-sample bisection bracket: nominal limit / 1.5 ... x 1.5
+RAMP_STEPS = 8           # 2.25^(1/256): 0.3 % resolution
+# the figures summarised per cell (check, figure key)
+FIGURES = (("leakage", "i_leak"), ("pulse", "v_peak"), ("pulse", "t_response"), ("pulse", "on_time"),
+           ("ramplimit", "t_fire"))
+
+
+class MismatchOff(kit.FidrailError):
+    """Every sample gave the same figures: the mismatch models were not in the deck."""
+
+
+@dataclass
+class McResult:
+    cell: str
+    corner: str
+    seeds: list[int]
+    samples: dict = field(default_factory=dict)      # check -> {seed: figures}
+    errors: dict = field(default_factory=dict)       # check -> {seed: reasons}
+    seconds: dict = field(default_factory=dict)      # check -> ngspice process seconds, summed
+    wall: float = 0.0
+
+    def values(self, check: str, key: str) -> np.ndarray:
+        return np.array([f[key] for f in self.samples.get(check, {}).values()
+                         if f.get(key) is not None], dtype=float)
+
+    def rate(self, check: str) -> float:
+        """Samples per second of one ngspice process."""
+        s = self.seconds.get(check, 0.0)
+        return len(self.samples.get(check, {})) / s if s else 0.0
+
+
+def chunks(seeds: range, n: int) -> list[range]:
+    n = max(1, min(n, len(seeds)))
+    size = -(-len(seeds) // n)
+    return [range(a, min(a + size, seeds.stop)) for a in range(seeds.start, seeds.stop, size)]
+
+
+def prepare(spec: CellSpec, seeds: range, t_ramp_nominal: float, parts: int,
+            corner: str = "mc") -> list[benches.Job]:
+    """The decks of one cell's Monte Carlo, `parts` chunks of seeds per check."""
+    ramp = (t_ramp_nominal / RAMP_SPAN, t_ramp_nominal * RAMP_SPAN, RAMP_STEPS)
+    jobs: list[benches.Job] = []
+    for part in chunks(seeds, parts):
+        for check in CHECKS:
+            jobs += benches.prepare(spec, [corner], [check], samples=part, variants=[VARIANT], ramp=ramp)
+    return jobs
+
+
+def _run_deck(job: benches.Job) -> tuple[str, float]:
+    t = time.monotonic()
+    proc = kit.run(kit.ngspice_cmd(job.deck), cwd=job.deck.parent, log=job.deck.with_suffix(".log"),
+                   env=kit.spice_env(), timeout=6 * 3600)
+    return proc.stdout, time.monotonic() - t
+
+
+def run(jobs_by_cell: dict[str, list[benches.Job]], workers: int | None = None,
+        progress=None) -> dict[str, McResult]:
+    """Run every cell's Monte Carlo decks in one pool (about cores/2 at once); judge every sample."""
+    classes = load_classes()
+    net = network.load()
+    workers = workers or benches.parallel_jobs()
+    flat = [(c, j) for c, js in jobs_by_cell.items() for j in js]
+    out: dict[str, McResult] = {}
+    for cell, js in jobs_by_cell.items():
+        seeds = sorted({s for j in js for s in _seeds_of(j)})
+        out[cell] = McResult(cell=cell, corner=js[0].corner, seeds=seeds)
+    t0 = time.monotonic()
+    # the slow decks first (pulse, then ramplimit) so that the pool ends together
+    slow_first = {"pulse": 0, "ramplimit": 1, "leakage": 2}
+    order = sorted(range(len(flat)), key=lambda i: slow_first[flat[i][1].check])
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futs = {i: pool.submit(_run_deck, flat[i][1]) for i in order}
+        for i in order:
+            cell, job = flat[i]
+            text, secs = futs[i].result()
+            res = out[cell]
+            klass = classes[job.cell.klass]
+            per_seed = benches.parse_samples(text)
+            for seed in _seeds_of(job):
+                r = per_seed.get(seed)
+                if r is None:
+                    res.errors.setdefault(job.check, {})[seed] = [f"no output (see {job.deck.with_suffix('.log')})"]
+                    continue
+                verdict, fig, why = benches._judge(job, r, klass, net)
+                if verdict == "ERROR":
+                    res.errors.setdefault(job.check, {})[seed] = why
+                else:
+                    res.samples.setdefault(job.check, {})[seed] = dict(fig, verdict=verdict, reasons=why)
+            res.seconds[job.check] = res.seconds.get(job.check, 0.0) + secs
+            res.wall = time.monotonic() - t0
+            if progress:
+                progress(cell, job, secs)
+    for res in out.values():
+        check_spread(res)
+    return out
+
+
+def _seeds_of(job: benches.Job) -> range:
+    a, b = job.deck.stem.rsplit("_s", 1)[1].split("-")
+    return range(int(a), int(b) + 1)
+
+
+def check_spread(res: McResult) -> None:
+    """Raise MismatchOff when no figure varies across the samples (a mis-set mismatch switch)."""
+    if len(res.seeds) < 2:
+        return
+    for check, key in FIGURES:
+        v = res.values(check, key)
+        if len(v) >= 2 and np.ptp(v) > 0:
+            return
+    raise MismatchOff(f"{res.cell}: Monte Carlo on corner '{res.corner}' gave identical figures for all "
+                      f"{len(res.seeds)} seeds: mismatch models not active (expected the kit's *_mismatch "
+                      f"sections, corner 'mc')")
+
+
+def stats(v: np.ndarray) -> dict:
+    if len(v) == 0:
+        return {"n": 0}
+    p = np.percentile(v, [1, 50, 99])
+    return {"n": int(len(v)), "min": float(v.min()), "p1": float(p[0]), "median": float(p[1]),
+            "p99": float(p[2]), "max": float(v.max()), "mean": float(v.mean()), "std": float(v.std())}
+
+
+def summary(res: McResult) -> dict:
+    out = {"cell": res.cell, "corner": res.corner, "n_seeds": len(res.seeds),
+           "seeds": [res.seeds[0], res.seeds[-1]], "wall_s": round(res.wall, 1),
+           "samples_per_s": {c: round(res.rate(c), 3) for c in CHECKS},
+           "errors": {c: len(e) for c, e in res.errors.items()}, "figures": {}}
+    for check, key in FIGURES:
+        out["figures"][key] = stats(res.values(check, key))
+    rl = res.samples.get("ramplimit", {}).values()
+    out["ramp_censored"] = {"below": sum(bool(f["below_bracket"]) for f in rl),
+                            "above": sum(bool(f["above_bracket"]) for f in rl)}
+    out["fails"] = {c: sum(f["verdict"] == "FAIL" for f in s.values()) for c, s in res.samples.items()}
+    return out
