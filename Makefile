@@ -2,7 +2,7 @@
 PY      ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells views verify frame padring test clean
+.PHONY: all cells views verify frame padring study test clean
 
 all:
 	$(PY) -m fidrail.flow all
@@ -23,6 +23,12 @@ frame:
 # The OpenROAD pad-ring test chip with every clamp in place of the kit's power pads.
 padring:
 	$(PY) -m fidrail.verification.padring
+
+# The comparative study: corners and a 200-sample Monte Carlo of every registered cell and the kit
+# clamps (build/study/), then reports/comparison.md and reports/plots/.
+study:
+	$(PY) -m fidrail.study --samples 200
+	$(PY) -m fidrail.report.comparison
 
 test:
 	$(PY) -m pytest -q -rs tests

@@ -36,6 +36,8 @@ def headline(r: benches.Result) -> str:
                 f"noise gate {_fmt(f.get('gate_noise_peak'), 'V')}, Ipk {_fmt(f.get('i_noise_peak'), 'mA', 1e3)}")
     if r.check == "leakage":
         return f"I_leak {_fmt(f.get('i_leak'), 'uA', 1e6)}"
+    if r.check == "ramplimit":
+        return f"fires below t_rise {_fmt(f.get('t_fire'), 'us', 1e6)} (safe from {_fmt(f.get('t_safe'), 'us', 1e6)})"
     return ""
 
 
@@ -86,7 +88,8 @@ def main(argv: list[str] | None = None) -> int:
                     "(schematic, extracted, ...)")
     ap.add_argument("--class", dest="klass", help="voltage class (default: from the cell name)")
     ap.add_argument("--corners", default="tt,ss", help="comma list of " + ",".join(benches.CORNERS))
-    ap.add_argument("--checks", default=",".join(benches.CHECKS), help="comma list of checks")
+    ap.add_argument("--checks", default=",".join(benches.CHECKS),
+                    help="comma list of " + ",".join(benches.CHECKS + benches.STUDY_CHECKS))
     ap.add_argument("--gate-node", help="clamp-gate node inside the cell (default: gate)")
     ap.add_argument("--rc-node", help="RC node inside the cell, for the plots (default: rc)")
     ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: cores/2)")

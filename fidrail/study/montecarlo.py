@@ -34,6 +34,23 @@ FIGURES = (("leakage", "i_leak"), ("pulse", "v_peak"), ("pulse", "t_response"), 
            ("ramplimit", "t_fire"))
 
 
+# What the kit's mismatch sections cover (read from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models and
+# checked by tests/test_study.py: each device's figure spreads under 'mc' and not under 'tt').
+MISMATCH_NOTE = (
+    "Kit mismatch (sections mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch; agauss draws per device "
+    "instance, switched by the subckt parameter mm_ok=1): sg13_lv_nmos / sg13_lv_pmos and sg13_hv_nmos / "
+    "sg13_hv_pmos (V_T shift delvto, mobility factuo, each sigma / sqrt(m w l); plus w, l), "
+    "rppd / rsil / rhigh (sheet resistance, w, l through the r3_cmc model's nsmm_* parameters), cap_cmim "
+    "(area capacitance). In the kit's resistor cards the number of sigmas is gauss(1, 1, 1), i.e. "
+    "centred on +1 sigma (a 0.16 % shift on a 20 um rppd bar), taken as the kit gives it. "
+    "No statistics: the diodes (cornerDIO.lib has no mismatch section), the tap cards ptap1 / ntap1 "
+    "(LVS-only; ties in the benches) and the svaricaps (not used).")
+DIODE_NOTE = (
+    "Stated spread for the devices without kit statistics: the dantenna / dpantenna stand-ins of the benches "
+    "(the kit clamps' gate diode; extracted netlists may carry more) get their area (I_S and C_j together) "
+    f"scaled by agauss(1, sigma = {benches.DIODE_SIGMA_MC:.0%}, 1) per device -- a Fidrail assumption, not kit data.")
+
+
 class MismatchOff(kit.FidrailError):
     """Every sample gave the same figures: the mismatch models were not in the deck."""
 
