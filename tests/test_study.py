@@ -101,7 +101,7 @@ def test_kit_mismatch_covers_the_devices(tmp_path):
 
 
 def _mc(spec, seeds: range, corner: str = "mc", parts: int = 1) -> montecarlo.McResult:
-    jobs = montecarlo.prepare(spec, seeds, 3.8e-6, parts, corner)
+    jobs = montecarlo.prepare(spec, seeds, 3.8e-6, parts, corner, on_time_nominal=0.55e-6)
     return montecarlo.run({spec.name: jobs}, workers=2)[spec.name]
 
 
@@ -147,10 +147,10 @@ def test_ramp_bisection_known_answer(build):
 def test_ci_monte_carlo(build, cell):
     """The reduced CI Monte Carlo of every registered cell: every sample judged, spread > 0."""
     spec = studycells.load(cell, "schematic").spec
-    jobs = benches.prepare(spec, ["tt"], ["ramplimit"])
-    (nom,) = benches.run_all(jobs, workers=1)
-    res = montecarlo.run({cell: montecarlo.prepare(spec, range(1, CI_SAMPLES + 1), nom.figures["t_fire"], 2)},
-                         workers=2)[cell]
+    jobs = benches.prepare(spec, ["tt"], ["ramplimit", "pulse"], variants=[montecarlo.VARIANT])
+    ramp, pulse = sorted(benches.run_all(jobs, workers=2), key=lambda r: r.check != "ramplimit")
+    res = montecarlo.run({cell: montecarlo.prepare(spec, range(1, CI_SAMPLES + 1), ramp.figures["t_fire"], 2,
+                                                   on_time_nominal=pulse.figures["on_time"])}, workers=2)[cell]
     assert not res.errors, res.errors
     s = montecarlo.summary(res)
     for key in ("i_leak", "v_peak", "t_fire"):

@@ -127,11 +127,12 @@ def _dut_nodes(cell: CellSpec, klass: dict) -> str:
 
 def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS),
             samples: range | None = None, variants: list[str] | None = None,
-            ramp: tuple[float, float, int] | None = None) -> list[Job]:
+            ramp: tuple[float, float, int] | None = None, pulse_tstop: float = PULSE_TSTOP) -> list[Job]:
     """Write the adapted netlist, the decks and .spiceinit; return the runs to do.
     `samples`: seeds of a Monte Carlo loop inside each deck (use with the 'mc' corner);
     `variants`: the HBM variants of the pulse check (default: all of hbm_network.yaml);
-    `ramp`: (t_lo, t_hi, steps) of the ramplimit bisection (default RAMP_BRACKET, RAMP_STEPS)."""
+    `ramp`: (t_lo, t_hi, steps) of the ramplimit bisection (default RAMP_BRACKET, RAMP_STEPS);
+    `pulse_tstop`: length of the HBM pulse transient (a Monte Carlo may cut it to a few on-times)."""
     for c in corners:
         if c not in CORNERS:
             raise kit.FidrailError(f"unknown corner '{c}' (have: {', '.join(CORNERS)})")
@@ -172,7 +173,7 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
                 if check == "pulse":
                     vc = network.stress_charge(net, var, klass["i_stress"])
                     ctx.update(v_charge=vc, hbm_cards=network.cards(net, var, vc, "pin"),
-                               tstep="0.1n", tstop=PULSE_TSTOP, tmax="1n")
+                               tstep="0.1n", tstop=pulse_tstop, tmax="1n")
                 elif check == "turnoff":
                     ctx.update(t0=1e-9, tstep="1n", tstop=klass["turn_off"]["t_stop"], tmax="20n")
                 elif check == "staysoff":
@@ -210,7 +211,7 @@ def _judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list
             fig["on_time"] = res["toff"] - res["ton"]
         elif "ton" in res and res.get("gend", 0) > klass["v_th"]:
             fig["on_time"] = None
-            why.append(f"clamp gate still above v_th at {PULSE_TSTOP:g} s (on-time > bench length)")
+            why.append("clamp gate still above v_th at the end of the bench (on-time > bench length)")
         else:
             fig["on_time"] = 0.0
         ok = res["vpk"] <= klass["v_max"]

@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import sys
 import time
 from dataclasses import asdict
@@ -33,6 +34,12 @@ def nominal_ramp(results: list[benches.Result]) -> float:
         if r.corner == "tt" and r.check == "ramplimit" and r.figures.get("t_fire"):
             return r.figures["t_fire"]
     raise kit.FidrailError(f"{results[0].cell}: no tt ramp limit to centre the Monte Carlo bracket on")
+
+
+def nominal_on_time(results: list[benches.Result]) -> float | None:
+    """The longest tt on-time over the HBM variants (None: still on at the end of the bench)."""
+    ons = [r.figures.get("on_time") for r in results if r.corner == "tt" and r.check == "pulse"]
+    return None if not ons or None in ons else max(ons)
 
 
 def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", workers: int | None = None,
@@ -65,7 +72,8 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
     say(f"corners done in {t_corners:.0f} s")
     # 2. Monte Carlo, all cells in one pool
     seeds = range(seed, seed + samples)
-    mc_jobs = {c.name: montecarlo.prepare(c.spec, seeds, nominal_ramp(corner_res[c.name]), workers, mc_corner)
+    mc_jobs = {c.name: montecarlo.prepare(c.spec, seeds, nominal_ramp(corner_res[c.name]), workers, mc_corner,
+                                          nominal_on_time(corner_res[c.name]))
                for c in cells}
     say(f"Monte Carlo: {samples} samples x {len(cells)} cells, {workers} ngspice at once")
 
@@ -88,7 +96,8 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
              "worst": {name: dict(zip(("corner", "value"), corners.worst(rs, name, corner_list)))
                        for name in corners.WORST},
              "not_passing": corners.verdicts(rs),
-             "mc": montecarlo.summary(r)}
+             "mc": dict(montecarlo.summary(r), workers=workers, load_avg=round(os.getloadavg()[1], 1),
+                        pulse_tstop_s=montecarlo.pulse_tstop(nominal_on_time(rs)))}
         (d / "summary.json").write_text(json.dumps(s, indent=1))
         summaries[c.name] = s
         say(f"{c.name}: MC {samples} samples, leakage median {s['mc']['figures']['i_leak'].get('median')}, "

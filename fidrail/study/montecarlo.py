@@ -81,14 +81,23 @@ def chunks(seeds: range, n: int) -> list[range]:
     return [range(a, min(a + size, seeds.stop)) for a in range(seeds.start, seeds.stop, size)]
 
 
+def pulse_tstop(on_time_nominal: float | None) -> float:
+    """HBM transient length of the Monte Carlo: three nominal on-times plus 1 us (the 1 ns time step
+    over the bench's full 10 us is most of a sample's cost), never longer than the bench's."""
+    if on_time_nominal is None:
+        return benches.PULSE_TSTOP
+    return min(benches.PULSE_TSTOP, 3 * on_time_nominal + 1e-6)
+
+
 def prepare(spec: CellSpec, seeds: range, t_ramp_nominal: float, parts: int,
-            corner: str = "mc") -> list[benches.Job]:
+            corner: str = "mc", on_time_nominal: float | None = None) -> list[benches.Job]:
     """The decks of one cell's Monte Carlo, `parts` chunks of seeds per check."""
     ramp = (t_ramp_nominal / RAMP_SPAN, t_ramp_nominal * RAMP_SPAN, RAMP_STEPS)
     jobs: list[benches.Job] = []
     for part in chunks(seeds, parts):
         for check in CHECKS:
-            jobs += benches.prepare(spec, [corner], [check], samples=part, variants=[VARIANT], ramp=ramp)
+            jobs += benches.prepare(spec, [corner], [check], samples=part, variants=[VARIANT], ramp=ramp,
+                                    pulse_tstop=pulse_tstop(on_time_nominal))
     return jobs
 
 
