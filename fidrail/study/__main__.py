@@ -43,52 +43,42 @@ def nominal_on_time(results: list[benches.Result]) -> float | None:
 
 
 def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", workers: int | None = None,
-        rerun: bool = False, corner_list=corners.CORNERS, mc_corner: str = "mc", quiet: bool = False) -> dict:
+        rerun: bool = False, corner_list=corners.CORNERS, mc_corner: str = "mc", quiet: bool = False,
+        keep_done: bool = False) -> dict:
     workers = workers or benches.parallel_jobs()
     say = (lambda m: None) if quiet else log
     cells = [studycells.load(n, prefer) for n in names]
     t0 = time.monotonic()
-    # 1. corners, all cells in one pool
-    corner_res: dict[str, list[benches.Result]] = {}
-    todo = []
-    for c in cells:
-        jobs = corners.prepare(c.spec, corner_list)
-        path = OUT / c.name / "corners.json"
-        cached = None if rerun else benches.load_cached(jobs, path)
-        if cached is not None:
-            corner_res[c.name] = cached
-            say(f"{c.name}: corner results unchanged, reused")
-        else:
-            todo.append((c, jobs, path))
-    if todo:
-        all_jobs = [j for _, js, _ in todo for j in js]
-        say(f"corners: {len(all_jobs)} runs, {workers} at once")
-        res = benches.run_all(all_jobs, None, workers)
-        for c, jobs, path in todo:
-            mine = [r for r in res if r.cell == c.name]
-            benches.save(mine, path, jobs)
-            corner_res[c.name] = mine
-    t_corners = time.monotonic() - t0
-    say(f"corners done in {t_corners:.0f} s")
-    # 2. Monte Carlo, all cells in one pool
     seeds = range(seed, seed + samples)
-    mc_jobs = {c.name: montecarlo.prepare(c.spec, seeds, nominal_ramp(corner_res[c.name]), workers, mc_corner,
-                                          nominal_on_time(corner_res[c.name]))
-               for c in cells}
-    say(f"Monte Carlo: {samples} samples x {len(cells)} cells, {workers} ngspice at once")
 
     def progress(cell, job, secs):
         say(f"  {cell} {job.deck.name} {secs:.1f} s")
 
-    mc = montecarlo.run(mc_jobs, workers, None if quiet else progress)
     summaries = {}
-    for c in cells:
-        r = mc[c.name]
+    for c in cells:                     # one cell at a time: its results are written when done
         d = OUT / c.name
-        d.mkdir(parents=True, exist_ok=True)
+        if keep_done and (d / "summary.json").is_file():
+            s = json.loads((d / "summary.json").read_text())
+            if s["mc"]["n_seeds"] == samples and s["mc"]["seeds"][0] == seed:
+                say(f"{c.name}: done before, kept")
+                summaries[c.name] = s
+                continue
+        # 1. corners
+        jobs = corners.prepare(c.spec, corner_list)
+        path = d / "corners.json"
+        rs = None if rerun else benches.load_cached(jobs, path)
+        if rs is not None:
+            say(f"{c.name}: corner results unchanged, reused")
+        else:
+            say(f"{c.name}: corners, {len(jobs)} runs, {workers} at once")
+            rs = benches.run_all(jobs, None, workers)
+            benches.save(rs, path, jobs)
+        # 2. Monte Carlo
+        jobs = montecarlo.prepare(c.spec, seeds, nominal_ramp(rs), 2 * workers, mc_corner, nominal_on_time(rs))
+        say(f"{c.name}: Monte Carlo, {samples} samples, {workers} ngspice at once")
+        r = montecarlo.run({c.name: jobs}, workers, None if quiet else progress)[c.name]
         (d / "mc.json").write_text(json.dumps(asdict(r), indent=0))
         w, h, area_src = studycells.area(c.name)
-        rs = corner_res[c.name]
         s = {"cell": c.name, "klass": c.klass, "kind": c.spec.kind, "netlist": c.netlist_note,
              "area_um2": w * h, "size_um": [w, h], "area_source": area_src,
              "corners": {name: {cn: corners.figure(rs, cn, name) for cn in corner_list}
@@ -114,10 +104,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--netlist", default="auto", choices=("auto", "schematic"))
     ap.add_argument("--jobs", type=int, help="ngspice processes at once (default cores/2)")
     ap.add_argument("--rerun", action="store_true", help="simulate the corners again even when unchanged")
+    ap.add_argument("--keep-done", action="store_true",
+                    help="keep a cell's summary made with the same seeds (resume a stopped study)")
     args = ap.parse_args(argv)
     try:
         names = args.cells.split(",") if args.cells else studycells.names()
-        run(names, args.samples, args.seed, args.netlist, args.jobs, args.rerun)
+        run(names, args.samples, args.seed, args.netlist, args.jobs, args.rerun, keep_done=args.keep_done)
         return 0
     except kit.FidrailError as exc:
         print(f"error: {exc}", file=sys.stderr)

@@ -2,8 +2,9 @@
 
 Corners (benches.CORNERS; thesis ch. III.1.2.1): tt/25 C, ss/125 C and ff/-40 C (each with its R and
 C bound), ff/125 C (the leakage worst case), the cross corners sf and fs at 25 C, and the resistor
-and capacitor bounds one at a time at tt/25 C. Checks: the four bench checks (all HBM variants) plus
-the false-trigger ramp limit (bisection over RAMP_BRACKET).
+and capacitor bounds one at a time at tt/25 C. Checks: the four bench checks plus the false-trigger
+ramp limit (bisection over RAMP_BRACKET). The HBM pulse runs the typical tester only (the one inside
+the JS-001 window; the datasheets run the slow and fast ones too), as does the Monte Carlo.
 """
 from __future__ import annotations
 
@@ -26,8 +27,11 @@ WORST = {
 }
 
 
+VARIANT = "typical"
+
+
 def prepare(spec: CellSpec, corners=CORNERS) -> list[benches.Job]:
-    return benches.prepare(spec, list(corners), list(CHECKS))
+    return benches.prepare(spec, list(corners), list(CHECKS), variants=[VARIANT])
 
 
 def figure(results: list[benches.Result], corner: str, name: str):

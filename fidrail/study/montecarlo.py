@@ -24,9 +24,9 @@ import numpy as np
 from fidrail import kit
 from fidrail.simulation import benches, network
 from fidrail.simulation.cells import CellSpec, load_classes
+from fidrail.study.corners import VARIANT   # the same HBM tester as the corners
 
 CHECKS = ("leakage", "pulse", "ramplimit")
-VARIANT = "typical"
 RAMP_SPAN = 1.5          # per-sample bisection bracket: nominal limit / 1.5 ... x 1.5
 RAMP_STEPS = 8           # 2.25^(1/256): 0.3 % resolution
 # the figures summarised per cell (check, figure key)
