@@ -128,18 +128,35 @@ def table(rows: list[dict], klass: dict) -> list[str]:
     return out
 
 
+MC_UNITS = {"i_leak": ("leakage", "uA", 1e6), "v_peak": ("peak rail voltage", "V", 1),
+            "t_fire": ("ramp limit", "us", 1e6)}
+
+
 def mc_table(rows: list[dict]) -> list[str]:
     out = ["| cell | figure | median | 1 % | 99 % | max | n | samples/s (one ngspice) |",
            "|---|---|---|---|---|---|---|---|"]
-    units = {"i_leak": ("uA", 1e6), "v_peak": ("V", 1), "t_response": ("ns", 1e9), "on_time": ("us", 1e6),
-             "t_fire": ("us", 1e6)}
     check_of = dict((k, c) for c, k in FIGURES)
     for r in rows:
-        for key, (unit, sc) in units.items():
+        for key, (label, unit, sc) in MC_UNITS.items():
             st = r["mc"]["figures"][key]
             rate = r["mc"]["samples_per_s"].get(check_of[key])
-            out.append(f"| {r['cell']} | {key} ({unit}) | {_u(st.get('median'), sc, 4)} | {_u(st.get('p1'), sc, 4)} "
+            out.append(f"| {r['cell']} | {label} ({unit}) | {_u(st.get('median'), sc, 4)} | {_u(st.get('p1'), sc, 4)} "
                        f"| {_u(st.get('p99'), sc, 4)} | {_u(st.get('max'), sc, 4)} | {st.get('n', 0)} | {rate} |")
+    return out
+
+
+def mc_notes(rows: list[dict]) -> list[str]:
+    out = []
+    for r in rows:
+        mc = r["mc"]
+        cen = mc.get("ramp_censored", {})
+        err = {k: v for k, v in mc.get("errors", {}).items() if v}
+        out.append(f"- {r['cell']}: {mc['n_seeds']} seeds, {mc.get('workers', '?')} ngspice at once, wall "
+                   f"{mc.get('wall_s', 0):.0f} s at load average {mc.get('load_avg', '?')} (shared machine); "
+                   f"HBM transient {mc.get('pulse_tstop_s', 0) * 1e6:.2g} us"
+                   + (f"; ramp limit outside the bracket: {cen.get('below', 0)} below, {cen.get('above', 0)} above"
+                      if cen.get("below") or cen.get("above") else "")
+                   + (f"; samples without a result: {err}" if err else "") + ".")
     return out
 
 
@@ -221,7 +238,9 @@ def write(study: Path = STUDY, out: Path = REPORTS) -> Path:
              f"{any_s['mc']['seeds'][0]}..{any_s['mc']['seeds'][1]}, tt 25 C; corners: "
              f"{', '.join(any_s['corners']['v_peak'])} (ff_hot = ff at 125 C, shown apart: outside the "
              "class limits' corners). Benches: fidrail/simulation (HBM pulse at the class's stress "
-             "current, typical/slow/fast tester; turn-off; stays-off ramp and noise step; leakage).",
+             "current, typical tester; turn-off; stays-off ramp and noise step; leakage). The kit clamps run "
+             "on the same benches through the wrapper of fidrail/simulation/cells.py (sg13g2_IOPadVdd clamps "
+             "vdd to iovss, as the kit ties it).",
              "",
              "## Mismatch",
              "",
@@ -257,7 +276,7 @@ def write(study: Path = STUDY, out: Path = REPORTS) -> Path:
                   f"![Monte Carlo {kname}](plots/{p1.name}) ![corners {kname}](plots/{p2.name})", "",
                   "Monte Carlo spread:", ""]
         lines += mc_table(rows)
-        lines += [""]
+        lines += [""] + mc_notes(rows) + [""]
     path = out / "comparison.md"
     path.write_text("\n".join(lines) + "\n")
     return path
