@@ -43,11 +43,15 @@ an unknown cell name stops with a one-line error.
 | `fidrail/views/` | LEF, Liberty, sizing note |
 | `fidrail/verification/` | kit DRC and LVS runners, LEF-vs-GDS check, abutment array, parasitic extraction |
 | `fidrail/simulation/` | HBM network and the stress benches |
+| `fidrail/study/` | the comparative study: corners and Monte Carlo (kit mismatch models) of every registered cell and the kit clamps |
+| `fidrail/report/` | datasheets; `comparison.py`: the ranked comparison `reports/comparison.md` |
 | `library/`, `reports/` | generated views and short reports (committed); GDS, waveforms and extraction output are built, never committed |
 
 `python3 -m fidrail.flow build|views|verify|all [--cells NAME ...]` runs one step.
 
-Other entry points: `make padring` (the OpenROAD test chip: kit corners, pads and fillers with the
+Other entry points: `make study` (corners and a 200-sample Monte Carlo of every cell of
+`fidrail/cells/registry.py` and the kit's sg13g2_IOPadVdd / IOPadIOVdd on the same benches, into
+`build/study/`, then `reports/comparison.md` and `reports/plots/`; `python3 -m fidrail.study --help`); `make padring` (the OpenROAD test chip: kit corners, pads and fillers with the
 Fidrail cells in place of the kit's power pads, then the kit's DRC and LVS on the merged GDS);
 `python3 -m fidrail.simulation.run --cell NAME --netlist PATH --kind schematic --corners tt,ss`
 (the stress benches); `python3 -m fidrail.simulation.network` (the HBM network into a short).
