@@ -163,8 +163,15 @@ def mc_notes(rows: list[dict]) -> list[str]:
 def verdict(rows: list[dict], klass_name: str) -> str:
     ok = [r for r in rows if r["eligible"]]
     if not ok:
-        worst = "; ".join(f"{r['cell']}: {', '.join(r['why'])}" for r in rows)
-        return f"No {klass_name} clamp is eligible: {worst}."
+        # rows are ranked: fewest failing items first, then the score
+        rows = sorted(rows, key=lambda r: (len(r["why"]), rows.index(r)))
+        best = rows[0]
+        text = (f"No {klass_name} clamp meets every limit. Best placed: **{best['cell']}** "
+                f"({best['area_um2']:.0f} um², worst peak {_worst(best, 'v_peak')[1]:.3f} V), usable only where "
+                f"its shortfall is acceptable: {'; '.join(best['why'])}.")
+        for r in rows[1:]:
+            text += f" {r['cell']}: {'; '.join(r['why'])}."
+        return text
     best = ok[0]
     text = (f"Use **{best['cell']}** ({best['area_um2']:.0f} um², worst peak {_worst(best, 'v_peak')[1]:.3f} V, "
             f"99 % leakage {best['mc']['figures']['i_leak']['p99'] * 1e6:.3g} uA).")

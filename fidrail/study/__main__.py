@@ -44,12 +44,16 @@ def nominal_on_time(results: list[benches.Result]) -> float | None:
 
 def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", workers: int | None = None,
         rerun: bool = False, corner_list=corners.CORNERS, mc_corner: str = "mc", quiet: bool = False,
-        keep_done: bool = False) -> dict:
+        keep_done: bool = False, samples_transient: int | None = None,
+        pulse_tstop: float = benches.PULSE_TSTOP) -> dict:
+    """`samples_transient`: seeds of the pulse and ramp-limit Monte Carlo when fewer than the
+    leakage's; `pulse_tstop`: length of the corners' HBM transient (default the bench's)."""
     workers = workers or benches.parallel_jobs()
     say = (lambda m: None) if quiet else log
     cells = [studycells.load(n, prefer) for n in names]
     t0 = time.monotonic()
     seeds = range(seed, seed + samples)
+    tseeds = range(seed, seed + min(samples, samples_transient or samples))
 
     def progress(cell, job, secs):
         say(f"  {cell} {job.deck.name} {secs:.1f} s")
@@ -59,12 +63,15 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
         d = OUT / c.name
         if keep_done and (d / "summary.json").is_file():
             s = json.loads((d / "summary.json").read_text())
-            if s["mc"]["n_seeds"] == samples and s["mc"]["seeds"][0] == seed:
+            if (s["mc"]["n_seeds"] == samples and s["mc"]["seeds"][0] == seed
+                    and s["mc"]["figures"]["v_peak"].get("n", 0) + s["mc"].get("errors", {}).get("pulse", 0)
+                    == len(tseeds)):
                 say(f"{c.name}: done before, kept")
                 summaries[c.name] = s
                 continue
         # 1. corners
-        jobs = corners.prepare(c.spec, corner_list)
+        cl = corners.applicable(c.spec, corner_list)
+        jobs = corners.prepare(c.spec, cl, pulse_tstop)
         path = d / "corners.json"
         rs = None if rerun else benches.load_cached(jobs, path)
         if rs is not None:
@@ -74,17 +81,20 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
             rs = benches.run_all(jobs, None, workers)
             benches.save(rs, path, jobs)
         # 2. Monte Carlo
-        jobs = montecarlo.prepare(c.spec, seeds, nominal_ramp(rs), 2 * workers, mc_corner, nominal_on_time(rs))
+        jobs = montecarlo.prepare(c.spec, seeds, nominal_ramp(rs), 2 * workers, mc_corner, nominal_on_time(rs),
+                                  tseeds)
         say(f"{c.name}: Monte Carlo, {samples} samples, {workers} ngspice at once")
         r = montecarlo.run({c.name: jobs}, workers, None if quiet else progress)[c.name]
         (d / "mc.json").write_text(json.dumps(asdict(r), indent=0))
         w, h, area_src = studycells.area(c.name)
         s = {"cell": c.name, "klass": c.klass, "kind": c.spec.kind, "netlist": c.netlist_note,
              "area_um2": w * h, "size_um": [w, h], "area_source": area_src,
-             "corners": {name: {cn: corners.figure(rs, cn, name) for cn in corner_list}
+             "corners": {name: {cn: corners.figure(rs, cn, name) for cn in cl}
                          for name in corners.WORST},
-             "worst": {name: dict(zip(("corner", "value"), corners.worst(rs, name, corner_list)))
+             "worst": {name: dict(zip(("corner", "value"), corners.worst(rs, name, cl)))
                        for name in corners.WORST},
+             "corners_skipped": [cn for cn in corner_list if cn not in cl],
+             "corner_pulse_tstop_s": pulse_tstop,
              "not_passing": corners.verdicts(rs),
              "mc": dict(montecarlo.summary(r), workers=workers, load_avg=round(os.getloadavg()[1], 1),
                         pulse_tstop_s=montecarlo.pulse_tstop(nominal_on_time(rs)))}
@@ -103,13 +113,21 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cells", help="comma list (default: every registered cell and the kit clamps)")
     ap.add_argument("--netlist", default="auto", choices=("auto", "schematic"))
     ap.add_argument("--jobs", type=int, help="ngspice processes at once (default cores/2)")
+    ap.add_argument("--samples-transient", type=int,
+                    help="seeds of the pulse and ramp-limit Monte Carlo (default: --samples)")
+    ap.add_argument("--corners", default=",".join(corners.CORNERS),
+                    help="comma list (default all; capacitor corners only run on cells with a MIM cap)")
+    ap.add_argument("--pulse-tstop", type=float, default=benches.PULSE_TSTOP,
+                    help="length of the corners' HBM transient, s (default the bench's)")
     ap.add_argument("--rerun", action="store_true", help="simulate the corners again even when unchanged")
     ap.add_argument("--keep-done", action="store_true",
                     help="keep a cell's summary made with the same seeds (resume a stopped study)")
     args = ap.parse_args(argv)
     try:
         names = args.cells.split(",") if args.cells else studycells.names()
-        run(names, args.samples, args.seed, args.netlist, args.jobs, args.rerun, keep_done=args.keep_done)
+        run(names, args.samples, args.seed, args.netlist, args.jobs, args.rerun,
+            corner_list=tuple(args.corners.split(",")), keep_done=args.keep_done,
+            samples_transient=args.samples_transient, pulse_tstop=args.pulse_tstop)
         return 0
     except kit.FidrailError as exc:
         print(f"error: {exc}", file=sys.stderr)

@@ -30,8 +30,24 @@ WORST = {
 VARIANT = "typical"
 
 
-def prepare(spec: CellSpec, corners=CORNERS) -> list[benches.Job]:
-    return benches.prepare(spec, list(corners), list(CHECKS), variants=[VARIANT])
+CAP_CORNERS = ("c_wcs", "c_bcs")
+
+
+def has_mim(spec: CellSpec) -> bool:
+    """Whether the cell's netlist has a MIM capacitor, the only device cornerCAP.lib changes (MOS
+    capacitors follow the MOS corners)."""
+    text = spec.include_text + (spec.netlist.read_text(errors="replace") if spec.netlist.is_file() else "")
+    return "cap_cmim" in text.lower()
+
+
+def applicable(spec: CellSpec, corners=CORNERS) -> list[str]:
+    """The corners that can change the cell's figures: the capacitor bounds only with a MIM cap."""
+    return [c for c in corners if c not in CAP_CORNERS or has_mim(spec)]
+
+
+def prepare(spec: CellSpec, corners=CORNERS, pulse_tstop: float = benches.PULSE_TSTOP) -> list[benches.Job]:
+    return benches.prepare(spec, applicable(spec, corners), list(CHECKS), variants=[VARIANT],
+                           pulse_tstop=pulse_tstop)
 
 
 def figure(results: list[benches.Result], corner: str, name: str):

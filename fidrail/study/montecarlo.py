@@ -90,12 +90,15 @@ def pulse_tstop(on_time_nominal: float | None) -> float:
 
 
 def prepare(spec: CellSpec, seeds: range, t_ramp_nominal: float, parts: int,
-            corner: str = "mc", on_time_nominal: float | None = None) -> list[benches.Job]:
-    """The decks of one cell's Monte Carlo, `parts` chunks of seeds per check."""
+            corner: str = "mc", on_time_nominal: float | None = None,
+            transient_seeds: range | None = None) -> list[benches.Job]:
+    """The decks of one cell's Monte Carlo, `parts` chunks of seeds per check. `transient_seeds`:
+    the seeds of the transient checks (pulse, ramplimit) when fewer than the leakage's `seeds`."""
     ramp = (t_ramp_nominal / RAMP_SPAN, t_ramp_nominal * RAMP_SPAN, RAMP_STEPS)
     jobs: list[benches.Job] = []
-    for part in chunks(seeds, parts):
-        for check in CHECKS:
+    for check in CHECKS:
+        mine = seeds if check == "leakage" or transient_seeds is None else transient_seeds
+        for part in chunks(mine, parts):
             jobs += benches.prepare(spec, [corner], [check], samples=part, variants=[VARIANT], ramp=ramp,
                                     pulse_tstop=pulse_tstop(on_time_nominal))
     return jobs
