@@ -151,7 +151,14 @@ def mc_notes(rows: list[dict]) -> list[str]:
         mc = r["mc"]
         cen = mc.get("ramp_censored", {})
         err = {k: v for k, v in mc.get("errors", {}).items() if v}
-        out.append(f"- {r['cell']}: {mc['n_seeds']} seeds, {mc.get('workers', '?')} ngspice at once, wall "
+        n_tr = mc["figures"]["v_peak"].get("n", 0)
+        skipped = r.get("corners_skipped") or []
+        tstop = r.get("corner_pulse_tstop_s")
+        out.append(f"- {r['cell']}: leakage {mc['n_seeds']} seeds, pulse and ramp limit {n_tr} seeds; "
+                   f"corners {', '.join(r['corners']['v_peak'])}"
+                   + (f" (not run: {', '.join(skipped)})" if skipped else "")
+                   + (f", corner HBM transient {tstop * 1e6:.2g} us" if tstop else "")
+                   + f"; {mc.get('workers', '?')} ngspice at once, wall "
                    f"{mc.get('wall_s', 0):.0f} s at load average {mc.get('load_avg', '?')} (shared machine); "
                    f"HBM transient {mc.get('pulse_tstop_s', 0) * 1e6:.2g} us"
                    + (f"; ramp limit outside the bracket: {cen.get('below', 0)} below, {cen.get('above', 0)} above"
@@ -244,7 +251,8 @@ def write(study: Path = STUDY, out: Path = REPORTS) -> Path:
              f"(`make study`). Monte Carlo: {', '.join(map(str, sorted(n)))} samples per cell, seeds "
              f"{any_s['mc']['seeds'][0]}..{any_s['mc']['seeds'][1]}, tt 25 C; corners: "
              f"{', '.join(any_s['corners']['v_peak'])} (ff_hot = ff at 125 C, shown apart: outside the "
-             "class limits' corners). Benches: fidrail/simulation (HBM pulse at the class's stress "
+             "class limits' corners; the capacitor bounds c_wcs / c_bcs run only on cells with a MIM capacitor, "
+             "the one device cornerCAP.lib changes). Benches: fidrail/simulation (HBM pulse at the class's stress "
              "current, typical tester; turn-off; stays-off ramp and noise step; leakage). The kit clamps run "
              "on the same benches through the wrapper of fidrail/simulation/cells.py (sg13g2_IOPadVdd clamps "
              "vdd to iovss, as the kit ties it).",
