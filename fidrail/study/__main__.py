@@ -53,7 +53,7 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
     cells = [studycells.load(n, prefer) for n in names]
     t0 = time.monotonic()
     seeds = range(seed, seed + samples)
-    tseeds = range(seed, seed + min(samples, samples_transient or samples))
+    tseeds = range(seed, seed + min(samples, samples if samples_transient is None else samples_transient))
 
     def progress(cell, job, secs):
         say(f"  {cell} {job.deck.name} {secs:.1f} s")

@@ -93,12 +93,13 @@ def prepare(spec: CellSpec, seeds: range, t_ramp_nominal: float, parts: int,
             corner: str = "mc", on_time_nominal: float | None = None,
             transient_seeds: range | None = None) -> list[benches.Job]:
     """The decks of one cell's Monte Carlo, `parts` chunks of seeds per check. `transient_seeds`:
-    the seeds of the transient checks (pulse, ramplimit) when fewer than the leakage's `seeds`."""
+    the seeds of the transient checks (pulse, ramplimit) when fewer than the leakage's `seeds`
+    (an empty range: leakage only)."""
     ramp = (t_ramp_nominal / RAMP_SPAN, t_ramp_nominal * RAMP_SPAN, RAMP_STEPS)
     jobs: list[benches.Job] = []
     for check in CHECKS:
         mine = seeds if check == "leakage" or transient_seeds is None else transient_seeds
-        for part in chunks(mine, parts):
+        for part in chunks(mine, parts) if len(mine) else []:
             jobs += benches.prepare(spec, [corner], [check], samples=part, variants=[VARIANT], ramp=ramp,
                                     pulse_tstop=pulse_tstop(on_time_nominal))
     return jobs
