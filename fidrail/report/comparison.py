@@ -196,20 +196,21 @@ def plot_mc(study: Path, cells: list[str], out: Path, klass: dict, klass_name: s
     keys = (("i_leak", "leakage (uA)", 1e6, klass["i_leak_max"] * 1e6),
             ("v_peak", "peak rail voltage (V)", 1, klass["v_max"]),
             ("t_fire", "false-trigger ramp limit (us)", 1e6, klass["ramp"]["t_ramp"] * 1e6))
-    fig, axes = plt.subplots(1, 3, figsize=(9, 2.6))
+    fig, axes = plt.subplots(1, 3, figsize=(9, 0.9 + 0.35 * len(cells)), sharey=True)
+    names = [c.replace("fidrail_clamp_", "").replace("sg13g2_", "") for c in cells]
+    mcs = [json.loads((study / cell / "mc.json").read_text()) for cell in cells]
     for ax, (key, label, sc, lim) in zip(axes, keys):
-        for cell in cells:
-            mc = json.loads((study / cell / "mc.json").read_text())
-            check = dict((k, c) for c, k in FIGURES)[key]
-            v = np.array([f[key] for f in mc["samples"].get(check, {}).values() if f.get(key) is not None]) * sc
-            if len(v):
-                ax.hist(v, bins=20, histtype="step", label=cell.replace("fidrail_clamp_", ""))
+        check = dict((k, c) for c, k in FIGURES)[key]
+        data = [np.array([f[key] for f in mc["samples"].get(check, {}).values() if f.get(key) is not None]) * sc
+                for mc in mcs]
+        data = [d if len(d) else np.array([np.nan]) for d in data]
+        # box: 25-75 %, whiskers: 1-99 %, dots beyond
+        ax.boxplot(data, orientation="horizontal", whis=(1, 99), widths=0.5, flierprops={"markersize": 2})
         ax.axvline(lim, color="k", ls="--", lw=0.8)
         ax.set_xlabel(label, fontsize=8)
         ax.tick_params(labelsize=7)
-    axes[0].set_ylabel("samples", fontsize=8)
-    axes[0].legend(fontsize=6)
-    fig.suptitle(f"{klass_name}: Monte Carlo, tt 25 C (dashed: class limit)", fontsize=9)
+    axes[0].set_yticks(range(1, len(cells) + 1), names, fontsize=7)
+    fig.suptitle(f"{klass_name}: Monte Carlo, tt 25 C (whiskers 1-99 %, dashed: class limit)", fontsize=9)
     fig.tight_layout()
     path = out / f"mc_{klass_name}.png"
     fig.savefig(path, dpi=90)
@@ -218,11 +219,11 @@ def plot_mc(study: Path, cells: list[str], out: Path, klass: dict, klass_name: s
 
 
 def plot_corners(rows: list[dict], out: Path, klass: dict, klass_name: str) -> Path:
-    cs = list(rows[0]["corners"]["v_peak"])
+    cs = list(dict.fromkeys(c for r in rows for c in r["corners"]["v_peak"]))
     fig, ax = plt.subplots(figsize=(7, 2.4))
     w = 0.8 / max(1, len(rows))
     for i, r in enumerate(rows):
-        v = [r["corners"]["v_peak"].get(c) or 0 for c in cs]
+        v = [r["corners"]["v_peak"].get(c) or np.nan for c in cs]
         ax.bar(np.arange(len(cs)) + i * w, v, w, label=r["cell"].replace("fidrail_clamp_", ""))
     ax.axhline(klass["v_max"], color="k", ls="--", lw=0.8)
     ax.set_xticks(np.arange(len(cs)) + 0.4 - w / 2, cs, fontsize=7)
