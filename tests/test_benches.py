@@ -136,3 +136,18 @@ def test_fault_fails_its_check(cell, fault, tmp_path):
     # FAIL, not ERROR: the bench must have run and judged the faulted cell
     assert all(r.verdict in ("PASS", "FAIL") for r in rs), _explain(rs)
     assert any(r.verdict == "FAIL" for r in rs), f"fault {fault} not caught by {check}:\n{_explain(rs)}"
+
+
+# ---------------------------------------------------------------- single-run reuse
+
+def test_single_run_reused_only_when_same_deck_and_finished(tmp_path):
+    """run_job reuses a judged run of the very same deck; never an ERROR, never after an edit."""
+    spec = cells.spec("fidrail_clamp_rc_lv", schematic("fidrail_clamp_rc_lv"), "test_reuse")
+    (job,) = benches.prepare(spec, ["tt"], ["leakage"])
+    first = benches.run_job(job, benches.load_classes()["lv"], {})
+    assert first.verdict == "PASS" and benches.cached_result(job) == first
+    benches.remember(job, benches.Result(**{**first.__dict__, "verdict": "ERROR"}))
+    assert benches.cached_result(job) is None
+    benches.remember(job, first)
+    job.deck.write_text(job.deck.read_text() + "* edited\n")
+    assert benches.cached_result(job) is None

@@ -241,7 +241,37 @@ def display_path(p: Path) -> str:
         return str(p)
 
 
+# Hang guard per ngspice run.  An R+C netlist with a few hundred clamp fingers (lv: 360) takes
+# 4-12 min per HBM run on a loaded 8-core machine, so the guard is an hour.
+RUN_TIMEOUT = 3600
+
+
+def _done_file(job: Job) -> Path:
+    return job.deck.with_suffix(".result.json")
+
+
+def cached_result(job: Job) -> Result | None:
+    """The judged result of this very deck (same deck, netlist and bench code: deck_key), if a
+    previous run left one that is not an ERROR and whose waveforms are still there."""
+    try:
+        data = json.loads(_done_file(job).read_text())
+        r = Result(**data["result"])
+    except (OSError, ValueError, TypeError, KeyError):
+        return None
+    if data.get("key") != deck_key([job]) or r.verdict == "ERROR" or (r.waves and not Path(r.waves).is_file()):
+        return None
+    return r
+
+
+def remember(job: Job, r: Result) -> Result:
+    _done_file(job).write_text(json.dumps({"key": deck_key([job]), "result": asdict(r)}, indent=1))
+    return r
+
+
 def run_job(job: Job, klass: dict, net: dict) -> Result:
+    cached = cached_result(job)
+    if cached is not None:
+        return cached
     t = time.monotonic()
     log = job.deck.with_suffix(".log")
     cell = job.cell
@@ -251,14 +281,14 @@ def run_job(job: Job, klass: dict, net: dict) -> Result:
                 waves=str(job.waves) if job.waves else None)
     try:
         proc = kit.run(kit.ngspice_cmd(job.deck), cwd=job.deck.parent, log=log,
-                       env=kit.spice_env(), timeout=900)
+                       env=kit.spice_env(), timeout=RUN_TIMEOUT)
     except kit.FidrailError as exc:
         return Result(**base, verdict="ERROR", reasons=[str(exc)], seconds=time.monotonic() - t)
     res = network.parse_results(proc.stdout)
     verdict, fig, why = _judge(job, res, klass, net)
     if verdict == "ERROR" and proc.returncode != 0:
         why.append(f"ngspice exit code {proc.returncode}")
-    return Result(**base, verdict=verdict, figures=fig, reasons=why, seconds=time.monotonic() - t)
+    return remember(job, Result(**base, verdict=verdict, figures=fig, reasons=why, seconds=time.monotonic() - t))
 
 
 def run_all(jobs: list[Job], progress: Callable[[int, int, Result], None] | None = None,
@@ -308,7 +338,8 @@ def deck_key(jobs: list[Job]) -> str:
 
 def load_cached(jobs: list[Job], path: Path) -> list[Result] | None:
     """The results saved at `path` when they were made from exactly these decks (key file beside
-    them) and their waveform files are still there; else None."""
+    them), none is an ERROR and their waveform files are still there; else None.  (run_job also
+    reuses single runs: cached_result.)"""
     key_file = Path(path).with_suffix(".key")
     try:
         if key_file.read_text().strip() != deck_key(jobs):
@@ -317,6 +348,8 @@ def load_cached(jobs: list[Job], path: Path) -> list[Result] | None:
     except (OSError, kit.FidrailError):
         return None
     if len(results) != len(jobs) or any(r.waves and not Path(r.waves).is_file() for r in results):
+        return None
+    if any(r.verdict == "ERROR" for r in results):    # a run that did not finish is no answer
         return None
     return results
 

@@ -18,6 +18,9 @@ Method (also written into the cell's sizing note):
     narrower fingers, the on-current per um barely does -- plus the capacitor's gate tunnelling
     and the inverter PMOS's off-current) stays within LEAK_BUDGET of the class's leakage limit;
     the rest of the limit is left to what the model does not count (junctions, wells).
+    V_design leaves 10 % of the limit to the wiring: the clamp body puts the lv rows under the
+    core-rail bands so that every strap lands on its rail within a few um (Magic R+C, lv: peak
+    rail +0.11 V at tt over the schematic; the 1-row clamp below the bands lost 0.23 V).
   * Inverter: PMOS W_p = 5 % of the clamp width (turns the clamp gate on in well under 1 ns
     with the kit's PMOS), NMOS W_n = W_p/4 (low switching threshold: a slowly rising RC node
     releases the clamp early).

@@ -33,7 +33,7 @@ Voltage class **{vclass}**: {vc['description']}; nominal {vc['vdd_nom']} V, stre
 | clamp channel current at Vgs = Vds = {vc['v_design']} V, fingers of {s.clamp_wf} um | mos_ss, 125 C | {s.i_on_a_per_um * 1e3:.3f} mA/um |
 | clamp off-current at Vds = {vc['vdd_nom']} V, fingers of {s.clamp_wf} um | mos_ss, 125 C | {s.i_off_a_per_um * 1e9:.4f} nA/um |
 | gate capacitance at {vc['vdd_nom']} V | mos_tt, 27 C | {s.cox_f_per_um2 * 1e15:.2f} fF/um^2 |
-| gate tunnelling at {vc['vdd_nom']} V | mos_ss, 125 C | {s.i_gate_a_per_um2 * 1e9:.4f} nA/um^2 |
+| gate tunnelling at {vc['vdd_nom']} V | mos_ss, 125 C | {abs(s.i_gate_a_per_um2) * 1e9:.4f} nA/um^2 |
 
 ## Result
 | element | device | size |

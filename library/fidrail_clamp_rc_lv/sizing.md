@@ -9,29 +9,43 @@ Voltage class **lv**: 1.2 V core domain, sg13_lv devices, clamps vdd -> vss; nom
     the rail, i.e. after ~0.7*tau, so 0.7*tau must outlast the HBM event (decay ~150 ns: three
     decay constants ~450 ns) -> tau >= 0.65 us; and tau must stay well under the supply ramps the
     clamp must ignore (>= 10 us in the voltage class) -> tau = 1 us.
-  * R: 8 rppd bars of w = 1 um, l = 48 um (one bar per 48 um of cell height budget) ~ 100 kOhm;
-    C = tau/R from the kit model's gate capacitance per um^2 at nominal VDD (MOS capacitor).
+  * R: rppd bars of w = 1 um, l = 48 um in series, 100 kOhm per 8 bars; C = tau/R from the kit
+    model's gate capacitance per um^2 at nominal VDD (MOS capacitor).  A thin-oxide capacitor
+    tunnels (lv: 0.2 nA/um^2 at 1.2 V, mos_ss 125 C: 0.16 uA for 10 pF), so lv takes 16 bars
+    (200 kOhm) and half the capacitor; the thick-oxide hv capacitor does not tunnel: 8 bars.
   * Clamp width W = i_stress / I_on(V_design), I_on from the kit model at its slow corner
-    (mos_ss, 125 C, Vgs = Vds = V_design = 0.9 * the class's maximum rail voltage), split into
-    fingers whose Metal2 straps carry i_stress under the ESD current rule.
+    (mos_ss, 125 C, Vgs = Vds = V_design = 0.9 * the class's maximum rail voltage), measured at
+    the finger width drawn.  The fingers sit in rows of a fixed count (as many as the cell width
+    takes, so that the source and drain straps, one per column shared by every row, carry
+    i_stress under the ESD current rule).  Rows and finger width: the fewest rows whose
+    standby leakage at mos_ss 125 C (clamp off-current at that finger width -- it falls with
+    narrower fingers, the on-current per um barely does -- plus the capacitor's gate tunnelling
+    and the inverter PMOS's off-current) stays within LEAK_BUDGET of the class's leakage limit;
+    the rest of the limit is left to what the model does not count (junctions, wells).
+    V_design leaves 10 % of the limit to the wiring: the clamp body puts the lv rows under the
+    core-rail bands so that every strap lands on its rail within a few um (Magic R+C, lv: peak
+    rail +0.11 V at tt over the schematic; the 1-row clamp below the bands lost 0.23 V).
   * Inverter: PMOS W_p = 5 % of the clamp width (turns the clamp gate on in well under 1 ns
     with the kit's PMOS), NMOS W_n = W_p/4 (low switching threshold: a slowly rising RC node
     releases the clamp early).
 
-## Kit-model figures (tt, 27 C, ngspice 45)
-| figure | value |
-|---|---|
-| clamp channel current at Vgs = Vds = 1.8 V | 0.761 mA/um |
-| gate capacitance at 1.2 V | 12.67 fF/um^2 |
+## Kit-model figures (ngspice 45)
+| figure | corner | value |
+|---|---|---|
+| clamp channel current at Vgs = Vds = 1.8 V, fingers of 5.0 um | mos_ss, 125 C | 0.741 mA/um |
+| clamp off-current at Vds = 1.2 V, fingers of 5.0 um | mos_ss, 125 C | 0.3387 nA/um |
+| gate capacitance at 1.2 V | mos_tt, 27 C | 12.67 fF/um^2 |
+| gate tunnelling at 1.2 V | mos_ss, 125 C | 0.2032 nA/um^2 |
 
 ## Result
 | element | device | size |
 |---|---|---|
-| clamp MNC | sg13_lv_nmos | W = 1752.0 um (L = 0.13 um), 60 fingers of 29.2 um |
-| trigger resistor RT | rppd | 8 bars of 1.0 um x 48.0 um in series: R = 100.4 kOhm |
-| trigger capacitor MCT | sg13_lv_nmos gate | 4 fingers of 20.0 um x 9.9 um: C = 10.04 pF |
-| time constant | | tau = R C = 1.008 us |
-| inverter MPI / MNI | sg13_lv_pmos / sg13_lv_nmos | W = 88 / 22 um, L = 0.13 um |
+| clamp MNC | sg13_lv_nmos | W = 1800.0 um (L = 0.13 um), 6 row(s) of 60 fingers of 5.0 um |
+| trigger resistor RT | rppd | 16 bars of 1.0 um x 48.0 um in series: R = 200.8 kOhm |
+| trigger capacitor MCT | sg13_lv_nmos gate | 4 fingers of 20.0 um x 5.0 um: C = 5.07 pF |
+| time constant | | tau = R C = 1.018 us |
+| inverter MPI / MNI | sg13_lv_pmos / sg13_lv_nmos | W = 92 / 23 um, L = 0.13 um |
+| standby leakage counted (clamp, capacitor, inverter PMOS) | | 0.728 uA at mos_ss, 125 C (budget 0.75 uA of the 1 uA limit) |
 | cell | | 80.0 um x 180.0 um = 14400 um^2 |
 
 ## ESD current rule (fidrail/layout/esd_current.yaml)
