@@ -160,7 +160,7 @@ def kit_figure_rows(vc: dict, s) -> list[tuple[str, str, str]]:
         (f"clamp off-current at Vds = {vc['vdd_nom']} V, fingers of {s.clamp_wf} um", "mos_ss, 125 C",
          f"{s.i_off_a_per_um * 1e9:.4f} nA/um"),
         (f"gate capacitance at {vc['vdd_nom']} V", "mos_tt, 27 C", f"{s.cox_f_per_um2 * 1e15:.2f} fF/um^2"),
-        (f"gate tunnelling at {vc['vdd_nom']} V", "mos_ss, 125 C", f"{s.i_gate_a_per_um2 * 1e9:.4f} nA/um^2"),
+        (f"gate tunnelling at {vc['vdd_nom']} V", "mos_ss, 125 C", f"{abs(s.i_gate_a_per_um2) * 1e9:.4f} nA/um^2"),
     ]
 
 
