@@ -1,0 +1,138 @@
+"""Run the comparative study: corners, then Monte Carlo, for every registered cell and the kit clamps.
+
+  python3 -m fidrail.study [--samples 200] [--seed 1] [--cells A,B] [--netlist auto|schematic] [--jobs N]
+
+Per cell into build/study/<cell>/: corners.json (bench results), mc.json (per-seed figures) and
+summary.json (what fidrail.report.comparison reads). Corner results are reused when their decks
+are unchanged (benches.load_cached); --rerun simulates them again. Exit code 0 when written (failing
+checks are study results, not errors), 2 on an error (one line).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+import time
+from dataclasses import asdict
+
+from fidrail import kit
+from fidrail.simulation import benches
+from fidrail.study import cells as studycells
+from fidrail.study import corners, montecarlo
+
+OUT = kit.BUILD / "study"
+
+
+def log(msg: str) -> None:
+    print(f"[study {time.strftime('%H:%M:%S')}] {msg}", flush=True)
+
+
+def nominal_ramp(results: list[benches.Result]) -> float:
+    """The tt ramp limit, centre of the Monte Carlo bisection bracket."""
+    for r in results:
+        if r.corner == "tt" and r.check == "ramplimit" and r.figures.get("t_fire"):
+            return r.figures["t_fire"]
+    raise kit.FidrailError(f"{results[0].cell}: no tt ramp limit to centre the Monte Carlo bracket on")
+
+
+def nominal_on_time(results: list[benches.Result]) -> float | None:
+    """The longest tt on-time over the HBM variants (None: still on at the end of the bench)."""
+    ons = [r.figures.get("on_time") for r in results if r.corner == "tt" and r.check == "pulse"]
+    return None if not ons or None in ons else max(ons)
+
+
+def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", workers: int | None = None,
+        rerun: bool = False, corner_list=corners.CORNERS, mc_corner: str = "mc", quiet: bool = False,
+        keep_done: bool = False, samples_transient: int | None = None,
+        pulse_tstop: float = benches.PULSE_TSTOP) -> dict:
+    """`samples_transient`: seeds of the pulse and ramp-limit Monte Carlo when fewer than the
+    leakage's; `pulse_tstop`: length of the corners' HBM transient (default the bench's)."""
+    workers = workers or benches.parallel_jobs()
+    say = (lambda m: None) if quiet else log
+    cells = [studycells.load(n, prefer) for n in names]
+    t0 = time.monotonic()
+    seeds = range(seed, seed + samples)
+    tseeds = range(seed, seed + min(samples, samples if samples_transient is None else samples_transient))
+
+    def progress(cell, job, secs):
+        say(f"  {cell} {job.deck.name} {secs:.1f} s")
+
+    summaries = {}
+    for c in cells:                     # one cell at a time: its results are written when done
+        d = OUT / c.name
+        if keep_done and (d / "summary.json").is_file():
+            s = json.loads((d / "summary.json").read_text())
+            if (s["mc"]["n_seeds"] == samples and s["mc"]["seeds"][0] == seed
+                    and s["mc"]["figures"]["v_peak"].get("n", 0) + s["mc"].get("errors", {}).get("pulse", 0)
+                    == len(tseeds)):
+                say(f"{c.name}: done before, kept")
+                summaries[c.name] = s
+                continue
+        # 1. corners
+        cl = corners.applicable(c.spec, corner_list)
+        jobs = corners.prepare(c.spec, cl, pulse_tstop)
+        path = d / "corners.json"
+        rs = None if rerun else benches.load_cached(jobs, path)
+        if rs is not None:
+            say(f"{c.name}: corner results unchanged, reused")
+        else:
+            say(f"{c.name}: corners, {len(jobs)} runs, {workers} at once")
+            rs = benches.run_all(jobs, None, workers)
+            benches.save(rs, path, jobs)
+        # 2. Monte Carlo
+        jobs = montecarlo.prepare(c.spec, seeds, nominal_ramp(rs), 2 * workers, mc_corner, nominal_on_time(rs),
+                                  tseeds)
+        say(f"{c.name}: Monte Carlo, {samples} samples, {workers} ngspice at once")
+        r = montecarlo.run({c.name: jobs}, workers, None if quiet else progress)[c.name]
+        (d / "mc.json").write_text(json.dumps(asdict(r), indent=0))
+        w, h, area_src = studycells.area(c.name)
+        s = {"cell": c.name, "klass": c.klass, "kind": c.spec.kind, "netlist": c.netlist_note,
+             "area_um2": w * h, "size_um": [w, h], "area_source": area_src,
+             "corners": {name: {cn: corners.figure(rs, cn, name) for cn in cl}
+                         for name in corners.WORST},
+             "worst": {name: dict(zip(("corner", "value"), corners.worst(rs, name, cl)))
+                       for name in corners.WORST},
+             "corners_skipped": [cn for cn in corner_list if cn not in cl],
+             "corner_pulse_tstop_s": pulse_tstop,
+             "not_passing": corners.verdicts(rs),
+             "mc": dict(montecarlo.summary(r), workers=workers, load_avg=round(os.getloadavg()[1], 1),
+                        pulse_tstop_s=montecarlo.pulse_tstop(nominal_on_time(rs)))}
+        (d / "summary.json").write_text(json.dumps(s, indent=1))
+        summaries[c.name] = s
+        say(f"{c.name}: MC {samples} samples, leakage median {s['mc']['figures']['i_leak'].get('median')}, "
+            f"samples/s {s['mc']['samples_per_s']}")
+    say(f"study done in {time.monotonic() - t0:.0f} s")
+    return summaries
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m fidrail.study", description=__doc__.splitlines()[0])
+    ap.add_argument("--samples", type=int, default=200)
+    ap.add_argument("--seed", type=int, default=1, help="first seed (seeds seed .. seed+samples-1)")
+    ap.add_argument("--cells", help="comma list (default: every registered cell and the kit clamps)")
+    ap.add_argument("--netlist", default="auto", choices=("auto", "schematic"))
+    ap.add_argument("--jobs", type=int, help="ngspice processes at once (default cores/2)")
+    ap.add_argument("--samples-transient", type=int,
+                    help="seeds of the pulse and ramp-limit Monte Carlo (default: --samples)")
+    ap.add_argument("--corners", default=",".join(corners.CORNERS),
+                    help="comma list (default all; capacitor corners only run on cells with a MIM cap)")
+    ap.add_argument("--pulse-tstop", type=float, default=benches.PULSE_TSTOP,
+                    help="length of the corners' HBM transient, s (default the bench's)")
+    ap.add_argument("--rerun", action="store_true", help="simulate the corners again even when unchanged")
+    ap.add_argument("--keep-done", action="store_true",
+                    help="keep a cell's summary made with the same seeds (resume a stopped study)")
+    args = ap.parse_args(argv)
+    try:
+        names = args.cells.split(",") if args.cells else studycells.names()
+        run(names, args.samples, args.seed, args.netlist, args.jobs, args.rerun,
+            corner_list=tuple(args.corners.split(",")), keep_done=args.keep_done,
+            samples_transient=args.samples_transient, pulse_tstop=args.pulse_tstop)
+        return 0
+    except kit.FidrailError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
