@@ -51,7 +51,7 @@ Voltage class **hv**: 3.3 V I/O domain, sg13_hv devices, clamps iovdd -> iovss; 
 | clamp channel current at Vgs = Vds = 4.77 V, fingers of 30.1 um | mos_ss, 125 C | 0.742 mA/um |
 | clamp off-current at Vds = 3.3 V, fingers of 30.1 um | mos_ss, 125 C | 0.0061 nA/um |
 | gate capacitance at 3.3 V | mos_tt, 27 C | 4.44 fF/um^2 |
-| gate tunnelling at 3.3 V | mos_ss, 125 C | -0.0000 nA/um^2 |
+| gate tunnelling at 3.3 V | mos_ss, 125 C | 0.0000 nA/um^2 |
 | Tp1 (0.5 um x 33.0 um) current at Vsg = 3.3 V, Vsd = 1.65 V | mos_tt, 27 C | 1.371 uA |
 
 ## Result
