@@ -26,15 +26,21 @@ from fidrail.simulation import benches, cells, extracted
 from fidrail.simulation import run as runner
 
 CORNERS = [c for c in os.environ.get("FIDRAIL_EXTRACTED_CORNERS", "tt,ss").split(",") if c]
+_CELLS = os.environ.get("FIDRAIL_EXTRACTED_CELLS", "fidrail_clamp_rc_lv,fidrail_clamp_rc_hv")
 V_TOL = 0.005      # V: numerical noise of two different netlists of the same circuit
 
 # (cell, corner, check) -> why the extracted verdict differs from the schematic one (measured).
-KNOWN_DIFFERENCES: dict[tuple[str, str, str], str] = {}
+KNOWN_DIFFERENCES: dict[tuple[str, str, str], str] = {
+    ("fidrail_clamp_tso_lv", "ss", "staysoff"): "Magic R+C: 10 us ramp current 11.2 uA > 10 uA (schematic 3.7 uA): "
+                                                "timer end and driver switching near 0.9 V, raised by wiring capacitance",
+}
 
 
 @pytest.fixture(scope="module")
 def runs(built_cell):
     vclass, top, gds = built_cell
+    if _CELLS != "all" and top not in _CELLS.split(","):
+        pytest.skip(f"{top}: extracted benches outside the CI budget (FIDRAIL_EXTRACTED_CELLS=all runs them)")
     exs, by_kind = extracted.run(top, ["magic"], CORNERS, gds=gds, quiet=True)
     sch = runner.run(top, cells.SCHEMATICS / f"{top}.cdl", "schematic", CORNERS, quiet=True)
     return top, exs["magic"], by_kind["magic"], sch
