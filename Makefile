@@ -1,10 +1,13 @@
-# Fidrail: `make` builds every cell, its views and reports; `make test` runs the tests.
+# Fidrail: `make` builds every cell, verifies it, simulates it into datasheets, writes its views,
+# then runs the comparative study; `make test` runs the tests.
 PY      ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells views verify frame padring study test clean
+.PHONY: all library cells views verify datasheets frame padring study test clean
 
-all:
+all: library study
+
+library:
 	$(PY) -m fidrail.flow all
 
 cells:
@@ -15,6 +18,9 @@ views:
 
 verify:
 	$(PY) -m fidrail.flow verify
+
+datasheets:
+	$(PY) -m fidrail.flow report
 
 # Re-measure the pad frame from the kit's LEF (the template is committed; run on a kit update).
 frame:

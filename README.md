@@ -49,7 +49,13 @@ an unknown cell name stops with a one-line error.
 | `fidrail/report/` | datasheets; `comparison.py`: the ranked comparison `reports/comparison.md` |
 | `library/`, `reports/` | generated views and short reports (committed); GDS, waveforms and extraction output are built, never committed |
 
-`python3 -m fidrail.flow build|views|verify|all [--cells NAME ...]` runs one step.
+`make` runs `python3 -m fidrail.flow all` (build, DRC/LVS, datasheets from the schematic and the
+Magic / klayout-pex extractions with the kit clamp beside ours, then LEF and per-corner Liberty with
+the simulated leakage) and `make study`. `python3 -m fidrail.flow build|verify|report|views
+[--cells NAME ...]` runs one step.
+
+The tests run the extracted-netlist benches on the rc pair only (CI budget; see
+tests/test_extracted.py); `FIDRAIL_EXTRACTED_CELLS=all make test` runs them on every cell.
 
 Other entry points: `make study` (corners and a 200-sample Monte Carlo of every cell of
 `fidrail/cells/registry.py` and the kit's sg13g2_IOPadVdd / IOPadIOVdd on the same benches, into
