@@ -53,13 +53,26 @@ def _worst(s: dict, name: str):
     return corners.WORST[name][2](vals, key=lambda cv: cv[1])
 
 
-def problems(s: dict, klass: dict) -> list[str]:
-    """Why a cell is not eligible (empty when it is)."""
+def _short(reason: str) -> str:
+    if "timed out" in reason:
+        return "run timed out at " + reason.split("timed out after ", 1)[1].split(" (")[0]
+    return reason.split(" (")[0]
+
+
+def problems(s: dict, klass: dict, study: Path | None = None) -> list[str]:
+    """Why a cell is not eligible (empty when it is); with the study folder, each with its reason."""
     out = []
+    runs = study / s["cell"] / "corners.json" if study else None
+    why = {}
+    if runs and runs.is_file():
+        for r in json.loads(runs.read_text()):
+            if r["verdict"] != "PASS" and r["reasons"]:
+                why[(r["check"], r["corner"])] = _short(r["reasons"][0])
     for check, where in s["not_passing"].items():
         bad = [w for w in where if w.split()[0] not in INFO_CORNERS]
         if bad:
-            out.append(f"{check}: {', '.join(bad)}")
+            out.append(f"{check}: " + ", ".join(
+                w + (f" ({why[(check, w.split()[0])]})" if (check, w.split()[0]) in why else "") for w in bad))
     mc = s["mc"]["figures"]
     if mc["v_peak"].get("p99", 0) > klass["v_max"]:
         out.append(f"MC 99 % peak {mc['v_peak']['p99']:.3f} V > v_max")
@@ -80,7 +93,7 @@ def criteria(s: dict, klass: dict) -> dict:
             "noise": -(klass["v_th"] - (_worst(s, "gate_noise_peak")[1] or np.inf))}
 
 
-def rank(summaries: list[dict], klass: dict) -> list[dict]:
+def rank(summaries: list[dict], klass: dict, study: Path | None = None) -> list[dict]:
     crit = {s["cell"]: criteria(s, klass) for s in summaries}
     score = {s["cell"]: 0 for s in summaries}
     for key in next(iter(crit.values())):
@@ -89,7 +102,7 @@ def rank(summaries: list[dict], klass: dict) -> list[dict]:
             score[c] += i + 1
     rows = []
     for s in summaries:
-        why = problems(s, klass)
+        why = problems(s, klass, study)
         rows.append(dict(s, eligible=not why, why=why, score=score[s["cell"]]))
     return sorted(rows, key=lambda r: (not r["eligible"], r["score"], r["area_um2"]))
 
@@ -256,7 +269,9 @@ def write(study: Path = STUDY, out: Path = REPORTS) -> Path:
              "the one device cornerCAP.lib changes). Benches: fidrail/simulation (HBM pulse at the class's stress "
              "current, typical tester; turn-off; stays-off ramp and noise step; leakage). The kit clamps run "
              "on the same benches through the wrapper of fidrail/simulation/cells.py (sg13g2_IOPadVdd clamps "
-             "vdd to iovss, as the kit ties it).",
+             "vdd to iovss, as the kit ties it). The compact models have avalanche but no snapback and no "
+             "self-heating: a clamp that relies on snapback in silicon (the kit's small hv NMOS clamps) shows "
+             "here only its MOS-channel and avalanche conduction.",
              "",
              "## Mismatch",
              "",
@@ -278,7 +293,7 @@ def write(study: Path = STUDY, out: Path = REPORTS) -> Path:
         mine = [s for s in summaries if s["klass"] == kname]
         if not mine:
             continue
-        rows = rank(mine, klass)
+        rows = rank(mine, klass, Path(study))
         p1 = plot_mc(Path(study), [r["cell"] for r in rows], plots, klass, kname)
         p2 = plot_corners(rows, plots, klass, kname)
         lines += [f"## Class {kname}: {klass['description']}",
