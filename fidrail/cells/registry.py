@@ -6,7 +6,7 @@ from pathlib import Path
 from types import ModuleType
 
 from fidrail import kit
-from fidrail.cells import clamp_rc
+from fidrail.cells import clamp_mrc, clamp_rc
 
 SCHEMATICS = Path(__file__).with_name("schematics")
 
@@ -31,6 +31,8 @@ class CellSpec:
 CELLS = {spec.name: spec for spec in (
     CellSpec("fidrail_clamp_rc_lv", clamp_rc, "lv"),
     CellSpec("fidrail_clamp_rc_hv", clamp_rc, "hv"),
+    CellSpec("fidrail_clamp_mrc_lv", clamp_mrc, "lv"),
+    CellSpec("fidrail_clamp_mrc_hv", clamp_mrc, "hv"),
 )}
 
 

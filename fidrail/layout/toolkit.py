@@ -284,6 +284,63 @@ class Wiring:
         return self.b.rect("Metal2", box)
 
 
+class Spines:
+    """Channel routing for a trigger of many blocks: per net, vertical Metal2 spines at given x
+    (in the channels between columns of blocks), each drawn as tall as the Metal1 tracks that
+    reach it; a block terminal reaches a spine of its net with one track at its own height, a
+    bridge joins spines of one net across channels at a height where no block lies.  Tracks of
+    one channel must come from one column of blocks (their heights then differ)."""
+
+    END = 0.4           # spine beyond its last track
+
+    def __init__(self, w: Wiring, spine_w: float):
+        self.w = w
+        self.spine_w = spine_w
+        self.span: dict[tuple[str, float], list[float]] = {}
+
+    def _reach(self, net: str, x: float, y: float) -> None:
+        lo, hi = self.span.setdefault((net, x), [y, y])
+        self.span[(net, x)] = [min(lo, y), max(hi, y)]
+
+    def bus(self, net: str, x: float, bus: Box) -> None:
+        """A block's Metal2 bus to the spine at x, from the bus end nearer to it."""
+        end = bus.x0 + 0.3 if x < bus.cx else bus.x1 - 0.3
+        self.w.track(bus.cy, end, x)
+        self._reach(net, x, bus.cy)
+
+    def gate(self, net: str, x: float, blk: "MosBlock") -> None:
+        """A block's gate tab (inside its ring's left gap) out over the ring on Metal2, then a
+        track to the spine at x (left of the block)."""
+        out = blk.ring.x0 - 0.6
+        self.w.m2(Box(out - 0.3, blk.gate.y0, blk.gate.x1, blk.gate.y1))
+        self.w.track(blk.gate.cy, out, x)
+        self._reach(net, x, blk.gate.cy)
+
+    def point(self, net: str, x: float, y: float, x_to: float) -> None:
+        """A Metal2 shape at (x_to, y) to the spine at x."""
+        self.w.track(y, x_to, x)
+        self._reach(net, x, y)
+
+    def bridge(self, net: str, y: float, xs: list[float]) -> None:
+        """One Metal1 track at y through the spines of `net` at xs, a via on each."""
+        lo, hi = min(xs), max(xs)
+        self.w.b.rect("Metal1", Box(lo - 0.3, y - TRACK_W / 2, hi + 0.3, y + TRACK_W / 2))
+        for x in xs:
+            self.w.via(x, y)
+            self._reach(net, x, y)
+
+    def draw(self, skip: tuple[tuple[str, float], ...] = ()) -> dict[tuple[str, float], tuple[float, float]]:
+        """Draw every spine (those in `skip` are someone else's, e.g. the clamp body's);
+        return the spans (y0, y1) of all of them."""
+        out = {}
+        for (net, x), (lo, hi) in self.span.items():
+            y0, y1 = lo - self.END, hi + self.END
+            if (net, x) not in skip:
+                self.w.m2(Box(x - self.spine_w / 2, y0, x + self.spine_w / 2, y1))
+            out[(net, x)] = (y0, y1)
+        return out
+
+
 @dataclass
 class ResistorBlock:
     """rppd bars in series in one ptap ring: the ring (tie it to ground) and the Metal2 tabs

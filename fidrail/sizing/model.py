@@ -6,6 +6,7 @@ import json
 import math
 import re
 import shutil
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -75,3 +76,67 @@ def unit_figures(vclass: str) -> dict:
 
 def rppd_resistance(l_um: float, w_um: float) -> float:
     return RPPD_OHM_PER_SQ * l_um / w_um + 2 * RPPD_HEAD_OHM_UM / w_um
+
+
+@dataclass(frozen=True)
+class ClampFingers:
+    """The clamp NMOS of a rail clamp: `rows` rows of `nf` fingers `wf` um wide, L = `l`."""
+    vclass: str
+    rows: int
+    nf: int
+    wf: float
+    l: float
+    i_on_a_per_um: float
+    i_leak_est: float           # A, standby leakage counted (clamp + the trigger's share)
+
+    @property
+    def w(self) -> float:
+        return round(self.rows * self.nf * self.wf, 3)
+
+    def table(self, nmos: str) -> list[tuple[str, str, str]]:
+        return [("clamp MNC", nmos, f"W = {self.w:.1f} um (L = {self.l} um), {self.rows} row(s) of "
+                 f"{self.nf} fingers of {self.wf} um")]
+
+
+# Fingers per clamp row: as many as the cell width takes (finger pitch 1.19 um lv in 80 um,
+# 1.51 um hv in 100 um), so that the source and drain straps, one per column shared by every
+# row, carry i_stress under the ESD current rule.
+FINGERS = {"lv": 60, "hv": 60}
+LEAK_BUDGET = 0.75          # share of i_leak_max the counted leakage may take (mos_ss, 125 C)
+MAX_ROWS = 12
+
+
+def _ceil(v: float, step: float) -> float:
+    return round(math.ceil(v / step - 1e-9) * step, 3)
+
+
+def _finger_w(vclass: str, rows: int, nf: int) -> tuple[float, dict]:
+    """Narrowest finger width (0.1 um steps) whose rows carry i_stress, with the unit figures
+    measured at that width (the on-current per um depends on it, weakly)."""
+    i_stress = voltage_class(vclass)["i_stress"]
+    wf = _ceil(i_stress / unit_figures(vclass)["i_on_a_per_um"] / (rows * nf), 0.1)
+    for _ in range(5):
+        unit = unit_figures(vclass, wf)
+        need = _ceil(i_stress / unit["i_on_a_per_um"] / (rows * nf), 0.1)
+        if need <= wf:
+            return wf, unit
+        wf = need
+    raise kit.FidrailError(f"{vclass}: clamp finger width does not settle ({wf} um)")
+
+
+def clamp_fingers(vclass: str, trigger_leak) -> ClampFingers:
+    """The clamp of every topology: W = i_stress / I_on(V_design) at mos_ss 125 C, in the fewest
+    rows whose standby leakage at mos_ss 125 C -- the clamp's off-current at its finger width
+    (it falls with narrower fingers, the on-current per um barely does) plus
+    `trigger_leak(clamp, unit_figures)`, the trigger's share -- stays within LEAK_BUDGET of the
+    class's leakage limit; the rest of the limit is left to what the model does not count
+    (junctions, wells)."""
+    vc = voltage_class(vclass)
+    nf = FINGERS[vclass]
+    for rows in range(1, MAX_ROWS + 1):
+        wf, unit = _finger_w(vclass, rows, nf)
+        clamp = ClampFingers(vclass, rows, nf, wf, vc["devices"]["l_min_um"], unit["i_on_a_per_um"], 0.0)
+        leak = clamp.w * unit["i_off_a_per_um"] + trigger_leak(clamp, unit)
+        if leak <= LEAK_BUDGET * vc["i_leak_max"]:
+            return replace(clamp, i_leak_est=leak)
+    raise kit.FidrailError(f"{vclass}: no clamp of <= {MAX_ROWS} rows meets the leakage budget")
