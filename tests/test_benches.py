@@ -15,12 +15,13 @@ import pytest
 import yaml
 
 from fidrail import kit
+from fidrail.cells import registry
 from fidrail.simulation import benches, cells, netlist
 from fidrail.simulation import run as runner
 
 CASES = Path(__file__).parent / "cases"
 FAULTS = yaml.safe_load((CASES / "faults.yaml").read_text())
-CELLS = ["fidrail_clamp_rc_lv", "fidrail_clamp_rc_hv"]
+CELLS = list(registry.CELLS)
 GOOD_CORNERS = ["tt", "ss"]
 
 
@@ -30,6 +31,13 @@ def schematic(cell: str) -> Path:
 
 def make_fault(cell: str, fault: str, folder: Path) -> Path:
     text = schematic(cell).read_text()
+    # Names read off the schematic (e.g. the input net of the stage a fault removes), so that one
+    # fault case fits every topology.
+    names = {}
+    for key, rx in FAULTS[fault].get("names", {}).items():
+        m = re.search(rx, text, re.M | re.I)
+        assert m, f"fault '{fault}': {rx!r} matches no line of {schematic(cell)}"
+        names[key] = m.group(1)
     for e in FAULTS[fault]["edits"]:
         rx = re.compile(e["match"], re.M | re.I)
         n = len(rx.findall(text))
@@ -38,7 +46,7 @@ def make_fault(cell: str, fault: str, folder: Path) -> Path:
         if e["replace"] is None:
             text = rx.sub("", text)
         else:
-            text = rx.sub(e["replace"], text)
+            text = rx.sub(e["replace"].format(**names), text)
     head = f"* FAULT CASE {fault}: {FAULTS[fault]['description']} (tests/cases/faults.yaml)\n"
     out = folder / f"{cell}__{fault}.cdl"
     out.write_text(head + text)

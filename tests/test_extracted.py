@@ -105,6 +105,21 @@ C1 g.t2 vss 1f""".splitlines()
     assert p["rc_node"] == "a_5_5.t1"
 
 
+def test_find_probes_walks_back_an_inverter_chain():
+    """Three inverters (rc -> hold -> drv -> gate, the multi-RC clamp): the RC node is the
+    chain's input, not the last inverter's."""
+    klass = cells.load_classes()["lv"]
+    lines = """X1 vdd g vss vss sg13_lv_nmos w=1u l=0.13u
+X2 g drv vdd vdd sg13_lv_pmos w=5u l=0.13u
+X3 g drv vss vss sg13_lv_nmos w=5u l=0.13u
+X4 drv hold vdd vdd sg13_lv_pmos w=5u l=0.13u
+X5 drv hold vss vss sg13_lv_nmos w=5u l=0.13u
+X6 hold a_7_7 vdd vdd sg13_lv_pmos w=5u l=0.13u
+X7 hn a_7_7 vss vss sg13_lv_nmos w=5u l=0.13u
+X8 vss hold vss vss sg13_lv_nmos w=5u l=10u""".splitlines()
+    assert extracted.find_probes(lines, klass)["rc_node"] == "a_7_7"
+
+
 def test_gds_digest_ignores_time_stamps(tmp_path):
     import klayout.db as db
     paths = []

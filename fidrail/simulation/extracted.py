@@ -28,8 +28,8 @@ and far slower on the other checks, which keep Sparse 1.3).
 
 Node names of an extracted netlist are the extractor's (the layout labels only the rails), so the
 clamp gate is found from the devices: the clamp is the NMOS between the class's rail and ground,
-its gate net the most common gate net among those fingers; the RC node is the gate net of the
-inverter that drives it. With a resistor network the gate net has many nodes: the one probed is the
+its gate net the most common gate net among those fingers; the RC node is the input of the
+inverter chain that drives it (walking back from the clamp gate through every inverter). With a resistor network the gate net has many nodes: the one probed is the
 clamp-finger gate terminal with the highest resistance from the inverter output (the last finger
 to follow the driver). These two nodes are renamed fidrail_gate / fidrail_rc in a bench copy of the
 netlist (<cell>.<kind>.bench.spice); nothing else changes.
@@ -293,15 +293,26 @@ def find_probes(lines: list[str], klass: dict) -> dict:
     gate_net, n_fingers = clamp_gates.most_common(1)[0]
     finger_gates = {g for model, d, g, s in mos if _base(g) == gate_net and model.endswith("nmos")
                     and {_base(d).lower(), _base(s).lower()} == {rail, gnd}}
-    # inverter: a PMOS with drain or source on the gate net
-    drivers, rc_nodes = set(), Counter()
-    for model, d, g, s in mos:
-        if model.endswith("pmos") and gate_net in (_base(d), _base(s)) and _base(g) != gate_net:
-            drivers.update(x for x in (d, s) if _base(x) == gate_net)
-            rc_nodes[g] += 1
+    def driven(net: str) -> tuple[set, Counter]:
+        """Terminals on `net` of the inverter PMOS driving it, and that inverter's input nodes."""
+        terms, inputs = set(), Counter()
+        for model, d, g, s in mos:
+            if model.endswith("pmos") and net in (_base(d), _base(s)) and _base(g) != net:
+                terms.update(x for x in (d, s) if _base(x) == net)
+                inputs[g] += 1
+        return terms, inputs
+
+    drivers, rc_nodes = driven(gate_net)
     if not drivers:
         raise kit.FidrailError(f"no inverter PMOS driving the clamp gate net {gate_net}")
-    rc_node = sorted(rc_nodes, key=lambda n: (-rc_nodes[n], n))[0]
+    # The RC node is the input of the inverter chain: walk back while an inverter drives the node.
+    rc_node, seen = sorted(rc_nodes, key=lambda n: (-rc_nodes[n], n))[0], {gate_net}
+    while _base(rc_node) not in seen:
+        seen.add(_base(rc_node))
+        _, inputs = driven(_base(rc_node))
+        if not inputs:
+            break
+        rc_node = sorted(inputs, key=lambda n: (-inputs[n], n))[0]
     # resistance from the driver to each finger gate (Dijkstra over the R elements)
     adj: dict[str, list[tuple[str, float]]] = defaultdict(list)
     for w in elems:

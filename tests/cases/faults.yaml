@@ -9,9 +9,10 @@ rt_short:
   edits:
     - {match: '^RT\s+(\S+)\s+(\S+)\s.*$', replace: 'RT \1 \2 1m', count: 1}
 no_inverter:
-  description: inverter removed (one inverter stage), clamp gate tied straight to rc
-  must_fail: leakage        # rc sits at the rail at DC, so the clamp is on
+  description: the inverter stage driving the clamp gate removed, clamp gate tied straight to its input
+  must_fail: leakage        # the stage's input (rc, or the last node of a chain) sits at the rail at DC
+  names: {stage_in: '^MPI\s+\S+\s+(\S+)\s'}     # the gate net of MPI: the stage's input
   edits:
     - {match: '^MPI\s.*$', replace: null, count: 1}
     - {match: '^MNI\s.*$', replace: null, count: 1}
-    - {match: '^(\.ENDS.*)$', replace: "RTIE gate rc 1m\n\\1", count: 1}
+    - {match: '^(\.ENDS.*)$', replace: "RTIE gate {stage_in} 1m\n\\1", count: 1}
