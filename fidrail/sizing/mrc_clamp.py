@@ -18,16 +18,17 @@ Method (also written into the cell's sizing note):
     lags a ramp by 0.1 V).  RT: rppd bars of 0.5 um x 24 um (the narrowest rppd, Rppd.a: half
     the area of 1 um bars per ohm); CT = TAU_DETECT / RT from the kit
     model's gate capacitance per um^2 (MOS capacitor).
-  * Holding: TAU_HOLD = 0.6 us: hold falls from the rail to stage 2's switching point (about a
-    third of the rail, MN2 = 4 x MP2) in ~1.1 TAU_HOLD = 0.66 us, longer than three decay
-    constants of the HBM event (~450 ns).  RH: rppd bars of 0.5 um x 24 um; CH = TAU_HOLD / RH.
+  * Holding: TAU_HOLD = 0.6 us: hold falls from the rail to stage 2's switching point (under
+    half the rail, MN2 = 2 x MP2) in ~0.8 TAU_HOLD = 0.48 us, longer than three decay constants
+    of the HBM event (~450 ns).  RH: rppd bars of 0.5 um x 24 um; CH = TAU_HOLD / RH.
   * Clamp width W = i_stress / I_on(V_design), I_on from the kit model at its slow corner
     (mos_ss, 125 C, Vgs = Vds = V_design = 0.9 * the class's maximum rail voltage) -- the shared
     clamp sizing of fidrail.sizing.model (rows, finger width and leakage budget).
   * Stage 3 (MPI / MNI, drives the clamp gate): PMOS W_p = 5 % of the clamp width, NMOS W_n =
     W_p / 4, as in the single-RC clamp.  Stage 1's PMOS MP1 = MPI: it charges CH (pF) within the
     HBM rise as MPI charges the clamp gate; MN1 is small, RH sets the discharge.
-  * Stage 2 (MP2 / MN2): MN2 = 4 x MP2 (low switching point: hold's slow fall keeps drv low).
+  * Stage 2 (MP2 / MN2): MN2 = 2 x MP2 (low switching point: hold's slow fall keeps drv low;
+    MP2 strong enough to pull drv and CD up with the rail on a 10 us power-up ramp).
     CD, a capacitor from drv to ground of CD_RATIO x MPI's gate capacitance, keeps drv low while
     the rail jumps in the first ns of the event (MPI's gate-source capacitance would otherwise
     couple drv up with the rail before hold has risen, and the clamp would open late).
@@ -49,7 +50,7 @@ CD_RATIO = 5.0
 CAP_SHAPES = {"lv": {"CT": (1, 10.0), "CH": (1, 40.0), "CD": (1, 10.0)},
               "hv": {"CT": (1, 15.0), "CH": (1, 70.0), "CD": (1, 15.0)}}
 MN1_W = 4.0             # um, one finger
-MP2_W = 8.0             # um, one finger; MN2 = 4 x MP2 in 4 fingers
+MP2_NF, MOS_WF = 2, 8.0   # stage 2: MP2 2 fingers, MN2 4 fingers, 8 um each
 INV_P_NF = 8
 
 
@@ -177,6 +178,6 @@ def size(vclass: str) -> MrcClampSizing:
         ch=cap("CH", TAU_HOLD / (RH_BARS * r_bar)),
         cd=_cd(p_wf),
         mp1=mpi, mn1=Mos(1, MN1_W, l_min),
-        mp2=Mos(1, MP2_W, l_min), mn2=Mos(4, MP2_W, l_min),
+        mp2=Mos(MP2_NF, MOS_WF, l_min), mn2=Mos(2 * MP2_NF, MOS_WF, l_min),
         mpi=mpi, mni=Mos(2, _ceil(mpi.w / 4 / 2, 0.5), l_min),
         cox_f_per_um2=cox)

@@ -19,7 +19,7 @@ RH hold hn sub! rppd w=0.5u l=192u
 * holding capacitor, 1 finger of 70 um x 19.2 um thick-oxide gate: 5.96 pF (tau 0.60 us)
 MCH iovss hold iovss sub! sg13_hv_nmos w=70u l=19.2u ng=1
 * stage 2: hold -> drv, and drv's capacitor (1 finger of 15 um x 13.8 um: 0.92 pF)
-MP2 drv hold iovdd nw2 sg13_hv_pmos w=8u l=0.45u ng=1
+MP2 drv hold iovdd nw2 sg13_hv_pmos w=16u l=0.45u ng=2
 MN2 drv hold iovss sub! sg13_hv_nmos w=32u l=0.45u ng=4
 MCD iovss drv iovss sub! sg13_hv_nmos w=15u l=13.8u ng=1
 * stage 3 drives the clamp gate
@@ -29,7 +29,7 @@ MNI gate drv iovss sub! sg13_hv_nmos w=23u l=0.45u ng=2
 MNC iovdd gate iovss sub! sg13_hv_nmos w=1806u l=0.45u ng=60
 * guard rings
 RN1 iovdd nw1 ntap1 A=46.368p P=115.92u
-RN2 iovdd nw2 ntap1 A=27.664p P=69.16u
+RN2 iovdd nw2 ntap1 A=29.536p P=73.84u
 RNI iovdd nwi ntap1 A=46.368p P=115.92u
 RP iovss sub! ptap1 A=677.552p P=1693.88u
 .ENDS
