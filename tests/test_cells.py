@@ -67,8 +67,8 @@ def test_no_layout_waveform_or_extraction_output_committed():
     assert not bad, bad
 
 
-@pytest.mark.parametrize("fault", ["contact_removed", "node_cut", "nets_crossed"])
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name, fault", [(n, f) for n in CELLS for f in sorted(registry.cell(n).generator.FAULTS)
+                                         if f != "ring_tie_open"])
 def test_damaged_copy_fails_lvs(name, fault):
     spec = registry.cell(name)
     res = run_lvs(spec.build(fault=fault), spec.cdl, name, kit.BUILD / "test" / f"lvs_{fault}" / name)

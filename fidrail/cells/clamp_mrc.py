@@ -67,8 +67,11 @@ def devices(s: MrcClampSizing) -> dict[str, Device]:
     }
 
 
+# Damaged copies for the tests that prove the checks catch them (each must fail LVS).
 FAULTS = {
     "ring_tie_open": "the Via1 ties from MNI's ptap guard ring to its ground source straps removed",
+    "contact_removed": "the Via1 between MPI's drain bus and its track to the clamp-gate spine removed",
+    "node_cut": "the first rc spine cut between its two highest tracks (RT apart from MP1, MN1, MCT)",
 }
 
 
@@ -142,18 +145,19 @@ def _trigger(b: CellBuilder, body: ClampBody, s: MrcClampSizing, devs, gds, faul
                 src, gate, drn = nets_of
                 sp.bus(_net(body, src), spine_x[src], blk.s_bus)
                 sp.gate(_net(body, gate), spine_x[gate], blk)
-                sp.bus(_net(body, drn), spine_x[drn], blk.d_bus)
+                sp.bus(_net(body, drn), spine_x[drn], blk.d_bus,
+                       contact=not (fault == "contact_removed" and name == "MPI"))
                 top_y, right = blk.d_bus.y1, max(right, blk.ring.x1)
             y = top_y + GAP_Y
             top = max(top, top_y)
         x = right + 1.0 + SPINE_W / 2
-    _bridges(b, body, sp, top + 1.0)
+    _bridges(b, body, sp, top + 1.0, fault)
 
 
-def _bridges(b: CellBuilder, body: ClampBody, sp: Spines, y0: float) -> None:
+def _bridges(b: CellBuilder, body: ClampBody, sp: Spines, y0: float, fault=None) -> None:
     """Join each net's spines on one Metal1 bridge per net above the columns; draw the spines."""
     by_net: dict[str, list[float]] = {"gate": [body.gate_x]}
-    for net, x in sp.span:
+    for net, x in sp.ys:
         if x not in by_net.setdefault(net, []):
             by_net[net].append(x)
     y = y0
@@ -164,7 +168,12 @@ def _bridges(b: CellBuilder, body: ClampBody, sp: Spines, y0: float) -> None:
             if y > body.free.y1:
                 raise kit.FidrailError(f"bridge of {net} at y {y:.1f} leaves the free region {body.free}")
             y += PITCH
-    spans = sp.draw(skip=((body.rail, body.rail_x), ("gate", body.gate_x), (body.ground, body.gnd_x)))
+    cut = None
+    if fault == "node_cut":     # the first rc spine, between its two highest tracks
+        x = min(by_net["rc"])
+        ys = sorted(sp.ys[("rc", x)])
+        cut = ("rc", x, (ys[-1] + ys[-2]) / 2)
+    spans = sp.draw(skip=((body.rail, body.rail_x), ("gate", body.gate_x), (body.ground, body.gnd_x)), cut=cut)
     body.rail_spine(spans[(body.rail, body.rail_x)][1])
     body.gate_spine(spans[("gate", body.gate_x)][0])
     body.ground_spine(spans[(body.ground, body.gnd_x)][0])

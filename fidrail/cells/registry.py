@@ -24,6 +24,10 @@ class CellSpec:
     def build(self, fault: str | None = None, out_dir: Path | None = None) -> Path:
         return self.generator.build(self.vclass, out_dir=out_dir, fault=fault)
 
+    @property
+    def width_sites(self) -> int:
+        return self.generator.WIDTH_SITES[self.vclass]
+
     def gds(self) -> Path:
         return kit.BUILD / "cells" / self.name / f"{self.name}.gds"
 

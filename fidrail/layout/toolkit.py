@@ -296,16 +296,16 @@ class Spines:
     def __init__(self, w: Wiring, spine_w: float):
         self.w = w
         self.spine_w = spine_w
-        self.span: dict[tuple[str, float], list[float]] = {}
+        self.ys: dict[tuple[str, float], list[float]] = {}     # heights of the tracks on each spine
 
     def _reach(self, net: str, x: float, y: float) -> None:
-        lo, hi = self.span.setdefault((net, x), [y, y])
-        self.span[(net, x)] = [min(lo, y), max(hi, y)]
+        self.ys.setdefault((net, x), []).append(y)
 
-    def bus(self, net: str, x: float, bus: Box) -> None:
-        """A block's Metal2 bus to the spine at x, from the bus end nearer to it."""
+    def bus(self, net: str, x: float, bus: Box, contact: bool = True) -> None:
+        """A block's Metal2 bus to the spine at x, from the bus end nearer to it (without the
+        via on the bus when not `contact`: a damaged copy)."""
         end = bus.x0 + 0.3 if x < bus.cx else bus.x1 - 0.3
-        self.w.track(bus.cy, end, x)
+        self.w.track(bus.cy, end, x, via0=contact)
         self._reach(net, x, bus.cy)
 
     def gate(self, net: str, x: float, blk: "MosBlock") -> None:
@@ -329,14 +329,20 @@ class Spines:
             self.w.via(x, y)
             self._reach(net, x, y)
 
-    def draw(self, skip: tuple[tuple[str, float], ...] = ()) -> dict[tuple[str, float], tuple[float, float]]:
-        """Draw every spine (those in `skip` are someone else's, e.g. the clamp body's);
-        return the spans (y0, y1) of all of them."""
+    def draw(self, skip: tuple[tuple[str, float], ...] = (),
+             cut: tuple[str, float, float] | None = None) -> dict[tuple[str, float], tuple[float, float]]:
+        """Draw every spine (those in `skip` are someone else's, e.g. the clamp body's); with
+        `cut` = (net, x, y), the spine of `net` at x leaves out 1 um at y (a damaged copy).
+        Return the spans (y0, y1) of all of them."""
         out = {}
-        for (net, x), (lo, hi) in self.span.items():
-            y0, y1 = lo - self.END, hi + self.END
+        for (net, x), ys in self.ys.items():
+            y0, y1 = min(ys) - self.END, max(ys) + self.END
+            pieces = [(y0, y1)]
+            if cut is not None and cut[:2] == (net, x):
+                pieces = [(y0, cut[2] - 0.5), (cut[2] + 0.5, y1)]
             if (net, x) not in skip:
-                self.w.m2(Box(x - self.spine_w / 2, y0, x + self.spine_w / 2, y1))
+                for a, c in pieces:
+                    self.w.m2(Box(x - self.spine_w / 2, a, x + self.spine_w / 2, c))
             out[(net, x)] = (y0, y1)
         return out
 
