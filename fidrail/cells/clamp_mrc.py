@@ -25,8 +25,10 @@ from fidrail.frame import template
 from fidrail.layout import clamp_body
 from fidrail.layout.clamp_body import SPINE_W, ClampBody
 from fidrail.layout.toolkit import Box, CellBuilder, Spines, mos_block, rppd_series
-from fidrail.sizing import model
+from fidrail.sizing import model, mrc_clamp
 from fidrail.sizing.mrc_clamp import Mos, MrcClampSizing, size
+
+SIZING = mrc_clamp     # the sizing this generator draws (registry: sizing note)
 
 # Cell width in sites: lv as wide as the single-RC clamp (its trigger fits below the clamp rows);
 # hv needs 126 um for its thick-oxide holding capacitor (2.9 x less dense than thin oxide).

@@ -19,8 +19,10 @@ from fidrail.frame import template
 from fidrail.layout import clamp_body
 from fidrail.layout.clamp_body import SPINE_W, ClampBody
 from fidrail.layout.toolkit import Box, CellBuilder, mos_block, rppd_series
-from fidrail.sizing import model
+from fidrail.sizing import model, rc_clamp
 from fidrail.sizing.rc_clamp import RcClampSizing, size
+
+SIZING = rc_clamp     # the sizing this generator draws (registry: sizing note)
 
 # Cell width in sites: the lv cell is as wide as the kit's pads; the hv clamp (thick-oxide,
 # 1.51 um finger pitch) needs 60 fingers for its straps to carry the stress current, so 100.
@@ -31,9 +33,9 @@ def devices(s: RcClampSizing) -> dict[str, Device]:
     vc = model.voltage_class(s.vclass)
     nmos, pmos = vc["devices"]["nmos"], vc["devices"]["pmos"]
     return {
-        "MNC": Device.make(nmos, w=s.clamp_wf, l=s.clamp_l, nf=s.clamp_nf, ccols=3),
-        "MPI": Device.make(pmos, w=s.inv_p_wf, l=s.clamp_l, nf=s.inv_p_nf, ccols=2),
-        "MNI": Device.make(nmos, w=s.inv_n_wf, l=s.clamp_l, nf=s.inv_n_nf, ccols=2),
+        "MNC": Device.make(nmos, w=s.clamp.wf, l=s.clamp.l, nf=s.clamp.nf, ccols=3),
+        "MPI": Device.make(pmos, w=s.inv_p_wf, l=s.clamp.l, nf=s.inv_p_nf, ccols=2),
+        "MNI": Device.make(nmos, w=s.inv_n_wf, l=s.clamp.l, nf=s.inv_n_nf, ccols=2),
         "MCT": Device.make(nmos, w=s.cap_w, l=s.cap_l, nf=s.cap_nf, ccols=2),
         "RT": Device.make("rppd", w=s.r_bar_w, l=s.r_bar_l, nx=1),
     }
@@ -59,7 +61,7 @@ def build(vclass: str, out_dir: Path | None = None, fault: str | None = None) ->
     devs = devices(s)
     gds = magic_gen.build(devs.values())
     b = CellBuilder(name)
-    body = clamp_body.draw(b, frame, width, vclass, devs["MNC"], gds[devs["MNC"]], rows=s.clamp_rows)
+    body = clamp_body.draw(b, frame, width, vclass, devs["MNC"], gds[devs["MNC"]], rows=s.clamp.rows)
     _trigger(b, body, s, devs, gds, fault)
     default = kit.BUILD / ("cells" if fault is None else f"faults/{fault}") / name
     out = (out_dir or default) / f"{name}.gds"

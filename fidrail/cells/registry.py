@@ -25,6 +25,11 @@ class CellSpec:
         return self.generator.build(self.vclass, out_dir=out_dir, fault=fault)
 
     @property
+    def sizing(self) -> ModuleType:
+        """The sizing module the generator draws from (its size() gives the sizing note)."""
+        return self.generator.SIZING
+
+    @property
     def width_sites(self) -> int:
         return self.generator.WIDTH_SITES[self.vclass]
 

@@ -138,7 +138,8 @@ LEAK_BUDGET = 0.75          # share of i_leak_max the counted leakage may take (
 MAX_ROWS = 12
 
 
-def _ceil(v: float, step: float) -> float:
+def ceil_step(v: float, step: float) -> float:
+    """v rounded up to a multiple of step (drawn sizes: 0.1 um, 0.5 um)."""
     return round(math.ceil(v / step - 1e-9) * step, 3)
 
 
@@ -146,10 +147,10 @@ def _finger_w(vclass: str, rows: int, nf: int) -> tuple[float, dict]:
     """Narrowest finger width (0.1 um steps) whose rows carry i_stress, with the unit figures
     measured at that width (the on-current per um depends on it, weakly)."""
     i_stress = voltage_class(vclass)["i_stress"]
-    wf = _ceil(i_stress / unit_figures(vclass)["i_on_a_per_um"] / (rows * nf), 0.1)
+    wf = ceil_step(i_stress / unit_figures(vclass)["i_on_a_per_um"] / (rows * nf), 0.1)
     for _ in range(5):
         unit = unit_figures(vclass, wf)
-        need = _ceil(i_stress / unit["i_on_a_per_um"] / (rows * nf), 0.1)
+        need = ceil_step(i_stress / unit["i_on_a_per_um"] / (rows * nf), 0.1)
         if need <= wf:
             return wf, unit
         wf = need

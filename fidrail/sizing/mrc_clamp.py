@@ -35,7 +35,6 @@ Method (also written into the cell's sizing note):
 """
 from __future__ import annotations
 
-import math
 from dataclasses import asdict, dataclass
 
 from fidrail.sizing import model
@@ -52,10 +51,8 @@ CAP_SHAPES = {"lv": {"CT": (1, 10.0), "CH": (1, 40.0), "CD": (1, 10.0)},
 MN1_W = 4.0             # um, one finger
 MP2_NF, MOS_WF = 2, 8.0   # stage 2: MP2 2 fingers, MN2 4 fingers, 8 um each
 INV_P_NF = 8
+LEAK_COUNTED = "clamp, capacitors at the rail, PMOS"   # what the leakage estimate counts (sizing note)
 
-
-def _ceil(v: float, step: float) -> float:
-    return round(math.ceil(v / step - 1e-9) * step, 3)
 
 
 @dataclass(frozen=True)
@@ -154,7 +151,7 @@ def size(vclass: str) -> MrcClampSizing:
 
     def cap(name: str, c: float) -> Mos:
         nf, wf = shapes[name]
-        return Mos(nf, wf, _ceil(c / cox / (nf * wf), 0.1))
+        return Mos(nf, wf, model.ceil_step(c / cox / (nf * wf), 0.1))
 
     r_bar = model.rppd_resistance(R_BAR_L, R_BAR_W)
     p_wf = None
@@ -163,7 +160,7 @@ def size(vclass: str) -> MrcClampSizing:
         # thin-oxide tunnelling of the capacitors biased at the rail in standby (CT on rc, CD on
         # drv; CH sits at 0 V) and the off-current of the stage-3 and stage-1 PMOS
         nonlocal p_wf
-        p_wf = _ceil(0.05 * clamp.w / INV_P_NF, 0.5)
+        p_wf = model.ceil_step(0.05 * clamp.w / INV_P_NF, 0.5)
         biased = sum(m.w * m.l for m in (cap("CT", TAU_DETECT / (RT_BARS * r_bar)), _cd(p_wf)))
         return biased * unit["i_gate_a_per_um2"] + 2 * INV_P_NF * p_wf * unit["i_off_p_a_per_um"]
 
@@ -179,5 +176,5 @@ def size(vclass: str) -> MrcClampSizing:
         cd=_cd(p_wf),
         mp1=mpi, mn1=Mos(1, MN1_W, l_min),
         mp2=Mos(MP2_NF, MOS_WF, l_min), mn2=Mos(2 * MP2_NF, MOS_WF, l_min),
-        mpi=mpi, mni=Mos(2, _ceil(mpi.w / 4 / 2, 0.5), l_min),
+        mpi=mpi, mni=Mos(2, model.ceil_step(mpi.w / 4 / 2, 0.5), l_min),
         cox_f_per_um2=cox)

@@ -24,26 +24,21 @@ Method (also written into the cell's sizing note):
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, asdict
 
-from fidrail import kit
 from fidrail.sizing import model
 
 TAU = 1e-6
 R_BAR_L, R_BAR_W = 48.0, 1.0
 R_BARS = {"lv": 16, "hv": 8}
-LEAK_BUDGET = 0.75          # share of i_leak_max the counted leakage may take (mos_ss, 125 C)
-MAX_ROWS = 12
+LEAK_COUNTED = "clamp, capacitor, inverter PMOS"   # what the leakage estimate counts (sizing note)
+
 
 
 @dataclass(frozen=True)
 class RcClampSizing:
     vclass: str
-    clamp_rows: int
-    clamp_nf: int          # fingers per row
-    clamp_wf: float        # um per finger
-    clamp_l: float
+    clamp: model.ClampFingers
     r_bars: int
     r_bar_l: float
     r_bar_w: float
@@ -54,15 +49,7 @@ class RcClampSizing:
     inv_p_wf: float
     inv_n_nf: int
     inv_n_wf: float
-    i_on_a_per_um: float   # at clamp_wf, mos_ss 125 C
-    i_off_a_per_um: float  # at clamp_wf, mos_ss 125 C
     cox_f_per_um2: float
-    i_gate_a_per_um2: float
-    i_leak_est: float      # A, standby leakage the model counts (mos_ss, 125 C)
-
-    @property
-    def clamp_w(self) -> float:
-        return self.clamp_rows * self.clamp_nf * self.clamp_wf
 
     @property
     def r_ohm(self) -> float:
@@ -78,53 +65,44 @@ class RcClampSizing:
 
     def as_dict(self) -> dict:
         d = asdict(self)
-        d.update(clamp_w=self.clamp_w, r_ohm=self.r_ohm, c_farad=self.c_farad, tau=self.tau)
+        d.update(clamp_w=self.clamp.w, r_ohm=self.r_ohm, c_farad=self.c_farad, tau=self.tau)
         return d
 
+    def table(self) -> list[tuple[str, str, str]]:
+        """(element, device, size) rows of the sizing note."""
+        vc = model.voltage_class(self.vclass)
+        n, p, l = vc["devices"]["nmos"], vc["devices"]["pmos"], self.clamp.l
+        return [
+            *self.clamp.table(n),
+            ("trigger resistor RT", "rppd", f"{self.r_bars} bars of {self.r_bar_w} um x {self.r_bar_l} um in "
+             f"series: R = {self.r_ohm / 1e3:.1f} kOhm"),
+            ("trigger capacitor MCT", f"{n} gate", f"{self.cap_nf} fingers of {self.cap_w} um x {self.cap_l} um: "
+             f"C = {self.c_farad * 1e12:.2f} pF"),
+            ("time constant", "", f"tau = R C = {self.tau * 1e6:.3f} us"),
+            ("inverter MPI / MNI", f"{p} / {n}", f"W = {self.inv_p_nf * self.inv_p_wf:.0f} / "
+             f"{self.inv_n_nf * self.inv_n_wf:.0f} um, L = {l} um"),
+        ]
 
-# Fingers per clamp row: as many as the cell width takes (finger pitch 1.19 um lv in 80 um,
-# 1.51 um hv in 100 um); the capacitor's fingers are shaped to sit beside RT.
-FINGERS = {"lv": 60, "hv": 60}
+
+# The capacitor's fingers are shaped to sit beside RT.
 CAP_FINGERS_W = {"lv": (4, 20.0), "hv": (3, 40.0)}
-
-
-def _ceil(v: float, step: float) -> float:
-    return round(math.ceil(v / step - 1e-9) * step, 3)
-
-
-def _finger_w(vclass: str, rows: int, nf: int) -> tuple[float, dict]:
-    """Narrowest finger width (0.1 um steps) whose rows carry i_stress, with the unit figures
-    measured at that width (the on-current per um depends on it, weakly)."""
-    i_stress = model.voltage_class(vclass)["i_stress"]
-    wf = _ceil(i_stress / model.unit_figures(vclass)["i_on_a_per_um"] / (rows * nf), 0.1)
-    for _ in range(5):
-        unit = model.unit_figures(vclass, wf)
-        need = _ceil(i_stress / unit["i_on_a_per_um"] / (rows * nf), 0.1)
-        if need <= wf:
-            return wf, unit
-        wf = need
-    raise kit.FidrailError(f"{vclass}: clamp finger width does not settle ({wf} um)")
+INV_P_NF = 8
 
 
 def size(vclass: str) -> RcClampSizing:
-    vc = model.voltage_class(vclass)
-    l_min = vc["devices"]["l_min_um"]
-    nf = FINGERS[vclass]
     r = R_BARS[vclass] * model.rppd_resistance(R_BAR_L, R_BAR_W)
     cap_nf, cap_w = CAP_FINGERS_W[vclass]
-    p_nf = 8
-    for rows in range(1, MAX_ROWS + 1):
-        wf, unit = _finger_w(vclass, rows, nf)
-        cap_l = _ceil(TAU / r / unit["cox_f_per_um2"] / (cap_nf * cap_w), 0.1)
-        p_wf = _ceil(0.05 * rows * nf * wf / p_nf, 0.5)
-        leak = (rows * nf * wf * unit["i_off_a_per_um"] + cap_nf * cap_w * cap_l * unit["i_gate_a_per_um2"]
-                + p_nf * p_wf * unit["i_off_p_a_per_um"])
-        if leak <= LEAK_BUDGET * vc["i_leak_max"]:
-            break
-    else:
-        raise kit.FidrailError(f"{vclass}: no clamp of <= {MAX_ROWS} rows meets the leakage budget")
-    n_nf, n_wf = 2, _ceil(p_nf * p_wf / 4 / 2, 0.5)
-    return RcClampSizing(vclass, rows, nf, wf, l_min, R_BARS[vclass], R_BAR_L, R_BAR_W,
-                         cap_nf, cap_w, cap_l, p_nf, p_wf, n_nf, n_wf,
-                         unit["i_on_a_per_um"], unit["i_off_a_per_um"], unit["cox_f_per_um2"],
-                         unit["i_gate_a_per_um2"], leak)
+    cox = model.unit_figures(vclass)["cox_f_per_um2"]
+    cap_l = model.ceil_step(TAU / r / cox / (cap_nf * cap_w), 0.1)
+
+    def p_wf(clamp: model.ClampFingers) -> float:
+        return model.ceil_step(0.05 * clamp.w / INV_P_NF, 0.5)
+
+    def trigger_leak(clamp: model.ClampFingers, unit: dict) -> float:
+        # the capacitor's gate tunnelling (rc sits at the rail) and the inverter PMOS's off-current
+        return cap_nf * cap_w * cap_l * unit["i_gate_a_per_um2"] + INV_P_NF * p_wf(clamp) * unit["i_off_p_a_per_um"]
+
+    clamp = model.clamp_fingers(vclass, trigger_leak)
+    n_wf = model.ceil_step(INV_P_NF * p_wf(clamp) / 4 / 2, 0.5)
+    return RcClampSizing(vclass, clamp, R_BARS[vclass], R_BAR_L, R_BAR_W, cap_nf, cap_w, cap_l,
+                         INV_P_NF, p_wf(clamp), 2, n_wf, cox)

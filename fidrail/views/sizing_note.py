@@ -1,23 +1,33 @@
-"""The sizing note of an RC clamp: the method (from fidrail.sizing.rc_clamp) and its numbers."""
+"""The sizing note of a clamp cell: the method (the docstring of its sizing module, e.g.
+fidrail.sizing.rc_clamp) and its numbers (the sizing's table of elements, the shared clamp figures)."""
 from __future__ import annotations
 
 from pathlib import Path
+from types import ModuleType
 
 from fidrail.frame.template import write_atomic
 from fidrail.layout import rules
 from fidrail.layout.toolkit import width_needed
-from fidrail.sizing import model, rc_clamp
+from fidrail.sizing import model
+
+METHOD_MARK = "Method (also written into the cell's sizing note):"
 
 
-def note_text(cell: str, vclass: str, width: float, height: float, strap_w: float) -> str:
-    s = rc_clamp.size(vclass)
+def note_text(cell: str, vclass: str, width: float, height: float, strap_w: float, sizing: ModuleType) -> str:
+    """`sizing`: the cell's sizing module; its size(vclass) has .clamp (model.ClampFingers) and
+    .table() (element, device, size rows), its docstring the method, LEAK_COUNTED what the
+    leakage estimate counts."""
+    s = sizing.size(vclass)
+    c = s.clamp
+    unit = model.unit_figures(vclass, c.wf)
     vc = model.voltage_class(vclass)
     esd = rules.esd_current()
-    straps = s.clamp_nf // 2      # one strap per column, shared by every row
+    straps = c.nf // 2      # one strap per column, shared by every row
     need = width_needed(vc["i_stress"], "Metal2")
     have = straps * strap_w
     verdict = "meets" if have >= need else "does NOT meet"
-    method = rc_clamp.__doc__.split("Method (also written into the cell's sizing note):")[1].strip()
+    method = sizing.__doc__.split(METHOD_MARK)[1].strip()
+    table = "\n".join(" ".join(["|", e, "|", d, "|", z, "|"]).replace("|  |", "| |") for e, d, z in s.table())
     return f"""# {cell}: sizing note
 
 Voltage class **{vclass}**: {vc['description']}; nominal {vc['vdd_nom']} V, stress current
@@ -30,20 +40,16 @@ Voltage class **{vclass}**: {vc['description']}; nominal {vc['vdd_nom']} V, stre
 ## Kit-model figures (ngspice 45)
 | figure | corner | value |
 |---|---|---|
-| clamp channel current at Vgs = Vds = {vc['v_design']} V, fingers of {s.clamp_wf} um | mos_ss, 125 C | {s.i_on_a_per_um * 1e3:.3f} mA/um |
-| clamp off-current at Vds = {vc['vdd_nom']} V, fingers of {s.clamp_wf} um | mos_ss, 125 C | {s.i_off_a_per_um * 1e9:.4f} nA/um |
-| gate capacitance at {vc['vdd_nom']} V | mos_tt, 27 C | {s.cox_f_per_um2 * 1e15:.2f} fF/um^2 |
-| gate tunnelling at {vc['vdd_nom']} V | mos_ss, 125 C | {s.i_gate_a_per_um2 * 1e9:.4f} nA/um^2 |
+| clamp channel current at Vgs = Vds = {vc['v_design']} V, fingers of {c.wf} um | mos_ss, 125 C | {unit['i_on_a_per_um'] * 1e3:.3f} mA/um |
+| clamp off-current at Vds = {vc['vdd_nom']} V, fingers of {c.wf} um | mos_ss, 125 C | {unit['i_off_a_per_um'] * 1e9:.4f} nA/um |
+| gate capacitance at {vc['vdd_nom']} V | mos_tt, 27 C | {unit['cox_f_per_um2'] * 1e15:.2f} fF/um^2 |
+| gate tunnelling at {vc['vdd_nom']} V | mos_ss, 125 C | {unit['i_gate_a_per_um2'] * 1e9:.4f} nA/um^2 |
 
 ## Result
 | element | device | size |
 |---|---|---|
-| clamp MNC | {vc['devices']['nmos']} | W = {s.clamp_w:.1f} um (L = {s.clamp_l} um), {s.clamp_rows} row(s) of {s.clamp_nf} fingers of {s.clamp_wf} um |
-| trigger resistor RT | rppd | {s.r_bars} bars of {s.r_bar_w} um x {s.r_bar_l} um in series: R = {s.r_ohm / 1e3:.1f} kOhm |
-| trigger capacitor MCT | {vc['devices']['nmos']} gate | {s.cap_nf} fingers of {s.cap_w} um x {s.cap_l} um: C = {s.c_farad * 1e12:.2f} pF |
-| time constant | | tau = R C = {s.tau * 1e6:.3f} us |
-| inverter MPI / MNI | {vc['devices']['pmos']} / {vc['devices']['nmos']} | W = {s.inv_p_nf * s.inv_p_wf:.0f} / {s.inv_n_nf * s.inv_n_wf:.0f} um, L = {s.clamp_l} um |
-| standby leakage counted (clamp, capacitor, inverter PMOS) | | {s.i_leak_est * 1e6:.3f} uA at mos_ss, 125 C (budget {rc_clamp.LEAK_BUDGET * vc['i_leak_max'] * 1e6:.2f} uA of the {vc['i_leak_max'] * 1e6:.0f} uA limit) |
+{table}
+| standby leakage counted ({sizing.LEAK_COUNTED}) | | {c.i_leak_est * 1e6:.3f} uA at mos_ss, 125 C (budget {model.LEAK_BUDGET * vc['i_leak_max'] * 1e6:.2f} uA of the {vc['i_leak_max'] * 1e6:.0f} uA limit) |
 | cell | | {width:.1f} um x {height:.1f} um = {width * height:.0f} um^2 |
 
 ## ESD current rule (fidrail/layout/esd_current.yaml)
