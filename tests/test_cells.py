@@ -1,4 +1,4 @@
-"""Both RC clamps rebuilt from source, clean in the kit's DRC, matched in the kit's LVS, and a
+"""Every cell of the registry rebuilt from source, clean in the kit's DRC, matched in the kit's LVS, and a
 copy with an opened guard-ring tie caught by LVS."""
 from __future__ import annotations
 

@@ -11,6 +11,8 @@ pin like `sg13g2_IOPadVdd` / `sg13g2_IOPadIOVdd`.
 |---|---|---|
 | `fidrail_clamp_rc_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 80 x 180 um | static RC-triggered clamp, one inverter |
 | `fidrail_clamp_rc_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 100 x 180 um | static RC-triggered clamp, one inverter |
+| `fidrail_clamp_mrc_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 80 x 180 um | multi-RC-triggered clamp: 25 ns detection RC, three inverters, 0.6 us holding RC on the first inverter's output |
+| `fidrail_clamp_mrc_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 126 x 180 um | multi-RC-triggered clamp (as lv; thick-oxide capacitors need the width) |
 
 Per cell, `library/<cell>/` holds the LEF, the Liberty, the sizing note (and the datasheet when
 the benches have run); `reports/verification.md` the DRC/LVS summary.  Snapback and self-heating
