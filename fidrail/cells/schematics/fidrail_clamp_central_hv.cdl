@@ -1,0 +1,42 @@
+* fidrail_clamp_central_hv -- improved central power-rail clamp, 3.3 V class (sg13_hv devices).
+* Hand-written from the circuit (thesis ch. II.2, Fig. II.19) and its sizing note
+* (library/fidrail_clamp_central_hv/sizing.md, fidrail/sizing/central_clamp.py):
+*   detector: high-pass C_F (MCF, rail -> rc) and R_F (RF, rc -> ground);
+*   noise immunity (Fig. II.15): inverter T2 (MP2/MN2, rc -> vs) drives Tn1 (MN1) shorting R_F;
+*     MP2 is long and vs carries MCV: vs rises a few us after rc has fallen (release timer);
+*   T5 (MP5/MN5, vs -> vsb) drives TpR (MPR), the pull-up of n1 that also releases the keeper;
+*   amplifier: inverters T3 (MP3/MN3, rc -> n1) and T4 (MP4/MN4, n1 -> gate), keeper Tk (MNK,
+*     n1 -> ground, gate on the clamp gate); the wide NMOS clamp MNC.
+* Ports: the four pad-ring rails; vdd/vss only run through this cell.
+* sub! is the substrate; nw* the n-wells of the PMOS, one per tap ring.  Tap devices (ptap1/ntap1)
+* are the guard rings: A and P are the ring areas and perimeters (all ptap rings in parallel).
+.SUBCKT fidrail_clamp_central_hv iovdd iovss vdd vss
+* detection resistor R_F: 4 bars of 1 um x 48 um in series, 50.2 kOhm
+RF rc iovss sub! rppd w=1u l=192u
+* detection capacitor C_F: PMOS gate, 4 fingers of 10 um x 14.8 um
+MCF iovdd rc iovdd nwcf sg13_hv_pmos w=40u l=14.8u ng=4
+* noise immunity: T2 and Tn1, release timer capacitor
+MP2 vs rc iovdd nw2 sg13_hv_pmos w=0.5u l=40u ng=1
+MN2 vs rc iovss sub! sg13_hv_nmos w=4u l=0.45u ng=1
+MCV iovss vs iovss sub! sg13_hv_nmos w=16u l=10u ng=1
+MN1 rc vs iovss sub! sg13_hv_nmos w=10u l=0.45u ng=2
+MP5 vsb vs iovdd nw5 sg13_hv_pmos w=0.5u l=2u ng=1
+MN5 vsb vs iovss sub! sg13_hv_nmos w=0.5u l=2u ng=1
+* amplifier, keeper, pull-up TpR
+MP3 n1 rc iovdd nw3 sg13_hv_pmos w=1u l=0.45u ng=1
+MN3 n1 rc iovss sub! sg13_hv_nmos w=16u l=0.45u ng=2
+MPR n1 vsb iovdd nwr sg13_hv_pmos w=16u l=0.45u ng=2
+MNK n1 gate iovss sub! sg13_hv_nmos w=4u l=0.45u ng=1
+MP4 gate n1 iovdd nw4 sg13_hv_pmos w=92u l=0.45u ng=8
+MN4 gate n1 iovss sub! sg13_hv_nmos w=23u l=0.45u ng=2
+* clamp: 60 fingers of 30.1 um
+MNC iovdd gate iovss sub! sg13_hv_nmos w=1806u l=0.45u ng=60
+* guard rings
+RNCF iovdd nwcf ntap1 A=40p P=100u
+RN2 iovdd nw2 ntap1 A=40p P=100u
+RN5 iovdd nw5 ntap1 A=10p P=40u
+RN3 iovdd nw3 ntap1 A=10p P=40u
+RNR iovdd nwr ntap1 A=10p P=40u
+RN4 iovdd nw4 ntap1 A=40p P=100u
+RP iovss sub! ptap1 A=400p P=1000u
+.ENDS

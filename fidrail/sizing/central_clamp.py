@@ -1,0 +1,181 @@
+"""Sizing of the improved central clamp (thesis ch. II.2, Fig. II.19) for one voltage class.
+
+Method (also written into the cell's sizing note):
+  * (a) Decoupling capacitance C_D (II.2.2.1): the capacitance that alone holds the rail under the
+    class's maximum voltage U_D = v_max during a 2 kV HBM discharge, U_D = (1/C_D) * int I_ESD dt
+    (eq. II.2E) with I_ESD the two-pole discharge of eq. II.2C-D on OUR tester network
+    (fidrail/simulation/hbm_network.yaml; omega0 = 1/sqrt(L C), see HBM_NETWORK.md).  A clamp
+    must fire with any capacitance up to C_D beside it; a larger one protects the rail by itself.
+  * (b) Detection filter R_F, C_F (II.2.2.2): high-pass, C_F from the rail to the detector
+    output rc, R_F from rc to ground.  With C_D in parallel the filter current is
+    I_F = I_ESD / (1 + C_D/C_F) (eq. II.2H), so V_out = R_F * I_F (eq. II.2P) peaks at
+    R_F * C_F * I_pk / C_D for C_F << C_D.  It must reach the first inverter's switching threshold
+    V_sw (DC, at vdd_nom) with a margin of MARGIN_SW, on the "slow" tester variant (the thesis's
+    choice for detection): tau_F = R_F * C_F >= MARGIN_SW * V_sw * C_D / I_pk.  C_F is a MOS
+    capacitor (PMOS, gate on rc, well on the rail): counted at its zero-bias capacitance, the
+    bias it has when the discharge starts (its inverted value is 2.5-5 times larger); R_F is
+    R_F_BARS rppd bars, C_F's gate length follows.  Checked by simulation: slow HBM into the
+    cell with C_D (and fractions of it) in parallel, study (b) of the design note.
+  * Keeper (II.2.3): NMOS Tk from the first inverter's output n1 to ground, gate on the clamp
+    gate: once fired, the clamp holds itself on after rc has decayed (tau_F is ~100 times shorter
+    than the RC clamp's 1 us).  Tk is 4 x the width of the first inverter's PMOS Tp3 it must
+    overpower.
+  * Noise immunity (II.2.4, Fig. II.15): inverter T2 (input rc, output vs) drives Tn1, which
+    shorts R_F while the supply is established.  T2's NMOS is strong and its PMOS weak, so T2
+    switches below the first inverter (V_sw) and vs stays low during a discharge.  Tn1 holds rc
+    down on a supply-noise step: R_on(Tn1) * C_F(inverted) under a tenth of the noise rise.
+  * Release: the thesis's latch stays on once a fast supply edge has fired it; Fidrail's check 2
+    asks a fired clamp to let go within 10 us on a live supply.  T2's PMOS is therefore long
+    (a weak current source) and vs carries a MOS capacitor C_V: vs rises T_REL ~ 2-5 us after rc
+    has fallen; vs, inverted once more (T5, long-L devices so that the slowly rising vs draws no
+    crowbar current), drives TpR.
+  * TpR (II.2.5): PMOS from the rail to n1; it keeps n1 at the rail on power-up ramps and, wider
+    than Tk, releases the keeper once vs is high.  SG13G2 has no low-V_T PMOS: TpR is the standard
+    device; the slow-ramp study (e) checks that it suffices (a resistor is the thesis's fallback).
+  * Amplifier (II.2.5): two inverters.  Tp4, which charges the clamp gate, is PULLUP_SHARE of the
+    clamp width (in proportion to the clamp, for the response delay); Tn4 a quarter of it.
+    Tn3 drives Tp4 + Tn4: N3_SHARE of Tp4; Tp3 = Tn3 / 16 (weak: low threshold V_sw).
+  * Clamp NMOS: W = i_stress / I_on at mos_ss 125 C, Vgs = Vds = v_design, in rows of fingers
+    chosen for the standby leakage budget: the shared model (fidrail.sizing.model.clamp_geometry).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+
+from fidrail.simulation import network
+from fidrail.sizing import model
+
+V_ESD = 2000.0           # HBM precharge of Tab. II.1 and of the C_D figure
+MARGIN_SW = 2.0          # V_out peak over the switching threshold, for corners and C_F's bias
+DETECT_VARIANT = "slow"  # tester variant of the detection sizing (thesis: "Lent")
+R_F_BARS, R_BAR_L, R_BAR_W = 4, 48.0, 1.0
+CF_NF, CF_W = 4, 10.0
+PULLUP_SHARE = 0.05
+N3_SHARE = 0.17
+TAB_II1_UD = (4.0, 5.0, 6.0, 7.0, 8.0, 9.0)     # the thesis's rows, recomputed on our network
+
+
+@dataclass(frozen=True)
+class Mos:
+    kind: str            # "nmos" | "pmos": the class's device
+    wf: float            # um per finger
+    l: float
+    nf: int = 1
+
+    @property
+    def w(self) -> float:
+        return round(self.wf * self.nf, 3)
+
+
+@dataclass(frozen=True)
+class CentralClampSizing:
+    vclass: str
+    clamp_rows: int
+    clamp_nf: int          # fingers per row
+    clamp_wf: float
+    clamp_l: float
+    r_bars: int
+    r_bar_l: float
+    r_bar_w: float
+    c_d: float             # F, (a)
+    i_pk: float            # A, peak of eq. II.2C on the detection variant at V_ESD
+    v_sw: float            # V, first inverter threshold at vdd_nom (tt)
+    cf0_f_per_um2: float   # PMOS gate capacitance at zero bias (tt)
+    cfinv_f_per_um2: float  # ... inverted (at -vdd_nom)
+    mos: dict = field(default_factory=dict)      # card name -> Mos
+
+    @property
+    def clamp_w(self) -> float:
+        return round(self.clamp_rows * self.clamp_nf * self.clamp_wf, 3)
+
+    @property
+    def r_f(self) -> float:
+        return self.r_bars * model.rppd_resistance(self.r_bar_l, self.r_bar_w)
+
+    @property
+    def c_f0(self) -> float:
+        m = self.mos["MCF"]
+        return m.w * m.l * self.cf0_f_per_um2
+
+    @property
+    def tau_f(self) -> float:
+        return self.r_f * self.c_f0
+
+    @property
+    def v_out_peak(self) -> float:
+        """Eq. II.2H/II.2P: peak filter output with C_D in parallel."""
+        return self.r_f * self.i_pk / (1 + self.c_d / self.c_f0)
+
+    def as_dict(self) -> dict:
+        d = asdict(self)
+        d.update(clamp_w=self.clamp_w, r_f=self.r_f, c_f0=self.c_f0, tau_f=self.tau_f,
+                 v_out_peak=self.v_out_peak)
+        return d
+
+
+def hbm_current(variant: str, v_esd: float = V_ESD, t: np.ndarray | None = None):
+    """Eq. II.2C-D on the tester network's variant: (t, I_ESD(t)).  omega0 = 1/sqrt(L C) with the
+    100 pF body capacitance (HBM_NETWORK.md: with C_S the root is imaginary, read as a typo)."""
+    net = network.load()
+    v = network.variant(net, variant)
+    a = net["R"] / (2 * v["L"])
+    w0 = 1 / math.sqrt(v["L"] * net["C"])
+    s = math.sqrt(a * a - w0 * w0)
+    if t is None:
+        t = np.linspace(0, 3e-6, 300001)
+    i = v_esd * net["C"] * w0 * w0 / s * np.exp(-a * t) * np.sinh(s * t)
+    return t, i
+
+
+def decoupling_capacitance(u_d: float, variant: str = "typical") -> float:
+    """(a) Eq. II.2E: C_D = int I_ESD dt / U_D."""
+    t, i = hbm_current(variant)
+    return float(np.trapezoid(i, t)) / u_d
+
+
+def tab_ii1(vclass: str) -> list[tuple[float, float]]:
+    """Tab. II.1 recomputed on our network: (U_D, C_D) for the thesis's rows and the class's v_max."""
+    vmax = model.voltage_class(vclass)["v_max"]
+    return [(u, decoupling_capacitance(u)) for u in sorted({vmax, *TAB_II1_UD})]
+
+
+def _ceil(v: float, step: float) -> float:
+    return round(math.ceil(v / step - 1e-9) * step, 3)
+
+
+def size(vclass: str) -> CentralClampSizing:
+    vc = model.voltage_class(vclass)
+    l = vc["devices"]["l_min_um"]
+    rows, nf, wf = model.clamp_geometry(vclass)
+    w_clamp = rows * nf * wf
+    # amplifier: Tp4 in proportion to the clamp, the rest in proportion to Tp4
+    p4 = Mos("pmos", _ceil(PULLUP_SHARE * w_clamp / 8, 0.5), l, 8)
+    n4 = Mos("nmos", _ceil(p4.w / 4 / 2, 0.5), l, 2)
+    n3 = Mos("nmos", _ceil(N3_SHARE * p4.w / 2, 0.5), l, 2)
+    p3 = Mos("pmos", _ceil(n3.w / 16, 0.5), l, 1)
+    mos = {
+        "MP4": p4, "MN4": n4, "MN3": n3, "MP3": p3,
+        "MNK": Mos("nmos", 4 * p3.w, l, 1),
+        "MPR": Mos("pmos", n3.wf, l, 2),
+        # noise immunity: T2 switches low (strong NMOS), its PMOS is the release timer's source
+        "MN2": Mos("nmos", 4.0, l, 1),
+        "MP2": Mos("pmos", 0.5, 40.0, 1),
+        "MCV": Mos("nmos", 16.0, 10.0, 1),
+        "MN5": Mos("nmos", 0.5, 2.0, 1),
+        "MP5": Mos("pmos", 0.5, 2.0, 1),
+        "MN1": Mos("nmos", 5.0, l, 2),
+    }
+    fig = model.trigger_figures(vclass, mos["MP3"].w, mos["MN3"].w, l)
+    c_d = decoupling_capacitance(vc["v_max"])
+    _, i = hbm_current(DETECT_VARIANT)
+    i_pk = float(i.max())
+    r_f = R_F_BARS * model.rppd_resistance(R_BAR_L, R_BAR_W)
+    tau = MARGIN_SW * fig["v_sw"] * c_d / i_pk
+    # C_F << C_D, so tau_F = R_F C_F; the gate length of C_F follows
+    cf_l = _ceil(tau / r_f / fig["cf0_f_per_um2"] / (CF_NF * CF_W), 0.1)
+    mos["MCF"] = Mos("pmos", CF_W, cf_l, CF_NF)
+    return CentralClampSizing(vclass, rows, nf, wf, l, R_F_BARS, R_BAR_L, R_BAR_W, c_d, i_pk,
+                              fig["v_sw"], fig["cf0_f_per_um2"], fig["cfinv_f_per_um2"], mos)
