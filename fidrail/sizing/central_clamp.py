@@ -51,8 +51,8 @@ from fidrail.sizing import model
 V_ESD = 2000.0           # HBM precharge of Tab. II.1 and of the C_D figure
 MARGIN_SW = 2.0          # V_out peak over the switching threshold, for corners and C_F's bias
 DETECT_VARIANT = "slow"  # tester variant of the detection sizing (thesis: "Lent")
-R_F_BARS, R_BAR_L, R_BAR_W = 4, 48.0, 1.0
-CF_NF, CF_W = 4, 10.0
+R_F_BARS, R_BAR_L, R_BAR_W = 8, 24.0, 1.0      # 8 short bars: a block as tall as C_F
+CF_NF, CF_W = 2, 20.0
 PULLUP_SHARE = 0.05
 N3_SHARE = 0.17
 TAB_II1_UD = (4.0, 5.0, 6.0, 7.0, 8.0, 9.0)     # the thesis's rows, recomputed on our network
@@ -160,12 +160,13 @@ def size(vclass: str) -> CentralClampSizing:
         "MP4": p4, "MN4": n4, "MN3": n3, "MP3": p3,
         "MNK": Mos("nmos", 4 * p3.w, l, 1),
         "MPR": Mos("pmos", n3.wf, l, 2),
-        # noise immunity: T2 switches low (strong NMOS), its PMOS is the release timer's source
+        # noise immunity: T2 switches low (strong NMOS), its PMOS is the release timer's source.
+        # No finger narrower than 1 um: mos_block finds no source/drain stripe to strap on it.
         "MN2": Mos("nmos", 4.0, l, 1),
-        "MP2": Mos("pmos", 0.5, 40.0, 1),
-        "MCV": Mos("nmos", 16.0, 10.0, 1),
-        "MN5": Mos("nmos", 0.5, 2.0, 1),
-        "MP5": Mos("pmos", 0.5, 2.0, 1),
+        "MP2": Mos("pmos", 1.0, 40.0, 1),
+        "MCV": Mos("nmos", 16.0, 10.0, 2),
+        "MN5": Mos("nmos", 1.0, 4.0, 1),
+        "MP5": Mos("pmos", 1.0, 4.0, 1),
         "MN1": Mos("nmos", 5.0, l, 2),
     }
     fig = model.trigger_figures(vclass, mos["MP3"].w, mos["MN3"].w, l)

@@ -11,17 +11,17 @@
 * sub! is the substrate; nw* the n-wells of the PMOS, one per tap ring.  Tap devices (ptap1/ntap1)
 * are the guard rings: A and P are the ring areas and perimeters (all ptap rings in parallel).
 .SUBCKT fidrail_clamp_central_hv iovdd iovss vdd vss
-* detection resistor R_F: 4 bars of 1 um x 48 um in series, 50.2 kOhm
+* detection resistor R_F: 8 bars of 1 um x 24 um in series, 50.5 kOhm
 RF rc iovss sub! rppd w=1u l=192u
-* detection capacitor C_F: PMOS gate, 4 fingers of 10 um x 14.8 um
-MCF iovdd rc iovdd nwcf sg13_hv_pmos w=40u l=14.8u ng=4
+* detection capacitor C_F: PMOS gate, 2 fingers of 20 um x 14.7 um
+MCF iovdd rc iovdd nwcf sg13_hv_pmos w=40u l=14.7u ng=2
 * noise immunity: T2 and Tn1, release timer capacitor
-MP2 vs rc iovdd nw2 sg13_hv_pmos w=0.5u l=40u ng=1
+MP2 vs rc iovdd nw2 sg13_hv_pmos w=1u l=40u ng=1
 MN2 vs rc iovss sub! sg13_hv_nmos w=4u l=0.45u ng=1
-MCV iovss vs iovss sub! sg13_hv_nmos w=16u l=10u ng=1
+MCV iovss vs iovss sub! sg13_hv_nmos w=32u l=10u ng=2
 MN1 rc vs iovss sub! sg13_hv_nmos w=10u l=0.45u ng=2
-MP5 vsb vs iovdd nw5 sg13_hv_pmos w=0.5u l=2u ng=1
-MN5 vsb vs iovss sub! sg13_hv_nmos w=0.5u l=2u ng=1
+MP5 vsb vs iovdd nw5 sg13_hv_pmos w=1u l=4u ng=1
+MN5 vsb vs iovss sub! sg13_hv_nmos w=1u l=4u ng=1
 * amplifier, keeper, pull-up TpR
 MP3 n1 rc iovdd nw3 sg13_hv_pmos w=1u l=0.45u ng=1
 MN3 n1 rc iovss sub! sg13_hv_nmos w=16u l=0.45u ng=2
@@ -32,11 +32,11 @@ MN4 gate n1 iovss sub! sg13_hv_nmos w=23u l=0.45u ng=2
 * clamp: 60 fingers of 30.1 um
 MNC iovdd gate iovss sub! sg13_hv_nmos w=1806u l=0.45u ng=60
 * guard rings
-RNCF iovdd nwcf ntap1 A=40p P=100u
-RN2 iovdd nw2 ntap1 A=40p P=100u
-RN5 iovdd nw5 ntap1 A=10p P=40u
-RN3 iovdd nw3 ntap1 A=10p P=40u
-RNR iovdd nwr ntap1 A=10p P=40u
-RN4 iovdd nw4 ntap1 A=40p P=100u
-RP iovss sub! ptap1 A=400p P=1000u
+RNCF iovdd nwcf ntap1 A=94.336p P=235.84u
+RN2 iovdd nw2 ntap1 A=79.744p P=199.36u
+RN5 iovdd nw5 ntap1 A=22.144p P=55.36u
+RN3 iovdd nw3 ntap1 A=16.464p P=41.16u
+RNR iovdd nwr ntap1 A=29.536p P=73.84u
+RN4 iovdd nw4 ntap1 A=46.368p P=115.92u
+RP iovss sub! ptap1 A=489.664p P=1224.16u
 .ENDS

@@ -11,17 +11,17 @@
 * sub! is the substrate; nw* the n-wells of the PMOS, one per tap ring.  Tap devices (ptap1/ntap1)
 * are the guard rings: A and P are the ring areas and perimeters (all ptap rings in parallel).
 .SUBCKT fidrail_clamp_central_lv iovdd iovss vdd vss
-* detection resistor R_F: 4 bars of 1 um x 48 um in series, 50.2 kOhm
+* detection resistor R_F: 8 bars of 1 um x 24 um in series, 50.5 kOhm
 RF rc vss sub! rppd w=1u l=192u
-* detection capacitor C_F: PMOS gate, 4 fingers of 10 um x 14.8 um
-MCF vdd rc vdd nwcf sg13_lv_pmos w=40u l=14.8u ng=4
+* detection capacitor C_F: PMOS gate, 2 fingers of 20 um x 14.8 um
+MCF vdd rc vdd nwcf sg13_lv_pmos w=40u l=14.8u ng=2
 * noise immunity: T2 and Tn1, release timer capacitor
-MP2 vs rc vdd nw2 sg13_lv_pmos w=0.5u l=40u ng=1
+MP2 vs rc vdd nw2 sg13_lv_pmos w=1u l=40u ng=1
 MN2 vs rc vss sub! sg13_lv_nmos w=4u l=0.13u ng=1
-MCV vss vs vss sub! sg13_lv_nmos w=16u l=10u ng=1
+MCV vss vs vss sub! sg13_lv_nmos w=32u l=10u ng=2
 MN1 rc vs vss sub! sg13_lv_nmos w=10u l=0.13u ng=2
-MP5 vsb vs vdd nw5 sg13_lv_pmos w=0.5u l=2u ng=1
-MN5 vsb vs vss sub! sg13_lv_nmos w=0.5u l=2u ng=1
+MP5 vsb vs vdd nw5 sg13_lv_pmos w=1u l=4u ng=1
+MN5 vsb vs vss sub! sg13_lv_nmos w=1u l=4u ng=1
 * amplifier, keeper, pull-up TpR
 MP3 n1 rc vdd nw3 sg13_lv_pmos w=1u l=0.13u ng=1
 MN3 n1 rc vss sub! sg13_lv_nmos w=16u l=0.13u ng=2
