@@ -6,22 +6,22 @@ from __future__ import annotations
 
 import pytest
 
+from fidrail.cells.registry import CELLS
 from fidrail.kit import FidrailError
 
 NOT_DRAWN = "floorplan not drawn yet"
 
 
-@pytest.fixture(scope="session", params=["lv", "hv"])
+@pytest.fixture(scope="session", params=list(CELLS))
 def built_cell(request, tmp_path_factory):
-    """(vclass, top name, GDS path) of fidrail_clamp_rc_<vclass>; hv is skipped only while its
-    floorplan is not drawn (clamp_rc.build raises FidrailError saying so); any other error fails."""
-    from fidrail.cells import clamp_rc
-    vclass = request.param
-    out_dir = tmp_path_factory.mktemp(f"cell_{vclass}")
+    """(vclass, top name, GDS path) of every cell of the registry; a cell is skipped only while its
+    floorplan is not drawn (its generator raises FidrailError saying so); any other error fails."""
+    spec = CELLS[request.param]
+    out_dir = tmp_path_factory.mktemp(f"cell_{spec.name}")
     try:
-        gds = clamp_rc.build(vclass, out_dir)
+        gds = spec.build(out_dir=out_dir)
     except FidrailError as exc:
         if NOT_DRAWN in str(exc):
-            pytest.skip(f"fidrail_clamp_rc_{vclass}: {exc}")
+            pytest.skip(f"{spec.name}: {exc}")
         raise
-    return vclass, f"fidrail_clamp_rc_{vclass}", gds
+    return spec.vclass, spec.name, gds

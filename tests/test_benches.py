@@ -1,8 +1,9 @@
 """Stress benches (fidrail.simulation): netlist adapter, CLI errors, good cells, fault cases.
 
 - The schematic clamps must PASS all four checks at tt/25 C and ss/125 C.
-- Fault copies (tests/cases/faults.yaml, applied to the current schematic at test time, written to
-  pytest's tmp folder) must FAIL their check: RT shorted -> pulse; inverter removed -> leakage.
+- Fault copies (tests/cases/faults.yaml, the edits of the cell's topology applied to its current
+  schematic at test time, written to pytest's tmp folder) must FAIL their check: detection resistor
+  shorted -> pulse; an inverter stage removed -> leakage.
 Runs ngspice; the decks and logs go to build/sim/<cell>/<kind>/ (git-ignored).
 About 15 s per cell on 2 cores.
 """
@@ -15,12 +16,13 @@ import pytest
 import yaml
 
 from fidrail import kit
+from fidrail.cells import registry
 from fidrail.simulation import benches, cells, netlist
 from fidrail.simulation import run as runner
 
 CASES = Path(__file__).parent / "cases"
 FAULTS = yaml.safe_load((CASES / "faults.yaml").read_text())
-CELLS = ["fidrail_clamp_rc_lv", "fidrail_clamp_rc_hv"]
+CELLS = list(registry.CELLS)
 GOOD_CORNERS = ["tt", "ss"]
 
 
@@ -30,7 +32,7 @@ def schematic(cell: str) -> Path:
 
 def make_fault(cell: str, fault: str, folder: Path) -> Path:
     text = schematic(cell).read_text()
-    for e in FAULTS[fault]["edits"]:
+    for e in FAULTS[fault]["edits"][registry.cell(cell).topology]:
         rx = re.compile(e["match"], re.M | re.I)
         n = len(rx.findall(text))
         assert n == e["count"], (f"fault '{fault}': edit {e['match']!r} matches {n} lines of "

@@ -8,7 +8,7 @@ from __future__ import annotations
 import os
 import re
 
-from fidrail.cells.clamp_rc import WIDTH_SITES
+from fidrail.cells import registry
 from fidrail.frame import template
 from fidrail.frame.lef_reader import read_lef
 from fidrail.verification import abutment
@@ -34,7 +34,7 @@ def test_lef_header_and_pins(built_cell, tmp_path):
     m = read_lef(lef).macros[top]
     frame = template.load()
     assert m.cls == frame.lef_class
-    width = WIDTH_SITES[vclass] * frame.site_width
+    width = registry.cell(top).generator.WIDTH_SITES[vclass] * frame.site_width
     assert m.size == (width, frame.height)
     assert m.site == frame.site_name and m.symmetry == frame.symmetry
     assert set(m.pins) == set(RAILS)
@@ -130,7 +130,7 @@ def test_abutment_row_drc_clean(built_cell, tmp_path):
     row_top = f"fidrail_abut_{top}"
     row = abutment.build_abutment(gds, top, tmp_path / f"{row_top}.gds")
     placed = abutment.row_layout(row, row_top)
-    w = WIDTH_SITES[built_cell[0]] * template.load().site_width
+    w = registry.cell(built_cell[1]).generator.WIDTH_SITES[built_cell[0]] * template.load().site_width
     assert [(c, x0, x1, m) for c, x0, x1, m in placed] == [
         ("sg13g2_IOPadIn", 0.0, 80.0, False), (top, 80.0, 80.0 + w, False), (top, 80.0 + w, 80.0 + 2 * w, True),
         ("sg13g2_Filler200", 80.0 + 2 * w, 81.0 + 2 * w, False), (top, 81.0 + 2 * w, 81.0 + 3 * w, False),

@@ -23,6 +23,7 @@ from fidrail.layout import clamp_body
 from fidrail.layout.clamp_body import SPINE_W
 from fidrail.layout.rows import SPINE_PITCH, Mos, Res, place_and_route
 from fidrail.layout.toolkit import Box, CellBuilder
+from fidrail.sizing import central_clamp as SIZING  # noqa: F401  (the topology's sizing, for the notes)
 from fidrail.sizing import model
 from fidrail.sizing.central_clamp import CentralClampSizing, size
 

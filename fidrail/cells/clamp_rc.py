@@ -20,6 +20,7 @@ from fidrail.layout import clamp_body
 from fidrail.layout.clamp_body import SPINE_W, ClampBody
 from fidrail.layout.toolkit import Box, CellBuilder, mos_block, rppd_series
 from fidrail.sizing import model
+from fidrail.sizing import rc_clamp as SIZING  # noqa: F401  (the topology's sizing, for the notes)
 from fidrail.sizing.rc_clamp import RcClampSizing, size
 
 # Cell width in sites: the lv cell is as wide as the kit's pads; the hv clamp (thick-oxide,

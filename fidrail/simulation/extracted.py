@@ -29,7 +29,7 @@ and far slower on the other checks, which keep Sparse 1.3).
 Node names of an extracted netlist are the extractor's (the layout labels only the rails), so the
 clamp gate is found from the devices: the clamp is the NMOS between the class's rail and ground,
 its gate net the most common gate net among those fingers; the RC node is the gate net of the
-inverter that drives it. With a resistor network the gate net has many nodes: the one probed is the
+inverter that drives it, followed back through further inverters to the first net no PMOS drives. With a resistor network the gate net has many nodes: the one probed is the
 clamp-finger gate terminal with the highest resistance from the inverter output (the last finger
 to follow the driver). These two nodes are renamed fidrail_gate / fidrail_rc in a bench copy of the
 netlist (<cell>.<kind>.bench.spice); nothing else changes.
@@ -272,6 +272,24 @@ def _mos(words: list[str]) -> tuple[str, list[str]] | None:
     return model, nodes[:4]
 
 
+def _chain_input(node: str, mos: list) -> str:
+    """Walk an inverter chain back from `node` to the detector: while the node's net is driven
+    (a PMOS drain or source on it), step to that PMOS's gate, preferring a gate net that is not
+    itself driven.  With a single inverter (the RC clamp) the node is already the detector's."""
+    def drivers_of(net):
+        return Counter(g for model, d, g, s in mos if model.endswith("pmos")
+                       and net in (_base(d), _base(s)) and _base(g) != net)
+
+    seen = set()
+    while _base(node) not in seen:
+        seen.add(_base(node))
+        inputs = drivers_of(_base(node))
+        if not inputs:
+            return node
+        node = sorted(inputs, key=lambda n: (bool(drivers_of(_base(n))), -inputs[n], n))[0]
+    return node
+
+
 def find_probes(lines: list[str], klass: dict) -> dict:
     """Gate and RC nodes in the element lines of an extracted top cell (see the module doc)."""
     from fidrail.verification import pex
@@ -302,6 +320,7 @@ def find_probes(lines: list[str], klass: dict) -> dict:
     if not drivers:
         raise kit.FidrailError(f"no inverter PMOS driving the clamp gate net {gate_net}")
     rc_node = sorted(rc_nodes, key=lambda n: (-rc_nodes[n], n))[0]
+    rc_node = _chain_input(rc_node, mos)
     # resistance from the driver to each finger gate (Dijkstra over the R elements)
     adj: dict[str, list[tuple[str, float]]] = defaultdict(list)
     for w in elems:

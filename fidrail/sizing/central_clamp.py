@@ -35,8 +35,9 @@ Method (also written into the cell's sizing note):
   * Amplifier (II.2.5): two inverters.  Tp4, which charges the clamp gate, is PULLUP_SHARE of the
     clamp width (in proportion to the clamp, for the response delay); Tn4 a quarter of it.
     Tn3 drives Tp4 + Tn4: N3_SHARE of Tp4; Tp3 = Tn3 / 16 (weak: low threshold V_sw).
-  * Clamp NMOS: W = i_stress / I_on at mos_ss 125 C, Vgs = Vds = v_design, in rows of fingers
-    chosen for the standby leakage budget: the shared model (fidrail.sizing.model.clamp_geometry).
+  * Clamp NMOS: the RC clamp's (fidrail/sizing/rc_clamp.py): W = i_stress / I_on at mos_ss 125 C,
+    Vgs = Vds = v_design, in rows of fingers chosen for the standby leakage budget; the same clamp
+    body is drawn under both triggers.
 """
 from __future__ import annotations
 
@@ -46,7 +47,7 @@ from dataclasses import asdict, dataclass, field
 import numpy as np
 
 from fidrail.simulation import network
-from fidrail.sizing import model
+from fidrail.sizing import model, rc_clamp
 
 V_ESD = 2000.0           # HBM precharge of Tab. II.1 and of the C_D figure
 MARGIN_SW = 2.0          # V_out peak over the switching threshold, for corners and C_F's bias
@@ -149,7 +150,8 @@ def _ceil(v: float, step: float) -> float:
 def size(vclass: str) -> CentralClampSizing:
     vc = model.voltage_class(vclass)
     l = vc["devices"]["l_min_um"]
-    rows, nf, wf = model.clamp_geometry(vclass)
+    clamp = rc_clamp.size(vclass)
+    rows, nf, wf = clamp.clamp_rows, clamp.clamp_nf, clamp.clamp_wf
     w_clamp = rows * nf * wf
     # amplifier: Tp4 in proportion to the clamp, the rest in proportion to Tp4
     p4 = Mos("pmos", _ceil(PULLUP_SHARE * w_clamp / 8, 0.5), l, 8)
@@ -180,3 +182,71 @@ def size(vclass: str) -> CentralClampSizing:
     mos["MCF"] = Mos("pmos", CF_W, cf_l, CF_NF)
     return CentralClampSizing(vclass, rows, nf, wf, l, R_F_BARS, R_BAR_L, R_BAR_W, c_d, i_pk,
                               fig["v_sw"], fig["cf0_f_per_um2"], fig["cfinv_f_per_um2"], mos)
+
+
+# ---- the sizing note's tables (fidrail.views.sizing_note) -----------------------------------
+
+_ROLE = {
+    "MCF": "detection capacitor C_F (gate on rc)", "MP2": "T2 PMOS (release-timer source)",
+    "MN2": "T2 NMOS", "MCV": "release-timer capacitor C_V (gate on vs)", "MN1": "Tn1 (shorts R_F)",
+    "MP5": "T5 PMOS", "MN5": "T5 NMOS", "MP3": "T3 PMOS", "MN3": "T3 NMOS",
+    "MPR": "TpR (n1 pull-up, release)", "MNK": "keeper Tk", "MP4": "T4 PMOS Tp4 (charges the clamp gate)",
+    "MN4": "T4 NMOS",
+}
+
+
+def figure_rows(s: CentralClampSizing, vc: dict) -> list[tuple[str, str, str]]:
+    return [
+        ("PMOS gate capacitance at zero bias (C_F as a discharge starts)", "mos_tt, 27 C",
+         f"{s.cf0_f_per_um2 * 1e15:.2f} fF/um^2"),
+        (f"PMOS gate capacitance inverted (-{vc['vdd_nom']} V, standby)", "mos_tt, 27 C",
+         f"{s.cfinv_f_per_um2 * 1e15:.2f} fF/um^2"),
+        (f"switching threshold V_sw of T3 ({s.mos['MP3'].w} / {s.mos['MN3'].w} um) at {vc['vdd_nom']} V",
+         "mos_tt, 27 C", f"{s.v_sw:.3f} V"),
+    ]
+
+
+def result_rows(s: CentralClampSizing, vc: dict) -> list[tuple[str, str, str]]:
+    dev = vc["devices"]
+    rows = [("clamp MNC", dev["nmos"], f"W = {s.clamp_w:.1f} um (L = {s.clamp_l} um), {s.clamp_rows} row(s) "
+             f"of {s.clamp_nf} fingers of {s.clamp_wf} um"),
+            ("detection resistor R_F (RF)", "rppd", f"{s.r_bars} bars of {s.r_bar_w} um x {s.r_bar_l} um in "
+             f"series: {s.r_f / 1e3:.1f} kOhm")]
+    for card in ("MCF", "MN1", "MP2", "MN2", "MCV", "MP5", "MN5", "MP3", "MN3", "MPR", "MNK", "MP4", "MN4"):
+        m = s.mos[card]
+        rows.append((f"{_ROLE[card]} ({card})", dev[m.kind], f"W = {m.w:g} um ({m.nf} x {m.wf:g}), L = {m.l:g} um"))
+    rows.append(("C_F at zero bias / inverted", "", f"{s.c_f0 * 1e12:.2f} / "
+                 f"{s.mos['MCF'].w * s.mos['MCF'].l * s.cfinv_f_per_um2 * 1e12:.2f} pF"))
+    rows.append(("tau_F = R_F C_F(0)", "", f"{s.tau_f * 1e9:.1f} ns"))
+    return rows
+
+
+def extra_sections(s: CentralClampSizing, vc: dict) -> str:
+    net = network.load()
+    tab = "\n".join(f"| {u:g} V{' (v_max)' if u == vc['v_max'] else ''} | {c * 1e9:.1f} nF |"
+                    for u, c in tab_ii1(s.vclass))
+    peaks = ", ".join(f"{v} {float(hbm_current(v)[1].max()):.3f} A" for v in net["variants"])
+    return f"""## (a) Decoupling capacitance C_D (eq. II.2C-E, Tab. II.1 on our network)
+2 kV HBM, tester network of fidrail/simulation/hbm_network.yaml (C = {net['C'] * 1e12:.0f} pF, R = {net['R']:.0f} Ohm;
+the integral of eq. II.2C is the same for the three variants: V_ESD C = {V_ESD * net['C'] * 1e9:.0f} nC).  Peak of
+eq. II.2C at 2 kV: {peaks}.
+
+| U_D | C_D |
+|---|---|
+{tab}
+
+Class limit v_max = {vc['v_max']} V: **C_D = {s.c_d * 1e9:.1f} nF**.
+
+## (b) Detection filter with C_D in parallel (eq. II.2F-P)
+| figure | value |
+|---|---|
+| I_pk, eq. II.2C, variant "{DETECT_VARIANT}", 2 kV | {s.i_pk:.3f} A |
+| first-inverter threshold V_sw (T3 at {vc['vdd_nom']} V, tt) | {s.v_sw:.3f} V |
+| required tau_F = {MARGIN_SW:g} V_sw C_D / I_pk | {MARGIN_SW * s.v_sw * s.c_d / s.i_pk * 1e9:.1f} ns |
+| R_F, C_F(0), tau_F | {s.r_f / 1e3:.1f} kOhm, {s.c_f0 * 1e12:.2f} pF, {s.tau_f * 1e9:.1f} ns |
+| V_out peak = R_F I_pk / (1 + C_D / C_F) | {s.v_out_peak:.3f} V (= {s.v_out_peak / s.v_sw:.2f} V_sw) |
+
+The simulated checks of (b) with C_D in parallel, (c) the critical power-up slope, (d) the noise
+transparency and (e) the slow-ramp currents are in [design.md](design.md)
+(`python3 -m fidrail.simulation.studies`).
+"""
