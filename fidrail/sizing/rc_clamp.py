@@ -92,3 +92,26 @@ def size(vclass: str) -> RcClampSizing:
     return RcClampSizing(vclass, rows, nf, round(wf, 3), l_min, R_BARS, R_BAR_L, R_BAR_W,
                          cap_nf, cap_w, round(cap_l, 3), p_nf, p_wf, n_nf, n_wf,
                          unit["i_on_a_per_um"], unit["cox_f_per_um2"])
+
+
+# ---- the sizing note's tables (fidrail.views.sizing_note) -----------------------------------
+
+def figure_rows(s: RcClampSizing, vc: dict) -> list[tuple[str, str, str]]:
+    return [(f"clamp channel current at Vgs = Vds = {vc['v_design']} V", "mos_ss, 125 C",
+             f"{s.i_on_a_per_um * 1e3:.3f} mA/um"),
+            (f"gate capacitance at {vc['vdd_nom']} V", "mos_tt, 27 C", f"{s.cox_f_per_um2 * 1e15:.2f} fF/um^2")]
+
+
+def result_rows(s: RcClampSizing, vc: dict) -> list[tuple[str, str, str]]:
+    dev = vc["devices"]
+    return [
+        ("clamp MNC", dev["nmos"], f"W = {s.clamp_w:.1f} um (L = {s.clamp_l} um), "
+         f"{s.clamp_rows * s.clamp_nf} fingers of {s.clamp_wf} um"),
+        ("trigger resistor RT", "rppd", f"{s.r_bars} bars of {s.r_bar_w} um x {s.r_bar_l} um in series: "
+         f"R = {s.r_ohm / 1e3:.1f} kOhm"),
+        ("trigger capacitor MCT", f"{dev['nmos']} gate", f"{s.cap_nf} fingers of {s.cap_w} um x {s.cap_l} um: "
+         f"C = {s.c_farad * 1e12:.2f} pF"),
+        ("time constant", "", f"tau = R C = {s.tau * 1e6:.3f} us"),
+        ("inverter MPI / MNI", f"{dev['pmos']} / {dev['nmos']}",
+         f"W = {s.inv_p_nf * s.inv_p_wf:.0f} / {s.inv_n_nf * s.inv_n_wf:.0f} um, L = {s.clamp_l} um"),
+    ]

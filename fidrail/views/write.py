@@ -30,5 +30,5 @@ def write_views(name: str, folder: Path, gds: Path | None = None) -> list[Path]:
     return [
         lef.write_lef(gds, name, spec.vclass, folder / f"{name}.lef"),
         liberty.write_liberty(folder / f"{name}.lib", name, spec.vclass, w * h, *leak),
-        sizing_note.write_note(folder / "sizing.md", name, spec.vclass, w, h, STRAP_W),
+        sizing_note.write_note(folder / "sizing.md", name, spec.vclass, w, h, STRAP_W, spec.generator.SIZING),
     ]
