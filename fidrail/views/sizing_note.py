@@ -23,7 +23,7 @@ def note_text(cell: str, vclass: str, width: float, height: float, strap_w: floa
     s = sizing.size(vclass)
     vc = model.voltage_class(vclass)
     esd = rules.esd_current()
-    straps = s.clamp_rows * s.clamp_nf // 2
+    straps = s.clamp_nf // 2      # one strap per column, shared by every row
     need = width_needed(vc["i_stress"], "Metal2")
     have = straps * strap_w
     verdict = "meets" if have >= need else "does NOT meet"
