@@ -32,11 +32,11 @@ MN4 gate n1 vss sub! sg13_lv_nmos w=23u l=0.13u ng=2
 * clamp: 6 rows of 60 fingers of 5.0 um
 MNC vdd gate vss sub! sg13_lv_nmos w=1800u l=0.13u ng=360
 * guard rings
-RNCF vdd nwcf ntap1 A=40p P=100u
-RN2 vdd nw2 ntap1 A=40p P=100u
-RN5 vdd nw5 ntap1 A=10p P=40u
-RN3 vdd nw3 ntap1 A=10p P=40u
-RNR vdd nwr ntap1 A=10p P=40u
-RN4 vdd nw4 ntap1 A=40p P=100u
-RP vss sub! ptap1 A=400p P=1000u
+RNCF vdd nwcf ntap1 A=92.864p P=232.16u
+RN2 vdd nw2 ntap1 A=77.952p P=194.88u
+RN5 vdd nw5 ntap1 A=20.352p P=50.88u
+RN3 vdd nw3 ntap1 A=14.16p P=35.4u
+RNR vdd nwr ntap1 A=26.72p P=66.8u
+RN4 vdd nw4 ntap1 A=40.48p P=101.2u
+RP vss sub! ptap1 A=451.296p P=1128.24u
 .ENDS
