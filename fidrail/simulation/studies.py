@@ -28,10 +28,10 @@ from fidrail.simulation import benches, cells, network
 RAMP_RISES = (1e-9, 3e-9, 10e-9, 30e-9, 100e-9, 300e-9, 1e-6, 3e-6, 10e-6)
 SLOW_RAMPS = (10e-6, 100e-6, 1e-3, 10e-3)          # plus 1 V / 100 ms (class dependent)
 NOISE_PERIODS = (10e-9, 100e-9, 1e-6)
-NOISE_AMPLITUDES = (0.25, 0.5, 0.75, 1.0, 1.5)      # x vdd_nom
+NOISE_AMPLITUDES = (0.25, 0.5, 1.0, 1.5)            # x vdd_nom
 NOISE_PULSES = 10
 CPAR_SHARES = (0.0, 0.01, 0.1, 0.3, 1.0)            # x C_D
-SETTLE = 40e-6                                      # supply established (release timer done)
+SETTLE = 25e-6                                      # supply established (release timer done)
 
 _TAIL = """.options method=trap xmu=0.45
 .control
@@ -86,7 +86,7 @@ def _decks(cell: cells.CellSpec, klass: dict, corner: str, c_d: float | None) ->
             body = (f"Vsup sup 0 pwl(0 0 10u {vdd})\n"
                     f"Vnoise rail0 sup pulse(0 {a * vdd:.6g} {SETTLE:.6g} {edge:.3g} {edge:.3g} "
                     f"{per / 2 - edge:.6g} {per:.6g} {NOISE_PULSES})\nVmeas rail0 rail 0\n"
-                    + _TAIL.format(gate=cell.gate, tstep="1n", tstop=t1 + 2e-6, tmax=f"{min(per / 20, 10e-9):.3g}",
+                    + _TAIL.format(gate=cell.gate, tstep="1n", tstop=t1 + 2e-6, tmax=f"{min(per / 5, 50e-9):.3g}",
                                    t0=SETTLE, t1=t1))
             out.append(("d", {"period": per, "amplitude": a * vdd}, body))
     for t_ramp in SLOW_RAMPS + (vdd * 0.1,):

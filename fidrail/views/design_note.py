@@ -70,7 +70,7 @@ def text(spec, results: list[dict]) -> str:
             f"none fires down to {min(rises) * 1e9:g} ns"
         lines.append(f"- {c}: critical slope {slope}")
     lines += ["", "## (d) Noise transparency (Fig. II.17)",
-              f"Supply established ({vc['vdd_nom']} V, 40 us after a 10 us ramp), then 10 trapezoid pulses of "
+              f"Supply established ({vc['vdd_nom']} V, 25 us after a 10 us ramp), then 10 trapezoid pulses of "
               "amplitude A above it, period T_m, edges min(1 ns, T_m/10).  Transparency level = the smallest A "
               "that fires the clamp.", "",
               "| T_m | " + " | ".join(f"{c}: transparency level (highest gate peak below it)" for c in corners) + " |",
