@@ -11,6 +11,8 @@ pin like `sg13g2_IOPadVdd` / `sg13g2_IOPadIOVdd`.
 |---|---|---|
 | `fidrail_clamp_rc_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 80 x 180 um | static RC-triggered clamp, one inverter |
 | `fidrail_clamp_rc_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 100 x 180 um | static RC-triggered clamp, one inverter |
+| `fidrail_clamp_central_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 80 x 180 um | improved central clamp (thesis II.2): high-pass detector, keeper, noise immunity, release timer |
+| `fidrail_clamp_central_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 100 x 180 um | improved central clamp (thesis II.2), as lv |
 
 Per cell, `library/<cell>/` holds the LEF, the Liberty, the sizing note (and the datasheet when
 the benches have run); `reports/verification.md` the DRC/LVS summary.  Snapback and self-heating
@@ -50,7 +52,9 @@ an unknown cell name stops with a one-line error.
 Other entry points: `make padring` (the OpenROAD test chip: kit corners, pads and fillers with the
 Fidrail cells in place of the kit's power pads, then the kit's DRC and LVS on the merged GDS);
 `python3 -m fidrail.simulation.run --cell NAME --netlist PATH --kind schematic --corners tt,ss`
-(the stress benches); `python3 -m fidrail.simulation.network` (the HBM network into a short).
+(the stress benches); `python3 -m fidrail.simulation.network` (the HBM network into a short);
+`python3 -m fidrail.simulation.studies --cell NAME` (design studies (b)-(e) of ch. II.2 into
+`library/<cell>/design.md`).
 
 ## Known limits of the kit seen by the tests
 - Magic 8.3.629 writes an rppd without GatPoly under its body and without EXTBlock; the device
