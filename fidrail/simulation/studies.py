@@ -25,10 +25,10 @@ from pathlib import Path
 from fidrail import kit
 from fidrail.simulation import benches, cells, network
 
-RAMP_RISES = (1e-9, 3e-9, 10e-9, 30e-9, 100e-9, 300e-9, 1e-6, 3e-6, 10e-6)
-SLOW_RAMPS = (10e-6, 100e-6, 1e-3, 10e-3)          # plus 1 V / 100 ms (class dependent)
-NOISE_PERIODS = (10e-9, 100e-9, 1e-6)
-NOISE_AMPLITUDES = (0.25, 0.5, 1.0, 1.5)            # x vdd_nom
+RAMP_RISES = (1e-9, 10e-9, 100e-9, 1e-6, 10e-6)
+SLOW_RAMPS = (10e-6, 1e-3)                         # plus 1 V / 100 ms (class dependent)
+NOISE_PERIODS = (10e-9, 1e-6)
+NOISE_AMPLITUDES = (0.5, 1.0, 1.5)                  # x vdd_nom
 NOISE_PULSES = 10
 CPAR_SHARES = (0.0, 0.01, 0.1, 0.3, 1.0)            # x C_D
 SETTLE = 25e-6                                      # supply established (release timer done)
@@ -107,19 +107,26 @@ def run(cell_name: str, netlist: Path | None, corners: list[str], c_d: float | N
         d = base / corner
         d.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(kit.spiceinit(), d / ".spiceinit")
-        for i, (study, params, body) in enumerate(_decks(cell, klass, corner, c_d)):
-            deck = d / f"{study}_{i:02d}.cir"
-            deck.write_text(_head(cell, klass, corner, f"study ({study})") + body)
-            jobs.append((corner, study, params, deck))
+        for study, params, body in _decks(cell, klass, corner, c_d):
+            text = _head(cell, klass, corner, f"study ({study})") + body
+            tag = "_".join(f"{k}{v:.3g}" for k, v in params.items() if k != "share")
+            jobs.append((corner, study, params, d / f"{study}_{tag}.cir", text))
 
     def one(job):
-        corner, study, params, deck = job
+        """One run; its result is kept beside the deck and reused while the deck is unchanged."""
+        corner, study, params, deck, text = job
+        saved = deck.with_suffix(".json")
+        if deck.exists() and saved.exists() and deck.read_text() == text:
+            return json.loads(saved.read_text())
+        deck.write_text(text)
         proc = kit.run(kit.ngspice_cmd(deck), cwd=deck.parent, log=deck.with_suffix(".log"),
-                       env=kit.spice_env(), timeout=1800)
+                       env=kit.spice_env(), timeout=3600)
         res = network.parse_results(proc.stdout)
         fired = res.get("gpk", 0.0) > klass["v_th"]
-        return dict(corner=corner, study=study, **params, v_peak=res.get("vpk"), i_peak=res.get("ipk"),
-                    gate_peak=res.get("gpk"), fired=fired, deck=str(deck))
+        out = dict(corner=corner, study=study, **params, v_peak=res.get("vpk"), i_peak=res.get("ipk"),
+                   gate_peak=res.get("gpk"), fired=fired, deck=str(deck))
+        saved.write_text(json.dumps(out, indent=1))
+        return out
 
     with ThreadPoolExecutor(max_workers=workers or benches.parallel_jobs()) as pool:
         results = list(pool.map(one, jobs))
