@@ -22,8 +22,9 @@ Method (also written into the cell's sizing note):
     overpower.
   * Noise immunity (II.2.4, Fig. II.15): inverter T2 (input rc, output vs) drives Tn1, which
     shorts R_F while the supply is established.  T2's NMOS is strong and its PMOS weak, so T2
-    switches below the first inverter (V_sw) and vs stays low during a discharge.  Tn1 holds rc
-    down on a supply-noise step: R_on(Tn1) * C_F(inverted) under a tenth of the noise rise.
+    switches below the first inverter (V_sw) and vs stays low during a discharge.  Tn1 (10 um)
+    holds rc down on a supply-noise step against C_F, inverted in standby; the noise bench and
+    study (d) check it (not sized by a formula here).
   * Release: the thesis's latch stays on once a fast supply edge has fired it; Fidrail's check 2
     asks a fired clamp to let go within 10 us on a live supply.  T2's PMOS is therefore long
     (a weak current source) and vs carries a MOS capacitor C_V: vs rises T_REL ~ 2-5 us after rc
