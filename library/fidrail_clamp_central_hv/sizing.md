@@ -32,8 +32,8 @@ fidrail/sizing/central_clamp.py.
     study (d) check it (not sized by a formula here).
   * Release: the thesis's latch stays on once a fast supply edge has fired it; Fidrail's check 2
     asks a fired clamp to let go within 10 us on a live supply.  T2's PMOS is therefore long
-    (a weak current source) and vs carries a MOS capacitor C_V: vs rises T_REL ~ 2-5 us after rc
-    has fallen; vs, inverted once more (T5, long-L devices so that the slowly rising vs draws no
+    (a weak current source) and vs carries a MOS capacitor C_V: vs rises some us after rc has
+    fallen (the turn-off bench measures the release: 2-7 us); vs, inverted once more (T5, long-L devices so that the slowly rising vs draws no
     crowbar current), drives TpR.
   * TpR (II.2.5): PMOS from the rail to n1; it keeps n1 at the rail on power-up ramps and, wider
     than Tk, releases the keeper once vs is high.  SG13G2 has no low-V_T PMOS: TpR is the standard
