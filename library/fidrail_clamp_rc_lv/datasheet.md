@@ -17,8 +17,8 @@ Power-rail ESD clamp, class **lv** (1.2 V core domain, sg13_lv devices, clamps v
 ## Netlists
 
 - **schematic CDL**: `fidrail/cells/schematics/fidrail_clamp_rc_lv.cdl`, hand-written; no wiring parasitics.
-- **Magic R+C**: `build/pex/fidrail_clamp_rc_lv/magic/fidrail_clamp_rc_lv.magic_pex.spice` from the layout (35569 R, 8760 C, 2542 fF total; 91 s). Clamp gate probed at `a_1049_20812.t6` (98.456 Ω of gate wiring from the inverter output, the farthest of 60 finger gates), RC node at `a_2296_7468.t10`. Simulated after TICER (tau 0.1ps, degree <= 12): 35567 R / 8715 C / 19238 nodes -> 3177 R / 370 C / 535 nodes (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced netlist on lv at tt); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.
-- **klayout-pex CC**: `build/pex/fidrail_clamp_rc_lv/kpex/fidrail_clamp_rc_lv.kpex_cc.spice` from the layout (0 R, 83 C, 1651 fF total; 24 s). Clamp gate probed at `\$7` (one node for all 60 finger gates: no wire resistance), RC node at `\$6`.
+- **Magic R+C**: `build/pex/fidrail_clamp_rc_lv/magic/fidrail_clamp_rc_lv.magic_pex.spice` from the layout (39088 R, 9772 C, 2121 fF total; 461 s). Clamp gate probed at `a_1049_28506.t6` (102.625 Ω of gate wiring from the inverter output, the farthest of 60 finger gates), RC node at `a_2296_7568.t10`. Simulated after TICER (tau 0.1ps, degree <= 12): 39086 R / 9561 C / 20799 nodes -> 7437 R / 875 C / 1340 nodes (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced netlist on lv at tt); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.
+- **klayout-pex CC**: `build/pex/fidrail_clamp_rc_lv/kpex/fidrail_clamp_rc_lv.kpex_cc.spice` from the layout (0 R, 135 C, 1418 fF total; 111 s). Clamp gate probed at `\$7` (one node for all 360 finger gates: no wire resistance), RC node at `\$6`.
   - **kpex mode CC.** klayout-pex RC not obtained: kpex 0.6.12's 2.5D RC mode takes > 20 min per cell here. Measured on the lv cell (744 um layout): as shipped, not done after 20 min; with KLayout's network simplification and without the per-resistor report (fidrail/verification/kpex_driver.py) its netlist came after 23 min, with the rail-stack vias (Via3/Via4/TopVia1/TopVia2) also merged after 20 min. The ~10^5 via cuts of the rails running through the pad cell make thousands of resistor-network nodes, and kpex distributes every capacitance onto them in pure Python (a Voronoi clip per area and node; 6.5 min for its CSV summary, then again for the netlist). The kpex figures are therefore CC: coupling and ground capacitances, no wire resistance.
 
 ## Limits
@@ -36,27 +36,18 @@ One row per netlist and corner; HBM figures are the worst over the tester varian
 
 | corner | netlist | V_peak | delay to 50 % | on-time | t_off | ramp I_peak | ramp gate | noise gate | noise I_peak | I_leak | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 1.43 V | 4.82 ns | 0.549 µs | 2.64 µs | 1.81 µA | 0.101 V | 0.018 V | 0.875 mA | 0.447 µA | PASS PASS PASS PASS |
-| tt (25 °C) | Magic R+C | 1.66 V | 4.83 ns | 0.557 µs | 2.74 µs | 2.49 µA | 0.109 V | 0.0446 V | 1.98 mA | 0.446 µA | PASS PASS PASS PASS |
-| tt (25 °C) | klayout-pex CC | 1.43 V | 4.83 ns | 0.55 µs | 2.68 µs | 2.55 µA | 0.112 V | 0.0226 V | 1.69 mA | 0.447 µA | PASS PASS PASS PASS |
+| tt (25 °C) | schematic CDL | 1.48 V | 4.82 ns | 0.605 µs | 1.93 µs | 0.941 µA | 0.0984 V | 0.0177 V | 0.91 mA | 0.224 µA | PASS PASS PASS PASS |
+| tt (25 °C) | Magic R+C | 1.59 V | 4.82 ns | 0.61 µs | 2.02 µs | 1.24 µA | 0.105 V | 0.0414 V | 1.82 mA | 0.224 µA | PASS PASS PASS PASS |
+| tt (25 °C) | klayout-pex CC | 1.48 V | 4.82 ns | 0.607 µs | 1.98 µs | 1.26 µA | 0.11 V | 0.0224 V | 1.62 mA | 0.224 µA | PASS PASS PASS PASS |
 | tt (25 °C) | kit clamp sg13g2_IOPadVdd | 7.86 V | 4.89 ns | 0.579 µs | 1.26 µs | 0.711 µA | 0.151 V | 0.0083 V | 0.4 mA | 1.53e-05 µA | **FAIL** PASS PASS PASS |
-| ss (125 °C) | schematic CDL | 1.76 V | 4.83 ns | 0.55 µs | n/a | 5.2 µA | 0.0932 V | 0.0193 V | 0.775 mA | 1.5 µA | PASS **FAIL** PASS **FAIL** |
-| ss (125 °C) | Magic R+C | 1.99 V | 4.83 ns | 0.557 µs | n/a | 6.4 µA | 0.0991 V | 0.0462 V | 1.91 mA | 1.5 µA | PASS **FAIL** PASS **FAIL** |
-| ss (125 °C) | klayout-pex CC | 1.76 V | 4.83 ns | 0.55 µs | n/a | 6.69 µA | 0.102 V | 0.025 V | 1.61 mA | 1.5 µA | PASS **FAIL** PASS **FAIL** |
+| ss (125 °C) | schematic CDL | 1.8 V | 4.82 ns | 0.602 µs | 3.17 µs | 2.15 µA | 0.0891 V | 0.0188 V | 0.803 mA | 0.736 µA | PASS PASS PASS PASS |
+| ss (125 °C) | Magic R+C | 1.91 V | 4.83 ns | 0.607 µs | 3.3 µs | 2.81 µA | 0.095 V | 0.0428 V | 1.75 mA | 0.736 µA | PASS PASS PASS PASS |
+| ss (125 °C) | klayout-pex CC | 1.8 V | 4.82 ns | 0.604 µs | 3.25 µs | 2.94 µA | 0.0989 V | 0.0249 V | 1.53 mA | 0.736 µA | PASS PASS PASS PASS |
 | ss (125 °C) | kit clamp sg13g2_IOPadVdd | 8.81 V | 4.89 ns | 0.624 µs | 1.33 µs | 0.696 µA | 0.114 V | 0.0124 V | 0.408 mA | 0.00549 µA | **FAIL** PASS PASS PASS |
-| ff (-40 °C) | schematic CDL | 1.4 V | 4.83 ns | 0.522 µs | 2.6 µs | 1.67 µA | 0.11 V | 0.027 V | 1.31 mA | 0.565 µA | PASS PASS PASS PASS |
-| ff (-40 °C) | Magic R+C | 1.5 V | 4.82 ns | 0.531 µs | 2.71 µs | 1.99 µA | 0.117 V | 0.0535 V | 2.37 mA | 0.564 µA | PASS PASS PASS PASS |
-| ff (-40 °C) | klayout-pex CC | 1.38 V | 4.83 ns | 0.523 µs | 2.64 µs | 1.9 µA | 0.12 V | 0.0302 V | 2.09 mA | 0.564 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | schematic CDL | 1.41 V | 4.83 ns | 0.579 µs | 1.83 µs | 0.945 µA | 0.107 V | 0.0268 V | 1.38 mA | 0.296 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | Magic R+C | 1.43 V | 4.82 ns | 0.585 µs | 1.92 µs | 1.22 µA | 0.112 V | 0.051 V | 2.22 mA | 0.296 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | klayout-pex CC | 1.39 V | 4.82 ns | 0.581 µs | 1.88 µs | 1.15 µA | 0.118 V | 0.0301 V | 2.05 mA | 0.296 µA | PASS PASS PASS PASS |
 | ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 6.96 V | 4.87 ns | 0.547 µs | 1.26 µs | 0.745 µA | 0.165 V | 0.0057 V | 0.392 mA | 4.06e-07 µA | **FAIL** PASS PASS PASS |
-
-Failing runs (ours):
-
-- schematic CDL, ss (125 °C), turnoff: FAIL: cell current 1.5e-06 A still >= 1e-06 A at 5e-05 s
-- schematic CDL, ss (125 °C), leakage: FAIL: leakage 1.5 uA > 1 uA
-- Magic R+C, ss (125 °C), turnoff: FAIL: cell current 1.5e-06 A still >= 1e-06 A at 5e-05 s
-- Magic R+C, ss (125 °C), leakage: FAIL: leakage 1.5 uA > 1 uA
-- klayout-pex CC, ss (125 °C), turnoff: FAIL: cell current 1.5e-06 A still >= 1e-06 A at 5e-05 s
-- klayout-pex CC, ss (125 °C), leakage: FAIL: leakage 1.5 uA > 1 uA
 
 Kit clamp sg13g2_IOPadVdd on the same benches (for comparison, not a Fidrail verdict):
 
@@ -76,9 +67,9 @@ Current into `vdd` at 1.2 V, other rails at 0 V (check 4). Machine-readable copy
 
 | netlist | tt (25 °C) | ss (125 °C) | ff (-40 °C) |
 |---|---|---|---|
-| schematic CDL | 0.447 µA | 1.5 µA | 0.565 µA |
-| Magic R+C | 0.446 µA | 1.5 µA | 0.564 µA |
-| klayout-pex CC | 0.447 µA | 1.5 µA | 0.564 µA |
+| schematic CDL | 0.224 µA | 0.736 µA | 0.296 µA |
+| Magic R+C | 0.224 µA | 0.736 µA | 0.296 µA |
+| klayout-pex CC | 0.224 µA | 0.736 µA | 0.296 µA |
 | kit clamp | 1.53e-05 µA | 0.00549 µA | 4.06e-07 µA |
 
 ## Waveforms
