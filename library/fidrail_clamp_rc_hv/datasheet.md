@@ -17,8 +17,8 @@ Power-rail ESD clamp, class **hv** (3.3 V I/O domain, sg13_hv devices, clamps io
 ## Netlists
 
 - **schematic CDL**: `fidrail/cells/schematics/fidrail_clamp_rc_hv.cdl`, hand-written; no wiring parasitics.
-- **Magic R+C**: `build/pex/fidrail_clamp_rc_hv/magic/fidrail_clamp_rc_hv.magic_pex.spice` from the layout (40173 R, 18584 C, 2010 fF total; 190 s). Clamp gate probed at `a_1146_19500.t6` (110.942 Ω of gate wiring from the inverter output, the farthest of 60 finger gates), RC node at `a_2350_7568.t10`. Simulated after TICER (tau 0.1ps, degree <= 12): 40172 R / 18507 C / 20617 nodes -> 2753 R / 523 C / 479 nodes (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced netlist on lv at tt); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.
-- **klayout-pex CC**: `build/pex/fidrail_clamp_rc_hv/kpex/fidrail_clamp_rc_hv.kpex_cc.spice` from the layout (0 R, 68 C, 1311 fF total; 29 s). Clamp gate probed at `\$7` (one node for all 60 finger gates: no wire resistance), RC node at `\$6`.
+- **Magic R+C**: `build/pex/fidrail_clamp_rc_hv/magic/fidrail_clamp_rc_hv.magic_pex.spice` from the layout (40176 R, 18586 C, 2013 fF total; 1478 s). Clamp gate probed at `a_1146_19500.t6` (110.942 Ω of gate wiring from the inverter output, the farthest of 60 finger gates), RC node at `a_2350_7568.t10`. Simulated after TICER (tau 0.1ps, degree <= 12): 40175 R / 18509 C / 20619 nodes -> 2692 R / 523 C / 479 nodes (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced netlist on lv at tt); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.
+- **klayout-pex CC**: `build/pex/fidrail_clamp_rc_hv/kpex/fidrail_clamp_rc_hv.kpex_cc.spice` from the layout (0 R, 68 C, 1316 fF total; 45 s). Clamp gate probed at `\$7` (one node for all 60 finger gates: no wire resistance), RC node at `\$6`.
   - **kpex mode CC.** klayout-pex RC not obtained: kpex 0.6.12's 2.5D RC mode takes > 20 min per cell here. Measured on the lv cell (744 um layout): as shipped, not done after 20 min; with KLayout's network simplification and without the per-resistor report (fidrail/verification/kpex_driver.py) its netlist came after 23 min, with the rail-stack vias (Via3/Via4/TopVia1/TopVia2) also merged after 20 min. The ~10^5 via cuts of the rails running through the pad cell make thousands of resistor-network nodes, and kpex distributes every capacitance onto them in pure Python (a Voronoi clip per area and node; 6.5 min for its CSV summary, then again for the netlist). The kpex figures are therefore CC: coupling and ground capacitances, no wire resistance.
 
 ## Limits
@@ -37,16 +37,16 @@ One row per netlist and corner; HBM figures are the worst over the tester varian
 | corner | netlist | V_peak | delay to 50 % | on-time | t_off | ramp I_peak | ramp gate | noise gate | noise I_peak | I_leak | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt (25 °C) | schematic CDL | 3.91 V | 4.83 ns | 0.757 µs | 3.31 µs | 3.49 µA | 0.152 V | 0.00592 V | 0.204 mA | 0.000127 µA | PASS PASS PASS PASS |
-| tt (25 °C) | Magic R+C | 4.22 V | 4.84 ns | 0.764 µs | 3.4 µs | 3.98 µA | 0.175 V | 0.0192 V | 0.595 mA | 0.000132 µA | PASS PASS PASS PASS |
-| tt (25 °C) | klayout-pex CC | 4.02 V | 4.84 ns | 0.762 µs | 3.37 µs | 3.9 µA | 0.193 V | 0.012 V | 0.537 mA | 0.000128 µA | PASS PASS PASS PASS |
+| tt (25 °C) | Magic R+C | 4.22 V | 4.84 ns | 0.764 µs | 3.4 µs | 3.98 µA | 0.175 V | 0.0187 V | 0.595 mA | 0.000133 µA | PASS PASS PASS PASS |
+| tt (25 °C) | klayout-pex CC | 4.02 V | 4.84 ns | 0.762 µs | 3.37 µs | 3.9 µA | 0.193 V | 0.0121 V | 0.537 mA | 0.000128 µA | PASS PASS PASS PASS |
 | tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 7.86 V | 4.89 ns | 0.547 µs | 2.43 µs | 2.05 µA | 0.178 V | 0.00143 V | 0.242 mA | 8.22e-05 µA | **FAIL** PASS PASS PASS |
 | ss (125 °C) | schematic CDL | 4.62 V | 4.83 ns | 0.8 µs | 3.47 µs | 3.87 µA | 0.128 V | 0.00839 V | 0.207 mA | 0.0126 µA | PASS PASS PASS PASS |
-| ss (125 °C) | Magic R+C | 4.94 V | 4.84 ns | 0.805 µs | 3.55 µs | 4.43 µA | 0.154 V | 0.0228 V | 0.607 mA | 0.0126 µA | PASS PASS PASS PASS |
+| ss (125 °C) | Magic R+C | 4.94 V | 4.84 ns | 0.805 µs | 3.55 µs | 4.43 µA | 0.154 V | 0.0223 V | 0.608 mA | 0.0126 µA | PASS PASS PASS PASS |
 | ss (125 °C) | klayout-pex CC | 4.74 V | 4.84 ns | 0.804 µs | 3.53 µs | 4.34 µA | 0.171 V | 0.0171 V | 0.551 mA | 0.0126 µA | PASS PASS PASS PASS |
 | ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 8.81 V | 4.89 ns | 0.584 µs | 2.57 µs | 2.41 µA | 0.149 V | 0.00217 V | 0.249 mA | 0.00816 µA | **FAIL** PASS PASS PASS |
 | ff (-40 °C) | schematic CDL | 3.48 V | 4.83 ns | 0.691 µs | 3.19 µs | 3.62 µA | 0.157 V | 0.00451 V | 0.201 mA | 9.08e-05 µA | PASS PASS PASS PASS |
-| ff (-40 °C) | Magic R+C | 3.72 V | 4.83 ns | 0.699 µs | 3.28 µs | 4.1 µA | 0.177 V | 0.017 V | 0.583 mA | 9.64e-05 µA | PASS PASS PASS PASS |
-| ff (-40 °C) | klayout-pex CC | 3.52 V | 4.83 ns | 0.696 µs | 3.25 µs | 4.02 µA | 0.194 V | 0.00902 V | 0.524 mA | 8.46e-05 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | Magic R+C | 3.72 V | 4.84 ns | 0.699 µs | 3.28 µs | 4.1 µA | 0.177 V | 0.0164 V | 0.583 mA | 9.62e-05 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | klayout-pex CC | 3.52 V | 4.83 ns | 0.696 µs | 3.25 µs | 4.02 µA | 0.194 V | 0.00905 V | 0.525 mA | 8.46e-05 µA | PASS PASS PASS PASS |
 | ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 6.96 V | 4.87 ns | 0.517 µs | 2.35 µs | 2.12 µA | 0.188 V | 0.00103 V | 0.236 mA | 0.000336 µA | **FAIL** PASS PASS PASS |
 
 Kit clamp sg13g2_IOPadIOVdd on the same benches (for comparison, not a Fidrail verdict):
@@ -68,7 +68,7 @@ Current into `iovdd` at 3.3 V, other rails at 0 V (check 4). Machine-readable co
 | netlist | tt (25 °C) | ss (125 °C) | ff (-40 °C) |
 |---|---|---|---|
 | schematic CDL | 0.000127 µA | 0.0126 µA | 9.08e-05 µA |
-| Magic R+C | 0.000132 µA | 0.0126 µA | 9.64e-05 µA |
+| Magic R+C | 0.000133 µA | 0.0126 µA | 9.62e-05 µA |
 | klayout-pex CC | 0.000128 µA | 0.0126 µA | 8.46e-05 µA |
 | kit clamp | 8.22e-05 µA | 0.00816 µA | 0.000336 µA |
 
