@@ -29,7 +29,8 @@ def test_committed_views_equal_regenerated(cells, name):
 @pytest.mark.parametrize("name", CELLS)
 def test_changed_liberty_value_is_caught(cells, name, tmp_path):
     for f in (LIBRARY / name).iterdir():
-        shutil.copy(f, tmp_path / f.name)
+        if f.is_file():         # the views; plots/ holds the datasheet's figures
+            shutil.copy(f, tmp_path / f.name)
     lib = tmp_path / f"{name}.lib"
     text = lib.read_text()
     # Halve the leakage where the view has one, else the area: either must be caught.
