@@ -12,13 +12,10 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from fidrail import kit
-from fidrail.devices import magic_gen
 from fidrail.devices.magic_gen import Device
-from fidrail.frame import template
 from fidrail.layout import clamp_body
 from fidrail.layout.clamp_body import SPINE_W, ClampBody
-from fidrail.layout.toolkit import Box, CellBuilder, mos_block, rppd_series
+from fidrail.layout.toolkit import Box, mos_block, rppd_series
 from fidrail.sizing import model
 from fidrail.sizing.rc_clamp import RcClampSizing, size
 
@@ -50,20 +47,11 @@ FAULTS = {
 
 def build(vclass: str, out_dir: Path | None = None, fault: str | None = None) -> Path:
     """Draw the cell; with `fault`, a damaged copy for the tests that prove the checks catch it."""
-    if fault is not None and fault not in FAULTS:
-        raise kit.FidrailError(f"unknown fault '{fault}' (known: {', '.join(FAULTS)})")
-    name = f"fidrail_clamp_rc_{vclass}"
     s = size(vclass)
-    frame = template.load()
-    width = WIDTH_SITES[vclass] * frame.site_width
     devs = devices(s)
-    gds = magic_gen.build(devs.values())
-    b = CellBuilder(name)
-    body = clamp_body.draw(b, frame, width, vclass, devs["MNC"], gds[devs["MNC"]], rows=s.clamp_rows)
-    _trigger(b, body, s, devs, gds, fault)
-    default = kit.BUILD / ("cells" if fault is None else f"faults/{fault}") / name
-    out = (out_dir or default) / f"{name}.gds"
-    return b.write(out)
+    return clamp_body.build_cell(f"fidrail_clamp_rc_{vclass}", vclass, WIDTH_SITES[vclass], devs, s.clamp_rows,
+                                 lambda b, body, gds: _trigger(b, body, s, devs, gds, fault),
+                                 FAULTS, out_dir, fault)
 
 
 def _trigger(b, body: ClampBody, s: RcClampSizing, devs, gds, fault=None):
