@@ -168,3 +168,24 @@ def clamp_row(vc: dict, s) -> tuple[str, str, str]:
     """The clamp NMOS of a clamp sizing `s` as a row of a sizing note."""
     return ("clamp MNC", vc["devices"]["nmos"], f"W = {s.clamp_w:.1f} um (L = {s.clamp_l} um), {s.clamp_rows} row(s) "
                                                 f"of {s.clamp_nf} fingers of {s.clamp_wf} um")
+
+
+class RcTrigger:
+    """Derived figures of a sizing with a clamp (clamp_rows x clamp_nf x clamp_wf) and an rppd / MOS-gate
+    RC (r_bars, r_bar_l, r_bar_w; cap_nf, cap_w, cap_l, cox_f_per_um2): shared by the topologies' sizings."""
+
+    @property
+    def clamp_w(self) -> float:
+        return self.clamp_rows * self.clamp_nf * self.clamp_wf
+
+    @property
+    def r_ohm(self) -> float:
+        return self.r_bars * rppd_resistance(self.r_bar_l, self.r_bar_w)
+
+    @property
+    def c_farad(self) -> float:
+        return self.cap_nf * self.cap_w * self.cap_l * self.cox_f_per_um2
+
+    @property
+    def tau(self) -> float:
+        return self.r_ohm * self.c_farad

@@ -41,7 +41,7 @@ MAX_ROWS = 12
 
 
 @dataclass(frozen=True)
-class RcClampSizing:
+class RcClampSizing(model.RcTrigger):
     vclass: str
     clamp_rows: int
     clamp_nf: int          # fingers per row
@@ -62,22 +62,6 @@ class RcClampSizing:
     cox_f_per_um2: float
     i_gate_a_per_um2: float
     i_leak_est: float      # A, standby leakage the model counts (mos_ss, 125 C)
-
-    @property
-    def clamp_w(self) -> float:
-        return self.clamp_rows * self.clamp_nf * self.clamp_wf
-
-    @property
-    def r_ohm(self) -> float:
-        return self.r_bars * model.rppd_resistance(self.r_bar_l, self.r_bar_w)
-
-    @property
-    def c_farad(self) -> float:
-        return self.cap_nf * self.cap_w * self.cap_l * self.cox_f_per_um2
-
-    @property
-    def tau(self) -> float:
-        return self.r_ohm * self.c_farad
 
     def as_dict(self) -> dict:
         d = asdict(self)
