@@ -55,8 +55,10 @@ def test_extraction_probes(runs):
     top, ex, _, _ = runs
     assert ex.stats["n_r"] > 0 and ex.stats["n_c"] > 0, ex.stats
     p = ex.probe
-    # every clamp finger's gate is on the probed gate net (60 lv / 46 hv fingers as drawn)
-    assert p["clamp_fingers"] >= 10 and p["gate_nodes"] == p["clamp_fingers"], p
+    # The clamp fingers sit on one gate net, and every gate node of it is reached through the
+    # extracted wiring from the inverter (several fingers may share a node where their poly joins).
+    assert p["clamp_fingers"] >= 10 and 1 <= p["gate_nodes"] <= p["clamp_fingers"], p
+    assert p["gate_nodes_reached"] == p["gate_nodes"], p
     assert ex.reduction.startswith("TICER"), ex.reduction
 
 
@@ -107,6 +109,7 @@ R4 a_5_5.t1 a_5_5.t2 1
 C1 g.t2 vss 1f""".splitlines()
     p = extracted.find_probes(lines, klass)
     assert p["gate_net"] == "g" and p["clamp_fingers"] == 3 and p["gate_nodes"] == 3
+    assert p["gate_nodes_reached"] == 3
     assert p["gate_node"] == "g.t2" and p["gate_r_from_driver_ohm"] == 30.0
     assert p["rc_node"] == "a_5_5.t1"
 

@@ -334,7 +334,9 @@ def find_probes(lines: list[str], klass: dict) -> dict:
     else:   # gate terminals not joined by resistors to the driver (C-only netlist: one node)
         r_gate, gate_node = 0.0, sorted(finger_gates)[0]
     return {"gate_net": gate_net, "gate_node": gate_node, "gate_r_from_driver_ohm": round(r_gate, 3),
-            "clamp_fingers": n_fingers, "gate_nodes": len(finger_gates), "rc_node": rc_node,
+            "clamp_fingers": n_fingers, "gate_nodes": len(finger_gates),
+            # with no R elements (C-only netlist) the gate net is one node, reached by definition
+            "gate_nodes_reached": len(reach) if adj else len(finger_gates), "rc_node": rc_node,
             "driver_nodes": sorted(drivers)}
 
 
