@@ -10,7 +10,6 @@ the Liberty views then carry.
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -47,7 +46,7 @@ def views(names) -> None:
 
 
 def verify(names) -> list[dict]:
-    cores = max(1, (os.cpu_count() or 2) // max(1, len(names)))
+    cores = max(1, kit.cores() // max(1, len(names)))
 
     def one(name):
         spec = registry.cell(name)

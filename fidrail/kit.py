@@ -74,6 +74,15 @@ def spiceinit() -> Path:
     return kit_path("libs.tech", "ngspice", ".spiceinit")
 
 
+def cores() -> int:
+    """The cores this process may run on (its affinity: a CI runner or `taskset` gives fewer than
+    the machine has)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def tool(name: str) -> str:
     """Full path of a tool on PATH, or a one-line error saying what is missing."""
     path = shutil.which(name)

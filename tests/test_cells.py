@@ -2,7 +2,6 @@
 copy with an opened guard-ring tie caught by LVS."""
 from __future__ import annotations
 
-import os
 import subprocess
 from functools import lru_cache
 
@@ -19,7 +18,7 @@ CELLS = list(registry.CELLS)
 def with_fault(fault: str) -> list[str]:
     """The cells whose generator draws this damaged copy (its FAULTS)."""
     return [n for n in CELLS if fault in getattr(registry.cell(n).generator, "FAULTS", {})]
-CORES = max(1, (os.cpu_count() or 2))
+CORES = kit.cores()
 
 
 @lru_cache(maxsize=None)

@@ -20,18 +20,18 @@ bond pad from $FLOW_HOME, read at run time).  What is asserted, and why not "zer
 """
 from __future__ import annotations
 
-import os
 from collections import Counter
 
 import pytest
 
+from fidrail import kit
 from fidrail.verification import padring
 
 
 @pytest.fixture(scope="module")
 def ring(tmp_path_factory):
     out = tmp_path_factory.mktemp("padring")
-    cores = min(4, len(os.sched_getaffinity(0)))
+    cores = min(4, kit.cores())
     return padring.run(out, cores=cores, say=lambda msg: print(f"[padring] {msg}"))
 
 

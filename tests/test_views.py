@@ -5,9 +5,9 @@ the kit GDS read at run time ($PDK_ROOT); the kit's DRC runs on it (no density),
 """
 from __future__ import annotations
 
-import os
 import re
 
+from fidrail import kit
 from fidrail.cells import registry
 from fidrail.frame import template
 from fidrail.frame.lef_reader import read_lef
@@ -136,6 +136,6 @@ def test_abutment_row_drc_clean(built_cell, tmp_path):
         ("sg13g2_Filler200", 80.0 + 2 * w, 81.0 + 2 * w, False), (top, 81.0 + 2 * w, 81.0 + 3 * w, False),
         ("sg13g2_IOPadIOVdd", 81.0 + 3 * w, 161.0 + 3 * w, False)]
     assert abutment.frame_problems(row, row_top, template.load()) == []
-    res = run_drc(row, row_top, tmp_path / "drc", cores=max(2, (os.cpu_count() or 4) // 2))
+    res = run_drc(row, row_top, tmp_path / "drc", cores=max(1, kit.cores() // 2))
     print(f"abutment DRC {row_top}: {res.markers} markers {res.by_rule} in {res.seconds:.0f} s")
     assert res.markers == 0, res.by_rule

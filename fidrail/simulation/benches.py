@@ -105,11 +105,7 @@ def parallel_jobs() -> int:
     env = os.environ.get("FIDRAIL_SIM_JOBS")
     if env:
         return max(1, int(env))
-    try:
-        cores = len(os.sched_getaffinity(0))
-    except AttributeError:
-        cores = os.cpu_count() or 2
-    return max(1, cores // 2)
+    return max(1, kit.cores() // 2)
 
 
 def _env() -> jinja2.Environment:

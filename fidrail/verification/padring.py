@@ -518,7 +518,7 @@ def kit_evidence(run_dir: Path | None = None, say=log) -> dict[str, str]:
         except FidrailError as exc:
             return cell, f"no verdict: {exc}"
 
-    with ThreadPoolExecutor(max_workers=min(4, os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=min(4, kit.cores())) as pool:
         for cell, verdict in pool.map(one, KIT_RING_CELLS):
             out[cell] = verdict
             say(f"kit cell {cell} alone, kit LVS vs kit CDL (rppd copy): {verdict}")
@@ -584,7 +584,7 @@ def run(run_dir: Path | None = None, cores: int = 2, drc: bool = True, lvs: bool
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Fidrail pad-ring test chip: OpenROAD ring, kit DRC and LVS")
     ap.add_argument("--run-dir", type=Path, default=None, help="output folder (default build/padring)")
-    ap.add_argument("--cores", type=int, default=min(4, len(os.sched_getaffinity(0))), help="DRC cores")
+    ap.add_argument("--cores", type=int, default=min(4, kit.cores()), help="DRC cores")
     ap.add_argument("--skip-drc", action="store_true")
     ap.add_argument("--skip-lvs", action="store_true")
     ap.add_argument("--reference", action="store_true",

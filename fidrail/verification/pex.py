@@ -429,7 +429,7 @@ def extract_kpex(gds: Path, top: str, cdl: Path, out_dir: Path, mode: str = "RC"
     env["COLUMNS"] = "240"    # kpex logs through rich: keep error lines unwrapped
     kargs = ["extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", top,
              "--schematic", str(cdl), "--2.5D", "--mode", mode, "--out-dir", str(run_dir),
-             "--threads", str(max(1, os.cpu_count() or 1))]
+             "--threads", str(kit.cores())]
     rs = dict(r_settings or {}) if mode == "RC" else {}
     if rs:
         drv = [str(exe.parent / "python"), str(HERE / "kpex_driver.py")]
