@@ -14,9 +14,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from fidrail.devices.magic_gen import Device
-from fidrail.layout import clamp_body, layers
-from fidrail.layout.rows import Mos, Res, Rows
-from fidrail.layout.toolkit import Box, CellBuilder
+from fidrail.layout import clamp_body
+from fidrail.layout.rows import body_trigger
 from fidrail.sizing import model
 from fidrail.sizing.tso_clamp import LOGIC, TsoClampSizing, size
 
@@ -77,43 +76,6 @@ def build(vclass: str, out_dir: Path | None = None, fault: str | None = None) ->
     s = size(vclass)
     devs = devices(s)
     return clamp_body.build_cell(f"fidrail_clamp_tso_{vclass}", vclass, WIDTH_SITES[vclass], devs, s.clamp_rows,
-                                 lambda b, body, gds: _trigger(b, body, s, devs, gds, fault),
+                                 lambda b, body, gds: body_trigger(b, body, ROWS[vclass], devs, gds,
+                                                                   {"RT": s.r_bars}, {"MNK"}, fault),
                                  FAULTS, out_dir, fault)
-
-
-def _trigger(b: CellBuilder, body: clamp_body.ClampBody, s: TsoClampSizing, devs, gds, fault=None) -> None:
-    net = {"rail": body.rail, "ground": body.ground}
-    # the lowest channel's tracks (Metal1, no Activ) may run under free.y0, over the pad pin
-    rows = Rows(b, body.wiring, body.free, spines={body.rail: body.rail_x, body.ground: body.gnd_x},
-                floor=body.pad_pin.y1 + 0.4, open_bridges=fault == "ring_tie_open",
-                cut_spine="rc" if fault == "node_cut" else None)
-    for row in ROWS[s.vclass]:
-        blocks = []
-        for dev, *terms in row:
-            if dev == "MNI" and fault == "nets_crossed":
-                terms = [terms[0], terms[2], terms[1]]
-            n = [net.get(t, t) for t in terms]
-            if dev == "RT":
-                blocks.append(Res(dev, devs[dev], gds[devs[dev]], s.r_bars, a=n[0], b=n[1], ring=n[2]))
-            else:
-                blocks.append(Mos(dev, devs[dev], gds[devs[dev]], "ntap" if dev.startswith("MP") or dev == "MCM"
-                                  else "ptap", s=n[0], d=n[1], g=n[2], tie=n[0] in (body.ground, body.rail, "vm")))
-        rows.add_row(blocks)
-    rows.place()
-    reach = rows.route()
-    body.rail_spine(reach[body.rail][1] + 0.3)
-    body.ground_spine(reach[body.ground][0] - 0.3)
-    # The clamp is centred in the cell, so its gate spine (in the clamp ring's left gap) may lie
-    # over the rows: the gate leaves the rows on their own spine and joins the body's gate spine
-    # on a track above them.
-    y = rows.top() + 0.6
-    sp = rows.net_spines["gate"]
-    w = body.wiring
-    w.m2(Box(sp.x0, sp.y1, sp.x1, y + 0.3))
-    w.track(y, body.gate_x, sp.cx, via0=fault != "contact_removed")
-    body.gate_spine(y - 0.3)
-    # Name the two nets the benches probe, so that an extracted netlist keeps them (the kit LVS
-    # reads Metal2 text as net names; the CDL uses the same names).
-    for net in ("gate", "rc"):
-        sp = rows.net_spines[net]
-        b.text(layers.text("Metal2"), net, sp.cx, sp.cy)

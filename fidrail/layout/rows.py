@@ -18,7 +18,11 @@ In a channel every net gets one Metal1 track; each terminal drops one Metal2 stu
 net's track (Via1).  All stubs of a channel are x-disjoint, so tracks cross stubs of other nets
 on Metal1 only.  A net met in more than one channel gets a Metal2 net spine in the left margin
 of the region (before the first block); nets in `spines` (the clamp body's rail, ground and
-gate spines, outside the region) are joined there instead: their tracks run out to that x.
+gate spines, outside the region) are joined there instead: their tracks run out to that x;
+nets in `own_spines` get a net spine even when met in one channel (a caller joins or names them).
+
+`body_trigger` draws a whole trigger in a clamp body's free region (fidrail/layout/clamp_body.py)
+and joins it to the body's rail, ground and gate spines.
 """
 from __future__ import annotations
 
@@ -27,6 +31,8 @@ from pathlib import Path
 
 from fidrail import kit
 from fidrail.devices.magic_gen import Device
+from fidrail.layout import layers
+from fidrail.layout.clamp_body import ClampBody
 from fidrail.layout.toolkit import Box, CellBuilder, MosBlock, ResistorBlock, Wiring, mos_block, rppd_series
 
 GAP = 2.6            # between tap rings of neighbouring blocks (NWells 1.9 um apart: NW.b1 1.8 um)
@@ -80,6 +86,7 @@ class Rows:
     # spine cut (1 um gap half way up)
     open_bridges: bool = False
     cut_spine: str | None = None
+    own_spines: tuple[str, ...] = ()
     rows: list[list] = field(default_factory=list)
     placed: dict[str, MosBlock | ResistorBlock] = field(default_factory=dict)
     _pins: list[list[_Pin]] = field(default_factory=list)     # per channel (0 = under row 0)
@@ -104,7 +111,7 @@ class Rows:
     def place(self) -> None:
         ch_nets = self._nets_per_channel()
         multi = sorted({n for c in ch_nets for n in c if n not in self.spines
-                        and sum(n in c2 for c2 in ch_nets) > 1})
+                        and (sum(n in c2 for c2 in ch_nets) > 1 or n in self.own_spines)})
         self._spine_x = {n: self.region.x0 + STUB_W / 2 + i * SPINE_PITCH for i, n in enumerate(multi)}
         self._x0 = self.region.x0 + len(multi) * SPINE_PITCH + 1.5
         self._pins = [[] for _ in ch_nets]
@@ -204,3 +211,52 @@ class Rows:
                 return x
             x = max(t[1] for t in clash) + STUB_SPACE + STUB_W / 2
         raise kit.FidrailError(f"no room for a stub of net {p.net} in [{p.x0:.2f}, {p.x1:.2f}]")
+
+
+def body_trigger(b: CellBuilder, body: ClampBody, rows: list[list[tuple[str, str, str, str]]],
+                 devs: dict[str, Device], gds: dict[Device, Path], bars: dict[str, int],
+                 untied: frozenset[str] | set[str] = frozenset(), fault: str | None = None) -> Rows:
+    """Draw a trigger given as rows (bottom-up) of (device, source, drain, gate) for a MOS and
+    (resistor, first end, last end, ring) for an rppd series of `bars[resistor]` bars; "rail" and
+    "ground" stand for the body's nets.  A PMOS sits in an ntap ring, any other MOS in a ptap
+    ring, tied to its source except the devices in `untied` (bridged to the left neighbour's
+    ring).  The clamp-gate net is `gate`, the detection node `rc`.  The damaged copies every
+    generator draws the same way (`fault`): ring_tie_open (the ring bridges left out),
+    contact_removed (the Via1 from the gate track to the body's gate spine), node_cut (the rc
+    spine cut), nets_crossed (MNI's gate and drain swapped)."""
+    net = {"rail": body.rail, "ground": body.ground}
+    # the lowest channel's tracks (Metal1, no Activ) may run under free.y0, over the pad pin
+    placer = Rows(b, body.wiring, body.free, spines={body.rail: body.rail_x, body.ground: body.gnd_x},
+                  floor=body.pad_pin.y1 + 0.4, open_bridges=fault == "ring_tie_open",
+                  cut_spine="rc" if fault == "node_cut" else None, own_spines=("gate", "rc"))
+    for row in rows:
+        blocks = []
+        for dev, *terms in row:
+            if dev == "MNI" and fault == "nets_crossed":
+                terms = [terms[0], terms[2], terms[1]]
+            n = [net.get(t, t) for t in terms]
+            if devs[dev].kind == "rppd":
+                blocks.append(Res(dev, devs[dev], gds[devs[dev]], bars[dev], a=n[0], b=n[1], ring=n[2]))
+            else:
+                blocks.append(Mos(dev, devs[dev], gds[devs[dev]], "ntap" if "pmos" in devs[dev].kind else "ptap",
+                                  s=n[0], d=n[1], g=n[2], tie=dev not in untied))
+        placer.add_row(blocks)
+    placer.place()
+    reach = placer.route()
+    body.rail_spine(reach[body.rail][1] + 0.3)
+    body.ground_spine(reach[body.ground][0] - 0.3)
+    # The clamp is centred in the cell, so its gate spine (in the clamp ring's left gap) may lie
+    # over the rows: the gate leaves the rows on their own spine and joins the body's gate spine
+    # on a track above them.
+    y = placer.top() + 0.6
+    sp = placer.net_spines["gate"]
+    w = body.wiring
+    w.m2(Box(sp.x0, sp.y1, sp.x1, y + 0.3))
+    w.track(y, body.gate_x, sp.cx, via0=fault != "contact_removed")
+    body.gate_spine(y - 0.3)
+    # Name the two nets the benches probe, so that an extracted netlist keeps them (the kit LVS
+    # reads Metal2 text as net names; the CDL uses the same names).
+    for name in ("gate", "rc"):
+        sp = placer.net_spines[name]
+        b.text(layers.text("Metal2"), name, sp.cx, sp.cy)
+    return placer
