@@ -6,8 +6,8 @@ from pathlib import Path
 from types import ModuleType
 
 from fidrail import kit
-from fidrail.cells import clamp_rc, clamp_tso
-from fidrail.sizing import rc_clamp, tso_clamp
+from fidrail.cells import clamp_mrc, clamp_rc, clamp_tso
+from fidrail.sizing import mrc_clamp, rc_clamp, tso_clamp
 
 SCHEMATICS = Path(__file__).with_name("schematics")
 
@@ -35,6 +35,8 @@ CELLS = {spec.name: spec for spec in (
     CellSpec("fidrail_clamp_rc_hv", clamp_rc, "hv", rc_clamp),
     CellSpec("fidrail_clamp_tso_lv", clamp_tso, "lv", tso_clamp),
     CellSpec("fidrail_clamp_tso_hv", clamp_tso, "hv", tso_clamp),
+    CellSpec("fidrail_clamp_mrc_lv", clamp_mrc, "lv", mrc_clamp),
+    CellSpec("fidrail_clamp_mrc_hv", clamp_mrc, "hv", mrc_clamp),
 )}
 
 

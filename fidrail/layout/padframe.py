@@ -81,9 +81,16 @@ def draw_frame(b: CellBuilder, frame: Frame, width: float, vclass: str, islands:
     # above the pin (spaced by the TopMetal2 rule).
     span = width - 2 * (stub_w + tm2_space)
     n = int(span // STRAP_FINGER) + 1
-    fw = (span - (n - 1) * tm2_space) / n
-    for i in range(n):
-        fx = stub_w + tm2_space + i * (fw + tm2_space)
+    # A gap between fingers must not straddle an end of the pin (the pin's corner would sit
+    # closer than the rule to the finger beside it): take narrower fingers until none does.
+    while True:
+        fw = (span - (n - 1) * tm2_space) / n
+        xs = [stub_w + tm2_space + i * (fw + tm2_space) for i in range(n)]
+        gaps = [(x + fw - tm2_space, x + fw + 2 * tm2_space) for x in xs[:-1]]
+        if not any(g0 < e < g1 for g0, g1 in gaps for e in (pin_box.x0, pin_box.x1)):
+            break
+        n += 1
+    for fx in xs:
         pf.metal["TopMetal2"][pad["net"]] += reg(Box(fx, pad["y0"], fx + fw, top))
 
     for layer, by_net in pf.metal.items():

@@ -31,7 +31,7 @@ from pathlib import Path
 
 from fidrail import kit
 from fidrail.devices.magic_gen import Device
-from fidrail.layout import layers
+from fidrail.layout import layers, rules
 from fidrail.layout.clamp_body import ClampBody
 from fidrail.layout.toolkit import Box, CellBuilder, MosBlock, ResistorBlock, Wiring, mos_block, rppd_series
 
@@ -202,8 +202,10 @@ class Rows:
 
     @staticmethod
     def _stub_x(p: _Pin, taken: list[tuple[float, float]]) -> float:
-        x = p.x0 + STUB_W / 2
-        while x + STUB_W / 2 <= p.x1 + 1e-6:
+        # a pin narrower than a stub (the end of a 0.5 um rppd bar) takes one centred on it
+        x = min(p.x0 + STUB_W / 2, (p.x0 + p.x1) / 2)
+        x1 = max(p.x1, x + STUB_W / 2)
+        while x + STUB_W / 2 <= x1 + 1e-6:
             lo, hi = x - STUB_W / 2 - STUB_SPACE, x + STUB_W / 2 + STUB_SPACE
             clash = [t for t in taken if t[0] < hi and t[1] > lo]
             if not clash:
@@ -249,6 +251,9 @@ def body_trigger(b: CellBuilder, body: ClampBody, rows: list[list[tuple[str, str
     # over the rows: the gate leaves the rows on their own spine and joins the body's gate spine
     # on a track above them.
     y = placer.top() + 0.6
+    if y + 0.3 + rules.rule("M1_b") > body.ring.y0:
+        raise kit.FidrailError(f"the gate track at y {y:.2f} comes closer than M1.b to the clamp's ring "
+                               f"(y {body.ring.y0:.2f})")
     sp = placer.net_spines["gate"]
     w = body.wiring
     w.m2(Box(sp.x0, sp.y1, sp.x1, y + 0.3))

@@ -49,7 +49,7 @@ CD_RATIO = 5.0
 # Capacitor shapes per class, (fingers, finger width in um; the length follows from C), shaped
 # to sit in the trigger's rows (thin-oxide lv is 2.9 x denser than thick-oxide hv).
 CAP_SHAPES = {"lv": {"MCT": (1, 10.0), "MCH": (1, 40.0), "MCD": (1, 10.0)},
-              "hv": {"MCT": (1, 15.0), "MCH": (1, 70.0), "MCD": (1, 15.0)}}
+              "hv": {"MCT": (1, 15.0), "MCH": (4, 16.0), "MCD": (1, 15.0)}}
 # Stage 1 NMOS and stage 2: (W um, fingers, L in units of the class's minimum length).
 LOGIC = {"MN1": (4.0, 1, 1), "MP2": (16.0, 2, 1), "MN2": (32.0, 4, 1)}
 
