@@ -13,6 +13,8 @@ pin like `sg13g2_IOPadVdd` / `sg13g2_IOPadIOVdd`.
 | `fidrail_clamp_rc_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 100 x 180 um | static RC-triggered clamp, one inverter |
 | `fidrail_clamp_tso_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 110 x 180 um | timed shutoff: 50 ns detection RC sets a latch, a Miller timer (thesis ch. IV.1) releases it after ~2-4 us |
 | `fidrail_clamp_tso_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 150 x 180 um | timed shutoff, as lv |
+| `fidrail_clamp_mrc_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 80 x 180 um | multi-RC trigger (thesis ch. II.1.2, Fig. II.9): 25 ns detection RC, three inverters, a 0.6 us holding RC on the first inverter's output |
+| `fidrail_clamp_mrc_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 126 x 180 um | multi-RC trigger, as lv |
 
 Per cell, `library/<cell>/` holds the LEF, the Liberty, the sizing note (and the datasheet when
 the benches have run); `reports/verification.md` the DRC/LVS summary.  Snapback and self-heating
@@ -39,7 +41,7 @@ an unknown cell name stops with a one-line error.
 | `fidrail/kit.py` | the one place that knows kit paths and tool command lines |
 | `fidrail/frame/` | measures the pad frame from the kit's LEF; the template every cell obeys |
 | `fidrail/devices/` | Magic's sg13g2 device generators driven in batch, cached per parameter set |
-| `fidrail/layout/` | the klayout.db toolkit: via arrays by rule, tap rings marked for LVS, wiring (spines, tracks), the rppd series resistor, the pad frame, the shared clamp body (frame + clamp rows + straps + spines, `clamp_body.py`), ESD current rule |
+| `fidrail/layout/` | the klayout.db toolkit: via arrays by rule, tap rings marked for LVS, wiring (spines, tracks), the rppd series resistor, the pad frame, the shared clamp body (frame + clamp rows + straps + spines, `clamp_body.py`), the rows placer-router of the triggers (`rows.py`), ESD current rule |
 | `fidrail/sizing/` | voltage classes and the sizing model (unit figures from the kit models) |
 | `fidrail/cells/` | one generator per topology, the hand-written CDL schematics, the cell registry |
 | `fidrail/views/` | LEF, Liberty, sizing note |
