@@ -2,6 +2,9 @@
 
 CI runs a reduced Monte Carlo: CI_SAMPLES seeds per registered cell (schematic netlists; the kit
 clamps are covered by the device-level mismatch test, their full Monte Carlo is `make study`).
+The reduced run proves that every cell's decks carry mismatch and that every sample is judged; the
+statistics themselves come from `make study` (200 seeds), so 5 seeds suffice here (CI time: 8 cells
+on 2 cores).
 """
 from __future__ import annotations
 
@@ -20,7 +23,7 @@ from fidrail.study import cells as studycells
 from fidrail.study import montecarlo
 
 CASES = Path(__file__).parent / "cases"
-CI_SAMPLES = 20
+CI_SAMPLES = 5
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 

@@ -36,6 +36,15 @@ from fidrail.simulation.cells import CellSpec, load_classes
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 CHECKS = ("pulse", "turnoff", "staysoff", "leakage")
+# Largest time step per transient check. The edges (HBM rise 2-10 ns, the 1 ns noise step, the
+# 10 ns turn-off step) are breakpoints, and ngspice's truncation-error control shortens the step on
+# them whatever this cap is. The cap only sets the step on the slow tails (microseconds). Measured
+# on the Magic-extracted rc_lv at tt against caps of 1 / 20 / 10 ns:
+# - pulse: peak within 2 mV (1.588-1.590 V), on-time within 0.3 %;
+# - stays-off: every figure equal to 4 digits;
+# - turn-off: t_off within 0.4 % (2.02 us), gate fall within 1 % (0.60 us).
+# The runs are 4-9 times shorter: the 360 finger devices of an extracted lv clamp make each step dear.
+TMAX = {"pulse": "5n", "turnoff": "50n", "staysoff": "50n"}
 STUDY_CHECKS = ("ramplimit",)
 
 # Corner bundles: MOS corner, resistor / capacitor corner, temperature. ss pairs with the high
@@ -169,13 +178,13 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
                 if check == "pulse":
                     vc = network.stress_charge(net, var, klass["i_stress"])
                     ctx.update(v_charge=vc, hbm_cards=network.cards(net, var, vc, "pin"),
-                               tstep="0.1n", tstop=pulse_tstop, tmax="1n")
+                               tstep="0.1n", tstop=pulse_tstop, tmax=TMAX["pulse"])
                 elif check == "turnoff":
-                    ctx.update(t0=1e-9, tstep="1n", tstop=klass["turn_off"]["t_stop"], tmax="20n")
+                    ctx.update(t0=1e-9, tstep="1n", tstop=klass["turn_off"]["t_stop"], tmax=TMAX["turnoff"])
                 elif check == "staysoff":
                     t_noise = (1 + STAYSOFF_SETTLE) * klass["ramp"]["t_ramp"]
                     ctx.update(t_noise=t_noise, tstep="1n",
-                               tstop=t_noise + klass["noise"]["t_hold"], tmax="10n")
+                               tstop=t_noise + klass["noise"]["t_hold"], tmax=TMAX["staysoff"])
                 elif check == "ramplimit":
                     ctx.update(t_lo=f"{t_lo:.6g}", t_hi=f"{t_hi:.6g}", steps=steps)
                 deck = run_dir / f"{stem}.cir"
