@@ -27,6 +27,10 @@ from fidrail.simulation import run as runner
 
 CORNERS = [c for c in os.environ.get("FIDRAIL_EXTRACTED_CORNERS", "tt,ss").split(",") if c]
 _CELLS = os.environ.get("FIDRAIL_EXTRACTED_CELLS", "fidrail_clamp_rc_lv,fidrail_clamp_rc_hv")
+# The pulse on the nominal HBM tester only: the slow and fast tester variants move the peak by
+# < 2 mV (datasheet runs, all variants) and each costs another transient of the extracted netlist.
+# FIDRAIL_EXTRACTED_VARIANTS=typical,slow,fast runs all three.
+VARIANTS = [v for v in os.environ.get("FIDRAIL_EXTRACTED_VARIANTS", "typical").split(",") if v]
 V_TOL = 0.005      # V: numerical noise of two different netlists of the same circuit
 
 # (cell, corner, check) -> why the extracted verdict differs from the schematic one (measured).
@@ -41,8 +45,8 @@ def runs(built_cell):
     vclass, top, gds = built_cell
     if _CELLS != "all" and top not in _CELLS.split(","):
         pytest.skip(f"{top}: extracted benches outside the CI budget (FIDRAIL_EXTRACTED_CELLS=all runs them)")
-    exs, by_kind = extracted.run(top, ["magic"], CORNERS, gds=gds, quiet=True)
-    sch = runner.run(top, cells.SCHEMATICS / f"{top}.cdl", "schematic", CORNERS, quiet=True)
+    exs, by_kind = extracted.run(top, ["magic"], CORNERS, gds=gds, quiet=True, variants=VARIANTS)
+    sch = runner.run(top, cells.SCHEMATICS / f"{top}.cdl", "schematic", CORNERS, quiet=True, variants=VARIANTS)
     return top, exs["magic"], by_kind["magic"], sch
 
 

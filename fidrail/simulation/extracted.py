@@ -372,8 +372,10 @@ def mark_probes(netlist: Path, cell: str, klass_name: str | None = None) -> tupl
 def run(cell: str, kinds: list[str], corners: list[str], checks: list[str] | None = None,
         build: bool = False, force: bool = False, workers: int | None = None,
         kpex_timeout: float = KPEX_TIMEOUT, quiet: bool = False, kpex_mode: str = KPEX_MODE,
-        gds: Path | None = None, reuse: bool = False) -> tuple[dict[str, Extraction], dict[str, list[benches.Result]]]:
+        gds: Path | None = None, reuse: bool = False,
+        variants: list[str] | None = None) -> tuple[dict[str, Extraction], dict[str, list[benches.Result]]]:
     """Extract (or reuse) and run the benches; returns the extractions and results by kind.
+    `variants`: HBM tester variants of the pulse check (default all).
     `gds`: a layout of the cell other than build/cells/<cell>/<cell>.gds (e.g. built by a test).
     `reuse`: keep saved bench results made from the same decks and netlist (benches.load_cached)."""
     if gds is None:
@@ -408,7 +410,7 @@ def run(cell: str, kinds: list[str], corners: list[str], checks: list[str] | Non
         spec = cells.spec(cell, Path(ex.bench_netlist), ex.sim_kind, gate=GATE_NODE, rc=RC_NODE)
         if ex.reduction:
             spec.spice_options, spec.spice_options_checks = SPICE_OPTIONS_RC, SPICE_OPTIONS_CHECKS
-        jobs_of[kind] = benches.prepare(spec, corners, checks or list(benches.CHECKS))
+        jobs_of[kind] = benches.prepare(spec, corners, checks or list(benches.CHECKS), variants=variants)
         out = benches.sim_dir(spec) / "results.json"
         if reuse and (cached := benches.load_cached(jobs_of[kind], out)) is not None:
             say(f"{cell} {ex.sim_kind}: results unchanged, reused {display(out)}")
