@@ -7,7 +7,9 @@ from types import ModuleType
 
 from fidrail import kit
 from fidrail.cells import clamp_rc, clamp_tso
+from fidrail.cells import clamp_central
 from fidrail.sizing import rc_clamp, tso_clamp
+from fidrail.sizing import central_clamp
 
 SCHEMATICS = Path(__file__).with_name("schematics")
 
@@ -35,6 +37,8 @@ CELLS = {spec.name: spec for spec in (
     CellSpec("fidrail_clamp_rc_hv", clamp_rc, "hv", rc_clamp),
     CellSpec("fidrail_clamp_tso_lv", clamp_tso, "lv", tso_clamp),
     CellSpec("fidrail_clamp_tso_hv", clamp_tso, "hv", tso_clamp),
+    CellSpec("fidrail_clamp_central_lv", clamp_central, "lv", central_clamp),
+    CellSpec("fidrail_clamp_central_hv", clamp_central, "hv", central_clamp),
 )}
 
 

@@ -147,18 +147,79 @@ def drain_current(vclass: str, device: str, w: float, l: float, vgs: float, vds:
     return i_d
 
 
+# Small-signal and DC figures of the trigger devices (mos_tt, 27 C): the detector's MOS capacitor
+# (PMOS, gate on the detector node, well on the rail) at zero bias -- its bias when a discharge
+# starts -- and inverted at -vdd_nom (standby); the DC switching threshold of an inverter.
+_TRIGGER_DECK = """* trigger-device figures for the Fidrail sizing model
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.temp 27
+Vw w 0 0
+Vg g 0 dc 0 ac 1
+XC w g w w {pmos} w=10u l=10u ng=1
+Vdd vdd 0 {vdd_nom}
+Vin in 0 0
+XP out in vdd vdd {pmos} w={wp}u l={l}u ng=1
+XN out in 0 0 {nmos} w={wn}u l={l}u ng=1
+.control
+ac lin 1 1e6 1e6
+let c0 = abs(imag(i(Vg))) / (2 * pi * 1e6) / 100
+print c0
+alter Vg dc=-{vdd_nom}
+ac lin 1 1e6 1e6
+let cinv = abs(imag(i(Vg))) / (2 * pi * 1e6) / 100
+print cinv
+dc Vin 0 {vdd_nom} 0.001
+meas dc vsw when v(out) = v(in)
+.endc
+.end
+"""
+
+
+def trigger_figures(vclass: str, wp: float, wn: float, l: float) -> dict:
+    """PMOS capacitor per um^2 at zero bias and inverted; switching threshold of an inverter of
+    PMOS width wp and NMOS width wn (um, length l) at vdd_nom."""
+    vc = voltage_class(vclass)
+    out = kit.BUILD / "sizing" / vclass
+    cache = out / f"trigger_figures_wp{wp}_wn{wn}_l{l}_vn{vc['vdd_nom']}.json"
+    if cache.exists():
+        return json.loads(cache.read_text())
+    out.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.spiceinit(), out / ".spiceinit")
+    deck = out / "trigger.sp"
+    deck.write_text(_TRIGGER_DECK.format(pmos=vc["devices"]["pmos"], nmos=vc["devices"]["nmos"],
+                                         vdd_nom=vc["vdd_nom"], wp=wp, wn=wn, l=l))
+    proc = kit.run(kit.ngspice_cmd(deck), cwd=out, env=kit.spice_env(), log=out / "trigger.log", timeout=120)
+    vals = {}
+    for name in ("c0", "cinv", "vsw"):
+        m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", proc.stdout, re.M)
+        if not m:
+            raise kit.FidrailError(f"ngspice gave no {name} for class {vclass}; see {out}/trigger.log")
+        vals[name] = float(m.group(1))
+    figures = {"cf0_f_per_um2": vals["c0"], "cfinv_f_per_um2": vals["cinv"], "v_sw": vals["vsw"]}
+    cache.write_text(json.dumps(figures, indent=1))
+    return figures
+
+
 def rppd_resistance(l_um: float, w_um: float) -> float:
     return RPPD_OHM_PER_SQ * l_um / w_um + 2 * RPPD_HEAD_OHM_UM / w_um
 
 
-def kit_figure_rows(vc: dict, s) -> list[tuple[str, str, str]]:
-    """The clamp's unit figures (fields of a clamp sizing `s`) as rows of a sizing note:
-    (figure, corner, value)."""
+def clamp_figure_rows(vc: dict, s) -> list[tuple[str, str, str]]:
+    """The clamp finger's on- and off-current (fields of a clamp sizing `s`) as rows of a sizing
+    note: (figure, corner, value)."""
     return [
         (f"clamp channel current at Vgs = Vds = {vc['v_design']} V, fingers of {s.clamp_wf} um", "mos_ss, 125 C",
          f"{s.i_on_a_per_um * 1e3:.3f} mA/um"),
         (f"clamp off-current at Vds = {vc['vdd_nom']} V, fingers of {s.clamp_wf} um", "mos_ss, 125 C",
          f"{s.i_off_a_per_um * 1e9:.4f} nA/um"),
+    ]
+
+
+def kit_figure_rows(vc: dict, s) -> list[tuple[str, str, str]]:
+    """The clamp's unit figures and the NMOS-capacitor figures (fields of a clamp sizing `s`) as
+    rows of a sizing note: (figure, corner, value)."""
+    return clamp_figure_rows(vc, s) + [
         (f"gate capacitance at {vc['vdd_nom']} V", "mos_tt, 27 C", f"{s.cox_f_per_um2 * 1e15:.2f} fF/um^2"),
         (f"gate tunnelling at {vc['vdd_nom']} V", "mos_ss, 125 C", f"{abs(s.i_gate_a_per_um2) * 1e9:.4f} nA/um^2"),
     ]

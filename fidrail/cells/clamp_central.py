@@ -1,0 +1,102 @@
+"""fidrail_clamp_central_lv / _hv: the improved central clamp of the thesis (ch. II.2, Fig. II.19).
+
+    rail --C_F (MCF)-- rc --R_F (RT)-- ground           high-pass detector
+    rc -> T2 (MP2, MN2) -> vs -> Tn1 (MN1) shorts R_F   noise immunity (Fig. II.15); vs is slow:
+          vs -> T5 (MP5, MN5) -> vsb -> TpR (MPR)       the release timer, see sizing/central_clamp
+    rc -> T3 (MP3, MN3) -> n1 -> T4 (MPI, MNI) -> gate -> MNC (clamp)
+    n1 --Tk (MNK, gate on the clamp gate)-- ground      keeper;  rail --TpR-- n1  pull-up
+
+Floorplan: the frame and the clamp MNC are the shared clamp body (fidrail/layout/clamp_body.py);
+the trigger's blocks sit in rows in the body's free region and are joined through the channels
+between the rows (fidrail/layout/rows.py) and the body's rail, ground and gate spines.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from fidrail.devices.magic_gen import Device
+from fidrail.layout import clamp_body, layers
+from fidrail.layout.rows import Mos, Res, Rows
+from fidrail.layout.toolkit import Box, CellBuilder
+from fidrail.sizing import model
+from fidrail.sizing.central_clamp import CentralClampSizing, size
+
+# Cell width in sites: as the RC clamps (the same clamp rows).
+WIDTH_SITES = {"lv": 80, "hv": 100}
+# (device, source, drain, gate) for MOS, (RT, first end, last end, ring) for the resistor
+_DEV = {"MPI": ("rail", "gate", "n1"), "MNI": ("ground", "gate", "n1"), "MN3": ("ground", "n1", "rc"),
+        "MP3": ("rail", "n1", "rc"), "MNK": ("ground", "n1", "gate"), "MPR": ("rail", "n1", "vsb"),
+        "MP2": ("rail", "vs", "rc"), "MN2": ("ground", "vs", "rc"), "MN1": ("ground", "rc", "vs"),
+        "MCF": ("rail", "rail", "rc"), "MCV": ("ground", "ground", "vs"), "MP5": ("rail", "vsb", "vs"),
+        "MN5": ("ground", "vsb", "vs"), "RT": ("rc", "ground", "ground")}
+# Rows, bottom-up, per class.  The hv blocks are wider: there T3, Tk and TpR sit in the row between
+# T5 and T4, so that n1 and vsb each stay in one channel and need no net spine of their own.
+ROWS = {
+    "lv": [["MPI", "MNI", "MN3", "MP3", "MNK", "MPR"], ["MP2", "MN1"], ["MCF", "RT"], ["MCV", "MP5", "MN5", "MN2"]],
+    "hv": [["MP5", "MN5", "MP2", "MN1"], ["MP3", "MN3", "MNK", "MPR", "MCF", "MN2"], ["MPI", "MNI", "RT", "MCV"]],
+}
+
+# Damaged copies for the tests that prove the checks catch them (each must fail LVS).
+FAULTS = {
+    "ring_tie_open": "MNI's ptap ring left without its Via1 ties to its ground source (and no bridge)",
+    "contact_removed": "the Via1 between the clamp-gate track and the clamp body's gate spine removed",
+    "node_cut": "the rc spine cut between the detector and the inverters",
+    "nets_crossed": "MNI's gate and drain swapped onto the clamp-gate and n1 nets (inverter crossed)",
+}
+
+
+def devices(s: CentralClampSizing) -> dict[str, Device]:
+    vc = model.voltage_class(s.vclass)
+    devs = {"MNC": Device.make(vc["devices"]["nmos"], w=s.clamp_wf, l=s.clamp_l, nf=s.clamp_nf, ccols=3),
+            "RT": Device.make("rppd", w=s.r_bar_w, l=s.r_bar_l, nx=1)}
+    for card, (kind, wf, l, nf) in s.mos.items():
+        devs[card] = Device.make(vc["devices"][kind], w=wf, l=l, nf=nf, ccols=2)
+    return devs
+
+
+def build(vclass: str, out_dir: Path | None = None, fault: str | None = None) -> Path:
+    """Draw the cell; with `fault`, a damaged copy for the tests that prove the checks catch it."""
+    s = size(vclass)
+    devs = devices(s)
+    return clamp_body.build_cell(f"fidrail_clamp_central_{vclass}", vclass, WIDTH_SITES[vclass], devs, s.clamp_rows,
+                                 lambda b, body, gds: _trigger(b, body, s, devs, gds, fault),
+                                 FAULTS, out_dir, fault)
+
+
+def _trigger(b: CellBuilder, body: clamp_body.ClampBody, s: CentralClampSizing, devs, gds, fault=None) -> None:
+    net = {"rail": body.rail, "ground": body.ground}
+    # the lowest channel's tracks (Metal1, no Activ) may run under free.y0, over the pad pin
+    rows = Rows(b, body.wiring, body.free, spines={body.rail: body.rail_x, body.ground: body.gnd_x},
+                floor=body.pad_pin.y1 + 0.4, open_bridges=fault == "ring_tie_open",
+                cut_spine="rc" if fault == "node_cut" else None)
+    for row in ROWS[s.vclass]:
+        blocks = []
+        for dev in row:
+            terms = _DEV[dev]
+            if dev == "MNI" and fault == "nets_crossed":
+                terms = (terms[0], terms[2], terms[1])
+            n = [net.get(t, t) for t in terms]
+            if dev == "RT":
+                blocks.append(Res(dev, devs[dev], gds[devs[dev]], s.r_bars, a=n[0], b=n[1], ring=n[2]))
+            else:
+                blocks.append(Mos(dev, devs[dev], gds[devs[dev]], "ntap" if dev.startswith(("MP", "MCF")) else "ptap",
+                                  s=n[0], d=n[1], g=n[2], tie=not (dev == "MNI" and fault == "ring_tie_open")))
+        rows.add_row(blocks)
+    rows.place()
+    reach = rows.route()
+    body.rail_spine(reach[body.rail][1] + 0.3)
+    body.ground_spine(reach[body.ground][0] - 0.3)
+    # The clamp is centred in the cell, so its gate spine (in the clamp ring's left gap) may lie
+    # over the rows: the gate leaves the rows on their own spine and joins the body's gate spine
+    # on a track above them.
+    y = rows.top() + 0.6
+    sp = rows.net_spines["gate"]
+    w = body.wiring
+    w.m2(Box(sp.x0, sp.y1, sp.x1, y + 0.3))
+    w.track(y, body.gate_x, sp.cx, via0=fault != "contact_removed")
+    body.gate_spine(y - 0.3)
+    # Name the two nets the benches probe, so that an extracted netlist keeps them (the kit LVS
+    # reads Metal2 text as net names; the CDL uses the same names).
+    for name in ("gate", "rc"):
+        sp = rows.net_spines[name]
+        b.text(layers.text("Metal2"), name, sp.cx, sp.cy)
