@@ -6,3 +6,5 @@ Kit DRC (run_drc.py --no_density, markers counted in the lyrdb) and kit LVS (run
 |---|---|---|---|---|---|
 | fidrail_clamp_rc_lv | 80 x 180 | 0 | 54 s | match | 7 s |
 | fidrail_clamp_rc_hv | 100 x 180 | 0 | 58 s | match | 8 s |
+| fidrail_clamp_central_lv | 80 x 180 | 0 | 159 s | match | 26 s |
+| fidrail_clamp_central_hv | 100 x 180 | 0 | 184 s | match | 19 s |
