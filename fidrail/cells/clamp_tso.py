@@ -14,9 +14,9 @@ from __future__ import annotations
 from pathlib import Path
 
 from fidrail.devices.magic_gen import Device
-from fidrail.layout import clamp_body, layers
-from fidrail.layout.rows import Mos, Res, Rows
-from fidrail.layout.toolkit import Box, CellBuilder
+from fidrail.layout import clamp_body
+from fidrail.layout.rows import Mos, Res
+from fidrail.layout.toolkit import CellBuilder
 from fidrail.sizing import model
 from fidrail.sizing.tso_clamp import LOGIC, TsoClampSizing, size
 
@@ -83,10 +83,7 @@ def build(vclass: str, out_dir: Path | None = None, fault: str | None = None) ->
 
 def _trigger(b: CellBuilder, body: clamp_body.ClampBody, s: TsoClampSizing, devs, gds, fault=None) -> None:
     net = {"rail": body.rail, "ground": body.ground}
-    # the lowest channel's tracks (Metal1, no Activ) may run under free.y0, over the pad pin
-    rows = Rows(b, body.wiring, body.free, spines={body.rail: body.rail_x, body.ground: body.gnd_x},
-                floor=body.pad_pin.y1 + 0.4, open_bridges=fault == "ring_tie_open",
-                cut_spine="rc" if fault == "node_cut" else None)
+    rows = body.trigger_rows(open_bridges=fault == "ring_tie_open", cut_spine="rc" if fault == "node_cut" else None)
     for row in ROWS[s.vclass]:
         blocks = []
         for dev, *terms in row:
@@ -100,20 +97,4 @@ def _trigger(b: CellBuilder, body: clamp_body.ClampBody, s: TsoClampSizing, devs
                                   else "ptap", s=n[0], d=n[1], g=n[2], tie=n[0] in (body.ground, body.rail, "vm")))
         rows.add_row(blocks)
     rows.place()
-    reach = rows.route()
-    body.rail_spine(reach[body.rail][1] + 0.3)
-    body.ground_spine(reach[body.ground][0] - 0.3)
-    # The clamp is centred in the cell, so its gate spine (in the clamp ring's left gap) may lie
-    # over the rows: the gate leaves the rows on their own spine and joins the body's gate spine
-    # on a track above them.
-    y = rows.top() + 0.6
-    sp = rows.net_spines["gate"]
-    w = body.wiring
-    w.m2(Box(sp.x0, sp.y1, sp.x1, y + 0.3))
-    w.track(y, body.gate_x, sp.cx, via0=fault != "contact_removed")
-    body.gate_spine(y - 0.3)
-    # Name the two nets the benches probe, so that an extracted netlist keeps them (the kit LVS
-    # reads Metal2 text as net names; the CDL uses the same names).
-    for net in ("gate", "rc"):
-        sp = rows.net_spines[net]
-        b.text(layers.text("Metal2"), net, sp.cx, sp.cy)
+    body.join_rows(rows, gate_via=fault != "contact_removed")

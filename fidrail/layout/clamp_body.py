@@ -32,6 +32,8 @@ the iovss band above it.  Fields:
     A trigger's own spines (e.g. an RC node) go inside `free`; `free.x0 + SPINE_W / 2` is the
     first spine x.  `require(box, what)` stops with an error when a block leaves `free`.
   * `rail`, `ground`: the nets of the class; `frame`: the drawn PadFrame.
+  * A trigger of many devices places its blocks with `trigger_rows()` (fidrail/layout/rows.py)
+    and, once placed, `join_rows(rows)` routes them and joins their rail, ground and gate.
 """
 from __future__ import annotations
 
@@ -41,8 +43,9 @@ from pathlib import Path
 from fidrail import kit
 from fidrail.devices.magic_gen import Device
 from fidrail.frame.template import Frame
-from fidrail.layout import padframe, rules
+from fidrail.layout import layers, padframe, rules
 from fidrail.layout.padframe import Island, PadFrame
+from fidrail.layout.rows import Rows
 from fidrail.layout.toolkit import Box, CellBuilder, PlacedDevice, Wiring
 from fidrail.sizing import model
 
@@ -85,6 +88,36 @@ class ClampBody:
         self.wiring.b.via_array("Via1", Box(self.gnd_x - SPINE_W / 2, r.y0 + RING_W, self.gnd_x + SPINE_W / 2,
                                             r.y1 - RING_W), "Metal1", "Metal2", draw_metal=False)
         return self.wiring.m2(Box(self.gnd_x - SPINE_W / 2, y_lo, self.gnd_x + SPINE_W / 2, r.y1))
+
+
+    def trigger_rows(self, open_bridges: bool = False, cut_spine: str | None = None) -> Rows:
+        """A placer-router (fidrail/layout/rows.py) over `free`, its tracks joined to the rail and
+        ground spines; the fault arguments as Rows's."""
+        # the lowest channel's tracks (Metal1, no Activ) may run under free.y0, over the pad pin
+        return Rows(self.wiring.b, self.wiring, self.free, spines={self.rail: self.rail_x, self.ground: self.gnd_x},
+                    floor=self.pad_pin.y1 + 0.4, open_bridges=open_bridges, cut_spine=cut_spine)
+
+    def join_rows(self, rows: Rows, gate_via: bool = True) -> None:
+        """Route placed `rows` whose trigger has nets `gate` (to the clamp gate) and `rc`: run the
+        rail and ground spines to their tracks, the gate to the gate spine (without the Via1 onto
+        it when not `gate_via`: a damaged copy), and name gate and rc."""
+        reach = rows.route()
+        self.rail_spine(reach[self.rail][1] + 0.3)
+        self.ground_spine(reach[self.ground][0] - 0.3)
+        # The clamp is centred in the cell, so its gate spine (in the clamp ring's left gap) may lie
+        # over the rows: the gate leaves the rows on their own spine and joins the body's gate spine
+        # on a track above them.
+        y = rows.top() + 0.6
+        sp = rows.net_spines["gate"]
+        w = self.wiring
+        w.m2(Box(sp.x0, sp.y1, sp.x1, y + 0.3))
+        w.track(y, self.gate_x, sp.cx, via0=gate_via)
+        self.gate_spine(y - 0.3)
+        # Name the two nets the benches probe, so that an extracted netlist keeps them (the kit LVS
+        # reads Metal2 text as net names; the CDL uses the same names).
+        for net in ("gate", "rc"):
+            sp = rows.net_spines[net]
+            w.b.text(layers.text("Metal2"), net, sp.cx, sp.cy)
 
 
 def _band(frame: Frame, layer: str, net: str):
