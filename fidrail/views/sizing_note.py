@@ -1,6 +1,7 @@
 """The sizing note of a clamp cell: the method (the docstring of its sizing module, after
 "Method (also written into the cell's sizing note):") and its numbers (the sizing's
-kit_figures() and table()), with the clamp's ESD current-rule check."""
+kit_figures() and table(), and its derivations when it has sections()), with the clamp's ESD
+current-rule check."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -22,6 +23,7 @@ def note_text(cell: str, vclass: str, width: float, height: float, strap_w: floa
     verdict = "meets" if have >= need else "does NOT meet"
     figures = "\n".join(f"| {f} | {c} | {v} |" for f, c, v in s.kit_figures(vc))
     rows = "\n".join(f"| {e} | {d} | {z} |".replace("|  |", "| |") for e, d, z in s.table(vc))
+    sections = s.sections(vc) + "\n" if hasattr(s, "sections") else ""
     method = sizing.__doc__.split("Method (also written into the cell's sizing note):")[1].strip()
     return f"""# {cell}: sizing note
 
@@ -43,7 +45,7 @@ Voltage class **{vclass}**: {vc['description']}; nominal {vc['vdd_nom']} V, stre
 {rows}
 | cell | | {width:.1f} um x {height:.1f} um = {width * height:.0f} um^2 |
 
-## ESD current rule (fidrail/layout/esd_current.yaml)
+{sections}## ESD current rule (fidrail/layout/esd_current.yaml)
 Kit DC electromigration limits (SG13G2_os_process_spec.pdf, 2.15) times an assumed pulse factor
 of {esd['pulse_factor']}.  Clamp source/drain Metal2 straps: {straps} per net x {strap_w:.2f} um =
 {have:.1f} um; the rule asks {need:.1f} um for {vc['i_stress']} A: the layout **{verdict}** the rule.
