@@ -13,6 +13,8 @@ pin like `sg13g2_IOPadVdd` / `sg13g2_IOPadIOVdd`.
 | `fidrail_clamp_rc_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 100 x 180 um | static RC-triggered clamp, one inverter |
 | `fidrail_clamp_tso_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 110 x 180 um | timed shutoff: 50 ns detection RC sets a latch, a Miller timer (thesis ch. IV.1) releases it after ~2-4 us |
 | `fidrail_clamp_tso_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 150 x 180 um | timed shutoff, as lv |
+| `fidrail_clamp_central_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 80 x 180 um | improved central clamp (thesis ch. II.2, Fig. II.19): high-pass detector R_F/C_F sized for a decoupling capacitance C_D beside it, two inverters, keeper, noise-immunity inverter shorting R_F, release timer (~2-7 us) |
+| `fidrail_clamp_central_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 100 x 180 um | improved central clamp, as lv |
 
 Per cell, `library/<cell>/` holds the LEF, the Liberty, the sizing note (and the datasheet when
 the benches have run); `reports/verification.md` the DRC/LVS summary.  Snapback and self-heating
