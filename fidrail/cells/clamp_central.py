@@ -40,7 +40,7 @@ ROWS = {
 FAULTS = {
     "ring_tie_open": "MNI's ptap ring left without its Via1 ties to its ground source (and no bridge)",
     "contact_removed": "the Via1 between the clamp-gate track and the clamp body's gate spine removed",
-    "node_cut": "the rc spine cut between the detector and the inverters",
+    "node_cut": "the rc net spine cut half way up (1 um gap)",
     # Tn1: both its nets have spines already, so the crossed copy keeps the rows' widths
     "nets_crossed": "Tn1 (MN1)'s gate and drain swapped onto the rc and vs nets",
 }
