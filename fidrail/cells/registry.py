@@ -6,8 +6,8 @@ from pathlib import Path
 from types import ModuleType
 
 from fidrail import kit
-from fidrail.cells import clamp_mrc, clamp_rc, clamp_tso
-from fidrail.sizing import mrc_clamp, rc_clamp, tso_clamp
+from fidrail.cells import clamp_central, clamp_mrc, clamp_rc, clamp_tso
+from fidrail.sizing import central_clamp, mrc_clamp, rc_clamp, tso_clamp
 
 SCHEMATICS = Path(__file__).with_name("schematics")
 
@@ -37,6 +37,8 @@ CELLS = {spec.name: spec for spec in (
     CellSpec("fidrail_clamp_tso_hv", clamp_tso, "hv", tso_clamp),
     CellSpec("fidrail_clamp_mrc_lv", clamp_mrc, "lv", mrc_clamp),
     CellSpec("fidrail_clamp_mrc_hv", clamp_mrc, "hv", mrc_clamp),
+    CellSpec("fidrail_clamp_central_lv", clamp_central, "lv", central_clamp),
+    CellSpec("fidrail_clamp_central_hv", clamp_central, "hv", central_clamp),
 )}
 
 

@@ -217,7 +217,8 @@ class Rows:
 
 def body_trigger(b: CellBuilder, body: ClampBody, rows: list[list[tuple[str, str, str, str]]],
                  devs: dict[str, Device], gds: dict[Device, Path], bars: dict[str, int],
-                 untied: frozenset[str] | set[str] = frozenset(), fault: str | None = None) -> Rows:
+                 untied: frozenset[str] | set[str] = frozenset(), fault: str | None = None,
+                 crossed: str = "MNI") -> Rows:
     """Draw a trigger given as rows (bottom-up) of (device, source, drain, gate) for a MOS and
     (resistor, first end, last end, ring) for an rppd series of `bars[resistor]` bars; "rail" and
     "ground" stand for the body's nets.  A PMOS sits in an ntap ring, any other MOS in a ptap
@@ -225,7 +226,7 @@ def body_trigger(b: CellBuilder, body: ClampBody, rows: list[list[tuple[str, str
     ring).  The clamp-gate net is `gate`, the detection node `rc`.  The damaged copies every
     generator draws the same way (`fault`): ring_tie_open (the ring bridges left out),
     contact_removed (the Via1 from the gate track to the body's gate spine), node_cut (the rc
-    spine cut), nets_crossed (MNI's gate and drain swapped)."""
+    spine cut), nets_crossed (the gate and drain of `crossed`, MNI by default, swapped)."""
     net = {"rail": body.rail, "ground": body.ground}
     # the lowest channel's tracks (Metal1, no Activ) may run under free.y0, over the pad pin
     placer = Rows(b, body.wiring, body.free, spines={body.rail: body.rail_x, body.ground: body.gnd_x},
@@ -234,7 +235,7 @@ def body_trigger(b: CellBuilder, body: ClampBody, rows: list[list[tuple[str, str
     for row in rows:
         blocks = []
         for dev, *terms in row:
-            if dev == "MNI" and fault == "nets_crossed":
+            if dev == crossed and fault == "nets_crossed":
                 terms = [terms[0], terms[2], terms[1]]
             n = [net.get(t, t) for t in terms]
             if devs[dev].kind == "rppd":

@@ -143,7 +143,6 @@ class MrcClampSizing(model.RcTrigger):
 
 
 def size(vclass: str) -> MrcClampSizing:
-    vc = model.voltage_class(vclass)
     rc = rc_clamp.size(vclass)
     cox = model.unit_figures(vclass)["cox_f_per_um2"]
     shapes = CAP_SHAPES[vclass]

@@ -15,6 +15,8 @@ pin like `sg13g2_IOPadVdd` / `sg13g2_IOPadIOVdd`.
 | `fidrail_clamp_tso_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 150 x 180 um | timed shutoff, as lv |
 | `fidrail_clamp_mrc_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 80 x 180 um | multi-RC trigger (thesis ch. II.1.2, Fig. II.9): 25 ns detection RC, three inverters, a 0.6 us holding RC on the first inverter's output |
 | `fidrail_clamp_mrc_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 126 x 180 um | multi-RC trigger, as lv |
+| `fidrail_clamp_central_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 80 x 180 um | improved central clamp (thesis ch. II.2, Fig. II.19): high-pass detector R_F/C_F sized for a decoupling capacitance C_D beside it, two inverters, keeper, noise-immunity inverter shorting R_F, release timer (~2-7 us) |
+| `fidrail_clamp_central_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 100 x 180 um | improved central clamp, as lv |
 
 Per cell, `library/<cell>/` holds the LEF, the Liberty, the sizing note (and the datasheet when
 the benches have run); `reports/verification.md` the DRC/LVS summary.  Snapback and self-heating
