@@ -44,7 +44,7 @@ def test_opened_guard_ring_tie_fails_lvs(name):
     spec = registry.cell(name)
     damaged = spec.build(fault="ring_tie_open")
     res = run_lvs(damaged, spec.cdl, name, kit.BUILD / "test" / "lvs_fault" / name)
-    assert not res.match, "LVS matched a cell whose RT guard ring is cut off from ground"
+    assert not res.match, f"LVS matched {name} with a guard-ring tie opened ({registry.cell(name).generator.FAULTS['ring_tie_open']})"
 
 
 def test_unknown_cell_is_a_one_line_error():
