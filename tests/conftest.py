@@ -1,4 +1,5 @@
-"""Shared fixtures: the pad cells built once per session in pytest's tmp folder (never in the repo).
+"""Shared fixtures: the pad cells built once per session in pytest's tmp folder (never in the repo),
+and the one kit DRC run that every DRC test of the session reads.
 
 Other test modules may add fixtures here; keep each one independent.
 """
@@ -6,22 +7,66 @@ from __future__ import annotations
 
 import pytest
 
+from fidrail import kit
 from fidrail.cells import registry
 from fidrail.kit import FidrailError
+from fidrail.verification import abutment
+from fidrail.verification.damage import metal1_spacing_cut
+from fidrail.verification.drc import run_drc_batch
 
 NOT_DRAWN = "floorplan not drawn yet"
+# The cell whose copy with a Metal1 spacing cut proves the DRC catches it (the deck is the same for
+# every cell; one damaged copy shows the catch).
+M1B_CELL = "fidrail_clamp_rc_lv"
+
+
+@pytest.fixture(scope="session")
+def library(tmp_path_factory) -> dict:
+    """name -> GDS of every cell of the registry, built once for the session; a cell whose
+    floorplan is not drawn yet maps to its FidrailError (skipped by its tests), any other error fails."""
+    out = {}
+    for name in sorted(registry.CELLS):
+        try:
+            out[name] = registry.cell(name).build(out_dir=tmp_path_factory.mktemp(name))
+        except FidrailError as exc:
+            if NOT_DRAWN not in str(exc):
+                raise
+            out[name] = exc
+    return out
+
+
+def gds_of(library: dict, name: str):
+    g = library[name]
+    if isinstance(g, FidrailError):
+        pytest.skip(f"{name}: {g}")
+    return g
 
 
 @pytest.fixture(scope="session", params=sorted(registry.CELLS))
-def built_cell(request, tmp_path_factory):
-    """(vclass, top name, GDS path) of every cell of the registry; a cell is skipped only while its
-    floorplan is not drawn (its build raises FidrailError saying so); any other error fails."""
+def built_cell(request, library):
+    """(vclass, top name, GDS path) of every cell of the registry."""
     spec = registry.cell(request.param)
-    out_dir = tmp_path_factory.mktemp(spec.name)
-    try:
-        gds = spec.build(out_dir=out_dir)
-    except FidrailError as exc:
-        if NOT_DRAWN in str(exc):
-            pytest.skip(f"{spec.name}: {exc}")
-        raise
-    return spec.vclass, spec.name, gds
+    return spec.vclass, spec.name, gds_of(library, spec.name)
+
+
+@pytest.fixture(scope="session")
+def drc_batch(library, tmp_path_factory) -> dict:
+    """One kit DRC (--no_density) run over every cell alone ("<cell>"), every cell's abutment row
+    with the kit's pads ("row:<cell>") and M1B_CELL's copy with a Metal1 spacing cut ("m1b:<cell>"),
+    each placed apart in one GDS (fidrail.verification.drc.run_drc_batch): per layout the same
+    markers as a run of its own, for the deck's fixed cost paid once."""
+    tmp = tmp_path_factory.mktemp("drc_batch")
+    items = {}
+    for name, gds in library.items():
+        if isinstance(gds, FidrailError):
+            continue
+        items[name] = (gds, name)
+        row_top = f"fidrail_abut_{name}"
+        items[f"row:{name}"] = (abutment.build_abutment(gds, name, tmp / f"{row_top}.gds"), row_top)
+    if M1B_CELL in items:
+        cut = tmp / f"{M1B_CELL}_m1b.gds"
+        metal1_spacing_cut(library[M1B_CELL], M1B_CELL, cut)
+        items[f"m1b:{M1B_CELL}"] = (cut, M1B_CELL)
+    res = run_drc_batch(items, tmp / "run", cores=kit.cores())
+    print(f"DRC batch: {len(items)} layouts in {res[''].seconds:.0f} s")
+    return res

@@ -1,49 +1,70 @@
-"""Both RC clamps rebuilt from source, clean in the kit's DRC, matched in the kit's LVS, and a
-copy with an opened guard-ring tie caught by LVS."""
+"""Every cell rebuilt from source (conftest.library), clean in the kit's DRC (the session's one
+batch run, conftest.drc_batch), matched in the kit's LVS, and its damaged copies caught."""
 from __future__ import annotations
 
 import subprocess
-from functools import lru_cache
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from fidrail import kit
 from fidrail.cells import registry
-from fidrail.verification.drc import run_drc
 from fidrail.verification.lvs import run_lvs
+
+from conftest import M1B_CELL, gds_of
 
 CELLS = list(registry.CELLS)
 
 
+LAYOUT_FAULTS = ("ring_tie_open", "contact_removed", "node_cut", "nets_crossed")
+
+
 def with_fault(fault: str) -> list[str]:
-    """The cells whose generator draws this damaged copy (its FAULTS)."""
-    return [n for n in CELLS if fault in getattr(registry.cell(n).generator, "FAULTS", {})]
-CORES = kit.cores()
+    """The lv cell of each generator that draws this damaged copy (its FAULTS). The hv cell draws
+    it with the same code on other rows; one copy per generator shows that LVS catches it."""
+    return [n for n in CELLS if registry.cell(n).vclass == "lv"
+            and fault in getattr(registry.cell(n).generator, "FAULTS", {})]
 
 
-@lru_cache(maxsize=None)
-def built(name: str):
-    return registry.cell(name).build()
+@pytest.fixture(scope="module")
+def lvs(library) -> dict:
+    """(cell, fault or None) -> the kit LVS of the good cells and of the damaged copies, run
+    kit.cores() at a time (one LVS is one thread). The copies are built first, one after the
+    other (the device generators share a cache)."""
+    jobs = {(n, None): gds for n, gds in library.items() if not isinstance(gds, kit.FidrailError)}
+    for f in LAYOUT_FAULTS:
+        for n in with_fault(f):
+            jobs[(n, f)] = registry.cell(n).build(fault=f)
+
+    def one(item):
+        (name, fault), gds = item
+        return (name, fault), run_lvs(gds, registry.cell(name).cdl, name,
+                                      kit.BUILD / "test" / f"lvs_{fault or 'good'}" / name)
+    with ThreadPoolExecutor(max_workers=kit.cores()) as pool:
+        return dict(pool.map(one, jobs.items()))
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_drc_zero_markers(name):
-    res = run_drc(built(name), name, kit.BUILD / "test" / "drc" / name, cores=CORES)
+def test_drc_zero_markers(name, library, drc_batch):
+    gds_of(library, name)
+    res = drc_batch[name]
     assert res.markers == 0, f"{name}: {res.by_rule}"
 
 
+def test_drc_batch_no_marker_between_layouts(drc_batch):
+    assert drc_batch[""].markers == 0, drc_batch[""].by_rule
+
+
 @pytest.mark.parametrize("name", CELLS)
-def test_lvs_matches_hand_written_cdl(name):
-    spec = registry.cell(name)
-    res = run_lvs(built(name), spec.cdl, name, kit.BUILD / "test" / "lvs" / name)
+def test_lvs_matches_hand_written_cdl(name, library, lvs):
+    gds_of(library, name)
+    res = lvs[(name, None)]
     assert res.match, res.summary
 
 
 @pytest.mark.parametrize("name", with_fault("ring_tie_open"))
-def test_opened_guard_ring_tie_fails_lvs(name):
-    spec = registry.cell(name)
-    damaged = spec.build(fault="ring_tie_open")
-    res = run_lvs(damaged, spec.cdl, name, kit.BUILD / "test" / "lvs_fault" / name)
+def test_opened_guard_ring_tie_fails_lvs(name, lvs):
+    res = lvs[(name, "ring_tie_open")]
     assert not res.match, f"LVS matched {name} with a guard-ring tie opened ({registry.cell(name).generator.FAULTS['ring_tie_open']})"
 
 
@@ -73,16 +94,11 @@ def test_no_layout_waveform_or_extraction_output_committed():
 
 @pytest.mark.parametrize("name, fault", [(n, f) for f in ("contact_removed", "node_cut", "nets_crossed")
                                          for n in with_fault(f)])
-def test_damaged_copy_fails_lvs(name, fault):
-    spec = registry.cell(name)
-    res = run_lvs(spec.build(fault=fault), spec.cdl, name, kit.BUILD / "test" / f"lvs_{fault}" / name)
-    assert not res.match, f"LVS matched a copy with {fault}"
+def test_damaged_copy_fails_lvs(name, fault, lvs):
+    res = lvs[(name, fault)]
+    assert not res.match, f"LVS matched {name} with {fault} ({registry.cell(name).generator.FAULTS[fault]})"
 
 
-@pytest.mark.parametrize("name", CELLS)
-def test_metal1_spacing_cut_fails_drc(name):
-    from fidrail.verification.damage import metal1_spacing_cut
-    out = kit.BUILD / "test" / "damage" / f"{name}_m1b.gds"
-    metal1_spacing_cut(built(name), name, out)
-    res = run_drc(out, name, kit.BUILD / "test" / "drc_m1b" / name, cores=CORES)
+def test_metal1_spacing_cut_fails_drc(drc_batch):
+    res = drc_batch[f"m1b:{M1B_CELL}"]
     assert "M1.b" in res.by_rule, res.by_rule

@@ -7,12 +7,10 @@ from __future__ import annotations
 
 import re
 
-from fidrail import kit
 from fidrail.cells import registry
 from fidrail.frame import template
 from fidrail.frame.lef_reader import read_lef
 from fidrail.verification import abutment
-from fidrail.verification.drc import run_drc
 from fidrail.verification.lef_check import check_lef_pins
 from fidrail.views.lef import main as lef_main
 from fidrail.views.lef import write_lef
@@ -125,7 +123,7 @@ def test_frame_catches_missing_rail(built_cell, tmp_path):
     assert problems and all("Metal2" in p for p in problems)
 
 
-def test_abutment_row_drc_clean(built_cell, tmp_path):
+def test_abutment_row_drc_clean(built_cell, tmp_path, drc_batch):
     _, top, gds = built_cell
     row_top = f"fidrail_abut_{top}"
     row = abutment.build_abutment(gds, top, tmp_path / f"{row_top}.gds")
@@ -136,6 +134,6 @@ def test_abutment_row_drc_clean(built_cell, tmp_path):
         ("sg13g2_Filler200", 80.0 + 2 * w, 81.0 + 2 * w, False), (top, 81.0 + 2 * w, 81.0 + 3 * w, False),
         ("sg13g2_IOPadIOVdd", 81.0 + 3 * w, 161.0 + 3 * w, False)]
     assert abutment.frame_problems(row, row_top, template.load()) == []
-    res = run_drc(row, row_top, tmp_path / "drc", cores=max(1, kit.cores() // 2))
-    print(f"abutment DRC {row_top}: {res.markers} markers {res.by_rule} in {res.seconds:.0f} s")
+    # the same row, drawn again by the session's DRC batch (conftest.drc_batch)
+    res = drc_batch[f"row:{top}"]
     assert res.markers == 0, res.by_rule

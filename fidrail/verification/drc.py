@@ -42,3 +42,72 @@ def run_drc(gds: Path, top: str, run_dir: Path, cores: int = 1) -> DrcResult:
         for item in db.each_item():
             counts[db.category_by_id(item.category_id()).name()] += 1
     return DrcResult(top, sum(counts.values()), dict(counts), seconds, reports[0])
+
+
+# Apart from each other by more than any rule's reach (the pad rules reach ~11 um; latch-up rules
+# are not in the --no_density deck), so a layout's markers are its own.
+BATCH_GAP = 50.0   # um
+
+
+def run_drc_batch(items: dict[str, tuple[Path, str]], run_dir: Path, cores: int = 1) -> dict[str, DrcResult]:
+    """One kit DRC run over several layouts, each placed on its own in one GDS, its markers told
+    apart by where they lie. `items`: key -> (GDS, top cell). The deck's fixed cost (~85 s on 2
+    cores: some forty rule tables each reading the layout) is then paid once, not per layout.
+    The kit's deck reports a marker in the cell where it is found (hierarchical), so it belongs to
+    the layout owning that cell; a marker on the batch's top cell is placed by its location, and
+    one that lies in no layout's box (between them) is returned under the key ""."""
+    import klayout.db as db
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    batch = ly.create_cell("fidrail_drc_batch")
+    boxes: dict[str, db.DBox] = {}
+    owner: dict[str, str] = {}          # cell name -> item key (each item's cells are its own copies)
+    x = 0.0
+    for key, (gds, top) in items.items():
+        src = db.Layout()
+        src.read(str(gds))
+        if not src.has_cell(top):
+            raise kit.FidrailError(f"{gds}: no cell '{top}'")
+        cell = ly.create_cell(f"b{len(boxes)}_{top}")
+        cell.copy_tree(src.cell(top))
+        for ci in [cell.cell_index(), *cell.called_cells()]:
+            owner[ly.cell_name(ci)] = key
+        bb = cell.dbbox()
+        t = db.DCplxTrans(1.0, 0, False, x - bb.left, -bb.bottom)
+        batch.insert(db.DCellInstArray(cell.cell_index(), t))
+        boxes[key] = t * bb
+        x += bb.width() + BATCH_GAP
+    gds = run_dir / "fidrail_drc_batch.gds"
+    ly.write(str(gds))
+    whole = run_drc(gds, "fidrail_drc_batch", run_dir / "drc", cores)
+    counts: dict[str, Counter] = {k: Counter() for k in [*items, ""]}
+    for report in sorted((run_dir / "drc").glob("*.lyrdb")):
+        rep = rdb.ReportDatabase("")
+        rep.load(str(report))
+        for item in rep.each_item():
+            rule = rep.category_by_id(item.category_id()).name()
+            name = rep.cell_by_id(item.cell_id()).name()
+            key = owner.get(name, owner.get(name.rsplit("$", 1)[0]))   # "$..": a context variant
+            if key is None:
+                where = _marker_box(item)
+                key = next((k for k, b in boxes.items()
+                            if where is not None and b.enlarged(1.0, 1.0).contains(where.center())), "")
+            counts[key][rule] += 1
+    if sum(sum(c.values()) for c in counts.values()) != whole.markers:
+        raise kit.FidrailError(f"DRC batch: markers told apart do not add up to {whole.markers}")
+    return {k: DrcResult(items[k][1] if k else "between layouts", sum(c.values()), dict(c), whole.seconds, whole.report)
+            for k, c in counts.items()}
+
+
+def _marker_box(item):
+    """The box of a report item's geometry (um), or None if it carries none."""
+    import klayout.db as db
+    box = db.DBox()
+    for v in item.each_value():
+        for kind in ("box", "polygon", "edge", "edge_pair", "path"):
+            if getattr(v, f"is_{kind}")():
+                box += getattr(v, kind)().bbox()
+                break
+    return None if box.empty() else box

@@ -7,7 +7,7 @@ Power-rail ESD clamp, class **hv** (3.3 V I/O domain, sg13_hv devices, clamps io
 | area | 22680 µm² = 126 × 180 µm (prBoundary 189/4 of build/cells/fidrail_clamp_mrc_hv/fidrail_clamp_mrc_hv.gds) |
 | stress current | 1.33 A (2 kV HBM / 1.5 kΩ) |
 | corners | tt: mos_tt / res_typ / cap_typ, 25 °C, ss: mos_ss / res_wcs / cap_wcs, 125 °C, ff: mos_ff / res_bcs / cap_bcs, -40 °C |
-| netlists | schematic CDL: `fidrail/cells/schematics/fidrail_clamp_mrc_hv.cdl` |
+| netlists | schematic CDL: `fidrail/cells/schematics/fidrail_clamp_mrc_hv.cdl`; Magic R+C: `build/pex/fidrail_clamp_mrc_hv/magic/fidrail_clamp_mrc_hv.magic_pex.bench_reduced.spice`; klayout-pex CC: `build/pex/fidrail_clamp_mrc_hv/kpex/fidrail_clamp_mrc_hv.kpex_cc.bench.spice` |
 | reference | kit clamp `sg13g2_IOPadIOVdd` (same benches, same corners) |
 
 > **Not modelled: snapback and self-heating.** The kit's compact models (PSP 103) include avalanche but **no parasitic-bipolar snapback and no self-heating**. Rail voltages above the devices' breakdown are therefore pessimistic for an NMOS that would snap back, and say nothing about second breakdown (It2) or thermal failure: the benches judge the rail voltage against the avalanche-free window only.
@@ -17,6 +17,9 @@ Power-rail ESD clamp, class **hv** (3.3 V I/O domain, sg13_hv devices, clamps io
 ## Netlists
 
 - **schematic CDL**: `fidrail/cells/schematics/fidrail_clamp_mrc_hv.cdl`, hand-written; no wiring parasitics.
+- **Magic R+C**: `build/pex/fidrail_clamp_mrc_hv/magic/fidrail_clamp_mrc_hv.magic_pex.spice` from the layout (41895 R, 19434 C, 2843 fF total; 686 s). Clamp gate probed at `gate.t5` (132.861 Ω of gate wiring from the inverter output, the farthest of 60 finger gates), RC node at `rc`. Simulated after TICER (tau 0.1ps, degree <= 12): 41894 R / 19344 C / 21570 nodes -> 2997 R / 610 C / 543 nodes (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced netlist on lv at tt); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.
+- **klayout-pex CC**: `build/pex/fidrail_clamp_mrc_hv/kpex/fidrail_clamp_mrc_hv.kpex_cc.spice` from the layout (0 R, 120 C, 1683 fF total; 54 s). Clamp gate probed at `gate` (one node for all 60 finger gates: no wire resistance), RC node at `rc`.
+  - **kpex mode CC.** klayout-pex RC not obtained: kpex 0.6.12's 2.5D RC mode takes > 20 min per cell here. Measured on the lv cell (744 um layout): as shipped, not done after 20 min; with KLayout's network simplification and without the per-resistor report (fidrail/verification/kpex_driver.py) its netlist came after 23 min, with the rail-stack vias (Via3/Via4/TopVia1/TopVia2) also merged after 20 min. The ~10^5 via cuts of the rails running through the pad cell make thousands of resistor-network nodes, and kpex distributes every capacitance onto them in pure Python (a Voronoi clip per area and node; 6.5 min for its CSV summary, then again for the netlist). The kpex figures are therefore CC: coupling and ground capacitances, no wire resistance.
 
 ## Limits
 
@@ -33,24 +36,30 @@ One row per netlist and corner; HBM figures are the worst over the tester varian
 
 | corner | netlist | V_peak | delay to 50 % | on-time | t_off | ramp I_peak | ramp gate | noise gate | noise I_peak | I_leak | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 3.91 V | 4.82 ns | 0.932 µs | 1.15 µs | 2.04 µA | 0.168 V | 0.00647 V | 0.49 mA | 0.000149 µA | PASS PASS PASS PASS |
-| tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 7.86 V | 4.89 ns | 0.547 µs | 2.43 µs | 2.05 µA | 0.178 V | 0.00143 V | 0.242 mA | 8.22e-05 µA | **FAIL** PASS PASS PASS |
-| ss (125 °C) | schematic CDL | 4.62 V | 4.83 ns | 0.949 µs | 1.2 µs | 1.16 µA | 0.146 V | 0.00901 V | 0.454 mA | 0.0144 µA | PASS PASS PASS PASS |
-| ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 8.81 V | 4.89 ns | 0.584 µs | 2.57 µs | 2.41 µA | 0.149 V | 0.00217 V | 0.249 mA | 0.00816 µA | **FAIL** PASS PASS PASS |
-| ff (-40 °C) | schematic CDL | 3.48 V | 4.82 ns | 0.837 µs | 1.12 µs | 3.42 µA | 0.175 V | 0.00497 V | 0.511 mA | 0.000179 µA | PASS PASS PASS PASS |
-| ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 6.96 V | 4.87 ns | 0.517 µs | 2.35 µs | 2.12 µA | 0.188 V | 0.00103 V | 0.236 mA | 0.000336 µA | **FAIL** PASS PASS PASS |
+| tt (25 °C) | schematic CDL | 3.9 V | 4.82 ns | 0.934 µs | 1.62 µs | 2.03 µA | 0.167 V | 0.00647 V | 0.49 mA | 0.000149 µA | PASS PASS PASS PASS |
+| tt (25 °C) | Magic R+C | 4.27 V | 4.83 ns | 0.935 µs | 1.76 µs | 3.24 µA | 0.189 V | 0.0308 V | 0.964 mA | 0.000157 µA | PASS PASS PASS PASS |
+| tt (25 °C) | klayout-pex CC | 4.03 V | 4.83 ns | 0.934 µs | 1.82 µs | 3.57 µA | 0.209 V | 0.0126 V | 0.883 mA | 0.000131 µA | PASS PASS PASS PASS |
+| tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 7.87 V | 4.9 ns | 0.547 µs | 2.43 µs | 2.05 µA | 0.178 V | 0.00143 V | 0.242 mA | 8.22e-05 µA | **FAIL** PASS PASS PASS |
+| ss (125 °C) | schematic CDL | 4.62 V | 4.83 ns | 0.951 µs | 1.59 µs | 1.15 µA | 0.145 V | 0.00901 V | 0.454 mA | 0.0144 µA | PASS PASS PASS PASS |
+| ss (125 °C) | Magic R+C | 4.98 V | 4.84 ns | 0.952 µs | 1.67 µs | 2.11 µA | 0.167 V | 0.0334 V | 0.934 mA | 0.0144 µA | PASS PASS PASS PASS |
+| ss (125 °C) | klayout-pex CC | 4.74 V | 4.83 ns | 0.951 µs | 1.76 µs | 2.17 µA | 0.184 V | 0.0177 V | 0.853 mA | 0.0144 µA | PASS PASS PASS PASS |
+| ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 8.82 V | 4.93 ns | 0.585 µs | 2.57 µs | 2.41 µA | 0.149 V | 0.00217 V | 0.249 mA | 0.00816 µA | **FAIL** PASS PASS PASS |
+| ff (-40 °C) | schematic CDL | 3.48 V | 4.82 ns | 0.838 µs | 1.75 µs | 3.2 µA | 0.172 V | 0.00497 V | 0.511 mA | 0.000179 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | Magic R+C | 3.77 V | 4.83 ns | 0.84 µs | 1.76 µs | 4.88 µA | 0.193 V | 0.029 V | 0.981 mA | 0.000185 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | klayout-pex CC | 3.52 V | 4.83 ns | 0.838 µs | 1.77 µs | 5.32 µA | 0.211 V | 0.00956 V | 0.898 mA | 0.000159 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 6.96 V | 4.88 ns | 0.518 µs | 2.35 µs | 2.12 µA | 0.187 V | 0.00103 V | 0.236 mA | 0.000336 µA | **FAIL** PASS PASS PASS |
 
 Kit clamp sg13g2_IOPadIOVdd on the same benches (for comparison, not a Fidrail verdict):
 
-- tt (25 °C), pulse/typical: FAIL: peak rail voltage 7.862 V > v_max 5.3 V
-- tt (25 °C), pulse/slow: FAIL: peak rail voltage 7.856 V > v_max 5.3 V
+- tt (25 °C), pulse/typical: FAIL: peak rail voltage 7.870 V > v_max 5.3 V
+- tt (25 °C), pulse/slow: FAIL: peak rail voltage 7.854 V > v_max 5.3 V
 - tt (25 °C), pulse/fast: FAIL: peak rail voltage 7.852 V > v_max 5.3 V
-- ss (125 °C), pulse/typical: FAIL: peak rail voltage 8.813 V > v_max 5.3 V
-- ss (125 °C), pulse/slow: FAIL: peak rail voltage 8.806 V > v_max 5.3 V
-- ss (125 °C), pulse/fast: FAIL: peak rail voltage 8.808 V > v_max 5.3 V
-- ff (-40 °C), pulse/typical: FAIL: peak rail voltage 6.955 V > v_max 5.3 V
-- ff (-40 °C), pulse/slow: FAIL: peak rail voltage 6.950 V > v_max 5.3 V
-- ff (-40 °C), pulse/fast: FAIL: peak rail voltage 6.941 V > v_max 5.3 V
+- ss (125 °C), pulse/typical: FAIL: peak rail voltage 8.818 V > v_max 5.3 V
+- ss (125 °C), pulse/slow: FAIL: peak rail voltage 8.810 V > v_max 5.3 V
+- ss (125 °C), pulse/fast: FAIL: peak rail voltage 8.798 V > v_max 5.3 V
+- ff (-40 °C), pulse/typical: FAIL: peak rail voltage 6.961 V > v_max 5.3 V
+- ff (-40 °C), pulse/slow: FAIL: peak rail voltage 6.952 V > v_max 5.3 V
+- ff (-40 °C), pulse/fast: FAIL: peak rail voltage 6.946 V > v_max 5.3 V
 
 ## DC leakage
 
@@ -59,33 +68,35 @@ Current into `iovdd` at 3.3 V, other rails at 0 V (check 4). Machine-readable co
 | netlist | tt (25 °C) | ss (125 °C) | ff (-40 °C) |
 |---|---|---|---|
 | schematic CDL | 0.000149 µA | 0.0144 µA | 0.000179 µA |
+| Magic R+C | 0.000157 µA | 0.0144 µA | 0.000185 µA |
+| klayout-pex CC | 0.000131 µA | 0.0144 µA | 0.000159 µA |
 | kit clamp | 8.22e-05 µA | 0.00816 µA | 0.000336 µA |
 
 ## Waveforms
 
-Every netlist at the same corner in one plot (HBM: the typical tester variant). Colours: schematic CDL C0, kit clamp grey.
+Every netlist at the same corner in one plot (HBM: the typical tester variant). Colours: schematic CDL C0, Magic R+C C3, klayout-pex CC C2, kit clamp grey.
 
-**HBM: rail voltage and clamp current** — corner tt (25 °C); netlists: schematic CDL, kit clamp.
+**HBM: rail voltage and clamp current** — corner tt (25 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![HBM: rail voltage and clamp current, tt](plots/hbm_tt.png)
 
-**Power-up ramp and supply-noise step** — corner tt (25 °C); netlists: schematic CDL, kit clamp.
+**Power-up ramp and supply-noise step** — corner tt (25 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![Power-up ramp and supply-noise step, tt](plots/rampnoise_tt.png)
 
-**Turn-off after a fast supply step** — corner tt (25 °C); netlists: schematic CDL, kit clamp.
+**Turn-off after a fast supply step** — corner tt (25 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![Turn-off after a fast supply step, tt](plots/turnoff_tt.png)
 
-**HBM: rail voltage and clamp current** — corner ss (125 °C); netlists: schematic CDL, kit clamp.
+**HBM: rail voltage and clamp current** — corner ss (125 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![HBM: rail voltage and clamp current, ss](plots/hbm_ss.png)
 
-**Power-up ramp and supply-noise step** — corner ss (125 °C); netlists: schematic CDL, kit clamp.
+**Power-up ramp and supply-noise step** — corner ss (125 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![Power-up ramp and supply-noise step, ss](plots/rampnoise_ss.png)
 
-**Turn-off after a fast supply step** — corner ss (125 °C); netlists: schematic CDL, kit clamp.
+**Turn-off after a fast supply step** — corner ss (125 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![Turn-off after a fast supply step, ss](plots/turnoff_ss.png)
 
