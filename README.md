@@ -58,8 +58,15 @@ Magic / klayout-pex extractions with the kit clamp beside ours, then LEF and per
 the simulated leakage) and `make study`. `python3 -m fidrail.flow build|verify|report|views
 [--cells NAME ...]` runs one step.
 
-The tests run the extracted-netlist benches on the rc pair only (CI budget; see
-tests/test_extracted.py); `FIDRAIL_EXTRACTED_CELLS=all make test` runs them on every cell.
+What the tests run, within the CI budget (60 min on 2 cores):
+- every cell: build, the kit DRC alone and in its abutment row (one DRC run for the whole session,
+  `fidrail/verification/drc.py` `run_drc_batch`), LVS, LEF/Liberty/frame checks, the schematic
+  benches at tt and ss, the two electrical faults, a 5-seed Monte Carlo;
+- the layout faults (guard-ring tie, contact, node cut, crossed nets) on the lv cell of each
+  generator; the Metal1 spacing cut on rc_lv;
+- the extracted (Magic R+C) benches on the rc pair at tt and ss, on the nominal HBM tester;
+  `FIDRAIL_EXTRACTED_CELLS=all` runs every cell, `FIDRAIL_EXTRACTED_VARIANTS=typical,slow,fast`
+  every tester (the datasheets of `make` run all of them on every cell).
 
 Other entry points: `make study` (corners and a 200-sample Monte Carlo of every cell of
 `fidrail/cells/registry.py` and the kit's sg13g2_IOPadVdd / IOPadIOVdd on the same benches, into
