@@ -53,27 +53,41 @@ def run_drc_batch(items: dict[str, tuple[Path, str]], run_dir: Path, cores: int 
     """One kit DRC run over several layouts, each placed on its own in one GDS, its markers told
     apart by where they lie. `items`: key -> (GDS, top cell). The deck's fixed cost (~85 s on 2
     cores: some forty rule tables each reading the layout) is then paid once, not per layout.
-    The kit's deck reports a marker in the cell where it is found (hierarchical), so it belongs to
-    the layout owning that cell; a marker on the batch's top cell is placed by its location, and
-    one that lies in no layout's box (between them) is returned under the key ""."""
+
+    The layouts share their cells by name (a cell of the same name is the same cell: the kit's
+    pads, the device cells, a clamp inside its abutment row), so the hierarchical deck checks each
+    cell once; only each layout's top cell is its own. The deck reports a marker in the cell where
+    it finds it, so a marker counts for every layout holding that cell; a marker on the batch's
+    top cell is placed by its location, and one in no layout's box is returned under the key ""."""
+    import tempfile
+
     import klayout.db as db
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     ly = db.Layout()
     ly.dbu = 0.001
-    batch = ly.create_cell("fidrail_drc_batch")
+    opt = db.LoadLayoutOptions()
+    opt.cell_conflict_resolution = db.LoadLayoutOptions.SkipNewCell
     boxes: dict[str, db.DBox] = {}
-    owner: dict[str, str] = {}          # cell name -> item key (each item's cells are its own copies)
+    owners: dict[str, set[str]] = {}      # cell name -> keys of the layouts holding it
+    tops = []
+    with tempfile.TemporaryDirectory(dir=run_dir) as tmp:
+        for i, (key, (gds, top)) in enumerate(items.items()):
+            src = db.Layout()
+            src.read(str(gds))
+            if not src.has_cell(top):
+                raise kit.FidrailError(f"{gds}: no cell '{top}'")
+            name = f"fidrail_batch{i}_{top}"
+            src.rename_cell(src.cell(top).cell_index(), name)
+            src.write(str(Path(tmp) / f"{i}.gds"), db.SaveLayoutOptions())
+            ly.read(str(Path(tmp) / f"{i}.gds"), opt)
+            cell = ly.cell(name)
+            for ci in [cell.cell_index(), *cell.called_cells()]:
+                owners.setdefault(ly.cell_name(ci), set()).add(key)
+            tops.append((key, cell))
+    batch = ly.create_cell("fidrail_drc_batch")
     x = 0.0
-    for key, (gds, top) in items.items():
-        src = db.Layout()
-        src.read(str(gds))
-        if not src.has_cell(top):
-            raise kit.FidrailError(f"{gds}: no cell '{top}'")
-        cell = ly.create_cell(f"b{len(boxes)}_{top}")
-        cell.copy_tree(src.cell(top))
-        for ci in [cell.cell_index(), *cell.called_cells()]:
-            owner[ly.cell_name(ci)] = key
+    for key, cell in tops:
         bb = cell.dbbox()
         t = db.DCplxTrans(1.0, 0, False, x - bb.left, -bb.bottom)
         batch.insert(db.DCellInstArray(cell.cell_index(), t))
@@ -89,14 +103,13 @@ def run_drc_batch(items: dict[str, tuple[Path, str]], run_dir: Path, cores: int 
         for item in rep.each_item():
             rule = rep.category_by_id(item.category_id()).name()
             name = rep.cell_by_id(item.cell_id()).name()
-            key = owner.get(name, owner.get(name.rsplit("$", 1)[0]))   # "$..": a context variant
-            if key is None:
+            keys = owners.get(name) or owners.get(name.rsplit("$", 1)[0])   # "$..": a context variant
+            if not keys:
                 where = _marker_box(item)
-                key = next((k for k, b in boxes.items()
-                            if where is not None and b.enlarged(1.0, 1.0).contains(where.center())), "")
-            counts[key][rule] += 1
-    if sum(sum(c.values()) for c in counts.values()) != whole.markers:
-        raise kit.FidrailError(f"DRC batch: markers told apart do not add up to {whole.markers}")
+                keys = [next((k for k, b in boxes.items()
+                              if where is not None and b.enlarged(1.0, 1.0).contains(where.center())), "")]
+            for k in keys:
+                counts[k][rule] += 1
     return {k: DrcResult(items[k][1] if k else "between layouts", sum(c.values()), dict(c), whole.seconds, whole.report)
             for k, c in counts.items()}
 
