@@ -37,7 +37,7 @@ study:
 	$(PY) -m fidrail.report.comparison
 
 test:
-	$(PY) -m pytest -q -rs tests
+	$(PY) -m pytest -q -rs --durations=40 tests
 
 clean:
 	rm -rf build

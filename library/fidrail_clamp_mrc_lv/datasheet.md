@@ -7,7 +7,7 @@ Power-rail ESD clamp, class **lv** (1.2 V core domain, sg13_lv devices, clamps v
 | area | 14400 µm² = 80 × 180 µm (prBoundary 189/4 of build/cells/fidrail_clamp_mrc_lv/fidrail_clamp_mrc_lv.gds) |
 | stress current | 1.33 A (2 kV HBM / 1.5 kΩ) |
 | corners | tt: mos_tt / res_typ / cap_typ, 25 °C, ss: mos_ss / res_wcs / cap_wcs, 125 °C, ff: mos_ff / res_bcs / cap_bcs, -40 °C |
-| netlists | schematic CDL: `fidrail/cells/schematics/fidrail_clamp_mrc_lv.cdl` |
+| netlists | schematic CDL: `fidrail/cells/schematics/fidrail_clamp_mrc_lv.cdl`; Magic R+C: `build/pex/fidrail_clamp_mrc_lv/magic/fidrail_clamp_mrc_lv.magic_pex.bench_reduced.spice`; klayout-pex CC: `build/pex/fidrail_clamp_mrc_lv/kpex/fidrail_clamp_mrc_lv.kpex_cc.bench.spice` |
 | reference | kit clamp `sg13g2_IOPadVdd` (same benches, same corners) |
 
 > **Not modelled: snapback and self-heating.** The kit's compact models (PSP 103) include avalanche but **no parasitic-bipolar snapback and no self-heating**. Rail voltages above the devices' breakdown are therefore pessimistic for an NMOS that would snap back, and say nothing about second breakdown (It2) or thermal failure: the benches judge the rail voltage against the avalanche-free window only.
@@ -17,6 +17,9 @@ Power-rail ESD clamp, class **lv** (1.2 V core domain, sg13_lv devices, clamps v
 ## Netlists
 
 - **schematic CDL**: `fidrail/cells/schematics/fidrail_clamp_mrc_lv.cdl`, hand-written; no wiring parasitics.
+- **Magic R+C**: `build/pex/fidrail_clamp_mrc_lv/magic/fidrail_clamp_mrc_lv.magic_pex.spice` from the layout (40204 R, 9811 C, 2615 fF total; 128 s). Clamp gate probed at `gate.t5` (124.172 Ω of gate wiring from the inverter output, the farthest of 60 finger gates), RC node at `rc`. Simulated after TICER (tau 0.1ps, degree <= 12): 40202 R / 9610 C / 21339 nodes -> 7410 R / 832 C / 1337 nodes (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced netlist on lv at tt); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.
+- **klayout-pex CC**: `build/pex/fidrail_clamp_mrc_lv/kpex/fidrail_clamp_mrc_lv.kpex_cc.spice` from the layout (0 R, 131 C, 1574 fF total; 90 s). Clamp gate probed at `gate` (one node for all 360 finger gates: no wire resistance), RC node at `rc`.
+  - **kpex mode CC.** klayout-pex RC not obtained: kpex 0.6.12's 2.5D RC mode takes > 20 min per cell here. Measured on the lv cell (744 um layout): as shipped, not done after 20 min; with KLayout's network simplification and without the per-resistor report (fidrail/verification/kpex_driver.py) its netlist came after 23 min, with the rail-stack vias (Via3/Via4/TopVia1/TopVia2) also merged after 20 min. The ~10^5 via cuts of the rails running through the pad cell make thousands of resistor-network nodes, and kpex distributes every capacitance onto them in pure Python (a Voronoi clip per area and node; 6.5 min for its CSV summary, then again for the netlist). The kpex figures are therefore CC: coupling and ground capacitances, no wire resistance.
 
 ## Limits
 
@@ -33,24 +36,30 @@ One row per netlist and corner; HBM figures are the worst over the tester varian
 
 | corner | netlist | V_peak | delay to 50 % | on-time | t_off | ramp I_peak | ramp gate | noise gate | noise I_peak | I_leak | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 1.48 V | 4.82 ns | 0.669 µs | 0.987 µs | 1.3 µA | 0.128 V | 0.00744 V | 1.04 mA | 0.138 µA | PASS PASS PASS PASS |
-| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 7.86 V | 4.89 ns | 0.579 µs | 1.26 µs | 0.711 µA | 0.151 V | 0.0083 V | 0.4 mA | 1.53e-05 µA | **FAIL** PASS PASS PASS |
-| ss (125 °C) | schematic CDL | 1.8 V | 4.82 ns | 0.662 µs | 1.24 µs | 3.46 µA | 0.115 V | 0.00925 V | 1.03 mA | 0.727 µA | PASS PASS PASS PASS |
-| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 8.81 V | 4.89 ns | 0.624 µs | 1.33 µs | 0.696 µA | 0.114 V | 0.0124 V | 0.408 mA | 0.00549 µA | **FAIL** PASS PASS PASS |
-| ff (-40 °C) | schematic CDL | 1.32 V | 4.82 ns | 0.632 µs | 0.912 µs | 1.08 µA | 0.132 V | 0.00688 V | 1.16 mA | 0.14 µA | PASS PASS PASS PASS |
-| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 6.96 V | 4.87 ns | 0.547 µs | 1.26 µs | 0.745 µA | 0.165 V | 0.0057 V | 0.392 mA | 4.06e-07 µA | **FAIL** PASS PASS PASS |
+| tt (25 °C) | schematic CDL | 1.48 V | 4.82 ns | 0.67 µs | 1.37 µs | 1.29 µA | 0.127 V | 0.00744 V | 1.04 mA | 0.138 µA | PASS PASS PASS PASS |
+| tt (25 °C) | Magic R+C | 1.59 V | 4.83 ns | 0.672 µs | 1.48 µs | 1.77 µA | 0.129 V | 0.0648 V | 2.02 mA | 0.138 µA | PASS PASS PASS PASS |
+| tt (25 °C) | klayout-pex CC | 1.48 V | 4.84 ns | 0.67 µs | 1.51 µs | 1.97 µA | 0.138 V | 0.0128 V | 1.81 mA | 0.138 µA | PASS PASS PASS PASS |
+| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 7.87 V | 4.9 ns | 0.58 µs | 1.27 µs | 0.71 µA | 0.151 V | 0.0083 V | 0.4 mA | 1.53e-05 µA | **FAIL** PASS PASS PASS |
+| ss (125 °C) | schematic CDL | 1.79 V | 4.84 ns | 0.663 µs | 1.7 µs | 3.43 µA | 0.115 V | 0.00925 V | 1.03 mA | 0.727 µA | PASS PASS PASS PASS |
+| ss (125 °C) | Magic R+C | 1.91 V | 4.82 ns | 0.665 µs | 1.75 µs | 3.85 µA | 0.114 V | 0.0663 V | 2.05 mA | 0.727 µA | PASS PASS PASS PASS |
+| ss (125 °C) | klayout-pex CC | 1.8 V | 4.84 ns | 0.663 µs | 1.86 µs | 4.33 µA | 0.122 V | 0.0157 V | 1.84 mA | 0.727 µA | PASS PASS PASS PASS |
+| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 8.82 V | 4.93 ns | 0.625 µs | 1.36 µs | 0.695 µA | 0.114 V | 0.0124 V | 0.408 mA | 0.00549 µA | **FAIL** PASS PASS PASS |
+| ff (-40 °C) | schematic CDL | 1.32 V | 4.84 ns | 0.633 µs | 1.42 µs | 1.05 µA | 0.132 V | 0.00688 V | 1.16 mA | 0.14 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | Magic R+C | 1.43 V | 4.85 ns | 0.636 µs | 1.27 µs | 1.68 µA | 0.133 V | 0.065 V | 2.07 mA | 0.14 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | klayout-pex CC | 1.32 V | 4.84 ns | 0.633 µs | 1.43 µs | 1.83 µA | 0.142 V | 0.0118 V | 1.9 mA | 0.14 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 6.96 V | 4.88 ns | 0.547 µs | 1.3 µs | 0.745 µA | 0.165 V | 0.0057 V | 0.392 mA | 4.06e-07 µA | **FAIL** PASS PASS PASS |
 
 Kit clamp sg13g2_IOPadVdd on the same benches (for comparison, not a Fidrail verdict):
 
-- tt (25 °C), pulse/typical: FAIL: peak rail voltage 7.862 V > v_max 2.0 V
-- tt (25 °C), pulse/slow: FAIL: peak rail voltage 7.856 V > v_max 2.0 V
+- tt (25 °C), pulse/typical: FAIL: peak rail voltage 7.870 V > v_max 2.0 V
+- tt (25 °C), pulse/slow: FAIL: peak rail voltage 7.854 V > v_max 2.0 V
 - tt (25 °C), pulse/fast: FAIL: peak rail voltage 7.852 V > v_max 2.0 V
-- ss (125 °C), pulse/typical: FAIL: peak rail voltage 8.813 V > v_max 2.0 V
-- ss (125 °C), pulse/slow: FAIL: peak rail voltage 8.806 V > v_max 2.0 V
-- ss (125 °C), pulse/fast: FAIL: peak rail voltage 8.808 V > v_max 2.0 V
-- ff (-40 °C), pulse/typical: FAIL: peak rail voltage 6.955 V > v_max 2.0 V
-- ff (-40 °C), pulse/slow: FAIL: peak rail voltage 6.950 V > v_max 2.0 V
-- ff (-40 °C), pulse/fast: FAIL: peak rail voltage 6.941 V > v_max 2.0 V
+- ss (125 °C), pulse/typical: FAIL: peak rail voltage 8.818 V > v_max 2.0 V
+- ss (125 °C), pulse/slow: FAIL: peak rail voltage 8.810 V > v_max 2.0 V
+- ss (125 °C), pulse/fast: FAIL: peak rail voltage 8.798 V > v_max 2.0 V
+- ff (-40 °C), pulse/typical: FAIL: peak rail voltage 6.961 V > v_max 2.0 V
+- ff (-40 °C), pulse/slow: FAIL: peak rail voltage 6.952 V > v_max 2.0 V
+- ff (-40 °C), pulse/fast: FAIL: peak rail voltage 6.946 V > v_max 2.0 V
 
 ## DC leakage
 
@@ -59,33 +68,35 @@ Current into `vdd` at 1.2 V, other rails at 0 V (check 4). Machine-readable copy
 | netlist | tt (25 °C) | ss (125 °C) | ff (-40 °C) |
 |---|---|---|---|
 | schematic CDL | 0.138 µA | 0.727 µA | 0.14 µA |
+| Magic R+C | 0.138 µA | 0.727 µA | 0.14 µA |
+| klayout-pex CC | 0.138 µA | 0.727 µA | 0.14 µA |
 | kit clamp | 1.53e-05 µA | 0.00549 µA | 4.06e-07 µA |
 
 ## Waveforms
 
-Every netlist at the same corner in one plot (HBM: the typical tester variant). Colours: schematic CDL C0, kit clamp grey.
+Every netlist at the same corner in one plot (HBM: the typical tester variant). Colours: schematic CDL C0, Magic R+C C3, klayout-pex CC C2, kit clamp grey.
 
-**HBM: rail voltage and clamp current** — corner tt (25 °C); netlists: schematic CDL, kit clamp.
+**HBM: rail voltage and clamp current** — corner tt (25 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![HBM: rail voltage and clamp current, tt](plots/hbm_tt.png)
 
-**Power-up ramp and supply-noise step** — corner tt (25 °C); netlists: schematic CDL, kit clamp.
+**Power-up ramp and supply-noise step** — corner tt (25 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![Power-up ramp and supply-noise step, tt](plots/rampnoise_tt.png)
 
-**Turn-off after a fast supply step** — corner tt (25 °C); netlists: schematic CDL, kit clamp.
+**Turn-off after a fast supply step** — corner tt (25 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![Turn-off after a fast supply step, tt](plots/turnoff_tt.png)
 
-**HBM: rail voltage and clamp current** — corner ss (125 °C); netlists: schematic CDL, kit clamp.
+**HBM: rail voltage and clamp current** — corner ss (125 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![HBM: rail voltage and clamp current, ss](plots/hbm_ss.png)
 
-**Power-up ramp and supply-noise step** — corner ss (125 °C); netlists: schematic CDL, kit clamp.
+**Power-up ramp and supply-noise step** — corner ss (125 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![Power-up ramp and supply-noise step, ss](plots/rampnoise_ss.png)
 
-**Turn-off after a fast supply step** — corner ss (125 °C); netlists: schematic CDL, kit clamp.
+**Turn-off after a fast supply step** — corner ss (125 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![Turn-off after a fast supply step, ss](plots/turnoff_ss.png)
 

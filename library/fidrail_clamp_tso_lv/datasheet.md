@@ -7,8 +7,8 @@ Power-rail ESD clamp, class **lv** (1.2 V core domain, sg13_lv devices, clamps v
 | area | 19800 µm² = 110 × 180 µm (prBoundary 189/4 of build/cells/fidrail_clamp_tso_lv/fidrail_clamp_tso_lv.gds) |
 | stress current | 1.33 A (2 kV HBM / 1.5 kΩ) |
 | corners | tt: mos_tt / res_typ / cap_typ, 25 °C, ss: mos_ss / res_wcs / cap_wcs, 125 °C, ff: mos_ff / res_bcs / cap_bcs, -40 °C |
-| netlists | schematic CDL: `fidrail/cells/schematics/fidrail_clamp_tso_lv.cdl` |
-| reference | kit clamp `sg13g2_IOPadVdd` (not simulated) |
+| netlists | schematic CDL: `fidrail/cells/schematics/fidrail_clamp_tso_lv.cdl`; Magic R+C: `build/pex/fidrail_clamp_tso_lv/magic/fidrail_clamp_tso_lv.magic_pex.bench_reduced.spice`; klayout-pex CC: `build/pex/fidrail_clamp_tso_lv/kpex/fidrail_clamp_tso_lv.kpex_cc.bench.spice` |
+| reference | kit clamp `sg13g2_IOPadVdd` (same benches, same corners) |
 
 > **Not modelled: snapback and self-heating.** The kit's compact models (PSP 103) include avalanche but **no parasitic-bipolar snapback and no self-heating**. Rail voltages above the devices' breakdown are therefore pessimistic for an NMOS that would snap back, and say nothing about second breakdown (It2) or thermal failure: the benches judge the rail voltage against the avalanche-free window only.
 
@@ -17,6 +17,9 @@ Power-rail ESD clamp, class **lv** (1.2 V core domain, sg13_lv devices, clamps v
 ## Netlists
 
 - **schematic CDL**: `fidrail/cells/schematics/fidrail_clamp_tso_lv.cdl`, hand-written; no wiring parasitics.
+- **Magic R+C**: `build/pex/fidrail_clamp_tso_lv/magic/fidrail_clamp_tso_lv.magic_pex.spice` from the layout (40340 R, 10523 C, 3369 fF total; 260 s). Clamp gate probed at `gate.t14` (126.595 Ω of gate wiring from the inverter output, the farthest of 60 finger gates), RC node at `rc`. Simulated after TICER (tau 0.1ps, degree <= 12): 40338 R / 10321 C / 21723 nodes -> 7859 R / 858 C / 1460 nodes (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced netlist on lv at tt); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.
+- **klayout-pex CC**: `build/pex/fidrail_clamp_tso_lv/kpex/fidrail_clamp_tso_lv.kpex_cc.spice` from the layout (0 R, 214 C, 2000 fF total; 95 s). Clamp gate probed at `gate` (one node for all 360 finger gates: no wire resistance), RC node at `rc`.
+  - **kpex mode CC.** klayout-pex RC not obtained: kpex 0.6.12's 2.5D RC mode takes > 20 min per cell here. Measured on the lv cell (744 um layout): as shipped, not done after 20 min; with KLayout's network simplification and without the per-resistor report (fidrail/verification/kpex_driver.py) its netlist came after 23 min, with the rail-stack vias (Via3/Via4/TopVia1/TopVia2) also merged after 20 min. The ~10^5 via cuts of the rails running through the pad cell make thousands of resistor-network nodes, and kpex distributes every capacitance onto them in pure Python (a Voronoi clip per area and node; 6.5 min for its CSV summary, then again for the netlist). The kpex figures are therefore CC: coupling and ground capacitances, no wire resistance.
 
 ## Limits
 
@@ -33,9 +36,35 @@ One row per netlist and corner; HBM figures are the worst over the tester varian
 
 | corner | netlist | V_peak | delay to 50 % | on-time | t_off | ramp I_peak | ramp gate | noise gate | noise I_peak | I_leak | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 1.48 V | 4.82 ns | 0.669 µs | 3.25 µs | 1.57 µA | 0.134 V | 0.00765 V | 0.562 mA | 0.142 µA | PASS PASS PASS PASS |
-| ss (125 °C) | schematic CDL | 1.8 V | 4.82 ns | 0.662 µs | 4.24 µs | 3.66 µA | 0.116 V | 0.00947 V | 0.553 mA | 0.687 µA | PASS PASS PASS PASS |
-| ff (-40 °C) | schematic CDL | 1.32 V | 4.81 ns | 0.632 µs | 2.73 µs | 1.47 µA | 0.143 V | 0.00707 V | 0.581 mA | 0.154 µA | PASS PASS PASS PASS |
+| tt (25 °C) | schematic CDL | 1.48 V | 4.82 ns | 0.67 µs | 3.68 µs | 1.54 µA | 0.134 V | 0.00765 V | 0.562 mA | 0.142 µA | PASS PASS PASS PASS |
+| tt (25 °C) | Magic R+C | 1.63 V | 4.81 ns | 0.673 µs | 3.96 µs | 2.87 µA | 0.153 V | 0.0557 V | 1.76 mA | 0.142 µA | PASS PASS PASS PASS |
+| tt (25 °C) | klayout-pex CC | 1.48 V | 4.81 ns | 0.67 µs | 3.91 µs | 8.9 µA | 0.197 V | 0.0132 V | 1.45 mA | 0.142 µA | PASS PASS PASS PASS |
+| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 7.87 V | 4.9 ns | 0.58 µs | 1.27 µs | 0.71 µA | 0.151 V | 0.0083 V | 0.4 mA | 1.53e-05 µA | **FAIL** PASS PASS PASS |
+| ss (125 °C) | schematic CDL | 1.8 V | 4.82 ns | 0.663 µs | 4.82 µs | 3.61 µA | 0.116 V | 0.00947 V | 0.553 mA | 0.687 µA | PASS PASS PASS PASS |
+| ss (125 °C) | Magic R+C | 1.95 V | 4.81 ns | 0.666 µs | 5.27 µs | 11.1 µA | 0.158 V | 0.0574 V | 1.77 mA | 0.687 µA | PASS PASS **FAIL** PASS |
+| ss (125 °C) | klayout-pex CC | 1.8 V | 4.81 ns | 0.663 µs | 5.07 µs | 23.5 µA | 0.19 V | 0.0161 V | 1.46 mA | 0.687 µA | PASS PASS **FAIL** PASS |
+| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 8.82 V | 4.93 ns | 0.625 µs | 1.36 µs | 0.695 µA | 0.114 V | 0.0124 V | 0.408 mA | 0.00549 µA | **FAIL** PASS PASS PASS |
+| ff (-40 °C) | schematic CDL | 1.32 V | 4.81 ns | 0.633 µs | 3.22 µs | 1.47 µA | 0.142 V | 0.00707 V | 0.581 mA | 0.154 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | Magic R+C | 1.47 V | 4.81 ns | 0.637 µs | 3.48 µs | 2.32 µA | 0.146 V | 0.0555 V | 1.76 mA | 0.154 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | klayout-pex CC | 1.32 V | 4.82 ns | 0.633 µs | 3.36 µs | 6.23 µA | 0.19 V | 0.0122 V | 1.45 mA | 0.153 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 6.96 V | 4.88 ns | 0.547 µs | 1.3 µs | 0.745 µA | 0.165 V | 0.0057 V | 0.392 mA | 4.06e-07 µA | **FAIL** PASS PASS PASS |
+
+Failing runs (ours):
+
+- Magic R+C, ss (125 °C), staysoff: FAIL: ramp current 11.08 uA > 10 uA
+- klayout-pex CC, ss (125 °C), staysoff: FAIL: ramp current 23.50 uA > 10 uA
+
+Kit clamp sg13g2_IOPadVdd on the same benches (for comparison, not a Fidrail verdict):
+
+- tt (25 °C), pulse/typical: FAIL: peak rail voltage 7.870 V > v_max 2.0 V
+- tt (25 °C), pulse/slow: FAIL: peak rail voltage 7.854 V > v_max 2.0 V
+- tt (25 °C), pulse/fast: FAIL: peak rail voltage 7.852 V > v_max 2.0 V
+- ss (125 °C), pulse/typical: FAIL: peak rail voltage 8.818 V > v_max 2.0 V
+- ss (125 °C), pulse/slow: FAIL: peak rail voltage 8.810 V > v_max 2.0 V
+- ss (125 °C), pulse/fast: FAIL: peak rail voltage 8.798 V > v_max 2.0 V
+- ff (-40 °C), pulse/typical: FAIL: peak rail voltage 6.961 V > v_max 2.0 V
+- ff (-40 °C), pulse/slow: FAIL: peak rail voltage 6.952 V > v_max 2.0 V
+- ff (-40 °C), pulse/fast: FAIL: peak rail voltage 6.946 V > v_max 2.0 V
 
 ## DC leakage
 
@@ -44,32 +73,35 @@ Current into `vdd` at 1.2 V, other rails at 0 V (check 4). Machine-readable copy
 | netlist | tt (25 °C) | ss (125 °C) | ff (-40 °C) |
 |---|---|---|---|
 | schematic CDL | 0.142 µA | 0.687 µA | 0.154 µA |
+| Magic R+C | 0.142 µA | 0.687 µA | 0.154 µA |
+| klayout-pex CC | 0.142 µA | 0.687 µA | 0.153 µA |
+| kit clamp | 1.53e-05 µA | 0.00549 µA | 4.06e-07 µA |
 
 ## Waveforms
 
-Every netlist at the same corner in one plot (HBM: the typical tester variant). Colours: schematic CDL C0.
+Every netlist at the same corner in one plot (HBM: the typical tester variant). Colours: schematic CDL C0, Magic R+C C3, klayout-pex CC C2, kit clamp grey.
 
-**HBM: rail voltage and clamp current** — corner tt (25 °C); netlists: schematic CDL.
+**HBM: rail voltage and clamp current** — corner tt (25 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![HBM: rail voltage and clamp current, tt](plots/hbm_tt.png)
 
-**Power-up ramp and supply-noise step** — corner tt (25 °C); netlists: schematic CDL.
+**Power-up ramp and supply-noise step** — corner tt (25 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![Power-up ramp and supply-noise step, tt](plots/rampnoise_tt.png)
 
-**Turn-off after a fast supply step** — corner tt (25 °C); netlists: schematic CDL.
+**Turn-off after a fast supply step** — corner tt (25 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![Turn-off after a fast supply step, tt](plots/turnoff_tt.png)
 
-**HBM: rail voltage and clamp current** — corner ss (125 °C); netlists: schematic CDL.
+**HBM: rail voltage and clamp current** — corner ss (125 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![HBM: rail voltage and clamp current, ss](plots/hbm_ss.png)
 
-**Power-up ramp and supply-noise step** — corner ss (125 °C); netlists: schematic CDL.
+**Power-up ramp and supply-noise step** — corner ss (125 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![Power-up ramp and supply-noise step, ss](plots/rampnoise_ss.png)
 
-**Turn-off after a fast supply step** — corner ss (125 °C); netlists: schematic CDL.
+**Turn-off after a fast supply step** — corner ss (125 °C); netlists: schematic CDL, Magic R+C, klayout-pex CC, kit clamp.
 
 ![Turn-off after a fast supply step, ss](plots/turnoff_ss.png)
 
