@@ -31,6 +31,10 @@ _CELLS = os.environ.get("FIDRAIL_EXTRACTED_CELLS", "fidrail_clamp_rc_lv,fidrail_
 # < 2 mV (datasheet runs, all variants) and each costs another transient of the extracted netlist.
 # FIDRAIL_EXTRACTED_VARIANTS=typical,slow,fast runs all three.
 VARIANTS = [v for v in os.environ.get("FIDRAIL_EXTRACTED_VARIANTS", "typical").split(",") if v]
+# The transient checks run at tt; ss gets the DC leakage (the Liberty gate below). The ss transients
+# of the extracted netlists are in every datasheet (`make`); FIDRAIL_EXTRACTED_FULL_CORNERS=tt,ss
+# runs them here too.
+FULL_CORNERS = [c for c in os.environ.get("FIDRAIL_EXTRACTED_FULL_CORNERS", "tt").split(",") if c]
 V_TOL = 0.005      # V: numerical noise of two different netlists of the same circuit
 
 # (cell, corner, check) -> why the extracted verdict differs from the schematic one (measured).
@@ -47,9 +51,14 @@ def runs(built_cell):
     vclass, top, gds = built_cell
     if _CELLS != "all" and top not in _CELLS.split(","):
         pytest.skip(f"{top}: extracted benches outside the CI budget (FIDRAIL_EXTRACTED_CELLS=all runs them)")
-    exs, by_kind = extracted.run(top, ["magic"], CORNERS, gds=gds, quiet=True, variants=VARIANTS)
-    sch = runner.run(top, cells.SCHEMATICS / f"{top}.cdl", "schematic", CORNERS, quiet=True, variants=VARIANTS)
-    return top, exs["magic"], by_kind["magic"], sch
+    ext, sch = [], []
+    for corner in CORNERS:     # the extraction is made once (cached by the layout's digest)
+        checks = list(benches.CHECKS) if corner in FULL_CORNERS else ["leakage"]
+        exs, by_kind = extracted.run(top, ["magic"], [corner], checks, gds=gds, quiet=True, variants=VARIANTS)
+        ext += by_kind["magic"]
+        sch += runner.run(top, cells.SCHEMATICS / f"{top}.cdl", "schematic", [corner], checks=checks,
+                          quiet=True, variants=VARIANTS)
+    return top, exs["magic"], ext, sch
 
 
 def _explain(results) -> str:
@@ -74,6 +83,8 @@ def test_extracted_verdict_matches_schematic(runs, corner, check, request):
     top, ex, ext, sch = runs
     if (top, corner, check) in KNOWN_DIFFERENCES:
         request.applymarker(pytest.mark.xfail(strict=True, reason=KNOWN_DIFFERENCES[(top, corner, check)]))
+    if corner not in FULL_CORNERS and check != "leakage":
+        pytest.skip(f"{corner} {check}: transient at {corner} outside the CI budget (datasheets run it)")
     v_ext = benches.check_verdicts(ext)[(corner, check)]
     v_sch = benches.check_verdicts(sch)[(corner, check)]
     rs = [r for r in ext + sch if r.corner == corner and r.check == check]
@@ -83,6 +94,8 @@ def test_extracted_verdict_matches_schematic(runs, corner, check, request):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_extracted_peak_not_below_schematic(runs, corner):
+    if corner not in FULL_CORNERS:
+        pytest.skip(f"no HBM pulse at {corner} in this run (FIDRAIL_EXTRACTED_FULL_CORNERS)")
     top, ex, ext, sch = runs
     peaks = {}
     for r in ext + sch:

@@ -1,10 +1,10 @@
 """The comparative study: mismatch really on, reproducible draws, the ramp-limit bisection, the report.
 
-CI runs a reduced Monte Carlo: CI_SAMPLES seeds per registered cell (schematic netlists; the kit
+CI runs a reduced Monte Carlo: CI_SAMPLES seeds on CI_CELLS (schematic netlists; the kit
 clamps are covered by the device-level mismatch test, their full Monte Carlo is `make study`).
-The reduced run proves that every cell's decks carry mismatch and that every sample is judged; the
-statistics themselves come from `make study` (200 seeds), so 5 seeds suffice here (CI time: 8 cells
-on 2 cores).
+The reduced run proves that the Monte Carlo decks carry mismatch and that every sample is judged; the
+statistics themselves come from `make study` (200 seeds, every cell), so 5 seeds of one cell per
+class suffice here (CI time on 2 cores).
 """
 from __future__ import annotations
 
@@ -146,9 +146,15 @@ def test_ramp_bisection_known_answer(build):
     assert not f["below_bracket"] and not f["above_bracket"]
 
 
-@pytest.mark.parametrize("cell", list(registry.CELLS))
+# One cell per class: the Monte Carlo decks of every cell come from the same bench code (mismatch
+# switched on per device card); `make study` runs every cell with 200 seeds (CI time: 2 cores).
+CI_CELLS = ["fidrail_clamp_rc_lv", "fidrail_clamp_rc_hv"]
+
+
+@pytest.mark.parametrize("cell", CI_CELLS)
 def test_ci_monte_carlo(build, cell):
-    """The reduced CI Monte Carlo of every registered cell: every sample judged, spread > 0."""
+    """The reduced CI Monte Carlo of one cell per class: every sample judged, spread > 0."""
+    assert cell in registry.CELLS, f"{cell} is not a registered cell"
     spec = studycells.load(cell, "schematic").spec
     jobs = benches.prepare(spec, ["tt"], ["ramplimit", "pulse"], variants=[montecarlo.VARIANT])
     ramp, pulse = sorted(benches.run_all(jobs, workers=2), key=lambda r: r.check != "ramplimit")

@@ -157,13 +157,24 @@ def _finish(raw: Path, dst: Path, top: str, tool: str, notes: list[str], need_r:
     lines = _logical_lines(raw.read_text())
     s, e = _find_top(lines, top)
     ports = lines[s].split()[2:]
+    body = lines[s + 1:e]
+    # kpex numbers the pieces of a rail drawn in pieces in whichever order its threads meet them: a
+    # run may name every port piece iovdd$1 and no port iovdd. The first such piece is then the rail.
+    named = {p.lower() for p in ports}
+    first_piece = {}
+    for p in sorted(ports):
+        m = re.fullmatch(r"\\?(iovdd|iovss|vdd|vss)\\?\$\d+", p, re.I)
+        if m and m.group(1).lower() not in named and m.group(1).lower() not in first_piece.values():
+            first_piece[p] = m.group(1).lower()
+    if first_piece:
+        body, _ = _join_nodes(body, first_piece)
+        ports = [first_piece.get(p, p) for p in ports]
     by_lower = {p.lower(): p for p in ports}
     missing = [r for r in RAILS if r not in by_lower]
     if missing:
         raise FidrailError(f"{tool}: rail(s) {' '.join(missing)} not among the extracted ports "
                            f"({' '.join(ports) or 'none'}): label each rail (Metal1 8/25 or Metal3 pin/text) "
                            f"and keep the rails apart")
-    body = lines[s + 1:e]
     # A rail drawn as pieces that the cell itself does not connect (e.g. the same rail on two
     # metals, stitched only in the pad ring) comes out of KLayout as iovdd, iovdd$1, …; Magic
     # joins same-named labels by name. Join them here too, so both extractors agree.
