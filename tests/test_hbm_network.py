@@ -14,13 +14,7 @@ def figures(tmp_path_factory) -> dict:
     return {v: network.simulate_short(v, NET, tmp_path_factory.mktemp(v)) for v in NET["variants"]}
 
 
-# The thesis's slow and fast variants sit just outside JS-001 (slow rise 10.37 ns > 10 ns, fast
-# decay 128.5 ns < 130 ns): recorded as strict expected failures until the network is settled.
-OUTSIDE_JS001 = {"slow": "rise 10.37 ns > 10 ns", "fast": "decay 128.5 ns < 130 ns"}
-
-
-@pytest.mark.parametrize("variant", [pytest.param(v, marks=pytest.mark.xfail(strict=True, reason=OUTSIDE_JS001[v]))
-                                     if v in OUTSIDE_JS001 else v for v in NET["variants"]])
+@pytest.mark.parametrize("variant", list(NET["variants"]))
 def test_short_circuit_within_js001(figures, variant):
     bad = network.js001_violations(figures[variant], NET)
     assert not bad, f"HBM variant {variant} into a short leaves the JS-001 limits: {'; '.join(bad)}"

@@ -146,6 +146,17 @@ def test_ramp_bisection_known_answer(build):
     assert not f["below_bracket"] and not f["above_bracket"]
 
 
+def test_noise_bisection_known_answer(build):
+    """A capacitive divider 0.8 from the rail to the gate: the gate reaches v_th (0.5 V) for steps from
+    1.2 V to 1.825 V and above; the bisection (8 steps over 1.2 .. 2.0 V) must bracket that level."""
+    spec = simcells.spec("fidrail_noisetest_lv", CASES / "fidrail_noisetest_lv.cdl", "case")
+    (r,) = benches.run_all(benches.prepare(spec, ["tt"], ["noiselimit"]), workers=1)
+    assert r.verdict == "PASS", r.reasons
+    f = r.figures
+    assert not f["never_fired"] and f["v_safe"] <= 1.825 <= f["v_fire"], f
+    assert f["v_fire"] - f["v_safe"] <= 0.8 / 2 ** benches.NOISE_STEPS * 1.001, f
+
+
 # One cell per class: the Monte Carlo decks of every cell come from the same bench code (mismatch
 # switched on per device card); `make study` runs every cell with 200 seeds (CI time: 2 cores).
 CI_CELLS = ["fidrail_clamp_rc_lv", "fidrail_clamp_rc_hv"]

@@ -3,7 +3,7 @@
   python3 -m fidrail.report [--cells NAME,...] [--corners tt,ss,ff] [--kinds magic,kpex] [--rerun]
 
 Per cell: the area from the GDS prBoundary (189/4) of build/cells/<cell>/<cell>.gds (built when
-missing); the four checks on the schematic CDL, on the Magic R+C and klayout-pex extractions
+missing); the four checks and the two figure benches (ramp limit, noise limit) on the schematic CDL, on the Magic R+C and klayout-pex extractions
 (fidrail.simulation.extracted, cached by layout digest) and on the kit's clamp of the class, at
 every corner asked for. Bench results are reused when they were made from the same decks and
 netlists (build/sim/<cell>/<netlist>/results.key), so a second run only writes the sheets;
@@ -19,10 +19,12 @@ from pathlib import Path
 
 from fidrail import kit
 from fidrail.report import datasheet
-from fidrail.simulation import extracted
+from fidrail.simulation import benches, extracted
 from fidrail.simulation import run as runner
 
 LIBRARY = kit.REPO / "library"
+# the four pass/fail checks, then the figures a datasheet states beside them (ramp and noise limits)
+SHEET_CHECKS = list(benches.CHECKS + benches.STUDY_CHECKS)
 
 
 def log(msg: str) -> None:
@@ -45,12 +47,7 @@ def pr_boundary(gds: Path, top: str) -> dict:
     if box.empty():
         raise kit.FidrailError(f"{gds}: cell {top} has no prBoundary (189/4)")
     return {"w": round(box.width(), 4), "h": round(box.height(), 4),
-            "source": f"prBoundary 189/4 of {benches_display(gds)}"}
-
-
-def benches_display(p: Path) -> str:
-    from fidrail.simulation import benches
-    return benches.display_path(p)
+            "source": f"prBoundary 189/4 of {benches.display_path(gds)}"}
 
 
 def sheet(cell: str, corners: list[str], kinds: list[str], reuse: bool, out_root: Path,
@@ -60,8 +57,8 @@ def sheet(cell: str, corners: list[str], kinds: list[str], reuse: bool, out_root
     log(f"{cell}: area {area['w']:g} x {area['h']:g} um")
     runs: dict = {}
     log(f"{cell}: schematic benches ({','.join(corners)})")
-    runs["schematic"] = runner.run(cell, cdl, "schematic", corners, quiet=True, reuse=reuse)
-    exs, by_kind = extracted.run(cell, kinds, corners, quiet=False, reuse=reuse, kpex_mode=kpex_mode)
+    runs["schematic"] = runner.run(cell, cdl, "schematic", corners, checks=SHEET_CHECKS, quiet=True, reuse=reuse)
+    exs, by_kind = extracted.run(cell, kinds, corners, SHEET_CHECKS, quiet=False, reuse=reuse, kpex_mode=kpex_mode)
     extractions = {}
     for k in kinds:
         runs[exs[k].sim_kind] = by_kind[k]
@@ -69,9 +66,9 @@ def sheet(cell: str, corners: list[str], kinds: list[str], reuse: bool, out_root
     ref = datasheet.KIT_REF_OF_CLASS.get(vclass)
     if ref:
         log(f"{cell}: kit clamp {ref} benches")
-        runs["kit"] = runner.run(ref, None, "kit", corners, quiet=True, reuse=reuse)
+        runs["kit"] = runner.run(ref, None, "kit", corners, checks=SHEET_CHECKS, quiet=True, reuse=reuse)
     path = datasheet.write_library(cell, vclass, runs, out_root / cell, area, extractions, corners, ref)
-    log(f"{cell}: wrote {benches_display(path)}, {benches_display(path.with_name('leakage.json'))}")
+    log(f"{cell}: wrote {benches.display_path(path)}, {benches.display_path(path.with_name('leakage.json'))}")
     return path
 
 
@@ -90,7 +87,6 @@ def main(argv: list[str] | None = None) -> int:
         for n in names:
             registry.cell(n)
         corners = [c for c in args.corners.split(",") if c]
-        from fidrail.simulation import benches
         for c in corners:
             if c not in benches.CORNERS:
                 raise kit.FidrailError(f"unknown corner '{c}' (have: {', '.join(benches.CORNERS)})")

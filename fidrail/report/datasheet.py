@@ -61,14 +61,97 @@ def _verdict(rs: list[Result]) -> str:
 
 def _row_figures(rs_all: list[Result], corner: str) -> dict:
     p, t, s, lk = (_by(rs_all, corner, c) for c in benches.CHECKS)
+    rl, nl = (_by(rs_all, corner, c) for c in benches.STUDY_CHECKS)
     return {
         "v_peak": _worst(p, "v_peak"), "t_resp": _worst(p, "t_response"),
         "on_time": _worst(p, "on_time", min), "t_off": _worst(t, "t_off"),
         "i_ramp": _worst(s, "i_ramp_peak"), "g_ramp": _worst(s, "gate_ramp_peak"),
         "g_noise": _worst(s, "gate_noise_peak"), "i_noise": _worst(s, "i_noise_peak"),
         "i_leak": _worst(lk, "i_leak"),
+        "ramp": ramp_text(rl[0]) if rl else "not run", "noise": noise_text(nl[0]) if nl else "not run",
         "verdicts": [_verdict(x) for x in (p, t, s, lk)],
     }
+
+
+def ramp_text(r: Result) -> str:
+    """The fastest power-up rise (0 -> vdd_nom) that does not fire the clamp (ramplimit bench)."""
+    f = r.figures
+    if r.verdict != "PASS" or f.get("t_safe") is None:
+        return "n/a"
+    if f.get("below_bracket"):
+        return f"≤ {_f(f['t_fire'], 1e6, unit='µs')} (never fired)"
+    if f.get("above_bracket"):
+        return f"> {_f(f['t_safe'], 1e6, unit='µs')} (fired at every rise)"
+    return _f(f["t_safe"], 1e6, unit="µs")
+
+
+def noise_text(r: Result) -> str:
+    """The highest supply step (from the settled vdd_nom, the class's noise edge) that leaves the clamp
+    gate below v_th (noiselimit bench)."""
+    f = r.figures
+    if r.verdict != "PASS" or f.get("v_safe") is None:
+        return "n/a"
+    if f.get("never_fired"):
+        return f"≥ {_f(f['v_max'], unit='V')} (v_max)"
+    return _f(f["v_safe"], unit="V")
+
+
+# The headline figures (the mission's datasheet list): label, definition, check, figure key, worst end,
+# and how the value is written (result, value, class).
+GLANCE = (
+    ("standby leakage", "DC current into the rail at vdd_nom (check 4)", "leakage", "i_leak", max,
+     lambda r, v, k: _f(v, 1e6, unit="µA")),
+    ("peak rail voltage at the stress current", "HBM pulse, every tester variant (check 1)", "pulse", "v_peak", max,
+     lambda r, v, k: _f(v, unit="V") + f" at {k['i_stress']} A"),
+    ("response delay", "relay close -> cell current > 50 % of the stress current", "pulse", "t_response", max,
+     lambda r, v, k: _f(v, 1e9, unit="ns")),
+    ("on-time", "clamp gate above v_th after the HBM pulse", "pulse", "on_time", min,
+     lambda r, v, k: _f(v, 1e6, unit="µs")),
+    ("fastest power-up ramp that does not fire", "rise time 0 -> vdd_nom; slower ramps are safe (bisection)",
+     "ramplimit", "t_safe", max, lambda r, v, k: ramp_text(r)),
+    ("supply-noise step withstood", "highest level of a step from vdd_nom with the class's edge, gate < v_th "
+     "(bisection up to v_max)", "noiselimit", "v_safe", min, lambda r, v, k: noise_text(r)),
+)
+
+
+def _glance_value(runs: dict[str, list[Result]], kinds: list[str], corners: list[str], check: str, key: str,
+                  fn) -> tuple[Result, float] | None:
+    """The worst run of `check` over these netlists and corners, by figure `key`."""
+    cand = [(r, r.figures[key]) for k in kinds for r in runs.get(k) or []
+            if r.check == check and r.corner in corners and r.figures.get(key) is not None]
+    return fn(cand, key=lambda rv: rv[1]) if cand else None
+
+
+def glance(runs: dict[str, list[Result]], ours: list[str], corners: list[str], klass: dict,
+           area: dict, ref_cell: str | None, ref_area: tuple[float, float] | None) -> list[str]:
+    """The datasheet's first table: each headline figure at its worst over our netlists and the sign-off
+    corners, with the netlist and corner it comes from, the kit clamp beside it."""
+    sign_off = [c for c in corners if c in ("tt", "ss")] or corners
+    kit_rs = runs.get("kit") or []
+    head = "| figure | definition | this cell (worst) | from |" + (f" kit {ref_cell} | from |" if kit_rs else "")
+    md = [head, "|---|---|---|---|" + ("---|---|" if kit_rs else "")]
+    kit_area = f" {ref_area[0] * ref_area[1]:.6g} µm² | kit LEF |" if ref_area else " n/a | |"
+    md.append(f"| area | placement boundary | {area['w'] * area['h']:.6g} µm² ({area['w']:g} × {area['h']:g} µm) "
+              f"| layout |" + (kit_area if kit_rs else ""))
+    rows = []
+    for label, what, check, key, fn, fmt in GLANCE:
+        split = [[c] for c in sign_off] if check == "leakage" else [sign_off]
+        for cs in split:
+            name = label + (f", {cs[0]} ({benches.CORNERS[cs[0]]['temp']} °C)" if check == "leakage" else "")
+            cells_ = []
+            for kinds in (ours, ["kit"] if kit_rs else []):
+                if not kinds:
+                    continue
+                w = _glance_value(runs, kinds, cs, check, key, fn)
+                if w is None:
+                    cells_ += ["not run", ""]
+                    continue
+                r, v = w
+                src = f"{_label(r.kind) if kinds is ours else 'kit netlist'}, {r.corner}" + (
+                    f", {r.variant} tester" if r.variant else "")
+                cells_ += [fmt(r, v, klass), src]
+            rows.append(f"| {name} | {what} | " + " | ".join(cells_) + " |")
+    return md + rows + [""]
 
 
 # =========================================================================== library datasheet
@@ -205,6 +288,13 @@ def plot_turnoff_overlay(runs: dict[str, list[Result]], corner: str, klass: dict
     return _save(fig, out / f"turnoff_{corner}.png")
 
 
+def _kit_size(ref_cell: str | None) -> tuple[float, float] | None:
+    """Width and height (um) of the kit clamp's macro in the kit's sg13g2_io LEF."""
+    from fidrail.frame.lef_reader import read_lef
+    m = read_lef(kit.io_lef()).macros.get(ref_cell) if ref_cell else None
+    return tuple(m.size) if m is not None else None
+
+
 def _pdk_relative(path: str) -> str:
     """$PDK_ROOT/... for kit files (the record names them, it does not copy them)."""
     import os
@@ -270,6 +360,11 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
            f"| reference | kit clamp `{ref_cell}` ({'same benches, same corners' if kit_rs else 'not simulated'}) |",
            ""]
     md += ["> **Not modelled: snapback and self-heating.** " + NOT_MODELLED, ""]
+    md += ["## At a glance", "",
+           "Each figure at its worst over this cell's netlists (" + ", ".join(_label(k) for k in ours)
+           + ") and the sign-off corners (tt 25 °C, ss 125 °C); *from* names the netlist and corner. "
+           "Every run is in the Results table below.", ""]
+    md += glance(runs, ours, corners, klass, area, ref_cell, _kit_size(ref_cell) if kit_rs else None)
     if "ff" in corners:
         md += ["> ff (−40 °C) is reported for completeness; the sign-off corners are tt (25 °C) and ss (125 °C). "
                "The leakage worst case, ff at 125 °C, is not in this set.", ""]
@@ -315,8 +410,8 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
            f"({', '.join(net['bench_variants'])}; HBM_NETWORK.md): highest V_peak, longest delay, shortest "
            "on-time. The kit clamp rows ran the same decks.", "",
            "| corner | netlist | V_peak | delay to 50 % | on-time | t_off | ramp I_peak | ramp gate | noise gate | "
-           "noise I_peak | I_leak | verdicts 1/2/3/4 |",
-           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+           "noise I_peak | I_leak | fastest safe ramp | noise step withstood | verdicts 1/2/3/4 |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in corners:
         for k in ours + (["kit"] if kit_rs else []):
             rs = runs.get(k) or []
@@ -329,7 +424,7 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
                       f"{_f(o['t_off'], 1e6, unit='µs')} | {_f(o['i_ramp'], 1e6, unit='µA')} | "
                       f"{_f(o['g_ramp'], unit='V')} | {_f(o['g_noise'], unit='V')} | "
                       f"{_f(o['i_noise'], 1e3, unit='mA')} | {_f(o['i_leak'], 1e6, unit='µA')} | "
-                      f"{' '.join(o['verdicts'])} |")
+                      f"{o['ramp']} | {o['noise']} | {' '.join(o['verdicts'])} |")
     md.append("")
     fails = [r for k in ours for r in runs[k] if r.verdict != "PASS"]
     if fails:
@@ -371,8 +466,13 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
            "- ngspice 45 with the kit's PSP 103 models (OSDI), kit corner libraries as listed above.",
            "- Clamp current = current into the cell's rail pin (clamp device incl. avalanche, plus the "
            "cell's small displacement current). Response delay = relay close to 50 % of i_stress.",
-           f"- HBM precharge scaled so the tester's short-circuit peak is {klass['i_stress']} A; only the "
-           "typical variant's waveform is inside the JS-001 window (HBM_NETWORK.md).",
+           f"- HBM precharge scaled so the tester's short-circuit peak is {klass['i_stress']} A; the three "
+           "tester variants are inside the JS-001 window (HBM_NETWORK.md).",
+           "- On-time = time the clamp gate spends above v_th after the HBM pulse. Fastest safe ramp = the "
+           "fastest 0 -> vdd_nom rise seen not to fire the clamp (gate >= v_th or current > the ramp's i_max), "
+           "bisection in log scale over 1 ns .. 1 ms. Noise step withstood = the highest level of a step from "
+           "the settled vdd_nom, with the class's noise edge, that leaves the gate below v_th, bisection up to "
+           "v_max (a higher step is a stress).",
            "- Extracted netlists: the rails are the only ports; the clamp gate / RC node are found from the "
            "devices (fidrail/simulation/extracted.py). Figures are ngspice `.meas` results (decks, logs and "
            "waveforms under build/sim/<cell>/<netlist>/).", ""]

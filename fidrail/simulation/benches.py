@@ -7,8 +7,11 @@ Checks (limits in fidrail/sizing/voltage_classes.yaml, network in hbm_network.ya
   staysoff  3  slow power-up ramp (gate < v_th, ramp current <= i_max), then a supply-noise step
                (gate < v_th)
   leakage   4  DC current at vdd_nom <= i_leak_max
-  ramplimit    (study figure, not a pass/fail check, not in the default set) the slowest power-up
+  ramplimit    (figure, not a pass/fail check, not in the default set) the slowest power-up
                ramp that makes the clamp fire (gate >= v_th or current > ramp i_max), by bisection
+  noiselimit   (figure, not a pass/fail check, not in the default set) the highest supply-noise
+               step (class edge, from the settled vdd_nom) that leaves the clamp gate below v_th,
+               by bisection up to v_max
 With `samples`, prepare() renders each deck as a Monte Carlo loop (one mismatch draw per seed,
 setseed + reset per sample, results echoed after `FIDRAIL sample = k`; parse_samples splits them).
 The clamp current is the current into the cell's rail port (probe Vmeas): it carries the clamp
@@ -45,7 +48,7 @@ CHECKS = ("pulse", "turnoff", "staysoff", "leakage")
 # - turn-off: t_off within 0.4 % (2.02 us), gate fall within 1 % (0.60 us).
 # The runs are 4-9 times shorter: the 360 finger devices of an extracted lv clamp make each step dear.
 TMAX = {"pulse": "5n", "turnoff": "50n", "staysoff": "50n"}
-STUDY_CHECKS = ("ramplimit",)
+STUDY_CHECKS = ("ramplimit", "noiselimit")
 
 # Corner bundles: MOS corner, resistor / capacitor corner, temperature. ss pairs with the high
 # (wcs) R and C values, ff with the low (bcs) ones. ff_hot is the leakage worst case (ff at 125 C,
@@ -75,6 +78,12 @@ STAYSOFF_SETTLE = 2.0      # noise step at (1 + STAYSOFF_SETTLE) x t_ramp
 # ramplimit: default bisection bracket (rise time, s) and steps; 11 steps over 6 decades resolve 0.7 %
 RAMP_BRACKET = (1e-9, 1e-3)
 RAMP_STEPS = 11
+# noiselimit: 8 steps over vdd_nom..v_max resolve 3 mV (lv) / 8 mV (hv). Each step holds the level for
+# NOISE_HOLD: in every cell's staysoff run (schematic, tt) the gate peaked within 1 ns of the noise
+# step and only fell over its 20 us hold (after the step the detector's RC node follows the rail and
+# the driver's input overdrive shrinks); 2 us is twice the slowest detector time constant.
+NOISE_STEPS = 8
+NOISE_HOLD = 2e-6
 
 
 @dataclass
@@ -170,7 +179,7 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
                 stem = check if var is None else f"{check}_{var}"
                 if loop:
                     stem += f"_s{loop['start']}-{loop['stop'] - 1}"
-                waves = None if check in ("leakage", "ramplimit") or loop else run_dir / f"{stem}.waves.txt"
+                waves = None if check in ("leakage",) + STUDY_CHECKS or loop else run_dir / f"{stem}.waves.txt"
                 ctx = dict(check=check, variant=var, cell=cell, klass=klass, klass_name=cell.klass,
                            corner=corner, models=models, include=include, template=f"{check}.cir.j2",
                            dut_nodes=_dut_nodes(cell, klass), waves=waves.name if waves else None,
@@ -187,6 +196,9 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
                                tstop=t_noise + klass["noise"]["t_hold"], tmax=TMAX["staysoff"])
                 elif check == "ramplimit":
                     ctx.update(t_lo=f"{t_lo:.6g}", t_hi=f"{t_hi:.6g}", steps=steps)
+                elif check == "noiselimit":
+                    ctx.update(t0=100e-9, t_hold=NOISE_HOLD, steps=NOISE_STEPS, tstep="1n",
+                               tstop=100e-9 + klass["noise"]["rise_s"] + NOISE_HOLD, tmax=TMAX["staysoff"])
                 deck = run_dir / f"{stem}.cir"
                 deck.write_text(env.get_template(f"{check}.cir.j2").render(**ctx))
                 jobs.append(Job(cell, cname, check, var, deck, waves))
@@ -271,6 +283,14 @@ def _judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list
         fig.update(t_fire=res["tlo"], t_safe=res["thi"],
                    below_bracket=res["tlo"] <= lo_end * (1 + 1e-9),
                    above_bracket=res["thi"] >= hi_end * (1 - 1e-9))
+        return "PASS", fig, why
+
+    if job.check == "noiselimit":
+        if not need("vlo", "vhi", "fired"):
+            return "ERROR", fig, why
+        # v_safe: the highest step level withstood; never_fired: withstood every level up to v_max
+        fig.update(v_safe=res["vlo"], v_fire=res["vhi"] if res["fired"] else None,
+                   never_fired=not res["fired"], v_max=klass["v_max"])
         return "PASS", fig, why
 
     if job.check == "leakage":

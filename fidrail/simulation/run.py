@@ -38,6 +38,10 @@ def headline(r: benches.Result) -> str:
         return f"I_leak {_fmt(f.get('i_leak'), 'uA', 1e6)}"
     if r.check == "ramplimit":
         return f"fires below t_rise {_fmt(f.get('t_fire'), 'us', 1e6)} (safe from {_fmt(f.get('t_safe'), 'us', 1e6)})"
+    if r.check == "noiselimit":
+        if f.get("never_fired"):
+            return f"withstands every step up to v_max {_fmt(f.get('v_max'), 'V')}"
+        return f"withstands steps to {_fmt(f.get('v_safe'), 'V')} (fires at {_fmt(f.get('v_fire'), 'V')})"
     return ""
 
 

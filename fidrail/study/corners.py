@@ -3,8 +3,9 @@
 Corners (benches.CORNERS; thesis ch. III.1.2.1): tt/25 C, ss/125 C and ff/-40 C (each with its R and
 C bound), ff/125 C (the leakage worst case), the cross corners sf and fs at 25 C, and the resistor
 and capacitor bounds one at a time at tt/25 C. Checks: the four bench checks plus the false-trigger
-ramp limit (bisection over RAMP_BRACKET). The HBM pulse runs the typical tester only (the one inside
-the JS-001 window; the datasheets run the slow and fast ones too), as does the Monte Carlo.
+ramp limit (bisection over RAMP_BRACKET). The HBM pulse runs the typical tester only (the nominal
+one; the datasheets run the slow and fast ones too, which move the peak by millivolts), as does the
+Monte Carlo.
 """
 from __future__ import annotations
 
