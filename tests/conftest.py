@@ -1,5 +1,5 @@
 """Shared fixtures: the pad cells built once per session in pytest's tmp folder (never in the repo),
-and the one kit DRC run that every DRC test of the session reads.
+the pad-ring test chip placed once, and the one kit DRC run that every DRC test of the session reads.
 
 Other test modules may add fixtures here; keep each one independent.
 """
@@ -10,7 +10,7 @@ import pytest
 from fidrail import kit
 from fidrail.cells import registry
 from fidrail.kit import FidrailError
-from fidrail.verification import abutment
+from fidrail.verification import abutment, padring
 from fidrail.verification.damage import metal1_spacing_cut
 from fidrail.verification.drc import run_drc_batch
 
@@ -50,11 +50,21 @@ def built_cell(request, library):
 
 
 @pytest.fixture(scope="session")
-def drc_batch(library, tmp_path_factory) -> dict:
+def padring_chip(library, tmp_path_factory) -> padring.PadringResult:
+    """The pad-ring test chip with every library cell (fidrail.verification.padring), placed by
+    OpenROAD and written to GDS and CDL; its DRC is in drc_batch, its LVS in tests/test_padring.py."""
+    out = tmp_path_factory.mktemp("padring")
+    return padring.run(out, drc=False, lvs=False, say=lambda msg: print(f"[padring] {msg}"),
+                       our_gds={c: gds_of(library, c) for c in padring.OURS})
+
+
+@pytest.fixture(scope="session")
+def drc_batch(library, padring_chip, tmp_path_factory) -> dict:
     """One kit DRC (--no_density) run over every cell alone ("<cell>"), every cell's abutment row
-    with the kit's pads ("row:<cell>") and M1B_CELL's copy with a Metal1 spacing cut ("m1b:<cell>"),
-    each placed apart in one GDS (fidrail.verification.drc.run_drc_batch): per layout the same
-    markers as a run of its own, for the deck's fixed cost paid once."""
+    with the kit's pads ("row:<cell>"), M1B_CELL's copy with a Metal1 spacing cut ("m1b:<cell>")
+    and the pad-ring chip ("ring"), each placed apart in one GDS
+    (fidrail.verification.drc.run_drc_batch): per layout the same markers as a run of its own, for
+    the deck's fixed cost paid once and each shared cell (the kit's pads, our cells) checked once."""
     tmp = tmp_path_factory.mktemp("drc_batch")
     items = {}
     for name, gds in library.items():
@@ -67,6 +77,7 @@ def drc_batch(library, tmp_path_factory) -> dict:
         cut = tmp / f"{M1B_CELL}_m1b.gds"
         metal1_spacing_cut(library[M1B_CELL], M1B_CELL, cut)
         items[f"m1b:{M1B_CELL}"] = (cut, M1B_CELL)
+    items["ring"] = (padring_chip.gds, padring.TOP)
     res = run_drc_batch(items, tmp / "run", cores=kit.cores())
     print(f"DRC batch: {len(items)} layouts in {res[''].seconds:.0f} s")
     return res

@@ -1,9 +1,10 @@
 """The pad-ring test chip (fidrail.verification.padring): the kit's IO ring placed by OpenROAD with
 the Fidrail clamps as its VDD and IOVDD pads, checked with the kit's DRC and LVS.
 
-Built once per session in pytest's tmp folder (kit GDS/LEF from $PDK_ROOT and the ORFS platform's
-bond pad from $FLOW_HOME, read at run time).  What is asserted, and why not "zero markers" and
-"netlists match" for the whole chip:
+Built once per session in pytest's tmp folder (conftest.padring_chip: kit GDS/LEF from $PDK_ROOT and
+the ORFS platform's bond pad from $FLOW_HOME, read at run time, and every library cell as built by
+the session); its DRC runs in the session's one DRC batch (conftest.drc_batch).  What is asserted,
+and why not "zero markers" and "netlists match" for the whole chip:
 
 * DRC: every marker of the ring is one of the kit's recommended pad rules at a pad / bond pad, and
   the kit's own pads in the same ring break the same rules (the ORFS bondpad_70x70 cell has TopVia2
@@ -13,9 +14,9 @@ bond pad from $FLOW_HOME, read at run time).  What is asserted, and why not "zer
   pads' worst value on that rule.  The chip's total count is in the failure message and the log.
 * LVS: the kit's IO cells do not match the kit's CDL under the kit's LVS even alone
   (`python3 -m fidrail.verification.padring --kit-evidence`), so the chip cannot match.  The test
-  asserts the deep-mode comparison matches both Fidrail cells inside the chip, that every
+  asserts the deep-mode comparison matches every Fidrail cell inside the chip, that every
   circuit that fails is a kit cell (or the top, skipped because kit cells below it fail), and, on
-  the extracted layout, that the six labelled bond-pad nets stay distinct and our cells' rails sit
+  the extracted layout, that the labelled bond-pad nets stay distinct and our cells' rails sit
   on the right ones.
 """
 from __future__ import annotations
@@ -24,15 +25,17 @@ from collections import Counter
 
 import pytest
 
-from fidrail import kit
+from fidrail.cells import registry
+from fidrail.sizing.model import voltage_class
 from fidrail.verification import padring
 
 
 @pytest.fixture(scope="module")
-def ring(tmp_path_factory):
-    out = tmp_path_factory.mktemp("padring")
-    cores = min(4, kit.cores())
-    return padring.run(out, cores=cores, say=lambda msg: print(f"[padring] {msg}"))
+def ring(padring_chip, tmp_path_factory):
+    """The chip (conftest.padring_chip) with its kit LVS (deep mode)."""
+    padring_chip.lvs = padring.run_lvs_deep(padring_chip.gds, padring_chip.cdl, padring.TOP,
+                                            tmp_path_factory.mktemp("padring_lvs"))
+    return padring_chip
 
 
 def test_ring_is_placed(ring):
@@ -42,16 +45,17 @@ def test_ring_is_placed(ring):
         assert masters[p.master] >= 1, p.master
     # our clamps stand where the kit's power pads would; the kit grounds stay
     assert masters["sg13g2_IOPadVdd"] == 0 and masters["sg13g2_IOPadIOVdd"] == 0
-    assert masters["fidrail_clamp_rc_lv"] == 1 and masters["fidrail_clamp_rc_hv"] == 1
+    for cell in padring.OURS:                      # every registered cell, once
+        assert masters[cell] == 1, (cell, masters[cell])
     assert masters["sg13g2_IOPadVss"] == 1 and masters["sg13g2_IOPadIOVss"] == 1
     assert masters[padring.BOND_MASTER] == len(padring.PADS)
     assert sum(n for m, n in masters.items() if m.startswith("sg13g2_Filler")) > 0
     assert ring.gds.is_file() and ring.cdl.is_file()
 
 
-def test_drc_no_marker_from_our_cells(ring):
-    drc = ring.drc
-    findings = padring.drc_findings(ring.gds, drc.report)
+def test_drc_no_marker_from_our_cells(padring_chip, drc_batch):
+    drc = drc_batch["ring"]
+    findings = padring.drc_findings(padring_chip.gds, drc.report, drc.top_in_report)
     summary = ", ".join(f"{k} {v}" for k, v in sorted(drc.by_rule.items()))
     # every marker sits on a pad cell or a bond pad, never elsewhere in the ring
     stray = [f for f in findings
@@ -78,10 +82,14 @@ def test_lvs_our_cells_match_in_the_chip(ring):
 
 def test_lvs_top_nets(ring):
     lvs = ring.lvs
-    # six labelled bond-pad nets, none shorted to another (a short would merge two labels)
-    assert lvs.top_pins == sorted(p.bond_net for p in padring.PADS)
+    # the labelled bond-pad nets (the power pads of a class share theirs), none shorted to another
+    # (a short would merge two labels)
+    assert lvs.top_pins == sorted({p.bond_net for p in padring.PADS})
     got = dict(lvs.ours_nets)
-    assert got.get("fidrail_clamp_rc_lv", {}).get("vdd") == "VDD"
-    assert got.get("fidrail_clamp_rc_lv", {}).get("vss") == "VSS"
-    assert got.get("fidrail_clamp_rc_hv", {}).get("iovdd") == "IOVDD"
-    assert got.get("fidrail_clamp_rc_hv", {}).get("iovss") == "IOVSS"
+    for cell in padring.OURS:
+        # the deep-mode extraction gives a cell the pins its devices use: its class's rail and
+        # ground at least; every pin it has sits on the ring net of that name
+        pins = got.get(cell, {})
+        klass = voltage_class(registry.cell(cell).vclass)
+        assert {klass["rail"], klass["ground"]} <= set(pins), (cell, pins)
+        assert all(padring.RAIL_PINS.get(pin) == net for pin, net in pins.items()), (cell, pins)

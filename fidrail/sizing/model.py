@@ -52,6 +52,10 @@ XPOFF 0 poff poff poff {pmos} w=10u l={l_min}u ng=1
 .endc
 .end
 """
+# Hang guard of the unit-figure runs: each takes about a second alone, but a build on a loaded
+# machine (a CI runner, other ngspice jobs) has seen one stretched past two minutes.
+NGSPICE_TIMEOUT = 900
+
 _OP = "op\nprint -i(Von)\nprint -i(Voff)\nprint -i(Vcap)\nprint -i(Vpoff)"
 _COX = "ac lin 1 1e6 1e6\nprint imag(i(Vcap))"
 
@@ -59,7 +63,8 @@ _COX = "ac lin 1 1e6 1e6\nprint imag(i(Vcap))"
 def _ngspice(out: Path, tag: str, deck_text: str) -> str:
     deck = out / f"unit_{tag}.sp"
     deck.write_text(deck_text)
-    proc = kit.run(kit.ngspice_cmd(deck), cwd=out, env=kit.spice_env(), log=out / f"unit_{tag}.log", timeout=120)
+    proc = kit.run(kit.ngspice_cmd(deck), cwd=out, env=kit.spice_env(), log=out / f"unit_{tag}.log",
+                   timeout=NGSPICE_TIMEOUT)
     return proc.stdout
 
 
@@ -138,7 +143,7 @@ def drain_current(vclass: str, device: str, w: float, l: float, vgs: float, vds:
     deck.write_text(_ID_DECK.format(corner=corner, temp=temp, vd=sign * vds, vg=sign * vgs,
                                     device=name, w=w, l=l))
     proc = kit.run(kit.ngspice_cmd(deck), cwd=out, env=kit.spice_env(), log=deck.with_suffix(".log"),
-                   timeout=120)
+                   timeout=NGSPICE_TIMEOUT)
     found = re.findall(r"^\S*i\(v\w+\)\)? = ([-+0-9.eE]+)\s*$", proc.stdout, re.M)
     if not found:
         raise kit.FidrailError(f"ngspice gave no drain current for {tag}; see {deck.with_suffix('.log')}")
@@ -189,7 +194,8 @@ def trigger_figures(vclass: str, wp: float, wn: float, l: float) -> dict:
     deck = out / "trigger.sp"
     deck.write_text(_TRIGGER_DECK.format(pmos=vc["devices"]["pmos"], nmos=vc["devices"]["nmos"],
                                          vdd_nom=vc["vdd_nom"], wp=wp, wn=wn, l=l))
-    proc = kit.run(kit.ngspice_cmd(deck), cwd=out, env=kit.spice_env(), log=out / "trigger.log", timeout=120)
+    proc = kit.run(kit.ngspice_cmd(deck), cwd=out, env=kit.spice_env(), log=out / "trigger.log",
+                   timeout=NGSPICE_TIMEOUT)
     vals = {}
     for name in ("c0", "cinv", "vsw"):
         m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", proc.stdout, re.M)

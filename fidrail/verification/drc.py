@@ -18,6 +18,8 @@ class DrcResult:
     by_rule: dict[str, int]
     seconds: float
     report: Path
+    # the layout's top cell as named in the checked GDS (run_drc_batch renames each layout's top)
+    top_in_report: str | None = None
 
     @property
     def clean(self) -> bool:
@@ -71,13 +73,14 @@ def run_drc_batch(items: dict[str, tuple[Path, str]], run_dir: Path, cores: int 
     boxes: dict[str, db.DBox] = {}
     owners: dict[str, set[str]] = {}      # cell name -> keys of the layouts holding it
     tops = []
+    renamed: dict[str, str] = {}
     with tempfile.TemporaryDirectory(dir=run_dir) as tmp:
         for i, (key, (gds, top)) in enumerate(items.items()):
             src = db.Layout()
             src.read(str(gds))
             if not src.has_cell(top):
                 raise kit.FidrailError(f"{gds}: no cell '{top}'")
-            name = f"fidrail_batch{i}_{top}"
+            name = renamed[key] = f"fidrail_batch{i}_{top}"
             src.rename_cell(src.cell(top).cell_index(), name)
             src.write(str(Path(tmp) / f"{i}.gds"), db.SaveLayoutOptions())
             ly.read(str(Path(tmp) / f"{i}.gds"), opt)
@@ -110,7 +113,8 @@ def run_drc_batch(items: dict[str, tuple[Path, str]], run_dir: Path, cores: int 
                               if where is not None and b.enlarged(1.0, 1.0).contains(where.center())), "")]
             for k in keys:
                 counts[k][rule] += 1
-    return {k: DrcResult(items[k][1] if k else "between layouts", sum(c.values()), dict(c), whole.seconds, whole.report)
+    return {k: DrcResult(items[k][1] if k else "between layouts", sum(c.values()), dict(c), whole.seconds, whole.report,
+                         renamed.get(k))
             for k, c in counts.items()}
 
 

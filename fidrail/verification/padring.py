@@ -8,10 +8,12 @@ OpenROAD places the ring the way the ORFS ihp-sg13g2 platform does (platforms/ih
 our script fidrail/verification/padring/padring.tcl): IO sites at IO_OFFSET from the die edge,
 the pads at fixed places on the rows, sg13g2_Corner in the corners, the kit's IO fillers in the
 gaps, connect_by_abutment, and a bondpad_70x70 (ORFS platform cell) outside every pad.
-fidrail_clamp_rc_lv stands where sg13g2_IOPadVdd would (VDD, 1.2 V core supply) and
-fidrail_clamp_rc_hv where sg13g2_IOPadIOVdd would (IOVDD, 3.3 V); the grounds stay the kit's
-sg13g2_IOPadVss / sg13g2_IOPadIOVss; one sg13g2_IOPadIn and one sg13g2_IOPadOut4mA are the
-signal pads.  The core is empty (no standard cells, no core power ring).
+Every cell of fidrail/cells/registry.py stands where a kit power pad would: the lv cells where
+sg13g2_IOPadVdd would (VDD, 1.2 V core supply), the hv cells where sg13g2_IOPadIOVdd would (IOVDD,
+3.3 V), half of each class on a horizontal row and half on a vertical one (the ring turns the
+cell by R90 there, as its LEF allows); the grounds stay the kit's sg13g2_IOPadVss /
+sg13g2_IOPadIOVss; one sg13g2_IOPadIn and one sg13g2_IOPadOut4mA are the signal pads.  The core
+is empty (no standard cells, no core power ring).
 
 The DEF is turned into a GDS with klayout.db by instancing, by name, the cells of the kit GDS,
 of the ORFS bond pad GDS and of our freshly built GDS (all read at run time, nothing copied into
@@ -42,6 +44,7 @@ from fidrail.cells import registry
 from fidrail.frame.lef_reader import read_lef
 from fidrail.kit import FidrailError
 from fidrail.layout import layers
+from fidrail.sizing.model import voltage_class
 from fidrail.verification.drc import DrcResult, run_drc
 
 TOP = "fidrail_padring"
@@ -50,20 +53,6 @@ RAIL_PINS = {"vdd": "VDD", "vss": "VSS", "iovdd": "IOVDD", "iovss": "IOVSS"}
 BOND_MASTER = "bondpad_70x70"
 
 # ---------------------------------------------------------------- ring rules (um)
-BONDPAD = 70.0                      # ORFS IO_BONDPAD_SIZE
-SEALRING_GAP = 70.0                 # ORFS IO_SEALRING_OFFSET (room for a seal ring; none drawn)
-IO_OFFSET = BONDPAD + SEALRING_GAP  # die edge -> outer edge of the pad cells (ORFS pad.tcl)
-IO_LENGTH = 180.0                   # pad cell height = corner size
-ROW = 260.0                         # length of each IO row between the corners
-DIE = 2 * (IO_OFFSET + IO_LENGTH) + ROW       # 900 um square
-ROW_START = IO_OFFSET + IO_LENGTH             # 320 um: where every row starts (die coordinates)
-PAD_PITCH = 150.0                   # centre to centre of the two pads on the north/south rows
-FIRST_CENTRE = ROW_START + 50.0     # 370 um: centre of the first pad on north/south
-MID = DIE / 2                       # east/west pads are centred on their side
-IO_FILL = ["sg13g2_Filler10000", "sg13g2_Filler4000", "sg13g2_Filler2000",
-           "sg13g2_Filler1000", "sg13g2_Filler400", "sg13g2_Filler200"]
-
-
 @dataclass(frozen=True)
 class Pad:
     inst: str
@@ -74,18 +63,61 @@ class Pad:
     bond_net: str = ""               # the net of the bond pad (its label)
 
 
-PADS = (
-    Pad("u_in", "sg13g2_IOPadIn", "IO_NORTH", FIRST_CENTRE, {"pad": "in_pad", "p2c": "in_p2c"}, "in_pad"),
-    Pad("u_vdd", "fidrail_clamp_rc_lv", "IO_NORTH", FIRST_CENTRE + PAD_PITCH, {}, "VDD"),
-    Pad("u_out", "sg13g2_IOPadOut4mA", "IO_SOUTH", FIRST_CENTRE, {"pad": "out_pad", "c2p": "out_c2p"}, "out_pad"),
-    Pad("u_iovdd", "fidrail_clamp_rc_hv", "IO_SOUTH", FIRST_CENTRE + PAD_PITCH, {}, "IOVDD"),
-    Pad("u_vss", "sg13g2_IOPadVss", "IO_EAST", MID, {}, "VSS"),
-    Pad("u_iovss", "sg13g2_IOPadIOVss", "IO_WEST", MID, {}, "IOVSS"),
-)
-OURS = ("fidrail_clamp_rc_lv", "fidrail_clamp_rc_hv")
+# Each row: its kit pad first, then its share of our cells (lv on north and east, hv on south and
+# west), in registry order.
+KIT_PADS = {
+    "IO_NORTH": ("u_in", "sg13g2_IOPadIn", {"pad": "in_pad", "p2c": "in_p2c"}, "in_pad"),
+    "IO_EAST": ("u_vss", "sg13g2_IOPadVss", {}, "VSS"),
+    "IO_SOUTH": ("u_out", "sg13g2_IOPadOut4mA", {"pad": "out_pad", "c2p": "out_c2p"}, "out_pad"),
+    "IO_WEST": ("u_iovss", "sg13g2_IOPadIOVss", {}, "IOVSS"),
+}
+CLASS_ROWS = {"lv": ("IO_NORTH", "IO_EAST"), "hv": ("IO_SOUTH", "IO_WEST")}
+OURS = tuple(registry.CELLS)
+
+
+def _our_rows() -> dict[str, list[str]]:
+    rows: dict[str, list[str]] = {r: [] for r in KIT_PADS}
+    for vclass, (first, second) in CLASS_ROWS.items():
+        mine = [c for c in OURS if registry.cell(c).vclass == vclass]
+        half = (len(mine) + 1) // 2
+        rows[first] += mine[:half]
+        rows[second] += mine[half:]
+    return rows
+
+
+BONDPAD = 70.0                      # ORFS IO_BONDPAD_SIZE
+SEALRING_GAP = 70.0                 # ORFS IO_SEALRING_OFFSET (room for a seal ring; none drawn)
+IO_OFFSET = BONDPAD + SEALRING_GAP  # die edge -> outer edge of the pad cells (ORFS pad.tcl)
+IO_LENGTH = 180.0                   # pad cell height = corner size
+ROW_START = IO_OFFSET + IO_LENGTH   # 320 um: where every row starts (die coordinates)
+# Pads at PAD_PITCH centre to centre, the first FIRST_OFFSET into its row: the widest cell (150 um)
+# leaves 20 um of filler to its neighbour, and the bond pads (70 um) 100 um of space between them.
+PAD_PITCH = 170.0
+FIRST_OFFSET = 95.0
+SLOTS = max(len(v) for v in _our_rows().values()) + 1           # pads on the fullest row
+ROW = 2 * FIRST_OFFSET + (SLOTS - 1) * PAD_PITCH               # length of each IO row between the corners
+DIE = 2 * ROW_START + ROW
+IO_FILL = ["sg13g2_Filler10000", "sg13g2_Filler4000", "sg13g2_Filler2000",
+           "sg13g2_Filler1000", "sg13g2_Filler400", "sg13g2_Filler200"]
+
+
+def _pads() -> tuple[Pad, ...]:
+    out = []
+    for row, names in _our_rows().items():
+        inst, master, signals, bond = KIT_PADS[row]
+        out.append(Pad(inst, master, row, ROW_START + FIRST_OFFSET, signals, bond))
+        for k, cell in enumerate(names, 1):
+            rail = RAIL_PINS[voltage_class(registry.cell(cell).vclass)["rail"]]
+            out.append(Pad("u_" + cell.removeprefix("fidrail_clamp_"), cell, row,
+                           ROW_START + FIRST_OFFSET + k * PAD_PITCH, {}, rail))
+    return tuple(out)
+
+
+PADS = _pads()
 # The reference ring (--reference): the same ring with the kit's own power pads, to tell the kit's
 # own DRC/LVS findings from ours.
-KIT_POWER = {"fidrail_clamp_rc_lv": "sg13g2_IOPadVdd", "fidrail_clamp_rc_hv": "sg13g2_IOPadIOVdd"}
+KIT_POWER_OF_CLASS = {"lv": "sg13g2_IOPadVdd", "hv": "sg13g2_IOPadIOVdd"}
+KIT_POWER = {c: KIT_POWER_OF_CLASS[registry.cell(c).vclass] for c in OURS}
 
 
 def ring_pads(reference: bool = False) -> tuple[Pad, ...]:
@@ -97,8 +129,8 @@ def ring_pads(reference: bool = False) -> tuple[Pad, ...]:
 
 def rules_text() -> str:
     return (f"die {DIE:.0f} x {DIE:.0f} um; IO offset {IO_OFFSET:.0f} um (bond pad {BONDPAD:.0f} + seal-ring gap "
-            f"{SEALRING_GAP:.0f}); corners {IO_LENGTH:.0f} um; rows {ROW:.0f} um; N/S pad pitch {PAD_PITCH:.0f} um "
-            f"(centres {FIRST_CENTRE:.0f}, {FIRST_CENTRE + PAD_PITCH:.0f}); E/W pads centred at {MID:.0f}; "
+            f"{SEALRING_GAP:.0f}); corners {IO_LENGTH:.0f} um; rows {ROW:.0f} um with up to {SLOTS} pads at a "
+            f"pitch of {PAD_PITCH:.0f} um, the first centred {FIRST_OFFSET:.0f} um into its row; "
             f"bond pads {BONDPAD:.0f} x {BONDPAD:.0f} outside each pad, centred on it")
 
 
@@ -363,8 +395,11 @@ def _top_transforms(ly: db.Layout, top: db.Cell) -> dict[int, list[db.DCplxTrans
     return out
 
 
-def drc_findings(gds: Path, lyrdb: Path) -> list[Finding]:
-    """Each DRC marker, flattened to the top, with the ring instances it touches."""
+def drc_findings(gds: Path, lyrdb: Path, top_alias: str | None = None) -> list[Finding]:
+    """Each DRC marker, flattened to the top, with the ring instances it touches.
+    `lyrdb` may come from a run over a larger layout holding the ring (drc.run_drc_batch): its top
+    is then named `top_alias` there, a marker in a context variant of a cell ("cell$2") belongs to
+    that cell, and a marker in a cell the ring does not hold is another layout's."""
     import klayout.rdb as rdb
     ly = db.Layout()
     ly.read(str(gds))
@@ -378,7 +413,9 @@ def drc_findings(gds: Path, lyrdb: Path) -> list[Finding]:
     for item in rep.each_item():
         rule = rep.category_by_id(item.category_id()).name()
         cname = rep.cell_by_id(item.cell_id()).name()
-        cell = ly.cell(cname)
+        if top_alias and cname.split("$")[0] == top_alias:
+            cname = TOP
+        cell = ly.cell(cname) or ly.cell(cname.rsplit("$", 1)[0])
         trans = where.get(cell.cell_index(), []) if cell is not None else []
         for t in trans:
             box, space = db.DBox(), None
@@ -537,20 +574,24 @@ class PadringResult:
 
 
 def run(run_dir: Path | None = None, cores: int = 2, drc: bool = True, lvs: bool = True,
-        reference: bool = False, say=log) -> PadringResult:
+        reference: bool = False, say=log, our_gds: dict[str, Path] | None = None) -> PadringResult:
     """Build the ring (with our clamps, or with the kit's own power pads if `reference`) and
-    check it.  Outputs under run_dir (default build/padring, or build/padring_reference)."""
+    check it.  Outputs under run_dir (default build/padring, or build/padring_reference).
+    `our_gds`: cell -> GDS of our cells already built (e.g. by a test session); built here if None."""
     run_dir = Path(run_dir or kit.BUILD / ("padring_reference" if reference else "padring")).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     pads = ring_pads(reference)
     secs = {}
     inp = inputs()
-    our_gds = {}
-    if not reference:
+    if reference:
+        our_gds = {}
+    elif our_gds is None:
         t0 = time.time()
         our_gds = build_cells(run_dir / "cells")
         secs["cells"] = time.time() - t0
         say(f"built {', '.join(OURS)} in {secs['cells']:.1f} s")
+    elif missing := [c for c in OURS if c not in our_gds]:
+        raise FidrailError(f"no GDS given for {', '.join(missing)}")
     else:
         say("reference ring: the kit's sg13g2_IOPadVdd / sg13g2_IOPadIOVdd in place of the Fidrail clamps")
     t0 = time.time()

@@ -13,8 +13,8 @@
 .SUBCKT fidrail_clamp_central_hv iovdd iovss vdd vss
 * detection resistor R_F: 8 bars of 1 um x 24 um in series, 50.5 kOhm
 RT rc iovss sub! rppd w=1u l=192u
-* detection capacitor C_F: PMOS gate, 2 fingers of 20 um x 14.7 um
-MCF iovdd rc iovdd nwcf sg13_hv_pmos w=40u l=14.7u ng=2
+* detection capacitor C_F: PMOS gate, 2 fingers of 20 um x 14.6 um
+MCF iovdd rc iovdd nwcf sg13_hv_pmos w=40u l=14.6u ng=2
 * noise immunity: T2 and Tn1, release timer capacitor
 MP2 vs rc iovdd nw2 sg13_hv_pmos w=1u l=40u ng=1
 MN2 vs rc iovss sub! sg13_hv_nmos w=4u l=0.45u ng=1
@@ -32,7 +32,7 @@ MNI gate n1 iovss sub! sg13_hv_nmos w=23u l=0.45u ng=2
 * clamp: 60 fingers of 30.1 um
 MNC iovdd gate iovss sub! sg13_hv_nmos w=1806u l=0.45u ng=60
 * guard rings
-RNCF iovdd nwcf ntap1 A=94.336p P=235.84u
+RNCF iovdd nwcf ntap1 A=94.016p P=235.04u
 RN2 iovdd nw2 ntap1 A=79.744p P=199.36u
 RN5 iovdd nw5 ntap1 A=22.144p P=55.36u
 RN3 iovdd nw3 ntap1 A=16.464p P=41.16u

@@ -13,8 +13,8 @@
 .SUBCKT fidrail_clamp_central_lv iovdd iovss vdd vss
 * detection resistor R_F: 8 bars of 1 um x 24 um in series, 50.5 kOhm
 RT rc vss sub! rppd w=1u l=192u
-* detection capacitor C_F: PMOS gate, 2 fingers of 20 um x 14.8 um
-MCF vdd rc vdd nwcf sg13_lv_pmos w=40u l=14.8u ng=2
+* detection capacitor C_F: PMOS gate, 2 fingers of 20 um x 14.6 um
+MCF vdd rc vdd nwcf sg13_lv_pmos w=40u l=14.6u ng=2
 * noise immunity: T2 and Tn1, release timer capacitor
 MP2 vs rc vdd nw2 sg13_lv_pmos w=1u l=40u ng=1
 MN2 vs rc vss sub! sg13_lv_nmos w=4u l=0.13u ng=1
@@ -32,7 +32,7 @@ MNI gate n1 vss sub! sg13_lv_nmos w=23u l=0.13u ng=2
 * clamp: 6 rows of 60 fingers of 5.0 um
 MNC vdd gate vss sub! sg13_lv_nmos w=1800u l=0.13u ng=360
 * guard rings
-RNCF vdd nwcf ntap1 A=92.864p P=232.16u
+RNCF vdd nwcf ntap1 A=92.224p P=230.56u
 RN2 vdd nw2 ntap1 A=77.952p P=194.88u
 RN5 vdd nw5 ntap1 A=20.352p P=50.88u
 RN3 vdd nw3 ntap1 A=14.16p P=35.4u

@@ -59,7 +59,7 @@ Voltage class **hv**: 3.3 V I/O domain, sg13_hv devices, clamps iovdd -> iovss; 
 |---|---|---|
 | clamp MNC | sg13_hv_nmos | W = 1806.0 um (L = 0.45 um), 1 row(s) of 60 fingers of 30.1 um |
 | detection resistor R_F (RT) | rppd | 8 bars of 1.0 um x 24.0 um in series: R = 50.5 kOhm |
-| detection capacitor C_F (gate on rc) (MCF) | sg13_hv_pmos | W = 40 um (2 x 20), L = 14.7 um |
+| detection capacitor C_F (gate on rc) (MCF) | sg13_hv_pmos | W = 40 um (2 x 20), L = 14.6 um |
 | Tn1 (shorts R_F) (MN1) | sg13_hv_nmos | W = 10 um (2 x 5), L = 0.45 um |
 | T2 PMOS (release-timer source) (MP2) | sg13_hv_pmos | W = 1 um (1 x 1), L = 40 um |
 | T2 NMOS (MN2) | sg13_hv_nmos | W = 4 um (1 x 4), L = 0.45 um |
@@ -72,15 +72,15 @@ Voltage class **hv**: 3.3 V I/O domain, sg13_hv devices, clamps iovdd -> iovss; 
 | keeper Tk (MNK) | sg13_hv_nmos | W = 4 um (1 x 4), L = 0.45 um |
 | T4 PMOS Tp4 (charges the clamp gate) (MPI) | sg13_hv_pmos | W = 92 um (8 x 11.5), L = 0.45 um |
 | T4 NMOS (MNI) | sg13_hv_nmos | W = 23 um (2 x 11.5), L = 0.45 um |
-| C_F at zero bias / inverted | | 1.06 / 2.63 pF |
-| tau_F = R_F C_F(0) | | 53.4 ns |
+| C_F at zero bias / inverted | | 1.05 / 2.61 pF |
+| tau_F = R_F C_F(0) | | 53.0 ns |
 | standby leakage | | measured by the leakage bench (datasheet) |
 | cell | | 100.0 um x 180.0 um = 18000 um^2 |
 
 ## (a) Decoupling capacitance C_D (eq. II.2C-E, Tab. II.1 on our network)
 2 kV HBM, tester network of fidrail/simulation/hbm_network.yaml (C = 100 pF, R = 1500 Ohm;
 the integral of eq. II.2C is the same for the three variants: V_ESD C = 200 nC).  Peak of
-eq. II.2C at 2 kV: typical 1.221 A, slow 1.202 A, fast 1.242 A.
+eq. II.2C at 2 kV: typical 1.221 A, slow 1.211 A, fast 1.242 A.
 
 | U_D | C_D |
 |---|---|
@@ -97,11 +97,11 @@ Class limit v_max = 5.3 V: **C_D = 37.7 nF**.
 ## (b) Detection filter with C_D in parallel (eq. II.2F-P)
 | figure | value |
 |---|---|
-| I_pk, eq. II.2C, variant "slow", 2 kV | 1.202 A |
+| I_pk, eq. II.2C, variant "slow", 2 kV | 1.211 A |
 | first-inverter threshold V_sw (T3 at 3.3 V, tt) | 0.847 V |
-| required tau_F = 2 V_sw C_D / I_pk | 53.2 ns |
-| R_F, C_F(0), tau_F | 50.5 kOhm, 1.06 pF, 53.4 ns |
-| V_out peak = R_F I_pk / (1 + C_D / C_F) | 1.701 V (= 2.01 V_sw) |
+| required tau_F = 2 V_sw C_D / I_pk | 52.8 ns |
+| R_F, C_F(0), tau_F | 50.5 kOhm, 1.05 pF, 53.0 ns |
+| V_out peak = R_F I_pk / (1 + C_D / C_F) | 1.702 V (= 2.01 V_sw) |
 
 ## ESD current rule (fidrail/layout/esd_current.yaml)
 Kit DC electromigration limits (SG13G2_os_process_spec.pdf, 2.15) times an assumed pulse factor

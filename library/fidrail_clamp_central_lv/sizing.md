@@ -59,7 +59,7 @@ Voltage class **lv**: 1.2 V core domain, sg13_lv devices, clamps vdd -> vss; nom
 |---|---|---|
 | clamp MNC | sg13_lv_nmos | W = 1800.0 um (L = 0.13 um), 6 row(s) of 60 fingers of 5.0 um |
 | detection resistor R_F (RT) | rppd | 8 bars of 1.0 um x 24.0 um in series: R = 50.5 kOhm |
-| detection capacitor C_F (gate on rc) (MCF) | sg13_lv_pmos | W = 40 um (2 x 20), L = 14.8 um |
+| detection capacitor C_F (gate on rc) (MCF) | sg13_lv_pmos | W = 40 um (2 x 20), L = 14.6 um |
 | Tn1 (shorts R_F) (MN1) | sg13_lv_nmos | W = 10 um (2 x 5), L = 0.13 um |
 | T2 PMOS (release-timer source) (MP2) | sg13_lv_pmos | W = 1 um (1 x 1), L = 40 um |
 | T2 NMOS (MN2) | sg13_lv_nmos | W = 4 um (1 x 4), L = 0.13 um |
@@ -72,15 +72,15 @@ Voltage class **lv**: 1.2 V core domain, sg13_lv devices, clamps vdd -> vss; nom
 | keeper Tk (MNK) | sg13_lv_nmos | W = 4 um (1 x 4), L = 0.13 um |
 | T4 PMOS Tp4 (charges the clamp gate) (MPI) | sg13_lv_pmos | W = 92 um (8 x 11.5), L = 0.13 um |
 | T4 NMOS (MNI) | sg13_lv_nmos | W = 23 um (2 x 11.5), L = 0.13 um |
-| C_F at zero bias / inverted | | 1.40 / 7.23 pF |
-| tau_F = R_F C_F(0) | | 70.6 ns |
+| C_F at zero bias / inverted | | 1.38 / 7.14 pF |
+| tau_F = R_F C_F(0) | | 69.7 ns |
 | standby leakage | | measured by the leakage bench (datasheet) |
 | cell | | 80.0 um x 180.0 um = 14400 um^2 |
 
 ## (a) Decoupling capacitance C_D (eq. II.2C-E, Tab. II.1 on our network)
 2 kV HBM, tester network of fidrail/simulation/hbm_network.yaml (C = 100 pF, R = 1500 Ohm;
 the integral of eq. II.2C is the same for the three variants: V_ESD C = 200 nC).  Peak of
-eq. II.2C at 2 kV: typical 1.221 A, slow 1.202 A, fast 1.242 A.
+eq. II.2C at 2 kV: typical 1.221 A, slow 1.211 A, fast 1.242 A.
 
 | U_D | C_D |
 |---|---|
@@ -97,11 +97,11 @@ Class limit v_max = 2.0 V: **C_D = 100.0 nF**.
 ## (b) Detection filter with C_D in parallel (eq. II.2F-P)
 | figure | value |
 |---|---|
-| I_pk, eq. II.2C, variant "slow", 2 kV | 1.202 A |
+| I_pk, eq. II.2C, variant "slow", 2 kV | 1.211 A |
 | first-inverter threshold V_sw (T3 at 1.2 V, tt) | 0.422 V |
-| required tau_F = 2 V_sw C_D / I_pk | 70.2 ns |
-| R_F, C_F(0), tau_F | 50.5 kOhm, 1.40 pF, 70.6 ns |
-| V_out peak = R_F I_pk / (1 + C_D / C_F) | 0.849 V (= 2.01 V_sw) |
+| required tau_F = 2 V_sw C_D / I_pk | 69.7 ns |
+| R_F, C_F(0), tau_F | 50.5 kOhm, 1.38 pF, 69.7 ns |
+| V_out peak = R_F I_pk / (1 + C_D / C_F) | 0.844 V (= 2.00 V_sw) |
 
 ## ESD current rule (fidrail/layout/esd_current.yaml)
 Kit DC electromigration limits (SG13G2_os_process_spec.pdf, 2.15) times an assumed pulse factor
