@@ -13,7 +13,10 @@ Every block brings its terminals out on Metal2 (toolkit.mos_block, toolkit.rppd_
   * a resistor's two ends and its ring (a via on the ring's lower-left corner) reach the channel
     below;
   * a MOS whose source is not its ring's net (`tie=False`, e.g. the upper device of a series
-    stack) has its ring joined to its left neighbour's ring by a Metal1 bridge.
+    stack) has its ring joined to its left neighbour's ring by a Metal1 bridge;
+  * a flipped MOS (`flip=True`) has its drain bus under the ring and its source bus over it:
+    the lower device of a series stack whose middle node the upper device's source meets in
+    the channel below, so that node stays in one channel (no net spine, one track).
 In a channel every net gets one Metal1 track; each terminal drops one Metal2 stub onto its
 net's track (Via1).  All stubs of a channel are x-disjoint, so tracks cross stubs of other nets
 on Metal1 only.  A net met in more than one channel gets a Metal2 net spine in the left margin
@@ -53,6 +56,7 @@ class Mos:
     d: str
     g: str
     tie: bool = True             # ring tied to the source; False: to the left neighbour's ring
+    flip: bool = False           # drain bus below the ring, source bus above
 
 
 @dataclass
@@ -102,8 +106,9 @@ class Rows:
         for r, row in enumerate(self.rows):
             for blk in row:
                 if isinstance(blk, Mos):
-                    ch[r] |= {blk.s, blk.g}
-                    ch[r + 1].add(blk.d)
+                    down, up = (blk.d, blk.s) if blk.flip else (blk.s, blk.d)
+                    ch[r] |= {down, blk.g}
+                    ch[r + 1].add(up)
                 else:
                     ch[r] |= {blk.a, blk.b, blk.ring}
         return ch
@@ -124,7 +129,8 @@ class Rows:
             for blk in row:
                 if isinstance(blk, Mos):
                     # mos_block: source bus 1.6 um under the ring, whose lower-left is (x, y)
-                    m = mos_block(self.b, blk.device, blk.gds, x, y + 1.6, tap=blk.tap, tie=blk.tie)
+                    m = mos_block(self.b, blk.device, blk.gds, x, y + 1.6, tap=blk.tap, tie=blk.tie,
+                                  s_down=not blk.flip)
                     if not blk.tie:
                         left = self.placed[row[row.index(blk) - 1].name] if row.index(blk) else None
                         if not isinstance(left, MosBlock) or left.ring.y0 != m.ring.y0:
@@ -135,9 +141,11 @@ class Rows:
                     col = m.ring.x0 - 1.0
                     self.w.m2(Box(col - STUB_W / 2, m.gate.y0, m.gate.x1, m.gate.y1))
                     self._pins[r].append(_Pin(blk.g, col - STUB_W / 2, col + STUB_W / 2, m.gate.y1, False))
-                    self._pins[r].append(_Pin(blk.s, m.s_bus.x0, m.s_bus.x1, m.s_bus.y0, False))
-                    self._pins[r + 1].append(_Pin(blk.d, m.d_bus.x0, m.d_bus.x1, m.d_bus.y1, True))
-                    x, top = m.ring.x1 + GAP, max(top, m.d_bus.y1)
+                    lo, hi = (m.d_bus, m.s_bus) if blk.flip else (m.s_bus, m.d_bus)
+                    down, up = (blk.d, blk.s) if blk.flip else (blk.s, blk.d)
+                    self._pins[r].append(_Pin(down, lo.x0, lo.x1, lo.y0, False))
+                    self._pins[r + 1].append(_Pin(up, hi.x0, hi.x1, hi.y1, True))
+                    x, top = m.ring.x1 + GAP, max(top, hi.y1)
                 else:
                     rb = rppd_series(self.b, blk.device, blk.gds, blk.bars, x, y + 1.6)
                     self.placed[blk.name] = rb
@@ -218,13 +226,14 @@ class Rows:
 def body_trigger(b: CellBuilder, body: ClampBody, rows: list[list[tuple[str, str, str, str]]],
                  devs: dict[str, Device], gds: dict[Device, Path], bars: dict[str, int],
                  untied: frozenset[str] | set[str] = frozenset(), fault: str | None = None,
-                 crossed: str = "MNI") -> Rows:
+                 crossed: str = "MNI", flipped: frozenset[str] | set[str] = frozenset()) -> Rows:
     """Draw a trigger given as rows (bottom-up) of (device, source, drain, gate) for a MOS and
     (resistor, first end, last end, ring) for an rppd series of `bars[resistor]` bars; "rail" and
     "ground" stand for the body's nets.  A PMOS sits in an ntap ring, any other MOS in a ptap
     ring, tied to its source except the devices in `untied` (bridged to the left neighbour's
-    ring).  The clamp-gate net is `gate`, the detection node `rc`.  The damaged copies every
-    generator draws the same way (`fault`): ring_tie_open (the ring bridges left out),
+    ring); the devices in `flipped` have their drain bus under the ring (Mos.flip).  The
+    clamp-gate net is `gate`, the detection node `rc`.  The damaged copies every generator draws
+    the same way (`fault`): ring_tie_open (the ring bridges left out),
     contact_removed (the Via1 from the gate track to the body's gate spine), node_cut (the rc
     spine cut), nets_crossed (the gate and drain of `crossed`, MNI by default, swapped)."""
     net = {"rail": body.rail, "ground": body.ground}
@@ -242,7 +251,7 @@ def body_trigger(b: CellBuilder, body: ClampBody, rows: list[list[tuple[str, str
                 blocks.append(Res(dev, devs[dev], gds[devs[dev]], bars[dev], a=n[0], b=n[1], ring=n[2]))
             else:
                 blocks.append(Mos(dev, devs[dev], gds[devs[dev]], "ntap" if "pmos" in devs[dev].kind else "ptap",
-                                  s=n[0], d=n[1], g=n[2], tie=dev not in untied))
+                                  s=n[0], d=n[1], g=n[2], tie=dev not in untied, flip=dev in flipped))
         placer.add_row(blocks)
     placer.place()
     reach = placer.route()

@@ -40,6 +40,30 @@ Method (also written into the cell's sizing note):
     the width of MPR and MPK that it overrides while `en` is still low; the keeper MNK/MNE 2 um;
     MP1/MN1 skewed low (NMOS twice the PMOS) so that a supply-noise step, which lifts the rail but
     leaves `rc` near the old rail, does not trigger.
+  * Trigger speed (measured, hv, mos_ss 125 C, slow HBM tester).  The tester's 10 pF terminal
+    capacitance lifts the rail to 4 V within 0.5 ns of the relay closing, before the HBM current
+    flows: the clamp gate must rise within that time.  The RC clamp's inverter does (its input `rc`
+    stays at ground); here `x` follows the rail through MPK and MPR (`en` is still low: the timer
+    starts a few ns later) until `trig` lets MNT pull it down, so the gate lagged and the rail
+    peaked at 5.12 V on the schematic, 5.47 V on the Magic R+C netlist (v_max 5.3 V), against
+    4.62 V at the clamp's steady current.  `trig` was the slow link: with MP1 2 um it had reached
+    only 0.65 V when the rail passed 1.9 V.  MNT wider made it worse (6 -> 12 -> 24 -> 48 um:
+    4.87, 4.91, 5.00 V, a heavier load on `trig`); MP1/MN1 twice as wide (4/8 um, the skew kept)
+    gave 4.64 V, the clamp's steady figure.  MP1/MN1 are four fingers each, so the trigger rows
+    keep their height (the hv rows fill the clamp body's free region).
+  * Gate pull-down RG (thesis ch. II.2.5: where the kit has no low-Vt PMOS for the pull-up TpR, a
+    plain resistor): RG_BARS rppd bars from the clamp gate to ground.  On a slow power-up the rail
+    spends microseconds below the devices' threshold, where the latch has no state: every node sits
+    at a ratio of leakage currents, the clamp gate near half the rail, and the wide clamp conducts
+    (lv, mos_ss 125 C, 10 us ramp, klayout-pex CC netlist: gate 0.19 V at a 0.36 V rail, 23.5 uA,
+    limit 10 uA; Magic R+C 11.1 uA; the wiring capacitance on `x` makes it lag further).  A
+    resistor is ohmic at any rail voltage and holds the gate at ground against the driver's
+    subthreshold current: 1.55 uA (the cell's displacement current and leakage), gate < 10 mV.
+    It sits on the gate rather than pulling `x` to the rail (the thesis's place for it): a pull-up
+    on `x` fights the keeper MNK/MNE, which is weak in the tail of the HBM discharge (rail < 1 V);
+    measured (hv, ss), it released the latch at 0.7 us with 12 mA still flowing and the rail rose
+    to 8.6 V.  On the gate it draws V/RG from the driver while the clamp is on (0.4 mA at 5 V:
+    +10 mV on the hv peak; 2 bars, 6.4 kOhm: +25 mV) and nothing at DC (the gate is at ground).
 """
 from __future__ import annotations
 
@@ -51,10 +75,11 @@ from fidrail.sizing import model, rc_clamp
 TAU_DET = 50e-9
 T_ON = 2e-6
 R_BARS, R_BAR_L, R_BAR_W = 8, 12.0, 1.0
+RG_BARS = 4                  # the gate pull-down, bars as RT's
 TP1_W, TP1_L = 0.5, 33.0     # 0.5 um: the narrowest finger whose stripe takes a Via1
 # Logic devices: (W um, fingers, L in units of the class's minimum length).  Two fingers of at
 # least 0.5 um each (mos_block's source/drain straps; the hv minimum width).
-LOGIC = {"MP1": (2.0, 2, 1), "MN1": (4.0, 2, 1), "MNT": (6.0, 2, 1), "MNK": (2.0, 2, 1), "MNE": (2.0, 2, 1),
+LOGIC = {"MP1": (4.0, 4, 1), "MN1": (8.0, 4, 1), "MNT": (6.0, 2, 1), "MNK": (2.0, 2, 1), "MNE": (2.0, 2, 1),
          "MPK": (1.0, 2, 1),
          "MPR": (2.0, 2, 1), "MNR": (4.0, 2, 1), "MP2": (8.0, 2, 2), "MN2": (4.0, 2, 2),
          "MP3": (1.0, 2, 1), "MN3": (1.0, 2, 1), "MP4": (2.0, 2, 1), "MN4": (1.0, 2, 1),
@@ -76,6 +101,7 @@ class TsoClampSizing(model.RcTrigger):
     r_bars: int
     r_bar_l: float
     r_bar_w: float
+    rg_bars: int
     cap_nf: int
     cap_w: float
     cap_l: float
@@ -93,6 +119,10 @@ class TsoClampSizing(model.RcTrigger):
     i_leak_est: float        # A, standby leakage the model counts (mos_ss, 125 C)
 
     @property
+    def rg_ohm(self) -> float:
+        return self.rg_bars * model.rppd_resistance(self.r_bar_l, self.r_bar_w)
+
+    @property
     def cm_farad(self) -> float:
         return self.cm_nf * self.cm_w * self.cm_l * self.cox_f_per_um2
 
@@ -102,7 +132,7 @@ class TsoClampSizing(model.RcTrigger):
 
     def as_dict(self) -> dict:
         d = asdict(self)
-        d.update(clamp_w=self.clamp_w, r_ohm=self.r_ohm, c_farad=self.c_farad, tau=self.tau,
+        d.update(clamp_w=self.clamp_w, r_ohm=self.r_ohm, rg_ohm=self.rg_ohm, c_farad=self.c_farad, tau=self.tau,
                  cm_farad=self.cm_farad, t_on_estimate=self.t_on_estimate)
         return d
 
@@ -122,6 +152,8 @@ class TsoClampSizing(model.RcTrigger):
             ("detection capacitor MCT", f"{n} gate", f"{self.cap_nf} fingers of {self.cap_w} um x {self.cap_l} um: "
                                                      f"C = {self.c_farad * 1e12:.2f} pF"),
             ("detection time constant", "", f"tau_det = R C = {self.tau * 1e9:.0f} ns"),
+            ("gate pull-down RG", "rppd", f"{self.rg_bars} bars of {self.r_bar_w} um x {self.r_bar_l} um in "
+                                          f"series: R = {self.rg_ohm / 1e3:.1f} kOhm"),
             ("clamp driver MPI / MNI", f"{p} / {n}", f"W = {self.inv_p_nf * self.inv_p_wf:.0f} / "
                                                      f"{self.inv_n_nf * self.inv_n_wf:.0f} um, L = {self.clamp_l} um"),
             ("timer Tp1 (MPT)", p, f"W = {self.tp1_w} um, L = {self.tp1_l} um, gate grounded"),
@@ -154,7 +186,7 @@ def size(vclass: str) -> TsoClampSizing:
             + rc.inv_p_nf * rc.inv_p_wf * unit_wf["i_off_p_a_per_um"])
     return TsoClampSizing(vclass, rc.clamp_rows, rc.clamp_nf, rc.clamp_wf, rc.clamp_l,
                           rc.inv_p_nf, rc.inv_p_wf, rc.inv_n_nf, rc.inv_n_wf,
-                          R_BARS, R_BAR_L, R_BAR_W, cap_nf, cap_w, round(cap_l, 3),
+                          R_BARS, R_BAR_L, R_BAR_W, RG_BARS, cap_nf, cap_w, round(cap_l, 3),
                           cm_nf, cm_w, round(cm_l, 3), TP1_W, TP1_L,
                           i_tp1, vdd, rc.i_on_a_per_um, rc.i_off_a_per_um, unit["cox_f_per_um2"],
                           rc.i_gate_a_per_um2, leak)

@@ -1,7 +1,7 @@
 * fidrail_clamp_tso_hv -- timed-shutoff power-rail clamp, 3.3 V class (hv devices).
 * Hand-written from the circuit (thesis ch. IV.1, cut-off cell with the Tp4 hold of IV.1.4) and its
 * sizing note (library/fidrail_clamp_tso_hv/sizing.md, method in fidrail/sizing/tso_clamp.py).
-* Detection RT/MCT -> rc, MP1/MN1 -> trig; latch: MNT sets x low, MPI/MNI drive the clamp gate,
+* Detection RT/MCT -> rc, MP1/MN1 -> trig; latch: MNT sets x low, MPI/MNI drive the clamp gate (RG pulls it down),
 * the keeper MNK (gate) + MNE (en) holds x low, MPK (gate) holds it high, MPR (en low) resets it; timer: MNR (trig) empties ve,
 * Tp1 = MPT charges it, T2 = MP2/MN2 with the Miller capacitor MCM (vm -> ve; its n-well nw_mcm is tied to vm),
 * T3/T4 (MP3/MN3, MP4/MN4) give en, Tp4 = MPH holds ve at the rail.
@@ -12,8 +12,8 @@
 * detection: 8 bars of 1 um x 12 um = 25.5 kOhm, 4 x 10 um x 11.1 um = 1.97 pF, tau 50 ns
 RT iovdd rc sub! rppd w=1u l=96u
 MCT iovss rc iovss sub! sg13_hv_nmos w=40u l=11.1u ng=4
-MP1 trig rc iovdd nw_mp1 sg13_hv_pmos w=2u l=0.45u ng=2
-MN1 trig rc iovss sub! sg13_hv_nmos w=4u l=0.45u ng=2
+MP1 trig rc iovdd nw_mp1 sg13_hv_pmos w=4u l=0.45u ng=4
+MN1 trig rc iovss sub! sg13_hv_nmos w=8u l=0.45u ng=4
 * latch and clamp driver
 MNT x trig iovss sub! sg13_hv_nmos w=6u l=0.45u ng=2
 MNK x gate k sub! sg13_hv_nmos w=2u l=0.45u ng=2
@@ -22,6 +22,8 @@ MPK x gate iovdd nw_mpk sg13_hv_pmos w=1u l=0.45u ng=2
 MPR x en iovdd nw_mpr sg13_hv_pmos w=2u l=0.45u ng=2
 MPI gate x iovdd nw_mpi sg13_hv_pmos w=92u l=0.45u ng=16
 MNI gate x iovss sub! sg13_hv_nmos w=23u l=0.45u ng=4
+* gate pull-down: 4 bars of 1 um x 12 um = 12.8 kOhm (holds the gate low while the rail is below threshold)
+RG gate iovss sub! rppd w=1u l=48u
 * timer (cut-off cell): C_M 1.67 pF, I_Tp1 1.37 uA, on-time estimate 2.0 us
 MNR ve trig iovss sub! sg13_hv_nmos w=4u l=0.45u ng=2
 MPT ve iovss iovdd nw_mpt sg13_hv_pmos w=0.5u l=33u ng=1
@@ -36,7 +38,7 @@ MPH ve en iovdd nw_mph sg13_hv_pmos w=1u l=1.8u ng=2
 * clamp: 60 fingers of 30.1 um
 MNC iovdd gate iovss sub! sg13_hv_nmos w=1806u l=0.45u ng=60
 * guard rings
-RN1 iovdd nw_mp1 ntap1 A=18.336p P=45.84u
+RN1 iovdd nw_mp1 ntap1 A=22.08p P=55.2u
 RNK iovdd nw_mpk ntap1 A=17.536p P=43.84u
 RNR iovdd nw_mpr ntap1 A=18.336p P=45.84u
 RNI iovdd nw_mpi ntap1 A=52.144p P=130.36u
@@ -46,5 +48,5 @@ RN3 iovdd nw_mp3 ntap1 A=17.536p P=43.84u
 RN4 iovdd nw_mp4 ntap1 A=18.336p P=45.84u
 RNH iovdd nw_mph ntap1 A=21.856p P=54.64u
 RNCM vm nw_mcm ntap1 A=93.76p P=234.4u
-RP iovss sub! ptap1 A=526.576p P=1316.44u
+RP iovss sub! ptap1 A=569.712p P=1424.28u
 .ENDS
