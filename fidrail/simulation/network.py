@@ -36,7 +36,8 @@ def cards(net: dict, name: str, v_charge: float, pin: str, gnd: str = "0") -> st
     """SPICE cards of the charged tester, variant `name`, discharging into node `pin`.
 
     Internal nodes are prefixed hbm_. The relay is a voltage-controlled switch driven by a PWL
-    source (a PWL inside a B-source sets no breakpoints); C is precharged with .ic.
+    source (a PWL inside a B-source sets no breakpoints); C is precharged with .ic (the stress
+    benches start their transient with uic: templates/pulse.cir.j2).
     """
     v = variant(net, name)
     r = net["relay"]
