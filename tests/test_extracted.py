@@ -38,12 +38,7 @@ FULL_CORNERS = [c for c in os.environ.get("FIDRAIL_EXTRACTED_FULL_CORNERS", "tt"
 V_TOL = 0.005      # V: numerical noise of two different netlists of the same circuit
 
 # (cell, corner, check) -> why the extracted verdict differs from the schematic one (measured).
-KNOWN_DIFFERENCES: dict[tuple[str, str, str], str] = {
-    ("fidrail_clamp_tso_lv", "ss", "staysoff"): "Magic R+C: 10 us ramp current 11.1 uA > 10 uA (schematic 3.6 uA): "
-                                                "timer end and driver switching near 0.9 V, raised by wiring capacitance",
-    ("fidrail_clamp_tso_hv", "ss", "pulse"): "Magic R+C: peak rail 5.47 V > 5.3 V (schematic 5.12 V): the rail and "
-                                             "ground wiring of the 150 um cell adds ~0.35 V in series with the clamp",
-}
+KNOWN_DIFFERENCES: dict[tuple[str, str, str], str] = {}
 
 
 @pytest.fixture(scope="module")

@@ -19,7 +19,8 @@ Method (also written into the cell's sizing note):
     off statically.  T2 is strong (W 8/4 um, 2 x minimum length) so that it refills C within the
     trigger pulse, and Tp4 weak (4 x minimum length) so that T2 holds `vm` while Tp4 lifts `ve`:
     C would otherwise couple that step back into `vm` and the enable would chatter (seen in the
-    hv power-up ramp as 10-20 uA spikes).
+    hv power-up ramp as 10-20 uA spikes).  RG (below) holds the clamp gate at ground while the
+    rail is too low for the latch to have a state.
   * Detection: tau_det = R C = 50 ns.  The latch only needs a short pulse, so tau_det can be
     short: the trigger needs the rail to outrun `rc` by about half the rail, i.e. a rise of
     vdd_nom in < ~2 tau_det (HBM rises in 2-10 ns; the 10 us power-up ramp leaves `rc` a few mV
@@ -36,10 +37,14 @@ Method (also written into the cell's sizing note):
     mos_ss, 125 C, V_design, in rows of fingers narrow enough for the leakage budget; PMOS 5 % of
     W), so both cells follow any re-sizing of the clamp.  The standby leakage counted adds this
     cell's second capacitor (MCM tunnels like MCT on thin oxide).
-  * Latch and timer logic: small devices, two fingers each; the trigger NMOS MNT (6 um) twice
-    the width of MPR and MPK that it overrides while `en` is still low; the keeper MNK/MNE 2 um;
+  * Latch and timer logic: small devices, two fingers each (MP1/MN1 four, below); the trigger
+    NMOS MNT (6 um) twice the width of MPR and MPK that it overrides while `en` is still low; the
+    keeper MNK/MNE 2 um;
     MP1/MN1 skewed low (NMOS twice the PMOS) so that a supply-noise step, which lifts the rail but
-    leaves `rc` near the old rail, does not trigger.
+    leaves `rc` near the old rail, does not trigger.  The hold does not race the trigger pulse by
+    a small margin: `en` is up 2-6 ns after `trig` rises, `trig` falls 16-25 ns after it (tau_det;
+    measured on the schematic and the klayout-pex CC netlist, ss and ff, both classes), so the
+    keeper is on for >= 10 ns before MNT lets go.
   * Trigger speed (measured, hv, mos_ss 125 C, slow HBM tester).  The tester's 10 pF terminal
     capacitance lifts the rail to 4 V within 0.5 ns of the relay closing, before the HBM current
     flows: the clamp gate must rise within that time.  The RC clamp's inverter does (its input `rc`
@@ -49,8 +54,8 @@ Method (also written into the cell's sizing note):
     4.62 V at the clamp's steady current.  `trig` was the slow link: with MP1 2 um it had reached
     only 0.65 V when the rail passed 1.9 V.  MNT wider made it worse (6 -> 12 -> 24 -> 48 um:
     4.87, 4.91, 5.00 V, a heavier load on `trig`); MP1/MN1 twice as wide (4/8 um, the skew kept)
-    gave 4.64 V, the clamp's steady figure.  MP1/MN1 are four fingers each, so the trigger rows
-    keep their height (the hv rows fill the clamp body's free region).
+    gave 4.62 V, the clamp's steady figure (4.64 V with RG, below).  MP1/MN1 are four fingers
+    each, so the trigger rows keep their height (the hv rows fill the clamp body's free region).
   * Gate pull-down RG (thesis ch. II.2.5: where the kit has no low-Vt PMOS for the pull-up TpR, a
     plain resistor): RG_BARS rppd bars from the clamp gate to ground.  On a slow power-up the rail
     spends microseconds below the devices' threshold, where the latch has no state: every node sits
@@ -62,8 +67,10 @@ Method (also written into the cell's sizing note):
     It sits on the gate rather than pulling `x` to the rail (the thesis's place for it): a pull-up
     on `x` fights the keeper MNK/MNE, which is weak in the tail of the HBM discharge (rail < 1 V);
     measured (hv, ss), it released the latch at 0.7 us with 12 mA still flowing and the rail rose
-    to 8.6 V.  On the gate it draws V/RG from the driver while the clamp is on (0.4 mA at 5 V:
-    +10 mV on the hv peak; 2 bars, 6.4 kOhm: +25 mV) and nothing at DC (the gate is at ground).
+    to 8.6 V.  On the gate it draws V/RG through the driver while the clamp is on and nothing at
+    DC (the gate is at ground).  Four bars (12.8 kOhm): the ramp figure is the same from 6.4 to
+    25.5 kOhm (lv ss, 1.55 uA), the hv ss peak rises by 37 / 20 / 10 mV at 6.4 / 12.8 / 25.5 kOhm
+    (MPI's drop at 0.36 mA), and four bars fit beside RT in the hv rows.
 """
 from __future__ import annotations
 
