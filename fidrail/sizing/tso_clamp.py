@@ -39,9 +39,8 @@ Method (also written into the cell's sizing note):
     cell's second capacitor (MCM tunnels like MCT on thin oxide).
   * Latch and timer logic: small devices, two fingers each (MP1/MN1 four, below); the trigger
     NMOS MNT (6 um) twice the width of MPR and MPK that it overrides while `en` is still low; the
-    keeper MNK/MNE 2 um;
-    MP1/MN1 skewed low (NMOS twice the PMOS) so that a supply-noise step, which lifts the rail but
-    leaves `rc` near the old rail, does not trigger.  The hold does not race the trigger pulse by
+    keeper MNK/MNE 2 um; MP1/MN1 skewed low (NMOS twice the PMOS) so that a supply-noise step,
+    which lifts the rail but leaves `rc` near the old rail, does not trigger.  The hold does not race the trigger pulse by
     a small margin: `en` is up 2-6 ns after `trig` rises, `trig` falls 16-25 ns after it (tau_det;
     measured on the schematic and the klayout-pex CC netlist, ss and ff, both classes), so the
     keeper is on for >= 10 ns before MNT lets go.
@@ -56,6 +55,7 @@ Method (also written into the cell's sizing note):
     4.87, 4.91, 5.00 V, a heavier load on `trig`); MP1/MN1 twice as wide (4/8 um, the skew kept)
     gave 4.62 V, the clamp's steady figure (4.64 V with RG, below).  MP1/MN1 are four fingers
     each, so the trigger rows keep their height (the hv rows fill the clamp body's free region).
+    Extracted, worst tester variant: Magic R+C 5.11 V, klayout-pex CC 4.76 V (hv, ss).
   * Gate pull-down RG (thesis ch. II.2.5: where the kit has no low-Vt PMOS for the pull-up TpR, a
     plain resistor): RG_BARS rppd bars from the clamp gate to ground.  On a slow power-up the rail
     spends microseconds below the devices' threshold, where the latch has no state: every node sits
@@ -63,7 +63,8 @@ Method (also written into the cell's sizing note):
     (lv, mos_ss 125 C, 10 us ramp, klayout-pex CC netlist: gate 0.19 V at a 0.36 V rail, 23.5 uA,
     limit 10 uA; Magic R+C 11.1 uA; the wiring capacitance on `x` makes it lag further).  A
     resistor is ohmic at any rail voltage and holds the gate at ground against the driver's
-    subthreshold current: 1.55 uA (the cell's displacement current and leakage), gate < 10 mV.
+    subthreshold current: lv ss 1.58 uA on the klayout-pex CC netlist, 1.87 uA on the Magic R+C
+    one (the cell's displacement current and leakage), gate < 5 mV.
     It sits on the gate rather than pulling `x` to the rail (the thesis's place for it): a pull-up
     on `x` fights the keeper MNK/MNE, which is weak in the tail of the HBM discharge (rail < 1 V);
     measured (hv, ss), it released the latch at 0.7 us with 12 mA still flowing and the rail rose

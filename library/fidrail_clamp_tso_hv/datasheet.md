@@ -17,8 +17,8 @@ Power-rail ESD clamp, class **hv** (3.3 V I/O domain, sg13_hv devices, clamps io
 ## Netlists
 
 - **schematic CDL**: `fidrail/cells/schematics/fidrail_clamp_tso_hv.cdl`, hand-written; no wiring parasitics.
-- **Magic R+C**: `build/pex/fidrail_clamp_tso_hv/magic/fidrail_clamp_tso_hv.magic_pex.spice` from the layout (42307 R, 19678 C, 3745 fF total; 674 s). Clamp gate probed at `gate.t14` (136.76 Ω of gate wiring from the inverter output, the farthest of 60 finger gates), RC node at `rc`. Simulated after TICER (tau 0.1ps, degree <= 12): 42306 R / 19600 C / 21852 nodes -> 3343 R / 697 C / 648 nodes (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced netlist on lv at tt); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.
-- **klayout-pex CC**: `build/pex/fidrail_clamp_tso_hv/kpex/fidrail_clamp_tso_hv.kpex_cc.spice` from the layout (0 R, 202 C, 2101 fF total; 54 s). Clamp gate probed at `gate` (one node for all 60 finger gates: no wire resistance), RC node at `rc`.
+- **Magic R+C**: `build/pex/fidrail_clamp_tso_hv/magic/fidrail_clamp_tso_hv.magic_pex.spice` from the layout (42513 R, 19813 C, 3782 fF total; 5986 s). Clamp gate probed at `gate.t15` (136.504 Ω of gate wiring from the inverter output, the farthest of 60 finger gates), RC node at `rc`. Simulated after TICER (tau 0.1ps, degree <= 12): 42512 R / 19727 C / 21985 nodes -> 3464 R / 748 C / 673 nodes (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced netlist on lv at tt); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.
+- **klayout-pex CC**: `build/pex/fidrail_clamp_tso_hv/kpex/fidrail_clamp_tso_hv.kpex_cc.spice` from the layout (0 R, 210 C, 2107 fF total; 67 s). Clamp gate probed at `gate` (one node for all 60 finger gates: no wire resistance), RC node at `rc`.
   - **kpex mode CC.** klayout-pex RC not obtained: kpex 0.6.12's 2.5D RC mode takes > 20 min per cell here. Measured on the lv cell (744 um layout): as shipped, not done after 20 min; with KLayout's network simplification and without the per-resistor report (fidrail/verification/kpex_driver.py) its netlist came after 23 min, with the rail-stack vias (Via3/Via4/TopVia1/TopVia2) also merged after 20 min. The ~10^5 via cuts of the rails running through the pad cell make thousands of resistor-network nodes, and kpex distributes every capacitance onto them in pure Python (a Voronoi clip per area and node; 6.5 min for its CSV summary, then again for the netlist). The kpex figures are therefore CC: coupling and ground capacitances, no wire resistance.
 
 ## Limits
@@ -36,35 +36,30 @@ One row per netlist and corner; HBM figures are the worst over the tester varian
 
 | corner | netlist | V_peak | delay to 50 % | on-time | t_off | ramp I_peak | ramp gate | noise gate | noise I_peak | I_leak | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 4.3 V | 4.83 ns | 0.934 µs | 4.43 µs | 3.51 µA | 0.173 V | 0.0066 V | 0.237 mA | 0.000119 µA | PASS PASS PASS PASS |
-| tt (25 °C) | Magic R+C | 4.82 V | 4.83 ns | 0.935 µs | 4.88 µs | 6.93 µA | 0.215 V | 0.0309 V | 0.797 mA | 0.000132 µA | PASS PASS PASS PASS |
-| tt (25 °C) | klayout-pex CC | 4.34 V | 4.83 ns | 0.934 µs | 4.72 µs | 9.46 µA | 0.271 V | 0.0131 V | 0.678 mA | 0.000319 µA | PASS PASS PASS PASS |
+| tt (25 °C) | schematic CDL | 3.95 V | 4.83 ns | 0.926 µs | 4.53 µs | 3.51 µA | 0.00214 V | 0.00657 V | 0.237 mA | 0.00012 µA | PASS PASS PASS PASS |
+| tt (25 °C) | Magic R+C | 4.42 V | 4.83 ns | 0.928 µs | 4.86 µs | 3.22 µA | 0.00371 V | 0.0302 V | 0.806 mA | 0.000134 µA | PASS PASS PASS PASS |
+| tt (25 °C) | klayout-pex CC | 4.04 V | 4.83 ns | 0.926 µs | 4.74 µs | 4.42 µA | 0.00378 V | 0.0132 V | 0.68 mA | 0.000312 µA | PASS PASS PASS PASS |
 | tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 7.87 V | 4.9 ns | 0.547 µs | 2.43 µs | 2.05 µA | 0.178 V | 0.00143 V | 0.242 mA | 8.22e-05 µA | **FAIL** PASS PASS PASS |
-| ss (125 °C) | schematic CDL | 5.12 V | 4.83 ns | 0.951 µs | 5.59 µs | 2.42 µA | 0.132 V | 0.00924 V | 0.233 mA | 0.0129 µA | PASS PASS PASS PASS |
-| ss (125 °C) | Magic R+C | 5.47 V | 4.83 ns | 0.952 µs | 6.06 µs | 3.94 µA | 0.2 V | 0.0337 V | 0.798 mA | 0.0129 µA | **FAIL** PASS PASS PASS |
-| ss (125 °C) | klayout-pex CC | 5.24 V | 4.84 ns | 0.951 µs | 5.65 µs | 5.32 µA | 0.229 V | 0.0184 V | 0.68 mA | 0.0128 µA | PASS PASS PASS PASS |
+| ss (125 °C) | schematic CDL | 4.64 V | 4.83 ns | 0.944 µs | 5.68 µs | 2.42 µA | 0.00229 V | 0.00918 V | 0.234 mA | 0.0129 µA | PASS PASS PASS PASS |
+| ss (125 °C) | Magic R+C | 5.11 V | 4.84 ns | 0.946 µs | 6.07 µs | 3.79 µA | 0.00435 V | 0.0332 V | 0.807 mA | 0.013 µA | PASS PASS PASS PASS |
+| ss (125 °C) | klayout-pex CC | 4.76 V | 4.83 ns | 0.945 µs | 5.93 µs | 4.23 µA | 0.00431 V | 0.0185 V | 0.683 mA | 0.0128 µA | PASS PASS PASS PASS |
 | ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 8.82 V | 4.93 ns | 0.585 µs | 2.57 µs | 2.41 µA | 0.149 V | 0.00217 V | 0.249 mA | 0.00816 µA | **FAIL** PASS PASS PASS |
-| ff (-40 °C) | schematic CDL | 3.82 V | 4.82 ns | 0.838 µs | 3.82 µs | 4.5 µA | 0.186 V | 0.00507 V | 0.241 mA | 9.46e-05 µA | PASS PASS PASS PASS |
-| ff (-40 °C) | Magic R+C | 4.34 V | 4.82 ns | 0.84 µs | 4.13 µs | 7.4 µA | 0.208 V | 0.0291 V | 0.794 mA | 0.000106 µA | PASS PASS PASS PASS |
-| ff (-40 °C) | klayout-pex CC | 3.87 V | 4.31 ns | 0.0116 µs | 4.08 µs | 9.77 µA | 0.283 V | 0.00991 V | 0.673 mA | 9.38e-05 µA | **FAIL** PASS PASS PASS |
+| ff (-40 °C) | schematic CDL | 3.51 V | 4.82 ns | 0.833 µs | 3.84 µs | 4.45 µA | 0.00199 V | 0.00505 V | 0.241 mA | 9.8e-05 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | Magic R+C | 3.92 V | 4.83 ns | 0.835 µs | 4.08 µs | 3.41 µA | 0.00346 V | 0.0283 V | 0.802 mA | 0.000106 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | klayout-pex CC | 3.55 V | 4.82 ns | 0.833 µs | 4.1 µs | 4.12 µA | 0.00352 V | 0.00997 V | 0.676 mA | 9.75e-05 µA | PASS PASS PASS PASS |
 | ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 6.96 V | 4.88 ns | 0.518 µs | 2.35 µs | 2.12 µA | 0.187 V | 0.00103 V | 0.236 mA | 0.000336 µA | **FAIL** PASS PASS PASS |
-
-Failing runs (ours):
-
-- Magic R+C, ss (125 °C), pulse/slow: FAIL: peak rail voltage 5.466 V > v_max 5.3 V
-- klayout-pex CC, ff (-40 °C), pulse/fast: FAIL: cell current never reached 50 % of i_stress
 
 Kit clamp sg13g2_IOPadIOVdd on the same benches (for comparison, not a Fidrail verdict):
 
-- tt (25 °C), pulse/typical: FAIL: peak rail voltage 7.870 V > v_max 5.3 V
+- tt (25 °C), pulse/typical: FAIL: peak rail voltage 7.871 V > v_max 5.3 V
 - tt (25 °C), pulse/slow: FAIL: peak rail voltage 7.854 V > v_max 5.3 V
-- tt (25 °C), pulse/fast: FAIL: peak rail voltage 7.852 V > v_max 5.3 V
+- tt (25 °C), pulse/fast: FAIL: peak rail voltage 7.853 V > v_max 5.3 V
 - ss (125 °C), pulse/typical: FAIL: peak rail voltage 8.818 V > v_max 5.3 V
 - ss (125 °C), pulse/slow: FAIL: peak rail voltage 8.810 V > v_max 5.3 V
 - ss (125 °C), pulse/fast: FAIL: peak rail voltage 8.798 V > v_max 5.3 V
-- ff (-40 °C), pulse/typical: FAIL: peak rail voltage 6.961 V > v_max 5.3 V
-- ff (-40 °C), pulse/slow: FAIL: peak rail voltage 6.952 V > v_max 5.3 V
-- ff (-40 °C), pulse/fast: FAIL: peak rail voltage 6.946 V > v_max 5.3 V
+- ff (-40 °C), pulse/typical: FAIL: peak rail voltage 6.964 V > v_max 5.3 V
+- ff (-40 °C), pulse/slow: FAIL: peak rail voltage 6.951 V > v_max 5.3 V
+- ff (-40 °C), pulse/fast: FAIL: peak rail voltage 6.956 V > v_max 5.3 V
 
 ## DC leakage
 
@@ -72,9 +67,9 @@ Current into `iovdd` at 3.3 V, other rails at 0 V (check 4). Machine-readable co
 
 | netlist | tt (25 °C) | ss (125 °C) | ff (-40 °C) |
 |---|---|---|---|
-| schematic CDL | 0.000119 µA | 0.0129 µA | 9.46e-05 µA |
-| Magic R+C | 0.000132 µA | 0.0129 µA | 0.000106 µA |
-| klayout-pex CC | 0.000319 µA | 0.0128 µA | 9.38e-05 µA |
+| schematic CDL | 0.00012 µA | 0.0129 µA | 9.8e-05 µA |
+| Magic R+C | 0.000134 µA | 0.013 µA | 0.000106 µA |
+| klayout-pex CC | 0.000312 µA | 0.0128 µA | 9.75e-05 µA |
 | kit clamp | 8.22e-05 µA | 0.00816 µA | 0.000336 µA |
 
 ## Waveforms

@@ -23,7 +23,8 @@ Voltage class **hv**: 3.3 V I/O domain, sg13_hv devices, clamps iovdd -> iovss; 
     off statically.  T2 is strong (W 8/4 um, 2 x minimum length) so that it refills C within the
     trigger pulse, and Tp4 weak (4 x minimum length) so that T2 holds `vm` while Tp4 lifts `ve`:
     C would otherwise couple that step back into `vm` and the enable would chatter (seen in the
-    hv power-up ramp as 10-20 uA spikes).
+    hv power-up ramp as 10-20 uA spikes).  RG (below) holds the clamp gate at ground while the
+    rail is too low for the latch to have a state.
   * Detection: tau_det = R C = 50 ns.  The latch only needs a short pulse, so tau_det can be
     short: the trigger needs the rail to outrun `rc` by about half the rail, i.e. a rise of
     vdd_nom in < ~2 tau_det (HBM rises in 2-10 ns; the 10 us power-up ramp leaves `rc` a few mV
@@ -40,10 +41,41 @@ Voltage class **hv**: 3.3 V I/O domain, sg13_hv devices, clamps iovdd -> iovss; 
     mos_ss, 125 C, V_design, in rows of fingers narrow enough for the leakage budget; PMOS 5 % of
     W), so both cells follow any re-sizing of the clamp.  The standby leakage counted adds this
     cell's second capacitor (MCM tunnels like MCT on thin oxide).
-  * Latch and timer logic: small devices, two fingers each; the trigger NMOS MNT (6 um) twice
-    the width of MPR and MPK that it overrides while `en` is still low; the keeper MNK/MNE 2 um;
-    MP1/MN1 skewed low (NMOS twice the PMOS) so that a supply-noise step, which lifts the rail but
-    leaves `rc` near the old rail, does not trigger.
+  * Latch and timer logic: small devices, two fingers each (MP1/MN1 four, below); the trigger
+    NMOS MNT (6 um) twice the width of MPR and MPK that it overrides while `en` is still low; the
+    keeper MNK/MNE 2 um; MP1/MN1 skewed low (NMOS twice the PMOS) so that a supply-noise step,
+    which lifts the rail but leaves `rc` near the old rail, does not trigger.  The hold does not race the trigger pulse by
+    a small margin: `en` is up 2-6 ns after `trig` rises, `trig` falls 16-25 ns after it (tau_det;
+    measured on the schematic and the klayout-pex CC netlist, ss and ff, both classes), so the
+    keeper is on for >= 10 ns before MNT lets go.
+  * Trigger speed (measured, hv, mos_ss 125 C, slow HBM tester).  The tester's 10 pF terminal
+    capacitance lifts the rail to 4 V within 0.5 ns of the relay closing, before the HBM current
+    flows: the clamp gate must rise within that time.  The RC clamp's inverter does (its input `rc`
+    stays at ground); here `x` follows the rail through MPK and MPR (`en` is still low: the timer
+    starts a few ns later) until `trig` lets MNT pull it down, so the gate lagged and the rail
+    peaked at 5.12 V on the schematic, 5.47 V on the Magic R+C netlist (v_max 5.3 V), against
+    4.62 V at the clamp's steady current.  `trig` was the slow link: with MP1 2 um it had reached
+    only 0.65 V when the rail passed 1.9 V.  MNT wider made it worse (6 -> 12 -> 24 -> 48 um:
+    4.87, 4.91, 5.00 V, a heavier load on `trig`); MP1/MN1 twice as wide (4/8 um, the skew kept)
+    gave 4.62 V, the clamp's steady figure (4.64 V with RG, below).  MP1/MN1 are four fingers
+    each, so the trigger rows keep their height (the hv rows fill the clamp body's free region).
+    Extracted, worst tester variant: Magic R+C 5.11 V, klayout-pex CC 4.76 V (hv, ss).
+  * Gate pull-down RG (thesis ch. II.2.5: where the kit has no low-Vt PMOS for the pull-up TpR, a
+    plain resistor): RG_BARS rppd bars from the clamp gate to ground.  On a slow power-up the rail
+    spends microseconds below the devices' threshold, where the latch has no state: every node sits
+    at a ratio of leakage currents, the clamp gate near half the rail, and the wide clamp conducts
+    (lv, mos_ss 125 C, 10 us ramp, klayout-pex CC netlist: gate 0.19 V at a 0.36 V rail, 23.5 uA,
+    limit 10 uA; Magic R+C 11.1 uA; the wiring capacitance on `x` makes it lag further).  A
+    resistor is ohmic at any rail voltage and holds the gate at ground against the driver's
+    subthreshold current: lv ss 1.58 uA on the klayout-pex CC netlist, 1.87 uA on the Magic R+C
+    one (the cell's displacement current and leakage), gate < 5 mV.
+    It sits on the gate rather than pulling `x` to the rail (the thesis's place for it): a pull-up
+    on `x` fights the keeper MNK/MNE, which is weak in the tail of the HBM discharge (rail < 1 V);
+    measured (hv, ss), it released the latch at 0.7 us with 12 mA still flowing and the rail rose
+    to 8.6 V.  On the gate it draws V/RG through the driver while the clamp is on and nothing at
+    DC (the gate is at ground).  Four bars (12.8 kOhm): the ramp figure is the same from 6.4 to
+    25.5 kOhm (lv ss, 1.55 uA), the hv ss peak rises by 37 / 20 / 10 mV at 6.4 / 12.8 / 25.5 kOhm
+    (MPI's drop at 0.36 mA), and four bars fit beside RT in the hv rows.
 
 ## Kit-model figures (ngspice 45)
 | figure | corner | value |
@@ -61,11 +93,12 @@ Voltage class **hv**: 3.3 V I/O domain, sg13_hv devices, clamps iovdd -> iovss; 
 | detection resistor RT | rppd | 8 bars of 1.0 um x 12.0 um in series: R = 25.5 kOhm |
 | detection capacitor MCT | sg13_hv_nmos gate | 4 fingers of 10.0 um x 11.1 um: C = 1.97 pF |
 | detection time constant | | tau_det = R C = 50 ns |
+| gate pull-down RG | rppd | 4 bars of 1.0 um x 12.0 um in series: R = 12.8 kOhm |
 | clamp driver MPI / MNI | sg13_hv_pmos / sg13_hv_nmos | W = 92 / 23 um, L = 0.45 um |
 | timer Tp1 (MPT) | sg13_hv_pmos | W = 0.5 um, L = 33.0 um, gate grounded |
 | Miller capacitor C (MCM) | sg13_hv_pmos gate | 4 fingers of 10.0 um x 9.4 um: C = 1.67 pF |
 | on-time estimate | | T_on ~ C (vdd_nom / 2) / I_Tp1 = 2.01 us (measured: turn-off check, gate below v_th) |
-| latch and timer logic | sg13_hv_pmos / sg13_hv_nmos | W (um): MP1 2, MN1 4, MNT 6, MNK 2, MNE 2, MPK 1, MPR 2, MNR 4, MP2 8, MN2 4, MP3 1, MN3 1, MP4 2, MN4 1, MPH 1; L = 1, 2 or 4 x 0.45 um (fidrail/sizing/tso_clamp.py LOGIC) |
+| latch and timer logic | sg13_hv_pmos / sg13_hv_nmos | W (um): MP1 4, MN1 8, MNT 6, MNK 2, MNE 2, MPK 1, MPR 2, MNR 4, MP2 8, MN2 4, MP3 1, MN3 1, MP4 2, MN4 1, MPH 1; L = 1, 2 or 4 x 0.45 um (fidrail/sizing/tso_clamp.py LOGIC) |
 | standby leakage counted (clamp, both capacitors, driver PMOS) | | 0.013 uA at mos_ss, 125 C (limit 1 uA) |
 | cell | | 150.0 um x 180.0 um = 27000 um^2 |
 

@@ -17,8 +17,8 @@ Power-rail ESD clamp, class **lv** (1.2 V core domain, sg13_lv devices, clamps v
 ## Netlists
 
 - **schematic CDL**: `fidrail/cells/schematics/fidrail_clamp_tso_lv.cdl`, hand-written; no wiring parasitics.
-- **Magic R+C**: `build/pex/fidrail_clamp_tso_lv/magic/fidrail_clamp_tso_lv.magic_pex.spice` from the layout (40340 R, 10523 C, 3369 fF total; 260 s). Clamp gate probed at `gate.t14` (126.595 Ω of gate wiring from the inverter output, the farthest of 60 finger gates), RC node at `rc`. Simulated after TICER (tau 0.1ps, degree <= 12): 40338 R / 10321 C / 21723 nodes -> 7859 R / 858 C / 1460 nodes (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced netlist on lv at tt); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.
-- **klayout-pex CC**: `build/pex/fidrail_clamp_tso_lv/kpex/fidrail_clamp_tso_lv.kpex_cc.spice` from the layout (0 R, 214 C, 2000 fF total; 95 s). Clamp gate probed at `gate` (one node for all 360 finger gates: no wire resistance), RC node at `rc`.
+- **Magic R+C**: `build/pex/fidrail_clamp_tso_lv/magic/fidrail_clamp_tso_lv.magic_pex.spice` from the layout (40698 R, 10589 C, 3382 fF total; 1363 s). Clamp gate probed at `gate.t15` (127.07 Ω of gate wiring from the inverter output, the farthest of 60 finger gates), RC node at `rc`. Simulated after TICER (tau 0.1ps, degree <= 12): 40696 R / 10380 C / 21930 nodes -> 7975 R / 901 C / 1482 nodes (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced netlist on lv at tt); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.
+- **klayout-pex CC**: `build/pex/fidrail_clamp_tso_lv/kpex/fidrail_clamp_tso_lv.kpex_cc.spice` from the layout (0 R, 218 C, 2009 fF total; 134 s). Clamp gate probed at `gate` (one node for all 360 finger gates: no wire resistance), RC node at `rc`.
   - **kpex mode CC.** klayout-pex RC not obtained: kpex 0.6.12's 2.5D RC mode takes > 20 min per cell here. Measured on the lv cell (744 um layout): as shipped, not done after 20 min; with KLayout's network simplification and without the per-resistor report (fidrail/verification/kpex_driver.py) its netlist came after 23 min, with the rail-stack vias (Via3/Via4/TopVia1/TopVia2) also merged after 20 min. The ~10^5 via cuts of the rails running through the pad cell make thousands of resistor-network nodes, and kpex distributes every capacitance onto them in pure Python (a Voronoi clip per area and node; 6.5 min for its CSV summary, then again for the netlist). The kpex figures are therefore CC: coupling and ground capacitances, no wire resistance.
 
 ## Limits
@@ -36,35 +36,30 @@ One row per netlist and corner; HBM figures are the worst over the tester varian
 
 | corner | netlist | V_peak | delay to 50 % | on-time | t_off | ramp I_peak | ramp gate | noise gate | noise I_peak | I_leak | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 1.48 V | 4.82 ns | 0.67 µs | 3.68 µs | 1.54 µA | 0.134 V | 0.00765 V | 0.562 mA | 0.142 µA | PASS PASS PASS PASS |
-| tt (25 °C) | Magic R+C | 1.63 V | 4.81 ns | 0.673 µs | 3.96 µs | 2.87 µA | 0.153 V | 0.0557 V | 1.76 mA | 0.142 µA | PASS PASS PASS PASS |
-| tt (25 °C) | klayout-pex CC | 1.48 V | 4.81 ns | 0.67 µs | 3.91 µs | 8.9 µA | 0.197 V | 0.0132 V | 1.45 mA | 0.142 µA | PASS PASS PASS PASS |
+| tt (25 °C) | schematic CDL | 1.48 V | 4.83 ns | 0.668 µs | 3.65 µs | 0.717 µA | 0.00146 V | 0.00763 V | 0.57 mA | 0.142 µA | PASS PASS PASS PASS |
+| tt (25 °C) | Magic R+C | 1.64 V | 4.81 ns | 0.671 µs | 3.96 µs | 1.93 µA | 0.00258 V | 0.058 V | 1.77 mA | 0.142 µA | PASS PASS PASS PASS |
+| tt (25 °C) | klayout-pex CC | 1.48 V | 4.81 ns | 0.668 µs | 3.9 µs | 2.04 µA | 0.00261 V | 0.0132 V | 1.46 mA | 0.143 µA | PASS PASS PASS PASS |
 | tt (25 °C) | kit clamp sg13g2_IOPadVdd | 7.87 V | 4.9 ns | 0.58 µs | 1.27 µs | 0.71 µA | 0.151 V | 0.0083 V | 0.4 mA | 1.53e-05 µA | **FAIL** PASS PASS PASS |
-| ss (125 °C) | schematic CDL | 1.8 V | 4.82 ns | 0.663 µs | 4.82 µs | 3.61 µA | 0.116 V | 0.00947 V | 0.553 mA | 0.687 µA | PASS PASS PASS PASS |
-| ss (125 °C) | Magic R+C | 1.95 V | 4.81 ns | 0.666 µs | 5.27 µs | 11.1 µA | 0.158 V | 0.0574 V | 1.77 mA | 0.687 µA | PASS PASS **FAIL** PASS |
-| ss (125 °C) | klayout-pex CC | 1.8 V | 4.81 ns | 0.663 µs | 5.07 µs | 23.5 µA | 0.19 V | 0.0161 V | 1.46 mA | 0.687 µA | PASS PASS **FAIL** PASS |
+| ss (125 °C) | schematic CDL | 1.8 V | 4.82 ns | 0.661 µs | 4.81 µs | 1.23 µA | 0.00231 V | 0.00945 V | 0.561 mA | 0.688 µA | PASS PASS PASS PASS |
+| ss (125 °C) | Magic R+C | 1.96 V | 4.81 ns | 0.664 µs | 5.25 µs | 1.87 µA | 0.0039 V | 0.0597 V | 1.79 mA | 0.688 µA | PASS PASS PASS PASS |
+| ss (125 °C) | klayout-pex CC | 1.8 V | 4.82 ns | 0.661 µs | 5.06 µs | 1.58 µA | 0.00402 V | 0.0161 V | 1.47 mA | 0.688 µA | PASS PASS PASS PASS |
 | ss (125 °C) | kit clamp sg13g2_IOPadVdd | 8.82 V | 4.93 ns | 0.625 µs | 1.36 µs | 0.695 µA | 0.114 V | 0.0124 V | 0.408 mA | 0.00549 µA | **FAIL** PASS PASS PASS |
-| ff (-40 °C) | schematic CDL | 1.32 V | 4.81 ns | 0.633 µs | 3.22 µs | 1.47 µA | 0.142 V | 0.00707 V | 0.581 mA | 0.154 µA | PASS PASS PASS PASS |
-| ff (-40 °C) | Magic R+C | 1.47 V | 4.81 ns | 0.637 µs | 3.48 µs | 2.32 µA | 0.146 V | 0.0555 V | 1.76 mA | 0.154 µA | PASS PASS PASS PASS |
-| ff (-40 °C) | klayout-pex CC | 1.32 V | 4.82 ns | 0.633 µs | 3.36 µs | 6.23 µA | 0.19 V | 0.0122 V | 1.45 mA | 0.153 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | schematic CDL | 1.32 V | 4.81 ns | 0.632 µs | 3.23 µs | 0.782 µA | 0.00121 V | 0.00706 V | 0.594 mA | 0.154 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | Magic R+C | 1.48 V | 4.81 ns | 0.636 µs | 3.41 µs | 1.49 µA | 0.00212 V | 0.0578 V | 1.77 mA | 0.154 µA | PASS PASS PASS PASS |
+| ff (-40 °C) | klayout-pex CC | 1.32 V | 4.81 ns | 0.632 µs | 3.36 µs | 2.14 µA | 0.00211 V | 0.0122 V | 1.46 mA | 0.154 µA | PASS PASS PASS PASS |
 | ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 6.96 V | 4.88 ns | 0.547 µs | 1.3 µs | 0.745 µA | 0.165 V | 0.0057 V | 0.392 mA | 4.06e-07 µA | **FAIL** PASS PASS PASS |
-
-Failing runs (ours):
-
-- Magic R+C, ss (125 °C), staysoff: FAIL: ramp current 11.08 uA > 10 uA
-- klayout-pex CC, ss (125 °C), staysoff: FAIL: ramp current 23.50 uA > 10 uA
 
 Kit clamp sg13g2_IOPadVdd on the same benches (for comparison, not a Fidrail verdict):
 
-- tt (25 °C), pulse/typical: FAIL: peak rail voltage 7.870 V > v_max 2.0 V
+- tt (25 °C), pulse/typical: FAIL: peak rail voltage 7.871 V > v_max 2.0 V
 - tt (25 °C), pulse/slow: FAIL: peak rail voltage 7.854 V > v_max 2.0 V
-- tt (25 °C), pulse/fast: FAIL: peak rail voltage 7.852 V > v_max 2.0 V
+- tt (25 °C), pulse/fast: FAIL: peak rail voltage 7.853 V > v_max 2.0 V
 - ss (125 °C), pulse/typical: FAIL: peak rail voltage 8.818 V > v_max 2.0 V
 - ss (125 °C), pulse/slow: FAIL: peak rail voltage 8.810 V > v_max 2.0 V
 - ss (125 °C), pulse/fast: FAIL: peak rail voltage 8.798 V > v_max 2.0 V
-- ff (-40 °C), pulse/typical: FAIL: peak rail voltage 6.961 V > v_max 2.0 V
-- ff (-40 °C), pulse/slow: FAIL: peak rail voltage 6.952 V > v_max 2.0 V
-- ff (-40 °C), pulse/fast: FAIL: peak rail voltage 6.946 V > v_max 2.0 V
+- ff (-40 °C), pulse/typical: FAIL: peak rail voltage 6.964 V > v_max 2.0 V
+- ff (-40 °C), pulse/slow: FAIL: peak rail voltage 6.951 V > v_max 2.0 V
+- ff (-40 °C), pulse/fast: FAIL: peak rail voltage 6.956 V > v_max 2.0 V
 
 ## DC leakage
 
@@ -72,9 +67,9 @@ Current into `vdd` at 1.2 V, other rails at 0 V (check 4). Machine-readable copy
 
 | netlist | tt (25 °C) | ss (125 °C) | ff (-40 °C) |
 |---|---|---|---|
-| schematic CDL | 0.142 µA | 0.687 µA | 0.154 µA |
-| Magic R+C | 0.142 µA | 0.687 µA | 0.154 µA |
-| klayout-pex CC | 0.142 µA | 0.687 µA | 0.153 µA |
+| schematic CDL | 0.142 µA | 0.688 µA | 0.154 µA |
+| Magic R+C | 0.142 µA | 0.688 µA | 0.154 µA |
+| klayout-pex CC | 0.143 µA | 0.688 µA | 0.154 µA |
 | kit clamp | 1.53e-05 µA | 0.00549 µA | 4.06e-07 µA |
 
 ## Waveforms
