@@ -133,6 +133,52 @@ C1 g.t2 vss 1f""".splitlines()
     assert p["rc_node"] == "a_5_5.t1"
 
 
+def test_find_probes_kpex_node_names():
+    """klayout-pex RC nodes are <net>.$<N>.<layer> / <net>.P<N>.<layer>, nets may be \\$<N>, a rail
+    piece vss$1 (joined to vss by pex): the clamp fingers, their gate net and the inverter are found
+    as with Magic's <net>.t<N>."""
+    klass = cells.load_classes()["lv"]
+    lines = r"""X$1 vdd.P0.nSD \$7.P0.GatPoly vss.P0.nSD sub! sg13_lv_nmos w=1e-06 l=1.3e-07
+X$2 vss$1.P1.nSD \$7.P1.GatPoly vdd.P0.nSD sub! sg13_lv_nmos w=1e-06 l=1.3e-07
+X$3 \$7.P0.pSD \$6.P2.GatPoly vdd.P1.pSD \$4 sg13_lv_pmos w=5e-06 l=1.3e-07
+X$4 \$7.P0.nSD \$6.P3.GatPoly vss.P2.nSD sub! sg13_lv_nmos w=2e-06 l=1.3e-07
+R1 \$7.P0.pSD \$7.$3.Metal1 1.5
+R2 \$7.$3.Metal1 \$7.P0.GatPoly 20
+R3 \$7.$3.Metal1 \$7.P1.GatPoly 35
+R4 \$7.P0.nSD \$7.$3.Metal1 1
+R5 \$6.P2.GatPoly \$6.P3.GatPoly 3
+C1 \$7.P1.GatPoly vss.$5.Metal1 1e-15""".splitlines()
+    p = extracted.find_probes(lines, klass)
+    assert p["gate_net"] == r"\$7" and p["clamp_fingers"] == 2 and p["gate_nodes_reached"] == 2
+    assert p["gate_node"] == r"\$7.P1.GatPoly" and p["gate_r_from_driver_ohm"] == 36.5
+    assert p["rc_node"] == r"\$6.P2.GatPoly"
+
+
+def test_merge_small_caps_after_ticer():
+    """C below the threshold goes to the largest C between the same nets sharing a node (kpex's rule);
+    the capacitance between each pair of nets stays; a netlist without small C is left alone."""
+    text = """* reduced
+.subckt top vdd vss
+X1 vdd.P0.nSD g vss.P0.nSD sub! sg13_lv_nmos w=1e-06 l=1.3e-07
+R1 vdd vdd.P0.nSD 1
+Cred_1 vdd.P0.nSD vss.P0.nSD 5e-16
+Cred_2 vdd vss.P0.nSD 2e-19
+Cred_3 vdd.$3.Metal1 vss.$4.Metal1 3e-19
+C4 vdd.$3.Metal1 vss 1e-16
+C5 g vss 4e-19
+.ends top
+"""
+    text2, n_before, n_after = extracted.merge_small_caps(text, "top", 1e-18)
+    assert (n_before, n_after) == (5, 3)
+    caps = {tuple(w[1:3]): float(w[3]) for w in (ln.split() for ln in text2.splitlines()) if w and w[0].startswith("Cm")}
+    assert abs(caps[("vdd.P0.nSD", "vss.P0.nSD")] - 5.002e-16) < 1e-24     # shares vss.P0.nSD
+    assert abs(caps[("vdd.$3.Metal1", "vss")] - 1.003e-16) < 1e-24      # shares vdd.$3.Metal1
+    assert caps[("g", "vss")] == 4e-19                                    # the only C between g and vss
+    assert "X1 vdd.P0.nSD" in text2 and "R1 vdd" in text2 and text2.rstrip().endswith(".ends top")
+    assert extracted.merge_small_caps(text.replace("2e-19", "2e-15").replace("3e-19", "3e-15")
+                                      .replace("4e-19", "4e-15"), "top", 1e-18) is None
+
+
 def test_gds_digest_ignores_time_stamps(tmp_path):
     import klayout.db as db
     paths = []

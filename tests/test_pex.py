@@ -172,13 +172,26 @@ def test_missing_cell_and_kpex(tmp_path, monkeypatch, layout):
 
 def test_kpex_rc_through_driver(layout, tmp_path):
     """RC with the pad-cell R settings (kpex_driver.py: network simplification, no R report,
-    merged rail-stack vias): the settings are confirmed in the netlist header and it simulates."""
+    merged rail-stack vias, fast summary): the settings are confirmed in the netlist header and it
+    simulates."""
     path = pex.extract_kpex(layout, TOP, CDL, tmp_path, "RC", r_settings=pex.KPEX_FAST_R)
     text = path.read_text()
     assert "kpex_driver.py: simplify=True via_merge=0.5 merged_layers=" in text
+    assert "fast_summary=True" in text
     check_common(path, need_r=True)
     out = run_op(path, tmp_path / "ng")
     assert current(out, "Viovdd") < -1e-6
+
+
+def test_kpex_fast_summary_is_kpex_summary():
+    """kpex_driver --fast-summary gives what kpex 0.6.12's own code gives, on random cases run in the
+    kpex venv (tests/cases/kpex_fast_summary_check.py): the node sites' candidates, the distribution
+    of areas and edges onto the nearest nodes (to rounding), the small-C merge (identical)."""
+    py = pex.kpex_exe().parent / "python"
+    proc = subprocess.run([str(py), str(CASES / "kpex_fast_summary_check.py"), "1"], text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=300)
+    assert proc.returncode == 0, proc.stdout[-3000:]
+    assert float(proc.stdout.split()[1]) < 1e-9, proc.stdout
 
 
 def test_kpex_timeout_kills_the_run(layout, tmp_path):

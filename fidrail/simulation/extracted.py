@@ -8,18 +8,20 @@ the CDL, the extraction code and its settings) is unchanged; mark the clamp-gate
 the benches (below); run the benches, all kinds' runs in one pool. Results:
 build/sim/<cell>/<sim kind>/results.json with sim kind magic, kpex_rc or kpex_cc.
 
-klayout-pex runs in CC mode (coupling and ground capacitances, no wire resistance) by default:
-its 2.5D RC mode does not finish in a usable time on these cells (KPEX_RC_NOTE; measured on the lv
-cell: > 20 min as shipped, 20-23 min with KLayout via merging and/or network simplification through
-fidrail/verification/kpex_driver.py; the time goes into kpex's pure-Python distribution of each
-capacitance onto the resistor-network nodes, run twice). --kpex-mode rc tries RC (those settings,
-hard timeout --kpex-timeout) and falls back to CC with the reason recorded.
+klayout-pex runs in RC mode (wire resistance, coupling and ground capacitances on the resistor-network
+nodes) by default, through fidrail/verification/kpex_driver.py (KPEX_FAST_R: KLayout's network
+simplification, the rail-stack vias merged into blocks, kpex's summary by equivalent faster code):
+4-10 min per cell here (KPEX_RC_NOTE), hard timeout --kpex-timeout. kpex's own check of the RC netlist
+against its LVS netlist (on by default in RC mode) must pass, and the probe nodes must be found on it;
+if any of this fails, the cell gets the CC netlist (coupling and ground capacitances only) with the
+reason recorded (rc_outcome, in the datasheet). --kpex-mode cc asks for CC directly (~1-2 min).
 
 Bench copies of R+C netlists are reduced before simulation with klayout-pex's TICER pass
 (`python -m klayout_pex.netlist reduce`, tau 0.1 ps, kpex's default; degree limit 12): quick nodes
 (time constant <= 0.1 ps: the rail meshes) are eliminated by the star-mesh transform, exact at DC and
 conserving the capacitance between nets, error ~2 pi f tau (< 0.1 % below 1 GHz). Device terminals,
-ports and the two probe nodes are never eliminated. On the lv cell (1752 um clamp) it takes the
+ports and the two probe nodes are never eliminated; the capacitances below 1e-3 fF that TICER's fill
+leaves are then merged as kpex merges them (merge_small_caps). On the lv cell (1752 um clamp) it takes the
 Magic netlist from 44 300 R/C elements (19 200 nodes) to 3 500 (535 nodes); every figure of the four
 checks at tt stayed within 0.05 % of the unreduced netlist's (measured once: HBM pulse 310 s instead
 of 600 s per run, both with Sparse 1.3). The unreduced netlist stays beside it. The reduced netlists are
@@ -58,17 +60,16 @@ from fidrail.simulation import run as runner
 KINDS = ("magic", "kpex")
 GATE_NODE = "fidrail_gate"
 RC_NODE = "fidrail_rc"
-KPEX_TIMEOUT = 600.0            # s, per kpex run (RC attempt or CC)
-KPEX_MODE = "CC"
-KPEX_RC_NOTE = ("klayout-pex RC not obtained: kpex 0.6.12's 2.5D RC mode takes > 20 min per cell here. "
-                "Measured on the lv cell (744 um layout): as shipped, not done after 20 min; with KLayout's "
-                "network simplification and without the per-resistor report (fidrail/verification/kpex_driver.py) "
-                "its netlist came after 23 min, with the rail-stack vias (Via3/Via4/TopVia1/TopVia2) also merged "
-                "after 20 min. The ~10^5 via cuts of the rails running through the pad cell make thousands of "
-                "resistor-network nodes, and kpex distributes every capacitance onto them in pure Python "
-                "(a Voronoi clip per area and node; 6.5 min for its CSV summary, then again for the netlist). "
-                "The kpex figures are therefore CC: coupling and ground capacitances, no wire resistance.")
-REDUCE = {"ticer_tau": "0.1p", "ticer_max_degree": 12}
+KPEX_TIMEOUT = 1800.0           # s, per kpex run: RC took 4-10 min per cell here (KPEX_RC_NOTE)
+KPEX_MODE = "RC"
+# Why RC is affordable now, and what CC leaves out (the rc_outcome of a CC netlist asked for).
+KPEX_RC_NOTE = ("klayout-pex CC asked for (--kpex-mode cc): coupling and ground capacitances, no wire "
+                "resistance. RC is the default: kpex 0.6.12's RC mode took > 20 min per cell as shipped (lv "
+                "cell: 23 min with network simplification and via merging alone); the time was in its "
+                "summary (the distribution of every capacitance onto the resistor-network nodes, a quadratic "
+                "small-capacitance merge, three times over), which fidrail/verification/kpex_driver.py "
+                "--fast-summary replaces by equivalent code: 4-10 min per cell.")
+REDUCE = {"ticer_tau": "0.1p", "ticer_max_degree": 12, "min_c_f": 1e-18}
 # The HBM-pulse decks of the reduced R+C netlists run with ngspice's KLU solver: ~10x faster there
 # than Sparse 1.3 (lv, tt: 33 s vs 310 s per run; figures within 0.1 %). Not on the other checks:
 # there KLU was far slower (turn-off and stays-off > 900 s vs 23-95 s with Sparse), as the kit's
@@ -188,35 +189,39 @@ def extract(cell: str, kind: str, gds: Path, cdl: Path, klass: str, force: bool 
     out.mkdir(parents=True, exist_ok=True)
     (out / "extraction.json").unlink(missing_ok=True)
     t0 = time.monotonic()
+
+    def prepared(net: Path) -> tuple[Path, dict, Path, str]:
+        probed, probe = mark_probes(net, cell, klass)
+        if pex.netlist_stats(net, cell)["n_r"]:
+            return (net, probe) + reduce_netlist(probed, cell)
+        return net, probe, probed, ""
+
     mode = rc_outcome = ""
     if kind == "magic":
         say(f"{cell} magic: extracting (R+C, ~2-3 min)")
-        net = pex.extract_magic(gds, cell, out)
-        sim_kind = "magic"
+        net, probe, bench, reduction = prepared(pex.extract_magic(gds, cell, out))
     elif kpex_mode == "RC":
-        say(f"{cell} kpex: extracting RC (timeout {kpex_timeout:.0f} s)")
+        say(f"{cell} kpex: extracting RC (~4-20 min; timeout {kpex_timeout:.0f} s)")
         try:
-            net = pex.extract_kpex(gds, cell, cdl, out, "RC", timeout=kpex_timeout,
-                                   r_settings=pex.KPEX_FAST_R)
-            mode, rc_outcome = "RC", (f"RC obtained in {time.monotonic() - t0:.0f} s with KLayout via "
-                                      f"merging on the rail-stack vias and network simplification")
+            net, probe, bench, reduction = prepared(
+                pex.extract_kpex(gds, cell, cdl, out, "RC", timeout=kpex_timeout, r_settings=pex.KPEX_FAST_R))
+            mode, rc_outcome = "RC", (f"RC obtained in {time.monotonic() - t0:.0f} s (kpex 0.6.12 through "
+                                      f"fidrail/verification/kpex_driver.py: KLayout network simplification, "
+                                      f"rail-stack vias Via3-TopVia2 merged into blocks, kpex's summary by "
+                                      f"equivalent faster code); kpex's RC-netlist check against its LVS "
+                                      f"netlist passed")
         except kit.FidrailError as exc:
             rc_outcome = f"RC not obtained: {' '.join(str(exc).split())}; CC used"
-            say(f"{cell} kpex: {rc_outcome}; falling back to CC")
-            net = pex.extract_kpex(gds, cell, cdl, out, "CC", timeout=kpex_timeout)
+            say(f"{cell} kpex: {rc_outcome}")
+            net, probe, bench, reduction = prepared(pex.extract_kpex(gds, cell, cdl, out, "CC", timeout=kpex_timeout))
             mode = "CC"
     elif kpex_mode == "CC":
-        say(f"{cell} kpex: extracting CC (~1 min)")
-        net = pex.extract_kpex(gds, cell, cdl, out, "CC", timeout=kpex_timeout)
+        say(f"{cell} kpex: extracting CC (~1-2 min)")
+        net, probe, bench, reduction = prepared(pex.extract_kpex(gds, cell, cdl, out, "CC", timeout=kpex_timeout))
         mode, rc_outcome = "CC", KPEX_RC_NOTE
     else:
         raise kit.FidrailError(f"kpex mode must be RC or CC, not {kpex_mode!r}")
-    if kind == "kpex":
-        sim_kind = f"kpex_{mode.lower()}"
-    probed, probe = mark_probes(net, cell, klass)
-    bench, reduction = probed, ""
-    if pex.netlist_stats(net, cell)["n_r"]:
-        bench, reduction = reduce_netlist(probed, cell)
+    sim_kind = "magic" if kind == "magic" else f"kpex_{mode.lower()}"
     ex = Extraction(cell=cell, kind=kind, sim_kind=sim_kind, netlist=str(net), bench_netlist=str(bench),
                     key=key, seconds=round(time.monotonic() - t0, 1), mode=mode, rc_outcome=rc_outcome,
                     probe=probe, stats={k: v for k, v in pex.netlist_stats(net, cell).items() if k != "ports"},
@@ -246,9 +251,47 @@ def reduce_netlist(netlist: Path, cell: str) -> tuple[Path, str]:
                   " ".join(proc.stdout.split()))
     what = (f"TICER (tau {REDUCE['ticer_tau']}s, degree <= {REDUCE['ticer_max_degree']}): "
             + (f"{m[1]} R / {m[2]} C / {m[3]} nodes -> {m[4]} R / {m[5]} C / {m[6]} nodes" if m else "done"))
-    pex._write_atomic(out, f"* {what} (klayout_pex.netlist reduce, fidrail.simulation.extracted)\n"
-                      + out.read_text())
+    text = out.read_text()
+    merged = merge_small_caps(text, cell, REDUCE["min_c_f"])
+    if merged:
+        text, n_before, n_after = merged
+        what += f"; C < {REDUCE['min_c_f'] * 1e15:g} fF merged as kpex does: {n_before} -> {n_after} C"
+    pex._write_atomic(out, f"* {what} (klayout_pex.netlist reduce, fidrail.simulation.extracted)\n" + text)
     return out, what
+
+
+def merge_small_caps(text: str, cell: str, min_c: float) -> tuple[str, int, int] | None:
+    """kpex's last step of its RC summary, again after TICER: each capacitance below min_c goes to the
+    largest one between the same two nets that shares a node with it, else the largest between those
+    nets (kpex_driver.merged_small_capacitances; kpex's MIN_NODE_CAPACITANCE is 1e-3 fF). The star-mesh
+    fill of TICER makes many such: on the lv clamp 24 900 of 40 200 C, 2.3 fF of 1418 fF in all.
+    The capacitance between each pair of nets is unchanged; the matrix gets sparser (lv, tt: HBM pulse
+    25 % and DC leakage 2.7x less CPU, every figure the same to 6 digits). None if there is none."""
+    from collections import namedtuple
+    from fidrail.verification import pex
+    from fidrail.verification.kpex_driver import merged_small_capacitances
+    Pair = namedtuple("Pair", "net1 net2")
+    lines = text.splitlines()
+    s, e = pex._find_top(lines, cell)
+    caps: dict = {}
+    body = []
+    for ln in lines[s + 1:e]:
+        w = pex._strip_comment(ln).split()
+        if len(w) == 4 and w[0][0] in "Cc":
+            try:
+                val = pex._value(w[3])
+            except ValueError:
+                val = None
+            if val is not None:
+                key = Pair(*sorted(w[1:3]))
+                caps[key] = caps.get(key, 0.0) + val
+                continue
+        body.append(ln)
+    if not any(v < min_c for v in caps.values()):
+        return None
+    kept = merged_small_capacitances(caps, {n: _base(n) for k in caps for n in k}, min_c)
+    cs = [f"Cm{i} {k.net1} {k.net2} {v:.9g}" for i, (k, v) in enumerate(sorted(kept.items()))]
+    return "\n".join(lines[:s + 1] + body + cs + lines[e:]) + "\n", len(caps), len(kept)
 
 
 def display(p) -> str:
@@ -258,8 +301,12 @@ def display(p) -> str:
 # --------------------------------------------------------------------------- probe nodes
 
 def _base(node: str) -> str:
-    """Net of an extracted node: Magic's extresist nodes are <net>.t<N> / <net>.n<N>."""
-    return re.sub(r"\.[tn]\d+$", "", node)
+    """Net of an extracted node: Magic's extresist nodes are <net>.t<N> / <net>.n<N>, klayout-pex's
+    R-network nodes <net>.$<N>.<layer> / <net>.P<N>.<layer> (e.g. vss.$5683.Metal1, \\$6.P1.GatPoly).
+    A rail piece kpex numbers iovss$2 (not connected to the rest inside the cell) is the rail: pex
+    joins such pieces by name, as Magic does."""
+    net = re.sub(r"\.(?:[tn]\d+|(?:\$|P)\d+\.[A-Za-z][A-Za-z0-9]*)$", "", node)
+    return re.sub(r"^(iovdd|iovss|vdd|vss)\$\d+$", r"\1", net, flags=re.I)
 
 
 def _mos(words: list[str]) -> tuple[str, list[str]] | None:
@@ -444,7 +491,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build", action="store_true", help="rebuild the cell's GDS first")
     ap.add_argument("--force", action="store_true", help="extract again even when the cache is valid")
     ap.add_argument("--kpex-mode", default=KPEX_MODE, choices=["CC", "RC", "cc", "rc"],
-                    help="klayout-pex mode (default CC; RC: attempt with --kpex-timeout, CC on failure)")
+                    help="klayout-pex mode (default RC, with --kpex-timeout, CC on failure; CC: C only)")
     ap.add_argument("--kpex-timeout", type=float, default=KPEX_TIMEOUT, help="s, per kpex run")
     ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: cores/2)")
     ap.add_argument("--reuse", action="store_true",

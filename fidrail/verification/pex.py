@@ -383,11 +383,12 @@ def kpex_exe() -> Path:
 
 
 # R-network settings for kpex RC on pad cells (fidrail/verification/kpex_driver.py explains why):
-# KLayout's network simplification on, the resistor-by-resistor debug report off, and the cuts of
-# the rail-stack via layers (Via3, Via4, TopVia1, TopVia2: ~10^5 cuts per cell) merged into blocks.
-# Contacts, Via1 and Via2 (device and gate wiring) keep one node per cut.
+# KLayout's network simplification on, the resistor-by-resistor debug report off, the cuts of the
+# rail-stack via layers (Via3, Via4, TopVia1, TopVia2: ~10^5 cuts per cell) merged into blocks
+# (contacts, Via1 and Via2, the device and gate wiring, keep one node per cut), and kpex's summary
+# (small-C merge, C distribution onto the R nodes) by equivalent faster code, computed once.
 KPEX_FAST_R = {"simplify": True, "no_r_report": True, "via_merge": 0.5,
-               "via_merge_layers": ("via3", "via4", "topvia1", "topvia2")}
+               "via_merge_layers": ("via3", "via4", "topvia1", "topvia2"), "fast_summary": True}
 
 
 def _run_group(cmd: list[str], cwd: Path, log: Path, env: dict, timeout: float | None):
@@ -418,7 +419,8 @@ def extract_kpex(gds: Path, top: str, cdl: Path, out_dir: Path, mode: str = "RC"
 
     `timeout` (s) kills the whole run (FidrailError). `r_settings` (RC only; e.g. KPEX_FAST_R) runs
     kpex through kpex_driver.py with KLayout R-extractor settings the kpex CLI does not expose:
-    keys simplify, no_r_report, via_merge (um), via_merge_layers; they are noted in the header."""
+    keys simplify, no_r_report, via_merge (um), via_merge_layers, fast_summary; they are noted in
+    the header."""
     mode = mode.upper()
     if mode not in ("CC", "RC"):
         raise FidrailError(f"kpex mode must be CC or RC, not {mode!r}")
@@ -438,9 +440,11 @@ def extract_kpex(gds: Path, top: str, cdl: Path, out_dir: Path, mode: str = "RC"
         shutil.rmtree(cell_dir)
     env = kit.spice_env()     # PDK=ihp-sg13g2, PDK_ROOT
     env["COLUMNS"] = "240"    # kpex logs through rich: keep error lines unwrapped
+    # --log-level info: kpex echoes its LVS log and its whole CSV netlist into the console log at
+    # its default level (96 000 lines through rich for the lv cell's RC netlist: ~3 min)
     kargs = ["extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", top,
              "--schematic", str(cdl), "--2.5D", "--mode", mode, "--out-dir", str(run_dir),
-             "--threads", str(kit.cores())]
+             "--threads", str(kit.cores()), "--log-level", "info"]
     rs = dict(r_settings or {}) if mode == "RC" else {}
     if rs:
         drv = [str(exe.parent / "python"), str(HERE / "kpex_driver.py")]
@@ -448,6 +452,8 @@ def extract_kpex(gds: Path, top: str, cdl: Path, out_dir: Path, mode: str = "RC"
             drv.append("--simplify")
         if rs.get("no_r_report"):
             drv.append("--no-r-report")
+        if rs.get("fast_summary"):
+            drv.append("--fast-summary")
         if rs.get("via_merge"):
             drv += ["--via-merge", str(rs["via_merge"]),
                     "--via-merge-layers", ",".join(rs.get("via_merge_layers") or ())]
@@ -471,7 +477,8 @@ def extract_kpex(gds: Path, top: str, cdl: Path, out_dir: Path, mode: str = "RC"
                         "cuts in parallel by the fill factor)" if rs.get("via_merge") else ""))
         if not m:
             raise FidrailError(f"klayout-pex driver did not apply its R settings (kpex version changed?); log: {log}")
-    if re.search(r"Netlists don't match", proc.stdout):
+    lvs_log = cell_dir / f"{top}_lvs.log"     # (its lines are not echoed at --log-level info)
+    if lvs_log.is_file() and re.search(r"Netlists don't match", lvs_log.read_text(errors="replace")):
         notes.append("klayout-pex's own LVS reported a mismatch with the CDL (it does not merge fingers: "
                      "a CDL device with ng=N meets N layout devices; see the log); connectivity is the layout's")
     return _finish(raw, dst, top, "klayout-pex", notes, need_r=(mode == "RC"))
