@@ -291,7 +291,7 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
                    f"(one node for all {ex['probe']['clamp_fingers']} finger gates: no wire resistance)")
                 + f", RC node at `{ex['probe']['rc_node']}`.")
         if ex.get("reduction"):
-            line += (f" Simulated after {ex['reduction']} (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced netlist on lv at tt); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.")
+            line += (f" Simulated after {ex['reduction']} (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced Magic netlist on lv at tt; the kpex RC netlist unreduced did not finish one HBM pulse in 1 h); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.")
         md.append(line)
         if ex.get("kind") == "kpex" and ex.get("rc_outcome"):
             md.append(f"  - **kpex mode {ex.get('mode')}.** {ex['rc_outcome']}")

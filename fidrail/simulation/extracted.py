@@ -14,7 +14,8 @@ simplification, the rail-stack vias merged into blocks, kpex's summary by equiva
 4-10 min per cell here (KPEX_RC_NOTE), hard timeout --kpex-timeout. kpex's own check of the RC netlist
 against its LVS netlist (on by default in RC mode) must pass, and the probe nodes must be found on it;
 if any of this fails, the cell gets the CC netlist (coupling and ground capacitances only) with the
-reason recorded (rc_outcome, in the datasheet). --kpex-mode cc asks for CC directly (~1-2 min).
+reason recorded (rc_outcome, in the datasheet; cached like any extraction, --force tries RC again).
+--kpex-mode cc asks for CC directly (~1-2 min).
 
 Bench copies of R+C netlists are reduced before simulation with klayout-pex's TICER pass
 (`python -m klayout_pex.netlist reduce`, tau 0.1 ps, kpex's default; degree limit 12): quick nodes
