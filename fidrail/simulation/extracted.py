@@ -11,7 +11,8 @@ build/sim/<cell>/<sim kind>/results.json with sim kind magic, kpex_rc or kpex_cc
 klayout-pex runs in RC mode (wire resistance, coupling and ground capacitances on the resistor-network
 nodes) by default, through fidrail/verification/kpex_driver.py (KPEX_FAST_R: KLayout's network
 simplification, the rail-stack vias merged into blocks, kpex's summary by equivalent faster code):
-4-10 min per cell here (KPEX_RC_NOTE), hard timeout --kpex-timeout. kpex's own check of the RC netlist
+5-9.5 min per cell for the eight cells on this 8-core machine shared with other jobs (KPEX_RC_NOTE),
+hard timeout --kpex-timeout. kpex's own check of the RC netlist
 against its LVS netlist (on by default in RC mode) must pass, and the probe nodes must be found on it;
 if any of this fails, the cell gets the CC netlist (coupling and ground capacitances only) with the
 reason recorded (rc_outcome, in the datasheet; cached like any extraction, --force tries RC again).
@@ -61,15 +62,17 @@ from fidrail.simulation import run as runner
 KINDS = ("magic", "kpex")
 GATE_NODE = "fidrail_gate"
 RC_NODE = "fidrail_rc"
-KPEX_TIMEOUT = 1800.0           # s, per kpex run: RC took 4-10 min per cell here (KPEX_RC_NOTE)
+KPEX_TIMEOUT = 1800.0           # s, per kpex run: RC took 293-563 s per cell here (KPEX_RC_NOTE)
 KPEX_MODE = "RC"
 # Why RC is affordable now, and what CC leaves out (the rc_outcome of a CC netlist asked for).
 KPEX_RC_NOTE = ("klayout-pex CC asked for (--kpex-mode cc): coupling and ground capacitances, no wire "
                 "resistance. RC is the default: kpex 0.6.12's RC mode took > 20 min per cell as shipped (lv "
                 "cell: 23 min with network simplification and via merging alone); the time was in its "
-                "summary (the distribution of every capacitance onto the resistor-network nodes, a quadratic "
-                "small-capacitance merge, three times over), which fidrail/verification/kpex_driver.py "
-                "--fast-summary replaces by equivalent code: 4-10 min per cell.")
+                "summary, made three times (CSV, netlist, netlist check): the distribution of every "
+                "capacitance onto the resistor-network nodes (lv: 3200 s) and a quadratic small-capacitance "
+                "merge (981 s). fidrail/verification/kpex_driver.py --fast-summary makes it once by equivalent "
+                "code (108 s and 1.8 s; same node-pair capacitances to 2e-15 fF, merge identical): RC took "
+                "293-563 s per cell for the eight cells.")
 REDUCE = {"ticer_tau": "0.1p", "ticer_max_degree": 12, "min_c_f": 1e-18}
 # The HBM-pulse decks of the reduced R+C netlists run with ngspice's KLU solver: ~10x faster there
 # than Sparse 1.3 (lv, tt: 33 s vs 310 s per run; figures within 0.1 %). Not on the other checks:
