@@ -316,6 +316,11 @@ def _flat_copy(gds: Path, top: str, dst: Path) -> None:
     ly.write(str(dst), opt)
 
 
+# Hang guard of one Magic R+C extraction: 2-6 min per cell alone on 2 cores, but an hv cell took
+# 5986 s on this 8-core machine under a load of ~20 (other extractions and benches at once).
+MAGIC_TIMEOUT = 3 * 3600
+
+
 def _run_magic(work: Path, flat: Path, top: str, do_res: bool, log: Path):
     prelude = work / "pex_run.tcl"
     prelude.write_text(
@@ -323,7 +328,7 @@ def _run_magic(work: Path, flat: Path, top: str, do_res: bool, log: Path):
         f"set fidrail_top {{{top}}}\n"
         f"set fidrail_do_res {1 if do_res else 0}\n"
         f"source {{{MAGIC_TEMPLATE}}}\n")
-    return kit.run(kit.magic_cmd(prelude), cwd=work, log=log)
+    return kit.run(kit.magic_cmd(prelude), cwd=work, log=log, timeout=MAGIC_TIMEOUT)
 
 
 def extract_magic(gds: Path, top: str, out_dir: Path) -> Path:
