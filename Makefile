@@ -3,12 +3,16 @@
 PY      ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all library cells views verify datasheets frame padring study test clean
+.PHONY: all library kpex cells views verify datasheets frame padring study test clean
 
 all: library study
 
-library:
+library: kpex
 	$(PY) -m fidrail.flow all
+
+# klayout-pex in its own Python 3.12 venv (build/venv-kpex, or $FIDRAIL_KPEX_VENV); idempotent.
+kpex:
+	bash fidrail/verification/install_kpex.sh
 
 cells:
 	$(PY) -m fidrail.flow build
@@ -19,7 +23,7 @@ views:
 verify:
 	$(PY) -m fidrail.flow verify
 
-datasheets:
+datasheets: kpex
 	$(PY) -m fidrail.flow report
 
 # Re-measure the pad frame from the kit's LEF (the template is committed; run on a kit update).
