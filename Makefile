@@ -3,7 +3,7 @@
 PY      ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all library kpex cells views verify datasheets frame padring study test clean
+.PHONY: all library kpex cells views verify datasheets frame padring study test unmet release clean
 
 all: library study
 
@@ -40,8 +40,23 @@ study:
 	$(PY) -m fidrail.study --samples 200
 	$(PY) -m fidrail.report.comparison
 
-test:
-	$(PY) -m pytest -q -rs --durations=40 tests
+# The tests need the klayout-pex venv (extraction tests), so it is installed first (idempotent).
+test: kpex
+	$(PY) -m pytest -q -rfExXs --durations=40 tests
+
+# The one list of unmet figures and unbuilt parts of the brief (unmet.yaml).
+unmet:
+	$(PY) -m fidrail.unmet
+
+# No release is cut while unmet.yaml holds a row; with it empty, the source tree at HEAD is packed
+# into $(RELEASE_DIR). UNMET names another list (the tests use a temporary one).
+UNMET       ?= $(CURDIR)/unmet.yaml
+RELEASE_DIR ?= $(CURDIR)/build/release
+release:
+	@$(PY) -m fidrail.unmet --release --file "$(UNMET)"
+	@mkdir -p "$(RELEASE_DIR)"
+	git -C "$(CURDIR)" archive --format=tar.gz --prefix=fidrail/ -o "$(RELEASE_DIR)/fidrail-$$(git -C "$(CURDIR)" describe --always --dirty).tar.gz" HEAD
+	@echo "release: $(RELEASE_DIR)"
 
 clean:
 	rm -rf build

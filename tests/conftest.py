@@ -1,5 +1,6 @@
 """Shared fixtures: the pad cells built once per session in pytest's tmp folder (never in the repo),
 the pad-ring test chip placed once, and the one kit DRC run that every DRC test of the session reads.
+The expected failures: the tests that unmet.yaml names, marked strict-xfail here and nowhere else.
 
 Other test modules may add fixtures here; keep each one independent.
 """
@@ -7,46 +8,39 @@ from __future__ import annotations
 
 import pytest
 
-from fidrail import kit
+from fidrail import kit, unmet
 from fidrail.cells import registry
-from fidrail.kit import FidrailError
 from fidrail.verification import abutment, padring
 from fidrail.verification.damage import metal1_spacing_cut
 from fidrail.verification.drc import run_drc_batch
-
-NOT_DRAWN = "floorplan not drawn yet"
 # The cell whose copy with a Metal1 spacing cut proves the DRC catches it (the deck is the same for
 # every cell; one damaged copy shows the catch).
 M1B_CELL = "fidrail_clamp_rc_lv"
 
 
+def pytest_collection_modifyitems(config, items):
+    """Each test that a row of unmet.yaml names is a strict xfail: it must fail, and the day it
+    passes (XPASS) the run fails until the row goes. tests/test_unmet.py checks that every row
+    names a test that exists or a command."""
+    rows = {r.test_id: r for r in unmet.load() if r.test_id}
+    for item in items:
+        row = rows.get(item.nodeid)
+        if row:
+            item.add_marker(pytest.mark.xfail(strict=True, reason=f"unmet.yaml {row.id}: {row.what}"))
+
+
 @pytest.fixture(scope="session")
 def library(tmp_path_factory) -> dict:
-    """name -> GDS of every cell of the registry, built once for the session; a cell whose
-    floorplan is not drawn yet maps to its FidrailError (skipped by its tests), any other error fails."""
-    out = {}
-    for name in sorted(registry.CELLS):
-        try:
-            out[name] = registry.cell(name).build(out_dir=tmp_path_factory.mktemp(name))
-        except FidrailError as exc:
-            if NOT_DRAWN not in str(exc):
-                raise
-            out[name] = exc
-    return out
-
-
-def gds_of(library: dict, name: str):
-    g = library[name]
-    if isinstance(g, FidrailError):
-        pytest.skip(f"{name}: {g}")
-    return g
+    """name -> GDS of every cell of the registry, built once for the session."""
+    return {name: registry.cell(name).build(out_dir=tmp_path_factory.mktemp(name))
+            for name in sorted(registry.CELLS)}
 
 
 @pytest.fixture(scope="session", params=sorted(registry.CELLS))
 def built_cell(request, library):
     """(vclass, top name, GDS path) of every cell of the registry."""
     spec = registry.cell(request.param)
-    return spec.vclass, spec.name, gds_of(library, spec.name)
+    return spec.vclass, spec.name, library[spec.name]
 
 
 @pytest.fixture(scope="session")
@@ -55,7 +49,7 @@ def padring_chip(library, tmp_path_factory) -> padring.PadringResult:
     OpenROAD and written to GDS and CDL; its DRC is in drc_batch, its LVS in tests/test_padring.py."""
     out = tmp_path_factory.mktemp("padring")
     return padring.run(out, drc=False, lvs=False, say=lambda msg: print(f"[padring] {msg}"),
-                       our_gds={c: gds_of(library, c) for c in padring.OURS})
+                       our_gds={c: library[c] for c in padring.OURS})
 
 
 @pytest.fixture(scope="session")
@@ -68,8 +62,6 @@ def drc_batch(library, padring_chip, tmp_path_factory) -> dict:
     tmp = tmp_path_factory.mktemp("drc_batch")
     items = {}
     for name, gds in library.items():
-        if isinstance(gds, FidrailError):
-            continue
         items[name] = (gds, name)
         row_top = f"fidrail_abut_{name}"
         items[f"row:{name}"] = (abutment.build_abutment(gds, name, tmp / f"{row_top}.gds"), row_top)

@@ -1,6 +1,9 @@
 """Stress benches (fidrail.simulation): netlist adapter, CLI errors, good cells, fault cases.
 
-- The schematic clamps must PASS all four checks at tt/25 C and ss/125 C.
+- The schematic clamps must PASS all four checks at every corner the class limits apply to:
+  tt/25 C, ss/125 C, ff/-40 C (the Liberty's corners) and ff/125 C (the leakage worst case); the
+  checks a cell does not meet yet are rows of unmet.yaml (strict xfail: the day one passes, its
+  row must go).
 - Fault copies (tests/cases/faults.yaml, applied to the current schematic at test time, written to
   pytest's tmp folder) must FAIL their check: RT shorted -> pulse; inverter removed -> leakage.
 Runs ngspice; the decks and logs go to build/sim/<cell>/<kind>/ (git-ignored).
@@ -22,7 +25,7 @@ from fidrail.simulation import run as runner
 CASES = Path(__file__).parent / "cases"
 FAULTS = yaml.safe_load((CASES / "faults.yaml").read_text())
 CELLS = list(registry.CELLS)
-GOOD_CORNERS = ["tt", "ss"]
+GOOD_CORNERS = ["tt", "ss", "ff", "ff_hot"]
 
 
 def schematic(cell: str) -> Path:
@@ -99,15 +102,6 @@ def test_cli_malformed_netlist(tmp_path, capsys):
 
 # ---------------------------------------------------------------- good cells (ngspice)
 
-# Measured failures of the present sizing, kept visible as strict xfails (an XPASS fails the run, so
-# an entry goes the day its check passes). The re-sized clamps (lv 1752 um, hv 1806 um as of the
-# CDLs of 16 Dec) passed the three pulse entries this list held (lv tt 1.43 V, lv ss 1.76 V <= 2.0 V;
-# hv ss 4.62 V <= 5.3 V). lv then failed ss leakage/turn-off (1.5 uA); its clamp of 6 rows x 60
-# fingers x 5 um (1800 um) and 200 kOhm / 5 pF trigger give 0.74 uA at ss, 125 C (1.80 V ss pulse).
-# Empty: every check below must pass.
-KNOWN_FAILURES: dict[tuple[str, str, str], str] = {}
-
-
 @pytest.fixture(scope="module")
 def good() -> dict:
     return {cell: runner.run(cell, schematic(cell), "schematic", GOOD_CORNERS, quiet=True)
@@ -117,10 +111,7 @@ def good() -> dict:
 @pytest.mark.parametrize("check", benches.CHECKS)
 @pytest.mark.parametrize("corner", GOOD_CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
-def test_good_cell_passes(good, cell, corner, check, request):
-    if (cell, corner, check) in KNOWN_FAILURES:
-        # Strict: the day the cell passes, this marker must go (an XPASS fails the run).
-        request.applymarker(pytest.mark.xfail(strict=True, reason=KNOWN_FAILURES[(cell, corner, check)]))
+def test_good_cell_passes(good, cell, corner, check):
     rs = [r for r in good[cell] if r.corner == corner and r.check == check]
     assert rs, "no bench run"
     assert all(r.verdict == "PASS" for r in rs), f"{cell} {corner}:\n{_explain(rs)}"

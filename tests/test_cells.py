@@ -11,7 +11,7 @@ from fidrail import kit
 from fidrail.cells import registry
 from fidrail.verification.lvs import run_lvs
 
-from conftest import M1B_CELL, gds_of
+from conftest import M1B_CELL
 
 CELLS = list(registry.CELLS)
 
@@ -31,7 +31,7 @@ def lvs(library) -> dict:
     """(cell, fault or None) -> the kit LVS of the good cells and of the damaged copies, run
     kit.cores() at a time (one LVS is one thread). The copies are built first, one after the
     other (the device generators share a cache)."""
-    jobs = {(n, None): gds for n, gds in library.items() if not isinstance(gds, kit.FidrailError)}
+    jobs = {(n, None): gds for n, gds in library.items()}
     for f in LAYOUT_FAULTS:
         for n in with_fault(f):
             jobs[(n, f)] = registry.cell(n).build(fault=f)
@@ -45,8 +45,7 @@ def lvs(library) -> dict:
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_drc_zero_markers(name, library, drc_batch):
-    gds_of(library, name)
+def test_drc_zero_markers(name, drc_batch):
     res = drc_batch[name]
     assert res.markers == 0, f"{name}: {res.by_rule}"
 
@@ -56,8 +55,7 @@ def test_drc_batch_no_marker_between_layouts(drc_batch):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_lvs_matches_hand_written_cdl(name, library, lvs):
-    gds_of(library, name)
+def test_lvs_matches_hand_written_cdl(name, lvs):
     res = lvs[(name, None)]
     assert res.match, res.summary
 
@@ -79,17 +77,45 @@ def test_missing_pdk_is_a_one_line_error(monkeypatch):
         kit.pdk_root()
 
 
+def test_wrong_kit_folder_is_a_one_line_error(monkeypatch, tmp_path):
+    """PDK_ROOT holding another kit's folder (the made-up `nokit`), not ihp-sg13g2."""
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.FidrailError, match="no ihp-sg13g2 under PDK_ROOT") as err:
+        kit.pdk_root()
+    assert "\n" not in str(err.value)
+
+
+def test_ngspice_gets_the_kit_whatever_pdk_says(monkeypatch):
+    """The shell's PDK may name another kit (`nokit` here): ngspice is always given ihp-sg13g2."""
+    monkeypatch.setenv("PDK", "nokit")
+    assert kit.spice_env()["PDK"] == "ihp-sg13g2"
+
+
 def test_flow_cli_unknown_cell_exit_code():
     proc = subprocess.run(["python3", "-m", "fidrail.flow", "build", "--cells", "nope"], cwd=kit.REPO,
                           capture_output=True, text=True)
     assert proc.returncode == 2 and "unknown cell" in proc.stderr and "Traceback" not in proc.stderr
 
 
+# Layout, waveforms, extraction and place-and-route output, logs and process ids: built or left by a
+# run, never sources (the brief: commit sources, small views, short reports, small plots).
+NEVER_TRACKED = (".gds", ".gds.gz", ".oas", ".raw", ".ext", ".lvsdb", ".lyrdb", ".res.ext", ".spef", ".def",
+                 ".log", ".pid")
+
+
 def test_no_layout_waveform_or_extraction_output_committed():
     files = subprocess.run(["git", "ls-files"], cwd=kit.REPO, capture_output=True, text=True).stdout.split()
-    bad = [f for f in files if f.endswith((".gds", ".gds.gz", ".oas", ".raw", ".ext", ".lvsdb", ".lyrdb", ".res.ext"))
-           or f.startswith("build/")]
+    bad = [f for f in files if f.endswith(NEVER_TRACKED) or f.startswith("build/")]
     assert not bad, bad
+
+
+def test_gitignore_hides_run_output():
+    """.gitignore hides what a run leaves beside the sources (the brief: .spef, .def, .log)."""
+    probe = ["x.spef", "x.def", "x.log", "x.pid", "x.gds", "build/x"]
+    proc = subprocess.run(["git", "check-ignore", "--no-index", *probe], cwd=kit.REPO,
+                          capture_output=True, text=True)
+    assert sorted(proc.stdout.split()) == sorted(probe), proc.stdout
 
 
 @pytest.mark.parametrize("name, fault", [(n, f) for f in ("contact_removed", "node_cut", "nets_crossed")

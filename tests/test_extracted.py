@@ -1,59 +1,66 @@
 """The four stress checks on the Magic-extracted (R+C) netlist of each cell agree with the schematic.
 
-For each cell, built at test time (conftest.built_cell, pytest's tmp folder): Magic R+C extraction
-(cached in build/pex/<cell>/magic/, keyed by the layout's digest, so a re-run on an unchanged layout
-skips it), the bench copy with the clamp-gate / RC probe nodes, TICER-reduced
-(fidrail.simulation.extracted), then the benches at CORNERS; the schematic CDL at the same corners.
+What runs here is CI_PLAN: per (cell, extraction kind), the corners and checks CI affords (2 cores,
+60 min). Every other (cell, kind) and check is a row of unmet.yaml (one per cell and netlist kind,
+with the command that runs it) until it runs here: nothing is skipped.
 
-- per (corner, check): the extracted verdict equals the schematic verdict. Where they differ for a measured
-  reason (parasitics push a figure over a limit) the case is listed in
-  KNOWN_DIFFERENCES with its figure, as a strict xfail: an XPASS fails the run, so the entry goes
-  when the layout fixes it.
-- per HBM variant and corner: extracted peak rail voltage >= schematic's - V_TOL (the rail wiring
+For each planned cell, built at test time (conftest.library, pytest's tmp folder): Magic R+C
+extraction (cached in build/pex/<cell>/magic/, keyed by the layout's digest, so a re-run on an
+unchanged layout reuses it), the bench copy with the clamp-gate / RC probe nodes, TICER-reduced
+(fidrail.simulation.extracted), then the benches; the schematic CDL at the same corners.
+
+- per (corner, check): the extracted verdict equals the schematic verdict. Where they differ for a
+  measured reason (parasitics push a figure over a limit) the test is a row of unmet.yaml.
+- per corner with the pulse: extracted peak rail voltage >= schematic's - V_TOL (the rail wiring
   adds resistance in series with the clamp; it never helps).
+- per corner with the leakage: the committed Liberty states the extracted leakage within 10 %.
 
-Runtime, measured on 2 cores without cache: lv 90 s extraction + 5 min benches (tt and ss), hv
-190 s + ~5 min; ~15 min in all (tt alone ~9 min). With an unchanged layout the extraction is reused
-from build/pex/. Corners: $FIDRAIL_EXTRACTED_CORNERS (comma list, default "tt,ss").
+Runtime, measured on 2 cores without cache: lv 90 s extraction + ~5 min benches, hv 190 s + ~5 min.
 """
 from __future__ import annotations
-
-import os
 
 import pytest
 
 from fidrail.simulation import benches, cells, extracted
 from fidrail.simulation import run as runner
 
-CORNERS = [c for c in os.environ.get("FIDRAIL_EXTRACTED_CORNERS", "tt,ss").split(",") if c]
-_CELLS = os.environ.get("FIDRAIL_EXTRACTED_CELLS", "fidrail_clamp_rc_lv,fidrail_clamp_rc_hv")
-# The pulse on the nominal HBM tester only: the slow and fast tester variants move the peak by
-# < 2 mV (datasheet runs, all variants) and each costs another transient of the extracted netlist.
-# FIDRAIL_EXTRACTED_VARIANTS=typical,slow,fast runs all three.
-VARIANTS = [v for v in os.environ.get("FIDRAIL_EXTRACTED_VARIANTS", "typical").split(",") if v]
-# The transient checks run at tt; ss gets the DC leakage (the Liberty gate below). The ss transients
-# of the extracted netlists are in every datasheet (`make`); FIDRAIL_EXTRACTED_FULL_CORNERS=tt,ss
-# runs them here too.
-FULL_CORNERS = [c for c in os.environ.get("FIDRAIL_EXTRACTED_FULL_CORNERS", "tt").split(",") if c]
+# (cell, extraction kind) -> corner -> checks run in CI. The transients at tt on the nominal HBM
+# tester (the slow and fast testers moved the extracted peak by < 2 mV in the datasheet runs); the DC
+# leakage at tt and ss, the Liberty's corners.
+CI_PLAN: dict[tuple[str, str], dict[str, tuple[str, ...]]] = {
+    ("fidrail_clamp_rc_lv", "magic"): {"tt": benches.CHECKS, "ss": ("leakage",)},
+    ("fidrail_clamp_rc_hv", "magic"): {"tt": benches.CHECKS, "ss": ("leakage",)},
+}
+VARIANTS = ["typical"]
 V_TOL = 0.005      # V: numerical noise of two different netlists of the same circuit
 
-# (cell, corner, check) -> why the extracted verdict differs from the schematic one (measured).
-KNOWN_DIFFERENCES: dict[tuple[str, str, str], str] = {}
+PLANNED = sorted(CI_PLAN)
+VERDICTS = [(c, k, corner, check) for (c, k), plan in sorted(CI_PLAN.items())
+            for corner, checks in plan.items() for check in checks]
+PULSES = [(c, k, corner) for (c, k), plan in sorted(CI_PLAN.items())
+          for corner, checks in plan.items() if "pulse" in checks]
+LEAKS = [(c, k, corner) for (c, k), plan in sorted(CI_PLAN.items())
+         for corner, checks in plan.items() if "leakage" in checks]
 
 
 @pytest.fixture(scope="module")
-def runs(built_cell):
-    vclass, top, gds = built_cell
-    if _CELLS != "all" and top not in _CELLS.split(","):
-        pytest.skip(f"{top}: extracted benches outside the CI budget (FIDRAIL_EXTRACTED_CELLS=all runs them)")
-    ext, sch = [], []
-    for corner in CORNERS:     # the extraction is made once (cached by the layout's digest)
-        checks = list(benches.CHECKS) if corner in FULL_CORNERS else ["leakage"]
-        exs, by_kind = extracted.run(top, ["magic"], [corner], checks, gds=gds, quiet=True, variants=VARIANTS)
-        ext += by_kind["magic"]
-        sch += runner.run(top, cells.SCHEMATICS / f"{top}.cdl", "schematic", [corner], checks=checks,
-                          quiet=True, variants=VARIANTS)
-    return top, exs["magic"], ext, sch
+def runs(library):
+    """(cell, kind) -> (extraction, extracted results, schematic results), run on first use."""
+    done: dict = {}
+
+    def get(cell: str, kind: str):
+        if (cell, kind) not in done:
+            ext, sch, ex = [], [], None
+            for corner, checks in CI_PLAN[(cell, kind)].items():
+                exs, by_kind = extracted.run(cell, [kind], [corner], list(checks), gds=library[cell],
+                                             quiet=True, variants=VARIANTS)
+                ex = exs[kind]          # extracted once, then reused from its cache
+                ext += by_kind[kind]
+                sch += runner.run(cell, cells.SCHEMATICS / f"{cell}.cdl", "schematic", [corner],
+                                  checks=list(checks), quiet=True, variants=VARIANTS)
+            done[(cell, kind)] = ex, ext, sch
+        return done[(cell, kind)]
+    return get
 
 
 def _explain(results) -> str:
@@ -61,8 +68,9 @@ def _explain(results) -> str:
                      for r in results)
 
 
-def test_extraction_probes(runs):
-    top, ex, _, _ = runs
+@pytest.mark.parametrize("cell, kind", PLANNED)
+def test_extraction_probes(runs, cell, kind):
+    ex, _, _ = runs(cell, kind)
     assert ex.stats["n_r"] > 0 and ex.stats["n_c"] > 0, ex.stats
     p = ex.probe
     # The clamp fingers sit on one gate net, and every gate node of it is reached through the
@@ -72,36 +80,28 @@ def test_extraction_probes(runs):
     assert ex.reduction.startswith("TICER"), ex.reduction
 
 
-@pytest.mark.parametrize("check", benches.CHECKS)
-@pytest.mark.parametrize("corner", CORNERS)
-def test_extracted_verdict_matches_schematic(runs, corner, check, request):
-    top, ex, ext, sch = runs
-    if (top, corner, check) in KNOWN_DIFFERENCES:
-        request.applymarker(pytest.mark.xfail(strict=True, reason=KNOWN_DIFFERENCES[(top, corner, check)]))
-    if corner not in FULL_CORNERS and check != "leakage":
-        pytest.skip(f"{corner} {check}: transient at {corner} outside the CI budget (datasheets run it)")
+@pytest.mark.parametrize("cell, kind, corner, check", VERDICTS)
+def test_extracted_verdict_matches_schematic(runs, cell, kind, corner, check):
+    ex, ext, sch = runs(cell, kind)
     v_ext = benches.check_verdicts(ext)[(corner, check)]
     v_sch = benches.check_verdicts(sch)[(corner, check)]
     rs = [r for r in ext + sch if r.corner == corner and r.check == check]
     assert v_ext != "ERROR" and v_sch != "ERROR", _explain(rs)
-    assert v_ext == v_sch, f"{top} {corner} {check}: extracted {v_ext}, schematic {v_sch}\n{_explain(rs)}"
+    assert v_ext == v_sch, f"{cell} {corner} {check}: extracted {v_ext}, schematic {v_sch}\n{_explain(rs)}"
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_extracted_peak_not_below_schematic(runs, corner):
-    if corner not in FULL_CORNERS:
-        pytest.skip(f"no HBM pulse at {corner} in this run (FIDRAIL_EXTRACTED_FULL_CORNERS)")
-    top, ex, ext, sch = runs
+@pytest.mark.parametrize("cell, kind, corner", PULSES)
+def test_extracted_peak_not_below_schematic(runs, cell, kind, corner):
+    ex, ext, sch = runs(cell, kind)
     peaks = {}
     for r in ext + sch:
         if r.corner == corner and r.check == "pulse":
             assert r.figures.get("v_peak") is not None, _explain([r])
             peaks[(r.kind, r.variant)] = r.figures["v_peak"]
-    variants = {v for _, v in peaks}
-    assert variants
-    for v in sorted(variants):
+    assert {v for _, v in peaks} == set(VARIANTS), peaks
+    for v in VARIANTS:
         e, s = peaks[(ex.sim_kind, v)], peaks[("schematic", v)]
-        assert e >= s - V_TOL, (f"{top} {corner} {v}: extracted peak {e:.4f} V below the schematic's "
+        assert e >= s - V_TOL, (f"{cell} {corner} {v}: extracted peak {e:.4f} V below the schematic's "
                                 f"{s:.4f} V (parasitics cannot lower it: probe or netlist wrong?)")
 
 
@@ -236,19 +236,19 @@ def test_cli_one_line_errors(args, message, capsys):
     assert err.startswith("error: ") and message in err and "\n" not in err and "Traceback" not in err
 
 
-@pytest.mark.parametrize("corner", [c for c in CORNERS if c in ("tt", "ss")])
-def test_liberty_leakage_matches_extracted(runs, corner):
+@pytest.mark.parametrize("cell, kind, corner", LEAKS)
+def test_liberty_leakage_matches_extracted(runs, cell, kind, corner):
     """Gate 4 of the library: the committed Liberty of the corner states the standby leakage that the
-    DC-leakage bench gives on the Magic-extracted netlist of the freshly built layout, within 10 %."""
+    DC-leakage bench gives on the extracted netlist of the freshly built layout, within 10 %."""
     import re
     from fidrail.views import liberty
-    top, ex, ext, _ = runs
-    klass = cells.load_classes()[cells.class_of(top, None, cells.load_classes())]
-    lib = liberty.LIBRARY / top / liberty.file_name(top, corner)
+    _, ext, _ = runs(cell, kind)
+    klass = cells.load_classes()[cells.class_of(cell, None, cells.load_classes())]
+    lib = liberty.LIBRARY / cell / liberty.file_name(cell, corner)
     m = re.search(r"cell_leakage_power\s*:\s*([-+0-9.eE]+)\s*;", lib.read_text())
     assert m, f"{lib}: no cell_leakage_power (run the datasheet step, then `make views`)"
     p_lib = float(m[1]) * 1e-9                                  # leakage_power_unit 1nW
     (leak,) = [r for r in ext if r.corner == corner and r.check == "leakage"]
     p_sim = leak.figures["i_leak"] * klass["vdd_nom"]
-    assert abs(p_lib - p_sim) <= 0.10 * p_sim, (f"{top} {corner}: Liberty {p_lib * 1e9:.3f} nW, extracted "
+    assert abs(p_lib - p_sim) <= 0.10 * p_sim, (f"{cell} {corner}: Liberty {p_lib * 1e9:.3f} nW, extracted "
                                                 f"{p_sim * 1e9:.3f} nW (> 10 % apart)")

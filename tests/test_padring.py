@@ -93,3 +93,10 @@ def test_lvs_top_nets(ring):
         klass = voltage_class(registry.cell(cell).vclass)
         assert {klass["rail"], klass["ground"]} <= set(pins), (cell, pins)
         assert all(padring.RAIL_PINS.get(pin) == net for pin, net in pins.items()), (cell, pins)
+
+
+def test_lvs_chip_matches(ring):
+    """The whole chip matches its netlist in the kit LVS, top included: what a pad ring of these cells
+    must show at sign-off. It does not yet (a row of unmet.yaml: the kit's IO cells fail against the
+    kit's own CDL, so the top is skipped)."""
+    assert ring.lvs.match, f"chip LVS: {ring.lvs.failing()}; see {ring.lvs.log}"

@@ -25,8 +25,6 @@ from fidrail.study import montecarlo
 CASES = Path(__file__).parent / "cases"
 CI_SAMPLES = 5
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-
 
 @pytest.fixture()
 def build(tmp_path, monkeypatch):

@@ -1,0 +1,146 @@
+"""The one list of what Fidrail has not met or not built yet: unmet.yaml at the repo root.
+
+  python3 -m fidrail.unmet [--file PATH]            print the list (a table) and its row count
+  python3 -m fidrail.unmet --release [--file PATH]  exit 2 with a one-line error while it holds a row
+
+Each row is a figure not met, or a row, cell, view, check or fault of the brief not built yet.
+It is the only source of expected failures: a row whose `where` is a pytest node id marks that test
+strict-xfail (tests/conftest.py), so the day the test passes the run fails (XPASS) and the row must
+go; any other `where` is the command that shows the row (`python3 -m fidrail.…` or `make …`).
+"""
+from __future__ import annotations
+
+import argparse
+import datetime
+import importlib.util
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from fidrail import kit
+
+FILE = kit.REPO / "unmet.yaml"
+KINDS = ("figure", "cell", "view", "check", "fault")
+FIELDS = ("id", "kind", "what", "where", "since")
+FIGURE_FIELDS = ("measured", "limit")
+ID = re.compile(r"[a-z0-9][a-z0-9_.-]{0,47}")
+
+
+@dataclass(frozen=True)
+class Row:
+    id: str
+    kind: str
+    what: str
+    where: str
+    since: str
+    measured: str = ""
+    limit: str = ""
+
+    @property
+    def test_id(self) -> str | None:
+        """The pytest node id this row marks strict-xfail, or None when `where` is a command."""
+        return self.where if is_test_id(self.where) else None
+
+
+def is_test_id(where: str) -> bool:
+    return where.startswith("tests/") and "::" in where
+
+
+def load(path: Path | None = None) -> list[Row]:
+    """The rows of the list, checked field by field; FidrailError (one line) on a malformed file."""
+    path = Path(path or FILE)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except OSError as exc:
+        raise kit.FidrailError(f"cannot read the unmet list {path}: {exc.strerror}") from None
+    except yaml.YAMLError as exc:
+        raise kit.FidrailError(f"{path}: not YAML ({' '.join(str(exc).split())})") from None
+    if data is None:
+        data = []
+    if not isinstance(data, list):
+        raise kit.FidrailError(f"{path}: must be a list of rows (an empty list is [])")
+    rows, seen = [], set()
+    for i, d in enumerate(data, 1):
+        where = f"{path.name} row {i}"
+        if not isinstance(d, dict):
+            raise kit.FidrailError(f"{where}: a row is a mapping of {', '.join(FIELDS)}")
+        missing = [f for f in FIELDS if not str(d.get(f) or "").strip()]
+        if d.get("kind") == "figure":
+            missing += [f for f in FIGURE_FIELDS if not str(d.get(f) or "").strip()]
+        if missing:
+            raise kit.FidrailError(f"{where} ({d.get('id', '?')}): missing {', '.join(missing)}")
+        extra = sorted(set(d) - set(FIELDS) - set(FIGURE_FIELDS))
+        if extra:
+            raise kit.FidrailError(f"{where} ({d['id']}): unknown field(s) {', '.join(extra)}")
+        if not ID.fullmatch(str(d["id"])):
+            raise kit.FidrailError(f"{where}: id {d['id']!r} is not short lower-case [a-z0-9_.-]")
+        if d["id"] in seen:
+            raise kit.FidrailError(f"{where}: id {d['id']} twice")
+        seen.add(d["id"])
+        if d["kind"] not in KINDS:
+            raise kit.FidrailError(f"{where} ({d['id']}): kind {d['kind']!r} is not one of {', '.join(KINDS)}")
+        try:
+            datetime.date.fromisoformat(str(d["since"]))
+        except ValueError:
+            raise kit.FidrailError(f"{where} ({d['id']}): since {d['since']!r} is not a date YYYY-MM-DD") from None
+        rows.append(Row(**{k: " ".join(str(v).split()) for k, v in d.items()}))
+    return rows
+
+
+def command_problem(where: str) -> str | None:
+    """Why a command `where` does not exist here, or None: `python3 -m <module> …` names a module
+    of the project, `make <target>` a target of the Makefile."""
+    words = where.split()
+    if words[:2] == ["python3", "-m"] and len(words) > 2:
+        mod = words[2]
+        if not mod.startswith("fidrail") or importlib.util.find_spec(mod) is None:
+            return f"no module {mod} in the project"
+        return None
+    if words[:1] == ["make"] and len(words) > 1:
+        targets = set(re.findall(r"^([A-Za-z0-9_.-]+):", (kit.REPO / "Makefile").read_text(), re.M))
+        missing = [t for t in words[1:] if not t.startswith("-") and "=" not in t and t not in targets]
+        return f"no Makefile target {', '.join(missing)}" if missing else None
+    return "neither a test id (tests/…::…) nor a command (python3 -m fidrail.… / make …)"
+
+
+def table(rows: list[Row]) -> str:
+    """The list as a text table: id, kind, what, measured / limit, where."""
+    head = ("id", "kind", "what", "measured / limit", "where")
+    body = [(r.id, r.kind, r.what, f"{r.measured} / {r.limit}" if r.kind == "figure" else "-", r.where)
+            for r in rows]
+    widths = [min(max(len(x[i]) for x in [head] + body), cap) for i, cap in enumerate((28, 7, 90, 40, 200))]
+
+    def line(cells):
+        return " | ".join(c.ljust(w) for c, w in zip(cells, widths)).rstrip()
+    return "\n".join([line(head), "-+-".join("-" * w for w in widths)] + [line(b) for b in body])
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m fidrail.unmet", description=__doc__.splitlines()[0])
+    ap.add_argument("--file", type=Path, default=FILE, help="the list (default: unmet.yaml at the repo root)")
+    ap.add_argument("--release", action="store_true",
+                    help="the release gate: exit 2 while the list holds a row")
+    args = ap.parse_args(argv)
+    try:
+        rows = load(args.file)
+    except kit.FidrailError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    if args.release:
+        if rows:
+            print(f"error: no release while {args.file.name} holds {len(rows)} row(s) "
+                  f"(python3 -m fidrail.unmet lists them)", file=sys.stderr)
+            return 2
+        print(f"{args.file.name} is empty: nothing unmet, the release may be cut")
+        return 0
+    print(f"Unmet figures and unbuilt parts of the brief ({args.file.name}):\n")
+    print(table(rows) if rows else "(none)")
+    print(f"\n{len(rows)} row(s) unmet")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

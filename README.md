@@ -58,15 +58,14 @@ Magic / klayout-pex extractions with the kit clamp beside ours, then LEF and per
 the simulated leakage) and `make study`. `python3 -m fidrail.flow build|verify|report|views
 [--cells NAME ...]` runs one step.
 
-What the tests run, within the CI budget (60 min on 2 cores):
+What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped:
 - every cell: build, the kit DRC alone and in its abutment row (one DRC run for the whole session,
   `fidrail/verification/drc.py` `run_drc_batch`), LVS, LEF/Liberty/frame checks, the schematic
-  benches at tt and ss, the two electrical faults, a 5-seed Monte Carlo;
+  benches at tt, ss, ff and ff/125 C, the two electrical faults; a 5-seed Monte Carlo of rc_lv and rc_hv;
 - the layout faults (guard-ring tie, contact, node cut, crossed nets) on the lv cell of each
   generator; the Metal1 spacing cut on rc_lv;
-- the extracted (Magic R+C) benches on the rc pair at tt and ss, on the nominal HBM tester;
-  `FIDRAIL_EXTRACTED_CELLS=all` runs every cell, `FIDRAIL_EXTRACTED_VARIANTS=typical,slow,fast`
-  every tester (the datasheets of `make` run all of them on every cell).
+- the extracted (Magic R+C) benches on the rc pair: the four checks at tt on the nominal HBM tester,
+  the leakage at tt and ss against the Liberty (`CI_PLAN` in `tests/test_extracted.py`).
 
 Other entry points: `make study` (corners and a 200-sample Monte Carlo of every cell of
 `fidrail/cells/registry.py` and the kit's sg13g2_IOPadVdd / IOPadIOVdd on the same benches, into
@@ -74,6 +73,15 @@ Other entry points: `make study` (corners and a 200-sample Monte Carlo of every 
 Fidrail cells in place of the kit's power pads, then the kit's DRC and LVS on the merged GDS);
 `python3 -m fidrail.simulation.run --cell NAME --netlist PATH --kind schematic --corners tt,ss`
 (the stress benches); `python3 -m fidrail.simulation.network` (the HBM network into a short).
+
+## What is not met yet: `unmet.yaml`
+
+`unmet.yaml` is the one list of every figure not met and every part of the brief not built yet
+(the extracted checks CI does not run, one row per cell and netlist kind, among them), each row with
+the test or the command that shows it. It is the only source of expected failures: a row naming a
+test makes it a strict xfail, so the day the test passes the run fails until the row goes.
+`python3 -m fidrail.unmet` (`make unmet`) prints it; `.ci/run` prints it last, also when the tests
+fail. `make release` refuses (exit 2) while the list holds a row.
 
 ## Known limits of the kit seen by the tests
 - Magic 8.3.629 writes an rppd without GatPoly under its body and without EXTBlock; the device
