@@ -4,9 +4,11 @@ Every other module asks here; nothing else reads $PDK_ROOT or spells a tool's fl
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import shutil
 import subprocess
+from functools import lru_cache
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
@@ -72,6 +74,48 @@ def ngspice_dir() -> Path:
 
 def spiceinit() -> Path:
     return kit_path("libs.tech", "ngspice", ".spiceinit")
+
+
+# One OpenMP thread per ngspice run: the parallelism is in running as many ngspice runs at once as
+# there are cores (benches.parallel_jobs), and ngspice's default of 2 threads per run would put two
+# threads on every core. ngspice reads num_threads at each circuit set-up (cktsetup.c).
+SPICEINIT_FIDRAIL = """
+* Fidrail: one thread per ngspice run; parallelism by running as many runs as cores
+set num_threads=1
+"""
+
+
+def spiceinit_text() -> str:
+    """The .spiceinit every Fidrail ngspice run reads: the kit's, plus SPICEINIT_FIDRAIL."""
+    return spiceinit().read_text() + SPICEINIT_FIDRAIL
+
+
+def write_spiceinit(folder: Path) -> Path:
+    """Put the project's .spiceinit into `folder`, where an ngspice run started there reads it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / ".spiceinit"
+    path.write_text(spiceinit_text())
+    return path
+
+
+def models_digest() -> str:
+    """Digest of what every ngspice run reads besides its deck and netlist: the kit's model and
+    OSDI files, the kit's IO-cell netlist (the kit clamps' benches include it by path) and the
+    project's .spiceinit. A cached simulation result is reused only under the same digest."""
+    return _models_digest(pdk_root())
+
+
+@lru_cache(maxsize=None)
+def _models_digest(root: Path) -> str:
+    # once per process and kit: the files are about 3 MB
+    h = hashlib.sha256()
+    ng = ngspice_dir()
+    files = sorted(p for sub in ("models", "osdi") for p in (ng / sub).rglob("*") if p.is_file())
+    for p in files + [io_spice()]:
+        h.update(str(p.relative_to(root)).encode() + b"\0")
+        h.update(p.read_bytes())
+    h.update(spiceinit_text().encode())
+    return h.hexdigest()
 
 
 def cores() -> int:

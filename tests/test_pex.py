@@ -8,7 +8,6 @@ bash fidrail/verification/install_kpex.sh.
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -46,8 +45,7 @@ def kpex_netlist(request, layout, tmp_path_factory) -> tuple[str, Path]:
 
 def run_op(netlist: Path, work: Path) -> str:
     """ngspice 45 with the kit models: load the netlist, bias the rails, run op."""
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.spiceinit(), work / ".spiceinit")
+    kit.write_spiceinit(work)
     deck = work / "op.cir"
     deck.write_text(f"""* PEX netlist load test
 .lib cornerMOSlv.lib mos_tt

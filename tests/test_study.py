@@ -9,7 +9,6 @@ class suffice here (CI time on 2 cores).
 from __future__ import annotations
 
 import json
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -24,8 +23,6 @@ from fidrail.study import montecarlo
 
 CASES = Path(__file__).parent / "cases"
 CI_SAMPLES = 5
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 
 @pytest.fixture()
@@ -87,7 +84,7 @@ end
 def _spread(tmp_path: Path, name: str, deck: str) -> dict[str, float]:
     path = tmp_path / f"{name}.cir"
     path.write_text(deck)
-    shutil.copyfile(kit.spiceinit(), tmp_path / ".spiceinit")
+    kit.write_spiceinit(tmp_path)
     proc = kit.run(kit.ngspice_cmd(path), cwd=tmp_path, env=kit.spice_env(), timeout=120)
     per = benches.parse_samples(proc.stdout)
     assert len(per) == 4, proc.stdout[-2000:]

@@ -24,7 +24,6 @@ from __future__ import annotations
 import json
 import os
 import re
-import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
@@ -163,7 +162,6 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
     include = base / f"{cell.subckt}.sp"
     include.write_text(cell.include_text)
     models = kit.ngspice_dir() / "models"
-    spiceinit = kit.spiceinit()
     env = _env()
     jobs: list[Job] = []
     for cname in corners:
@@ -171,7 +169,7 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
         for check in checks:
             run_dir = base / cname / check
             run_dir.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(spiceinit, run_dir / ".spiceinit")
+            kit.write_spiceinit(run_dir)
             vars_ = [None]
             if check == "pulse":
                 vars_ = list(variants or net["bench_variants"])

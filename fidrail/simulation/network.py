@@ -104,7 +104,7 @@ def simulate_short(name: str, net: dict | None = None, workdir: Path | None = No
     net = net or load()
     vc = net["js001_short_2kV"]["v_charge"]
     workdir = workdir or kit.BUILD / "sim" / "hbm_network" / name
-    workdir.mkdir(parents=True, exist_ok=True)
+    kit.write_spiceinit(workdir)
     deck = workdir / "short.cir"
     deck.write_text(SHORT_DECK.format(name=name, vc=vc, cards=cards(net, name, vc, "pin")))
     proc = kit.run(kit.ngspice_cmd(deck), cwd=workdir, log=workdir / "short.log",

@@ -5,7 +5,6 @@ from __future__ import annotations
 import json
 import math
 import re
-import shutil
 from functools import lru_cache
 from pathlib import Path
 
@@ -91,7 +90,7 @@ def unit_figures(vclass: str, finger_w: float = 10.0) -> dict:
     if cache.exists():
         return json.loads(cache.read_text())
     out.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.spiceinit(), out / ".spiceinit")
+    kit.write_spiceinit(out)
     fill = dict(v_design=vc["v_design"], vdd_nom=vc["vdd_nom"], nmos=vc["devices"]["nmos"],
                 pmos=vc["devices"]["pmos"], l_min=vc["devices"]["l_min_um"], wf=wf)
     tag = f"op_wf{wf}"
@@ -138,7 +137,7 @@ def drain_current(vclass: str, device: str, w: float, l: float, vgs: float, vds:
     if cache.exists():
         return json.loads(cache.read_text())["i_d"]
     out.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.spiceinit(), out / ".spiceinit")
+    kit.write_spiceinit(out)
     deck = out / f"{tag}.sp"
     deck.write_text(_ID_DECK.format(corner=corner, temp=temp, vd=sign * vds, vg=sign * vgs,
                                     device=name, w=w, l=l))
@@ -190,7 +189,7 @@ def trigger_figures(vclass: str, wp: float, wn: float, l: float) -> dict:
     if cache.exists():
         return json.loads(cache.read_text())
     out.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.spiceinit(), out / ".spiceinit")
+    kit.write_spiceinit(out)
     deck = out / "trigger.sp"
     deck.write_text(_TRIGGER_DECK.format(pmos=vc["devices"]["pmos"], nmos=vc["devices"]["nmos"],
                                          vdd_nom=vc["vdd_nom"], wp=wp, wn=wn, l=l))
