@@ -161,7 +161,9 @@ def run(cmd: list[str], cwd: Path | None = None, log: Path | None = None,
     except FileNotFoundError as exc:
         raise FidrailError(f"cannot run {cmd[0]}: {exc}") from None
     except subprocess.TimeoutExpired:
-        raise FidrailError(f"{Path(cmd[0]).name} timed out after {timeout:.0f} s ({' '.join(cmd[:4])} …)") from None
+        # `timeout` is a hang guard, never a limit on a result: the caller's run fails
+        raise FidrailError(f"{Path(cmd[0]).name} timed out after {timeout:.0f} s (hang guard: stopped, "
+                           f"the run fails; {' '.join(cmd[:4])} …)") from None
     if log is not None:
         log.parent.mkdir(parents=True, exist_ok=True)
         log.write_text(proc.stdout)

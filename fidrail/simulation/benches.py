@@ -325,8 +325,10 @@ def display_path(p: Path) -> str:
         return str(p)
 
 
-# Hang guard per ngspice run.  An R+C netlist with a few hundred clamp fingers (lv: 360) takes
-# 4-12 min per HBM run on a loaded 8-core machine, so the guard is an hour.
+# Hang guard per ngspice run, not a limit: a run still going after it is stopped and fails (verdict
+# ERROR, never remembered), so it can never change a result.  The decks bound the work by steps and
+# iteration counts only.  An R+C netlist with a few hundred clamp fingers (lv: 360) takes 4-12 min per
+# HBM run on a loaded 8-core machine, so the guard is an hour.
 RUN_TIMEOUT = 3600
 
 
