@@ -22,7 +22,6 @@ off a plot.
 from __future__ import annotations
 
 import json
-import os
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -118,11 +117,8 @@ class Result:
 
 
 def parallel_jobs() -> int:
-    """About cores/2 runs at once: one ngspice uses ~2 threads."""
-    env = os.environ.get("FIDRAIL_SIM_JOBS")
-    if env:
-        return max(1, int(env))
-    return max(1, kit.cores() // 2)
+    """One ngspice run per core: each run is single-threaded (kit.write_spiceinit)."""
+    return kit.cores()
 
 
 def _env() -> jinja2.Environment:
@@ -379,7 +375,7 @@ def run_job(job: Job, klass: dict, net: dict) -> Result:
 
 def run_all(jobs: list[Job], progress: Callable[[int, int, Result], None] | None = None,
             workers: int | None = None) -> list[Result]:
-    """Run the jobs, about cores/2 at once; results in job order."""
+    """Run the jobs, parallel_jobs() at once unless told; results in job order."""
     classes = load_classes()
     net = network.load()
     workers = workers or parallel_jobs()

@@ -497,7 +497,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--kpex-mode", default=KPEX_MODE, choices=["CC", "RC", "cc", "rc"],
                     help="klayout-pex mode (default RC, with --kpex-timeout, CC on failure; CC: C only)")
     ap.add_argument("--kpex-timeout", type=float, default=KPEX_TIMEOUT, help="s, per kpex run")
-    ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: cores/2)")
+    ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     ap.add_argument("--reuse", action="store_true",
                     help="keep saved bench results made from the same decks and netlist")
     args = ap.parse_args(argv)

@@ -97,7 +97,7 @@ def main(argv: list[str] | None = None) -> int:
                     help="comma list of " + ",".join(benches.CHECKS + benches.STUDY_CHECKS))
     ap.add_argument("--gate-node", help="clamp-gate node inside the cell (default: gate)")
     ap.add_argument("--rc-node", help="RC node inside the cell, for the plots (default: rc)")
-    ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: cores/2)")
+    ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     args = ap.parse_args(argv)
     try:
         if args.kind != "kit" and args.netlist is not None and not args.netlist.is_file():

@@ -112,7 +112,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--seed", type=int, default=1, help="first seed (seeds seed .. seed+samples-1)")
     ap.add_argument("--cells", help="comma list (default: every registered cell and the kit clamps)")
     ap.add_argument("--netlist", default="auto", choices=("auto", "schematic"))
-    ap.add_argument("--jobs", type=int, help="ngspice processes at once (default cores/2)")
+    ap.add_argument("--jobs", type=int, help="ngspice processes at once (default one per core)")
     ap.add_argument("--samples-transient", type=int,
                     help="seeds of the pulse and ramp-limit Monte Carlo (default: --samples)")
     ap.add_argument("--corners", default=",".join(corners.CORNERS),

@@ -114,7 +114,8 @@ def _run_deck(job: benches.Job) -> tuple[str, float]:
 
 def run(jobs_by_cell: dict[str, list[benches.Job]], workers: int | None = None,
         progress=None) -> dict[str, McResult]:
-    """Run every cell's Monte Carlo decks in one pool (about cores/2 at once); judge every sample."""
+    """Run every cell's Monte Carlo decks in one pool (benches.parallel_jobs() at once unless told);
+    judge every sample."""
     classes = load_classes()
     net = network.load()
     workers = workers or benches.parallel_jobs()
