@@ -137,7 +137,8 @@ def _dut_nodes(cell: CellSpec, klass: dict) -> str:
 def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS),
             samples: range | None = None, variants: list[str] | None = None,
             ramp: tuple[float, float, int] | None = None, pulse_tstop: float = PULSE_TSTOP) -> list[Job]:
-    """Write the adapted netlist, the decks and .spiceinit; return the runs to do.
+    """Write the adapted netlist, and per run its own folder <corner>/<run>/ with its deck and
+    .spiceinit (<run>: check[_variant][_s<first seed>-<last seed>]); return the runs to do.
     `samples`: seeds of a Monte Carlo loop inside each deck (use with the 'mc' corner);
     `variants`: the HBM variants of the pulse check (default: all of hbm_network.yaml);
     `ramp`: (t_lo, t_hi, steps) of the ramplimit bisection (default RAMP_BRACKET, RAMP_STEPS);
@@ -163,9 +164,6 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
     for cname in corners:
         corner = dict(CORNERS[cname], name=cname)
         for check in checks:
-            run_dir = base / cname / check
-            run_dir.mkdir(parents=True, exist_ok=True)
-            kit.write_spiceinit(run_dir)
             vars_ = [None]
             if check == "pulse":
                 vars_ = list(variants or net["bench_variants"])
@@ -173,6 +171,9 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
                 stem = check if var is None else f"{check}_{var}"
                 if loop:
                     stem += f"_s{loop['start']}-{loop['stop'] - 1}"
+                # a folder per run: runs in parallel never share ngspice's working folder
+                run_dir = base / cname / stem
+                kit.write_spiceinit(run_dir)
                 waves = None if check in ("leakage",) + STUDY_CHECKS or loop else run_dir / f"{stem}.waves.txt"
                 ctx = dict(check=check, variant=var, cell=cell, klass=klass, klass_name=cell.klass,
                            corner=corner, models=models, include=include, template=f"{check}.cir.j2",

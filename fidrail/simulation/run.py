@@ -3,7 +3,8 @@
   python3 -m fidrail.simulation.run --cell fidrail_clamp_rc_lv \
       --netlist fidrail/cells/schematics/fidrail_clamp_rc_lv.cdl --kind schematic --corners tt,ss
 
-Decks, logs and waveforms go to build/sim/<cell>/<kind>/<corner>/<check>/, the results to
+Decks, logs and waveforms go to build/sim/<cell>/<kind>/<corner>/<run>/ (one folder per ngspice run;
+<run> is the check, with the HBM tester variant for pulse), the results to
 build/sim/<cell>/<kind>/results.json. Exit code 0 when every check passes, 1 when one fails,
 2 on bad input or a tool error (printed as one line).
 """

@@ -3,9 +3,10 @@
 Mismatch: the 'mc' bench corner loads the kit's mos_tt_mismatch (lv and hv MOS: delvto, factuo, dw,
 dl per device, sigma / sqrt(m w l)), res_typ_mismatch (rppd / rsil / rhigh: sheet resistance, w, l)
 and cap_typ_mismatch (cmim) sections; the diode stand-ins, which have no kit statistics, get
-Fidrail's stated area spread (benches.DIODE_SIGMA_MC). One deck per (check, chunk of seeds) loops
-over its seeds inside ngspice (setseed k, reset, analysis): the netlist is read once per process,
-and the same seed gives the same draw, so every number here is reproducible from its seed.
+Fidrail's stated area spread (benches.DIODE_SIGMA_MC). One deck per (check, chunk of seeds), each in
+a run folder of its own (benches.prepare: <check>_s<first>-<last>/), loops over its seeds inside
+ngspice (setseed k, reset, analysis): the netlist is read once per process, and the same seed gives
+the same draw, so every number here is reproducible from its seed.
 
 Figures per sample: standby leakage (op at vdd_nom), the HBM pulse (typical tester variant: peak
 rail voltage at the stress current, response delay, on-time) and the false-trigger ramp limit
