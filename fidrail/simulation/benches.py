@@ -21,6 +21,7 @@ off a plot.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import re
 import time
@@ -333,26 +334,32 @@ def _done_file(job: Job) -> Path:
     return job.deck.with_suffix(".result.json")
 
 
-def cached_result(job: Job) -> Result | None:
-    """The judged result of this very deck (same deck, netlist and bench code: deck_key), if a
-    previous run left one that is not an ERROR and whose waveforms are still there."""
+def _job_key(job: Job, klass: dict | None, net: dict | None) -> str:
+    return deck_key([job], None if klass is None else {job.cell.klass: klass}, net)
+
+
+def cached_result(job: Job, klass: dict | None = None, net: dict | None = None) -> Result | None:
+    """The judged result of this very run (same deck_key: deck, netlist, models, bench code and
+    the limits of its verdict; `klass` / `net` default to the files), if a previous run left one
+    that is not an ERROR and whose waveforms are still there."""
     try:
         data = json.loads(_done_file(job).read_text())
         r = Result(**data["result"])
     except (OSError, ValueError, TypeError, KeyError):
         return None
-    if data.get("key") != deck_key([job]) or r.verdict == "ERROR" or (r.waves and not Path(r.waves).is_file()):
+    if (data.get("key") != _job_key(job, klass, net) or r.verdict == "ERROR"
+            or (r.waves and not Path(r.waves).is_file())):
         return None
     return r
 
 
-def remember(job: Job, r: Result) -> Result:
-    _done_file(job).write_text(json.dumps({"key": deck_key([job]), "result": asdict(r)}, indent=1))
+def remember(job: Job, r: Result, klass: dict | None = None, net: dict | None = None) -> Result:
+    _done_file(job).write_text(json.dumps({"key": _job_key(job, klass, net), "result": asdict(r)}, indent=1))
     return r
 
 
 def run_job(job: Job, klass: dict, net: dict) -> Result:
-    cached = cached_result(job)
+    cached = cached_result(job, klass, net)
     if cached is not None:
         return cached
     t = time.monotonic()
@@ -371,7 +378,8 @@ def run_job(job: Job, klass: dict, net: dict) -> Result:
     verdict, fig, why = _judge(job, res, klass, net)
     if verdict == "ERROR" and proc.returncode != 0:
         why.append(f"ngspice exit code {proc.returncode}")
-    return remember(job, Result(**base, verdict=verdict, figures=fig, reasons=why, seconds=time.monotonic() - t))
+    return remember(job, Result(**base, verdict=verdict, figures=fig, reasons=why, seconds=time.monotonic() - t),
+                    klass, net)
 
 
 def run_all(jobs: list[Job], progress: Callable[[int, int, Result], None] | None = None,
@@ -402,10 +410,26 @@ def check_verdicts(results: list[Result]) -> dict[tuple[str, str], str]:
     return out
 
 
-def deck_key(jobs: list[Job]) -> str:
-    """Digest of what a set of runs computes: every rendered deck and the netlist it includes.
-    Equal keys = the saved results of that set are still the answer (see load_cached)."""
-    import hashlib
+# The code that turns a finished run into its verdict: the judging here and the result parsing and
+# HBM charge of network.py (the templates are in the rendered decks, the netlist code in the netlist).
+BENCH_CODE = (Path(__file__), Path(network.__file__))
+# The checks whose verdict reads the HBM network (_judge: the relay's t_close, stress_charge).
+NETWORK_CHECKS = ("pulse",)
+
+
+def _limits(job: Job, klass: dict, net: dict) -> dict:
+    """What the verdict of `job` reads besides its ngspice results."""
+    return {"class": klass, "network": net if job.check in NETWORK_CHECKS else None}
+
+
+def deck_key(jobs: list[Job], classes: dict | None = None, net: dict | None = None) -> str:
+    """Digest of everything that decides the results of a set of runs: every rendered deck, the
+    netlist it includes, the kit's models (kit.models_digest), the bench code and the limits each
+    verdict reads (its voltage class; the HBM network for pulse). `classes` / `net` default to the
+    files (load_classes, network.load). Equal keys = the saved results of that set are still the
+    answer (cached_result, load_cached)."""
+    classes = load_classes() if classes is None else classes
+    net = network.load() if net is None else net
     h = hashlib.sha256()
     seen: set[str] = set()
     for j in sorted(jobs, key=lambda j: str(j.deck)):
@@ -415,14 +439,17 @@ def deck_key(jobs: list[Job]) -> str:
         if inc not in seen:
             seen.add(inc)
             h.update(j.cell.include_text.encode())
-    h.update((TEMPLATES.parent / "benches.py").read_bytes())
+        h.update(json.dumps(_limits(j, classes[j.cell.klass], net), sort_keys=True).encode())
+    h.update(kit.models_digest().encode())
+    for code in BENCH_CODE:
+        h.update(code.read_bytes())
     return h.hexdigest()
 
 
 def load_cached(jobs: list[Job], path: Path) -> list[Result] | None:
-    """The results saved at `path` when they were made from exactly these decks (key file beside
-    them), none is an ERROR and their waveform files are still there; else None.  (run_job also
-    reuses single runs: cached_result.)"""
+    """The results saved at `path` when they were made under the same deck_key (key file beside
+    them: decks, netlist, models, bench code, limits), none is an ERROR and their waveform files
+    are still there; else None.  (run_job also reuses single runs: cached_result.)"""
     key_file = Path(path).with_suffix(".key")
     try:
         if key_file.read_text().strip() != deck_key(jobs):

@@ -50,8 +50,8 @@ def run(cell: str, netlist: Path | None, kind: str, corners: list[str], klass: s
         checks: list[str] | None = None, quiet: bool = False, workers: int | None = None,
         gate: str | None = None, rc: str | None = None, reuse: bool = False,
         variants: list[str] | None = None) -> list[benches.Result]:
-    """Run the benches; with `reuse`, return the saved results instead when they were made from
-    the same decks and netlist (benches.load_cached). `variants`: HBM tester variants (default all)."""
+    """Run the benches; with `reuse`, return the saved results instead when nothing that decides
+    them changed (benches.load_cached). `variants`: HBM tester variants (default all)."""
     spec = cells.spec(cell, netlist, kind, klass, gate=gate, rc=rc)
     jobs = benches.prepare(spec, corners, checks or list(benches.CHECKS), variants=variants)
     out = benches.sim_dir(spec) / "results.json"

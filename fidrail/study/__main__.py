@@ -3,8 +3,8 @@
   python3 -m fidrail.study [--samples 200] [--seed 1] [--cells A,B] [--netlist auto|schematic] [--jobs N]
 
 Per cell into build/study/<cell>/: corners.json (bench results), mc.json (per-seed figures) and
-summary.json (what fidrail.report.comparison reads). Corner results are reused when their decks
-are unchanged (benches.load_cached); --rerun simulates them again. Exit code 0 when written (failing
+summary.json (what fidrail.report.comparison reads). Corner results are reused when nothing that
+decides them changed (benches.load_cached: decks, netlist, models, limits); --rerun simulates them again. Exit code 0 when written (failing
 checks are study results, not errors), 2 on an error (one line).
 """
 from __future__ import annotations
