@@ -1,8 +1,9 @@
-"""A saved bench result is reused only when nothing that decides it changed (benches.deck_key): the
-deck, the netlist, the kit's models, the bench code and the limits its verdict reads.
+"""A saved simulation result is reused only when nothing that decides it changed: a bench verdict
+(benches.deck_key: the deck, the netlist, the kit's models, the bench code and the limits its verdict
+reads) and a sizing-model figure (model._ngspice: the deck text and the kit's models).
 
-ngspice: a few leakage runs of fidrail_clamp_rc_lv (schematic, tt: one operating point each, about a
-second), into pytest's tmp folder.
+ngspice: a few operating points (leakage of fidrail_clamp_rc_lv, schematic, tt; one drain current),
+about a second each, into pytest's tmp folder.
 """
 from __future__ import annotations
 
@@ -12,6 +13,7 @@ import yaml
 from fidrail import kit
 from fidrail.simulation import benches, cells, network
 from fidrail.simulation import run as runner
+from fidrail.sizing import model
 
 CELL = "fidrail_clamp_rc_lv"
 
@@ -93,3 +95,23 @@ def test_pulse_key_takes_in_the_hbm_network(build):
     other = dict(net, relay=dict(net["relay"], t_close=2 * net["relay"]["t_close"]))
     assert benches.cached_result(job, klass, other) is None
     assert benches.cached_result(job, dict(klass, v_max=klass["v_max"] / 2), net) is None
+
+
+def test_sizing_figure_reused_only_for_same_deck_and_models(build, monkeypatch):
+    """The sizing model's ngspice figures: simulated once per deck text and kit models, each run in
+    a folder of its own."""
+    runs = []
+    real_run = kit.run
+
+    def counting(cmd, cwd=None, **kwargs):
+        runs.append(cwd)
+        return real_run(cmd, cwd=cwd, **kwargs)
+
+    monkeypatch.setattr(kit, "run", counting)
+    i_d = model.drain_current("lv", "nmos", 1.0, 0.13, 1.2, 1.2)
+    assert i_d > 0 and len(runs) == 1
+    assert model.drain_current("lv", "nmos", 1.0, 0.13, 1.2, 1.2) == i_d and len(runs) == 1
+    assert model.drain_current("lv", "nmos", 1.0, 0.13, 1.2, 0.6) < i_d and len(runs) == 2
+    monkeypatch.setattr(kit, "models_digest", lambda: "another kit")
+    assert model.drain_current("lv", "nmos", 1.0, 0.13, 1.2, 1.2) == i_d and len(runs) == 3
+    assert len(set(runs)) == 3

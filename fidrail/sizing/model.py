@@ -2,11 +2,14 @@
 measured once by ngspice (cached in build/sizing), and the voltage classes."""
 from __future__ import annotations
 
-import json
+import hashlib
 import math
 import re
+import shutil
+import tempfile
 from functools import lru_cache
 from pathlib import Path
+from typing import Callable, TypeVar
 
 import yaml
 
@@ -59,12 +62,35 @@ _OP = "op\nprint -i(Von)\nprint -i(Voff)\nprint -i(Vcap)\nprint -i(Vpoff)"
 _COX = "ac lin 1 1e6 1e6\nprint imag(i(Vcap))"
 
 
-def _ngspice(out: Path, tag: str, deck_text: str) -> str:
-    deck = out / f"unit_{tag}.sp"
+T = TypeVar("T")
+
+
+def _ngspice(vclass: str, tag: str, deck_text: str, parse: Callable[[str, Path], T]) -> T:
+    """parse(ngspice output, log path) of one deck, simulated once per deck text and kit models.
+
+    The run is kept in build/sizing/<class>/<tag>-<key>/ (<tag>.sp, <tag>.log), key a digest of the
+    deck text and kit.models_digest(): any change of a bias, a device or the kit is a new run. It is
+    made in a fresh folder of its own and moved there only once parsed, so builds in parallel never
+    share ngspice's folder and a run that gave no figures is never reused (its folder stays, named
+    in the error)."""
+    key = hashlib.sha256((deck_text + kit.models_digest()).encode()).hexdigest()[:16]
+    home = kit.BUILD / "sizing" / vclass
+    done = home / f"{tag}-{key}"
+    if (done / f"{tag}.log").is_file():
+        return parse((done / f"{tag}.log").read_text(), done / f"{tag}.log")
+    home.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f"{tag}-{key}.", dir=home))
+    kit.write_spiceinit(work)
+    deck = work / f"{tag}.sp"
     deck.write_text(deck_text)
-    proc = kit.run(kit.ngspice_cmd(deck), cwd=out, env=kit.spice_env(), log=out / f"unit_{tag}.log",
+    proc = kit.run(kit.ngspice_cmd(deck), cwd=work, env=kit.spice_env(), log=deck.with_suffix(".log"),
                    timeout=NGSPICE_TIMEOUT)
-    return proc.stdout
+    value = parse(proc.stdout, deck.with_suffix(".log"))
+    try:
+        work.rename(done)
+    except OSError:          # a parallel build made the same run first: keep that one
+        shutil.rmtree(work, ignore_errors=True)
+    return value
 
 
 def _values(text: str, names: list[str], where: Path) -> list[float]:
@@ -83,30 +109,20 @@ def unit_figures(vclass: str, finger_w: float = 10.0) -> dict:
     off-current (mos_ss, 125 C); per um^2 of MOS capacitor gate at vdd_nom: its capacitance
     (mos_tt, 27 C) and its gate tunnelling current (mos_ss, 125 C)."""
     vc = voltage_class(vclass)
-    out = kit.BUILD / "sizing" / vclass
     wf = round(finger_w, 3)
-    key = f"vd{vc['v_design']}_vn{vc['vdd_nom']}_{vc['devices']['nmos']}_wf{wf}"
-    cache = out / f"unit_figures_{key}.json"
-    if cache.exists():
-        return json.loads(cache.read_text())
-    out.mkdir(parents=True, exist_ok=True)
-    kit.write_spiceinit(out)
     fill = dict(v_design=vc["v_design"], vdd_nom=vc["vdd_nom"], nmos=vc["devices"]["nmos"],
                 pmos=vc["devices"]["pmos"], l_min=vc["devices"]["l_min_um"], wf=wf)
-    tag = f"op_wf{wf}"
-    i_on, i_off, i_gate, i_poff = _values(
-        _ngspice(out, tag, _DECK.format(corner="ss", temp=125, analysis=_OP, **fill)),
-        ["-i(von)", "-i(voff)", "-i(vcap)", "-i(vpoff)"], out / f"unit_{tag}.log")
-    (c_imag,) = _values(_ngspice(out, "cox", _DECK.format(corner="tt", temp=27, analysis=_COX, **fill)),
-                        ["imag(i(vcap))"], out / "unit_cox.log")
-    figures = {"finger_w_um": wf,
-               "i_on_a_per_um": i_on / wf,
-               "i_off_a_per_um": i_off / wf,
-               "i_off_p_a_per_um": i_poff / 10.0,
-               "cox_f_per_um2": abs(c_imag) / (2 * math.pi * 1e6) / 100.0,
-               "i_gate_a_per_um2": i_gate / 100.0}
-    cache.write_text(json.dumps(figures, indent=1))
-    return figures
+    i_on, i_off, i_gate, i_poff = _ngspice(
+        vclass, f"unit_op_wf{wf}", _DECK.format(corner="ss", temp=125, analysis=_OP, **fill),
+        lambda text, log: _values(text, ["-i(von)", "-i(voff)", "-i(vcap)", "-i(vpoff)"], log))
+    (c_imag,) = _ngspice(vclass, f"unit_cox_wf{wf}", _DECK.format(corner="tt", temp=27, analysis=_COX, **fill),
+                         lambda text, log: _values(text, ["imag(i(vcap))"], log))
+    return {"finger_w_um": wf,
+            "i_on_a_per_um": i_on / wf,
+            "i_off_a_per_um": i_off / wf,
+            "i_off_p_a_per_um": i_poff / 10.0,
+            "cox_f_per_um2": abs(c_imag) / (2 * math.pi * 1e6) / 100.0,
+            "i_gate_a_per_um2": i_gate / 100.0}
 
 
 _ID_DECK = """* one drain current for the Fidrail sizing model (source and bulk at 0 V)
@@ -131,24 +147,16 @@ def drain_current(vclass: str, device: str, w: float, l: float, vgs: float, vds:
     vc = voltage_class(vclass)
     sign = -1.0 if device == "pmos" else 1.0
     name = vc["devices"][device]
-    out = kit.BUILD / "sizing" / vclass
     tag = f"id_{name}_w{w}_l{l}_vg{vgs}_vd{vds}_{corner}_{temp}"
-    cache = out / f"{tag}.json"
-    if cache.exists():
-        return json.loads(cache.read_text())["i_d"]
-    out.mkdir(parents=True, exist_ok=True)
-    kit.write_spiceinit(out)
-    deck = out / f"{tag}.sp"
-    deck.write_text(_ID_DECK.format(corner=corner, temp=temp, vd=sign * vds, vg=sign * vgs,
-                                    device=name, w=w, l=l))
-    proc = kit.run(kit.ngspice_cmd(deck), cwd=out, env=kit.spice_env(), log=deck.with_suffix(".log"),
-                   timeout=NGSPICE_TIMEOUT)
-    found = re.findall(r"^\S*i\(v\w+\)\)? = ([-+0-9.eE]+)\s*$", proc.stdout, re.M)
-    if not found:
-        raise kit.FidrailError(f"ngspice gave no drain current for {tag}; see {deck.with_suffix('.log')}")
-    i_d = abs(float(found[0]))
-    cache.write_text(json.dumps({"i_d": i_d}))
-    return i_d
+
+    def parse(text: str, log: Path) -> float:
+        found = re.findall(r"^\S*i\(v\w+\)\)? = ([-+0-9.eE]+)\s*$", text, re.M)
+        if not found:
+            raise kit.FidrailError(f"ngspice gave no drain current for {tag}; see {log}")
+        return abs(float(found[0]))
+
+    return _ngspice(vclass, tag, _ID_DECK.format(corner=corner, temp=temp, vd=sign * vds, vg=sign * vgs,
+                                                 device=name, w=w, l=l), parse)
 
 
 # Small-signal and DC figures of the trigger devices (mos_tt, 27 C): the detector's MOS capacitor
@@ -184,26 +192,19 @@ def trigger_figures(vclass: str, wp: float, wn: float, l: float) -> dict:
     """PMOS capacitor per um^2 at zero bias and inverted; switching threshold of an inverter of
     PMOS width wp and NMOS width wn (um, length l) at vdd_nom."""
     vc = voltage_class(vclass)
-    out = kit.BUILD / "sizing" / vclass
-    cache = out / f"trigger_figures_wp{wp}_wn{wn}_l{l}_vn{vc['vdd_nom']}.json"
-    if cache.exists():
-        return json.loads(cache.read_text())
-    out.mkdir(parents=True, exist_ok=True)
-    kit.write_spiceinit(out)
-    deck = out / "trigger.sp"
-    deck.write_text(_TRIGGER_DECK.format(pmos=vc["devices"]["pmos"], nmos=vc["devices"]["nmos"],
-                                         vdd_nom=vc["vdd_nom"], wp=wp, wn=wn, l=l))
-    proc = kit.run(kit.ngspice_cmd(deck), cwd=out, env=kit.spice_env(), log=out / "trigger.log",
-                   timeout=NGSPICE_TIMEOUT)
-    vals = {}
-    for name in ("c0", "cinv", "vsw"):
-        m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", proc.stdout, re.M)
-        if not m:
-            raise kit.FidrailError(f"ngspice gave no {name} for class {vclass}; see {out}/trigger.log")
-        vals[name] = float(m.group(1))
-    figures = {"cf0_f_per_um2": vals["c0"], "cfinv_f_per_um2": vals["cinv"], "v_sw": vals["vsw"]}
-    cache.write_text(json.dumps(figures, indent=1))
-    return figures
+
+    def parse(text: str, log: Path) -> dict:
+        vals = {}
+        for name in ("c0", "cinv", "vsw"):
+            m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
+            if not m:
+                raise kit.FidrailError(f"ngspice gave no {name} for class {vclass}; see {log}")
+            vals[name] = float(m.group(1))
+        return {"cf0_f_per_um2": vals["c0"], "cfinv_f_per_um2": vals["cinv"], "v_sw": vals["vsw"]}
+
+    return _ngspice(vclass, f"trigger_wp{wp}_wn{wn}_l{l}",
+                    _TRIGGER_DECK.format(pmos=vc["devices"]["pmos"], nmos=vc["devices"]["nmos"],
+                                         vdd_nom=vc["vdd_nom"], wp=wp, wn=wn, l=l), parse)
 
 
 def rppd_resistance(l_um: float, w_um: float) -> float:
