@@ -5,8 +5,9 @@
 Per cell: the area from the GDS prBoundary (189/4) of build/cells/<cell>/<cell>.gds (built when
 missing); the four checks and the two figure benches (ramp limit, noise limit) on the schematic CDL, on the Magic R+C and klayout-pex extractions
 (fidrail.simulation.extracted, cached by layout digest) and on the kit's clamp of the class, at
-every corner asked for. Bench results are reused when they were made from the same decks and
-netlists (build/sim/<cell>/<netlist>/results.key), so a second run only writes the sheets;
+every corner asked for. Bench results are reused when nothing that decides them changed: decks,
+netlists, kit models, bench code and limits (build/sim/<cell>/<netlist>/results.key, benches.deck_key),
+so a second run only writes the sheets;
 --rerun simulates everything again. Exit code 0 when written (failing checks are reported in
 the sheet, not as an error), 2 on an error (one line).
 """
