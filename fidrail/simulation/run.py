@@ -3,7 +3,8 @@
   python3 -m fidrail.simulation.run --cell fidrail_clamp_rc_lv \
       --netlist fidrail/cells/schematics/fidrail_clamp_rc_lv.cdl --kind schematic --corners tt,ss
 
-Decks, logs and waveforms go to build/sim/<cell>/<kind>/<corner>/<check>/, the results to
+Decks, logs and waveforms go to build/sim/<cell>/<kind>/<corner>/<run>/ (one folder per ngspice run;
+<run> is the check, with the HBM tester variant for pulse), the results to
 build/sim/<cell>/<kind>/results.json. Exit code 0 when every check passes, 1 when one fails,
 2 on bad input or a tool error (printed as one line).
 """
@@ -49,8 +50,8 @@ def run(cell: str, netlist: Path | None, kind: str, corners: list[str], klass: s
         checks: list[str] | None = None, quiet: bool = False, workers: int | None = None,
         gate: str | None = None, rc: str | None = None, reuse: bool = False,
         variants: list[str] | None = None) -> list[benches.Result]:
-    """Run the benches; with `reuse`, return the saved results instead when they were made from
-    the same decks and netlist (benches.load_cached). `variants`: HBM tester variants (default all)."""
+    """Run the benches; with `reuse`, return the saved results instead when nothing that decides
+    them changed (benches.load_cached). `variants`: HBM tester variants (default all)."""
     spec = cells.spec(cell, netlist, kind, klass, gate=gate, rc=rc)
     jobs = benches.prepare(spec, corners, checks or list(benches.CHECKS), variants=variants)
     out = benches.sim_dir(spec) / "results.json"
@@ -97,7 +98,7 @@ def main(argv: list[str] | None = None) -> int:
                     help="comma list of " + ",".join(benches.CHECKS + benches.STUDY_CHECKS))
     ap.add_argument("--gate-node", help="clamp-gate node inside the cell (default: gate)")
     ap.add_argument("--rc-node", help="RC node inside the cell, for the plots (default: rc)")
-    ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: cores/2)")
+    ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     args = ap.parse_args(argv)
     try:
         if args.kind != "kit" and args.netlist is not None and not args.netlist.is_file():

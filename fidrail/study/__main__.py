@@ -3,8 +3,8 @@
   python3 -m fidrail.study [--samples 200] [--seed 1] [--cells A,B] [--netlist auto|schematic] [--jobs N]
 
 Per cell into build/study/<cell>/: corners.json (bench results), mc.json (per-seed figures) and
-summary.json (what fidrail.report.comparison reads). Corner results are reused when their decks
-are unchanged (benches.load_cached); --rerun simulates them again. Exit code 0 when written (failing
+summary.json (what fidrail.report.comparison reads). Corner results are reused when nothing that
+decides them changed (benches.load_cached: decks, netlist, models, limits); --rerun simulates them again. Exit code 0 when written (failing
 checks are study results, not errors), 2 on an error (one line).
 """
 from __future__ import annotations
@@ -112,7 +112,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--seed", type=int, default=1, help="first seed (seeds seed .. seed+samples-1)")
     ap.add_argument("--cells", help="comma list (default: every registered cell and the kit clamps)")
     ap.add_argument("--netlist", default="auto", choices=("auto", "schematic"))
-    ap.add_argument("--jobs", type=int, help="ngspice processes at once (default cores/2)")
+    ap.add_argument("--jobs", type=int, help="ngspice processes at once (default one per core)")
     ap.add_argument("--samples-transient", type=int,
                     help="seeds of the pulse and ramp-limit Monte Carlo (default: --samples)")
     ap.add_argument("--corners", default=",".join(corners.CORNERS),
