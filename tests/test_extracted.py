@@ -174,36 +174,36 @@ C5 g vss 4e-19
                                       .replace("4e-19", "4e-15"), "top", 1e-18) is None
 
 
-def test_kpex_rc_failure_falls_back_to_cc(tmp_path, monkeypatch):
-    """RC that fails (here a timeout) gives the CC netlist, with the one-line reason recorded."""
+def test_kpex_rc_failure_is_an_error(tmp_path, monkeypatch, capsys):
+    """RC that fails (here its hang guard fired) is a one-line error that fails the run (CLI exit 2):
+    no CC extraction in its place, and no extraction record a later run could take for a cache."""
     from fidrail import kit
     from fidrail.verification import pex
     top = "fidrail_clamp_rc_lv"
-    cc = tmp_path / "cc.spice"
-    cc.write_text(f""".subckt {top} iovdd iovss vdd vss
-X1 vdd g vss vss sg13_lv_nmos w=1e-06 l=1.3e-07
-X2 vss g vdd vss sg13_lv_nmos w=1e-06 l=1.3e-07
-X3 g a vdd vdd sg13_lv_pmos w=5e-06 l=1.3e-07
-X4 g a vss vss sg13_lv_nmos w=2e-06 l=1.3e-07
-C1 g vss 1e-15
-.ends {top}
-""")
     calls = []
 
-    def fake_kpex(gds, cell, cdl, out, mode="RC", timeout=None, r_settings=None):
+    def fake_kpex(gds, cell, cdl, out, mode="RC", timeout=pex.KPEX_TIMEOUT, r_settings=None):
         calls.append(mode)
-        if mode == "RC":
-            raise kit.FidrailError(f"klayout-pex timed out after {timeout:.0f} s (killed); log: x.log")
-        return cc
+        (out / f"{cell}.kpex_rc.spice").write_text("* cut short\n")     # no record may vouch for it
+        raise kit.FidrailError(f"klayout-pex timed out after {timeout:.0f} s (killed); log: x.log")
 
     monkeypatch.setattr(pex, "extract_kpex", fake_kpex)
     monkeypatch.setattr(extracted, "pex_dir", lambda cell, kind: tmp_path / kind)
-    gds = tmp_path / "x.gds"
+    gds, cdl = tmp_path / "x.gds", cells.SCHEMATICS / f"{top}.cdl"
     gds.write_bytes(b"")
-    ex = extracted.extract(top, "kpex", gds, cells.SCHEMATICS / f"{top}.cdl", "lv", kpex_timeout=5)
-    assert calls == ["RC", "CC"] and ex.mode == "CC" and ex.sim_kind == "kpex_cc"
-    assert ex.rc_outcome == "RC not obtained: klayout-pex timed out after 5 s (killed); log: x.log; CC used"
-    assert ex.probe["gate_net"] == "g" and not ex.reduction
+    record = tmp_path / "kpex" / "extraction.json"
+    record.parent.mkdir()
+    record.write_text("{}")           # a previous run's record
+    with pytest.raises(kit.FidrailError, match=r"timed out after \d+ s \(killed\)") as err:
+        extracted.extract(top, "kpex", gds, cdl, "lv")
+    assert "\n" not in str(err.value)
+    assert calls == ["RC"] and not record.exists()
+
+    monkeypatch.setattr(extracted, "cell_inputs", lambda cell, build=False: (gds, cdl, "lv"))
+    assert extracted.main(["--cell", top, "--kinds", "kpex", "--corners", "tt"]) == 2
+    err = capsys.readouterr().err.strip()
+    assert err.startswith("error: kpex: klayout-pex timed out") and "\n" not in err
+    assert calls == ["RC", "RC"] and not record.exists()
 
 
 def test_gds_digest_ignores_time_stamps(tmp_path):

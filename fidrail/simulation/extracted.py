@@ -11,12 +11,12 @@ build/sim/<cell>/<sim kind>/results.json with sim kind magic, kpex_rc or kpex_cc
 klayout-pex runs in RC mode (wire resistance, coupling and ground capacitances on the resistor-network
 nodes) by default, through fidrail/verification/kpex_driver.py (KPEX_FAST_R: KLayout's network
 simplification, the rail-stack vias merged into blocks, kpex's summary by equivalent faster code):
-5-9.5 min per cell for the eight cells on this 8-core machine shared with other jobs (KPEX_RC_NOTE),
-hard timeout --kpex-timeout. kpex's own check of the RC netlist
-against its LVS netlist (on by default in RC mode) must pass, and the probe nodes must be found on it;
-if any of this fails, the cell gets the CC netlist (coupling and ground capacitances only) with the
-reason recorded (rc_outcome, in the datasheet; cached like any extraction, --force tries RC again).
---kpex-mode cc asks for CC directly (~1-2 min).
+5-9.5 min per cell for the eight cells on this 8-core machine shared with other jobs (KPEX_RC_NOTE).
+kpex's own check of the RC netlist against its LVS netlist (on by default in RC mode) must pass, and
+the probe nodes must be found on it. If any of this fails, or kpex hangs and its hang guard
+(pex.KPEX_TIMEOUT) kills it, the extraction is an error (one line; exit code 2) and leaves no
+extraction record: RC asked for is RC or nothing, never another netlist. The CC netlist (coupling
+and ground capacitances only, ~1-2 min) is made only when asked for: --kpex-mode cc.
 
 Bench copies of R+C netlists are reduced before simulation with klayout-pex's TICER pass
 (`python -m klayout_pex.netlist reduce`, tau 0.1 ps, kpex's default; degree limit 12): quick nodes
@@ -62,9 +62,8 @@ from fidrail.simulation import run as runner
 KINDS = ("magic", "kpex")
 GATE_NODE = "fidrail_gate"
 RC_NODE = "fidrail_rc"
-KPEX_TIMEOUT = 1800.0           # s, per kpex run: RC took 293-563 s per cell here (KPEX_RC_NOTE)
 KPEX_MODE = "RC"
-# Why RC is affordable now, and what CC leaves out (the rc_outcome of a CC netlist asked for).
+# What CC leaves out, and why RC is affordable now (the rc_outcome of a CC netlist asked for).
 KPEX_RC_NOTE = ("klayout-pex CC asked for (--kpex-mode cc): coupling and ground capacitances, no wire "
                 "resistance. RC is the default: kpex 0.6.12's RC mode took > 20 min per cell as shipped (lv "
                 "cell: 23 min with network simplification and via merging alone); the time was in its "
@@ -156,7 +155,7 @@ class Extraction:
     seconds: float
     cached: bool = False
     mode: str = ""                # kpex: RC | CC
-    rc_outcome: str = ""          # kpex: why RC was or was not used
+    rc_outcome: str = ""          # kpex: how RC was obtained, or what CC (asked for) leaves out
     probe: dict = field(default_factory=dict)
     stats: dict = field(default_factory=dict)
     reduction: str = ""           # what the TICER pass did (R+C netlists), or ""
@@ -176,7 +175,9 @@ def _load_cache(cell: str, kind: str, key: str) -> Extraction | None:
 
 
 def extract(cell: str, kind: str, gds: Path, cdl: Path, klass: str, force: bool = False,
-            kpex_timeout: float = KPEX_TIMEOUT, kpex_mode: str = KPEX_MODE) -> Extraction:
+            kpex_mode: str = KPEX_MODE) -> Extraction:
+    """The cell's netlist of this kind, extracted or from the cache (see the module doc); any
+    failure is a one-line FidrailError, with no extraction record left behind."""
     from fidrail.verification import pex
     if kind not in KINDS:
         raise kit.FidrailError(f"unknown extraction kind '{kind}' (have: {', '.join(KINDS)})")
@@ -205,23 +206,17 @@ def extract(cell: str, kind: str, gds: Path, cdl: Path, klass: str, force: bool 
         say(f"{cell} magic: extracting (R+C, ~2-3 min)")
         net, probe, bench, reduction = prepared(pex.extract_magic(gds, cell, out))
     elif kpex_mode == "RC":
-        say(f"{cell} kpex: extracting RC (~4-20 min; timeout {kpex_timeout:.0f} s)")
-        try:
-            net, probe, bench, reduction = prepared(
-                pex.extract_kpex(gds, cell, cdl, out, "RC", timeout=kpex_timeout, r_settings=pex.KPEX_FAST_R))
-            mode, rc_outcome = "RC", (f"RC obtained in {time.monotonic() - t0:.0f} s (kpex 0.6.12 through "
-                                      f"fidrail/verification/kpex_driver.py: KLayout network simplification, "
-                                      f"rail-stack vias Via3-TopVia2 merged into blocks, kpex's summary by "
-                                      f"equivalent faster code); kpex's RC-netlist check against its LVS "
-                                      f"netlist passed")
-        except kit.FidrailError as exc:
-            rc_outcome = f"RC not obtained: {' '.join(str(exc).split())}; CC used"
-            say(f"{cell} kpex: {rc_outcome}")
-            net, probe, bench, reduction = prepared(pex.extract_kpex(gds, cell, cdl, out, "CC", timeout=kpex_timeout))
-            mode = "CC"
+        say(f"{cell} kpex: extracting RC (~5-10 min)")
+        net, probe, bench, reduction = prepared(
+            pex.extract_kpex(gds, cell, cdl, out, "RC", r_settings=pex.KPEX_FAST_R))
+        mode, rc_outcome = "RC", (f"RC obtained in {time.monotonic() - t0:.0f} s (kpex 0.6.12 through "
+                                  f"fidrail/verification/kpex_driver.py: KLayout network simplification, "
+                                  f"rail-stack vias Via3-TopVia2 merged into blocks, kpex's summary by "
+                                  f"equivalent faster code); kpex's RC-netlist check against its LVS "
+                                  f"netlist passed")
     elif kpex_mode == "CC":
         say(f"{cell} kpex: extracting CC (~1-2 min)")
-        net, probe, bench, reduction = prepared(pex.extract_kpex(gds, cell, cdl, out, "CC", timeout=kpex_timeout))
+        net, probe, bench, reduction = prepared(pex.extract_kpex(gds, cell, cdl, out, "CC"))
         mode, rc_outcome = "CC", KPEX_RC_NOTE
     else:
         raise kit.FidrailError(f"kpex mode must be RC or CC, not {kpex_mode!r}")
@@ -422,7 +417,7 @@ def mark_probes(netlist: Path, cell: str, klass_name: str | None = None) -> tupl
 
 def run(cell: str, kinds: list[str], corners: list[str], checks: list[str] | None = None,
         build: bool = False, force: bool = False, workers: int | None = None,
-        kpex_timeout: float = KPEX_TIMEOUT, quiet: bool = False, kpex_mode: str = KPEX_MODE,
+        quiet: bool = False, kpex_mode: str = KPEX_MODE,
         gds: Path | None = None, reuse: bool = False,
         variants: list[str] | None = None) -> tuple[dict[str, Extraction], dict[str, list[benches.Result]]]:
     """Extract (or reuse) and run the benches; returns the extractions and results by kind.
@@ -442,7 +437,7 @@ def run(cell: str, kinds: list[str], corners: list[str], checks: list[str] | Non
 
     def one(kind):
         try:
-            exs[kind] = extract(cell, kind, gds, cdl, vclass, force, kpex_timeout, kpex_mode)
+            exs[kind] = extract(cell, kind, gds, cdl, vclass, force, kpex_mode)
         except kit.FidrailError as exc:
             errors[kind] = str(exc)
 
@@ -495,8 +490,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build", action="store_true", help="rebuild the cell's GDS first")
     ap.add_argument("--force", action="store_true", help="extract again even when the cache is valid")
     ap.add_argument("--kpex-mode", default=KPEX_MODE, choices=["CC", "RC", "cc", "rc"],
-                    help="klayout-pex mode (default RC, with --kpex-timeout, CC on failure; CC: C only)")
-    ap.add_argument("--kpex-timeout", type=float, default=KPEX_TIMEOUT, help="s, per kpex run")
+                    help="klayout-pex mode: RC (default; its failure is an error) or CC (C only)")
     ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: cores/2)")
     ap.add_argument("--reuse", action="store_true",
                     help="keep saved bench results made from the same decks and netlist")
@@ -516,7 +510,7 @@ def main(argv: list[str] | None = None) -> int:
         ok = True
         for name in names:
             exs, by_kind = run(name, kinds, corners, [c for c in args.checks.split(",") if c], args.build,
-                               args.force, args.jobs, args.kpex_timeout, kpex_mode=args.kpex_mode,
+                               args.force, args.jobs, kpex_mode=args.kpex_mode,
                                reuse=args.reuse)
             for kind, rs in by_kind.items():
                 ex = exs[kind]

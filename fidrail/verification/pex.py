@@ -4,7 +4,8 @@ Both extractors return an ngspice-usable netlist whose top ``.subckt`` is named 
 with the four rails as ports in the order ``iovdd iovss vdd vss``, devices as X instances of the
 kit's models (sg13_lv_nmos, rppd, ...), and parasitic R and C elements. The netlist is written to
 a temporary name and renamed into place, so the returned path never holds a half-written file;
-any failure raises kit.FidrailError with a one-line message.
+any failure raises kit.FidrailError with a one-line message. That includes a run killed by its hang
+guard (MAGIC_TIMEOUT, KPEX_TIMEOUT): no mode stands in for another (RC failing never gives CC).
 
     extract_magic(gds, top, out_dir)             -> out_dir/<top>.magic_pex.spice
     extract_kpex(gds, top, cdl, out_dir, "RC")   -> out_dir/<top>.kpex_rc.spice
@@ -396,6 +397,11 @@ KPEX_FAST_R = {"simplify": True, "no_r_report": True, "via_merge": 0.5,
                "via_merge_layers": ("via3", "via4", "topvia1", "topvia2"), "fast_summary": True}
 
 
+# Hang guard of one klayout-pex run: RC took 293-563 s per cell (the eight cells, KPEX_FAST_R), CC
+# 1-2 min, on this 8-core machine shared with other jobs. Firing it is an error, never a fallback.
+KPEX_TIMEOUT = 1800
+
+
 def _run_group(cmd: list[str], cwd: Path, log: Path, env: dict, timeout: float | None):
     """Like kit.run, but in a process group of its own that is killed as a whole on timeout
     (kpex starts klayout for its LVS: killing kpex alone would leave that running)."""
@@ -418,14 +424,14 @@ def _run_group(cmd: list[str], cwd: Path, log: Path, env: dict, timeout: float |
 
 
 def extract_kpex(gds: Path, top: str, cdl: Path, out_dir: Path, mode: str = "RC",
-                 timeout: float | None = None, r_settings: dict | None = None) -> Path:
+                 timeout: float = KPEX_TIMEOUT, r_settings: dict | None = None) -> Path:
     """klayout-pex 2.5D extraction (mode CC: C only, RC: R and C); returns
     out_dir/<top>.kpex_<mode>.spice.
 
-    `timeout` (s) kills the whole run (FidrailError). `r_settings` (RC only; e.g. KPEX_FAST_R) runs
-    kpex through kpex_driver.py with KLayout R-extractor settings the kpex CLI does not expose:
-    keys simplify, no_r_report, via_merge (um), via_merge_layers, fast_summary; they are noted in
-    the header."""
+    `timeout` (s, the hang guard) kills the whole run (FidrailError). `r_settings` (RC only; e.g.
+    KPEX_FAST_R) runs kpex through kpex_driver.py with KLayout R-extractor settings the kpex CLI does
+    not expose: keys simplify, no_r_report, via_merge (um), via_merge_layers, fast_summary; they are
+    noted in the header."""
     mode = mode.upper()
     if mode not in ("CC", "RC"):
         raise FidrailError(f"kpex mode must be CC or RC, not {mode!r}")
