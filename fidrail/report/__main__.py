@@ -8,7 +8,9 @@ missing); the four checks and the two figure benches (ramp limit, noise limit) o
 every corner asked for. Bench results are reused when they were made from the same decks and
 netlists (build/sim/<cell>/<netlist>/results.key), so a second run only writes the sheets;
 --rerun simulates everything again. Exit code 0 when written (failing checks are reported in
-the sheet, not as an error), 2 on an error (one line).
+the sheet, not as an error), 2 on an error (one line): an extraction that failed, or a bench run
+that ended in ERROR (ngspice failed, or its hang guard killed it), and then no sheet of that cell
+is written.
 """
 from __future__ import annotations
 
@@ -67,6 +69,12 @@ def sheet(cell: str, corners: list[str], kinds: list[str], reuse: bool, out_root
     if ref:
         log(f"{cell}: kit clamp {ref} benches")
         runs["kit"] = runner.run(ref, None, "kit", corners, checks=SHEET_CHECKS, quiet=True, reuse=reuse)
+    unfinished = [(kind, r) for kind, rs in runs.items() for r in rs if r.verdict == "ERROR"]
+    if unfinished:
+        # a run that did not finish has no figures: a sheet without them would state other worsts
+        kind, r = unfinished[0]
+        raise kit.FidrailError(f"{cell}: {len(unfinished)} bench run(s) ended in ERROR, no datasheet "
+                               f"written; first: {kind} {r.corner} {r.label}: {'; '.join(r.reasons)}")
     path = datasheet.write_library(cell, vclass, runs, out_root / cell, area, extractions, corners, ref)
     log(f"{cell}: wrote {benches.display_path(path)}, {benches.display_path(path.with_name('leakage.json'))}")
     return path

@@ -39,7 +39,8 @@ clamp-finger gate terminal with the highest resistance from the inverter output 
 to follow the driver). These two nodes are renamed fidrail_gate / fidrail_rc in a bench copy of the
 netlist (<cell>.<kind>.bench.spice); nothing else changes.
 
-Exit code: 0 all checks pass, 1 a check fails, 2 an error (one line).
+Exit code: 0 all checks pass, 1 a check fails, 2 an error (one line): an extraction failed, or a
+bench run ended in ERROR (ngspice failed, or its hang guard killed it: no verdict at all).
 """
 from __future__ import annotations
 
@@ -508,6 +509,7 @@ def main(argv: list[str] | None = None) -> int:
                 raise kit.FidrailError(f"unknown corner '{c}' (have: {', '.join(benches.CORNERS)})")
         t = time.monotonic()
         ok = True
+        unfinished = 0
         for name in names:
             exs, by_kind = run(name, kinds, corners, [c for c in args.checks.split(",") if c], args.build,
                                args.force, args.jobs, kpex_mode=args.kpex_mode,
@@ -518,7 +520,10 @@ def main(argv: list[str] | None = None) -> int:
                       + (f" ({ex.rc_outcome})" if ex.rc_outcome else ""))
                 print(runner.summary(rs))
                 ok &= all(r.verdict == "PASS" for r in rs)
+                unfinished += sum(r.verdict == "ERROR" for r in rs)
         print(f"wall time {time.monotonic() - t:.1f} s")
+        if unfinished:
+            raise kit.FidrailError(f"{unfinished} bench run(s) ended in ERROR (see above)")
         return 0 if ok else 1
     except kit.FidrailError as exc:
         print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)

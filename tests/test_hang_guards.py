@@ -1,0 +1,49 @@
+"""A run that does not finish fails the run. A hang guard (the wall-clock limit on a tool run, there
+only to stop a hung tool) that fires, or a bench run that ends in ERROR, is a one-line error and
+exit code 2 at the entry points: never another verdict, another netlist or a shorter result.
+(The kpex guard: test_pex.test_kpex_timeout_kills_the_run; RC failing: test_extracted.)
+
+Tools are faked here (a `sleep`, monkeypatched runs): nothing is built or simulated.
+"""
+from __future__ import annotations
+
+import pytest
+
+from fidrail import kit
+from fidrail.report import __main__ as report
+from fidrail.simulation import benches, extracted
+
+CELL = "fidrail_clamp_rc_lv"
+HUNG = "ngspice timed out after 3600 s (ngspice -b deck.cir …)"
+
+
+def test_kit_run_hang_guard_is_a_one_line_error(tmp_path):
+    with pytest.raises(kit.FidrailError, match=r"^sleep timed out after 1 s") as err:
+        kit.run(["sleep", "5"], cwd=tmp_path, timeout=1)
+    assert "\n" not in str(err.value)
+
+
+def _result(verdict: str) -> benches.Result:
+    return benches.Result(cell=CELL, kind="schematic", klass="lv", netlist="x.cdl", corner="tt", temp=25.0,
+                          check="pulse", variant="typical", verdict=verdict,
+                          reasons=[HUNG] if verdict == "ERROR" else [])
+
+
+def test_report_bench_error_fails_and_writes_no_sheet(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(extracted, "cell_inputs", lambda cell, build=False: (tmp_path / "x.gds", None, "lv"))
+    monkeypatch.setattr(report, "pr_boundary", lambda gds, top: {"w": 80, "h": 180, "source": "faked"})
+    monkeypatch.setattr(report.runner, "run", lambda *a, **k: [_result("PASS"), _result("ERROR")])
+    monkeypatch.setattr(extracted, "run", lambda *a, **k: ({}, {}))
+    assert report.main(["--cells", CELL, "--corners", "tt", "--kinds", "", "--out", str(tmp_path)]) == 2
+    err = capsys.readouterr().err.strip()
+    assert err.startswith(f"error: {CELL}: 2 bench run(s) ended in ERROR") and HUNG in err and "\n" not in err
+    assert not (tmp_path / CELL).exists()
+
+
+def test_extracted_cli_bench_error_exits_2(monkeypatch, capsys):
+    ex = extracted.Extraction(cell=CELL, kind="magic", sim_kind="magic", netlist="x.spice",
+                              bench_netlist="x.bench.spice", key="", seconds=0.0)
+    monkeypatch.setattr(extracted, "run", lambda *a, **k: ({"magic": ex}, {"magic": [_result("ERROR")]}))
+    assert extracted.main(["--cell", CELL, "--kinds", "magic", "--corners", "tt"]) == 2
+    assert capsys.readouterr().err.strip() == "error: 1 bench run(s) ended in ERROR (see above)"
+
