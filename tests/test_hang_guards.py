@@ -12,6 +12,7 @@ import pytest
 from fidrail import kit
 from fidrail.report import __main__ as report
 from fidrail.simulation import benches, extracted
+from fidrail.verification import lvs, padring
 
 CELL = "fidrail_clamp_rc_lv"
 HUNG = "ngspice timed out after 3600 s (ngspice -b deck.cir …)"
@@ -47,3 +48,17 @@ def test_extracted_cli_bench_error_exits_2(monkeypatch, capsys):
     assert extracted.main(["--cell", CELL, "--kinds", "magic", "--corners", "tt"]) == 2
     assert capsys.readouterr().err.strip() == "error: 1 bench run(s) ended in ERROR (see above)"
 
+
+def test_padring_kit_evidence_hung_lvs_is_an_error(tmp_path, monkeypatch):
+    """The kit's CDL as shipped gives no verdict (evidence, recorded); a hung LVS is no evidence."""
+    def fake_lvs(gds, cdl, top, run_dir):
+        if run_dir.name == "as_shipped":
+            raise lvs.NoVerdict(f"LVS of {top} gave no verdict (unreadable); see lvs.log")
+        raise kit.FidrailError("python3 timed out after 3000 s (python3 run_lvs.py …)")
+
+    said = []
+    monkeypatch.setattr(padring, "run_lvs", fake_lvs)
+    with pytest.raises(kit.FidrailError, match="timed out"):
+        padring.kit_evidence(tmp_path, say=said.append)
+    assert said == ["kit CDL as shipped: unreadable: LVS of sg13g2_IOPadVdd gave no verdict (unreadable); "
+                    "see lvs.log"]

@@ -46,6 +46,7 @@ from fidrail.kit import FidrailError
 from fidrail.layout import layers
 from fidrail.sizing.model import voltage_class
 from fidrail.verification.drc import DrcResult, run_drc
+from fidrail.verification.lvs import LVS_TIMEOUT, NoVerdict, run_lvs
 
 TOP = "fidrail_padring"
 SCRIPT = Path(__file__).with_name("padring") / "padring.tcl"
@@ -491,7 +492,7 @@ def run_lvs_deep(gds: Path, cdl: Path, top: str, run_dir: Path) -> PadringLvs:
             old.unlink()
     t0 = time.time()
     cmd = kit.lvs_cmd(Path(gds).resolve(), Path(cdl).resolve(), top, run_dir.resolve()) + ["--run_mode=deep"]
-    proc = kit.run(cmd, cwd=run_dir, log=run_dir / "lvs.log", timeout=3000)
+    proc = kit.run(cmd, cwd=run_dir, log=run_dir / "lvs.log", timeout=LVS_TIMEOUT)
     seconds = time.time() - t0
     text = proc.stdout
     matched = "Congratulations! Netlists match" in text
@@ -535,7 +536,6 @@ def kit_evidence(run_dir: Path | None = None, say=log) -> dict[str, str]:
     """The kit's LVS on the kit's IO cells alone (kit GDS against the kit CDL, flat mode as the
     kit runs it): first the CDL as shipped, then the copy with rppd."""
     from concurrent.futures import ThreadPoolExecutor
-    from fidrail.verification.lvs import run_lvs
     run_dir = Path(run_dir or kit.BUILD / "padring_kit_evidence").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     src = kit.kit_path("libs.ref", "sg13g2_io", "cdl", "sg13g2_io.cdl")
@@ -543,7 +543,7 @@ def kit_evidence(run_dir: Path | None = None, say=log) -> dict[str, str]:
     try:
         r = run_lvs(kit.io_gds(), src, "sg13g2_IOPadVdd", run_dir / "as_shipped")
         out["as shipped (sg13g2_IOPadVdd)"] = "match" if r.match else "MISMATCH"
-    except FidrailError as exc:
+    except NoVerdict as exc:      # (not a hung run: that fails the whole evidence)
         out["as shipped (sg13g2_IOPadVdd)"] = f"unreadable: {exc}"
     say(f"kit CDL as shipped: {out['as shipped (sg13g2_IOPadVdd)']}")
     cdl, _ = kit_cdl_for_lvs(src, run_dir / "sg13g2_io_lvs.cdl")
@@ -552,7 +552,7 @@ def kit_evidence(run_dir: Path | None = None, say=log) -> dict[str, str]:
         try:
             r = run_lvs(kit.io_gds(), cdl, cell, run_dir / cell)
             return cell, "match" if r.match else "MISMATCH"
-        except FidrailError as exc:
+        except NoVerdict as exc:
             return cell, f"no verdict: {exc}"
 
     with ThreadPoolExecutor(max_workers=min(4, kit.cores())) as pool:
