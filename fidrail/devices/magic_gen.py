@@ -61,6 +61,11 @@ def gds_path(dev: Device) -> Path:
     return cache_dir() / f"{dev.name}.gds"
 
 
+# Hang guard of the one Magic run that draws a cell's devices: rc_hv's five take ~2 s (the whole
+# cell build 3.2 s). Firing it is an error (kit.run raises).
+GENCELL_TIMEOUT = 600
+
+
 def build(devices) -> dict[Device, Path]:
     """Draw every device not yet in the cache in one Magic run; return device -> GDS path."""
     devices = list(dict.fromkeys(devices))
@@ -75,7 +80,7 @@ def build(devices) -> dict[Device, Path]:
                                  undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
         script.write_text(env.get_template("gencell.tcl.j2").render(devices=jobs))
         print(f"[devices] drawing {len(missing)} device(s) with Magic", file=sys.stderr)
-        proc = kit.run(kit.magic_cmd(script), cwd=out, log=out / "magic_gencell.log", timeout=600)
+        proc = kit.run(kit.magic_cmd(script), cwd=out, log=out / "magic_gencell.log", timeout=GENCELL_TIMEOUT)
         done = {ln.split()[1] for ln in proc.stdout.splitlines() if ln.startswith("FIDRAIL_DEVICE_DONE")}
         for job in jobs:
             tmp = Path(job["tmp_path"])

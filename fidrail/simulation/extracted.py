@@ -233,6 +233,12 @@ def extract(cell: str, kind: str, gds: Path, cdl: Path, klass: str, force: bool 
     return ex
 
 
+# Hang guard of one TICER pass (kpex's Python): not timed on its own (it counts in an extraction's
+# seconds, extraction.json). Firing it is an error (kit.run raises): the unreduced netlist is never
+# simulated in its place.
+REDUCE_TIMEOUT = 600
+
+
 def reduce_netlist(netlist: Path, cell: str) -> tuple[Path, str]:
     """TICER-reduce a probed R+C netlist with klayout-pex's `netlist reduce` (see the module doc)."""
     from fidrail.verification import pex
@@ -244,7 +250,7 @@ def reduce_netlist(netlist: Path, cell: str) -> tuple[Path, str]:
            "--keep", GATE_NODE, "--keep", RC_NODE]
     env = dict(kit.spice_env(), COLUMNS="400")
     out.unlink(missing_ok=True)
-    proc = kit.run(cmd, cwd=out.parent, log=log, env=env, timeout=600)
+    proc = kit.run(cmd, cwd=out.parent, log=log, env=env, timeout=REDUCE_TIMEOUT)
     if proc.returncode != 0 or not out.is_file():
         raise kit.FidrailError(f"netlist reduction of {netlist.name} failed (exit {proc.returncode}); log: {log}")
     m = re.search(r"(\d+)\s+R,\s+(\d+)\s+C,\s+(\d+)\s+nodes\s+→\s+(\d+)\s+R,\s+(\d+)\s+C,\s+(\d+)\s+nodes",

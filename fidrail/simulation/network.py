@@ -99,6 +99,11 @@ def parse_results(text: str) -> dict:
     return out
 
 
+# Hang guard of one HBM short-circuit run: the three variants take 0.85 s together. Firing it is
+# an error (kit.run raises).
+SHORT_TIMEOUT = 300
+
+
 def simulate_short(name: str, net: dict | None = None, workdir: Path | None = None) -> dict:
     """Rise, decay and peak of variant `name` into a short at the JS-001 charge voltage."""
     net = net or load()
@@ -108,7 +113,7 @@ def simulate_short(name: str, net: dict | None = None, workdir: Path | None = No
     deck = workdir / "short.cir"
     deck.write_text(SHORT_DECK.format(name=name, vc=vc, cards=cards(net, name, vc, "pin")))
     proc = kit.run(kit.ngspice_cmd(deck), cwd=workdir, log=workdir / "short.log",
-                   env=kit.spice_env(), timeout=300)
+                   env=kit.spice_env(), timeout=SHORT_TIMEOUT)
     res = parse_results(proc.stdout)
     missing = [k for k in ("ipk", "ipk_at", "t10", "t90", "t37") if k not in res]
     if missing:

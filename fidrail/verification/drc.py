@@ -26,13 +26,19 @@ class DrcResult:
         return self.markers == 0
 
 
+# Hang guard of one kit DRC run: a cell takes 150-220 s on one core (reports/verification.md); the
+# test session's one batch run holds every cell, its abutment row and the pad ring. Firing it is an
+# error (kit.run raises), as any run that gives no report.
+DRC_TIMEOUT = 3000
+
+
 def run_drc(gds: Path, top: str, run_dir: Path, cores: int = 1) -> DrcResult:
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     t0 = time.time()
-    kit.run(kit.drc_cmd(gds, top, run_dir, cores), cwd=run_dir, log=run_dir / "drc.log", timeout=3000)
+    kit.run(kit.drc_cmd(gds, top, run_dir, cores), cwd=run_dir, log=run_dir / "drc.log", timeout=DRC_TIMEOUT)
     seconds = time.time() - t0
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:

@@ -178,6 +178,11 @@ def build_cells(out_dir: Path) -> dict[str, Path]:
 
 
 # ---------------------------------------------------------------- OpenROAD
+# Hang guard of the ring placement: pads and fillers only, no routing, 0.2 s here. Firing it is an
+# error (kit.run raises).
+OPENROAD_TIMEOUT = 600
+
+
 def _tcl_list(items) -> str:
     return "[list " + " ".join("{" + str(i) + "}" for i in items) + "]"
 
@@ -226,7 +231,7 @@ def place(run_dir: Path, inp: dict, pads_: tuple[Pad, ...] = PADS) -> Path:
     if deff.exists():
         deff.unlink()
     proc = kit.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(SCRIPT)],
-                   cwd=run_dir, log=run_dir / "openroad.log", timeout=600)
+                   cwd=run_dir, log=run_dir / "openroad.log", timeout=OPENROAD_TIMEOUT)
     err = next((ln.strip() for ln in proc.stdout.splitlines() if re.match(r"\[ERROR", ln) or ln.startswith("Error")), None)
     if proc.returncode != 0 or err or not deff.is_file():
         raise FidrailError(f"OpenROAD ring placement failed ({err or f'exit {proc.returncode}'}); "
