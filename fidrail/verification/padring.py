@@ -46,6 +46,7 @@ from fidrail.kit import FidrailError
 from fidrail.layout import layers
 from fidrail.sizing.model import voltage_class
 from fidrail.verification.drc import DrcResult, run_drc
+from fidrail.verification.lvs import LVS_TIMEOUT, NoVerdict, run_lvs
 
 TOP = "fidrail_padring"
 SCRIPT = Path(__file__).with_name("padring") / "padring.tcl"
@@ -177,6 +178,11 @@ def build_cells(out_dir: Path) -> dict[str, Path]:
 
 
 # ---------------------------------------------------------------- OpenROAD
+# Hang guard of the ring placement: pads and fillers only, no routing, 0.2 s here. Firing it is an
+# error (kit.run raises).
+OPENROAD_TIMEOUT = 600
+
+
 def _tcl_list(items) -> str:
     return "[list " + " ".join("{" + str(i) + "}" for i in items) + "]"
 
@@ -225,7 +231,7 @@ def place(run_dir: Path, inp: dict, pads_: tuple[Pad, ...] = PADS) -> Path:
     if deff.exists():
         deff.unlink()
     proc = kit.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(SCRIPT)],
-                   cwd=run_dir, log=run_dir / "openroad.log", timeout=600)
+                   cwd=run_dir, log=run_dir / "openroad.log", timeout=OPENROAD_TIMEOUT)
     err = next((ln.strip() for ln in proc.stdout.splitlines() if re.match(r"\[ERROR", ln) or ln.startswith("Error")), None)
     if proc.returncode != 0 or err or not deff.is_file():
         raise FidrailError(f"OpenROAD ring placement failed ({err or f'exit {proc.returncode}'}); "
@@ -491,7 +497,7 @@ def run_lvs_deep(gds: Path, cdl: Path, top: str, run_dir: Path) -> PadringLvs:
             old.unlink()
     t0 = time.time()
     cmd = kit.lvs_cmd(Path(gds).resolve(), Path(cdl).resolve(), top, run_dir.resolve()) + ["--run_mode=deep"]
-    proc = kit.run(cmd, cwd=run_dir, log=run_dir / "lvs.log", timeout=3000)
+    proc = kit.run(cmd, cwd=run_dir, log=run_dir / "lvs.log", timeout=LVS_TIMEOUT)
     seconds = time.time() - t0
     text = proc.stdout
     matched = "Congratulations! Netlists match" in text
@@ -535,7 +541,6 @@ def kit_evidence(run_dir: Path | None = None, say=log) -> dict[str, str]:
     """The kit's LVS on the kit's IO cells alone (kit GDS against the kit CDL, flat mode as the
     kit runs it): first the CDL as shipped, then the copy with rppd."""
     from concurrent.futures import ThreadPoolExecutor
-    from fidrail.verification.lvs import run_lvs
     run_dir = Path(run_dir or kit.BUILD / "padring_kit_evidence").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     src = kit.kit_path("libs.ref", "sg13g2_io", "cdl", "sg13g2_io.cdl")
@@ -543,7 +548,7 @@ def kit_evidence(run_dir: Path | None = None, say=log) -> dict[str, str]:
     try:
         r = run_lvs(kit.io_gds(), src, "sg13g2_IOPadVdd", run_dir / "as_shipped")
         out["as shipped (sg13g2_IOPadVdd)"] = "match" if r.match else "MISMATCH"
-    except FidrailError as exc:
+    except NoVerdict as exc:      # (not a hung run: that fails the whole evidence)
         out["as shipped (sg13g2_IOPadVdd)"] = f"unreadable: {exc}"
     say(f"kit CDL as shipped: {out['as shipped (sg13g2_IOPadVdd)']}")
     cdl, _ = kit_cdl_for_lvs(src, run_dir / "sg13g2_io_lvs.cdl")
@@ -552,7 +557,7 @@ def kit_evidence(run_dir: Path | None = None, say=log) -> dict[str, str]:
         try:
             r = run_lvs(kit.io_gds(), cdl, cell, run_dir / cell)
             return cell, "match" if r.match else "MISMATCH"
-        except FidrailError as exc:
+        except NoVerdict as exc:
             return cell, f"no verdict: {exc}"
 
     with ThreadPoolExecutor(max_workers=min(4, kit.cores())) as pool:
