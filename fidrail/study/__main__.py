@@ -10,11 +10,13 @@ checks are study results, not errors), 2 on an error (one line).
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import os
 import sys
 import time
 from dataclasses import asdict
+from pathlib import Path
 
 from fidrail import kit
 from fidrail.simulation import benches
@@ -22,6 +24,7 @@ from fidrail.study import cells as studycells
 from fidrail.study import corners, montecarlo
 
 OUT = kit.BUILD / "study"
+HERE = Path(__file__).resolve().parent
 
 
 def log(msg: str) -> None:
@@ -61,17 +64,20 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
     summaries = {}
     for c in cells:                     # one cell at a time: its results are written when done
         d = OUT / c.name
+        cl = corners.applicable(c.spec, corner_list)
+        jobs = corners.prepare(c.spec, cl, pulse_tstop)
+        # What decides the whole summary: the corner decks (with netlist, models, bench code and
+        # limits: benches.deck_key; the Monte Carlo decks follow from their results), the Monte
+        # Carlo code and its seeds.
+        key = hashlib.sha256((benches.deck_key(jobs) + (HERE / "montecarlo.py").read_text()
+                              + repr((mc_corner, list(seeds), list(tseeds)))).encode()).hexdigest()
         if keep_done and (d / "summary.json").is_file():
             s = json.loads((d / "summary.json").read_text())
-            if (s["mc"]["n_seeds"] == samples and s["mc"]["seeds"][0] == seed
-                    and s["mc"]["figures"]["v_peak"].get("n", 0) + s["mc"].get("errors", {}).get("pulse", 0)
-                    == len(tseeds)):
-                say(f"{c.name}: done before, kept")
+            if s.get("key") == key:
+                say(f"{c.name}: done before with the same decks, limits and seeds, kept")
                 summaries[c.name] = s
                 continue
         # 1. corners
-        cl = corners.applicable(c.spec, corner_list)
-        jobs = corners.prepare(c.spec, cl, pulse_tstop)
         path = d / "corners.json"
         rs = None if rerun else benches.load_cached(jobs, path)
         if rs is not None:
@@ -79,6 +85,12 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
         else:
             say(f"{c.name}: corners, {len(jobs)} runs, {workers} at once")
             rs = benches.run_all(jobs, None, workers)
+            # A run that did not finish (tool error, hang guard) is no study result: it fails the
+            # study rather than ranking the cell on the corners that did finish.
+            bad = [r for r in rs if r.verdict == "ERROR"]
+            if bad:
+                raise kit.FidrailError(f"{c.name}: {len(bad)} corner run(s) in ERROR, first {bad[0].corner} "
+                                       f"{bad[0].label}: {' '.join('; '.join(bad[0].reasons).split())}")
             benches.save(rs, path, jobs)
         # 2. Monte Carlo
         jobs = montecarlo.prepare(c.spec, seeds, nominal_ramp(rs), 2 * workers, mc_corner, nominal_on_time(rs),
@@ -87,7 +99,7 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
         r = montecarlo.run({c.name: jobs}, workers, None if quiet else progress)[c.name]
         (d / "mc.json").write_text(json.dumps(asdict(r), indent=0))
         w, h, area_src = studycells.area(c.name)
-        s = {"cell": c.name, "klass": c.klass, "kind": c.spec.kind, "netlist": c.netlist_note,
+        s = {"cell": c.name, "key": key, "klass": c.klass, "kind": c.spec.kind, "netlist": c.netlist_note,
              "area_um2": w * h, "size_um": [w, h], "area_source": area_src,
              "corners": {name: {cn: corners.figure(rs, cn, name) for cn in cl}
                          for name in corners.WORST},
@@ -121,7 +133,7 @@ def main(argv: list[str] | None = None) -> int:
                     help="length of the corners' HBM transient, s (default the bench's)")
     ap.add_argument("--rerun", action="store_true", help="simulate the corners again even when unchanged")
     ap.add_argument("--keep-done", action="store_true",
-                    help="keep a cell's summary made with the same seeds (resume a stopped study)")
+                    help="keep a cell's summary made from the same decks, limits and seeds (resume a stopped study)")
     args = ap.parse_args(argv)
     try:
         names = args.cells.split(",") if args.cells else studycells.names()
