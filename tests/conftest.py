@@ -22,7 +22,10 @@ def pytest_collection_modifyitems(config, items):
     """Each test that a row of unmet.yaml names is a strict xfail: it must fail, and the day it
     passes (XPASS) the run fails until the row goes. tests/test_unmet.py checks that every row
     names a test that exists or a command."""
-    rows = {r.test_id: r for r in unmet.load() if r.test_id}
+    try:
+        rows = {r.test_id: r for r in unmet.load() if r.test_id}
+    except kit.FidrailError as exc:
+        raise pytest.UsageError(str(exc)) from None
     for item in items:
         row = rows.get(item.nodeid)
         if row:

@@ -398,8 +398,9 @@ KPEX_FAST_R = {"simplify": True, "no_r_report": True, "via_merge": 0.5,
 
 
 # Hang guard of one klayout-pex run: RC took 293-563 s per cell (the eight cells, KPEX_FAST_R), CC
-# 1-2 min, on this 8-core machine shared with other jobs. Firing it is an error, never a fallback.
-KPEX_TIMEOUT = 1800
+# 1-2 min, on this 8-core machine shared with other jobs. As for Magic (MAGIC_TIMEOUT), a loaded
+# machine stretches a run ten-fold, so the guard is 3 h. Firing it is an error, never a fallback.
+KPEX_TIMEOUT = 3 * 3600
 
 
 def _run_group(cmd: list[str], cwd: Path, log: Path, env: dict, timeout: float | None):
