@@ -74,6 +74,16 @@ Fidrail cells in place of the kit's power pads, then the kit's DRC and LVS on th
 `python3 -m fidrail.simulation.run --cell NAME --netlist PATH --kind schematic --corners tt,ss`
 (the stress benches); `python3 -m fidrail.simulation.network` (the HBM network into a short).
 
+## Runs that repeat
+
+Every ngspice run is single-threaded (the project's copy of the kit's `.spiceinit` adds
+`set num_threads=1`, `fidrail/kit.py`), as many run at once as the process has cores, each in a
+folder of its own. A saved result is reused only under the same deck, netlist, kit models, bench
+code and the limits its verdict reads (`benches.deck_key`); Monte Carlo seeds are fixed. Tool runs
+carry wall-clock hang guards only: one that fires is an error that fails the run, never another
+verdict or netlist (klayout-pex RC that fails is an error, not the CC netlist). Python packages and
+klayout-pex are pinned (`requirements.txt`, `fidrail/verification/install_kpex.sh`).
+
 ## What is not met yet: `unmet.yaml`
 
 `unmet.yaml` is the one list of every figure not met and every part of the brief not built yet
