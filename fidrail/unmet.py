@@ -13,7 +13,9 @@ from __future__ import annotations
 import argparse
 import datetime
 import importlib.util
+import itertools
 import re
+import textwrap
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -107,15 +109,22 @@ def command_problem(where: str) -> str | None:
 
 
 def table(rows: list[Row]) -> str:
-    """The list as a text table: id, kind, what, measured / limit, where."""
+    """The list as a text table (id, kind, what, measured / limit, where), long cells wrapped."""
     head = ("id", "kind", "what", "measured / limit", "where")
+    # `where` is never wrapped: it is what a reader copies to run
+    widths = (28, 6, 60, 40, max([len(head[4])] + [len(r.where) for r in rows]))
     body = [(r.id, r.kind, r.what, f"{r.measured} / {r.limit}" if r.kind == "figure" else "-", r.where)
             for r in rows]
-    widths = [min(max(len(x[i]) for x in [head] + body), cap) for i, cap in enumerate((28, 7, 90, 40, 200))]
 
-    def line(cells):
-        return " | ".join(c.ljust(w) for c, w in zip(cells, widths)).rstrip()
-    return "\n".join([line(head), "-+-".join("-" * w for w in widths)] + [line(b) for b in body])
+    def block(cells) -> list[str]:
+        wrapped = [textwrap.wrap(c, w, break_on_hyphens=False) or [""] for c, w in zip(cells, widths)]
+        return [" | ".join(c.ljust(w) for c, w in zip(line, widths)).rstrip()
+                for line in itertools.zip_longest(*wrapped, fillvalue="")]
+    rule = "-+-".join("-" * w for w in widths)
+    out = block(head) + [rule]
+    for b in body:
+        out += block(b) + [rule]
+    return "\n".join(out)
 
 
 def main(argv: list[str] | None = None) -> int:
