@@ -7,6 +7,7 @@ from __future__ import annotations
 import hashlib
 import os
 import shutil
+import signal
 import subprocess
 from functools import lru_cache
 from pathlib import Path
@@ -153,21 +154,41 @@ def spice_env() -> dict:
 
 def run(cmd: list[str], cwd: Path | None = None, log: Path | None = None,
         env: dict | None = None, timeout: float = 1800) -> subprocess.CompletedProcess:
-    """Run a tool, keep its output in `log`, and raise a one-line error if it cannot start."""
+    """Run a tool, keep its output in `log`, and raise a one-line error if it cannot start.
+
+    `timeout` is a hang guard, never a limit on a result: when it fires the tool's whole process
+    group is killed (the kit's run_drc.py / run_lvs.py and klayout-pex start klayout below them,
+    which would run on) and the caller's run fails with a one-line error."""
     try:
-        proc = subprocess.run(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, timeout=timeout)
+        proc = subprocess.Popen(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True, start_new_session=True)
     except FileNotFoundError as exc:
         raise FidrailError(f"cannot run {cmd[0]}: {exc}") from None
+    try:
+        out, _ = proc.communicate(timeout=timeout)
+        hung = False
     except subprocess.TimeoutExpired:
-        # `timeout` is a hang guard, never a limit on a result: the caller's run fails
-        raise FidrailError(f"{Path(cmd[0]).name} timed out after {timeout:.0f} s (hang guard: stopped, "
-                           f"the run fails; {' '.join(cmd[:4])} …)") from None
+        _kill_group(proc)
+        out, _ = proc.communicate()
+        hung = True
+    except BaseException:
+        # Ctrl-C or an error here: the tool's own session does not see the terminal's signal
+        _kill_group(proc)
+        raise
     if log is not None:
         log.parent.mkdir(parents=True, exist_ok=True)
-        log.write_text(proc.stdout)
-    return proc
+        log.write_text(out or "")
+    if hung:
+        raise FidrailError(f"{Path(cmd[0]).name} timed out after {timeout:.0f} s (killed by its hang guard: "
+                           f"the run fails; {' '.join(cmd[:4])} …" + (f"; log: {log})" if log else ")"))
+    return subprocess.CompletedProcess(cmd, proc.returncode, out, None)
+
+
+def _kill_group(proc: subprocess.Popen) -> None:
+    try:
+        os.killpg(proc.pid, signal.SIGKILL)
+    except ProcessLookupError:      # the group has ended already
+        pass
 
 
 def magic_cmd(script: Path) -> list[str]:

@@ -195,7 +195,7 @@ def test_kpex_fast_summary_is_kpex_summary():
 def test_kpex_timeout_kills_the_run(layout, tmp_path):
     """A hard timeout ends kpex and the klayout it started (own process group), as one-line error."""
     import os
-    with pytest.raises(FidrailError, match=r"timed out after 1 s \(killed\)") as err:
+    with pytest.raises(FidrailError, match=r"timed out after 1 s \(killed by its hang guard") as err:
         pex.extract_kpex(layout, TOP, CDL, tmp_path, "CC", timeout=1)
     assert "\n" not in str(err.value)
     assert not (tmp_path / f"{TOP}.kpex_cc.spice").exists()

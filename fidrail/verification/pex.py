@@ -403,27 +403,6 @@ KPEX_FAST_R = {"simplify": True, "no_r_report": True, "via_merge": 0.5,
 KPEX_TIMEOUT = 3 * 3600
 
 
-def _run_group(cmd: list[str], cwd: Path, log: Path, env: dict, timeout: float | None):
-    """Like kit.run, but in a process group of its own that is killed as a whole on timeout
-    (kpex starts klayout for its LVS: killing kpex alone would leave that running)."""
-    import signal
-    import subprocess
-    try:
-        proc = subprocess.Popen(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, start_new_session=True)
-    except FileNotFoundError as exc:
-        raise FidrailError(f"cannot run {cmd[0]}: {exc}") from None
-    try:
-        out, _ = proc.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        os.killpg(proc.pid, signal.SIGKILL)
-        out, _ = proc.communicate()
-        log.write_text(out or "")
-        raise FidrailError(f"klayout-pex timed out after {timeout:.0f} s (killed); log: {log}") from None
-    log.write_text(out)
-    return subprocess.CompletedProcess(cmd, proc.returncode, out, None)
-
-
 def extract_kpex(gds: Path, top: str, cdl: Path, out_dir: Path, mode: str = "RC",
                  timeout: float = KPEX_TIMEOUT, r_settings: dict | None = None) -> Path:
     """klayout-pex 2.5D extraction (mode CC: C only, RC: R and C); returns
@@ -474,7 +453,7 @@ def extract_kpex(gds: Path, top: str, cdl: Path, out_dir: Path, mode: str = "RC"
         cmd = [str(exe)] + kargs
     log = out_dir / f"kpex_{mode.lower()}.log"
     t0 = time.monotonic()
-    proc = _run_group(cmd, out_dir, log, env, timeout)
+    proc = kit.run(cmd, cwd=out_dir, log=log, env=env, timeout=timeout)
     raw = cell_dir / f"{top}_k25d_pex_netlist.spice"
     if proc.returncode != 0 or not raw.exists():
         err = [ln.strip() for ln in proc.stdout.splitlines() if re.search(r"ERROR|Error|error", ln)]
