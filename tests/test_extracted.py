@@ -37,10 +37,15 @@ V_TOL = 0.005      # V: numerical noise of two different netlists of the same ci
 PLANNED = sorted(CI_PLAN)
 VERDICTS = [(c, k, corner, check) for (c, k), plan in sorted(CI_PLAN.items())
             for corner, checks in plan.items() for check in checks]
-PULSES = [(c, k, corner) for (c, k), plan in sorted(CI_PLAN.items())
-          for corner, checks in plan.items() if "pulse" in checks]
-LEAKS = [(c, k, corner) for (c, k), plan in sorted(CI_PLAN.items())
-         for corner, checks in plan.items() if "leakage" in checks]
+
+
+def _corners_with(check: str) -> list[tuple[str, str, str]]:
+    """(cell, kind, corner) of the plan where `check` runs."""
+    return [(c, k, corner) for c, k, corner, ch in VERDICTS if ch == check]
+
+
+PULSES = _corners_with("pulse")
+LEAKS = _corners_with("leakage")
 
 
 @pytest.fixture(scope="module")

@@ -62,3 +62,10 @@ def test_padring_kit_evidence_hung_lvs_is_an_error(tmp_path, monkeypatch):
         padring.kit_evidence(tmp_path, say=said.append)
     assert said == ["kit CDL as shipped: unreadable: LVS of sg13g2_IOPadVdd gave no verdict (unreadable); "
                     "see lvs.log"]
+
+
+def test_unfinished_names_the_first_error():
+    """benches.unfinished: what report and study raise on; PASS and FAIL are finished runs."""
+    assert benches.unfinished([_result("PASS"), _result("FAIL")]) is None
+    why = benches.unfinished([_result("PASS"), _result("ERROR"), _result("ERROR")])
+    assert why == f"2 bench run(s) ended in ERROR; first: schematic tt pulse/typical: {HUNG}"

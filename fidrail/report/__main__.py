@@ -70,12 +70,9 @@ def sheet(cell: str, corners: list[str], kinds: list[str], reuse: bool, out_root
     if ref:
         log(f"{cell}: kit clamp {ref} benches")
         runs["kit"] = runner.run(ref, None, "kit", corners, checks=SHEET_CHECKS, quiet=True, reuse=reuse)
-    unfinished = [(kind, r) for kind, rs in runs.items() for r in rs if r.verdict == "ERROR"]
-    if unfinished:
-        # a run that did not finish has no figures: a sheet without them would state other worsts
-        kind, r = unfinished[0]
-        raise kit.FidrailError(f"{cell}: {len(unfinished)} bench run(s) ended in ERROR, no datasheet "
-                               f"written; first: {kind} {r.corner} {r.label}: {'; '.join(r.reasons)}")
+    # a run that did not finish has no figures: a sheet without them would state other worsts
+    if why := benches.unfinished([r for rs in runs.values() for r in rs]):
+        raise kit.FidrailError(f"{cell}: {why}; no datasheet written")
     path = datasheet.write_library(cell, vclass, runs, out_root / cell, area, extractions, corners, ref)
     log(f"{cell}: wrote {benches.display_path(path)}, {benches.display_path(path.with_name('leakage.json'))}")
     return path

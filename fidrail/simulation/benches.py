@@ -410,6 +410,18 @@ def check_verdicts(results: list[Result]) -> dict[tuple[str, str], str]:
     return out
 
 
+def unfinished(results: list[Result]) -> str | None:
+    """What to say when a run did not finish (ngspice failed, or its hang guard killed it): such a
+    run has no figures, so the entry point fails rather than judge on the runs that did. None when
+    every run finished."""
+    bad = [r for r in results if r.verdict == "ERROR"]
+    if not bad:
+        return None
+    r = bad[0]
+    return (f"{len(bad)} bench run(s) ended in ERROR; first: {r.kind} {r.corner} {r.label}: "
+            f"{' '.join('; '.join(r.reasons).split())}")
+
+
 # The code that turns a finished run into its verdict: the judging here and the result parsing and
 # HBM charge of network.py (the templates are in the rendered decks, the netlist code in the netlist).
 BENCH_CODE = (Path(__file__), Path(network.__file__))

@@ -500,7 +500,7 @@ def main(argv: list[str] | None = None) -> int:
                     help="klayout-pex mode: RC (default; its failure is an error) or CC (C only)")
     ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     ap.add_argument("--reuse", action="store_true",
-                    help="keep saved bench results made from the same decks and netlist")
+                    help="keep saved bench results when nothing that decides them changed (benches.load_cached)")
     args = ap.parse_args(argv)
     try:
         from fidrail.cells import registry

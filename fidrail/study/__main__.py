@@ -24,7 +24,6 @@ from fidrail.study import cells as studycells
 from fidrail.study import corners, montecarlo
 
 OUT = kit.BUILD / "study"
-HERE = Path(__file__).resolve().parent
 
 
 def log(msg: str) -> None:
@@ -69,7 +68,7 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
         # What decides the whole summary: the corner decks (with netlist, models, bench code and
         # limits: benches.deck_key; the Monte Carlo decks follow from their results), the Monte
         # Carlo code and its seeds.
-        key = hashlib.sha256((benches.deck_key(jobs) + (HERE / "montecarlo.py").read_text()
+        key = hashlib.sha256((benches.deck_key(jobs) + Path(montecarlo.__file__).read_text()
                               + repr((mc_corner, list(seeds), list(tseeds)))).encode()).hexdigest()
         if keep_done and (d / "summary.json").is_file():
             s = json.loads((d / "summary.json").read_text())
@@ -87,10 +86,8 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
             rs = benches.run_all(jobs, None, workers)
             # A run that did not finish (tool error, hang guard) is no study result: it fails the
             # study rather than ranking the cell on the corners that did finish.
-            bad = [r for r in rs if r.verdict == "ERROR"]
-            if bad:
-                raise kit.FidrailError(f"{c.name}: {len(bad)} corner run(s) in ERROR, first {bad[0].corner} "
-                                       f"{bad[0].label}: {' '.join('; '.join(bad[0].reasons).split())}")
+            if why := benches.unfinished(rs):
+                raise kit.FidrailError(f"{c.name}: {why}")
             benches.save(rs, path, jobs)
         # 2. Monte Carlo
         jobs = montecarlo.prepare(c.spec, seeds, nominal_ramp(rs), 2 * workers, mc_corner, nominal_on_time(rs),
