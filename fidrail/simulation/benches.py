@@ -1,21 +1,22 @@
 """Stress benches: render one deck per (corner, check[, HBM variant]), run ngspice, judge.
 
-Checks (limits in fidrail/sizing/voltage_classes.yaml, network in hbm_network.yaml):
-  pulse     1  HBM into the rail: peak rail voltage at the stress current <= v_max; figures:
-               response delay (stress start -> cell current > 50 % i_stress), on-time (gate > v_th)
-  turnoff   2  fast supply step: cell current back below i_off within t_off_max
-  staysoff  3  slow power-up ramp (gate < v_th, ramp current <= i_max), then a supply-noise step
-               (gate < v_th)
+What each figure measures -- clamp current, response delay, on-times, turn-off, false trigger, noise
+step, the thresholds and time steps -- is stated in fidrail/simulation/figures.py; this module renders
+the decks on it and judges their results. Limits: fidrail/sizing/voltage_classes.yaml; tester:
+hbm_network.yaml.
+  pulse     1  HBM into the rail: peak rail voltage <= v_max (variants typical, slow, fast at the
+               stress current, and typical at a true 2 kV); figures: response delay, on-time under
+               HBM and what ended it, the tester's rise (labelled so)
+  turnoff   2  supply step 0 -> vdd_nom (10 ns, source resistance r_source): the clamp current below
+               i_off from t_off <= t_off_max on; figure: the powered on-time
+  staysoff  3  10 us power-up ramp (clamp current <= I_FIRE), then a step to +50 % of vdd_nom (gate <
+               v_th, clamp current <= I_FIRE)
   leakage   4  DC current at vdd_nom <= i_leak_max
-  ramplimit    (figure, not a pass/fail check, not in the default set) the slowest power-up
-               ramp that makes the clamp fire (gate >= v_th or current > ramp i_max), by bisection
-  noiselimit   (figure, not a pass/fail check, not in the default set) the highest supply-noise
-               step (class edge, from the settled vdd_nom) that leaves the clamp gate below v_th,
-               by bisection up to v_max
+  ramplimit    (figure) the fastest safe power-up rise, by bisection
+  rampcost     (figure) peak clamp current and charge drawn at fixed fast rises
+  noiselimit   (figure) the smallest supply step that fires, by bisection up to v_max
 With `samples`, prepare() renders each deck as a Monte Carlo loop (one mismatch draw per seed,
 setseed + reset per sample, results echoed after `FIDRAIL sample = k`; parse_samples splits them).
-The clamp current is the current into the cell's rail port (probe Vmeas): it carries the clamp
-device's terminal current (avalanche included) plus the small displacement current of the cell.
 Every figure comes from ngspice .meas results echoed as `FIDRAIL name = value`; nothing is read
 off a plot.
 """
@@ -33,21 +34,12 @@ from typing import Callable
 import jinja2
 
 from fidrail import kit
-from fidrail.simulation import network
+from fidrail.simulation import figures, network
 from fidrail.simulation.cells import CellSpec, load_classes
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 CHECKS = ("pulse", "turnoff", "staysoff", "leakage")
-# Largest time step per transient check. The edges (HBM rise 2-10 ns, the 1 ns noise step, the
-# 10 ns turn-off step) are breakpoints, and ngspice's truncation-error control shortens the step on
-# them whatever this cap is. The cap only sets the step on the slow tails (microseconds). Measured
-# on the Magic-extracted rc_lv at tt against caps of 1 / 20 / 10 ns:
-# - pulse: peak within 2 mV (1.588-1.590 V), on-time within 0.3 %;
-# - stays-off: every figure equal to 4 digits;
-# - turn-off: t_off within 0.4 % (2.02 us), gate fall within 1 % (0.60 us).
-# The runs are 4-9 times shorter: the 360 finger devices of an extracted lv clamp make each step dear.
-TMAX = {"pulse": "5n", "turnoff": "50n", "staysoff": "50n"}
-STUDY_CHECKS = ("ramplimit", "noiselimit")
+STUDY_CHECKS = ("ramplimit", "rampcost", "noiselimit")
 
 # Corner bundles: MOS corner, resistor / capacitor corner, temperature. ss pairs with the high
 # (wcs) R and C values, ff with the low (bcs) ones. ff_hot is the leakage worst case (ff at 125 C,
@@ -72,17 +64,10 @@ CORNERS = {
 }
 DIODE_SIGMA_MC = CORNERS["mc"]["dio_sigma"]
 
-PULSE_TSTOP = 10e-6        # long enough for the RC timer to release the gate (on-time figure)
-STAYSOFF_SETTLE = 2.0      # noise step at (1 + STAYSOFF_SETTLE) x t_ramp
-# ramplimit: default bisection bracket (rise time, s) and steps; 11 steps over 6 decades resolve 0.7 %
-RAMP_BRACKET = (1e-9, 1e-3)
-RAMP_STEPS = 11
-# noiselimit: 8 steps over vdd_nom..v_max resolve 3 mV (lv) / 8 mV (hv). Each step holds the level for
-# NOISE_HOLD: in every cell's staysoff run (schematic, tt) the gate peaked within 1 ns of the noise
-# step and only fell over its 20 us hold (after the step the detector's RC node follows the rail and
-# the driver's input overdrive shrinks); 2 us is twice the slowest detector time constant.
-NOISE_STEPS = 8
-NOISE_HOLD = 2e-6
+PULSE_TSTOP = figures.PULSE_TSTOP
+RAMP_BRACKET = figures.RAMP_BRACKET
+RAMP_STEPS = figures.RAMP_STEPS
+NOISE_STEPS = figures.NOISE_STEPS
 
 
 @dataclass
@@ -135,21 +120,52 @@ def _dut_nodes(cell: CellSpec, klass: dict) -> str:
     return " ".join("rail" if p.lower() == klass["rail"] else "0" for p in cell.ports)
 
 
+def clamp_vectors(cell: CellSpec, var: str) -> list[str]:
+    """ngspice vectors of one PSP operating-point output (figures.CLAMP_CURRENT_VAR, THRESHOLD_VAR) of
+    every clamp finger; the kit's models name the device inside each MOS subcircuit N<model>."""
+    if not cell.clamp:
+        raise kit.FidrailError(f"{cell.name}: no clamp NMOS known in {cell.netlist}")
+    return [f"@n.xdut.{path}.n{model}[{var}]" for path, model in cell.clamp]
+
+
+def _breakpoints(t0: float, window: float, step: float) -> str:
+    """PWL points of a 0 V source with a corner every `step` over [t0, t0 + window]: ngspice puts a
+    breakpoint on every corner, so the time step there is at most `step`."""
+    n = int(round(window / step))
+    return " ".join(f"{t0 + i * step:.6g} 0" for i in range(n + 1))
+
+
+def charge_of(net: dict, variant: str, klass: dict) -> tuple[float, str, bool]:
+    """(precharge V, tester network variant, scaled to the stress current?) of a pulse variant."""
+    if variant == figures.HBM_2KV:
+        return net["js001_short_2kV"]["v_charge"], "typical", False
+    return network.stress_charge(net, variant, klass["i_stress"]), variant, True
+
+
+def pulse_variants(net: dict) -> list[str]:
+    """The pulse bench's runs: the tester variants at the stress current, and the 2 kV run."""
+    return list(net["bench_variants"]) + [figures.HBM_2KV]
+
+
 def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS),
             samples: range | None = None, variants: list[str] | None = None,
-            ramp: tuple[float, float, int] | None = None, pulse_tstop: float = PULSE_TSTOP) -> list[Job]:
+            ramp: tuple[float, float, int] | None = None, pulse_tstop: float = PULSE_TSTOP,
+            step_scale: float = 1.0) -> list[Job]:
     """Write the adapted netlist, and per run its own folder <corner>/<run>/ with its deck and
-    .spiceinit (<run>: check[_variant][_s<first seed>-<last seed>]); return the runs to do.
+    .spiceinit (<run>: check[_variant][_s<first seed>-<last seed>][_dt<scale>]); return the runs to do.
     `samples`: seeds of a Monte Carlo loop inside each deck (use with the 'mc' corner);
-    `variants`: the HBM variants of the pulse check (default: all of hbm_network.yaml);
+    `variants`: the HBM variants of the pulse check (default: pulse_variants);
     `ramp`: (t_lo, t_hi, steps) of the ramplimit bisection (default RAMP_BRACKET, RAMP_STEPS);
-    `pulse_tstop`: length of the HBM pulse transient (a Monte Carlo may cut it to a few on-times)."""
+    `pulse_tstop`: length of the HBM pulse transient (a Monte Carlo may cut it to a few on-times);
+    `step_scale`: every time-step setting of figures.STEPS times this (the convergence test: 0.5)."""
     for c in corners:
         if c not in CORNERS:
             raise kit.FidrailError(f"unknown corner '{c}' (have: {', '.join(CORNERS)})")
     for ch in checks:
         if ch not in CHECKS + STUDY_CHECKS:
             raise kit.FidrailError(f"unknown check '{ch}' (have: {', '.join(CHECKS + STUDY_CHECKS)})")
+    if not 0 < step_scale <= 1:
+        raise kit.FidrailError(f"step scale {step_scale} outside (0, 1]")
     t_lo, t_hi, steps = ramp or (*RAMP_BRACKET, RAMP_STEPS)
     loop = {"start": samples.start, "stop": samples.stop} if samples is not None else None
     classes = load_classes()
@@ -161,40 +177,59 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
     include.write_text(cell.include_text)
     models = kit.ngspice_dir() / "models"
     env = _env()
+    clamp_i, clamp_vto = clamp_vectors(cell, figures.CLAMP_CURRENT_VAR), clamp_vectors(cell, figures.THRESHOLD_VAR)
+    sc = step_scale
     jobs: list[Job] = []
     for cname in corners:
         corner = dict(CORNERS[cname], name=cname)
         for check in checks:
             vars_ = [None]
             if check == "pulse":
-                vars_ = list(variants or net["bench_variants"])
+                vars_ = list(variants or pulse_variants(net))
             for var in vars_:
                 stem = check if var is None else f"{check}_{var}"
                 if loop:
                     stem += f"_s{loop['start']}-{loop['stop'] - 1}"
+                if sc != 1:
+                    stem += f"_dt{sc:g}"
                 # a folder per run: runs in parallel never share ngspice's working folder
                 run_dir = base / cname / stem
                 kit.write_spiceinit(run_dir)
-                waves = None if check in ("leakage",) + STUDY_CHECKS or loop else run_dir / f"{stem}.waves.txt"
+                waves = (None if check in ("leakage",) + STUDY_CHECKS or loop
+                         else run_dir / f"{stem}.waves.txt")
                 ctx = dict(check=check, variant=var, cell=cell, klass=klass, klass_name=cell.klass,
                            corner=corner, models=models, include=include, template=f"{check}.cir.j2",
                            dut_nodes=_dut_nodes(cell, klass), waves=waves.name if waves else None,
-                           samples=loop)
+                           samples=loop, clamp_i=clamp_i, clamp_vto=clamp_vto, i_fire=figures.I_FIRE)
                 if check == "pulse":
-                    vc = network.stress_charge(net, var, klass["i_stress"])
-                    ctx.update(v_charge=vc, hbm_cards=network.cards(net, var, vc, "pin"),
-                               tstep="0.1n", tstop=pulse_tstop, tmax=TMAX["pulse"])
+                    vc, tester, stress = charge_of(net, var, klass)
+                    t_close = net["relay"]["t_close"]
+                    brk = figures.step("pulse", "brk_step", sc)
+                    window = figures.STEPS["pulse"]["brk_window"]
+                    ctx.update(v_charge=vc, stress=stress, hbm_cards=network.cards(net, tester, vc, "pin"),
+                               tstep="0.1n", tstop=pulse_tstop, tmax=f"{figures.step('pulse', 'tmax', sc):.6g}",
+                               brk_step=f"{brk:.3g}", brk_window=f"{window:.3g}",
+                               brk_points=_breakpoints(t_close, window, brk),
+                               tester_fraction=figures.TESTER_FRACTION, i_detect=figures.I_DETECT,
+                               response_fraction=figures.RESPONSE_FRACTION)
                 elif check == "turnoff":
-                    ctx.update(t0=1e-9, tstep="1n", tstop=klass["turn_off"]["t_stop"], tmax=TMAX["turnoff"])
+                    ctx.update(t0=1e-9, tstep="1n", tstop=klass["turn_off"]["t_stop"],
+                               tmax=f"{figures.step('turnoff', 'tmax', sc):.6g}")
                 elif check == "staysoff":
-                    t_noise = (1 + STAYSOFF_SETTLE) * klass["ramp"]["t_ramp"]
-                    ctx.update(t_noise=t_noise, tstep="1n",
-                               tstop=t_noise + klass["noise"]["t_hold"], tmax=TMAX["staysoff"])
+                    t_noise = (1 + figures.STAYSOFF_SETTLE) * klass["ramp"]["t_ramp"]
+                    ctx.update(t_noise=t_noise, tstep="1n", tstop=t_noise + klass["noise"]["t_hold"],
+                               tmax=f"{figures.step('staysoff', 'tmax', sc):.6g}")
                 elif check == "ramplimit":
-                    ctx.update(t_lo=f"{t_lo:.6g}", t_hi=f"{t_hi:.6g}", steps=steps)
+                    ctx.update(t_lo=f"{t_lo:.6g}", t_hi=f"{t_hi:.6g}", steps=steps, settle=figures.RAMP_SETTLE,
+                               per_rise=f"{figures.step('ramplimit', 'per_rise', sc):.6g}")
+                elif check == "rampcost":
+                    ctx.update(rises=list(figures.RAMP_COST_RISES), window=figures.RAMP_COST_WINDOW, tstep="1n",
+                               tmax=f"{figures.step('rampcost', 'tmax', sc):.6g}")
                 elif check == "noiselimit":
-                    ctx.update(t0=100e-9, t_hold=NOISE_HOLD, steps=NOISE_STEPS, tstep="1n",
-                               tstop=100e-9 + klass["noise"]["rise_s"] + NOISE_HOLD, tmax=TMAX["staysoff"])
+                    t0 = figures.NOISE_T0
+                    ctx.update(t0=t0, t_hold=figures.NOISE_HOLD, steps=NOISE_STEPS, tstep="1n",
+                               tstop=t0 + klass["noise"]["rise_s"] + figures.NOISE_HOLD,
+                               tmax=f"{figures.step('noiselimit', 'tmax', sc):.6g}")
                 deck = run_dir / f"{stem}.cir"
                 deck.write_text(env.get_template(f"{check}.cir.j2").render(**ctx))
                 jobs.append(Job(cell, cname, check, var, deck, waves))
@@ -202,7 +237,8 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
 
 
 def _judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]:
-    """Verdict, figures and reasons from the parsed results of one run."""
+    """Verdict, figures and reasons from the parsed results of one run (figure definitions:
+    fidrail.simulation.figures)."""
     fig: dict = {}
     why: list = []
 
@@ -212,63 +248,89 @@ def _judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list
             why.append(f"no result for {', '.join(miss)} (see the .log beside the deck)")
         return not miss
 
+    def found(key):
+        """A .meas result the deck preset to -1: None when the crossing never happened."""
+        v = res.get(key, -1)
+        return None if v < 0 else v
+
     if job.check == "pulse":
         t_close = net["relay"]["t_close"]
-        if not need("vpk", "ipk", "gpk"):
+        if not need("vpk", "ipk", "iclpk", "gpk", "vto", "gend"):
             return "ERROR", fig, why
-        fig.update(v_peak=res["vpk"], i_peak=res["ipk"], gate_peak=res["gpk"],
-                   t_v_peak=res.get("vpk_at"),
-                   v_charge=network.stress_charge(net, job.variant, klass["i_stress"]))
-        fig["t_response"] = res["t50"] - t_close if "t50" in res else None
-        if "ton" in res and "toff" in res and res["toff"] > res["ton"]:
-            fig["on_time"] = res["toff"] - res["ton"]
-        elif "ton" in res and res.get("gend", 0) > klass["v_th"]:
-            fig["on_time"] = None
-            why.append("clamp gate still above v_th at the end of the bench (on-time > bench length)")
-        else:
-            fig["on_time"] = 0.0
+        vc, _tester, stress = charge_of(net, job.variant, klass)
+        if stress:
+            fig.update(v_peak=res["vpk"], i_pin_peak=res["ipk"], i_clamp_peak=res["iclpk"])
+        else:      # the true 2 kV run: its own keys, never mixed with the stress-current figures
+            fig.update(v_peak_2kv=res["vpk"], i_pin_peak_2kv=res["ipk"], i_clamp_peak_2kv=res["iclpk"])
+        fig.update(gate_peak=res["gpk"], vto=res["vto"], t_v_peak=res.get("vpk_at"), v_charge=vc)
         ok = res["vpk"] <= klass["v_max"]
         if not ok:
             why.append(f"peak rail voltage {res['vpk']:.3f} V > v_max {klass['v_max']} V")
+        if not stress:
+            return ("PASS" if ok else "FAIL"), fig, why
+        fig["t_tester_rise"] = res["t50"] - t_close if "t50" in res else None
+        tdet, tresp = found("tdet"), found("tresp")
+        # tresp interpolates inside the time step that holds tdet: never before it
+        fig["t_response"] = max(0.0, tresp - tdet) if tdet is not None and tresp is not None else None
         if fig["t_response"] is None:
             ok = False
-            why.append("cell current never reached 50 % of i_stress")
+            why.append(f"the clamp current never reached {figures.RESPONSE_FRACTION:.0%} of the pin current")
+        ton, toff = found("ton"), found("toff")
+        if ton is not None and res["gend"] > res["vto"]:
+            fig["on_time_hbm"], fig["on_time_end"] = None, "bench"
+            why.append("clamp gate still above its threshold at the end of the bench (on-time > bench length)")
+        elif ton is not None and toff is not None and toff > ton:
+            fig["on_time_hbm"] = toff - ton
+            fig["on_time_end"] = "rail" if figures.rail_ended(res["vroff"], res["vto"]) else "timer"
+            fig["v_rail_at_gate_fall"] = res["vroff"]
+        else:
+            fig["on_time_hbm"], fig["on_time_end"] = 0.0, None
         return ("PASS" if ok else "FAIL"), fig, why
 
     if job.check == "turnoff":
         lim = klass["turn_off"]
-        if not need("ipk", "iend"):
+        if not need("ipk", "iclpk", "iend", "vto", "gend"):
             return "ERROR", fig, why
-        fig.update(i_peak=res["ipk"], gate_peak=res.get("gpk"), i_end=res["iend"])
         t0 = 1e-9
+        fig.update(i_pin_peak=res["ipk"], i_clamp_peak=res["iclpk"], gate_peak=res.get("gpk"),
+                   i_clamp_end=res["iend"], i_pin_end=res.get("ipend"), vto=res["vto"])
+        ton, gfall = found("ton"), found("gfall")
+        if ton is not None and res["gend"] > res["vto"]:
+            fig["on_time_powered"] = None
+            why.append("clamp gate still above its threshold at the end of the bench")
+        else:
+            fig["on_time_powered"] = gfall - ton if ton is not None and gfall is not None else 0.0
         if res["iend"] >= lim["i_off"]:
             fig["t_off"] = None
-            why.append(f"cell current {res['iend']:.3g} A still >= {lim['i_off']:g} A at "
+            why.append(f"clamp current {res['iend']:.3g} A still >= {lim['i_off']:g} A at "
                        f"{lim['t_stop']:g} s")
             return "FAIL", fig, why
-        fig["t_off"] = res["toff"] - t0 if "toff" in res else 0.0
-        fig["t_gate_off"] = res["gfall"] - t0 if "gfall" in res else 0.0
+        toff = found("toff")
+        fig["t_off"] = toff - t0 if toff is not None else 0.0
         if fig["t_off"] > lim["t_off_max"]:
             why.append(f"turn-off time {fig['t_off'] * 1e6:.2f} us > {lim['t_off_max'] * 1e6:g} us")
             return "FAIL", fig, why
         return "PASS", fig, why
 
     if job.check == "staysoff":
-        if not need("iramp", "gramp", "gnoise", "inoise", "ipre", "iend"):
+        if not need("iramp", "pramp", "gramp", "gnoise", "inoise", "pnoise", "ipre", "iend"):
             return "ERROR", fig, why
-        fig.update(i_ramp_peak=res["iramp"], gate_ramp_peak=res["gramp"], i_before_noise=res["ipre"],
-                   i_noise_peak=res["inoise"], gate_noise_peak=res["gnoise"], i_end=res["iend"])
+        fig.update(i_clamp_ramp=res["iramp"], i_pin_ramp=res["pramp"], gate_ramp_peak=res["gramp"],
+                   i_pin_before_noise=res["ipre"], i_clamp_noise=res["inoise"], i_pin_noise=res["pnoise"],
+                   gate_noise_peak=res["gnoise"], i_clamp_end=res["iend"])
         ok = True
-        if res["gramp"] >= klass["v_th"]:
+        if res["iramp"] > figures.I_FIRE:
             ok = False
-            why.append(f"clamp gate reached {res['gramp']:.3f} V >= v_th during the power-up ramp")
-        if res["iramp"] > klass["ramp"]["i_max"]:
-            ok = False
-            why.append(f"ramp current {res['iramp'] * 1e6:.2f} uA > {klass['ramp']['i_max'] * 1e6:g} uA")
+            why.append(f"clamp current {res['iramp'] * 1e3:.3g} mA > {figures.I_FIRE * 1e3:g} mA on the "
+                       f"{klass['ramp']['t_ramp'] * 1e6:g} us power-up ramp (fired)")
         if res["gnoise"] >= klass["v_th"]:
             ok = False
             why.append(f"clamp gate reached {res['gnoise']:.3f} V >= v_th on the noise step "
                        f"to {klass['noise']['v_to']} V")
+        if res["inoise"] > figures.I_FIRE:
+            ok = False
+            why.append(f"clamp current {res['inoise'] * 1e3:.3g} mA > {figures.I_FIRE * 1e3:g} mA on the "
+                       f"noise step to {klass['noise']['v_to']} V (fired)")
         return ("PASS" if ok else "FAIL"), fig, why
 
     if job.check == "ramplimit":
@@ -276,23 +338,32 @@ def _judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list
             return "ERROR", fig, why
         # tlo: slowest rise seen to fire; when it is still the bracket's lower end nothing fired
         lo_end, hi_end = _ramp_bracket(job.deck)
-        fig.update(t_fire=res["tlo"], t_safe=res["thi"],
+        fig.update(t_fire=res["tlo"], t_safe_rise=res["thi"],
                    below_bracket=res["tlo"] <= lo_end * (1 + 1e-9),
                    above_bracket=res["thi"] >= hi_end * (1 - 1e-9))
+        return "PASS", fig, why
+
+    if job.check == "rampcost":
+        keys = [k for i in range(len(figures.RAMP_COST_RISES)) for k in (f"iclpk{i}", f"q{i}")]
+        if not need(*keys):
+            return "ERROR", fig, why
+        for i, tr in enumerate(figures.RAMP_COST_RISES):
+            ki, kq = figures.cost_keys(tr)
+            fig[ki], fig[kq] = res[f"iclpk{i}"], res[f"q{i}"]
         return "PASS", fig, why
 
     if job.check == "noiselimit":
         if not need("vlo", "vhi", "fired"):
             return "ERROR", fig, why
-        # v_safe: the highest step level withstood; never_fired: withstood every level up to v_max
-        fig.update(v_safe=res["vlo"], v_fire=res["vhi"] if res["fired"] else None,
-                   never_fired=not res["fired"], v_max=klass["v_max"])
+        # v_fire_noise: the lowest level seen to fire; never_fired: withstood every level up to v_max
+        fig.update(v_safe=res["vlo"], v_fire_noise=res["vhi"] if res["fired"] else None,
+                   never_fired=not res["fired"], v_max=klass["v_max"], vdd_nom=klass["vdd_nom"])
         return "PASS", fig, why
 
     if job.check == "leakage":
         if not need("ileak"):
             return "ERROR", fig, why
-        fig.update(i_leak=res["ileak"], gate=res.get("vg"), rc=res.get("vrc"))
+        fig.update(i_leak=res["ileak"], i_clamp_leak=res.get("icl"), gate=res.get("vg"), rc=res.get("vrc"))
         if res["ileak"] > klass["i_leak_max"]:
             why.append(f"leakage {res['ileak'] * 1e6:.3g} uA > {klass['i_leak_max'] * 1e6:g} uA")
             return "FAIL", fig, why
@@ -424,7 +495,7 @@ def unfinished(results: list[Result]) -> str | None:
 
 # The code that turns a finished run into its verdict: the judging here and the result parsing and
 # HBM charge of network.py (the templates are in the rendered decks, the netlist code in the netlist).
-BENCH_CODE = (Path(__file__), Path(network.__file__))
+BENCH_CODE = (Path(__file__), Path(network.__file__), Path(figures.__file__))
 # The checks whose verdict reads the HBM network (_judge: the relay's t_close, stress_charge).
 NETWORK_CHECKS = ("pulse",)
 

@@ -25,6 +25,9 @@ KIT_REFS = {
     "sg13g2_IOPadVdd": {"klass": "lv", "pad_ports": "vss vdd vss iovdd"},
     "sg13g2_IOPadIOVdd": {"klass": "hv", "pad_ports": "vss vdd iovss iovdd"},
 }
+# Both kit pads hold their clamp NMOS as instance Xnclamp of this subcircuit, its port `pad` on the
+# pad's rail, `iovss` on ground (fingers alternate drain and source on the rail).
+KIT_CLAMP = {"subckt": "sg13g2_Clamp_N43N43D4R", "instance": "xpad.xnclamp", "rail": "pad", "ground": "iovss"}
 
 # The kit's dantenna card (transit time, soft breakdown) can stall ngspice 45 transients
 # (TOOLCHAIN.md). Every deck therefore defines dantenna / dpantenna itself as a plain junction diode
@@ -65,6 +68,9 @@ class CellSpec:
     converted: dict = field(default_factory=dict)
     spice_options: str = ""       # extra .options card (e.g. "klu" for large extracted netlists) ...
     spice_options_checks: tuple = ("pulse",)   # ... in the decks of these checks only
+    # the clamp NMOS fingers: (instance path inside the DUT, model);
+    # their summed drain current is the clamp current (fidrail.simulation.figures)
+    clamp: list = field(default_factory=list)
 
 
 def load_classes() -> dict:
@@ -104,16 +110,28 @@ def spec(cell: str, netlist: Path | None, kind: str, klass: str | None = None,
                    f".subckt ref_{cell} iovdd iovss vdd vss\n"
                    f"Xpad {KIT_REFS[cell]['pad_ports']} {cell}\n"
                    f".ends ref_{cell}\n")
+        k = KIT_CLAMP
+        try:
+            fingers = netlist_mod.clamp_fingers(io.read_text(), k["subckt"], k["rail"], k["ground"])
+        except OSError as exc:
+            raise kit.FidrailError(f"cannot read the kit's IO netlist {io}: {exc}") from None
+        if not fingers:
+            raise kit.FidrailError(f"{io}: no clamp NMOS fingers in .subckt {k['subckt']}")
         return CellSpec(name=cell, klass=klass, kind="kit", netlist=io, subckt=f"ref_{cell}",
                         ports=list(netlist_mod.PORTS), include_text=wrapper,
                         gate=gate or "xpad.ngate", rc=rc or "xpad.res_cap",
-                        extra_cards=DIODE_STUBS + "\n" + KIT_SUB)
+                        extra_cards=DIODE_STUBS + "\n" + KIT_SUB,
+                        clamp=[(f"{k['instance']}.{n}", m) for n, m in fingers])
     if not cell.startswith("fidrail_"):
         raise kit.FidrailError(f"unknown cell '{cell}' (known: {', '.join(known_cells())})")
     if netlist is None:
         netlist = SCHEMATICS / f"{cell}.cdl"
     ground = classes[klass]["ground"]
     ad = netlist_mod.adapt(Path(netlist), cell, ground)
+    fingers = netlist_mod.clamp_fingers(ad.text, cell, classes[klass]["rail"], ground)
+    if not fingers:
+        raise kit.FidrailError(f"{netlist}: no clamp NMOS in .SUBCKT {cell} (an sg13_*_nmos from "
+                               f"{classes[klass]['rail']} to {ground} gated by neither)")
     return CellSpec(name=cell, klass=klass, kind=kind, netlist=Path(netlist), subckt=cell,
                     ports=ad.ports, include_text=ad.text, gate=gate or "gate", rc=rc or "rc",
-                    converted=ad.converted)
+                    converted=ad.converted, clamp=fingers)

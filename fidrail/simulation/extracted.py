@@ -58,6 +58,7 @@ from pathlib import Path
 
 from fidrail import kit
 from fidrail.simulation import benches, cells
+from fidrail.simulation.netlist import node_net
 from fidrail.simulation import run as runner
 
 KINDS = ("magic", "kpex")
@@ -295,7 +296,7 @@ def merge_small_caps(text: str, cell: str, min_c: float) -> tuple[str, int, int]
         body.append(ln)
     if not any(v < min_c for v in caps.values()):
         return None
-    kept = merged_small_capacitances(caps, {n: _base(n) for k in caps for n in k}, min_c)
+    kept = merged_small_capacitances(caps, {n: node_net(n) for k in caps for n in k}, min_c)
     cs = [f"Cm{i} {k.net1} {k.net2} {v:.9g}" for i, (k, v) in enumerate(sorted(kept.items()))]
     return "\n".join(lines[:s + 1] + body + cs + lines[e:]) + "\n", len(caps), len(kept)
 
@@ -305,15 +306,6 @@ def display(p) -> str:
 
 
 # --------------------------------------------------------------------------- probe nodes
-
-def _base(node: str) -> str:
-    """Net of an extracted node: Magic's extresist nodes are <net>.t<N> / <net>.n<N>, klayout-pex's
-    R-network nodes <net>.$<N>.<layer> / <net>.P<N>.<layer> (e.g. vss.$5683.Metal1, \\$6.P1.GatPoly).
-    A rail piece kpex numbers iovss$2 (not connected to the rest inside the cell) is the rail: pex
-    joins such pieces by name, as Magic does."""
-    net = re.sub(r"\.(?:[tn]\d+|(?:\$|P)\d+\.[A-Za-z][A-Za-z0-9]*)$", "", node)
-    return re.sub(r"^(iovdd|iovss|vdd|vss)\$\d+$", r"\1", net, flags=re.I)
-
 
 def _mos(words: list[str]) -> tuple[str, list[str]] | None:
     from fidrail.verification import pex
@@ -339,26 +331,26 @@ def find_probes(lines: list[str], klass: dict) -> dict:
             continue
         model, (d, g, s, b) = m
         mos.append((model, d, g, s))
-        if model.endswith("nmos") and {_base(d).lower(), _base(s).lower()} == {rail, gnd} \
-                and _base(g).lower() not in (rail, gnd):
-            clamp_gates[_base(g)] += 1
+        if model.endswith("nmos") and {node_net(d).lower(), node_net(s).lower()} == {rail, gnd} \
+                and node_net(g).lower() not in (rail, gnd):
+            clamp_gates[node_net(g)] += 1
     if not clamp_gates:
         raise kit.FidrailError(f"no clamp NMOS between {rail} and {gnd} in the extracted netlist")
     gate_net, n_fingers = clamp_gates.most_common(1)[0]
-    finger_gates = {g for model, d, g, s in mos if _base(g) == gate_net and model.endswith("nmos")
-                    and {_base(d).lower(), _base(s).lower()} == {rail, gnd}}
+    finger_gates = {g for model, d, g, s in mos if node_net(g) == gate_net and model.endswith("nmos")
+                    and {node_net(d).lower(), node_net(s).lower()} == {rail, gnd}}
     # inverter: a PMOS with drain or source on the gate net
     drivers, rc_nodes = set(), Counter()
     for model, d, g, s in mos:
-        if model.endswith("pmos") and gate_net in (_base(d), _base(s)) and _base(g) != gate_net:
-            drivers.update(x for x in (d, s) if _base(x) == gate_net)
+        if model.endswith("pmos") and gate_net in (node_net(d), node_net(s)) and node_net(g) != gate_net:
+            drivers.update(x for x in (d, s) if node_net(x) == gate_net)
             rc_nodes[g] += 1
     if not drivers:
         raise kit.FidrailError(f"no inverter PMOS driving the clamp gate net {gate_net}")
     rc_node = sorted(rc_nodes, key=lambda n: (-rc_nodes[n], n))[0]
     # A net the layout labels "rc" is the RC node, whatever drives the clamp gate (a latch may sit
     # between the RC node and the clamp's inverter).
-    named = sorted({t for w in elems for t in w[1:] if _base(t).lower() == "rc"})
+    named = sorted({t for w in elems for t in w[1:] if node_net(t).lower() == "rc"})
     if named:
         rc_node = "rc" if "rc" in named else named[0]
     # resistance from the driver to each finger gate (Dijkstra over the R elements)

@@ -27,6 +27,45 @@ TAP_DEVICES = {"ptap1", "ntap1"}
 KNOWN = RES_DEVICES | CAP_DEVICES | DIODE_DEVICES | TAP_DEVICES
 
 
+def node_net(node: str) -> str:
+    """Net of a netlist node: an extracted netlist splits a net into nodes, Magic's extresist as
+    <net>.t<N> / <net>.n<N>, klayout-pex's R network as <net>.$<N>.<layer> / <net>.P<N>.<layer> (e.g.
+    vss.$5683.Metal1, \\$6.P1.GatPoly). A rail piece kpex numbers iovss$2 (not connected to the rest
+    inside the cell) is the rail: pex joins such pieces by name, as Magic does. A schematic node is
+    its net."""
+    net = re.sub(r"\.(?:[tn]\d+|(?:\$|P)\d+\.[A-Za-z][A-Za-z0-9]*)$", "", node)
+    return re.sub(r"^(iovdd|iovss|vdd|vss)\$\d+$", r"\1", net, flags=re.I)
+
+
+def clamp_fingers(text: str, cell: str, rail: str, ground: str) -> list[tuple[str, str, str]]:
+    """The clamp NMOS fingers of an adapted (ngspice-ready) netlist: every sg13_lv_nmos / sg13_hv_nmos
+    card of .SUBCKT `cell` with one channel terminal on the rail net and the other on the ground net
+    and its gate on neither (the only such NMOS in every Fidrail topology; a MOS capacitor has both
+    channel terminals on one net). Returns (instance name, model) per finger."""
+    out, inside = [], False
+    rail, ground = rail.lower(), ground.lower()
+    for line in _logical_lines(text):
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        head = tok[0].lower()
+        if head == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == cell.lower()
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head[0] != "x":
+            continue
+        bare = [t for t in tok[1:] if "=" not in t]
+        if len(bare) < 5 or not re.fullmatch(r"sg13_(lv|hv)_nmos", bare[4].lower()):
+            continue
+        d, g, s = (node_net(n).lower() for n in bare[:3])
+        if {d, s} == {rail, ground} and g not in (rail, ground):
+            out.append((tok[0].lower(), bare[4].lower()))
+    return out
+
+
 @dataclass
 class Adapted:
     cell: str

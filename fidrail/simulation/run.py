@@ -16,7 +16,7 @@ import time
 from pathlib import Path
 
 from fidrail import kit
-from fidrail.simulation import benches, cells
+from fidrail.simulation import benches, cells, figures
 
 
 def _fmt(v, unit: str, scale: float = 1.0, nd: int = 3) -> str:
@@ -26,23 +26,35 @@ def _fmt(v, unit: str, scale: float = 1.0, nd: int = 3) -> str:
 
 
 def headline(r: benches.Result) -> str:
+    """One line of a run's figures (definitions: fidrail.simulation.figures)."""
     f = r.figures
+    if r.check == "pulse" and "v_peak_2kv" in f:
+        return f"2 kV: Vpk {_fmt(f.get('v_peak_2kv'), 'V')}, pin Ipk {_fmt(f.get('i_pin_peak_2kv'), 'A')}"
     if r.check == "pulse":
-        return (f"Vpk {_fmt(f.get('v_peak'), 'V')}, Ipk {_fmt(f.get('i_peak'), 'A')}, "
-                f"delay {_fmt(f.get('t_response'), 'ns', 1e9)}, on {_fmt(f.get('on_time'), 'us', 1e6)}")
+        end = f" ({f['on_time_end']})" if f.get("on_time_end") else ""
+        return (f"Vpk {_fmt(f.get('v_peak'), 'V')}, clamp Ipk {_fmt(f.get('i_clamp_peak'), 'A')}, "
+                f"delay {_fmt(f.get('t_response'), 'ns', 1e9)}, on {_fmt(f.get('on_time_hbm'), 'us', 1e6)}{end}, "
+                f"tester rise {_fmt(f.get('t_tester_rise'), 'ns', 1e9)}")
     if r.check == "turnoff":
-        return f"t_off {_fmt(f.get('t_off'), 'us', 1e6)}, Ipk {_fmt(f.get('i_peak'), 'A')}"
+        return (f"t_off {_fmt(f.get('t_off'), 'us', 1e6)}, powered on-time {_fmt(f.get('on_time_powered'), 'us', 1e6)}, "
+                f"clamp Ipk {_fmt(f.get('i_clamp_peak'), 'A')}")
     if r.check == "staysoff":
-        return (f"ramp Ipk {_fmt(f.get('i_ramp_peak'), 'uA', 1e6)}, gate {_fmt(f.get('gate_ramp_peak'), 'V')}; "
-                f"noise gate {_fmt(f.get('gate_noise_peak'), 'V')}, Ipk {_fmt(f.get('i_noise_peak'), 'mA', 1e3)}")
+        return (f"ramp: clamp Ipk {_fmt(f.get('i_clamp_ramp'), 'mA', 1e3)}, gate {_fmt(f.get('gate_ramp_peak'), 'V')}; "
+                f"step: clamp Ipk {_fmt(f.get('i_clamp_noise'), 'mA', 1e3)}, gate {_fmt(f.get('gate_noise_peak'), 'V')}")
     if r.check == "leakage":
-        return f"I_leak {_fmt(f.get('i_leak'), 'uA', 1e6)}"
+        return f"I_leak {_fmt(f.get('i_leak'), 'uA', 1e6)} (clamp {_fmt(f.get('i_clamp_leak'), 'uA', 1e6)})"
     if r.check == "ramplimit":
-        return f"fires below t_rise {_fmt(f.get('t_fire'), 'us', 1e6)} (safe from {_fmt(f.get('t_safe'), 'us', 1e6)})"
+        return f"fastest safe rise {_fmt(f.get('t_safe_rise'), 'us', 1e6)} (fires at {_fmt(f.get('t_fire'), 'us', 1e6)})"
+    if r.check == "rampcost":
+        parts = []
+        for tr in figures.RAMP_COST_RISES:
+            ki, kq = figures.cost_keys(tr)
+            parts.append(f"{tr * 1e9:g} ns: {_fmt(f.get(ki), 'A')}, {_fmt(f.get(kq), 'nC', 1e9)}")
+        return "; ".join(parts)
     if r.check == "noiselimit":
         if f.get("never_fired"):
             return f"withstands every step up to v_max {_fmt(f.get('v_max'), 'V')}"
-        return f"withstands steps to {_fmt(f.get('v_safe'), 'V')} (fires at {_fmt(f.get('v_fire'), 'V')})"
+        return f"fires on a step to {_fmt(f.get('v_fire_noise'), 'V')} (withstands {_fmt(f.get('v_safe'), 'V')})"
     return ""
 
 

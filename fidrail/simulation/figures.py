@@ -1,0 +1,162 @@
+"""What every reported figure of a clamp measures: the one place that states it.
+
+The benches (fidrail.simulation.benches and its deck templates), the datasheets
+(fidrail.report.datasheet), the run summary (fidrail.simulation.run) and the study
+(fidrail.study.corners, fidrail.study.montecarlo, fidrail.report.comparison) read the thresholds, the
+stimuli, the time-step settings and the figure table below; none of them states a figure otherwise.
+
+Definitions (issue 11; each measures the clamp, never the tester or the time step):
+- Clamp current: the clamp NMOS's own drain current, the PSP operating-point output `ide` of every
+  clamp finger, summed over the fingers. PSP states it in its own orientation (the drain is the
+  terminal at the higher potential): a finger drawn with its source on the rail, as every other finger
+  of the kit's clamp and of an extracted one is, reports the same `ide` (measured on
+  sg13g2_IOPadVdd: ide +0.148 mA on both orientations, ise -0.148 mA). Avalanche is in it; the
+  displacement current of the cell's capacitances is not. The
+  current into the cell's rail port is the pin current, a column of its own, always named so.
+- Clamp threshold: the PSP operating-point output `vto` of the clamp fingers at the corner (mean over
+  the fingers: under Monte Carlo each finger has its own).
+- Response delay (HBM): from the pin current first exceeding I_DETECT to the clamp current reaching
+  RESPONSE_FRACTION of the pin current. The tester's rise (relay closure to the pin current at 50 %
+  of the stress current) is kept only as `t_tester_rise`, labelled as the tester's.
+- On-time: the clamp gate above the clamp threshold, first rise to last fall. Reported twice:
+  under HBM (`on_time_hbm`, with `on_time_end`: 'rail' when the rail had decayed to at most
+  RAIL_ENDED_RATIO x the threshold when the gate fell, i.e. the gate followed the rail down, else
+  'timer'), and powered (`on_time_powered`): the turn-off bench's supply step 0 -> vdd_nom in
+  turn_off.step_rise_s through turn_off.r_source (voltage_classes.yaml), so each timer's own hold time shows.
+- Turn-off: the time after the supply step's start from which the clamp current stays below the class's
+  turn_off.i_off.
+- False trigger on power-up: clamp current above I_FIRE during a 0 -> vdd_nom ramp. Reported as the
+  fastest safe rise time (bisection by count, RAMP_BRACKET / RAMP_STEPS, log scale) and, at each rise
+  of RAMP_COST_RISES, the peak clamp current and the charge the cell draws from the supply (integral
+  of the pin current from the ramp's start to RAMP_COST_WINDOW after its end).
+- Supply-noise step: from the settled vdd_nom, a step with the class's noise edge (1 ns). Fires when
+  the clamp gate reaches the class's v_th or the clamp current exceeds I_FIRE. Check 3 applies the
+  class's step (noise.v_to = (1 + NOISE_FRACTION) x vdd_nom); the figure is the smallest level that
+  fires (bisection up to v_max, NOISE_STEPS steps).
+- Leakage: DC current into the rail port at vdd_nom (at DC the pin current is the cell's), at
+  LEAKAGE_CORNERS; the clamp device's own share is reported beside it.
+- Rail voltage: the peak rail voltage at the stress current (precharge scaled so that the tester's
+  short-circuit peak equals i_stress) and at a true 2 kV precharge (variant HBM_2KV).
+- Accuracy: every transient figure converges: halving every maximum time step of STEPS and the
+  breakpoint spacing around the relay closure changes it by less than CONVERGENCE_TOL
+  (tests/test_figures.py, one cell per class).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from typing import Callable
+
+# --------------------------------------------------------------------------- measured quantities
+CLAMP_CURRENT_VAR = "ide"
+THRESHOLD_VAR = "vto"
+
+# --------------------------------------------------------------------------- thresholds
+I_DETECT = 10e-3            # A, pin current that starts the response delay
+RESPONSE_FRACTION = 0.5     # clamp current / pin current that ends it
+I_FIRE = 1e-3               # A, clamp current above which the clamp has fired (power-up, noise)
+RAIL_ENDED_RATIO = 1.5      # rail / threshold at the gate's fall at or below which the rail ended the on-time
+TESTER_FRACTION = 0.5       # tester's rise: pin current at this fraction of i_stress
+
+# --------------------------------------------------------------------------- stimuli
+HBM_2KV = "typical_2kv"     # pulse variant: the typical tester at a true 2 kV precharge
+RAMP_BRACKET = (1e-9, 1e-3)  # s, fastest-safe-rise bisection bracket (log scale)
+RAMP_STEPS = 11             # 11 halvings of 6 decades: 0.7 % resolution
+RAMP_SETTLE = 100e-9        # s, a bisection run watches 2 x rise + this (the gate may lag a fast edge)
+RAMP_COST_RISES = (1e-9, 10e-9, 100e-9, 1e-6)   # s
+RAMP_COST_WINDOW = 50e-6    # s after the ramp's end: the charge is integrated until then
+NOISE_FRACTION = 0.5        # check 3's step: +50 % of vdd_nom (thesis ch. II.2.4, seeds/000)
+NOISE_STEPS = 8             # bisection steps of the firing noise step over vdd_nom .. v_max
+NOISE_T0 = 100e-9           # s, settled time before the noise step of the bisection
+NOISE_HOLD = 2e-6           # s, a level is held this long (twice the slowest detector time constant)
+STAYSOFF_SETTLE = 2.0       # check 3: the noise step comes at (1 + this) x t_ramp
+PULSE_TSTOP = 10e-6         # s, long enough for every timer to release the gate after the HBM pulse
+LEAKAGE_CORNERS = ("tt", "ss", "ff", "ff_hot")
+
+# --------------------------------------------------------------------------- time steps
+# Largest time step per transient check (s) and, for the HBM pulse, breakpoints every BRK_STEP over
+# BRK_WINDOW from the relay closure (the rail of a cell may spike in the first nanosecond: there the
+# step must be short whatever the truncation-error control thinks). The convergence test halves all of
+# them (scale 0.5) and requires every figure within CONVERGENCE_TOL.
+STEPS = {
+    "pulse": {"tmax": 1e-9, "brk_step": 20e-12, "brk_window": 5e-9},
+    "turnoff": {"tmax": 10e-9},
+    "staysoff": {"tmax": 10e-9},
+    "noiselimit": {"tmax": 10e-9},
+    "rampcost": {"tmax": 10e-9},
+    # the ramp-limit bisection scales its step with the rise time under test
+    "ramplimit": {"per_rise": 1 / 50},
+}
+CONVERGENCE_TOL = 0.02
+
+
+def step(check: str, key: str, scale: float = 1.0) -> float:
+    """A time-step setting of `check`, scaled (the convergence test uses 0.5)."""
+    return STEPS[check][key] * scale
+
+
+# --------------------------------------------------------------------------- the figure table
+@dataclass(frozen=True)
+class Figure:
+    key: str                 # key in a bench Result's figures
+    check: str               # the bench that measures it
+    label: str               # datasheet / report label
+    definition: str          # one line
+    unit: str
+    scale: float             # SI value x scale = value in `unit`
+    worst: Callable          # max or min: which end of a corner / variant set is the worst
+    variants: tuple | None = None   # pulse only: the HBM variants it is taken over (None: all)
+
+
+STRESS_VARIANTS = ("typical", "slow", "fast")
+
+FIGURES = (
+    Figure("i_leak", "leakage", "standby leakage", "DC current into the rail at vdd_nom (check 4)",
+           "µA", 1e6, max),
+    Figure("v_peak", "pulse", "rail voltage at the stress current",
+           "peak rail voltage, HBM scaled to i_stress, every tester variant (check 1)", "V", 1, max,
+           STRESS_VARIANTS),
+    Figure("v_peak_2kv", "pulse", "rail voltage at 2 kV",
+           "peak rail voltage, typical tester at a true 2 kV precharge", "V", 1, max, (HBM_2KV,)),
+    Figure("t_response", "pulse", "response delay",
+           f"pin current > {I_DETECT * 1e3:g} mA -> clamp current ≥ {RESPONSE_FRACTION:.0%} of the pin current",
+           "ns", 1e9, max, STRESS_VARIANTS),
+    Figure("t_tester_rise", "pulse", "tester's rise (not a clamp figure)",
+           f"relay closure -> pin current at {TESTER_FRACTION:.0%} of i_stress", "ns", 1e9, max, STRESS_VARIANTS),
+    Figure("on_time_hbm", "pulse", "on-time under HBM",
+           "clamp gate above the clamp threshold (PSP vto) after the HBM pulse", "µs", 1e6, min, STRESS_VARIANTS),
+    Figure("on_time_powered", "turnoff", "on-time powered",
+           "clamp gate above the clamp threshold after a 10 ns supply step 0 -> vdd_nom", "µs", 1e6, max),
+    Figure("t_off", "turnoff", "turn-off time",
+           "after the supply step, the clamp current stays below i_off from then on (check 2)", "µs", 1e6, max),
+    Figure("t_safe_rise", "ramplimit", "fastest safe power-up rise",
+           f"fastest 0 -> vdd_nom rise with the clamp current ≤ {I_FIRE * 1e3:g} mA (bisection)", "µs", 1e6, max),
+    Figure("v_fire_noise", "noiselimit", "smallest supply step that fires",
+           f"step from vdd_nom (1 ns edge) that brings the gate to v_th or the clamp current > {I_FIRE * 1e3:g} mA "
+           "(bisection up to v_max)", "V", 1, min),
+    Figure("i_clamp_ramp", "staysoff", "clamp current on the 10 µs power-up", "peak clamp current (check 3)",
+           "mA", 1e3, max),
+    Figure("i_clamp_noise", "staysoff", "clamp current on the +50 % step", "peak clamp current (check 3)",
+           "mA", 1e3, max),
+)
+BY_KEY = {f.key: f for f in FIGURES}
+
+
+def cost_keys(t_rise: float) -> tuple[str, str]:
+    """Figure keys of the rampcost bench at one rise time: (peak clamp current, charge)."""
+    tag = f"{t_rise * 1e9:g}ns"
+    return f"i_clamp_peak_{tag}", f"charge_{tag}"
+
+
+def rail_ended(v_rail_at_fall: float, threshold: float) -> bool:
+    """Whether the rail, not the timer, ended an HBM on-time (see the module doc)."""
+    return v_rail_at_fall <= RAIL_ENDED_RATIO * threshold
+
+
+def worst(results, key: str, corners=None):
+    """(result, value) of the worst run for figure `key` over `results` (optionally only these
+    corners), by the figure's own worst end; None when no run has it."""
+    f = BY_KEY[key]
+    cand = [(r, r.figures[key]) for r in results
+            if r.check == f.check and (corners is None or r.corner in corners)
+            and (f.variants is None or r.variant in f.variants) and r.figures.get(key) is not None]
+    return f.worst(cand, key=lambda rv: rv[1]) if cand else None
