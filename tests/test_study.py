@@ -13,13 +13,14 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from fidrail import kit
 from fidrail.cells import registry
-from fidrail.simulation import benches
+from fidrail.simulation import benches, figures, network
 from fidrail.simulation import cells as simcells
 from fidrail.study import cells as studycells
-from fidrail.study import montecarlo
+from fidrail.study import corners, montecarlo
 
 CASES = Path(__file__).parent / "cases"
 CI_SAMPLES = 5
@@ -101,7 +102,8 @@ def test_kit_mismatch_covers_the_devices(tmp_path):
 
 
 def _mc(spec, seeds: range, corner: str = "mc", parts: int = 1) -> montecarlo.McResult:
-    jobs = montecarlo.prepare(spec, seeds, 3.8e-6, parts, corner, on_time_nominal=0.55e-6)
+    # fidrail_clamp_rc_lv at tt: fastest safe rise 1.6 us, on-time under HBM 0.73 us
+    jobs = montecarlo.prepare(spec, seeds, 1.6e-6, parts, corner, on_time_nominal=0.73e-6)
     return montecarlo.run({spec.name: jobs}, workers=2)[spec.name]
 
 
@@ -130,28 +132,74 @@ def test_misset_mismatch_switch_is_caught(build):
         _mc(spec, range(1, 4), corner="tt")
 
 
+def _nmos_dc(folder: Path, w: str, vds: float, v_g: float) -> dict[str, float]:
+    """One sg13_lv_nmos (l = 0.13 um, tt, 25 C) at drain voltage `vds`, by a DC sweep of its gate
+    outside the benches: `vstar`, the gate voltage at which its drain current (PSP ide, the clamp
+    current) reaches figures.I_FIRE (absent when it never does up to 1.2 V), and `i_at`, its current
+    at gate voltage `v_g`."""
+    m = kit.ngspice_dir() / "models"
+    deck = folder / "nmos_dc.cir"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(f"""* one NMOS, its drain current against its gate voltage
+.lib {m}/cornerMOSlv.lib mos_tt
+.temp {benches.CORNERS["tt"]["temp"]}
+Vd d 0 {vds}
+Vg g 0 0
+XM1 d g 0 0 sg13_lv_nmos w={w} l=0.13u
+.control
+save v(g) @n.xm1.nsg13_lv_nmos[ide]
+dc vg 0 1.2 0.1m
+let id = @n.xm1.nsg13_lv_nmos[ide]
+meas dc vstar find v(g) when id={figures.I_FIRE}
+meas dc i_at find id at={v_g}
+echo "FIDRAIL vstar = $&vstar"
+echo "FIDRAIL i_at = $&i_at"
+.endc
+.end
+""")
+    kit.write_spiceinit(deck.parent)
+    proc = kit.run(kit.ngspice_cmd(deck), cwd=deck.parent, env=kit.spice_env(), timeout=120)
+    return network.parse_results(proc.stdout)
+
+
 def test_ramp_bisection_known_answer(build):
-    """10 pF across the rail: fires (i > 10 uA) exactly for rise times below 10 pF * 1.2 V / 10 uA."""
-    spec = simcells.spec("fidrail_captest_lv", CASES / "fidrail_captest_lv.cdl", "case")
-    jobs = benches.prepare(spec, ["tt"], ["ramplimit"])
-    (r,) = benches.run_all(jobs, workers=1)
+    """A 10 um clamp NMOS whose gate an RC differentiator (100 pF, 10 kOhm) drives from the rail: on a
+    ramp to vdd_nom in t_r the gate peaks at the ramp's end at RC vdd_nom / t_r (1 - exp(-t_r / RC)),
+    the rail then at vdd_nom, so the clamp fires (clamp current > I_FIRE) exactly for the rise times
+    below the t_r at which that peak is the gate voltage V* of 1 mA at vds = vdd_nom (a DC sweep of the
+    same NMOS). The bisection (0.7 % resolution) must bracket that t_r within 2 %: the paper answer
+    leaves out the NMOS gate capacitance (~20 fF on 100 pF, < 0.1 %) and takes the drain current as
+    quasi-static (the channel follows a microsecond gate at once)."""
+    vdd = simcells.load_classes()["lv"]["vdd_nom"]
+    v_star = _nmos_dc(build / "dc", "10u", vdd, 0)["vstar"]
+    rc = 100e-12 * 10e3
+    t_exact = brentq(lambda t: rc * vdd / t * (1 - np.exp(-t / rc)) - v_star, 1e-3 * rc, 1e3 * rc)
+    spec = simcells.spec("fidrail_ramptest_lv", CASES / "fidrail_ramptest_lv.cdl", "case")
+    (r,) = benches.run_all(benches.prepare(spec, ["tt"], ["ramplimit"]), workers=1)
     assert r.verdict == "PASS", r.reasons
-    t_exact = 10e-12 * 1.2 / 10e-6
     f = r.figures
-    assert f["t_fire"] <= t_exact <= f["t_safe"] * 1.001, f
-    assert f["t_safe"] / f["t_fire"] < 1.01
-    assert not f["below_bracket"] and not f["above_bracket"]
+    assert f["t_fire"] / 1.02 <= t_exact <= f["t_safe_rise"] * 1.02, (t_exact, f)
+    assert f["t_safe_rise"] / f["t_fire"] < 1.01, f
+    assert not f["below_bracket"] and not f["above_bracket"], f
 
 
 def test_noise_bisection_known_answer(build):
-    """A capacitive divider 0.8 from the rail to the gate: the gate reaches v_th (0.5 V) for steps from
-    1.2 V to 1.825 V and above; the bisection (8 steps over 1.2 .. 2.0 V) must bracket that level."""
+    """A capacitive divider 0.7 from the rail to the gate of a 1 um clamp NMOS: the gate reaches v_th
+    (0.5 V) for steps from 1.2 V to 1.2 + 0.5 / 0.7 V and above; there the NMOS carries far less than
+    I_FIRE (a DC sweep of it at vds = v_max), so the gate criterion decides. The bisection (8 steps
+    over 1.2 .. 2.0 V) must bracket that level within one step (the NMOS gate loads the 10 pF divider
+    by 0.05 %, a shift of 0.2 mV)."""
+    klass = simcells.load_classes()["lv"]
+    assert _nmos_dc(build / "dc", "1u", klass["v_max"], klass["v_th"])["i_at"] < figures.I_FIRE / 10
+    v_exact = klass["vdd_nom"] + klass["v_th"] / 0.7
     spec = simcells.spec("fidrail_noisetest_lv", CASES / "fidrail_noisetest_lv.cdl", "case")
     (r,) = benches.run_all(benches.prepare(spec, ["tt"], ["noiselimit"]), workers=1)
     assert r.verdict == "PASS", r.reasons
     f = r.figures
-    assert not f["never_fired"] and f["v_safe"] <= 1.825 <= f["v_fire"], f
-    assert f["v_fire"] - f["v_safe"] <= 0.8 / 2 ** benches.NOISE_STEPS * 1.001, f
+    assert not f["never_fired"] and f["v_safe"] <= v_exact <= f["v_fire_noise"], (v_exact, f)
+    step = (klass["v_max"] - klass["vdd_nom"]) / 2 ** figures.NOISE_STEPS
+    # + 1e-5 V: the deck echoes both ends to 6 significant digits
+    assert f["v_fire_noise"] - f["v_safe"] <= step + 1e-5, f
 
 
 # One cell per class: the Monte Carlo decks of every cell come from the same bench code (mismatch
@@ -166,34 +214,37 @@ def test_ci_monte_carlo(build, cell):
     spec = studycells.load(cell, "schematic").spec
     jobs = benches.prepare(spec, ["tt"], ["ramplimit", "pulse"], variants=[montecarlo.VARIANT])
     ramp, pulse = sorted(benches.run_all(jobs, workers=2), key=lambda r: r.check != "ramplimit")
-    res = montecarlo.run({cell: montecarlo.prepare(spec, range(1, CI_SAMPLES + 1), ramp.figures["t_fire"], 2,
-                                                   on_time_nominal=pulse.figures["on_time"])}, workers=2)[cell]
+    res = montecarlo.run({cell: montecarlo.prepare(spec, range(1, CI_SAMPLES + 1), ramp.figures["t_safe_rise"], 2,
+                                                   on_time_nominal=pulse.figures["on_time_hbm"])}, workers=2)[cell]
     assert not res.errors, res.errors
     s = montecarlo.summary(res)
-    for key in ("i_leak", "v_peak", "t_fire"):
+    assert all(s["figures"][key]["n"] == CI_SAMPLES for key in montecarlo.FIGURES), s["figures"]
+    for key in ("i_leak", "v_peak", "t_safe_rise"):
         st = s["figures"][key]
-        assert st["n"] == CI_SAMPLES and st["max"] > st["p1"], (key, st)
+        assert st["max"] > st["p1"], (key, st)
 
 
 def _fake(study: Path, cell: str, klass: str, area: float, vpk: float, leak: float, fail: dict | None = None):
     d = study / cell
     d.mkdir(parents=True)
     cs = ["tt", "ss", "ff_hot"]
-    figs = {"v_peak": vpk, "t_response": 4e-9, "on_time": 5e-7, "t_off": 2e-6, "i_leak": leak,
-            "t_fire": 3e-6, "gate_noise_peak": 0.02, "i_ramp_peak": 1e-6}
+    figs = {"v_peak": vpk, "t_response": 4e-9, "on_time_hbm": 5e-7, "on_time_powered": 6e-7, "t_off": 2e-6,
+            "i_leak": leak, "t_safe_rise": 3e-6, "v_fire_noise": None, "i_clamp_ramp": 1e-6}
+    assert set(figs) == set(corners.FIGURES)
     rng = np.random.default_rng(0)
-    samples = {"leakage": {str(i): {"i_leak": leak * (1 + 0.01 * rng.normal())} for i in range(20)},
-               "pulse": {str(i): {"v_peak": vpk * (1 + 0.01 * rng.normal()), "t_response": 4e-9, "on_time": 5e-7}
-                         for i in range(20)},
-               "ramplimit": {str(i): {"t_fire": 3e-6 * (1 + 0.01 * rng.normal())} for i in range(20)}}
-    (d / "mc.json").write_text(json.dumps({"samples": samples}))
-    stat = {k: montecarlo.stats(np.array([f[k] for f in samples[c].values()]))
-            for c, k in montecarlo.FIGURES}
+    per_check = {c: {str(i): {} for i in range(20)} for c in montecarlo.CHECKS}
+    for key in montecarlo.FIGURES:
+        for f in per_check[figures.BY_KEY[key].check].values():
+            f[key] = figs[key] * (1 + 0.01 * rng.normal())
+    (d / "mc.json").write_text(json.dumps({"samples": per_check}))
+    stat = {k: montecarlo.stats(np.array([f[k] for f in per_check[figures.BY_KEY[k].check].values()]))
+            for k in montecarlo.FIGURES}
     s = {"cell": cell, "klass": klass, "kind": "schematic", "netlist": "schematic CDL", "area_um2": area,
          "size_um": [area / 180, 180], "area_source": "LEF",
          "corners": {k: {c: v for c in cs} for k, v in figs.items()},
          "worst": {}, "not_passing": fail or {},
-         "mc": {"n_seeds": 20, "seeds": [1, 20], "samples_per_s": {"leakage": 1, "pulse": 1, "ramplimit": 1},
+         "ramp_cost": {"tt": {k: 1e-3 for t in figures.RAMP_COST_RISES for k in figures.cost_keys(t)}},
+         "mc": {"n_seeds": 20, "seeds": [1, 20], "samples_per_s": {c: 1 for c in montecarlo.CHECKS},
                 "figures": stat}}
     (d / "summary.json").write_text(json.dumps(s))
 
@@ -207,6 +258,7 @@ def test_report_generation(tmp_path):
     _fake(study, "fidrail_clamp_c_lv", "lv", 14400, 1.4, 4e-7)
     _fake(study, "fidrail_clamp_a_hv", "hv", 18000, 4.0, 1e-8)
     md = comparison.write(study, tmp_path / "out").read_text()
+    assert all(figures.BY_KEY[k].definition in md for k in corners.FIGURES)
     assert "## Class lv" in md and "## Class hv" in md
     lv = md.split("## Class lv", 1)[1].split("## Class hv", 1)[0]
     rows = [ln for ln in lv.splitlines() if ln.startswith("| 1 ") or ln.startswith("| 2 ") or ln.startswith("| 3 ")]

@@ -4,19 +4,22 @@
 
 Run `python3 -m fidrail.study` first (`make study` runs both). One table per voltage class ranks
 every studied cell (the registered topologies and the kit's clamp of the class, on the same benches).
+Figure keys, labels, units, definitions and worst ends: fidrail.simulation.figures.
 
 Ranking (thesis seed 000, ch. III.2.1; construct-selection paper seed 002):
 1. Eligibility, from the thesis's restrictive properties (the dV/dt limit of non-triggering, the
    current drawn on slow ramps, the acceptable noise amplitude, the standby leakage) and the stress
    limit, each at its critical value: every bench check passes at every gating corner (all study
    corners except ff/125 C, which the class limits do not cover and which is shown apart), and the
-   Monte Carlo 99 % points stay within the class limits (v_max, i_leak_max, a ramp limit below the
-   class's normal power-up ramp t_ramp).
+   Monte Carlo 99 % points stay within the class limits (v_max, i_leak_max, a fastest safe power-up
+   rise below the class's normal power-up ramp t_ramp).
 2. Among cells of equal eligibility, the sum of the cell's ranks on the paper's criteria for dynamic
    clamps -- response delay, current capability (peak rail voltage at the stress current), footprint
-   (area) -- and on the thesis's critical values (99 % leakage, worst ramp limit, worst noise margin);
-   ties go to the smaller area. On-time is shown, not ranked: it must cover the stress (a clamp that
-   lets go early shows in the peak voltage) and a longer one is not better.
+   (area) -- and on the thesis's critical values (99 % leakage, worst fastest safe rise, worst
+   smallest firing noise step; a cell that no step up to v_max fires ranks best on it);
+   ties go to the smaller area. On-times, turn-off and the power-up clamp current are shown, not
+   ranked: the on-time must cover the stress (a clamp that lets go early shows in the peak voltage)
+   and a longer one is not better; turn-off and the power-up current are bench checks.
 """
 from __future__ import annotations
 
@@ -32,25 +35,35 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from fidrail import kit  # noqa: E402
+from fidrail.simulation import figures  # noqa: E402
 from fidrail.simulation.cells import KIT_REFS, load_classes  # noqa: E402
-from fidrail.study import corners  # noqa: E402
-from fidrail.study.montecarlo import DIODE_NOTE, FIGURES, MISMATCH_NOTE, RAMP_SPAN, RAMP_STEPS  # noqa: E402
+from fidrail.study import corners, montecarlo  # noqa: E402
 
 STUDY = kit.BUILD / "study"
 REPORTS = kit.REPO / "reports"
 INFO_CORNERS = ("ff_hot",)
+# the class limits the Monte Carlo's 99 % points must keep (eligibility, plots): figure key -> limit (SI)
+MC_LIMITS = {"i_leak": lambda k: k["i_leak_max"], "v_peak": lambda k: k["v_max"],
+             "t_safe_rise": lambda k: k["ramp"]["t_ramp"]}
 
 
 def gating(s: dict) -> list[str]:
     return [c for c in s["corners"]["v_peak"] if c not in INFO_CORNERS]
 
 
-def _worst(s: dict, name: str):
-    vals = [(c, s["corners"][name].get(c)) for c in gating(s)]
+def _worst(s: dict, key: str):
+    """(corner, value) of the worst gating corner of a figure, by the figure's own worst end."""
+    vals = [(c, s["corners"][key].get(c)) for c in gating(s)]
     vals = [(c, v) for c, v in vals if v is not None]
     if not vals:
         return None, None
-    return corners.WORST[name][2](vals, key=lambda cv: cv[1])
+    return figures.BY_KEY[key].worst(vals, key=lambda cv: cv[1])
+
+
+def _mc_worst(s: dict, key: str):
+    """The Monte Carlo's point at the figure's worst end: p99 for a max figure, p1 for a min one."""
+    st = s["mc"]["figures"][key]
+    return st.get("p99" if figures.BY_KEY[key].worst is max else "p1")
 
 
 def _short(reason: str) -> str:
@@ -73,28 +86,31 @@ def problems(s: dict, klass: dict, study: Path | None = None) -> list[str]:
         if bad:
             out.append(f"{check}: " + ", ".join(
                 w + (f" ({why[(check, w.split()[0])]})" if (check, w.split()[0]) in why else "") for w in bad))
-    mc = s["mc"]["figures"]
-    if mc["v_peak"].get("p99", 0) > klass["v_max"]:
-        out.append(f"MC 99 % peak {mc['v_peak']['p99']:.3f} V > v_max")
-    if mc["i_leak"].get("p99", 0) > klass["i_leak_max"]:
-        out.append(f"MC 99 % leakage {mc['i_leak']['p99'] * 1e6:.3g} uA > {klass['i_leak_max'] * 1e6:g} uA")
-    if mc["t_fire"].get("p99", 0) >= klass["ramp"]["t_ramp"]:
-        out.append(f"MC 99 % ramp limit {mc['t_fire']['p99'] * 1e6:.3g} us >= t_ramp")
+    for key, limit in MC_LIMITS.items():
+        f, v, lim = figures.BY_KEY[key], _mc_worst(s, key), limit(klass)
+        if v is not None and v > lim:
+            out.append(f"MC 99 % {f.label} {_u(v, f.scale, unit=' ' + f.unit)} > {_u(lim, f.scale, unit=' ' + f.unit)}")
     return out
 
 
-def criteria(s: dict, klass: dict) -> dict:
+def criteria(s: dict) -> dict:
     """The ranked figures of one cell, each oriented so that smaller is better."""
+    def worst_or(key, never):
+        v = _worst(s, key)[1]
+        return never if v is None else v
+
+    leak99 = _mc_worst(s, "i_leak")
     return {"area": s["area_um2"],
-            "leak99": s["mc"]["figures"]["i_leak"].get("p99", np.inf),
-            "v_peak": _worst(s, "v_peak")[1] or np.inf,
-            "delay": _worst(s, "t_response")[1] or np.inf,
-            "ramp": _worst(s, "t_fire")[1] or np.inf,
-            "noise": -(klass["v_th"] - (_worst(s, "gate_noise_peak")[1] or np.inf))}
+            "leak99": np.inf if leak99 is None else leak99,
+            "v_peak": worst_or("v_peak", np.inf),
+            "delay": worst_or("t_response", np.inf),
+            "ramp": worst_or("t_safe_rise", np.inf),
+            # None: no step up to v_max fired at any gating corner, the best there is
+            "noise": -worst_or("v_fire_noise", np.inf)}
 
 
 def rank(summaries: list[dict], klass: dict, study: Path | None = None) -> list[dict]:
-    crit = {s["cell"]: criteria(s, klass) for s in summaries}
+    crit = {s["cell"]: criteria(s) for s in summaries}
     score = {s["cell"]: 0 for s in summaries}
     for key in next(iter(crit.values())):
         order = sorted(crit, key=lambda c: crit[c][key])
@@ -113,48 +129,65 @@ def _u(v, scale, nd=3, unit=""):
     return f"{v * scale:.{nd}g}{unit}"
 
 
-def _wc(s: dict, name: str, scale: float, nd: int = 3) -> str:
-    c, v = _worst(s, name)
-    return f"{_u(v, scale, nd)} ({c})" if c else "n/a"
+def _wc(s: dict, key: str, klass: dict) -> str:
+    """The worst gating corner's value of a figure, the corner in brackets."""
+    c, v = _worst(s, key)
+    if c is None and key == "v_fire_noise":
+        return f"none ≤ {klass['v_max']:g}"
+    return f"{_u(v, figures.BY_KEY[key].scale)} ({c})" if c else "n/a"
+
+
+def _header(key: str, with_mc: bool) -> str:
+    f = figures.BY_KEY[key]
+    mc = "MC 99 %" if f.worst is max else "MC 1 %"
+    return f"{f.label} {f'tt / {mc} / worst' if with_mc else 'worst'} {f.unit}"
 
 
 def table(rows: list[dict], klass: dict) -> list[str]:
-    out = ["| rank | cell | netlist | area um² | leak tt / MC 99 % / worst uA | V_peak tt / MC 99 % / worst V "
-           "| delay worst ns | on-time worst us | ramp limit tt / MC 99 % / worst us | noise margin worst V "
-           "| leak ff 125 C uA | eligible |",
-           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    """One row per cell: every corner figure of the study at its worst gating corner; the Monte Carlo
+    figures also at tt and at the Monte Carlo's point at the figure's worst end (_mc_worst)."""
+    cols = [(key, key in montecarlo.FIGURES) for key in corners.FIGURES]
+    leak = figures.BY_KEY["i_leak"]
+    out = ["| rank | cell | netlist | area um² | " + " | ".join(_header(k, m) for k, m in cols)
+           + f" | {leak.label} ff 125 C {leak.unit} | eligible |",
+           "|---" * (len(cols) + 6) + "|"]
     for i, r in enumerate(rows, 1):
-        mc = r["mc"]["figures"]
-        tt = {k: r["corners"][k].get("tt") for k in r["corners"]}
-        c_n, g_n = _worst(r, "gate_noise_peak")
-        ramp_c, ramp_v = _worst(r, "t_fire")
+        cells = []
+        for key, with_mc in cols:
+            sc = figures.BY_KEY[key].scale
+            cells.append(f"{_u(r['corners'][key].get('tt'), sc)} / {_u(_mc_worst(r, key), sc)} / {_wc(r, key, klass)}"
+                         if with_mc else _wc(r, key, klass))
         name = f"{r['cell']} (kit)" if r["cell"] in KIT_REFS else r["cell"]
-        out.append(
-            f"| {i} | {name} | {r['netlist']} | {r['area_um2']:.0f} "
-            f"| {_u(tt['i_leak'], 1e6)} / {_u(mc['i_leak'].get('p99'), 1e6)} / {_wc(r, 'i_leak', 1e6)} "
-            f"| {_u(tt['v_peak'], 1)} / {_u(mc['v_peak'].get('p99'), 1)} / {_wc(r, 'v_peak', 1)} "
-            f"| {_wc(r, 't_response', 1e9)} | {_wc(r, 'on_time', 1e6)} "
-            f"| {_u(tt['t_fire'], 1e6)} / {_u(mc['t_fire'].get('p99'), 1e6)} / {_u(ramp_v, 1e6)} ({ramp_c}) "
-            f"| {_u(None if g_n is None else klass['v_th'] - g_n, 1)} ({c_n}) "
-            f"| {_u(r['corners']['i_leak'].get('ff_hot'), 1e6)} "
-            f"| {'yes' if r['eligible'] else 'no: ' + '; '.join(r['why'])} |")
+        out.append(f"| {i} | {name} | {r['netlist']} | {r['area_um2']:.0f} | " + " | ".join(cells)
+                   + f" | {_u(r['corners']['i_leak'].get('ff_hot'), leak.scale)} "
+                   f"| {'yes' if r['eligible'] else 'no: ' + '; '.join(r['why'])} |")
     return out
 
 
-MC_UNITS = {"i_leak": ("leakage", "uA", 1e6), "v_peak": ("peak rail voltage", "V", 1),
-            "t_fire": ("ramp limit", "us", 1e6)}
+def cost_table(rows: list[dict]) -> list[str]:
+    """The rampcost bench at tt: peak clamp current and charge drawn per fast rise time."""
+    rises = figures.RAMP_COST_RISES
+    out = ["| cell | " + " | ".join(f"{t * 1e9:g} ns rise: clamp peak mA / charge nC" for t in rises) + " |",
+           "|---" * (len(rises) + 1) + "|"]
+    for r in rows:
+        tt = r.get("ramp_cost", {}).get("tt", {})
+        out.append(f"| {r['cell']} | " + " | ".join(
+            f"{_u(tt.get(ki), 1e3)} / {_u(tt.get(kq), 1e9)}" for ki, kq in map(figures.cost_keys, rises)) + " |")
+    return out
 
 
 def mc_table(rows: list[dict]) -> list[str]:
     out = ["| cell | figure | median | 1 % | 99 % | max | n | samples/s (one ngspice) |",
            "|---|---|---|---|---|---|---|---|"]
-    check_of = dict((k, c) for c, k in FIGURES)
     for r in rows:
-        for key, (label, unit, sc) in MC_UNITS.items():
+        for key in montecarlo.FIGURES:
+            f = figures.BY_KEY[key]
             st = r["mc"]["figures"][key]
-            rate = r["mc"]["samples_per_s"].get(check_of[key])
-            out.append(f"| {r['cell']} | {label} ({unit}) | {_u(st.get('median'), sc, 4)} | {_u(st.get('p1'), sc, 4)} "
-                       f"| {_u(st.get('p99'), sc, 4)} | {_u(st.get('max'), sc, 4)} | {st.get('n', 0)} | {rate} |")
+            rate = r["mc"]["samples_per_s"].get(f.check)
+            sc = f.scale
+            out.append(f"| {r['cell']} | {f.label} ({f.unit}) | {_u(st.get('median'), sc, 4)} "
+                       f"| {_u(st.get('p1'), sc, 4)} | {_u(st.get('p99'), sc, 4)} | {_u(st.get('max'), sc, 4)} "
+                       f"| {st.get('n', 0)} | {rate} |")
     return out
 
 
@@ -167,15 +200,15 @@ def mc_notes(rows: list[dict]) -> list[str]:
         n_tr = mc["figures"]["v_peak"].get("n", 0)
         skipped = r.get("corners_skipped") or []
         tstop = r.get("corner_pulse_tstop_s")
-        out.append(f"- {r['cell']}: leakage {mc['n_seeds']} seeds, pulse and ramp limit {n_tr} seeds; "
+        out.append(f"- {r['cell']}: leakage {mc['n_seeds']} seeds, pulse and fastest safe rise {n_tr} seeds; "
                    f"corners {', '.join(r['corners']['v_peak'])}"
                    + (f" (not run: {', '.join(skipped)})" if skipped else "")
                    + (f", corner HBM transient {tstop * 1e6:.2g} us" if tstop else "")
                    + f"; {mc.get('workers', '?')} ngspice at once, wall "
                    f"{mc.get('wall_s', 0):.0f} s at load average {mc.get('load_avg', '?')} (shared machine); "
                    f"HBM transient {mc.get('pulse_tstop_s', 0) * 1e6:.2g} us"
-                   + (f"; ramp limit outside the bracket: {cen.get('below', 0)} below, {cen.get('above', 0)} above"
-                      if cen.get("below") or cen.get("above") else "")
+                   + (f"; fastest safe rise outside the bracket: {cen.get('below', 0)} below, "
+                      f"{cen.get('above', 0)} above" if cen.get("below") or cen.get("above") else "")
                    + (f"; samples without a result: {err}" if err else "") + ".")
     return out
 
@@ -206,21 +239,18 @@ def verdict(rows: list[dict], klass_name: str) -> str:
 
 
 def plot_mc(study: Path, cells: list[str], out: Path, klass: dict, klass_name: str) -> Path:
-    keys = (("i_leak", "leakage (uA)", 1e6, klass["i_leak_max"] * 1e6),
-            ("v_peak", "peak rail voltage (V)", 1, klass["v_max"]),
-            ("t_fire", "false-trigger ramp limit (us)", 1e6, klass["ramp"]["t_ramp"] * 1e6))
-    fig, axes = plt.subplots(1, 3, figsize=(9, 0.9 + 0.35 * len(cells)), sharey=True)
+    fig, axes = plt.subplots(1, len(MC_LIMITS), figsize=(9, 0.9 + 0.35 * len(cells)), sharey=True)
     names = [c.replace("fidrail_clamp_", "").replace("sg13g2_", "") for c in cells]
     mcs = [json.loads((study / cell / "mc.json").read_text()) for cell in cells]
-    for ax, (key, label, sc, lim) in zip(axes, keys):
-        check = dict((k, c) for c, k in FIGURES)[key]
-        data = [np.array([f[key] for f in mc["samples"].get(check, {}).values() if f.get(key) is not None]) * sc
-                for mc in mcs]
+    for ax, (key, limit) in zip(axes, MC_LIMITS.items()):
+        f = figures.BY_KEY[key]
+        data = [np.array([smp[key] for smp in mc["samples"].get(f.check, {}).values() if smp.get(key) is not None])
+                * f.scale for mc in mcs]
         data = [d if len(d) else np.array([np.nan]) for d in data]
         # box: 25-75 %, whiskers: 1-99 %, dots beyond
         ax.boxplot(data, orientation="horizontal", whis=(1, 99), widths=0.5, flierprops={"markersize": 2})
-        ax.axvline(lim, color="k", ls="--", lw=0.8)
-        ax.set_xlabel(label, fontsize=8)
+        ax.axvline(limit(klass) * f.scale, color="k", ls="--", lw=0.8)
+        ax.set_xlabel(f"{f.label} ({f.unit})", fontsize=8)
         ax.tick_params(labelsize=7)
     axes[0].set_yticks(range(1, len(cells) + 1), names, fontsize=7)
     fig.suptitle(f"{klass_name}: Monte Carlo, tt 25 C (whiskers 1-99 %, dashed: class limit)", fontsize=9)
@@ -236,11 +266,12 @@ def plot_corners(rows: list[dict], out: Path, klass: dict, klass_name: str) -> P
     fig, ax = plt.subplots(figsize=(7, 2.4))
     w = 0.8 / max(1, len(rows))
     for i, r in enumerate(rows):
-        v = [r["corners"]["v_peak"].get(c) or np.nan for c in cs]
+        v = [np.nan if r["corners"]["v_peak"].get(c) is None else r["corners"]["v_peak"][c] for c in cs]
         ax.bar(np.arange(len(cs)) + i * w, v, w, label=r["cell"].replace("fidrail_clamp_", ""))
     ax.axhline(klass["v_max"], color="k", ls="--", lw=0.8)
     ax.set_xticks(np.arange(len(cs)) + 0.4 - w / 2, cs, fontsize=7)
-    ax.set_ylabel("peak rail V at i_stress", fontsize=8)
+    f = figures.BY_KEY["v_peak"]
+    ax.set_ylabel(f"{f.label} ({f.unit})", fontsize=7)
     ax.tick_params(labelsize=7)
     ax.legend(fontsize=6, ncol=2)
     fig.tight_layout()
@@ -275,15 +306,24 @@ def write(study: Path = STUDY, out: Path = REPORTS) -> Path:
              "",
              "## Mismatch",
              "",
-             MISMATCH_NOTE,
+             montecarlo.MISMATCH_NOTE,
              "",
-             DIODE_NOTE,
+             montecarlo.DIODE_NOTE,
              "",
-             f"False trigger (class figures, voltage_classes.yaml): clamp gate >= v_th or cell current > "
-             f"ramp i_max during a 0 -> vdd_nom ramp, watched over twice its rise time. Ramp limit = the "
-             f"slowest rise time that still fires (bisection in log scale; corners over 1 ns..1 ms, Monte "
-             f"Carlo within /{RAMP_SPAN}..x{RAMP_SPAN} of the cell's tt value, {RAMP_STEPS} steps). "
-             f"Noise margin = v_th - clamp-gate peak on the supply-noise step.",
+             "## Figures",
+             "",
+             "What each figure measures: fidrail/simulation/figures.py (worst corner = the figure's worst end "
+             "over the gating corners).",
+             "",
+             *[f"- {f.label} ({f.unit}, worst = {'highest' if f.worst is max else 'lowest'}): {f.definition}"
+               for f in map(figures.BY_KEY.get, corners.FIGURES)],
+             "",
+             f"Fastest safe rise: bisection in log scale, corners over {figures.RAMP_BRACKET[0] * 1e9:g} ns.."
+             f"{figures.RAMP_BRACKET[1] * 1e3:g} ms in {figures.RAMP_STEPS} steps, Monte Carlo within "
+             f"/{montecarlo.RAMP_SPAN}..x{montecarlo.RAMP_SPAN} of the cell's tt value in {montecarlo.RAMP_STEPS} "
+             f"steps. Smallest firing noise step: bisection over vdd_nom..v_max in {figures.NOISE_STEPS} steps "
+             "('none ≤ v_max': no step up to v_max fired). Cost of fast power-up (rampcost bench, tt): per rise "
+             "time, the peak clamp current and the charge drawn from the supply.",
              "",
              "## Ranking criteria",
              "",
@@ -298,16 +338,19 @@ def write(study: Path = STUDY, out: Path = REPORTS) -> Path:
         p2 = plot_corners(rows, plots, klass, kname)
         lines += [f"## Class {kname}: {klass['description']}",
                   "",
-                  f"Limits: v_max {klass['v_max']} V at {klass['i_stress']} A, leakage <= "
-                  f"{klass['i_leak_max'] * 1e6:g} uA, ramp limit < t_ramp {klass['ramp']['t_ramp'] * 1e6:g} us, "
-                  f"noise margin > 0, v_th {klass['v_th']} V. Worst corner in brackets.",
+                  f"Limits: v_max {klass['v_max']} V at {klass['i_stress']} A, leakage ≤ "
+                  f"{klass['i_leak_max'] * 1e6:g} µA, fastest safe rise ≤ t_ramp "
+                  f"{klass['ramp']['t_ramp'] * 1e6:g} µs, "
+                  f"check 3's noise step to {klass['noise']['v_to']:g} V withstood, v_th {klass['v_th']} V. "
+                  "Worst corner in brackets.",
                   ""]
         lines += table(rows, klass)
         lines += ["", f"**Verdict ({kname}).** " + verdict(rows, kname), "",
                   f"![Monte Carlo {kname}](plots/{p1.name}) ![corners {kname}](plots/{p2.name})", "",
                   "Monte Carlo spread:", ""]
         lines += mc_table(rows)
-        lines += [""] + mc_notes(rows) + [""]
+        lines += [""] + mc_notes(rows) + ["", "Cost of fast power-up (tt):", ""]
+        lines += cost_table(rows) + [""]
     path = out / "comparison.md"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -19,7 +19,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from fidrail import kit
-from fidrail.simulation import benches
+from fidrail.simulation import benches, figures
 from fidrail.study import cells as studycells
 from fidrail.study import corners, montecarlo
 
@@ -31,24 +31,27 @@ def log(msg: str) -> None:
 
 
 def nominal_ramp(results: list[benches.Result]) -> float:
-    """The tt ramp limit, centre of the Monte Carlo bisection bracket."""
-    for r in results:
-        if r.corner == "tt" and r.check == "ramplimit" and r.figures.get("t_fire"):
-            return r.figures["t_fire"]
-    raise kit.FidrailError(f"{results[0].cell}: no tt ramp limit to centre the Monte Carlo bracket on")
+    """The tt fastest safe rise, centre of the Monte Carlo bisection bracket."""
+    v = corners.figure(results, "tt", "t_safe_rise")
+    if v is None:
+        raise kit.FidrailError(f"{results[0].cell}: no tt fastest safe rise to centre the Monte Carlo bracket on")
+    return v
 
 
 def nominal_on_time(results: list[benches.Result]) -> float | None:
-    """The longest tt on-time over the HBM variants (None: still on at the end of the bench)."""
-    ons = [r.figures.get("on_time") for r in results if r.corner == "tt" and r.check == "pulse"]
+    """The longest tt on-time under HBM over the stress variants (None: still on at the end of the
+    bench)."""
+    f = figures.BY_KEY["on_time_hbm"]
+    ons = [r.figures.get(f.key) for r in results
+           if r.corner == "tt" and r.check == f.check and r.variant in f.variants]
     return None if not ons or None in ons else max(ons)
 
 
 def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", workers: int | None = None,
         rerun: bool = False, corner_list=corners.CORNERS, mc_corner: str = "mc", quiet: bool = False,
         keep_done: bool = False, samples_transient: int | None = None,
-        pulse_tstop: float = benches.PULSE_TSTOP) -> dict:
-    """`samples_transient`: seeds of the pulse and ramp-limit Monte Carlo when fewer than the
+        pulse_tstop: float = figures.PULSE_TSTOP) -> dict:
+    """`samples_transient`: seeds of the pulse and fastest-safe-rise Monte Carlo when fewer than the
     leakage's; `pulse_tstop`: length of the corners' HBM transient (default the bench's)."""
     workers = workers or benches.parallel_jobs()
     say = (lambda m: None) if quiet else log
@@ -98,10 +101,9 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
         w, h, area_src = studycells.area(c.name)
         s = {"cell": c.name, "key": key, "klass": c.klass, "kind": c.spec.kind, "netlist": c.netlist_note,
              "area_um2": w * h, "size_um": [w, h], "area_source": area_src,
-             "corners": {name: {cn: corners.figure(rs, cn, name) for cn in cl}
-                         for name in corners.WORST},
-             "worst": {name: dict(zip(("corner", "value"), corners.worst(rs, name, cl)))
-                       for name in corners.WORST},
+             "corners": {fk: {cn: corners.figure(rs, cn, fk) for cn in cl} for fk in corners.FIGURES},
+             "worst": {fk: dict(zip(("corner", "value"), corners.worst(rs, fk, cl))) for fk in corners.FIGURES},
+             "ramp_cost": {cn: corners.ramp_cost(rs, cn) for cn in cl},
              "corners_skipped": [cn for cn in corner_list if cn not in cl],
              "corner_pulse_tstop_s": pulse_tstop,
              "not_passing": corners.verdicts(rs),
@@ -123,10 +125,10 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--netlist", default="auto", choices=("auto", "schematic"))
     ap.add_argument("--jobs", type=int, help="ngspice processes at once (default one per core)")
     ap.add_argument("--samples-transient", type=int,
-                    help="seeds of the pulse and ramp-limit Monte Carlo (default: --samples)")
+                    help="seeds of the pulse and fastest-safe-rise Monte Carlo (default: --samples)")
     ap.add_argument("--corners", default=",".join(corners.CORNERS),
                     help="comma list (default all; capacitor corners only run on cells with a MIM cap)")
-    ap.add_argument("--pulse-tstop", type=float, default=benches.PULSE_TSTOP,
+    ap.add_argument("--pulse-tstop", type=float, default=figures.PULSE_TSTOP,
                     help="length of the corners' HBM transient, s (default the bench's)")
     ap.add_argument("--rerun", action="store_true", help="simulate the corners again even when unchanged")
     ap.add_argument("--keep-done", action="store_true",

@@ -2,35 +2,25 @@
 
 Corners (benches.CORNERS; thesis ch. III.1.2.1): tt/25 C, ss/125 C and ff/-40 C (each with its R and
 C bound), ff/125 C (the leakage worst case), the cross corners sf and fs at 25 C, and the resistor
-and capacitor bounds one at a time at tt/25 C. Checks: the four bench checks plus the false-trigger
-ramp limit (bisection over RAMP_BRACKET). The HBM pulse runs the typical tester only (the nominal
-one; the datasheets run the slow and fast ones too, which move the peak by millivolts), as does the
-Monte Carlo.
+and capacitor bounds one at a time at tt/25 C. Checks: the four bench checks plus the figure benches
+(benches.STUDY_CHECKS: fastest safe rise, cost of fast rises, smallest firing noise step). The HBM
+pulse runs the typical tester only (the nominal one; the datasheets run the slow and fast ones too,
+which move the peak by millivolts), as does the Monte Carlo. What each figure measures and which end
+of a corner set is its worst: fidrail.simulation.figures.
 """
 from __future__ import annotations
 
-from fidrail.simulation import benches
+from fidrail.simulation import benches, figures
 from fidrail.simulation.cells import CellSpec
 
 CORNERS = ("tt", "ss", "ff", "ff_hot", "sf", "fs", "r_wcs", "r_bcs", "c_wcs", "c_bcs")
 CHECKS = benches.CHECKS + benches.STUDY_CHECKS
 
-# figure -> (check, figure key, which end is worst)
-WORST = {
-    "v_peak": ("pulse", "v_peak", max),
-    "t_response": ("pulse", "t_response", max),
-    "on_time": ("pulse", "on_time", min),
-    "t_off": ("turnoff", "t_off", max),
-    "i_leak": ("leakage", "i_leak", max),
-    "t_fire": ("ramplimit", "t_fire", max),
-    "gate_noise_peak": ("staysoff", "gate_noise_peak", max),
-    "i_ramp_peak": ("staysoff", "i_ramp_peak", max),
-}
-
+# the study's corner figures (keys of figures.FIGURES)
+FIGURES = ("v_peak", "t_response", "on_time_hbm", "on_time_powered", "t_off", "i_leak", "t_safe_rise",
+           "v_fire_noise", "i_clamp_ramp")
 
 VARIANT = "typical"
-
-
 CAP_CORNERS = ("c_wcs", "c_bcs")
 
 
@@ -46,27 +36,26 @@ def applicable(spec: CellSpec, corners=CORNERS) -> list[str]:
     return [c for c in corners if c not in CAP_CORNERS or has_mim(spec)]
 
 
-def prepare(spec: CellSpec, corners=CORNERS, pulse_tstop: float = benches.PULSE_TSTOP) -> list[benches.Job]:
+def prepare(spec: CellSpec, corners=CORNERS, pulse_tstop: float = figures.PULSE_TSTOP) -> list[benches.Job]:
     return benches.prepare(spec, applicable(spec, corners), list(CHECKS), variants=[VARIANT],
                            pulse_tstop=pulse_tstop)
 
 
-def figure(results: list[benches.Result], corner: str, name: str):
+def figure(results: list[benches.Result], corner: str, key: str):
     """The corner's value of a figure (over the HBM variants: the worst one), or None."""
-    check, key, worst = WORST[name]
-    vals = [r.figures.get(key) for r in results if r.corner == corner and r.check == check]
-    vals = [v for v in vals if v is not None]
-    return worst(vals) if vals else None
+    w = figures.worst(results, key, (corner,))
+    return None if w is None else w[1]
 
 
-def worst(results: list[benches.Result], name: str, corners=None) -> tuple[str | None, float | None]:
+def worst(results: list[benches.Result], key: str, corners=CORNERS) -> tuple[str | None, float | None]:
     """(corner, value) of the worst corner of a figure."""
-    check, key, fn = WORST[name]
-    seen = [(c, figure(results, c, name)) for c in (corners or CORNERS)]
-    seen = [(c, v) for c, v in seen if v is not None]
-    if not seen:
-        return None, None
-    return fn(seen, key=lambda cv: cv[1])
+    w = figures.worst(results, key, corners)
+    return (None, None) if w is None else (w[0].corner, w[1])
+
+
+def ramp_cost(results: list[benches.Result], corner: str) -> dict:
+    """The rampcost bench's figures at one corner (peak clamp current and charge per rise time)."""
+    return next((dict(r.figures) for r in results if r.corner == corner and r.check == "rampcost"), {})
 
 
 def verdicts(results: list[benches.Result]) -> dict[str, list[str]]:

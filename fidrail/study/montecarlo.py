@@ -8,14 +8,15 @@ a run folder of its own (benches.prepare: <check>_s<first>-<last>/), loops over 
 ngspice (setseed k, reset, analysis): the netlist is read once per process, and the same seed gives
 the same draw, so every number here is reproducible from its seed.
 
-Figures per sample: standby leakage (op at vdd_nom), the HBM pulse (typical tester variant: peak
-rail voltage at the stress current, response delay, on-time) and the false-trigger ramp limit
-(bisection on the power-up rise time within RAMP_SPAN of the cell's nominal limit; a sample
-outside that bracket is reported as censored). A Monte Carlo whose figures show no spread at all
-means the mismatch was not switched on: that is an error (MismatchOff), never a result.
+Figures per sample (fidrail.simulation.figures states each): standby leakage (op at vdd_nom), the HBM
+pulse (typical tester variant: peak rail voltage at the stress current, response delay, on-time under
+HBM) and the fastest safe power-up rise (bisection on the rise time within RAMP_SPAN of the cell's tt
+value; a sample outside that bracket is reported as censored). A Monte Carlo whose figures show no
+spread at all means the mismatch was not switched on: that is an error (MismatchOff), never a result.
 """
 from __future__ import annotations
 
+import math
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -23,16 +24,15 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from fidrail import kit
-from fidrail.simulation import benches, network
+from fidrail.simulation import benches, figures, network
 from fidrail.simulation.cells import CellSpec, load_classes
 from fidrail.study.corners import VARIANT   # the same HBM tester as the corners
 
 CHECKS = ("leakage", "pulse", "ramplimit")
-RAMP_SPAN = 1.5          # per-sample bisection bracket: nominal limit / 1.5 ... x 1.5
+RAMP_SPAN = 1.5          # per-sample bisection bracket: the tt fastest safe rise / 1.5 ... x 1.5
 RAMP_STEPS = 8           # 2.25^(1/256): 0.3 % resolution
-# the figures summarised per cell (check, figure key)
-FIGURES = (("leakage", "i_leak"), ("pulse", "v_peak"), ("pulse", "t_response"), ("pulse", "on_time"),
-           ("ramplimit", "t_fire"))
+# the figures summarised per cell (keys of figures.FIGURES, each measured by one of CHECKS)
+FIGURES = ("i_leak", "v_peak", "t_response", "on_time_hbm", "t_safe_rise")
 
 
 # What the kit's mismatch sections cover (read from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models and
@@ -66,8 +66,9 @@ class McResult:
     seconds: dict = field(default_factory=dict)      # check -> ngspice process seconds, summed
     wall: float = 0.0
 
-    def values(self, check: str, key: str) -> np.ndarray:
-        return np.array([f[key] for f in self.samples.get(check, {}).values()
+    def values(self, key: str) -> np.ndarray:
+        """The samples' values of figure `key` (None: the sample has no value, left out)."""
+        return np.array([f[key] for f in self.samples.get(figures.BY_KEY[key].check, {}).values()
                          if f.get(key) is not None], dtype=float)
 
     def rate(self, check: str) -> float:
@@ -83,20 +84,23 @@ def chunks(seeds: range, n: int) -> list[range]:
 
 
 def pulse_tstop(on_time_nominal: float | None) -> float:
-    """HBM transient length of the Monte Carlo: three nominal on-times plus 1 us (the 1 ns time step
-    over the bench's full 10 us is most of a sample's cost), never longer than the bench's."""
+    """HBM transient length of the Monte Carlo: three nominal on-times under HBM plus 1 us (the 1 ns
+    time step over the bench's full 10 us is most of a sample's cost), never longer than the bench's."""
     if on_time_nominal is None:
-        return benches.PULSE_TSTOP
-    return min(benches.PULSE_TSTOP, 3 * on_time_nominal + 1e-6)
+        return figures.PULSE_TSTOP
+    # up to a whole 0.1 us: ngspice's meas reads at= to 7 digits, and the deck's end-of-bench measure
+    # at a tstop with more could fall past the last time point
+    return min(figures.PULSE_TSTOP, math.ceil((3 * on_time_nominal + 1e-6) * 1e7) / 1e7)
 
 
-def prepare(spec: CellSpec, seeds: range, t_ramp_nominal: float, parts: int,
+def prepare(spec: CellSpec, seeds: range, t_safe_nominal: float, parts: int,
             corner: str = "mc", on_time_nominal: float | None = None,
             transient_seeds: range | None = None) -> list[benches.Job]:
-    """The decks of one cell's Monte Carlo, `parts` chunks of seeds per check. `transient_seeds`:
-    the seeds of the transient checks (pulse, ramplimit) when fewer than the leakage's `seeds`
-    (an empty range: leakage only)."""
-    ramp = (t_ramp_nominal / RAMP_SPAN, t_ramp_nominal * RAMP_SPAN, RAMP_STEPS)
+    """The decks of one cell's Monte Carlo, `parts` chunks of seeds per check. `t_safe_nominal`: the
+    tt fastest safe rise, centre of the per-sample bisection bracket; `on_time_nominal`: the tt
+    on-time under HBM (pulse_tstop). `transient_seeds`: the seeds of the transient checks (pulse,
+    ramplimit) when fewer than the leakage's `seeds` (an empty range: leakage only)."""
+    ramp = (t_safe_nominal / RAMP_SPAN, t_safe_nominal * RAMP_SPAN, RAMP_STEPS)
     jobs: list[benches.Job] = []
     for check in CHECKS:
         mine = seeds if check == "leakage" or transient_seeds is None else transient_seeds
@@ -165,8 +169,8 @@ def check_spread(res: McResult) -> None:
     """Raise MismatchOff when no figure varies across the samples (a mis-set mismatch switch)."""
     if len(res.seeds) < 2:
         return
-    for check, key in FIGURES:
-        v = res.values(check, key)
+    for key in FIGURES:
+        v = res.values(key)
         if len(v) >= 2 and np.ptp(v) > 0:
             return
     raise MismatchOff(f"{res.cell}: Monte Carlo on corner '{res.corner}' gave identical figures for all "
@@ -187,8 +191,8 @@ def summary(res: McResult) -> dict:
            "seeds": [res.seeds[0], res.seeds[-1]], "wall_s": round(res.wall, 1),
            "samples_per_s": {c: round(res.rate(c), 3) for c in CHECKS},
            "errors": {c: len(e) for c, e in res.errors.items()}, "figures": {}}
-    for check, key in FIGURES:
-        out["figures"][key] = stats(res.values(check, key))
+    for key in FIGURES:
+        out["figures"][key] = stats(res.values(key))
     rl = res.samples.get("ramplimit", {}).values()
     out["ramp_censored"] = {"below": sum(bool(f["below_bracket"]) for f in rl),
                             "above": sum(bool(f["above_bracket"]) for f in rl)}
