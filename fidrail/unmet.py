@@ -111,8 +111,9 @@ def command_problem(where: str) -> str | None:
 def table(rows: list[Row]) -> str:
     """The list as a text table (id, kind, what, measured / limit, where), long cells wrapped."""
     head = ("id", "kind", "what", "measured / limit", "where")
-    # `where` is never wrapped: it is what a reader copies to run
-    widths = (28, 6, 60, 40, max([len(head[4])] + [len(r.where) for r in rows]))
+    # `id` and `where` are never wrapped: what a reader searches for and what they copy to run
+    widths = (max([len(head[0])] + [len(r.id) for r in rows]), 6, 60, 40,
+              max([len(head[4])] + [len(r.where) for r in rows]))
     body = [(r.id, r.kind, r.what, f"{r.measured} / {r.limit}" if r.kind == "figure" else "-", r.where)
             for r in rows]
 

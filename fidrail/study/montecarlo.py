@@ -16,7 +16,6 @@ spread at all means the mismatch was not switched on: that is an error (Mismatch
 """
 from __future__ import annotations
 
-import math
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -88,9 +87,7 @@ def pulse_tstop(on_time_nominal: float | None) -> float:
     time step over the bench's full 10 us is most of a sample's cost), never longer than the bench's."""
     if on_time_nominal is None:
         return figures.PULSE_TSTOP
-    # up to a whole 0.1 us: ngspice's meas reads at= to 7 digits, and the deck's end-of-bench measure
-    # at a tstop with more could fall past the last time point
-    return min(figures.PULSE_TSTOP, math.ceil((3 * on_time_nominal + 1e-6) * 1e7) / 1e7)
+    return min(figures.PULSE_TSTOP, 3 * on_time_nominal + 1e-6)
 
 
 def prepare(spec: CellSpec, seeds: range, t_safe_nominal: float, parts: int,
