@@ -64,11 +64,6 @@ CORNERS = {
 }
 DIODE_SIGMA_MC = CORNERS["mc"]["dio_sigma"]
 
-PULSE_TSTOP = figures.PULSE_TSTOP
-RAMP_BRACKET = figures.RAMP_BRACKET
-RAMP_STEPS = figures.RAMP_STEPS
-NOISE_STEPS = figures.NOISE_STEPS
-
 
 @dataclass
 class Job:
@@ -149,13 +144,13 @@ def pulse_variants(net: dict) -> list[str]:
 
 def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS),
             samples: range | None = None, variants: list[str] | None = None,
-            ramp: tuple[float, float, int] | None = None, pulse_tstop: float = PULSE_TSTOP,
+            ramp: tuple[float, float, int] | None = None, pulse_tstop: float = figures.PULSE_TSTOP,
             step_scale: float = 1.0) -> list[Job]:
     """Write the adapted netlist, and per run its own folder <corner>/<run>/ with its deck and
     .spiceinit (<run>: check[_variant][_s<first seed>-<last seed>][_dt<scale>]); return the runs to do.
     `samples`: seeds of a Monte Carlo loop inside each deck (use with the 'mc' corner);
     `variants`: the HBM variants of the pulse check (default: pulse_variants);
-    `ramp`: (t_lo, t_hi, steps) of the ramplimit bisection (default RAMP_BRACKET, RAMP_STEPS);
+    `ramp`: (t_lo, t_hi, steps) of the ramplimit bisection (default figures.RAMP_BRACKET, RAMP_STEPS);
     `pulse_tstop`: length of the HBM pulse transient (a Monte Carlo may cut it to a few on-times);
     `step_scale`: every time-step setting of figures.STEPS times this (the convergence test: 0.5)."""
     for c in corners:
@@ -166,7 +161,7 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
             raise kit.FidrailError(f"unknown check '{ch}' (have: {', '.join(CHECKS + STUDY_CHECKS)})")
     if not 0 < step_scale <= 1:
         raise kit.FidrailError(f"step scale {step_scale} outside (0, 1]")
-    t_lo, t_hi, steps = ramp or (*RAMP_BRACKET, RAMP_STEPS)
+    t_lo, t_hi, steps = ramp or (*figures.RAMP_BRACKET, figures.RAMP_STEPS)
     loop = {"start": samples.start, "stop": samples.stop} if samples is not None else None
     classes = load_classes()
     klass = classes[cell.klass]
@@ -227,7 +222,7 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
                                tmax=f"{figures.step('rampcost', 'tmax', sc):.6g}")
                 elif check == "noiselimit":
                     t0 = figures.NOISE_T0
-                    ctx.update(t0=t0, t_hold=figures.NOISE_HOLD, steps=NOISE_STEPS, tstep="1n",
+                    ctx.update(t0=t0, t_hold=figures.NOISE_HOLD, steps=figures.NOISE_STEPS, tstep="1n",
                                tstop=t0 + klass["noise"]["rise_s"] + figures.NOISE_HOLD,
                                tmax=f"{figures.step('noiselimit', 'tmax', sc):.6g}")
                 deck = run_dir / f"{stem}.cir"

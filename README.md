@@ -48,7 +48,7 @@ an unknown cell name stops with a one-line error.
 | `fidrail/cells/` | one generator per topology, the hand-written CDL schematics, the cell registry |
 | `fidrail/views/` | LEF, Liberty, sizing note |
 | `fidrail/verification/` | kit DRC and LVS runners, LEF-vs-GDS check, abutment array, parasitic extraction |
-| `fidrail/simulation/` | HBM network and the stress benches |
+| `fidrail/simulation/` | HBM network, the stress benches, and `figures.py`: what every reported figure measures (clamp current = the clamp NMOS's own drain current, response delay, on-times under HBM and powered, turn-off, false trigger on power-up, firing noise step, leakage corners, time-step settings) |
 | `fidrail/study/` | the comparative study: corners and Monte Carlo (kit mismatch models) of every registered cell and the kit clamps |
 | `fidrail/report/` | datasheets; `comparison.py`: the ranked comparison `reports/comparison.md` |
 | `library/`, `reports/` | generated views and short reports (committed); GDS, waveforms and extraction output are built, never committed |
