@@ -3,9 +3,10 @@
   python3 -m fidrail.flow all [--cells NAME ...]      (what `make` runs)
   python3 -m fidrail.flow build|verify|report|views [--cells NAME ...]
 
-`all` runs the steps in that order: the datasheet step (fidrail.report: schematic, Magic and
-klayout-pex netlists on the four benches at tt, ss, ff) writes library/<cell>/leakage.json, which
-the Liberty views then carry.
+`all` runs the steps in that order: the datasheet step (fidrail.report with its defaults: schematic,
+Magic and klayout-pex netlists on every bench at tt, ss, ff, the leakage bench also at ff 125 C)
+writes library/<cell>/leakage.json, which the Liberty views then carry. (`python3 -m fidrail.report
+--kinds ''` writes the sheets without the extractions.)
 """
 from __future__ import annotations
 

@@ -1,17 +1,23 @@
 """Datasheets of the library cells: library/<cell>/datasheet.md, plots/*.png, leakage.json.
 
-  python3 -m fidrail.report [--cells NAME,...] [--corners tt,ss,ff] [--kinds magic,kpex] [--rerun]
+  python3 -m fidrail.report [--cells NAME,...] [--corners tt,ss,ff] [--kinds magic,kpex] [--jobs N] [--rerun]
+  python3 -m fidrail.report --kinds ''      (schematic and kit clamp only: no extraction)
 
 Per cell: the area from the GDS prBoundary (189/4) of build/cells/<cell>/<cell>.gds (built when
-missing); the four checks and the two figure benches (ramp limit, noise limit) on the schematic CDL, on the Magic R+C and klayout-pex extractions
-(fidrail.simulation.extracted, cached by layout digest) and on the kit's clamp of the class, at
-every corner asked for. Bench results are reused when nothing that decides them changed: decks,
-netlists, kit models, bench code and limits (build/sim/<cell>/<netlist>/results.key, benches.deck_key),
-so a second run only writes the sheets;
---rerun simulates everything again. Exit code 0 when written (failing checks are reported in
-the sheet, not as an error), 2 on an error (one line): an extraction that failed, or a bench run
-that ended in ERROR (ngspice failed, or its hang guard killed it), and then no sheet of that cell
-is written.
+missing); the four checks and the figure benches (ramp limit, ramp cost, noise limit) on the
+schematic CDL, on the Magic R+C and klayout-pex extractions (fidrail.simulation.extracted, cached by
+layout digest) and on the kit's clamp of the class, at every corner asked for, and the leakage check
+at every corner of figures.LEAKAGE_CORNERS as well (ff at 125 C is the leakage worst case). What each
+figure measures: fidrail/simulation/figures.py.
+With --kinds '' no extraction runs and the sheet keeps the extracted rows of the sheet it replaces
+(library/<cell>/datasheet.md, leakage.json), verbatim in a section of their own
+(fidrail.report.legacy): they were made under the figure definitions before issue 11.
+Bench results are reused when nothing that decides them changed: decks, netlists, kit models, bench
+code and limits (build/sim/<cell>/<netlist>/<corner>/<run>/, benches.cached_result), so a second run
+only writes the sheets; --rerun simulates everything again. Exit code 0 when written (failing checks
+are reported in the sheet, not as an error), 2 on an error (one line): bad input, an extraction that
+failed, or a bench run that ended in ERROR (ngspice failed, or its hang guard killed it), and then no
+sheet of that cell is written.
 """
 from __future__ import annotations
 
@@ -21,8 +27,8 @@ import time
 from pathlib import Path
 
 from fidrail import kit
-from fidrail.report import datasheet
-from fidrail.simulation import benches, extracted
+from fidrail.report import datasheet, legacy
+from fidrail.simulation import benches, extracted, figures
 from fidrail.simulation import run as runner
 
 LIBRARY = kit.REPO / "library"
@@ -50,31 +56,50 @@ def pr_boundary(gds: Path, top: str) -> dict:
     if box.empty():
         raise kit.FidrailError(f"{gds}: cell {top} has no prBoundary (189/4)")
     return {"w": round(box.width(), 4), "h": round(box.height(), 4),
-            "source": f"prBoundary 189/4 of {benches.display_path(gds)}"}
+            "source": f"prBoundary 189/4 of {datasheet.shown(gds)}"}
 
 
 def sheet(cell: str, corners: list[str], kinds: list[str], reuse: bool, out_root: Path,
-          kpex_mode: str) -> Path:
+          kpex_mode: str, jobs: int | None = None) -> Path:
     gds, cdl, vclass = extracted.cell_inputs(cell)
     area = pr_boundary(gds, cell)
     log(f"{cell}: area {area['w']:g} x {area['h']:g} um")
+    # the leakage check also at the leakage corners the other checks do not run at (ff_hot)
+    leak_only = [c for c in figures.LEAKAGE_CORNERS if c not in corners]
+
+    def benched(name: str, netlist: Path | None, kind: str) -> list:
+        rs = runner.run(name, netlist, kind, corners, checks=SHEET_CHECKS, quiet=True, reuse=reuse, workers=jobs)
+        if leak_only:
+            rs += runner.run(name, netlist, kind, leak_only, checks=["leakage"], quiet=True, reuse=reuse,
+                             workers=jobs)
+        return rs
+
     runs: dict = {}
-    log(f"{cell}: schematic benches ({','.join(corners)})")
-    runs["schematic"] = runner.run(cell, cdl, "schematic", corners, checks=SHEET_CHECKS, quiet=True, reuse=reuse)
-    exs, by_kind = extracted.run(cell, kinds, corners, SHEET_CHECKS, quiet=False, reuse=reuse, kpex_mode=kpex_mode)
+    log(f"{cell}: schematic benches ({','.join(corners)}; leakage also at {','.join(leak_only) or '-'})")
+    runs["schematic"] = benched(cell, cdl, "schematic")
     extractions = {}
-    for k in kinds:
-        runs[exs[k].sim_kind] = by_kind[k]
-        extractions[exs[k].sim_kind] = dict(exs[k].__dict__)
+    if kinds:
+        exs, by_kind = extracted.run(cell, kinds, corners, SHEET_CHECKS, quiet=False, reuse=reuse,
+                                     kpex_mode=kpex_mode, workers=jobs)
+        if leak_only:
+            _, leaks = extracted.run(cell, kinds, leak_only, ["leakage"], quiet=False, reuse=reuse,
+                                     kpex_mode=kpex_mode, workers=jobs)
+            by_kind = {k: by_kind[k] + leaks[k] for k in kinds}
+        for k in kinds:
+            runs[exs[k].sim_kind] = by_kind[k]
+            extractions[exs[k].sim_kind] = dict(exs[k].__dict__)
     ref = datasheet.KIT_REF_OF_CLASS.get(vclass)
     if ref:
         log(f"{cell}: kit clamp {ref} benches")
-        runs["kit"] = runner.run(ref, None, "kit", corners, checks=SHEET_CHECKS, quiet=True, reuse=reuse)
+        runs["kit"] = benched(ref, None, "kit")
     # a run that did not finish has no figures: a sheet without them would state other worsts
     if why := benches.unfinished([r for rs in runs.values() for r in rs]):
         raise kit.FidrailError(f"{cell}: {why}; no datasheet written")
-    path = datasheet.write_library(cell, vclass, runs, out_root / cell, area, extractions, corners, ref)
-    log(f"{cell}: wrote {benches.display_path(path)}, {benches.display_path(path.with_name('leakage.json'))}")
+    # without extractions the committed sheet's extracted rows stay, marked as made before issue 11
+    carried = None if kinds else legacy.read(LIBRARY / cell, datasheet.EXTRACTED_LABELS)
+    path = datasheet.write_library(cell, vclass, runs, out_root / cell, area, extractions, corners, ref, carried)
+    log(f"{cell}: wrote {benches.display_path(path)}, {benches.display_path(path.with_name('leakage.json'))}"
+        + (" (extracted rows carried over from before issue 11)" if carried else ""))
     return path
 
 
@@ -83,8 +108,10 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m fidrail.report", description=__doc__.splitlines()[0])
     ap.add_argument("--cells", default=",".join(registry.CELLS), help="comma list (default: every library cell)")
     ap.add_argument("--corners", default="tt,ss,ff")
-    ap.add_argument("--kinds", default="magic,kpex", help="extractions to include (comma list of magic, kpex)")
+    ap.add_argument("--kinds", default="magic,kpex", help="extractions to include (comma list of magic, kpex); "
+                    "'' for none: the sheet keeps the extracted rows of the sheet it replaces (fidrail.report.legacy)")
     ap.add_argument("--kpex-mode", default=extracted.KPEX_MODE, choices=["CC", "RC", "cc", "rc"])
+    ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     ap.add_argument("--rerun", action="store_true", help="simulate again even when the results are current")
     ap.add_argument("--out", type=Path, default=LIBRARY, help="library folder (default: library/)")
     args = ap.parse_args(argv)
@@ -93,6 +120,8 @@ def main(argv: list[str] | None = None) -> int:
         for n in names:
             registry.cell(n)
         corners = [c for c in args.corners.split(",") if c]
+        if not corners:
+            raise kit.FidrailError("no corner given (--corners)")
         for c in corners:
             if c not in benches.CORNERS:
                 raise kit.FidrailError(f"unknown corner '{c}' (have: {', '.join(benches.CORNERS)})")
@@ -100,8 +129,10 @@ def main(argv: list[str] | None = None) -> int:
         for k in kinds:
             if k not in extracted.KINDS:
                 raise kit.FidrailError(f"unknown extraction kind '{k}' (have: {', '.join(extracted.KINDS)})")
+        if args.jobs is not None and args.jobs < 1:
+            raise kit.FidrailError(f"--jobs {args.jobs}: give at least 1")
         for n in names:
-            sheet(n, corners, kinds, not args.rerun, args.out, args.kpex_mode)
+            sheet(n, corners, kinds, not args.rerun, args.out, args.kpex_mode, args.jobs)
         return 0
     except kit.FidrailError as exc:
         print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)

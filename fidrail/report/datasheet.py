@@ -1,7 +1,9 @@
 """Datasheet of one clamp cell: Markdown + small PNG plots from the bench results of the schematic,
 Magic and klayout-pex netlists, with the kit's own clamp of the class (sg13g2_IOPadVdd for lv,
-sg13g2_IOPadIOVdd for hv) on the same benches beside ours.  Run by `python3 -m fidrail.report`
-(fidrail/report/__main__.py); writes library/<cell>/datasheet.md, plots/*.png, leakage.json.
+sg13g2_IOPadIOVdd for hv) on the same benches beside ours.  Which figures a sheet states, their
+labels, definitions and worst ends are fidrail/simulation/figures.py's (FIGURES, worst, cost_keys);
+this module only writes them out.  Run by `python3 -m fidrail.report` (fidrail/report/__main__.py);
+writes library/<cell>/datasheet.md, plots/*.png, leakage.json.
 """
 from __future__ import annotations
 
@@ -14,7 +16,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from fidrail import kit  # noqa: E402
-from fidrail.simulation import benches, cells, network  # noqa: E402
+from fidrail.report import legacy  # noqa: E402
+from fidrail.simulation import benches, cells, figures, network  # noqa: E402
 from fidrail.simulation.benches import Result  # noqa: E402
 
 KIT_REF_OF_CLASS = {v["klass"]: k for k, v in cells.KIT_REFS.items()}
@@ -26,13 +29,18 @@ NOT_MODELLED = ("The kit's compact models (PSP 103) include avalanche but **no p
                 "against the avalanche-free window only.")
 
 
-def _waves(path: str | None) -> np.ndarray | None:
+def _waves(path: str | None) -> dict[str, np.ndarray] | None:
+    """A run's waveforms by vector name (the decks write them with wr_vecnames: time, vr, ipin, vg,
+    vrc, icl)."""
     if not path or not Path(path).is_file():
         return None
+    with open(path) as fh:
+        names = fh.readline().split()
     try:
-        return np.loadtxt(path, skiprows=1)
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError:
         return None
+    return {n: data[:, i] for i, n in enumerate(names)} if data.shape[1] == len(names) else None
 
 
 def _f(v, scale=1.0, nd=3, unit=""):
@@ -41,13 +49,8 @@ def _f(v, scale=1.0, nd=3, unit=""):
     return f"{v * scale:.{nd}g}" + (f" {unit}" if unit else "")
 
 
-def _by(results: list[Result], corner: str, check: str) -> list[Result]:
-    return [r for r in results if r.corner == corner and r.check == check]
-
-
-def _worst(rs: list[Result], key: str, fn=max):
-    vals = [r.figures.get(key) for r in rs if r.figures.get(key) is not None]
-    return fn(vals) if vals else None
+def _time(t: float) -> str:
+    return f"{t * 1e9:g} ns" if t < 1e-6 else f"{t * 1e6:g} µs"
 
 
 def _verdict(rs: list[Result]) -> str:
@@ -59,99 +62,94 @@ def _verdict(rs: list[Result]) -> str:
     return "PASS"
 
 
-def _row_figures(rs_all: list[Result], corner: str) -> dict:
-    p, t, s, lk = (_by(rs_all, corner, c) for c in benches.CHECKS)
-    rl, nl = (_by(rs_all, corner, c) for c in benches.STUDY_CHECKS)
-    return {
-        "v_peak": _worst(p, "v_peak"), "t_resp": _worst(p, "t_response"),
-        "on_time": _worst(p, "on_time", min), "t_off": _worst(t, "t_off"),
-        "i_ramp": _worst(s, "i_ramp_peak"), "g_ramp": _worst(s, "gate_ramp_peak"),
-        "g_noise": _worst(s, "gate_noise_peak"), "i_noise": _worst(s, "i_noise_peak"),
-        "i_leak": _worst(lk, "i_leak"),
-        "ramp": ramp_text(rl[0]) if rl else "not run", "noise": noise_text(nl[0]) if nl else "not run",
-        "verdicts": [_verdict(x) for x in (p, t, s, lk)],
-    }
+def _variant(v: str | None) -> str:
+    if v == figures.HBM_2KV:
+        return "typical tester at 2 kV"
+    return f"{v} tester" if v else ""
 
 
-def ramp_text(r: Result) -> str:
-    """The fastest power-up rise (0 -> vdd_nom) that does not fire the clamp (ramplimit bench)."""
-    f = r.figures
-    if r.verdict != "PASS" or f.get("t_safe") is None:
-        return "n/a"
-    if f.get("below_bracket"):
-        return f"≤ {_f(f['t_fire'], 1e6, unit='µs')} (never fired)"
-    if f.get("above_bracket"):
-        return f"> {_f(f['t_safe'], 1e6, unit='µs')} (fired at every rise)"
-    return _f(f["t_safe"], 1e6, unit="µs")
+# A response delay of 0 is not "instant": the clamp was already carrying its share when the pin
+# current was first detected (pulse.cir.j2 then ends the delay at the detection time).
+DELAY_ZERO = "delay0"
+DELAY_ZERO_NOTE = (f"[^{DELAY_ZERO}]: A response delay of 0 ns means that the clamp already carried "
+                   f"≥ {figures.RESPONSE_FRACTION:.0%} of the pin current when the pin current reached "
+                   f"{figures.I_DETECT * 1e3:g} mA (fidrail/simulation/figures.py).")
 
 
-def noise_text(r: Result) -> str:
-    """The highest supply step (from the settled vdd_nom, the class's noise edge) that leaves the clamp
-    gate below v_th (noiselimit bench)."""
-    f = r.figures
-    if r.verdict != "PASS" or f.get("v_safe") is None:
-        return "n/a"
-    if f.get("never_fired"):
-        return f"≥ {_f(f['v_max'], unit='V')} (v_max)"
-    return _f(f["v_safe"], unit="V")
+def _name(f: figures.Figure) -> str:
+    """The figure's label as a sheet shows it (the response delay carries its footnote)."""
+    return f.label + (f" [^{DELAY_ZERO}]" if f.key == "t_response" else "")
 
 
-# The headline figures (the mission's datasheet list): label, definition, check, figure key, worst end,
-# and how the value is written (result, value, class).
-GLANCE = (
-    ("standby leakage", "DC current into the rail at vdd_nom (check 4)", "leakage", "i_leak", max,
-     lambda r, v, k: _f(v, 1e6, unit="µA")),
-    ("peak rail voltage at the stress current", "HBM pulse, every tester variant (check 1)", "pulse", "v_peak", max,
-     lambda r, v, k: _f(v, unit="V") + f" at {k['i_stress']} A"),
-    ("response delay", "relay close -> cell current > 50 % of the stress current", "pulse", "t_response", max,
-     lambda r, v, k: _f(v, 1e9, unit="ns")),
-    ("on-time", "clamp gate above v_th after the HBM pulse", "pulse", "on_time", min,
-     lambda r, v, k: _f(v, 1e6, unit="µs")),
-    ("fastest power-up ramp that does not fire", "rise time 0 -> vdd_nom; slower ramps are safe (bisection)",
-     "ramplimit", "t_safe", max, lambda r, v, k: ramp_text(r)),
-    ("supply-noise step withstood", "highest level of a step from vdd_nom with the class's edge, gate < v_th "
-     "(bisection up to v_max)", "noiselimit", "v_safe", min, lambda r, v, k: noise_text(r)),
-)
+def _value(f: figures.Figure, r: Result, v) -> str:
+    """How the value `v` of figure `f` from run `r` is written."""
+    if f.key == "on_time_hbm" and r.figures.get("on_time_end"):
+        return f"{_f(v, f.scale, unit=f.unit)} ({r.figures['on_time_end']})"
+    if f.key == "t_safe_rise" and r.figures.get("below_bracket"):
+        return f"≤ {_time(figures.RAMP_BRACKET[0])} (never fired)"
+    if f.key == "t_safe_rise" and r.figures.get("above_bracket"):
+        return f"> {_time(figures.RAMP_BRACKET[1])} (fired at every rise)"
+    if f.key == "v_fire_noise":
+        return f"{_f(v, unit='V')} ({_of_vdd(v, r)})"
+    return _f(v, f.scale, unit=f.unit)
 
 
-def _glance_value(runs: dict[str, list[Result]], kinds: list[str], corners: list[str], check: str, key: str,
-                  fn) -> tuple[Result, float] | None:
-    """The worst run of `check` over these netlists and corners, by figure `key`."""
-    cand = [(r, r.figures[key]) for k in kinds for r in runs.get(k) or []
-            if r.check == check and r.corner in corners and r.figures.get(key) is not None]
-    return fn(cand, key=lambda rv: rv[1]) if cand else None
+def _of_vdd(v: float, r: Result) -> str:
+    """A noise level as the step above vdd_nom, in % of vdd_nom."""
+    return f"+{(v / r.figures['vdd_nom'] - 1) * 100:.0f} % of vdd_nom"
 
 
-def glance(runs: dict[str, list[Result]], ours: list[str], corners: list[str], klass: dict,
-           area: dict, ref_cell: str | None, ref_area: tuple[float, float] | None) -> list[str]:
-    """The datasheet's first table: each headline figure at its worst over our netlists and the sign-off
-    corners, with the netlist and corner it comes from, the kit clamp beside it."""
-    sign_off = [c for c in corners if c in ("tt", "ss")] or corners
+def _not_reached(f: figures.Figure, r: Result) -> str:
+    """A figure a finished run holds as None: what the bench measures never happened within it."""
+    if f.key == "v_fire_noise":
+        vmax = r.figures["v_max"]
+        return f"none up to v_max {vmax:g} V ({_of_vdd(vmax, r)})"
+    return "not reached within the bench"
+
+
+def worst_text(results: list[Result], f: figures.Figure, corners) -> tuple[str, Result | None]:
+    """The worst of figure `f` over these runs and corners (figures.worst), written out, and the run
+    it comes from. A run that holds the figure as None (never reached within its bench: no turn-off,
+    no response, no firing step) ranks beyond every value: the worst for a figure whose worst end is
+    max, for min only when no run reached it."""
+    scope = [r for r in results if r.check == f.check and r.corner in corners
+             and (f.variants is None or r.variant in f.variants)]
+    if not scope:
+        return "not run", None
+    never = [r for r in scope if f.key in r.figures and r.figures[f.key] is None]
+    w = figures.worst(scope, f.key)
+    if never and (w is None or f.worst is max):
+        return _not_reached(f, never[0]), never[0]
+    if w is None:
+        return "n/a", scope[0]
+    return _value(f, *w), w[0]
+
+
+def glance(runs: dict[str, list[Result]], ours: list[str], corners: list[str], area: dict,
+           ref_cell: str | None, ref_area: tuple[float, float] | None) -> list[str]:
+    """The datasheet's first table: each figure of figures.FIGURES at its worst over our netlists and
+    the sign-off corners (leakage: at each of figures.LEAKAGE_CORNERS), with the netlist and corner
+    it comes from, the kit clamp beside it."""
+    sign_off = [c for c in corners if c in SIGN_OFF] or corners
     kit_rs = runs.get("kit") or []
     head = "| figure | definition | this cell (worst) | from |" + (f" kit {ref_cell} | from |" if kit_rs else "")
     md = [head, "|---|---|---|---|" + ("---|---|" if kit_rs else "")]
     kit_area = f" {ref_area[0] * ref_area[1]:.6g} µm² | kit LEF |" if ref_area else " n/a | |"
     md.append(f"| area | placement boundary | {area['w'] * area['h']:.6g} µm² ({area['w']:g} × {area['h']:g} µm) "
               f"| layout |" + (kit_area if kit_rs else ""))
-    rows = []
-    for label, what, check, key, fn, fmt in GLANCE:
-        split = [[c] for c in sign_off] if check == "leakage" else [sign_off]
+    sides = [([r for k in ours for r in runs.get(k) or []], None)] + ([(kit_rs, "kit netlist")] if kit_rs else [])
+    for f in figures.FIGURES:
+        split = [[c] for c in figures.LEAKAGE_CORNERS] if f.check == "leakage" else [sign_off]
         for cs in split:
-            name = label + (f", {cs[0]} ({benches.CORNERS[cs[0]]['temp']} °C)" if check == "leakage" else "")
-            cells_ = []
-            for kinds in (ours, ["kit"] if kit_rs else []):
-                if not kinds:
-                    continue
-                w = _glance_value(runs, kinds, cs, check, key, fn)
-                if w is None:
-                    cells_ += ["not run", ""]
-                    continue
-                r, v = w
-                src = f"{_label(r.kind) if kinds is ours else 'kit netlist'}, {r.corner}" + (
-                    f", {r.variant} tester" if r.variant else "")
-                cells_ += [fmt(r, v, klass), src]
-            rows.append(f"| {name} | {what} | " + " | ".join(cells_) + " |")
-    return md + rows + [""]
+            name = _name(f) + (f", {cs[0]} ({benches.CORNERS[cs[0]]['temp']} °C)" if f.check == "leakage" else "")
+            row = [name, f.definition]
+            for rs, who in sides:
+                text, r = worst_text(rs, f, cs)
+                src = "" if r is None else ", ".join(
+                    x for x in (who or _label(r.kind), r.corner, _variant(r.variant)) if x)
+                row += [text, src]
+            md.append("| " + " | ".join(row) + " |")
+    return md + [""]
 
 
 # =========================================================================== library datasheet
@@ -161,8 +159,11 @@ def glance(runs: dict[str, list[Result]], ours: list[str], corners: list[str], k
 
 NETLIST_LABEL = {"schematic": "schematic CDL", "magic": "Magic R+C", "kpex_cc": "klayout-pex CC",
                  "kpex_rc": "klayout-pex RC", "kit": "kit clamp"}
+EXTRACTED_LABELS = tuple(v for k, v in NETLIST_LABEL.items() if k not in ("schematic", "kit"))
 STYLE = {"schematic": dict(color="C0"), "magic": dict(color="C3"), "kpex_cc": dict(color="C2"),
-         "kpex_rc": dict(color="C2"), "kit": dict(color="grey", ls="--")}
+         "kpex_rc": dict(color="C2"), "kit": dict(color="grey")}
+# The corners the glance table takes its worst over (ff at -40 C is in the Results table only).
+SIGN_OFF = ("tt", "ss")
 PLOT_DPI = 80
 PLOT_POINTS = 2500
 
@@ -171,19 +172,21 @@ def _label(kind: str) -> str:
     return NETLIST_LABEL.get(kind, kind)
 
 
-def _thin(w: np.ndarray, t_max: float | None = None, n: int = PLOT_POINTS) -> np.ndarray:
-    """At most ~n rows inside [0, t_max], keeping each bucket's extremes of column 1 and 2
-    (the peaks stay on the plot)."""
+def _thin(w: dict[str, np.ndarray], t_max: float | None = None, n: int = PLOT_POINTS) -> dict[str, np.ndarray]:
+    """At most ~n samples inside [0, t_max], keeping each bucket's extreme of every vector (the
+    peaks stay on the plot)."""
     if t_max is not None:
-        w = w[w[:, 0] <= t_max]
-    if len(w) <= n:
+        w = {k: v[w["time"] <= t_max] for k, v in w.items()}
+    size = len(w["time"])
+    if size <= n:
         return w
-    step = int(np.ceil(len(w) / (n / 2)))
+    step = int(np.ceil(size / (n / 2)))
     keep = set()
-    for i in range(0, len(w), step):
-        seg = w[i:i + step]
-        keep.update((i, i + int(np.argmax(seg[:, 1])), i + int(np.argmax(np.abs(seg[:, 2])))))
-    return w[sorted(k for k in keep if k < len(w))]
+    for i in range(0, size, step):
+        keep.add(i)
+        keep.update(i + int(np.argmax(np.abs(v[i:i + step]))) for k, v in w.items() if k != "time")
+    idx = sorted(k for k in keep if k < size)
+    return {k: v[idx] for k, v in w.items()}
 
 
 def _save(fig, path: Path) -> Path:
@@ -200,91 +203,86 @@ def _typical(rs: list[Result], corner: str, check: str) -> Result | None:
     return next((r for r in c if r.variant in (None, "typical")), c[0] if c else None)
 
 
-def plot_hbm_overlay(runs: dict[str, list[Result]], corner: str, klass: dict, out: Path) -> Path | None:
-    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    drawn = 0
-    waves = {}
+def _corner_title(corner: str) -> str:
+    return f"corner {corner} ({benches.CORNERS[corner]['temp']} °C)"
+
+
+def _overlay_waves(runs: dict[str, list[Result]], corner: str, check: str,
+                   t_max: float | None = None) -> dict[str, dict[str, np.ndarray]]:
+    out = {}
     for kind, rs in runs.items():
-        r = _typical(rs, corner, "pulse")
+        r = _typical(rs, corner, check)
         w = _waves(r.waves) if r else None
         if w is not None:
-            waves[kind] = _thin(w, 400e-9)
+            out[kind] = _thin(w, t_max)
+    return out
+
+
+def plot_hbm_overlay(runs: dict[str, list[Result]], corner: str, klass: dict, out: Path) -> Path | None:
+    waves = _overlay_waves(runs, corner, "pulse", 400e-9)
     if not waves:
-        plt.close(fig)
         return None
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
     # scale to our cells and the limit; a reference far above is drawn clipped, its peak in the legend
-    top = 1.3 * max([klass["v_max"]] + [float(w[:, 1].max()) for k, w in waves.items() if k != "kit"])
+    top = 1.3 * max([klass["v_max"]] + [float(w["vr"].max()) for k, w in waves.items() if k != "kit"])
     for kind, w in waves.items():
-        label = _label(kind)
-        if w[:, 1].max() > top:
-            label += f" (peak {w[:, 1].max():.2f} V, off scale)"
-        ax1.plot(w[:, 0] * 1e9, w[:, 1], lw=1, label=label, **STYLE.get(kind, {}))
-        ax2.plot(w[:, 0] * 1e9, w[:, 2], lw=1, label=_label(kind), **STYLE.get(kind, {}))
-        drawn += 1
+        label, st, t = _label(kind), STYLE.get(kind, {}), w["time"] * 1e9
+        peak = float(w["vr"].max())
+        ax1.plot(t, w["vr"], lw=1, label=label + (f" (peak {peak:.2f} V, off scale)" if peak > top else ""), **st)
+        ax2.plot(t, w["icl"], lw=1, label=f"clamp current, {label}", **st)
+        ax2.plot(t, w["ipin"], lw=0.8, ls=":", label=f"pin current, {label}", **st)
     ax1.set_ylim(min(0.0, ax1.get_ylim()[0]), top)
     ax1.axhline(klass["v_max"], color="red", lw=0.8, ls=":", label=f"v_max {klass['v_max']} V")
     ax1.set_ylabel("rail voltage / V")
-    ax2.set_ylabel("clamp current / A")
+    ax2.set_ylabel("current / A")
     ax2.set_xlabel("time / ns")
     ax2.set_xlim(0, 400)
-    ax1.legend(fontsize=7)
-    ax1.set_title(f"HBM {klass['i_stress']} A peak, typical tester -- corner {corner} "
-                  f"({benches.CORNERS[corner]['temp']} °C), every netlist", fontsize=8)
+    ax1.legend(fontsize=6)
+    ax2.legend(fontsize=6)
+    ax1.set_title(f"HBM {klass['i_stress']} A peak, typical tester -- {_corner_title(corner)}, every netlist",
+                  fontsize=8)
     return _save(fig, out / f"hbm_{corner}.png")
 
 
 def plot_rampnoise_overlay(runs: dict[str, list[Result]], corner: str, klass: dict, out: Path) -> Path | None:
-    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    drawn = 0
-    for kind, rs in runs.items():
-        r = _typical(rs, corner, "staysoff")
-        w = _waves(r.waves) if r else None
-        if w is None:
-            continue
-        w = _thin(w)
-        if not drawn:
-            ax1.plot(w[:, 0] * 1e6, w[:, 1], color="k", lw=0.8, label="rail")
-        ax1.plot(w[:, 0] * 1e6, w[:, 3], lw=1, label=f"clamp gate, {_label(kind)}", **STYLE.get(kind, {}))
-        ax2.semilogy(w[:, 0] * 1e6, np.maximum(np.abs(w[:, 2]), 1e-12), lw=1, label=_label(kind),
-                     **STYLE.get(kind, {}))
-        drawn += 1
-    if not drawn:
-        plt.close(fig)
+    waves = _overlay_waves(runs, corner, "staysoff")
+    if not waves:
         return None
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    for i, (kind, w) in enumerate(waves.items()):
+        label, st, t = _label(kind), STYLE.get(kind, {}), w["time"] * 1e6
+        if not i:
+            ax1.plot(t, w["vr"], color="k", lw=0.8, label="rail")
+        ax1.plot(t, w["vg"], lw=1, label=f"clamp gate, {label}", **st)
+        ax2.semilogy(t, np.maximum(np.abs(w["icl"]), 1e-12), lw=1, label=f"clamp current, {label}", **st)
     ax1.axhline(klass["v_th"], color="red", lw=0.8, ls=":", label=f"v_th {klass['v_th']} V")
     ax1.set_ylabel("V")
     ax1.legend(fontsize=6, ncol=2)
-    ax2.axhline(klass["ramp"]["i_max"], color="red", lw=0.8, ls=":", label="ramp i_max")
-    ax2.set_ylabel("|cell current| / A")
+    ax2.axhline(figures.I_FIRE, color="red", lw=0.8, ls=":", label=f"I_FIRE {figures.I_FIRE * 1e3:g} mA")
+    ax2.set_ylabel("|clamp current| / A")
     ax2.set_xlabel("time / µs")
     ax2.legend(fontsize=6)
     ax1.set_title(f"power-up ramp {klass['ramp']['t_ramp'] * 1e6:g} µs, then a step to {klass['noise']['v_to']} V "
-                  f"-- corner {corner} ({benches.CORNERS[corner]['temp']} °C)", fontsize=8)
+                  f"-- {_corner_title(corner)}", fontsize=8)
     return _save(fig, out / f"rampnoise_{corner}.png")
 
 
 def plot_turnoff_overlay(runs: dict[str, list[Result]], corner: str, klass: dict, out: Path) -> Path | None:
-    fig, ax = plt.subplots(figsize=(6.4, 2.8))
-    drawn = 0
-    for kind, rs in runs.items():
-        r = _typical(rs, corner, "turnoff")
-        w = _waves(r.waves) if r else None
-        if w is None:
-            continue
-        w = _thin(w)
-        ax.semilogy(w[:, 0] * 1e6, np.maximum(np.abs(w[:, 2]), 1e-12), lw=1, label=_label(kind),
-                    **STYLE.get(kind, {}))
-        drawn += 1
-    if not drawn:
-        plt.close(fig)
+    waves = _overlay_waves(runs, corner, "turnoff")
+    if not waves:
         return None
-    ax.axhline(klass["turn_off"]["i_off"], color="red", lw=0.8, ls=":", label="i_off")
-    ax.axvline(klass["turn_off"]["t_off_max"] * 1e6, color="red", lw=0.8, ls="--", label="t_off_max")
+    fig, ax = plt.subplots(figsize=(6.4, 2.8))
+    for kind, w in waves.items():
+        ax.semilogy(w["time"] * 1e6, np.maximum(np.abs(w["icl"]), 1e-12), lw=1,
+                    label=f"clamp current, {_label(kind)}", **STYLE.get(kind, {}))
+    lim = klass["turn_off"]
+    ax.axhline(lim["i_off"], color="red", lw=0.8, ls=":", label="i_off")
+    ax.axvline(lim["t_off_max"] * 1e6, color="red", lw=0.8, ls="--", label="t_off_max")
     ax.set_xlabel("time / µs")
-    ax.set_ylabel("|cell current| / A")
+    ax.set_ylabel("|clamp current| / A")
     ax.legend(fontsize=6)
-    ax.set_title(f"turn-off after a {klass['turn_off']['step_rise_s'] * 1e9:g} ns supply step -- corner "
-                 f"{corner} ({benches.CORNERS[corner]['temp']} °C)", fontsize=8)
+    ax.set_title(f"turn-off after a {lim['step_rise_s'] * 1e9:g} ns supply step through {lim['r_source']:g} Ω "
+                 f"-- {_corner_title(corner)}", fontsize=8)
     return _save(fig, out / f"turnoff_{corner}.png")
 
 
@@ -295,23 +293,29 @@ def _kit_size(ref_cell: str | None) -> tuple[float, float] | None:
     return tuple(m.size) if m is not None else None
 
 
-def _pdk_relative(path: str) -> str:
-    """$PDK_ROOT/... for kit files (the record names them, it does not copy them)."""
+def shown(path) -> str:
+    """How a file is named in a sheet: $PDK_ROOT/... for kit files (the record names them, it does not
+    copy them), build/... for the build folder (FIDRAIL_BUILD, default build/), else repo-relative."""
     import os
-    root = os.environ.get("PDK_ROOT")
-    if root and path.startswith(root.rstrip("/") + "/"):
-        return "$PDK_ROOT/" + path[len(root.rstrip("/")) + 1:]
-    return path
+    path = str(path)
+    for root, name in ((os.environ.get("PDK_ROOT"), "$PDK_ROOT"), (str(kit.BUILD), "build")):
+        if root and path.startswith(root.rstrip("/") + "/"):
+            return f"{name}/{path[len(root.rstrip('/')) + 1:]}"
+    return benches.display_path(Path(path))
 
 
-def leakage_record(cell: str, klass_name: str, runs: dict[str, list[Result]], kinds_note: dict[str, dict]) -> dict:
+def leakage_record(cell: str, klass_name: str, runs: dict[str, list[Result]], kinds_note: dict[str, dict],
+                   carried: dict | None = None) -> dict:
     """Machine-readable DC leakage (check 4) per netlist and corner, for the Liberty writer.
-    Keys schematic / magic / kpex (kpex carries its mode); each corner {i_leak (A), temp_c, ...}."""
+    Keys schematic / magic / kpex (kpex carries its mode), kit_reference; each corner {i_leak (A),
+    i_clamp_leak (A, the clamp device's share), temp_c, ...}. `carried`: extracted entries kept from
+    the previous record (fidrail.report.legacy)."""
     klass = cells.load_classes()[klass_name]
     rec: dict = {"cell": cell, "class": klass_name, "rail": klass["rail"], "ground": klass["ground"],
                  "v_rail": klass["vdd_nom"], "unit": "A", "i_leak_max": klass["i_leak_max"],
                  "source": "DC operating point of the leakage bench (fidrail/simulation/templates/leakage.cir.j2): "
-                           "current into the rail pin at vdd_nom, all other rails at 0 V",
+                           "current into the rail pin at vdd_nom, all other rails at 0 V; i_clamp_leak: the "
+                           "clamp NMOS's own drain current (fidrail/simulation/figures.py)",
                  "written_by": "python3 -m fidrail.report"}
     for kind, rs in runs.items():
         key = "kpex" if kind.startswith("kpex") else kind
@@ -319,24 +323,136 @@ def leakage_record(cell: str, klass_name: str, runs: dict[str, list[Result]], ki
         for r in rs:
             if r.check != "leakage":
                 continue
-            ent[r.corner] = {"i_leak": r.figures.get("i_leak"), "temp_c": r.temp,
+            ent[r.corner] = {"i_leak": r.figures.get("i_leak"), "i_clamp_leak": r.figures.get("i_clamp_leak"),
+                             "temp_c": r.temp,
                              "models": "/".join(benches.CORNERS[r.corner][k] for k in ("mos", "res", "cap")),
-                             "verdict": r.verdict, "netlist": _pdk_relative(r.netlist)}
+                             "verdict": r.verdict, "netlist": shown(r.netlist)}
         if kind in kinds_note:
             ent.update(kinds_note[kind])
         rec["kit_reference" if key == "kit" else key] = ent
+    for key, ent in (carried or {}).items():
+        rec.setdefault(key, ent)
     return rec
+
+
+def _results_table(runs: dict[str, list[Result]], kinds: list[str], corners: list[str], ref_cell) -> list[str]:
+    """Every figure of figures.FIGURES per netlist and corner, with the four verdicts."""
+    md = ["| corner | netlist | " + " | ".join(_name(f) for f in figures.FIGURES) + " | verdicts 1/2/3/4 |",
+          "|---|---|" + "---|" * (len(figures.FIGURES) + 1)]
+    for c in corners:
+        for k in kinds:
+            rs = [r for r in runs.get(k) or [] if r.corner == c]
+            if not rs:
+                continue
+            name = _label(k) if k != "kit" else f"{_label('kit')} {ref_cell}"
+            vals = [worst_text(rs, f, [c])[0] for f in figures.FIGURES]
+            verdicts = [_verdict([r for r in rs if r.check == ch]) for ch in benches.CHECKS]
+            md.append(f"| {c} ({benches.CORNERS[c]['temp']} °C) | {name} | " + " | ".join(vals)
+                      + f" | {' '.join(verdicts)} |")
+    return md
+
+
+def _cost_table(runs: dict[str, list[Result]], kinds: list[str], corners: list[str], ref_cell) -> list[str]:
+    """Peak clamp current and charge drawn on the fast power-up rises of figures.RAMP_COST_RISES."""
+    md = ["| corner | netlist | " + " | ".join(f"rise {_time(t)}" for t in figures.RAMP_COST_RISES) + " |",
+          "|---|---|" + "---|" * len(figures.RAMP_COST_RISES)]
+    for c in corners:
+        for k in kinds:
+            r = _typical(runs.get(k) or [], c, "rampcost")
+            if r is None:
+                continue
+            name = _label(k) if k != "kit" else f"{_label('kit')} {ref_cell}"
+            vals = []
+            for t in figures.RAMP_COST_RISES:
+                ki, kq = figures.cost_keys(t)
+                vals.append(f"{_f(r.figures.get(ki), unit='A')}, {_f(r.figures.get(kq), 1e9, unit='nC')}")
+            md.append(f"| {c} ({benches.CORNERS[c]['temp']} °C) | {name} | " + " | ".join(vals) + " |")
+    return md
+
+
+def _leakage_table(runs: dict[str, list[Result]], kinds: list[str], corners: list[str]) -> list[str]:
+    md = ["| netlist | " + " | ".join(f"{c} ({benches.CORNERS[c]['temp']} °C)" for c in corners) + " |",
+          "|---|" + "---|" * len(corners)]
+    for k in kinds:
+        vals = []
+        for c in corners:
+            r = _typical(runs.get(k) or [], c, "leakage")
+            if r is None:
+                vals.append("not run")
+                continue
+            v = (f"{_f(r.figures.get('i_leak'), 1e6, unit='µA')} "
+                 f"(clamp {_f(r.figures.get('i_clamp_leak'), 1e6, unit='µA')})")
+            vals.append(v if r.verdict == "PASS" else f"{v} **{r.verdict}**")
+        md.append(f"| {_label(k)} | " + " | ".join(vals) + " |")
+    return md
+
+
+def _limits(klass: dict) -> list[str]:
+    """The pass marks of checks 1-4, from voltage_classes.yaml and figures.I_FIRE."""
+    to, ramp, noise = klass["turn_off"], klass["ramp"], klass["noise"]
+    fire = f"{figures.I_FIRE * 1e3:g} mA (figures.I_FIRE)"
+    spec = "Fidrail spec, voltage_classes.yaml"
+    return ["| check | pass mark | source |", "|---|---|---|",
+            f"| 1 HBM pulse | peak rail voltage ≤ {klass['v_max']} V at {klass['i_stress']} A | "
+            f"{' '.join(klass['v_max_source'].split()).replace('|', chr(92) + '|')} |",
+            f"| 2 turn-off | clamp current below {_f(to['i_off'], 1e6, unit='µA')} from at most "
+            f"{_f(to['t_off_max'], 1e6, unit='µs')} after a {_f(to['step_rise_s'], 1e9, unit='ns')} supply step "
+            f"0 → {klass['vdd_nom']} V through {to['r_source']:g} Ω, on to {_f(to['t_stop'], 1e6, unit='µs')} "
+            f"| {spec} |",
+            f"| 3 stays off | clamp current ≤ {fire} on a {_f(ramp['t_ramp'], 1e6, unit='µs')} power-up ramp "
+            f"0 → {klass['vdd_nom']} V; then, on a {_f(noise['rise_s'], 1e9, unit='ns')} step from vdd_nom to "
+            f"{noise['v_to']} V ({noise['v_to'] / klass['vdd_nom']:g} × vdd_nom), clamp gate < v_th "
+            f"{klass['v_th']} V and clamp current ≤ {fire} | {spec}; figures.py |",
+            f"| 4 leakage | ≤ {_f(klass['i_leak_max'], 1e6, unit='µA')} into the rail at {klass['vdd_nom']} V, "
+            f"at {', '.join(figures.LEAKAGE_CORNERS)} | {spec} |"]
+
+
+def _conditions(klass: dict, net: dict) -> list[str]:
+    to = klass["turn_off"]
+    lo, hi = figures.RAMP_BRACKET
+    return [
+        "- ngspice 45 with the kit's PSP 103 models (OSDI), kit corner libraries as listed above. Every "
+        "definition below is stated once in fidrail/simulation/figures.py.",
+        "- **Clamp current** = the clamp NMOS's own drain current: the PSP operating-point output "
+        f"`{figures.CLAMP_CURRENT_VAR}` of every clamp finger, summed (avalanche included, the cell's "
+        "displacement currents not). **Pin current** = the current into the cell's rail port, always named so.",
+        f"- HBM: precharge scaled so the tester's short-circuit peak is {klass['i_stress']} A, tester variants "
+        f"{', '.join(net['bench_variants'])} (HBM_NETWORK.md); the rail voltage at 2 kV is the typical tester "
+        "at a true 2 kV precharge. **Response delay** = from the pin current first exceeding "
+        f"{figures.I_DETECT * 1e3:g} mA to the clamp current reaching {figures.RESPONSE_FRACTION:.0%} of the pin "
+        f"current. The **tester's rise** (relay closure to the pin current at {figures.TESTER_FRACTION:.0%} of "
+        "i_stress) measures the tester, not the clamp.",
+        f"- **On-time** = the clamp gate above the clamp threshold (PSP `{figures.THRESHOLD_VAR}` of the clamp "
+        "fingers), first rise to last fall. Under HBM it is marked *rail* when the rail had decayed to at most "
+        f"{figures.RAIL_ENDED_RATIO:g} × the threshold when the gate fell (the gate followed the rail down), "
+        f"else *timer*. **Powered** = after the turn-off bench's supply step 0 → vdd_nom in "
+        f"{to['step_rise_s'] * 1e9:g} ns through {to['r_source']:g} Ω, so the timer's own hold time shows; the "
+        "**turn-off time** is measured on the same step.",
+        f"- **Fastest safe power-up rise** = the fastest 0 → vdd_nom rise with the clamp current ≤ "
+        f"{figures.I_FIRE * 1e3:g} mA, bisection in log scale over {_time(lo)} .. {_time(hi)} "
+        f"({figures.RAMP_STEPS} steps). **Ramp cost**: at each rise of the table, the peak clamp current and "
+        "the charge the cell draws from the supply (the pin current integrated from the ramp's start to "
+        f"{_time(figures.RAMP_COST_WINDOW)} after its end).",
+        f"- **Smallest supply step that fires** = the lowest level of a step from the settled vdd_nom "
+        f"({klass['noise']['rise_s'] * 1e9:g} ns edge) that brings the clamp gate to v_th or the clamp current "
+        f"above {figures.I_FIRE * 1e3:g} mA, bisection up to v_max ({figures.NOISE_STEPS} steps); also given "
+        "as the step above vdd_nom in % of vdd_nom.",
+        "- **Leakage** = the DC current into the rail port at vdd_nom, the clamp device's share beside it.",
+        "- Extracted netlists: the rails are the only ports; the clamp gate / RC node are found from the "
+        "devices (fidrail/simulation/extracted.py). Figures are ngspice `.meas` results (decks, logs and "
+        "waveforms under build/sim/<cell>/<netlist>/).", ""]
 
 
 def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out: Path,
                   area: dict, extractions: dict[str, dict], corners: list[str],
-                  ref_cell: str | None = None) -> Path:
+                  ref_cell: str | None = None, carried: legacy.Legacy | None = None) -> Path:
     """library/<cell>/datasheet.md + plots/*.png + leakage.json. `runs`: sim kind -> results
-    (schematic, magic, kpex_cc/kpex_rc, kit); `extractions`: sim kind -> fidrail.simulation.extracted
-    record; `area`: {"w", "h", "source"}."""
+    (schematic, magic, kpex_cc/kpex_rc, kit), every check at `corners` and the leakage check at
+    figures.LEAKAGE_CORNERS too; `extractions`: sim kind -> fidrail.simulation.extracted record;
+    `area`: {"w", "h", "source"}; `carried`: the extracted rows of the previous sheet, written in a
+    section of their own when no extraction ran (fidrail.report.legacy)."""
     import json
-    classes = cells.load_classes()
-    klass = classes[klass_name]
+    klass = cells.load_classes()[klass_name]
     net = network.load()
     out.mkdir(parents=True, exist_ok=True)
     plots = out / "plots"
@@ -345,40 +461,49 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
         old.unlink()
     ours = [k for k in runs if k != "kit"]
     kit_rs = runs.get("kit", [])
+    every = ours + (["kit"] if kit_rs else [])
+    leak_corners = corners + [c for c in figures.LEAKAGE_CORNERS if c not in corners]
 
-    md: list[str] = [f"# {cell}", "",
-                     f"Power-rail ESD clamp, class **{klass_name}** ({klass['description']}). "
-                     f"Generated by `python3 -m fidrail.report`; every figure below names the netlist and "
-                     f"the corner it comes from.", ""]
+    md: list[str] = [f"# {cell}", ""]
+    if carried:
+        md += [f"> **Extracted rows predate the figure definitions of issue 11.** The schematic and kit-clamp "
+               f"figures of this sheet are under fidrail/simulation/figures.py; the Magic R+C and klayout-pex "
+               f"rows were not re-run and are kept, verbatim, in the last section (*{legacy.TITLE}*).", ""]
+    md += [f"Power-rail ESD clamp, class **{klass_name}** ({klass['description']}). "
+           f"Generated by `python3 -m fidrail.report`; every figure below names the netlist and "
+           f"the corner it comes from.", ""]
     md += ["| item | value |", "|---|---|",
            f"| area | {area['w'] * area['h']:.6g} µm² = {area['w']:g} × {area['h']:g} µm ({area['source']}) |",
            f"| stress current | {klass['i_stress']} A (2 kV HBM / 1.5 kΩ) |",
            "| corners | " + ", ".join(f"{c}: {benches.CORNERS[c]['mos']} / {benches.CORNERS[c]['res']} / "
-                                     f"{benches.CORNERS[c]['cap']}, {benches.CORNERS[c]['temp']} °C" for c in corners)
-           + " |",
-           "| netlists | " + "; ".join(f"{_label(k)}: `{runs[k][0].netlist}`" for k in ours if runs[k]) + " |",
+                                     f"{benches.CORNERS[c]['cap']}, {benches.CORNERS[c]['temp']} °C"
+                                     + ("" if c in corners else " (leakage only)") for c in leak_corners) + " |",
+           "| netlists | " + "; ".join(f"{_label(k)}: `{shown(runs[k][0].netlist)}`" for k in ours if runs[k]) + " |",
            f"| reference | kit clamp `{ref_cell}` ({'same benches, same corners' if kit_rs else 'not simulated'}) |",
            ""]
     md += ["> **Not modelled: snapback and self-heating.** " + NOT_MODELLED, ""]
+    sign_off = [c for c in corners if c in SIGN_OFF] or corners
     md += ["## At a glance", "",
-           "Each figure at its worst over this cell's netlists (" + ", ".join(_label(k) for k in ours)
-           + ") and the sign-off corners (tt 25 °C, ss 125 °C); *from* names the netlist and corner. "
-           "Every run is in the Results table below.", ""]
-    md += glance(runs, ours, corners, klass, area, ref_cell, _kit_size(ref_cell) if kit_rs else None)
-    if "ff" in corners:
-        md += ["> ff (−40 °C) is reported for completeness; the sign-off corners are tt (25 °C) and ss (125 °C). "
-               "The leakage worst case, ff at 125 °C, is not in this set.", ""]
+           "Each figure (fidrail/simulation/figures.py) at its worst over this cell's netlists ("
+           + ", ".join(_label(k) for k in ours) + ") and the corners "
+           + ", ".join(f"{c} ({benches.CORNERS[c]['temp']} °C)" for c in sign_off)
+           + "; leakage at each of " + ", ".join(figures.LEAKAGE_CORNERS) + ". *from* names the netlist, corner "
+           "and tester. Every run is in the Results table below.", ""]
+    md += glance(runs, ours, corners, area, ref_cell, _kit_size(ref_cell) if kit_rs else None)
+    extra = [f"{c} ({benches.CORNERS[c]['temp']} °C)" for c in corners if c not in sign_off]
+    if extra:
+        md += [f"> {', '.join(extra)}: in the Results table. The leakage worst case, ff at 125 °C (ff_hot), is in "
+               "this table and the DC leakage table.", ""]
 
-    # --- extraction notes
     md += ["## Netlists", ""]
-    md += [f"- **{_label('schematic')}**: `{runs['schematic'][0].netlist}`, hand-written; no wiring parasitics."
-           if runs.get("schematic") else ""]
+    md += [f"- **{_label('schematic')}**: `{shown(runs['schematic'][0].netlist)}`, hand-written; no wiring "
+           "parasitics."] if runs.get("schematic") else []
     for k in ours:
         ex = extractions.get(k)
         if not ex:
             continue
         st = ex.get("stats", {})
-        line = (f"- **{_label(k)}**: `{benches.display_path(Path(ex['netlist']))}` from the layout "
+        line = (f"- **{_label(k)}**: `{shown(ex['netlist'])}` from the layout "
                 f"({st.get('n_r', 0)} R, {st.get('n_c', 0)} C, {st.get('c_total_f', 0) * 1e15:.0f} fF total; "
                 f"{ex.get('seconds', 0):.0f} s). Clamp gate probed at `{ex['probe']['gate_node']}` "
                 + (f"({ex['probe']['gate_r_from_driver_ohm']:g} Ω of gate wiring from the inverter output, the "
@@ -386,46 +511,24 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
                    f"(one node for all {ex['probe']['clamp_fingers']} finger gates: no wire resistance)")
                 + f", RC node at `{ex['probe']['rc_node']}`.")
         if ex.get("reduction"):
-            line += (f" Simulated after {ex['reduction']} (exact at DC; error ~2π f τ; all figures within 0.05 % of the unreduced Magic netlist on lv at tt; the kpex RC netlist unreduced did not finish one HBM pulse in 1 h); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.")
+            line += (f" Simulated after {ex['reduction']} (exact at DC; error ~2π f τ; all figures within 0.05 % of "
+                     "the unreduced Magic netlist on lv at tt; the kpex RC netlist unreduced did not finish one HBM "
+                     "pulse in 1 h); HBM-pulse decks with ngspice's KLU solver, the others with Sparse 1.3.")
         md.append(line)
         if ex.get("kind") == "kpex" and ex.get("rc_outcome"):
             md.append(f"  - **kpex mode {ex.get('mode')}.** {ex['rc_outcome']}")
+    if carried:
+        md.append(f"- Magic R+C and klayout-pex: not re-run; see *{legacy.TITLE}* below.")
     md.append("")
 
-    md += ["## Limits", "",
-           "| check | pass mark | source |", "|---|---|---|",
-           f"| 1 HBM pulse | peak rail voltage ≤ {klass['v_max']} V at {klass['i_stress']} A | "
-           f"{' '.join(klass['v_max_source'].split()).replace('|', chr(92) + '|')} |",
-           f"| 2 turn-off | current < {_f(klass['turn_off']['i_off'], 1e6, unit='µA')} within "
-           f"{_f(klass['turn_off']['t_off_max'], 1e6, unit='µs')} of a "
-           f"{_f(klass['turn_off']['step_rise_s'], 1e9, unit='ns')} supply step | Fidrail spec, voltage_classes.yaml |",
-           f"| 3 stays off | gate < v_th {klass['v_th']} V and current ≤ {_f(klass['ramp']['i_max'], 1e6, unit='µA')} "
-           f"on a {_f(klass['ramp']['t_ramp'], 1e6, unit='µs')} power-up ramp; gate < v_th on a "
-           f"{_f(klass['noise']['rise_s'], 1e9, unit='ns')} step to {klass['noise']['v_to']} V | Fidrail spec, voltage_classes.yaml |",
-           f"| 4 leakage | ≤ {_f(klass['i_leak_max'], 1e6, unit='µA')} at {klass['vdd_nom']} V | Fidrail spec, voltage_classes.yaml |",
-           ""]
+    md += ["## Limits", ""] + _limits(klass) + [""]
 
     md += ["## Results", "",
-           "One row per netlist and corner; HBM figures are the worst over the tester variants "
-           f"({', '.join(net['bench_variants'])}; HBM_NETWORK.md): highest V_peak, longest delay, shortest "
-           "on-time. The kit clamp rows ran the same decks.", "",
-           "| corner | netlist | V_peak | delay to 50 % | on-time | t_off | ramp I_peak | ramp gate | noise gate | "
-           "noise I_peak | I_leak | fastest safe ramp | noise step withstood | verdicts 1/2/3/4 |",
-           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for c in corners:
-        for k in ours + (["kit"] if kit_rs else []):
-            rs = runs.get(k) or []
-            if not any(r.corner == c for r in rs):
-                continue
-            o = _row_figures(rs, c)
-            name = _label(k) if k != "kit" else f"{_label('kit')} {ref_cell}"
-            md.append(f"| {c} ({benches.CORNERS[c]['temp']} °C) | {name} | {_f(o['v_peak'], unit='V')} | "
-                      f"{_f(o['t_resp'], 1e9, unit='ns')} | {_f(o['on_time'], 1e6, unit='µs')} | "
-                      f"{_f(o['t_off'], 1e6, unit='µs')} | {_f(o['i_ramp'], 1e6, unit='µA')} | "
-                      f"{_f(o['g_ramp'], unit='V')} | {_f(o['g_noise'], unit='V')} | "
-                      f"{_f(o['i_noise'], 1e3, unit='mA')} | {_f(o['i_leak'], 1e6, unit='µA')} | "
-                      f"{o['ramp']} | {o['noise']} | {' '.join(o['verdicts'])} |")
-    md.append("")
+           "One row per netlist and corner; each HBM figure is the worst over the tester variants it is "
+           f"taken over ({', '.join(net['bench_variants'])}; the 2 kV figure: the typical tester at 2 kV), by its "
+           "worst end (fidrail/simulation/figures.py). Units are in each cell; the definitions are in the glance "
+           "table above. The kit clamp rows ran the same decks.", ""]
+    md += _results_table(runs, every, corners, ref_cell) + ["", DELAY_ZERO_NOTE, ""]
     fails = [r for k in ours for r in runs[k] if r.verdict != "PASS"]
     if fails:
         md += ["Failing runs (ours):", ""]
@@ -438,47 +541,35 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
         md += [f"- {r.corner} ({r.temp:g} °C), {r.label}: {r.verdict}: {'; '.join(r.reasons)}" for r in kfails]
         md.append("")
 
+    md += ["## Ramp cost", "",
+           "A power-up rise faster than the fastest safe one fires the clamp: per rise (0 → vdd_nom), the peak "
+           "clamp current and the charge the cell draws from the supply (pin current integrated from the ramp's "
+           f"start to {_time(figures.RAMP_COST_WINDOW)} after its end).", ""]
+    md += _cost_table(runs, every, corners, ref_cell) + [""]
+
     md += ["## DC leakage", "",
-           f"Current into `{klass['rail']}` at {klass['vdd_nom']} V, other rails at 0 V (check 4). "
-           "Machine-readable copy: [`leakage.json`](leakage.json).", "",
-           "| netlist | " + " | ".join(f"{c} ({benches.CORNERS[c]['temp']} °C)" for c in corners) + " |",
-           "|---|" + "---|" * len(corners)]
-    for k in ours + (["kit"] if kit_rs else []):
-        vals = []
-        for c in corners:
-            r = _typical(runs.get(k) or [], c, "leakage")
-            vals.append(_f(r.figures.get("i_leak"), 1e6, unit="µA") if r else "not run")
-        md.append(f"| {_label(k)} | " + " | ".join(vals) + " |")
-    md.append("")
+           f"Current into `{klass['rail']}` at {klass['vdd_nom']} V, other rails at 0 V (check 4), the clamp "
+           "device's share in brackets. Machine-readable copy: [`leakage.json`](leakage.json).", ""]
+    md += _leakage_table(runs, every, leak_corners) + [""]
 
     md += ["## Waveforms", "",
            "Every netlist at the same corner in one plot (HBM: the typical tester variant). Colours: "
            + ", ".join(f"{_label(k)} {STYLE.get(k, {}).get('color', '')}" for k in runs) + ".", ""]
-    for c in [c for c in corners if c in ("tt", "ss")] or corners[:1]:
-        for title, fn in (("HBM: rail voltage and clamp current", plot_hbm_overlay),
-                          ("Power-up ramp and supply-noise step", plot_rampnoise_overlay),
-                          ("Turn-off after a fast supply step", plot_turnoff_overlay)):
+    for c in sign_off:
+        for title, fn in (("HBM: rail voltage, clamp current and pin current", plot_hbm_overlay),
+                          ("Power-up ramp and supply-noise step: clamp gate and clamp current", plot_rampnoise_overlay),
+                          ("Turn-off after a fast supply step: clamp current", plot_turnoff_overlay)):
             p = fn(runs, c, klass, plots)
             if p:
-                md += [f"**{title}** — corner {c} ({benches.CORNERS[c]['temp']} °C); netlists: "
-                       + ", ".join(_label(k) for k in runs) + ".", "", f"![{title}, {c}](plots/{p.name})", ""]
-    md += ["## Conditions", "",
-           "- ngspice 45 with the kit's PSP 103 models (OSDI), kit corner libraries as listed above.",
-           "- Clamp current = current into the cell's rail pin (clamp device incl. avalanche, plus the "
-           "cell's small displacement current). Response delay = relay close to 50 % of i_stress.",
-           f"- HBM precharge scaled so the tester's short-circuit peak is {klass['i_stress']} A; the three "
-           "tester variants are inside the JS-001 window (HBM_NETWORK.md).",
-           "- On-time = time the clamp gate spends above v_th after the HBM pulse. Fastest safe ramp = the "
-           "fastest 0 -> vdd_nom rise seen not to fire the clamp (gate >= v_th or current > the ramp's i_max), "
-           "bisection in log scale over 1 ns .. 1 ms. Noise step withstood = the highest level of a step from "
-           "the settled vdd_nom, with the class's noise edge, that leaves the gate below v_th, bisection up to "
-           "v_max (a higher step is a stress).",
-           "- Extracted netlists: the rails are the only ports; the clamp gate / RC node are found from the "
-           "devices (fidrail/simulation/extracted.py). Figures are ngspice `.meas` results (decks, logs and "
-           "waveforms under build/sim/<cell>/<netlist>/).", ""]
+                md += [f"**{title}** — {_corner_title(c)}; netlists: " + ", ".join(_label(k) for k in runs) + ".",
+                       "", f"![{title}, {c}](plots/{p.name})", ""]
+    md += ["## Conditions", ""] + _conditions(klass, net)
+    if carried:
+        md += legacy.section(carried)
     path = out / "datasheet.md"
     path.write_text("\n".join(md))
     notes = {k: {"mode": extractions[k].get("mode"), "rc_outcome": extractions[k].get("rc_outcome")}
              for k in extractions if k.startswith("kpex")}
-    (out / "leakage.json").write_text(json.dumps(leakage_record(cell, klass_name, runs, notes), indent=1) + "\n")
+    rec = leakage_record(cell, klass_name, runs, notes, carried.leakage if carried else None)
+    (out / "leakage.json").write_text(json.dumps(rec, indent=1) + "\n")
     return path
