@@ -37,8 +37,8 @@ def test_report_bench_error_fails_and_writes_no_sheet(tmp_path, monkeypatch, cap
     monkeypatch.setattr(extracted, "run", lambda *a, **k: ({}, {}))
     assert report.main(["--cells", CELL, "--corners", "tt", "--kinds", "", "--out", str(tmp_path)]) == 2
     err = capsys.readouterr().err.strip()
-    # one ERROR per faked run: schematic and kit, each at tt and then the leakage at ss, ff, ff_hot
-    assert err.startswith(f"error: {CELL}: 4 bench run(s) ended in ERROR") and HUNG in err and "\n" not in err
+    # one ERROR per faked runner call: the schematic's and the kit clamp's
+    assert err.startswith(f"error: {CELL}: 2 bench run(s) ended in ERROR") and HUNG in err and "\n" not in err
     assert not (tmp_path / CELL).exists()
 
 

@@ -68,11 +68,8 @@ def sheet(cell: str, corners: list[str], kinds: list[str], reuse: bool, out_root
     leak_only = [c for c in figures.LEAKAGE_CORNERS if c not in corners]
 
     def benched(name: str, netlist: Path | None, kind: str) -> list:
-        rs = runner.run(name, netlist, kind, corners, checks=SHEET_CHECKS, quiet=True, reuse=reuse, workers=jobs)
-        if leak_only:
-            rs += runner.run(name, netlist, kind, leak_only, checks=["leakage"], quiet=True, reuse=reuse,
-                             workers=jobs)
-        return rs
+        return runner.run(name, netlist, kind, corners, checks=SHEET_CHECKS, quiet=True, reuse=reuse, workers=jobs,
+                          leakage_corners=figures.LEAKAGE_CORNERS)
 
     runs: dict = {}
     log(f"{cell}: schematic benches ({','.join(corners)}; leakage also at {','.join(leak_only) or '-'})")
@@ -80,11 +77,7 @@ def sheet(cell: str, corners: list[str], kinds: list[str], reuse: bool, out_root
     extractions = {}
     if kinds:
         exs, by_kind = extracted.run(cell, kinds, corners, SHEET_CHECKS, quiet=False, reuse=reuse,
-                                     kpex_mode=kpex_mode, workers=jobs)
-        if leak_only:
-            _, leaks = extracted.run(cell, kinds, leak_only, ["leakage"], quiet=False, reuse=reuse,
-                                     kpex_mode=kpex_mode, workers=jobs)
-            by_kind = {k: by_kind[k] + leaks[k] for k in kinds}
+                                     kpex_mode=kpex_mode, workers=jobs, leakage_corners=figures.LEAKAGE_CORNERS)
         for k in kinds:
             runs[exs[k].sim_kind] = by_kind[k]
             extractions[exs[k].sim_kind] = dict(exs[k].__dict__)

@@ -231,6 +231,17 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
     return jobs
 
 
+def prepare_with_leakage(cell: CellSpec, corners: list[str], checks: list[str],
+                         leakage_corners: list[str] = (), **kw) -> list[Job]:
+    """prepare(), plus the leakage check at the `leakage_corners` that `corners` lacks (the datasheets
+    state leakage at figures.LEAKAGE_CORNERS, the transients at fewer corners)."""
+    jobs = prepare(cell, corners, checks, **kw)
+    extra = [c for c in leakage_corners if c not in corners]
+    if extra and "leakage" in checks:
+        jobs += prepare(cell, extra, ["leakage"], **kw)
+    return jobs
+
+
 def _judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]:
     """Verdict, figures and reasons from the parsed results of one run (figure definitions:
     fidrail.simulation.figures)."""

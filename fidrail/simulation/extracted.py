@@ -418,9 +418,11 @@ def run(cell: str, kinds: list[str], corners: list[str], checks: list[str] | Non
         build: bool = False, force: bool = False, workers: int | None = None,
         quiet: bool = False, kpex_mode: str = KPEX_MODE,
         gds: Path | None = None, reuse: bool = False,
-        variants: list[str] | None = None) -> tuple[dict[str, Extraction], dict[str, list[benches.Result]]]:
+        variants: list[str] | None = None,
+        leakage_corners: list[str] = ()) -> tuple[dict[str, Extraction], dict[str, list[benches.Result]]]:
     """Extract (or reuse) and run the benches; returns the extractions and results by kind.
-    `variants`: HBM tester variants of the pulse check (default all).
+    `variants`: HBM tester variants of the pulse check (default all); `leakage_corners`: the leakage
+    check also at these corners (benches.prepare_with_leakage).
     `gds`: a layout of the cell other than build/cells/<cell>/<cell>.gds (e.g. built by a test).
     `reuse`: keep saved bench results made from the same decks and netlist (benches.load_cached)."""
     if gds is None:
@@ -455,7 +457,8 @@ def run(cell: str, kinds: list[str], corners: list[str], checks: list[str] | Non
         spec = cells.spec(cell, Path(ex.bench_netlist), ex.sim_kind, gate=GATE_NODE, rc=RC_NODE)
         if ex.reduction:
             spec.spice_options, spec.spice_options_checks = SPICE_OPTIONS_RC, SPICE_OPTIONS_CHECKS
-        jobs_of[kind] = benches.prepare(spec, corners, checks or list(benches.CHECKS), variants=variants)
+        jobs_of[kind] = benches.prepare_with_leakage(spec, corners, checks or list(benches.CHECKS), leakage_corners,
+                                                     variants=variants)
         out = benches.sim_dir(spec) / "results.json"
         if reuse and (cached := benches.load_cached(jobs_of[kind], out)) is not None:
             say(f"{cell} {ex.sim_kind}: results unchanged, reused {display(out)}")

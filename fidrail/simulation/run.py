@@ -61,11 +61,13 @@ def headline(r: benches.Result) -> str:
 def run(cell: str, netlist: Path | None, kind: str, corners: list[str], klass: str | None = None,
         checks: list[str] | None = None, quiet: bool = False, workers: int | None = None,
         gate: str | None = None, rc: str | None = None, reuse: bool = False,
-        variants: list[str] | None = None) -> list[benches.Result]:
+        variants: list[str] | None = None, leakage_corners: list[str] = ()) -> list[benches.Result]:
     """Run the benches; with `reuse`, return the saved results instead when nothing that decides
-    them changed (benches.load_cached). `variants`: HBM tester variants (default all)."""
+    them changed (benches.load_cached). `variants`: HBM tester variants (default all);
+    `leakage_corners`: the leakage check also at these corners (benches.prepare_with_leakage)."""
     spec = cells.spec(cell, netlist, kind, klass, gate=gate, rc=rc)
-    jobs = benches.prepare(spec, corners, checks or list(benches.CHECKS), variants=variants)
+    jobs = benches.prepare_with_leakage(spec, corners, checks or list(benches.CHECKS), leakage_corners,
+                                        variants=variants)
     out = benches.sim_dir(spec) / "results.json"
     if reuse:
         cached = benches.load_cached(jobs, out)
