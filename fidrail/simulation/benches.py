@@ -24,6 +24,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import math
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -130,9 +131,17 @@ def clamp_vectors(cell: CellSpec, var: str) -> list[str]:
 
 def _breakpoints(t0: float, window: float, step: float) -> str:
     """PWL points of a 0 V source with a corner every `step` over [t0, t0 + window]: ngspice puts a
-    breakpoint on every corner, so the time step there is at most `step`."""
+    breakpoint on every corner, so the time step there is at most `step`. Twelve digits: corners 50 ps
+    apart 30 us into a run need seven, and rounded ones would repeat."""
     n = int(round(window / step))
-    return " ".join(f"{t0 + i * step:.6g} 0" for i in range(n + 1))
+    return " ".join(f"{t0 + i * step:.12g} 0" for i in range(n + 1))
+
+
+def _breakpoint_train(window: float, step: float) -> str:
+    """PULSE parameters of a 0 V source with a corner every `step` from 0 over `window` (rise, width
+    and fall each one `step`): as _breakpoints, in eight numbers, so that a control-section `alter`
+    can move it (ngspice's alter refuses a PWL of some hundred corners: 'too many args')."""
+    return f"0 0 0 {step:.6g} {step:.6g} {step:.6g} {3 * step:.6g} {max(1, math.ceil(window / (3 * step)))}"
 
 
 def charge_of(net: dict, variant: str, klass: dict) -> tuple[float, str, bool]:
@@ -217,14 +226,20 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
                                tmax=f"{figures.step('turnoff', 'tmax', sc):.6g}")
                 elif check == "staysoff":
                     t_noise = (1 + figures.STAYSOFF_SETTLE) * klass["ramp"]["t_ramp"]
+                    brk, window = figures.step("staysoff", "brk_step", sc), figures.STEPS["staysoff"]["brk_window"]
                     ctx.update(t_noise=t_noise, tstep="1n", tstop=t_noise + klass["noise"]["t_hold"],
-                               tmax=f"{figures.step('staysoff', 'tmax', sc):.6g}")
+                               tmax=f"{figures.step('staysoff', 'tmax', sc):.6g}",
+                               brk_step=f"{brk:.3g}", brk_window=f"{window:.3g}",
+                               brk_points=_breakpoints(t_noise, window, brk))
                 elif check == "ramplimit":
                     ctx.update(t_lo=f"{t_lo:.6g}", t_hi=f"{t_hi:.6g}", steps=steps, settle=figures.RAMP_SETTLE,
                                per_rise=f"{figures.step('ramplimit', 'per_rise', sc):.6g}")
                 elif check == "rampcost":
+                    per, span = figures.step("rampcost", "brk_per_rise", sc), figures.STEPS["rampcost"]["brk_rises"]
                     ctx.update(rises=list(figures.RAMP_COST_RISES), window=figures.RAMP_COST_WINDOW, tstep="1n",
-                               tmax=f"{figures.step('rampcost', 'tmax', sc):.6g}")
+                               tmax=f"{figures.step('rampcost', 'tmax', sc):.6g}",
+                               brk_per_rise=f"{per:.3g}", brk_rises=f"{span:g}",
+                               brk_trains=[_breakpoint_train(span * tr, per * tr) for tr in figures.RAMP_COST_RISES])
                 elif check == "noiselimit":
                     t0 = figures.NOISE_T0
                     ctx.update(t0=t0, t_hold=figures.NOISE_HOLD, steps=NOISE_STEPS, tstep="1n",
@@ -255,7 +270,7 @@ def _judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list
 
     if job.check == "pulse":
         t_close = net["relay"]["t_close"]
-        if not need("vpk", "ipk", "iclpk", "gpk", "vto", "gend"):
+        if not need("vpk", "ipk", "iclpk", "gpk", "vto", "gend", "tabove"):
             return "ERROR", fig, why
         vc, _tester, stress = charge_of(net, job.variant, klass)
         if stress:
@@ -280,7 +295,7 @@ def _judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list
             fig["on_time_hbm"], fig["on_time_end"] = None, "bench"
             why.append("clamp gate still above its threshold at the end of the bench (on-time > bench length)")
         elif ton is not None and toff is not None and toff > ton:
-            fig["on_time_hbm"] = toff - ton
+            fig["on_time_hbm"] = res["tabove"]
             fig["on_time_end"] = "rail" if figures.rail_ended(res["vroff"], res["vto"]) else "timer"
             fig["v_rail_at_gate_fall"] = res["vroff"]
         else:
@@ -289,17 +304,17 @@ def _judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list
 
     if job.check == "turnoff":
         lim = klass["turn_off"]
-        if not need("ipk", "iclpk", "iend", "vto", "gend"):
+        if not need("ipk", "iclpk", "iend", "vto", "gend", "tabove"):
             return "ERROR", fig, why
         t0 = 1e-9
         fig.update(i_pin_peak=res["ipk"], i_clamp_peak=res["iclpk"], gate_peak=res.get("gpk"),
                    i_clamp_end=res["iend"], i_pin_end=res.get("ipend"), vto=res["vto"])
-        ton, gfall = found("ton"), found("gfall")
+        ton = found("ton")
         if ton is not None and res["gend"] > res["vto"]:
             fig["on_time_powered"] = None
             why.append("clamp gate still above its threshold at the end of the bench")
         else:
-            fig["on_time_powered"] = gfall - ton if ton is not None and gfall is not None else 0.0
+            fig["on_time_powered"] = res["tabove"]
         if res["iend"] >= lim["i_off"]:
             fig["t_off"] = None
             why.append(f"clamp current {res['iend']:.3g} A still >= {lim['i_off']:g} A at "
@@ -341,6 +356,8 @@ def _judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list
         fig.update(t_fire=res["tlo"], t_safe_rise=res["thi"],
                    below_bracket=res["tlo"] <= lo_end * (1 + 1e-9),
                    above_bracket=res["thi"] >= hi_end * (1 - 1e-9))
+        # the run at t_safe_rise: its peak clamp current (what was judged) and pin current (what was not)
+        fig.update(i_clamp_safe=found("icl_safe"), i_pin_safe=found("pin_safe"))
         return "PASS", fig, why
 
     if job.check == "rampcost":

@@ -18,15 +18,21 @@ Definitions (issue 11; each measures the clamp, never the tester or the time ste
 - Response delay (HBM): from the pin current first exceeding I_DETECT to the clamp current reaching
   RESPONSE_FRACTION of the pin current. The tester's rise (relay closure to the pin current at 50 %
   of the stress current) is kept only as `t_tester_rise`, labelled as the tester's.
-- On-time: the clamp gate above the clamp threshold, first rise to last fall. Reported twice:
-  under HBM (`on_time_hbm`, with `on_time_end`: 'rail' when the rail had decayed to at most
-  RAIL_ENDED_RATIO x the threshold when the gate fell, i.e. the gate followed the rail down, else
-  'timer'), and powered (`on_time_powered`): the turn-off bench's supply step 0 -> vdd_nom in
-  turn_off.step_rise_s through turn_off.r_source (voltage_classes.yaml), so each timer's own hold time shows.
+- On-time: the time the clamp gate spends above the clamp threshold, summed over its crossings: for
+  a gate that crosses once, first rise to last fall. After the clamp lets go of an HBM pulse the rail
+  bounces (the tester's inductance still drives current in), and a gate that follows the rail
+  (fidrail_clamp_central_lv) grazes the threshold on a few crests ~30 ns apart: they add their ns,
+  not the gaps between them (first rise to last fall took in up to 200 ns of gaps and jumped 3 %
+  with the time step, on whether a late crest reached the threshold). Reported twice: under HBM
+  (`on_time_hbm`, with `on_time_end`: 'rail' when the rail had decayed to at most RAIL_ENDED_RATIO x
+  the threshold when the gate last fell, i.e. the gate followed the rail down, else 'timer'), and
+  powered (`on_time_powered`): the turn-off bench's supply step 0 -> vdd_nom in turn_off.step_rise_s
+  through turn_off.r_source (voltage_classes.yaml), so each timer's own hold time shows.
 - Turn-off: the time after the supply step's start from which the clamp current stays below the class's
   turn_off.i_off.
 - False trigger on power-up: clamp current above I_FIRE during a 0 -> vdd_nom ramp. Reported as the
-  fastest safe rise time (bisection by count, RAMP_BRACKET / RAMP_STEPS, log scale) and, at each rise
+  fastest safe rise time (bisection by count, RAMP_BRACKET / RAMP_STEPS, log scale; the run at that
+  rise also gives its peak clamp and pin currents, `i_clamp_safe`, `i_pin_safe`) and, at each rise
   of RAMP_COST_RISES, the peak clamp current and the charge the cell draws from the supply (integral
   of the pin current from the ramp's start to RAMP_COST_WINDOW after its end).
 - Supply-noise step: from the settled vdd_nom, a step with the class's noise edge (1 ns). Fires when
@@ -37,9 +43,11 @@ Definitions (issue 11; each measures the clamp, never the tester or the time ste
   LEAKAGE_CORNERS; the clamp device's own share is reported beside it.
 - Rail voltage: the peak rail voltage at the stress current (precharge scaled so that the tester's
   short-circuit peak equals i_stress) and at a true 2 kV precharge (variant HBM_2KV).
-- Accuracy: every transient figure converges: halving every maximum time step of STEPS and the
-  breakpoint spacing around the relay closure changes it by less than CONVERGENCE_TOL
-  (tests/test_figures.py, one cell per class).
+- Accuracy: every transient figure converges: halving every time-step setting of STEPS (maximum
+  steps and breakpoint spacings) changes it by less than CONVERGENCE_TOL, or by less than its
+  CONVERGENCE_FLOOR (step_change; tests/test_figures.py, one cell per class). A bisection result moves
+  by its resolution at most: the fastest safe rise 0.7 % (RAMP_STEPS), the firing noise step
+  (v_max - vdd_nom) / 2^NOISE_STEPS, 0.2 % of it.
 """
 from __future__ import annotations
 
@@ -73,25 +81,51 @@ PULSE_TSTOP = 10e-6         # s, long enough for every timer to release the gate
 LEAKAGE_CORNERS = ("tt", "ss", "ff", "ff_hot")
 
 # --------------------------------------------------------------------------- time steps
-# Largest time step per transient check (s) and, for the HBM pulse, breakpoints every BRK_STEP over
-# BRK_WINDOW from the relay closure (the rail of a cell may spike in the first nanosecond: there the
-# step must be short whatever the truncation-error control thinks). The convergence test halves all of
-# them (scale 0.5) and requires every figure within CONVERGENCE_TOL.
+# Largest time step per transient check (s), and breakpoint grids where a run switches faster than
+# its largest step can follow (ngspice puts a time point on every breakpoint and restarts with a short
+# step after it). The convergence test halves all of them (scale 0.5) and requires every figure within
+# CONVERGENCE_TOL. Measured on the eight schematic cells at tt and ss (issue 11).
 STEPS = {
+    # the rail of a cell may spike in the first ns after the relay closes: breakpoints every brk_step
+    # over brk_window from the closure, whatever the truncation-error control thinks
     "pulse": {"tmax": 1e-9, "brk_step": 20e-12, "brk_window": 5e-9},
     "turnoff": {"tmax": 10e-9},
-    "staysoff": {"tmax": 10e-9},
+    # a clamp that fires on the 1 ns noise step switches its gate to the rail in ~1 ns: with 10 ns steps
+    # the trapezoidal rule overshot it (mrc_lv: peak clamp current 1.93 A, 2.01 A at half the step,
+    # 1.92 A settled); breakpoints every brk_step over brk_window from the step (+17 % time points)
+    "staysoff": {"tmax": 10e-9, "brk_step": 100e-12, "brk_window": 20e-9},
     "noiselimit": {"tmax": 10e-9},
-    "rampcost": {"tmax": 10e-9},
+    # a clamp that does not fire may still draw a peak of a few ns while its trigger switches during
+    # the ramp (mrc, tso): with 10 ns steps its peak clamp current at the 100 ns rise was 3x low (mrc_lv
+    # 7.6 uA against 23.7 uA); per rise, breakpoints every brk_per_rise x the rise over brk_rises x
+    # the rise from its start (+16 % time points)
+    "rampcost": {"tmax": 10e-9, "brk_per_rise": 1 / 100, "brk_rises": 2},
     # the ramp-limit bisection scales its step with the rise time under test
     "ramplimit": {"per_rise": 1 / 50},
 }
 CONVERGENCE_TOL = 0.02
+# Absolute floors (the figure's SI unit): a change smaller than its floor counts as converged whatever
+# its relative size (step_change). t_response: a delay of a few ps (a clamp whose gate is already up when the pin
+# current passes I_DETECT) is two crossings interpolated inside steps of the 20 ps breakpoint grid;
+# they move by up to 0.4 ps when the grid halves (measured), and 1 ps is 0.1 % of the 1 ns the
+# delay is held to.
+CONVERGENCE_FLOOR = {"t_response": 1e-12}
 
 
 def step(check: str, key: str, scale: float = 1.0) -> float:
     """A time-step setting of `check`, scaled (the convergence test uses 0.5)."""
     return STEPS[check][key] * scale
+
+
+def step_change(key: str, a: float | None, b: float | None) -> float:
+    """How much figure `key` moved between two time-step settings, relative to the larger of the two;
+    converged when below CONVERGENCE_TOL (a change of CONVERGENCE_FLOOR[key] counts as that
+    tolerance at most). None (not found, e.g. never fired) on both sides is no change, on one side
+    an infinite one."""
+    if a is None or b is None:
+        return 0.0 if a is b else float("inf")
+    ref = max(abs(a), abs(b), CONVERGENCE_FLOOR.get(key, 0.0) / CONVERGENCE_TOL)
+    return abs(a - b) / ref if ref > 0 else 0.0
 
 
 # --------------------------------------------------------------------------- the figure table
