@@ -35,7 +35,7 @@ Each figure (fidrail/simulation/figures.py) at its worst over this cell's netlis
 | fastest safe power-up rise | fastest 0 -> vdd_nom rise with the clamp current ≤ 1 mA (bisection) | 0.571 µs | schematic CDL, ss | 1.84 µs | kit netlist, ss |
 | smallest supply step that fires | step from vdd_nom (1 ns edge) that brings the gate to v_th or the clamp current > 1 mA (bisection up to v_max) | none up to v_max 5.3 V (+61 % of vdd_nom) | schematic CDL, tt | none up to v_max 5.3 V (+61 % of vdd_nom) | kit netlist, tt |
 | clamp current on the 10 µs power-up | peak clamp current (check 3) | 3.77e-05 mA | schematic CDL, ss | 2e-05 mA | kit netlist, ss |
-| clamp current on the +50 % step | peak clamp current (check 3) | 9.29e-05 mA | schematic CDL, ss | 0.000106 mA | kit netlist, ss |
+| clamp current on the +50 % step | peak clamp current (check 3) | 9.28e-05 mA | schematic CDL, ss | 0.000105 mA | kit netlist, ss |
 
 > ff (-40 °C): in the Results table. The leakage worst case, ff at 125 °C (ff_hot), is in this table and the DC leakage table.
 
@@ -59,12 +59,12 @@ One row per netlist and corner; each HBM figure is the worst over the tester var
 
 | corner | netlist | standby leakage | rail voltage at the stress current | rail voltage at 2 kV | response delay [^delay0] | tester's rise (not a clamp figure) | on-time under HBM | on-time powered | turn-off time | fastest safe power-up rise | smallest supply step that fires | clamp current on the 10 µs power-up | clamp current on the +50 % step | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 0.000128 µA | 3.91 V | 3.78 V | 0.0544 ns | 4.31 ns | 1.11 µs (rail) | 0.93 µs | 0.935 µs | 0.523 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.73e-06 mA | 1.43e-06 mA | PASS PASS PASS PASS |
-| tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 8.22e-05 µA | 7.86 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.405 µs | 0.438 µs | 1.25 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 4.44e-07 mA | 9.57e-07 mA | **FAIL** PASS PASS PASS |
-| ss (125 °C) | schematic CDL | 0.0127 µA | 4.62 V | 4.49 V | 0.066 ns | 4.32 ns | 1.06 µs (rail) | 1.21 µs | 1.21 µs | 0.571 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 3.77e-05 mA | 9.29e-05 mA | PASS PASS PASS PASS |
-| ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 0.00816 µA | 8.81 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.472 µs | 0.552 µs | 1.84 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 2e-05 mA | 0.000106 mA | **FAIL** PASS PASS PASS |
-| ff (-40 °C) | schematic CDL | 9.35e-05 µA | 3.48 V | 3.39 V | 0.0482 ns | 4.31 ns | 1.16 µs (rail) | 0.784 µs | 0.789 µs | 0.513 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.89e-07 mA | 6.94e-08 mA | PASS PASS PASS PASS |
-| ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 0.000336 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.532 µs (timer) | 0.369 µs | 0.393 µs | 1.07 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.85e-08 mA | 2.61e-08 mA | **FAIL** PASS PASS PASS |
+| tt (25 °C) | schematic CDL | 0.000128 µA | 3.91 V | 3.78 V | 0.0544 ns | 4.31 ns | 1.11 µs (rail) | 0.93 µs | 0.935 µs | 0.523 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.73e-06 mA | 1.42e-06 mA | PASS PASS PASS PASS |
+| tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 8.22e-05 µA | 7.86 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.405 µs | 0.438 µs | 1.25 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 4.44e-07 mA | 9.46e-07 mA | **FAIL** PASS PASS PASS |
+| ss (125 °C) | schematic CDL | 0.0127 µA | 4.62 V | 4.49 V | 0.066 ns | 4.32 ns | 1.06 µs (rail) | 1.21 µs | 1.21 µs | 0.571 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 3.77e-05 mA | 9.28e-05 mA | PASS PASS PASS PASS |
+| ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 0.00816 µA | 8.81 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.472 µs | 0.552 µs | 1.84 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 2e-05 mA | 0.000105 mA | **FAIL** PASS PASS PASS |
+| ff (-40 °C) | schematic CDL | 9.35e-05 µA | 3.48 V | 3.39 V | 0.0482 ns | 4.31 ns | 1.16 µs (rail) | 0.784 µs | 0.789 µs | 0.513 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.89e-07 mA | 6.93e-08 mA | PASS PASS PASS PASS |
+| ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 0.000336 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.532 µs (timer) | 0.369 µs | 0.393 µs | 1.07 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.85e-08 mA | 2.58e-08 mA | **FAIL** PASS PASS PASS |
 
 [^delay0]: A response delay of 0 ns means that the clamp already carried ≥ 50% of the pin current when the pin current reached 10 mA (fidrail/simulation/figures.py).
 
@@ -89,12 +89,12 @@ A power-up rise faster than the fastest safe one fires the clamp: per rise (0 �
 
 | corner | netlist | rise 1 ns | rise 10 ns | rise 100 ns | rise 1 µs |
 |---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 1 A, 913 nC | 1 A, 907 nC | 1 A, 897 nC | 7.07e-09 A, 0.0175 nC |
-| tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 0.343 A, 116 nC | 0.343 A, 115 nC | 0.339 A, 111 nC | 0.101 A, 34 nC |
-| ss (125 °C) | schematic CDL | 0.772 A, 911 nC | 0.772 A, 910 nC | 0.773 A, 901 nC | 1.12e-07 A, 0.0184 nC |
-| ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 0.24 A, 94 nC | 0.24 A, 93.6 nC | 0.238 A, 90 nC | 0.121 A, 55.5 nC |
-| ff (-40 °C) | schematic CDL | 1.22 A, 927 nC | 1.22 A, 930 nC | 1.22 A, 920 nC | 9.26e-10 A, 0.0182 nC |
-| ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 0.457 A, 140 nC | 0.456 A, 140 nC | 0.451 A, 134 nC | 0.0391 A, 11.1 nC |
+| tt (25 °C) | schematic CDL | 1 A, 908 nC | 1 A, 912 nC | 1 A, 898 nC | 7.34e-09 A, 0.0176 nC |
+| tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 0.343 A, 116 nC | 0.343 A, 115 nC | 0.339 A, 111 nC | 0.101 A, 34.1 nC |
+| ss (125 °C) | schematic CDL | 0.772 A, 915 nC | 0.772 A, 915 nC | 0.772 A, 903 nC | 1.14e-07 A, 0.0184 nC |
+| ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 0.24 A, 94 nC | 0.24 A, 93.6 nC | 0.238 A, 90 nC | 0.121 A, 55.6 nC |
+| ff (-40 °C) | schematic CDL | 1.22 A, 931 nC | 1.22 A, 931 nC | 1.22 A, 914 nC | 1.01e-09 A, 0.0182 nC |
+| ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 0.456 A, 140 nC | 0.456 A, 140 nC | 0.451 A, 134 nC | 0.0399 A, 11.3 nC |
 
 ## DC leakage
 

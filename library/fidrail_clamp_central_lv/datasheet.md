@@ -29,13 +29,13 @@ Each figure (fidrail/simulation/figures.py) at its worst over this cell's netlis
 | rail voltage at 2 kV | peak rail voltage, typical tester at a true 2 kV precharge | 1.75 V | schematic CDL, ss, typical tester at 2 kV | 8.68 V | kit netlist, ss, typical tester at 2 kV |
 | response delay [^delay0] | pin current > 10 mA -> clamp current ≥ 50% of the pin current | 0.0121 ns | schematic CDL, tt, slow tester | 0.0935 ns | kit netlist, ss, slow tester |
 | tester's rise (not a clamp figure) | relay closure -> pin current at 50% of i_stress | 4.3 ns | schematic CDL, ss, typical tester | 4.36 ns | kit netlist, tt, typical tester |
-| on-time under HBM | clamp gate above the clamp threshold (PSP vto) after the HBM pulse | 0.943 µs (timer) | schematic CDL, ss, fast tester | 0.559 µs (timer) | kit netlist, tt, fast tester |
+| on-time under HBM | clamp gate above the clamp threshold (PSP vto) after the HBM pulse | 0.802 µs (rail) | schematic CDL, ss, fast tester | 0.559 µs (timer) | kit netlist, tt, fast tester |
 | on-time powered | clamp gate above the clamp threshold after a 10 ns supply step 0 -> vdd_nom | 2.81 µs | schematic CDL, ss | 0.317 µs | kit netlist, ss |
 | turn-off time | after the supply step, the clamp current stays below i_off from then on (check 2) | 2.82 µs | schematic CDL, ss | 0.343 µs | kit netlist, ss |
 | fastest safe power-up rise | fastest 0 -> vdd_nom rise with the clamp current ≤ 1 mA (bisection) | 0.941 µs | schematic CDL, ss | 0.672 µs | kit netlist, ss |
 | smallest supply step that fires | step from vdd_nom (1 ns edge) that brings the gate to v_th or the clamp current > 1 mA (bisection up to v_max) | none up to v_max 2 V (+67 % of vdd_nom) | schematic CDL, tt | none up to v_max 2 V (+67 % of vdd_nom) | kit netlist, tt |
 | clamp current on the 10 µs power-up | peak clamp current (check 3) | 0.00167 mA | schematic CDL, ss | 9.92e-06 mA | kit netlist, ss |
-| clamp current on the +50 % step | peak clamp current (check 3) | 0.000991 mA | schematic CDL, ss | 2.3e-06 mA | kit netlist, ss |
+| clamp current on the +50 % step | peak clamp current (check 3) | 0.000991 mA | schematic CDL, ss | 2.27e-06 mA | kit netlist, ss |
 
 > ff (-40 °C): in the Results table. The leakage worst case, ff at 125 °C (ff_hot), is in this table and the DC leakage table.
 
@@ -59,12 +59,12 @@ One row per netlist and corner; each HBM figure is the worst over the tester var
 
 | corner | netlist | standby leakage | rail voltage at the stress current | rail voltage at 2 kV | response delay [^delay0] | tester's rise (not a clamp figure) | on-time under HBM | on-time powered | turn-off time | fastest safe power-up rise | smallest supply step that fires | clamp current on the 10 µs power-up | clamp current on the +50 % step | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 0.225 µA | 1.48 V | 1.45 V | 0.0121 ns | 4.3 ns | 1.02 µs (timer) | 2.11 µs | 2.12 µs | 0.79 µs | none up to v_max 2 V (+67 % of vdd_nom) | 0.000763 mA | 0.000145 mA | PASS PASS PASS PASS |
-| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 1.53e-05 µA | 7.86 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.237 µs | 0.255 µs | 0.41 µs | none up to v_max 2 V (+67 % of vdd_nom) | 1.99e-07 mA | 7.39e-09 mA | **FAIL** PASS PASS PASS |
-| ss (125 °C) | schematic CDL | 0.733 µA | 1.8 V | 1.75 V | 0.0102 ns | 4.3 ns | 0.943 µs (timer) | 2.81 µs | 2.82 µs | 0.941 µs | none up to v_max 2 V (+67 % of vdd_nom) | 0.00167 mA | 0.000991 mA | PASS PASS PASS PASS |
-| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.00549 µA | 8.81 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.317 µs | 0.343 µs | 0.672 µs | none up to v_max 2 V (+67 % of vdd_nom) | 9.92e-06 mA | 2.3e-06 mA | **FAIL** PASS PASS PASS |
-| ff (-40 °C) | schematic CDL | 0.293 µA | 1.32 V | 1.29 V | 0.0122 ns | 4.29 ns | 1.06 µs (timer) | 1.74 µs | 1.74 µs | 0.748 µs | none up to v_max 2 V (+67 % of vdd_nom) | 0.00034 mA | 7.2e-05 mA | PASS PASS PASS PASS |
-| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 4.06e-07 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.532 µs (timer) | 0.194 µs | 0.214 µs | 0.322 µs | none up to v_max 2 V (+67 % of vdd_nom) | 7.7e-09 mA | 8.72e-11 mA | **FAIL** PASS PASS PASS |
+| tt (25 °C) | schematic CDL | 0.225 µA | 1.48 V | 1.45 V | 0.0121 ns | 4.3 ns | 0.844 µs (rail) | 2.11 µs | 2.12 µs | 0.79 µs | none up to v_max 2 V (+67 % of vdd_nom) | 0.000763 mA | 0.000145 mA | PASS PASS PASS PASS |
+| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 1.53e-05 µA | 7.86 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.237 µs | 0.255 µs | 0.41 µs | none up to v_max 2 V (+67 % of vdd_nom) | 1.99e-07 mA | 7.32e-09 mA | **FAIL** PASS PASS PASS |
+| ss (125 °C) | schematic CDL | 0.733 µA | 1.8 V | 1.75 V | 0.0102 ns | 4.3 ns | 0.802 µs (rail) | 2.81 µs | 2.82 µs | 0.941 µs | none up to v_max 2 V (+67 % of vdd_nom) | 0.00167 mA | 0.000991 mA | PASS PASS PASS PASS |
+| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.00549 µA | 8.81 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.317 µs | 0.343 µs | 0.672 µs | none up to v_max 2 V (+67 % of vdd_nom) | 9.92e-06 mA | 2.27e-06 mA | **FAIL** PASS PASS PASS |
+| ff (-40 °C) | schematic CDL | 0.293 µA | 1.32 V | 1.29 V | 0.0122 ns | 4.29 ns | 0.907 µs (rail) | 1.74 µs | 1.74 µs | 0.748 µs | none up to v_max 2 V (+67 % of vdd_nom) | 0.00034 mA | 7.2e-05 mA | PASS PASS PASS PASS |
+| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 4.06e-07 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.532 µs (timer) | 0.194 µs | 0.214 µs | 0.322 µs | none up to v_max 2 V (+67 % of vdd_nom) | 7.7e-09 mA | 8.66e-11 mA | **FAIL** PASS PASS PASS |
 
 [^delay0]: A response delay of 0 ns means that the clamp already carried ≥ 50% of the pin current when the pin current reached 10 mA (fidrail/simulation/figures.py).
 
@@ -93,12 +93,12 @@ A power-up rise faster than the fastest safe one fires the clamp: per rise (0 �
 
 | corner | netlist | rise 1 ns | rise 10 ns | rise 100 ns | rise 1 µs |
 |---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 0.82 A, 1.65e+03 nC | 0.82 A, 1.65e+03 nC | 0.82 A, 1.63e+03 nC | 5.48e-06 A, 0.0291 nC |
-| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 0.0261 A, 5.19 nC | 0.0253 A, 5.1 nC | 0.0253 A, 4.23 nC | 3.3e-09 A, 0.00521 nC |
-| ss (125 °C) | schematic CDL | 0.59 A, 1.59e+03 nC | 0.59 A, 1.59e+03 nC | 0.59 A, 1.58e+03 nC | 3.99e-05 A, 0.0651 nC |
-| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.0175 A, 4.8 nC | 0.0171 A, 4.75 nC | 0.0171 A, 4.21 nC | 2.79e-07 A, 0.00934 nC |
-| ff (-40 °C) | schematic CDL | 1.05 A, 1.74e+03 nC | 1.05 A, 1.73e+03 nC | 1.05 A, 1.71e+03 nC | 2.71e-06 A, 0.0322 nC |
-| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 0.0388 A, 6.31 nC | 0.0378 A, 6.18 nC | 0.0377 A, 4.81 nC | 1.87e-10 A, 0.00524 nC |
+| tt (25 °C) | schematic CDL | 0.82 A, 1.65e+03 nC | 0.82 A, 1.65e+03 nC | 0.82 A, 1.63e+03 nC | 5.53e-06 A, 0.0291 nC |
+| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 0.0253 A, 5.19 nC | 0.0252 A, 5.1 nC | 0.0252 A, 4.23 nC | 3.32e-09 A, 0.00521 nC |
+| ss (125 °C) | schematic CDL | 0.59 A, 1.59e+03 nC | 0.59 A, 1.59e+03 nC | 0.59 A, 1.58e+03 nC | 3.89e-05 A, 0.0649 nC |
+| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.0171 A, 4.8 nC | 0.0171 A, 4.74 nC | 0.0171 A, 4.21 nC | 2.8e-07 A, 0.00933 nC |
+| ff (-40 °C) | schematic CDL | 1.05 A, 1.74e+03 nC | 1.05 A, 1.74e+03 nC | 1.05 A, 1.71e+03 nC | 2.76e-06 A, 0.0322 nC |
+| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 0.0377 A, 6.31 nC | 0.0377 A, 6.17 nC | 0.0377 A, 4.84 nC | 1.88e-10 A, 0.00524 nC |
 
 ## DC leakage
 

@@ -35,7 +35,7 @@ Each figure (fidrail/simulation/figures.py) at its worst over this cell's netlis
 | fastest safe power-up rise | fastest 0 -> vdd_nom rise with the clamp current ≤ 1 mA (bisection) | 0.109 µs | schematic CDL, ss | 1.84 µs | kit netlist, ss |
 | smallest supply step that fires | step from vdd_nom (1 ns edge) that brings the gate to v_th or the clamp current > 1 mA (bisection up to v_max) | 4.6 V (+39 % of vdd_nom) | schematic CDL, ss | none up to v_max 5.3 V (+61 % of vdd_nom) | kit netlist, tt |
 | clamp current on the 10 µs power-up | peak clamp current (check 3) | 5.45e-05 mA | schematic CDL, ss | 2e-05 mA | kit netlist, ss |
-| clamp current on the +50 % step | peak clamp current (check 3) | 1.83e+03 mA | schematic CDL, tt | 0.000106 mA | kit netlist, ss |
+| clamp current on the +50 % step | peak clamp current (check 3) | 1.83e+03 mA | schematic CDL, tt | 0.000105 mA | kit netlist, ss |
 
 > ff (-40 °C): in the Results table. The leakage worst case, ff at 125 °C (ff_hot), is in this table and the DC leakage table.
 
@@ -60,11 +60,11 @@ One row per netlist and corner; each HBM figure is the worst over the tester var
 | corner | netlist | standby leakage | rail voltage at the stress current | rail voltage at 2 kV | response delay [^delay0] | tester's rise (not a clamp figure) | on-time under HBM | on-time powered | turn-off time | fastest safe power-up rise | smallest supply step that fires | clamp current on the 10 µs power-up | clamp current on the +50 % step | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt (25 °C) | schematic CDL | 0.000149 µA | 3.91 V | 3.78 V | 0.0905 ns | 4.31 ns | 1.11 µs (rail) | 0.665 µs | 0.673 µs | 0.0937 µs | 4.6 V (+40 % of vdd_nom) | 2.06e-06 mA | 1.83e+03 mA | PASS PASS **FAIL** PASS |
-| tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 8.22e-05 µA | 7.86 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.405 µs | 0.438 µs | 1.25 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 4.44e-07 mA | 9.57e-07 mA | **FAIL** PASS PASS PASS |
+| tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 8.22e-05 µA | 7.86 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.405 µs | 0.438 µs | 1.25 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 4.44e-07 mA | 9.46e-07 mA | **FAIL** PASS PASS PASS |
 | ss (125 °C) | schematic CDL | 0.0144 µA | 4.62 V | 4.49 V | 0.108 ns | 4.32 ns | 1.06 µs (rail) | 0.702 µs | 0.714 µs | 0.109 µs | 4.6 V (+39 % of vdd_nom) | 5.45e-05 mA | 1.47e+03 mA | PASS PASS **FAIL** PASS |
-| ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 0.00816 µA | 8.81 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.472 µs | 0.552 µs | 1.84 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 2e-05 mA | 0.000106 mA | **FAIL** PASS PASS PASS |
+| ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 0.00816 µA | 8.81 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.472 µs | 0.552 µs | 1.84 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 2e-05 mA | 0.000105 mA | **FAIL** PASS PASS PASS |
 | ff (-40 °C) | schematic CDL | 0.000179 µA | 3.48 V | 3.39 V | 0.0813 ns | 4.31 ns | 1.16 µs (rail) | 0.633 µs | 0.641 µs | 0.09 µs | 4.57 V (+39 % of vdd_nom) | 2.11e-07 mA | 2.17e+03 mA | PASS PASS **FAIL** PASS |
-| ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 0.000336 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.532 µs (timer) | 0.369 µs | 0.393 µs | 1.07 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.85e-08 mA | 2.61e-08 mA | **FAIL** PASS PASS PASS |
+| ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 0.000336 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.532 µs (timer) | 0.369 µs | 0.393 µs | 1.07 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.85e-08 mA | 2.58e-08 mA | **FAIL** PASS PASS PASS |
 
 [^delay0]: A response delay of 0 ns means that the clamp already carried ≥ 50% of the pin current when the pin current reached 10 mA (fidrail/simulation/figures.py).
 
@@ -72,7 +72,7 @@ Failing runs (ours):
 
 - schematic CDL, tt (25 °C), staysoff: FAIL: clamp gate reached 4.950 V >= v_th on the noise step to 4.95 V; clamp current 1.83e+03 mA > 1 mA on the noise step to 4.95 V (fired)
 - schematic CDL, ss (125 °C), staysoff: FAIL: clamp gate reached 4.950 V >= v_th on the noise step to 4.95 V; clamp current 1.47e+03 mA > 1 mA on the noise step to 4.95 V (fired)
-- schematic CDL, ff (-40 °C), staysoff: FAIL: clamp gate reached 4.951 V >= v_th on the noise step to 4.95 V; clamp current 2.17e+03 mA > 1 mA on the noise step to 4.95 V (fired)
+- schematic CDL, ff (-40 °C), staysoff: FAIL: clamp gate reached 4.950 V >= v_th on the noise step to 4.95 V; clamp current 2.17e+03 mA > 1 mA on the noise step to 4.95 V (fired)
 
 Kit clamp sg13g2_IOPadIOVdd on the same benches (for comparison, not a Fidrail verdict):
 
@@ -95,12 +95,12 @@ A power-up rise faster than the fastest safe one fires the clamp: per rise (0 �
 
 | corner | netlist | rise 1 ns | rise 10 ns | rise 100 ns | rise 1 µs |
 |---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 1 A, 671 nC | 1 A, 670 nC | 8.09e-09 A, 0.0675 nC | 5.16e-09 A, 0.00807 nC |
-| tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 0.343 A, 116 nC | 0.343 A, 115 nC | 0.339 A, 111 nC | 0.101 A, 34 nC |
-| ss (125 °C) | schematic CDL | 0.772 A, 545 nC | 0.772 A, 544 nC | 0.772 A, 125 nC | 1.12e-07 A, 0.00868 nC |
-| ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 0.24 A, 94 nC | 0.24 A, 93.6 nC | 0.238 A, 90 nC | 0.121 A, 55.5 nC |
-| ff (-40 °C) | schematic CDL | 1.22 A, 778 nC | 1.22 A, 776 nC | 1.48e-09 A, 0.0353 nC | 5.37e-10 A, 0.00825 nC |
-| ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 0.457 A, 140 nC | 0.456 A, 140 nC | 0.451 A, 134 nC | 0.0391 A, 11.1 nC |
+| tt (25 °C) | schematic CDL | 1 A, 672 nC | 1 A, 669 nC | 3.77e-08 A, 0.0659 nC | 5.63e-09 A, 0.00805 nC |
+| tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 0.343 A, 116 nC | 0.343 A, 115 nC | 0.339 A, 111 nC | 0.101 A, 34.1 nC |
+| ss (125 °C) | schematic CDL | 0.772 A, 544 nC | 0.772 A, 544 nC | 0.772 A, 124 nC | 1.17e-07 A, 0.00868 nC |
+| ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 0.24 A, 94 nC | 0.24 A, 93.6 nC | 0.238 A, 90 nC | 0.121 A, 55.6 nC |
+| ff (-40 °C) | schematic CDL | 1.22 A, 781 nC | 1.22 A, 777 nC | 6.09e-09 A, 0.0351 nC | 6.74e-10 A, 0.00826 nC |
+| ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 0.456 A, 140 nC | 0.456 A, 140 nC | 0.451 A, 134 nC | 0.0399 A, 11.3 nC |
 
 ## DC leakage
 

@@ -35,7 +35,7 @@ Each figure (fidrail/simulation/figures.py) at its worst over this cell's netlis
 | fastest safe power-up rise | fastest 0 -> vdd_nom rise with the clamp current ≤ 1 mA (bisection) | 0.0592 µs | schematic CDL, ss | 0.672 µs | kit netlist, ss |
 | smallest supply step that fires | step from vdd_nom (1 ns edge) that brings the gate to v_th or the clamp current > 1 mA (bisection up to v_max) | 1.76 V (+47 % of vdd_nom) | schematic CDL, ss | none up to v_max 2 V (+67 % of vdd_nom) | kit netlist, tt |
 | clamp current on the 10 µs power-up | peak clamp current (check 3) | 0.00307 mA | schematic CDL, ss | 9.92e-06 mA | kit netlist, ss |
-| clamp current on the +50 % step | peak clamp current (check 3) | 1.93e+03 mA | schematic CDL, tt | 2.3e-06 mA | kit netlist, ss |
+| clamp current on the +50 % step | peak clamp current (check 3) | 1.92e+03 mA | schematic CDL, tt | 2.27e-06 mA | kit netlist, ss |
 
 > ff (-40 °C): in the Results table. The leakage worst case, ff at 125 °C (ff_hot), is in this table and the DC leakage table.
 
@@ -59,20 +59,20 @@ One row per netlist and corner; each HBM figure is the worst over the tester var
 
 | corner | netlist | standby leakage | rail voltage at the stress current | rail voltage at 2 kV | response delay [^delay0] | tester's rise (not a clamp figure) | on-time under HBM | on-time powered | turn-off time | fastest safe power-up rise | smallest supply step that fires | clamp current on the 10 µs power-up | clamp current on the +50 % step | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 0.138 µA | 1.48 V | 1.45 V | 0.0264 ns | 4.3 ns | 0.841 µs (rail) | 0.485 µs | 0.497 µs | 0.0504 µs | 1.77 V (+48 % of vdd_nom) | 0.000898 mA | 1.93e+03 mA | PASS PASS **FAIL** PASS |
-| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 1.53e-05 µA | 7.86 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.237 µs | 0.255 µs | 0.41 µs | none up to v_max 2 V (+67 % of vdd_nom) | 1.99e-07 mA | 7.39e-09 mA | **FAIL** PASS PASS PASS |
-| ss (125 °C) | schematic CDL | 0.727 µA | 1.8 V | 1.75 V | 0.0256 ns | 4.3 ns | 0.801 µs (rail) | 0.541 µs | 0.558 µs | 0.0592 µs | 1.76 V (+47 % of vdd_nom) | 0.00307 mA | 1.4e+03 mA | PASS PASS **FAIL** PASS |
-| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.00549 µA | 8.81 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.317 µs | 0.343 µs | 0.672 µs | none up to v_max 2 V (+67 % of vdd_nom) | 9.92e-06 mA | 2.3e-06 mA | **FAIL** PASS PASS PASS |
-| ff (-40 °C) | schematic CDL | 0.14 µA | 1.32 V | 1.29 V | 0.0281 ns | 4.29 ns | 0.901 µs (rail) | 0.454 µs | 0.465 µs | 0.0511 µs | 1.75 V (+46 % of vdd_nom) | 0.000395 mA | 2.66e+03 mA | PASS PASS **FAIL** PASS |
-| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 4.06e-07 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.532 µs (timer) | 0.194 µs | 0.214 µs | 0.322 µs | none up to v_max 2 V (+67 % of vdd_nom) | 7.7e-09 mA | 8.72e-11 mA | **FAIL** PASS PASS PASS |
+| tt (25 °C) | schematic CDL | 0.138 µA | 1.48 V | 1.45 V | 0.0264 ns | 4.3 ns | 0.841 µs (rail) | 0.485 µs | 0.497 µs | 0.0504 µs | 1.77 V (+48 % of vdd_nom) | 0.000898 mA | 1.92e+03 mA | PASS PASS **FAIL** PASS |
+| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 1.53e-05 µA | 7.86 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.237 µs | 0.255 µs | 0.41 µs | none up to v_max 2 V (+67 % of vdd_nom) | 1.99e-07 mA | 7.32e-09 mA | **FAIL** PASS PASS PASS |
+| ss (125 °C) | schematic CDL | 0.727 µA | 1.8 V | 1.75 V | 0.0256 ns | 4.3 ns | 0.801 µs (rail) | 0.541 µs | 0.558 µs | 0.0592 µs | 1.76 V (+47 % of vdd_nom) | 0.00307 mA | 1.33e+03 mA | PASS PASS **FAIL** PASS |
+| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.00549 µA | 8.81 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.317 µs | 0.343 µs | 0.672 µs | none up to v_max 2 V (+67 % of vdd_nom) | 9.92e-06 mA | 2.27e-06 mA | **FAIL** PASS PASS PASS |
+| ff (-40 °C) | schematic CDL | 0.14 µA | 1.32 V | 1.29 V | 0.0281 ns | 4.29 ns | 0.901 µs (rail) | 0.454 µs | 0.465 µs | 0.0511 µs | 1.75 V (+46 % of vdd_nom) | 0.000395 mA | 2.53e+03 mA | PASS PASS **FAIL** PASS |
+| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 4.06e-07 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.532 µs (timer) | 0.194 µs | 0.214 µs | 0.322 µs | none up to v_max 2 V (+67 % of vdd_nom) | 7.7e-09 mA | 8.66e-11 mA | **FAIL** PASS PASS PASS |
 
 [^delay0]: A response delay of 0 ns means that the clamp already carried ≥ 50% of the pin current when the pin current reached 10 mA (fidrail/simulation/figures.py).
 
 Failing runs (ours):
 
-- schematic CDL, tt (25 °C), staysoff: FAIL: clamp gate reached 1.804 V >= v_th on the noise step to 1.8 V; clamp current 1.93e+03 mA > 1 mA on the noise step to 1.8 V (fired)
-- schematic CDL, ss (125 °C), staysoff: FAIL: clamp gate reached 1.854 V >= v_th on the noise step to 1.8 V; clamp current 1.4e+03 mA > 1 mA on the noise step to 1.8 V (fired)
-- schematic CDL, ff (-40 °C), staysoff: FAIL: clamp gate reached 1.857 V >= v_th on the noise step to 1.8 V; clamp current 2.66e+03 mA > 1 mA on the noise step to 1.8 V (fired)
+- schematic CDL, tt (25 °C), staysoff: FAIL: clamp gate reached 1.800 V >= v_th on the noise step to 1.8 V; clamp current 1.92e+03 mA > 1 mA on the noise step to 1.8 V (fired)
+- schematic CDL, ss (125 °C), staysoff: FAIL: clamp gate reached 1.800 V >= v_th on the noise step to 1.8 V; clamp current 1.33e+03 mA > 1 mA on the noise step to 1.8 V (fired)
+- schematic CDL, ff (-40 °C), staysoff: FAIL: clamp gate reached 1.800 V >= v_th on the noise step to 1.8 V; clamp current 2.53e+03 mA > 1 mA on the noise step to 1.8 V (fired)
 - schematic CDL, ff_hot (125 °C), leakage: FAIL: leakage 22.8 uA > 1 uA
 
 Kit clamp sg13g2_IOPadVdd on the same benches (for comparison, not a Fidrail verdict):
@@ -96,12 +96,12 @@ A power-up rise faster than the fastest safe one fires the clamp: per rise (0 �
 
 | corner | netlist | rise 1 ns | rise 10 ns | rise 100 ns | rise 1 µs |
 |---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 0.82 A, 414 nC | 0.82 A, 412 nC | 7.55e-06 A, 0.0103 nC | 4.25e-06 A, 0.0104 nC |
-| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 0.0261 A, 5.19 nC | 0.0253 A, 5.1 nC | 0.0253 A, 4.23 nC | 3.3e-09 A, 0.00521 nC |
-| ss (125 °C) | schematic CDL | 0.59 A, 329 nC | 0.59 A, 328 nC | 2.13e-05 A, 0.0403 nC | 1.26e-05 A, 0.041 nC |
-| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.0175 A, 4.8 nC | 0.0171 A, 4.75 nC | 0.0171 A, 4.21 nC | 2.79e-07 A, 0.00934 nC |
-| ff (-40 °C) | schematic CDL | 1.05 A, 490 nC | 1.05 A, 488 nC | 3.89e-06 A, 0.0103 nC | 1.91e-06 A, 0.0103 nC |
-| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 0.0388 A, 6.31 nC | 0.0378 A, 6.18 nC | 0.0377 A, 4.81 nC | 1.87e-10 A, 0.00524 nC |
+| tt (25 °C) | schematic CDL | 0.82 A, 413 nC | 0.82 A, 412 nC | 2.36e-05 A, 0.0103 nC | 4.38e-06 A, 0.0104 nC |
+| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 0.0253 A, 5.19 nC | 0.0252 A, 5.1 nC | 0.0252 A, 4.23 nC | 3.32e-09 A, 0.00521 nC |
+| ss (125 °C) | schematic CDL | 0.59 A, 329 nC | 0.59 A, 328 nC | 6.74e-05 A, 0.0406 nC | 1.3e-05 A, 0.041 nC |
+| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.0171 A, 4.8 nC | 0.0171 A, 4.74 nC | 0.0171 A, 4.21 nC | 2.8e-07 A, 0.00933 nC |
+| ff (-40 °C) | schematic CDL | 1.05 A, 490 nC | 1.05 A, 489 nC | 1.13e-05 A, 0.0103 nC | 1.98e-06 A, 0.0103 nC |
+| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 0.0377 A, 6.31 nC | 0.0377 A, 6.17 nC | 0.0377 A, 4.84 nC | 1.88e-10 A, 0.00524 nC |
 
 ## DC leakage
 

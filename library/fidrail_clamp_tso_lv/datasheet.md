@@ -35,7 +35,7 @@ Each figure (fidrail/simulation/figures.py) at its worst over this cell's netlis
 | fastest safe power-up rise | fastest 0 -> vdd_nom rise with the clamp current ≤ 1 mA (bisection) | 0.0692 µs | schematic CDL, ss | 0.672 µs | kit netlist, ss |
 | smallest supply step that fires | step from vdd_nom (1 ns edge) that brings the gate to v_th or the clamp current > 1 mA (bisection up to v_max) | none up to v_max 2 V (+67 % of vdd_nom) | schematic CDL, tt | none up to v_max 2 V (+67 % of vdd_nom) | kit netlist, tt |
 | clamp current on the 10 µs power-up | peak clamp current (check 3) | 0.000609 mA | schematic CDL, ss | 9.92e-06 mA | kit netlist, ss |
-| clamp current on the +50 % step | peak clamp current (check 3) | 0.000996 mA | schematic CDL, ss | 2.3e-06 mA | kit netlist, ss |
+| clamp current on the +50 % step | peak clamp current (check 3) | 0.000995 mA | schematic CDL, ss | 2.27e-06 mA | kit netlist, ss |
 
 > ff (-40 °C): in the Results table. The leakage worst case, ff at 125 °C (ff_hot), is in this table and the DC leakage table.
 
@@ -60,11 +60,11 @@ One row per netlist and corner; each HBM figure is the worst over the tester var
 | corner | netlist | standby leakage | rail voltage at the stress current | rail voltage at 2 kV | response delay [^delay0] | tester's rise (not a clamp figure) | on-time under HBM | on-time powered | turn-off time | fastest safe power-up rise | smallest supply step that fires | clamp current on the 10 µs power-up | clamp current on the +50 % step | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt (25 °C) | schematic CDL | 0.142 µA | 1.48 V | 1.45 V | 0.00631 ns | 4.3 ns | 0.836 µs (rail) | 3.01 µs | 3.02 µs | 0.0565 µs | none up to v_max 2 V (+67 % of vdd_nom) | 7.4e-05 mA | 0.000146 mA | PASS PASS PASS PASS |
-| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 1.53e-05 µA | 7.86 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.237 µs | 0.255 µs | 0.41 µs | none up to v_max 2 V (+67 % of vdd_nom) | 1.99e-07 mA | 7.39e-09 mA | **FAIL** PASS PASS PASS |
-| ss (125 °C) | schematic CDL | 0.688 µA | 1.8 V | 1.75 V | 0.00354 ns | 4.3 ns | 0.798 µs (rail) | 3.95 µs | 3.96 µs | 0.0692 µs | none up to v_max 2 V (+67 % of vdd_nom) | 0.000609 mA | 0.000996 mA | PASS PASS PASS PASS |
-| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.00549 µA | 8.81 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.317 µs | 0.343 µs | 0.672 µs | none up to v_max 2 V (+67 % of vdd_nom) | 9.92e-06 mA | 2.3e-06 mA | **FAIL** PASS PASS PASS |
+| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 1.53e-05 µA | 7.86 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.237 µs | 0.255 µs | 0.41 µs | none up to v_max 2 V (+67 % of vdd_nom) | 1.99e-07 mA | 7.32e-09 mA | **FAIL** PASS PASS PASS |
+| ss (125 °C) | schematic CDL | 0.688 µA | 1.8 V | 1.75 V | 0.00354 ns | 4.3 ns | 0.798 µs (rail) | 3.95 µs | 3.96 µs | 0.0692 µs | none up to v_max 2 V (+67 % of vdd_nom) | 0.000609 mA | 0.000995 mA | PASS PASS PASS PASS |
+| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.00549 µA | 8.81 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.317 µs | 0.343 µs | 0.672 µs | none up to v_max 2 V (+67 % of vdd_nom) | 9.92e-06 mA | 2.27e-06 mA | **FAIL** PASS PASS PASS |
 | ff (-40 °C) | schematic CDL | 0.154 µA | 1.32 V | 1.3 V | 0.00802 ns | 4.29 ns | 0.895 µs (rail) | 2.47 µs | 2.48 µs | 0.0539 µs | none up to v_max 2 V (+67 % of vdd_nom) | 1.82e-05 mA | 7.21e-05 mA | PASS PASS PASS PASS |
-| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 4.06e-07 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.532 µs (timer) | 0.194 µs | 0.214 µs | 0.322 µs | none up to v_max 2 V (+67 % of vdd_nom) | 7.7e-09 mA | 8.72e-11 mA | **FAIL** PASS PASS PASS |
+| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 4.06e-07 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.532 µs (timer) | 0.194 µs | 0.214 µs | 0.322 µs | none up to v_max 2 V (+67 % of vdd_nom) | 7.7e-09 mA | 8.66e-11 mA | **FAIL** PASS PASS PASS |
 
 [^delay0]: A response delay of 0 ns means that the clamp already carried ≥ 50% of the pin current when the pin current reached 10 mA (fidrail/simulation/figures.py).
 
@@ -93,12 +93,12 @@ A power-up rise faster than the fastest safe one fires the clamp: per rise (0 �
 
 | corner | netlist | rise 1 ns | rise 10 ns | rise 100 ns | rise 1 µs |
 |---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 0.816 A, 2.3e+03 nC | 0.816 A, 2.3e+03 nC | 4.48e-07 A, 0.0116 nC | 7.41e-08 A, 0.0114 nC |
-| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 0.0261 A, 5.19 nC | 0.0253 A, 5.1 nC | 0.0253 A, 4.23 nC | 3.3e-09 A, 0.00521 nC |
-| ss (125 °C) | schematic CDL | 0.587 A, 2.19e+03 nC | 0.587 A, 2.19e+03 nC | 3.36e-06 A, 0.0392 nC | 6.1e-07 A, 0.0392 nC |
-| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.0175 A, 4.8 nC | 0.0171 A, 4.75 nC | 0.0171 A, 4.21 nC | 2.79e-07 A, 0.00934 nC |
-| ff (-40 °C) | schematic CDL | 1.04 A, 2.4e+03 nC | 1.04 A, 2.4e+03 nC | 1.24e-07 A, 0.0123 nC | 1.83e-08 A, 0.0121 nC |
-| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 0.0388 A, 6.31 nC | 0.0378 A, 6.18 nC | 0.0377 A, 4.81 nC | 1.87e-10 A, 0.00524 nC |
+| tt (25 °C) | schematic CDL | 0.816 A, 2.3e+03 nC | 0.816 A, 2.29e+03 nC | 6.31e-07 A, 0.0117 nC | 7.41e-08 A, 0.0114 nC |
+| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 0.0253 A, 5.19 nC | 0.0252 A, 5.1 nC | 0.0252 A, 4.23 nC | 3.32e-09 A, 0.00521 nC |
+| ss (125 °C) | schematic CDL | 0.587 A, 2.19e+03 nC | 0.587 A, 2.19e+03 nC | 3.92e-06 A, 0.0393 nC | 6.1e-07 A, 0.0392 nC |
+| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.0171 A, 4.8 nC | 0.0171 A, 4.74 nC | 0.0171 A, 4.21 nC | 2.8e-07 A, 0.00933 nC |
+| ff (-40 °C) | schematic CDL | 1.04 A, 2.4e+03 nC | 1.04 A, 2.39e+03 nC | 1.64e-07 A, 0.0123 nC | 1.83e-08 A, 0.0121 nC |
+| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 0.0377 A, 6.31 nC | 0.0377 A, 6.17 nC | 0.0377 A, 4.84 nC | 1.88e-10 A, 0.00524 nC |
 
 ## DC leakage
 
