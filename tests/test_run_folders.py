@@ -26,7 +26,7 @@ def test_each_run_has_its_own_folder(tmp_path, monkeypatch):
     jobs += benches.prepare(spec, ["mc"], ["leakage"], samples=range(1, 3))
     jobs += benches.prepare(spec, ["mc"], ["leakage"], samples=range(3, 5))
     folders = [j.deck.parent for j in jobs]
-    assert len(jobs) == len(benches.pulse_variants(network.load())) + 3
+    assert len(jobs) == len(network.pulse_variants(network.load())) + 3
     assert len(set(folders)) == len(jobs), folders
     for f in folders:
         assert (f / ".spiceinit").read_text() == kit.spiceinit_text()

@@ -9,16 +9,12 @@ from __future__ import annotations
 
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-
-from fidrail import kit  # noqa: E402
-from fidrail.report import legacy  # noqa: E402
-from fidrail.simulation import benches, cells, figures, network  # noqa: E402
-from fidrail.simulation.benches import Result  # noqa: E402
+from fidrail import kit
+from fidrail.report import legacy
+from fidrail.report.plots import (NETLIST_LABEL, STYLE, corner_title, netlist_label, plot_hbm_overlay, plot_rampnoise_overlay,
+                                  plot_turnoff_overlay, typical)
+from fidrail.simulation import benches, cells, figures, network
+from fidrail.simulation.benches import Result
 
 KIT_REF_OF_CLASS = {v["klass"]: k for k, v in cells.KIT_REFS.items()}
 
@@ -27,20 +23,6 @@ NOT_MODELLED = ("The kit's compact models (PSP 103) include avalanche but **no p
                 "therefore pessimistic for an NMOS that would snap back, and say nothing about "
                 "second breakdown (It2) or thermal failure: the benches judge the rail voltage "
                 "against the avalanche-free window only.")
-
-
-def _waves(path: str | None) -> dict[str, np.ndarray] | None:
-    """A run's waveforms by vector name (the decks write them with wr_vecnames: time, vr, ipin, vg,
-    vrc, icl)."""
-    if not path or not Path(path).is_file():
-        return None
-    with open(path) as fh:
-        names = fh.readline().split()
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError:
-        return None
-    return {n: data[:, i] for i, n in enumerate(names)} if data.shape[1] == len(names) else None
 
 
 def _f(v, scale=1.0, nd=3, unit=""):
@@ -146,7 +128,7 @@ def glance(runs: dict[str, list[Result]], ours: list[str], corners: list[str], a
             for rs, who in sides:
                 text, r = worst_text(rs, f, cs)
                 src = "" if r is None else ", ".join(
-                    x for x in (who or _label(r.kind), r.corner, _variant(r.variant)) if x)
+                    x for x in (who or netlist_label(r.kind), r.corner, _variant(r.variant)) if x)
                 row += [text, src]
             md.append("| " + " | ".join(row) + " |")
     return md + [""]
@@ -157,133 +139,9 @@ def glance(runs: dict[str, list[Result]], ours: list[str], corners: list[str], a
 # klayout-pex extractions (fidrail.simulation.extracted), beside the kit's clamp of the class.
 # Written by `python3 -m fidrail.report` (fidrail/report/__main__.py).
 
-NETLIST_LABEL = {"schematic": "schematic CDL", "magic": "Magic R+C", "kpex_cc": "klayout-pex CC",
-                 "kpex_rc": "klayout-pex RC", "kit": "kit clamp"}
 EXTRACTED_LABELS = tuple(v for k, v in NETLIST_LABEL.items() if k not in ("schematic", "kit"))
-STYLE = {"schematic": dict(color="C0"), "magic": dict(color="C3"), "kpex_cc": dict(color="C2"),
-         "kpex_rc": dict(color="C2"), "kit": dict(color="grey")}
 # The corners the glance table takes its worst over (ff at -40 C is in the Results table only).
 SIGN_OFF = ("tt", "ss")
-PLOT_DPI = 80
-PLOT_POINTS = 2500
-
-
-def _label(kind: str) -> str:
-    return NETLIST_LABEL.get(kind, kind)
-
-
-def _thin(w: dict[str, np.ndarray], t_max: float | None = None, n: int = PLOT_POINTS) -> dict[str, np.ndarray]:
-    """At most ~n samples inside [0, t_max], keeping each bucket's extreme of every vector (the
-    peaks stay on the plot)."""
-    if t_max is not None:
-        w = {k: v[w["time"] <= t_max] for k, v in w.items()}
-    size = len(w["time"])
-    if size <= n:
-        return w
-    step = int(np.ceil(size / (n / 2)))
-    keep = set()
-    for i in range(0, size, step):
-        keep.add(i)
-        keep.update(i + int(np.argmax(np.abs(v[i:i + step]))) for k, v in w.items() if k != "time")
-    idx = sorted(k for k in keep if k < size)
-    return {k: v[idx] for k, v in w.items()}
-
-
-def _save(fig, path: Path) -> Path:
-    fig.tight_layout()
-    fig.savefig(path, dpi=PLOT_DPI, pil_kwargs={"optimize": True})
-    plt.close(fig)
-    if path.stat().st_size > 100_000:
-        raise kit.FidrailError(f"plot {path} is {path.stat().st_size // 1000} kB (limit 100 kB)")
-    return path
-
-
-def _typical(rs: list[Result], corner: str, check: str) -> Result | None:
-    c = [r for r in rs if r.corner == corner and r.check == check]
-    return next((r for r in c if r.variant in (None, "typical")), c[0] if c else None)
-
-
-def _corner_title(corner: str) -> str:
-    return f"corner {corner} ({benches.CORNERS[corner]['temp']} °C)"
-
-
-def _overlay_waves(runs: dict[str, list[Result]], corner: str, check: str,
-                   t_max: float | None = None) -> dict[str, dict[str, np.ndarray]]:
-    out = {}
-    for kind, rs in runs.items():
-        r = _typical(rs, corner, check)
-        w = _waves(r.waves) if r else None
-        if w is not None:
-            out[kind] = _thin(w, t_max)
-    return out
-
-
-def plot_hbm_overlay(runs: dict[str, list[Result]], corner: str, klass: dict, out: Path) -> Path | None:
-    waves = _overlay_waves(runs, corner, "pulse", 400e-9)
-    if not waves:
-        return None
-    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
-    # scale to our cells and the limit; a reference far above is drawn clipped, its peak in the legend
-    top = 1.3 * max([klass["v_max"]] + [float(w["vr"].max()) for k, w in waves.items() if k != "kit"])
-    for kind, w in waves.items():
-        label, st, t = _label(kind), STYLE.get(kind, {}), w["time"] * 1e9
-        peak = float(w["vr"].max())
-        ax1.plot(t, w["vr"], lw=1, label=label + (f" (peak {peak:.2f} V, off scale)" if peak > top else ""), **st)
-        ax2.plot(t, w["icl"], lw=1, label=f"clamp current, {label}", **st)
-        ax2.plot(t, w["ipin"], lw=0.8, ls=":", label=f"pin current, {label}", **st)
-    ax1.set_ylim(min(0.0, ax1.get_ylim()[0]), top)
-    ax1.axhline(klass["v_max"], color="red", lw=0.8, ls=":", label=f"v_max {klass['v_max']} V")
-    ax1.set_ylabel("rail voltage / V")
-    ax2.set_ylabel("current / A")
-    ax2.set_xlabel("time / ns")
-    ax2.set_xlim(0, 400)
-    ax1.legend(fontsize=6)
-    ax2.legend(fontsize=6)
-    ax1.set_title(f"HBM {klass['i_stress']} A peak, typical tester -- {_corner_title(corner)}, every netlist",
-                  fontsize=8)
-    return _save(fig, out / f"hbm_{corner}.png")
-
-
-def plot_rampnoise_overlay(runs: dict[str, list[Result]], corner: str, klass: dict, out: Path) -> Path | None:
-    waves = _overlay_waves(runs, corner, "staysoff")
-    if not waves:
-        return None
-    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    for i, (kind, w) in enumerate(waves.items()):
-        label, st, t = _label(kind), STYLE.get(kind, {}), w["time"] * 1e6
-        if not i:
-            ax1.plot(t, w["vr"], color="k", lw=0.8, label="rail")
-        ax1.plot(t, w["vg"], lw=1, label=f"clamp gate, {label}", **st)
-        ax2.semilogy(t, np.maximum(np.abs(w["icl"]), 1e-12), lw=1, label=f"clamp current, {label}", **st)
-    ax1.axhline(klass["v_th"], color="red", lw=0.8, ls=":", label=f"v_th {klass['v_th']} V")
-    ax1.set_ylabel("V")
-    ax1.legend(fontsize=6, ncol=2)
-    ax2.axhline(figures.I_FIRE, color="red", lw=0.8, ls=":", label=f"I_FIRE {figures.I_FIRE * 1e3:g} mA")
-    ax2.set_ylabel("|clamp current| / A")
-    ax2.set_xlabel("time / µs")
-    ax2.legend(fontsize=6)
-    ax1.set_title(f"power-up ramp {klass['ramp']['t_ramp'] * 1e6:g} µs, then a step to {klass['noise']['v_to']} V "
-                  f"-- {_corner_title(corner)}", fontsize=8)
-    return _save(fig, out / f"rampnoise_{corner}.png")
-
-
-def plot_turnoff_overlay(runs: dict[str, list[Result]], corner: str, klass: dict, out: Path) -> Path | None:
-    waves = _overlay_waves(runs, corner, "turnoff")
-    if not waves:
-        return None
-    fig, ax = plt.subplots(figsize=(6.4, 2.8))
-    for kind, w in waves.items():
-        ax.semilogy(w["time"] * 1e6, np.maximum(np.abs(w["icl"]), 1e-12), lw=1,
-                    label=f"clamp current, {_label(kind)}", **STYLE.get(kind, {}))
-    lim = klass["turn_off"]
-    ax.axhline(lim["i_off"], color="red", lw=0.8, ls=":", label="i_off")
-    ax.axvline(lim["t_off_max"] * 1e6, color="red", lw=0.8, ls="--", label="t_off_max")
-    ax.set_xlabel("time / µs")
-    ax.set_ylabel("|clamp current| / A")
-    ax.legend(fontsize=6)
-    ax.set_title(f"turn-off after a {lim['step_rise_s'] * 1e9:g} ns supply step through {lim['r_source']:g} Ω "
-                 f"-- {_corner_title(corner)}", fontsize=8)
-    return _save(fig, out / f"turnoff_{corner}.png")
 
 
 def _kit_size(ref_cell: str | None) -> tuple[float, float] | None:
@@ -344,7 +202,7 @@ def _results_table(runs: dict[str, list[Result]], kinds: list[str], corners: lis
             rs = [r for r in runs.get(k) or [] if r.corner == c]
             if not rs:
                 continue
-            name = _label(k) if k != "kit" else f"{_label('kit')} {ref_cell}"
+            name = netlist_label(k) if k != "kit" else f"{netlist_label('kit')} {ref_cell}"
             vals = [worst_text(rs, f, [c])[0] for f in figures.FIGURES]
             verdicts = [_verdict([r for r in rs if r.check == ch]) for ch in benches.CHECKS]
             md.append(f"| {c} ({benches.CORNERS[c]['temp']} °C) | {name} | " + " | ".join(vals)
@@ -358,10 +216,10 @@ def _cost_table(runs: dict[str, list[Result]], kinds: list[str], corners: list[s
           "|---|---|" + "---|" * len(figures.RAMP_COST_RISES)]
     for c in corners:
         for k in kinds:
-            r = _typical(runs.get(k) or [], c, "rampcost")
+            r = typical(runs.get(k) or [], c, "rampcost")
             if r is None:
                 continue
-            name = _label(k) if k != "kit" else f"{_label('kit')} {ref_cell}"
+            name = netlist_label(k) if k != "kit" else f"{netlist_label('kit')} {ref_cell}"
             vals = []
             for t in figures.RAMP_COST_RISES:
                 ki, kq = figures.cost_keys(t)
@@ -376,14 +234,14 @@ def _leakage_table(runs: dict[str, list[Result]], kinds: list[str], corners: lis
     for k in kinds:
         vals = []
         for c in corners:
-            r = _typical(runs.get(k) or [], c, "leakage")
+            r = typical(runs.get(k) or [], c, "leakage")
             if r is None:
                 vals.append("not run")
                 continue
             v = (f"{_f(r.figures.get('i_leak'), 1e6, unit='µA')} "
                  f"(clamp {_f(r.figures.get('i_clamp_leak'), 1e6, unit='µA')})")
             vals.append(v if r.verdict == "PASS" else f"{v} **{r.verdict}**")
-        md.append(f"| {_label(k)} | " + " | ".join(vals) + " |")
+        md.append(f"| {netlist_label(k)} | " + " | ".join(vals) + " |")
     return md
 
 
@@ -478,14 +336,14 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
            "| corners | " + ", ".join(f"{c}: {benches.CORNERS[c]['mos']} / {benches.CORNERS[c]['res']} / "
                                      f"{benches.CORNERS[c]['cap']}, {benches.CORNERS[c]['temp']} °C"
                                      + ("" if c in corners else " (leakage only)") for c in leak_corners) + " |",
-           "| netlists | " + "; ".join(f"{_label(k)}: `{shown(runs[k][0].netlist)}`" for k in ours if runs[k]) + " |",
+           "| netlists | " + "; ".join(f"{netlist_label(k)}: `{shown(runs[k][0].netlist)}`" for k in ours if runs[k]) + " |",
            f"| reference | kit clamp `{ref_cell}` ({'same benches, same corners' if kit_rs else 'not simulated'}) |",
            ""]
     md += ["> **Not modelled: snapback and self-heating.** " + NOT_MODELLED, ""]
     sign_off = [c for c in corners if c in SIGN_OFF] or corners
     md += ["## At a glance", "",
            "Each figure (fidrail/simulation/figures.py) at its worst over this cell's netlists ("
-           + ", ".join(_label(k) for k in ours) + ") and the corners "
+           + ", ".join(netlist_label(k) for k in ours) + ") and the corners "
            + ", ".join(f"{c} ({benches.CORNERS[c]['temp']} °C)" for c in sign_off)
            + "; leakage at each of " + ", ".join(figures.LEAKAGE_CORNERS) + ". *from* names the netlist, corner "
            "and tester. Every run is in the Results table below.", ""]
@@ -496,14 +354,14 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
                "this table and the DC leakage table.", ""]
 
     md += ["## Netlists", ""]
-    md += [f"- **{_label('schematic')}**: `{shown(runs['schematic'][0].netlist)}`, hand-written; no wiring "
+    md += [f"- **{netlist_label('schematic')}**: `{shown(runs['schematic'][0].netlist)}`, hand-written; no wiring "
            "parasitics."] if runs.get("schematic") else []
     for k in ours:
         ex = extractions.get(k)
         if not ex:
             continue
         st = ex.get("stats", {})
-        line = (f"- **{_label(k)}**: `{shown(ex['netlist'])}` from the layout "
+        line = (f"- **{netlist_label(k)}**: `{shown(ex['netlist'])}` from the layout "
                 f"({st.get('n_r', 0)} R, {st.get('n_c', 0)} C, {st.get('c_total_f', 0) * 1e15:.0f} fF total; "
                 f"{ex.get('seconds', 0):.0f} s). Clamp gate probed at `{ex['probe']['gate_node']}` "
                 + (f"({ex['probe']['gate_r_from_driver_ohm']:g} Ω of gate wiring from the inverter output, the "
@@ -532,7 +390,7 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
     fails = [r for k in ours for r in runs[k] if r.verdict != "PASS"]
     if fails:
         md += ["Failing runs (ours):", ""]
-        md += [f"- {_label(r.kind)}, {r.corner} ({r.temp:g} °C), {r.label}: {r.verdict}: {'; '.join(r.reasons)}"
+        md += [f"- {netlist_label(r.kind)}, {r.corner} ({r.temp:g} °C), {r.label}: {r.verdict}: {'; '.join(r.reasons)}"
                for r in fails]
         md.append("")
     kfails = [r for r in kit_rs if r.verdict != "PASS"]
@@ -554,14 +412,14 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
 
     md += ["## Waveforms", "",
            "Every netlist at the same corner in one plot (HBM: the typical tester variant). Colours: "
-           + ", ".join(f"{_label(k)} {STYLE.get(k, {}).get('color', '')}" for k in runs) + ".", ""]
+           + ", ".join(f"{netlist_label(k)} {STYLE.get(k, {}).get('color', '')}" for k in runs) + ".", ""]
     for c in sign_off:
         for title, fn in (("HBM: rail voltage, clamp current and pin current", plot_hbm_overlay),
                           ("Power-up ramp and supply-noise step: clamp gate and clamp current", plot_rampnoise_overlay),
                           ("Turn-off after a fast supply step: clamp current", plot_turnoff_overlay)):
             p = fn(runs, c, klass, plots)
             if p:
-                md += [f"**{title}** — {_corner_title(c)}; netlists: " + ", ".join(_label(k) for k in runs) + ".",
+                md += [f"**{title}** — {corner_title(c)}; netlists: " + ", ".join(netlist_label(k) for k in runs) + ".",
                        "", f"![{title}, {c}](plots/{p.name})", ""]
     md += ["## Conditions", ""] + _conditions(klass, net)
     if carried:

@@ -35,7 +35,7 @@ from typing import Callable
 import jinja2
 
 from fidrail import kit
-from fidrail.simulation import figures, network
+from fidrail.simulation import figures, judge, network
 from fidrail.simulation.cells import CellSpec, load_classes
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -139,18 +139,6 @@ def _breakpoint_train(window: float, step: float) -> str:
     return f"0 0 0 {step:.6g} {step:.6g} {step:.6g} {3 * step:.6g} {max(1, math.ceil(window / (3 * step)))}"
 
 
-def charge_of(net: dict, variant: str, klass: dict) -> tuple[float, str, bool]:
-    """(precharge V, tester network variant, scaled to the stress current?) of a pulse variant."""
-    if variant == figures.HBM_2KV:
-        return net["js001_short_2kV"]["v_charge"], "typical", False
-    return network.stress_charge(net, variant, klass["i_stress"]), variant, True
-
-
-def pulse_variants(net: dict) -> list[str]:
-    """The pulse bench's runs: the tester variants at the stress current, and the 2 kV run."""
-    return list(net["bench_variants"]) + [figures.HBM_2KV]
-
-
 def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS),
             samples: range | None = None, variants: list[str] | None = None,
             ramp: tuple[float, float, int] | None = None, pulse_tstop: float = figures.PULSE_TSTOP,
@@ -158,7 +146,7 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
     """Write the adapted netlist, and per run its own folder <corner>/<run>/ with its deck and
     .spiceinit (<run>: check[_variant][_s<first seed>-<last seed>][_dt<scale>]); return the runs to do.
     `samples`: seeds of a Monte Carlo loop inside each deck (use with the 'mc' corner);
-    `variants`: the HBM variants of the pulse check (default: pulse_variants);
+    `variants`: the HBM variants of the pulse check (default: network.pulse_variants);
     `ramp`: (t_lo, t_hi, steps) of the ramplimit bisection (default figures.RAMP_BRACKET, RAMP_STEPS);
     `pulse_tstop`: length of the HBM pulse transient (a Monte Carlo may cut it to a few on-times);
     `step_scale`: every time-step setting of figures.STEPS times this (the convergence test: 0.5)."""
@@ -189,7 +177,7 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
         for check in checks:
             vars_ = [None]
             if check == "pulse":
-                vars_ = list(variants or pulse_variants(net))
+                vars_ = list(variants or network.pulse_variants(net))
             for var in vars_:
                 stem = check if var is None else f"{check}_{var}"
                 if loop:
@@ -206,7 +194,7 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
                            dut_nodes=_dut_nodes(cell, klass), waves=waves.name if waves else None,
                            samples=loop, clamp_i=clamp_i, clamp_vto=clamp_vto, i_fire=figures.I_FIRE)
                 if check == "pulse":
-                    vc, tester, stress = charge_of(net, var, klass)
+                    vc, tester, stress = network.charge_of(net, var, klass)
                     t_close = net["relay"]["t_close"]
                     brk = figures.step("pulse", "brk_step", sc)
                     window = figures.STEPS["pulse"]["brk_window"]
@@ -255,151 +243,6 @@ def prepare_with_leakage(cell: CellSpec, corners: list[str], checks: list[str],
     if extra and "leakage" in checks:
         jobs += prepare(cell, extra, ["leakage"], **kw)
     return jobs
-
-
-def _judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]:
-    """Verdict, figures and reasons from the parsed results of one run (figure definitions:
-    fidrail.simulation.figures)."""
-    fig: dict = {}
-    why: list = []
-
-    def need(*keys):
-        miss = [k for k in keys if k not in res]
-        if miss:
-            why.append(f"no result for {', '.join(miss)} (see the .log beside the deck)")
-        return not miss
-
-    def found(key):
-        """A .meas result the deck preset to -1: None when the crossing never happened."""
-        v = res.get(key, -1)
-        return None if v < 0 else v
-
-    if job.check == "pulse":
-        t_close = net["relay"]["t_close"]
-        if not need("vpk", "ipk", "iclpk", "gpk", "vto", "gend", "tabove"):
-            return "ERROR", fig, why
-        vc, _tester, stress = charge_of(net, job.variant, klass)
-        if stress:
-            fig.update(v_peak=res["vpk"], i_pin_peak=res["ipk"], i_clamp_peak=res["iclpk"])
-        else:      # the true 2 kV run: its own keys, never mixed with the stress-current figures
-            fig.update(v_peak_2kv=res["vpk"], i_pin_peak_2kv=res["ipk"], i_clamp_peak_2kv=res["iclpk"])
-        fig.update(gate_peak=res["gpk"], vto=res["vto"], t_v_peak=res.get("vpk_at"), v_charge=vc)
-        ok = res["vpk"] <= klass["v_max"]
-        if not ok:
-            why.append(f"peak rail voltage {res['vpk']:.3f} V > v_max {klass['v_max']} V")
-        if not stress:
-            return ("PASS" if ok else "FAIL"), fig, why
-        fig["t_tester_rise"] = res["t50"] - t_close if "t50" in res else None
-        tdet, tresp = found("tdet"), found("tresp")
-        # tresp interpolates inside the time step that holds tdet: never before it
-        fig["t_response"] = max(0.0, tresp - tdet) if tdet is not None and tresp is not None else None
-        if fig["t_response"] is None:
-            ok = False
-            why.append(f"the clamp current never reached {figures.RESPONSE_FRACTION:.0%} of the pin current")
-        ton, toff = found("ton"), found("toff")
-        if ton is not None and res["gend"] > res["vto"]:
-            fig["on_time_hbm"], fig["on_time_end"] = None, "bench"
-            why.append("clamp gate still above its threshold at the end of the bench (on-time > bench length)")
-        elif ton is not None and toff is not None and toff > ton:
-            fig["on_time_hbm"] = res["tabove"]
-            fig["on_time_end"] = "rail" if figures.rail_ended(res["vroff"], res["vto"]) else "timer"
-            fig["v_rail_at_gate_fall"] = res["vroff"]
-        else:
-            fig["on_time_hbm"], fig["on_time_end"] = 0.0, None
-        return ("PASS" if ok else "FAIL"), fig, why
-
-    if job.check == "turnoff":
-        lim = klass["turn_off"]
-        if not need("ipk", "iclpk", "iend", "vto", "gend", "tabove"):
-            return "ERROR", fig, why
-        t0 = 1e-9
-        fig.update(i_pin_peak=res["ipk"], i_clamp_peak=res["iclpk"], gate_peak=res.get("gpk"),
-                   i_clamp_end=res["iend"], i_pin_end=res.get("ipend"), vto=res["vto"])
-        ton = found("ton")
-        if ton is not None and res["gend"] > res["vto"]:
-            fig["on_time_powered"] = None
-            why.append("clamp gate still above its threshold at the end of the bench")
-        else:
-            fig["on_time_powered"] = res["tabove"]
-        if res["iend"] >= lim["i_off"]:
-            fig["t_off"] = None
-            why.append(f"clamp current {res['iend']:.3g} A still >= {lim['i_off']:g} A at "
-                       f"{lim['t_stop']:g} s")
-            return "FAIL", fig, why
-        toff = found("toff")
-        fig["t_off"] = toff - t0 if toff is not None else 0.0
-        if fig["t_off"] > lim["t_off_max"]:
-            why.append(f"turn-off time {fig['t_off'] * 1e6:.2f} us > {lim['t_off_max'] * 1e6:g} us")
-            return "FAIL", fig, why
-        return "PASS", fig, why
-
-    if job.check == "staysoff":
-        if not need("iramp", "pramp", "gramp", "gnoise", "inoise", "pnoise", "ipre", "iend"):
-            return "ERROR", fig, why
-        fig.update(i_clamp_ramp=res["iramp"], i_pin_ramp=res["pramp"], gate_ramp_peak=res["gramp"],
-                   i_pin_before_noise=res["ipre"], i_clamp_noise=res["inoise"], i_pin_noise=res["pnoise"],
-                   gate_noise_peak=res["gnoise"], i_clamp_end=res["iend"])
-        ok = True
-        if res["iramp"] > figures.I_FIRE:
-            ok = False
-            why.append(f"clamp current {res['iramp'] * 1e3:.3g} mA > {figures.I_FIRE * 1e3:g} mA on the "
-                       f"{klass['ramp']['t_ramp'] * 1e6:g} us power-up ramp (fired)")
-        if res["gnoise"] >= klass["v_th"]:
-            ok = False
-            why.append(f"clamp gate reached {res['gnoise']:.3f} V >= v_th on the noise step "
-                       f"to {klass['noise']['v_to']} V")
-        if res["inoise"] > figures.I_FIRE:
-            ok = False
-            why.append(f"clamp current {res['inoise'] * 1e3:.3g} mA > {figures.I_FIRE * 1e3:g} mA on the "
-                       f"noise step to {klass['noise']['v_to']} V (fired)")
-        return ("PASS" if ok else "FAIL"), fig, why
-
-    if job.check == "ramplimit":
-        if not need("tlo", "thi"):
-            return "ERROR", fig, why
-        # tlo: slowest rise seen to fire; when it is still the bracket's lower end nothing fired
-        lo_end, hi_end = _ramp_bracket(job.deck)
-        fig.update(t_fire=res["tlo"], t_safe_rise=res["thi"],
-                   below_bracket=res["tlo"] <= lo_end * (1 + 1e-9),
-                   above_bracket=res["thi"] >= hi_end * (1 - 1e-9))
-        # the run at t_safe_rise: its peak clamp current (what was judged) and pin current (what was not)
-        fig.update(i_clamp_safe=found("icl_safe"), i_pin_safe=found("pin_safe"))
-        return "PASS", fig, why
-
-    if job.check == "rampcost":
-        keys = [k for i in range(len(figures.RAMP_COST_RISES)) for k in (f"iclpk{i}", f"q{i}")]
-        if not need(*keys):
-            return "ERROR", fig, why
-        for i, tr in enumerate(figures.RAMP_COST_RISES):
-            ki, kq = figures.cost_keys(tr)
-            fig[ki], fig[kq] = res[f"iclpk{i}"], res[f"q{i}"]
-        return "PASS", fig, why
-
-    if job.check == "noiselimit":
-        if not need("vlo", "vhi", "fired"):
-            return "ERROR", fig, why
-        # v_fire_noise: the lowest level seen to fire; never_fired: withstood every level up to v_max
-        fig.update(v_safe=res["vlo"], v_fire_noise=res["vhi"] if res["fired"] else None,
-                   never_fired=not res["fired"], v_max=klass["v_max"], vdd_nom=klass["vdd_nom"])
-        return "PASS", fig, why
-
-    if job.check == "leakage":
-        if not need("ileak"):
-            return "ERROR", fig, why
-        fig.update(i_leak=res["ileak"], i_clamp_leak=res.get("icl"), gate=res.get("vg"), rc=res.get("vrc"))
-        if res["ileak"] > klass["i_leak_max"]:
-            why.append(f"leakage {res['ileak'] * 1e6:.3g} uA > {klass['i_leak_max'] * 1e6:g} uA")
-            return "FAIL", fig, why
-        return "PASS", fig, why
-    raise AssertionError(job.check)
-
-
-def _ramp_bracket(deck: Path) -> tuple[float, float]:
-    """The bisection bracket written into a ramplimit deck (set fidrail_lo / fidrail_hi)."""
-    text = Path(deck).read_text()
-    lo = float(re.search(r"^set fidrail_lo = (\S+)$", text, re.M).group(1))
-    hi = float(re.search(r"^set fidrail_hi = (\S+)$", text, re.M).group(1))
-    return lo, hi
 
 
 def parse_samples(text: str) -> dict[int, dict]:
@@ -469,7 +312,7 @@ def run_job(job: Job, klass: dict, net: dict) -> Result:
     except kit.FidrailError as exc:
         return Result(**base, verdict="ERROR", reasons=[str(exc)], seconds=time.monotonic() - t)
     res = network.parse_results(proc.stdout)
-    verdict, fig, why = _judge(job, res, klass, net)
+    verdict, fig, why = judge.judge(job, res, klass, net)
     if verdict == "ERROR" and proc.returncode != 0:
         why.append(f"ngspice exit code {proc.returncode}")
     return remember(job, Result(**base, verdict=verdict, figures=fig, reasons=why, seconds=time.monotonic() - t),
@@ -516,10 +359,11 @@ def unfinished(results: list[Result]) -> str | None:
             f"{' '.join('; '.join(r.reasons).split())}")
 
 
-# The code that turns a finished run into its verdict: the judging here and the result parsing and
-# HBM charge of network.py (the templates are in the rendered decks, the netlist code in the netlist).
-BENCH_CODE = (Path(__file__), Path(network.__file__), Path(figures.__file__))
-# The checks whose verdict reads the HBM network (_judge: the relay's t_close, stress_charge).
+# The code that turns a finished run into its verdict: this module, the judging (judge.py), the result
+# parsing and HBM charge of network.py and the definitions (figures.py); the templates are in the
+# rendered decks, the netlist code in the netlist.
+BENCH_CODE = (Path(__file__), Path(judge.__file__), Path(network.__file__), Path(figures.__file__))
+# The checks whose verdict reads the HBM network (judge: the relay's t_close, charge_of).
 NETWORK_CHECKS = ("pulse",)
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 import yaml
 
 from fidrail import kit
+from fidrail.simulation import figures
 
 NETWORK_YAML = Path(__file__).resolve().parent / "hbm_network.yaml"
 
@@ -63,6 +64,18 @@ def stress_charge(net: dict, name: str, i_stress: float) -> float:
     """
     peak_2kv = net["short_2kV"][name]["peak"]
     return net["js001_short_2kV"]["v_charge"] * i_stress / peak_2kv
+
+
+def charge_of(net: dict, variant: str, klass: dict) -> tuple[float, str, bool]:
+    """(precharge V, tester network variant, scaled to the stress current?) of a pulse variant."""
+    if variant == figures.HBM_2KV:
+        return net["js001_short_2kV"]["v_charge"], "typical", False
+    return stress_charge(net, variant, klass["i_stress"]), variant, True
+
+
+def pulse_variants(net: dict) -> list[str]:
+    """The pulse bench's runs: the tester variants at the stress current, and the 2 kV run."""
+    return list(net["bench_variants"]) + [figures.HBM_2KV]
 
 
 SHORT_DECK = """* Fidrail: HBM network, variant {name}, into a 0 Ohm load at {vc:g} V

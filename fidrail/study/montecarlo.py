@@ -23,7 +23,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from fidrail import kit
-from fidrail.simulation import benches, figures, network
+from fidrail.simulation import benches, figures, judge, network
 from fidrail.simulation.cells import CellSpec, load_classes
 from fidrail.study.corners import VARIANT   # the same HBM tester as the corners
 
@@ -143,7 +143,7 @@ def run(jobs_by_cell: dict[str, list[benches.Job]], workers: int | None = None,
                 if r is None:
                     res.errors.setdefault(job.check, {})[seed] = [f"no output (see {job.deck.with_suffix('.log')})"]
                     continue
-                verdict, fig, why = benches._judge(job, r, klass, net)
+                verdict, fig, why = judge.judge(job, r, klass, net)
                 if verdict == "ERROR":
                     res.errors.setdefault(job.check, {})[seed] = why
                 else:
