@@ -23,21 +23,26 @@ LABELS = datasheet.EXTRACTED_LABELS
 
 
 def _ours_and_kit(text: str) -> list[str]:
-    """The table rows of a sheet that name the schematic CDL or the kit clamp (figures, glance
-    sources, ramp cost, leakage), outside the carried-over section."""
+    """The rows of a sheet that the regeneration at tt states of the schematic CDL and the kit clamp:
+    the tt rows of the Results and ramp-cost tables and the DC-leakage rows (every leakage corner runs
+    whatever the corners asked for), outside the carried-over section. (The glance table takes the
+    worst over tt and ss, so it is not among them.)"""
     text = text.split(f"## {legacy.TITLE}")[0]
-    return [ln for ln in text.splitlines() if ln.startswith("|")
-            and re.search(r"\| (schematic CDL|kit clamp|kit netlist)\b", ln)]
+    return [ln for ln in text.splitlines()
+            if re.match(r"\| tt \(25 °C\) \| (schematic CDL|kit clamp)\b", ln)
+            or re.match(r"\| (schematic CDL|kit clamp) \|", ln)]
 
 
+# Regenerated at tt only: the kit clamp's benches are most of the cost (about 220 s of ngspice per
+# kit clamp and corner; CI has 2 cores), and every other corner's rows come from the same code.
 @pytest.mark.parametrize("cell", ["fidrail_clamp_rc_lv", "fidrail_clamp_tso_hv"])
 def test_committed_sheet_is_regenerated(cell, tmp_path):
     committed = report.LIBRARY / cell
-    assert report.main(["--cells", cell, "--kinds", "", "--out", str(tmp_path)]) == 0
+    assert report.main(["--cells", cell, "--corners", "tt", "--kinds", "", "--out", str(tmp_path)]) == 0
     new = (tmp_path / cell / "datasheet.md").read_text()
     old = (committed / "datasheet.md").read_text()
     rows = _ours_and_kit(new)
-    assert any("| schematic CDL |" in r for r in rows) and any("| kit clamp" in r for r in rows), rows
+    assert sum("| schematic CDL |" in r for r in rows) >= 3 and sum("| kit clamp" in r for r in rows) >= 3, rows
     assert rows == _ours_and_kit(old)
     # the carried-over extracted rows are the committed ones, unchanged
     assert legacy.rows(new, LABELS) == legacy.rows(old, LABELS)
