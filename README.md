@@ -65,14 +65,21 @@ What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped
 - the layout faults (guard-ring tie, contact, node cut, crossed nets) on the lv cell of each
   generator; the Metal1 spacing cut on rc_lv;
 - the extracted (Magic R+C) benches on the rc pair: the four checks at tt on the nominal HBM tester,
-  the leakage at tt and ss against the Liberty (`CI_PLAN` in `tests/test_extracted.py`).
+  the leakage at tt and ss against the Liberty (`CI_PLAN` in `tests/test_extracted.py`);
+- the figure definitions (`tests/test_figures.py`): every transient figure of the mrc pair at tt and
+  ss converges (halving every time step moves it < 2 %), the response delay of every cell is below
+  1 ns while the tester's rise is several ns, the tso cells' powered on-time differs from their HBM
+  on-time, the fastest safe rise is judged on the clamp current;
+- the datasheets (`tests/test_datasheet.py`): the schematic and kit-clamp rows of rc_lv and tso_hv,
+  regenerated at tt, equal the committed sheets.
 
 Other entry points: `make study` (corners and a 200-sample Monte Carlo of every cell of
 `fidrail/cells/registry.py` and the kit's sg13g2_IOPadVdd / IOPadIOVdd on the same benches, into
 `build/study/`, then `reports/comparison.md` and `reports/plots/`; `python3 -m fidrail.study --help`); `make padring` (the OpenROAD test chip: kit corners, pads and fillers with the
 Fidrail cells in place of the kit's power pads, then the kit's DRC and LVS on the merged GDS);
 `python3 -m fidrail.simulation.run --cell NAME --netlist PATH --kind schematic --corners tt,ss`
-(the stress benches); `python3 -m fidrail.simulation.network` (the HBM network into a short).
+(the stress benches); `python3 -m fidrail.report --kinds ''` (the datasheets from the schematic and
+the kit clamps, keeping the extracted rows of the committed sheets); `python3 -m fidrail.simulation.network` (the HBM network into a short).
 
 ## Runs that repeat
 
