@@ -89,13 +89,19 @@ LEAKAGE_CORNERS = ("tt", "ss", "ff", "ff_hot")
 # CONVERGENCE_TOL. Measured on the eight schematic cells at tt and ss (issue 11).
 STEPS = {
     # the rail of a cell may spike in the first ns after the relay closes: breakpoints every brk_step
-    # over brk_window from the closure, whatever the truncation-error control thinks
-    "pulse": {"tmax": 1e-9, "brk_step": 20e-12, "brk_window": 5e-9},
+    # over brk_window from the closure, whatever the truncation-error control thinks. tmax only sets
+    # the step on the microsecond tail: at 5 ns every pulse figure of the eight cells (tt, ss) moved
+    # < 0.8 % against 2.5 ns (the same < 0.9 % at 2 ns against 1 ns), and an extracted lv clamp (360
+    # fingers) pays every tail step
+    "pulse": {"tmax": 5e-9, "brk_step": 20e-12, "brk_window": 5e-9},
+    # at 20 ns the turn-off time of mrc_lv moved 1.7 % against 10 ns (at 50 ns: 4.5 %): 10 ns
     "turnoff": {"tmax": 10e-9},
     # a clamp that fires on the 1 ns noise step switches its gate to the rail in ~1 ns: with 10 ns steps
     # the trapezoidal rule overshot it (mrc_lv: peak clamp current 1.93 A, 2.01 A at half the step,
-    # 1.92 A settled); breakpoints every brk_step over brk_window from the step (+17 % time points)
-    "staysoff": {"tmax": 10e-9, "brk_step": 100e-12, "brk_window": 20e-9},
+    # 1.92 A settled); breakpoints every brk_step over brk_window from the step (+17 % time points).
+    # With them a 20 ns tmax on the 50 us run moves every stays-off figure < 1 % against 10 ns (50 ns:
+    # the ramp's clamp current 3 %)
+    "staysoff": {"tmax": 20e-9, "brk_step": 100e-12, "brk_window": 20e-9},
     "noiselimit": {"tmax": 10e-9},
     # a clamp that does not fire may still draw a peak of a few ns while its trigger switches during
     # the ramp (mrc, tso): with 10 ns steps its peak clamp current at the 100 ns rise was 3x low (mrc_lv

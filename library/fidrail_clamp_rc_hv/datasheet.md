@@ -25,11 +25,11 @@ Each figure (fidrail/simulation/figures.py) at its worst over this cell's netlis
 | standby leakage, ss (125 °C) | DC current into the rail at vdd_nom (check 4) | 0.0126 µA | schematic CDL, ss | 0.00816 µA | kit netlist, ss |
 | standby leakage, ff (-40 °C) | DC current into the rail at vdd_nom (check 4) | 9.08e-05 µA | schematic CDL, ff | 0.000336 µA | kit netlist, ff |
 | standby leakage, ff_hot (125 °C) | DC current into the rail at vdd_nom (check 4) | 0.191 µA | schematic CDL, ff_hot | 0.0512 µA | kit netlist, ff_hot |
-| rail voltage at the stress current | peak rail voltage, HBM scaled to i_stress, every tester variant (check 1) | 4.62 V | schematic CDL, ss, slow tester | 8.81 V | kit netlist, ss, fast tester |
-| rail voltage at 2 kV | peak rail voltage, typical tester at a true 2 kV precharge | 4.49 V | schematic CDL, ss, typical tester at 2 kV | 8.68 V | kit netlist, ss, typical tester at 2 kV |
+| rail voltage at the stress current | peak rail voltage, HBM scaled to i_stress, every tester variant (check 1) | 4.63 V | schematic CDL, ss, slow tester | 8.82 V | kit netlist, ss, typical tester |
+| rail voltage at 2 kV | peak rail voltage, typical tester at a true 2 kV precharge | 4.48 V | schematic CDL, ss, typical tester at 2 kV | 8.68 V | kit netlist, ss, typical tester at 2 kV |
 | response delay [^delay0] | pin current > 10 mA -> clamp current ≥ 50% of the pin current | 0.0475 ns | schematic CDL, ss, slow tester | 0.0935 ns | kit netlist, ss, slow tester |
 | tester's rise (not a clamp figure) | relay closure -> pin current at 50% of i_stress | 4.32 ns | schematic CDL, ss, typical tester | 4.36 ns | kit netlist, tt, typical tester |
-| on-time under HBM | clamp gate above the clamp threshold (PSP vto) after the HBM pulse | 0.815 µs (timer) | schematic CDL, tt, fast tester | 0.559 µs (timer) | kit netlist, tt, fast tester |
+| on-time under HBM | clamp gate above the clamp threshold (PSP vto) after the HBM pulse | 0.816 µs (timer) | schematic CDL, tt, fast tester | 0.559 µs (timer) | kit netlist, tt, fast tester |
 | on-time powered | clamp gate above the clamp threshold after a 10 ns supply step 0 -> vdd_nom | 0.677 µs | schematic CDL, ss | 0.472 µs | kit netlist, ss |
 | turn-off time | after the supply step, the clamp current stays below i_off from then on (check 2) | 0.819 µs | schematic CDL, ss | 0.552 µs | kit netlist, ss |
 | fastest safe power-up rise | fastest 0 -> vdd_nom rise with the clamp current ≤ 1 mA (bisection) | 2.61 µs | schematic CDL, ss | 1.84 µs | kit netlist, ss |
@@ -59,29 +59,29 @@ One row per netlist and corner; each HBM figure is the worst over the tester var
 
 | corner | netlist | standby leakage | rail voltage at the stress current | rail voltage at 2 kV | response delay [^delay0] | tester's rise (not a clamp figure) | on-time under HBM | on-time powered | turn-off time | fastest safe power-up rise | smallest supply step that fires | clamp current on the 10 µs power-up | clamp current on the +50 % step | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 0.000127 µA | 3.91 V | 3.78 V | 0.0383 ns | 4.31 ns | 0.815 µs (timer) | 0.591 µs | 0.653 µs | 1.84 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.33e-06 mA | 0.000161 mA | PASS PASS PASS PASS |
-| tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 8.22e-05 µA | 7.86 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.405 µs | 0.438 µs | 1.25 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 4.44e-07 mA | 9.46e-07 mA | **FAIL** PASS PASS PASS |
-| ss (125 °C) | schematic CDL | 0.0126 µA | 4.62 V | 4.49 V | 0.0475 ns | 4.32 ns | 0.845 µs (timer) | 0.677 µs | 0.819 µs | 2.61 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 3.97e-05 mA | 0.00409 mA | PASS PASS PASS PASS |
-| ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 0.00816 µA | 8.81 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.472 µs | 0.552 µs | 1.84 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 2e-05 mA | 0.000105 mA | **FAIL** PASS PASS PASS |
-| ff (-40 °C) | schematic CDL | 9.08e-05 µA | 3.48 V | 3.39 V | 0.0329 ns | 4.31 ns | 0.792 µs (timer) | 0.547 µs | 0.59 µs | 1.59 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.09e-07 mA | 3.29e-05 mA | PASS PASS PASS PASS |
-| ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 0.000336 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.532 µs (timer) | 0.369 µs | 0.393 µs | 1.07 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.85e-08 mA | 2.58e-08 mA | **FAIL** PASS PASS PASS |
+| tt (25 °C) | schematic CDL | 0.000127 µA | 3.91 V | 3.79 V | 0.0383 ns | 4.31 ns | 0.816 µs (timer) | 0.591 µs | 0.653 µs | 1.84 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.33e-06 mA | 0.000161 mA | PASS PASS PASS PASS |
+| tt (25 °C) | kit clamp sg13g2_IOPadIOVdd | 8.22e-05 µA | 7.87 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.405 µs | 0.438 µs | 1.25 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 4.43e-07 mA | 9.46e-07 mA | **FAIL** PASS PASS PASS |
+| ss (125 °C) | schematic CDL | 0.0126 µA | 4.63 V | 4.48 V | 0.0475 ns | 4.32 ns | 0.846 µs (timer) | 0.677 µs | 0.819 µs | 2.61 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 3.97e-05 mA | 0.00409 mA | PASS PASS PASS PASS |
+| ss (125 °C) | kit clamp sg13g2_IOPadIOVdd | 0.00816 µA | 8.82 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.472 µs | 0.552 µs | 1.84 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 2e-05 mA | 0.000105 mA | **FAIL** PASS PASS PASS |
+| ff (-40 °C) | schematic CDL | 9.08e-05 µA | 3.49 V | 3.39 V | 0.0329 ns | 4.31 ns | 0.793 µs (timer) | 0.547 µs | 0.59 µs | 1.59 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.09e-07 mA | 3.29e-05 mA | PASS PASS PASS PASS |
+| ff (-40 °C) | kit clamp sg13g2_IOPadIOVdd | 0.000336 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.533 µs (timer) | 0.369 µs | 0.393 µs | 1.07 µs | none up to v_max 5.3 V (+61 % of vdd_nom) | 1.85e-08 mA | 2.58e-08 mA | **FAIL** PASS PASS PASS |
 
 [^delay0]: A response delay of 0 ns means that the clamp already carried ≥ 50% of the pin current when the pin current reached 10 mA (fidrail/simulation/figures.py).
 
 Kit clamp sg13g2_IOPadIOVdd on the same benches (for comparison, not a Fidrail verdict):
 
-- tt (25 °C), pulse/typical: FAIL: peak rail voltage 7.863 V > v_max 5.3 V
-- tt (25 °C), pulse/slow: FAIL: peak rail voltage 7.858 V > v_max 5.3 V
-- tt (25 °C), pulse/fast: FAIL: peak rail voltage 7.861 V > v_max 5.3 V
-- tt (25 °C), pulse/typical_2kv: FAIL: peak rail voltage 7.708 V > v_max 5.3 V
-- ss (125 °C), pulse/typical: FAIL: peak rail voltage 8.813 V > v_max 5.3 V
-- ss (125 °C), pulse/slow: FAIL: peak rail voltage 8.808 V > v_max 5.3 V
-- ss (125 °C), pulse/fast: FAIL: peak rail voltage 8.815 V > v_max 5.3 V
-- ss (125 °C), pulse/typical_2kv: FAIL: peak rail voltage 8.676 V > v_max 5.3 V
-- ff (-40 °C), pulse/typical: FAIL: peak rail voltage 6.956 V > v_max 5.3 V
-- ff (-40 °C), pulse/slow: FAIL: peak rail voltage 6.952 V > v_max 5.3 V
+- tt (25 °C), pulse/typical: FAIL: peak rail voltage 7.868 V > v_max 5.3 V
+- tt (25 °C), pulse/slow: FAIL: peak rail voltage 7.855 V > v_max 5.3 V
+- tt (25 °C), pulse/fast: FAIL: peak rail voltage 7.865 V > v_max 5.3 V
+- tt (25 °C), pulse/typical_2kv: FAIL: peak rail voltage 7.711 V > v_max 5.3 V
+- ss (125 °C), pulse/typical: FAIL: peak rail voltage 8.822 V > v_max 5.3 V
+- ss (125 °C), pulse/slow: FAIL: peak rail voltage 8.809 V > v_max 5.3 V
+- ss (125 °C), pulse/fast: FAIL: peak rail voltage 8.811 V > v_max 5.3 V
+- ss (125 °C), pulse/typical_2kv: FAIL: peak rail voltage 8.679 V > v_max 5.3 V
+- ff (-40 °C), pulse/typical: FAIL: peak rail voltage 6.960 V > v_max 5.3 V
+- ff (-40 °C), pulse/slow: FAIL: peak rail voltage 6.956 V > v_max 5.3 V
 - ff (-40 °C), pulse/fast: FAIL: peak rail voltage 6.951 V > v_max 5.3 V
-- ff (-40 °C), pulse/typical_2kv: FAIL: peak rail voltage 6.791 V > v_max 5.3 V
+- ff (-40 °C), pulse/typical_2kv: FAIL: peak rail voltage 6.794 V > v_max 5.3 V
 
 ## Ramp cost
 

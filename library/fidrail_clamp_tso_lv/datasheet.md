@@ -25,16 +25,16 @@ Each figure (fidrail/simulation/figures.py) at its worst over this cell's netlis
 | standby leakage, ss (125 °C) | DC current into the rail at vdd_nom (check 4) | 0.688 µA | schematic CDL, ss | 0.00549 µA | kit netlist, ss |
 | standby leakage, ff (-40 °C) | DC current into the rail at vdd_nom (check 4) | 0.154 µA | schematic CDL, ff | 4.06e-07 µA | kit netlist, ff |
 | standby leakage, ff_hot (125 °C) | DC current into the rail at vdd_nom (check 4) | 19.3 µA | schematic CDL, ff_hot | 0.0343 µA | kit netlist, ff_hot |
-| rail voltage at the stress current | peak rail voltage, HBM scaled to i_stress, every tester variant (check 1) | 1.8 V | schematic CDL, ss, typical tester | 8.81 V | kit netlist, ss, fast tester |
-| rail voltage at 2 kV | peak rail voltage, typical tester at a true 2 kV precharge | 1.75 V | schematic CDL, ss, typical tester at 2 kV | 8.68 V | kit netlist, ss, typical tester at 2 kV |
+| rail voltage at the stress current | peak rail voltage, HBM scaled to i_stress, every tester variant (check 1) | 1.8 V | schematic CDL, ss, typical tester | 8.82 V | kit netlist, ss, typical tester |
+| rail voltage at 2 kV | peak rail voltage, typical tester at a true 2 kV precharge | 1.76 V | schematic CDL, ss, typical tester at 2 kV | 8.68 V | kit netlist, ss, typical tester at 2 kV |
 | response delay [^delay0] | pin current > 10 mA -> clamp current ≥ 50% of the pin current | 0.00631 ns | schematic CDL, tt, slow tester | 0.0935 ns | kit netlist, ss, slow tester |
 | tester's rise (not a clamp figure) | relay closure -> pin current at 50% of i_stress | 4.3 ns | schematic CDL, ss, typical tester | 4.36 ns | kit netlist, tt, typical tester |
-| on-time under HBM | clamp gate above the clamp threshold (PSP vto) after the HBM pulse | 0.798 µs (rail) | schematic CDL, ss, fast tester | 0.559 µs (timer) | kit netlist, tt, fast tester |
+| on-time under HBM | clamp gate above the clamp threshold (PSP vto) after the HBM pulse | 0.799 µs (rail) | schematic CDL, ss, fast tester | 0.559 µs (timer) | kit netlist, tt, fast tester |
 | on-time powered | clamp gate above the clamp threshold after a 10 ns supply step 0 -> vdd_nom | 3.95 µs | schematic CDL, ss | 0.317 µs | kit netlist, ss |
 | turn-off time | after the supply step, the clamp current stays below i_off from then on (check 2) | 3.96 µs | schematic CDL, ss | 0.343 µs | kit netlist, ss |
 | fastest safe power-up rise | fastest 0 -> vdd_nom rise with the clamp current ≤ 1 mA (bisection) | 0.0692 µs | schematic CDL, ss | 0.672 µs | kit netlist, ss |
 | smallest supply step that fires | step from vdd_nom (1 ns edge) that brings the gate to v_th or the clamp current > 1 mA (bisection up to v_max) | none up to v_max 2 V (+67 % of vdd_nom) | schematic CDL, tt | none up to v_max 2 V (+67 % of vdd_nom) | kit netlist, tt |
-| clamp current on the 10 µs power-up | peak clamp current (check 3) | 0.000609 mA | schematic CDL, ss | 9.92e-06 mA | kit netlist, ss |
+| clamp current on the 10 µs power-up | peak clamp current (check 3) | 0.000609 mA | schematic CDL, ss | 9.91e-06 mA | kit netlist, ss |
 | clamp current on the +50 % step | peak clamp current (check 3) | 0.000995 mA | schematic CDL, ss | 2.27e-06 mA | kit netlist, ss |
 
 > ff (-40 °C): in the Results table. The leakage worst case, ff at 125 °C (ff_hot), is in this table and the DC leakage table.
@@ -59,12 +59,12 @@ One row per netlist and corner; each HBM figure is the worst over the tester var
 
 | corner | netlist | standby leakage | rail voltage at the stress current | rail voltage at 2 kV | response delay [^delay0] | tester's rise (not a clamp figure) | on-time under HBM | on-time powered | turn-off time | fastest safe power-up rise | smallest supply step that fires | clamp current on the 10 µs power-up | clamp current on the +50 % step | verdicts 1/2/3/4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (25 °C) | schematic CDL | 0.142 µA | 1.48 V | 1.45 V | 0.00631 ns | 4.3 ns | 0.836 µs (rail) | 3.01 µs | 3.02 µs | 0.0565 µs | none up to v_max 2 V (+67 % of vdd_nom) | 7.4e-05 mA | 0.000146 mA | PASS PASS PASS PASS |
-| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 1.53e-05 µA | 7.86 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.237 µs | 0.255 µs | 0.41 µs | none up to v_max 2 V (+67 % of vdd_nom) | 1.99e-07 mA | 7.32e-09 mA | **FAIL** PASS PASS PASS |
-| ss (125 °C) | schematic CDL | 0.688 µA | 1.8 V | 1.75 V | 0.00354 ns | 4.3 ns | 0.798 µs (rail) | 3.95 µs | 3.96 µs | 0.0692 µs | none up to v_max 2 V (+67 % of vdd_nom) | 0.000609 mA | 0.000995 mA | PASS PASS PASS PASS |
-| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.00549 µA | 8.81 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.317 µs | 0.343 µs | 0.672 µs | none up to v_max 2 V (+67 % of vdd_nom) | 9.92e-06 mA | 2.27e-06 mA | **FAIL** PASS PASS PASS |
-| ff (-40 °C) | schematic CDL | 0.154 µA | 1.32 V | 1.3 V | 0.00802 ns | 4.29 ns | 0.895 µs (rail) | 2.47 µs | 2.48 µs | 0.0539 µs | none up to v_max 2 V (+67 % of vdd_nom) | 1.82e-05 mA | 7.21e-05 mA | PASS PASS PASS PASS |
-| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 4.06e-07 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.532 µs (timer) | 0.194 µs | 0.214 µs | 0.322 µs | none up to v_max 2 V (+67 % of vdd_nom) | 7.7e-09 mA | 8.66e-11 mA | **FAIL** PASS PASS PASS |
+| tt (25 °C) | schematic CDL | 0.142 µA | 1.48 V | 1.45 V | 0.00631 ns | 4.3 ns | 0.837 µs (rail) | 3.01 µs | 3.02 µs | 0.0565 µs | none up to v_max 2 V (+67 % of vdd_nom) | 7.4e-05 mA | 0.000146 mA | PASS PASS PASS PASS |
+| tt (25 °C) | kit clamp sg13g2_IOPadVdd | 1.53e-05 µA | 7.87 V | 7.71 V | 0.0747 ns | 4.36 ns | 0.559 µs (timer) | 0.237 µs | 0.255 µs | 0.41 µs | none up to v_max 2 V (+67 % of vdd_nom) | 1.99e-07 mA | 7.32e-09 mA | **FAIL** PASS PASS PASS |
+| ss (125 °C) | schematic CDL | 0.688 µA | 1.8 V | 1.76 V | 0.00354 ns | 4.3 ns | 0.799 µs (rail) | 3.95 µs | 3.96 µs | 0.0692 µs | none up to v_max 2 V (+67 % of vdd_nom) | 0.000609 mA | 0.000995 mA | PASS PASS PASS PASS |
+| ss (125 °C) | kit clamp sg13g2_IOPadVdd | 0.00549 µA | 8.82 V | 8.68 V | 0.0935 ns | 4.36 ns | 0.601 µs (timer) | 0.317 µs | 0.343 µs | 0.672 µs | none up to v_max 2 V (+67 % of vdd_nom) | 9.91e-06 mA | 2.27e-06 mA | **FAIL** PASS PASS PASS |
+| ff (-40 °C) | schematic CDL | 0.154 µA | 1.32 V | 1.3 V | 0.00802 ns | 4.29 ns | 0.896 µs (rail) | 2.47 µs | 2.48 µs | 0.0539 µs | none up to v_max 2 V (+67 % of vdd_nom) | 1.82e-05 mA | 7.21e-05 mA | PASS PASS PASS PASS |
+| ff (-40 °C) | kit clamp sg13g2_IOPadVdd | 4.06e-07 µA | 6.96 V | 6.79 V | 0.0634 ns | 4.34 ns | 0.533 µs (timer) | 0.194 µs | 0.214 µs | 0.322 µs | none up to v_max 2 V (+67 % of vdd_nom) | 7.69e-09 mA | 8.66e-11 mA | **FAIL** PASS PASS PASS |
 
 [^delay0]: A response delay of 0 ns means that the clamp already carried ≥ 50% of the pin current when the pin current reached 10 mA (fidrail/simulation/figures.py).
 
@@ -74,18 +74,18 @@ Failing runs (ours):
 
 Kit clamp sg13g2_IOPadVdd on the same benches (for comparison, not a Fidrail verdict):
 
-- tt (25 °C), pulse/typical: FAIL: peak rail voltage 7.863 V > v_max 2.0 V
-- tt (25 °C), pulse/slow: FAIL: peak rail voltage 7.858 V > v_max 2.0 V
-- tt (25 °C), pulse/fast: FAIL: peak rail voltage 7.861 V > v_max 2.0 V
-- tt (25 °C), pulse/typical_2kv: FAIL: peak rail voltage 7.708 V > v_max 2.0 V
-- ss (125 °C), pulse/typical: FAIL: peak rail voltage 8.813 V > v_max 2.0 V
-- ss (125 °C), pulse/slow: FAIL: peak rail voltage 8.808 V > v_max 2.0 V
-- ss (125 °C), pulse/fast: FAIL: peak rail voltage 8.815 V > v_max 2.0 V
-- ss (125 °C), pulse/typical_2kv: FAIL: peak rail voltage 8.676 V > v_max 2.0 V
-- ff (-40 °C), pulse/typical: FAIL: peak rail voltage 6.956 V > v_max 2.0 V
-- ff (-40 °C), pulse/slow: FAIL: peak rail voltage 6.952 V > v_max 2.0 V
+- tt (25 °C), pulse/typical: FAIL: peak rail voltage 7.868 V > v_max 2.0 V
+- tt (25 °C), pulse/slow: FAIL: peak rail voltage 7.855 V > v_max 2.0 V
+- tt (25 °C), pulse/fast: FAIL: peak rail voltage 7.865 V > v_max 2.0 V
+- tt (25 °C), pulse/typical_2kv: FAIL: peak rail voltage 7.711 V > v_max 2.0 V
+- ss (125 °C), pulse/typical: FAIL: peak rail voltage 8.822 V > v_max 2.0 V
+- ss (125 °C), pulse/slow: FAIL: peak rail voltage 8.809 V > v_max 2.0 V
+- ss (125 °C), pulse/fast: FAIL: peak rail voltage 8.811 V > v_max 2.0 V
+- ss (125 °C), pulse/typical_2kv: FAIL: peak rail voltage 8.679 V > v_max 2.0 V
+- ff (-40 °C), pulse/typical: FAIL: peak rail voltage 6.960 V > v_max 2.0 V
+- ff (-40 °C), pulse/slow: FAIL: peak rail voltage 6.956 V > v_max 2.0 V
 - ff (-40 °C), pulse/fast: FAIL: peak rail voltage 6.951 V > v_max 2.0 V
-- ff (-40 °C), pulse/typical_2kv: FAIL: peak rail voltage 6.791 V > v_max 2.0 V
+- ff (-40 °C), pulse/typical_2kv: FAIL: peak rail voltage 6.794 V > v_max 2.0 V
 
 ## Ramp cost
 
