@@ -185,6 +185,12 @@ def test_rail_ended_boundary():
     assert not figures.rail_ended(figures.RAIL_ENDED_RATIO * vto * (1 + 1e-9), vto)
 
 
+def test_noise_step_is_the_definitions():
+    """Check 3's step in voltage_classes.yaml is the definition's +NOISE_FRACTION of vdd_nom."""
+    for name, klass in cells.load_classes().items():
+        assert klass["noise"]["v_to"] == pytest.approx((1 + figures.NOISE_FRACTION) * klass["vdd_nom"]), name
+
+
 def test_cost_keys():
     assert figures.cost_keys(1e-9) == ("i_clamp_peak_1ns", "charge_1ns")
     assert figures.cost_keys(1e-6) == ("i_clamp_peak_1000ns", "charge_1000ns")

@@ -94,8 +94,7 @@ def worst_text(results: list[Result], f: figures.Figure, corners) -> tuple[str, 
     it comes from. A run that holds the figure as None (never reached within its bench: no turn-off,
     no response, no firing step) ranks beyond every value: the worst for a figure whose worst end is
     max, for min only when no run reached it."""
-    scope = [r for r in results if r.check == f.check and r.corner in corners
-             and (f.variants is None or r.variant in f.variants)]
+    scope = figures.taken_over(results, f.key, corners)
     if not scope:
         return "not run", None
     never = [r for r in scope if f.key in r.figures and r.figures[f.key] is None]

@@ -205,7 +205,7 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
                                tester_fraction=figures.TESTER_FRACTION, i_detect=figures.I_DETECT,
                                response_fraction=figures.RESPONSE_FRACTION)
                 elif check == "turnoff":
-                    ctx.update(t0=1e-9, tstep="1n", tstop=klass["turn_off"]["t_stop"],
+                    ctx.update(t0=figures.TURNOFF_T0, tstep="1n", tstop=klass["turn_off"]["t_stop"],
                                tmax=f"{figures.step('turnoff', 'tmax', sc):.6g}")
                 elif check == "staysoff":
                     t_noise = (1 + figures.STAYSOFF_SETTLE) * klass["ramp"]["t_ramp"]

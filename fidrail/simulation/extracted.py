@@ -58,7 +58,7 @@ from pathlib import Path
 
 from fidrail import kit
 from fidrail.simulation import benches, cells
-from fidrail.simulation.netlist import node_net
+from fidrail.simulation.netlist import is_clamp_finger, node_net
 from fidrail.simulation import run as runner
 
 KINDS = ("magic", "kpex")
@@ -331,14 +331,13 @@ def find_probes(lines: list[str], klass: dict) -> dict:
             continue
         model, (d, g, s, b) = m
         mos.append((model, d, g, s))
-        if model.endswith("nmos") and {node_net(d).lower(), node_net(s).lower()} == {rail, gnd} \
-                and node_net(g).lower() not in (rail, gnd):
+        if is_clamp_finger(model, d, g, s, rail, gnd):
             clamp_gates[node_net(g)] += 1
     if not clamp_gates:
         raise kit.FidrailError(f"no clamp NMOS between {rail} and {gnd} in the extracted netlist")
     gate_net, n_fingers = clamp_gates.most_common(1)[0]
-    finger_gates = {g for model, d, g, s in mos if node_net(g) == gate_net and model.endswith("nmos")
-                    and {node_net(d).lower(), node_net(s).lower()} == {rail, gnd}}
+    finger_gates = {g for model, d, g, s in mos
+                    if node_net(g) == gate_net and is_clamp_finger(model, d, g, s, rail, gnd)}
     # inverter: a PMOS with drain or source on the gate net
     drivers, rc_nodes = set(), Counter()
     for model, d, g, s in mos:

@@ -78,6 +78,7 @@ NOISE_FRACTION = 0.5        # check 3's step: +50 % of vdd_nom (thesis ch. II.2.
 NOISE_STEPS = 8             # bisection steps of the firing noise step over vdd_nom .. v_max
 NOISE_T0 = 100e-9           # s, settled time before the noise step of the bisection
 NOISE_HOLD = 2e-6           # s, a level is held this long (twice the slowest detector time constant)
+TURNOFF_T0 = 1e-9           # s, the turn-off bench's supply step starts here (t_off counts from it)
 STAYSOFF_SETTLE = 2.0       # check 3: the noise step comes at (1 + this) x t_ramp
 PULSE_TSTOP = 10e-6         # s, long enough for every timer to release the gate after the HBM pulse
 LEAKAGE_CORNERS = ("tt", "ss", "ff", "ff_hot")
@@ -194,11 +195,15 @@ def rail_ended(v_rail_at_fall: float, threshold: float) -> bool:
     return v_rail_at_fall <= RAIL_ENDED_RATIO * threshold
 
 
+def taken_over(results, key: str, corners=None) -> list:
+    """The runs figure `key` is taken over: its bench's, at these corners (None: all), its HBM variants."""
+    f = BY_KEY[key]
+    return [r for r in results if r.check == f.check and (corners is None or r.corner in corners)
+            and (f.variants is None or r.variant in f.variants)]
+
+
 def worst(results, key: str, corners=None):
     """(result, value) of the worst run for figure `key` over `results` (optionally only these
     corners), by the figure's own worst end; None when no run has it."""
-    f = BY_KEY[key]
-    cand = [(r, r.figures[key]) for r in results
-            if r.check == f.check and (corners is None or r.corner in corners)
-            and (f.variants is None or r.variant in f.variants) and r.figures.get(key) is not None]
-    return f.worst(cand, key=lambda rv: rv[1]) if cand else None
+    cand = [(r, r.figures[key]) for r in taken_over(results, key, corners) if r.figures.get(key) is not None]
+    return BY_KEY[key].worst(cand, key=lambda rv: rv[1]) if cand else None

@@ -70,7 +70,6 @@ def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]
         lim = klass["turn_off"]
         if not need("ipk", "iclpk", "iend", "vto", "gend", "tabove"):
             return "ERROR", fig, why
-        t0 = 1e-9
         fig.update(i_pin_peak=res["ipk"], i_clamp_peak=res["iclpk"], gate_peak=res.get("gpk"),
                    i_clamp_end=res["iend"], i_pin_end=res.get("ipend"), vto=res["vto"])
         ton = found("ton")
@@ -85,7 +84,7 @@ def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]
                        f"{lim['t_stop']:g} s")
             return "FAIL", fig, why
         toff = found("toff")
-        fig["t_off"] = toff - t0 if toff is not None else 0.0
+        fig["t_off"] = toff - figures.TURNOFF_T0 if toff is not None else 0.0
         if fig["t_off"] > lim["t_off_max"]:
             why.append(f"turn-off time {fig['t_off'] * 1e6:.2f} us > {lim['t_off_max'] * 1e6:g} us")
             return "FAIL", fig, why

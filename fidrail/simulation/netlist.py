@@ -37,13 +37,19 @@ def node_net(node: str) -> str:
     return re.sub(r"^(iovdd|iovss|vdd|vss)\$\d+$", r"\1", net, flags=re.I)
 
 
-def clamp_fingers(text: str, cell: str, rail: str, ground: str) -> list[tuple[str, str, str]]:
-    """The clamp NMOS fingers of an adapted (ngspice-ready) netlist: every sg13_lv_nmos / sg13_hv_nmos
-    card of .SUBCKT `cell` with one channel terminal on the rail net and the other on the ground net
-    and its gate on neither (the only such NMOS in every Fidrail topology; a MOS capacitor has both
-    channel terminals on one net). Returns (instance name, model) per finger."""
-    out, inside = [], False
+def is_clamp_finger(model: str, d: str, g: str, s: str, rail: str, ground: str) -> bool:
+    """Whether a MOS card (model, drain, gate, source nodes) is a clamp NMOS finger: an NMOS with one
+    channel terminal on the rail net and the other on the ground net and its gate on neither (the only
+    such NMOS in every Fidrail topology; a MOS capacitor has both channel terminals on one net)."""
     rail, ground = rail.lower(), ground.lower()
+    d, g, s = (node_net(n).lower() for n in (d, g, s))
+    return model.lower().endswith("nmos") and {d, s} == {rail, ground} and g not in (rail, ground)
+
+
+def clamp_fingers(text: str, cell: str, rail: str, ground: str) -> list[tuple[str, str]]:
+    """The clamp NMOS fingers (is_clamp_finger) among the sg13_lv_nmos / sg13_hv_nmos cards of .SUBCKT
+    `cell` in an adapted (ngspice-ready) netlist: (instance name, model) per finger."""
+    out, inside = [], False
     for line in _logical_lines(text):
         tok = line.split()
         if not tok or tok[0].startswith("*"):
@@ -60,8 +66,7 @@ def clamp_fingers(text: str, cell: str, rail: str, ground: str) -> list[tuple[st
         bare = [t for t in tok[1:] if "=" not in t]
         if len(bare) < 5 or not re.fullmatch(r"sg13_(lv|hv)_nmos", bare[4].lower()):
             continue
-        d, g, s = (node_net(n).lower() for n in bare[:3])
-        if {d, s} == {rail, ground} and g not in (rail, ground):
+        if is_clamp_finger(bare[4], *bare[:3], rail, ground):
             out.append((tok[0].lower(), bare[4].lower()))
     return out
 

@@ -83,8 +83,8 @@ def chunks(seeds: range, n: int) -> list[range]:
 
 
 def pulse_tstop(on_time_nominal: float | None) -> float:
-    """HBM transient length of the Monte Carlo: three nominal on-times under HBM plus 1 us (the 1 ns
-    time step over the bench's full 10 us is most of a sample's cost), never longer than the bench's."""
+    """HBM transient length of the Monte Carlo: three nominal on-times under HBM plus 1 us (the time
+    steps over the bench's full 10 us are most of a sample's cost), never longer than the bench's."""
     if on_time_nominal is None:
         return figures.PULSE_TSTOP
     return min(figures.PULSE_TSTOP, 3 * on_time_nominal + 1e-6)
