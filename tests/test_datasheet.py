@@ -130,3 +130,29 @@ def test_bad_input_is_one_line(args, message, capsys, tmp_path):
 def test_plots_stay_small():
     for png in report.LIBRARY.glob("*/plots/*.png"):
         assert png.stat().st_size < 100_000, png.relative_to(kit.REPO)
+
+
+def test_preflight_stops_the_report_before_its_benches(tmp_path, monkeypatch, capsys):
+    """A netlist the benches cannot read fails the report in seconds: the preflight's short bench on
+    it ends in ERROR (here the schematic's inverter NMOS names a model that does not exist, which
+    ngspice reports as an error), and no sheet's bench starts."""
+    cell = "fidrail_clamp_rc_lv"
+    bad = tmp_path / f"{cell}.cdl"
+    text = (extracted.cells.SCHEMATICS / f"{cell}.cdl").read_text()
+    inverter = "MNI gate rc vss sub! sg13_lv_nmos "
+    assert text.count(inverter) == 1
+    bad.write_text(text.replace(inverter, "MNI gate rc vss sub! sg13_lv_nmos_undefined "))
+    monkeypatch.setattr(extracted, "cell_inputs", lambda c, build=False: (tmp_path / "x.gds", bad, "lv"))
+    monkeypatch.setattr(kit, "BUILD", tmp_path / "build")      # the damaged runs stay out of build/
+    sheets = []
+    monkeypatch.setattr(report, "sheet", lambda *a, **k: sheets.append(a))
+    assert report.main(["--cells", cell, "--corners", "tt", "--kinds", "", "--out", str(tmp_path)]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith(f"error: preflight on {cell}: 1 bench run(s) ended in ERROR; first: schematic tt "
+                          "leakage:") and err.count("\n") == 1, err
+    assert "ngspice error in the log" in err and not sheets
+    # the same with the cell's own schematic: the preflight passes and the sheets follow
+    monkeypatch.setattr(extracted, "cell_inputs", lambda c, build=False: (
+        tmp_path / "x.gds", extracted.cells.SCHEMATICS / f"{cell}.cdl", "lv"))
+    assert report.main(["--cells", cell, "--corners", "tt", "--kinds", "", "--out", str(tmp_path)]) == 0
+    assert len(sheets) == 1

@@ -1,13 +1,17 @@
-"""The four stress checks on the Magic-extracted (R+C) netlist of each cell agree with the schematic.
+"""The stress checks on the extracted netlists of a cell (Magic R+C, klayout-pex RC) agree with the schematic.
 
 What runs here is CI_PLAN: per (cell, extraction kind), the corners and checks CI affords (2 cores,
 60 min). Every other (cell, kind) and check is a row of unmet.yaml (one per cell and netlist kind,
 with the command that runs it) until it runs here: nothing is skipped.
 
-For each planned cell, built at test time (conftest.library, pytest's tmp folder): Magic R+C
-extraction (cached in build/pex/<cell>/magic/, keyed by the layout's digest, so a re-run on an
-unchanged layout reuses it), the bench copy with the clamp-gate / RC probe nodes, TICER-reduced
+For each planned cell, built at test time (conftest.library, pytest's tmp folder): the extraction
+(cached in build/pex/<cell>/<kind>/, keyed by the layout's digest, so a re-run on an unchanged layout
+reuses it), the bench copy with the clamp-gate / RC probe nodes, TICER-reduced
 (fidrail.simulation.extracted), then the benches; the schematic CDL at the same corners.
+The klayout-pex RC netlist of one cell per class runs the two benches that read the clamp current on
+every figure they state, the HBM pulse (typical tester) and the leakage, at tt: its device names
+(X$36) once made every clamp-current probe fail there (tests/test_bench_log.py); every figure of
+those runs must be present (test_every_figure_present).
 
 - per (corner, check): the extracted verdict equals the schematic verdict. Where they differ for a
   measured reason (parasitics push a figure over a limit) the test is a row of unmet.yaml.
@@ -15,7 +19,8 @@ unchanged layout reuses it), the bench copy with the clamp-gate / RC probe nodes
   adds resistance in series with the clamp; it never helps).
 - per corner with the leakage: the committed Liberty states the extracted leakage within 10 %.
 
-Runtime, measured on 2 cores without cache: lv 90 s extraction + ~5 min benches, hv 190 s + ~5 min.
+Runtime, measured on 2 cores without cache: Magic lv 90 s extraction + ~5 min benches, hv 190 s + ~5 min;
+klayout-pex RC (pulse on the typical tester and leakage at tt): MEASURE.
 """
 from __future__ import annotations
 
@@ -30,6 +35,8 @@ from fidrail.simulation import run as runner
 CI_PLAN: dict[tuple[str, str], dict[str, tuple[str, ...]]] = {
     ("fidrail_clamp_rc_lv", "magic"): {"tt": benches.CHECKS, "ss": ("leakage",)},
     ("fidrail_clamp_rc_hv", "magic"): {"tt": benches.CHECKS, "ss": ("leakage",)},
+    ("fidrail_clamp_rc_lv", "kpex"): {"tt": ("pulse", "leakage")},
+    ("fidrail_clamp_rc_hv", "kpex"): {"tt": ("pulse", "leakage")},
 }
 VARIANTS = ["typical"]
 V_TOL = 0.005      # V: numerical noise of two different netlists of the same circuit
@@ -93,6 +100,30 @@ def test_extracted_verdict_matches_schematic(runs, cell, kind, corner, check):
     rs = [r for r in ext + sch if r.corner == corner and r.check == check]
     assert v_ext != "ERROR" and v_sch != "ERROR", _explain(rs)
     assert v_ext == v_sch, f"{cell} {corner} {check}: extracted {v_ext}, schematic {v_sch}\n{_explain(rs)}"
+
+
+# What each bench of the plan states, by check (fidrail.simulation.judge): a None or missing one is a
+# figure the run could not measure. on_time_end and v_rail_at_gate_fall exist only when the gate crossed
+# the threshold, which the rc cells' gate does under HBM.
+STATED = {
+    "pulse": ("v_peak", "i_pin_peak", "i_clamp_peak", "gate_peak", "vto", "t_tester_rise", "t_response",
+              "on_time_hbm", "on_time_end", "v_rail_at_gate_fall"),
+    "leakage": ("i_leak", "i_clamp_leak", "gate", "rc"),
+}
+
+
+@pytest.mark.parametrize("cell, kind, corner, check", [v for v in VERDICTS if v[1] == "kpex"])
+def test_every_figure_present(runs, cell, kind, corner, check):
+    """Every figure of the klayout-pex runs is there: no ERROR, no clamp current left unsummed."""
+    _, ext, _ = runs(cell, kind)
+    rs = [r for r in ext if r.corner == corner and r.check == check]
+    assert rs, f"no {check} run at {corner}"
+    for r in rs:
+        assert r.verdict != "ERROR", _explain([r])
+        missing = [k for k in STATED[check] if r.figures.get(k) is None]
+        assert not missing, f"{r.kind} {r.corner} {r.label}: no {', '.join(missing)}\n{_explain([r])}"
+        clamp = r.figures["i_clamp_peak" if check == "pulse" else "i_clamp_leak"]
+        assert clamp > 0, f"{r.kind} {r.corner} {r.label}: clamp current {clamp}"
 
 
 @pytest.mark.parametrize("cell, kind, corner", PULSES)

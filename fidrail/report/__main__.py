@@ -16,8 +16,11 @@ Bench results are reused when nothing that decides them changed: decks, netlists
 code and limits (build/sim/<cell>/<netlist>/<corner>/<run>/, benches.cached_result), so a second run
 only writes the sheets; --rerun simulates everything again. Exit code 0 when written (failing checks
 are reported in the sheet, not as an error), 2 on an error (one line): bad input, an extraction that
-failed, or a bench run that ended in ERROR (ngspice failed, or its hang guard killed it), and then no
-sheet of that cell is written.
+failed, or a bench run that ended in ERROR (ngspice failed or printed an error, or its hang guard
+killed it), and then no sheet of that cell is written. Before any sheet's benches, a preflight runs
+the short DC-leakage bench at tt on every netlist kind of the first cell (PREFLIGHT) and stops at once,
+with that one-line error, when one of them ends in ERROR: a netlist the benches cannot read fails in
+minutes, not hours into the report.
 """
 from __future__ import annotations
 
@@ -96,6 +99,29 @@ def sheet(cell: str, corners: list[str], kinds: list[str], reuse: bool, out_root
     return path
 
 
+# The short bench of the preflight: the DC leakage at tt, seconds on any netlist, which reads the clamp
+# current through the same probe vectors as every transient (benches.clamp_vectors).
+PREFLIGHT = ("tt", "leakage")
+
+
+def preflight(cell: str, kinds: list[str], kpex_mode: str, jobs: int | None = None) -> None:
+    """Before the sheets' benches (hours on extracted netlists): the PREFLIGHT bench on every netlist kind
+    of `cell` -- the schematic, each extraction asked for, the kit clamp of its class. A run in ERROR
+    stops the report with a one-line error; the results stay cached for the sheets."""
+    corner, check = PREFLIGHT
+    _, cdl, vclass = extracted.cell_inputs(cell)
+    log(f"preflight: the {check} bench at {corner} on every netlist kind of {cell}")
+    results = runner.run(cell, cdl, "schematic", [corner], checks=[check], quiet=True, workers=jobs)
+    if kinds:
+        _, by_kind = extracted.run(cell, kinds, [corner], [check], quiet=True, kpex_mode=kpex_mode, workers=jobs)
+        results += [r for rs in by_kind.values() for r in rs]
+    if ref := datasheet.KIT_REF_OF_CLASS.get(vclass):
+        results += runner.run(ref, None, "kit", [corner], checks=[check], quiet=True, workers=jobs)
+    if why := benches.unfinished(results):
+        raise kit.FidrailError(f"preflight on {cell}: {why}; no bench of the sheets was started")
+    log(f"preflight: {', '.join(f'{r.kind} {runner.headline(r)}' for r in results)}")
+
+
 def main(argv: list[str] | None = None) -> int:
     from fidrail.cells import registry
     ap = argparse.ArgumentParser(prog="python3 -m fidrail.report", description=__doc__.splitlines()[0])
@@ -124,6 +150,8 @@ def main(argv: list[str] | None = None) -> int:
                 raise kit.FidrailError(f"unknown extraction kind '{k}' (have: {', '.join(extracted.KINDS)})")
         if args.jobs is not None and args.jobs < 1:
             raise kit.FidrailError(f"--jobs {args.jobs}: give at least 1")
+        if names:
+            preflight(names[0], kinds, args.kpex_mode, args.jobs)
         for n in names:
             sheet(n, corners, kinds, not args.rerun, args.out, args.kpex_mode, args.jobs)
         return 0

@@ -35,7 +35,7 @@ from typing import Callable
 import jinja2
 
 from fidrail import kit
-from fidrail.simulation import figures, judge, network
+from fidrail.simulation import figures, judge, netlist, network
 from fidrail.simulation.cells import CellSpec, load_classes
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -121,6 +121,11 @@ def clamp_vectors(cell: CellSpec, var: str) -> list[str]:
     every clamp finger; the kit's models name the device inside each MOS subcircuit N<model>."""
     if not cell.clamp:
         raise kit.FidrailError(f"{cell.name}: no clamp NMOS known in {cell.netlist}")
+    for path, model in cell.clamp:
+        bad = [p for p in (*path.split("."), model) if not netlist.PLAIN.fullmatch(p)]
+        if bad:
+            raise kit.FidrailError(f"{cell.name}: clamp finger '{path}' of {cell.netlist} cannot be saved in ngspice's "
+                                   f"control language ('{bad[0]}' is not a plain word; netlist.adapt makes it one)")
     return [f"@n.xdut.{path}.n{model}[{var}]" for path, model in cell.clamp]
 
 
@@ -245,10 +250,17 @@ def prepare_with_leakage(cell: CellSpec, corners: list[str], checks: list[str],
     return jobs
 
 
+def sample_logs(text: str) -> dict[int, str]:
+    """Per seed, the part of a Monte Carlo deck's output that is that sample's: what ngspice printed
+    before the first sample (the netlist read in, shared by all), then what followed its `FIDRAIL
+    sample = k` line."""
+    parts = re.split(r"^FIDRAIL sample = (\d+)\s*$", text, flags=re.M)
+    return {int(parts[i]): parts[0] + parts[i + 1] for i in range(1, len(parts) - 1, 2)}
+
+
 def parse_samples(text: str) -> dict[int, dict]:
     """Per seed, the results a Monte Carlo deck echoed after its `FIDRAIL sample = k` line."""
-    parts = re.split(r"^FIDRAIL sample = (\d+)\s*$", text, flags=re.M)
-    return {int(parts[i]): network.parse_results(parts[i + 1]) for i in range(1, len(parts) - 1, 2)}
+    return {k: network.parse_results(part) for k, part in sample_logs(text).items()}
 
 
 def display_path(p: Path) -> str:
@@ -313,6 +325,7 @@ def run_job(job: Job, klass: dict, net: dict) -> Result:
         return Result(**base, verdict="ERROR", reasons=[str(exc)], seconds=time.monotonic() - t)
     res = network.parse_results(proc.stdout)
     verdict, fig, why = judge.judge(job, res, klass, net)
+    verdict = judge.log_verdict(verdict, why, proc.stdout, job.deck.read_text())
     if verdict == "ERROR" and proc.returncode != 0:
         why.append(f"ngspice exit code {proc.returncode}")
     return remember(job, Result(**base, verdict=verdict, figures=fig, reasons=why, seconds=time.monotonic() - t),

@@ -15,6 +15,45 @@ if TYPE_CHECKING:
     from fidrail.simulation.benches import Job
 
 
+# What ngspice prints when a deck did not do what it asked: an error of any kind (a vector that cannot be
+# saved or read, a device or parameter it does not know, a failed `meas`), an analysis that gave up.
+_NGSPICE_FAILURE = re.compile(r"\berror\b|\baborted\b|timestep too small|no such (?:vector|variable|device)"
+                              r"|\bfailed!?$", re.I)
+# ... but a `meas` that found no crossing of a vector the deck preset to -1 is the deck's own "did not
+# happen" (e.g. `let ton = -1` then `meas tran ton when vg = vto rise=1`): ngspice reports it in two lines.
+_MEAS_MISS = (re.compile(r"^Error: measure\s+(\w+)\s+\w+\(\w+\)\s*:\s*out of interval$"),
+              re.compile(r"^meas \w+ (\w+) .* failed!$"))
+_PRESET = re.compile(r"^let (\w+) = -1$", re.M)
+
+
+def log_errors(log: str, deck: str) -> list[str]:
+    """The lines of an ngspice run's output that say the deck did not run as written (_NGSPICE_FAILURE),
+    without the `meas` misses of vectors the deck preset to -1 (_MEAS_MISS). A bench whose log holds one
+    is an ERROR whatever its results say: the noise-limit bisection once judged the gate alone when
+    every clamp-current vector failed to save, and passed."""
+    preset = set(_PRESET.findall(deck))
+    bad = []
+    for raw in log.splitlines():
+        line = raw.strip()
+        if line.startswith("Circuit:") or not _NGSPICE_FAILURE.search(line):   # the deck's title echoed
+            continue
+        miss = next((m for m in (rx.match(line) for rx in _MEAS_MISS) if m), None)
+        if miss and miss.group(1) in preset:
+            continue
+        bad.append(line)
+    return bad
+
+
+def log_verdict(verdict: str, why: list, log: str, deck: str) -> str:
+    """`verdict`, or ERROR when the run's log holds an ngspice error (log_errors); the reason is added
+    to `why`: the first such line and how many there were."""
+    bad = log_errors(log, deck)
+    if not bad:
+        return verdict
+    why.append(f"ngspice error in the log ({len(bad)} line(s)); first: {bad[0]}")
+    return "ERROR"
+
+
 def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]:
     """Verdict, figures and reasons from the parsed results of one run (figure definitions:
     fidrail.simulation.figures)."""
@@ -141,9 +180,10 @@ def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]
         return "PASS", fig, why
 
     if job.check == "leakage":
-        if not need("ileak"):
+        # the clamp's own share is a figure of the sheet: a deck that could not sum it did not run as written
+        if not need("ileak", "icl"):
             return "ERROR", fig, why
-        fig.update(i_leak=res["ileak"], i_clamp_leak=res.get("icl"), gate=res.get("vg"), rc=res.get("vrc"))
+        fig.update(i_leak=res["ileak"], i_clamp_leak=res["icl"], gate=res.get("vg"), rc=res.get("vrc"))
         if res["ileak"] > klass["i_leak_max"]:
             why.append(f"leakage {res['ileak'] * 1e6:.3g} uA > {klass['i_leak_max'] * 1e6:g} uA")
             return "FAIL", fig, why

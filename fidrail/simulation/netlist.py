@@ -7,7 +7,14 @@ bn is tied to the class's ground rail. Tap devices ptap1 / ntap1 (R or X cards w
 only) are dropped as devices; when they join two different nets (a rail and a bulk net such as
 sub! or nw, as the schematics mark the guard rings) the two nets are tied with 1 mOhm, because
 dropping the card would leave the bulk net floating.
-Plain R / C cards with a value (parasitics of an extracted netlist) and X instances pass unchanged.
+Plain R / C cards with a value (parasitics of an extracted netlist) and X instances pass unchanged,
+but for their names: every element name becomes a plain word (plain_names). The decks save the clamp
+fingers' currents by instance path (`save @n.xdut.<finger>.n<model>[ide]`) in ngspice's control
+language, which expands `$<word>` as a variable and splits words at ( ) [ ] ; & | < > = and quotes;
+klayout-pex names its devices X$36, so `save @n.xdut.x$36...` saved nothing. The names are changed
+where the bench netlist is written, not quoted in every deck: a quoted path would still pass through
+`let` expressions, whose parser has rules of its own. Nodes keep their names: the decks probe only
+the ports and the gate / RC nodes, which extracted netlists get renamed to plain words.
 """
 from __future__ import annotations
 
@@ -25,6 +32,29 @@ CAP_DEVICES = {"cap_cmim", "cap_rfcmim"}
 DIODE_DEVICES = {"dantenna", "dpantenna"}
 TAP_DEVICES = {"ptap1", "ntap1"}
 KNOWN = RES_DEVICES | CAP_DEVICES | DIODE_DEVICES | TAP_DEVICES
+# A name ngspice's control language reads as one word, unchanged (see the module doc).
+PLAIN = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+class PlainNames:
+    """Element names made plain words: each character outside [A-Za-z0-9_] becomes '_', and a name that
+    then equals another (ngspice compares names without case) gets a numbered suffix. `renamed` counts
+    the names changed."""
+
+    def __init__(self, taken: set[str]):
+        self.taken = {n.lower() for n in taken}
+        self.renamed = 0
+
+    def __call__(self, name: str) -> str:
+        if PLAIN.fullmatch(name):
+            return name
+        base = re.sub(r"[^A-Za-z0-9_]", "_", name)
+        new, k = base, 1
+        while new.lower() in self.taken:
+            new, k = f"{base}_{k}", k + 1
+        self.taken.add(new.lower())
+        self.renamed += 1
+        return new
 
 
 def node_net(node: str) -> str:
@@ -138,6 +168,8 @@ def adapt(path: Path, cell: str, ground: str) -> Adapted:
 
     out: list[str] = [f"* adapted for ngspice by fidrail.simulation.netlist from {path}"]
     count = {"mos": 0, "res": 0, "cap": 0, "diode": 0, "tap_tied": 0}
+    cards = [ln.strip() for ln in lines if ln.strip() and ln.strip()[0] not in "*.+"]
+    plain = PlainNames({c.split()[0] for c in cards})
     for line in lines:
         s = line.strip()
         if not s or s.startswith("*"):
@@ -145,12 +177,13 @@ def adapt(path: Path, cell: str, ground: str) -> Adapted:
             continue
         s = s.split(" $ ")[0].rstrip() if " $ " in s else s      # CDL trailing comments
         tok = s.split()
-        name, head = tok[0], tok[0].lower()
+        head = tok[0].lower()
         if head == ".end":
             continue
         if head.startswith("."):
             out.append(s)
             continue
+        name = plain(tok[0])
         dollar = _model_of(tok)
         rest = [t for t in tok[1:] if t != "/" and not t.startswith("$")]   # CDL "X a b / sub"
         bare, params = _split_params(rest)
@@ -198,5 +231,9 @@ def adapt(path: Path, cell: str, ground: str) -> Adapted:
             if letter == "x":
                 out.append(f"{name} {' '.join(bare)}{ptxt}")
                 continue
-        out.append(s)
+        out.append(" ".join([name] + tok[1:]))
+    if plain.renamed:
+        count["renamed"] = plain.renamed
+        out.insert(1, f"* {plain.renamed} element name(s) made plain words for ngspice's control language "
+                      f"(fidrail.simulation.netlist.PlainNames)")
     return Adapted(cell=cell, ports=ports, text="\n".join(out) + "\n", converted=count)

@@ -137,13 +137,13 @@ def run(jobs_by_cell: dict[str, list[benches.Job]], workers: int | None = None,
             text, secs = futs[i].result()
             res = out[cell]
             klass = classes[job.cell.klass]
-            per_seed = benches.parse_samples(text)
+            logs, deck = benches.sample_logs(text), job.deck.read_text()
             for seed in _seeds_of(job):
-                r = per_seed.get(seed)
-                if r is None:
+                if seed not in logs:
                     res.errors.setdefault(job.check, {})[seed] = [f"no output (see {job.deck.with_suffix('.log')})"]
                     continue
-                verdict, fig, why = judge.judge(job, r, klass, net)
+                verdict, fig, why = judge.judge(job, network.parse_results(logs[seed]), klass, net)
+                verdict = judge.log_verdict(verdict, why, logs[seed], deck)
                 if verdict == "ERROR":
                     res.errors.setdefault(job.check, {})[seed] = why
                 else:

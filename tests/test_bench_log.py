@@ -1,0 +1,137 @@
+"""The clamp-finger probes on every netlist kind, and a bench whose log holds an ngspice error is an ERROR.
+
+klayout-pex names its devices X$36; ngspice's control language expands `$36` as a variable, so
+`save @n.xdut.x$36.nsg13_lv_nmos[ide]` saved nothing, and the noise-limit bisection (which judged the
+gate alone when the clamp current was missing) and the leakage bench (which left out the clamp share)
+passed. The adapter now makes every element name a plain word (netlist.PlainNames), the benches refuse
+a finger name they cannot save (one line), and every verdict reads the run's log (judge.log_errors).
+Real ngspice runs on the rc_lv schematic: a few seconds.
+"""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from fidrail import kit
+from fidrail.simulation import benches, cells, judge, netlist, network
+
+CELL = "fidrail_clamp_rc_lv"
+KLASS = "lv"
+
+
+def _spec():
+    return cells.spec(CELL, None, "schematic")
+
+
+def _run(spec, checks, variants=None):
+    jobs = benches.prepare(spec, ["tt"], checks, variants=variants)
+    return benches.run_all(jobs, workers=len(jobs)), jobs
+
+
+# A kpex-style netlist of the rc_lv circuit: the extractor's instance names (X$<n>), one of which, made
+# plain, meets a name already there (X_5); its nodes as kpex writes them.
+KPEX_STYLE = r""".subckt fidrail_clamp_rc_lv iovdd iovss vdd vss
+X$1 vdd \$4 ntap1
+X$2 vss.P0.pSD sub! ptap1
+X$3 vdd rc sub! rppd w=1u l=768u
+X$4 vss rc vss sub! sg13_lv_nmos w=80u l=5u ng=4
+X_5 gate rc vdd \$4 sg13_lv_pmos w=92u l=0.13u ng=8
+X$5 gate rc vss sub! sg13_lv_nmos w=23u l=0.13u ng=2
+X$6 vdd gate vss.P0.pSD sub! sg13_lv_nmos w=1800u l=0.13u ng=360
+R$7 vss.P0.pSD vss 0.01
+.ends fidrail_clamp_rc_lv
+"""
+
+
+def test_adapter_makes_extractor_names_plain(tmp_path):
+    src = tmp_path / "rc_lv.kpex_rc.spice"
+    src.write_text(KPEX_STYLE)
+    ad = netlist.adapt(src, CELL, "vss")
+    names = [ln.split()[0] for ln in ad.text.splitlines() if ln and ln[0] in "XRxr"]
+    assert all(netlist.PLAIN.fullmatch(n) for n in names), names
+    assert len({n.lower() for n in names}) == len(names), names
+    # X$5 meets the X_5 already there: numbered, never merged with it
+    assert "X_5 gate rc vdd" in ad.text and "X_5_1 gate rc vss" in ad.text
+    assert ad.converted["renamed"] == 7          # X$1..X$6 and R$7; the taps' ties are named from them (Rtie_X_1)
+    fingers = netlist.clamp_fingers(ad.text, CELL, "vdd", "vss")
+    assert fingers == [("x_6", "sg13_lv_nmos")]
+    # a netlist already in plain words is left as it was
+    plain = netlist.adapt(cells.SCHEMATICS / f"{CELL}.cdl", CELL, "vss")
+    assert "renamed" not in plain.converted and "PlainNames" not in plain.text
+
+
+def test_extractor_names_measure_as_the_schematic(tmp_path):
+    """The kpex-style netlist through the leakage and noise-limit benches: every figure there, the
+    clamp share of the leakage among them, equal to the schematic's (the same circuit)."""
+    src = tmp_path / "rc_lv.kpex_rc.spice"
+    src.write_text(KPEX_STYLE)
+    ext = cells.spec(CELL, src, "kpex_style")
+    got, _ = _run(ext, ["leakage", "noiselimit"])
+    ref, _ = _run(_spec(), ["leakage", "noiselimit"])
+    for g, r in zip(got, ref):
+        assert g.verdict == r.verdict == "PASS", (g.reasons, r.reasons)
+    (gl, gn), (rl, rn) = got, ref
+    assert gl.figures["i_clamp_leak"] > 0
+    for key in ("i_leak", "i_clamp_leak"):
+        assert gl.figures[key] == pytest.approx(rl.figures[key], rel=0.02), key
+    assert gn.figures["never_fired"] == rn.figures["never_fired"]
+
+
+def test_finger_name_ngspice_cannot_save_is_a_one_line_error():
+    spec = _spec()
+    spec.clamp = [("x$36", "sg13_lv_nmos")]
+    with pytest.raises(kit.FidrailError, match=r"cannot be saved .*'x\$36' is not a plain word") as err:
+        benches.prepare(spec, ["tt"], ["leakage"])
+    assert "\n" not in str(err.value)
+    spec.clamp = []
+    with pytest.raises(kit.FidrailError, match="no clamp NMOS known"):
+        benches.prepare(spec, ["tt"], ["leakage"])
+
+
+@pytest.mark.parametrize("check", ["noiselimit", "leakage"])
+def test_clamp_current_that_cannot_be_saved_is_an_error(check, monkeypatch):
+    """The failure as it was: the deck saves @n.xdut.x$36... (the name check let through here), ngspice
+    expands $36 and sums no clamp current. The run ends in ERROR on its log; the noise-limit results
+    alone would have passed it."""
+    spec = _spec()
+    spec.clamp = [("x$36", "sg13_lv_nmos")]
+    monkeypatch.setattr(netlist, "PLAIN", re.compile(r"\S+"))
+    (r,), (job,) = _run(spec, [check])
+    assert r.verdict == "ERROR", (r.verdict, r.reasons)
+    assert any("ngspice error in the log" in w and "no such variable" in w for w in r.reasons), r.reasons
+    log = job.deck.with_suffix(".log").read_text()
+    if check == "noiselimit":
+        assert judge.judge(job, network.parse_results(log), cells.load_classes()[KLASS], {})[0] == "PASS"
+
+
+def test_meas_miss_of_a_preset_vector_is_no_error():
+    """The pulse deck presets its crossings to -1 (`let fidrail_r = -1`): a crossing that never comes
+    is the figure's 'did not happen', which ngspice reports as an Error line. That line is no error of
+    the run; the same line without the preset in the deck is."""
+    (r,), (job,) = _run(_spec(), ["pulse"], variants=["typical"])
+    log, deck = job.deck.with_suffix(".log").read_text(), job.deck.read_text()
+    assert r.verdict == "PASS", r.reasons
+    assert re.search(r"^Error: measure\s+fidrail_r\s+when\(WHEN\) : out of interval$", log, re.M), \
+        "the run no longer shows a meas miss: the case tests nothing"
+    assert judge.log_errors(log, deck) == []
+    bad = judge.log_errors(log, deck.replace("let fidrail_r = -1\n", ""))
+    assert bad and all("fidrail_r" in b for b in bad), bad
+
+
+@pytest.mark.parametrize("line", [
+    "Error: &icl: no such variable.",
+    "Error: 36.nsg13_lv_nmos[ide]: no such variable",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-22: trouble with node \"rail\"",
+    "tran simulation(s) aborted",
+    "Error: measure  dresp0  find(AT) : out of interval",
+    " meas tran imax max icl failed!",
+])
+def test_log_errors_flags_each_kind(line):
+    deck = "let ton = -1\nlet toff = -1\n"
+    log = f"Circuit: * Fidrail bench: error case\nFIDRAIL vpk = 1.2\n{line}\n"
+    assert judge.log_errors(log, deck) == [line.strip()]
+    why: list = []
+    assert judge.log_verdict("PASS", why, log, deck) == "ERROR" and line.strip() in why[0]
+    assert judge.log_verdict("FAIL", [], log, deck) == "ERROR"
+    assert judge.log_verdict("PASS", [], "FIDRAIL vpk = 1.2\n", deck) == "PASS"
