@@ -55,7 +55,9 @@ an unknown cell name stops with a one-line error.
 
 `make` runs `python3 -m fidrail.flow all` (build, DRC/LVS, datasheets from the schematic and the
 Magic / klayout-pex extractions with the kit clamp beside ours, then LEF and per-corner Liberty with
-the simulated leakage) and `make study`. `python3 -m fidrail.flow build|verify|report|views
+the simulated leakage) and `make study`. Before the datasheets' benches, the report runs the DC
+leakage bench at tt on every netlist kind of the first cell (schematic, Magic R+C, klayout-pex RC, kit
+clamp) and stops with a one-line error if one of them is in ERROR. `python3 -m fidrail.flow build|verify|report|views
 [--cells NAME ...]` runs one step.
 
 What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped:
@@ -64,8 +66,12 @@ What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped
   benches at tt, ss, ff and ff/125 C, the two electrical faults; a 5-seed Monte Carlo of rc_lv and rc_hv;
 - the layout faults (guard-ring tie, contact, node cut, crossed nets) on the lv cell of each
   generator; the Metal1 spacing cut on rc_lv;
-- the extracted (Magic R+C) benches on the rc pair: the four checks at tt on the nominal HBM tester,
-  the leakage at tt and ss against the Liberty (`CI_PLAN` in `tests/test_extracted.py`);
+- the extracted benches on the rc pair (`CI_PLAN` in `tests/test_extracted.py`): on the Magic R+C
+  netlists the four checks at tt on the nominal HBM tester and the leakage at tt and ss against the
+  Liberty; on the klayout-pex RC netlists the HBM pulse (typical tester) and the leakage at tt, every
+  figure present;
+- the clamp-current probes on extractor instance names (`X$36`) and a bench whose ngspice log holds an
+  error ending in ERROR (`tests/test_bench_log.py`);
 - the figure definitions (`tests/test_figures.py`): every transient figure of the mrc pair at tt and
   ss converges (halving every time step moves it < 2 %), the response delay of every cell is below
   1 ns while the tester's rise is several ns, the tso cells' powered on-time differs from their HBM
@@ -82,6 +88,12 @@ Fidrail cells in place of the kit's power pads, then the kit's DRC and LVS on th
 the kit clamps, keeping the extracted rows of the committed sheets); `python3 -m fidrail.simulation.network` (the HBM network into a short).
 
 ## Runs that repeat
+
+A bench run whose ngspice output holds an error (a vector it cannot save or read, a failed analysis,
+a `meas` of a crossing the deck did not preset to -1) is an ERROR whatever its results say
+(`fidrail/simulation/judge.py`, `log_errors`); every element name of a bench netlist is a plain word
+(`fidrail/simulation/netlist.py`: klayout-pex's `X$36` becomes `X_36`), because the decks save the
+clamp fingers' currents by instance path in ngspice's control language, which expands `$36`.
 
 Every ngspice run is single-threaded (the project's copy of the kit's `.spiceinit` adds
 `set num_threads=1`, `fidrail/kit.py`), as many run at once as the process has cores, each in a
