@@ -135,3 +135,28 @@ def test_log_errors_flags_each_kind(line):
     assert judge.log_verdict("PASS", why, log, deck) == "ERROR" and line.strip() in why[0]
     assert judge.log_verdict("FAIL", [], log, deck) == "ERROR"
     assert judge.log_verdict("PASS", [], "FIDRAIL vpk = 1.2\n", deck) == "PASS"
+
+
+def test_a_way_to_the_operating_point_that_failed_is_no_error():
+    """ngspice warns when gmin stepping fails and goes on to source stepping: the run is only in error
+    when no way is left (an Error / aborted line)."""
+    ok = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
+    assert judge.log_errors(ok, "") == []
+    gave_up = ok.replace("Note: Source stepping completed", "Warning: source stepping failed\n"
+                         "Error: Iteration limit reached\nop simulation(s) aborted")
+    assert judge.log_errors(gave_up, "") == ["Error: Iteration limit reached", "op simulation(s) aborted"]
+
+
+def test_monte_carlo_log_is_read_per_sample():
+    """A Monte Carlo deck's output is split per sample: an error in one sample's part is that sample's
+    alone; one before the first sample (the netlist read in) is every sample's."""
+    text = ("Circuit: * Fidrail bench\n"
+            "FIDRAIL sample = 3\nFIDRAIL ileak = 1e-7\nFIDRAIL icl = 5e-8\n"
+            "FIDRAIL sample = 4\nError: &icl: no such variable.\nFIDRAIL ileak = 1e-7\n"
+            "FIDRAIL sample = 5\nFIDRAIL ileak = 2e-7\nFIDRAIL icl = 6e-8\n")
+    logs = benches.sample_logs(text)
+    assert sorted(logs) == [3, 4, 5]
+    assert [bool(judge.log_errors(logs[k], "")) for k in (3, 4, 5)] == [False, True, False]
+    assert benches.parse_samples(text)[5] == {"ileak": 2e-7, "icl": 6e-8}
+    broken = benches.sample_logs("Error: unknown subckt: x1 sg13_lv_nmos_undefined\n" + text)
+    assert all(judge.log_errors(part, "") for part in broken.values())

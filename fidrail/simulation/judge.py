@@ -16,9 +16,11 @@ if TYPE_CHECKING:
 
 
 # What ngspice prints when a deck did not do what it asked: an error of any kind (a vector that cannot be
-# saved or read, a device or parameter it does not know, a failed `meas`), an analysis that gave up.
+# saved or read, a device or parameter it does not know, a failed `meas`: "... failed!"), an analysis
+# that gave up. Not a warning that one way to the operating point failed ("Warning: Dynamic gmin
+# stepping failed"): ngspice then tries the next, and says "Error" / "aborted" when none is left.
 _NGSPICE_FAILURE = re.compile(r"\berror\b|\baborted\b|timestep too small|no such (?:vector|variable|device)"
-                              r"|\bfailed!?$", re.I)
+                              r"|\bfailed!$", re.I)
 # ... but a `meas` that found no crossing of a vector the deck preset to -1 is the deck's own "did not
 # happen" (e.g. `let ton = -1` then `meas tran ton when vg = vto rise=1`): ngspice reports it in two lines.
 _MEAS_MISS = (re.compile(r"^Error: measure\s+(\w+)\s+\w+\(\w+\)\s*:\s*out of interval$"),

@@ -8,13 +8,13 @@ only) are dropped as devices; when they join two different nets (a rail and a bu
 sub! or nw, as the schematics mark the guard rings) the two nets are tied with 1 mOhm, because
 dropping the card would leave the bulk net floating.
 Plain R / C cards with a value (parasitics of an extracted netlist) and X instances pass unchanged,
-but for their names: every element name becomes a plain word (plain_names). The decks save the clamp
+but for their names: every element name becomes a plain word (PlainNames). The decks save the clamp
 fingers' currents by instance path (`save @n.xdut.<finger>.n<model>[ide]`) in ngspice's control
-language, which expands `$<word>` as a variable and splits words at ( ) [ ] ; & | < > = and quotes;
-klayout-pex names its devices X$36, so `save @n.xdut.x$36...` saved nothing. The names are changed
-where the bench netlist is written, not quoted in every deck: a quoted path would still pass through
-`let` expressions, whose parser has rules of its own. Nodes keep their names: the decks probe only
-the ports and the gate / RC nodes, which extracted netlists get renamed to plain words.
+language, which expands `$<word>` as a variable; klayout-pex names its devices X$36, so
+`save @n.xdut.x$36...` saved nothing ("no such variable"). The names are changed once, where the
+bench netlist is written, rather than quoted in every deck: each path is used again in `let`
+expressions, and every such use would need the same quoting. Nodes keep their names: the decks probe
+only the ports and the gate / RC nodes, which extracted netlists get renamed to plain words.
 """
 from __future__ import annotations
 
