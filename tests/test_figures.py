@@ -62,8 +62,7 @@ def runs() -> list[tuple[str, float, benches.Result]]:
         plan += [(cell, 1.0, j) for j in benches.prepare(cells.spec(cell, None, "schematic"), ["tt"], ["turnoff"])]
     unique = {str(j.deck): (cell, sc, j) for cell, sc, j in plan}
     results = benches.run_all([j for _, _, j in unique.values()])
-    bad = benches.unfinished(results)
-    assert bad is None, bad
+    # a run that did not finish fails the tests that read it (finished), not the whole module
     return [(cell, sc, r) for (cell, sc, _), r in zip(unique.values(), results)]
 
 
@@ -72,15 +71,31 @@ def pick(runs, cell: str, scale: float = 1.0, corner: str | None = None, check: 
             and (corner is None or r.corner == corner) and (check is None or r.check == check)]
 
 
+def finished(*rs: benches.Result) -> None:
+    """Every run a test reads finished: one in ERROR (ngspice failed, or printed an error) has no
+    figures to judge, whatever it echoed before it stopped."""
+    for r in rs:
+        assert r.verdict != "ERROR", f"{r.cell} {r.corner} {r.label} did not finish: {'; '.join(r.reasons)}"
+
+
+def reporting(rs: list[benches.Result], key: str) -> list[benches.Result]:
+    """The runs that report figure `key`: its bench's, with its HBM variants (figures.taken_over); the
+    ramp-cost figures, the rampcost bench's."""
+    if key in figures.BY_KEY:
+        return figures.taken_over(rs, key)
+    return [r for r in rs if r.check == "rampcost"]
+
+
 # ---------------------------------------------------------------- convergence (ngspice)
 
 @pytest.mark.parametrize("cell, key", [(c, k) for c, checks in CONV.items() for k in figure_keys(checks)])
 def test_converges(runs, cell, key):
     half = {(r.corner, r.check, r.variant): r for r in pick(runs, cell, 0.5)}
-    pairs = [(r, half[(r.corner, r.check, r.variant)]) for r in pick(runs, cell) if key in r.figures]
+    pairs = [(r, half[(r.corner, r.check, r.variant)]) for r in reporting(pick(runs, cell), key)]
     assert pairs, f"no run of {cell} reports {key}"
     lines, worst = [], 0.0
     for full, halved in pairs:
+        finished(full, halved)
         a, b = full.figures[key], halved.figures.get(key)
         change = figures.step_change(key, a, b)
         worst = max(worst, change)
@@ -98,6 +113,7 @@ def test_response_delay_is_the_clamps(runs, klass):
     for cell in class_cells(klass):
         rs = [r for r in pick(runs, cell, corner="tt", check="pulse") if r.variant in figures.STRESS_VARIANTS]
         assert len(rs) == len(figures.STRESS_VARIANTS), cell
+        finished(*rs)
         for r in rs:
             f = r.figures
             assert f["t_response"] is not None and f["t_response"] < 1e-9, f"{cell} {r.label}: {f['t_response']}"
@@ -110,9 +126,10 @@ def test_tso_powered_on_time_is_not_the_hbm_one(runs, klass):
     first. The two on-times differ by more than 10 %."""
     cell = TSO[klass]
     (off,) = pick(runs, cell, corner="tt", check="turnoff")
+    pulses = [r for r in pick(runs, cell, corner="tt", check="pulse") if r.variant in figures.STRESS_VARIANTS]
+    finished(off, *pulses)
     powered = off.figures["on_time_powered"]
-    hbm = [r.figures["on_time_hbm"] for r in pick(runs, cell, corner="tt", check="pulse")
-           if r.variant in figures.STRESS_VARIANTS]
+    hbm = [r.figures["on_time_hbm"] for r in pulses]
     assert powered and len(hbm) == len(figures.STRESS_VARIANTS) and all(hbm), (powered, hbm)
     for h in hbm:
         assert abs(powered - h) > 0.1 * max(powered, h), f"{cell}: powered {powered:.3g} s, HBM {h:.3g} s"
@@ -124,6 +141,7 @@ def test_safe_rise_judged_on_clamp_current(runs, klass):
     bound, and the rise is still safe: the clamp current stays at or below I_FIRE."""
     cell = next(c for c in CONV if registry.CELLS[c].vclass == klass and "ramplimit" in CONV[c])
     (r,) = pick(runs, cell, corner="tt", check="ramplimit")
+    finished(r)
     f = r.figures
     assert not f["below_bracket"] and not f["above_bracket"], f
     assert f["i_pin_safe"] > OLD_PIN_BOUND, f

@@ -15,7 +15,7 @@ from fidrail.simulation import benches, extracted
 from fidrail.verification import lvs, padring
 
 CELL = "fidrail_clamp_rc_lv"
-HUNG = "ngspice timed out after 3600 s (ngspice -b deck.cir …)"
+HUNG = "ngspice timed out after 10800 s (ngspice -b deck.cir …)"
 
 
 def test_kit_run_hang_guard_is_a_one_line_error(tmp_path):
@@ -33,7 +33,9 @@ def _result(verdict: str) -> benches.Result:
 def test_report_bench_error_fails_and_writes_no_sheet(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(extracted, "cell_inputs", lambda cell, build=False: (tmp_path / "x.gds", None, "lv"))
     monkeypatch.setattr(report, "pr_boundary", lambda gds, top: {"w": 80, "h": 180, "source": "faked"})
-    monkeypatch.setattr(report.runner, "run", lambda *a, **k: [_result("PASS"), _result("ERROR")])
+    # the preflight's short bench passes (its calls carry no leakage corners); the sheet's runs do not
+    monkeypatch.setattr(report.runner, "run", lambda *a, **k: (
+        [_result("PASS"), _result("ERROR")] if k.get("leakage_corners") else [_result("PASS")]))
     monkeypatch.setattr(extracted, "run", lambda *a, **k: ({}, {}))
     assert report.main(["--cells", CELL, "--corners", "tt", "--kinds", "", "--out", str(tmp_path)]) == 2
     err = capsys.readouterr().err.strip()
