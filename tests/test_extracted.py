@@ -20,8 +20,8 @@ those runs must be present (test_every_figure_present).
 - per corner with the leakage: the committed Liberty states the extracted leakage within 10 %.
 
 Runtime, measured on 2 cores without cache: Magic lv 90 s extraction + ~5 min benches, hv 190 s + ~5 min;
-klayout-pex RC, extraction and the tt pulse (typical tester) and leakage: lv 277 s, hv 232 s on 2 cores
-(taskset) while six other cores ran the report benches.
+klayout-pex RC, extraction and the tt pulse (typical tester) and leakage: lv 249 s, hv 225 s on 2 cores
+(taskset, nothing else running; the whole CI 3083 s).
 """
 from __future__ import annotations
 

@@ -275,8 +275,9 @@ def display_path(p: Path) -> str:
 # Hang guard per ngspice run, not a limit: a run still going after it is stopped and fails (verdict
 # ERROR, never remembered), so it can never change a result.  The decks bound the work by steps and
 # iteration counts only.  The longest run measured is the ramp-cost bench of rc_lv's klayout-pex RC
-# netlist with Sparse 1.3: about 20 min per rise alone on a core, some 80 min for its four rises (an
-# hour's guard stopped it); the guard is three hours, as the extractions' (pex.MAGIC_TIMEOUT).
+# netlist with Sparse 1.3: 3242 s with six runs at once on six cores, and an hour's guard stopped the
+# same deck at 3600 s in a run with more load; the guard is three hours, as the extractions'
+# (pex.MAGIC_TIMEOUT).
 RUN_TIMEOUT = 3 * 3600
 
 
