@@ -16,7 +16,7 @@ import pytest
 from fidrail import kit
 from fidrail.report import __main__ as report
 from fidrail.report import datasheet, legacy
-from fidrail.simulation import benches, extracted
+from fidrail.simulation import benches, cells, extracted
 
 CASES = Path(__file__).parent / "cases"
 LABELS = datasheet.EXTRACTED_LABELS
@@ -138,7 +138,7 @@ def test_preflight_stops_the_report_before_its_benches(tmp_path, monkeypatch, ca
     ngspice reports as an error), and no sheet's bench starts."""
     cell = "fidrail_clamp_rc_lv"
     bad = tmp_path / f"{cell}.cdl"
-    text = (extracted.cells.SCHEMATICS / f"{cell}.cdl").read_text()
+    text = (cells.SCHEMATICS / f"{cell}.cdl").read_text()
     inverter = "MNI gate rc vss sub! sg13_lv_nmos "
     assert text.count(inverter) == 1
     bad.write_text(text.replace(inverter, "MNI gate rc vss sub! sg13_lv_nmos_undefined "))
@@ -153,6 +153,6 @@ def test_preflight_stops_the_report_before_its_benches(tmp_path, monkeypatch, ca
     assert "ngspice error in the log" in err and not sheets
     # the same with the cell's own schematic: the preflight passes and the sheets follow
     monkeypatch.setattr(extracted, "cell_inputs", lambda c, build=False: (
-        tmp_path / "x.gds", extracted.cells.SCHEMATICS / f"{cell}.cdl", "lv"))
+        tmp_path / "x.gds", cells.SCHEMATICS / f"{cell}.cdl", "lv"))
     assert report.main(["--cells", cell, "--corners", "tt", "--kinds", "", "--out", str(tmp_path)]) == 0
     assert len(sheets) == 1

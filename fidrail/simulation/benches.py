@@ -325,9 +325,7 @@ def run_job(job: Job, klass: dict, net: dict) -> Result:
                        env=kit.spice_env(), timeout=RUN_TIMEOUT)
     except kit.FidrailError as exc:
         return Result(**base, verdict="ERROR", reasons=[str(exc)], seconds=time.monotonic() - t)
-    res = network.parse_results(proc.stdout)
-    verdict, fig, why = judge.judge(job, res, klass, net)
-    verdict = judge.log_verdict(verdict, why, proc.stdout, job.deck.read_text())
+    verdict, fig, why = judge.judge_output(job, proc.stdout, job.deck.read_text(), klass, net)
     if verdict == "ERROR" and proc.returncode != 0:
         why.append(f"ngspice exit code {proc.returncode}")
     return remember(job, Result(**base, verdict=verdict, figures=fig, reasons=why, seconds=time.monotonic() - t),

@@ -56,6 +56,14 @@ def log_verdict(verdict: str, why: list, log: str, deck: str) -> str:
     return "ERROR"
 
 
+def judge_output(job: Job, output: str, deck: str, klass: dict, net: dict) -> tuple[str, dict, list]:
+    """Verdict, figures and reasons of one run (of one Monte Carlo sample) from what ngspice printed:
+    the results it echoed (judge) and the errors in it (log_verdict). Every run is judged here, so no
+    caller can judge the results without the log."""
+    verdict, fig, why = judge(job, network.parse_results(output), klass, net)
+    return log_verdict(verdict, why, output, deck), fig, why
+
+
 def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]:
     """Verdict, figures and reasons from the parsed results of one run (figure definitions:
     fidrail.simulation.figures)."""

@@ -142,8 +142,7 @@ def run(jobs_by_cell: dict[str, list[benches.Job]], workers: int | None = None,
                 if seed not in logs:
                     res.errors.setdefault(job.check, {})[seed] = [f"no output (see {job.deck.with_suffix('.log')})"]
                     continue
-                verdict, fig, why = judge.judge(job, network.parse_results(logs[seed]), klass, net)
-                verdict = judge.log_verdict(verdict, why, logs[seed], deck)
+                verdict, fig, why = judge.judge_output(job, logs[seed], deck, klass, net)
                 if verdict == "ERROR":
                     res.errors.setdefault(job.check, {})[seed] = why
                 else:
