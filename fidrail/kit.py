@@ -136,6 +136,17 @@ def tool(name: str) -> str:
     return path
 
 
+def source_commit() -> str:
+    """The commit of the sources a report is made from (`git describe --always --dirty`), for the
+    report to name its run; "unknown" outside a git checkout."""
+    try:
+        proc = subprocess.run(["git", "-C", str(REPO), "describe", "--always", "--dirty"], capture_output=True,
+                              text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+    return proc.stdout.strip() if proc.returncode == 0 and proc.stdout.strip() else "unknown"
+
+
 def kit_python() -> str:
     """The Python with klayout.db that the kit's run_drc.py / run_lvs.py need."""
     exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
@@ -203,9 +214,11 @@ def drc_cmd(gds: Path, top: str, run_dir: Path, cores: int = 1) -> list[str]:
     return cmd
 
 
-def lvs_cmd(gds: Path, cdl: Path, top: str, run_dir: Path) -> list[str]:
-    return [kit_python(), str(lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
-            f"--topcell={top}", f"--run_dir={run_dir}"]
+def lvs_cmd(gds: Path, cdl: Path, top: str, run_dir: Path, layout_netlist: bool = False) -> list[str]:
+    """The kit's LVS of a layout (GDS) against `cdl`; with layout_netlist, `gds` is a netlist the
+    deck extracted before (its <top>_extracted.cir), compared without extracting again."""
+    src = f"--layout_netlist={gds}" if layout_netlist else f"--layout={gds}"
+    return [kit_python(), str(lvs_script()), src, f"--netlist={cdl}", f"--topcell={top}", f"--run_dir={run_dir}"]
 
 
 def ngspice_cmd(deck: Path) -> list[str]:

@@ -8,14 +8,14 @@ from __future__ import annotations
 
 import pytest
 
+from concurrent.futures import ThreadPoolExecutor
+
+import damaged
 from fidrail import kit, unmet
 from fidrail.cells import registry
 from fidrail.verification import abutment, padring
-from fidrail.verification.damage import metal1_spacing_cut
 from fidrail.verification.drc import run_drc_batch
-# The cell whose copy with a Metal1 spacing cut proves the DRC catches it (the deck is the same for
-# every cell; one damaged copy shows the catch).
-M1B_CELL = "fidrail_clamp_rc_lv"
+from fidrail.verification.lvs import run_lvs
 
 
 def pytest_collection_modifyitems(config, items):
@@ -56,10 +56,24 @@ def padring_chip(library, tmp_path_factory) -> padring.PadringResult:
 
 
 @pytest.fixture(scope="session")
+def lvs_good(library, tmp_path_factory) -> dict:
+    """name -> the LVS step (kit LVS and port order against the committed LEF) of every cell,
+    kit.cores() at a time (one LVS is one thread); its extracted netlist serves the CDL damages."""
+    tmp = tmp_path_factory.mktemp("lvs_good")
+
+    def one(name):
+        spec = registry.cell(name)
+        return name, run_lvs(library[name], spec.cdl, name, tmp / name, lef=spec.lef)
+    with ThreadPoolExecutor(max_workers=kit.cores()) as pool:
+        return dict(pool.map(one, sorted(library)))
+
+
+@pytest.fixture(scope="session")
 def drc_batch(library, padring_chip, tmp_path_factory) -> dict:
     """One kit DRC (--no_density) run over every cell alone ("<cell>"), every cell's abutment row
-    with the kit's pads ("row:<cell>"), M1B_CELL's copy with a Metal1 spacing cut ("m1b:<cell>")
-    and the pad-ring chip ("ring"), each placed apart in one GDS
+    with the kit's pads ("row:<cell>"), every cell's copy with each layout damage of the damage
+    list (view gds: "damaged_<id>__<cell>", tests/damaged.py) and the pad-ring chip ("ring"), each
+    placed apart in one GDS
     (fidrail.verification.drc.run_drc_batch): per layout the same markers as a run of its own, for
     the deck's fixed cost paid once and each shared cell (the kit's pads, our cells) checked once."""
     tmp = tmp_path_factory.mktemp("drc_batch")
@@ -68,10 +82,9 @@ def drc_batch(library, padring_chip, tmp_path_factory) -> dict:
         items[name] = (gds, name)
         row_top = f"fidrail_abut_{name}"
         items[f"row:{name}"] = (abutment.build_abutment(gds, name, tmp / f"{row_top}.gds"), row_top)
-    if M1B_CELL in items:
-        cut = tmp / f"{M1B_CELL}_m1b.gds"
-        metal1_spacing_cut(library[M1B_CELL], M1B_CELL, cut)
-        items[f"m1b:{M1B_CELL}"] = (cut, M1B_CELL)
+    for d in damaged.of(view="gds", check="drc"):
+        for name, gds in library.items():
+            items[damaged.name(d, name)] = (damaged.gds_copy(d, name, gds, tmp / "damaged"), damaged.name(d, name))
     items["ring"] = (padring_chip.gds, padring.TOP)
     res = run_drc_batch(items, tmp / "run", cores=kit.cores())
     print(f"DRC batch: {len(items)} layouts in {res[''].seconds:.0f} s")

@@ -1,11 +1,12 @@
-"""Stress benches (fidrail.simulation): netlist adapter, CLI errors, good cells, fault cases.
+"""Stress benches (fidrail.simulation): netlist adapter, CLI errors, good cells, damaged copies.
 
 - The schematic clamps must PASS all four checks at every corner the class limits apply to:
   tt/25 C, ss/125 C, ff/-40 C (the Liberty's corners) and ff/125 C (the leakage worst case); the
   checks a cell does not meet yet are rows of unmet.yaml (strict xfail: the day one passes, its
   row must go).
-- Fault copies (tests/cases/faults.yaml, applied to the current schematic at test time, written to
-  pytest's tmp folder) must FAIL their check: RT shorted -> pulse; inverter removed -> leakage.
+- The bench entries of the damage list (tests/damage/list.yaml: view cdl, check a bench), applied to
+  a copy of every cell's current schematic in pytest's tmp folder, must FAIL their check: RT
+  shorted -> pulse; inverter removed -> leakage.
 Runs ngspice; the decks and logs go to build/sim/<cell>/<kind>/ (git-ignored).
 About 15 s per RC cell on 2 cores; the timed-shutoff cells (more devices, a latch) take longer:
 see tests/README or the report of the tso work for the measured figure.
@@ -16,37 +17,19 @@ import re
 from pathlib import Path
 
 import pytest
-import yaml
 
+import damaged
 from fidrail.cells import registry
 from fidrail.simulation import benches, cells, netlist
 from fidrail.simulation import run as runner
 
-CASES = Path(__file__).parent / "cases"
-FAULTS = yaml.safe_load((CASES / "faults.yaml").read_text())
+BENCH_DAMAGE = [d for d in damaged.of(view="cdl") if d.check in benches.CHECKS]
 CELLS = list(registry.CELLS)
 GOOD_CORNERS = ["tt", "ss", "ff", "ff_hot"]
 
 
 def schematic(cell: str) -> Path:
     return cells.SCHEMATICS / f"{cell}.cdl"
-
-
-def make_fault(cell: str, fault: str, folder: Path) -> Path:
-    text = schematic(cell).read_text()
-    for e in FAULTS[fault]["edits"]:
-        rx = re.compile(e["match"], re.M | re.I)
-        n = len(rx.findall(text))
-        assert n == e["count"], (f"fault '{fault}': edit {e['match']!r} matches {n} lines of "
-                                 f"{schematic(cell)}, expected {e['count']} (schematic changed?)")
-        if e["replace"] is None:
-            text = rx.sub("", text)
-        else:
-            text = rx.sub(e["replace"], text)
-    head = f"* FAULT CASE {fault}: {FAULTS[fault]['description']} (tests/cases/faults.yaml)\n"
-    out = folder / f"{cell}__{fault}.cdl"
-    out.write_text(head + text)
-    return out
 
 
 def _explain(results) -> str:
@@ -117,17 +100,18 @@ def test_good_cell_passes(good, cell, corner, check):
     assert all(r.verdict == "PASS" for r in rs), f"{cell} {corner}:\n{_explain(rs)}"
 
 
-# ---------------------------------------------------------------- fault cases (ngspice)
+# ---------------------------------------------------------------- damaged copies (ngspice)
 
-@pytest.mark.parametrize("fault", sorted(FAULTS))
+@pytest.mark.parametrize("d", BENCH_DAMAGE, ids=[d.id for d in BENCH_DAMAGE])
 @pytest.mark.parametrize("cell", CELLS)
-def test_fault_fails_its_check(cell, fault, tmp_path):
-    check = FAULTS[fault]["must_fail"]
-    path = make_fault(cell, fault, tmp_path)
-    rs = runner.run(cell, path, f"test_fault_{fault}", ["tt"], checks=[check], quiet=True)
-    # FAIL, not ERROR: the bench must have run and judged the faulted cell
+def test_damage_fails_its_bench(cell, d, tmp_path):
+    # the copy keeps the cell's .SUBCKT name (the bench looks the cell up by it); the file and the
+    # run folder (build/sim/<cell>/damaged_<id>) carry the damaged name
+    path = damaged.cdl_copy(d, cell, schematic(cell), tmp_path, rename=False)
+    rs = runner.run(cell, path, f"damaged_{d.id}", ["tt"], checks=[d.check], quiet=True)
+    # FAIL, not ERROR: the bench must have run and judged the damaged cell
     assert all(r.verdict in ("PASS", "FAIL") for r in rs), _explain(rs)
-    assert any(r.verdict == "FAIL" for r in rs), f"fault {fault} not caught by {check}:\n{_explain(rs)}"
+    assert any(r.verdict == "FAIL" for r in rs), f"{d.path.name} not caught by {d.check}:\n{_explain(rs)}"
 
 
 # ---------------------------------------------------------------- single-run reuse

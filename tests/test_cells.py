@@ -1,47 +1,16 @@
 """Every cell rebuilt from source (conftest.library), clean in the kit's DRC (the session's one
-batch run, conftest.drc_batch), matched in the kit's LVS, and its damaged copies caught."""
+batch run, conftest.drc_batch) and matched by the LVS step (conftest.lvs_good: the kit's LVS and
+the port order of the LEF). Its damaged copies are tests/test_damage.py's."""
 from __future__ import annotations
 
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from fidrail import kit
 from fidrail.cells import registry
-from fidrail.verification.lvs import run_lvs
-
-from conftest import M1B_CELL
 
 CELLS = list(registry.CELLS)
-
-
-LAYOUT_FAULTS = ("ring_tie_open", "contact_removed", "node_cut", "nets_crossed")
-
-
-def with_fault(fault: str) -> list[str]:
-    """The lv cell of each generator that draws this damaged copy (its FAULTS). The hv cell draws
-    it with the same code on other rows; one copy per generator shows that LVS catches it."""
-    return [n for n in CELLS if registry.cell(n).vclass == "lv"
-            and fault in getattr(registry.cell(n).generator, "FAULTS", {})]
-
-
-@pytest.fixture(scope="module")
-def lvs(library) -> dict:
-    """(cell, fault or None) -> the kit LVS of the good cells and of the damaged copies, run
-    kit.cores() at a time (one LVS is one thread). The copies are built first, one after the
-    other (the device generators share a cache)."""
-    jobs = {(n, None): gds for n, gds in library.items()}
-    for f in LAYOUT_FAULTS:
-        for n in with_fault(f):
-            jobs[(n, f)] = registry.cell(n).build(fault=f)
-
-    def one(item):
-        (name, fault), gds = item
-        return (name, fault), run_lvs(gds, registry.cell(name).cdl, name,
-                                      kit.BUILD / "test" / f"lvs_{fault or 'good'}" / name)
-    with ThreadPoolExecutor(max_workers=kit.cores()) as pool:
-        return dict(pool.map(one, jobs.items()))
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -55,15 +24,9 @@ def test_drc_batch_no_marker_between_layouts(drc_batch):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_lvs_matches_hand_written_cdl(name, lvs):
-    res = lvs[(name, None)]
-    assert res.match, res.summary
-
-
-@pytest.mark.parametrize("name", with_fault("ring_tie_open"))
-def test_opened_guard_ring_tie_fails_lvs(name, lvs):
-    res = lvs[(name, "ring_tie_open")]
-    assert not res.match, f"LVS matched {name} with a guard-ring tie opened ({registry.cell(name).generator.FAULTS['ring_tie_open']})"
+def test_lvs_matches_hand_written_cdl(name, lvs_good):
+    res = lvs_good[name]
+    assert res.kit_match and not res.ports and res.match, res.summary
 
 
 def test_unknown_cell_is_a_one_line_error():
@@ -117,14 +80,3 @@ def test_gitignore_hides_run_output():
                           capture_output=True, text=True)
     assert sorted(proc.stdout.split()) == sorted(probe), proc.stdout
 
-
-@pytest.mark.parametrize("name, fault", [(n, f) for f in ("contact_removed", "node_cut", "nets_crossed")
-                                         for n in with_fault(f)])
-def test_damaged_copy_fails_lvs(name, fault, lvs):
-    res = lvs[(name, fault)]
-    assert not res.match, f"LVS matched {name} with {fault} ({registry.cell(name).generator.FAULTS[fault]})"
-
-
-def test_metal1_spacing_cut_fails_drc(drc_batch):
-    res = drc_batch[f"m1b:{M1B_CELL}"]
-    assert "M1.b" in res.by_rule, res.by_rule

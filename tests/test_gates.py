@@ -2,11 +2,11 @@
 caught), and no Fidrail cell is equal to a kit cell."""
 from __future__ import annotations
 
-import re
 import shutil
 
 import pytest
 
+import damaged
 from fidrail import kit
 from fidrail.cells import registry
 from fidrail.verification.views_check import kit_twins, stale_views
@@ -15,10 +15,12 @@ CELLS = list(registry.CELLS)
 LIBRARY = kit.REPO / "library"
 
 
+LIBERTY_DAMAGE = damaged.of(view="liberty")
+
+
 @pytest.fixture(scope="module")
-def cells(tmp_path_factory):
-    out = tmp_path_factory.mktemp("cells")
-    return {n: registry.cell(n).build(out_dir=out / n) for n in CELLS}
+def cells(library):
+    return library
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -26,20 +28,20 @@ def test_committed_views_equal_regenerated(cells, name):
     assert stale_views(name, LIBRARY / name, cells[name]) == []
 
 
+@pytest.mark.parametrize("d", LIBERTY_DAMAGE, ids=[d.id for d in LIBERTY_DAMAGE])
 @pytest.mark.parametrize("name", CELLS)
-def test_changed_liberty_value_is_caught(cells, name, tmp_path):
+def test_damaged_liberty_is_caught(cells, name, d, tmp_path):
+    """The Liberty entries of the damage list, on a copy of the cell's committed views (the
+    damaged file keeps its view name, as stale_views compares by name; the folder says damaged)."""
+    folder = tmp_path / damaged.name(d, name)
+    folder.mkdir()
     for f in (LIBRARY / name).iterdir():
         if f.is_file():         # the views; plots/ holds the datasheet's figures
-            shutil.copy(f, tmp_path / f.name)
-    lib = tmp_path / f"{name}.lib"
-    text = lib.read_text()
-    # Halve the leakage where the view has one, else the area: either must be caught.
-    key = "cell_leakage_power" if "cell_leakage_power :" in text else "area"
-    new = re.sub(rf"({key} : )([0-9.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) / 2:.4f}", text, count=1)
-    assert new != text
-    lib.write_text(new)
-    problems = stale_views(name, tmp_path, cells[name])
-    assert any(p.startswith(str(lib)) for p in problems), problems
+            shutil.copy(f, folder / f.name)
+    lib = folder / f"{name}.lib"
+    lib.write_text(damaged.apply_text(d, lib.read_text()))
+    problems = stale_views(name, folder, cells[name])
+    assert [p for p in problems if p.startswith(str(lib))] and len(problems) == 1, problems
 
 
 @pytest.mark.parametrize("name", CELLS)

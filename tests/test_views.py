@@ -7,6 +7,9 @@ from __future__ import annotations
 
 import re
 
+import pytest
+
+import damaged
 from fidrail.cells import registry
 from fidrail.frame import template
 from fidrail.frame.lef_reader import read_lef
@@ -16,6 +19,7 @@ from fidrail.views.lef import main as lef_main
 from fidrail.views.lef import write_lef
 
 RAILS = {"iovdd": "POWER", "iovss": "GROUND", "vdd": "POWER", "vss": "GROUND"}
+LEF_DAMAGE = damaged.of(view="lef")
 
 
 def _lef(built_cell, tmp_path):
@@ -61,42 +65,17 @@ def test_lef_pins_on_metal_of_their_net(built_cell, tmp_path):
     assert check_lef_pins(_lef(built_cell, tmp_path), gds, top) == []
 
 
-def _shift_first(text: str, net: str, layer: str, dy: float = 0.0, y: tuple | None = None) -> str:
-    """Move the first RECT of `net` on `layer` by dy (or to y0..y1 = y)."""
-    lines = text.splitlines()
-    inside = cur = None
-    for i, ln in enumerate(lines):
-        w = ln.split()
-        if w[:1] == ["PIN"]:
-            inside = w[1]
-        elif w[:1] == ["LAYER"]:
-            cur = w[1]
-        elif w[:1] == ["RECT"] and inside == net and cur == layer:
-            x0, y0, x1, y1 = (float(v) for v in w[1:5])
-            y0, y1 = y if y else (y0 + dy, y1 + dy)
-            lines[i] = f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;"
-            return "\n".join(lines) + "\n"
-    raise AssertionError(f"no RECT of {net} on {layer}")
-
-
-def test_lef_check_catches_moved_pin(built_cell, tmp_path):
+@pytest.mark.parametrize("d", LEF_DAMAGE, ids=[d.id for d in LEF_DAMAGE])
+def test_lef_check_catches_damaged_copy(built_cell, d, tmp_path):
+    """The LEF entries of the damage list, on a copy of every cell's LEF: check_lef_pins reports
+    the one rectangle that was moved (off any metal, or onto another net's)."""
     _, top, gds = built_cell
     lef = _lef(built_cell, tmp_path)
-    bad = tmp_path / "moved.lef"
-    bad.write_text(_shift_first(lef.read_text(), "vdd", "Metal5", dy=30.0))   # off the cell's top
+    bad = tmp_path / f"{damaged.name(d, top)}.lef"
+    bad.write_text(damaged.apply_text(d, lef.read_text()))
     problems = check_lef_pins(bad, gds, top)
-    assert len(problems) == 1 and "vdd Metal5" in problems[0] and "not on Metal5 metal" in problems[0]
-
-
-def test_lef_check_catches_pin_on_wrong_net(built_cell, tmp_path):
-    _, top, gds = built_cell
-    frame = template.load()
-    vss = next(r for r in frame.rails if r.net == "vss" and r.layer == "Metal5")
-    lef = _lef(built_cell, tmp_path)
-    bad = tmp_path / "swapped.lef"
-    bad.write_text(_shift_first(lef.read_text(), "vdd", "Metal5", y=(vss.y0, vss.y1)))
-    problems = check_lef_pins(bad, gds, top)
-    assert len(problems) == 1 and "belongs to net vss" in problems[0]
+    expect = {"lef_pin_moved": "not on Metal5 metal", "lef_pin_on_wrong_net": "belongs to net vss"}[d.id]
+    assert len(problems) == 1 and "vdd Metal5" in problems[0] and expect in problems[0], problems
 
 
 def test_lef_cli_errors_are_one_line(built_cell, tmp_path, capsys):

@@ -35,15 +35,6 @@ ROWS = {
     "hv": [["MP5", "MN5", "MP2", "MN1"], ["MP3", "MN3", "MNK", "MPR", "MCF", "MN2"], ["MPI", "MNI", "RT", "MCV"]],
 }
 
-# Damaged copies for the tests that prove the checks catch them (each must fail LVS).
-FAULTS = {
-    "ring_tie_open": "MNI's ptap ring left without its Via1 ties to its ground source (and no bridge)",
-    "contact_removed": "the Via1 between the clamp-gate track and the clamp body's gate spine removed",
-    "node_cut": "the rc net spine cut half way up (1 um gap)",
-    # Tn1: both its nets have spines already, so the crossed copy keeps the rows' widths
-    "nets_crossed": "Tn1 (MN1)'s gate and drain swapped onto the rc and vs nets",
-}
-
 
 def devices(s: CentralClampSizing) -> dict[str, Device]:
     vc = model.voltage_class(s.vclass)
@@ -54,13 +45,12 @@ def devices(s: CentralClampSizing) -> dict[str, Device]:
     return devs
 
 
-def build(vclass: str, out_dir: Path | None = None, fault: str | None = None) -> Path:
-    """Draw the cell; with `fault`, a damaged copy for the tests that prove the checks catch it."""
+def build(vclass: str, out_dir: Path | None = None) -> Path:
+    """Draw the cell (default folder build/cells/<name>/); every ring ties to its own source."""
     s = size(vclass)
     devs = devices(s)
     return clamp_body.build_cell(f"fidrail_clamp_central_{vclass}", vclass, WIDTH_SITES[vclass], devs, s.clamp_rows,
                                  lambda b, body, gds: body_trigger(
                                      b, body, [[(d, *_DEV[d]) for d in row] for row in ROWS[vclass]], devs, gds,
-                                     {"RT": s.r_bars}, {"MNI"} if fault == "ring_tie_open" else set(), fault,
-                                     crossed="MN1"),
-                                 FAULTS, out_dir, fault)
+                                     {"RT": s.r_bars}),
+                                 out_dir)

@@ -55,23 +55,11 @@ def devices(s: MrcClampSizing) -> dict[str, Device]:
     return devs
 
 
-# Damaged copies for the tests that prove the checks catch them (each must fail LVS).
-FAULTS = {
-    "ring_tie_open": "MNI's ptap ring left without its Via1 ties to its ground source straps (its only tie)",
-    "contact_removed": "the Via1 between the clamp-gate track and the clamp body's gate spine removed",
-    "node_cut": "the rc spine cut between the detection RC and stage 1",
-    "nets_crossed": "MNI's gate and drain swapped onto the clamp-gate and drv nets (stage 3 crossed)",
-}
-
-
-def build(vclass: str, out_dir: Path | None = None, fault: str | None = None) -> Path:
-    """Draw the cell; with `fault`, a damaged copy for the tests that prove the checks catch it."""
+def build(vclass: str, out_dir: Path | None = None) -> Path:
+    """Draw the cell (default folder build/cells/<name>/); every ring ties to its own source."""
     s = size(vclass)
     devs = devices(s)
     bars = {"RT": s.r_bars, "RH": s.rh_bars}
-    # every ring here ties to its own source: the damaged copy unties MNI's (no bridge either)
-    untied = {"MNI"} if fault == "ring_tie_open" else set()
     return clamp_body.build_cell(f"fidrail_clamp_mrc_{vclass}", vclass, WIDTH_SITES[vclass], devs, s.clamp_rows,
-                                 lambda b, body, gds: body_trigger(b, body, ROWS[vclass], devs, gds, bars,
-                                                                   untied, fault),
-                                 FAULTS, out_dir, fault)
+                                 lambda b, body, gds: body_trigger(b, body, ROWS[vclass], devs, gds, bars),
+                                 out_dir)

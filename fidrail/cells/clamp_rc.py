@@ -36,25 +36,15 @@ def devices(s: RcClampSizing) -> dict[str, Device]:
     }
 
 
-# Damaged copies for the tests that prove the checks catch them (each must fail LVS).
-FAULTS = {
-    "ring_tie_open": "the Via1 ties from MNI's ptap guard ring to its ground source straps removed",
-    "contact_removed": "the only Via1 between the clamp-gate spine and the inverter output track removed",
-    "node_cut": "the rc spine cut between the inverter gates and the RC node",
-    "nets_crossed": "MNI's gate and drain swapped onto the clamp-gate and rc nets (inverter crossed)",
-}
-
-
-def build(vclass: str, out_dir: Path | None = None, fault: str | None = None) -> Path:
-    """Draw the cell; with `fault`, a damaged copy for the tests that prove the checks catch it."""
+def build(vclass: str, out_dir: Path | None = None) -> Path:
+    """Draw the cell (default folder build/cells/<name>/)."""
     s = size(vclass)
     devs = devices(s)
     return clamp_body.build_cell(f"fidrail_clamp_rc_{vclass}", vclass, WIDTH_SITES[vclass], devs, s.clamp_rows,
-                                 lambda b, body, gds: _trigger(b, body, s, devs, gds, fault),
-                                 FAULTS, out_dir, fault)
+                                 lambda b, body, gds: _trigger(b, body, s, devs, gds), out_dir)
 
 
-def _trigger(b, body: ClampBody, s: RcClampSizing, devs, gds, fault=None):
+def _trigger(b, body: ClampBody, s: RcClampSizing, devs, gds):
     """RT, MCT and the inverter in the body's free region, joined to its spines."""
     w = body.wiring
     free = body.free
@@ -66,8 +56,7 @@ def _trigger(b, body: ClampBody, s: RcClampSizing, devs, gds, fault=None):
     # ---- inverter: MPI on the pad (its source bus sits on the pad-side pin), MNI beside it ----
     mpi = mos_block(b, devs["MPI"], gds[devs["MPI"]], blocks_x, bottom, tap="ntap")
     w.m2(Box(mpi.s_bus.x0, pad.y0, mpi.s_bus.x1, mpi.s_bus.y1))      # its sources down to the pin
-    mni = mos_block(b, devs["MNI"], gds[devs["MNI"]], mpi.ring.x1 + 3.0, bottom + 2.0, tap="ptap",
-                    tie=fault != "ring_tie_open")
+    mni = mos_block(b, devs["MNI"], gds[devs["MNI"]], mpi.ring.x1 + 3.0, bottom + 2.0, tap="ptap")
     # ---- trigger: CT and RT above ---------------------------------------------------------------
     row2 = max(mpi.d_bus.y1, mni.d_bus.y1) + 7.0
     mct = mos_block(b, devs["MCT"], gds[devs["MCT"]], blocks_x, row2, tap="ptap")
@@ -82,10 +71,7 @@ def _trigger(b, body: ClampBody, s: RcClampSizing, devs, gds, fault=None):
     w.m2(Box(mpi.d_bus.x0, mpi.d_bus.y0, mpi.d_bus.x0 + 0.6, gate_lo + 0.4))
     # MNI's gate comes up a column in the gap between the inverter rings (see below)
     up = Box(mni.ring.x0 - 1.8, mni.gate.y0, mni.ring.x0 - 1.0, mpi.d_bus.y1 + 0.8)
-    crossed = fault == "nets_crossed"
-    if crossed:
-        up = Box(up.x0, up.y0, up.x1, gate_lo + 0.4)
-    w.track(gate_lo, body.gate_x, up.cx if crossed else mni.d_bus.x0 + 0.3, via0=fault != "contact_removed")
+    w.track(gate_lo, body.gate_x, mni.d_bus.x0 + 0.3)
     w.via(mpi.d_bus.x0 + 0.3, gate_lo)
     # ground: right spine from the clamp ring down to MNI's source bus and CT's buses
     body.ground_spine(mni.s_bus.y0)
@@ -103,12 +89,7 @@ def _trigger(b, body: ClampBody, s: RcClampSizing, devs, gds, fault=None):
     w.m2(Box(rc_end.x0, rt_low - 2.2, rc_end.x1, rc_end.y1))
     rc_lo = mpi.gate.cy
     rc_top = rt_low - 1.9
-    if fault == "node_cut":     # leave out 1 um of spine between the inverter and the RC node
-        cut = (mpi.d_bus.y1 + 1.0 + rc_top) / 2
-        w.m2(Box(rc_x - SPINE_W / 2, rc_lo - 0.3, rc_x + SPINE_W / 2, cut - 0.5))
-        w.m2(Box(rc_x - SPINE_W / 2, cut + 0.5, rc_x + SPINE_W / 2, mct.gate.y1))
-    else:
-        w.m2(Box(rc_x - SPINE_W / 2, rc_lo - 0.3, rc_x + SPINE_W / 2, mct.gate.y1))
+    w.m2(Box(rc_x - SPINE_W / 2, rc_lo - 0.3, rc_x + SPINE_W / 2, mct.gate.y1))
     w.track(rc_top, rc_x, rc_end.cx)
     for blk in (mpi, mct):
         w.m2(Box(rc_x, blk.gate.y0, blk.gate.x1, blk.gate.y1))
@@ -116,4 +97,4 @@ def _trigger(b, body: ClampBody, s: RcClampSizing, devs, gds, fault=None):
     w.m2(up)
     w.m2(Box(up.x0, mni.gate.y0, mni.gate.x1, mni.gate.y1))
     rc_y = mpi.d_bus.y1 + 0.5
-    w.track(rc_y, mni.d_bus.x0 + 0.3 if crossed else up.cx, rc_x)
+    w.track(rc_y, up.cx, rc_x)

@@ -68,21 +68,12 @@ def devices(s: TsoClampSizing) -> dict[str, Device]:
     return devs
 
 
-# Damaged copies for the tests that prove the checks catch them (each must fail LVS).
-FAULTS = {
-    "ring_tie_open": "the Metal1 bridge from MNK's ptap ring to MNE's (its only tie to ground) left out",
-    "contact_removed": "the Via1 between the clamp-gate track and the clamp body's gate spine removed",
-    "node_cut": "the rc spine cut between the detection RC and the trigger inverter",
-    "nets_crossed": "MNI's gate and drain swapped onto the clamp-gate and latch nets (inverter crossed)",
-}
-
-
-def build(vclass: str, out_dir: Path | None = None, fault: str | None = None) -> Path:
-    """Draw the cell; with `fault`, a damaged copy for the tests that prove the checks catch it."""
+def build(vclass: str, out_dir: Path | None = None) -> Path:
+    """Draw the cell (default folder build/cells/<name>/)."""
     s = size(vclass)
     devs = devices(s)
     return clamp_body.build_cell(f"fidrail_clamp_tso_{vclass}", vclass, WIDTH_SITES[vclass], devs, s.clamp_rows,
                                  lambda b, body, gds: body_trigger(b, body, ROWS[vclass], devs, gds,
                                                                    {"RT": s.r_bars, "RG": s.rg_bars}, {"MNK"},
-                                                                   fault, flipped=FLIPPED),
-                                 FAULTS, out_dir, fault)
+                                                                   flipped=FLIPPED),
+                                 out_dir)

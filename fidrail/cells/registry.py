@@ -1,4 +1,4 @@
-"""The cells of the library: name -> generator, voltage class, hand-written CDL."""
+"""The cells of the library: name -> generator, voltage class, hand-written CDL, LEF view."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -23,8 +23,13 @@ class CellSpec:
     def cdl(self) -> Path:
         return SCHEMATICS / f"{self.name}.cdl"
 
-    def build(self, fault: str | None = None, out_dir: Path | None = None) -> Path:
-        return self.generator.build(self.vclass, out_dir=out_dir, fault=fault)
+    @property
+    def lef(self) -> Path:
+        """The committed LEF view (library/<name>/), whose pin order the LVS step checks."""
+        return kit.REPO / "library" / self.name / f"{self.name}.lef"
+
+    def build(self, out_dir: Path | None = None) -> Path:
+        return self.generator.build(self.vclass, out_dir=out_dir)
 
     def gds(self) -> Path:
         return kit.BUILD / "cells" / self.name / f"{self.name}.gds"

@@ -196,18 +196,15 @@ def draw(b: CellBuilder, frame: Frame, width: float, vclass: str, clamp: Device,
 
 
 def build_cell(name: str, vclass: str, width_sites: int, devs: dict[str, Device], rows: int, trigger,
-               faults: dict[str, str], out_dir: Path | None = None, fault: str | None = None) -> Path:
+               out_dir: Path | None = None) -> Path:
     """Every generator's build: Magic draws `devs` (the clamp is devs["MNC"]), the body is drawn in
     the class's frame, `width_sites` sites wide, then `trigger(b, body, gds)` draws the topology's
-    own circuit.  With `fault` (a key of `faults`) the damaged copy goes under build/faults/."""
+    own circuit.  Written to `out_dir`/<name>.gds (default build/cells/<name>/)."""
     from fidrail.devices import magic_gen
     from fidrail.frame import template
-    if fault is not None and fault not in faults:
-        raise kit.FidrailError(f"unknown fault '{fault}' (known: {', '.join(faults)})")
     frame = template.load()
     gds = magic_gen.build(devs.values())
     b = CellBuilder(name)
     body = draw(b, frame, width_sites * frame.site_width, vclass, devs["MNC"], gds[devs["MNC"]], rows=rows)
     trigger(b, body, gds)
-    default = kit.BUILD / ("cells" if fault is None else f"faults/{fault}") / name
-    return b.write((out_dir or default) / f"{name}.gds")
+    return b.write((out_dir or kit.BUILD / "cells" / name) / f"{name}.gds")

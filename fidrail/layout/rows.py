@@ -86,10 +86,6 @@ class Rows:
     region: Box
     spines: dict[str, float]
     floor: float | None = None   # the lowest channel may start here, below region (no Activ in it)
-    # damaged copies for the tests that prove LVS catches them: ring bridges left out; one net
-    # spine cut (1 um gap half way up)
-    open_bridges: bool = False
-    cut_spine: str | None = None
     own_spines: tuple[str, ...] = ()
     rows: list[list] = field(default_factory=list)
     placed: dict[str, MosBlock | ResistorBlock] = field(default_factory=dict)
@@ -135,8 +131,7 @@ class Rows:
                         left = self.placed[row[row.index(blk) - 1].name] if row.index(blk) else None
                         if not isinstance(left, MosBlock) or left.ring.y0 != m.ring.y0:
                             raise kit.FidrailError(f"{blk.name}: an untied ring needs a MOS block on its left")
-                        if not self.open_bridges:
-                            self.b.rect("Metal1", Box(left.ring.x1 - 0.8, m.ring.y0, m.ring.x0 + 0.8, m.ring.y0 + 0.8))
+                        self.b.rect("Metal1", Box(left.ring.x1 - 0.8, m.ring.y0, m.ring.x0 + 0.8, m.ring.y0 + 0.8))
                     self.placed[blk.name] = m
                     col = m.ring.x0 - 1.0
                     self.w.m2(Box(col - STUB_W / 2, m.gate.y0, m.gate.x1, m.gate.y1))
@@ -191,12 +186,7 @@ class Rows:
             ys = reach[n]
             sp = Box(x - STUB_W / 2, min(ys) - 0.3, x + STUB_W / 2, max(ys) + 0.3)
             self.net_spines[n] = sp
-            if n == self.cut_spine:
-                cut = (min(ys) + max(ys)) / 2 if len(ys) > 1 else sp.y1
-                for lo, hi in ((sp.y0, cut - 0.5), (cut + 0.5, sp.y1)):
-                    self.w.m2(Box(sp.x0, lo, sp.x1, hi))
-            else:
-                self.w.m2(sp)
+            self.w.m2(sp)
             for y in ys:
                 self.w.via(x, y)
         return {n: (min(ys), max(ys)) for n, ys in reach.items() if n in self.spines}
@@ -225,27 +215,21 @@ class Rows:
 
 def body_trigger(b: CellBuilder, body: ClampBody, rows: list[list[tuple[str, str, str, str]]],
                  devs: dict[str, Device], gds: dict[Device, Path], bars: dict[str, int],
-                 untied: frozenset[str] | set[str] = frozenset(), fault: str | None = None,
-                 crossed: str = "MNI", flipped: frozenset[str] | set[str] = frozenset()) -> Rows:
+                 untied: frozenset[str] | set[str] = frozenset(),
+                 flipped: frozenset[str] | set[str] = frozenset()) -> Rows:
     """Draw a trigger given as rows (bottom-up) of (device, source, drain, gate) for a MOS and
     (resistor, first end, last end, ring) for an rppd series of `bars[resistor]` bars; "rail" and
     "ground" stand for the body's nets.  A PMOS sits in an ntap ring, any other MOS in a ptap
     ring, tied to its source except the devices in `untied` (bridged to the left neighbour's
     ring); the devices in `flipped` have their drain bus under the ring (Mos.flip).  The
-    clamp-gate net is `gate`, the detection node `rc`.  The damaged copies every generator draws
-    the same way (`fault`): ring_tie_open (the ring bridges left out),
-    contact_removed (the Via1 from the gate track to the body's gate spine), node_cut (the rc
-    spine cut), nets_crossed (the gate and drain of `crossed`, MNI by default, swapped)."""
+    clamp-gate net is `gate`, the detection node `rc`."""
     net = {"rail": body.rail, "ground": body.ground}
     # the lowest channel's tracks (Metal1, no Activ) may run under free.y0, over the pad pin
     placer = Rows(b, body.wiring, body.free, spines={body.rail: body.rail_x, body.ground: body.gnd_x},
-                  floor=body.pad_pin.y1 + 0.4, open_bridges=fault == "ring_tie_open",
-                  cut_spine="rc" if fault == "node_cut" else None, own_spines=("gate", "rc"))
+                  floor=body.pad_pin.y1 + 0.4, own_spines=("gate", "rc"))
     for row in rows:
         blocks = []
         for dev, *terms in row:
-            if dev == crossed and fault == "nets_crossed":
-                terms = [terms[0], terms[2], terms[1]]
             n = [net.get(t, t) for t in terms]
             if devs[dev].kind == "rppd":
                 blocks.append(Res(dev, devs[dev], gds[devs[dev]], bars[dev], a=n[0], b=n[1], ring=n[2]))
@@ -267,7 +251,7 @@ def body_trigger(b: CellBuilder, body: ClampBody, rows: list[list[tuple[str, str
     sp = placer.net_spines["gate"]
     w = body.wiring
     w.m2(Box(sp.x0, sp.y1, sp.x1, y + 0.3))
-    w.track(y, body.gate_x, sp.cx, via0=fault != "contact_removed")
+    w.track(y, body.gate_x, sp.cx)
     body.gate_spine(y - 0.3)
     # Name the two nets the benches probe, so that an extracted netlist keeps them (the kit LVS
     # reads Metal2 text as net names; the CDL uses the same names).

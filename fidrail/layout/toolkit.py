@@ -273,12 +273,11 @@ class Wiring:
     def via(self, x: float, y: float) -> None:
         self.b.via_array("Via1", Box(x - 0.3, y - 0.3, x + 0.3, y + 0.3), "Metal1", "Metal2")
 
-    def track(self, y: float, x0: float, x1: float, via0: bool = True) -> None:
+    def track(self, y: float, x0: float, x1: float) -> None:
         """Metal1 track from a Metal2 shape at x0 to a Metal2 shape at x1, vias at both ends."""
         lo, hi = min(x0, x1), max(x0, x1)
         self.b.rect("Metal1", Box(lo - 0.3, y - TRACK_W / 2, hi + 0.3, y + TRACK_W / 2))
-        if via0:
-            self.via(x0, y)
+        self.via(x0, y)
         self.via(x1, y)
 
     def m2(self, box: Box) -> Box:

@@ -1,0 +1,186 @@
+"""The damaged copies of tests/damage/ (the project's planted bugs): the one list, and how each kind
+of damage is applied to a copy. Every copy is written to the folder the caller gives (pytest's tmp)
+under the name damaged_<id>__<cell>, never under build/cells or library/."""
+from __future__ import annotations
+
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from fidrail import kit
+
+DAMAGE = Path(__file__).parent / "damage"
+LIST = DAMAGE / "list.yaml"
+HEADER = "Deliberate test bug:"
+VIEWS = ("generator", "gds", "cdl", "lef", "liberty")
+# KLayout's netlist comparer takes two values of a device parameter as equal within this relative
+# tolerance when the device class sets none of its own; the kit's LVS deck sets tolerances only for
+# the inductor (5 % on w, s, d) and the diode (1 % on A, P) classes, none for MOS, rppd or the taps
+# (tests/test_damage.py reads the deck and measures it).
+LVS_REL_TOL = 1e-6
+
+
+@dataclass(frozen=True)
+class Damage:
+    id: str
+    view: str                    # generator | gds | cdl | lef | liberty
+    check: str                   # the check that must fail on the copy
+    alone: tuple[str, ...]       # the checks that must still pass on it
+    rule: str | None = None      # DRC: the rule whose markers the copy must give
+
+    @property
+    def path(self) -> Path:
+        return DAMAGE / f"{self.id}.{'patch' if self.view == 'generator' else 'py'}"
+
+
+def load() -> list[Damage]:
+    rows = yaml.safe_load(LIST.read_text())
+    out = []
+    for r in rows:
+        if set(r) - {"id", "view", "check", "alone", "rule"} or r.get("view") not in VIEWS:
+            raise ValueError(f"{LIST}: bad entry {r}")
+        out.append(Damage(r["id"], r["view"], r["check"], tuple(r.get("alone", ())), r.get("rule")))
+    return out
+
+
+def of(view: str | None = None, check: str | None = None) -> list[Damage]:
+    return [d for d in load() if (view is None or d.view == view) and (check is None or d.check == check)]
+
+
+def name(d: Damage, cell: str) -> str:
+    """The damaged copy's name (file stem, top cell, .SUBCKT): never a cell's name."""
+    return f"damaged_{d.id}__{cell}"
+
+
+def _module(d: Damage):
+    spec = importlib.util.spec_from_file_location(f"damage_{d.id}", d.path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+# ---------------------------------------------------------------- text views (CDL, LEF, Liberty)
+
+def apply_text(d: Damage, text: str) -> str:
+    new = _module(d).damage(text)
+    assert new != text, f"damage {d.id} changed nothing"
+    return new
+
+
+def rename_subckt(text: str, cell: str, new: str) -> str:
+    """`.SUBCKT cell` (and `.ENDS cell`) renamed to `new`; exactly one .SUBCKT cell."""
+    out, n = re.subn(rf"(?im)^(\.SUBCKT\s+){re.escape(cell)}(?=\s)", rf"\g<1>{new}", text)
+    assert n == 1, f"{n} '.SUBCKT {cell}' lines"
+    return re.sub(rf"(?im)^(\.ENDS\s+){re.escape(cell)}\s*$", rf"\g<1>{new}", out)
+
+
+def cdl_copy(d: Damage, cell: str, cdl: Path, out_dir: Path, rename: bool = True) -> Path:
+    """A copy of the cell's CDL with the damage, named damaged_<id>__<cell>.cdl, its .SUBCKT
+    renamed so too (rename=False keeps the cell's name inside, for the benches, which look the
+    cell up by it)."""
+    out = Path(out_dir) / f"{name(d, cell)}.cdl"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    text = apply_text(d, Path(cdl).read_text())
+    out.write_text(f"* {name(d, cell)}: {d.path.name} applied to {cell}\n"
+                   + (rename_subckt(text, cell, name(d, cell)) if rename else text))
+    return out
+
+
+# ---------------------------------------------------------------- GDS
+
+def gds_copy(d: Damage, cell: str, gds: Path, out_dir: Path) -> Path:
+    out = Path(out_dir) / f"{name(d, cell)}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    _module(d).damage(Path(gds), cell, out, name(d, cell))
+    return out
+
+
+def rename_top(gds: Path, top: str, new: str, out: Path) -> Path:
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    ly.rename_cell(ly.cell(top).cell_index(), new)
+    ly.write(str(out))
+    return out
+
+
+# ---------------------------------------------------------------- generator source
+
+def patched_package(d: Damage, root: Path) -> Path:
+    """A copy of the fidrail package under `root` with the damage's patch applied; returns `root`.
+    A patch that does not apply (exactly) fails here: the copy is never built undamaged."""
+    root = Path(root)
+    shutil.copytree(kit.REPO / "fidrail", root / "fidrail", ignore=shutil.ignore_patterns("__pycache__"))
+    # no repository above the copy: git apply then patches the files as they are
+    env = {**os.environ, "GIT_CEILING_DIRECTORIES": str(root.parent)}
+    proc = subprocess.run(["git", "apply", "-p1", "--whitespace=nowarn", str(d.path)], cwd=root, env=env,
+                          capture_output=True, text=True)
+    assert proc.returncode == 0, f"{d.path.name} no longer applies to fidrail/: {proc.stderr.strip()}"
+    return root
+
+
+BUILD_SCRIPT = """
+import sys
+from pathlib import Path
+import fidrail
+root, cell, out = Path(sys.argv[1]).resolve(), sys.argv[2], Path(sys.argv[3])
+assert Path(fidrail.__file__).resolve().is_relative_to(root), f"fidrail from {fidrail.__file__}, not {root}"
+from fidrail.cells import registry
+print(registry.cell(cell).build(out_dir=out))
+"""
+
+
+def build_patched(root: Path, cell: str, out_dir: Path, devices: Path, timeout: float = 600) -> Path:
+    """Build `cell` from the patched package copy under `root` in a Python of its own, its build
+    folder inside `root` (seeded with a copy of the device cache `devices`, which no damage touches)."""
+    build = Path(root) / "build"
+    if devices.is_dir() and not (build / "devices").exists():
+        shutil.copytree(devices, build / "devices", dirs_exist_ok=True)
+    env = {**os.environ, "PYTHONPATH": str(root), "FIDRAIL_BUILD": str(build)}
+    proc = subprocess.run([sys.executable, "-c", BUILD_SCRIPT, str(root), cell, str(out_dir)], cwd=root, env=env,
+                          capture_output=True, text=True, timeout=timeout)
+    assert proc.returncode == 0, f"build of {cell} from {root} failed: {proc.stderr.strip()[-2000:]}"
+    return Path(proc.stdout.split()[-1])
+
+
+# ---------------------------------------------------------------- edits the damage files use
+
+def regex_edit(text: str, pattern: str, repl: str, count: int) -> str:
+    """Replace every match of `pattern` (multi-line, any case); it must match exactly `count` lines."""
+    rx = re.compile(pattern, re.M | re.I)
+    n = len(rx.findall(text))
+    assert n == count, f"{pattern!r} matches {n} lines, expected {count} (schematic changed?)"
+    return rx.sub(repl, text)
+
+
+def scale_param(text: str, device: str, param: str, factor: float) -> str:
+    """`param`=<value><unit> of the card `device` multiplied by `factor` (10 significant digits)."""
+    rx = re.compile(rf"(?im)^({re.escape(device)}\s.*?\s{param}=)([0-9.eE+-]+)([a-z]*)(?=\s|$)")
+    m = rx.findall(text)
+    assert len(m) == 1, f"{len(m)} cards {device} with {param}=, expected 1"
+    return rx.sub(lambda g: f"{g.group(1)}{float(g.group(2)) * factor:.10g}{g.group(3)}", text)
+
+
+def move_lef_rect(text: str, net: str, layer: str, dy: float = 0.0, y: tuple | None = None) -> str:
+    """Move the first RECT of pin `net` on `layer` by dy (or to y0..y1 = y)."""
+    lines = text.splitlines()
+    inside = cur = None
+    for i, ln in enumerate(lines):
+        w = ln.split()
+        if w[:1] == ["PIN"]:
+            inside = w[1]
+        elif w[:1] == ["LAYER"]:
+            cur = w[1]
+        elif w[:1] == ["RECT"] and inside == net and cur == layer:
+            x0, y0, x1, y1 = (float(v) for v in w[1:5])
+            y0, y1 = y if y else (y0 + dy, y1 + dy)
+            lines[i] = f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;"
+            return "\n".join(lines) + "\n"
+    raise AssertionError(f"no RECT of {net} on {layer}")

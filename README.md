@@ -62,10 +62,21 @@ clamp) and stops with a one-line error if one of them is in ERROR. `python3 -m f
 
 What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped:
 - every cell: build, the kit DRC alone and in its abutment row (one DRC run for the whole session,
-  `fidrail/verification/drc.py` `run_drc_batch`), LVS, LEF/Liberty/frame checks, the schematic
-  benches at tt, ss, ff and ff/125 C, the two electrical faults; a 5-seed Monte Carlo of rc_lv and rc_hv;
-- the layout faults (guard-ring tie, contact, node cut, crossed nets) on the lv cell of each
-  generator; the Metal1 spacing cut on rc_lv;
+  `fidrail/verification/drc.py` `run_drc_batch`), the LVS step (the kit's LVS and the .SUBCKT's port
+  order against the LEF's pin order, `fidrail/verification/lvs.py`), LEF/Liberty/frame checks, the
+  schematic benches at tt, ss, ff and ff/125 C; a 5-seed Monte Carlo of rc_lv and rc_hv;
+- every entry of the damage list (`tests/damage/list.yaml`) on every cell, each damaged copy in
+  pytest's tmp folder under the name `damaged_<id>__<cell>`, failing the check the entry names: a
+  Metal1 spacing cut below M1.b (kit DRC, in the session's DRC run); a contact removed, the rc node
+  cut, two nets crossed, a guard-ring tie opened (patches applied to a copy of `fidrail/`, the cell
+  built from it: kit LVS); the clamp's W and L up and down, the trigger resistor's L up and the ptap
+  ring's area down, each by 1.1 times the LVS tolerance (relative 1e-6, KLayout's default: the kit
+  deck sets none for MOS, rppd or taps), and two ports swapped in the `.SUBCKT` line (copies of the
+  CDL, compared with the good cell's extraction by the kit LVS in its netlist mode: LVS alone fails,
+  the layout's DRC is clean; the same sizes 0.9 times the tolerance off still match); the trigger
+  resistor shorted (HBM pulse) and an inverter removed (DC leakage); a LEF pin moved off its metal or
+  onto another net's (LEF check) and a Liberty leakage halved (view check). The product holds no
+  damage switch: `tests/damaged.py` applies the list;
 - the extracted benches on the rc pair (`CI_PLAN` in `tests/test_extracted.py`): on the Magic R+C
   netlists the four checks at tt on the nominal HBM tester and the leakage at tt and ss against the
   Liberty; on the klayout-pex RC netlists the HBM pulse (typical tester) and the leakage at tt, every
