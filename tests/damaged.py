@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -137,17 +138,23 @@ print(registry.cell(cell).build(out_dir=out))
 """
 
 
-def build_patched(root: Path, cell: str, out_dir: Path, devices: Path, timeout: float = 600) -> Path:
-    """Build `cell` from the patched package copy under `root` in a Python of its own, its build
-    folder inside `root` (seeded with a copy of the device cache `devices`, which no damage touches)."""
-    build = Path(root) / "build"
+def generator_copy(d: Damage, root: Path, cell: str, out_dir: Path, devices: Path, timeout: float = 600) -> Path:
+    """`cell` built from the patched package copy under `root` (patched_package) in a Python of its
+    own, its build folder inside `root` (seeded with a copy of the device cache `devices`, which no
+    damage touches); returns out_dir/damaged_<id>__<cell>.gds, top cell so named. The build's own
+    file (the cell's name) lives in a temporary folder that is removed."""
+    root = Path(root)
+    build = root / "build"
     if devices.is_dir() and not (build / "devices").exists():
         shutil.copytree(devices, build / "devices", dirs_exist_ok=True)
     env = {**os.environ, "PYTHONPATH": str(root), "FIDRAIL_BUILD": str(build)}
-    proc = subprocess.run([sys.executable, "-c", BUILD_SCRIPT, str(root), cell, str(out_dir)], cwd=root, env=env,
-                          capture_output=True, text=True, timeout=timeout)
-    assert proc.returncode == 0, f"build of {cell} from {root} failed: {proc.stderr.strip()[-2000:]}"
-    return Path(proc.stdout.split()[-1])
+    out = Path(out_dir) / f"{name(d, cell)}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=root) as tmp:
+        proc = subprocess.run([sys.executable, "-c", BUILD_SCRIPT, str(root), cell, tmp], cwd=root, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+        assert proc.returncode == 0, f"build of {cell} from {root} failed: {proc.stderr.strip()[-2000:]}"
+        return rename_top(Path(proc.stdout.split()[-1]), cell, name(d, cell), out)
 
 
 # ---------------------------------------------------------------- edits the damage files use

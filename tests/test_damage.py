@@ -60,6 +60,33 @@ def test_every_damage_file_is_listed_and_begins_with_the_words():
     assert len({d.id for d in damaged.load()}) == len(damaged.load()), "an id listed twice"
 
 
+@pytest.mark.parametrize("garble", ["context", "missing"])
+def test_a_patch_that_no_longer_applies_fails(garble, tmp_path, monkeypatch):
+    """A patch whose context the source no longer has (or a patch file gone) fails: the copy is
+    never built undamaged."""
+    d = GENERATOR[0]
+    text = d.path.read_text()
+    monkeypatch.setattr(damaged, "DAMAGE", tmp_path / "damage")
+    damaged.DAMAGE.mkdir()
+    if garble == "context":
+        line = next(ln for ln in text.splitlines() if ln.startswith(" ") and ln.strip())
+        d.path.write_text(text.replace(line + "\n", line + "  # no longer in the source\n", 1))
+    with pytest.raises(AssertionError, match="no longer applies"):
+        damaged.patched_package(d, tmp_path / "copy")
+
+
+def test_an_edit_that_finds_nothing_fails():
+    cdl = registry.cell(CELLS[0]).cdl.read_text()
+    with pytest.raises(AssertionError, match="cards MNX"):
+        damaged.scale_param(cdl, "MNX", "w", 1.5)
+    with pytest.raises(AssertionError, match="matches 0 lines"):
+        damaged.regex_edit(cdl, r"^RNONE\s.*$", "", 1)
+    # a clamp of zero width stays zero whatever the factor: the copy would be the original
+    with pytest.raises(AssertionError, match="changed nothing"):
+        damaged.apply_text(next(d for d in damaged.load() if d.id == "mos_w_up"),
+                           ".SUBCKT x a b\nMNC a b a b m w=0 l=1u\n.ENDS\n")
+
+
 def test_every_entry_names_a_check_that_runs():
     for d in damaged.load():
         assert (d.view, d.check) in RUN_BY, f"{d.id}: no test runs a {d.view} damage against {d.check}"
@@ -97,11 +124,10 @@ def generator_lvs(library, tmp_path_factory) -> dict:
         d, cell = job
         spec = registry.cell(cell)
         try:
-            gds = damaged.build_patched(roots[d.id], cell, tmp / d.id / "out" / cell, kit.BUILD / "devices")
+            copy = damaged.generator_copy(d, roots[d.id], cell, tmp / d.id, kit.BUILD / "devices")
         except AssertionError as exc:
             return (d.id, cell), str(exc)
         new = damaged.name(d, cell)
-        copy = damaged.rename_top(gds, cell, new, tmp / d.id / f"{new}.gds")
         cdl = tmp / d.id / f"{new}.cdl"
         cdl.write_text(damaged.rename_subckt(spec.cdl.read_text(), cell, new))
         return (d.id, cell), run_lvs(copy, cdl, new, tmp / d.id / "lvs" / cell, lef=spec.lef, lef_macro=cell)
