@@ -26,9 +26,10 @@ class DrcResult:
         return self.markers == 0
 
 
-# Hang guard of one kit DRC run: a cell takes 150-220 s on one core (reports/verification.md); the
-# test session's one batch run holds every cell, its abutment row and the pad ring. Firing it is an
-# error (kit.run raises), as any run that gives no report.
+# Hang guard of one kit DRC run: a cell takes 63-89 s on one core (reports/verification.md); the
+# test session's one batch run holds every cell, its abutment row, its damaged copies for the DRC
+# (tests/damage) and the pad ring. Firing it is an error (kit.run raises), as any run that gives no
+# report.
 DRC_TIMEOUT = 3000
 
 

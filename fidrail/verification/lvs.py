@@ -26,7 +26,7 @@ class LvsResult:
     extracted: Path | None = None   # the layout netlist the kit extracted (reused by run_lvs_netlist)
 
 
-# Hang guard of one kit LVS run: a cell takes 13-29 s (reports/verification.md), the pad ring's deep
+# Hang guard of one kit LVS run: a cell takes 7-9 s (reports/verification.md), the pad ring's deep
 # LVS (fidrail.verification.padring) more. Firing it is an error (kit.run raises), not NoVerdict.
 LVS_TIMEOUT = 3000
 
