@@ -97,6 +97,14 @@ def test_every_entry_names_a_check_that_runs():
         assert f"def {test}(" in (Path(__file__).parent / module).read_text(), where
 
 
+def test_no_damage_switch_in_the_product():
+    """The product draws only good cells: no fault switch, fault table or damage code in fidrail/."""
+    import subprocess
+    proc = subprocess.run(["git", "grep", "-nE", r"fault *=|FAULTS|open_bridges|cut_spine|Deliberate test bug",
+                           "--", "fidrail"], cwd=kit.REPO, capture_output=True, text=True)
+    assert proc.returncode == 1 and not proc.stdout, proc.stdout or proc.stderr
+
+
 # ---------------------------------------------------------------- gds -> kit DRC
 
 @pytest.mark.parametrize("cell", CELLS)
