@@ -98,9 +98,10 @@ def test_every_entry_names_a_check_that_runs():
 
 
 def test_no_damage_switch_in_the_product():
-    """The product draws only good cells: no fault switch, fault table or damage code in fidrail/."""
+    """The product draws only good cells: no fault switch, fault table or damage code in fidrail/
+    (each as a word: `default=` and CLEAN_DEFAULTS are none)."""
     import subprocess
-    proc = subprocess.run(["git", "grep", "-nE", r"fault *=|FAULTS|open_bridges|cut_spine|Deliberate test bug",
+    proc = subprocess.run(["git", "grep", "-nE", r"(^|[^A-Za-z_])(fault *=|FAULTS|open_bridges|cut_spine)|Deliberate test bug",
                            "--", "fidrail"], cwd=kit.REPO, capture_output=True, text=True)
     assert proc.returncode == 1 and not proc.stdout, proc.stdout or proc.stderr
 
