@@ -6,9 +6,9 @@
   kit LVS of each damaged cell, kit.cores() at a time, must fail.
 - cdl with check lvs (an edit of a copy of the CDL): the kit LVS in its netlist-against-netlist mode
   reuses the good cell's extraction (conftest.lvs_good); the LVS step (kit and port order) must
-  fail, and the same layout's DRC stays clean (alone). A copy with the clamp's W and L, the trigger
-  resistor's L and the ptap ring's A moved by 0.9 times the tolerance must still match: the size damages
-  sit just past the tolerance, not far beyond it.
+  fail, and the same layout's DRC stays clean (alone). A copy with the clamp's W and L, the
+  trigger resistor's L and the ptap ring's A moved by 0.9 times the tolerance must still match:
+  the size damages sit just past the tolerance, not far beyond it.
 The bench entries are tests/test_benches.py's, the view entries tests/test_views.py's and
 tests/test_gates.py's. Every copy is written to pytest's tmp folder under its damaged name.
 """
