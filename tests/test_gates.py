@@ -13,24 +13,17 @@ from fidrail.verification.views_check import kit_twins, stale_views
 
 CELLS = list(registry.CELLS)
 LIBRARY = kit.REPO / "library"
-
-
 LIBERTY_DAMAGE = damaged.of(view="liberty")
 
 
-@pytest.fixture(scope="module")
-def cells(library):
-    return library
-
-
 @pytest.mark.parametrize("name", CELLS)
-def test_committed_views_equal_regenerated(cells, name):
-    assert stale_views(name, LIBRARY / name, cells[name]) == []
+def test_committed_views_equal_regenerated(library, name):
+    assert stale_views(name, LIBRARY / name, library[name]) == []
 
 
 @pytest.mark.parametrize("d", LIBERTY_DAMAGE, ids=[d.id for d in LIBERTY_DAMAGE])
 @pytest.mark.parametrize("name", CELLS)
-def test_damaged_liberty_is_caught(cells, name, d, tmp_path):
+def test_damaged_liberty_is_caught(library, name, d, tmp_path):
     """The Liberty entries of the damage list, on a copy of the cell's committed views (the
     damaged file keeps its view name, as stale_views compares by name; the folder says damaged)."""
     folder = tmp_path / damaged.name(d, name)
@@ -40,13 +33,13 @@ def test_damaged_liberty_is_caught(cells, name, d, tmp_path):
             shutil.copy(f, folder / f.name)
     lib = folder / f"{name}.lib"
     lib.write_text(damaged.apply_text(d, lib.read_text()))
-    problems = stale_views(name, folder, cells[name])
+    problems = stale_views(name, folder, library[name])
     assert [p for p in problems if p.startswith(str(lib))] and len(problems) == 1, problems
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_no_cell_is_a_kit_cell(cells, name):
-    assert kit_twins(cells[name], name, [kit.io_gds(), kit.stdcell_gds()]) == []
+def test_no_cell_is_a_kit_cell(library, name):
+    assert kit_twins(library[name], name, [kit.io_gds(), kit.stdcell_gds()]) == []
 
 
 def test_xor_finds_a_twin(tmp_path):

@@ -389,7 +389,7 @@ def mark_probes(netlist: Path, cell: str, klass_name: str | None = None) -> tupl
     from fidrail.verification import pex
     classes = cells.load_classes()
     klass = classes[cells.class_of(cell, klass_name, classes)]
-    lines = pex._logical_lines(Path(netlist).read_text())
+    lines = pex.logical_lines(Path(netlist).read_text())
     s, e = pex._find_top(lines, cell)
     probe = find_probes(lines[s + 1:e], klass)
     rename = {probe["gate_node"]: GATE_NODE, probe["rc_node"]: RC_NODE}

@@ -2,9 +2,9 @@
 
 The kit's exit code is 0 even on a mismatch, so its verdict is read from the log's match line. The
 kit matches top-level pins by name, so a schematic whose .SUBCKT lists two ports the other way round
-passes it, while every instance that connects by position (the benches, a user's deck) puts the
-rails on the wrong pins: the step therefore also compares the .SUBCKT's port order with the pin
-order of the cell's LEF, and a difference is a mismatch."""
+passes it, while every instance that connects by position (a user's deck; the benches connect by
+name) puts the rails on the wrong pins: the step therefore also compares the .SUBCKT's port order
+with the pin order of the cell's LEF, and a difference is a mismatch."""
 from __future__ import annotations
 
 import time
@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fidrail import kit
+from fidrail.verification.pex import logical_lines
 
 
 @dataclass
@@ -23,7 +24,7 @@ class LvsResult:
     summary: str
     kit_match: bool = False      # the kit's verdict alone
     ports: str = ""              # the port-order difference ("" when the order agrees)
-    extracted: Path | None = None   # the layout netlist the kit extracted (reused by run_lvs_netlist)
+    extracted: Path | None = None   # the layout netlist the kit extracted (run_lvs(layout_netlist=True) reuses it)
 
 
 # Hang guard of one kit LVS run: a cell takes 7-9 s (reports/verification.md), the pad ring's deep
@@ -37,13 +38,7 @@ class NoVerdict(kit.FidrailError):
 
 def subckt_ports(cdl: Path, top: str) -> list[str]:
     """The port names of `.SUBCKT top` in the CDL, in their order ('+' continuation lines joined)."""
-    lines: list[str] = []
-    for raw in Path(cdl).read_text(errors="replace").splitlines():
-        if raw.lstrip().startswith("+") and lines:
-            lines[-1] += " " + raw.lstrip()[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    for line in logical_lines(Path(cdl).read_text(errors="replace")):
         tok = line.split()
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == top:
             return [t for t in tok[2:] if "=" not in t]

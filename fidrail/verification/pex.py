@@ -43,7 +43,7 @@ ANTENNA_RE = re.compile(r"^device \S+ (dantenna|dpantenna) ", re.M)
 
 # --------------------------------------------------------------------------- netlist text
 
-def _logical_lines(text: str) -> list[str]:
+def logical_lines(text: str) -> list[str]:
     """SPICE lines with '+' continuations joined; comments and blank lines kept as they are."""
     out: list[str] = []
     for raw in text.splitlines():
@@ -131,7 +131,7 @@ def _stats(body: list[str]) -> dict:
 
 def netlist_stats(path: Path, top: str | None = None) -> dict:
     """Counts in the top .subckt of a PEX netlist: devices per model, R, C, total C (F)."""
-    lines = _logical_lines(Path(path).read_text())
+    lines = logical_lines(Path(path).read_text())
     if top is None:
         top = next((ln.split()[1] for ln in lines
                     if ln.split() and ln.split()[0].lower() == ".subckt"), "")
@@ -155,7 +155,7 @@ def _finish(raw: Path, dst: Path, top: str, tool: str, notes: list[str], need_r:
     """Check the extractor's netlist, put the rails first as the only ports, write dst atomically."""
     if not raw.exists() or raw.stat().st_size == 0:
         raise FidrailError(f"{tool}: empty netlist (no output at {raw})")
-    lines = _logical_lines(raw.read_text())
+    lines = logical_lines(raw.read_text())
     s, e = _find_top(lines, top)
     ports = lines[s].split()[2:]
     body = lines[s + 1:e]
