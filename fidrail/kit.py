@@ -207,11 +207,18 @@ def magic_cmd(script: Path) -> list[str]:
 
 
 def drc_cmd(gds: Path, top: str, run_dir: Path, cores: int = 1) -> list[str]:
-    cmd = [kit_python(), str(drc_script()), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--no_density"]
-    if cores > 1:
-        cmd.append(f"--mp={cores}")
-    return cmd
+    """The kit's DRC of `top` in `gds`, its reports and logs in `run_dir`, on `cores` workers.
+    --mp is always given, at least 1: run_drc.py reads --mp=0 as every core of the machine
+    (os.cpu_count, not the cores this process may use). --mp=1 is its one-worker mode (the whole
+    deck in one klayout run, then the sg13g2_maximal deck), --mp=N one worker per rule table; both
+    write their reports into --run_dir and merge them into one .lyrdb there.
+    --density_thr=cores: run_drc.py hands this number to every rule deck as its klayout thread count
+    (default os.cpu_count(), every core of the machine, not the ones this process may use). The
+    sg13g2_maximal deck is the longest table of a batch and runs alone at its end, where its threads
+    are the run's only parallelism: on one thread it took over 10 min of a 6-core batch."""
+    n = max(1, int(cores))
+    return [kit_python(), str(drc_script()), f"--path={gds}", f"--topcell={top}",
+            f"--run_dir={run_dir}", "--no_density", f"--mp={n}", f"--density_thr={n}"]
 
 
 def lvs_cmd(gds: Path, cdl: Path, top: str, run_dir: Path, layout_netlist: bool = False) -> list[str]:

@@ -96,14 +96,21 @@ def command_problem(where: str) -> str | None:
     """Why a command `where` does not exist here, or None: `python3 -m <module> …` names a module
     of the project, `make <target>` a target of the Makefile."""
     words = where.split()
-    if words[:2] == ["python3", "-m"] and len(words) > 2:
+    if words[:2] == ["python3", "-m"]:
+        if len(words) < 3:
+            return "python3 -m without a module"
         mod = words[2]
         if not mod.startswith("fidrail") or importlib.util.find_spec(mod) is None:
             return f"no module {mod} in the project"
         return None
-    if words[:1] == ["make"] and len(words) > 1:
-        targets = set(re.findall(r"^([A-Za-z0-9_.-]+):", (kit.REPO / "Makefile").read_text(), re.M))
-        missing = [t for t in words[1:] if not t.startswith("-") and "=" not in t and t not in targets]
+    if words[:1] == ["make"]:
+        # a target named, not only options or variables: `make` alone runs the whole build, which
+        # shows no row in particular
+        named = [t for t in words[1:] if not t.startswith("-") and "=" not in t]
+        if not named:
+            return "make without a target"
+        targets = set(re.findall(r"^([A-Za-z0-9_-][A-Za-z0-9_.-]*):", (kit.REPO / "Makefile").read_text(), re.M))
+        missing = [t for t in named if t not in targets]
         return f"no Makefile target {', '.join(missing)}" if missing else None
     return "neither a test id (tests/…::…) nor a command (python3 -m fidrail.… / make …)"
 
@@ -129,6 +136,9 @@ def table(rows: list[Row]) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
+    """Exit code (every entry point's, README.md) 0: the list printed (or, with --release, empty);
+    2: could not run -- a list it cannot read -- or, with --release, no release can be cut while the
+    list holds a row (one line on stderr).  Needs no kit and no tool."""
     ap = argparse.ArgumentParser(prog="python3 -m fidrail.unmet", description=__doc__.splitlines()[0])
     ap.add_argument("--file", type=Path, default=FILE, help="the list (default: unmet.yaml at the repo root)")
     ap.add_argument("--release", action="store_true",
@@ -136,8 +146,8 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     try:
         rows = load(args.file)
-    except kit.FidrailError as exc:
-        print(f"error: {exc}", file=sys.stderr)
+    except (kit.FidrailError, OSError) as exc:
+        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
         return 2
     if args.release:
         if rows:

@@ -20,7 +20,7 @@ from fidrail import kit
 DAMAGE = Path(__file__).parent / "damage"
 LIST = DAMAGE / "list.yaml"
 HEADER = "Deliberate test bug:"
-VIEWS = ("generator", "gds", "cdl", "lef", "liberty")
+VIEWS = ("generator", "gds", "cdl", "lef", "liberty", "deck")
 # KLayout's netlist comparer takes two values of a device parameter as equal within this relative
 # tolerance when the device class sets none of its own; the kit's LVS deck sets tolerances only for
 # the inductor (5 % on w, s, d) and the diode (1 % on A, P) classes, none for MOS, rppd or the taps
@@ -31,7 +31,7 @@ LVS_REL_TOL = 1e-6
 @dataclass(frozen=True)
 class Damage:
     id: str
-    view: str                    # generator | gds | cdl | lef | liberty
+    view: str                    # generator | gds | cdl | lef | liberty | deck
     check: str                   # the check that must fail on the copy
     alone: tuple[str, ...]       # the checks that must still pass on it
     rule: str | None = None      # DRC: the rule whose markers the copy must give

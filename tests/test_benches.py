@@ -7,23 +7,29 @@
 - The bench entries of the damage list (tests/damage/list.yaml: view cdl, check a bench), applied to
   a copy of every cell's current schematic in pytest's tmp folder, must FAIL their check: RT
   shorted -> pulse; inverter removed -> leakage.
+- The deck entries (view deck), applied to a copy of every transient bench deck of every cell at tt,
+  must make the bench an ERROR: a transient stopped short is no run to judge.
 Runs ngspice; the decks and logs go to build/sim/<cell>/<kind>/ (git-ignored).
 About 15 s per RC cell on 2 cores; the timed-shutoff cells (more devices, a latch) take longer:
 see tests/README or the report of the tso work for the measured figure.
 """
 from __future__ import annotations
 
+import dataclasses
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 import damaged
+from fidrail import kit
 from fidrail.cells import registry
-from fidrail.simulation import benches, cells, netlist
+from fidrail.simulation import benches, cells, judge, netlist, network
 from fidrail.simulation import run as runner
 
 BENCH_DAMAGE = [d for d in damaged.of(view="cdl") if d.check in benches.CHECKS]
+DECK_DAMAGE = damaged.of(view="deck")
 CELLS = list(registry.CELLS)
 GOOD_CORNERS = ["tt", "ss", "ff", "ff_hot"]
 
@@ -112,6 +118,32 @@ def test_damage_fails_its_bench(cell, d, tmp_path):
     # FAIL, not ERROR: the bench must have run and judged the damaged cell
     assert all(r.verdict in ("PASS", "FAIL") for r in rs), _explain(rs)
     assert any(r.verdict == "FAIL" for r in rs), f"{d.path.name} not caught by {d.check}:\n{_explain(rs)}"
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("d", DECK_DAMAGE, ids=[d.id for d in DECK_DAMAGE])
+@pytest.mark.parametrize("cell", CELLS)
+def test_deck_damage_is_an_error(cell, d, tmp_path):
+    """Every transient bench of the cell (tt, the typical HBM tester), its deck copied to pytest's tmp
+    folder and damaged there: the verdict is ERROR and says that a run did not reach its stop time."""
+    spec = cells.spec(cell, schematic(cell), "schematic")
+    jobs = benches.prepare(spec, ["tt"], list(judge.TRANSIENT_CHECKS), variants=["typical"])
+    assert sorted({j.check for j in jobs}) == sorted(judge.TRANSIENT_CHECKS)
+    classes, net = benches.load_classes(), network.load()
+
+    def one(job):
+        folder = tmp_path / f"{damaged.name(d, cell)}_{job.check}"
+        kit.write_spiceinit(folder)
+        deck = folder / job.deck.name
+        deck.write_text(damaged.apply_text(d, job.deck.read_text()))
+        proc = kit.run(kit.ngspice_cmd(deck), cwd=folder, log=deck.with_suffix(".log"), env=kit.spice_env(),
+                       timeout=benches.RUN_TIMEOUT)
+        copy = dataclasses.replace(job, deck=deck, waves=None)
+        return job.check, judge.judge_output(copy, proc.stdout, deck.read_text(), classes[spec.klass], net)
+    with ThreadPoolExecutor(max_workers=kit.cores()) as pool:       # one ngspice run per core
+        for check, (verdict, _, why) in pool.map(one, jobs):
+            assert verdict == "ERROR" and any("did not reach their stop time" in w for w in why), \
+                f"{cell} {check}: {verdict} {why}"
 
 
 # ---------------------------------------------------------------- single-run reuse

@@ -34,31 +34,10 @@ def test_unknown_cell_is_a_one_line_error():
         registry.cell("fidrail_clamp_nope")
 
 
-def test_missing_pdk_is_a_one_line_error(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(kit.FidrailError, match="PDK_ROOT is not set"):
-        kit.pdk_root()
-
-
-def test_wrong_kit_folder_is_a_one_line_error(monkeypatch, tmp_path):
-    """PDK_ROOT holding another kit's folder (the made-up `nokit`), not ihp-sg13g2."""
-    (tmp_path / "nokit").mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(kit.FidrailError, match="no ihp-sg13g2 under PDK_ROOT") as err:
-        kit.pdk_root()
-    assert "\n" not in str(err.value)
-
-
 def test_ngspice_gets_the_kit_whatever_pdk_says(monkeypatch):
     """The shell's PDK may name another kit (`nokit` here): ngspice is always given ihp-sg13g2."""
     monkeypatch.setenv("PDK", "nokit")
     assert kit.spice_env()["PDK"] == "ihp-sg13g2"
-
-
-def test_flow_cli_unknown_cell_exit_code():
-    proc = subprocess.run(["python3", "-m", "fidrail.flow", "build", "--cells", "nope"], cwd=kit.REPO,
-                          capture_output=True, text=True)
-    assert proc.returncode == 2 and "unknown cell" in proc.stderr and "Traceback" not in proc.stderr
 
 
 # Layout, waveforms, extraction and place-and-route output, logs and process ids: built or left by a

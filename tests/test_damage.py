@@ -38,7 +38,8 @@ RUN_BY = {("gds", "drc"): "test_damage.py::test_gds_damage_fails_drc",
           ("cdl", "pulse"): "test_benches.py::test_damage_fails_its_bench",
           ("cdl", "leakage"): "test_benches.py::test_damage_fails_its_bench",
           ("lef", "lef_pins"): "test_views.py::test_lef_check_catches_damaged_copy",
-          ("liberty", "views"): "test_gates.py::test_damaged_liberty_is_caught"}
+          ("liberty", "views"): "test_gates.py::test_damaged_liberty_is_caught",
+          ("deck", "runs"): "test_benches.py::test_deck_damage_is_an_error"}
 ALONE = {"drc"}                 # the "alone" checks test_cdl_damage_fails_lvs_alone judges
 INSIDE = "inside_tolerance"     # the control copy: no damage, parameters moved by 0.9 times the tolerance
 INSIDE_MOVES = (("MNC", "w", 1), ("MNC", "l", -1), ("RT", "l", 1), ("RP", "A", -1))

@@ -276,16 +276,11 @@ def test_cli_one_line_errors(args, message, capsys):
 @pytest.mark.parametrize("cell, kind, corner", LEAKS)
 def test_liberty_leakage_matches_extracted(runs, cell, kind, corner):
     """Gate 4 of the library: the committed Liberty of the corner states the standby leakage that the
-    DC-leakage bench gives on the extracted netlist of the freshly built layout, within 10 %."""
-    import re
+    DC-leakage bench gives on the extracted netlist of the freshly built layout, within
+    liberty.LEAKAGE_TOL (liberty.leakage_disagreement)."""
     from fidrail.views import liberty
     _, ext, _ = runs(cell, kind)
     klass = cells.load_classes()[cells.class_of(cell, None, cells.load_classes())]
     lib = liberty.LIBRARY / cell / liberty.file_name(cell, corner)
-    m = re.search(r"cell_leakage_power\s*:\s*([-+0-9.eE]+)\s*;", lib.read_text())
-    assert m, f"{lib}: no cell_leakage_power (run the datasheet step, then `make views`)"
-    p_lib = float(m[1]) * 1e-9                                  # leakage_power_unit 1nW
     (leak,) = [r for r in ext if r.corner == corner and r.check == "leakage"]
-    p_sim = leak.figures["i_leak"] * klass["vdd_nom"]
-    assert abs(p_lib - p_sim) <= 0.10 * p_sim, (f"{cell} {corner}: Liberty {p_lib * 1e9:.3f} nW, extracted "
-                                                f"{p_sim * 1e9:.3f} nW (> 10 % apart)")
+    assert liberty.leakage_disagreement(lib, leak.figures["i_leak"] * klass["vdd_nom"]) is None

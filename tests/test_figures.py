@@ -93,15 +93,16 @@ def test_converges(runs, cell, key):
     half = {(r.corner, r.check, r.variant): r for r in pick(runs, cell, 0.5)}
     pairs = [(r, half[(r.corner, r.check, r.variant)]) for r in reporting(pick(runs, cell), key)]
     assert pairs, f"no run of {cell} reports {key}"
-    lines, worst = [], 0.0
+    lines, worst, moves = [], 0.0, []
     for full, halved in pairs:
         finished(full, halved)
         a, b = full.figures[key], halved.figures.get(key)
         change = figures.step_change(key, a, b)
         worst = max(worst, change)
+        moves.append((a, b))
         lines.append(f"{full.corner} {full.label}: {a!r} -> {b!r} ({change:.2%})")
-    assert worst < figures.CONVERGENCE_TOL, (f"{cell} {key} moves by {worst:.2%} at half the time step "
-                                             f"(tolerance {figures.CONVERGENCE_TOL:.0%}):\n" + "\n".join(lines))
+    assert figures.converged(key, moves), (f"{cell} {key} moves by {worst:.2%} at half the time step "
+                                           f"(tolerance {figures.CONVERGENCE_TOL:.0%}):\n" + "\n".join(lines))
 
 
 # ---------------------------------------------------------------- done-when of issue 11 (ngspice)
@@ -154,7 +155,9 @@ def test_ramplimit_fires_on_clamp_current_only():
     spec = cells.spec("fidrail_clamp_tso_lv", None, "schematic")
     (job,) = benches.prepare(spec, ["tt"], ["ramplimit"])
     text = job.deck.read_text()
-    assert re.findall(r"^if (.+)$", text, re.M) == [f"imax > {figures.I_FIRE}"]
+    # the other `if` counts the runs that reached their stop time (templates/_runs.cir.j2)
+    assert re.findall(r"^if (.+)$", text, re.M) == ["fidrail_tend >= $fidrail_ts * 0.999999",
+                                                   f"imax > {figures.I_FIRE}"]
     assert re.findall(r"^meas tran imax (.+)$", text, re.M) == ["max icl"]
     clamp = set(benches.clamp_vectors(spec, figures.CLAMP_CURRENT_VAR))
     terms = [t for rhs in re.findall(r"^let icl = (.+)$", text, re.M) for t in rhs.split(" + ")]

@@ -81,18 +81,10 @@ def test_lvs_our_cells_match_in_the_chip(ring):
 
 
 def test_lvs_top_nets(ring):
-    lvs = ring.lvs
-    # the labelled bond-pad nets (the power pads of a class share theirs), none shorted to another
-    # (a short would merge two labels)
-    assert lvs.top_pins == sorted({p.bond_net for p in padring.PADS})
-    got = dict(lvs.ours_nets)
-    for cell in padring.OURS:
-        # the deep-mode extraction gives a cell the pins its devices use: its class's rail and
-        # ground at least; every pin it has sits on the ring net of that name
-        pins = got.get(cell, {})
-        klass = voltage_class(registry.cell(cell).vclass)
-        assert {klass["rail"], klass["ground"]} <= set(pins), (cell, pins)
-        assert all(padring.RAIL_PINS.get(pin) == net for pin, net in pins.items()), (cell, pins)
+    """The ring's nets on the extracted chip, net by net (padring.net_problems): the labelled bond-pad
+    nets are the top's pins, each once (a short would merge two labels); every Fidrail cell is found
+    once, its class's rail and ground among its pins, each pin on the ring net of its name."""
+    assert padring.net_problems(ring.lvs) == []
 
 
 def test_lvs_chip_matches(ring):

@@ -109,3 +109,80 @@ def test_release_cut_when_the_list_is_empty(tmp_path):
     assert proc.returncode == 0, proc.stdout + proc.stderr
     (archive,) = (tmp_path / "out").glob("fidrail-*.tar.gz")
     assert archive.stat().st_size > 1000
+
+
+# ------------------------------------------------------------------ edges
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("where, ok", [
+    ("make", False),                       # no target: the whole build, which shows no row
+    ("make -s", False),
+    ("make UNMET=x", False),
+    ("make release", True),
+    ("make -s release UNMET=x", True),
+    ("make nosuchtarget", False),
+    ("make release nosuchtarget", False),
+    ("make .PHONY", False),
+    ("python3 -m", False),
+    ("python3 -m fidrail.unmet", True),
+    ("python3", False),
+    ("", False),
+])
+def test_command_row_edges(where, ok):
+    why = unmet.command_problem(where)
+    assert (why is None) == ok, why
+    if why:
+        assert "\n" not in why
+
+
+_GOOD = ("- {id: a, kind: cell, what: w, where: make test, since: 2026-12-17}\n",
+         "- {id: c, kind: figure, what: w, measured: 2 V, limit: 1 V, where: make study, since: 2026-12-17}\n")
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("bad, message", [
+    ("- {id: b, kind: cell, what: w, since: 2026-12-17}\n", "unmet.yaml row 2 (b): missing where"),
+    ("- {id: b, kind: figure, what: w, limit: 1 V, where: make test, since: 2026-12-17}\n",
+     "unmet.yaml row 2 (b): missing measured"),
+    ("- {id: b, kind: wish, what: w, where: make test, since: 2026-12-17}\n", "unmet.yaml row 2 (b): kind 'wish'"),
+    ("- {id: b, kind: cell, what: [w, where: make test, since: 2026-12-17}\n", "line 2"),
+    ("- id: b\n", "unmet.yaml row 2 (b): missing kind, what, where, since"),
+])
+def test_one_bad_row_among_good_ones(tmp_path, bad, message, capsys):
+    """One malformed row between two good ones: the whole list is refused, in one line naming the row
+    (the YAML's line when the file does not parse)."""
+    f = tmp_path / "unmet.yaml"
+    f.write_text(_GOOD[0] + bad + _GOOD[1])
+    with pytest.raises(kit.FidrailError, match=re.escape(message)) as exc:
+        unmet.load(f)
+    assert "\n" not in str(exc.value)
+    assert unmet.main(["--file", str(f), "--release"]) == 2
+    err = capsys.readouterr().err.strip()
+    assert err.startswith("error: ") and "\n" not in err
+    f.write_text(_GOOD[0] + _GOOD[1])
+    assert [r.id for r in unmet.load(f)] == ["a", "c"]
+
+
+def _gate(tmp_path, text: str) -> subprocess.CompletedProcess:
+    """The release gate as `make release` runs it, on a list of our own."""
+    f = tmp_path / "unmet.yaml"
+    f.write_text(text)
+    return subprocess.run([sys.executable, "-m", "fidrail.unmet", "--release", "--file", str(f)], cwd=kit.REPO,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("text, code", [
+    ("[]\n", 0),
+    ("", 0),                                    # an empty file is the empty list
+    (_GOOD[0], 2),                              # exactly one row
+    (_GOOD[0] + _GOOD[1], 2),
+    ("- [\n", 2),                               # a list that cannot be read allows nothing
+])
+def test_release_gate_edges(tmp_path, text, code):
+    proc = _gate(tmp_path, text)
+    assert proc.returncode == code, proc.stdout + proc.stderr
+    if code:
+        assert proc.stderr.startswith("error: ") and proc.stderr.count("\n") == 1, proc.stderr
+    else:
+        assert "the release may be cut" in proc.stdout and not proc.stderr

@@ -81,7 +81,7 @@ def test_lef_check_catches_damaged_copy(built_cell, d, tmp_path):
 def test_lef_cli_errors_are_one_line(built_cell, tmp_path, capsys):
     vclass, top, gds = built_cell
     assert lef_main(["--cell", "no_such_cell", "--gds", str(gds), "--class", vclass,
-                     "--out", str(tmp_path / "x.lef")]) == 1
+                     "--out", str(tmp_path / "x.lef")]) == 2
     err = capsys.readouterr().err.strip()
     assert err.count("\n") == 0 and "no_such_cell" in err
     assert not (tmp_path / "x.lef").exists()
@@ -112,7 +112,8 @@ def test_abutment_row_drc_clean(built_cell, tmp_path, drc_batch):
         ("sg13g2_IOPadIn", 0.0, 80.0, False), (top, 80.0, 80.0 + w, False), (top, 80.0 + w, 80.0 + 2 * w, True),
         ("sg13g2_Filler200", 80.0 + 2 * w, 81.0 + 2 * w, False), (top, 81.0 + 2 * w, 81.0 + 3 * w, False),
         ("sg13g2_IOPadIOVdd", 81.0 + 3 * w, 161.0 + 3 * w, False)]
-    assert abutment.frame_problems(row, row_top, template.load()) == []
+    # every cell of the row on the frame, and every seam between two cells equal on both sides
+    assert abutment.row_problems(row, row_top, template.load()) == []
     # the same row, drawn again by the session's DRC batch (conftest.drc_batch)
     res = drc_batch[f"row:{top}"]
     assert res.markers == 0, res.by_rule

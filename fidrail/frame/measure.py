@@ -66,16 +66,21 @@ def measure(lef_path: Path) -> dict:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    """Exit code (every entry point's, README.md) 0: the template written; 2: could not run -- no kit,
+    a LEF it cannot measure, a folder it cannot write (one line on stderr)."""
+    ap = argparse.ArgumentParser(prog="python3 -m fidrail.frame.measure", description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, default=TEMPLATE)
     args = ap.parse_args(argv)
     try:
         frame = measure(kit.io_lef())
-        write_atomic(args.out, "# Pad-ring frame of sg13g2_io, measured from the kit's LEF. Do not edit by hand:\n"
-                     "# regenerate with `python3 -m fidrail.frame.measure`.\n"
-                     + yaml.safe_dump(frame, sort_keys=False))
-    except kit.FidrailError as exc:
-        print(f"error: {exc}", file=sys.stderr)
+        try:
+            write_atomic(args.out, "# Pad-ring frame of sg13g2_io, measured from the kit's LEF. Do not edit by hand:\n"
+                         "# regenerate with `python3 -m fidrail.frame.measure`.\n"
+                         + yaml.safe_dump(frame, sort_keys=False))
+        except OSError as exc:
+            raise kit.FidrailError(f"cannot write {args.out}: {exc.strerror or exc}") from None
+    except (kit.FidrailError, OSError) as exc:
+        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
         return 2
     print(f"wrote {args.out}: {len(frame['rails'])} rails, site {frame['site']['name']}")
     return 0

@@ -1,6 +1,7 @@
 """The frame template every cell obeys: loaded and checked here, measured by frame.measure."""
 from __future__ import annotations
 
+import math
 import os
 import tempfile
 from dataclasses import dataclass
@@ -9,6 +10,7 @@ from pathlib import Path
 import yaml
 
 from fidrail.kit import FidrailError
+from fidrail.layout.layers import METALS
 
 TEMPLATE = Path(__file__).with_name("sg13g2_io_frame.yaml")
 REQUIRED = ("site", "cell_height", "pad_cell_width", "symmetry", "class", "rails", "pad_pin")
@@ -54,6 +56,49 @@ def write_atomic(path: Path, text: str) -> None:
     os.replace(tmp, path)
 
 
+def _number(value, what: str) -> float:
+    """A finite number from the template; a string, a YAML boolean or a missing value is not one."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{what} is {value!r}, not a finite number")
+    return float(value)
+
+
+def _rail(r, i: int) -> Rail:
+    """One rail entry, checked: a rail that is read wrong would make the frame check check less."""
+    if not isinstance(r, dict) or set(r) - {"net", "layer", "y0", "y1", "span", "stub"}:
+        raise ValueError(f"rail #{i + 1} is {r!r}, not a mapping of net, layer, y0, y1, span[, stub]")
+    what = f"rail #{i + 1} ({r.get('net')}/{r.get('layer')})"
+    net, layer, span = r.get("net"), r.get("layer"), r.get("span")
+    if not isinstance(net, str) or not net:
+        raise ValueError(f"{what}: net {net!r} is not a name")
+    if layer not in METALS:
+        raise ValueError(f"{what}: layer {layer!r} is not one of {', '.join(METALS)}")
+    if span not in ("full", "edge"):
+        raise ValueError(f"{what}: span {span!r} is neither 'full' nor 'edge'")
+    y0, y1 = _number(r.get("y0"), f"{what} y0"), _number(r.get("y1"), f"{what} y1")
+    if span == "edge":
+        stub = _number(r.get("stub"), f"{what} stub")
+        if stub <= 0:
+            raise ValueError(f"{what}: stub {stub} is not positive")
+    elif "stub" in r:
+        raise ValueError(f"{what}: a full rail has no stub")
+    else:
+        stub = 0.0
+    return Rail(net, layer, y0, y1, span, stub)
+
+
+def _pad_pin(pp, what: str) -> None:
+    """A pad pin entry is whole: a file cut inside it must not read as a pin without its box."""
+    keys = {"kit_cell", "net", "layers", "x0", "y0", "x1", "y1", "class"}
+    if not isinstance(pp, dict) or set(pp) != keys:
+        raise ValueError(f"{what} is {pp!r}, not a mapping of {', '.join(sorted(keys))}")
+    if not isinstance(pp["layers"], list) or not pp["layers"] or any(m not in METALS for m in pp["layers"]):
+        raise ValueError(f"{what}: layers {pp['layers']!r} are not metals of the kit")
+    x0, y0, x1, y1 = (_number(pp[k], f"{what} {k}") for k in ("x0", "y0", "x1", "y1"))
+    if not (x0 < x1 and y0 < y1):
+        raise ValueError(f"{what}: box {x0}, {y0}, {x1}, {y1} is empty")
+
+
 def load(path: Path = TEMPLATE) -> Frame:
     try:
         data = yaml.safe_load(Path(path).read_text())
@@ -65,14 +110,33 @@ def load(path: Path = TEMPLATE) -> Frame:
         missing = [k for k in REQUIRED if not isinstance(data, dict) or k not in data]
         raise FidrailError(f"frame template {path} lacks {', '.join(missing)}: regenerate it")
     try:
-        rails = tuple(Rail(**r) for r in data["rails"])
-        frame = Frame(site_name=data["site"]["name"], site_width=float(data["site"]["width"]),
-                      height=float(data["cell_height"]), pad_width=float(data["pad_cell_width"]),
+        if not isinstance(data["rails"], list) or not data["rails"]:
+            raise ValueError("no rails: the frame check would have nothing to check")
+        rails = tuple(_rail(r, i) for i, r in enumerate(data["rails"]))
+        frame = Frame(site_name=data["site"]["name"], site_width=_number(data["site"]["width"], "site width"),
+                      height=_number(data["cell_height"], "cell_height"),
+                      pad_width=_number(data["pad_cell_width"], "pad_cell_width"),
                       symmetry=data["symmetry"], lef_class=data["class"], rails=rails,
                       pad_pin=data["pad_pin"])
+        if not isinstance(frame.site_name, str) or not frame.site_name:
+            raise ValueError(f"site name {frame.site_name!r} is not a name")
+        for what, v in (("site width", frame.site_width), ("cell_height", frame.height),
+                        ("pad_cell_width", frame.pad_width)):
+            if v <= 0:
+                raise ValueError(f"{what} {v} is not positive")
+        # Every power pad the measurement writes: pad_pin is the file's last entry, so a file cut
+        # between two classes would otherwise read as whole with a class less.
+        from fidrail.frame.measure import POWER_PADS
+        if not isinstance(frame.pad_pin, dict) or sorted(frame.pad_pin) != sorted(POWER_PADS):
+            raise ValueError(f"pad_pin is {frame.pad_pin!r}, not a mapping of the classes {', '.join(POWER_PADS)}")
+        for vclass, pp in frame.pad_pin.items():
+            _pad_pin(pp, f"pad_pin {vclass}")
     except (TypeError, KeyError, ValueError) as exc:
         raise FidrailError(f"frame template {path} is malformed ({exc}): regenerate it") from None
     for r in rails:
         if not (0 <= r.y0 < r.y1 <= frame.height):
             raise FidrailError(f"frame template {path}: rail {r.net}/{r.layer} y-range {r.y0}..{r.y1} outside the cell")
+        if r.span == "edge" and 2 * r.stub > frame.pad_width:
+            raise FidrailError(f"frame template {path}: rail {r.net}/{r.layer} stubs of {r.stub} at both edges "
+                               f"overlap in a pad of {frame.pad_width}")
     return frame

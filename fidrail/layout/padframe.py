@@ -19,7 +19,13 @@ from fidrail.layout.toolkit import DBU, Box, CellBuilder
 
 STRAP_FINGER = 25.0     # widest TopMetal2 strap finger (Slt.c asks slits above 30 um)
 STACK_MARGIN = 2.0      # keep via stacks this far from the cell edges (abutting cells own them)
-WIDE_SPACE = rules.rule("Mn_f")   # spacing to a rail wider than 10 um over > 10 um
+
+
+def wide_space() -> float:
+    """Spacing to a rail wider than 10 um over > 10 um (Mn.f).  Read when a frame is drawn, never
+    at import: every entry point imports this module, and its --help or its one-line error about
+    a missing kit must not need the kit."""
+    return rules.rule("Mn_f")
 
 
 def reg(box: Box) -> db.Region:
@@ -58,7 +64,7 @@ def draw_frame(b: CellBuilder, frame: Frame, width: float, vclass: str, islands:
             pf.metal[r.layer][r.net] += reg(Box(0, r.y0, r.stub, r.y1))
             pf.metal[r.layer][r.net] += reg(Box(width - r.stub, r.y0, width, r.y1))
     for isl in islands:
-        hole = reg(isl.box.grow(WIDE_SPACE))
+        hole = reg(isl.box.grow(wide_space()))
         for net in pf.metal["Metal3"]:
             pf.metal["Metal3"][net] -= hole
         pf.metal["Metal3"][isl.net] += reg(isl.box)

@@ -14,13 +14,13 @@ With --kinds '' no extraction runs and the sheet keeps the extracted rows of the
 (fidrail.report.legacy): they were made under the figure definitions before issue 11.
 Bench results are reused when nothing that decides them changed: decks, netlists, kit models, bench
 code and limits (build/sim/<cell>/<netlist>/<corner>/<run>/, benches.cached_result), so a second run
-only writes the sheets; --rerun simulates everything again. Exit code 0 when written (failing checks
-are reported in the sheet, not as an error), 2 on an error (one line): bad input, an extraction that
-failed, or a bench run that ended in ERROR (ngspice failed or printed an error, or its hang guard
-killed it), and then no sheet of that cell is written. Before any sheet's benches, a preflight runs
-the short DC-leakage bench at tt on every netlist kind of the first cell (PREFLIGHT) and stops at once,
-with that one-line error, when one of them ends in ERROR: a netlist the benches cannot read fails in
-minutes, not hours into the report.
+only writes the sheets; --rerun simulates everything again. Exit code (every entry point's, README.md)
+0 when written (failing checks are reported in the sheet, not as an error), 2 on an error (one line):
+bad input, no kit, a missing tool, an extraction that failed, or a bench run that ended in ERROR
+(ngspice failed or printed an error, or its hang guard killed it), and then no sheet of that cell is
+written. Before any sheet's benches, a preflight runs the short DC-leakage bench at tt on every
+netlist kind of the first cell (PREFLIGHT) and stops at once, with that one-line error, when one of
+them ends in ERROR: a netlist the benches cannot read fails in minutes, not hours into the report.
 """
 from __future__ import annotations
 
@@ -123,6 +123,7 @@ def preflight(cell: str, kinds: list[str], kpex_mode: str, jobs: int | None = No
 
 
 def main(argv: list[str] | None = None) -> int:
+    """Exit code 0: the sheets written; 2: could not run (one line on stderr)."""
     from fidrail.cells import registry
     ap = argparse.ArgumentParser(prog="python3 -m fidrail.report", description=__doc__.splitlines()[0])
     ap.add_argument("--cells", default=",".join(registry.CELLS), help="comma list (default: every library cell)")
@@ -136,26 +137,31 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     try:
         names = [c for c in args.cells.split(",") if c]
+        if not names:
+            raise kit.FidrailError("no cell given (--cells)")
         for n in names:
             registry.cell(n)
-        corners = [c for c in args.corners.split(",") if c]
+        corners = benches.known(args.corners, benches.CORNERS, "corner")
         if not corners:
             raise kit.FidrailError("no corner given (--corners)")
-        for c in corners:
-            if c not in benches.CORNERS:
-                raise kit.FidrailError(f"unknown corner '{c}' (have: {', '.join(benches.CORNERS)})")
-        kinds = [k for k in args.kinds.split(",") if k]
-        for k in kinds:
-            if k not in extracted.KINDS:
-                raise kit.FidrailError(f"unknown extraction kind '{k}' (have: {', '.join(extracted.KINDS)})")
+        kinds = benches.known(args.kinds, extracted.KINDS, "extraction kind")
         if args.jobs is not None and args.jobs < 1:
             raise kit.FidrailError(f"--jobs {args.jobs}: give at least 1")
-        if names:
-            preflight(names[0], kinds, args.kpex_mode, args.jobs)
+        # the kit and every tool the run starts, before its first bench: a missing one stops the
+        # report at once (Magic also draws a cell whose GDS is not built yet)
+        kit.pdk_root()
+        kit.tool("ngspice")
+        if "magic" in kinds or any(not registry.cell(n).gds().is_file() for n in names):
+            kit.tool("magic")
+        if "kpex" in kinds:
+            kit.tool("klayout")
+            from fidrail.verification import pex
+            pex.kpex_exe()
+        preflight(names[0], kinds, args.kpex_mode, args.jobs)
         for n in names:
             sheet(n, corners, kinds, not args.rerun, args.out, args.kpex_mode, args.jobs)
         return 0
-    except kit.FidrailError as exc:
+    except (kit.FidrailError, OSError) as exc:
         print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
         return 2
 

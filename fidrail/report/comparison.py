@@ -61,8 +61,9 @@ def _worst(s: dict, key: str):
 
 
 def _mc_worst(s: dict, key: str):
-    """The Monte Carlo's point at the figure's worst end: p99 for a max figure, p1 for a min one."""
-    st = s["mc"]["figures"][key]
+    """The Monte Carlo's point at the figure's worst end: p99 for a max figure, p1 for a min one
+    (None: no sample has the figure)."""
+    st = s["mc"]["figures"].get(key) or {}
     return st.get("p99" if figures.BY_KEY[key].worst is max else "p1")
 
 
@@ -88,8 +89,14 @@ def problems(s: dict, klass: dict, study: Path | None = None) -> list[str]:
                 w + (f" ({why[(check, w.split()[0])]})" if (check, w.split()[0]) in why else "") for w in bad))
     for key, limit in MC_LIMITS.items():
         f, v, lim = figures.BY_KEY[key], _mc_worst(s, key), limit(klass)
-        if v is not None and v > lim:
-            out.append(f"MC 99 % {f.label} {_u(v, f.scale, unit=' ' + f.unit)} > {_u(lim, f.scale, unit=' ' + f.unit)}")
+        point, past = ("MC 99 %", ">") if f.worst is max else ("MC 1 %", "<")
+        if v is None:
+            # a limit that cannot be checked is not met: no Monte Carlo sample has the figure
+            out.append(f"{point} {f.label}: no Monte Carlo value")
+        # the limit itself is within it, past it by the figure's worst end
+        elif (v > lim) if f.worst is max else (v < lim):
+            out.append(f"{point} {f.label} {_u(v, f.scale, 4, ' ' + f.unit)} {past} "
+                       f"{_u(lim, f.scale, 4, ' ' + f.unit)}")
     return out
 
 
@@ -196,7 +203,6 @@ def mc_notes(rows: list[dict]) -> list[str]:
     for r in rows:
         mc = r["mc"]
         cen = mc.get("ramp_censored", {})
-        err = {k: v for k, v in mc.get("errors", {}).items() if v}
         n_tr = mc["figures"]["v_peak"].get("n", 0)
         skipped = r.get("corners_skipped") or []
         tstop = r.get("corner_pulse_tstop_s")
@@ -208,8 +214,7 @@ def mc_notes(rows: list[dict]) -> list[str]:
                    f"{mc.get('wall_s', 0):.0f} s at load average {mc.get('load_avg', '?')} (shared machine); "
                    f"HBM transient {mc.get('pulse_tstop_s', 0) * 1e6:.2g} us"
                    + (f"; fastest safe rise outside the bracket: {cen.get('below', 0)} below, "
-                      f"{cen.get('above', 0)} above" if cen.get("below") or cen.get("above") else "")
-                   + (f"; samples without a result: {err}" if err else "") + ".")
+                      f"{cen.get('above', 0)} above" if cen.get("below") or cen.get("above") else "") + ".")
     return out
 
 
@@ -357,15 +362,24 @@ def write(study: Path = STUDY, out: Path = REPORTS) -> Path:
 
 
 def main(argv: list[str] | None = None) -> int:
+    """Exit code (every entry point's, README.md) 0: the report written (a cell that fails its limits
+    is a result in it); 2: could not run -- no study results, a summary that is no JSON, a folder that
+    cannot be written (one line on stderr)."""
     ap = argparse.ArgumentParser(prog="python3 -m fidrail.report.comparison", description=__doc__.splitlines()[0])
     ap.add_argument("--study", type=Path, default=STUDY)
     ap.add_argument("--out", type=Path, default=REPORTS)
     args = ap.parse_args(argv)
     try:
+        for p in sorted(args.study.glob("*/summary.json")):
+            try:
+                json.loads(p.read_text())
+            except ValueError as exc:
+                raise kit.FidrailError(f"{p}: not a study summary ({exc}); run `python3 -m fidrail.study` "
+                                       "again") from None
         print(write(args.study, args.out))
         return 0
-    except kit.FidrailError as exc:
-        print(f"error: {exc}", file=sys.stderr)
+    except (kit.FidrailError, OSError) as exc:
+        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
         return 2
 
 

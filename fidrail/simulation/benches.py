@@ -144,6 +144,16 @@ def _breakpoint_train(window: float, step: float) -> str:
     return f"0 0 0 {step:.6g} {step:.6g} {step:.6g} {3 * step:.6g} {max(1, math.ceil(window / (3 * step)))}"
 
 
+def known(names, have, what: str) -> list[str]:
+    """`names` (a list, or a comma list as the command lines take it), each one of `have`; a one-line
+    FidrailError names the first unknown `what` (corner, check, extraction kind ...)."""
+    names = [n for n in names.split(",") if n] if isinstance(names, str) else list(names)
+    for n in names:
+        if n not in have:
+            raise kit.FidrailError(f"unknown {what} '{n}' (have: {', '.join(have)})")
+    return names
+
+
 def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS),
             samples: range | None = None, variants: list[str] | None = None,
             ramp: tuple[float, float, int] | None = None, pulse_tstop: float = figures.PULSE_TSTOP,
@@ -155,12 +165,8 @@ def prepare(cell: CellSpec, corners: list[str], checks: list[str] = list(CHECKS)
     `ramp`: (t_lo, t_hi, steps) of the ramplimit bisection (default figures.RAMP_BRACKET, RAMP_STEPS);
     `pulse_tstop`: length of the HBM pulse transient (a Monte Carlo may cut it to a few on-times);
     `step_scale`: every time-step setting of figures.STEPS times this (the convergence test: 0.5)."""
-    for c in corners:
-        if c not in CORNERS:
-            raise kit.FidrailError(f"unknown corner '{c}' (have: {', '.join(CORNERS)})")
-    for ch in checks:
-        if ch not in CHECKS + STUDY_CHECKS:
-            raise kit.FidrailError(f"unknown check '{ch}' (have: {', '.join(CHECKS + STUDY_CHECKS)})")
+    known(corners, CORNERS, "corner")
+    known(checks, CHECKS + STUDY_CHECKS, "check")
     if not 0 < step_scale <= 1:
         raise kit.FidrailError(f"step scale {step_scale} outside (0, 1]")
     t_lo, t_hi, steps = ramp or (*figures.RAMP_BRACKET, figures.RAMP_STEPS)

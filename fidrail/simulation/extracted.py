@@ -499,19 +499,20 @@ def main(argv: list[str] | None = None) -> int:
     try:
         from fidrail.cells import registry
         names = list(registry.CELLS) if args.cell == "all" else [c for c in args.cell.split(",") if c]
-        kinds = [k for k in args.kinds.split(",") if k]
-        for k in kinds:
-            if k not in KINDS:
-                raise kit.FidrailError(f"unknown extraction kind '{k}' (have: {', '.join(KINDS)})")
-        corners = [c for c in args.corners.split(",") if c]
-        for c in corners:
-            if c not in benches.CORNERS:
-                raise kit.FidrailError(f"unknown corner '{c}' (have: {', '.join(benches.CORNERS)})")
+        kinds = benches.known(args.kinds, KINDS, "extraction kind")
+        corners = benches.known(args.corners, benches.CORNERS, "corner")
+        checks = benches.known(args.checks, benches.CHECKS + benches.STUDY_CHECKS, "check")
+        for name in names:
+            registry.cell(name)          # an unknown cell: one line, before anything is built
+        # the tools before the first minute of work: Magic draws the cell's devices (and extracts the
+        # magic kind), ngspice runs the benches
+        for tool in ("magic", "ngspice"):
+            kit.tool(tool)
         t = time.monotonic()
         ok = True
         unfinished = 0
         for name in names:
-            exs, by_kind = run(name, kinds, corners, [c for c in args.checks.split(",") if c], args.build,
+            exs, by_kind = run(name, kinds, corners, checks, args.build,
                                args.force, args.jobs, kpex_mode=args.kpex_mode,
                                reuse=args.reuse)
             for kind, rs in by_kind.items():

@@ -137,6 +137,12 @@ def step_change(key: str, a: float | None, b: float | None) -> float:
     return abs(a - b) / ref if ref > 0 else 0.0
 
 
+def converged(key: str, pairs) -> bool:
+    """Whether figure `key` converged: every (full step, half step) pair of its runs moved by less
+    than CONVERGENCE_TOL (step_change)."""
+    return all(step_change(key, a, b) < CONVERGENCE_TOL for a, b in pairs)
+
+
 # --------------------------------------------------------------------------- the figure table
 @dataclass(frozen=True)
 class Figure:

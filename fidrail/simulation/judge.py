@@ -61,7 +61,27 @@ def judge_output(job: Job, output: str, deck: str, klass: dict, net: dict) -> tu
     the results it echoed (judge) and the errors in it (log_verdict). Every run is judged here, so no
     caller can judge the results without the log."""
     verdict, fig, why = judge(job, network.parse_results(output), klass, net)
+    garbled = network.garbled_results(output)
+    if garbled:
+        why.append(f"{len(garbled)} result line(s) of the deck hold no number; first: {garbled[0]}")
+        verdict = "ERROR"
     return log_verdict(verdict, why, output, deck), fig, why
+
+
+# The transient benches: their decks count the transients that reached their stop time (templates/_runs.cir.j2).
+TRANSIENT_CHECKS = ("pulse", "turnoff", "staysoff", "ramplimit", "rampcost", "noiselimit")
+
+
+def planned_runs(job: Job, res: dict) -> int:
+    """How many transients the deck of `job` runs (per Monte Carlo sample): one for the stress
+    benches; one per rise of the ramp cost; the bisection steps of the ramp limit; the first step
+    of the noise limit, plus its bisection steps when that step fired."""
+    if job.check == "rampcost":
+        return len(figures.RAMP_COST_RISES)
+    if job.check in ("ramplimit", "noiselimit"):
+        steps = int(re.search(r"^repeat (\d+)$", Path(job.deck).read_text(), re.M).group(1))
+        return steps if job.check == "ramplimit" else 1 + (steps if res.get("fired") else 0)
+    return 1
 
 
 def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]:
@@ -80,6 +100,16 @@ def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]
         """A .meas result the deck preset to -1: None when the crossing never happened."""
         v = res.get(key, -1)
         return None if v < 0 else v
+
+    if job.check in TRANSIENT_CHECKS:
+        # a run that stopped short has no figures, whatever its `meas` lines read from the partial plot
+        if not need("runs"):
+            return "ERROR", fig, why
+        planned = planned_runs(job, res)
+        if res["runs"] != planned:
+            why.append(f"{planned - res['runs']:g} of the deck's {planned} transient run(s) did not reach "
+                       f"their stop time (see the .log beside the deck)")
+            return "ERROR", fig, why
 
     if job.check == "pulse":
         t_close = net["relay"]["t_close"]
@@ -196,6 +226,11 @@ def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]
         fig.update(i_leak=res["ileak"], i_clamp_leak=res["icl"], gate=res.get("vg"), rc=res.get("vrc"))
         if res["ileak"] > klass["i_leak_max"]:
             why.append(f"leakage {res['ileak'] * 1e6:.3g} uA > {klass['i_leak_max'] * 1e6:g} uA")
+            return "FAIL", fig, why
+        # the other side: a cell that sources more than i_leak_max out of its rail at DC is no standby load
+        if res["ileak"] < -klass["i_leak_max"]:
+            why.append(f"leakage {res['ileak'] * 1e6:.3g} uA < -{klass['i_leak_max'] * 1e6:g} uA: current out of "
+                       f"the rail")
             return "FAIL", fig, why
         return "PASS", fig, why
     raise AssertionError(job.check)

@@ -6,6 +6,7 @@ prints rise / decay / peak against the JS-001 window and the figures committed i
 from __future__ import annotations
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -105,11 +106,34 @@ _RESULT = re.compile(r"^FIDRAIL (\w+) = ([-+0-9.eE]+)\s*$", re.M)
 
 
 def parse_results(text: str) -> dict:
-    """`FIDRAIL name = value` lines echoed by the decks, plus `name_at` from `.meas max/min`."""
-    out = {k: float(v) for k, v in _RESULT.findall(text)}
+    """`FIDRAIL name = value` lines echoed by the decks, plus `name_at` from `.meas max/min`; a
+    result line that holds no number is left out here and named by garbled_results."""
+    out = {}
+    for k, v in _RESULT.findall(text):
+        try:
+            out[k] = float(v)
+        except ValueError:
+            pass
     for k, _v, at in _MEAS_AT.findall(text):
         out[f"{k}_at"] = float(at)
     return out
+
+
+def garbled_results(text: str) -> list[str]:
+    """The `FIDRAIL ...` result lines that do not read `FIDRAIL name = <one finite number>` (a vector
+    ngspice could not expand, a value cut off): the deck did not report what it was written to."""
+    bad = []
+    for line in text.splitlines():
+        if not line.startswith("FIDRAIL"):
+            continue
+        m = _RESULT.match(line)
+        try:
+            ok = m is not None and math.isfinite(float(m.group(2)))
+        except ValueError:
+            ok = False
+        if not ok:
+            bad.append(line.strip())
+    return bad
 
 
 # Hang guard of one HBM short-circuit run: the three variants take 0.85 s together. Firing it is
@@ -146,9 +170,13 @@ def js001_violations(fig: dict, net: dict) -> list[str]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    """Exit code (every entry point's, README.md) 0: every variant within the JS-001 window; 1: one
+    outside it; 2: could not run -- no kit, no ngspice, a run that gave no figures (one line on stderr)."""
+    ap = argparse.ArgumentParser(prog="python3 -m fidrail.simulation.network", description=__doc__.splitlines()[0])
     ap.parse_args(argv)
     try:
+        kit.pdk_root()
+        kit.tool("ngspice")
         net = load()
         ok = True
         print(f"{'variant':8} {'peak/A':>8} {'rise/ns':>8} {'decay/ns':>9}  JS-001 (2 kV, 0 Ohm)")
@@ -160,8 +188,8 @@ def main(argv: list[str] | None = None) -> int:
                   + ("within limits" if not bad else "OUT: " + "; ".join(bad)))
             print(f"  yaml: {name}: {{peak: {fig['peak']:.4f}, rise: {fig['rise']:.4g}, decay: {fig['decay']:.5g}}}")
         return 0 if ok else 1
-    except kit.FidrailError as exc:
-        print(f"error: {exc}", file=sys.stderr)
+    except (kit.FidrailError, OSError) as exc:
+        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
         return 2
 
 

@@ -5,8 +5,10 @@
 
 Decks, logs and waveforms go to build/sim/<cell>/<kind>/<corner>/<run>/ (one folder per ngspice run;
 <run> is the check, with the HBM tester variant for pulse), the results to
-build/sim/<cell>/<kind>/results.json. Exit code 0 when every check passes, 1 when one fails,
-2 on bad input or a tool error (printed as one line).
+build/sim/<cell>/<kind>/results.json. Exit code (every entry point's, README.md) 0 when every check
+passes, 1 when one fails, 2 when the benches could not run: bad input, no kit, no ngspice, or a run
+that ended in ERROR (ngspice failed or printed an error, or its hang guard killed it: a run that did
+not finish is no failed check), printed as one line.
 """
 from __future__ import annotations
 
@@ -98,6 +100,7 @@ def summary(results: list[benches.Result]) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
+    """Exit code 0: every check passes; 1: a check fails; 2: could not run or a run in ERROR."""
     ap = argparse.ArgumentParser(prog="python3 -m fidrail.simulation.run",
                                  description="Fidrail stress benches for one clamp cell.")
     ap.add_argument("--cell", required=True, help="cell name (.SUBCKT name), e.g. fidrail_clamp_rc_lv, "
@@ -115,20 +118,31 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     args = ap.parse_args(argv)
     try:
+        # every argument, the kit and ngspice before the first run (benches.prepare writes decks)
         if args.kind != "kit" and args.netlist is not None and not args.netlist.is_file():
             raise kit.FidrailError(f"netlist not found: {args.netlist}")
+        corners = benches.known(args.corners, benches.CORNERS, "corner")
+        if not corners:
+            raise kit.FidrailError("no corner given (--corners)")
+        checks = benches.known(args.checks, benches.CHECKS + benches.STUDY_CHECKS, "check")
+        if args.jobs is not None and args.jobs < 1:
+            raise kit.FidrailError(f"--jobs {args.jobs}: give at least 1")
+        kit.pdk_root()
+        kit.tool("ngspice")
         t = time.monotonic()
-        results = run(args.cell, args.netlist, args.kind, [c for c in args.corners.split(",") if c],
-                      args.klass, [c for c in args.checks.split(",") if c], workers=args.jobs,
+        results = run(args.cell, args.netlist, args.kind, corners, args.klass, checks, workers=args.jobs,
                       gate=args.gate_node, rc=args.rc_node)
         print()
         print(summary(results))
         print(f"wall time {time.monotonic() - t:.1f} s, {len(results)} runs, "
               f"{args.jobs or benches.parallel_jobs()} at once; results in "
               f"{Path(results[0].deck).parents[2] / 'results.json'}")
+        # a run in ERROR has no verdict of its own: the benches could not run, which is no failed check
+        if why := benches.unfinished(results):
+            raise kit.FidrailError(why)
         return 0 if all(r.verdict == "PASS" for r in results) else 1
-    except kit.FidrailError as exc:
-        print(f"error: {exc}", file=sys.stderr)
+    except (kit.FidrailError, OSError) as exc:
+        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
         return 2
 
 

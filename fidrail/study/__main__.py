@@ -5,7 +5,8 @@
 Per cell into build/study/<cell>/: corners.json (bench results), mc.json (per-seed figures) and
 summary.json (what fidrail.report.comparison reads). Corner results are reused when nothing that
 decides them changed (benches.load_cached: decks, netlist, models, limits); --rerun simulates them again. Exit code 0 when written (failing
-checks are study results, not errors), 2 on an error (one line).
+checks are study results, not errors), 2 on an error (one line): a corner run or a Monte Carlo sample
+that ended in ERROR is one (benches.unfinished, montecarlo.unfinished), never a study result.
 """
 from __future__ import annotations
 
@@ -118,6 +119,8 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
 
 
 def main(argv: list[str] | None = None) -> int:
+    """Exit code (every entry point's, README.md) 0: the study written (a failing check is a study
+    result); 2: could not run -- bad input, no kit, no ngspice, a run in ERROR (one line on stderr)."""
     ap = argparse.ArgumentParser(prog="python3 -m fidrail.study", description=__doc__.splitlines()[0])
     ap.add_argument("--samples", type=int, default=200)
     ap.add_argument("--seed", type=int, default=1, help="first seed (seeds seed .. seed+samples-1)")
@@ -135,13 +138,27 @@ def main(argv: list[str] | None = None) -> int:
                     help="keep a cell's summary made from the same decks, limits and seeds (resume a stopped study)")
     args = ap.parse_args(argv)
     try:
-        names = args.cells.split(",") if args.cells else studycells.names()
+        # every argument before the kit, the kit and ngspice before the first run: bad input stops
+        # the study in a second, not after the cells before it have run
+        known = studycells.names()
+        names = benches.known(args.cells, known, "cell") if args.cells else known
+        corner_list = tuple(benches.known(args.corners, benches.CORNERS, "corner"))
+        if not corner_list:
+            raise kit.FidrailError("no corner given (--corners)")
+        for opt, v in (("--samples", args.samples), ("--jobs", args.jobs),
+                       ("--samples-transient", args.samples_transient)):
+            if v is not None and v < 1:
+                raise kit.FidrailError(f"{opt} {v}: give at least 1")
+        if not args.pulse_tstop > 0:
+            raise kit.FidrailError(f"--pulse-tstop {args.pulse_tstop}: give a time above 0 s")
+        kit.pdk_root()
+        kit.tool("ngspice")
         run(names, args.samples, args.seed, args.netlist, args.jobs, args.rerun,
-            corner_list=tuple(args.corners.split(",")), keep_done=args.keep_done,
+            corner_list=corner_list, keep_done=args.keep_done,
             samples_transient=args.samples_transient, pulse_tstop=args.pulse_tstop)
         return 0
-    except kit.FidrailError as exc:
-        print(f"error: {exc}", file=sys.stderr)
+    except (kit.FidrailError, OSError) as exc:
+        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
         return 2
 
 

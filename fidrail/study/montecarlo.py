@@ -12,7 +12,9 @@ Figures per sample (fidrail.simulation.figures states each): standby leakage (op
 pulse (typical tester variant: peak rail voltage at the stress current, response delay, on-time under
 HBM) and the fastest safe power-up rise (bisection on the rise time within RAMP_SPAN of the cell's tt
 value; a sample outside that bracket is reported as censored). A Monte Carlo whose figures show no
-spread at all means the mismatch was not switched on: that is an error (MismatchOff), never a result.
+spread at all means the mismatch was not switched on: that is an error (MismatchOff), never a result;
+so is a sample that ended in ERROR or printed nothing (SamplesUnfinished): statistics over the
+samples that did run would not be those of the seeds stated.
 """
 from __future__ import annotations
 
@@ -53,6 +55,10 @@ DIODE_NOTE = (
 
 class MismatchOff(kit.FidrailError):
     """Every sample gave the same figures: the mismatch models were not in the deck."""
+
+
+class SamplesUnfinished(kit.FidrailError):
+    """A Monte Carlo sample ended in ERROR or printed nothing: no statistics are made without it."""
 
 
 @dataclass
@@ -136,24 +142,59 @@ def run(jobs_by_cell: dict[str, list[benches.Job]], workers: int | None = None,
             cell, job = flat[i]
             text, secs = futs[i].result()
             res = out[cell]
-            klass = classes[job.cell.klass]
-            logs, deck = benches.sample_logs(text), job.deck.read_text()
-            for seed in _seeds_of(job):
-                if seed not in logs:
-                    res.errors.setdefault(job.check, {})[seed] = [f"no output (see {job.deck.with_suffix('.log')})"]
-                    continue
-                verdict, fig, why = judge.judge_output(job, logs[seed], deck, klass, net)
-                if verdict == "ERROR":
-                    res.errors.setdefault(job.check, {})[seed] = why
-                else:
-                    res.samples.setdefault(job.check, {})[seed] = dict(fig, verdict=verdict, reasons=why)
+            judge_deck(res, job, text, job.deck.read_text(), classes[job.cell.klass], net)
             res.seconds[job.check] = res.seconds.get(job.check, 0.0) + secs
             res.wall = time.monotonic() - t0
             if progress:
                 progress(cell, job, secs)
     for res in out.values():
+        # before the spread: a study whose samples did not run has no spread to judge
+        if why := unfinished(res):
+            raise SamplesUnfinished(why)
         check_spread(res)
     return out
+
+
+def judge_deck(res: McResult, job: benches.Job, text: str, deck: str, klass: dict, net: dict) -> None:
+    """Judge every seed of one Monte Carlo deck from what ngspice printed (`text`) into `res`: a
+    sample's figures, or its reasons when it ended in ERROR or printed nothing."""
+    logs = benches.sample_logs(text)
+    for seed in _seeds_of(job):
+        if seed not in logs:
+            res.errors.setdefault(job.check, {})[seed] = [f"no output (see {job.deck.with_suffix('.log')})"]
+            continue
+        verdict, fig, why = judge.judge_output(job, logs[seed], deck, klass, net)
+        if verdict == "ERROR":
+            res.errors.setdefault(job.check, {})[seed] = why or ["ERROR without a reason"]
+        else:
+            res.samples.setdefault(job.check, {})[seed] = dict(fig, verdict=verdict, reasons=why)
+
+
+def unfinished(res: McResult) -> str | None:
+    """What to say when a sample ended in ERROR or printed nothing (None when every one was
+    judged): such a sample has no figures, and statistics over the samples that did run would
+    describe another draw of the mismatch than the seeds stated, so the study fails instead."""
+    bad = {check: sorted(seeds) for check, seeds in res.errors.items() if seeds}
+    if not bad:
+        return None
+    check = next(c for c in (*CHECKS, *sorted(bad)) if c in bad)
+    first = bad[check][0]
+    reason = " ".join("; ".join(map(str, res.errors[check][first])).split())
+    per = ", ".join(f"{c} seed(s) {_seed_list(s)}" for c, s in sorted(bad.items()))
+    return (f"{res.cell}: Monte Carlo on corner '{res.corner}': {sum(map(len, bad.values()))} sample(s) "
+            f"ended in ERROR ({per}); first: {check} seed {first}: {reason}")
+
+
+def _seed_list(seeds: list[int]) -> str:
+    """Seeds as ranges: 1-3, 7."""
+    out, start = [], None
+    for i, s in enumerate(seeds):
+        if start is None:
+            start = s
+        if i + 1 == len(seeds) or seeds[i + 1] != s + 1:
+            out.append(str(start) if start == s else f"{start}-{s}")
+            start = None
+    return ", ".join(out)
 
 
 def _seeds_of(job: benches.Job) -> range:
@@ -186,7 +227,7 @@ def summary(res: McResult) -> dict:
     out = {"cell": res.cell, "corner": res.corner, "n_seeds": len(res.seeds),
            "seeds": [res.seeds[0], res.seeds[-1]], "wall_s": round(res.wall, 1),
            "samples_per_s": {c: round(res.rate(c), 3) for c in CHECKS},
-           "errors": {c: len(e) for c, e in res.errors.items()}, "figures": {}}
+           "figures": {}}
     for key in FIGURES:
         out["figures"][key] = stats(res.values(key))
     rl = res.samples.get("ramplimit", {}).values()

@@ -5,7 +5,14 @@ build_abutment: a row [sg13g2_IOPadIn][cell][cell mirrored left-right][sg13g2_Fi
 same layout (nothing of the kit is copied into the repo); the row GDS is written under build/.
 
 frame_problems: the cell obeys the frame template (width on the site pitch, height, and every
-template rail present on its layer and y-range, edge to edge or as stubs at both edges, on its net).
+template rail present on its layer and y-range, edge to edge or as stubs at both edges, on its net;
+on the rail layers no metal reaches either edge but the template's rails).
+
+seam_problems: in a row (the top cell's instances side by side), at every seam the right edge of
+one cell and the left edge of the next carry the same metal on every rail layer, to the database
+unit. The whole row's frame check alone cannot see a rail shifted in a middle cell: the
+neighbours' rails still overlap it, so the row's rails stay one shape from end to end.
+row_problems: both, on a row.
 """
 from __future__ import annotations
 
@@ -20,6 +27,7 @@ from fidrail.frame.template import Frame
 from fidrail.kit import FidrailError
 from fidrail.layout import layers
 from fidrail.verification.lef_check import Nets
+from fidrail.views.lef import load_top
 
 RAIL_NETS = {"iovdd", "iovss", "vdd", "vss"}
 
@@ -79,17 +87,69 @@ def build_abutment(cell_gds: Path, cell: str, out: Path) -> Path:
     return out
 
 
+def _boundary_layer(ly: db.Layout, gds: Path) -> int:
+    li = ly.find_layer(*layers.DRAWING["prBoundary"])
+    if li is None:
+        raise FidrailError(f"GDS {gds} has no prBoundary (189/4) layer: cannot tell where its cells are")
+    return li
+
+
+def _placed(ly: db.Layout, top: db.Cell, gds: Path) -> list[tuple[db.Instance, str, db.Box, bool]]:
+    """(instance, cell name, prBoundary box in the top's dbu, mirrored) of the top's instances,
+    left to right."""
+    li = _boundary_layer(ly, gds)
+    rows = []
+    for inst in top.each_inst():
+        c = inst.cell
+        if inst.size() != 1:
+            raise FidrailError(f"{top.name}: {c.name} is placed as an array; a row places each cell once")
+        bb = inst.bbox_per_layer(li)
+        if bb.empty():
+            raise FidrailError(f"{top.name}: instance of {c.name} has no prBoundary (189/4)")
+        rows.append((inst, c.name, bb, inst.trans.is_mirror()))
+    return sorted(rows, key=lambda r: (r[2].left, r[2].bottom))
+
+
 def row_layout(gds: Path, top: str) -> list[tuple[str, float, float, bool]]:
     """(cell, x0, x1, mirrored) of the top's instances, left to right: to see the row is sane."""
-    ly = db.Layout()
-    ly.read(str(gds))
-    cell = ly.cell(top)
-    rows = []
-    for inst in cell.each_inst():
-        c = inst.cell
-        bb = inst.dbbox_per_layer(ly.find_layer(*layers.DRAWING["prBoundary"]))
-        rows.append((c.name, bb.left, bb.right, inst.trans.is_mirror()))
-    return sorted(rows, key=lambda r: r[1])
+    ly, cell = load_top(gds, top)
+    return [(name, box.left * ly.dbu, box.right * ly.dbu, mirrored)
+            for _, name, box, mirrored in _placed(ly, cell, gds)]
+
+
+def _edge_profile(metal: db.Region, x: int, y0: int, y1: int, side: str) -> db.Region:
+    """Where `metal` reaches the vertical line x between y0 and y1 from the `side` of the line
+    ("left": from x < line, "right": from x > line), as 1-dbu-wide boxes at x = 0..1 (one
+    coordinate system for every edge, so two edges compare with a boolean)."""
+    eps = 5
+    strip = db.Box(x - eps, y0, x, y1) if side == "left" else db.Box(x, y0, x + eps, y1)
+    out = db.Region()
+    for e in (metal & db.Region(strip)).edges():
+        if e.x1 == e.x2 == x:
+            out.insert(db.Box(0, min(e.y1, e.y2), 1, max(e.y1, e.y2)))
+    return out.merged()
+
+
+def _intervals(profile: db.Region, dbu: float) -> list[tuple[float, float]]:
+    return sorted((p.bbox().bottom * dbu, p.bbox().top * dbu) for p in profile.each())
+
+
+def _rail_layers(frame: Frame) -> list[str]:
+    return [m for m in layers.METALS if any(r.layer == m for r in frame.rails)]
+
+
+def _rails_at(frame: Frame, layer: str, a: float, b: float) -> str:
+    """The template rails of `layer` that the y-interval a..b overlaps or touches, for a message."""
+    near = [r for r in frame.rails if r.layer == layer and r.y0 <= b + 1e-9 and a <= r.y1 + 1e-9]
+    return ", ".join(f"rail {r.net} {r.layer} y {r.y0:.3f}..{r.y1:.3f}" for r in near) or "no rail of the template"
+
+
+def _template_profile(frame: Frame, layer: str, dbu: float) -> db.Region:
+    out = db.Region()
+    for r in frame.rails:
+        if r.layer == layer:
+            out.insert(db.Box(0, round(r.y0 / dbu), 1, round(r.y1 / dbu)))
+    return out.merged()
 
 
 def frame_problems(gds: Path, top: str, frame: Frame) -> list[str]:
@@ -119,8 +179,10 @@ def frame_problems(gds: Path, top: str, frame: Frame) -> list[str]:
         for side, box in sides.items():
             gap = db.Region(box) - metal
             if not gap.is_empty():
+                # the box of what is missing, not its area: a 1 nm sliver has next to none
+                g = gap.bbox().to_dtype(dbu)
                 problems.append(f"{what}: {side} edge not covered by metal "
-                                f"({gap.area() * dbu ** 2:.3f} um2 missing near {gap.bbox().center().to_dtype(dbu)})")
+                                f"(missing within x {g.left:.3f}..{g.right:.3f}, y {g.bottom:.3f}..{g.top:.3f})")
                 ok = False
                 continue
             name = nets.net_name(r.layer, (box.left + box.right) / 2 * dbu, (r.y0 + r.y1) / 2)
@@ -139,4 +201,68 @@ def frame_problems(gds: Path, top: str, frame: Frame) -> list[str]:
             joined = left.interacting(db.Region(sides["right"]))
             if joined.is_empty():
                 problems.append(f"{what}: metal at x=0 and x={width:.3f} is not one continuous shape")
+    # No more than the rails: metal of a rail layer reaching an edge outside the template's rails
+    # (a rail too tall, or a stray shape) would meet a neighbour's metal, or its gap, there.
+    if bnd.left == 0 and bnd.bottom == 0:
+        for layer in _rail_layers(frame):
+            metal = nets.region(layer)
+            allowed = _template_profile(frame, layer, dbu)
+            for side, x, reach in (("left", 0, "right"), ("right", bnd.right, "left")):
+                extra = _edge_profile(metal, x, 0, bnd.top, reach) - allowed
+                for a, b in _intervals(extra, dbu):
+                    problems.append(f"{top}: {layer} metal at the {side} edge y {a:.3f}..{b:.3f} is outside "
+                                    f"the template's rails (next to {_rails_at(frame, layer, a, b)})")
     return problems
+
+
+def seam_problems(gds: Path, top: str, frame: Frame) -> list[str]:
+    """Every seam of the row `top`: the cells abut (one's right edge is the next one's left edge,
+    on the same rows of y) and on every rail layer of the template the metal reaching the seam
+    from the left is the metal reaching it from the right, to the database unit. Each difference
+    names the seam's two cells (by place in the row, 1 = leftmost), the layer, the y-interval,
+    the template rail there and the side that has metal the other lacks."""
+    ly, cell = load_top(gds, top)
+    dbu = ly.dbu
+    placed = _placed(ly, cell, gds)
+    if len(placed) < 2:
+        return [f"{top}: {len(placed)} cell(s) placed, no seam to check: not a row"]
+    problems: list[str] = []
+    metal_li = {m: ly.find_layer(*layers.DRAWING[m]) for m in _rail_layers(frame)}
+
+    def profile(inst: db.Instance, box: db.Box, layer: str, side: str) -> db.Region:
+        # the instance's own metal only (the neighbour's is merged with it in the row)
+        li = metal_li[layer]
+        if li is None:
+            return db.Region()
+        x = box.right if side == "left" else box.left
+        t = inst.cplx_trans
+        near = db.Box(x - 5, box.bottom, x + 5, box.top)
+        metal = db.Region(inst.cell.begin_shapes_rec_overlapping(li, near.transformed(t.inverted())))
+        return _edge_profile(metal.transformed(t), x, box.bottom, box.top, side)
+
+    for k in range(len(placed) - 1):
+        (ia, na, ba, ma), (ib, nb, bb, mb) = placed[k], placed[k + 1]
+        a = f"#{k + 1} {na}{' (mirrored)' if ma else ''}"
+        b = f"#{k + 2} {nb}{' (mirrored)' if mb else ''}"
+        if ba.right != bb.left or ba.bottom != bb.bottom or ba.top != bb.top:
+            problems.append(f"{top}: {a} (x {ba.left * dbu:.3f}..{ba.right * dbu:.3f}, y {ba.bottom * dbu:.3f}.."
+                            f"{ba.top * dbu:.3f}) and {b} (x {bb.left * dbu:.3f}..{bb.right * dbu:.3f}, "
+                            f"y {bb.bottom * dbu:.3f}..{bb.top * dbu:.3f}) do not abut")
+            continue
+        x = ba.right * dbu
+        for layer in metal_li:
+            pa = profile(ia, ba, layer, "left")       # a's right edge, seen from the left of the seam
+            pb = profile(ib, bb, layer, "right")      # b's left edge, seen from the right
+            for has, edge_has, lacks, edge_lacks, diff in ((a, "right", b, "left", pa - pb),
+                                                            (b, "left", a, "right", pb - pa)):
+                for y0, y1 in _intervals(diff, dbu):
+                    problems.append(
+                        f"{top}: seam x={x:.3f}, {layer} y {y0:.3f}..{y1:.3f} ({_rails_at(frame, layer, y0, y1)}): "
+                        f"metal at the {edge_has} edge of {has}, none at the {edge_lacks} edge of {lacks}")
+    return problems
+
+
+def row_problems(gds: Path, top: str, frame: Frame) -> list[str]:
+    """The row's frame check (its two ends against the template, every rail one net and one shape
+    from end to end) and its seams (seam_problems)."""
+    return frame_problems(gds, top, frame) + seam_problems(gds, top, frame)

@@ -1,10 +1,18 @@
-"""The kit's KLayout DRC (run_drc.py --no_density); markers are counted in the .lyrdb."""
+"""The kit's KLayout DRC (run_drc.py --no_density); markers are counted in the .lyrdb.
+
+A run is a result only when its exit code, its log and its report agree (read_run): the kit's
+run_drc.py exits 0 on a pass and 1 on violations but also on an error; with several workers a rule
+table whose klayout run crashed is only logged ("<table> generated an exception") and the reports
+of the other tables are merged and judged, so a crashed run can read as passed with 0 markers.
+Anything else is a kit.FidrailError naming the log, never a count."""
 from __future__ import annotations
 
+import re
 import time
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NoReturn
 
 import klayout.rdb as rdb
 
@@ -39,18 +47,101 @@ def run_drc(gds: Path, top: str, run_dir: Path, cores: int = 1) -> DrcResult:
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     t0 = time.time()
-    kit.run(kit.drc_cmd(gds, top, run_dir, cores), cwd=run_dir, log=run_dir / "drc.log", timeout=DRC_TIMEOUT)
+    log = run_dir / "drc.log"
+    proc = kit.run(kit.drc_cmd(gds, top, run_dir, cores), cwd=run_dir, log=log, timeout=DRC_TIMEOUT)
     seconds = time.time() - t0
+    markers, by_rule = read_run(run_dir, proc.returncode, proc.stdout, log=log, top=top)
+    return DrcResult(top, markers, by_rule, seconds, report_of(run_dir, log, top))
+
+
+# The kit's final summary (run_drc.py check_drc_results), then its run time, the log's last line.
+PASSED = "KLayout DRC Check Passed"
+FAILED = "KLayout DRC Check Failed"
+RUN_TIME = "Total DRC Run time"
+# Lines that say the run went wrong, wherever they stand in the log: a rule table's klayout run
+# that failed (its exception is only logged in parallel mode), a Python traceback, klayout's own
+# ERROR lines (a deck that raised, a crash signal).
+BROKEN = re.compile(r"generated an exception|^Traceback \(most recent call last\)|_RemoteTraceback|^ERROR\b")
+# The runner's log lines at level ERROR or CRITICAL; of them only the violations summary is a result.
+LOGGED_ERROR = re.compile(r"^.*?\|\s*(ERROR|CRITICAL)\s*\|\s?(.*)$")
+SUMMARY_ERROR = re.compile(rf"^=+$|{FAILED}|^Violated rules are\s*:")
+
+
+def _fail(top: str | None, run_dir: Path, log: Path, why: str) -> NoReturn:
+    why = " ".join(why.split())[:300]
+    raise kit.FidrailError(f"DRC{f' of {top}' if top else ''} in {run_dir} is not a result: {why}; see {log}")
+
+
+def report_of(run_dir: Path, log: Path | None = None, top: str | None = None) -> Path:
+    """The one .lyrdb a finished run leaves in run_dir (the kit merges its tables' reports into one
+    and removes the rest): none or more than one is an error (read_run also refuses an empty or
+    unreadable one)."""
+    run_dir = Path(run_dir)
+    log = Path(log) if log is not None else run_dir / "drc.log"
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:
-        raise kit.FidrailError(f"DRC of {top} wrote no .lyrdb; see {run_dir / 'drc.log'}")
+        elsewhere = sorted(p.relative_to(run_dir) for p in run_dir.glob("*/*.lyrdb"))
+        _fail(top, run_dir, log, "no .lyrdb report in the run folder"
+              + (f" (one in a subfolder: {elsewhere[0]})" if elsewhere else ""))
+    if len(reports) > 1:
+        _fail(top, run_dir, log, f"{len(reports)} .lyrdb reports ({', '.join(p.name for p in reports)}), "
+              "where the kit leaves one: a rule table's report was not merged")
+    return reports[0]
+
+
+def _load(report: Path, run_dir: Path, log: Path, top: str | None) -> "rdb.ReportDatabase":
+    if report.stat().st_size == 0:
+        _fail(top, run_dir, log, f"the report {report.name} is empty")
+    rep = rdb.ReportDatabase("")
+    try:
+        rep.load(str(report))
+    except RuntimeError as exc:
+        _fail(top, run_dir, log, f"the report {report.name} is unreadable ({exc})")
+    return rep
+
+
+def read_run(run_dir: Path, returncode: int, log_text: str, log: Path | None = None,
+             top: str | None = None) -> tuple[int, dict[str, int]]:
+    """The markers (and markers per rule) of a finished kit DRC run, from its folder, its exit code
+    and its log text. The run is a result only if the exit code is 0 or 1, the log holds no error
+    but the violations summary, ends with the kit's Passed or Failed summary and run time, and the
+    summary, the exit code and the report's marker count agree (Passed, 0, none; Failed, 1, some).
+    Otherwise a kit.FidrailError of one line naming the log (default run_dir/drc.log)."""
+    run_dir = Path(run_dir)
+    log = Path(log) if log is not None else run_dir / "drc.log"
+    if returncode not in (0, 1):
+        _fail(top, run_dir, log, f"the kit's run_drc.py exited {returncode} (0 is passed, 1 violations)")
+    lines = [ln.rstrip() for ln in log_text.splitlines()]
+    bad = [ln.strip() for ln in lines if BROKEN.search(ln)
+           or ((m := LOGGED_ERROR.match(ln)) and not SUMMARY_ERROR.search(m.group(2).strip()))]
+    if bad:
+        # the runner's line naming the rule table that failed, if there is one, says the most
+        first = next((b for b in bad if "generated an exception" in b), bad[0])
+        _fail(top, run_dir, log, f"the log says {first[:200]!r}"
+              + (f" (and {len(bad) - 1} more error line(s))" if len(bad) > 1 else ""))
+    passed = [i for i, ln in enumerate(lines) if PASSED in ln]
+    failed = [i for i, ln in enumerate(lines) if FAILED in ln]
+    timed = [i for i, ln in enumerate(lines) if RUN_TIME in ln]
+    if not (passed or failed):
+        _fail(top, run_dir, log, "the log holds no summary line (the kit's DRC did not finish)")
+    if len(passed) + len(failed) > 1:
+        _fail(top, run_dir, log, "the log holds more than one summary line")
+    summary = (passed or failed)[0]
+    if not timed or timed[-1] < summary:
+        _fail(top, run_dir, log, f"the log does not end with the kit's '{RUN_TIME}' line")
+    if (passed and returncode != 0) or (failed and returncode != 1):
+        _fail(top, run_dir, log, f"the kit says {'passed' if passed else 'failed'} but exited {returncode}")
+    report = report_of(run_dir, log, top)
+    rep = _load(report, run_dir, log, top)
     counts: Counter = Counter()
-    for rep in reports:
-        db = rdb.ReportDatabase("")
-        db.load(str(rep))
-        for item in db.each_item():
-            counts[db.category_by_id(item.category_id()).name()] += 1
-    return DrcResult(top, sum(counts.values()), dict(counts), seconds, reports[0])
+    for item in rep.each_item():
+        counts[rep.category_by_id(item.category_id()).name()] += 1
+    markers = sum(counts.values())
+    if passed and markers:
+        _fail(top, run_dir, log, f"the kit says passed but its report {report.name} holds {markers} marker(s)")
+    if failed and not markers:
+        _fail(top, run_dir, log, f"the kit says failed but its report {report.name} holds no marker")
+    return markers, dict(counts)
 
 
 # Apart from each other by more than any rule's reach (the pad rules reach ~11 um; latch-up rules
@@ -107,19 +198,18 @@ def run_drc_batch(items: dict[str, tuple[Path, str]], run_dir: Path, cores: int 
     ly.write(str(gds))
     whole = run_drc(gds, "fidrail_drc_batch", run_dir / "drc", cores)
     counts: dict[str, Counter] = {k: Counter() for k in [*items, ""]}
-    for report in sorted((run_dir / "drc").glob("*.lyrdb")):
-        rep = rdb.ReportDatabase("")
-        rep.load(str(report))
-        for item in rep.each_item():
-            rule = rep.category_by_id(item.category_id()).name()
-            name = rep.cell_by_id(item.cell_id()).name()
-            keys = owners.get(name) or owners.get(name.rsplit("$", 1)[0])   # "$..": a context variant
-            if not keys:
-                where = _marker_box(item)
-                keys = [next((k for k, b in boxes.items()
-                              if where is not None and b.enlarged(1.0, 1.0).contains(where.center())), "")]
-            for k in keys:
-                counts[k][rule] += 1
+    rep = rdb.ReportDatabase("")
+    rep.load(str(whole.report))       # (run_drc has read the run: its one report is whole)
+    for item in rep.each_item():
+        rule = rep.category_by_id(item.category_id()).name()
+        name = rep.cell_by_id(item.cell_id()).name()
+        keys = owners.get(name) or owners.get(name.rsplit("$", 1)[0])   # "$..": a context variant
+        if not keys:
+            where = _marker_box(item)
+            keys = [next((k for k, b in boxes.items()
+                          if where is not None and b.enlarged(1.0, 1.0).contains(where.center())), "")]
+        for k in keys:
+            counts[k][rule] += 1
     return {k: DrcResult(items[k][1] if k else "between layouts", sum(c.values()), dict(c), whole.seconds, whole.report,
                          renamed.get(k))
             for k, c in counts.items()}

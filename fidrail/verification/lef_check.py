@@ -81,11 +81,20 @@ def check_lef_pins(lef: Path, gds: Path, top: str) -> list[str]:
             if x1 <= x0 or y1 <= y0:
                 problems.append(f"{where}: empty rectangle")
                 continue
+            # Off the layout's grid, the rectangle would be rounded onto it before the comparison,
+            # and a corner up to half a grid step past the metal would pass unseen.
+            off_grid = [v for v in (x0, y0, x1, y1) if abs(v / nets.dbu - round(v / nets.dbu)) > 1e-6]
+            if off_grid:
+                problems.append(f"{where}: {', '.join(f'{v:g}' for v in off_grid)} not on the "
+                                f"{nets.dbu:g} um grid of the layout")
+                continue
             rect = db.Region(nets.box(x0, y0, x1, y1))
             off = rect - nets.region(layer)
             if not off.is_empty():
-                problems.append(f"{where}: {off.area() * nets.dbu ** 2:.3f} um2 not on {layer} metal "
-                                f"(e.g. at {off.bbox().center().to_dtype(nets.dbu)})")
+                # the box of what sticks out, not just its area: a 1 nm sliver has next to none
+                b = off.bbox().to_dtype(nets.dbu)
+                problems.append(f"{where}: {off.area() * nets.dbu ** 2:.6g} um2 not on {layer} metal "
+                                f"(within x {b.left:.3f}..{b.right:.3f}, y {b.bottom:.3f}..{b.top:.3f})")
                 continue
             # The rectangle is wholly on metal, hence on one connected polygon: probe its centre.
             name = nets.net_name(layer, (x0 + x1) / 2, (y0 + y1) / 2)
@@ -99,18 +108,25 @@ def check_lef_pins(lef: Path, gds: Path, top: str) -> list[str]:
 
 
 def main(argv: list[str] | None = None) -> int:
+    """Exit code (every entry point's, README.md) 0: every pin on its own net's metal; 1: a pin is not,
+    or the LEF lacks the cell's MACRO (the problems on stdout); 2: could not run -- a LEF or GDS it
+    cannot read, a cell the GDS does not hold (one line on stderr).  Needs no kit."""
     import argparse
     import sys
-    ap = argparse.ArgumentParser(prog="python3 -m fidrail.verification.lef_check")
+    ap = argparse.ArgumentParser(prog="python3 -m fidrail.verification.lef_check",
+                                 description=__doc__.splitlines()[0])
     ap.add_argument("--lef", required=True, type=Path)
     ap.add_argument("--gds", required=True, type=Path)
     ap.add_argument("--cell", required=True)
     args = ap.parse_args(argv)
     try:
+        if not args.lef.is_file():
+            raise FidrailError(f"no LEF at {args.lef}")
+        load_top(args.gds, args.cell)       # the cell checked must be in the layout: else bad input
         problems = check_lef_pins(args.lef, args.gds, args.cell)
-    except FidrailError as exc:
-        print(f"fidrail.verification.lef_check: error: {exc}", file=sys.stderr)
-        return 1
+    except (FidrailError, OSError) as exc:
+        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
+        return 2
     for p in problems:
         print(p)
     return 1 if problems else 0

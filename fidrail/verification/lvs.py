@@ -4,12 +4,19 @@ The kit's exit code is 0 even on a mismatch, so its verdict is read from the log
 kit matches top-level pins by name, so a schematic whose .SUBCKT lists two ports the other way round
 passes it, while every instance that connects by position (a user's deck; the benches connect by
 name) puts the rails on the wrong pins: the step therefore also compares the .SUBCKT's port order
-with the pin order of the cell's LEF, and a difference is a mismatch."""
+with the pin order of the cell's LEF, and a difference is a mismatch.
+
+A verdict needs the whole run (read_run): exit code 0, the deck's match or mismatch statement and
+the runner's summary agreeing with it, a readable .lvsdb whose cross-reference agrees with a match,
+and (from a layout) the extracted netlist with the cell's .SUBCKT. Anything less is NoVerdict,
+never a match."""
 from __future__ import annotations
 
+import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NoReturn
 
 from fidrail import kit
 from fidrail.verification.pex import logical_lines
@@ -75,20 +82,101 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, lef: Path | None = No
         if old.is_file():
             old.unlink()
     t0 = time.time()
-    proc = kit.run(kit.lvs_cmd(gds, cdl, top, run_dir, layout_netlist), cwd=run_dir, log=run_dir / "lvs.log",
-                   timeout=LVS_TIMEOUT)
+    log = run_dir / "lvs.log"
+    proc = kit.run(kit.lvs_cmd(gds, cdl, top, run_dir, layout_netlist), cwd=run_dir, log=log, timeout=LVS_TIMEOUT)
     seconds = time.time() - t0
-    text = proc.stdout
-    matched = "Congratulations! Netlists match" in text
-    mismatched = "Netlists don't match" in text
+    run = read_run(run_dir, top, proc.returncode, proc.stdout, layout_netlist=layout_netlist, log=log)
+    ports = port_order_difference(cdl, top, lef, lef_macro) if lef is not None else ""
+    return LvsResult(top, run.kit_match and not ports, seconds, log, "; ".join(filter(None, (run.outcome, ports))),
+                     kit_match=run.kit_match, ports=ports, extracted=run.extracted)
+
+
+# The deck's statements (sg13g2.lvs) and the runner's summary row (run_lvs.py), read from its output.
+MATCH = "Congratulations! Netlists match"
+MISMATCH = "Netlists don't match"
+OUTCOME = re.compile(r"\|\s*Outcome\s*\|\s*(.*?)\s*\|\s*$")
+XREF_MATCH = ("Match", "MatchWithWarning")
+
+
+@dataclass
+class LvsRun:
+    """What a finished kit LVS run says (read_run)."""
+    kit_match: bool
+    outcome: str                 # the runner's summary row, e.g. "Comparison mode: PASS (netlists match)."
+    lvsdb: Path
+    xref: dict[str, str]         # circuit (layout name, else schematic) -> the .lvsdb's cross-reference status
+    extracted: Path | None       # the extracted layout netlist (None when the layout was a netlist)
+    db: object = None            # the loaded klayout.db.LayoutVsSchematic
+
+
+def read_run(run_dir: Path, top: str, returncode: int, log_text: str, layout_netlist: bool = False,
+             log: Path | None = None) -> LvsRun:
+    """The verdict of a finished kit LVS run of `top`, from its folder, exit code and output.
+
+    A verdict is there only when the runner exited 0; its output holds exactly one of the deck's
+    statements (match, mismatch) and the summary's Outcome row saying the same (PASS, FAIL); the
+    folder holds one .lvsdb, readable, with a cross-reference, in which a match is a match of the
+    top circuit and of every other; and, for a layout (not layout_netlist), one extracted netlist
+    holding `.SUBCKT top` and its .ENDS. Otherwise NoVerdict, one line naming the log (default
+    run_dir/lvs.log)."""
+    import klayout.db as db
+    run_dir = Path(run_dir)
+    log = Path(log) if log is not None else run_dir / "lvs.log"
+
+    def no(why: str) -> NoReturn:
+        why = " ".join(why.split())[:300]
+        raise NoVerdict(f"LVS of {top} gave no verdict ({why}); see {log}")
+
+    lines = log_text.splitlines()
+    stderr = next((ln.split("|")[-1].strip() for ln in lines if "stderr: ERROR" in ln), "")
+    if returncode != 0:
+        no(f"the kit's run_lvs.py exited {returncode}" + (f": {stderr}" if stderr else ""))
+    matched, mismatched = MATCH in log_text, MISMATCH in log_text
     if matched == mismatched:
         # Neither verdict (the deck stopped, e.g. on a netlist it cannot read) or both.
-        err = next((ln.split("|")[-1].strip() for ln in text.splitlines() if "stderr: ERROR" in ln), "no verdict")
-        raise NoVerdict(f"LVS of {top} gave no verdict ({err}); see {run_dir / 'lvs.log'}")
-    outcome = next((ln.split("|")[2].strip() for ln in text.splitlines() if "| Outcome" in ln), "")
-    ports = port_order_difference(cdl, top, lef, lef_macro) if lef is not None else ""
-    extracted = None if layout_netlist else run_dir / f"{top}_extracted.cir"
-    if extracted is not None and not extracted.is_file():
-        raise kit.FidrailError(f"LVS of {top} wrote no extracted netlist {extracted.name}; see {run_dir / 'lvs.log'}")
-    return LvsResult(top, matched and not ports, seconds, run_dir / "lvs.log", "; ".join(filter(None, (outcome, ports))),
-                     kit_match=matched, ports=ports, extracted=extracted)
+        no(stderr or ("no verdict" if not matched else "both verdicts in the log"))
+    outcome = next((m.group(1) for ln in lines if (m := OUTCOME.search(ln))), "")
+    if not outcome:
+        no("the log ends before the kit's summary (no Outcome row)")
+    if ("PASS" in outcome) != matched or ("FAIL" in outcome) != mismatched:
+        no(f"the summary's Outcome '{outcome}' disagrees with the deck's "
+           f"'{MATCH if matched else MISMATCH}'")
+
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if len(dbs) != 1:
+        no(f"{len(dbs)} .lvsdb reports in {run_dir}, where the kit writes one")
+    if dbs[0].stat().st_size == 0:
+        no(f"the report {dbs[0].name} is empty")
+    lvs = db.LayoutVsSchematic()
+    try:
+        lvs.read(str(dbs[0]))
+    except RuntimeError as exc:
+        no(f"the report {dbs[0].name} is unreadable: {exc}")
+    xref = lvs.xref()
+    if xref is None:
+        no(f"the report {dbs[0].name} holds no cross-reference")
+    status = {}
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        status[(a if a is not None else b).name] = str(cp.status())
+    if matched:
+        top_status = next((s for n, s in status.items() if n.lower() == top.lower()), None)
+        if top_status not in XREF_MATCH or any(s not in XREF_MATCH for s in status.values()):
+            no(f"the log says match, the report {dbs[0].name} says {top}: {top_status or 'absent'}"
+               + "".join(f", {n}: {s}" for n, s in status.items() if s not in XREF_MATCH and n.lower() != top.lower()))
+
+    extracted = None
+    if not layout_netlist:
+        # named after the GDS file by the kit (its name up to the first dot), not after the cell
+        cirs = [p for p in sorted(run_dir.glob("*_extracted.cir")) if not p.name.startswith("__layout_netlist_dummy__")]
+        if len(cirs) != 1:
+            no(f"{len(cirs)} extracted netlists (*_extracted.cir) in {run_dir}, where the kit writes one")
+        extracted = cirs[0]
+        text = logical_lines(extracted.read_text(errors="replace"))
+        head = next((i for i, ln in enumerate(text)
+                     if len(w := ln.split()) >= 2 and w[0].lower() == ".subckt" and w[1].lower() == top.lower()), None)
+        if head is None:
+            no(f"the extracted netlist {extracted.name} holds no '.SUBCKT {top}'")
+        if not any(ln.split()[:1] and ln.split()[0].lower() == ".ends" for ln in text[head + 1:]):
+            no(f"the extracted netlist {extracted.name} ends inside '.SUBCKT {top}' (no .ENDS)")
+    return LvsRun(matched, outcome, dbs[0], status, extracted, lvs)

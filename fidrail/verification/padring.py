@@ -47,6 +47,7 @@ from fidrail.layout import layers
 from fidrail.sizing.model import voltage_class
 from fidrail.verification.drc import DrcResult, run_drc
 from fidrail.verification.lvs import LVS_TIMEOUT, NoVerdict, run_lvs
+from fidrail.verification.lvs import read_run as lvs_read_run
 
 TOP = "fidrail_padring"
 SCRIPT = Path(__file__).with_name("padring") / "padring.tcl"
@@ -255,24 +256,31 @@ class Component:
 
 
 def read_def(path: Path) -> tuple[int, tuple[int, int, int, int], list[Component]]:
-    text = Path(path).read_text()
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise FidrailError(f"cannot read DEF {path}: {getattr(exc, 'strerror', None) or exc}") from None
     m = re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", text)
     units = int(m.group(1)) if m else 1000
     d = re.search(r"DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", text)
     if not d:
         raise FidrailError(f"{path}: no DIEAREA")
-    sec = re.search(r"^COMPONENTS\s+\d+\s*;(.*?)^END COMPONENTS", text, re.S | re.M)
+    sec = re.search(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END COMPONENTS", text, re.S | re.M)
     if not sec:
         raise FidrailError(f"{path}: no COMPONENTS section")
     comps = []
-    for stmt in sec.group(1).split(";"):
+    for stmt in sec.group(2).split(";"):
         s = stmt.split()
         if not s:
             continue
         pm = re.search(r"\+\s+(?:FIXED|PLACED|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\w+)", stmt)
-        if s[0] != "-" or not pm:
+        if s[0] != "-" or len(s) < 3 or not pm:
             raise FidrailError(f"{path}: unplaced or unreadable component: {' '.join(s)[:80]}")
         comps.append(Component(s[1], s[2], int(pm.group(1)), int(pm.group(2)), pm.group(3)))
+    # A component lost from the section (a cut file, two statements run together) would be a ring
+    # with a pad less that reads as a whole one: the count the DEF states must be met.
+    if len(comps) != int(sec.group(1)):
+        raise FidrailError(f"{path}: COMPONENTS {sec.group(1)} stated, {len(comps)} read")
     return units, tuple(int(v) for v in d.groups()), comps
 
 
@@ -488,6 +496,43 @@ class PadringLvs:
         return {k: v for k, v in self.circuits.items() if v != "Match"}
 
 
+def net_problems(lvs: PadringLvs, pads_: tuple[Pad, ...] = PADS) -> list[str]:
+    """The ring's nets on the extracted layout, net by net: the top's pins are the labelled
+    bond-pad nets, each once (a short merges two labels into one net, 'VDD,VSS'; a lost label
+    loses a pin); every Fidrail cell of the ring is found once, its class's rail and ground
+    among its pins, and each pin it has sits on the ring net of its name (vdd on VDD, ...)."""
+    problems = []
+    want = sorted({p.bond_net for p in pads_})
+    got = list(lvs.top_pins)
+    for net in want:
+        if net not in got:
+            problems.append(f"top: no pin on the bond-pad net {net}")
+    for net in sorted(set(got)):
+        if net not in want:
+            problems.append(f"top: pin {net} is not a bond-pad net of the ring")
+        elif got.count(net) > 1:
+            problems.append(f"top: {got.count(net)} pins on the bond-pad net {net}")
+    ours = [p.master for p in pads_ if p.master in OURS]
+    found = [cell for cell, _ in lvs.ours_nets]
+    for cell in ours:
+        if found.count(cell) != 1:
+            problems.append(f"{cell}: found {found.count(cell)} times in the extracted ring, not once")
+    for cell, pins in lvs.ours_nets:
+        if cell not in ours:
+            problems.append(f"{cell}: extracted, but the ring places none")
+            continue
+        klass = voltage_class(registry.cell(cell).vclass)
+        for pin in sorted({klass["rail"], klass["ground"]} - set(pins)):
+            problems.append(f"{cell}: its {pin} pin is on no net of the ring")
+        for pin, net in sorted(pins.items()):
+            ring_net = RAIL_PINS.get(pin)
+            if ring_net is None:
+                problems.append(f"{cell}: pin {pin} (net {net or '(unnamed)'}) is not a rail pin")
+            elif net != ring_net:
+                problems.append(f"{cell}: pin {pin} is on net {net or '(unnamed)'}, not {ring_net}")
+    return problems
+
+
 def run_lvs_deep(gds: Path, cdl: Path, top: str, run_dir: Path) -> PadringLvs:
     """The kit's run_lvs.py as fidrail.verification.lvs runs it, plus --run_mode=deep, and the
     per-circuit status read from the .lvsdb cross-reference."""
@@ -499,23 +544,11 @@ def run_lvs_deep(gds: Path, cdl: Path, top: str, run_dir: Path) -> PadringLvs:
     cmd = kit.lvs_cmd(Path(gds).resolve(), Path(cdl).resolve(), top, run_dir.resolve()) + ["--run_mode=deep"]
     proc = kit.run(cmd, cwd=run_dir, log=run_dir / "lvs.log", timeout=LVS_TIMEOUT)
     seconds = time.time() - t0
-    text = proc.stdout
-    matched = "Congratulations! Netlists match" in text
-    mismatched = "Netlists don't match" in text
-    if matched == mismatched:
-        err = next((ln.split("|")[-1].strip() for ln in text.splitlines() if "stderr: ERROR" in ln), "no verdict")
-        raise FidrailError(f"LVS of {top} gave no verdict ({err}); see {run_dir / 'lvs.log'}")
-    outcome = next((ln.split("|")[2].strip() for ln in text.splitlines() if "| Outcome" in ln), "")
-    res = PadringLvs(matched, seconds, run_dir / "lvs.log", outcome, {})
-    dbs = sorted(run_dir.glob("*.lvsdb"))
-    if not dbs:
-        raise FidrailError(f"LVS of {top} wrote no .lvsdb; see {run_dir / 'lvs.log'}")
-    lvs = db.LayoutVsSchematic()
-    lvs.read(str(dbs[0]))
-    for cp in lvs.xref().each_circuit_pair():
-        a, b = cp.first(), cp.second()
-        name = a.name if a is not None else f"(schematic only) {b.name}"
-        res.circuits[name] = str(cp.status())
+    # the verdict as every kit LVS run is read (exit code, both statements, Outcome row, .lvsdb):
+    # a run that gave none is NoVerdict, never a mismatch
+    run = lvs_read_run(run_dir, top, proc.returncode, proc.stdout)
+    res = PadringLvs(run.kit_match, seconds, run_dir / "lvs.log", run.outcome, dict(run.xref))
+    lvs = run.db
     top_c = lvs.netlist().circuit_by_name(top)
     if top_c is not None:
         res.top_pins = sorted(top_c.net_for_pin(p.id()).name or "?" for p in top_c.each_pin())
@@ -628,7 +661,11 @@ def run(run_dir: Path | None = None, cores: int = 2, drc: bool = True, lvs: bool
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="Fidrail pad-ring test chip: OpenROAD ring, kit DRC and LVS")
+    """Exit code (every entry point's, README.md) 0: the ring built and its DRC and LVS clean (with
+    --kit-evidence: the evidence written); 1: the ring's DRC or LVS found a fault; 2: could not run
+    -- bad input, no kit, a missing tool, a tool that failed (one line on stderr)."""
+    ap = argparse.ArgumentParser(prog="python3 -m fidrail.verification.padring",
+                                 description="Fidrail pad-ring test chip: OpenROAD ring, kit DRC and LVS")
     ap.add_argument("--run-dir", type=Path, default=None, help="output folder (default build/padring)")
     ap.add_argument("--cores", type=int, default=min(4, kit.cores()), help="DRC cores")
     ap.add_argument("--skip-drc", action="store_true")
@@ -639,17 +676,29 @@ def main(argv=None) -> int:
                     help="instead: run the kit LVS on the kit's IO cells alone (kit GDS vs kit CDL)")
     args = ap.parse_args(argv)
     try:
+        if args.cores < 1:
+            raise FidrailError(f"--cores {args.cores}: give at least 1")
+        # the kit and every tool the run starts, before the first: OpenROAD places the ring, Magic
+        # and ngspice build our cells, the kit's DRC and LVS scripts run in kit.kit_python()
+        kit.pdk_root()
         if args.kit_evidence:
+            kit.kit_python()
             kit_evidence(args.run_dir)
             return 0
+        kit.tool("openroad")
+        if not args.reference:
+            kit.tool("magic")
+            kit.tool("ngspice")
+        if not (args.skip_drc and args.skip_lvs):
+            kit.kit_python()
         log(f"ring rules: {rules_text()}")
         res = run(args.run_dir, args.cores, not args.skip_drc, not args.skip_lvs, args.reference)
-    except FidrailError as exc:
-        print(f"padring: error: {exc}", file=sys.stderr)
-        return 1
+    except (FidrailError, OSError) as exc:
+        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
+        return 2
     ok = (res.drc is None or res.drc.clean) and (res.lvs is None or res.lvs.match)
     log("done: " + ", ".join(f"{k} {v:.0f} s" for k, v in res.seconds.items()))
-    return 0 if ok else 2
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

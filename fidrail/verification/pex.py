@@ -151,12 +151,22 @@ def _write_atomic(path: Path, text: str) -> None:
             tmp.unlink()
 
 
-def _finish(raw: Path, dst: Path, top: str, tool: str, notes: list[str], need_r: bool) -> Path:
-    """Check the extractor's netlist, put the rails first as the only ports, write dst atomically."""
-    if not raw.exists() or raw.stat().st_size == 0:
-        raise FidrailError(f"{tool}: empty netlist (no output at {raw})")
-    lines = logical_lines(raw.read_text())
-    s, e = _find_top(lines, top)
+def _finish(raw: Path, dst: Path, top: str, tool: str, notes: list[str], need_r: bool,
+            log: Path | None = None) -> Path:
+    """Check the extractor's netlist, put the rails first as the only ports, write dst atomically.
+    No netlist, an empty one, or one without `.subckt top` … `.ends` (e.g. cut short) is an error
+    naming the extractor's `log`."""
+    see = f"; log: {log}" if log is not None else ""
+    if not raw.is_file():
+        raise FidrailError(f"{tool}: no netlist (no output at {raw}){see}")
+    if not raw.read_text(errors="replace").strip():
+        raise FidrailError(f"{tool}: empty netlist ({raw}){see}")
+    # (errors="replace": a garbled file is then an error for what it lacks, not a decode traceback)
+    lines = logical_lines(raw.read_text(errors="replace"))
+    try:
+        s, e = _find_top(lines, top)
+    except FidrailError as exc:
+        raise FidrailError(f"{tool}: {exc} ({raw}){see}") from None
     ports = lines[s].split()[2:]
     body = lines[s + 1:e]
     # kpex numbers the pieces of a rail drawn in pieces in whichever order its threads meet them: a
@@ -372,7 +382,7 @@ def extract_magic(gds: Path, top: str, out_dir: Path) -> Path:
         notes.append(f"{m.group(1)} antenna diode(s) hidden from extresist; they sit on their net's main node")
     notes.append(f"Magic run {time.monotonic() - t0:.1f} s")
     raw = work / f"{top}.spice"
-    return _finish(raw, dst, top, "magic", notes, need_r=True)
+    return _finish(raw, dst, top, "magic", notes, need_r=True, log=log)
 
 
 # --------------------------------------------------------------------------- klayout-pex
@@ -457,7 +467,10 @@ def extract_kpex(gds: Path, top: str, cdl: Path, out_dir: Path, mode: str = "RC"
     raw = cell_dir / f"{top}_k25d_pex_netlist.spice"
     if proc.returncode != 0 or not raw.exists():
         err = [ln.strip() for ln in proc.stdout.splitlines() if re.search(r"ERROR|Error|error", ln)]
-        why = re.sub(r"\s+", " ", err[-1])[:200] if err else f"exit {proc.returncode}"
+        if proc.returncode == 0:
+            why = f"exit 0 but no netlist at {raw}"
+        else:
+            why = re.sub(r"\s+", " ", err[-1])[:200] if err else f"exit {proc.returncode}"
         raise FidrailError(f"klayout-pex on {top} failed: {why}; log: {log}")
     notes = [f"klayout-pex 2.5D, mode {mode}, run {time.monotonic() - t0:.1f} s"]
     if rs:
@@ -472,4 +485,4 @@ def extract_kpex(gds: Path, top: str, cdl: Path, out_dir: Path, mode: str = "RC"
     if lvs_log.is_file() and re.search(r"Netlists don't match", lvs_log.read_text(errors="replace")):
         notes.append("klayout-pex's own LVS reported a mismatch with the CDL (it does not merge fingers: "
                      "a CDL device with ng=N meets N layout devices; see the log); connectivity is the layout's")
-    return _finish(raw, dst, top, "klayout-pex", notes, need_r=(mode == "RC"))
+    return _finish(raw, dst, top, "klayout-pex", notes, need_r=(mode == "RC"), log=log)

@@ -1,5 +1,6 @@
 """Library gates on the views: the committed LEF/Liberty/sizing note equal the regenerated ones,
-and no Fidrail cell is a kit cell (XOR on Activ, GatPoly and Metal1)."""
+and no Fidrail cell is a kit cell or a near-copy of one (XOR on Activ, GatPoly and Metal1 in every
+orientation, within a stated fraction of the union: kit_twins)."""
 from __future__ import annotations
 
 import tempfile
@@ -17,42 +18,168 @@ XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
 def stale_views(name: str, committed: Path, gds: Path | None = None) -> list[str]:
     """Files in `committed` that differ from freshly generated views (byte equality: the views
     carry no dates)."""
-    problems = []
     with tempfile.TemporaryDirectory() as tmp:
-        for fresh in write_views(name, Path(tmp), gds):
-            old = committed / fresh.name
-            if not old.exists():
-                problems.append(f"{old} missing (run `make views`)")
-            elif old.read_bytes() != fresh.read_bytes():
-                problems.append(f"{old} differs from the regenerated view (run `make views` and commit)")
+        return compare_views(write_views(name, Path(tmp), gds), committed)
+
+
+def compare_views(fresh: list[Path], committed: Path) -> list[str]:
+    """The files of `committed` that are missing or not byte-equal to the `fresh` views of the
+    same name; nothing to compare is a failure, not an agreement."""
+    if not fresh:
+        return [f"{committed}: no regenerated views to compare with"]
+    problems = []
+    for new in fresh:
+        old = committed / new.name
+        if not old.is_file():
+            problems.append(f"{old} missing (run `make views`)")
+        elif old.read_bytes() != new.read_bytes():
+            problems.append(f"{old} differs from the regenerated view (run `make views` and commit)")
     return problems
 
 
-def _flat(layout: db.Layout, cell: db.Cell, layer: str) -> db.Region:
-    li = layout.find_layer(*layers.DRAWING[layer])
-    if li is None:
-        return db.Region()
-    bb = cell.bbox()
-    return db.Region(cell.begin_shapes_rec(li)).merged().moved(-bb.left, -bb.bottom)
+# A kit cell is a twin of ours when, on each XOR layer, the area of the XOR is at most XOR_FRACTION of
+# the area of the union (a layer empty in both counts as equal), at the best of the placements tried.
+# 1 %: a near-copy (a shape nudged, a strap added, a guard ring trimmed) changes less, while any two
+# of the kit's own cells compared by this very definition differ by 7.6 % and more on some layer
+# (the closest: sg13g2_sdfrbpq_1 against sg13g2_sdfrbpq_2, then sg13g2_io_nor2_x1 against
+# sg13g2_io_nand2_x1 at 11 %), save the kit's derived variants, which stay under 0.7 % (the
+# DCN/DCP diodes and IOPadVss/IOPadIOVss alike on these layers, IOPadVdd/IOPadIOVdd 0.02 %,
+# LevelUp/LevelUpInv 0.62 %) and of which one is a copy of the other. Our cells stand 74 % and
+# more from the nearest kit pad.
+XOR_FRACTION = 0.01
+# The sizes compared: a kit cell whose XOR box (the box of its Activ, GatPoly and Metal1) is within
+# 10 % of ours in width and height, in one of its orientations, either way round. That admits a copy
+# grown or trimmed by a few um around a pad (up to 8 um on 80 um), puts our 80 um cells (76.18 um of
+# Metal1 against the pads' 80 um: 5 % apart) against the kit's pads instead of letting them slip
+# past by a hair, and keeps the XOR off every cell of another size (pads against stdcells: 180 um
+# against 4.39 um); what passes it is pruned by area before any XOR (_areas_allow_twin).
+SIZE_TOLERANCE = 0.10
+# The 8 orientations: rotations by 0, 90, 180, 270 degrees, then the same after a mirror about x.
+ORIENTATIONS = tuple(db.Trans(rot, mirror, 0, 0) for mirror in (False, True) for rot in range(4))
+
+
+def _read(path: Path, what: str) -> db.Layout:
+    """The layout of `path`, or a one-line FidrailError: a gate that cannot read its input fails."""
+    if not Path(path).is_file():
+        raise kit.FidrailError(f"{path}: no such {what}")
+    ly = db.Layout()
+    try:
+        ly.read(str(path))
+    except RuntimeError as exc:
+        raise kit.FidrailError(f"{path}: unreadable {what} ({' '.join(str(exc).split())})") from None
+    return ly
+
+
+def _xor_box(layout: db.Layout, cell: db.Cell) -> db.Box:
+    """The box of the cell's XOR layers, from KLayout's hierarchical per-layer boxes (no flattening):
+    shapes on layers the XOR does not compare (labels, boundary, upper metals) neither set the size
+    nor the placement, so a copy with a stray label is still compared."""
+    box = db.Box()
+    for lay in XOR_LAYERS:
+        li = layout.find_layer(*layers.DRAWING[lay])
+        if li is not None:
+            box += cell.bbox(li)
+    return box
+
+
+class _Geometry:
+    """The merged XOR layers of a cell, in its own coordinates, with their areas (database units)."""
+
+    def __init__(self, regions: dict[str, db.Region]):
+        self.regions = regions
+        self.areas = {lay: r.area() for lay, r in regions.items()}
+
+    @classmethod
+    def of(cls, layout: db.Layout, cell: db.Cell) -> "_Geometry":
+        regions = {}
+        for lay in XOR_LAYERS:
+            li = layout.find_layer(*layers.DRAWING[lay])
+            regions[lay] = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
+        return cls(regions)
+
+    def transformed(self, t: db.Trans) -> "_Geometry":
+        return _Geometry({lay: r.transformed(t) for lay, r in self.regions.items()})
+
+    def boxes(self) -> list[db.Box]:
+        """The reference boxes a placement aligns: that of all XOR layers, then each layer's own."""
+        each = [r.bbox() for r in self.regions.values()]
+        whole = db.Box()
+        for b in each:
+            whole += b
+        return [whole, *each]
+
+
+def _near_size(a: db.Box, b: db.Box) -> bool:
+    return all(max(x, y) <= (1 + SIZE_TOLERANCE) * min(x, y)
+               for x, y in ((a.width(), b.width()), (a.height(), b.height())))
+
+
+def _areas_allow_twin(mine: _Geometry, theirs: _Geometry) -> bool:
+    """A necessary condition, free of placement and orientation: with areas A, B and XOR area X on a
+    layer, the union is (A + B + X) / 2 and X >= |A - B|, so X <= f * union needs
+    |A - B| * (2 - f) <= f * (A + B).  Kit cells failing it on one layer are never XORed."""
+    f = XOR_FRACTION
+    return all(abs(mine.areas[lay] - theirs.areas[lay]) * (2 - f) <= f * (mine.areas[lay] + theirs.areas[lay])
+               for lay in XOR_LAYERS)
+
+
+def _placements(mine: _Geometry, theirs: _Geometry) -> list[db.Vector]:
+    """The shifts of the (oriented) kit cell tried against ours: each reference box of theirs put on
+    ours (both non-empty) by its lower-left, lower-right, upper-left, upper-right corner or centre.
+    Boxes of one size give one shift; a copy with shapes added or cut on one side keeps a corner, on
+    all sides alike its centre, on one layer only the boxes of the others."""
+    shifts = []
+    for a, b in zip(mine.boxes(), theirs.boxes()):
+        if a.empty() or b.empty():
+            continue
+        for pa, pb in ((a.p1, b.p1), (db.Point(a.right, a.bottom), db.Point(b.right, b.bottom)),
+                       (db.Point(a.left, a.top), db.Point(b.left, b.top)), (a.p2, b.p2),
+                       (db.Point((a.left + a.right) // 2, (a.bottom + a.top) // 2),
+                        db.Point((b.left + b.right) // 2, (b.bottom + b.top) // 2))):
+            d = pa - pb
+            if d not in shifts:
+                shifts.append(d)
+    return shifts
+
+
+def _layer_within(mine: _Geometry, theirs: _Geometry, lay: str, shift: db.Vector) -> bool:
+    a, b = mine.areas[lay], theirs.areas[lay]
+    if a == 0 and b == 0:
+        return True
+    xor = (mine.regions[lay] ^ theirs.regions[lay].moved(shift)).area()
+    return xor <= XOR_FRACTION * (a + b + xor) / 2     # the union: A + B less the overlap (A + B - X) / 2
+
+
+def _is_twin(mine: _Geometry, theirs: _Geometry) -> bool:
+    return any(all(_layer_within(mine, theirs, lay, shift) for lay in XOR_LAYERS)
+               for shift in _placements(mine, theirs))
 
 
 def kit_twins(gds: Path, top: str, kit_gds: list[Path]) -> list[str]:
-    """Kit cells whose Activ, GatPoly and Metal1 all XOR to nothing against the Fidrail cell
-    (both taken relative to their bounding boxes).  Cells of another size cannot be equal."""
-    ours = db.Layout()
-    ours.read(str(gds))
+    """The kit cells ("<kit GDS>:<cell>") that are twins of the Fidrail cell `top` of `gds`: in one
+    of the 8 orientations and one of the placements tried (_placements), each of Activ, GatPoly and
+    Metal1 XORs to at most XOR_FRACTION of its union.  Only kit cells within SIZE_TOLERANCE of our
+    size in that orientation whose areas allow it (_areas_allow_twin) are XORed.  A missing or
+    unreadable GDS, a missing cell, or a cell with nothing to compare is a FidrailError."""
+    ours = _read(gds, "GDS")
     cell = ours.cell(top)
-    mine = {lay: _flat(ours, cell, lay) for lay in XOR_LAYERS}
-    size = (cell.bbox().width(), cell.bbox().height())
+    if cell is None:
+        raise kit.FidrailError(f"{gds} has no cell {top}")
+    mine = _Geometry.of(ours, cell)
+    size = mine.boxes()[0]
+    if size.empty():
+        raise kit.FidrailError(f"{gds}: cell {top} has no shape on {', '.join(XOR_LAYERS)}, nothing to compare")
     twins = []
     for path in kit_gds:
-        ly = db.Layout()
-        ly.read(str(path))
+        ly = _read(path, "kit GDS")
         if abs(ly.dbu - ours.dbu) > 1e-12:
-            raise kit.FidrailError(f"{path}: database unit {ly.dbu} differs from ours")
+            raise kit.FidrailError(f"{path}: database unit {ly.dbu} differs from ours ({ours.dbu})")
         for kc in ly.each_cell():
-            if (kc.bbox().width(), kc.bbox().height()) != size:
+            box = _xor_box(ly, kc)
+            turns = [t for t in ORIENTATIONS if not box.empty() and _near_size(box.transformed(t), size)]
+            if not turns:
                 continue
-            if all((_flat(ly, kc, lay) ^ mine[lay]).is_empty() for lay in XOR_LAYERS):
+            theirs = _Geometry.of(ly, kc)
+            if _areas_allow_twin(mine, theirs) and any(_is_twin(mine, theirs.transformed(t)) for t in turns):
                 twins.append(f"{path.name}:{kc.name}")
     return twins

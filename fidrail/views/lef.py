@@ -166,6 +166,7 @@ def write_lef(gds: Path, top: str, vclass: str, out: Path) -> Path:
 
 
 def main(argv: list[str] | None = None) -> int:
+    """Exit code: 0 written, 2 could not write it (one line on stderr; README.md's convention)."""
     ap = argparse.ArgumentParser(prog="python3 -m fidrail.views.lef", description="Block LEF of a Fidrail pad cell")
     ap.add_argument("--cell", required=True, help="top cell name, e.g. fidrail_clamp_rc_lv")
     ap.add_argument("--gds", required=True, type=Path)
@@ -175,8 +176,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         print(write_lef(args.gds, args.cell, args.vclass, args.out))
     except FidrailError as exc:
-        print(f"fidrail.views.lef: error: {exc}", file=sys.stderr)
-        return 1
+        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -1,16 +1,20 @@
 """Liberty views of a clamp cell, one per bench corner: area, pad-cell flag, pg_pins and the
 standby leakage.  Leakage is written only from a simulated figure (the DC-leakage bench, read
-from library/<cell>/leakage.json); without one the view says so and holds none.
+from library/<cell>/leakage.json); a corner without one, a record that cannot be read or is another
+cell's, and a negative figure (a clamp that sources current out of its rail draws no leakage power)
+are errors: a view is never written without its leakage, nor with an invented one.
 
 Files: <cell>.lib (tt, 25 C: what a flow reads by default), <cell>_ss_125C.lib, <cell>_ff_m40C.lib.
 Every corner is at the class's nominal voltage: the benches stress and bias at vdd_nom."""
 from __future__ import annotations
 
 import json
+import math
+import re
 from pathlib import Path
 
 from fidrail.frame.template import write_atomic
-from fidrail.kit import REPO
+from fidrail.kit import REPO, FidrailError
 from fidrail.sizing import model
 
 LIBRARY = REPO / "library"
@@ -26,8 +30,21 @@ def file_name(cell: str, corner: str) -> str:
     return f"{cell}{CORNERS[corner][0]}.lib"
 
 
-def liberty_text(cell: str, vclass: str, area_um2: float, leakage_w: float | None = None,
-                 leakage_source: str = "", corner: str = "tt") -> str:
+# The netlists whose leakage a view states, the first that has the corner: the extracted ones
+# (the layout as built) before the schematic.
+LEAKAGE_KINDS = ("magic", "kpex", "schematic")
+# Agreement of a view with a simulation of the cell: |Liberty - simulated| <= LEAKAGE_TOL x simulated.
+# The view states one netlist's figure (LEAKAGE_KINDS) and is checked against the leakage of a fresh
+# extraction of the freshly built layout by either tool (tests/test_extracted.py), so the bound holds
+# the difference between the tools: the rc cells' Magic and klayout-pex leakages lie up to 3.5 % apart
+# at tt and ss (library/*/leakage.json).
+LEAKAGE_TOL = 0.10
+
+
+def liberty_text(cell: str, vclass: str, area_um2: float, leakage_w: float, leakage_source: str,
+                 corner: str = "tt") -> str:
+    if not isinstance(leakage_w, (int, float)) or not math.isfinite(leakage_w) or leakage_w < 0:
+        raise FidrailError(f"{cell} {corner}: leakage power {leakage_w!r} W is not a finite figure >= 0")
     vc = model.voltage_class(vclass)
     other = "hv" if vclass == "lv" else "lv"
     volts = {vc["rail"]: vc["vdd_nom"], vc["ground"]: 0.0,
@@ -54,11 +71,8 @@ def liberty_text(cell: str, vclass: str, area_um2: float, leakage_w: float | Non
         lines.append(f"  voltage_map ({vname}, {volts[rail]:.2f}) ;")
     lines += [f"  cell ({cell}) {{", f"    area : {area_um2:.3f} ;", "    pad_cell : true ;",
               "    dont_touch : true ;", "    dont_use : true ;"]
-    if leakage_w is None:
-        lines.append("    /* cell_leakage_power: not yet simulated (no invented number) */")
-    else:
-        lines.append(f"    /* leakage from {leakage_source} */")
-        lines.append(f"    cell_leakage_power : {leakage_w * 1e9:.4f} ;")
+    lines.append(f"    /* leakage from {leakage_source} */")
+    lines.append(f"    cell_leakage_power : {leakage_w * 1e9:.4f} ;")
     for rail, (pg_type, vname) in RAILS.items():
         lines += [f"    pg_pin ({rail}) {{", f"      voltage_name : {vname} ;", f"      pg_type : {pg_type} ;",
                   "    }"]
@@ -66,23 +80,81 @@ def liberty_text(cell: str, vclass: str, area_um2: float, leakage_w: float | Non
     return "\n".join(lines)
 
 
-def simulated_leakage(cell: str, vclass: str, corner: str = "tt") -> tuple[float | None, str]:
+def _shown(path: Path) -> str:
+    try:
+        return str(path.relative_to(REPO))
+    except ValueError:
+        return str(path)
+
+
+def simulated_leakage(cell: str, vclass: str, corner: str = "tt") -> tuple[float, str]:
     """Standby leakage power (W) at `corner` from the DC-leakage bench, read from
-    library/<cell>/leakage.json (written by the datasheet step): the extracted netlist's figure
-    where there is one, else the schematic's; (None, "") when it has not been simulated."""
+    library/<cell>/leakage.json (written by the datasheet step): the first netlist of LEAKAGE_KINDS
+    with the corner, and where it comes from. FidrailError (one line) when the record is missing,
+    unreadable or another cell's, when no netlist has the corner, and when the figure of the first
+    netlist with the corner is not a number >= 0 or is absent (its run did not finish): that netlist
+    is not passed over for the next one, which the view would then state in its place."""
     path = LIBRARY / cell / "leakage.json"
-    if not path.exists():
-        return None, ""
-    data = json.loads(path.read_text())
-    for kind in ("magic", "kpex", "schematic"):
-        i_leak = (data.get(kind) or {}).get(corner)
-        if isinstance(i_leak, dict):
-            i_leak = i_leak.get("i_leak")
-        if i_leak is not None:
-            vdd = model.voltage_class(vclass)["vdd_nom"]
-            return float(i_leak) * vdd, (f"the DC-leakage bench, {kind} netlist, {corner} "
-                                         f"{CORNERS[corner][2]:g} C, {vdd} V")
-    return None, ""
+    where = _shown(path)
+    redo = f"run the datasheet step (python3 -m fidrail.report --cells {cell}), then write the views"
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise FidrailError(f"{where} missing: no simulated leakage for the Liberty views; {redo}") from None
+    except (OSError, UnicodeDecodeError, ValueError) as exc:
+        raise FidrailError(f"cannot read {where}: {' '.join(str(exc).split())}; {redo}") from None
+    if not isinstance(data, dict):
+        raise FidrailError(f"{where}: not a leakage record (a JSON object); {redo}")
+    if data.get("cell") != cell:
+        raise FidrailError(f"{where}: the record of cell {data.get('cell')!r}, not of {cell}; {redo}")
+    for kind in LEAKAGE_KINDS:
+        per = data.get(kind)
+        if per is None:
+            continue
+        if not isinstance(per, dict):
+            raise FidrailError(f"{where}: {kind} is not a mapping of corners; {redo}")
+        if corner not in per:
+            continue
+        i_leak = per[corner].get("i_leak") if isinstance(per[corner], dict) else per[corner]
+        if isinstance(i_leak, bool) or not isinstance(i_leak, (int, float)) or not math.isfinite(i_leak):
+            raise FidrailError(f"{where}: {kind} {corner} leakage {i_leak!r} is not a number (did its run "
+                               f"finish?); {redo}")
+        if i_leak < 0:
+            raise FidrailError(f"{where}: {kind} {corner} leakage {i_leak:g} A is negative: current out of "
+                               f"the rail is no leakage power")
+        vdd = model.voltage_class(vclass)["vdd_nom"]
+        return float(i_leak) * vdd, (f"the DC-leakage bench, {kind} netlist, {corner} "
+                                     f"{CORNERS[corner][2]:g} C, {vdd} V")
+    raise FidrailError(f"{where}: no leakage at corner {corner} in any netlist ({', '.join(LEAKAGE_KINDS)}); "
+                       f"{redo}")
+
+
+_CELL_LEAKAGE = re.compile(r"^\s*cell_leakage_power\s*:\s*(\S+)\s*;\s*$", re.M)
+
+
+def stated_leakage(lib: Path) -> float:
+    """The leakage power (W) a Liberty view states (leakage_power_unit 1nW); FidrailError when it
+    states none, or more than one."""
+    found = _CELL_LEAKAGE.findall(Path(lib).read_text())
+    if len(found) != 1:
+        raise FidrailError(f"{_shown(Path(lib))}: {len(found)} cell_leakage_power entries (expected one)")
+    try:
+        return float(found[0]) * 1e-9
+    except ValueError:
+        raise FidrailError(f"{_shown(Path(lib))}: cell_leakage_power {found[0]!r} is not a number") from None
+
+
+def leakage_disagreement(lib: Path, p_sim: float) -> str | None:
+    """Why the leakage a Liberty view states disagrees with a simulated leakage power `p_sim` (W)
+    of the same cell and corner, or None when they agree: |stated - p_sim| <= LEAKAGE_TOL x p_sim,
+    the limit itself included. A simulated figure <= 0 is no figure to agree with."""
+    if not (isinstance(p_sim, (int, float)) and math.isfinite(p_sim) and p_sim > 0):
+        return f"{_shown(Path(lib))}: simulated leakage power {p_sim!r} W is no figure to compare with"
+    p_lib = stated_leakage(lib)
+    if abs(p_lib - p_sim) <= LEAKAGE_TOL * p_sim:
+        return None
+    return (f"{_shown(Path(lib))}: Liberty {p_lib * 1e9:.4f} nW, simulated {p_sim * 1e9:.4f} nW "
+            f"({(p_lib - p_sim) / p_sim:+.2%}, more than {LEAKAGE_TOL:.0%} apart)")
 
 
 def write_liberty(out: Path, *args, **kwargs) -> Path:

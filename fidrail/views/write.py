@@ -26,8 +26,11 @@ def write_views(name: str, folder: Path, gds: Path | None = None) -> list[Path]:
     if not gds.exists():
         raise kit.FidrailError(f"{gds} missing: run `python3 -m fidrail.flow build --cells {name}` first")
     w, h = cell_box(gds, name)
+    # every corner's leakage before any file is written: a corner without one fails the step and
+    # leaves the folder's views as they were, none of them half-renewed
+    leakage = {corner: liberty.simulated_leakage(name, spec.vclass, corner) for corner in liberty.CORNERS}
     libs = [liberty.write_liberty(folder / liberty.file_name(name, corner), name, spec.vclass, w * h,
-                                  *liberty.simulated_leakage(name, spec.vclass, corner), corner=corner)
+                                  *leakage[corner], corner=corner)
             for corner in liberty.CORNERS]
     return [
         lef.write_lef(gds, name, spec.vclass, folder / f"{name}.lef"),

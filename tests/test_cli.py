@@ -1,0 +1,329 @@
+"""Every entry point through its command line, given bad input: no kit under PDK_ROOT (a folder holding
+only the made-up `nokit`), PDK_ROOT unset, a tool missing from PATH, an unknown cell, corner or check,
+a bench whose ngspice fails.  Each must end with exactly one line on stderr, `error: …`, no traceback,
+and exit 2 (README.md, exit codes); `--help` needs no kit and exits 0.
+
+Each case runs `python3 -m <entry point>` in a subprocess with FIDRAIL_BUILD in pytest's tmp folder.
+Bad input, no kit and a missing tool must stop the entry point before its first run: no simulation
+deck may be written there.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from fidrail import kit
+
+pytestmark = pytest.mark.boundary
+
+CELL = "fidrail_clamp_rc_lv"
+KIT_CLAMP = "sg13g2_IOPadVdd"
+# a hang guard per subprocess, never reached: every case fails within a second or two
+TIMEOUT = 120
+
+# Every module with a command line (`if __name__ == "__main__":` in fidrail/), but kpex_driver, which
+# runs inside the klayout-pex venv as pex.py's helper, never by hand.
+ENTRY_POINTS = ("fidrail.flow", "fidrail.report", "fidrail.report.comparison", "fidrail.study",
+                "fidrail.verification.padring", "fidrail.verification.lef_check", "fidrail.simulation.run",
+                "fidrail.simulation.extracted", "fidrail.simulation.network", "fidrail.unmet",
+                "fidrail.frame.measure", "fidrail.views.lef")
+INTERNAL = ("fidrail.verification.kpex_driver",)
+
+# Runs that need the kit, with arguments that are good otherwise; `{tmp}` is the test's tmp folder,
+# so that nothing is written into the repo whatever happens.
+KIT_RUNS = {
+    "flow": ("fidrail.flow", ["all", "--cells", CELL]),
+    "report": ("fidrail.report", ["--cells", CELL, "--corners", "tt", "--kinds", "", "--out", "{tmp}/library"]),
+    "study": ("fidrail.study", ["--cells", CELL, "--samples", "1"]),
+    "padring": ("fidrail.verification.padring", ["--run-dir", "{tmp}/padring"]),
+    "padring-kit-evidence": ("fidrail.verification.padring", ["--kit-evidence", "--run-dir", "{tmp}/evidence"]),
+    "run": ("fidrail.simulation.run", ["--cell", CELL, "--corners", "tt", "--checks", "leakage"]),
+    "run-kit-clamp": ("fidrail.simulation.run", ["--cell", KIT_CLAMP, "--kind", "kit", "--corners", "tt"]),
+    "extracted": ("fidrail.simulation.extracted", ["--cell", CELL, "--kinds", "magic", "--corners", "tt"]),
+    "network": ("fidrail.simulation.network", []),
+    "measure": ("fidrail.frame.measure", ["--out", "{tmp}/frame.yaml"]),
+}
+
+
+def _env(tmp: Path, **changes) -> dict:
+    env = dict(os.environ, FIDRAIL_BUILD=str(tmp / "build"))
+    for k, v in changes.items():
+        if v is None:
+            env.pop(k, None)
+        else:
+            env[k] = v
+    return env
+
+
+def cli(module: str, args: list[str], tmp: Path, **env_changes) -> subprocess.CompletedProcess:
+    args = [a.replace("{tmp}", str(tmp)) for a in args]
+    return subprocess.run([sys.executable, "-m", module, *args], cwd=kit.REPO, env=_env(tmp, **env_changes),
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT)
+
+
+def decks(tmp: Path) -> list[Path]:
+    """Simulation decks written under the test's build folder (the benches', the sizing's, the HBM
+    network's): none, when the entry point stopped before its first run."""
+    return [p for p in (tmp / "build").rglob("*") if p.suffix in (".cir", ".sp", ".spice")]
+
+
+def assert_one_line_error(proc: subprocess.CompletedProcess, *words: str, tmp: Path | None = None) -> str:
+    what = f"exit {proc.returncode}\nstdout:\n{proc.stdout[-2000:]}\nstderr:\n{proc.stderr[-3000:]}"
+    assert "Traceback" not in proc.stderr + proc.stdout, what
+    lines = proc.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error: "), what
+    for w in words:
+        assert w in lines[0], what
+    assert proc.returncode == 2, what
+    if tmp is not None:
+        assert not decks(tmp), f"a run started: {decks(tmp)[:3]}\n{what}"
+    return lines[0]
+
+
+@pytest.fixture
+def nokit(tmp_path) -> Path:
+    """A PDK_ROOT that holds another kit's folder (the made-up `nokit`), not ihp-sg13g2."""
+    root = tmp_path / "pdk"
+    (root / "nokit").mkdir(parents=True)
+    return root
+
+
+@pytest.fixture(scope="module")
+def without(tmp_path_factory):
+    """without(tool): a PATH like this one with `tool` gone: every folder of PATH that holds it is
+    replaced by a folder of links to all of its other entries."""
+    made = {}
+
+    def path_without(tool: str) -> str:
+        if tool not in made:
+            base = tmp_path_factory.mktemp(f"path_without_{tool}")
+            dirs = []
+            for i, d in enumerate(os.environ.get("PATH", "").split(os.pathsep)):
+                if d and (Path(d) / tool).exists():
+                    mirror = base / str(i)
+                    mirror.mkdir()
+                    for entry in Path(d).iterdir():
+                        if entry.name != tool:
+                            (mirror / entry.name).symlink_to(entry)
+                    d = str(mirror)
+                dirs.append(d)
+            made[tool] = os.pathsep.join(dirs)
+            assert shutil.which(tool, path=made[tool]) is None
+            assert shutil.which("python3", path=made[tool])     # the kit's scripts' Python stays
+        return made[tool]
+
+    return path_without
+
+
+@pytest.fixture(scope="module")
+def kit_here():
+    """The tool and unknown-name cases get past the kit check: they need the kit this run has."""
+    try:
+        kit.pdk_root()
+    except kit.FidrailError as exc:
+        pytest.fail(f"these cases need the kit: {exc}")
+
+
+# ---------------------------------------------------------------- every entry point is here
+
+def test_every_entry_point_is_covered():
+    found = set()
+    for py in (kit.REPO / "fidrail").rglob("*.py"):
+        if re.search(r'^if __name__ == "__main__":', py.read_text(), re.M):
+            rel = py.relative_to(kit.REPO).with_suffix("")
+            parts = rel.parts[:-1] if rel.name == "__main__" else rel.parts
+            found.add(".".join(parts))
+    assert found == set(ENTRY_POINTS) | set(INTERNAL)
+
+
+def test_every_module_imports_without_the_kit(nokit, tmp_path):
+    """No kit file is read at import (a rule, a path): --help and the kit's own one-line error
+    must not need the kit."""
+    code = ("import importlib, pkgutil, fidrail\n"
+            "for m in pkgutil.walk_packages(fidrail.__path__, 'fidrail.'):\n"
+            "    importlib.import_module(m.name)\n"
+            "print('ok')\n")
+    proc = subprocess.run([sys.executable, "-c", code], cwd=kit.REPO, env=_env(tmp_path, PDK_ROOT=str(nokit)),
+                          capture_output=True, text=True, timeout=TIMEOUT)
+    assert proc.returncode == 0 and proc.stdout.strip() == "ok" and not proc.stderr, proc.stderr[-3000:]
+
+
+# ---------------------------------------------------------------- --help
+
+@pytest.mark.parametrize("module", ENTRY_POINTS)
+def test_help_without_the_kit(module, nokit, tmp_path):
+    proc = cli(module, ["--help"], tmp_path, PDK_ROOT=str(nokit))
+    assert proc.returncode == 0 and proc.stdout.startswith("usage:") and not proc.stderr, \
+        f"exit {proc.returncode}\n{proc.stderr[-3000:]}"
+
+
+# ---------------------------------------------------------------- the kit
+
+@pytest.mark.parametrize("case", KIT_RUNS)
+def test_wrong_kit(case, nokit, tmp_path):
+    module, args = KIT_RUNS[case]
+    proc = cli(module, args, tmp_path, PDK_ROOT=str(nokit))
+    assert_one_line_error(proc, f"no ihp-sg13g2 under PDK_ROOT={nokit}", tmp=tmp_path)
+
+
+@pytest.mark.parametrize("case", KIT_RUNS)
+def test_kit_unset(case, tmp_path):
+    module, args = KIT_RUNS[case]
+    proc = cli(module, args, tmp_path, PDK_ROOT=None)
+    assert_one_line_error(proc, "PDK_ROOT is not set", tmp=tmp_path)
+
+
+def test_unmet_needs_no_kit(nokit, tmp_path):
+    proc = cli("fidrail.unmet", [], tmp_path, PDK_ROOT=str(nokit))
+    assert proc.returncode == 0 and not proc.stderr and "row(s) unmet" in proc.stdout, proc.stderr[-3000:]
+
+
+def test_comparison_without_study_results(nokit, tmp_path):
+    proc = cli("fidrail.report.comparison", ["--study", "{tmp}/study", "--out", "{tmp}/reports"], tmp_path,
+               PDK_ROOT=str(nokit))
+    assert_one_line_error(proc, "no study results under", tmp=tmp_path)
+    assert not (tmp_path / "reports").exists()
+
+
+def test_comparison_garbled_summary(tmp_path):
+    (tmp_path / "study" / CELL).mkdir(parents=True)
+    (tmp_path / "study" / CELL / "summary.json").write_text('{"cell": ')
+    proc = cli("fidrail.report.comparison", ["--study", "{tmp}/study", "--out", "{tmp}/reports"], tmp_path)
+    assert_one_line_error(proc, "summary.json: not a study summary", tmp=tmp_path)
+
+
+# ---------------------------------------------------------------- a tool missing
+
+TOOL_RUNS = {
+    "ngspice": ["flow", "report", "study", "padring", "run", "run-kit-clamp", "network"],
+    "magic": ["flow", "padring", "report-magic", "extracted"],
+    "klayout": ["flow-report", "report-kpex"],
+    "openroad": ["padring"],
+}
+MORE_RUNS = {
+    "report-magic": ("fidrail.report", ["--cells", CELL, "--corners", "tt", "--kinds", "magic",
+                                        "--out", "{tmp}/library"]),
+    "report-kpex": ("fidrail.report", ["--cells", CELL, "--corners", "tt", "--kinds", "kpex",
+                                       "--out", "{tmp}/library"]),
+    "flow-report": ("fidrail.flow", ["report", "--cells", CELL]),
+}
+
+
+@pytest.mark.parametrize("tool, case", [(t, c) for t, cs in TOOL_RUNS.items() for c in cs])
+def test_missing_tool(tool, case, tmp_path, without, kit_here):
+    module, args = {**KIT_RUNS, **MORE_RUNS}[case]
+    proc = cli(module, args, tmp_path, PATH=without(tool))
+    assert_one_line_error(proc, f"'{tool}' not found on PATH", tmp=tmp_path)
+
+
+# ---------------------------------------------------------------- unknown names
+
+UNKNOWN = {
+    "flow-cell": ("fidrail.flow", ["build", "--cells", "fidrail_clamp_nope"], "unknown cell 'fidrail_clamp_nope'"),
+    "flow-no-cell": ("fidrail.flow", ["build", "--cells"], "no cell given"),
+    "report-cell": ("fidrail.report", ["--cells", "fidrail_clamp_nope", "--out", "{tmp}/library"],
+                    "unknown cell 'fidrail_clamp_nope'"),
+    "report-corner": ("fidrail.report", ["--cells", CELL, "--corners", "tt,xx", "--out", "{tmp}/library"],
+                      "unknown corner 'xx'"),
+    "study-cell": ("fidrail.study", ["--cells", "fidrail_clamp_nope"], "unknown cell 'fidrail_clamp_nope'"),
+    "study-corner": ("fidrail.study", ["--cells", CELL, "--corners", "tt,xx"], "unknown corner 'xx'"),
+    "study-samples": ("fidrail.study", ["--cells", CELL, "--samples", "0"], "--samples 0: give at least 1"),
+    "run-cell": ("fidrail.simulation.run", ["--cell", "nosuchcell"], "unknown cell 'nosuchcell'"),
+    "run-corner": ("fidrail.simulation.run", ["--cell", CELL, "--corners", "xx"], "unknown corner 'xx'"),
+    "run-check": ("fidrail.simulation.run", ["--cell", CELL, "--checks", "leakage,nope"], "unknown check 'nope'"),
+    "extracted-cell": ("fidrail.simulation.extracted", ["--cell", "fidrail_clamp_nope", "--kinds", "magic"],
+                       "unknown cell 'fidrail_clamp_nope'"),
+    "extracted-corner": ("fidrail.simulation.extracted", ["--cell", CELL, "--corners", "xx"], "unknown corner 'xx'"),
+    "padring-cores": ("fidrail.verification.padring", ["--cores", "0", "--run-dir", "{tmp}/padring"],
+                      "--cores 0: give at least 1"),
+}
+
+
+@pytest.mark.parametrize("case", UNKNOWN)
+def test_unknown_name(case, tmp_path, kit_here):
+    module, args, message = UNKNOWN[case]
+    assert_one_line_error(cli(module, args, tmp_path), message, tmp=tmp_path)
+
+
+@pytest.fixture
+def tiny_gds(tmp_path) -> Path:
+    """A layout that holds one empty cell, `other`."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.create_cell("other")
+    path = tmp_path / "tiny.gds"
+    ly.write(str(path))
+    return path
+
+
+LEF = f"library/{CELL}/{CELL}.lef"
+
+
+def test_lef_check_unknown_cell(tiny_gds, nokit, tmp_path):
+    """The cell must be in the layout (bad input else); the LEF check needs no kit."""
+    proc = cli("fidrail.verification.lef_check", ["--lef", LEF, "--gds", str(tiny_gds), "--cell", "nope"],
+               tmp_path, PDK_ROOT=str(nokit))
+    assert_one_line_error(proc, "has no cell nope")
+
+
+def test_lef_check_missing_files(tmp_path):
+    proc = cli("fidrail.verification.lef_check", ["--lef", "{tmp}/none.lef", "--gds", "{tmp}/none.gds",
+                                                   "--cell", CELL], tmp_path)
+    assert_one_line_error(proc, "no LEF at")
+
+
+def test_lef_check_macro_missing_is_a_failed_check(tiny_gds, tmp_path):
+    """A layout cell the LEF has no MACRO for: the LEF check fails (1), a result on stdout."""
+    proc = cli("fidrail.verification.lef_check", ["--lef", LEF, "--gds", str(tiny_gds), "--cell", "other"], tmp_path)
+    assert proc.returncode == 1 and not proc.stderr and "no MACRO other" in proc.stdout, proc.stderr
+
+
+def test_views_lef_unknown_cell(tiny_gds, tmp_path):
+    proc = cli("fidrail.views.lef", ["--cell", "nope", "--gds", str(tiny_gds), "--class", "lv",
+                                     "--out", "{tmp}/x.lef"], tmp_path)
+    assert_one_line_error(proc, "nope")
+    assert not (tmp_path / "x.lef").exists()
+
+
+def test_frame_measure_unwritable_out(tmp_path, kit_here):
+    (tmp_path / "file").write_text("")
+    proc = cli("fidrail.frame.measure", ["--out", "{tmp}/file/frame.yaml"], tmp_path)
+    assert_one_line_error(proc, "cannot write", "frame.yaml")
+
+
+def test_argparse_usage_error(tmp_path):
+    """argparse's own: its usage line, then the error, exit 2; no traceback."""
+    proc = cli("fidrail.flow", ["nostep"], tmp_path)
+    assert proc.returncode == 2 and "Traceback" not in proc.stderr, proc.stderr
+    assert proc.stderr.startswith("usage:") and "invalid choice: 'nostep'" in proc.stderr.splitlines()[-1]
+
+
+# ---------------------------------------------------------------- a run in ERROR is no failed check
+
+@pytest.fixture
+def failing_ngspice(tmp_path) -> str:
+    """PATH with an `ngspice` first that prints an error and exits 1, as a broken install would: every
+    run ends in ERROR at once."""
+    bin_ = tmp_path / "bin"
+    bin_.mkdir()
+    fake = bin_ / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Error: this ngspice cannot run' >&2\nexit 1\n")
+    fake.chmod(0o755)
+    return f"{bin_}{os.pathsep}{os.environ.get('PATH', '')}"
+
+
+def test_run_bench_in_error_exits_2(failing_ngspice, tmp_path, kit_here):
+    proc = cli("fidrail.simulation.run", ["--cell", CELL, "--corners", "tt", "--checks", "leakage"], tmp_path,
+               PATH=failing_ngspice)
+    assert_one_line_error(proc, "1 bench run(s) ended in ERROR", "schematic tt leakage")
+
+
+def test_network_run_in_error_exits_2(failing_ngspice, tmp_path, kit_here):
+    proc = cli("fidrail.simulation.network", [], tmp_path, PATH=failing_ngspice)
+    assert_one_line_error(proc)

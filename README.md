@@ -36,6 +36,17 @@ Run the tests:
 Python with klayout.db that the kit's `run_drc.py` / `run_lvs.py` use.  A missing kit, tool or
 an unknown cell name stops with a one-line error.
 
+Exit codes, the same for every entry point (`python3 -m` fidrail.flow, .report, .report.comparison,
+.study, .verification.padring, .simulation.run, .simulation.network, .simulation.extracted, .unmet,
+.frame.measure, .verification.lef_check, .views.lef): **0** it ran and every check passed (or, for a
+writer such as the datasheets, the study or the frame template, it wrote its output: a failing
+figure is a result in it); **1** it ran and a check failed (a DRC or LVS fault, a bench check, a LEF
+pin off its net): a result; **2** it could not run: bad input (an unknown cell, corner, check or
+option), no kit under `PDK_ROOT`, a missing tool, or a run in ERROR (a bench or tool that did not
+finish is an error, never a failed check); `fidrail.unmet --release` also exits 2 while unmet.yaml
+holds a row (no release can be cut). A 2 prints one line, `error: …`, on stderr (argparse's own
+usage errors print its usage line above it); `--help` needs no kit and exits 0.
+
 ## Flow (folders in the order of the flow)
 
 | folder | what |
@@ -88,7 +99,15 @@ What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped
   1 ns while the tester's rise is several ns, the tso cells' powered on-time differs from their HBM
   on-time, the fastest safe rise is judged on the clamp current;
 - the datasheets (`tests/test_datasheet.py`): the schematic and kit-clamp rows of rc_lv and tso_hv,
-  regenerated at tt, equal the committed sheets.
+  regenerated at tt, equal the committed sheets;
+- every gate at its edge (`python3 -m pytest -m boundary`; `tests/test_boundary.py` lists the gates,
+  their limits and sources): just inside passes, just past fails, on each side; one item (a corner,
+  a tester variant, a rail, a seam, a pin, a net, a verdict's term) past its limit alone; its input
+  removed or garbled (a report, a log, a deck's result line, a record, a template, a LEF line) an
+  error, never a pass; every transient bench deck counts its finished runs and a copy whose first
+  run is stopped short (`tests/damage/tran_interrupted.py`) is an ERROR; each entry point through its
+  command line (`tests/test_cli.py`); and the planted bugs of the checking code (`tests/mutants/`,
+  each a patch applied to a copy of the project) each caught by the tests it names.
 
 Other entry points: `make study` (corners and a 200-sample Monte Carlo of every cell of
 `fidrail/cells/registry.py` and the kit's sg13g2_IOPadVdd / IOPadIOVdd on the same benches, into
