@@ -1,0 +1,74 @@
+"""A synthetic pad cell drawn straight from the frame template (its rails on their layers, each
+labelled with its net, and the prBoundary), for the layout gates' edge tests: a GDS of a few
+shapes in pytest's tmp folder, one database unit (1 nm) the step past a limit."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from fidrail.frame import template
+from fidrail.layout import layers
+
+DBU = 0.001                 # the layout's database unit (um): one step past a limit is 1 nm
+FRAME = template.load()
+WIDTH = FRAME.pad_width
+TOP = "fidrail_edge_probe"  # the synthetic cell's name: ours, never a kit cell's
+
+
+# ---------------------------------------------------------------- a cell drawn from the template
+
+def rail_shapes(width: float = WIDTH) -> list[list]:
+    """[rail, (x0, y0, x1, y1) um, net label] of every rail of the template, exactly as the template
+    draws it: a full rail edge to edge, an edge rail as a stub of its width at each edge."""
+    out = []
+    for r in FRAME.rails:
+        if r.span == "full":
+            out.append([r, (0.0, r.y0, width, r.y1), r.net])
+        else:
+            out.append([r, (0.0, r.y0, r.stub, r.y1), r.net])
+            out.append([r, (width - r.stub, r.y0, width, r.y1), r.net])
+    return out
+
+
+def write_cell(path: Path, shapes: list, width: float = WIDTH, height: float = FRAME.height,
+               top: str = TOP, origin: tuple[float, float] = (0.0, 0.0), boundary: bool = True) -> Path:
+    """A GDS of one cell: prBoundary (origin..origin + width x height) and the shapes, each with its
+    net's label (pin-text datatype 25) at its centre."""
+    ly = db.Layout()
+    ly.dbu = DBU
+    cell = ly.create_cell(top)
+    if boundary:
+        x, y = origin
+        cell.shapes(ly.layer(*layers.DRAWING["prBoundary"])).insert(db.DBox(x, y, x + width, y + height))
+    for r, (x0, y0, x1, y1), net in shapes:
+        cell.shapes(ly.layer(*layers.DRAWING[r.layer])).insert(db.DBox(x0, y0, x1, y1))
+        for name in net.split(","):
+            cell.shapes(ly.layer(*layers.text(r.layer))).insert(
+                db.DText(name, db.DTrans((x0 + x1) / 2, (y0 + y1) / 2)))
+    ly.write(str(path))
+    return path
+
+
+def rail_of(kind: str) -> template.Rail:
+    """The first rail of the template of that kind of span ("full" or "edge")."""
+    return next(r for r in FRAME.rails if r.span == kind)
+
+
+def changed(shapes: list, rail: template.Rail, edit) -> list:
+    """The shapes with every shape of `rail` replaced by edit(box, index among the rail's shapes)."""
+    out, k = [], 0
+    for r, box, net in shapes:
+        if r is rail:
+            box = edit(box, k)
+            k += 1
+        out.append([r, box, net])
+    assert k, rail
+    return out
+
+
+def what(rail: template.Rail) -> str:
+    """How the frame check names a rail."""
+    return f"rail {rail.net} {rail.layer} y {rail.y0:.3f}..{rail.y1:.3f}"
+
+
