@@ -121,8 +121,7 @@ def main(argv=None) -> int:
         if args.step in ("all", "views"):
             views(args.cells)
     except (kit.FidrailError, OSError) as exc:
-        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 2
+        return kit.cli_error(exc)
     return 0
 
 

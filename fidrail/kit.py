@@ -9,6 +9,7 @@ import os
 import shutil
 import signal
 import subprocess
+import sys
 from functools import lru_cache
 from pathlib import Path
 
@@ -17,7 +18,14 @@ BUILD = Path(os.environ.get("FIDRAIL_BUILD", REPO / "build"))
 
 
 class FidrailError(RuntimeError):
-    """An error the user can act on; the CLI prints it as one line, no traceback."""
+    """An error the user can act on; the CLI prints it as one line, no traceback (cli_error)."""
+
+
+def cli_error(exc: BaseException) -> int:
+    """Print `exc` on stderr as the one line `error: …` (its line breaks folded) and return 2, the
+    exit code of an entry point that could not run (every entry point's convention, README.md)."""
+    print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
+    return 2
 
 
 def pdk_root() -> Path:
@@ -117,6 +125,15 @@ def _models_digest(root: Path) -> str:
         h.update(p.read_bytes())
     h.update(spiceinit_text().encode())
     return h.hexdigest()
+
+
+def display_path(p: Path) -> str:
+    """A path as reports and messages show it: repo-relative when inside the repo, else absolute."""
+    p = Path(p).resolve()
+    try:
+        return str(p.relative_to(REPO))
+    except ValueError:
+        return str(p)
 
 
 def cores() -> int:

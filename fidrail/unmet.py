@@ -147,8 +147,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         rows = load(args.file)
     except (kit.FidrailError, OSError) as exc:
-        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 2
+        return kit.cli_error(exc)
     if args.release:
         if rows:
             print(f"error: no release while {args.file.name} holds {len(rows)} row(s) "

@@ -80,8 +80,7 @@ def main(argv=None) -> int:
         except OSError as exc:
             raise kit.FidrailError(f"cannot write {args.out}: {exc.strerror or exc}") from None
     except (kit.FidrailError, OSError) as exc:
-        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 2
+        return kit.cli_error(exc)
     print(f"wrote {args.out}: {len(frame['rails'])} rails, site {frame['site']['name']}")
     return 0
 

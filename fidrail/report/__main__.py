@@ -94,7 +94,7 @@ def sheet(cell: str, corners: list[str], kinds: list[str], reuse: bool, out_root
     # without extractions the committed sheet's extracted rows stay, marked as made before issue 11
     carried = None if kinds else legacy.read(LIBRARY / cell, datasheet.EXTRACTED_LABELS)
     path = datasheet.write_library(cell, vclass, runs, out_root / cell, area, extractions, corners, ref, carried)
-    log(f"{cell}: wrote {benches.display_path(path)}, {benches.display_path(path.with_name('leakage.json'))}"
+    log(f"{cell}: wrote {kit.display_path(path)}, {kit.display_path(path.with_name('leakage.json'))}"
         + (" (extracted rows carried over from before issue 11)" if carried else ""))
     return path
 
@@ -162,8 +162,7 @@ def main(argv: list[str] | None = None) -> int:
             sheet(n, corners, kinds, not args.rerun, args.out, args.kpex_mode, args.jobs)
         return 0
     except (kit.FidrailError, OSError) as exc:
-        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 2
+        return kit.cli_error(exc)
 
 
 if __name__ == "__main__":

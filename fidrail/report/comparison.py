@@ -379,8 +379,7 @@ def main(argv: list[str] | None = None) -> int:
         print(write(args.study, args.out))
         return 0
     except (kit.FidrailError, OSError) as exc:
-        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 2
+        return kit.cli_error(exc)
 
 
 if __name__ == "__main__":

@@ -158,7 +158,7 @@ def shown(path) -> str:
     for root, name in ((os.environ.get("PDK_ROOT"), "$PDK_ROOT"), (str(kit.BUILD), "build")):
         if root and path.startswith(root.rstrip("/") + "/"):
             return f"{name}/{path[len(root.rstrip('/')) + 1:]}"
-    return benches.display_path(Path(path))
+    return kit.display_path(Path(path))
 
 
 def leakage_record(cell: str, klass_name: str, runs: dict[str, list[Result]], kinds_note: dict[str, dict],

@@ -269,15 +269,6 @@ def parse_samples(text: str) -> dict[int, dict]:
     return {k: network.parse_results(part) for k, part in sample_logs(text).items()}
 
 
-def display_path(p: Path) -> str:
-    """Repo-relative when inside the repo, else absolute."""
-    p = Path(p).resolve()
-    try:
-        return str(p.relative_to(kit.REPO))
-    except ValueError:
-        return str(p)
-
-
 # Hang guard per ngspice run, not a limit: a run still going after it is stopped and fails (verdict
 # ERROR, never remembered), so it can never change a result.  The decks bound the work by steps and
 # iteration counts only.  The longest run measured is the ramp-cost bench of rc_lv's klayout-pex RC
@@ -322,7 +313,7 @@ def run_job(job: Job, klass: dict, net: dict) -> Result:
     t = time.monotonic()
     log = job.deck.with_suffix(".log")
     cell = job.cell
-    base = dict(cell=cell.name, kind=cell.kind, klass=cell.klass, netlist=display_path(cell.netlist),
+    base = dict(cell=cell.name, kind=cell.kind, klass=cell.klass, netlist=kit.display_path(cell.netlist),
                 corner=job.corner, temp=CORNERS[job.corner]["temp"], check=job.check,
                 variant=job.variant, deck=str(job.deck),
                 waves=str(job.waves) if job.waves else None)

@@ -302,7 +302,7 @@ def merge_small_caps(text: str, cell: str, min_c: float) -> tuple[str, int, int]
 
 
 def display(p) -> str:
-    return benches.display_path(Path(p))
+    return kit.display_path(Path(p))
 
 
 # --------------------------------------------------------------------------- probe nodes
@@ -527,8 +527,7 @@ def main(argv: list[str] | None = None) -> int:
             raise kit.FidrailError(f"{unfinished} bench run(s) ended in ERROR (see above)")
         return 0 if ok else 1
     except kit.FidrailError as exc:
-        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 2
+        return kit.cli_error(exc)
 
 
 if __name__ == "__main__":

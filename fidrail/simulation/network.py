@@ -189,8 +189,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"  yaml: {name}: {{peak: {fig['peak']:.4f}, rise: {fig['rise']:.4g}, decay: {fig['decay']:.5g}}}")
         return 0 if ok else 1
     except (kit.FidrailError, OSError) as exc:
-        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 2
+        return kit.cli_error(exc)
 
 
 if __name__ == "__main__":

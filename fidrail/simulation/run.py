@@ -75,7 +75,7 @@ def run(cell: str, netlist: Path | None, kind: str, corners: list[str], klass: s
         cached = benches.load_cached(jobs, out)
         if cached is not None:
             if not quiet:
-                print(f"{cell} {kind}: results unchanged, reused {benches.display_path(out)}", flush=True)
+                print(f"{cell} {kind}: results unchanged, reused {kit.display_path(out)}", flush=True)
             return cached
 
     def progress(i, n, r):
@@ -142,8 +142,7 @@ def main(argv: list[str] | None = None) -> int:
             raise kit.FidrailError(why)
         return 0 if all(r.verdict == "PASS" for r in results) else 1
     except (kit.FidrailError, OSError) as exc:
-        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 2
+        return kit.cli_error(exc)
 
 
 if __name__ == "__main__":

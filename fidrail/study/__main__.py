@@ -158,8 +158,7 @@ def main(argv: list[str] | None = None) -> int:
             samples_transient=args.samples_transient, pulse_tstop=args.pulse_tstop)
         return 0
     except (kit.FidrailError, OSError) as exc:
-        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 2
+        return kit.cli_error(exc)
 
 
 if __name__ == "__main__":

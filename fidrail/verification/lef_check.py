@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from fidrail.frame.lef_reader import read_lef
-from fidrail.kit import FidrailError
+from fidrail.kit import FidrailError, cli_error
 from fidrail.layout import layers
 from fidrail.views.lef import load_top
 
@@ -112,7 +112,6 @@ def main(argv: list[str] | None = None) -> int:
     or the LEF lacks the cell's MACRO (the problems on stdout); 2: could not run -- a LEF or GDS it
     cannot read, a cell the GDS does not hold (one line on stderr).  Needs no kit."""
     import argparse
-    import sys
     ap = argparse.ArgumentParser(prog="python3 -m fidrail.verification.lef_check",
                                  description=__doc__.splitlines()[0])
     ap.add_argument("--lef", required=True, type=Path)
@@ -125,8 +124,7 @@ def main(argv: list[str] | None = None) -> int:
         load_top(args.gds, args.cell)       # the cell checked must be in the layout: else bad input
         problems = check_lef_pins(args.lef, args.gds, args.cell)
     except (FidrailError, OSError) as exc:
-        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 2
+        return cli_error(exc)
     for p in problems:
         print(p)
     return 1 if problems else 0

@@ -694,8 +694,7 @@ def main(argv=None) -> int:
         log(f"ring rules: {rules_text()}")
         res = run(args.run_dir, args.cores, not args.skip_drc, not args.skip_lvs, args.reference)
     except (FidrailError, OSError) as exc:
-        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 2
+        return kit.cli_error(exc)
     ok = (res.drc is None or res.drc.clean) and (res.lvs is None or res.lvs.match)
     log("done: " + ", ".join(f"{k} {v:.0f} s" for k, v in res.seconds.items()))
     return 0 if ok else 1

@@ -159,10 +159,11 @@ def _finish(raw: Path, dst: Path, top: str, tool: str, notes: list[str], need_r:
     see = f"; log: {log}" if log is not None else ""
     if not raw.is_file():
         raise FidrailError(f"{tool}: no netlist (no output at {raw}){see}")
-    if not raw.read_text(errors="replace").strip():
-        raise FidrailError(f"{tool}: empty netlist ({raw}){see}")
     # (errors="replace": a garbled file is then an error for what it lacks, not a decode traceback)
-    lines = logical_lines(raw.read_text(errors="replace"))
+    text = raw.read_text(errors="replace")
+    if not text.strip():
+        raise FidrailError(f"{tool}: empty netlist ({raw}){see}")
+    lines = logical_lines(text)
     try:
         s, e = _find_top(lines, top)
     except FidrailError as exc:

@@ -17,7 +17,7 @@ import klayout.db as db
 
 from fidrail.frame import template
 from fidrail.frame.template import write_atomic
-from fidrail.kit import FidrailError
+from fidrail.kit import FidrailError, cli_error
 from fidrail.layout import layers
 
 RAIL_NETS = ("iovdd", "iovss", "vdd", "vss")
@@ -176,8 +176,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         print(write_lef(args.gds, args.cell, args.vclass, args.out))
     except FidrailError as exc:
-        print(f"error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 2
+        return cli_error(exc)
     return 0
 
 

@@ -14,7 +14,7 @@ import re
 from pathlib import Path
 
 from fidrail.frame.template import write_atomic
-from fidrail.kit import REPO, FidrailError
+from fidrail.kit import REPO, FidrailError, display_path
 from fidrail.sizing import model
 
 LIBRARY = REPO / "library"
@@ -80,13 +80,6 @@ def liberty_text(cell: str, vclass: str, area_um2: float, leakage_w: float, leak
     return "\n".join(lines)
 
 
-def _shown(path: Path) -> str:
-    try:
-        return str(path.relative_to(REPO))
-    except ValueError:
-        return str(path)
-
-
 def simulated_leakage(cell: str, vclass: str, corner: str = "tt") -> tuple[float, str]:
     """Standby leakage power (W) at `corner` from the DC-leakage bench, read from
     library/<cell>/leakage.json (written by the datasheet step): the first netlist of LEAKAGE_KINDS
@@ -95,7 +88,7 @@ def simulated_leakage(cell: str, vclass: str, corner: str = "tt") -> tuple[float
     netlist with the corner is not a number >= 0 or is absent (its run did not finish): that netlist
     is not passed over for the next one, which the view would then state in its place."""
     path = LIBRARY / cell / "leakage.json"
-    where = _shown(path)
+    where = display_path(path)
     redo = f"run the datasheet step (python3 -m fidrail.report --cells {cell}), then write the views"
     try:
         data = json.loads(path.read_text())
@@ -137,11 +130,11 @@ def stated_leakage(lib: Path) -> float:
     states none, or more than one."""
     found = _CELL_LEAKAGE.findall(Path(lib).read_text())
     if len(found) != 1:
-        raise FidrailError(f"{_shown(Path(lib))}: {len(found)} cell_leakage_power entries (expected one)")
+        raise FidrailError(f"{display_path(lib)}: {len(found)} cell_leakage_power entries (expected one)")
     try:
         return float(found[0]) * 1e-9
     except ValueError:
-        raise FidrailError(f"{_shown(Path(lib))}: cell_leakage_power {found[0]!r} is not a number") from None
+        raise FidrailError(f"{display_path(lib)}: cell_leakage_power {found[0]!r} is not a number") from None
 
 
 def leakage_disagreement(lib: Path, p_sim: float) -> str | None:
@@ -149,11 +142,11 @@ def leakage_disagreement(lib: Path, p_sim: float) -> str | None:
     of the same cell and corner, or None when they agree: |stated - p_sim| <= LEAKAGE_TOL x p_sim,
     the limit itself included. A simulated figure <= 0 is no figure to agree with."""
     if not (isinstance(p_sim, (int, float)) and math.isfinite(p_sim) and p_sim > 0):
-        return f"{_shown(Path(lib))}: simulated leakage power {p_sim!r} W is no figure to compare with"
+        return f"{display_path(lib)}: simulated leakage power {p_sim!r} W is no figure to compare with"
     p_lib = stated_leakage(lib)
     if abs(p_lib - p_sim) <= LEAKAGE_TOL * p_sim:
         return None
-    return (f"{_shown(Path(lib))}: Liberty {p_lib * 1e9:.4f} nW, simulated {p_sim * 1e9:.4f} nW "
+    return (f"{display_path(lib)}: Liberty {p_lib * 1e9:.4f} nW, simulated {p_sim * 1e9:.4f} nW "
             f"({(p_lib - p_sim) / p_sim:+.2%}, more than {LEAKAGE_TOL:.0%} apart)")
 
 
