@@ -44,7 +44,7 @@ study:
 test: kpex
 	$(PY) -m pytest -q -rfExXs --durations=40 tests
 
-# The one list of unmet figures and unbuilt parts of the brief (unmet.yaml).
+# The one list of unmet figures and parts of the specification not built yet (unmet.yaml).
 unmet:
 	$(PY) -m fidrail.unmet
 

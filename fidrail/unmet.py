@@ -3,7 +3,7 @@
   python3 -m fidrail.unmet [--file PATH]            print the list (a table) and its row count
   python3 -m fidrail.unmet --release [--file PATH]  exit 2 with a one-line error while it holds a row
 
-Each row is a figure not met, or a row, cell, view, check or fault of the brief not built yet.
+Each row is a figure not met, or a cell, view, check or fault of the specification not built yet.
 It is the only source of expected failures: a row whose `where` is a pytest node id marks that test
 strict-xfail (tests/conftest.py), so the day the test passes the run fails (XPASS) and the row must
 go; any other `where` is the command that shows the row (`python3 -m fidrail.…` or `make …`).
@@ -155,7 +155,7 @@ def main(argv: list[str] | None = None) -> int:
             return 2
         print(f"{args.file.name} is empty: nothing unmet, the release may be cut")
         return 0
-    print(f"Unmet figures and unbuilt parts of the brief ({args.file.name}):\n")
+    print(f"Unmet figures and parts of the specification not built yet ({args.file.name}):\n")
     print(table(rows) if rows else "(none)")
     print(f"\n{len(rows)} row(s) unmet")
     return 0

@@ -10,8 +10,8 @@
 - The deck entries (view deck), applied to a copy of every transient bench deck of every cell at tt,
   must make the bench an ERROR: a transient stopped short is no run to judge.
 Runs ngspice; the decks and logs go to build/sim/<cell>/<kind>/ (git-ignored).
-About 15 s per RC cell on 2 cores; the timed-shutoff cells (more devices, a latch) take longer:
-see tests/README or the report of the tso work for the measured figure.
+The timed-shutoff cells (more devices, a latch) take longer than the RC cells; each case's time is
+in the CI log (pytest --durations).
 """
 from __future__ import annotations
 

@@ -41,7 +41,7 @@ def test_ngspice_gets_the_kit_whatever_pdk_says(monkeypatch):
 
 
 # Layout, waveforms, extraction and place-and-route output, logs and process ids: built or left by a
-# run, never sources (the brief: commit sources, small views, short reports, small plots).
+# run, never sources (the project's rules: commit sources, small views, short reports, small plots).
 NEVER_TRACKED = (".gds", ".gds.gz", ".oas", ".raw", ".ext", ".lvsdb", ".lyrdb", ".res.ext", ".spef", ".def",
                  ".log", ".pid")
 
@@ -53,7 +53,7 @@ def test_no_layout_waveform_or_extraction_output_committed():
 
 
 def test_gitignore_hides_run_output():
-    """.gitignore hides what a run leaves beside the sources (the brief: .spef, .def, .log)."""
+    """.gitignore hides what a run leaves beside the sources (the project's rules: .spef, .def, .log)."""
     probe = ["x.spef", "x.def", "x.log", "x.pid", "x.gds", "build/x"]
     proc = subprocess.run(["git", "check-ignore", "--no-index", *probe], cwd=kit.REPO,
                           capture_output=True, text=True)

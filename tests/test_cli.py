@@ -28,7 +28,7 @@ KIT_CLAMP = "sg13g2_IOPadVdd"
 TIMEOUT = 120
 
 # Every module with a command line (`if __name__ == "__main__":` in fidrail/), but kpex_driver, which
-# runs inside the klayout-pex venv as pex.py's helper, never by hand.
+# runs inside the klayout-pex venv, started only by pex.py as its helper.
 ENTRY_POINTS = ("fidrail.flow", "fidrail.report", "fidrail.report.comparison", "fidrail.study",
                 "fidrail.verification.padring", "fidrail.verification.lef_check", "fidrail.simulation.run",
                 "fidrail.simulation.extracted", "fidrail.simulation.network", "fidrail.unmet",

@@ -1,6 +1,6 @@
 """The datasheets: the committed sheets are what the generator writes, the extracted rows of a sheet
-written before issue 11 are carried over verbatim when no extraction runs, and bad CLI input is one
-line.
+written before the figure definitions of fidrail/simulation/figures.py are carried over verbatim when no
+extraction runs, and bad CLI input is one line.
 
 The regeneration test simulates the schematic CDL and the kit clamp of one cell per class (bench
 results are reused from the build folder when current) and writes into pytest's tmp folder.
@@ -79,7 +79,8 @@ def test_legacy_rows_carried_over_verbatim(tmp_path):
     read = legacy.read(tmp_path, LABELS)
     assert read.tables == got.tables and read.bullets == got.bullets
     assert set(read.leakage) == {"magic"} and read.leakage["magic"]["tt"] == {"i_leak": 2e-7}
-    assert "issue 11" in read.leakage["magic"]["predates"]
+    assert read.leakage["magic"]["predates"] == ("measured before the figure definitions of "
+                                                 f"fidrail/simulation/figures.py ({legacy.TITLE})")
     assert not legacy.read(tmp_path / "none", LABELS)
 
 

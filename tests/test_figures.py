@@ -1,15 +1,15 @@
-"""What the clamp figures measure (fidrail.simulation.figures): their accuracy, the done-when of
-issue 11 on the schematic netlists, and the figure module's own rules.
+"""What the clamp figures measure (fidrail.simulation.figures): their accuracy, that they measure the
+clamp and not the tester on the schematic netlists, and the figure module's own rules.
 
 - Convergence: every transient figure of the hardest cell of each class moves by less than
   figures.CONVERGENCE_TOL (or its stated floor) when every time-step setting of figures.STEPS is
-  halved, at tt and ss. Hardest = whose figures moved most before the step settings were fixed (issue
-  11, eight cells at tt and ss): fidrail_clamp_mrc_lv and _mrc_hv (peak clamp current of the 100 ns
+  halved, at tt and ss. Hardest = whose figures moved most before the step settings were fixed (the
+  eight cells at tt and ss): fidrail_clamp_mrc_lv and _mrc_hv (peak clamp current of the 100 ns
   power-up off by up to 3x, overshoot on the noise step). fidrail_clamp_central_lv adds its HBM pulse:
   its gate grazes the threshold on the tester's ringing, which made the on-time jump with the step.
-- Done-when: the response delay is the clamp's (< 1 ns) while the tester's rise is several ns; the
-  timed-shutoff cell's powered on-time is not its HBM on-time; the fastest safe rise is judged on the
-  clamp current, not on the pin current.
+- The clamp, not the tester: the response delay is the clamp's (< 1 ns) while the tester's rise is
+  several ns; the timed-shutoff cell's powered on-time is not its HBM on-time; the fastest safe rise
+  is judged on the clamp current, not on the pin current.
 Runs ngspice (schematic netlists, decks in build/sim/<cell>/schematic/, shared with test_benches):
 about 100 s on 2 cores when nothing is cached.
 """
@@ -22,8 +22,9 @@ import pytest
 from fidrail.cells import registry
 from fidrail.simulation import benches, cells, figures
 
-# The pin-current bound of a safe power-up before issue 11: the pin current of a clamp that does not
-# fire is its capacitances' C dV/dt and exceeds it on any fast ramp (voltage_classes.yaml, ramp).
+# The pin-current bound of a safe power-up under the definitions before fidrail/simulation/figures.py:
+# the pin current of a clamp that does not fire is its capacitances' C dV/dt and exceeds it on any fast
+# ramp (voltage_classes.yaml, ramp).
 OLD_PIN_BOUND = 10e-6
 TRANSIENT = [c for c in benches.CHECKS + benches.STUDY_CHECKS if c != "leakage"]
 SCALES = (1.0, 0.5)
@@ -105,7 +106,7 @@ def test_converges(runs, cell, key):
                                            f"(tolerance {figures.CONVERGENCE_TOL:.0%}):\n" + "\n".join(lines))
 
 
-# ---------------------------------------------------------------- done-when of issue 11 (ngspice)
+# ------------------------------------------- the figures measure the clamp, not the tester (ngspice)
 
 @pytest.mark.parametrize("klass", CLASSES)
 def test_response_delay_is_the_clamps(runs, klass):

@@ -1,7 +1,9 @@
 """The comparative study: mismatch really on, reproducible draws, the ramp-limit bisection, the report.
 
-CI runs a reduced Monte Carlo: CI_SAMPLES seeds on CI_CELLS (schematic netlists; the kit
-clamps are covered by the device-level mismatch test, their full Monte Carlo is `make study`).
+CI runs a reduced Monte Carlo: CI_SAMPLES seeds on CI_CELLS (schematic netlists). The kit clamps
+have no Monte Carlo in CI: test_kit_mismatch_covers_the_devices checks only that one device of each
+kind the clamps use (sg13_lv / sg13_hv NMOS and PMOS, rppd, cap_cmim, the dantenna stand-in) spreads
+over 4 draws under the 'mc' corner's sections; the kit clamps' Monte Carlo runs in `make study`.
 The reduced run proves that the Monte Carlo decks carry mismatch and that every sample is judged; the
 statistics themselves come from `make study` (200 seeds, every cell), so 5 seeds of one cell per
 class suffice here (CI time on 2 cores).

@@ -1,4 +1,4 @@
-"""fidrail_clamp_mrc_lv / _hv: the multi-RC-triggered clamp (thesis ch. II.1.2, Fig. II.9):
+"""fidrail_clamp_mrc_lv / _hv: the multi-RC-triggered clamp (Rivière, thesis, ch. II.1.2, Fig. II.9):
 a fast detection RC, three inverters, a slow holding RC on the first inverter's output.
 
     rail --RT-- rc --MCT-- ground                       (detection, node A)

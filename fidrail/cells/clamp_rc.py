@@ -1,4 +1,4 @@
-"""fidrail_clamp_rc_lv / _hv: the static RC-triggered clamp with one inverter (thesis ch. II.1.2).
+"""fidrail_clamp_rc_lv / _hv: the static RC-triggered clamp with one inverter (Rivière, thesis, ch. II.1.2).
 
     rail --RT (rppd)-- rc --CT (MOS gate)-- ground
     rc -> inverter (MPI, MNI) -> gate -> MNC (clamp, rail to ground)

@@ -1,4 +1,4 @@
-"""fidrail_clamp_tso_lv / _hv: the timed-shutoff clamp (thesis ch. IV.1, the cut-off cell).
+"""fidrail_clamp_tso_lv / _hv: the timed-shutoff clamp (Rivière, thesis, ch. IV.1, the cut-off cell).
 
     rail --RT-- rc --MCT-- ground;  rc -> MP1/MN1 -> trig
     trig -> MNT sets the latch x (MPK/MNK+MNE with MPI/MNI) -> gate -> MNC;  gate --RG-- ground

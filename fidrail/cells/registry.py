@@ -1,4 +1,5 @@
-"""The cells of the library: name -> generator, voltage class, hand-written CDL, LEF view."""
+"""The cells of the library: name -> generator, voltage class, schematic CDL (written apart from the
+layout), LEF view."""
 from __future__ import annotations
 
 from dataclasses import dataclass

@@ -18,9 +18,10 @@ from fidrail import kit
 
 GENERATORS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
 
-# Parameters that make a generator's output DRC clean on its own (TOOLCHAIN.md: the defaults put
-# small Via1/Metal2 pads that break M2.d and gate pads that break M1.b).  Fidrail wires the
-# terminals itself in Metal1/Metal2 and draws its own guard rings, so the generator draws none.
+# Parameters that make a generator's output DRC clean on its own (Magic 8.3.629's default MOS
+# parameters are not: small Via1/Metal2 pads break M2.d and close gate pads break M1.b).  Fidrail
+# wires the terminals itself in Metal1/Metal2 and draws its own guard rings, so the generator draws
+# none.
 CLEAN_DEFAULTS = {
     "mos": {"guard": 0, "conn_gates": 1, "viasrc": 0, "viadrn": 0, "viagate": 0, "doports": 0},
     "rppd": {"guard": 0, "bar": 0, "vias": 0, "doports": 0},

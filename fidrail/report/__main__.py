@@ -11,7 +11,7 @@ at every corner of figures.LEAKAGE_CORNERS as well (ff at 125 C is the leakage w
 figure measures: fidrail/simulation/figures.py.
 With --kinds '' no extraction runs and the sheet keeps the extracted rows of the sheet it replaces
 (library/<cell>/datasheet.md, leakage.json), verbatim in a section of their own
-(fidrail.report.legacy): they were made under the figure definitions before issue 11.
+(fidrail.report.legacy): they were measured before the figure definitions of fidrail/simulation/figures.py.
 Bench results are reused when nothing that decides them changed: decks, netlists, kit models, bench
 code and limits (build/sim/<cell>/<netlist>/<corner>/<run>/, benches.cached_result), so a second run
 only writes the sheets; --rerun simulates everything again. Exit code (every entry point's, README.md)
@@ -91,11 +91,13 @@ def sheet(cell: str, corners: list[str], kinds: list[str], reuse: bool, out_root
     # a run that did not finish has no figures: a sheet without them would state other worsts
     if why := benches.unfinished([r for rs in runs.values() for r in rs]):
         raise kit.FidrailError(f"{cell}: {why}; no datasheet written")
-    # without extractions the committed sheet's extracted rows stay, marked as made before issue 11
+    # without extractions the committed sheet's extracted rows stay, marked as measured before the figure
+    # definitions of fidrail/simulation/figures.py
     carried = None if kinds else legacy.read(LIBRARY / cell, datasheet.EXTRACTED_LABELS)
     path = datasheet.write_library(cell, vclass, runs, out_root / cell, area, extractions, corners, ref, carried)
     log(f"{cell}: wrote {kit.display_path(path)}, {kit.display_path(path.with_name('leakage.json'))}"
-        + (" (extracted rows carried over from before issue 11)" if carried else ""))
+        + (" (extracted rows carried over, measured before the figure definitions of fidrail/simulation/figures.py)"
+           if carried else ""))
     return path
 
 

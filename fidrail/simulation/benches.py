@@ -43,14 +43,14 @@ CHECKS = ("pulse", "turnoff", "staysoff", "leakage")
 STUDY_CHECKS = ("ramplimit", "rampcost", "noiselimit")
 
 # Corner bundles: MOS corner, resistor / capacitor corner, temperature. ss pairs with the high
-# (wcs) R and C values, ff with the low (bcs) ones. ff_hot is the leakage worst case (ff at 125 C,
-# TOOLCHAIN.md); it is not in the default set.
+# (wcs) R and C values, ff with the low (bcs) ones. ff_hot is the leakage worst case (with the kit's
+# models the worst leakage corner is ff at 125 C, not ss); it is not in the default set.
 CORNERS = {
     "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 25},
     "ss": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": 125},
     "ff": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "temp": -40},
     "ff_hot": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "temp": 125},
-    # the comparative study's corners (thesis ch. III.1.2.1: the MOS cross corners and the R / C
+    # the comparative study's corners (Rivière, thesis, ch. III.1.2.1: the MOS cross corners and the R / C
     # bounds one at a time, at 25 C)
     "sf": {"mos": "mos_sf", "res": "res_typ", "cap": "cap_typ", "temp": 25},
     "fs": {"mos": "mos_fs", "res": "res_typ", "cap": "cap_typ", "temp": 25},

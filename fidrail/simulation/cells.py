@@ -29,16 +29,17 @@ KIT_REFS = {
 # pad's rail, `iovss` on ground (fingers alternate drain and source on the rail).
 KIT_CLAMP = {"subckt": "sg13g2_Clamp_N43N43D4R", "instance": "xpad.xnclamp", "rail": "pad", "ground": "iovss"}
 
-# The kit's dantenna card (transit time, soft breakdown) can stall ngspice 45 transients
-# (TOOLCHAIN.md). Every deck therefore defines dantenna / dpantenna itself as a plain junction diode
-# (no tt, no breakdown; is and cj per um2 in the order of the process spec's junction figures) and
-# the kit's cornerDIO.lib is NOT loaded. The kit clamps use one (its gate diode, 0.64 x 0.48 um);
-# an extracted netlist may carry more.
+# The kit's dantenna card (transit time tt, soft breakdown) stalls ngspice 45 transients at ~1e-14 s
+# steps when its reverse bias ramps; no .options setting helped. Every deck therefore defines
+# dantenna / dpantenna itself as a plain junction diode (no tt, no breakdown; is and cj per um2 in
+# the order of the process spec's junction figures) and the kit's cornerDIO.lib is NOT loaded. The
+# kit clamps use one (its gate diode, 0.64 x 0.48 um); an extracted netlist may carry more.
 # The kit has no mismatch statistics for these diodes (cornerDIO.lib has no *_mismatch section): the
 # stand-ins scale their area (I_S and C_j together) by agauss(1, fidrail_dio_sigma), a Fidrail
 # assumption that the deck head sets (0 outside Monte Carlo; benches.DIODE_SIGMA_MC in it).
 DIODE_STUBS = """* dantenna / dpantenna stand-ins without transit time: the kit cards stall ngspice 45 transients
-* (TOOLCHAIN.md); cornerDIO.lib is not loaded in Fidrail benches. Area spread: fidrail_dio_sigma (Fidrail's).
+* at ~1e-14 s steps when their reverse bias ramps; cornerDIO.lib is not loaded in Fidrail benches.
+* Area spread: fidrail_dio_sigma (Fidrail's).
 .subckt dantenna 1 2 l=780n w=780n
 D1 1 2 fidrail_dio_stub area={l*w/1p*agauss(1, fidrail_dio_sigma, 1)}
 .ends dantenna
@@ -58,7 +59,7 @@ class CellSpec:
     name: str
     klass: str
     kind: str                     # schematic | extracted | kit | <anything the caller names>
-    netlist: Path                 # the file the user gave (or the kit's .spi)
+    netlist: Path                 # the netlist file passed in (or the kit's .spi)
     subckt: str                   # what the deck instantiates, ports iovdd iovss vdd vss
     ports: list[str]              # its port order
     include_text: str             # ngspice-ready text written to the build folder

@@ -5,7 +5,7 @@ The benches (fidrail.simulation.benches and its deck templates), the datasheets
 (fidrail.study.corners, fidrail.study.montecarlo, fidrail.report.comparison) read the thresholds, the
 stimuli, the time-step settings and the figure table below; none of them states a figure otherwise.
 
-Definitions (issue 11; each measures the clamp, never the tester or the time step):
+Definitions (each measures the clamp, never the tester or the time step):
 - Clamp current: the clamp NMOS's own drain current, the PSP operating-point output `ide` of every
   clamp finger, summed over the fingers. PSP states it in its own orientation (the drain is the
   terminal at the higher potential): a finger drawn with its source on the rail, as every other finger
@@ -74,7 +74,7 @@ RAMP_STEPS = 11             # 11 halvings of 6 decades: 0.7 % resolution
 RAMP_SETTLE = 100e-9        # s, a bisection run watches 2 x rise + this (the gate may lag a fast edge)
 RAMP_COST_RISES = (1e-9, 10e-9, 100e-9, 1e-6)   # s
 RAMP_COST_WINDOW = 50e-6    # s after the ramp's end: the charge is integrated until then
-NOISE_FRACTION = 0.5        # check 3's step: +50 % of vdd_nom (thesis ch. II.2.4, seeds/000)
+NOISE_FRACTION = 0.5        # check 3's step: +50 % of vdd_nom (Rivière, thesis, ch. II.2.4)
 NOISE_STEPS = 8             # bisection steps of the firing noise step over vdd_nom .. v_max
 NOISE_T0 = 100e-9           # s, settled time before the noise step of the bisection
 NOISE_HOLD = 2e-6           # s, a level is held this long (twice the slowest detector time constant)
@@ -87,7 +87,7 @@ LEAKAGE_CORNERS = ("tt", "ss", "ff", "ff_hot")
 # Largest time step per transient check (s), and breakpoint grids where a run switches faster than
 # its largest step can follow (ngspice puts a time point on every breakpoint and restarts with a short
 # step after it). The convergence test halves all of them (scale 0.5) and requires every figure within
-# CONVERGENCE_TOL. Measured on the eight schematic cells at tt and ss (issue 11).
+# CONVERGENCE_TOL. Measured on the eight schematic cells at tt and ss.
 STEPS = {
     # the rail of a cell may spike in the first ns after the relay closes: breakpoints every brk_step
     # over brk_window from the closure, whatever the truncation-error control thinks. tmax only sets

@@ -1,4 +1,4 @@
-"""Sizing of the improved central clamp (thesis ch. II.2, Fig. II.19) for one voltage class.
+"""Sizing of the improved central clamp (Rivière, thesis, ch. II.2, Fig. II.19) for one voltage class.
 
 Method (also written into the cell's sizing note):
   * (a) Decoupling capacitance C_D (II.2.2.1): the capacitance that alone holds the rail under the

@@ -1,4 +1,4 @@
-"""Sizing of the multi-RC-triggered clamp (thesis ch. II.1.2, Fig. II.9; Li et al., EOS/ESD 2006)
+"""Sizing of the multi-RC-triggered clamp (Rivière, thesis, ch. II.1.2, Fig. II.9; Li et al., EOS/ESD 2006)
 for one voltage class.
 
 Method (also written into the cell's sizing note):

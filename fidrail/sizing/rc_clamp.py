@@ -1,4 +1,4 @@
-"""Sizing of the static RC-triggered clamp (thesis ch. II.1.2) for one voltage class.
+"""Sizing of the static RC-triggered clamp (Rivière, thesis, ch. II.1.2) for one voltage class.
 
 Method (also written into the cell's sizing note):
   * tau = R*C.  The single inverter switches the clamp off when the RC node passes about half

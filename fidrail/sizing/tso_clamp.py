@@ -1,4 +1,4 @@
-"""Sizing of the timed-shutoff clamp (thesis ch. IV.1, the cut-off cell) for one voltage class.
+"""Sizing of the timed-shutoff clamp (Rivière, thesis, ch. IV.1, the cut-off cell) for one voltage class.
 
 Method (also written into the cell's sizing note):
   * Circuit.  A short detection RC (RT from the rail to `rc`, MOS capacitor MCT to ground) and
@@ -56,7 +56,7 @@ Method (also written into the cell's sizing note):
     gave 4.62 V, the clamp's steady figure (4.64 V with RG, below).  MP1/MN1 are four fingers
     each, so the trigger rows keep their height (the hv rows fill the clamp body's free region).
     Extracted, worst tester variant: Magic R+C 5.11 V, klayout-pex CC 4.76 V (hv, ss).
-  * Gate pull-down RG (thesis ch. II.2.5: where the kit has no low-Vt PMOS for the pull-up TpR, a
+  * Gate pull-down RG (Rivière, thesis, ch. II.2.5: where the kit has no low-Vt PMOS for the pull-up TpR, a
     plain resistor): RG_BARS rppd bars from the clamp gate to ground.  On a slow power-up the rail
     spends microseconds below the devices' threshold, where the latch has no state: every node sits
     at a ratio of leakage currents, the clamp gate near half the rail, and the wide clamp conducts

@@ -1,6 +1,6 @@
 """Corner runs of the study and the worst corner of every figure.
 
-Corners (benches.CORNERS; thesis ch. III.1.2.1): tt/25 C, ss/125 C and ff/-40 C (each with its R and
+Corners (benches.CORNERS; Rivière, thesis, ch. III.1.2.1): tt/25 C, ss/125 C and ff/-40 C (each with its R and
 C bound), ff/125 C (the leakage worst case), the cross corners sf and fs at 25 C, and the resistor
 and capacitor bounds one at a time at tt/25 C. Checks: the four bench checks plus the figure benches
 (benches.STUDY_CHECKS: fastest safe rise, cost of fast rises, smallest firing noise step). The HBM

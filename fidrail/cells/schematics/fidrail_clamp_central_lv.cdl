@@ -1,5 +1,5 @@
 * fidrail_clamp_central_lv -- improved central power-rail clamp, 1.2 V class (sg13_lv devices).
-* Hand-written from the circuit (thesis ch. II.2, Fig. II.19) and its sizing note
+* Schematic written apart from the layout, from the circuit (Riviere, thesis, ch. II.2, Fig. II.19) and its sizing note
 * (library/fidrail_clamp_central_lv/sizing.md, fidrail/sizing/central_clamp.py):
 *   detector: high-pass C_F (MCF, rail -> rc) and R_F (RT, rc -> ground);
 *   noise immunity (Fig. II.15): inverter T2 (MP2/MN2, rc -> vs) drives Tn1 (MN1) shorting R_F;

@@ -1,5 +1,5 @@
 * fidrail_clamp_mrc_lv -- multi-RC-triggered power-rail clamp, 1.2 V class (sg13_lv devices).
-* Hand-written from the circuit (thesis ch. II.1.2, Fig. II.9) and its sizing note (library/
+* Schematic written apart from the layout, from the circuit (Riviere, thesis, ch. II.1.2, Fig. II.9) and its sizing note (library/
 * fidrail_clamp_mrc_lv/sizing.md): a fast detection RC (RT, MCT) on node rc, three inverters
 * rc -> hold -> drv -> gate, the slow holding RC on hold (MCH to ground, RH in series with MN1),
 * MCD on drv, the wide NMOS clamp MNC.

@@ -1,5 +1,5 @@
 * fidrail_clamp_rc_hv -- static RC-triggered power-rail clamp, 3.3 V class (sg13_hv devices).
-* Hand-written from the circuit (thesis ch. II.1.2) and its sizing note (library/fidrail_clamp_rc_hv/
+* Schematic written apart from the layout, from the circuit (Riviere, thesis, ch. II.1.2) and its sizing note (library/fidrail_clamp_rc_hv/
 * sizing.md): trigger resistor RT (rppd) from the rail to the RC node, thick-oxide MOS trigger
 * capacitor MCT from the RC node to ground, one inverter (MPI/MNI), the wide NMOS clamp MNC.
 * Ports: the four pad-ring rails; vdd/vss only run through this cell.

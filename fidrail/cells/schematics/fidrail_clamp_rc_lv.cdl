@@ -1,5 +1,5 @@
 * fidrail_clamp_rc_lv -- static RC-triggered power-rail clamp, 1.2 V class (sg13_lv devices).
-* Hand-written from the circuit (thesis ch. II.1.2) and its sizing note (library/fidrail_clamp_rc_lv/
+* Schematic written apart from the layout, from the circuit (Riviere, thesis, ch. II.1.2) and its sizing note (library/fidrail_clamp_rc_lv/
 * sizing.md): trigger resistor RT (rppd) from the rail to the RC node, MOS trigger capacitor
 * MCT from the RC node to ground, one inverter (MPI/MNI), the wide NMOS clamp MNC.
 * Ports: the four pad-ring rails; iovdd/iovss only run through this cell.

@@ -1,5 +1,5 @@
 * fidrail_clamp_tso_hv -- timed-shutoff power-rail clamp, 3.3 V class (hv devices).
-* Hand-written from the circuit (thesis ch. IV.1, cut-off cell with the Tp4 hold of IV.1.4) and its
+* Schematic written apart from the layout, from the circuit (Riviere, thesis, ch. IV.1, cut-off cell with the Tp4 hold of IV.1.4) and its
 * sizing note (library/fidrail_clamp_tso_hv/sizing.md, method in fidrail/sizing/tso_clamp.py).
 * Detection RT/MCT -> rc, MP1/MN1 -> trig; latch: MNT sets x low, MPI/MNI drive the clamp gate (RG pulls it down),
 * the keeper MNK (gate) + MNE (en) holds x low, MPK (gate) holds it high, MPR (en low) resets it; timer: MNR (trig) empties ve,

@@ -5,10 +5,11 @@ where its values come from and how it was checked.
 
 ## Source
 
-Thesis (seeds/000, A. Rivière 2008), ch. I.1.2.1: the HBM body model is C = 100 pF discharged through
-R = 1.5 kΩ; the tester adds the parasitics of its transmission line — series inductance L and line
-capacitance C_S — and the test-board capacitance C_T (Fig. I.3, Tab. I.1). Tab. II.2 gives three
-variants that combine the spread of L and C_S:
+Rivière, thesis (ESD protection of deep-submicron CMOS circuits, Université Montpellier II, 2008),
+ch. I.1.2.1: the HBM body model is C = 100 pF discharged through R = 1.5 kΩ; the tester adds the
+parasitics of its transmission line — series inductance L and line capacitance C_S — and the
+test-board capacitance C_T (Fig. I.3, Tab. I.1). Tab. II.2 gives three variants that combine the
+spread of L and C_S:
 
 | variant | C | R | L | C_S | C_T |
 |---|---|---|---|---|---|
@@ -45,7 +46,8 @@ C_S sits at the source end of the line (at the DUT end it would sit in parallel 
 nothing into a short). Eq. II.2C–D, the two-pole solution
 `I(t) = V·C·ω0²/√(a²−ω0²) · e^(−a·t) · sinh(t·√(a²−ω0²))`, `a = R/2L`, is the R-L-C discharge without
 C_S and C_T; it only makes sense with ω0 = 1/√(L·C) using the 100 pF C (with C_S = 1 pF, ω0 > a and
-the root is imaginary), which we read as a typo. It serves as a cross-check of the simulation:
+the root is imaginary), so the C_S of eq. II.2D's ω0 = 1/√(L·C_S) is read as a typo for C. It
+serves as a cross-check of the simulation:
 
 | L | two-pole closed form: peak / rise / decay (2 kV) |
 |---|---|

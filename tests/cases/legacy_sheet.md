@@ -1,6 +1,6 @@
 # fidrail_clamp_x_lv
 
-A sheet as written before issue 11, cut down: what fidrail.report.legacy must carry over and what not.
+A sheet as written before the figure definitions of fidrail/simulation/figures.py, cut down: what fidrail.report.legacy must carry over and what not.
 
 | item | value |
 |---|---|
@@ -14,7 +14,7 @@ A sheet as written before issue 11, cut down: what fidrail.report.legacy must ca
 
 ## Netlists
 
-- **schematic CDL**: `x.cdl`, hand-written; no wiring parasitics.
+- **schematic CDL**: `x.cdl`, written apart from the layout; no wiring parasitics.
 - **Magic R+C**: `x.magic.spice` from the layout (10 R, 2 C). Clamp gate probed at `g`.
 - **klayout-pex CC**: `x.kpex.spice` from the layout (0 R, 3 C).
   - **kpex mode CC.** RC not obtained.
