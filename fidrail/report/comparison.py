@@ -6,20 +6,22 @@ Run `python3 -m fidrail.study` first (`make study` runs both). One table per vol
 every studied cell (the registered topologies and the kit's clamp of the class, on the same benches).
 Figure keys, labels, units, definitions and worst ends: fidrail.simulation.figures.
 
-Ranking (thesis seed 000, ch. III.2.1; construct-selection paper seed 002):
+Ranking (Rivière, thesis, ch. III.2.1; Ilin et al., automated generation of ESD protection constructs):
 1. Eligibility, from the thesis's restrictive properties (the dV/dt limit of non-triggering, the
    current drawn on slow ramps, the acceptable noise amplitude, the standby leakage) and the stress
    limit, each at its critical value: every bench check passes at every gating corner (all study
    corners except ff/125 C, which the class limits do not cover and which is shown apart), and the
    Monte Carlo 99 % points stay within the class limits (v_max, i_leak_max, a fastest safe power-up
    rise below the class's normal power-up ramp t_ramp).
-2. Among cells of equal eligibility, the sum of the cell's ranks on the paper's criteria for dynamic
-   clamps -- response delay, current capability (peak rail voltage at the stress current), footprint
-   (area) -- and on the thesis's critical values (99 % leakage, worst fastest safe rise, worst
-   smallest firing noise step; a cell that no step up to v_max fires ranks best on it);
-   ties go to the smaller area. On-times, turn-off and the power-up clamp current are shown, not
-   ranked: the on-time must cover the stress (a clamp that lets go early shows in the peak voltage)
-   and a longer one is not better; turn-off and the power-up current are bench checks.
+2. Among cells of equal eligibility, the sum of the cell's ranks on Ilin et al.'s criteria for
+   dynamic clamps -- response delay, current capability (peak rail voltage at the stress current),
+   footprint (area) -- and on the thesis's critical values (99 % leakage, worst fastest safe rise,
+   worst smallest firing noise step; a cell that no step up to v_max fires ranks best on it). On
+   each criterion equal values share a rank (1, 2, 2, 4); equal sums go to the smaller area, then
+   to the cell name in alphabetical order, never to the order the summaries were read in.
+   On-times, turn-off and the power-up clamp current are shown, not ranked: the on-time must cover
+   the stress (a clamp that lets go early shows in the peak voltage) and a longer one is not
+   better; turn-off and the power-up current are bench checks.
 """
 from __future__ import annotations
 
@@ -116,18 +118,26 @@ def criteria(s: dict) -> dict:
             "noise": -worst_or("v_fire_noise", np.inf)}
 
 
+def criterion_ranks(values: dict[str, float]) -> dict[str, int]:
+    """Rank of each cell on one criterion, smaller value better: 1 + the number of cells strictly
+    better (equal values share a rank, the next rank is skipped: 1, 2, 2, 4), so a tie is never
+    broken by the order the summaries were read in."""
+    return {c: 1 + sum(w < v for w in values.values()) for c, v in values.items()}
+
+
 def rank(summaries: list[dict], klass: dict, study: Path | None = None) -> list[dict]:
+    """The cells ranked (module doc, Ranking): eligible first, then the smaller sum of criterion
+    ranks, then the smaller area, then the cell name."""
     crit = {s["cell"]: criteria(s) for s in summaries}
     score = {s["cell"]: 0 for s in summaries}
     for key in next(iter(crit.values())):
-        order = sorted(crit, key=lambda c: crit[c][key])
-        for i, c in enumerate(order):
-            score[c] += i + 1
+        for c, r in criterion_ranks({c: crit[c][key] for c in crit}).items():
+            score[c] += r
     rows = []
     for s in summaries:
         why = problems(s, klass, study)
         rows.append(dict(s, eligible=not why, why=why, score=score[s["cell"]]))
-    return sorted(rows, key=lambda r: (not r["eligible"], r["score"], r["area_um2"]))
+    return sorted(rows, key=lambda r: (not r["eligible"], r["score"], r["area_um2"], r["cell"]))
 
 
 def _u(v, scale, nd=3, unit=""):

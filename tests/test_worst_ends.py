@@ -1,0 +1,508 @@
+"""Every worst, least and greatest value at its own end, on unequal inputs given in both orders.
+
+Each value that is judged, reported or written to a view as a worst, least or greatest is fed two (or
+more) unequal inputs, once in each order, and must come out at the end the specification states: a
+min put in place of a max (or the reverse), an element read from the wrong end of a list, a ranking
+turned over or a term left out fails here whatever the order of the inputs. The ends are stated in
+this file (WORST_END), apart from the product's figure table, so that an end swapped there fails too.
+
+| value | where | test |
+|---|---|---|
+| each figure's worst over runs | figures.worst | test_figure_worst_in_both_orders |
+| a corner's value over the HBM variants | study.corners.figure | test_corner_value_over_variants_in_both_orders |
+| the study's worst corner | study.corners.worst | test_study_worst_corner_in_both_orders |
+| the worst gating corner of the comparison | report.comparison._worst | test_comparison_worst_corner_in_both_orders |
+| the longest tt on-time (Monte Carlo transient length) | study.__main__.nominal_on_time | test_nominal_on_time_is_the_longest |
+| Monte Carlo min, 1 %, median, 99 %, max | study.montecarlo.stats, summary | test_mc_stats_in_both_orders, test_mc_summary_in_both_orders |
+| the Monte Carlo point at a figure's worst end | report.comparison._mc_worst | test_mc_worst_point_in_both_orders |
+| eligibility, each Monte Carlo limit and each check | report.comparison.problems, rank | test_eligibility_each_mc_limit_in_both_orders, test_eligibility_each_check_in_both_orders, test_study_verdicts_each_check_alone |
+| the ranking on each criterion, ties | report.comparison.rank, criterion_ranks | test_rank_each_criterion_in_both_orders, test_rank_ties_by_the_stated_rule, test_criterion_ranks_share_ties |
+| the recommended cell | report.comparison.verdict | test_verdict_names_the_first_ranked, test_verdict_without_eligible_cell_names_fewest_failures |
+| the datasheet's "at a glance" worst | report.datasheet.worst_text, glance | test_datasheet_worst_in_both_orders, test_glance_worst_over_netlists_in_both_orders |
+| the Liberty leakage per corner | views.liberty.simulated_leakage | test_liberty_leakage_per_corner_in_both_orders, test_liberty_leakage_netlist_precedence_in_both_orders |
+| the extracted clamp-gate probe (farthest finger) | simulation.extracted.find_probes | test_probe_is_the_farthest_finger_in_both_orders |
+| the HBM current's peak of the central clamp's sizing | sizing.central_clamp.hbm_current | test_hbm_peak_is_the_closed_form_maximum |
+
+Every input is synthetic: nothing here runs ngspice or builds a cell.
+"""
+from __future__ import annotations
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+from fidrail.report import comparison, datasheet
+from fidrail.simulation import benches, extracted, figures, network
+from fidrail.simulation import cells as simcells
+from fidrail.sizing import central_clamp
+from fidrail.study import __main__ as study_main
+from fidrail.study import corners, montecarlo
+from fidrail.views import liberty
+
+CLASSES = simcells.load_classes()
+ORDERS = ["low_first", "high_first"]
+
+# The worst end of every figure (the definitions of fidrail/simulation/figures.py): the higher value
+# is the worse one but for the on-time under HBM (a clamp that lets go early leaves the rest of the
+# stress to the circuit) and the smallest firing noise step (a clamp that fires on a smaller step is
+# the less immune). A longer powered on-time shorts the supply for longer; a larger fastest safe rise
+# forbids more power-up ramps.
+WORST_END = {
+    "i_leak": max, "v_peak": max, "v_peak_2kv": max, "t_response": max, "t_tester_rise": max,
+    "on_time_hbm": min, "on_time_powered": max, "t_off": max, "t_safe_rise": max,
+    "v_fire_noise": min, "i_clamp_ramp": max, "i_clamp_noise": max,
+}
+# The checks a cell must pass at every gating corner to be eligible (the study runs these) and the
+# Monte Carlo limits of eligibility: figure -> its class limit (report.comparison's module doc).
+ELIGIBILITY_CHECKS = ("pulse", "turnoff", "staysoff", "leakage", "ramplimit", "rampcost", "noiselimit")
+MC_LIMIT_OF = {"i_leak": lambda k: k["i_leak_max"], "v_peak": lambda k: k["v_max"],
+               "t_safe_rise": lambda k: k["ramp"]["t_ramp"]}
+
+
+def _ordered(pair, order):
+    return list(pair) if order == "low_first" else list(reversed(pair))
+
+
+def _run(key: str, value, corner: str = "tt", variant: str | None = None, kind: str = "schematic",
+         **extra) -> benches.Result:
+    """A finished run of figure `key`'s bench holding `value` (its first HBM variant unless told)."""
+    f = figures.BY_KEY[key]
+    if variant is None and f.variants:
+        variant = f.variants[0]
+    return benches.Result(cell="c", kind=kind, klass="lv", netlist="n", corner=corner,
+                          temp=benches.CORNERS[corner]["temp"], check=f.check, variant=variant,
+                          verdict="PASS", figures={key: value, **extra})
+
+
+def _expected(key: str, lo, hi):
+    return hi if WORST_END[key] is max else lo
+
+
+# ------------------------------------------------------------------ the figures' own ends
+
+def test_every_figure_has_a_stated_end():
+    assert set(WORST_END) == set(figures.BY_KEY), set(WORST_END) ^ set(figures.BY_KEY)
+    wrong = {k: f.worst.__name__ for k, f in figures.BY_KEY.items() if f.worst is not WORST_END[k]}
+    assert not wrong, f"figures with the other worst end than the definitions state: {wrong}"
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("key", list(WORST_END))
+def test_figure_worst_in_both_orders(key, order):
+    """Two runs of a figure at two corners: figures.worst gives the value and the run of its end."""
+    lo, hi = _run(key, 1.0, "tt"), _run(key, 2.0, "ss")
+    got_run, got = figures.worst(_ordered((lo, hi), order), key)
+    want = _expected(key, lo, hi)
+    assert got == want.figures[key] and got_run is want, (key, got, got_run.corner)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("key", [f.key for f in figures.FIGURES if f.variants and len(f.variants) > 1])
+def test_corner_value_over_variants_in_both_orders(key, order):
+    """A corner's value of a pulse figure is its worst over the tester variants (study.corners.figure);
+    a run at another corner does not enter it."""
+    variants = figures.BY_KEY[key].variants
+    runs = [_run(key, 1.0 + i, "tt", v) for i, v in enumerate(variants)] + [_run(key, 99.0 if
+                                                                                   WORST_END[key] is max else -99.0, "ss")]
+    runs = runs if order == "low_first" else list(reversed(runs))
+    want = float(len(variants)) if WORST_END[key] is max else 1.0
+    assert corners.figure(runs, "tt", key) == want
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("key", corners.FIGURES)
+def test_study_worst_corner_in_both_orders(key, order):
+    """The study's worst corner of each of its figures: the corner of the figure's worst end, with
+    its value, over three corners of unequal values given in both orders."""
+    runs = [_run(key, v, c) for v, c in ((1.0, "tt"), (3.0, "ss"), (2.0, "ff"))]
+    runs = runs if order == "low_first" else list(reversed(runs))
+    want = ("ss", 3.0) if WORST_END[key] is max else ("tt", 1.0)
+    assert corners.worst(runs, key) == want
+    # only the corners asked for
+    assert corners.worst(runs, key, ("tt", "ff")) == (("ff", 2.0) if WORST_END[key] is max else ("tt", 1.0))
+
+
+def _summary(cell: str = "fidrail_clamp_a_lv", klass_name: str = "lv", area: float = 10000.0,
+             corner_values: dict | None = None, mc: dict | None = None, not_passing: dict | None = None) -> dict:
+    """A study summary as the comparison reads it: every corner figure 1.0 at every study corner and
+    every Monte Carlo figure at half its class limit (1.0 without one), unless told."""
+    klass = CLASSES[klass_name]
+    st = {}
+    for key in montecarlo.FIGURES:
+        v = MC_LIMIT_OF[key](klass) / 2 if key in MC_LIMIT_OF else 1.0
+        st[key] = {"n": 20, "min": v, "p1": v, "median": v, "p99": v, "max": v}
+    st.update(mc or {})
+    cs = {k: {c: 1.0 for c in corners.CORNERS} for k in corners.FIGURES}
+    for key, per in (corner_values or {}).items():
+        cs[key].update(per)
+    return {"cell": cell, "klass": klass_name, "area_um2": area, "corners": cs,
+            "not_passing": not_passing or {}, "mc": {"figures": st}}
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("key", corners.FIGURES)
+def test_comparison_worst_corner_in_both_orders(key, order):
+    """The comparison's worst gating corner (its tables, its ranking and its verdict read it); the
+    informative corner ff_hot never enters, however bad."""
+    per = dict(_ordered([("tt", 1.0), ("ss", 3.0)], order))
+    per.update({c: 2.0 for c in corners.CORNERS if c not in ("tt", "ss")})
+    per["ff_hot"] = 100.0 if WORST_END[key] is max else -100.0
+    s = _summary(corner_values={key: per})
+    # the corners' order in the summary is the order they were given in
+    s["corners"][key] = dict(_ordered(list(per.items()), order))
+    want = ("ss", 3.0) if WORST_END[key] is max else ("tt", 1.0)
+    assert comparison._worst(s, key) == want
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_nominal_on_time_is_the_longest(order):
+    """The Monte Carlo's HBM transient is sized on the longest tt on-time over the tester variants
+    (study.__main__.nominal_on_time); a variant still on at the end (None) makes it unknown."""
+    variants = figures.BY_KEY["on_time_hbm"].variants
+    runs = [_run("on_time_hbm", (i + 1) * 1e-7, "tt", v) for i, v in enumerate(variants)]
+    runs.append(_run("on_time_hbm", 9e-6, "ss"))
+    runs = runs if order == "low_first" else list(reversed(runs))
+    assert study_main.nominal_on_time(runs) == len(variants) * 1e-7
+    runs[0] = _run("on_time_hbm", None, "tt", runs[0].variant)
+    assert study_main.nominal_on_time(runs) is None
+
+
+# ------------------------------------------------------------------ Monte Carlo statistics
+
+def _percentile(sorted_v: list[float], q: float) -> float:
+    """The q-th percentile by linear interpolation between closest ranks, written apart from numpy."""
+    h = (len(sorted_v) - 1) * q / 100
+    i = math.floor(h)
+    return sorted_v[i] if i + 1 >= len(sorted_v) else sorted_v[i] + (h - i) * (sorted_v[i + 1] - sorted_v[i])
+
+
+@pytest.mark.parametrize("order", ORDERS + ["shuffled"])
+def test_mc_stats_in_both_orders(order):
+    values = [1.0 + k * k * 0.01 for k in range(200)]        # unequal steps: p1, median, p99 all apart
+    v = {"low_first": values, "high_first": values[::-1],
+         "shuffled": list(np.random.default_rng(7).permutation(values))}[order]
+    st = montecarlo.stats(np.array(v))
+    ref = sorted(values)
+    assert st["n"] == 200
+    assert st["min"] == ref[0] and st["max"] == ref[-1], st
+    for name, q in (("p1", 1), ("median", 50), ("p99", 99)):
+        assert st[name] == pytest.approx(_percentile(ref, q), rel=1e-12), (name, st[name])
+    assert st["min"] < st["p1"] < st["median"] < st["p99"] < st["max"], st
+
+
+def _mc_result(order: str) -> montecarlo.McResult:
+    """A Monte Carlo result whose samples of every figure are 1..10 (x the figure's scale), given in
+    the order asked for."""
+    seeds = list(range(1, 11))
+    values = seeds if order == "low_first" else seeds[::-1]
+    res = montecarlo.McResult(cell="fidrail_clamp_a_lv", corner="mc", seeds=seeds)
+    for seed, v in zip(seeds, values):
+        for key in montecarlo.FIGURES:
+            check = figures.BY_KEY[key].check
+            res.samples.setdefault(check, {}).setdefault(seed, {"verdict": "PASS", "below_bracket": False,
+                                                                "above_bracket": False})[key] = float(v)
+    return res
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_mc_summary_in_both_orders(order):
+    s = montecarlo.summary(_mc_result(order))
+    for key in montecarlo.FIGURES:
+        st = s["figures"][key]
+        assert (st["min"], st["max"], st["n"]) == (1.0, 10.0, 10), (key, st)
+        assert st["p1"] == pytest.approx(1.09) and st["p99"] == pytest.approx(9.91), (key, st)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("key", montecarlo.FIGURES)
+def test_mc_worst_point_in_both_orders(key, order):
+    """The Monte Carlo point the comparison reads at a figure's worst end: the 99 % point of a figure
+    whose worst is its highest value, the 1 % point of one whose worst is its lowest."""
+    s = {"mc": montecarlo.summary(_mc_result(order))}
+    want = pytest.approx(9.91) if WORST_END[key] is max else pytest.approx(1.09)
+    assert comparison._mc_worst(s, key) == want
+
+
+# ------------------------------------------------------------------ eligibility, each of its terms
+
+def test_eligibility_terms_are_the_stated_ones():
+    """The study runs every check eligibility gates on, and the Monte Carlo limits are the stated ones."""
+    assert tuple(corners.CHECKS) == ELIGIBILITY_CHECKS
+    assert set(comparison.MC_LIMITS) == set(MC_LIMIT_OF)
+    for name, k in CLASSES.items():
+        for key, lim in MC_LIMIT_OF.items():
+            assert comparison.MC_LIMITS[key](k) == lim(k), (name, key)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("klass_name", list(CLASSES))
+@pytest.mark.parametrize("key", list(MC_LIMIT_OF))
+def test_eligibility_each_mc_limit_in_both_orders(key, klass_name, order):
+    """Two cells, one with this figure's Monte Carlo worst point 10 % past the class limit (its other
+    end well inside, the other limits met): it alone is not eligible and ranks last, in both orders."""
+    klass = CLASSES[klass_name]
+    lim = MC_LIMIT_OF[key](klass)
+    past = lim * 1.1 if WORST_END[key] is max else lim * 0.9
+    inside = lim * 0.1 if WORST_END[key] is max else lim * 10
+    lo_hi = (inside, past) if WORST_END[key] is max else (past, inside)
+    bad = _summary("fidrail_clamp_a_" + klass_name, klass_name, area=1.0,
+                   mc={key: {"n": 20, "min": lo_hi[0], "p1": lo_hi[0], "median": lim / 2, "p99": lo_hi[1],
+                             "max": lo_hi[1]}})
+    good = _summary("fidrail_clamp_b_" + klass_name, klass_name, area=2.0)
+    rows = comparison.rank(_ordered((bad, good), order), klass)
+    assert [r["cell"] for r in rows] == [good["cell"], bad["cell"]]
+    assert rows[0]["eligible"] and not rows[1]["eligible"]
+    assert len(rows[1]["why"]) == 1 and figures.BY_KEY[key].label in rows[1]["why"][0], rows[1]["why"]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("check", ELIGIBILITY_CHECKS)
+def test_eligibility_each_check_in_both_orders(check, order):
+    """Two cells, one failing this check alone at one gating corner: it alone is not eligible, in both
+    orders, though it is the smaller."""
+    bad = _summary("fidrail_clamp_a_lv", area=1.0, not_passing={check: ["ss FAIL"]})
+    good = _summary("fidrail_clamp_b_lv", area=2.0)
+    rows = comparison.rank(_ordered((bad, good), order), CLASSES["lv"])
+    assert [(r["cell"], r["eligible"]) for r in rows] == [(good["cell"], True), (bad["cell"], False)]
+    assert rows[1]["why"] == [f"{check}: ss FAIL"]
+
+
+@pytest.mark.parametrize("verdict", ["FAIL", "ERROR"])
+@pytest.mark.parametrize("check", ELIGIBILITY_CHECKS)
+def test_study_verdicts_each_check_alone(check, verdict):
+    """The study's not-passing list (study.corners.verdicts, what eligibility reads): one check not
+    passing at one corner while every other check passes at every corner is listed, alone."""
+    runs = [benches.Result(cell="c", kind="schematic", klass="lv", netlist="n", corner=c, temp=25, check=k,
+                           variant=None, verdict=verdict if (k, c) == (check, "ss") else "PASS")
+            for k in ELIGIBILITY_CHECKS for c in ("tt", "ss", "ff")]
+    assert corners.verdicts(runs) == {check: [f"ss {verdict}"]}
+    assert corners.verdicts(list(reversed(runs))) == {check: [f"ss {verdict}"]}
+
+
+# ------------------------------------------------------------------ the ranking
+
+# criterion of the ranking -> (figure key or None for the area, where it is read)
+CRITERIA = {"area": None, "leak99": "i_leak", "v_peak": "v_peak", "delay": "t_response",
+            "ramp": "t_safe_rise", "noise": "v_fire_noise"}
+
+
+def _better_and_worse(criterion: str) -> tuple[dict, dict]:
+    """Two eligible cells equal in every criterion but `criterion`, on which `better` is better.
+    The better one is given the larger name, so that neither the name nor the area decides alone."""
+    better, worse = "fidrail_clamp_z_lv", "fidrail_clamp_a_lv"
+    if criterion == "area":
+        return _summary(better, area=100.0), _summary(worse, area=200.0)
+    key = CRITERIA[criterion]
+    if criterion == "leak99":
+        lim = CLASSES["lv"]["i_leak_max"]
+        st = lambda v: {"n": 20, "min": v / 2, "p1": v / 2, "median": v, "p99": v, "max": v}  # noqa: E731
+        return _summary(better, mc={key: st(lim / 4)}), _summary(worse, mc={key: st(lim / 2)})
+    good, bad = (1.0, 2.0) if WORST_END[key] is max else (2.0, 1.0)
+    if key == "t_safe_rise":            # within the class's t_ramp, as eligibility needs
+        good, bad = good * 1e-6, bad * 1e-6
+    # both good at every corner but one gating corner of the worse cell
+    return (_summary(better, corner_values={key: {c: good for c in corners.CORNERS}}),
+            _summary(worse, corner_values={key: {c: bad if c == "ss" else good for c in corners.CORNERS}}))
+
+
+def test_ranking_criteria_are_the_stated_ones():
+    assert set(comparison.criteria(_summary())) == set(CRITERIA)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("criterion", list(CRITERIA))
+def test_rank_each_criterion_in_both_orders(criterion, order):
+    better, worse = _better_and_worse(criterion)
+    rows = comparison.rank(_ordered((worse, better), order), CLASSES["lv"])
+    assert all(r["eligible"] for r in rows), [r["why"] for r in rows]
+    assert [r["cell"] for r in rows] == [better["cell"], worse["cell"]], [(r["cell"], r["score"]) for r in rows]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_rank_noise_never_fired_is_best(order):
+    """A cell that no step up to v_max fires (None at every corner) ranks before one that fires."""
+    fires = _summary("fidrail_clamp_a_lv", corner_values={"v_fire_noise": {"ss": 1.7}})
+    never = _summary("fidrail_clamp_z_lv", corner_values={"v_fire_noise": {c: None for c in corners.CORNERS}})
+    rows = comparison.rank(_ordered((fires, never), order), CLASSES["lv"])
+    assert [r["cell"] for r in rows] == ["fidrail_clamp_z_lv", "fidrail_clamp_a_lv"]
+
+
+def test_criterion_ranks_share_ties():
+    assert comparison.criterion_ranks({"a": 1.0, "b": 1.0, "c": 2.0}) == {"a": 1, "b": 1, "c": 3}
+    assert comparison.criterion_ranks({"c": 2.0, "b": 1.0, "a": 1.0}) == {"a": 1, "b": 1, "c": 3}
+    assert comparison.criterion_ranks({"a": math.inf, "b": math.inf}) == {"a": 1, "b": 1}
+
+
+@pytest.mark.parametrize("order", ORDERS + ["middle_first"])
+def test_rank_ties_by_the_stated_rule(order):
+    """Equal sums of ranks go to the smaller area, equal areas to the cell name (alphabetical),
+    never to the order the summaries were read in."""
+    a, b, c = (_summary(f"fidrail_clamp_{n}_lv") for n in "abc")
+    given = {"low_first": [a, b, c], "high_first": [c, b, a], "middle_first": [b, c, a]}[order]
+    assert [r["cell"] for r in comparison.rank(given, CLASSES["lv"])] == [s["cell"] for s in (a, b, c)]
+    # the smaller area first, whatever the name
+    small = _summary("fidrail_clamp_z_lv", area=9000.0)
+    rows = comparison.rank(_ordered((a, small), "low_first" if order == "low_first" else "high_first"),
+                           CLASSES["lv"])
+    assert [r["cell"] for r in rows] == ["fidrail_clamp_z_lv", "fidrail_clamp_a_lv"]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_verdict_names_the_first_ranked(order):
+    """The recommended cell is the best ranked eligible one; the others are named after it."""
+    better, worse = _better_and_worse("v_peak")
+    rows = comparison.rank(_ordered((worse, better), order), CLASSES["lv"])
+    text = comparison.verdict(rows, "lv")
+    assert text.startswith(f"Use **{better['cell']}**"), text
+    assert f"{worse['cell']} is also eligible" in text, text
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_verdict_without_eligible_cell_names_fewest_failures(order):
+    """No cell eligible: the best placed is the one with the fewest failing items, in both orders."""
+    one = _summary("fidrail_clamp_z_lv", area=9e9, not_passing={"pulse": ["ss FAIL"]})
+    two = _summary("fidrail_clamp_a_lv", area=1.0, not_passing={"pulse": ["ss FAIL"], "turnoff": ["tt FAIL"]})
+    rows = comparison.rank(_ordered((two, one), order), CLASSES["lv"])
+    text = comparison.verdict(rows, "lv")
+    assert f"Best placed: **{one['cell']}**" in text, text
+
+
+# ------------------------------------------------------------------ the datasheet's worst
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("key", list(WORST_END))
+def test_datasheet_worst_in_both_orders(key, order):
+    """The sheet's worst (worst_text: what the "at a glance" column writes and the run it names)."""
+    extra = {"vdd_nom": 1.2, "v_max": 2.0}
+    lo, hi = _run(key, 1.3, "tt", **extra), _run(key, 1.6, "ss", **extra)
+    text, r = datasheet.worst_text(_ordered((lo, hi), order), figures.BY_KEY[key], ["tt", "ss"])
+    want = _expected(key, lo, hi)
+    assert r is want and text == datasheet._value(figures.BY_KEY[key], want, want.figures[key]), (text, r.corner)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("key", list(WORST_END))
+def test_glance_worst_over_netlists_in_both_orders(key, order):
+    """The glance table's row of each figure: its worst over our netlists (schematic, Magic R+C) at
+    the sign-off corners, naming the netlist and corner it comes from; leakage per corner, each row
+    its own corner's worst."""
+    extra = {"vdd_nom": 1.2, "v_max": 2.0}
+    corner = "ss" if figures.BY_KEY[key].check == "leakage" else "tt"
+    lo = _run(key, 1.3, corner, kind="schematic", **extra)
+    hi = _run(key, 1.6, corner, kind="magic", **extra)
+    lo_k, hi_k = ("schematic", "magic") if order == "low_first" else ("magic", "schematic")
+    lo.kind, hi.kind = lo_k, hi_k
+    runs = {"schematic": [r for r in (lo, hi) if r.kind == "schematic"],
+            "magic": [r for r in (lo, hi) if r.kind == "magic"]}
+    md = datasheet.glance(runs, ["schematic", "magic"], ["tt", "ss"], {"w": 80, "h": 180, "source": "x"}, None, None)
+    name = datasheet._name(figures.BY_KEY[key])
+    if figures.BY_KEY[key].check == "leakage":
+        name += f", {corner} ("
+    (row,) = [ln for ln in md if ln.startswith(f"| {name}")]
+    want = _expected(key, lo, hi)
+    cells = [c.strip() for c in row.strip("|").split("|")]
+    assert cells[2] == datasheet._value(figures.BY_KEY[key], want, want.figures[key]), row
+    assert cells[3].startswith(f"{datasheet.netlist_label(want.kind)}, {corner}"), row
+
+
+# ------------------------------------------------------------------ the Liberty leakage per corner
+
+CELL = "fidrail_clamp_rc_lv"
+
+
+def _record(tmp_path, monkeypatch, per_kind: dict) -> None:
+    lib = tmp_path / "library"
+    (lib / CELL).mkdir(parents=True)
+    data = {"cell": CELL, **{k: {c: {"i_leak": v} for c, v in per.items()} for k, per in per_kind.items()}}
+    (lib / CELL / "leakage.json").write_text(json.dumps(data))
+    monkeypatch.setattr(liberty, "LIBRARY", lib)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_liberty_leakage_per_corner_in_both_orders(tmp_path, monkeypatch, order):
+    """Each Liberty corner states its own corner's leakage, never another corner's larger or smaller
+    one: three unequal corners, increasing and decreasing."""
+    vals = dict(zip(liberty.CORNERS, _ordered((1e-9, 2e-9, 3e-9), order)))
+    _record(tmp_path, monkeypatch, {"magic": vals})
+    vdd = CLASSES["lv"]["vdd_nom"]
+    for corner, i in vals.items():
+        w, src = liberty.simulated_leakage(CELL, "lv", corner)
+        assert w == pytest.approx(i * vdd, rel=1e-12) and f"magic netlist, {corner}" in src, (corner, w)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_liberty_leakage_netlist_precedence_in_both_orders(tmp_path, monkeypatch, order):
+    """Over the netlists the view states the first of LEAKAGE_KINDS that has the corner (the layout
+    as extracted before the schematic), neither the larger nor the smaller: the same netlist whether
+    its figure is above or below the others'."""
+    lo, hi = _ordered((1e-9, 5e-9), order)
+    assert liberty.LEAKAGE_KINDS[0] == "magic" and liberty.LEAKAGE_KINDS[-1] == "schematic"
+    _record(tmp_path, monkeypatch, {"magic": {"tt": lo}, "schematic": {"tt": hi}})
+    w, src = liberty.simulated_leakage(CELL, "lv", "tt")
+    assert w == pytest.approx(lo * CLASSES["lv"]["vdd_nom"], rel=1e-12) and "magic netlist" in src
+
+
+# ------------------------------------------------------------------ extraction probe, sizing peak
+
+@pytest.mark.parametrize("far", ["t1", "t2", "t3"])
+def test_probe_is_the_farthest_finger_in_both_orders(far):
+    """The clamp-gate probe of an extracted netlist is the finger gate with the most resistance from
+    the inverter's output (the last to turn on): each finger in turn the farthest."""
+    klass = CLASSES["lv"]
+    r = {"t1": 10.0, "t2": 10.0, "t3": 10.0}
+    r[far] = 40.0
+    lines = f"""X1 vdd.t1 g.t1 vss.t1 vss.t2 sg13_lv_nmos w=1u l=0.13u
+X2 vss.t3 g.t2 vdd.t2 vss.t2 sg13_lv_nmos w=1u l=0.13u
+X3 vdd.t3 g.t3 vss.t4 vss.t2 sg13_lv_nmos w=1u l=0.13u
+X4 g.t0 a.t1 vdd.t4 vdd.t5 sg13_lv_pmos w=5u l=0.13u
+X5 g.t0 a.t1 vss.t5 vss.t2 sg13_lv_nmos w=5u l=0.13u
+R1 g.t0 g.t1 {r['t1']}
+R2 g.t0 g.t2 {r['t2']}
+R3 g.t0 g.t3 {r['t3']}""".splitlines()
+    p = extracted.find_probes(lines, klass)
+    assert p["gate_node"] == f"g.{far}" and p["gate_r_from_driver_ohm"] == 40.0, p
+
+
+@pytest.mark.parametrize("variant", list(network.load()["variants"]))
+def test_hbm_peak_is_the_closed_form_maximum(variant):
+    """The central clamp's sizing reads the peak of the HBM current (eq. II.2C-D): the waveform's
+    maximum equals the closed form's, I(t) = A exp(-a t) sinh(s t) peaking at t = atanh(s / a) / s."""
+    net = network.load()
+    v = network.variant(net, variant)
+    a = net["R"] / (2 * v["L"])
+    w0 = 1 / math.sqrt(v["L"] * net["C"])
+    s = math.sqrt(a * a - w0 * w0)
+    t_pk = math.atanh(s / a) / s
+    i_pk = central_clamp.V_ESD * net["C"] * w0 * w0 / s * math.exp(-a * t_pk) * math.sinh(s * t_pk)
+    t, i = central_clamp.hbm_current(variant)
+    assert float(i.max()) == pytest.approx(i_pk, rel=1e-4) and float(i.min()) < 0.01 * i_pk
+
+
+# ------------------------------------------------------------------ the comparison's tables
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_comparison_tables_put_each_point_in_its_column(order):
+    """The ranked table shows, per Monte Carlo figure, the point at its worst end under a header that
+    names that point; the spread table shows min-side and max-side points in their own columns."""
+    s = dict(_summary(), netlist="schematic CDL", mc=dict(montecarlo.summary(_mc_result(order)), samples_per_s={}))
+    (row,) = comparison.rank([s], CLASSES["lv"])
+    head, _, line = comparison.table([row], CLASSES["lv"])
+    heads = [h.strip() for h in head.strip("|").split("|")]
+    cells = [c.strip() for c in line.strip("|").split("|")]
+    for key in montecarlo.FIGURES:
+        if key not in corners.FIGURES:
+            continue
+        f = figures.BY_KEY[key]
+        point = "MC 99 %" if WORST_END[key] is max else "MC 1 %"
+        (i,) = [n for n, h in enumerate(heads) if h.startswith(f.label + " tt /")]
+        assert point in heads[i], heads[i]
+        want = comparison._u(9.91 if WORST_END[key] is max else 1.09, f.scale)
+        assert cells[i].split(" / ")[1] == want, (key, cells[i])
+    mc_rows = comparison.mc_table([row])
+    assert mc_rows[0].split("|")[3:7] == [" median ", " 1 % ", " 99 % ", " max "], mc_rows[0]
+    for key, line in zip(montecarlo.FIGURES, mc_rows[2:]):
+        sc = figures.BY_KEY[key].scale
+        got = [c.strip() for c in line.split("|")[4:7]]
+        assert got == [comparison._u(v, sc, 4) for v in (1.09, 9.91, 10.0)], (key, line)
