@@ -16,8 +16,14 @@ import yaml
 from fidrail import kit
 
 CLASSES = Path(__file__).with_name("voltage_classes.yaml")
-RPPD_OHM_PER_SQ = 260.0          # rsh of res_rppd, libs.tech/ngspice/models/resistors_mod.lib
-RPPD_HEAD_OHM_UM = 35.0          # rzspec/w head resistance of rppd (same file), ohm*um
+# rsh_rppd of section res_typ, libs.tech/ngspice/models/cornerRES.lib (the sheet resistance res_rppd's
+# rsh reads; SG13G2 Process Specification Rev. 1.2, sect. 2.8, RSRPPD target 260); compared with
+# both by tests/test_spec_process.py
+RPPD_OHM_PER_SQ = 260.0
+# head resistance of rppd: rz = rzspec / w of subckt rppd, libs.tech/ngspice/models/resistors_mod.lib
+# (rzspec = 35e-6 ohm*m, w in m: 35 ohm*um / w[um]; process specification sect. 2.8, RCRPPD target
+# 35 ohm*um)
+RPPD_HEAD_OHM_UM = 35.0
 
 
 @lru_cache(maxsize=None)
