@@ -1,7 +1,8 @@
 # Fidrail
 
 ESD power-rail clamp cells for the IHP SG13G2 open process, drawn on the kit's own devices,
-verified with the kit's DRC and LVS, and (growing) the study that compares them.
+checked with the kit's DRC (run_drc.py without its density rules, --no_density, and without its
+antenna rules, which it runs only on --antenna) and LVS, and (growing) the study that compares them.
 
 Each clamp is a pad-ring power cell that abuts `sg13g2_io`: the kit's frame (measured once from
 its LEF into `fidrail/frame/sg13g2_io_frame.yaml`), its four rails running through, a pad-side
@@ -11,11 +12,11 @@ pin like `sg13g2_IOPadVdd` / `sg13g2_IOPadIOVdd`.
 |---|---|---|
 | `fidrail_clamp_rc_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 80 x 180 um | static RC-triggered clamp, one inverter |
 | `fidrail_clamp_rc_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 100 x 180 um | static RC-triggered clamp, one inverter |
-| `fidrail_clamp_tso_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 110 x 180 um | timed shutoff: 50 ns detection RC sets a latch, a Miller timer (thesis ch. IV.1) releases it after ~2-4 us |
+| `fidrail_clamp_tso_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 110 x 180 um | timed shutoff: 50 ns detection RC sets a latch, a Miller timer (Rivière, thesis, ch. IV.1) releases it after ~2-4 us |
 | `fidrail_clamp_tso_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 150 x 180 um | timed shutoff, as lv |
-| `fidrail_clamp_mrc_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 80 x 180 um | multi-RC trigger (thesis ch. II.1.2, Fig. II.9): 25 ns detection RC, three inverters, a 0.6 us holding RC on the first inverter's output |
+| `fidrail_clamp_mrc_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 80 x 180 um | multi-RC trigger (Rivière, thesis, ch. II.1.2, Fig. II.9): 25 ns detection RC, three inverters, a 0.6 us holding RC on the first inverter's output |
 | `fidrail_clamp_mrc_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 126 x 180 um | multi-RC trigger, as lv |
-| `fidrail_clamp_central_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 80 x 180 um | improved central clamp (thesis ch. II.2, Fig. II.19): high-pass detector R_F/C_F sized for a decoupling capacitance C_D beside it, two inverters, keeper, noise-immunity inverter shorting R_F, release timer (~2-7 us) |
+| `fidrail_clamp_central_lv` | 1.2 V, sg13_lv devices, vdd -> vss; 80 x 180 um | improved central clamp (Rivière, thesis, ch. II.2, Fig. II.19): high-pass detector R_F/C_F sized for a decoupling capacitance C_D beside it, two inverters, keeper, noise-immunity inverter shorting R_F, release timer (~2-7 us) |
 | `fidrail_clamp_central_hv` | 3.3 V, sg13_hv devices, iovdd -> iovss; 100 x 180 um | improved central clamp, as lv |
 
 Per cell, `library/<cell>/` holds the LEF, the Liberty, the sizing note (and the datasheet when
@@ -28,9 +29,10 @@ Build the whole library and its reports (cells into `build/`, views into `librar
 
     python3 -m pip install -r requirements.txt && make
 
-Run the tests:
+Run the tests (`pdftotext`, Debian's poppler-utils, reads the kit's process specification for the
+`spec` tests; `.ci/run` installs the same):
 
-    python3 -m pip install -r requirements.txt && make test
+    apt-get update && apt-get install -y make git poppler-utils && python3 -m pip install -r requirements.txt && make test
 
 `PDK_ROOT` must point at the folder holding `ihp-sg13g2` (here `/opt/pdk`); `PYTHON_EXE` is the
 Python with klayout.db that the kit's `run_drc.py` / `run_lvs.py` use.  A missing kit, tool or
@@ -56,7 +58,7 @@ usage errors print its usage line above it); `--help` needs no kit and exits 0.
 | `fidrail/devices/` | Magic's sg13g2 device generators driven in batch, cached per parameter set |
 | `fidrail/layout/` | the klayout.db toolkit: via arrays by rule, tap rings marked for LVS, wiring (spines, tracks), the rppd series resistor, the pad frame, the shared clamp body (frame + clamp rows + straps + spines, `clamp_body.py`), the rows placer-router of the triggers (`rows.py`), ESD current rule |
 | `fidrail/sizing/` | voltage classes and the sizing model (unit figures from the kit models) |
-| `fidrail/cells/` | one generator per topology, the hand-written CDL schematics, the cell registry |
+| `fidrail/cells/` | one generator per topology, the schematic CDL (written apart from the layout), the cell registry |
 | `fidrail/views/` | LEF, Liberty, sizing note |
 | `fidrail/verification/` | kit DRC and LVS runners, LEF-vs-GDS check, abutment array, parasitic extraction |
 | `fidrail/simulation/` | HBM network, the stress benches, and `figures.py`: what every reported figure measures (clamp current = the clamp NMOS's own drain current, response delay, on-times under HBM and powered, turn-off, false trigger on power-up, firing noise step, leakage corners, time-step settings) |
@@ -108,6 +110,23 @@ What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped
   run is stopped short (`tests/damage/tran_interrupted.py`) is an ERROR; each entry point through its
   command line (`tests/test_cli.py`); and the planted bugs of the checking code (`tests/mutants/`,
   each a patch applied to a copy of the project) each caught by the tests it names.
+- every worst, least and greatest value at its own end (`tests/test_worst_ends.py`, its table lists
+  them): each figure's worst over runs, a corner's value over the tester variants, the study's and
+  the comparison's worst corner, the Monte Carlo's min / 1 % / median / 99 % / max and the point read
+  at a figure's worst end, eligibility on each Monte Carlo limit and each check, the ranking on each
+  criterion and its ties (equal values share a rank; equal sums go to the smaller area, then to the
+  cell name), the recommended cell, the datasheet's "at a glance" worst, the Liberty leakage per
+  corner, the extracted clamp-gate probe; each on unequal inputs given in both orders, against ends
+  stated in the test apart from the product's figure table;
+- the specification against its sources (`python3 -m pytest -m spec`: `tests/test_spec_process.py`,
+  `tests/test_spec_kit.py`): the voltage classes' v_max, v_th and off-currents against the kit's
+  process specification (read by `pdftotext`), the ESD current rule and the rppd figures against the
+  specification and the kit's model files, every model-library section the benches load, the corner
+  pairings and temperatures, the stress current against 2 kV / 1.5 kΩ and the JS-001 peak window, the
+  frame template re-measured from the kit's LEF, the kit's layer numbers and rules, and the Liberty
+  views' PVT against the kit's IO library (ss and ff differ today: rows of `unmet.yaml`);
+- the parts of the specification not built yet (`tests/test_spec_parts.py`): each an acceptance test
+  of what the part must do, a strict xfail held by its `spec-*` row of `unmet.yaml`.
 
 Other entry points: `make study` (corners and a 200-sample Monte Carlo of every cell of
 `fidrail/cells/registry.py` and the kit's sg13g2_IOPadVdd / IOPadIOVdd on the same benches, into
@@ -135,7 +154,7 @@ klayout-pex are pinned (`requirements.txt`, `fidrail/verification/install_kpex.s
 
 ## What is not met yet: `unmet.yaml`
 
-`unmet.yaml` is the one list of every figure not met and every part of the brief not built yet
+`unmet.yaml` is the one list of every figure not met and every part of the specification not built yet
 (the extracted checks CI does not run, one row per cell and netlist kind, among them), each row with
 the test or the command that shows it. It is the only source of expected failures: a row naming a
 test makes it a strict xfail, so the day the test passes the run fails until the row goes.
