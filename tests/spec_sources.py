@@ -340,3 +340,12 @@ def table_names(doc: str, here: set[str], tests: Path) -> tuple[list[str], list[
         if not any(re.search(rf"^def {n}\(", f.read_text(), re.M) for f in tests.glob("test_*.py")):
             missing.append(n)
     return names, missing
+
+
+def check_table(module, least: int) -> None:
+    """The test module's docstring table names at least `least` tests, every one of them defined
+    (table_names)."""
+    here = {n for n in vars(module) if n.startswith("test_")}
+    names, missing = table_names(module.__doc__, here, Path(module.__file__).parent)
+    assert len(names) >= least, names
+    assert missing == [], f"named in the table, defined nowhere: {missing}"

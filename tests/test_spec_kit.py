@@ -47,7 +47,7 @@ from fidrail.simulation import benches, cells, network
 from fidrail.verification import padring
 from fidrail.views import liberty
 from kit_sources import KIT_IO_LIB, differences, kit_pvt, lib_sections, models_dir, params, pvt_problems
-from spec_sources import SourceError, table_names
+from spec_sources import SourceError, check_table
 
 pytestmark = pytest.mark.spec
 
@@ -374,7 +374,4 @@ def test_comparers_of_the_kits_files_at_their_edge(tmp_path):
 
 def test_table_names_existing_tests():
     """Every test the module docstring's table names exists (here, or in the file it names)."""
-    here = {n for n in globals() if n.startswith("test_")}
-    names, missing = table_names(__doc__, here, Path(__file__).parent)
-    assert len(names) >= 15, names
-    assert missing == [], f"named in the table, defined nowhere: {missing}"
+    check_table(sys.modules[__name__], 15)

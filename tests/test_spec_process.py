@@ -22,7 +22,7 @@ from __future__ import annotations
 
 import math
 import re
-from pathlib import Path
+import sys
 
 import pytest
 import yaml
@@ -33,7 +33,7 @@ from fidrail.simulation import cells
 from fidrail.sizing import model
 from kit_sources import lib_sections, models_dir, params
 from spec_sources import (SPEC_DOC, SourceError, cite_problems, condition, is_section, nfkc, off_current_problems,
-                          pdf_text, spec_row, spec_value, table_names, v_max_problems, v_th_problems)
+                          pdf_text, spec_row, spec_value, check_table, v_max_problems, v_th_problems)
 
 pytestmark = pytest.mark.spec
 
@@ -310,8 +310,5 @@ def test_reader_without_pdftotext_fails(tmp_path):
 
 def test_table_names_existing_tests():
     """Every test the module docstring's table names exists (here, or in the file it names)."""
-    here = {n for n in globals() if n.startswith("test_")}
-    names, missing = table_names(__doc__, here, Path(__file__).parent)
-    assert len(names) >= 10, names
-    assert missing == [], f"named in the table, defined nowhere: {missing}"
-    assert any(n.startswith("test_reader_") for n in here)
+    check_table(sys.modules[__name__], 10)
+    assert any(n.startswith("test_reader_") for n in globals())
