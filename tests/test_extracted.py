@@ -25,6 +25,8 @@ klayout-pex RC, extraction and the tt pulse (typical tester) and leakage: lv 249
 """
 from __future__ import annotations
 
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from fidrail.simulation import benches, cells, extracted
@@ -56,22 +58,42 @@ PULSES = _corners_with("pulse")
 LEAKS = _corners_with("leakage")
 
 
+def _plan(library, cell: str, kind: str):
+    """(extraction, extracted results, schematic results) of one (cell, kind) of CI_PLAN."""
+    ext, sch, ex = [], [], None
+    for corner, checks in CI_PLAN[(cell, kind)].items():
+        exs, by_kind = extracted.run(cell, [kind], [corner], list(checks), gds=library[cell],
+                                     quiet=True, variants=VARIANTS)
+        ex = exs[kind]          # extracted once, then reused from its cache
+        ext += by_kind[kind]
+        sch += runner.run(cell, cells.SCHEMATICS / f"{cell}.cdl", "schematic", [corner],
+                          checks=list(checks), quiet=True, variants=VARIANTS)
+    return ex, ext, sch
+
+
 @pytest.fixture(scope="module")
 def runs(library):
-    """(cell, kind) -> (extraction, extracted results, schematic results), run on first use."""
+    """(cell, kind) -> (extraction, extracted results, schematic results) of every plan, run on first
+    use. The cells run side by side, one thread each (Magic's extraction is one process on one core,
+    and it and the benches took half of the CI run one cell after the other); a cell's plans run one
+    after the other, since they share its schematic run folders (build/sim/<cell>/schematic/). A plan
+    that could not run raises its error in each test that reads it, not in the others."""
     done: dict = {}
 
+    def one_cell(cell: str) -> None:
+        for c, kind in PLANNED:
+            if c == cell:
+                try:
+                    done[(cell, kind)] = _plan(library, cell, kind)
+                except Exception as exc:       # noqa: BLE001 -- raised again by get(), in its tests
+                    done[(cell, kind)] = exc
+
     def get(cell: str, kind: str):
-        if (cell, kind) not in done:
-            ext, sch, ex = [], [], None
-            for corner, checks in CI_PLAN[(cell, kind)].items():
-                exs, by_kind = extracted.run(cell, [kind], [corner], list(checks), gds=library[cell],
-                                             quiet=True, variants=VARIANTS)
-                ex = exs[kind]          # extracted once, then reused from its cache
-                ext += by_kind[kind]
-                sch += runner.run(cell, cells.SCHEMATICS / f"{cell}.cdl", "schematic", [corner],
-                                  checks=list(checks), quiet=True, variants=VARIANTS)
-            done[(cell, kind)] = ex, ext, sch
+        if not done:
+            with ThreadPoolExecutor(max_workers=len({c for c, _ in PLANNED})) as pool:
+                list(pool.map(one_cell, sorted({c for c, _ in PLANNED})))
+        if isinstance(done[(cell, kind)], Exception):
+            raise done[(cell, kind)]
         return done[(cell, kind)]
     return get
 
