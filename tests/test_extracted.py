@@ -79,6 +79,7 @@ def runs(library):
     after the other, since they share its schematic run folders (build/sim/<cell>/schematic/). A plan
     that could not run raises its error in each test that reads it, not in the others."""
     done: dict = {}
+    plan_cells = sorted({c for c, _ in PLANNED})
 
     def one_cell(cell: str) -> None:
         for c, kind in PLANNED:
@@ -90,8 +91,8 @@ def runs(library):
 
     def get(cell: str, kind: str):
         if not done:
-            with ThreadPoolExecutor(max_workers=len({c for c, _ in PLANNED})) as pool:
-                list(pool.map(one_cell, sorted({c for c, _ in PLANNED})))
+            with ThreadPoolExecutor(max_workers=len(plan_cells)) as pool:
+                list(pool.map(one_cell, plan_cells))
         if isinstance(done[(cell, kind)], Exception):
             raise done[(cell, kind)]
         return done[(cell, kind)]

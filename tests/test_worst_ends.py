@@ -104,8 +104,8 @@ def test_corner_value_over_variants_in_both_orders(key, order):
     """A corner's value of a pulse figure is its worst over the tester variants (study.corners.figure);
     a run at another corner does not enter it."""
     variants = figures.BY_KEY[key].variants
-    runs = [_run(key, 1.0 + i, "tt", v) for i, v in enumerate(variants)] + [_run(key, 99.0 if
-                                                                                   WORST_END[key] is max else -99.0, "ss")]
+    other = _run(key, 99.0 if WORST_END[key] is max else -99.0, "ss")
+    runs = [_run(key, 1.0 + i, "tt", v) for i, v in enumerate(variants)] + [other]
     runs = runs if order == "low_first" else list(reversed(runs))
     want = float(len(variants)) if WORST_END[key] is max else 1.0
     assert corners.figure(runs, "tt", key) == want
@@ -390,12 +390,9 @@ def test_glance_worst_over_netlists_in_both_orders(key, order):
     its own corner's worst."""
     extra = {"vdd_nom": 1.2, "v_max": 2.0}
     corner = "ss" if figures.BY_KEY[key].check == "leakage" else "tt"
-    lo = _run(key, 1.3, corner, kind="schematic", **extra)
-    hi = _run(key, 1.6, corner, kind="magic", **extra)
-    lo_k, hi_k = ("schematic", "magic") if order == "low_first" else ("magic", "schematic")
-    lo.kind, hi.kind = lo_k, hi_k
-    runs = {"schematic": [r for r in (lo, hi) if r.kind == "schematic"],
-            "magic": [r for r in (lo, hi) if r.kind == "magic"]}
+    lo_k, hi_k = _ordered(("schematic", "magic"), order)
+    lo, hi = _run(key, 1.3, corner, kind=lo_k, **extra), _run(key, 1.6, corner, kind=hi_k, **extra)
+    runs = {r.kind: [r] for r in (lo, hi)}
     md = datasheet.glance(runs, ["schematic", "magic"], ["tt", "ss"], {"w": 80, "h": 180, "source": "x"}, None, None)
     name = datasheet._name(figures.BY_KEY[key])
     if figures.BY_KEY[key].check == "leakage":
