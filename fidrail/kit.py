@@ -10,6 +10,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import threading
 from functools import lru_cache
 from pathlib import Path
 
@@ -192,6 +193,8 @@ def run(cmd: list[str], cwd: Path | None = None, log: Path | None = None,
                                 stderr=subprocess.STDOUT, text=True, start_new_session=True)
     except FileNotFoundError as exc:
         raise FidrailError(f"cannot run {cmd[0]}: {exc}") from None
+    with _RUNNING_LOCK:
+        _RUNNING.add(proc)
     try:
         out, _ = proc.communicate(timeout=timeout)
         hung = False
@@ -203,6 +206,9 @@ def run(cmd: list[str], cwd: Path | None = None, log: Path | None = None,
         # Ctrl-C or an error here: the tool's own session does not see the terminal's signal
         _kill_group(proc)
         raise
+    finally:
+        with _RUNNING_LOCK:
+            _RUNNING.discard(proc)
     if log is not None:
         log.parent.mkdir(parents=True, exist_ok=True)
         log.write_text(out or "")
@@ -210,6 +216,23 @@ def run(cmd: list[str], cwd: Path | None = None, log: Path | None = None,
         raise FidrailError(f"{Path(cmd[0]).name} timed out after {timeout:.0f} s (killed by its hang guard: "
                            f"the run fails; {' '.join(cmd[:4])} …" + (f"; log: {log})" if log else ")"))
     return subprocess.CompletedProcess(cmd, proc.returncode, out, None)
+
+
+# The tools kit.run is waiting for now, from any thread: a caller that gives up on a run it started
+# in another thread (the test session's DRC batch, when the session ends first) stops them with
+# stop_running; Ctrl-C reaches only the main thread's run.
+_RUNNING: set[subprocess.Popen] = set()
+_RUNNING_LOCK = threading.Lock()
+
+
+def stop_running() -> int:
+    """Kill the process group of every tool kit.run is waiting for; their runs then fail as a tool
+    that exited on a signal does. Returns how many were running."""
+    with _RUNNING_LOCK:
+        procs = list(_RUNNING)
+    for proc in procs:
+        _kill_group(proc)
+    return len(procs)
 
 
 def _kill_group(proc: subprocess.Popen) -> None:

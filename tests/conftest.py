@@ -6,6 +6,8 @@ Other test modules may add fixtures here; keep each one independent.
 """
 from __future__ import annotations
 
+import warnings
+
 import pytest
 
 from concurrent.futures import ThreadPoolExecutor
@@ -13,15 +15,30 @@ from concurrent.futures import ThreadPoolExecutor
 import damaged
 from fidrail import kit, unmet
 from fidrail.cells import registry
-from fidrail.verification import abutment, padring
-from fidrail.verification.drc import run_drc_batch
+from fidrail.verification import abutment, drc, padring
 from fidrail.verification.lvs import run_lvs
 
 
+# Whether a collected test reads the session's DRC batch (set at collection, read by
+# _drc_batch_in_background)
+DRC_BATCH_WANTED = pytest.StashKey[bool]()
+
+
+def _reads_drc_batch(item) -> bool:
+    return "drc_batch" in getattr(item, "fixturenames", ())
+
+
+@pytest.hookimpl(trylast=True)
 def pytest_collection_modifyitems(config, items):
     """Each test that a row of unmet.yaml names is a strict xfail: it must fail, and the day it
     passes (XPASS) the run fails until the row goes. tests/test_unmet.py checks that every row
-    names a test that exists or a command."""
+    names a test that exists or a command.
+
+    The tests that read the session's DRC batch run last, in their order (the sort is stable and
+    runs after pytest's own ordering): the batch, some 17 min of the kit's DRC, runs in the
+    background meanwhile (drc_batch_run)."""
+    config.stash[DRC_BATCH_WANTED] = any(_reads_drc_batch(it) for it in items)
+    items.sort(key=_reads_drc_batch)
     try:
         rows = {r.test_id: r for r in unmet.load() if r.test_id}
     except kit.FidrailError as exc:
@@ -68,14 +85,21 @@ def lvs_good(library, tmp_path_factory) -> dict:
         return dict(pool.map(one, sorted(library)))
 
 
+@pytest.fixture(scope="session", autouse=True)
+def _drc_batch_in_background(request):
+    """Starts the session's DRC batch (drc_batch_run) with the session's first test when a collected
+    test reads it, so that it runs while the tests before those run."""
+    if request.config.stash.get(DRC_BATCH_WANTED, False):
+        request.getfixturevalue("drc_batch_run")
+
+
 @pytest.fixture(scope="session")
-def drc_batch(library, padring_chip, tmp_path_factory) -> dict:
-    """One kit DRC (--no_density) run over every cell alone ("<cell>"), every cell's abutment row
-    with the kit's pads ("row:<cell>"), every cell's copy with each layout damage of the damage
-    list (view gds: "damaged_<id>__<cell>", tests/damaged.py) and the pad-ring chip ("ring"), each
-    placed apart in one GDS
-    (fidrail.verification.drc.run_drc_batch): per layout the same markers as a run of its own, for
-    the deck's fixed cost paid once and each shared cell (the kit's pads, our cells) checked once."""
+def drc_batch_run(library, padring_chip, tmp_path_factory):
+    """The kit DRC (--no_density) run of drc_batch, started in a thread of its own: its layouts are
+    drawn and written into one GDS here, in the session's thread (drc.write_batch); the kit's run
+    (its command and environment fixed as it starts) and the reading of its report in the thread
+    (drc.check_batch). A run still going when the session ends (a
+    session stopped early) is stopped (kit.stop_running), never left running."""
     tmp = tmp_path_factory.mktemp("drc_batch")
     items = {}
     for name, gds in library.items():
@@ -86,6 +110,30 @@ def drc_batch(library, padring_chip, tmp_path_factory) -> dict:
         for name, gds in library.items():
             items[damaged.name(d, name)] = (damaged.gds_copy(d, name, gds, tmp / "damaged"), damaged.name(d, name))
     items["ring"] = (padring_chip.gds, padring.TOP)
-    res = run_drc_batch(items, tmp / "run", cores=kit.cores())
-    print(f"DRC batch: {len(items)} layouts in {res[''].seconds:.0f} s")
+    batch = drc.write_batch(items, tmp / "run")
+    pool = ThreadPoolExecutor(max_workers=1, thread_name_prefix="drc_batch")
+    run = pool.submit(drc.check_batch, batch, kit.cores())
+    yield len(items), run
+    if not run.done():
+        kit.stop_running()
+    pool.shutdown(wait=True)
+
+
+@pytest.fixture(scope="session")
+def drc_batch(drc_batch_run) -> dict:
+    """One kit DRC (--no_density) run over every cell alone ("<cell>"), every cell's abutment row
+    with the kit's pads ("row:<cell>"), every cell's copy with each layout damage of the damage
+    list (view gds: "damaged_<id>__<cell>", tests/damaged.py) and the pad-ring chip ("ring"), each
+    placed apart in one GDS
+    (fidrail.verification.drc.write_batch, check_batch): per layout the same markers as a run of its own, for
+    the deck's fixed cost paid once and each shared cell (the kit's pads, our cells) checked once.
+    Its error (kit.FidrailError) is every reading test's error."""
+    n, run = drc_batch_run
+    res = run.result()
+    whole = res[""]
+    print(f"DRC batch: {n} layouts in {whole.seconds:.0f} s")
+    if whole.crashes:
+        # the run read is whole; the crashed one is kept beside it (drc.crash1.log)
+        warnings.warn(f"the session's DRC batch: klayout crashed in {whole.crashes} run(s) before the run that "
+                      f"was read; see {whole.report.parent}/drc.crash1.log")
     return res

@@ -24,6 +24,25 @@ def test_kit_run_hang_guard_is_a_one_line_error(tmp_path):
     assert "\n" not in str(err.value)
 
 
+def test_stop_running_stops_a_run_of_another_thread(tmp_path):
+    """kit.stop_running (the test session's end, while its DRC batch still runs in a thread): the
+    tool's whole group is killed, the run returns at once with the signal as its exit code, and kit
+    waits for nothing afterwards."""
+    import threading
+    import time
+    done = {}
+    # a shell with a child of its own: the child, too, must go (the kit's runners start klayout)
+    t = threading.Thread(target=lambda: done.setdefault("proc", kit.run(["sh", "-c", "sleep 60; true"], cwd=tmp_path)))
+    t0 = time.time()
+    t.start()
+    while not kit._RUNNING and time.time() - t0 < 10:
+        time.sleep(0.05)
+    assert kit.stop_running() == 1
+    t.join(10)
+    assert not t.is_alive() and time.time() - t0 < 15
+    assert done["proc"].returncode < 0 and not kit._RUNNING and kit.stop_running() == 0
+
+
 def _result(verdict: str) -> benches.Result:
     return benches.Result(cell=CELL, kind="schematic", klass="lv", netlist="x.cdl", corner="tt", temp=25.0,
                           check="pulse", variant="typical", verdict=verdict,

@@ -125,7 +125,10 @@ GARBLED_DRC = {
     "traceback_exit_1": (1, 0, HEAD + "Traceback (most recent call last):\n  File \"run_drc.py\"\n"
                          "subprocess.CalledProcessError: Command 'klayout' returned non-zero exit status 1.\n",
                          "Traceback"),
-    "klayout_crash_signal": (0, 0, HEAD + "ERROR: Signal number: 11\n" + PASSED + RUN_TIME, "Signal number"),
+    "klayout_crash_signal": (0, 0, HEAD + "ERROR: Signal number: 11\n" + PASSED + RUN_TIME, r"klayout crashed \(signal 11\)"),
+    # as KLayout 0.30.8 left the sg13g2_maximal deck: its crash line glued to the deck's last output
+    "klayout_crash_after_the_deck": (0, 0, HEAD + "Number of DRC errors for maximum rule set: 0ERROR: Signal number: 11\n"
+                                     + PASSED + RUN_TIME, r"klayout crashed \(signal 11\)"),
     "merge_skipped_a_report": (0, 0, HEAD + _lines("ERROR", "Error parsing 'x.lyrdb': no element found. Skipping.")
                                + PASSED + RUN_TIME, "Error parsing"),
     "missing_report": (0, None, HEAD + PASSED + RUN_TIME, "no .lyrdb report"),
@@ -255,6 +258,59 @@ def test_kit_drc_crashed_table_is_an_error(cores, broken_kit_drc, tmp_path, monk
         drc.run_drc(gds, "clean", tmp_path / "run", cores=cores)
     assert "\n" not in str(err.value) and str(tmp_path / "run" / "drc.log") in str(err.value)
     if cores > 1:   # what the kit itself made of it
+        assert drc.PASSED in (tmp_path / "run" / "drc.log").read_text()
+
+
+def _segv_kit_drc(root: Path, times: int) -> Path:
+    """A copy of the kit's DRC folder whose metal1 table deck stops klayout with signal 11 in its
+    first `times` runs (klayout's own handler then prints "ERROR: Signal number: 11" and exits 11,
+    as in the crash of KLayout 0.30.8 on leaving the sg13g2_maximal deck); returns its run_drc.py."""
+    drc_dir = root / "klayout" / "tech" / "drc"
+    shutil.copytree(kit.drc_script().parent, drc_dir)
+    (root / "klayout" / "python").symlink_to(kit.kit_path("libs.tech", "klayout", "python"), target_is_directory=True)
+    (deck,) = drc_dir.glob("rule_decks/*/*_metal1.drc")
+    count = root / "crashes"
+    crash = (f"  n = File.exist?('{count}') ? File.read('{count}').to_i : 0\n"
+             f"  if n < {times} then File.write('{count}', (n + 1).to_s); Process.kill('SEGV', Process.pid); sleep 5 end")
+    text, n = re.subn(r"^(if TABLES\.include\?\('metal1'\).*)$", lambda m: m.group(1) + "\n" + crash,
+                      deck.read_text(), flags=re.M)
+    assert n == 1, f"{deck}: the metal1 table's start not found"
+    deck.write_text(text)
+    return drc_dir / "run_drc.py"
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("cores", [2, 1])
+def test_kit_drc_klayout_crash_once_runs_anew(cores, tmp_path, monkeypatch):
+    """klayout crashes in the first run (at most CRASH_RERUNS): that run is not read, its log is
+    kept, the kit's DRC runs anew and the new run's verdict stands (one marker, as the narrow box)."""
+    assert drc.CRASH_RERUNS == 1
+    script = _segv_kit_drc(tmp_path / "kit", times=1)
+    gds = _tiny_gds(tmp_path / "tiny.gds", "tiny", narrow=True)
+    _tables_only(monkeypatch, ["metal1", "metaln"] if cores > 1 else ["metal1"], script)
+    said = []
+    res = drc.run_drc(gds, "tiny", tmp_path / "run", cores=cores, say=said.append)
+    assert (res.markers, res.by_rule, res.crashes) == (1, {RULE: 1}, 1), res
+    assert (tmp_path / "kit" / "crashes").read_text() == "1"
+    kept = tmp_path / "run" / "drc.crash1.log"
+    assert drc.CRASH.search(kept.read_text()) and not drc.CRASH.search((tmp_path / "run" / "drc.log").read_text())
+    assert len(said) == 1 and "crashed (signal 11" in said[0] and str(kept) in said[0], said
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("cores", [2, 1])
+def test_kit_drc_klayout_crash_in_every_run_is_an_error(cores, tmp_path, monkeypatch):
+    """klayout crashes in the first run and in the one run after it: an error naming the signal and
+    the log, never a count; on two workers the kit's runner itself judged the other table and said
+    passed."""
+    script = _segv_kit_drc(tmp_path / "kit", times=2)
+    gds = _tiny_gds(tmp_path / "clean.gds", "clean", narrow=False)
+    _tables_only(monkeypatch, ["metal1", "metaln"] if cores > 1 else ["metal1"], script)
+    with pytest.raises(kit.FidrailError, match=r"klayout crashed \(signal 11\) in each of the 2 runs") as err:
+        drc.run_drc(gds, "clean", tmp_path / "run", cores=cores, say=lambda msg: None)
+    assert "\n" not in str(err.value) and str(tmp_path / "run" / "drc.log") in str(err.value)
+    assert (tmp_path / "kit" / "crashes").read_text() == "2"
+    if cores > 1:
         assert drc.PASSED in (tmp_path / "run" / "drc.log").read_text()
 
 

@@ -4,9 +4,11 @@ A run is a result only when its exit code, its log and its report agree (read_ru
 run_drc.py exits 0 on a pass and 1 on violations but also on an error; with several workers a rule
 table whose klayout run crashed is only logged ("<table> generated an exception") and the reports
 of the other tables are merged and judged, so a crashed run can read as passed with 0 markers.
-Anything else is a kit.FidrailError naming the log, never a count."""
+Anything else is a kit.FidrailError naming the log, never a count. A run in which klayout crashed
+is never read: the kit's DRC runs anew, once at most (CRASH, CRASH_RERUNS)."""
 from __future__ import annotations
 
+import os
 import re
 import time
 from collections import Counter
@@ -26,8 +28,10 @@ class DrcResult:
     by_rule: dict[str, int]
     seconds: float
     report: Path
-    # the layout's top cell as named in the checked GDS (run_drc_batch renames each layout's top)
+    # the layout's top cell as named in the checked GDS (write_batch renames each layout's top)
     top_in_report: str | None = None
+    # klayout crashes before the run that was read (CRASH_RERUNS)
+    crashes: int = 0
 
     @property
     def clean(self) -> bool:
@@ -41,17 +45,48 @@ class DrcResult:
 DRC_TIMEOUT = 3000
 
 
-def run_drc(gds: Path, top: str, run_dir: Path, cores: int = 1) -> DrcResult:
+# KLayout's own line when a signal stops it (its handler prints the backtrace and exits with the
+# signal's number). KLayout 0.30.8 now and then crashes so while leaving the kit's sg13g2_maximal
+# deck on a large layout, in the deep shape store's destructor after the deck has written its
+# report: in 2 of the 3 test-session DRC batches whose logs were kept on 2026-12-18 (13 M
+# polygons, 8 threads).
+CRASH = re.compile(r"ERROR: Signal number: (\d+)")
+# A run in which klayout crashed is never read: the kit's DRC runs anew, this many times at most,
+# and a crash in the last run is an error (read_run).
+CRASH_RERUNS = 1
+
+
+def _say(msg: str) -> None:
+    print(f"[drc {time.strftime('%H:%M:%S')}] {msg}", flush=True)
+
+
+def run_drc(gds: Path, top: str, run_dir: Path, cores: int = 1, say=_say) -> DrcResult:
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lyrdb"):
+    log = run_dir / "drc.log"
+    # the command and the environment of the first run serve every run (a run may start from a
+    # thread while the rest of a process changes its environment)
+    cmd, env = kit.drc_cmd(gds, top, run_dir, cores), dict(os.environ)
+    for old in run_dir.glob("drc.crash*.log"):
         old.unlink()
     t0 = time.time()
-    log = run_dir / "drc.log"
-    proc = kit.run(kit.drc_cmd(gds, top, run_dir, cores), cwd=run_dir, log=log, timeout=DRC_TIMEOUT)
+    for crashes in range(CRASH_RERUNS + 1):
+        for old in run_dir.glob("*.lyrdb"):
+            old.unlink()
+        proc = kit.run(cmd, cwd=run_dir, log=log, env=env, timeout=DRC_TIMEOUT)
+        crash = CRASH.search(proc.stdout or "")
+        if not crash or crashes == CRASH_RERUNS:
+            break
+        kept = log.with_name(f"drc.crash{crashes + 1}.log")
+        log.replace(kept)
+        say(f"kit DRC of {top}: klayout crashed (signal {crash.group(1)}; its log kept as {kept}): "
+            f"the run is not read, the kit's DRC runs anew ({crashes + 1} of at most {CRASH_RERUNS})")
     seconds = time.time() - t0
+    if crash and crashes:
+        _fail(top, run_dir, log, f"klayout crashed (signal {crash.group(1)}) in each of the {crashes + 1} runs "
+              f"(the first run's log: {log.with_name('drc.crash1.log')})")
     markers, by_rule = read_run(run_dir, proc.returncode, proc.stdout, log=log, top=top)
-    return DrcResult(top, markers, by_rule, seconds, report_of(run_dir, log, top))
+    return DrcResult(top, markers, by_rule, seconds, report_of(run_dir, log, top), crashes=crashes)
 
 
 # The kit's final summary (run_drc.py check_drc_results), then its run time, the log's last line.
@@ -111,6 +146,9 @@ def read_run(run_dir: Path, returncode: int, log_text: str, log: Path | None = N
     log = Path(log) if log is not None else run_dir / "drc.log"
     if returncode not in (0, 1):
         _fail(top, run_dir, log, f"the kit's run_drc.py exited {returncode} (0 is passed, 1 violations)")
+    if crash := CRASH.search(log_text):
+        # (the runner's own line then only says that a command exited with the signal's number)
+        _fail(top, run_dir, log, f"klayout crashed (signal {crash.group(1)})")
     lines = [ln.rstrip() for ln in log_text.splitlines()]
     bad = [ln.strip() for ln in lines if BROKEN.search(ln)
            or ((m := LOGGED_ERROR.match(ln)) and not SUMMARY_ERROR.search(m.group(2).strip()))]
@@ -149,10 +187,24 @@ def read_run(run_dir: Path, returncode: int, log_text: str, log: Path | None = N
 BATCH_GAP = 50.0   # um
 
 
-def run_drc_batch(items: dict[str, tuple[Path, str]], run_dir: Path, cores: int = 1) -> dict[str, DrcResult]:
-    """One kit DRC run over several layouts, each placed on its own in one GDS, its markers told
-    apart by where they lie. `items`: key -> (GDS, top cell). The deck's fixed cost (~85 s on 2
-    cores: some forty rule tables each reading the layout) is then paid once, not per layout.
+@dataclass
+class Batch:
+    """The layouts of a DRC batch written into one GDS (write_batch), and what tells their markers apart."""
+    items: dict[str, tuple[Path, str]]
+    gds: Path
+    boxes: dict          # key -> the layout's box in the batch (klayout.db.DBox, um)
+    owners: dict[str, set[str]]      # cell name -> keys of the layouts holding it
+    renamed: dict[str, str]          # key -> the layout's top cell as named in the batch
+
+
+BATCH_TOP = "fidrail_drc_batch"
+
+
+def write_batch(items: dict[str, tuple[Path, str]], run_dir: Path) -> Batch:
+    """One kit DRC run over several layouts (checked by check_batch): each is placed on its own in
+    one GDS, written into run_dir, its top renamed to its own name, and its markers are told apart
+    by where they lie. `items`: key -> (GDS, top cell). The deck's fixed cost (~85 s on 2 cores:
+    some forty rule tables each reading the layout) is then paid once, not per layout.
 
     The layouts share their cells by name (a cell of the same name is the same cell: the kit's
     pads, the device cells, a clamp inside its abutment row), so the hierarchical deck checks each
@@ -169,7 +221,7 @@ def run_drc_batch(items: dict[str, tuple[Path, str]], run_dir: Path, cores: int 
     opt = db.LoadLayoutOptions()
     opt.cell_conflict_resolution = db.LoadLayoutOptions.SkipNewCell
     boxes: dict[str, db.DBox] = {}
-    owners: dict[str, set[str]] = {}      # cell name -> keys of the layouts holding it
+    owners: dict[str, set[str]] = {}
     tops = []
     renamed: dict[str, str] = {}
     with tempfile.TemporaryDirectory(dir=run_dir) as tmp:
@@ -186,7 +238,7 @@ def run_drc_batch(items: dict[str, tuple[Path, str]], run_dir: Path, cores: int 
             for ci in [cell.cell_index(), *cell.called_cells()]:
                 owners.setdefault(ly.cell_name(ci), set()).add(key)
             tops.append((key, cell))
-    batch = ly.create_cell("fidrail_drc_batch")
+    batch = ly.create_cell(BATCH_TOP)
     x = 0.0
     for key, cell in tops:
         bb = cell.dbbox()
@@ -194,24 +246,29 @@ def run_drc_batch(items: dict[str, tuple[Path, str]], run_dir: Path, cores: int 
         batch.insert(db.DCellInstArray(cell.cell_index(), t))
         boxes[key] = t * bb
         x += bb.width() + BATCH_GAP
-    gds = run_dir / "fidrail_drc_batch.gds"
+    gds = run_dir / f"{BATCH_TOP}.gds"
     ly.write(str(gds))
-    whole = run_drc(gds, "fidrail_drc_batch", run_dir / "drc", cores)
-    counts: dict[str, Counter] = {k: Counter() for k in [*items, ""]}
+    return Batch(dict(items), gds, boxes, owners, renamed)
+
+
+def check_batch(batch: Batch, cores: int = 1, say=_say) -> dict[str, DrcResult]:
+    """The kit's DRC of a written batch (in its folder's drc/), its markers given to their layouts."""
+    whole = run_drc(batch.gds, BATCH_TOP, batch.gds.parent / "drc", cores, say)
+    counts: dict[str, Counter] = {k: Counter() for k in [*batch.items, ""]}
     rep = rdb.ReportDatabase("")
     rep.load(str(whole.report))       # (run_drc has read the run: its one report is whole)
     for item in rep.each_item():
         rule = rep.category_by_id(item.category_id()).name()
         name = rep.cell_by_id(item.cell_id()).name()
-        keys = owners.get(name) or owners.get(name.rsplit("$", 1)[0])   # "$..": a context variant
+        keys = batch.owners.get(name) or batch.owners.get(name.rsplit("$", 1)[0])   # "$..": a context variant
         if not keys:
             where = _marker_box(item)
-            keys = [next((k for k, b in boxes.items()
+            keys = [next((k for k, b in batch.boxes.items()
                           if where is not None and b.enlarged(1.0, 1.0).contains(where.center())), "")]
         for k in keys:
             counts[k][rule] += 1
-    return {k: DrcResult(items[k][1] if k else "between layouts", sum(c.values()), dict(c), whole.seconds, whole.report,
-                         renamed.get(k))
+    return {k: DrcResult(batch.items[k][1] if k else "between layouts", sum(c.values()), dict(c), whole.seconds,
+                         whole.report, batch.renamed.get(k), whole.crashes)
             for k, c in counts.items()}
 
 

@@ -411,7 +411,7 @@ def _top_transforms(ly: db.Layout, top: db.Cell) -> dict[int, list[db.DCplxTrans
 
 def drc_findings(gds: Path, lyrdb: Path, top_alias: str | None = None) -> list[Finding]:
     """Each DRC marker, flattened to the top, with the ring instances it touches.
-    `lyrdb` may come from a run over a larger layout holding the ring (drc.run_drc_batch): its top
+    `lyrdb` may come from a run over a larger layout holding the ring (drc.write_batch, drc.check_batch): its top
     is then named `top_alias` there, a marker in a context variant of a cell ("cell$2") belongs to
     that cell, and a marker in a cell the ring does not hold is another layout's."""
     import klayout.rdb as rdb
