@@ -194,7 +194,7 @@ def run(cmd: list[str], cwd: Path | None = None, log: Path | None = None,
     except FileNotFoundError as exc:
         raise FidrailError(f"cannot run {cmd[0]}: {exc}") from None
     with _RUNNING_LOCK:
-        _RUNNING.add(proc)
+        _RUNNING[proc] = threading.get_ident()
     try:
         out, _ = proc.communicate(timeout=timeout)
         hung = False
@@ -208,7 +208,7 @@ def run(cmd: list[str], cwd: Path | None = None, log: Path | None = None,
         raise
     finally:
         with _RUNNING_LOCK:
-            _RUNNING.discard(proc)
+            _RUNNING.pop(proc, None)
     if log is not None:
         log.parent.mkdir(parents=True, exist_ok=True)
         log.write_text(out or "")
@@ -218,18 +218,19 @@ def run(cmd: list[str], cwd: Path | None = None, log: Path | None = None,
     return subprocess.CompletedProcess(cmd, proc.returncode, out, None)
 
 
-# The tools kit.run is waiting for now, from any thread: a caller that gives up on a run it started
-# in another thread (the test session's DRC batch, when the session ends first) stops them with
-# stop_running; Ctrl-C reaches only the main thread's run.
-_RUNNING: set[subprocess.Popen] = set()
+# The tools kit.run is waiting for now, by the thread that waits: a caller that gives up on a run it
+# started in another thread (the test session's DRC batch, when the session ends first) stops that
+# thread's tools with stop_running; Ctrl-C reaches only the main thread's run.
+_RUNNING: dict[subprocess.Popen, int] = {}
 _RUNNING_LOCK = threading.Lock()
 
 
-def stop_running() -> int:
-    """Kill the process group of every tool kit.run is waiting for; their runs then fail as a tool
-    that exited on a signal does. Returns how many were running."""
+def stop_running(thread: int) -> int:
+    """Kill the process group of every tool that kit.run waits for in `thread` (its
+    threading.get_ident()); their runs then fail as a tool that exited on a signal does. Returns how
+    many were running."""
     with _RUNNING_LOCK:
-        procs = list(_RUNNING)
+        procs = [p for p, t in _RUNNING.items() if t == thread]
     for proc in procs:
         _kill_group(proc)
     return len(procs)

@@ -6,6 +6,7 @@ Other test modules may add fixtures here; keep each one independent.
 """
 from __future__ import annotations
 
+import threading
 import warnings
 
 import pytest
@@ -95,45 +96,59 @@ def _drc_batch_in_background(request):
 
 @pytest.fixture(scope="session")
 def drc_batch_run(library, padring_chip, tmp_path_factory):
-    """The kit DRC (--no_density) run of drc_batch, started in a thread of its own: its layouts are
-    drawn and written into one GDS here, in the session's thread (drc.write_batch); the kit's run
-    (its command and environment fixed as it starts) and the reading of its report in the thread
-    (drc.check_batch). A run still going when the session ends (a
-    session stopped early) is stopped (kit.stop_running), never left running."""
+    """The kit DRC (--no_density) runs of drc_batch, started in threads of their own: one run per
+    cell (the cell alone, its abutment row, its damaged copies) and one for the pad ring, all at
+    once. Their layouts are drawn and written here, in the session's thread (drc.write_batch); each
+    kit run (its command and environment fixed as it starts) and the reading of its report in its
+    thread (drc.check_batch). A run still going when the session ends (a session stopped early) is
+    stopped (kit.stop_running), never left running.
+
+    Why runs of a few layouts each, not one run over all of them: KLayout 0.30.8 crashed on leaving
+    the sg13g2_maximal deck in 3 of the 4 session runs over all 25 layouts (13 M polygons; 8
+    threads), and no crash has been seen in a run over one cell (python3 -m fidrail.flow verify); one
+    thread of the deck ran 1160 s over all of them, 165 s over the largest cell's three layouts."""
     tmp = tmp_path_factory.mktemp("drc_batch")
-    items = {}
+    groups: dict[str, dict] = {}
     for name, gds in library.items():
-        items[name] = (gds, name)
         row_top = f"fidrail_abut_{name}"
-        items[f"row:{name}"] = (abutment.build_abutment(gds, name, tmp / f"{row_top}.gds"), row_top)
-    for d in damaged.of(view="gds", check="drc"):
-        for name, gds in library.items():
+        items = groups[name] = {name: (gds, name),
+                                f"row:{name}": (abutment.build_abutment(gds, name, tmp / f"{row_top}.gds"), row_top)}
+        for d in damaged.of(view="gds", check="drc"):
             items[damaged.name(d, name)] = (damaged.gds_copy(d, name, gds, tmp / "damaged"), damaged.name(d, name))
-    items["ring"] = (padring_chip.gds, padring.TOP)
-    batch = drc.write_batch(items, tmp / "run")
-    pool = ThreadPoolExecutor(max_workers=1, thread_name_prefix="drc_batch")
-    run = pool.submit(drc.check_batch, batch, kit.cores())
-    yield len(items), run
-    if not run.done():
-        kit.stop_running()
+    groups["ring"] = {"ring": (padring_chip.gds, padring.TOP)}
+    batches = {g: drc.write_batch(items, tmp / "run" / g) for g, items in groups.items()}
+    cores = max(1, kit.cores() // len(batches))
+    threads: set[int] = set()
+
+    def check(batch):
+        threads.add(threading.get_ident())
+        return drc.check_batch(batch, cores)
+    pool = ThreadPoolExecutor(max_workers=len(batches), thread_name_prefix="drc_batch")
+    runs = {g: pool.submit(check, b) for g, b in batches.items()}
+    yield runs
+    for ident in list(threads):
+        kit.stop_running(ident)
     pool.shutdown(wait=True)
 
 
 @pytest.fixture(scope="session")
 def drc_batch(drc_batch_run) -> dict:
-    """One kit DRC (--no_density) run over every cell alone ("<cell>"), every cell's abutment row
-    with the kit's pads ("row:<cell>"), every cell's copy with each layout damage of the damage
-    list (view gds: "damaged_<id>__<cell>", tests/damaged.py) and the pad-ring chip ("ring"), each
-    placed apart in one GDS
-    (fidrail.verification.drc.write_batch, check_batch): per layout the same markers as a run of its own, for
-    the deck's fixed cost paid once and each shared cell (the kit's pads, our cells) checked once.
-    Its error (kit.FidrailError) is every reading test's error."""
-    n, run = drc_batch_run
-    res = run.result()
-    whole = res[""]
-    print(f"DRC batch: {n} layouts in {whole.seconds:.0f} s")
-    if whole.crashes:
-        # the run read is whole; the crashed one is kept beside it (drc.crash1.log)
-        warnings.warn(f"the session's DRC batch: klayout crashed in {whole.crashes} run(s) before the run that "
-                      f"was read; see {whole.report.parent}/drc.crash1.log")
+    """The kit DRC (--no_density) of every cell alone ("<cell>"), every cell's abutment row with
+    the kit's pads ("row:<cell>"), every cell's copy with each layout damage of the damage list
+    (view gds: "damaged_<id>__<cell>", tests/damaged.py) and the pad-ring chip ("ring"); each run's
+    markers on no layout under "between:<run>". A cell's layouts are placed apart in one GDS and
+    checked in one run (fidrail.verification.drc.write_batch, check_batch): per layout the same
+    markers as a run of its own, for the deck's fixed cost paid once a cell. An error of any run
+    (kit.FidrailError) is every reading test's error."""
+    res = {}
+    for group, run in drc_batch_run.items():
+        out = run.result()
+        between = out.pop("")
+        res.update(out)
+        res[f"between:{group}"] = between
+        if between.crashes:
+            # the run read is whole; the crashed one is kept beside it (drc.crash1.log)
+            warnings.warn(f"the session's DRC of {group}: klayout crashed in {between.crashes} run(s) before the "
+                          f"run that was read; see {between.report.parent}/drc.crash1.log")
+    print(f"DRC batch: {len(drc_batch_run)} kit runs, the longest {max(r.seconds for r in res.values()):.0f} s")
     return res

@@ -1,5 +1,5 @@
-"""Every cell rebuilt from source (conftest.library), clean in the kit's DRC (the session's one
-batch run, conftest.drc_batch) and matched by the LVS step (conftest.lvs_good: the kit's LVS and
+"""Every cell rebuilt from source (conftest.library), clean in the kit's DRC (the session's DRC
+run of the cell, conftest.drc_batch) and matched by the LVS step (conftest.lvs_good: the kit's LVS and
 the port order of the LEF). Its damaged copies are tests/test_damage.py's."""
 from __future__ import annotations
 
@@ -20,7 +20,9 @@ def test_drc_zero_markers(name, drc_batch):
 
 
 def test_drc_batch_no_marker_between_layouts(drc_batch):
-    assert drc_batch[""].markers == 0, drc_batch[""].by_rule
+    between = {k: r for k, r in drc_batch.items() if k.startswith("between:")}
+    assert len(between) == len(CELLS) + 1, sorted(between)
+    assert not any(r.markers for r in between.values()), {k: r.by_rule for k, r in between.items() if r.markers}
 
 
 @pytest.mark.parametrize("name", CELLS)

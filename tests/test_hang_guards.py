@@ -24,23 +24,35 @@ def test_kit_run_hang_guard_is_a_one_line_error(tmp_path):
     assert "\n" not in str(err.value)
 
 
-def test_stop_running_stops_a_run_of_another_thread(tmp_path):
+def test_stop_running_stops_the_runs_of_one_thread(tmp_path):
     """kit.stop_running (the test session's end, while its DRC batch still runs in a thread): the
-    tool's whole group is killed, the run returns at once with the signal as its exit code, and kit
-    waits for nothing afterwards."""
+    tools of that thread, each with its whole group, are killed and its run returns with the signal
+    as its exit code; the run of another thread runs on until its own thread is named."""
     import threading
     import time
-    done = {}
-    # a shell with a child of its own: the child, too, must go (the kit's runners start klayout)
-    t = threading.Thread(target=lambda: done.setdefault("proc", kit.run(["sh", "-c", "sleep 60; true"], cwd=tmp_path)))
-    t0 = time.time()
-    t.start()
-    while not kit._RUNNING and time.time() - t0 < 10:
+    done, idents = {}, {}
+
+    def run(key, secs):
+        idents[key] = threading.get_ident()
+        # a shell with a child of its own: the child, too, must go (the kit's runners start klayout)
+        done[key] = kit.run(["sh", "-c", f"sleep {secs}; true"], cwd=tmp_path)
+    stopped = threading.Thread(target=run, args=("stopped", 60))
+    other = threading.Thread(target=run, args=("other", 60))
+    stopped.start()
+    other.start()
+    for _ in range(200):
+        if len([t for t in kit._RUNNING.values() if t in idents.values()]) == 2:
+            break
         time.sleep(0.05)
-    assert kit.stop_running() == 1
-    t.join(10)
-    assert not t.is_alive() and time.time() - t0 < 15
-    assert done["proc"].returncode < 0 and not kit._RUNNING and kit.stop_running() == 0
+    assert kit.stop_running(idents["stopped"]) == 1
+    stopped.join(10)
+    assert not stopped.is_alive(), "the stopped run did not return"
+    time.sleep(1)
+    assert other.is_alive(), "a run of another thread was stopped too"
+    assert kit.stop_running(idents["other"]) == 1
+    other.join(10)
+    assert done["stopped"].returncode < 0 and done["other"].returncode < 0
+    assert kit.stop_running(idents["stopped"]) == 0 and kit.stop_running(idents["other"]) == 0
 
 
 def _result(verdict: str) -> benches.Result:

@@ -3,7 +3,7 @@ the Fidrail clamps as its VDD and IOVDD pads, checked with the kit's DRC and LVS
 
 Built once per session in pytest's tmp folder (conftest.padring_chip: kit GDS/LEF from $PDK_ROOT and
 the ORFS platform's bond pad from $FLOW_HOME, read at run time, and every library cell as built by
-the session); its DRC runs in the session's one DRC batch (conftest.drc_batch).  What is asserted,
+the session); its DRC is one of the session's DRC runs (conftest.drc_batch).  What is asserted,
 and why not "zero markers" and "netlists match" for the whole chip:
 
 * DRC: every marker of the ring is one of the kit's recommended pad rules at a pad / bond pad, and

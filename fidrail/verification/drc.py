@@ -39,8 +39,7 @@ class DrcResult:
 
 
 # Hang guard of one kit DRC run: a cell takes 63-89 s on one core (reports/verification.md); the
-# test session's one batch run holds every cell, its abutment row, its damaged copies for the DRC
-# (tests/damage) and the pad ring. Firing it is an error (kit.run raises), as any run that gives no
+# largest of the test session's runs, over the pad ring, and a crash's second run stay well within. Firing it is an error (kit.run raises), as any run that gives no
 # report.
 DRC_TIMEOUT = 3000
 
@@ -48,8 +47,8 @@ DRC_TIMEOUT = 3000
 # KLayout's own line when a signal stops it (its handler prints the backtrace and exits with the
 # signal's number). KLayout 0.30.8 now and then crashes so while leaving the kit's sg13g2_maximal
 # deck on a large layout, in the deep shape store's destructor after the deck has written its
-# report: in 2 of the 3 test-session DRC batches whose logs were kept on 2026-12-18 (13 M
-# polygons, 8 threads).
+# report: in 3 of the 4 test sessions of 2026-12-18 whose one run held all 25 layouts (13 M
+# polygons, 8 threads; tests/conftest.py now runs one a cell).
 CRASH = re.compile(r"ERROR: Signal number: (\d+)")
 # A run in which klayout crashed is never read: the kit's DRC runs anew, this many times at most,
 # and a crash in the last run is an error (read_run).

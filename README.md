@@ -74,14 +74,15 @@ clamp) and stops with a one-line error if one of them is in ERROR. `python3 -m f
 [--cells NAME ...]` runs one step.
 
 What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped:
-- every cell: build, the kit DRC alone and in its abutment row (one DRC run for the whole session,
-  `fidrail/verification/drc.py` `write_batch`, `check_batch`; it starts in the background with the
-  session's first test, and the tests that read it run last), the LVS step (the kit's LVS and the .SUBCKT's port
+- every cell: build, the kit DRC alone and in its abutment row (one kit run a cell over the cell,
+  its row and its damaged copies, one over the pad ring, `fidrail/verification/drc.py`
+  `write_batch`, `check_batch`; they start in the background with the session's first test, and the
+  tests that read them run last), the LVS step (the kit's LVS and the .SUBCKT's port
   order against the LEF's pin order, `fidrail/verification/lvs.py`), LEF/Liberty/frame checks, the
   schematic benches at tt, ss, ff and ff/125 C; a 5-seed Monte Carlo of rc_lv and rc_hv;
 - every entry of the damage list (`tests/damage/list.yaml`) on every cell, each damaged copy in
   pytest's tmp folder under the name `damaged_<id>__<cell>`, failing the check the entry names: a
-  Metal1 spacing cut below M1.b (kit DRC, in the session's DRC run); a contact removed, the rc node
+  Metal1 spacing cut below M1.b (kit DRC, in the cell's DRC run of the session); a contact removed, the rc node
   cut, two nets crossed, a guard-ring tie opened (patches applied to a copy of `fidrail/`, the cell
   built from it: kit LVS); the clamp's W and L up and down, the trigger resistor's L up and the ptap
   ring's area down, each by 1.1 times the LVS tolerance (relative 1e-6, KLayout's default: the kit
@@ -164,11 +165,12 @@ fail. `make release` refuses (exit 2) while the list holds a row.
 
 ## Known limits of the kit seen by the tests
 - KLayout 0.30.8 now and then crashes (signal 11, in its deep shape store's destructor) on leaving
-  the kit's sg13g2_maximal deck on a large layout, after the deck has written its report: in 2 of
-  the 3 test-session DRC batches whose logs were kept on this machine on 2026-12-18. A run in which
-  klayout crashed is never read: the kit's DRC runs anew once (`fidrail/verification/drc.py`,
-  `CRASH_RERUNS`), the crashed run's log kept as `drc.crash1.log`; a crash in that run too is an
-  error.
+  the kit's sg13g2_maximal deck on a large layout, after the deck has written its report: in 3 of
+  the 4 test sessions of 2026-12-18 whose one DRC run held all 25 layouts (13 M polygons, 8
+  threads). The sessions now run the kit's DRC once a cell and once for the pad ring (one thread
+  each); no crash has been seen on such runs. A run in which klayout crashed is never read: the
+  kit's DRC runs anew once (`fidrail/verification/drc.py`, `CRASH_RERUNS`), the crashed run's log
+  kept as `drc.crash1.log`; a crash in that run too is an error.
 - Magic 8.3.629 writes an rppd without GatPoly under its body and without EXTBlock; the device
   driver draws them (fidrail/devices/magic_gen.py) so the resistor exists and the kit LVS sees it.
 - In the pad ring, the ORFS `bondpad_70x70` cell and the kit's pads break the kit's recommended
