@@ -219,7 +219,7 @@ def run(cmd: list[str], cwd: Path | None = None, log: Path | None = None,
 
 
 # The tools kit.run is waiting for now, by the thread that waits: a caller that gives up on a run it
-# started in another thread (the test session's DRC batch, when the session ends first) stops that
+# started in another thread (the test session's DRC runs, when the session ends first) stops that
 # thread's tools with stop_running; Ctrl-C reaches only the main thread's run.
 _RUNNING: dict[subprocess.Popen, int] = {}
 _RUNNING_LOCK = threading.Lock()

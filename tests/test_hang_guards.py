@@ -25,7 +25,7 @@ def test_kit_run_hang_guard_is_a_one_line_error(tmp_path):
 
 
 def test_stop_running_stops_the_runs_of_one_thread(tmp_path):
-    """kit.stop_running (the test session's end, while its DRC batch still runs in a thread): the
+    """kit.stop_running (the test session's end, while its DRC runs still go on in threads): the
     tools of that thread, each with its whole group, are killed and its run returns with the signal
     as its exit code; the run of another thread runs on until its own thread is named."""
     import threading

@@ -230,20 +230,25 @@ def test_kit_drc_clean_table_on_two_workers_passes(tmp_path, monkeypatch):
     assert res.markers == 0 and res.clean, res
 
 
-@pytest.fixture(scope="module")
-def broken_kit_drc(tmp_path_factory) -> Path:
-    """A copy of the kit's DRC folder whose metal1 table deck raises as it starts; the kit's
-    python folder beside it (the runner finds its rule values there). Returns the copy's run_drc.py."""
-    root = tmp_path_factory.mktemp("broken_kit") / "klayout"
-    drc_dir = root / "tech" / "drc"
+def _kit_drc_copy(root: Path, at_metal1: str) -> Path:
+    """A copy of the kit's DRC folder under root/klayout whose metal1 table deck runs the Ruby lines
+    `at_metal1` as it starts; the kit's python folder beside it (the runner finds its rule values
+    there). Returns the copy's run_drc.py."""
+    drc_dir = root / "klayout" / "tech" / "drc"
     shutil.copytree(kit.drc_script().parent, drc_dir)
-    (root / "python").symlink_to(kit.kit_path("libs.tech", "klayout", "python"), target_is_directory=True)
+    (root / "klayout" / "python").symlink_to(kit.kit_path("libs.tech", "klayout", "python"), target_is_directory=True)
     (deck,) = drc_dir.glob("rule_decks/*/*_metal1.drc")
-    text, n = re.subn(r"^(if TABLES\.include\?\('metal1'\).*)$", r"\1\n  raise 'metal1 table deck broken'",
+    text, n = re.subn(r"^(if TABLES\.include\?\('metal1'\).*)$", lambda m: m.group(1) + "\n" + at_metal1,
                       deck.read_text(), flags=re.M)
     assert n == 1, f"{deck}: the metal1 table's start not found"
     deck.write_text(text)
     return drc_dir / "run_drc.py"
+
+
+@pytest.fixture(scope="module")
+def broken_kit_drc(tmp_path_factory) -> Path:
+    """The kit's DRC whose metal1 table deck raises as it starts (_kit_drc_copy)."""
+    return _kit_drc_copy(tmp_path_factory.mktemp("broken_kit"), "  raise 'metal1 table deck broken'")
 
 
 @pytest.mark.boundary
@@ -262,21 +267,13 @@ def test_kit_drc_crashed_table_is_an_error(cores, broken_kit_drc, tmp_path, monk
 
 
 def _segv_kit_drc(root: Path, times: int) -> Path:
-    """A copy of the kit's DRC folder whose metal1 table deck stops klayout with signal 11 in its
+    """The kit's DRC (_kit_drc_copy) whose metal1 table deck stops klayout with signal 11 in its
     first `times` runs (klayout's own handler then prints "ERROR: Signal number: 11" and exits 11,
     as in the crash of KLayout 0.30.8 on leaving the sg13g2_maximal deck); returns its run_drc.py."""
-    drc_dir = root / "klayout" / "tech" / "drc"
-    shutil.copytree(kit.drc_script().parent, drc_dir)
-    (root / "klayout" / "python").symlink_to(kit.kit_path("libs.tech", "klayout", "python"), target_is_directory=True)
-    (deck,) = drc_dir.glob("rule_decks/*/*_metal1.drc")
     count = root / "crashes"
-    crash = (f"  n = File.exist?('{count}') ? File.read('{count}').to_i : 0\n"
-             f"  if n < {times} then File.write('{count}', (n + 1).to_s); Process.kill('SEGV', Process.pid); sleep 5 end")
-    text, n = re.subn(r"^(if TABLES\.include\?\('metal1'\).*)$", lambda m: m.group(1) + "\n" + crash,
-                      deck.read_text(), flags=re.M)
-    assert n == 1, f"{deck}: the metal1 table's start not found"
-    deck.write_text(text)
-    return drc_dir / "run_drc.py"
+    return _kit_drc_copy(root, f"  n = File.exist?('{count}') ? File.read('{count}').to_i : 0\n"
+                               f"  if n < {times} then File.write('{count}', (n + 1).to_s); "
+                               "Process.kill('SEGV', Process.pid); sleep 5 end")
 
 
 @pytest.mark.boundary
