@@ -106,7 +106,9 @@ def drc_batch_run(library, padring_chip, tmp_path_factory):
     Why runs of a few layouts each, not one run over all of them: KLayout 0.30.8 crashed on leaving
     the sg13g2_maximal deck in 3 of the 4 session runs over all 25 layouts (13 M polygons; 8
     threads), and no crash has been seen in a run over one cell (python3 -m fidrail.flow verify); one
-    thread of the deck ran 1160 s over all of them, 165 s over the largest cell's three layouts."""
+    thread of the deck alone ran 1160 s over all of them, 165 s over the largest cell's three
+    layouts. In the CI run at 418f1f7 (8 cores) the nine runs took 344-454 s a cell and 1057 s for
+    the ring, all done before the tests that read them began."""
     tmp = tmp_path_factory.mktemp("drc_batch")
     groups: dict[str, dict] = {}
     for name, gds in library.items():

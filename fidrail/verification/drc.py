@@ -38,9 +38,9 @@ class DrcResult:
         return self.markers == 0
 
 
-# Hang guard of one kit DRC run: a cell takes 63-89 s on one core (reports/verification.md), the
-# test session's largest run (the pad ring) some 10 min. Firing it is an error (kit.run raises), as
-# any run that gives no report.
+# Hang guard of one kit DRC run: a cell takes 63-89 s on one core (reports/verification.md); the
+# test session's longest run, over the pad ring on one thread, took 1057 s beside the other tests
+# (CI at 418f1f7, 8 cores). Firing it is an error (kit.run raises), as any run that gives no report.
 DRC_TIMEOUT = 3000
 
 
