@@ -35,9 +35,9 @@ def pytest_collection_modifyitems(config, items):
     passes (XPASS) the run fails until the row goes. tests/test_unmet.py checks that every row
     names a test that exists or a command.
 
-    The tests that read the session's DRC batch run last, in their order (the sort is stable and
-    runs after pytest's own ordering): the batch, some 17 min of the kit's DRC, runs in the
-    background meanwhile (drc_batch_run)."""
+    The tests that read the session's DRC runs come last, in their order (the sort is stable and
+    runs after pytest's own ordering): the runs (the longest, the pad ring's, 1057-1141 s in the CI
+    runs at 418f1f7 and ff6e349) go on in the background meanwhile (drc_batch_run)."""
     config.stash[DRC_BATCH_WANTED] = any(_reads_drc_batch(it) for it in items)
     items.sort(key=_reads_drc_batch)
     try:

@@ -188,7 +188,8 @@ BATCH_GAP = 50.0   # um
 
 @dataclass
 class Batch:
-    """The layouts of a DRC batch written into one GDS (write_batch), and what tells their markers apart."""
+    """The layouts of a DRC batch written into one GDS (write_batch), and what tells their markers
+    apart."""
     items: dict[str, tuple[Path, str]]
     gds: Path
     boxes: dict          # key -> the layout's box in the batch (klayout.db.DBox, um)
