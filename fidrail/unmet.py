@@ -11,9 +11,9 @@ go; any other `where` is the command that shows the row (`python3 -m fidrail.…
 from __future__ import annotations
 
 import argparse
+import os
 import datetime
 import importlib.util
-import itertools
 import re
 import textwrap
 import sys
@@ -61,7 +61,9 @@ def load(path: Path | None = None) -> list[Row]:
     except yaml.YAMLError as exc:
         raise kit.FidrailError(f"{path}: not YAML ({' '.join(str(exc).split())})") from None
     if data is None:
-        data = []
+        # An empty file (or one of comments only) is no list: a list cut short or emptied by mistake
+        # would pass the release gate. The empty list is written `[]`.
+        raise kit.FidrailError(f"{path}: holds no list (empty, or comments only): the empty list is written []")
     if not isinstance(data, list):
         raise kit.FidrailError(f"{path}: must be a list of rows (an empty list is [])")
     rows, seen = [], set()
@@ -115,24 +117,30 @@ def command_problem(where: str) -> str | None:
     return "neither a test id (tests/…::…) nor a command (python3 -m fidrail.… / make …)"
 
 
-def table(rows: list[Row]) -> str:
-    """The list as a text table (id, kind, what, measured / limit, where), long cells wrapped."""
-    head = ("id", "kind", "what", "measured / limit", "where")
-    # `id` and `where` are never wrapped: what a reader searches for and what they copy to run
-    widths = (max([len(head[0])] + [len(r.id) for r in rows]), 6, 60, 40,
-              max([len(head[4])] + [len(r.where) for r in rows]))
-    body = [(r.id, r.kind, r.what, f"{r.measured} / {r.limit}" if r.kind == "figure" else "-", r.where)
-            for r in rows]
+# The printed list fits a terminal of this many columns (.ci/run prints it last, in a CI log).
+WIDTH = 100
 
-    def block(cells) -> list[str]:
-        wrapped = [textwrap.wrap(c, w, break_on_hyphens=False) or [""] for c, w in zip(cells, widths)]
-        return [" | ".join(c.ljust(w) for c, w in zip(line, widths)).rstrip()
-                for line in itertools.zip_longest(*wrapped, fillvalue="")]
-    rule = "-+-".join("-" * w for w in widths)
-    out = block(head) + [rule]
-    for b in body:
-        out += block(b) + [rule]
-    return "\n".join(out)
+
+def table(rows: list[Row]) -> str:
+    """The list as text, one block per row, every line within WIDTH columns: the id, kind and date
+    first, then what, measured, limit and where, each wrapped under its label. A test id in `where` is
+    never wrapped (what a reader copies to run; none is longer than the width); a command is wrapped
+    at its spaces with a shell continuation (` \\`), so that it still runs when pasted."""
+    label = "  {:<10}"
+    width = WIDTH - len(label.format(""))
+    out = []
+    for r in rows:
+        out.append(f"{r.id} ({r.kind}, since {r.since})")
+        fields = [("what", r.what)] + ([("measured", r.measured), ("limit", r.limit)] if r.kind == "figure" else [])
+        for name, text in fields:
+            for k, line in enumerate(textwrap.wrap(" ".join(str(text).split()), width, break_on_hyphens=False)):
+                out.append(label.format(f"{name}:" if k == 0 else "") + line)
+        where = ([r.where] if r.test_id else
+                 textwrap.wrap(r.where, width - 2, break_on_hyphens=False, break_long_words=False))
+        for k, line in enumerate(where):
+            out.append(label.format("where:" if k == 0 else "") + line + (" \\" if k + 1 < len(where) else ""))
+        out.append("")
+    return "\n".join(out).rstrip()
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -155,9 +163,14 @@ def main(argv: list[str] | None = None) -> int:
             return 2
         print(f"{args.file.name} is empty: nothing unmet, the release may be cut")
         return 0
-    print(f"Unmet figures and parts of the specification not built yet ({args.file.name}):\n")
-    print(table(rows) if rows else "(none)")
-    print(f"\n{len(rows)} row(s) unmet")
+    try:
+        print(f"Unmet figures and parts of the specification not built yet ({args.file.name}):\n")
+        print(table(rows) if rows else "(none)")
+        print(f"\n{len(rows)} row(s) unmet")
+        sys.stdout.flush()
+    except BrokenPipeError:
+        # the reader stopped reading (`| head`): not an error of the list; no traceback on the way out
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
     return 0
 
 

@@ -9,6 +9,7 @@ deck may be written there.
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
@@ -285,8 +286,7 @@ def test_lef_check_macro_missing_is_a_failed_check(tiny_gds, tmp_path):
 
 
 def test_views_lef_unknown_cell(tiny_gds, tmp_path):
-    proc = cli("fidrail.views.lef", ["--cell", "nope", "--gds", str(tiny_gds), "--class", "lv",
-                                     "--out", "{tmp}/x.lef"], tmp_path)
+    proc = cli("fidrail.views.lef", ["--cell", "nope", "--gds", str(tiny_gds), "--out", "{tmp}/x.lef"], tmp_path)
     assert_one_line_error(proc, "nope")
     assert not (tmp_path / "x.lef").exists()
 
@@ -327,3 +327,221 @@ def test_run_bench_in_error_exits_2(failing_ngspice, tmp_path, kit_here):
 def test_network_run_in_error_exits_2(failing_ngspice, tmp_path, kit_here):
     proc = cli("fidrail.simulation.network", [], tmp_path, PATH=failing_ngspice)
     assert_one_line_error(proc)
+
+
+# ---------------------------------------------------------------- bad input writes nothing
+# Each case: exit 2, one line `error: …`, no traceback, and not one file or folder more under the
+# test's tmp folder, which holds the build folder (FIDRAIL_BUILD) and every --out / --run-dir given.
+
+def tree(root: Path) -> set[str]:
+    """Every file and folder under `root`, relative to it."""
+    return {str(p.relative_to(root)) for p in root.rglob("*")}
+
+
+def assert_refused(proc: subprocess.CompletedProcess, tmp: Path, before: set[str], *words: str) -> str:
+    line = assert_one_line_error(proc, *words, tmp=tmp)
+    written = sorted(tree(tmp) - before)
+    assert not written, f"written: {written[:5]}\n{line}"
+    return line
+
+
+BAD_INPUT = {
+    # an empty comma list names nothing: an error, never every cell (study) or a run of nothing
+    "study-cells-empty": ("fidrail.study", ["--cells", "", "--samples", "1"], "no cell given (--cells)"),
+    "study-cells-commas": ("fidrail.study", ["--cells", ",", "--samples", "1"], "no cell given (--cells)"),
+    # a netlist kind names a folder under build/sim/<cell>/: a path would write outside build/
+    "run-kind-path": ("fidrail.simulation.run", ["--cell", CELL, "--kind", "../../..", "--corners", "tt",
+                                                 "--checks", "leakage"], "--kind '../../..': not a name"),
+    "run-kind-subfolder": ("fidrail.simulation.run", ["--cell", CELL, "--kind", "a/b", "--corners", "tt",
+                                                      "--checks", "leakage"], "--kind 'a/b': not a name"),
+    # run() reads no checks as every check
+    "run-checks-empty": ("fidrail.simulation.run", ["--cell", CELL, "--corners", "tt", "--checks", ""],
+                         "no check given (--checks)"),
+    "extracted-cell-empty": ("fidrail.simulation.extracted", ["--cell", "", "--kinds", "magic", "--corners", "tt"],
+                             "no cell given (--cell)"),
+    "extracted-corners-empty": ("fidrail.simulation.extracted", ["--cell", CELL, "--kinds", "magic",
+                                                                 "--corners", ""], "no corner given (--corners)"),
+    "extracted-kinds-empty": ("fidrail.simulation.extracted", ["--cell", CELL, "--kinds", "", "--corners", "tt"],
+                              "no extraction kind given (--kinds)"),
+    "extracted-checks-empty": ("fidrail.simulation.extracted", ["--cell", CELL, "--kinds", "magic",
+                                                                "--corners", "tt", "--checks", ""],
+                               "no check given (--checks)"),
+    "extracted-jobs-0": ("fidrail.simulation.extracted", ["--cell", CELL, "--kinds", "magic", "--corners", "tt",
+                                                          "--jobs", "0"], "--jobs 0: give at least 1"),
+    # flow's --cells takes a comma list as every other entry point does
+    "flow-cells-comma-list": ("fidrail.flow", ["build", "--cells", f"fidrail_clamp_nope,{CELL}"],
+                              "unknown cell 'fidrail_clamp_nope' "),
+    "flow-cells-empty": ("fidrail.flow", ["build", "--cells", ""], "no cell given (--cells)"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_INPUT)
+def test_bad_input(case, tmp_path):
+    module, args, message = BAD_INPUT[case]
+    before = tree(tmp_path)
+    assert_refused(cli(module, args, tmp_path), tmp_path, before, message)
+
+
+def _study_summary(study: Path) -> Path:
+    """A study summary of CELL with every key the comparison reads (fidrail.study writes them) and
+    its mc.json; returns the summary's path."""
+    from fidrail.simulation import figures
+    from fidrail.study import corners, montecarlo
+    d = study / CELL
+    d.mkdir(parents=True)
+    stats = {"n": 2, "min": 1e-9, "p1": 1e-9, "median": 1e-9, "p99": 1e-9, "max": 1e-9, "missing": 0}
+    samples = {c: {} for c in montecarlo.CHECKS}
+    for key in montecarlo.FIGURES:
+        for seed in ("1", "2"):
+            samples[figures.BY_KEY[key].check].setdefault(seed, {})[key] = 1e-9
+    (d / "mc.json").write_text(json.dumps({"samples": samples}))
+    s = {"cell": CELL, "klass": "lv", "kind": "schematic", "netlist": "schematic CDL", "area_um2": 1e4,
+         "corners": {k: {"tt": 1e-9} for k in corners.FIGURES}, "not_passing": {}, "ramp_cost": {"tt": {}},
+         "mc": {"n_seeds": 2, "seeds": [1, 2], "samples_per_s": {c: 1.0 for c in montecarlo.CHECKS},
+                "figures": {k: dict(stats) for k in montecarlo.FIGURES}}}
+    path = d / "summary.json"
+    path.write_text(json.dumps(s))
+    return path
+
+
+def test_comparison_reads_a_whole_summary(tmp_path):
+    """The summary the other cases cut keys from is one the comparison writes a report of."""
+    _study_summary(tmp_path / "study")
+    proc = cli("fidrail.report.comparison", ["--study", "{tmp}/study", "--out", "{tmp}/reports"], tmp_path)
+    assert proc.returncode == 0 and not proc.stderr, proc.stderr[-3000:]
+    assert (tmp_path / "reports" / "comparison.md").is_file()
+
+
+def _drop(s: dict, path: tuple) -> None:
+    for k in path[:-1]:
+        s = s[k]
+    del s[path[-1]]
+
+
+@pytest.mark.parametrize("key", ["klass", "netlist", "area_um2", "not_passing", "corners", "corners.v_peak",
+                                 "corners.i_leak", "mc", "mc.seeds", "mc.n_seeds", "mc.samples_per_s",
+                                 "mc.figures", "mc.figures.i_leak"])
+def test_comparison_summary_without_a_key(key, tmp_path):
+    """Valid JSON that lacks a key the report reads: one line naming the file and the key, nothing
+    written (no reports folder, no plots)."""
+    path = _study_summary(tmp_path / "study")
+    s = json.loads(path.read_text())
+    _drop(s, tuple(key.split(".")))
+    path.write_text(json.dumps(s))
+    before = tree(tmp_path)
+    proc = cli("fidrail.report.comparison", ["--study", "{tmp}/study", "--out", "{tmp}/reports"], tmp_path)
+    assert_refused(proc, tmp_path, before, f"{path}: not a study summary", f"no key '{key}'")
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"corners": {"v_peak": None}}, "'corners.v_peak' is None, not a mapping"),
+    ({"area_um2": "big"}, "'area_um2' is 'big', not a number"),
+    ({"cell": "fidrail_clamp_other_lv"}, "is not its folder's"),
+], ids=["figure-not-a-mapping", "area-not-a-number", "cell-not-its-folder"])
+def test_comparison_summary_of_wrong_shape(change, words, tmp_path):
+    path = _study_summary(tmp_path / "study")
+    path.write_text(json.dumps(dict(json.loads(path.read_text()), **change)))
+    before = tree(tmp_path)
+    proc = cli("fidrail.report.comparison", ["--study", "{tmp}/study", "--out", "{tmp}/reports"], tmp_path)
+    assert_refused(proc, tmp_path, before, "not a study summary", words)
+
+
+def test_comparison_summary_without_its_mc_json(tmp_path):
+    path = _study_summary(tmp_path / "study")
+    path.with_name("mc.json").unlink()
+    before = tree(tmp_path)
+    proc = cli("fidrail.report.comparison", ["--study", "{tmp}/study", "--out", "{tmp}/reports"], tmp_path)
+    assert_refused(proc, tmp_path, before, "mc.json: no Monte Carlo record of the study")
+
+
+@pytest.mark.parametrize("kinds", ["magic", "kpex", "magic,kpex"])
+def test_extracted_without_klayout_pex(kinds, tmp_path, kit_here):
+    """klayout-pex extracts the kpex kind and its Python TICER-reduces every R+C netlist, Magic's
+    included: missing, it is found before the layout is built or anything extracted, in seconds."""
+    before = tree(tmp_path)
+    proc = cli("fidrail.simulation.extracted", ["--cell", CELL, "--kinds", kinds, "--corners", "tt"], tmp_path,
+               FIDRAIL_KPEX_VENV=str(tmp_path / "no-kpex"))
+    assert_refused(proc, tmp_path, before, f"klayout-pex not installed in {tmp_path / 'no-kpex'}")
+
+
+@pytest.mark.parametrize("text", ["", "# nothing unmet\n"], ids=["empty", "comments-only"])
+def test_unmet_release_with_no_list(text, tmp_path):
+    """An empty file is not the empty list (`[]`): no release may be cut from it."""
+    (tmp_path / "unmet.yaml").write_text(text)
+    before = tree(tmp_path)
+    proc = cli("fidrail.unmet", ["--release", "--file", "{tmp}/unmet.yaml"], tmp_path)
+    assert_refused(proc, tmp_path, before, "unmet.yaml: holds no list")
+    assert not proc.stdout
+
+
+def test_lef_check_lef_given_as_gds(nokit, tmp_path):
+    """KLayout reads a LEF as a layout: given as the GDS it is bad input, not 50 pins off their metal."""
+    before = tree(tmp_path)
+    proc = cli("fidrail.verification.lef_check", ["--lef", LEF, "--gds", LEF, "--cell", CELL], tmp_path,
+               PDK_ROOT=str(nokit))
+    assert_refused(proc, tmp_path, before, f"cannot read GDS {LEF}: not a GDSII stream")
+    assert not proc.stdout
+
+
+@pytest.mark.parametrize("out, words", [
+    ("{tmp}/missing/x.lef", "no folder"),
+    ("{tmp}/folder", "is a folder"),
+], ids=["missing-folder", "a-folder"])
+def test_views_lef_out_unwritable(out, words, tiny_gds, tmp_path):
+    (tmp_path / "folder").mkdir()
+    before = tree(tmp_path)
+    proc = cli("fidrail.views.lef", ["--cell", CELL, "--gds", str(tiny_gds), "--out", out], tmp_path)
+    assert_refused(proc, tmp_path, before, "--out", words)
+
+
+def test_views_lef_has_no_class_option(tiny_gds, tmp_path):
+    """The class is the cell's own (the registry's): there is no option to write another, and one
+    given is argparse's usage error (exit 2), nothing written."""
+    before = tree(tmp_path)
+    proc = cli("fidrail.views.lef", ["--cell", CELL, "--gds", str(tiny_gds), "--class", "hv",
+                                     "--out", "{tmp}/x.lef"], tmp_path)
+    assert proc.returncode == 2 and "Traceback" not in proc.stderr, proc.stderr
+    assert "unrecognized arguments: --class hv" in proc.stderr.splitlines()[-1], proc.stderr
+    assert tree(tmp_path) == before
+
+
+def test_views_lef_without_cell(tiny_gds, tmp_path):
+    """--cell is required: argparse's usage line, then its error, exit 2; nothing written."""
+    before = tree(tmp_path)
+    proc = cli("fidrail.views.lef", ["--gds", str(tiny_gds), "--out", "{tmp}/x.lef"], tmp_path)
+    assert proc.returncode == 2 and "Traceback" not in proc.stderr, proc.stderr
+    assert proc.stderr.startswith("usage:"), proc.stderr
+    assert "the following arguments are required: --cell" in proc.stderr.splitlines()[-1], proc.stderr
+    assert tree(tmp_path) == before
+
+
+def test_flow_verify_before_build(tmp_path, kit_here):
+    """No layout built: one line naming the step to run, before the kit DRC starts."""
+    before = tree(tmp_path)
+    proc = cli("fidrail.flow", ["verify", "--cells", CELL], tmp_path)
+    gds = tmp_path / "build" / "cells" / CELL / f"{CELL}.gds"
+    line = assert_refused(proc, tmp_path, before)
+    assert line == (f"error: verify: no layout of {CELL} ({gds}): run `python3 -m fidrail.flow build "
+                    f"--cells {CELL}` first"), line
+
+
+@pytest.mark.parametrize("cells", [[f"{CELL},fidrail_clamp_rc_hv"], [CELL, "fidrail_clamp_rc_hv"]],
+                         ids=["comma-list", "names-apart"])
+def test_flow_cells_both_ways(cells, tmp_path, kit_here):
+    """`--cells a,b` as every entry point takes it, and `--cells a b`: the same two cells."""
+    before = tree(tmp_path)
+    proc = cli("fidrail.flow", ["verify", "--cells", *cells], tmp_path)
+    assert_refused(proc, tmp_path, before, f"no layout of {CELL}, fidrail_clamp_rc_hv",
+                   f"--cells {CELL},fidrail_clamp_rc_hv`")
+
+
+@pytest.mark.parametrize("flow_home, words", [
+    ("{tmp}/noflow", "no platforms/ihp-sg13g2 under FLOW_HOME="),
+    (None, "FLOW_HOME is not set"),
+], ids=["wrong", "unset"])
+def test_padring_flow_home_before_the_run_folder(flow_home, words, tmp_path, kit_here):
+    before = tree(tmp_path)
+    env = {"FLOW_HOME": flow_home.replace("{tmp}", str(tmp_path)) if flow_home else None}
+    proc = cli("fidrail.verification.padring", ["--run-dir", "{tmp}/padring"], tmp_path, **env)
+    assert_refused(proc, tmp_path, before, words)
+    assert not (tmp_path / "padring").exists()

@@ -17,6 +17,7 @@ from fidrail import kit
 from fidrail.report import __main__ as report
 from fidrail.report import datasheet, legacy
 from fidrail.simulation import benches, cells, extracted
+from fidrail.verification import pex
 
 CASES = Path(__file__).parent / "cases"
 LABELS = datasheet.EXTRACTED_LABELS
@@ -103,6 +104,8 @@ def test_extracted_results_replace_the_carried_rows(tmp_path, monkeypatch):
                               bench_netlist="x.bench.spice", key="", seconds=1.0,
                               probe={"gate_node": "g", "gate_nodes": 1, "clamp_fingers": 4, "rc_node": "rc"})
     monkeypatch.setattr(report.runner, "run", run)
+    # the extraction is stood in for: klayout-pex need not be installed for it
+    monkeypatch.setattr(pex, "kpex_exe", lambda: tmp_path / "kpex")
     monkeypatch.setattr(extracted, "run", lambda c, kinds, corners, checks, **_: (
         {"magic": ex}, {"magic": run(c, None, "magic", corners, checks)}))
     assert report.main(["--cells", cell, "--corners", "tt", "--kinds", "magic", "--out", str(tmp_path)]) == 0

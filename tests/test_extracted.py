@@ -260,6 +260,8 @@ def test_kpex_rc_failure_is_an_error(tmp_path, monkeypatch, capsys):
     assert calls == ["RC"] and not record.exists()
 
     monkeypatch.setattr(extracted, "cell_inputs", lambda cell, build=False: (gds, cdl, "lv"))
+    # the run checks that klayout-pex is installed before any build: here it need not be (kpex stood in for)
+    monkeypatch.setattr(pex, "kpex_exe", lambda: tmp_path / "kpex")
     assert extracted.main(["--cell", top, "--kinds", "kpex", "--corners", "tt"]) == 2
     err = capsys.readouterr().err.strip()
     assert err.startswith("error: kpex: klayout-pex timed out") and "\n" not in err

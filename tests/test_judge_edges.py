@@ -33,8 +33,8 @@ def job(check: str, variant: str | None = None, deck=None):
 def good(check: str, klass: dict) -> dict:
     """The deck results of a run that passes with room on every term: each test moves one of them."""
     if check == "pulse":
-        return dict(vpk=0.5 * klass["v_max"], ipk=klass["i_stress"], iclpk=0.9 * klass["i_stress"], gpk=1.0,
-                    vto=0.4, gend=0.0, tabove=1e-6, t50=4e-9, tdet=1.1e-9, tresp=1.2e-9, ton=1.05e-9,
+        return dict(vpk=0.5 * klass["v_max"], vpk_at=1.5e-8, ipk=klass["i_stress"], iclpk=0.9 * klass["i_stress"],
+                    gpk=1.0, vto=0.4, gend=0.0, tabove=1e-6, t50=4e-9, tdet=1.1e-9, tresp=1.2e-9, ton=1.05e-9,
                     toff=2.05e-6, vroff=0.3, runs=1)
     if check == "turnoff":
         return dict(ipk=1.0, iclpk=0.5, gpk=1.0, vto=0.4, gend=0.0, tabove=1e-6, ton=figures.TURNOFF_T0 + 1e-9,
@@ -209,6 +209,7 @@ def test_error_outranks_fail_in_a_corner():
 
 # ---------------------------------------------------------------- a result removed or garbled
 
+# some results of each bench; all of them, and only those, with the decks' own output: tests/test_undecided.py
 NEEDED = {"pulse": ("vpk", "ipk", "iclpk", "gpk", "vto", "gend", "tabove", "runs"),
           "turnoff": ("ipk", "iclpk", "iend", "vto", "gend", "tabove", "runs"),
           "staysoff": ("iramp", "pramp", "gramp", "gnoise", "inoise", "pnoise", "ipre", "iend", "runs"),
@@ -257,7 +258,7 @@ def test_runs_must_all_finish(tmp_path, check, fired, missing):
     deck = bisection_deck(tmp_path, check, 7)
     res = good(check, k) if check in NEEDED else {}
     if check == "ramplimit":
-        res.update(tlo=1e-8, thi=2e-8)
+        res.update(tlo=1e-8, thi=2e-8, icl_safe=1e-4, pin_safe=2e-3)
     elif check == "noiselimit":
         res.update(vlo=1.5, vhi=1.6, fired=fired)
     elif check == "rampcost":

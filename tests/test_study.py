@@ -220,7 +220,10 @@ def test_ci_monte_carlo(build, cell):
                                                    on_time_nominal=pulse.figures["on_time_hbm"])}, workers=2)[cell]
     assert not res.errors, res.errors
     s = montecarlo.summary(res)
-    assert all(s["figures"][key]["n"] == CI_SAMPLES for key in montecarlo.FIGURES), s["figures"]
+    # every sample has every figure, the fastest safe rises all decided within their bracket
+    assert all((s["figures"][key]["n"], s["figures"][key]["missing"]) == (CI_SAMPLES, 0)
+               for key in montecarlo.FIGURES), s["figures"]
+    assert s["undecided"] == {"t_safe_rise": 0}, s["ramp_censored"]
     for key in ("i_leak", "v_peak", "t_safe_rise"):
         st = s["figures"][key]
         assert st["max"] > st["p1"], (key, st)

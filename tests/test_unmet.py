@@ -57,6 +57,8 @@ def test_no_skip_or_xfail_but_the_list():
      "- {id: a, kind: cell, what: v, where: make test, since: 2026-12-17}", "id a twice"),
     ("rows: {}", "must be a list"),
     ("- [", "not YAML"),
+    ("", "holds no list"),
+    ("# a comment, no list", "holds no list"),
 ])
 def test_malformed_list_is_a_one_line_error(tmp_path, text, message, capsys):
     f = tmp_path / "unmet.yaml"
@@ -174,7 +176,8 @@ def _gate(tmp_path, text: str) -> subprocess.CompletedProcess:
 @pytest.mark.boundary
 @pytest.mark.parametrize("text, code", [
     ("[]\n", 0),
-    ("", 0),                                    # an empty file is the empty list
+    ("", 2),                                    # an empty file is no list: the empty list is []
+    ("# nothing unmet\n", 2),                   # nor is a file of comments only
     (_GOOD[0], 2),                              # exactly one row
     (_GOOD[0] + _GOOD[1], 2),
     ("- [\n", 2),                               # a list that cannot be read allows nothing
@@ -186,3 +189,39 @@ def test_release_gate_edges(tmp_path, text, code):
         assert proc.stderr.startswith("error: ") and proc.stderr.count("\n") == 1, proc.stderr
     else:
         assert "the release may be cut" in proc.stdout and not proc.stderr
+
+
+def test_list_reads_at_100_columns():
+    """Every printed line within unmet.WIDTH (100) columns, stated here apart; a command wrapped at
+    its spaces with a shell continuation still reads, joined, as the row's command."""
+    out = unmet.table(unmet.load())
+    assert unmet.WIDTH == 100
+    assert max(map(len, out.splitlines())) <= 100, max(out.splitlines(), key=len)
+    for r in unmet.load():
+        block = out.split(f"{r.id} (", 1)[1].split("\n\n", 1)[0]
+        where = block.split("  where:    ", 1)[1]
+        assert " ".join(ln.strip().rstrip("\\").strip() for ln in where.splitlines()) == r.where
+
+
+def test_list_into_a_closed_pipe_is_no_traceback():
+    proc = subprocess.run(f"{sys.executable} -m fidrail.unmet | head -n 1", shell=True, cwd=kit.REPO,
+                          capture_output=True, text=True)
+    assert proc.stdout.startswith("Unmet figures") and proc.stderr == "", proc.stderr
+
+
+def test_rows_give_the_clamp_width_of_the_cdl():
+    """A row that names the clamp width of a cell says what the cell's schematic CDL gives for its
+    clamp NMOS MNC (W = w, the total over its fingers), never a width of an older sizing."""
+    from fidrail.simulation import cells
+    named = 0
+    for r in unmet.load():
+        m = re.search(r"\bW (\d+(?:\.\d+)?) um\b", r.what)
+        if not m:
+            continue
+        cell = re.match(r"(fidrail_clamp_\w+):", r.what).group(1)
+        cdl = (cells.SCHEMATICS / f"{cell}.cdl").read_text()
+        w = re.search(r"^MNC \S+ \S+ \S+ \S+ \S+ w=(\d+(?:\.\d+)?)u\b", cdl, re.M)
+        assert w, f"{cell}: no clamp MNC in its CDL"
+        assert float(m.group(1)) == float(w.group(1)), (r.id, m.group(1), w.group(1))
+        named += 1
+    assert named >= 4

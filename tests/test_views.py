@@ -80,8 +80,7 @@ def test_lef_check_catches_damaged_copy(built_cell, d, tmp_path):
 
 def test_lef_cli_errors_are_one_line(built_cell, tmp_path, capsys):
     vclass, top, gds = built_cell
-    assert lef_main(["--cell", "no_such_cell", "--gds", str(gds), "--class", vclass,
-                     "--out", str(tmp_path / "x.lef")]) == 2
+    assert lef_main(["--cell", "no_such_cell", "--gds", str(gds), "--out", str(tmp_path / "x.lef")]) == 2
     err = capsys.readouterr().err.strip()
     assert err.count("\n") == 0 and "no_such_cell" in err
     assert not (tmp_path / "x.lef").exists()

@@ -211,7 +211,7 @@ def test_mc_summary_in_both_orders(order):
     s = montecarlo.summary(_mc_result(order))
     for key in montecarlo.FIGURES:
         st = s["figures"][key]
-        assert (st["min"], st["max"], st["n"]) == (1.0, 10.0, 10), (key, st)
+        assert (st["min"], st["max"], st["n"], st["missing"]) == (1.0, 10.0, 10, 0), (key, st)
         assert st["p1"] == pytest.approx(1.09) and st["p99"] == pytest.approx(9.91), (key, st)
 
 

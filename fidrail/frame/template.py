@@ -51,9 +51,16 @@ def write_atomic(path: Path, text: str) -> None:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    with os.fdopen(fd, "w") as fh:
-        fh.write(text)
-    os.replace(tmp, path)
+    try:
+        with os.fdopen(fd, "w") as fh:
+            fh.write(text)
+        # mkstemp makes the file 0600; a view is read by others (a pad-ring flow, a reviewer): 0644
+        os.chmod(tmp, 0o644)
+        os.replace(tmp, path)
+    except BaseException:
+        # a rename that failed (the path a folder, a full disk) leaves no temporary file behind
+        Path(tmp).unlink(missing_ok=True)
+        raise
 
 
 def _number(value, what: str) -> float:

@@ -12,6 +12,8 @@ figure measures: fidrail/simulation/figures.py.
 With --kinds '' no extraction runs and the sheet keeps the extracted rows of the sheet it replaces
 (library/<cell>/datasheet.md, leakage.json), verbatim in a section of their own
 (fidrail.report.legacy): they were measured before the figure definitions of fidrail/simulation/figures.py.
+A run on fewer corners than tt, ss, ff or on one extraction of the two makes part of a sheet: without
+--out it writes under build/report-partial/<cell>/ and says so, and library/<cell>/ stays whole.
 Bench results are reused when nothing that decides them changed: decks, netlists, kit models, bench
 code and limits (build/sim/<cell>/<netlist>/<corner>/<run>/, benches.cached_result), so a second run
 only writes the sheets; --rerun simulates everything again. Exit code (every entry point's, README.md)
@@ -35,6 +37,12 @@ from fidrail.simulation import benches, extracted, figures
 from fidrail.simulation import run as runner
 
 LIBRARY = kit.REPO / "library"
+# What a committed sheet covers: these corners and both extractions (or, with --kinds '', the extracted
+# rows carried over from the sheet it replaces). A run on fewer, without --out, writes its sheets under
+# PARTIAL and says so: library/<cell>/ keeps the whole sheet, its plots and leakage.json (which the
+# Liberty views read at every corner).
+SHEET_CORNERS = ("tt", "ss", "ff")
+PARTIAL = kit.BUILD / "report-partial"
 # the four pass/fail checks, then the figures a datasheet states beside them (ramp and noise limits)
 SHEET_CHECKS = list(benches.CHECKS + benches.STUDY_CHECKS)
 
@@ -71,7 +79,8 @@ def sheet(cell: str, corners: list[str], kinds: list[str], reuse: bool, out_root
     leak_only = [c for c in figures.LEAKAGE_CORNERS if c not in corners]
 
     def benched(name: str, netlist: Path | None, kind: str) -> list:
-        return runner.run(name, netlist, kind, corners, checks=SHEET_CHECKS, quiet=True, reuse=reuse, workers=jobs,
+        # not quiet: a line per run as it ends (the kit clamp's benches take minutes)
+        return runner.run(name, netlist, kind, corners, checks=SHEET_CHECKS, quiet=False, reuse=reuse, workers=jobs,
                           leakage_corners=figures.LEAKAGE_CORNERS)
 
     runs: dict = {}
@@ -113,15 +122,28 @@ def preflight(cell: str, kinds: list[str], kpex_mode: str, jobs: int | None = No
     corner, check = PREFLIGHT
     _, cdl, vclass = extracted.cell_inputs(cell)
     log(f"preflight: the {check} bench at {corner} on every netlist kind of {cell}")
+    log(f"preflight: {cell} schematic")
     results = runner.run(cell, cdl, "schematic", [corner], checks=[check], quiet=True, workers=jobs)
     if kinds:
+        log(f"preflight: {cell} {', '.join(kinds)} extraction(s) and their bench")
         _, by_kind = extracted.run(cell, kinds, [corner], [check], quiet=True, kpex_mode=kpex_mode, workers=jobs)
         results += [r for rs in by_kind.values() for r in rs]
     if ref := datasheet.KIT_REF_OF_CLASS.get(vclass):
+        log(f"preflight: kit clamp {ref}")
         results += runner.run(ref, None, "kit", [corner], checks=[check], quiet=True, workers=jobs)
     if why := benches.unfinished(results):
         raise kit.FidrailError(f"preflight on {cell}: {why}; no bench of the sheets was started")
     log(f"preflight: {', '.join(f'{r.kind} {runner.headline(r)}' for r in results)}")
+
+
+def partial(corners: list[str], kinds: list[str]) -> str | None:
+    """Why a run on `corners` and `kinds` makes less than a committed sheet (None: a whole sheet)."""
+    why = []
+    if missing := [c for c in SHEET_CORNERS if c not in corners]:
+        why.append(f"without the corner(s) {', '.join(missing)}")
+    if kinds and (missing := [k for k in extracted.KINDS if k not in kinds]):
+        why.append(f"without the extraction(s) {', '.join(missing)}")
+    return "; ".join(why) or None
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -135,7 +157,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--kpex-mode", default=extracted.KPEX_MODE, choices=["CC", "RC", "cc", "rc"])
     ap.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     ap.add_argument("--rerun", action="store_true", help="simulate again even when the results are current")
-    ap.add_argument("--out", type=Path, default=LIBRARY, help="library folder (default: library/)")
+    ap.add_argument("--out", type=Path, help="library folder (default: library/ for a run on the sheet's corners "
+                    f"{','.join(SHEET_CORNERS)} and every extraction or none, else {kit.display_path(PARTIAL)}/)")
     args = ap.parse_args(argv)
     try:
         names = [c for c in args.cells.split(",") if c]
@@ -157,11 +180,18 @@ def main(argv: list[str] | None = None) -> int:
             kit.tool("magic")
         if "kpex" in kinds:
             kit.tool("klayout")
+        if kinds:
+            # every extraction needs the klayout-pex venv: kpex itself, and the reduction of the Magic
+            # R+C netlist, which runs in kpex's Python (fidrail.simulation.extracted)
             from fidrail.verification import pex
             pex.kpex_exe()
+        why = partial(corners, kinds)
+        out = args.out or (PARTIAL if why else LIBRARY)
+        if why and args.out is None:
+            log(f"a part of the sheets ({why}): written under {kit.display_path(PARTIAL)}/, library/ left as it is")
         preflight(names[0], kinds, args.kpex_mode, args.jobs)
         for n in names:
-            sheet(n, corners, kinds, not args.rerun, args.out, args.kpex_mode, args.jobs)
+            sheet(n, corners, kinds, not args.rerun, out, args.kpex_mode, args.jobs)
         return 0
     except (kit.FidrailError, OSError) as exc:
         return kit.cli_error(exc)

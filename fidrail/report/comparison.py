@@ -6,13 +6,21 @@ Run `python3 -m fidrail.study` first (`make study` runs both). One table per vol
 every studied cell (the registered topologies and the kit's clamp of the class, on the same benches).
 Figure keys, labels, units, definitions and worst ends: fidrail.simulation.figures.
 
+The committed report (reports/) is written only from a whole study: a summary for every cell the
+full study covers (fidrail.study.cells.names(): every registered cell and the kit clamps), all from
+the same seeds. From part of it (`fidrail.study --cells X` writes X's summary only) the comparison
+goes to build/comparison-partial/ and says so, the committed one left as it is; an --out given is
+written as given.
+
 Ranking (Rivière, thesis, ch. III.2.1; Ilin et al., automated generation of ESD protection constructs):
 1. Eligibility, from the thesis's restrictive properties (the dV/dt limit of non-triggering, the
    current drawn on slow ramps, the acceptable noise amplitude, the standby leakage) and the stress
    limit, each at its critical value: every bench check passes at every gating corner (all study
    corners except ff/125 C, which the class limits do not cover and which is shown apart), and the
    Monte Carlo 99 % points stay within the class limits (v_max, i_leak_max, a fastest safe power-up
-   rise below the class's normal power-up ramp t_ramp).
+   rise below the class's normal power-up ramp t_ramp), each point over every sample run: a sample
+   whose fastest safe rise the bisection did not decide (outside its bracket), or any sample without
+   the figure, leaves the limit not checked in full, which is not met.
 2. Among cells of equal eligibility, the sum of the cell's ranks on Ilin et al.'s criteria for
    dynamic clamps -- response delay, current capability (peak rail voltage at the stress current),
    footprint (area) -- and on the thesis's critical values (99 % leakage, worst fastest safe rise,
@@ -39,10 +47,12 @@ import numpy as np  # noqa: E402
 from fidrail import kit  # noqa: E402
 from fidrail.simulation import figures  # noqa: E402
 from fidrail.simulation.cells import KIT_REFS, load_classes  # noqa: E402
+from fidrail.report import summaries as studyfiles  # noqa: E402
 from fidrail.study import corners, montecarlo  # noqa: E402
 
 STUDY = kit.BUILD / "study"
 REPORTS = kit.REPO / "reports"
+PARTIAL = "comparison-partial"     # folder under kit.BUILD of a comparison made from part of the study
 INFO_CORNERS = ("ff_hot",)
 # the class limits the Monte Carlo's 99 % points must keep (eligibility, plots): figure key -> limit (SI)
 MC_LIMITS = {"i_leak": lambda k: k["i_leak_max"], "v_peak": lambda k: k["v_max"],
@@ -69,6 +79,23 @@ def _mc_worst(s: dict, key: str):
     return st.get("p99" if figures.BY_KEY[key].worst is max else "p1")
 
 
+def _undecided(s: dict, key: str) -> int:
+    """How many Monte Carlo samples of a figure nothing decided (the fastest safe rises outside their
+    bisection bracket); a summary without the count (written before it was kept) gives its bracket
+    ends' count, the same samples."""
+    mc = s["mc"]
+    n = (mc.get("undecided") or {}).get(key)
+    if n is None and key == "t_safe_rise":
+        cen = mc.get("ramp_censored") or {}
+        n = cen.get("below", 0) + cen.get("above", 0)
+    return n or 0
+
+
+def _missing(s: dict, key: str) -> int:
+    """How many Monte Carlo samples run have no value of a figure (those not decided among them)."""
+    return (s["mc"]["figures"].get(key) or {}).get("missing", 0)
+
+
 def _short(reason: str) -> str:
     if "timed out" in reason:
         return "run timed out at " + reason.split("timed out after ", 1)[1].split(" (")[0]
@@ -92,6 +119,16 @@ def problems(s: dict, klass: dict, study: Path | None = None) -> list[str]:
     for key, limit in MC_LIMITS.items():
         f, v, lim = figures.BY_KEY[key], _mc_worst(s, key), limit(klass)
         point, past = ("MC 99 %", ">") if f.worst is max else ("MC 1 %", "<")
+        # samples without a value leave the point over fewer samples than were run: the limit is not
+        # checked in full, and a limit not checked is not met (whatever the other samples give)
+        undecided = _undecided(s, key)
+        other = max(0, _missing(s, key) - undecided)
+        if undecided:
+            out.append(f"MC {f.label}: {undecided} sample(s) outside the bisection bracket, not decided")
+        if other:
+            n = (s["mc"]["figures"].get(key) or {}).get("n", 0)
+            out.append(f"{point} {f.label}: {other} sample(s) without a value, the point from {n} of "
+                       f"{n + other + undecided} samples run")
         if v is None:
             # a limit that cannot be checked is not met: no Monte Carlo sample has the figure
             out.append(f"{point} {f.label}: no Monte Carlo value")
@@ -194,8 +231,8 @@ def cost_table(rows: list[dict]) -> list[str]:
 
 
 def mc_table(rows: list[dict]) -> list[str]:
-    out = ["| cell | figure | median | 1 % | 99 % | max | n | samples/s (one ngspice) |",
-           "|---|---|---|---|---|---|---|---|"]
+    out = ["| cell | figure | median | 1 % | 99 % | max | n | no value | samples/s (one ngspice) |",
+           "|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         for key in montecarlo.FIGURES:
             f = figures.BY_KEY[key]
@@ -204,7 +241,7 @@ def mc_table(rows: list[dict]) -> list[str]:
             sc = f.scale
             out.append(f"| {r['cell']} | {f.label} ({f.unit}) | {_u(st.get('median'), sc, 4)} "
                        f"| {_u(st.get('p1'), sc, 4)} | {_u(st.get('p99'), sc, 4)} | {_u(st.get('max'), sc, 4)} "
-                       f"| {st.get('n', 0)} | {rate} |")
+                       f"| {st.get('n', 0)} | {st.get('missing', 0)} | {rate} |")
     return out
 
 
@@ -213,7 +250,9 @@ def mc_notes(rows: list[dict]) -> list[str]:
     for r in rows:
         mc = r["mc"]
         cen = mc.get("ramp_censored", {})
-        n_tr = mc["figures"]["v_peak"].get("n", 0)
+        # the transient checks' seeds: every sample judged, with or without a peak voltage
+        n_tr = (mc.get("n_samples") or {}).get("pulse", mc["figures"]["v_peak"].get("n", 0) + _missing(r, "v_peak"))
+        lacking = [f"{figures.BY_KEY[k].label} {_missing(r, k)}" for k in montecarlo.FIGURES if _missing(r, k)]
         skipped = r.get("corners_skipped") or []
         tstop = r.get("corner_pulse_tstop_s")
         out.append(f"- {r['cell']}: leakage {mc['n_seeds']} seeds, pulse and fastest safe rise {n_tr} seeds; "
@@ -223,8 +262,10 @@ def mc_notes(rows: list[dict]) -> list[str]:
                    + f"; {mc.get('workers', '?')} ngspice at once, wall "
                    f"{mc.get('wall_s', 0):.0f} s at load average {mc.get('load_avg', '?')} (shared machine); "
                    f"HBM transient {mc.get('pulse_tstop_s', 0) * 1e6:.2g} us"
-                   + (f"; fastest safe rise outside the bracket: {cen.get('below', 0)} below, "
-                      f"{cen.get('above', 0)} above" if cen.get("below") or cen.get("above") else "") + ".")
+                   + (f"; fastest safe rise outside the bracket (not decided, no value): {cen.get('below', 0)} "
+                      f"below, {cen.get('above', 0)} above" if cen.get("below") or cen.get("above") else "")
+                   + (f"; samples without a value (left out of the statistics): {', '.join(lacking)}"
+                      if lacking else "") + ".")
     return out
 
 
@@ -296,10 +337,20 @@ def plot_corners(rows: list[dict], out: Path, klass: dict, klass_name: str) -> P
     return path
 
 
-def write(study: Path = STUDY, out: Path = REPORTS) -> Path:
-    summaries = [json.loads(p.read_text()) for p in sorted(Path(study).glob("*/summary.json"))]
-    if not summaries:
-        raise kit.FidrailError(f"no study results under {study}: run `python3 -m fidrail.study` first")
+def write(study: Path = STUDY, out: Path | None = None) -> Path:
+    """Write the comparison of the summaries under `study` into `out` (comparison.md, plots/). `out`
+    None (the command line without --out): the committed reports/ when the study is whole
+    (summaries.partial() says nothing), else kit.BUILD / PARTIAL, printing where and that the
+    committed report was left as it is. Any other `out` is written as given."""
+    summaries = studyfiles.load(study)
+    if out is None:
+        why = studyfiles.partial(summaries)
+        out = REPORTS
+        if why:
+            out = kit.BUILD / PARTIAL
+            print(f"comparison of part of the study written under {kit.display_path(out)}/")
+            print(f"the committed report {kit.display_path(REPORTS / 'comparison.md')} was left as it is: "
+                  f"{'; '.join(why)}")
     classes = load_classes()
     plots = out / "plots"
     plots.mkdir(parents=True, exist_ok=True)
@@ -377,15 +428,10 @@ def main(argv: list[str] | None = None) -> int:
     cannot be written (one line on stderr)."""
     ap = argparse.ArgumentParser(prog="python3 -m fidrail.report.comparison", description=__doc__.splitlines()[0])
     ap.add_argument("--study", type=Path, default=STUDY)
-    ap.add_argument("--out", type=Path, default=REPORTS)
+    ap.add_argument("--out", type=Path, help="report folder (default: reports/ from a whole study, else "
+                    f"{kit.display_path(kit.BUILD / PARTIAL)}/)")
     args = ap.parse_args(argv)
     try:
-        for p in sorted(args.study.glob("*/summary.json")):
-            try:
-                json.loads(p.read_text())
-            except ValueError as exc:
-                raise kit.FidrailError(f"{p}: not a study summary ({exc}); run `python3 -m fidrail.study` "
-                                       "again") from None
         print(write(args.study, args.out))
         return 0
     except (kit.FidrailError, OSError) as exc:

@@ -23,8 +23,8 @@ Bench copies of R+C netlists are reduced before simulation with klayout-pex's TI
 (time constant <= 0.1 ps: the rail meshes) are eliminated by the star-mesh transform, exact at DC and
 conserving the capacitance between nets, error ~2 pi f tau (< 0.1 % below 1 GHz). Device terminals,
 ports and the two probe nodes are never eliminated; the capacitances below 1e-3 fF that TICER's fill
-leaves are then merged as kpex merges them (merge_small_caps). On the lv cell (1752 um clamp) it takes the
-Magic netlist from 44 300 R/C elements (19 200 nodes) to 3 500 (535 nodes); every figure of the four
+leaves are then merged as kpex merges them (merge_small_caps). On the rc lv cell of that time (a 1752 um
+clamp; 1800 um today) it takes the Magic netlist from 44 300 R/C elements (19 200 nodes) to 3 500 (535 nodes); every figure of the four
 checks at tt stayed within 0.05 % of the unreduced netlist's (measured once: HBM pulse 310 s instead
 of 600 s per run, both with Sparse 1.3). The unreduced netlist stays beside it. The reduced netlists are
 simulated with ngspice's KLU solver in the HBM-pulse decks (SPICE_OPTIONS_RC; ~10x faster there,
@@ -424,6 +424,12 @@ def run(cell: str, kinds: list[str], corners: list[str], checks: list[str] | Non
     check also at these corners (benches.prepare_with_leakage).
     `gds`: a layout of the cell other than build/cells/<cell>/<cell>.gds (e.g. built by a test).
     `reuse`: keep saved bench results made from the same decks and netlist (benches.load_cached)."""
+    # klayout-pex before the build and the first extraction, whatever the kinds: it extracts the kpex
+    # kind, and its Python TICER-reduces every R+C netlist (reduce_netlist), the Magic one included
+    # (pex.extract_magic always extracts R). Missing, it was found only after the build and minutes
+    # of Magic.
+    from fidrail.verification import pex
+    pex.kpex_exe()
     if gds is None:
         gds, cdl, vclass = cell_inputs(cell, build)
     else:
@@ -502,11 +508,21 @@ def main(argv: list[str] | None = None) -> int:
         kinds = benches.known(args.kinds, KINDS, "extraction kind")
         corners = benches.known(args.corners, benches.CORNERS, "corner")
         checks = benches.known(args.checks, benches.CHECKS + benches.STUDY_CHECKS, "check")
+        # an empty list asks for nothing: an error, never a run that does nothing (or, for the checks,
+        # every check: run() reads none as all)
+        for what, opt, given in (("cell", "--cell", names), ("extraction kind", "--kinds", kinds),
+                                 ("corner", "--corners", corners), ("check", "--checks", checks)):
+            if not given:
+                raise kit.FidrailError(f"no {what} given ({opt})")
+        if args.jobs is not None and args.jobs < 1:
+            raise kit.FidrailError(f"--jobs {args.jobs}: give at least 1")
         for name in names:
             registry.cell(name)          # an unknown cell: one line, before anything is built
-        # the tools before the first minute of work: Magic draws the cell's devices (and extracts the
-        # magic kind), ngspice runs the benches
-        for tool in ("magic", "ngspice"):
+        # the kit and the tools before the first minute of work: Magic draws the cell's devices (and
+        # extracts the magic kind), ngspice runs the benches, klayout-pex runs the klayout executable;
+        # klayout-pex itself: run() checks it before it builds or extracts anything
+        kit.pdk_root()
+        for tool in ("magic", "ngspice") + (("klayout",) if "kpex" in kinds else ()):
             kit.tool(tool)
         t = time.monotonic()
         ok = True
@@ -526,7 +542,7 @@ def main(argv: list[str] | None = None) -> int:
         if unfinished:
             raise kit.FidrailError(f"{unfinished} bench run(s) ended in ERROR (see above)")
         return 0 if ok else 1
-    except kit.FidrailError as exc:
+    except (kit.FidrailError, OSError) as exc:
         return kit.cli_error(exc)
 
 

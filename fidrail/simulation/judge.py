@@ -80,13 +80,20 @@ def planned_runs(job: Job, res: dict) -> int:
         return len(figures.RAMP_COST_RISES)
     if job.check in ("ramplimit", "noiselimit"):
         steps = int(re.search(r"^repeat (\d+)$", Path(job.deck).read_text(), re.M).group(1))
-        return steps if job.check == "ramplimit" else 1 + (steps if res.get("fired") else 0)
+        return steps if job.check == "ramplimit" else 1 + (steps if res["fired"] else 0)
     return 1
 
 
 def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]:
     """Verdict, figures and reasons from the parsed results of one run (figure definitions:
-    fidrail.simulation.figures)."""
+    fidrail.simulation.figures).
+
+    Every result the judge reads is one its deck prints in every run (the lines each bench needs
+    below): a line missing from the output is an ERROR naming it, never read as a default. A result
+    the deck preset to -1 (`let ton = -1`, then a `meas` that may find no crossing) prints -1 when the
+    crossing did not happen; a missing line says the deck did not run as written. Where the present
+    results contradict what the deck makes certain (a gate that falls through the threshold without
+    having risen through it), the figure is undecided: ERROR too, never a figure of 0."""
     fig: dict = {}
     why: list = []
 
@@ -97,13 +104,21 @@ def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]
         return not miss
 
     def found(key):
-        """A .meas result the deck preset to -1: None when the crossing never happened."""
-        v = res.get(key, -1)
+        """A result the deck preset to -1 and that is >= 0 when found (a crossing time, a current of the
+        safe rise), read after need(): None when it did not happen."""
+        v = res[key]
         return None if v < 0 else v
 
+    def undecided(what, *keys):
+        """ERROR: the results `keys` are there but contradict each other, so `what` is not known."""
+        why.append(f"{what} undecided: {', '.join(f'{k} = {res[k]:g}' for k in keys)} (see the .log beside "
+                   f"the deck)")
+        return "ERROR", fig, why
+
     if job.check in TRANSIENT_CHECKS:
-        # a run that stopped short has no figures, whatever its `meas` lines read from the partial plot
-        if not need("runs"):
+        # a run that stopped short has no figures, whatever its `meas` lines read from the partial plot;
+        # the noise limit's count of planned runs depends on whether its first step fired
+        if not need("runs", *(("fired",) if job.check == "noiselimit" else ())):
             return "ERROR", fig, why
         planned = planned_runs(job, res)
         if res["runs"] != planned:
@@ -113,55 +128,85 @@ def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]
 
     if job.check == "pulse":
         t_close = net["relay"]["t_close"]
-        if not need("vpk", "ipk", "iclpk", "gpk", "vto", "gend", "tabove"):
+        # The deck prints every one of these lines in every variant, the true 2 kV run too (which
+        # states only its peaks): a missing one means its run did not go as written, whatever the
+        # variant. vpk_at is the time of the peak, printed by ngspice's own `meas tran vpk max vr` line.
+        if not need("vpk", "vpk_at", "ipk", "iclpk", "gpk", "vto", "gend", "tabove", "t50", "tdet", "tresp",
+                    "ton", "toff", "vroff"):
             return "ERROR", fig, why
         vc, _tester, stress = network.charge_of(net, job.variant, klass)
         if stress:
             fig.update(v_peak=res["vpk"], i_pin_peak=res["ipk"], i_clamp_peak=res["iclpk"])
         else:      # the true 2 kV run: its own keys, never mixed with the stress-current figures
             fig.update(v_peak_2kv=res["vpk"], i_pin_peak_2kv=res["ipk"], i_clamp_peak_2kv=res["iclpk"])
-        fig.update(gate_peak=res["gpk"], vto=res["vto"], t_v_peak=res.get("vpk_at"), v_charge=vc)
+        fig.update(gate_peak=res["gpk"], vto=res["vto"], t_v_peak=res["vpk_at"], v_charge=vc)
         ok = res["vpk"] <= klass["v_max"]
         if not ok:
             why.append(f"peak rail voltage {res['vpk']:.3f} V > v_max {klass['v_max']} V")
         if not stress:
             return ("PASS" if ok else "FAIL"), fig, why
-        fig["t_tester_rise"] = res["t50"] - t_close if "t50" in res else None
+        # t50 is no preset crossing: a tester that never reaches it fails its `meas` (an ERROR of the log)
+        fig["t_tester_rise"] = res["t50"] - t_close
         tdet, tresp = found("tdet"), found("tresp")
         # tresp interpolates inside the time step that holds tdet: never before it
         fig["t_response"] = max(0.0, tresp - tdet) if tdet is not None and tresp is not None else None
         if fig["t_response"] is None:
             ok = False
-            why.append(f"the clamp current never reached {figures.RESPONSE_FRACTION:.0%} of the pin current")
+            why.append(f"the pin current never reached {figures.I_DETECT * 1e3:g} mA" if tdet is None else
+                       f"the clamp current never reached {figures.RESPONSE_FRACTION:.0%} of the pin current")
+        # The gate starts at 0 V, below vto (`uic`: every node but the tester's capacitor at 0 V), so it
+        # can only be above vto after a rise through it (ton), and only below it again after a fall
+        # (toff, the first fall, after ton).
         ton, toff = found("ton"), found("toff")
-        if ton is not None and res["gend"] > res["vto"]:
+        ends_on = res["gend"] > res["vto"]
+        if ton is None and toff is None and not ends_on:
+            # decided: the gate never rose through vto (ton printed as its preset -1): no on-time
+            fig["on_time_hbm"], fig["on_time_end"] = 0.0, None
+        elif ton is not None and ends_on:
             fig["on_time_hbm"], fig["on_time_end"] = None, "bench"
             why.append("clamp gate still above its threshold at the end of the bench (on-time > bench length)")
         elif ton is not None and toff is not None and toff > ton:
+            # the deck reads the rail at toff, a time inside the run: its preset -1 left means that
+            # `meas` missed (a rail voltage may be below 0 V: only the preset itself says so)
+            if res["vroff"] == -1:
+                return undecided("rail voltage at the gate's fall", "toff", "vroff")
             fig["on_time_hbm"] = res["tabove"]
             fig["on_time_end"] = "rail" if figures.rail_ended(res["vroff"], res["vto"]) else "timer"
             fig["v_rail_at_gate_fall"] = res["vroff"]
         else:
-            fig["on_time_hbm"], fig["on_time_end"] = 0.0, None
+            # a gate above vto without a rise (toff or gend without ton), or below it at the end after a
+            # rise without a later fall: the crossings contradict the start at 0 V
+            fig["on_time_hbm"], fig["on_time_end"] = None, None
+            return undecided("on-time under HBM", "ton", "toff", "gend", "vto")
         return ("PASS" if ok else "FAIL"), fig, why
 
     if job.check == "turnoff":
         lim = klass["turn_off"]
-        if not need("ipk", "iclpk", "iend", "vto", "gend", "tabove"):
+        # every line the deck prints, in every run
+        if not need("ipk", "iclpk", "gpk", "iend", "ipend", "vto", "gend", "tabove", "ton", "toff"):
             return "ERROR", fig, why
-        fig.update(i_pin_peak=res["ipk"], i_clamp_peak=res["iclpk"], gate_peak=res.get("gpk"),
-                   i_clamp_end=res["iend"], i_pin_end=res.get("ipend"), vto=res["vto"])
+        fig.update(i_pin_peak=res["ipk"], i_clamp_peak=res["iclpk"], gate_peak=res["gpk"],
+                   i_clamp_end=res["iend"], i_pin_end=res["ipend"], vto=res["vto"])
         ton = found("ton")
         if ton is not None and res["gend"] > res["vto"]:
             fig["on_time_powered"] = None
             why.append("clamp gate still above its threshold at the end of the bench")
+        elif ton is None and res["gend"] > res["vto"]:
+            # the supply is at 0 V at the start (the gate at 0 V, below vto): above vto at the end
+            # without a rise through it contradicts that
+            fig["on_time_powered"] = None
+            return undecided("powered on-time", "ton", "gend", "vto")
         else:
+            # ton present and -1: the gate never rose through vto and the deck's tabove is its 0
             fig["on_time_powered"] = res["tabove"]
         if res["iend"] >= lim["i_off"]:
             fig["t_off"] = None
             why.append(f"clamp current {res['iend']:.3g} A still >= {lim['i_off']:g} A at "
                        f"{lim['t_stop']:g} s")
             return "FAIL", fig, why
+        # toff present and -1: the clamp current never fell through i_off (fall=last). It starts below
+        # it (no supply before TURNOFF_T0) and ends below it (iend, above), so it never rose past it
+        # either: nothing to turn off, a turn-off time of 0.
         toff = found("toff")
         fig["t_off"] = toff - figures.TURNOFF_T0 if toff is not None else 0.0
         if fig["t_off"] > lim["t_off_max"]:
@@ -191,7 +236,8 @@ def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]
         return ("PASS" if ok else "FAIL"), fig, why
 
     if job.check == "ramplimit":
-        if not need("tlo", "thi"):
+        # icl_safe / pin_safe: printed in every run, -1 (the deck's preset) when no rise tried was safe
+        if not need("tlo", "thi", "icl_safe", "pin_safe"):
             return "ERROR", fig, why
         # tlo: slowest rise seen to fire; when it is still the bracket's lower end nothing fired
         lo_end, hi_end = _ramp_bracket(job.deck)
@@ -212,7 +258,7 @@ def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]
         return "PASS", fig, why
 
     if job.check == "noiselimit":
-        if not need("vlo", "vhi", "fired"):
+        if not need("vlo", "vhi"):     # `fired`: needed above, before the count of runs
             return "ERROR", fig, why
         # v_fire_noise: the lowest level seen to fire; never_fired: withstood every level up to v_max
         fig.update(v_safe=res["vlo"], v_fire_noise=res["vhi"] if res["fired"] else None,
@@ -220,10 +266,13 @@ def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]
         return "PASS", fig, why
 
     if job.check == "leakage":
-        # the clamp's own share is a figure of the sheet: a deck that could not sum it did not run as written
-        if not need("ileak", "icl"):
+        # the clamp's own share is a figure of the sheet: a deck that could not sum it did not run as written.
+        # vg and vrc are printed for every cell: its gate and RC node always have a name (cells.spec: the
+        # Fidrail cells' gate / rc, the kit clamps' xpad.ngate / xpad.res_cap, an extracted netlist's
+        # probes), and a deck without them would fail on v(xdut.<node>).
+        if not need("ileak", "icl", "vg", "vrc"):
             return "ERROR", fig, why
-        fig.update(i_leak=res["ileak"], i_clamp_leak=res["icl"], gate=res.get("vg"), rc=res.get("vrc"))
+        fig.update(i_leak=res["ileak"], i_clamp_leak=res["icl"], gate=res["vg"], rc=res["vrc"])
         if res["ileak"] > klass["i_leak_max"]:
             why.append(f"leakage {res['ileak'] * 1e6:.3g} uA > {klass['i_leak_max'] * 1e6:g} uA")
             return "FAIL", fig, why

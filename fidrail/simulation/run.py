@@ -13,6 +13,7 @@ not finish is no failed check), printed as one line.
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 import time
 from pathlib import Path
@@ -58,6 +59,11 @@ def headline(r: benches.Result) -> str:
             return f"withstands every step up to v_max {_fmt(f.get('v_max'), 'V')}"
         return f"fires on a step to {_fmt(f.get('v_fire_noise'), 'V')} (withstands {_fmt(f.get('v_safe'), 'V')})"
     return ""
+
+
+# A cell or netlist kind names a folder, build/sim/<cell>/<kind>/: a name, never a path ("../..", "a/b"),
+# which would put the decks and results outside build/sim.
+NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_-]*")
 
 
 def run(cell: str, netlist: Path | None, kind: str, corners: list[str], klass: str | None = None,
@@ -119,12 +125,19 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     try:
         # every argument, the kit and ngspice before the first run (benches.prepare writes decks)
+        for opt, v in (("--cell", args.cell), ("--kind", args.kind)):
+            if not NAME.fullmatch(v):
+                raise kit.FidrailError(f"{opt} {v!r}: not a name (letters, digits, _ and -): it names the "
+                                       f"folder build/sim/<cell>/<kind>/")
         if args.kind != "kit" and args.netlist is not None and not args.netlist.is_file():
             raise kit.FidrailError(f"netlist not found: {args.netlist}")
         corners = benches.known(args.corners, benches.CORNERS, "corner")
         if not corners:
             raise kit.FidrailError("no corner given (--corners)")
         checks = benches.known(args.checks, benches.CHECKS + benches.STUDY_CHECKS, "check")
+        if not checks:
+            # run() reads no checks as every check: `--checks ''` asks for none, which is no run
+            raise kit.FidrailError("no check given (--checks)")
         if args.jobs is not None and args.jobs < 1:
             raise kit.FidrailError(f"--jobs {args.jobs}: give at least 1")
         kit.pdk_root()

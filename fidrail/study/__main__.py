@@ -6,7 +6,10 @@ Per cell into build/study/<cell>/: corners.json (bench results), mc.json (per-se
 summary.json (what fidrail.report.comparison reads). Corner results are reused when nothing that
 decides them changed (benches.load_cached: decks, netlist, models, limits); --rerun simulates them again. Exit code 0 when written (failing
 checks are study results, not errors), 2 on an error (one line): a corner run or a Monte Carlo sample
-that ended in ERROR is one (benches.unfinished, montecarlo.unfinished), never a study result.
+that ended in ERROR is one (benches.unfinished, montecarlo.unfinished), never a study result, and so
+is a Monte Carlo of fewer seeds than its mismatch check needs (montecarlo.need_seeds, MIN_SEEDS).
+A study of some cells (--cells) writes their summaries only: fidrail.report.comparison then writes
+its comparison under build/ and leaves the committed reports/ as they are.
 """
 from __future__ import annotations
 
@@ -60,6 +63,9 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
     t0 = time.monotonic()
     seeds = range(seed, seed + samples)
     tseeds = range(seed, seed + min(samples, samples if samples_transient is None else samples_transient))
+    # the Monte Carlo's mismatch check needs MIN_SEEDS draws: refused before the corners run, not
+    # after them (montecarlo.check_spread refuses it there too)
+    montecarlo.need_seeds(len(seeds))
 
     def progress(cell, job, secs):
         say(f"  {cell} {job.deck.name} {secs:.1f} s")
@@ -141,7 +147,10 @@ def main(argv: list[str] | None = None) -> int:
         # every argument before the kit, the kit and ngspice before the first run: bad input stops
         # the study in a second, not after the cells before it have run
         known = studycells.names()
-        names = benches.known(args.cells, known, "cell") if args.cells else known
+        # `--cells ''` names no cell: an error, never the whole study (the default is --cells left out)
+        names = benches.known(args.cells, known, "cell") if args.cells is not None else known
+        if not names:
+            raise kit.FidrailError("no cell given (--cells)")
         corner_list = tuple(benches.known(args.corners, benches.CORNERS, "corner"))
         if not corner_list:
             raise kit.FidrailError("no corner given (--corners)")

@@ -11,10 +11,15 @@ the same draw, so every number here is reproducible from its seed.
 Figures per sample (fidrail.simulation.figures states each): standby leakage (op at vdd_nom), the HBM
 pulse (typical tester variant: peak rail voltage at the stress current, response delay, on-time under
 HBM) and the fastest safe power-up rise (bisection on the rise time within RAMP_SPAN of the cell's tt
-value; a sample outside that bracket is reported as censored). A Monte Carlo whose figures show no
-spread at all means the mismatch was not switched on: that is an error (MismatchOff), never a result;
-so is a sample that ended in ERROR or printed nothing (SamplesUnfinished): statistics over the
-samples that did run would not be those of the seeds stated.
+value; a sample whose bisection ended at an end of that bracket is not decided: its fastest safe
+rise lies beyond the end by an unknown amount, so it has no value (None, the end kept apart as a
+bound) and the summary counts it). A figure some samples lack is counted per figure ('missing'
+beside 'n'): statistics over fewer samples than were run are stated as such, never as the whole.
+A Monte Carlo whose figures show no spread at all means the mismatch was not switched on: that is an
+error (MismatchOff), never a result; one of fewer than MIN_SEEDS seeds cannot show a spread, so it
+cannot be checked and is an error too (TooFewSeeds); so is a sample that ended in ERROR or printed
+nothing (SamplesUnfinished): statistics over the samples that did run would not be those of the
+seeds stated.
 """
 from __future__ import annotations
 
@@ -31,7 +36,9 @@ from fidrail.study.corners import VARIANT   # the same HBM tester as the corners
 
 CHECKS = ("leakage", "pulse", "ramplimit")
 RAMP_SPAN = 1.5          # per-sample bisection bracket: the tt fastest safe rise / 1.5 ... x 1.5
-RAMP_STEPS = 8           # 2.25^(1/256): 0.3 % resolution
+RAMP_STEPS = 8           # 8 halvings of the bracket's span 2.25 in log scale: 2.25^(1/256), 0.32 % resolution
+# the mismatch check (check_spread) needs two draws at least: one sample has no spread to show
+MIN_SEEDS = 2
 # the figures summarised per cell (keys of figures.FIGURES, each measured by one of CHECKS)
 FIGURES = ("i_leak", "v_peak", "t_response", "on_time_hbm", "t_safe_rise")
 
@@ -61,6 +68,10 @@ class SamplesUnfinished(kit.FidrailError):
     """A Monte Carlo sample ended in ERROR or printed nothing: no statistics are made without it."""
 
 
+class TooFewSeeds(kit.FidrailError):
+    """A Monte Carlo of fewer than MIN_SEEDS seeds: the mismatch check cannot be made on it."""
+
+
 @dataclass
 class McResult:
     cell: str
@@ -72,9 +83,21 @@ class McResult:
     wall: float = 0.0
 
     def values(self, key: str) -> np.ndarray:
-        """The samples' values of figure `key` (None: the sample has no value, left out)."""
+        """The samples' values of figure `key` (None: the sample has no value, left out; missing()
+        counts them)."""
         return np.array([f[key] for f in self.samples.get(figures.BY_KEY[key].check, {}).values()
                          if f.get(key) is not None], dtype=float)
+
+    def missing(self, key: str) -> int:
+        """How many judged samples of figure `key`'s check have no value of it (values() leaves
+        them out): a bisection not decided, an on-time longer than the transient, ..."""
+        return sum(f.get(key) is None for f in self.samples.get(figures.BY_KEY[key].check, {}).values())
+
+    def undecided(self) -> int:
+        """How many fastest-safe-rise samples ended at an end of their bisection bracket (judge_deck
+        leaves their t_safe_rise without a value)."""
+        return sum(bool(f.get("below_bracket") or f.get("above_bracket"))
+                   for f in self.samples.get("ramplimit", {}).values())
 
     def rate(self, check: str) -> float:
         """Samples per second of one ngspice process."""
@@ -166,8 +189,15 @@ def judge_deck(res: McResult, job: benches.Job, text: str, deck: str, klass: dic
         verdict, fig, why = judge.judge_output(job, logs[seed], deck, klass, net)
         if verdict == "ERROR":
             res.errors.setdefault(job.check, {})[seed] = why or ["ERROR without a reason"]
-        else:
-            res.samples.setdefault(job.check, {})[seed] = dict(fig, verdict=verdict, reasons=why)
+            continue
+        if job.check == "ramplimit" and (fig.get("below_bracket") or fig.get("above_bracket")):
+            # The bisection ended at an end of its bracket (judge sets below_bracket: no rise tried
+            # fired; above_bracket: every rise tried fired): the sample's fastest safe rise lies
+            # beyond that end by an unknown amount. Counted at the end it would enter the 99 % point
+            # as a value it is not, so it has none; thi is kept as a bound (below: the fastest safe
+            # rise is at most it; above: at least the bracket's upper end).
+            fig = dict(fig, t_safe_rise=None, t_safe_rise_bound=fig["t_safe_rise"])
+        res.samples.setdefault(job.check, {})[seed] = dict(fig, verdict=verdict, reasons=why)
 
 
 def unfinished(res: McResult) -> str | None:
@@ -202,10 +232,17 @@ def _seeds_of(job: benches.Job) -> range:
     return range(int(a), int(b) + 1)
 
 
+def need_seeds(n: int, who: str = "") -> None:
+    """Raise TooFewSeeds when a Monte Carlo of `n` seeds is too small for the mismatch check."""
+    if n < MIN_SEEDS:
+        raise TooFewSeeds(f"{who}the mismatch check needs at least {MIN_SEEDS} seeds; this Monte Carlo has {n}")
+
+
 def check_spread(res: McResult) -> None:
-    """Raise MismatchOff when no figure varies across the samples (a mis-set mismatch switch)."""
-    if len(res.seeds) < 2:
-        return
+    """Raise MismatchOff when no figure varies across the samples (a mis-set mismatch switch), and
+    TooFewSeeds when there are too few samples to tell: a one-seed Monte Carlo would otherwise pass
+    without the check that the mismatch models were on."""
+    need_seeds(len(res.seeds), f"{res.cell}: Monte Carlo on corner '{res.corner}': ")
     for key in FIGURES:
         v = res.values(key)
         if len(v) >= 2 and np.ptp(v) > 0:
@@ -215,23 +252,30 @@ def check_spread(res: McResult) -> None:
                       f"sections, corner 'mc')")
 
 
-def stats(v: np.ndarray) -> dict:
+def stats(v: np.ndarray, missing: int = 0) -> dict:
+    """Statistics of the values `v`; `missing`: the samples run without a value (left out of `v`),
+    stated beside n so that a point over fewer samples than were run is never read as the whole."""
     if len(v) == 0:
-        return {"n": 0}
+        return {"n": 0, "missing": int(missing)}
     p = np.percentile(v, [1, 50, 99])
     return {"n": int(len(v)), "min": float(v.min()), "p1": float(p[0]), "median": float(p[1]),
-            "p99": float(p[2]), "max": float(v.max()), "mean": float(v.mean()), "std": float(v.std())}
+            "p99": float(p[2]), "max": float(v.max()), "mean": float(v.mean()), "std": float(v.std()),
+            "missing": int(missing)}
 
 
 def summary(res: McResult) -> dict:
     out = {"cell": res.cell, "corner": res.corner, "n_seeds": len(res.seeds),
            "seeds": [res.seeds[0], res.seeds[-1]], "wall_s": round(res.wall, 1),
            "samples_per_s": {c: round(res.rate(c), 3) for c in CHECKS},
+           # samples judged per check (the transient checks may run fewer seeds than the leakage)
+           "n_samples": {c: len(res.samples.get(c, {})) for c in CHECKS},
            "figures": {}}
     for key in FIGURES:
-        out["figures"][key] = stats(res.values(key))
+        out["figures"][key] = stats(res.values(key), res.missing(key))
     rl = res.samples.get("ramplimit", {}).values()
     out["ramp_censored"] = {"below": sum(bool(f["below_bracket"]) for f in rl),
                             "above": sum(bool(f["above_bracket"]) for f in rl)}
+    # per figure, the samples without a value because nothing decided it (part of its 'missing')
+    out["undecided"] = {"t_safe_rise": res.undecided()}
     out["fails"] = {c: sum(f["verdict"] == "FAIL" for f in s.values()) for c, s in res.samples.items()}
     return out

@@ -159,8 +159,10 @@ def platform_file(*parts: str) -> Path:
 
 
 def inputs() -> dict:
+    """Every file the ring reads (the kit's, the ORFS platform's, our cells' LEF and Liberty views),
+    each checked to exist: a missing one is a one-line error before the run folder is made."""
     io_lib = kit.kit_path("libs.ref", "sg13g2_io", "lib", "sg13g2_io_dummy.lib")
-    return {
+    inp = {
         "tech_lef": platform_file("lef", "sg13g2_tech.lef"),
         "std_lef": kit.kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef"),
         "io_lef": kit.io_lef(),
@@ -171,6 +173,12 @@ def inputs() -> dict:
         "our_lef": {c: kit.REPO / "library" / c / f"{c}.lef" for c in OURS},
         "our_lib": {c: kit.REPO / "library" / c / f"{c}.lib" for c in OURS},
     }
+    for what in ("our_lef", "our_lib"):
+        for c, p in inp[what].items():
+            if not p.is_file():
+                raise FidrailError(f"no {'LEF' if what == 'our_lef' else 'Liberty'} view of {c} at "
+                                   f"{kit.display_path(p)}: run `python3 -m fidrail.flow views --cells {c}` first")
+    return inp
 
 
 def build_cells(out_dir: Path) -> dict[str, Path]:
@@ -617,10 +625,10 @@ def run(run_dir: Path | None = None, cores: int = 2, drc: bool = True, lvs: bool
     check it.  Outputs under run_dir (default build/padring, or build/padring_reference).
     `our_gds`: cell -> GDS of our cells already built (e.g. by a test session); built here if None."""
     run_dir = Path(run_dir or kit.BUILD / ("padring_reference" if reference else "padring")).resolve()
+    inp = inputs()          # every input before the run folder is made
     run_dir.mkdir(parents=True, exist_ok=True)
     pads = ring_pads(reference)
     secs = {}
-    inp = inputs()
     if reference:
         our_gds = {}
     elif our_gds is None:
@@ -691,6 +699,10 @@ def main(argv=None) -> int:
             kit.tool("ngspice")
         if not (args.skip_drc and args.skip_lvs):
             kit.kit_python()
+        # FLOW_HOME, the kit's and our views' files: run() checks them (inputs()) before it makes
+        # the run folder
+        if args.run_dir is not None and args.run_dir.exists() and not args.run_dir.is_dir():
+            raise FidrailError(f"--run-dir {args.run_dir} is a file, not a folder")
         log(f"ring rules: {rules_text()}")
         res = run(args.run_dir, args.cores, not args.skip_drc, not args.skip_lvs, args.reference)
     except (FidrailError, OSError) as exc:

@@ -5,7 +5,11 @@ of the net whose label (metal, datatype 25) lies on it; a polygon is decomposed 
 OBS covers Metal1/Metal2 over the whole cell (as the kit does) and, on the upper metals, the drawn
 metal that is not a pin (islands, straps), so a router never crosses unknown metal.
 
-    python3 -m fidrail.views.lef --cell fidrail_clamp_rc_lv --gds build/.../x.gds --class lv --out x.lef
+    python3 -m fidrail.views.lef --cell fidrail_clamp_rc_lv --gds build/.../x.gds --out x.lef
+
+The cell is one of the registry's (fidrail/cells/registry.py), whose voltage class gives the macro's
+pad pin (the frame's power pad of that class: pad_pin of fidrail/frame/sg13g2_io_frame.yaml). There
+is no class option: a class other than the cell's own would write the macro as a pad it is not.
 """
 from __future__ import annotations
 
@@ -21,6 +25,8 @@ from fidrail.kit import FidrailError, cli_error
 from fidrail.layout import layers
 
 RAIL_NETS = ("iovdd", "iovss", "vdd", "vss")
+# A GDSII stream starts with its HEADER record: length 6, record type 0x00, data type 0x02 (2-byte int).
+GDS_HEADER = b"\x00\x06\x00\x02"
 OBS_FULL = ("Metal1", "Metal2")
 
 
@@ -32,6 +38,16 @@ def load_top(gds: Path, top: str) -> tuple[db.Layout, db.Cell]:
     gds = Path(gds)
     if not gds.is_file():
         raise FidrailError(f"GDS {gds} not found: build the cell first")
+    # KLayout reads any layout format it knows, a LEF among them (as a layout of its macros, with
+    # none of the cell's drawn metal): a file that is no GDSII stream is bad input, never a layout
+    # every check would then fail on.
+    try:
+        with gds.open("rb") as fh:
+            head = fh.read(4)
+    except OSError as exc:
+        raise FidrailError(f"cannot read GDS {gds}: {exc.strerror or exc}") from None
+    if head != GDS_HEADER:
+        raise FidrailError(f"cannot read GDS {gds}: not a GDSII stream (it does not start with a HEADER record)")
     ly = db.Layout()
     try:
         ly.read(str(gds))
@@ -166,16 +182,24 @@ def write_lef(gds: Path, top: str, vclass: str, out: Path) -> Path:
 
 
 def main(argv: list[str] | None = None) -> int:
-    """Exit code: 0 written, 2 could not write it (one line on stderr; README.md's convention)."""
+    """Exit code: 0 written; 2 could not write it -- bad input (a cell not in the registry, an --out
+    that is a folder or in none, a file that is no GDS), nothing written (one line on stderr;
+    README.md's convention)."""
     ap = argparse.ArgumentParser(prog="python3 -m fidrail.views.lef", description="Block LEF of a Fidrail pad cell")
     ap.add_argument("--cell", required=True, help="top cell name, e.g. fidrail_clamp_rc_lv")
     ap.add_argument("--gds", required=True, type=Path)
-    ap.add_argument("--class", dest="vclass", required=True, choices=("lv", "hv"))
-    ap.add_argument("--out", required=True, type=Path)
+    ap.add_argument("--out", required=True, type=Path, help="the LEF file to write, in a folder that exists")
     args = ap.parse_args(argv)
     try:
-        print(write_lef(args.gds, args.cell, args.vclass, args.out))
-    except FidrailError as exc:
+        # every input before the layout is read and anything is written
+        from fidrail.cells import registry
+        vclass = registry.cell(args.cell).vclass
+        if args.out.is_dir():
+            raise FidrailError(f"--out {args.out} is a folder: name the LEF file to write")
+        if not args.out.parent.is_dir():
+            raise FidrailError(f"--out {args.out}: no folder {args.out.parent} (make it first)")
+        print(write_lef(args.gds, args.cell, vclass, args.out))
+    except (FidrailError, OSError) as exc:
         return cli_error(exc)
     return 0
 
