@@ -25,6 +25,8 @@ are not in the kit's compact models: no figure here covers them.
 
 ## Set-up (fresh machine of the `chip` kind: Magic, KLayout, ngspice, the kit in $PDK_ROOT)
 
+Every command below runs from the repository root (the folder of this README).
+
 Build the whole library and its reports (cells into `build/`, views into `library/`, reports into `reports/`):
 
     python3 -m pip install -r requirements.txt && make
@@ -38,6 +40,43 @@ Run the tests (`pdftotext`, Debian's poppler-utils, reads the kit's process spec
 Python with klayout.db that the kit's `run_drc.py` / `run_lvs.py` use.  A missing kit, tool or
 an unknown cell name stops with a one-line error.
 
+What else a step needs:
+- the extractions (the datasheets, `python3 -m fidrail.simulation.extracted`, the tests) run
+  klayout-pex in a venv of its own on **Python 3.12** (klayout-pex installs on no other):
+  `make kpex` makes it in `build/venv-kpex` (`$FIDRAIL_KPEX_VENV` elsewhere; the Python from pyenv
+  3.12.1 or `python3.12`, or `$FIDRAIL_KPEX_PYTHON`); `make`, `make datasheets` and `make test`
+  run it first. `python3 -m fidrail.report --kinds ''` needs no venv (no extraction);
+- `make padring` needs OpenROAD on `PATH` and `FLOW_HOME`, an ORFS `flow` folder with the
+  `ihp-sg13g2` platform (here `/opt/orfs/flow`).
+
+Progress lines go to stdout, one per step or run as it starts and ends (`[fidrail hh:mm:ss] …`,
+`[report …]`, `[study …]`, `[padring …]`); errors to stderr, one line. A run on part of the
+library (`--cells`, `--corners`, `--kinds`) changes only that part's committed files: `flow verify
+--cells A` replaces A's row of `reports/verification.md` only; a datasheet run on fewer corners than
+tt, ss, ff or on one extraction of the two writes under `build/report-partial/` and says so; the
+comparison from a study of some cells writes under `build/` and says so (`tests/test_partial_runs.py`).
+
+How long the main commands take on this project's 8-core machine, each run named:
+
+| command | what it ran | cores | wall time |
+|---|---|---|---|
+| `make kpex` | the klayout-pex venv, from nothing (pip, Python 3.12.1) | 8 | 104 s |
+| `python3 -m fidrail.flow build` | the eight cells, Magic's devices drawn anew (fresh `FIDRAIL_BUILD`) | 8 | 111 s |
+| `python3 -m fidrail.flow verify` | kit DRC and LVS of the eight cells, all at once, one core each (load 6) | 8 | 117 s |
+| `python3 -m fidrail.report --cells fidrail_clamp_rc_lv --kinds ''` | one sheet: 31 schematic and kit-clamp runs at tt, ss, ff (+ ff_hot leakage), fresh build (load 9) | 8 | 207 s |
+| `python3 -m fidrail.simulation.extracted --cell fidrail_clamp_rc_lv --kinds magic,kpex --corners tt` | both extractions of one cell (Magic R+C, klayout-pex RC) and the four checks on each at tt, 14 runs (load 4) | 8 | 883 s |
+| `python3 -m fidrail.study --cells fidrail_clamp_rc_lv --samples 200` | one cell's corners (56 runs) and 200-sample Monte Carlo (load 1) | 8 | 21 s |
+| `make padring` | eight cells built, the ring placed, kit DRC (669 s, one klayout crash and its rerun) and LVS (75 s) of the ring; exit 1: the kit's IO cells do not match their CDL (Known limits) | 8 | 864 s |
+| `make test` | the whole test suite (`.ci/run` on a clean clone of stop 42's commit, 8cede1e) | 8 | 2533 s |
+
+Not measured whole: `make` (every cell's sheet with both extractions at three corners, then the
+study of ten cells), which is the rows above times the cells, the extractions at three corners
+and the kit clamps' benches (minutes each, see the report's run lines); CI must end within 60
+minutes on 2 cores, and runs the extractions of the rc pair only (`tests/test_extracted.py`).
+The rows above ran on 2026-12-18 from the working tree of commit 8cede1e with the changes of the
+commit that added this table; "load" is the 1-minute load average at the start, other runs
+sharing the cores (the padring and report runs ran side by side).
+
 Exit codes, the same for every entry point (`python3 -m` fidrail.flow, .report, .report.comparison,
 .study, .verification.padring, .simulation.run, .simulation.network, .simulation.extracted, .unmet,
 .frame.measure, .verification.lef_check, .views.lef): **0** it ran and every check passed (or, for a
@@ -46,8 +85,10 @@ figure is a result in it); **1** it ran and a check failed (a DRC or LVS fault, 
 pin off its net): a result; **2** it could not run: bad input (an unknown cell, corner, check or
 option), no kit under `PDK_ROOT`, a missing tool, or a run in ERROR (a bench or tool that did not
 finish is an error, never a failed check); `fidrail.unmet --release` also exits 2 while unmet.yaml
-holds a row (no release can be cut). A 2 prints one line, `error: …`, on stderr (argparse's own
-usage errors print its usage line above it); `--help` needs no kit and exits 0.
+holds a row (no release can be cut), and so does a list file that holds no list (an empty file). A
+2 prints one line, `error: …`, on stderr (argparse's own usage errors print its usage line above
+it) and writes nothing; `--help` needs no kit and exits 0. Every `--cells` (and `--corners`,
+`--kinds`, `--checks`) takes a comma list; an empty one is bad input, never "all".
 
 ## Flow (folders in the order of the flow)
 
@@ -71,7 +112,7 @@ Magic / klayout-pex extractions with the kit clamp beside ours, then LEF and per
 the simulated leakage) and `make study`. Before the datasheets' benches, the report runs the DC
 leakage bench at tt on every netlist kind of the first cell (schematic, Magic R+C, klayout-pex RC, kit
 clamp) and stops with a one-line error if one of them is in ERROR. `python3 -m fidrail.flow build|verify|report|views
-[--cells NAME ...]` runs one step.
+[--cells NAME,...]` runs one step (`verify` and `views` on layouts `build` wrote).
 
 What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped:
 - every cell: build, the kit DRC alone and in its abutment row (one kit run a cell over the cell,
@@ -110,7 +151,9 @@ What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped
   removed or garbled (a report, a log, a deck's result line, a record, a template, a LEF line) an
   error, never a pass; every transient bench deck counts its finished runs and a copy whose first
   run is stopped short (`tests/damage/tran_interrupted.py`) is an ERROR; each entry point through its
-  command line (`tests/test_cli.py`); and the planted bugs of the checking code (`tests/mutants/`,
+  command line (`tests/test_cli.py`: each bad input one line, exit 2, nothing written); a run on one
+  cell or one corner changing no other committed byte (`tests/test_partial_runs.py`,
+  `tests/test_partial_comparison.py`); and the planted bugs of the checking code (`tests/mutants/`,
   each a patch applied to a copy of the project) each caught by the tests it names.
 - every worst, least and greatest value at its own end (`tests/test_worst_ends.py`, its table lists
   them): each figure's worst over runs, a corner's value over the tester variants, the study's and
@@ -142,7 +185,12 @@ the kit clamps, keeping the extracted rows of the committed sheets); `python3 -m
 
 A bench run whose ngspice output holds an error (a vector it cannot save or read, a failed analysis,
 a `meas` of a crossing the deck did not preset to -1) is an ERROR whatever its results say
-(`fidrail/simulation/judge.py`, `log_errors`); every element name of a bench netlist is a plain word
+(`fidrail/simulation/judge.py`, `log_errors`); so is a run whose output lacks a result line the
+judge reads (a crossing that did not happen prints the deck's preset -1; a line that is absent is
+no such thing: `tests/test_undecided.py` removes each line of each bench). A Monte Carlo sample
+whose fastest safe rise lies outside its bisection bracket is not decided and keeps its cell from
+being eligible; a figure some samples lack says how many, and a Monte Carlo of one seed fails the
+mismatch check (`tests/test_mc_undecided.py`); every element name of a bench netlist is a plain word
 (`fidrail/simulation/netlist.py`: klayout-pex's `X$36` becomes `X_36`), because the decks save the
 clamp fingers' currents by instance path in ngspice's control language, which expands `$36`.
 
@@ -168,7 +216,9 @@ fail. `make release` refuses (exit 2) while the list holds a row.
   the kit's sg13g2_maximal deck on a large layout, after the deck has written its report: in 3 of
   the 4 test sessions of 2026-12-18 whose one DRC run held all 25 layouts (13 M polygons, 8
   threads). The sessions now run the kit's DRC once a cell and once for the pad ring (one thread
-  each); no crash has been seen on such runs. A run in which klayout crashed is never read: the
+  each); no crash has been seen in a test session since. A `make padring` run of the same day
+  (the ring alone, 4 threads, other runs sharing the cores) crashed once the same way and passed
+  on its rerun. A run in which klayout crashed is never read: the
   kit's DRC runs anew once (`fidrail/verification/drc.py`, `CRASH_RERUNS`), the crashed run's log
   kept as `drc.crash1.log`; a crash in that run too is an error.
 - Magic 8.3.629 writes an rppd without GatPoly under its body and without EXTBlock; the device
