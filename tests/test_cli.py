@@ -437,7 +437,8 @@ def test_comparison_summary_without_a_key(key, tmp_path):
     ({"corners": {"v_peak": None}}, "'corners.v_peak' is None, not a mapping"),
     ({"area_um2": "big"}, "'area_um2' is 'big', not a number"),
     ({"cell": "fidrail_clamp_other_lv"}, "is not its folder's"),
-], ids=["figure-not-a-mapping", "area-not-a-number", "cell-not-its-folder"])
+    ({"klass": "mv"}, "its class 'mv' is none of lv, hv"),
+], ids=["figure-not-a-mapping", "area-not-a-number", "cell-not-its-folder", "class-unknown"])
 def test_comparison_summary_of_wrong_shape(change, words, tmp_path):
     path = _study_summary(tmp_path / "study")
     path.write_text(json.dumps(dict(json.loads(path.read_text()), **change)))

@@ -152,3 +152,19 @@ def test_explicit_out_is_written_as_given(tmp_path, committed, where):
     assert not (tmp_path / "build" / comparison.PARTIAL).exists()
     if where == "elsewhere":
         assert _files(copy) == before
+
+
+def test_whole_study_with_a_summary_of_another_cell_is_partial(tmp_path, committed, capsys):
+    """Every cell there and one summary more, of a cell the study does not cover (left from an older
+    registry): no report to commit, and the summary named."""
+    copy, before = committed
+    study = tmp_path / "study"
+    for cell in studycells.names():
+        _study_cell(study, cell)
+    stray = study / "fidrail_clamp_gone_lv"
+    shutil.copytree(study / "fidrail_clamp_rc_lv", stray)
+    s = json.loads((stray / "summary.json").read_text())
+    (stray / "summary.json").write_text(json.dumps(dict(s, cell=stray.name)))
+    assert comparison.main(["--study", str(study)]) == 0
+    assert _files(copy) == before
+    assert "summaries of cells the study does not cover: fidrail_clamp_gone_lv" in capsys.readouterr().out

@@ -11,6 +11,7 @@ import json
 from pathlib import Path
 
 from fidrail import kit
+from fidrail.simulation.cells import load_classes
 from fidrail.study import cells as studycells
 from fidrail.study import corners, montecarlo
 
@@ -42,6 +43,9 @@ def check(p: Path, s) -> None:
         raise _refuse(p, f"'mc.seeds' is {s['mc']['seeds']!r}, not [first, last]")
     if s["cell"] != p.parent.name:
         raise _refuse(p, f"its cell {s['cell']!r} is not its folder's {p.parent.name!r}")
+    # the comparison ranks each class apart: a summary of a class it does not know would be left out
+    if s["klass"] not in (known := load_classes()):
+        raise _refuse(p, f"its class {s['klass']!r} is none of {', '.join(known)}")
     # the Monte Carlo plot reads the per-seed figures from the cell's mc.json beside it
     mc = p.with_name("mc.json")
     try:
@@ -78,14 +82,17 @@ def _seeds(s: dict) -> tuple:
 
 def partial(summaries: list[dict]) -> list[str]:
     """Why the summaries are not the whole study (empty when they are): the cells of the full study
-    (study.cells.names(): every registered cell and the kit clamps) without a summary, and summaries
-    from other seeds than the rest. A comparison of part of the study ranks part of the cells: it is
+    (study.cells.names(): every registered cell and the kit clamps) without a summary, summaries of
+    cells it does not cover, and summaries from other seeds than the rest. A comparison of part of the study ranks part of the cells: it is
     no report to commit."""
     have = {s["cell"] for s in summaries}
     out = []
     lacking = [n for n in studycells.names() if n not in have]
     if lacking:
         out.append(f"no summary for {', '.join(lacking)}")
+    # a summary left from a cell the study no longer covers would be ranked beside the others
+    if extra := sorted(have - set(studycells.names())):
+        out.append(f"summaries of cells the study does not cover: {', '.join(extra)}")
     by_seeds: dict[tuple, list[str]] = {}
     for s in summaries:
         by_seeds.setdefault(_seeds(s), []).append(s["cell"])
