@@ -30,7 +30,8 @@ datasheets: kpex
 frame:
 	$(PY) -m fidrail.frame.measure
 
-# The OpenROAD pad-ring test chip with every clamp in place of the kit's power pads.
+# The OpenROAD pad-ring test chip with every clamp in place of the kit's power pads, beside the same
+# ring of the kit's pads only: floating guard-band nets of both, kit DRC of both, LVS of ours.
 padring:
 	$(PY) -m fidrail.verification.padring
 

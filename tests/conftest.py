@@ -67,10 +67,21 @@ def built_cell(request, library):
 @pytest.fixture(scope="session")
 def padring_chip(library, tmp_path_factory) -> padring.PadringResult:
     """The pad-ring test chip with every library cell (fidrail.verification.padring), placed by
-    OpenROAD and written to GDS and CDL; its DRC is in drc_batch, its LVS in tests/test_padring.py."""
+    OpenROAD and written to GDS and CDL; its DRC is in drc_batch, its LVS and its guard-band nets in
+    tests/test_padring.py."""
     out = tmp_path_factory.mktemp("padring")
     return padring.run(out, drc=False, lvs=False, say=lambda msg: print(f"[padring] {msg}"),
-                       our_gds={c: library[c] for c in padring.OURS})
+                       our_gds={c: library[c] for c in padring.OURS}, bands=False)
+
+
+@pytest.fixture(scope="session")
+def padring_kit_only(tmp_path_factory) -> padring.PadringResult:
+    """The same ring with the kit's own power pads in place of ours (padring.run(reference=True),
+    `make padring`'s kit-only ring), placed and written to GDS, its floating guard-band nets counted
+    (its `bands`); no DRC (the per-marker comparison with the kit pads of the chip's own ring stands
+    for it, tests/test_padring.py) and no LVS."""
+    out = tmp_path_factory.mktemp("padring_kit_only")
+    return padring.run(out, drc=False, lvs=False, reference=True, say=lambda msg: print(f"[padring] {msg}"))
 
 
 @pytest.fixture(scope="session")

@@ -191,3 +191,23 @@ def move_lef_rect(text: str, net: str, layer: str, dy: float = 0.0, y: tuple | N
             lines[i] = f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;"
             return "\n".join(lines) + "\n"
     raise AssertionError(f"no RECT of {net} on {layer}")
+
+
+def remove_obs_layer(text: str, layer: str) -> str:
+    """The LAYER `layer` statement of the macro's OBS and its rectangles removed (the pins and every
+    other layer's OBS kept); exactly one such statement in the OBS."""
+    lines = text.splitlines()
+    out, inside, dropping, found = [], False, False, 0
+    for ln in lines:
+        w = ln.split()
+        if w[:1] == ["OBS"]:
+            inside = True
+        elif inside and w[:1] == ["END"]:
+            inside = dropping = False
+        elif inside and w[:1] == ["LAYER"]:
+            dropping = w[1] == layer
+            found += dropping
+        if not (inside and dropping):
+            out.append(ln)
+    assert found == 1, f"{found} OBS LAYER {layer} statements, expected 1"
+    return "\n".join(out) + "\n"

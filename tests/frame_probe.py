@@ -3,6 +3,7 @@ labelled with its net, and the prBoundary), for the layout gates' edge tests: a 
 shapes in pytest's tmp folder, one database unit (1 nm) the step past a limit."""
 from __future__ import annotations
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -18,10 +19,34 @@ TOP = "fidrail_edge_probe"  # the synthetic cell's name: ours, never a kit cell'
 
 # ---------------------------------------------------------------- a cell drawn from the template
 
+@dataclass(frozen=True)
+class Piece:
+    """One layer of a guard band at one edge (a shape of write_cell, like a rail)."""
+    band: template.Band
+    layer: str
+
+
+BAND_STUB = 0.5             # um: how far the synthetic cell's band pieces reach in from each edge
+
+
+def band_shapes(width: float = WIDTH) -> list[list]:
+    """[piece, box, net] of every guard band of the template at both edges: its Metal1 and NWell /
+    pSD, and its Activ where the kit runs it to the edge, each at the band's span."""
+    out = []
+    for band in FRAME.bands:
+        for layer in ["Metal1", band.well] + (["Activ"] if band.inset == 0 else []):
+            y0, y1 = band.spans[layer]
+            piece = Piece(band, layer)
+            out.append([piece, (0.0, y0, BAND_STUB, y1), band.net])
+            out.append([piece, (width - BAND_STUB, y0, width, y1), band.net])
+    return out
+
+
 def rail_shapes(width: float = WIDTH) -> list[list]:
     """[rail, (x0, y0, x1, y1) um, net label] of every rail of the template, exactly as the template
-    draws it: a full rail edge to edge, an edge rail as a stub of its width at each edge."""
-    out = []
+    draws it: a full rail edge to edge, an edge rail as a stub of its width at each edge; then the
+    guard bands' pieces at both edges (band_shapes), so the cell is whole."""
+    out = band_shapes(width)
     for r in FRAME.rails:
         if r.span == "full":
             out.append([r, (0.0, r.y0, width, r.y1), r.net])

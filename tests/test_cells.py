@@ -61,3 +61,30 @@ def test_gitignore_hides_run_output():
                           capture_output=True, text=True)
     assert sorted(proc.stdout.split()) == sorted(probe), proc.stdout
 
+
+
+def test_pad_pin_where_the_kit_puts_it(built_cell, tmp_path):
+    """Every cell's pad-side pin, on every layer the kit's power pad has it, lies at x 5..75 um from
+    the cell's left edge along its bottom (the template's pad_pin, measured from sg13g2_IOPadVdd /
+    sg13g2_IOPadIOVdd), in the GDS and in the LEF written from it: the ring's stock bond-pad offset
+    {5.0 -70.0} then lands every bond pad on its pin, whatever the cell's width."""
+    import klayout.db as db
+    from fidrail.frame import template
+    from fidrail.frame.lef_reader import read_lef
+    from fidrail.layout import layers
+    from fidrail.views import lef as lef_view
+    vclass, top, gds = built_cell
+    pad = template.load().pad_pin[vclass]
+    want = (pad["x0"], pad["y0"], pad["x1"], pad["y1"])
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    for metal in pad["layers"]:
+        pins = db.Region(cell.begin_shapes_rec(ly.find_layer(*layers.pin(metal)))).merged()
+        at_bottom = [p.bbox().to_dtype(ly.dbu) for p in pins.each() if p.bbox().bottom == 0]
+        assert [(b.left, b.bottom, b.right, b.top) for b in at_bottom] == [want], (top, metal, at_bottom)
+    out = tmp_path / f"{top}.lef"
+    assert lef_view.main(["--cell", top, "--gds", str(gds), "--out", str(out)]) == 0
+    rects = [r for r in read_lef(out).macros[top].pins[pad["net"]] if r[2] == 0.0]
+    assert sorted({r[0] for r in rects}) == sorted(pad["layers"]), rects
+    assert all(r[1:] == want for r in rects), rects

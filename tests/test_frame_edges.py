@@ -20,7 +20,7 @@ from fidrail.kit import FidrailError
 from fidrail.layout import layers
 from fidrail.verification import abutment
 
-from frame_probe import DBU, FRAME, WIDTH, TOP, rail_shapes, write_cell, rail_of, changed, what
+from frame_probe import DBU, FRAME, WIDTH, TOP, Piece, rail_shapes, write_cell, rail_of, changed, what
 
 # ---------------------------------------------------------------- frame template and frame check
 
@@ -177,6 +177,13 @@ GARBLED_TEMPLATES = {
     "cut_before_a_pad_pin_class": lambda t: t[: t.index("  hv:")],
     "cut_mid_line": lambda t: t[: t.index("pad_pin:")] + "pad_pin:\n  lv: {kit_cell: sg13g2_IOPadVdd, net",
     "not_yaml": lambda t: "rails: [\n" + t,
+    # the guard bands
+    "no_bands": lambda t: t[: t.index("bands:")] + "bands: []\n" + t[t.index("pad_pin:"):],
+    "cut_inside_the_bands": lambda t: t[: t.index("  tap: ptap")],
+    "band_tap_unknown": lambda t: _yaml_edit(t, "tap: ntap", "tap: ntapp"),
+    "band_activ_outside_its_well": lambda t: _yaml_edit(t, "    - 5.38\n", "    - 6.5\n"),
+    "band_without_inset": lambda t: _yaml_edit(t, "  inset: 0.0\n", ""),
+    "band_without_net": lambda t: _yaml_edit(t, "- net: iovdd\n  tap:", "- tap:"),
     "empty": lambda t: "",
 }
 
@@ -204,6 +211,79 @@ def test_frame_template_copy_loads_equal(tmp_path):
     copy = tmp_path / "frame.yaml"
     copy.write_text(template.TEMPLATE.read_text())
     assert template.load(copy) == FRAME
+
+
+# ---------------------------------------------------------------- guard bands at the cell edges
+# One band (the lowest n-tap line, iovdd: Activ, Metal1 and NWell at the edge; the p-tap line of
+# iovss: Metal1 and pSD) wrong at one edge while every other band and rail is right.
+BAND_CASES = [(0, "Metal1"), (0, "NWell"), (0, "Activ"), (1, "Metal1"), (1, "pSD")]
+
+
+def _band_edit(shapes: list, band: template.Band, layer: str, side: str, edit) -> list:
+    out, hit = [], 0
+    for piece, box, net in shapes:
+        if isinstance(piece, Piece) and piece.band is band and piece.layer == layer \
+                and (box[0] == 0.0) == (side == "left"):
+            box, hit = edit(box), hit + 1
+        out.append([piece, box, net])
+    assert hit == 1, (band, layer, side)
+    return out
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("index, layer", BAND_CASES, ids=[f"band{i}-{lay}" for i, lay in BAND_CASES])
+def test_frame_one_band_1nm_short_of_one_edge(tmp_path, index, layer, side):
+    """A band's piece of one layer 1 nm short of one edge: that band, that layer and that edge are
+    named, nothing else."""
+    band = FRAME.bands[index]
+    x = DBU if side == "left" else -DBU
+    shapes = _band_edit(rail_shapes(), band, layer, side,
+                        lambda b: (b[0] + x, b[1], b[2], b[3]) if side == "left" else (b[0], b[1], b[2] + x, b[3]))
+    problems = abutment.frame_problems(write_cell(tmp_path / "b.gds", shapes), TOP, FRAME)
+    assert len(problems) == 1, problems
+    assert f"guard band {band.net} ({band.tap}" in problems[0] and f"{side} edge, {layer} missing" in problems[0]
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("end", ["bottom", "top"])
+@pytest.mark.parametrize("delta", [DBU, 0.0], ids=["1nm_short", "exact"])
+def test_frame_one_band_span_at_its_end(tmp_path, end, delta):
+    """The iovss band's Metal1 at the right edge starting (ending) 1 nm inside its span fails; at its
+    span passes."""
+    band = FRAME.bands[1]
+    edit = (lambda b: (b[0], b[1] + delta, b[2], b[3])) if end == "bottom" else (lambda b: (b[0], b[1], b[2], b[3] - delta))
+    shapes = _band_edit(rail_shapes(), band, "Metal1", "right", edit)
+    problems = abutment.frame_problems(write_cell(tmp_path / "s.gds", shapes), TOP, FRAME)
+    if delta == 0.0:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and "right edge, Metal1 missing" in problems[0], problems
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("label, expect", [("vss", "is on net vss, not iovdd"), ("iovdd,vss", "shorts iovdd to vss")])
+def test_frame_one_band_on_the_wrong_net(tmp_path, label, expect):
+    """The highest iovdd band's Metal1 at the left edge labelled vss (or iovdd and vss: a short):
+    named; the other bands' nets pass."""
+    band = FRAME.bands[2]
+    shapes = [[p, b, label if isinstance(p, Piece) and p.band is band and p.layer == "Metal1" and b[0] == 0.0
+               else n] for p, b, n in rail_shapes()]
+    problems = abutment.frame_problems(write_cell(tmp_path / "n.gds", shapes), TOP, FRAME)
+    assert len(problems) == 1 and expect in problems[0] and "left edge" in problems[0], problems
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("x0, ok", [(DBU, True), (0.0, False)], ids=["1nm_inside", "at_the_edge"])
+def test_frame_metal1_outside_the_bands(tmp_path, x0, ok):
+    """Metal1 between two bands (y 3..4, below the lowest) reaching the left edge fails (it would
+    meet a neighbour's Metal1 there); 1 nm in from the edge it passes."""
+    extra = [Piece(FRAME.bands[0], "Metal1"), (x0, 3.0, 1.0, 4.0), "vss"]
+    problems = abutment.frame_problems(write_cell(tmp_path / "m.gds", rail_shapes() + [extra]), TOP, FRAME)
+    if ok:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and "Metal1 at the left edge y 3.000..4.000 is outside" in problems[0], problems
 
 
 # ---------------------------------------------------------------- seams of an abutment row
@@ -381,3 +461,21 @@ def test_row_check_garbled_input(tmp_path):
     assert not (tmp_path / "out.gds").exists()
 
 
+
+
+def test_frame_template_is_the_kit_measured_now():
+    """The committed template is what fidrail.frame.measure reads from the kit now: its rails and pad
+    pins from the kit's LEF, its guard bands (spans, overhangs, insets, nets) from the kit's GDS."""
+    import yaml
+    from fidrail import kit
+    from fidrail.frame import measure
+    assert yaml.safe_load(template.TEMPLATE.read_text()) == measure.measure(kit.io_lef())
+
+
+def test_band_nets_are_the_kit_pads_and_fillers():
+    """The bands' nets as fidrail.frame.bands reads them: the kit's power pads tie the p-tap lines
+    to iovss and vss and the upper n-tap lines to iovdd and vdd; the lowest n-tap line, which
+    neither power pad ties to a supply, is iovdd by the kit filler's label."""
+    assert [(b.tap, b.net) for b in FRAME.bands] == [("ntap", "iovdd"), ("ptap", "iovss"), ("ntap", "iovdd"),
+                                                      ("ptap", "vss"), ("ntap", "vdd")]
+    assert [b.inset for b in FRAME.bands] == [0.0, 0.25, 0.0, 0.25, 0.0]

@@ -30,10 +30,10 @@ def lef_text(shapes: list, top: str = TOP, width: float = WIDTH) -> str:
              f"    CLASS {FRAME.lef_class} ;", "    ORIGIN 0.000 0.000 ;", f"    FOREIGN {top} 0.000 0.000 ;",
              f"    SIZE {width:.3f} BY {FRAME.height:.3f} ;", f"    SYMMETRY {FRAME.symmetry} ;",
              f"    SITE {FRAME.site_name} ;"]
-    for net in sorted({n for _, _, n in shapes}):
+    for net in sorted({n for r, _, n in shapes if isinstance(r, template.Rail)}):
         lines += [f"  PIN {net}", "    DIRECTION INOUT ;", "    USE POWER ;"]
         for r, (x0, y0, x1, y1), n in shapes:
-            if n == net:
+            if n == net and isinstance(r, template.Rail):     # the rails are the pins; bands are not
                 lines += ["    PORT", f"      LAYER {r.layer} ;", f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;",
                           "    END"]
         lines.append(f"  END {net}")
@@ -98,7 +98,9 @@ def test_lef_pin_moved_1nm_fails_alone(tmp_path, lef_cell, dy):
     assert problems[0].startswith("pin vdd Metal5 RECT") and "not on Metal5 metal" in problems[0], problems
 
 
-LEF_DAMAGE = damaged.of(view="lef")
+# The pin damages: the synthetic LEF here has no OBS for the OBS damages to remove
+# (tests/test_lef_obs.py applies those to a synthetic cell with its OBS).
+LEF_DAMAGE = damaged.of(view="lef", check="lef_pins")
 
 
 @pytest.mark.boundary

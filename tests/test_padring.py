@@ -18,6 +18,10 @@ and why not "zero markers" and "netlists match" for the whole chip:
   circuit that fails is a kit cell (or the top, skipped because kit cells below it fail), and, on
   the extracted layout, that the labelled bond-pad nets stay distinct and our cells' rails sit
   on the right ones.
+* Guard bands (fidrail.verification.ring_nets): no net of the chip holds a piece of the kit's guard
+  bands without reaching one of the ring's rails; the same ring of the kit's own pads
+  (conftest.padring_kit_only) holds none either; and copies of our cells with one band cut at one
+  edge, placed in the chip, make the count rise.
 """
 from __future__ import annotations
 
@@ -25,6 +29,7 @@ from collections import Counter
 
 import pytest
 
+import damaged
 from fidrail.cells import registry
 from fidrail.sizing.model import voltage_class
 from fidrail.verification import padring
@@ -92,3 +97,62 @@ def test_lvs_chip_matches(ring):
     must show at sign-off. It does not yet (a row of unmet.yaml: the kit's IO cells fail against the
     kit's own CDL, so the top is skipped)."""
     assert ring.lvs.match, f"chip LVS: {ring.lvs.failing()}; see {ring.lvs.log}"
+
+
+# ---------------------------------------------------------------- guard bands
+
+@pytest.fixture(scope="module")
+def ring_bands(padring_chip):
+    """The chip's floating guard-band nets (padring.band_nets on the chip's GDS and DEF)."""
+    return padring.band_nets(padring_chip.gds, padring_chip.deff, cores=2)
+
+
+def _listed(nets) -> str:
+    return "; ".join(f.text() for f in nets.floating[:8]) + (" ..." if nets.count > 8 else "")
+
+
+def test_ring_has_no_floating_guard_band(ring_bands, padring_kit_only):
+    """No net of the chip holds a piece of the kit's guard bands and none of the ring's rails: every
+    kit filler between two of our cells keeps its bands tied (issue 34), as it is in the same ring
+    of the kit's pads only."""
+    kit_only = padring_kit_only.bands.count
+    assert ring_bands.count == 0, (f"{ring_bands.count} floating guard-band net(s) in the Fidrail ring "
+                                   f"(the kit-only ring: {kit_only}): {_listed(ring_bands)}")
+
+
+def test_kit_only_ring_has_no_floating_guard_band(padring_kit_only):
+    """The same ring with the kit's sg13g2_IOPadVdd / IOPadIOVdd in place of ours: the kit's own pads
+    tie every band, so the check reads 0 on a ring known to be right."""
+    nets = padring_kit_only.bands
+    assert nets.pieces > 0 and nets.nets > 0, nets.summary()
+    assert nets.count == 0, f"kit-only ring: {nets.count} floating guard-band net(s): {_listed(nets)}"
+
+
+DAMAGE = next(d for d in damaged.load() if d.id == "band_cut_at_edge")
+
+
+def test_damaged_band_end_raises_the_count(padring_chip, library, ring_bands, tmp_path):
+    """Every cell of ours with one band (band 4, vss p-tap) cut at its right edge (the damage list's
+    band_cut_at_edge, applied to each cell as every entry is), placed in the chip as it stands
+    (the same DEF): each cut is a band end of the check's list, and the count rises.
+
+    Why every cell and not one: a ring is a loop, so one cut leaves every band piece tied through
+    the other way round (each of our cells ties its bands); a kit filler floats only between two
+    ends.  In this ring two of our cells turn their right edges to one corner (the east row's last
+    and the north row's last, to the north-east corner), so the vss band of the fillers and the
+    corner between them floats: one net more, beside those two cells."""
+    out = tmp_path / "damaged"
+    gds = {}
+    for cell in padring.OURS:
+        copy = damaged.gds_copy(DAMAGE, cell, library[cell], out)
+        gds[cell] = damaged.rename_top(copy, damaged.name(DAMAGE, cell), cell, out / f"{cell}.gds")
+    ring, _ = padring.write_gds(padring_chip.deff, padring.inputs(), gds, tmp_path / f"{padring.TOP}.gds")
+    nets = padring.band_nets(ring, padring_chip.deff, cores=2)
+    band = "band 4 (vss ptap"
+    ends = [m for m in nets.missing if m not in ring_bands.missing]
+    assert len(ends) == len(padring.OURS) and all(band in m for m in ends), ends
+    assert nets.count > ring_bands.count, (f"{nets.count} floating net(s) with the band cut, "
+                                           f"{ring_bands.count} without: {_listed(nets)}")
+    new = [f for f in nets.floating if f.text() not in {g.text() for g in ring_bands.floating}]
+    assert new and all(f.band.startswith(band) for f in new), _listed(nets)
+    assert all(len(set(f.neighbours) & {f"{c}_pad" for c in padring.OURS}) == 2 for f in new), _listed(nets)

@@ -1,7 +1,9 @@
 """The pad ring's judgements at their edges, on parsed inputs (no OpenROAD, no kit LVS here:
 tests/test_padring.py runs them): the ring's nets (padring.net_problems), one net wrong while the
 others are right; the ring's DRC markers against the kit pads' worst value, 1 nm either way; a
-garbled DEF is an error.
+garbled DEF is an error; the floating guard-band nets (ring_nets.measure) on a hand-made piece of
+ring, a kit filler between two cells drawn here that carry and tie the bands or not, one band at
+a time, and garbled inputs an error; the bond-pad line of padring.tcl is README's.
 """
 from __future__ import annotations
 
@@ -139,3 +141,197 @@ def test_ring_def_garbled_is_an_error(tmp_path, garble):
     else:
         with pytest.raises(FidrailError, match=str(path)):
             padring.read_def(path)
+
+
+# ---------------------------------------------------------------- guard bands (ring_nets)
+# A hand-made ring piece: the kit's sg13g2_Filler2000 (from the kit GDS) between two cells of 20 x
+# 180 um drawn here, each carrying the template's bands (Activ, Cont, Metal1 in NWell or pSD, edge to
+# edge) that `carry` names and tying those `tie` names up to a TopMetal2 square labelled with the
+# band's rail; four lone TopMetal2 squares labelled VDD, VSS, IOVDD, IOVSS beside them, so that the
+# rails are there whatever the cells tie.
+
+FILLER = "sg13g2_Filler2000"
+CELL_W = 20.0
+STACK_UP = ("Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
+            "TopVia2", "TopMetal2")
+
+
+def _bands():
+    from fidrail.frame import template
+    return template.load().bands
+
+
+def _hand_cell(ly, name, carry, tie):
+    import klayout.db as db
+    from fidrail.layout import layers as L
+    cell = ly.create_cell(name)
+
+    def box(layer, x0, y0, x1, y1):
+        cell.shapes(ly.layer(*L.DRAWING[layer])).insert(db.DBox(x0, y0, x1, y1))
+    stacks = []
+    for i, b in enumerate(_bands()):
+        if i not in carry:
+            continue
+        a0, a1 = b.spans["Activ"]
+        m0, m1 = b.spans["Metal1"]
+        w0, w1 = b.spans[b.well]
+        box("Activ", 0, a0, CELL_W, a1)
+        box("Metal1", 0, m0, CELL_W, m1)
+        box(b.well, -b.overhang, w0, CELL_W + b.overhang, w1)
+        ym = (m0 + m1) / 2
+        box("Cont", 5, ym - 0.05, 5.1, ym + 0.05)
+        if i in tie:
+            for layer in STACK_UP:
+                box(layer, 9.9, ym - 0.05, 10.1, ym + 0.05) if layer.startswith(("Via", "TopVia")) \
+                    else box(layer, 9, ym - 1, 11, ym + 1)
+            stacks.append((10.0, ym, b.net.upper()))
+    box("prBoundary", 0, 0, CELL_W, 180)
+    return cell, stacks
+
+
+def _hand_ring(tmp_path, left=range(5), right=range(5), tie=range(5), labels=True, garble=None,
+               order=("hand_left", "filler", "hand_right")):
+    """Left cell | kit filler | right cell (or the instances `order` names, side by side); returns
+    (gds, sizes).  `left` / `right`: the bands each cell carries; `tie`: those it ties."""
+    import klayout.db as db
+    from fidrail import kit
+    from fidrail.layout import layers as L
+    ly = db.Layout()
+    ly.read(str(kit.io_gds()))
+    filler = ly.cell(FILLER)
+    fw = 10.0
+    if garble == "kit_band_cut":            # the kit filler without band 2's Activ and Metal1
+        b = _bands()[1]
+        cut = db.Region(db.DBox(-1, b.spans[b.well][0], fw + 1, b.spans[b.well][1]).to_itype(ly.dbu))
+        filler.flatten(True)
+        for layer in ("Activ", "Metal1"):
+            li = ly.layer(*L.DRAWING[layer])
+            reg = db.Region(filler.shapes(li)) - cut
+            filler.shapes(li).clear()
+            filler.shapes(li).insert(reg)
+    top = ly.create_cell("ring_piece")
+    sizes = {FILLER: (fw, 180.0), "bondpad_70x70": (70.0, 70.0)}
+    tli = ly.layer(*L.text("TopMetal2"))
+    x = 0.0
+    made = {}
+    for name in order:
+        if name == "filler":
+            top.insert(db.DCellInstArray(filler.cell_index(), db.DTrans(x, 0)))
+            x += fw
+            continue
+        if name not in made:
+            made[name] = _hand_cell(ly, name, set(left if name == "hand_left" else right), set(tie))
+        cell, stacks = made[name]
+        sizes[name] = (CELL_W, 180.0)
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, 0)))
+        if labels:
+            for sx, sy, net in stacks:
+                top.shapes(tli).insert(db.DText(net, db.DTrans(x + sx, sy)))
+        x += CELL_W
+    t2 = ly.layer(*L.DRAWING["TopMetal2"])
+    for k, net in enumerate(("VDD", "VSS", "IOVDD", "IOVSS")):
+        if not labels:
+            break
+        top.shapes(t2).insert(db.DBox(100 + 10 * k, 0, 105 + 10 * k, 5))
+        if garble == "label_off_metal" and net == "VSS":
+            top.shapes(tli).insert(db.DText(net, db.DTrans(300, 300)))
+        else:
+            top.shapes(tli).insert(db.DText(net, db.DTrans(102.5 + 10 * k, 2.5)))
+    if garble == "unknown_master":
+        odd = ly.create_cell("odd_block")
+        odd.shapes(ly.layer(*L.DRAWING["Metal1"])).insert(db.DBox(0, 0, 1, 1))
+        top.insert(db.DCellInstArray(odd.cell_index(), db.DTrans(0, 300)))
+    out = tmp_path / "ring_piece.gds"
+    save = db.SaveLayoutOptions()
+    save.select_cell(top.cell_index())
+    ly.write(str(out), save)
+    return out, sizes
+
+
+def _measure(gds, sizes):
+    from fidrail.verification import ring_nets
+    return ring_nets.measure(gds, sizes, top="ring_piece")
+
+
+@pytest.mark.boundary
+def test_bands_carried_and_tied_on_both_sides_pass(tmp_path):
+    nets = _measure(*_hand_ring(tmp_path))
+    assert nets.count == 0 and nets.missing == [], nets.floating
+    assert nets.pieces > 0 and nets.nets == 5
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("band", range(5), ids=[f"band{i + 1}" for i in range(5)])
+def test_bands_one_missing_on_both_sides_counted_alone(tmp_path, band):
+    """Both cells beside the filler carry every band but one: exactly that band's filler piece
+    floats, named, beside both cells; the cells' own band ends listed."""
+    others = [i for i in range(5) if i != band]
+    nets = _measure(*_hand_ring(tmp_path, left=others, right=others))
+    assert nets.count == 1, [f.text() for f in nets.floating]
+    (f,) = nets.floating
+    assert f.band.startswith(f"band {band + 1} (") and f.instances == [f"{FILLER}@(20,0)"], f.text()
+    assert f.neighbours == ["hand_left@(0,0)", "hand_right@(30,0)"], f.text()
+    assert len(nets.missing) == 4 and all(f"band {band + 1} (" in m for m in nets.missing), nets.missing
+
+
+@pytest.mark.boundary
+def test_bands_two_fillers_alone_counted_apart(tmp_path):
+    """Two kit fillers of one master, each between two cells without band 1: two nets, not one
+    (each filler's piece is its own, though the same net of the same cell)."""
+    others = [1, 2, 3, 4]
+    nets = _measure(*_hand_ring(tmp_path, left=others, right=others,
+                                order=("hand_left", "filler", "hand_right", "filler", "hand_left")))
+    assert nets.count == 2, [f.text() for f in nets.floating]
+    assert sorted(f.instances[0] for f in nets.floating) == [f"{FILLER}@(20,0)", f"{FILLER}@(50,0)"]
+    assert all(f.band.startswith("band 1 (") for f in nets.floating)
+
+
+@pytest.mark.boundary
+def test_bands_one_missing_on_one_side_still_tied(tmp_path):
+    """The band stops at one neighbour only: the other ties the filler's piece, nothing floats
+    (the band end is listed)."""
+    nets = _measure(*_hand_ring(tmp_path, left=[0, 1, 2, 4]))
+    assert nets.count == 0, [f.text() for f in nets.floating]
+    assert len(nets.missing) == 2 and all("hand_left" in m and "band 4 (" in m for m in nets.missing)
+
+
+@pytest.mark.boundary
+def test_bands_carried_but_one_untied_counted_alone(tmp_path):
+    """Every band carried edge to edge, one tied by neither cell: that band (the cells' pieces and
+    the filler's, one net) is counted, alone."""
+    nets = _measure(*_hand_ring(tmp_path, tie=[0, 1, 2, 3]))
+    assert nets.count == 1 and nets.floating[0].band.startswith("band 5 ("), [f.text() for f in nets.floating]
+    assert nets.floating[0].instances == sorted([f"{FILLER}@(20,0)", "hand_left@(0,0)", "hand_right@(30,0)"])
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("garble", ["not_gds", "missing", "no_rail_labels", "label_off_metal", "kit_band_cut",
+                                    "unknown_master", "no_top"])
+def test_bands_garbled_input_is_an_error(tmp_path, garble):
+    """A check that cannot run is an error, never a count: a file that is no GDS or none, a ring
+    without its rail labels or with one on no TopMetal2, a kit cell without a band where the kit's
+    band must be, an instance of no known size, no top cell of that name."""
+    from fidrail.verification import ring_nets
+    if garble in ("not_gds", "missing"):
+        gds, sizes = tmp_path / "ring_piece.gds", {}
+        if garble == "not_gds":
+            gds.write_bytes(b"\x00\x06\x00\x02garbled" * 10)
+    else:
+        drawn = garble if garble in ("label_off_metal", "kit_band_cut", "unknown_master") else None
+        gds, sizes = _hand_ring(tmp_path, labels=garble != "no_rail_labels", garble=drawn)
+    words = {"not_gds": "cannot read", "missing": "no ring GDS", "no_rail_labels": "no rail label",
+             "label_off_metal": "stands on no TopMetal2", "kit_band_cut": "where the kit's band must be",
+             "unknown_master": "no known size", "no_top": "no top cell"}[garble]
+    with pytest.raises(FidrailError, match=words):
+        ring_nets.measure(gds, sizes, top="nothing_here" if garble == "no_top" else "ring_piece")
+
+
+def test_bond_pad_line_is_the_readme_recipe():
+    """padring.tcl places every bond pad by the one line README.md gives for a design using the
+    cells (the ORFS platform's stock offset), and padring.BOND_LINE is that line."""
+    readme = (padring.SCRIPT.parents[3] / "README.md").read_text()
+    tcl = padring.SCRIPT.read_text()
+    runs = [ln.strip() for ln in tcl.splitlines() if ln.strip().startswith("place_bondpad")]
+    assert runs == [padring.BOND_LINE], runs
+    assert padring.BOND_LINE in readme
+    assert padring.BOND_OFFSET == (5.0, -padring.BONDPAD)

@@ -14,7 +14,7 @@ from fidrail.cells import registry
 from fidrail.frame import template
 from fidrail.frame.lef_reader import read_lef
 from fidrail.verification import abutment
-from fidrail.verification.lef_check import check_lef_pins
+from fidrail.verification.lef_check import check_lef_obs, check_lef_pins
 from fidrail.views.lef import main as lef_main
 from fidrail.views.lef import write_lef
 
@@ -49,8 +49,8 @@ def test_lef_header_and_pins(built_cell, tmp_path):
             assert (r.layer, 0.0, r.y0) in {(lay, x0, y0) for lay, x0, y0, _, _ in m.pins[r.net]}, r
     # The pad pin of the class is a pin of its net.
     pp = frame.pad_pin[vclass]
-    dx = (width - frame.pad_width) / 2     # the pin sits centred in a wider cell
-    assert any((x0, y0, x1, y1) == (pp["x0"] + dx, pp["y0"], pp["x1"] + dx, pp["y1"])
+    # at the kit's place, x 5..75 um from the left edge, in a wider cell too
+    assert any((x0, y0, x1, y1) == (pp["x0"], pp["y0"], pp["x1"], pp["y1"])
                for _, x0, y0, x1, y1 in m.pins[pp["net"]])
     # Deterministic: a second write is byte-identical; no temp file left behind.
     again = write_lef(gds, top, vclass, tmp_path / "again.lef")
@@ -65,14 +65,28 @@ def test_lef_pins_on_metal_of_their_net(built_cell, tmp_path):
     assert check_lef_pins(_lef(built_cell, tmp_path), gds, top) == []
 
 
+def test_lef_obs_leaves_nothing_open(built_cell, tmp_path):
+    """No drawn metal or via of the cell, and nothing the kit's power pad blocks, lies outside the
+    LEF's OBS and pins (check_lef_obs; tests/test_lef_obs.py holds its edges)."""
+    _, top, gds = built_cell
+    assert check_lef_obs(_lef(built_cell, tmp_path), gds, top) == []
+
+
 @pytest.mark.parametrize("d", LEF_DAMAGE, ids=[d.id for d in LEF_DAMAGE])
 def test_lef_check_catches_damaged_copy(built_cell, d, tmp_path):
     """The LEF entries of the damage list, on a copy of every cell's LEF: check_lef_pins reports
-    the one rectangle that was moved (off any metal, or onto another net's)."""
+    the one rectangle that was moved (off any metal, or onto another net's); check_lef_obs the one
+    layer whose OBS was removed, while the pins still pass."""
     _, top, gds = built_cell
     lef = _lef(built_cell, tmp_path)
     bad = tmp_path / f"{damaged.name(d, top)}.lef"
     bad.write_text(damaged.apply_text(d, lef.read_text()))
+    if d.check == "lef_obs":
+        assert check_lef_pins(bad, gds, top) == []
+        problems = check_lef_obs(bad, gds, top)
+        assert len(problems) == 1 and problems[0].startswith("Metal4: open to a router"), problems
+        return
+    assert d.check == "lef_pins", d
     problems = check_lef_pins(bad, gds, top)
     expect = {"lef_pin_moved": "not on Metal5 metal", "lef_pin_on_wrong_net": "belongs to net vss"}[d.id]
     assert len(problems) == 1 and "vdd Metal5" in problems[0] and expect in problems[0], problems

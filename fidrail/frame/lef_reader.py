@@ -27,6 +27,10 @@ class Macro:
     # pin name -> list of (layer, x0, y0, x1, y1)
     pins: dict[str, list[tuple[str, float, float, float, float]]] = field(default_factory=dict)
     pin_use: dict[str, str] = field(default_factory=dict)
+    # OBS rectangles (layer, x0, y0, x1, y1), and what of the OBS is not read as rectangles (an OBS
+    # POLYGON, PATH or VIA, a LAYER ... EXCEPTPGNET): a check of the OBS refuses a macro with any
+    obs: list[tuple[str, float, float, float, float]] = field(default_factory=list)
+    obs_unread: list[str] = field(default_factory=list)
 
 
 @dataclass
@@ -168,7 +172,7 @@ class _Reader:
             if kw == "PIN":
                 self.pin(macro, self.name("PIN", ln), ln)
             elif kw == "OBS":
-                self.geometry(None, f"OBS of MACRO {name}", ln)
+                self.geometry(macro.obs, f"OBS of MACRO {name}", ln, unread=macro.obs_unread)
             elif kw in ("CLASS", "SYMMETRY", "SIZE", "SITE") or kw in _MACRO_STATEMENTS:
                 words = self.statement(kw, ln)
                 if kw in ("CLASS", "SITE") and not words:
@@ -202,8 +206,9 @@ class _Reader:
             else:
                 raise self.error(ln, f"unknown statement '{kw}' in PIN {pin}")
 
-    def geometry(self, rects: list | None, where: str, line: int) -> None:
-        """A PORT (rects: the pin's list, appended to) or an OBS (rects None: read, not kept)."""
+    def geometry(self, rects: list, where: str, line: int, unread: list | None = None) -> None:
+        """A PORT (rects: the pin's list, appended to; any shape but RECT refused) or an OBS (rects:
+        the macro's OBS list; `unread`: where other shapes and EXCEPTPGNET layers are noted)."""
         layer = None
         while True:
             kw, ln = self.keyword(f"{where} of line {line}")
@@ -213,6 +218,10 @@ class _Reader:
             if kw == "LAYER":
                 if not words:
                     raise self.error(ln, "LAYER without a name")
+                if unread is not None and "EXCEPTPGNET" in (w.upper() for w in words[1:]):
+                    # LEF 5.8 (LEF/DEF Language Reference, Macro OBS): power and ground routes may
+                    # cross it, so it does not block every wire
+                    unread.append(f"line {ln}: LAYER {words[0]} EXCEPTPGNET in {where}")
                 layer = words[0]
             elif kw == "RECT":
                 if layer is None:
@@ -222,11 +231,11 @@ class _Reader:
                 if len(words) != 4:
                     raise self.error(ln, f"RECT {' '.join(words)}: four numbers expected")
                 x0, y0, x1, y1 = (self.number(w, "RECT", ln) for w in words)
-                if rects is not None:
-                    rects.append((layer, x0, y0, x1, y1))
+                rects.append((layer, x0, y0, x1, y1))
             elif kw in _GEOMETRY_OTHER:
-                if rects is not None:
+                if unread is None:
                     raise self.error(ln, f"{kw} in {where}: only RECT pin shapes are read")
+                unread.append(f"line {ln}: {kw} in {where}")
             elif kw not in ("CLASS", "WIDTH"):
                 raise self.error(ln, f"unknown statement '{kw}' in {where}")
 

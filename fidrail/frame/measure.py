@@ -12,6 +12,7 @@ from pathlib import Path
 import yaml
 
 from fidrail import kit
+from fidrail.frame import bands as kit_bands
 from fidrail.frame.lef_reader import read_lef
 from fidrail.frame.template import TEMPLATE, write_atomic
 
@@ -61,6 +62,7 @@ def measure(lef_path: Path) -> dict:
         "symmetry": vdd_pad.symmetry,
         "class": vdd_pad.cls,
         "rails": rails,
+        "bands": kit_bands.measure(kit.io_gds(), width),
         "pad_pin": pads,
     }
 
@@ -81,7 +83,7 @@ def main(argv=None) -> int:
             raise kit.FidrailError(f"cannot write {args.out}: {exc.strerror or exc}") from None
     except (kit.FidrailError, OSError) as exc:
         return kit.cli_error(exc)
-    print(f"wrote {args.out}: {len(frame['rails'])} rails, site {frame['site']['name']}")
+    print(f"wrote {args.out}: {len(frame['rails'])} rails, {len(frame['bands'])} guard bands, site {frame['site']['name']}")
     return 0
 
 

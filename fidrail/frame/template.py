@@ -1,6 +1,7 @@
 """The frame template every cell obeys: loaded and checked here, measured by frame.measure."""
 from __future__ import annotations
 
+import dataclasses
 import math
 import os
 import tempfile
@@ -13,7 +14,8 @@ from fidrail.kit import FidrailError
 from fidrail.layout.layers import METALS
 
 TEMPLATE = Path(__file__).with_name("sg13g2_io_frame.yaml")
-REQUIRED = ("site", "cell_height", "pad_cell_width", "symmetry", "class", "rails", "pad_pin")
+REQUIRED = ("site", "cell_height", "pad_cell_width", "symmetry", "class", "rails", "bands", "pad_pin")
+TAPS = {"ntap": "NWell", "ptap": "pSD"}     # a band's tap kind -> the layer it sits in
 
 
 @dataclass(frozen=True)
@@ -27,6 +29,21 @@ class Rail:
 
 
 @dataclass(frozen=True)
+class Band:
+    """A guard band of the kit's pad ring (fidrail.frame.bands): a tap line crossing both cell edges."""
+    net: str
+    tap: str                                  # "ntap" (Activ in NWell) or "ptap" (Activ in pSD)
+    spans: dict                               # layer -> (y0, y1) where it crosses the cell edge
+    overhang: float                           # how far the well / implant layer reaches past the edge
+    inset: float = 0.0                        # where the kit's filler starts the band's Activ, from its edge
+    marker: tuple | None = None               # the kit's Substrate marker span over a p-tap line
+
+    @property
+    def well(self) -> str:
+        return TAPS[self.tap]
+
+
+@dataclass(frozen=True)
 class Frame:
     site_name: str
     site_width: float
@@ -36,6 +53,7 @@ class Frame:
     lef_class: str
     rails: tuple[Rail, ...]
     pad_pin: dict
+    bands: tuple[Band, ...] = ()
 
     def rails_of(self, net: str) -> list[Rail]:
         return [r for r in self.rails if r.net == net]
@@ -94,6 +112,48 @@ def _rail(r, i: int) -> Rail:
     return Rail(net, layer, y0, y1, span, stub)
 
 
+def _band(b, i: int, height: float) -> Band:
+    """One guard band entry, checked whole: a band read short would make the frame check check less."""
+    what = f"band #{i + 1}"
+    if not isinstance(b, dict) or not {"net", "tap", "spans", "overhang", "inset"} <= set(b) \
+            or set(b) - {"net", "tap", "spans", "overhang", "inset", "marker"}:
+        raise ValueError(f"{what} is {b!r}, not a mapping of net, tap, spans, overhang, inset[, marker]")
+    net, tap = b["net"], b["tap"]
+    if not isinstance(net, str) or not net:
+        raise ValueError(f"{what}: net {net!r} is not a name")
+    if tap not in TAPS:
+        raise ValueError(f"{what}: tap {tap!r} is neither ntap nor ptap")
+    want = {"Activ", "Metal1", TAPS[tap]}
+    if not isinstance(b["spans"], dict) or set(b["spans"]) != want:
+        raise ValueError(f"{what}: spans {b['spans']!r} are not of {', '.join(sorted(want))}")
+    spans = {}
+    for layer, span in b["spans"].items():
+        if not isinstance(span, list) or len(span) != 2:
+            raise ValueError(f"{what}: {layer} span {span!r} is not [y0, y1]")
+        y0, y1 = (_number(v, f"{what} {layer}") for v in span)
+        if not 0 <= y0 < y1 <= height:
+            raise ValueError(f"{what}: {layer} y {y0}..{y1} is not inside the cell")
+        spans[layer] = (y0, y1)
+    a, m, w = spans["Activ"], spans["Metal1"], spans[TAPS[tap]]
+    if not (w[0] <= a[0] and a[1] <= w[1] and a[0] <= m[0] and m[1] <= a[1]):
+        raise ValueError(f"{what}: Activ {a} is not inside {TAPS[tap]} {w}, or Metal1 {m} not inside Activ")
+    if not isinstance(b["overhang"], dict) or set(b["overhang"]) != {TAPS[tap]}:
+        raise ValueError(f"{what}: overhang {b['overhang']!r} is not of {TAPS[tap]}")
+    over = _number(b["overhang"][TAPS[tap]], f"{what} overhang")
+    if over < 0:
+        raise ValueError(f"{what}: overhang {over} is negative")
+    inset = _number(b["inset"], f"{what} inset")
+    if inset < 0:
+        raise ValueError(f"{what}: inset {inset} is negative")
+    marker = None
+    if "marker" in b:
+        mk = b["marker"]
+        if not isinstance(mk, dict) or set(mk) != {"Substrate"} or not isinstance(mk["Substrate"], list):
+            raise ValueError(f"{what}: marker {mk!r} is not a Substrate span")
+        marker = tuple(_number(v, f"{what} marker") for v in mk["Substrate"])
+    return Band(net, tap, spans, over, inset, marker)
+
+
 def _pad_pin(pp, what: str) -> None:
     """A pad pin entry is whole: a file cut inside it must not read as a pin without its box."""
     keys = {"kit_cell", "net", "layers", "x0", "y0", "x1", "y1", "class"}
@@ -125,6 +185,10 @@ def load(path: Path = TEMPLATE) -> Frame:
                       pad_width=_number(data["pad_cell_width"], "pad_cell_width"),
                       symmetry=data["symmetry"], lef_class=data["class"], rails=rails,
                       pad_pin=data["pad_pin"])
+        if not isinstance(data["bands"], list) or not data["bands"]:
+            raise ValueError("no bands: the kit's pads carry guard bands, a template without them is cut")
+        frame = dataclasses.replace(frame, bands=tuple(_band(b, i, frame.height)
+                                                      for i, b in enumerate(data["bands"])))
         if not isinstance(frame.site_name, str) or not frame.site_name:
             raise ValueError(f"site name {frame.site_name!r} is not a name")
         for what, v in (("site width", frame.site_width), ("cell_height", frame.height),

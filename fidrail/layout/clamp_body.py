@@ -182,7 +182,7 @@ def draw(b: CellBuilder, frame: Frame, width: float, vclass: str, clamp: Device,
     w.m2(Box(tab.cx - SPINE_W / 2, tab.y0, tab.cx + SPINE_W / 2, tabs[-1].y1))
 
     # Spines hug the left edge whatever the cell width; a Metal2 bridge along the pad-side pin
-    # joins the rail spine to the (centred) pin.
+    # joins the rail spine to the pin.
     pad = pf.pad_box
     rail_x = frame.pad_pin[vclass]["x0"] + SPINE_W / 2 + 0.2
     w.m2(Box(rail_x - SPINE_W / 2, pad.y0, pad.x0 + 1.0, pad.y1))

@@ -1,5 +1,5 @@
 """The pad-ring frame of a Fidrail cell, drawn from the frame template: the rails on every
-layer, the pad-side pin and its TopMetal2 strap, the via stacks that tie each rail's layers
+layer, the kit's guard bands at both edges (fidrail.layout.bands), the pad-side pin and its TopMetal2 strap, the via stacks that tie each rail's layers
 together, and Metal3 islands where a net must reach a layer on which the foreign rail lies.
 
 Where two layers carry different nets at the same height (the core rails of sg13g2_io:
@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from fidrail.frame.template import Frame
-from fidrail.layout import layers, rules
+from fidrail.layout import bands, layers, rules
 from fidrail.layout.toolkit import DBU, Box, CellBuilder
 
 STRAP_FINGER = 25.0     # widest TopMetal2 strap finger (Slt.c asks slits above 30 um)
@@ -69,10 +69,11 @@ def draw_frame(b: CellBuilder, frame: Frame, width: float, vclass: str, islands:
             pf.metal["Metal3"][net] -= hole
         pf.metal["Metal3"][isl.net] += reg(isl.box)
 
-    # Pad-side pin: the kit's power pads carry it on Metal2..TopMetal2 along the bottom edge.
-    # The pin keeps the kit's width and sits centred in a cell wider than the kit's pads.
-    shift = (width - frame.pad_width) / 2
-    pin_box = Box(pad["x0"] + shift, pad["y0"], pad["x1"] + shift, pad["y1"])
+    # Pad-side pin: the kit's power pads carry it on Metal2..TopMetal2 along the bottom edge, at
+    # x 5..75 um from the left edge.  Every cell, however wide, keeps it there: the ring's stock
+    # bond-pad placement (ORFS ihp-sg13g2 pad.tcl: place_bondpad ... -offset {5.0 -70.0}) then
+    # lands the bond pad on it, as on the kit's pads.
+    pin_box = Box(pad["x0"], pad["y0"], pad["x1"], pad["y1"])
     pf.pad_box = pin_box
     for layer in pad["layers"]:
         pf.metal.setdefault(layer, {}).setdefault(pad["net"], db.Region())
@@ -102,6 +103,9 @@ def draw_frame(b: CellBuilder, frame: Frame, width: float, vclass: str, islands:
     for layer, by_net in pf.metal.items():
         for net, region in by_net.items():
             b.polygon(layer, region.merged())
+
+    # The kit's guard bands at both edges, tied to their nets (fidrail.layout.bands).
+    bands.draw(b, frame, width, pf.metal["Metal3"])
 
     # Via stacks wherever a net has metal on two adjacent layers.
     inner = reg(Box(STACK_MARGIN, 0, width - STACK_MARGIN, frame.height))

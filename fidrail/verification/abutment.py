@@ -6,7 +6,8 @@ same layout (nothing of the kit is copied into the repo); the row GDS is written
 
 frame_problems: the cell obeys the frame template (width on the site pitch, height, and every
 template rail present on its layer and y-range, edge to edge or as stubs at both edges, on its net;
-on the rail layers no metal reaches either edge but the template's rails).
+on the rail layers no metal reaches either edge but the template's rails; every guard band of the
+kit's pads at both edges on its net, and no Metal1 at an edge but the bands').
 
 seam_problems: in a row (the top cell's instances side by side), at every seam the right edge of
 one cell and the left edge of the next carry the same metal on every rail layer, to the database
@@ -141,7 +142,11 @@ def _rail_layers(frame: Frame) -> list[str]:
 def _rails_at(frame: Frame, layer: str, a: float, b: float) -> str:
     """The template rails of `layer` that the y-interval a..b overlaps or touches, for a message."""
     near = [r for r in frame.rails if r.layer == layer and r.y0 <= b + 1e-9 and a <= r.y1 + 1e-9]
-    return ", ".join(f"rail {r.net} {r.layer} y {r.y0:.3f}..{r.y1:.3f}" for r in near) or "no rail of the template"
+    out = [f"rail {r.net} {r.layer} y {r.y0:.3f}..{r.y1:.3f}" for r in near]
+    if layer == "Metal1":
+        out += [f"guard band {g.net} Metal1 y {g.spans['Metal1'][0]:.3f}..{g.spans['Metal1'][1]:.3f}"
+                for g in frame.bands if g.spans["Metal1"][0] <= b + 1e-9 and a <= g.spans["Metal1"][1] + 1e-9]
+    return ", ".join(out) or "no rail of the template"
 
 
 def _template_profile(frame: Frame, layer: str, dbu: float) -> db.Region:
@@ -152,7 +157,9 @@ def _template_profile(frame: Frame, layer: str, dbu: float) -> db.Region:
     return out.merged()
 
 
-def frame_problems(gds: Path, top: str, frame: Frame) -> list[str]:
+def frame_problems(gds: Path, top: str, frame: Frame, bands: bool = True) -> list[str]:
+    """`bands`: check the guard bands too (a cell; a row of kit pads at its ends leaves some of
+    its bands on the kit's own guard nodes, so a row's bands are checked at its seams)."""
     nets = Nets(gds, top)
     ly, cell, dbu = nets.ly, nets.cell, nets.dbu
     problems: list[str] = []
@@ -201,6 +208,8 @@ def frame_problems(gds: Path, top: str, frame: Frame) -> list[str]:
             joined = left.interacting(db.Region(sides["right"]))
             if joined.is_empty():
                 problems.append(f"{what}: metal at x=0 and x={width:.3f} is not one continuous shape")
+    if bands:
+        problems += _band_problems(nets, top, frame, width)
     # No more than the rails: metal of a rail layer reaching an edge outside the template's rails
     # (a rail too tall, or a stray shape) would meet a neighbour's metal, or its gap, there.
     if bnd.left == 0 and bnd.bottom == 0:
@@ -212,6 +221,45 @@ def frame_problems(gds: Path, top: str, frame: Frame) -> list[str]:
                 for a, b in _intervals(extra, dbu):
                     problems.append(f"{top}: {layer} metal at the {side} edge y {a:.3f}..{b:.3f} is outside "
                                     f"the template's rails (next to {_rails_at(frame, layer, a, b)})")
+    return problems
+
+
+def _band_problems(nets: Nets, top: str, frame: Frame, width: float) -> list[str]:
+    """Every guard band of the template at both edges: its Metal1 and its NWell / pSD cover the
+    band's spans at the edge (and its Activ, for a band whose Activ the kit runs to the edge), the
+    Metal1 on the band's net; and no Metal1 reaches an edge outside the bands."""
+    dbu, eps = nets.dbu, 0.005
+    problems: list[str] = []
+    for band in frame.bands:
+        what = f"{top}: guard band {band.net} ({band.tap}, Metal1 y {band.spans['Metal1'][0]:.3f}.." \
+               f"{band.spans['Metal1'][1]:.3f})"
+        need = ["Metal1", band.well] + (["Activ"] if band.inset == 0 else [])
+        for side, (x0, x1) in (("left", (0, eps)), ("right", (width - eps, width))):
+            whole = True
+            for layer in need:
+                y0, y1 = band.spans[layer]
+                gap = db.Region(nets.box(x0, y0, x1, y1)) - nets.region(layer)
+                if not gap.is_empty():
+                    g = gap.bbox().to_dtype(dbu)
+                    problems.append(f"{what}: {side} edge, {layer} missing within y {g.bottom:.3f}..{g.top:.3f}")
+                    whole = False
+            if not whole:
+                continue
+            name = nets.net_name("Metal1", (x0 + x1) / 2, sum(band.spans["Metal1"]) / 2)
+            names = set((name or "").split(","))
+            if band.net not in names:
+                problems.append(f"{what}: {side} edge Metal1 is on net {name or '(unlabelled)'}, not {band.net}")
+            elif names & RAIL_NETS - {band.net}:
+                problems.append(f"{what}: {side} edge Metal1 shorts {band.net} to "
+                                f"{', '.join(sorted(names & RAIL_NETS - {band.net}))}")
+    allowed = db.Region()
+    for band in frame.bands:
+        allowed.insert(db.Box(0, round(band.spans["Metal1"][0] / dbu), 1, round(band.spans["Metal1"][1] / dbu)))
+    top_y = round(frame.height / dbu)
+    for side, x, reach in (("left", 0, "right"), ("right", round(width / dbu), "left")):
+        extra = _edge_profile(nets.region("Metal1"), x, 0, top_y, reach) - allowed.merged()
+        for a, b in _intervals(extra, dbu):
+            problems.append(f"{top}: Metal1 at the {side} edge y {a:.3f}..{b:.3f} is outside the template's guard bands")
     return problems
 
 
@@ -227,6 +275,9 @@ def seam_problems(gds: Path, top: str, frame: Frame) -> list[str]:
     if len(placed) < 2:
         return [f"{top}: {len(placed)} cell(s) placed, no seam to check: not a row"]
     problems: list[str] = []
+    # the rail layers only: the kit's own cells do not carry the guard bands' Metal1 at one span
+    # (sg13g2_IOPadIn ends its lowest n-tap line at 61 um, the power pads at 63.54), so a cell's
+    # bands are checked against the template at its own edges (frame_problems), not at a seam
     metal_li = {m: ly.find_layer(*layers.DRAWING[m]) for m in _rail_layers(frame)}
 
     def profile(inst: db.Instance, box: db.Box, layer: str, side: str) -> db.Region:
@@ -265,4 +316,4 @@ def seam_problems(gds: Path, top: str, frame: Frame) -> list[str]:
 def row_problems(gds: Path, top: str, frame: Frame) -> list[str]:
     """The row's frame check (its two ends against the template, every rail one net and one shape
     from end to end) and its seams (seam_problems)."""
-    return frame_problems(gds, top, frame) + seam_problems(gds, top, frame)
+    return frame_problems(gds, top, frame, bands=False) + seam_problems(gds, top, frame)

@@ -7,7 +7,8 @@
 OpenROAD places the ring the way the ORFS ihp-sg13g2 platform does (platforms/ihp-sg13g2/pad.tcl,
 our script fidrail/verification/padring/padring.tcl): IO sites at IO_OFFSET from the die edge,
 the pads at fixed places on the rows, sg13g2_Corner in the corners, the kit's IO fillers in the
-gaps, connect_by_abutment, and a bondpad_70x70 (ORFS platform cell) outside every pad.
+gaps, connect_by_abutment, and a bondpad_70x70 (ORFS platform cell) outside every pad, all placed
+by the platform's one line at its stock offset (BOND_LINE, which README.md gives for a design).
 Every cell of fidrail/cells/registry.py stands where a kit power pad would: the lv cells where
 sg13g2_IOPadVdd would (VDD, 1.2 V core supply), the hv cells where sg13g2_IOPadIOVdd would (IOVDD,
 3.3 V), half of each class on a horizontal row and half on a vertical one (the ring turns the
@@ -17,8 +18,12 @@ is empty (no standard cells, no core power ring).
 
 The DEF is turned into a GDS with klayout.db by instancing, by name, the cells of the kit GDS,
 of the ORFS bond pad GDS and of our freshly built GDS (all read at run time, nothing copied into
-the repo); a text label on every bond pad names its net.  Then the kit DRC (--no_density) and the
-kit LVS (deep mode) run on the whole chip against a top-level CDL written from the same ring.
+the repo); a text label on every bond pad names its net.  Then the nets that hold a piece of the
+kit's guard bands and reach none of the rails are counted (fidrail.verification.ring_nets), and the
+kit DRC (--no_density) and the kit LVS (deep mode) run on the whole chip against a top-level CDL
+written from the same ring.  `make padring` (run_both) builds and counts the kit-only ring beside
+it (the --reference ring, in <run-dir>/reference), runs the kit DRC of both at once and names every
+DRC rule of the Fidrail ring that the kit-only ring does not show.
 
 Kit issue handled here (see the report): the kit's sg13g2_io.cdl names its poly resistors
 `$[res_rppd]`, a model the kit's own KLayout LVS reader does not know (it knows rppd), so the
@@ -45,6 +50,7 @@ from fidrail.frame.lef_reader import read_lef
 from fidrail.kit import FidrailError
 from fidrail.layout import layers
 from fidrail.sizing.model import voltage_class
+from fidrail.verification import ring_nets
 from fidrail.verification.drc import DrcResult, run_drc
 from fidrail.verification.lvs import LVS_TIMEOUT, NoVerdict, run_lvs
 from fidrail.verification.lvs import read_run as lvs_read_run
@@ -53,6 +59,14 @@ TOP = "fidrail_padring"
 SCRIPT = Path(__file__).with_name("padring") / "padring.tcl"
 RAIL_PINS = {"vdd": "VDD", "vss": "VSS", "iovdd": "IOVDD", "iovss": "IOVSS"}
 BOND_MASTER = "bondpad_70x70"
+# The one bond-pad line of the ring (padring.tcl runs it as written; README.md, "Using the cells in an
+# ORFS ihp-sg13g2 design", gives it): the ORFS ihp-sg13g2 platform's own line (platforms/ihp-sg13g2/
+# pad.tcl: offset 5.0 um along the pad, -IO_BONDPAD_SIZE across it) with the Fidrail pads' instance
+# pattern beside the kit's.  Our cells' pad-side pin sits at x 5..75 um like the kit's power pads.
+BOND_OFFSET = (5.0, -70.0)
+BOND_PATTERNS = ("sg13g2_IOPad*", "fidrail_clamp_*")
+BOND_LINE = (f"place_bondpad -bond {BOND_MASTER} {{{' '.join(BOND_PATTERNS)}}} "
+             f"-offset {{{BOND_OFFSET[0]:.1f} {BOND_OFFSET[1]:.1f}}}")
 
 # ---------------------------------------------------------------- ring rules (um)
 @dataclass(frozen=True)
@@ -67,11 +81,13 @@ class Pad:
 
 # Each row: its kit pad first, then its share of our cells (lv on north and east, hv on south and
 # west), in registry order.
+# Instance names follow the ORFS ihp-sg13g2 convention that the platform's place_bondpad pattern
+# relies on (sg13g2_IOPad*, instance names): the kit's pads sg13g2_IOPad_<role>, ours <cell>_pad.
 KIT_PADS = {
-    "IO_NORTH": ("u_in", "sg13g2_IOPadIn", {"pad": "in_pad", "p2c": "in_p2c"}, "in_pad"),
-    "IO_EAST": ("u_vss", "sg13g2_IOPadVss", {}, "VSS"),
-    "IO_SOUTH": ("u_out", "sg13g2_IOPadOut4mA", {"pad": "out_pad", "c2p": "out_c2p"}, "out_pad"),
-    "IO_WEST": ("u_iovss", "sg13g2_IOPadIOVss", {}, "IOVSS"),
+    "IO_NORTH": ("sg13g2_IOPad_in", "sg13g2_IOPadIn", {"pad": "in_pad", "p2c": "in_p2c"}, "in_pad"),
+    "IO_EAST": ("sg13g2_IOPad_vss", "sg13g2_IOPadVss", {}, "VSS"),
+    "IO_SOUTH": ("sg13g2_IOPad_out", "sg13g2_IOPadOut4mA", {"pad": "out_pad", "c2p": "out_c2p"}, "out_pad"),
+    "IO_WEST": ("sg13g2_IOPad_iovss", "sg13g2_IOPadIOVss", {}, "IOVSS"),
 }
 CLASS_ROWS = {"lv": ("IO_NORTH", "IO_EAST"), "hv": ("IO_SOUTH", "IO_WEST")}
 OURS = tuple(registry.CELLS)
@@ -110,7 +126,7 @@ def _pads() -> tuple[Pad, ...]:
         out.append(Pad(inst, master, row, ROW_START + FIRST_OFFSET, signals, bond))
         for k, cell in enumerate(names, 1):
             rail = RAIL_PINS[voltage_class(registry.cell(cell).vclass)["rail"]]
-            out.append(Pad("u_" + cell.removeprefix("fidrail_clamp_"), cell, row,
+            out.append(Pad(f"{cell}_pad", cell, row,
                            ROW_START + FIRST_OFFSET + k * PAD_PITCH, {}, rail))
     return tuple(out)
 
@@ -125,7 +141,9 @@ KIT_POWER = {c: KIT_POWER_OF_CLASS[registry.cell(c).vclass] for c in OURS}
 def ring_pads(reference: bool = False) -> tuple[Pad, ...]:
     if not reference:
         return PADS
-    return tuple(Pad(p.inst, KIT_POWER.get(p.master, p.master), p.row, p.centre, p.signals, p.bond_net)
+    def inst(p: Pad) -> str:          # a kit power pad in our cell's place: named as the kit's pads are
+        return "sg13g2_IOPad_" + p.master.removeprefix("fidrail_clamp_") if p.master in KIT_POWER else p.inst
+    return tuple(Pad(inst(p), KIT_POWER.get(p.master, p.master), p.row, p.centre, p.signals, p.bond_net)
                  for p in PADS)
 
 
@@ -133,7 +151,8 @@ def rules_text() -> str:
     return (f"die {DIE:.0f} x {DIE:.0f} um; IO offset {IO_OFFSET:.0f} um (bond pad {BONDPAD:.0f} + seal-ring gap "
             f"{SEALRING_GAP:.0f}); corners {IO_LENGTH:.0f} um; rows {ROW:.0f} um with up to {SLOTS} pads at a "
             f"pitch of {PAD_PITCH:.0f} um, the first centred {FIRST_OFFSET:.0f} um into its row; "
-            f"bond pads {BONDPAD:.0f} x {BONDPAD:.0f} outside each pad, centred on it")
+            f"bond pads {BONDPAD:.0f} x {BONDPAD:.0f} outside each pad at the platform's stock offset "
+            f"({BOND_OFFSET[0]:g}, {BOND_OFFSET[1]:g}) um: `{BOND_LINE}`")
 
 
 def log(msg: str) -> None:
@@ -205,13 +224,12 @@ def place(run_dir: Path, inp: dict, pads_: tuple[Pad, ...] = PADS) -> Path:
     vlines = [f"module {TOP} ();"]
     nets = sorted({n for p in pads_ for n in p.signals.values()})
     vlines.append(f"  wire {', '.join(nets)};")
-    pads, bonds = [], []
+    pads = []
     for p in pads_:
         conns = ", ".join(f".{pin}({net})" for pin, net in p.signals.items())
         vlines.append(f"  {p.master} {p.inst} ({conns});")
         w = sizes[p.master][0]
         pads.append(f"{p.inst} {p.row} {p.centre - w / 2:.3f}")
-        bonds.append(f"{p.inst} {(w - BONDPAD) / 2:.3f} {-BONDPAD:.3f}")
     vlines.append("endmodule")
     verilog = run_dir / f"{TOP}.v"
     verilog.write_text("\n".join(vlines) + "\n")
@@ -232,8 +250,6 @@ def place(run_dir: Path, inp: dict, pads_: tuple[Pad, ...] = PADS) -> Path:
         f"set IO_OFFSET {IO_OFFSET:.3f}",
         f"set PADS {_tcl_list(pads)}",
         f"set IO_FILL {{{' '.join(IO_FILL)}}}",
-        f"set BOND_MASTER {BOND_MASTER}",
-        f"set BONDS {_tcl_list(bonds)}",
         f"set DEF {{{deff}}}",
     ]
     (run_dir / "config.tcl").write_text("\n".join(cfg) + "\n")
@@ -608,6 +624,33 @@ def kit_evidence(run_dir: Path | None = None, say=log) -> dict[str, str]:
     return out
 
 
+# ---------------------------------------------------------------- guard bands
+def sizes_of(inp: dict) -> dict[str, tuple[float, float]]:
+    """master -> (w, h) um of every cell the ring may place (the kit's IO LEF, the bond pad's, ours)."""
+    sizes = {}
+    for lef in [inp["io_lef"], inp["bond_lef"], *inp["our_lef"].values()]:
+        for name, m in read_lef(lef).macros.items():
+            sizes[name] = m.size
+    return sizes
+
+
+def band_nets(gds: Path, deff: Path, inp: dict | None = None, cores: int = 1) -> ring_nets.RingNets:
+    """The ring's floating guard-band nets (fidrail.verification.ring_nets), its instances named
+    from the DEF it was drawn from."""
+    inp = inp or inputs()
+    units, _, comps = read_def(deff)
+    scale = 1000.0 / units                 # DEF units -> dbu (0.001 um, write_gds)
+    names = {(round(c.x * scale), round(c.y * scale)): c.name for c in comps}
+    return ring_nets.measure(gds, sizes_of(inp), TOP, names=names, cores=cores)
+
+
+def say_bands(what: str, nets: ring_nets.RingNets, say=log, listed: bool = True) -> None:
+    say(f"guard bands, {what}: {nets.summary()} ({nets.seconds:.0f} s)")
+    if listed:
+        for f in nets.floating:
+            say(f"  floating: {f.text()}")
+
+
 # ---------------------------------------------------------------- driver
 @dataclass
 class PadringResult:
@@ -617,13 +660,38 @@ class PadringResult:
     seconds: dict[str, float]
     drc: DrcResult | None = None
     lvs: PadringLvs | None = None
+    deff: Path | None = None
+    bands: ring_nets.RingNets | None = None        # the floating guard-band nets
+    run_dir: Path | None = None
+
+
+def _drc(res: PadringResult, cores: int, say=log, what: str = "") -> PadringResult:
+    res.drc = run_drc(res.gds, TOP, res.run_dir / "drc", cores=cores)
+    res.seconds["drc"] = res.drc.seconds
+    rules = ", ".join(f"{k} {v}" for k, v in sorted(res.drc.by_rule.items())) or "none"
+    say(f"DRC{what}: {res.drc.markers} markers in {res.drc.seconds:.0f} s on {cores} core(s) ({rules})")
+    return res
+
+
+def _lvs(res: PadringResult, say=log) -> PadringResult:
+    res.lvs = run_lvs_deep(res.gds, res.cdl, TOP, res.run_dir / "lvs")
+    res.seconds["lvs"] = res.lvs.seconds
+    say(f"LVS: {'match' if res.lvs.match else 'MISMATCH'} in {res.lvs.seconds:.0f} s ({res.lvs.summary})")
+    for name, st in sorted(res.lvs.circuits.items()):
+        if name in OURS or name == TOP or st != "Match":
+            say(f"LVS circuit {name}: {st}")
+    if not res.lvs.match:
+        say(f"LVS report: {res.lvs.log.parent}")
+    return res
 
 
 def run(run_dir: Path | None = None, cores: int = 2, drc: bool = True, lvs: bool = True,
-        reference: bool = False, say=log, our_gds: dict[str, Path] | None = None) -> PadringResult:
+        reference: bool = False, say=log, our_gds: dict[str, Path] | None = None,
+        bands: bool = True) -> PadringResult:
     """Build the ring (with our clamps, or with the kit's own power pads if `reference`) and
-    check it.  Outputs under run_dir (default build/padring, or build/padring_reference).
-    `our_gds`: cell -> GDS of our cells already built (e.g. by a test session); built here if None."""
+    check it: its floating guard-band nets (`bands`), the kit's DRC, the kit's LVS.  Outputs under
+    run_dir (default build/padring, or build/padring_reference).  `our_gds`: cell -> GDS of our
+    cells already built (e.g. by a test session); built here if None."""
     run_dir = Path(run_dir or kit.BUILD / ("padring_reference" if reference else "padring")).resolve()
     inp = inputs()          # every input before the run folder is made
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -631,6 +699,7 @@ def run(run_dir: Path | None = None, cores: int = 2, drc: bool = True, lvs: bool
     secs = {}
     if reference:
         our_gds = {}
+        say("reference ring: the kit's sg13g2_IOPadVdd / sg13g2_IOPadIOVdd in place of the Fidrail clamps")
     elif our_gds is None:
         t0 = time.time()
         our_gds = build_cells(run_dir / "cells")
@@ -638,8 +707,6 @@ def run(run_dir: Path | None = None, cores: int = 2, drc: bool = True, lvs: bool
         say(f"built {', '.join(OURS)} in {secs['cells']:.1f} s")
     elif missing := [c for c in OURS if c not in our_gds]:
         raise FidrailError(f"no GDS given for {', '.join(missing)}")
-    else:
-        say("reference ring: the kit's sg13g2_IOPadVdd / sg13g2_IOPadIOVdd in place of the Fidrail clamps")
     t0 = time.time()
     deff = place(run_dir, inp, pads)
     secs["openroad"] = time.time() - t0
@@ -650,36 +717,62 @@ def run(run_dir: Path | None = None, cores: int = 2, drc: bool = True, lvs: bool
     cdl = write_cdl(comps, kit_cdl, run_dir / f"{TOP}.cdl", pads)
     secs["gds"] = time.time() - t0
     say(f"wrote {gds} ({len(comps)} instances) and {cdl}; kit CDL: {n} $[res_rppd] renamed rppd")
-    res = PadringResult(gds, cdl, comps, secs)
+    res = PadringResult(gds, cdl, comps, secs, deff=deff, run_dir=run_dir)
+    if bands:
+        res.bands = band_nets(gds, deff, inp, cores)
+        secs["bands"] = res.bands.seconds
+        say_bands("kit-only ring" if reference else "Fidrail ring", res.bands, say)
     if drc:
-        res.drc = run_drc(gds, TOP, run_dir / "drc", cores=cores)
-        secs["drc"] = res.drc.seconds
-        rules = ", ".join(f"{k} {v}" for k, v in sorted(res.drc.by_rule.items())) or "none"
-        say(f"DRC: {res.drc.markers} markers in {res.drc.seconds:.0f} s on {cores} core(s) ({rules})")
+        _drc(res, cores, say)
     if lvs:
-        res.lvs = run_lvs_deep(gds, cdl, TOP, run_dir / "lvs")
-        secs["lvs"] = res.lvs.seconds
-        say(f"LVS: {'match' if res.lvs.match else 'MISMATCH'} in {res.lvs.seconds:.0f} s ({res.lvs.summary})")
-        for name, st in sorted(res.lvs.circuits.items()):
-            if name in OURS or name == TOP or st != "Match":
-                say(f"LVS circuit {name}: {st}")
-        if not res.lvs.match:
-            say(f"LVS report: {res.lvs.log.parent}")
+        _lvs(res, say)
     return res
 
 
+def new_drc_rules(ours: DrcResult, kit_only: DrcResult) -> dict[str, int]:
+    """The DRC rules with markers in the Fidrail ring and none in the kit-only ring (rule -> markers)."""
+    return {r: n for r, n in sorted(ours.by_rule.items()) if n and not kit_only.by_rule.get(r)}
+
+
+def run_both(run_dir: Path | None = None, cores: int = 2, drc: bool = True, lvs: bool = True,
+             say=log) -> tuple[PadringResult, PadringResult]:
+    """The Fidrail ring (run_dir, default build/padring) and the kit-only ring (run_dir/reference:
+    the kit's power pads in place of ours, the same script), each counted for floating guard-band
+    nets; both rings' kit DRC at once, the cores shared; the Fidrail ring's LVS."""
+    run_dir = Path(run_dir or kit.BUILD / "padring").resolve()
+    ours = run(run_dir, cores, drc=False, lvs=False, say=say)
+    ref = run(run_dir / "reference", cores, drc=False, lvs=False, reference=True, say=say)
+    if drc:
+        from concurrent.futures import ThreadPoolExecutor
+        split = {"ours": max(1, (cores + 1) // 2), "ref": max(1, cores // 2)}
+        say(f"kit DRC of both rings at once: {split['ours']} + {split['ref']} core(s)")
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(_drc, ours, split["ours"], say, " (Fidrail ring)"),
+                    pool.submit(_drc, ref, split["ref"], say, " (kit-only ring)")]
+            for j in jobs:
+                j.result()
+    if lvs:
+        _lvs(ours, say)
+    return ours, ref
+
+
 def main(argv=None) -> int:
-    """Exit code (every entry point's, README.md) 0: the ring built and its DRC and LVS clean (with
-    --kit-evidence: the evidence written); 1: the ring's DRC or LVS found a fault; 2: could not run
-    -- bad input, no kit, a missing tool, a tool that failed (one line on stderr)."""
+    """Exit code (every entry point's, README.md) 0: the ring built, no floating guard-band net, its
+    DRC and LVS clean (with --kit-evidence: the evidence written); 1: a floating guard-band net, a
+    DRC rule of the Fidrail ring that the kit-only ring does not show, a DRC marker or an LVS
+    fault; 2: could not run -- bad input, no kit, a missing tool, a tool that failed, a guard-band
+    count that cannot run (one line on stderr)."""
     ap = argparse.ArgumentParser(prog="python3 -m fidrail.verification.padring",
-                                 description="Fidrail pad-ring test chip: OpenROAD ring, kit DRC and LVS")
-    ap.add_argument("--run-dir", type=Path, default=None, help="output folder (default build/padring)")
-    ap.add_argument("--cores", type=int, default=min(4, kit.cores()), help="DRC cores")
+                                 description="Fidrail pad-ring test chip: OpenROAD ring, floating guard-band "
+                                             "nets, kit DRC and LVS, beside the same ring of kit pads only")
+    ap.add_argument("--run-dir", type=Path, default=None,
+                    help="output folder (default build/padring; the kit-only ring in its reference/)")
+    ap.add_argument("--cores", type=int, default=min(4, kit.cores()),
+                    help="cores of the run (the two rings' DRC share them)")
     ap.add_argument("--skip-drc", action="store_true")
     ap.add_argument("--skip-lvs", action="store_true")
     ap.add_argument("--reference", action="store_true",
-                    help="the same ring with the kit's IOPadVdd/IOPadIOVdd instead of the Fidrail clamps")
+                    help="only the ring with the kit's IOPadVdd/IOPadIOVdd instead of the Fidrail clamps")
     ap.add_argument("--kit-evidence", action="store_true",
                     help="instead: run the kit LVS on the kit's IO cells alone (kit GDS vs kit CDL)")
     args = ap.parse_args(argv)
@@ -704,12 +797,34 @@ def main(argv=None) -> int:
         if args.run_dir is not None and args.run_dir.exists() and not args.run_dir.is_dir():
             raise FidrailError(f"--run-dir {args.run_dir} is a file, not a folder")
         log(f"ring rules: {rules_text()}")
-        res = run(args.run_dir, args.cores, not args.skip_drc, not args.skip_lvs, args.reference)
+        if args.reference:
+            res = run(args.run_dir, args.cores, not args.skip_drc, not args.skip_lvs, True)
+            ref = None
+        else:
+            res, ref = run_both(args.run_dir, args.cores, not args.skip_drc, not args.skip_lvs)
     except (FidrailError, OSError) as exc:
         return kit.cli_error(exc)
-    ok = (res.drc is None or res.drc.clean) and (res.lvs is None or res.lvs.match)
-    log("done: " + ", ".join(f"{k} {v:.0f} s" for k, v in res.seconds.items()))
-    return 0 if ok else 1
+    faults = []
+    if ref is not None:
+        log(f"floating guard-band nets: Fidrail ring {res.bands.count}, kit-only ring {ref.bands.count}")
+    if res.bands.count:
+        faults.append(f"{res.bands.count} floating guard-band net(s)")
+    if ref is not None and res.drc is not None:
+        extra = new_drc_rules(res.drc, ref.drc)
+        log("DRC rules of the Fidrail ring that the kit-only ring does not show: "
+            + (", ".join(f"{r} ({n})" for r, n in extra.items()) or "none"))
+        if extra:
+            faults.append(f"{len(extra)} DRC rule(s) beyond the kit-only ring's")
+    if res.drc is not None and not res.drc.clean:
+        faults.append(f"DRC: {res.drc.markers} markers")
+    if res.lvs is not None and not res.lvs.match:
+        faults.append("LVS: mismatch")
+    secs = dict(res.seconds)
+    if ref is not None:
+        secs.update({f"kit-only {k}": v for k, v in ref.seconds.items()})
+    log("done: " + ", ".join(f"{k} {v:.0f} s" for k, v in secs.items()))
+    log("result: " + ("; ".join(faults) if faults else "no floating guard-band net, DRC clean, LVS match"))
+    return 1 if faults else 0
 
 
 if __name__ == "__main__":

@@ -323,9 +323,41 @@ def _flat_copy(gds: Path, top: str, dst: Path) -> None:
     if cell is None:
         raise FidrailError(f"no cell '{top}' in {gds}")
     cell.flatten(-1, True)
+    _without_band_ptaps(ly, cell)
     opt = db.SaveLayoutOptions()
     opt.select_cell(cell.cell_index())
     ly.write(str(dst), opt)
+
+
+def _without_band_ptaps(ly, cell) -> None:
+    """Take the p-tap Activ (with its Cont and Substrate marker) of the pad ring's guard bands out
+    of Magic's copy (fidrail.layout.bands draws them at both cell edges, on iovss and on vss).
+    Magic's SG13G2 tech knows no ptap1: it joins every p-tap through the substrate, so the two
+    bands short iovss to vss ("Ports iovss and vss are electrically shorted"), and Magic 8.3's
+    extresist then segfaults (seen on every cell).  The bands are substrate ties at the cell
+    edges, outside every path of the clamp's current; the cell's own guard rings keep tying its
+    substrate.  klayout-pex and the kit's LVS see the whole cell."""
+    import klayout.db as db
+    from fidrail.frame import template
+    from fidrail.layout import bands, layers
+    li = ly.find_layer(*layers.DRAWING["prBoundary"])
+    if li is None or cell.bbox_per_layer(li).empty():
+        return          # no pad frame (a test layout): no guard bands to take out
+    width = cell.dbbox_per_layer(li).width()
+    zone = db.Region()
+    for band in template.load().bands:
+        if band.tap == "ptap":
+            a0, a1 = band.spans["Activ"]
+            zone.insert(db.DBox(0, a0, bands.STUB, a1).to_itype(ly.dbu))
+            zone.insert(db.DBox(width - bands.STUB, a0, width, a1).to_itype(ly.dbu))
+    for name in ("Activ", "Cont", "Substrate"):
+        lj = ly.find_layer(*layers.DRAWING[name])
+        if lj is None:
+            continue
+        shapes = cell.shapes(lj)
+        kept = db.Region(shapes) - zone
+        shapes.clear()
+        shapes.insert(kept)
 
 
 # Hang guard of one Magic R+C extraction: 2-6 min per cell alone on 2 cores, but an hv cell took
@@ -381,6 +413,8 @@ def extract_magic(gds: Path, top: str, out_dir: Path) -> Path:
     m = re.search(r"FIDRAIL_ANTENNA_HIDDEN (\d+)", proc.stdout)
     if m and int(m.group(1)) and not notes:
         notes.append(f"{m.group(1)} antenna diode(s) hidden from extresist; they sit on their net's main node")
+    notes.append("the guard bands' p-tap Activ at the cell edges left out (Magic joins every p-tap "
+                 "through the substrate and would short iovss to vss)")
     notes.append(f"Magic run {time.monotonic() - t0:.1f} s")
     raw = work / f"{top}.spice"
     return _finish(raw, dst, top, "magic", notes, need_r=True, log=log)

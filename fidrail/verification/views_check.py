@@ -1,6 +1,7 @@
-"""Library gates on the views: the committed LEF/Liberty/sizing note equal the regenerated ones,
-and no Fidrail cell is a kit cell or a near-copy of one (XOR on Activ, GatPoly and Metal1 in every
-orientation, within a stated fraction of the union: kit_twins)."""
+"""Library gates on the views: the committed LEF/Liberty/sizing note equal the regenerated ones, the
+committed LEF leaves no drawn metal or via of the layout open to a router, and no Fidrail cell is a
+kit cell or a near-copy of one (XOR on Activ, GatPoly and Metal1 in every orientation, within a
+stated fraction of the union: kit_twins)."""
 from __future__ import annotations
 
 import tempfile
@@ -9,7 +10,9 @@ from pathlib import Path
 import klayout.db as db
 
 from fidrail import kit
+from fidrail.cells import registry
 from fidrail.layout import layers
+from fidrail.verification.lef_check import check_lef_obs
 from fidrail.views.write import write_views
 
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
@@ -17,9 +20,17 @@ XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
 
 def stale_views(name: str, committed: Path, gds: Path | None = None) -> list[str]:
     """Files in `committed` that differ from freshly generated views (byte equality: the views
-    carry no dates)."""
+    carry no dates), and each drawn layer the committed LEF leaves open over the layout
+    (lef_check.check_lef_obs: equal bytes only say the writer wrote them, not that they block
+    what the cell draws). A committed LEF that is missing is one of the first; one that cannot be
+    read is a FidrailError."""
     with tempfile.TemporaryDirectory() as tmp:
-        return compare_views(write_views(name, Path(tmp), gds), committed)
+        problems = compare_views(write_views(name, Path(tmp), gds), committed)
+    lef = committed / f"{name}.lef"
+    if lef.is_file():
+        problems += [p if p.startswith(f"{lef}:") else f"{lef}: {p}"
+                     for p in check_lef_obs(lef, gds or registry.cell(name).gds(), name)]
+    return problems
 
 
 def compare_views(fresh: list[Path], committed: Path) -> list[str]:

@@ -2,8 +2,10 @@
 
 The pins are read from the cell's GDS: every pin-purpose shape (metal, datatype 2) becomes a PORT
 of the net whose label (metal, datatype 25) lies on it; a polygon is decomposed into rectangles.
-OBS covers Metal1/Metal2 over the whole cell (as the kit does) and, on the upper metals, the drawn
-metal that is not a pin (islands, straps), so a router never crosses unknown metal.
+OBS is one rectangle across the cell's width per layer, as the kit's sg13g2_IOPadVdd writes it: on
+every layer that pad blocks (Metal1..TopMetal1, Via1, Via2) and on every other routing or cut layer
+the cell draws on (TopMetal2, Via3, Via4, TopVia1, TopVia2), so a router runs nothing over the
+clamp between the rails (obs_rects).
 
     python3 -m fidrail.views.lef --cell fidrail_clamp_rc_lv --gds build/.../x.gds --out x.lef
 
@@ -27,7 +29,18 @@ from fidrail.layout import layers
 RAIL_NETS = ("iovdd", "iovss", "vdd", "vss")
 # A GDSII stream starts with its HEADER record: length 6, record type 0x00, data type 0x02 (2-byte int).
 GDS_HEADER = b"\x00\x06\x00\x02"
-OBS_FULL = ("Metal1", "Metal2")
+# OBS: a router may use the routing metals Metal1..TopMetal2 and the cuts Via1..TopVia2 between them
+# (GatPoly is a MASTERSLICE layer of the kit's technology LEF, Cont the cut below Metal1, where
+# routing starts; the kit's pad blocks neither), and between our rails lie the clamp's straps, spines
+# and vias, which a wire or via dropped there would short. The kit's power pad sg13g2_IOPadVdd blocks
+# OBS_ALWAYS whether or not it draws on them; any other of these layers is blocked where the cell
+# draws on it.
+OBS_ALWAYS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "Via1", "Via2")
+# Blocked up to the cell's top edge, as the kit's pad blocks them; every other layer is blocked up to
+# the top of the frame's rails (obs_rects), which leaves the band between the rails and the core-side
+# edge as open as the kit's pad leaves it: there the kit's signal pads bring their core-side pins out
+# (sg13g2_IOPadIn's p2c on Metal3).
+OBS_FULL_HEIGHT = ("Metal1", "Metal2", "Via1", "Via2")
 
 
 def _f(v: float) -> str:
@@ -117,6 +130,26 @@ def pin_ports(ly: db.Layout, cell: db.Cell) -> dict[str, list[tuple[str, list[db
     return ports
 
 
+def obs_rects(ly: db.Layout, cell: db.Cell, frame: template.Frame) -> list[tuple[str, db.Box]]:
+    """(layer, rectangle) of the macro's OBS, metals first, then cuts, as the kit writes them: on each
+    layer of OBS_ALWAYS and each other routing or cut layer the cell draws on, the cell's width from
+    y 0 to the cell's top (OBS_FULL_HEIGHT) or else to the top of the frame's rails, raised to the top
+    of what the cell draws on that layer (never past the cell's top: metal above it is no part of the
+    macro, and the OBS check reports it)."""
+    bnd = boundary(ly, cell)
+    rails_top = round(max(r.y1 for r in frame.rails) / ly.dbu)
+    out = []
+    for layer in layers.METALS + layers.VIAS:
+        drawn = region(ly, cell, layers.DRAWING[layer])
+        if layer in layers.METALS:
+            drawn += region(ly, cell, layers.pin(layer))
+        if layer not in OBS_ALWAYS and drawn.is_empty():
+            continue
+        top = bnd.top if layer in OBS_FULL_HEIGHT else max([rails_top] + ([] if drawn.is_empty() else [drawn.bbox().top]))
+        out.append((layer, db.Box(0, 0, bnd.right, min(top, bnd.top))))
+    return out
+
+
 def lef_text(ly: db.Layout, cell: db.Cell, vclass: str, frame: template.Frame) -> str:
     if vclass not in frame.pad_pin:
         raise FidrailError(f"class {vclass!r} unknown: the frame template has {', '.join(sorted(frame.pad_pin))}")
@@ -153,22 +186,8 @@ def lef_text(ly: db.Layout, cell: db.Cell, vclass: str, frame: template.Frame) -
             out += ["    PORT", f"      LAYER {metal} ;"] + [rect(b) for b in boxes] + ["    END"]
         out.append(f"  END {net}")
     out += ["  OBS"]
-    full = db.Box(0, 0, bnd.right, bnd.top)
-    for metal in OBS_FULL:
-        out += [f"    LAYER {metal} ;", rect(full)]
-    for metal in layers.METALS:
-        if metal in OBS_FULL:
-            continue
-        rest = region(ly, cell, layers.DRAWING[metal]) - region(ly, cell, layers.pin(metal))
-        rest = rest.merged()
-        if rest.is_empty():
-            continue
-        boxes = []
-        for poly in rest.each():
-            for sp in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
-                boxes.append(sp.bbox())     # a non-Manhattan remainder is obstructed by its bbox
-        boxes = sorted(set((b.bottom, b.left, b.top, b.right) for b in boxes))
-        out += [f"    LAYER {metal} ;"] + [rect(db.Box(l, b, r, t)) for b, l, t, r in boxes]
+    for layer, box in obs_rects(ly, cell, frame):
+        out += [f"    LAYER {layer} ;", rect(box)]
     out += ["  END", f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(out)
 

@@ -14,9 +14,15 @@ STRAP_W = 0.94      # clamp source/drain stripe width with ccols=3 (the Metal2 s
 
 
 def cell_box(gds: Path, top: str) -> tuple[float, float]:
+    """Width and height of the cell's prBoundary: the area a ring gives it.  Not the bounding box of
+    all its shapes: the guard bands' NWell and pSD reach past both edges, as the kit's pads' do."""
+    from fidrail.layout import layers
     ly = db.Layout()
     ly.read(str(gds))
-    bb = ly.cell(top).dbbox()
+    li = ly.find_layer(*layers.DRAWING["prBoundary"])
+    bb = ly.cell(top).dbbox_per_layer(li) if li is not None else db.DBox()
+    if bb.empty():
+        raise kit.FidrailError(f"{gds}: {top} has no prBoundary (189/4): no cell size to write")
     return bb.width(), bb.height()
 
 

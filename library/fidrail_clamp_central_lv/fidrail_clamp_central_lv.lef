@@ -213,12 +213,27 @@ MACRO fidrail_clamp_central_lv
     LAYER Metal2 ;
         RECT 0.000 0.000 80.000 180.000 ;
     LAYER Metal3 ;
-        RECT 3.000 141.000 77.000 148.000 ;
-        RECT 3.000 169.000 77.000 176.500 ;
+        RECT 0.000 0.000 80.000 178.000 ;
+    LAYER Metal4 ;
+        RECT 0.000 0.000 80.000 178.000 ;
+    LAYER Metal5 ;
+        RECT 0.000 0.000 80.000 178.000 ;
+    LAYER TopMetal1 ;
+        RECT 0.000 0.000 80.000 178.000 ;
     LAYER TopMetal2 ;
-        RECT 5.900 3.000 27.300 158.000 ;
-        RECT 29.300 3.000 50.700 158.000 ;
-        RECT 52.700 3.000 74.100 158.000 ;
+        RECT 0.000 0.000 80.000 178.000 ;
+    LAYER Via1 ;
+        RECT 0.000 0.000 80.000 180.000 ;
+    LAYER Via2 ;
+        RECT 0.000 0.000 80.000 180.000 ;
+    LAYER Via3 ;
+        RECT 0.000 0.000 80.000 178.000 ;
+    LAYER Via4 ;
+        RECT 0.000 0.000 80.000 178.000 ;
+    LAYER TopVia1 ;
+        RECT 0.000 0.000 80.000 178.000 ;
+    LAYER TopVia2 ;
+        RECT 0.000 0.000 80.000 178.000 ;
   END
 END fidrail_clamp_central_lv
 

@@ -14,11 +14,11 @@ MACRO fidrail_clamp_mrc_hv
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 28.000 0.000 98.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal3 ;
-        RECT 28.000 0.000 98.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal3 ;
@@ -30,7 +30,7 @@ MACRO fidrail_clamp_mrc_hv
     END
     PORT
       LAYER Metal4 ;
-        RECT 28.000 0.000 98.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal4 ;
@@ -42,7 +42,7 @@ MACRO fidrail_clamp_mrc_hv
     END
     PORT
       LAYER Metal5 ;
-        RECT 28.000 0.000 98.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal5 ;
@@ -54,7 +54,7 @@ MACRO fidrail_clamp_mrc_hv
     END
     PORT
       LAYER TopMetal1 ;
-        RECT 28.000 0.000 98.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER TopMetal1 ;
@@ -66,7 +66,7 @@ MACRO fidrail_clamp_mrc_hv
     END
     PORT
       LAYER TopMetal2 ;
-        RECT 28.000 0.000 98.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER TopMetal2 ;
@@ -206,15 +206,28 @@ MACRO fidrail_clamp_mrc_hv
         RECT 0.000 0.000 126.000 180.000 ;
     LAYER Metal2 ;
         RECT 0.000 0.000 126.000 180.000 ;
+    LAYER Metal3 ;
+        RECT 0.000 0.000 126.000 178.000 ;
+    LAYER Metal4 ;
+        RECT 0.000 0.000 126.000 178.000 ;
+    LAYER Metal5 ;
+        RECT 0.000 0.000 126.000 178.000 ;
+    LAYER TopMetal1 ;
+        RECT 0.000 0.000 126.000 178.000 ;
     LAYER TopMetal2 ;
-        RECT 5.900 0.000 23.265 119.000 ;
-        RECT 25.265 0.000 28.000 119.000 ;
-        RECT 98.000 0.000 100.735 119.000 ;
-        RECT 102.735 0.000 120.100 119.000 ;
-        RECT 28.000 3.000 42.635 119.000 ;
-        RECT 44.635 3.000 62.000 119.000 ;
-        RECT 64.000 3.000 81.365 119.000 ;
-        RECT 83.365 3.000 98.000 119.000 ;
+        RECT 0.000 0.000 126.000 178.000 ;
+    LAYER Via1 ;
+        RECT 0.000 0.000 126.000 180.000 ;
+    LAYER Via2 ;
+        RECT 0.000 0.000 126.000 180.000 ;
+    LAYER Via3 ;
+        RECT 0.000 0.000 126.000 178.000 ;
+    LAYER Via4 ;
+        RECT 0.000 0.000 126.000 178.000 ;
+    LAYER TopVia1 ;
+        RECT 0.000 0.000 126.000 178.000 ;
+    LAYER TopVia2 ;
+        RECT 0.000 0.000 126.000 178.000 ;
   END
 END fidrail_clamp_mrc_hv
 

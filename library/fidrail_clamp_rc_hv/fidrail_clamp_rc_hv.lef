@@ -14,11 +14,11 @@ MACRO fidrail_clamp_rc_hv
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 15.000 0.000 85.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal3 ;
-        RECT 15.000 0.000 85.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal3 ;
@@ -30,7 +30,7 @@ MACRO fidrail_clamp_rc_hv
     END
     PORT
       LAYER Metal4 ;
-        RECT 15.000 0.000 85.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal4 ;
@@ -42,7 +42,7 @@ MACRO fidrail_clamp_rc_hv
     END
     PORT
       LAYER Metal5 ;
-        RECT 15.000 0.000 85.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal5 ;
@@ -54,7 +54,7 @@ MACRO fidrail_clamp_rc_hv
     END
     PORT
       LAYER TopMetal1 ;
-        RECT 15.000 0.000 85.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER TopMetal1 ;
@@ -66,7 +66,7 @@ MACRO fidrail_clamp_rc_hv
     END
     PORT
       LAYER TopMetal2 ;
-        RECT 15.000 0.000 85.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER TopMetal2 ;
@@ -206,13 +206,28 @@ MACRO fidrail_clamp_rc_hv
         RECT 0.000 0.000 100.000 180.000 ;
     LAYER Metal2 ;
         RECT 0.000 0.000 100.000 180.000 ;
+    LAYER Metal3 ;
+        RECT 0.000 0.000 100.000 178.000 ;
+    LAYER Metal4 ;
+        RECT 0.000 0.000 100.000 178.000 ;
+    LAYER Metal5 ;
+        RECT 0.000 0.000 100.000 178.000 ;
+    LAYER TopMetal1 ;
+        RECT 0.000 0.000 100.000 178.000 ;
     LAYER TopMetal2 ;
-        RECT 5.900 0.000 15.000 119.000 ;
-        RECT 85.000 0.000 94.100 119.000 ;
-        RECT 15.000 3.000 26.450 119.000 ;
-        RECT 28.450 3.000 49.000 119.000 ;
-        RECT 51.000 3.000 71.550 119.000 ;
-        RECT 73.550 3.000 85.000 119.000 ;
+        RECT 0.000 0.000 100.000 178.000 ;
+    LAYER Via1 ;
+        RECT 0.000 0.000 100.000 180.000 ;
+    LAYER Via2 ;
+        RECT 0.000 0.000 100.000 180.000 ;
+    LAYER Via3 ;
+        RECT 0.000 0.000 100.000 178.000 ;
+    LAYER Via4 ;
+        RECT 0.000 0.000 100.000 178.000 ;
+    LAYER TopVia1 ;
+        RECT 0.000 0.000 100.000 178.000 ;
+    LAYER TopVia2 ;
+        RECT 0.000 0.000 100.000 178.000 ;
   END
 END fidrail_clamp_rc_hv
 

@@ -14,11 +14,11 @@ MACRO fidrail_clamp_tso_hv
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 40.000 0.000 110.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal3 ;
-        RECT 40.000 0.000 110.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal3 ;
@@ -30,7 +30,7 @@ MACRO fidrail_clamp_tso_hv
     END
     PORT
       LAYER Metal4 ;
-        RECT 40.000 0.000 110.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal4 ;
@@ -42,7 +42,7 @@ MACRO fidrail_clamp_tso_hv
     END
     PORT
       LAYER Metal5 ;
-        RECT 40.000 0.000 110.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal5 ;
@@ -54,7 +54,7 @@ MACRO fidrail_clamp_tso_hv
     END
     PORT
       LAYER TopMetal1 ;
-        RECT 40.000 0.000 110.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER TopMetal1 ;
@@ -66,7 +66,7 @@ MACRO fidrail_clamp_tso_hv
     END
     PORT
       LAYER TopMetal2 ;
-        RECT 40.000 0.000 110.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER TopMetal2 ;
@@ -206,15 +206,28 @@ MACRO fidrail_clamp_tso_hv
         RECT 0.000 0.000 150.000 180.000 ;
     LAYER Metal2 ;
         RECT 0.000 0.000 150.000 180.000 ;
+    LAYER Metal3 ;
+        RECT 0.000 0.000 150.000 178.000 ;
+    LAYER Metal4 ;
+        RECT 0.000 0.000 150.000 178.000 ;
+    LAYER Metal5 ;
+        RECT 0.000 0.000 150.000 178.000 ;
+    LAYER TopMetal1 ;
+        RECT 0.000 0.000 150.000 178.000 ;
     LAYER TopMetal2 ;
-        RECT 5.900 0.000 27.265 119.000 ;
-        RECT 29.265 0.000 40.000 119.000 ;
-        RECT 110.000 0.000 120.735 119.000 ;
-        RECT 122.735 0.000 144.100 119.000 ;
-        RECT 40.000 3.000 50.635 119.000 ;
-        RECT 52.635 3.000 74.000 119.000 ;
-        RECT 76.000 3.000 97.365 119.000 ;
-        RECT 99.365 3.000 110.000 119.000 ;
+        RECT 0.000 0.000 150.000 178.000 ;
+    LAYER Via1 ;
+        RECT 0.000 0.000 150.000 180.000 ;
+    LAYER Via2 ;
+        RECT 0.000 0.000 150.000 180.000 ;
+    LAYER Via3 ;
+        RECT 0.000 0.000 150.000 178.000 ;
+    LAYER Via4 ;
+        RECT 0.000 0.000 150.000 178.000 ;
+    LAYER TopVia1 ;
+        RECT 0.000 0.000 150.000 178.000 ;
+    LAYER TopVia2 ;
+        RECT 0.000 0.000 150.000 178.000 ;
   END
 END fidrail_clamp_tso_hv
 

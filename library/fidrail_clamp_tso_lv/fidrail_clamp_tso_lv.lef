@@ -142,11 +142,11 @@ MACRO fidrail_clamp_tso_lv
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 20.000 0.000 90.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal3 ;
-        RECT 20.000 0.000 90.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal3 ;
@@ -157,7 +157,7 @@ MACRO fidrail_clamp_tso_lv
     END
     PORT
       LAYER Metal4 ;
-        RECT 20.000 0.000 90.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal4 ;
@@ -165,7 +165,7 @@ MACRO fidrail_clamp_tso_lv
     END
     PORT
       LAYER Metal5 ;
-        RECT 20.000 0.000 90.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER Metal5 ;
@@ -173,7 +173,7 @@ MACRO fidrail_clamp_tso_lv
     END
     PORT
       LAYER TopMetal1 ;
-        RECT 20.000 0.000 90.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
     PORT
       LAYER TopMetal1 ;
@@ -181,7 +181,7 @@ MACRO fidrail_clamp_tso_lv
     END
     PORT
       LAYER TopMetal2 ;
-        RECT 20.000 0.000 90.000 3.000 ;
+        RECT 5.000 0.000 75.000 3.000 ;
     END
   END vdd
   PIN vss
@@ -213,15 +213,27 @@ MACRO fidrail_clamp_tso_lv
     LAYER Metal2 ;
         RECT 0.000 0.000 110.000 180.000 ;
     LAYER Metal3 ;
-        RECT 3.000 141.000 107.000 148.000 ;
-        RECT 3.000 169.000 107.000 176.500 ;
+        RECT 0.000 0.000 110.000 178.000 ;
+    LAYER Metal4 ;
+        RECT 0.000 0.000 110.000 178.000 ;
+    LAYER Metal5 ;
+        RECT 0.000 0.000 110.000 178.000 ;
+    LAYER TopMetal1 ;
+        RECT 0.000 0.000 110.000 178.000 ;
     LAYER TopMetal2 ;
-        RECT 5.900 0.000 20.000 158.000 ;
-        RECT 90.000 0.000 104.100 158.000 ;
-        RECT 20.000 3.000 28.950 158.000 ;
-        RECT 30.950 3.000 54.000 158.000 ;
-        RECT 56.000 3.000 79.050 158.000 ;
-        RECT 81.050 3.000 90.000 158.000 ;
+        RECT 0.000 0.000 110.000 178.000 ;
+    LAYER Via1 ;
+        RECT 0.000 0.000 110.000 180.000 ;
+    LAYER Via2 ;
+        RECT 0.000 0.000 110.000 180.000 ;
+    LAYER Via3 ;
+        RECT 0.000 0.000 110.000 178.000 ;
+    LAYER Via4 ;
+        RECT 0.000 0.000 110.000 178.000 ;
+    LAYER TopVia1 ;
+        RECT 0.000 0.000 110.000 178.000 ;
+    LAYER TopVia2 ;
+        RECT 0.000 0.000 110.000 178.000 ;
   END
 END fidrail_clamp_tso_lv
 

@@ -39,4 +39,9 @@ RN3 iovdd nw3 ntap1 A=16.464p P=41.16u
 RNR iovdd nwr ntap1 A=29.536p P=73.84u
 RN4 iovdd nw4 ntap1 A=46.368p P=115.92u
 RP iovss sub! ptap1 A=489.664p P=1224.16u
+* the pad ring's guard bands at both cell edges (frame template, fidrail.layout.bands): their
+* p-tap lines on iovss and vss, as the kit's pads carry them (the n-tap lines tie the n-wells
+* under them to iovdd and vdd and make no device)
+RBS iovss sub! ptap1 A=97.721p P=303.28u
+RBV vss sub! ptap1 A=0.39p P=3.8u
 .ENDS

@@ -32,4 +32,9 @@ RN1 iovdd nw1 ntap1 A=46.368p P=115.92u
 RN2 iovdd nw2 ntap1 A=29.536p P=73.84u
 RNI iovdd nwi ntap1 A=46.368p P=115.92u
 RP iovss sub! ptap1 A=698.288p P=1745.72u
+* the pad ring's guard bands at both cell edges (frame template, fidrail.layout.bands): their
+* p-tap lines on iovss and vss, as the kit's pads carry them (the n-tap lines tie the n-wells
+* under them to iovdd and vdd and make no device)
+RBS iovss sub! ptap1 A=97.721p P=303.28u
+RBV vss sub! ptap1 A=0.39p P=3.8u
 .ENDS

@@ -33,4 +33,9 @@ RN1 vdd nw1 ntap1 A=40.48p P=101.2u
 RN2 vdd nw2 ntap1 A=26.72p P=66.8u
 RNI vdd nwi ntap1 A=40.48p P=101.2u
 RP vss sub! ptap1 A=541.04p P=1352.6u
+* the pad ring's guard bands at both cell edges (frame template, fidrail.layout.bands): their
+* p-tap lines on iovss and vss, as the kit's pads carry them (the n-tap lines tie the n-wells
+* under them to iovdd and vdd and make no device)
+RBS iovss sub! ptap1 A=97.721p P=303.28u
+RBV vss sub! ptap1 A=0.39p P=3.8u
 .ENDS

@@ -18,4 +18,9 @@ MNC iovdd gate iovss sub! sg13_hv_nmos w=1806u l=0.45u ng=60
 * guard rings
 RN iovdd nw ntap1 A=46.368p P=115.92u
 RP iovss sub! ptap1 A=516.512p P=1291.28u
+* the pad ring's guard bands at both cell edges (frame template, fidrail.layout.bands): their
+* p-tap lines on iovss and vss, as the kit's pads carry them (the n-tap lines tie the n-wells
+* under them to iovdd and vdd and make no device)
+RBS iovss sub! ptap1 A=97.721p P=303.28u
+RBV vss sub! ptap1 A=0.39p P=3.8u
 .ENDS

@@ -18,4 +18,9 @@ MNC vdd gate vss sub! sg13_lv_nmos w=1800u l=0.13u ng=360
 * guard rings
 RN vdd nw ntap1 A=40.48p P=101.2u
 RP vss sub! ptap1 A=422.048p P=1055.12u
+* the pad ring's guard bands at both cell edges (frame template, fidrail.layout.bands): their
+* p-tap lines on iovss and vss, as the kit's pads carry them (the n-tap lines tie the n-wells
+* under them to iovdd and vdd and make no device)
+RBS iovss sub! ptap1 A=97.721p P=303.28u
+RBV vss sub! ptap1 A=0.39p P=3.8u
 .ENDS

@@ -49,4 +49,9 @@ RN4 iovdd nw_mp4 ntap1 A=18.336p P=45.84u
 RNH iovdd nw_mph ntap1 A=21.856p P=54.64u
 RNCM vm nw_mcm ntap1 A=93.76p P=234.4u
 RP iovss sub! ptap1 A=569.712p P=1424.28u
+* the pad ring's guard bands at both cell edges (frame template, fidrail.layout.bands): their
+* p-tap lines on iovss and vss, as the kit's pads carry them (the n-tap lines tie the n-wells
+* under them to iovdd and vdd and make no device)
+RBS iovss sub! ptap1 A=97.721p P=303.28u
+RBV vss sub! ptap1 A=0.39p P=3.8u
 .ENDS

@@ -49,4 +49,9 @@ RN4 vdd nw_mp4 ntap1 A=15.52p P=38.8u
 RNH vdd nw_mph ntap1 A=15.968p P=39.92u
 RNCM vm nw_mcm ntap1 A=52.288p P=130.72u
 RP vss sub! ptap1 A=472.176p P=1180.44u
+* the pad ring's guard bands at both cell edges (frame template, fidrail.layout.bands): their
+* p-tap lines on iovss and vss, as the kit's pads carry them (the n-tap lines tie the n-wells
+* under them to iovdd and vdd and make no device)
+RBS iovss sub! ptap1 A=97.721p P=303.28u
+RBV vss sub! ptap1 A=0.39p P=3.8u
 .ENDS

@@ -1,8 +1,9 @@
 # Fidrail test chip: the IO ring of the IHP SG13G2 kit with the Fidrail clamps as the power pads.
 # Method of the ORFS ihp-sg13g2 platform (platforms/ihp-sg13g2/pad.tcl): IO sites at an offset of
 # bond pad + seal-ring gap from the die edge, pads on the rows, corners, IO fill, abutment nets,
-# bond pads outside the pad cells.  The ring geometry comes from config.tcl, written by
-# fidrail.verification.padring (it holds the file paths, die, pad placements, fill masters).
+# bond pads outside the pad cells at the platform's stock offset.  The ring geometry comes from
+# config.tcl, written by fidrail.verification.padring (it holds the file paths, die, pad
+# placements, fill masters).
 # Usage: openroad -no_init -exit padring.tcl  (run in the folder holding config.tcl)
 
 source config.tcl
@@ -31,10 +32,11 @@ foreach row {IO_NORTH IO_EAST IO_SOUTH IO_WEST} {
 
 connect_by_abutment
 
-foreach bond $BONDS {
-  lassign $bond inst dx dy
-  place_bondpad -bond $BOND_MASTER -offset [list $dx $dy] $inst
-}
+# Every bond pad, the kit's and ours, by the one line of the ORFS ihp-sg13g2 platform (its pad.tcl:
+# the stock offset, 5 um along the pad and one bond pad across it) with our instance pattern added:
+# the line README.md gives for a design using the Fidrail cells, run here as written.  The patterns
+# match instance names (the platform's convention: sg13g2_IOPad*; ours fidrail_clamp_*).
+place_bondpad -bond bondpad_70x70 {sg13g2_IOPad* fidrail_clamp_*} -offset {5.0 -70.0}
 
 remove_io_rows
 

@@ -5,8 +5,13 @@ checked with the kit's DRC (run_drc.py without its density rules, --no_density, 
 antenna rules, which it runs only on --antenna) and LVS, and (growing) the study that compares them.
 
 Each clamp is a pad-ring power cell that abuts `sg13g2_io`: the kit's frame (measured once from
-its LEF into `fidrail/frame/sg13g2_io_frame.yaml`), its four rails running through, a pad-side
-pin like `sg13g2_IOPadVdd` / `sg13g2_IOPadIOVdd`.
+its LEF and GDS into `fidrail/frame/sg13g2_io_frame.yaml`), its four rails running through, the
+kit's five guard bands (n-tap lines on iovdd, iovdd, vdd and p-tap lines on iovss, vss, at the kit
+pads' heights) carried to both cell edges and tied to their nets inside the cell
+(`fidrail/layout/bands.py`), so a kit filler between two Fidrail cells keeps its bands on their
+supplies; a pad-side pin at x 5..75 um like `sg13g2_IOPadVdd` / `sg13g2_IOPadIOVdd`, whatever the
+cell's width; a LEF whose OBS blocks, over the whole cell, every routing and cut layer the kit's
+power pad blocks and every other layer the cell draws on.
 
 | cell | class | circuit |
 |---|---|---|
@@ -66,7 +71,7 @@ How long the main commands take on this project's 8-core machine, each run named
 | `python3 -m fidrail.report --cells fidrail_clamp_rc_lv --kinds ''` | one sheet: 31 schematic and kit-clamp runs at tt, ss, ff (+ ff_hot leakage), fresh build (load 9) | 8 | 207 s |
 | `python3 -m fidrail.simulation.extracted --cell fidrail_clamp_rc_lv --kinds magic,kpex --corners tt` | both extractions of one cell (Magic R+C, klayout-pex RC) and the four checks on each at tt, 14 runs (load 4) | 8 | 883 s |
 | `python3 -m fidrail.study --cells fidrail_clamp_rc_lv --samples 200` | one cell's corners (56 runs) and 200-sample Monte Carlo (load 1) | 8 | 21 s |
-| `make padring` | eight cells built, the ring placed, kit DRC (669 s, one klayout crash and its rerun) and LVS (75 s) of the ring; exit 1: the kit's IO cells do not match their CDL (Known limits) | 8 | 864 s |
+| `python3 -m fidrail.verification.padring --cores 3` (`make padring` on 3 cores) | eight cells built (46 s), the Fidrail ring and the kit-only ring placed and their guard-band nets counted (42 s, 21 s: 0 and 0), kit DRC of both at once on 2 + 1 cores (841 s, 752 s), LVS of the Fidrail ring (101 s); exit 1: M1.f in two cells whose guard bands were being redrawn, the kit's IO cells' LVS (Known limits); from the working tree of 356fd5b with the new cell layouts in progress (load 6) | 3 | 1065 s |
 | `make test` | the whole test suite (`.ci/run` on a clean clone of stop 42's commit, 8cede1e) | 8 | 2533 s |
 
 Not measured whole: `make` (every cell's sheet with both extractions at three corners, then the
@@ -82,7 +87,7 @@ Exit codes, the same for every entry point (`python3 -m` fidrail.flow, .report, 
 .frame.measure, .verification.lef_check, .views.lef): **0** it ran and every check passed (or, for a
 writer such as the datasheets, the study or the frame template, it wrote its output: a failing
 figure is a result in it); **1** it ran and a check failed (a DRC or LVS fault, a bench check, a LEF
-pin off its net): a result; **2** it could not run: bad input (an unknown cell, corner, check or
+pin off its net, drawn metal or a via that the LEF's OBS and pins leave open): a result; **2** it could not run: bad input (an unknown cell, corner, check or
 option), no kit under `PDK_ROOT`, a missing tool, or a run in ERROR (a bench or tool that did not
 finish is an error, never a failed check); `fidrail.unmet --release` also exits 2 while unmet.yaml
 holds a row (no release can be cut), and so does a list file that holds no list (an empty file). A
@@ -131,7 +136,8 @@ What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped
   CDL, compared with the good cell's extraction by the kit LVS in its netlist mode: LVS alone fails,
   the layout's DRC is clean; the same sizes 0.9 times the tolerance off still match); the trigger
   resistor shorted (HBM pulse) and an inverter removed (DC leakage); a LEF pin moved off its metal or
-  onto another net's (LEF check) and a Liberty leakage halved (view check). The product holds no
+  onto another net's (LEF check), the LEF's Metal4 OBS removed (LEF OBS check), a guard band cut at
+  one edge (the ring's floating guard-band count) and a Liberty leakage halved (view check). The product holds no
   damage switch: `tests/damaged.py` applies the list;
 - the extracted benches on the rc pair (`CI_PLAN` in `tests/test_extracted.py`): on the Magic R+C
   netlists the four checks at tt on the nominal HBM tester and the leakage at tt and ss against the
@@ -168,7 +174,7 @@ What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped
   process specification (read by `pdftotext`), the ESD current rule and the rppd figures against the
   specification and the kit's model files, every model-library section the benches load, the corner
   pairings and temperatures, the stress current against 2 kV / 1.5 kΩ and the JS-001 peak window, the
-  frame template re-measured from the kit's LEF, the kit's layer numbers and rules, and the Liberty
+  frame template re-measured from the kit's LEF and GDS (rails, pad pins, guard bands), the kit's layer numbers and rules, and the Liberty
   views' PVT against the kit's IO library (ss and ff differ today: rows of `unmet.yaml`);
 - the parts of the specification not built yet (`tests/test_spec_parts.py`): each an acceptance test
   of what the part must do, a strict xfail held by its `spec-*` row of `unmet.yaml`.
@@ -176,10 +182,42 @@ What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped
 Other entry points: `make study` (corners and a 200-sample Monte Carlo of every cell of
 `fidrail/cells/registry.py` and the kit's sg13g2_IOPadVdd / IOPadIOVdd on the same benches, into
 `build/study/`, then `reports/comparison.md` and `reports/plots/`; `python3 -m fidrail.study --help`); `make padring` (the OpenROAD test chip: kit corners, pads and fillers with the
-Fidrail cells in place of the kit's power pads, then the kit's DRC and LVS on the merged GDS);
+Fidrail cells in place of the kit's power pads, in `build/padring/`, and the same ring with the kit's
+own power pads, in `build/padring/reference/`; in each, the nets that hold a piece of the kit's
+guard bands and reach none of the rails VDD, VSS, IOVDD, IOVSS are counted
+(`fidrail/verification/ring_nets.py`), both counts named; the kit's DRC of both rings at once, the
+cores shared, and every DRC rule of the Fidrail ring that the kit-only ring does not show named;
+the kit's LVS of the Fidrail ring; exit 1 on a floating guard-band net, such a DRC rule, a DRC
+marker or an LVS mismatch; `--reference` builds and checks the kit-only ring alone);
 `python3 -m fidrail.simulation.run --cell NAME --netlist PATH --kind schematic --corners tt,ss`
 (the stress benches); `python3 -m fidrail.report --kinds ''` (the datasheets from the schematic and
 the kit clamps, keeping the extracted rows of the committed sheets); `python3 -m fidrail.simulation.network` (the HBM network into a short).
+
+## Using the cells in an ORFS ihp-sg13g2 design
+
+The LEF and Liberty views are committed in `library/<cell>/`; the GDS is built (`make cells`:
+`build/cells/<cell>/<cell>.gds`).  In the design's `config.mk`, for each cell used (here
+`fidrail_clamp_rc_lv`, `FIDRAIL` the folder of this README), beside what the platform adds for its
+own IO cells when `FOOTPRINT_TCL` is set:
+
+    export ADDITIONAL_LEFS += $(FIDRAIL)/library/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv.lef
+    export ADDITIONAL_GDS += $(FIDRAIL)/build/cells/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv.gds
+    export ADDITIONAL_TYP_LIBS += $(FIDRAIL)/library/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv.lib
+    export ADDITIONAL_SLOW_LIBS += $(FIDRAIL)/library/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv_ss_125C.lib
+    export ADDITIONAL_FAST_LIBS += $(FIDRAIL)/library/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv_ff_m40C.lib
+
+(the platform builds its Liberty lists from `ADDITIONAL_TYP_LIBS` / `_SLOW_` / `_FAST_`, as for its
+own `sg13g2_io` libraries; `ADDITIONAL_LIBS` is not among them on this platform).  A
+`fidrail_clamp_*_lv` cell stands where `sg13g2_IOPadVdd` would, a `fidrail_clamp_*_hv` cell where
+`sg13g2_IOPadIOVdd` would (power pins only: `(* keep *) fidrail_clamp_rc_lv fidrail_clamp_vdd0 ();`),
+placed by the footprint script like the kit's pads; its bond-pad line places every bond pad, the
+kit's and ours, at the platform's stock offset (our pad-side pin is at x 5..75 um, as the kit's):
+
+    place_bondpad -bond bondpad_70x70 {sg13g2_IOPad* fidrail_clamp_*} -offset {5.0 -70.0}
+
+The patterns match instance names, as the platform's own `sg13g2_IOPad*` does: name our pad
+instances `fidrail_clamp_*`.  `make padring` runs this very line
+(`fidrail/verification/padring/padring.tcl`; `tests/test_ring_edges.py` holds the two equal).
 
 ## Runs that repeat
 
@@ -221,6 +259,12 @@ fail. `make release` refuses (exit 2) while the list holds a row.
   on its rerun. A run in which klayout crashed is never read: the
   kit's DRC runs anew once (`fidrail/verification/drc.py`, `CRASH_RERUNS`), the crashed run's log
   kept as `drc.crash1.log`; a crash in that run too is an error.
+- Magic's SG13G2 tech has no ptap1: it joins every p-tap through the substrate, so the guard
+  bands' p-tap lines on iovss and on vss short the two grounds in Magic's view, and Magic 8.3's
+  extresist then segfaults (every cell, seen on fidrail_clamp_rc_lv). The Magic extraction
+  therefore leaves the bands' p-tap Activ at the cell edges out of its copy of the cell (a note in
+  the netlist's header says so; `fidrail/verification/pex.py`); the kit's LVS and klayout-pex see
+  the whole cell.
 - Magic 8.3.629 writes an rppd without GatPoly under its body and without EXTBlock; the device
   driver draws them (fidrail/devices/magic_gen.py) so the resistor exists and the kit LVS sees it.
 - In the pad ring, the ORFS `bondpad_70x70` cell and the kit's pads break the kit's recommended
