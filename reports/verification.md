@@ -4,11 +4,11 @@ Kit DRC (run_drc.py --no_density, markers counted in the lyrdb, which must agree
 
 | cell | size (um) | DRC markers | DRC time | kit LVS | port order | LVS time | commit | cores |
 |---|---|---|---|---|---|---|---|---|
-| fidrail_clamp_rc_lv | 80 x 180 | 0 | 130 s | match | as the LEF | 18 s | 0d10a6b | 1 |
-| fidrail_clamp_rc_hv | 100 x 180 | 0 | 160 s | match | as the LEF | 21 s | 0d10a6b | 1 |
-| fidrail_clamp_tso_lv | 110 x 180 | 0 | 170 s | match | as the LEF | 18 s | 0d10a6b | 1 |
-| fidrail_clamp_tso_hv | 150 x 180 | 0 | 194 s | match | as the LEF | 12 s | 0d10a6b | 1 |
-| fidrail_clamp_mrc_lv | 80 x 180 | 0 | 142 s | match | as the LEF | 15 s | 0d10a6b | 1 |
-| fidrail_clamp_mrc_hv | 126 x 180 | 0 | 169 s | match | as the LEF | 13 s | 0d10a6b | 1 |
-| fidrail_clamp_central_lv | 80 x 180 | 0 | 150 s | match | as the LEF | 17 s | 0d10a6b | 1 |
-| fidrail_clamp_central_hv | 100 x 180 | 0 | 165 s | match | as the LEF | 13 s | 0d10a6b | 1 |
+| fidrail_clamp_rc_lv | 80 x 180 | 0 | 77 s | match | as the LEF | 10 s | 83d400b | 1 |
+| fidrail_clamp_rc_hv | 100 x 180 | 0 | 90 s | match | as the LEF | 9 s | 83d400b | 1 |
+| fidrail_clamp_tso_lv | 110 x 180 | 0 | 100 s | match | as the LEF | 10 s | 83d400b | 1 |
+| fidrail_clamp_tso_hv | 150 x 180 | 0 | 115 s | match | as the LEF | 11 s | 83d400b | 1 |
+| fidrail_clamp_mrc_lv | 80 x 180 | 0 | 83 s | match | as the LEF | 10 s | 83d400b | 1 |
+| fidrail_clamp_mrc_hv | 126 x 180 | 0 | 104 s | match | as the LEF | 11 s | 83d400b | 1 |
+| fidrail_clamp_central_lv | 80 x 180 | 0 | 84 s | match | as the LEF | 10 s | 83d400b | 1 |
+| fidrail_clamp_central_hv | 100 x 180 | 0 | 100 s | match | as the LEF | 9 s | 83d400b | 1 |
