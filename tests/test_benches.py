@@ -65,6 +65,22 @@ def test_adapter_converts_kit_devices(tmp_path):
     assert ad.ports == ["vss", "vdd", "iovss", "iovdd"]
 
 
+@pytest.mark.parametrize("ground, other", [("vss", "iovss"), ("iovss", "vss")])
+def test_adapter_ties_the_ground_once_and_not_the_other_domain(tmp_path, ground, other):
+    """The pad ring's guard bands put a p-tap on each ground in every cell (fidrail.layout.bands):
+    the class's ground is tied to sub! once (a second tap between the same nodes adds no tie), the
+    other domain's ground is not tied to this cell's substrate at all, in either class."""
+    src = tmp_path / "c.cdl"
+    src.write_text(f"* test\n.SUBCKT fidrail_t vss vdd iovss iovdd\n"
+                   f"RP {ground} sub! ptap1 A=9p P=12u\n"
+                   f"RBS iovss sub! ptap1 A=1p P=4u\n"
+                   f"RBV vss sub! ptap1 A=1p P=4u\n.ENDS\n")
+    lines = netlist.adapt(src, "fidrail_t", ground).text.splitlines()
+    ties = [l for l in lines if l.startswith("Rtie_")]
+    assert ties == [f"Rtie_RP {ground} sub! 1m"], ties
+    assert not any(other in l.split()[1:3] for l in ties)
+
+
 @pytest.mark.parametrize("args, message", [
     (["--cell", "nosuchcell"], "unknown cell"),
     (["--cell", "fidrail_clamp_rc_lv", "--class", "mv"], "unknown voltage class"),

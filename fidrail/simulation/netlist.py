@@ -6,7 +6,8 @@ instances. rppd has a third terminal (bn, the substrate) in the model: when the 
 bn is tied to the class's ground rail. Tap devices ptap1 / ntap1 (R or X cards with A= P=, for LVS
 only) are dropped as devices; when they join two different nets (a rail and a bulk net such as
 sub! or nw, as the schematics mark the guard rings) the two nets are tied with 1 mOhm, because
-dropping the card would leave the bulk net floating.
+dropping the card would leave the bulk net floating; a second tap between the same two nodes adds
+no tie, and a p-tap on the other domain's ground (the pad ring's guard band) none either.
 Plain R / C cards with a value (parasitics of an extracted netlist) and X instances pass unchanged,
 but for their names: every element name becomes a plain word (PlainNames). The decks save the clamp
 fingers' currents by instance path (`save @n.xdut.<finger>.n<model>[ide]`) in ngspice's control
@@ -31,6 +32,7 @@ RES_DEVICES = {"rppd", "rsil", "rhigh"}          # 2 terminals in CDL, 3 in the 
 CAP_DEVICES = {"cap_cmim", "cap_rfcmim"}
 DIODE_DEVICES = {"dantenna", "dpantenna"}
 TAP_DEVICES = {"ptap1", "ntap1"}
+RAILS = {"iovdd", "iovss", "vdd", "vss"}
 KNOWN = RES_DEVICES | CAP_DEVICES | DIODE_DEVICES | TAP_DEVICES
 # A name ngspice's control language reads as one word, unchanged (see the module doc).
 PLAIN = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
@@ -167,7 +169,8 @@ def adapt(path: Path, cell: str, ground: str) -> Adapted:
     gnd = next(p for p in ports if p.lower() == ground.lower())
 
     out: list[str] = [f"* adapted for ngspice by fidrail.simulation.netlist from {path}"]
-    count = {"mos": 0, "res": 0, "cap": 0, "diode": 0, "tap_tied": 0}
+    count = {"mos": 0, "res": 0, "cap": 0, "diode": 0, "tap_tied": 0, "tap_other_ground": 0}
+    tied: set[tuple[str, str]] = set()
     cards = [ln.strip() for ln in lines if ln.strip() and ln.strip()[0] not in "*.+"]
     plain = PlainNames({c.split()[0] for c in cards})
     for line in lines:
@@ -210,6 +213,20 @@ def adapt(path: Path, cell: str, ground: str) -> Adapted:
                 # Dropping the card would leave that bulk net floating, so it becomes a tie.
                 if len(nodes) < 2:
                     raise kit.FidrailError(f"{path}: tap card needs 2 nodes: {s}")
+                net = node_net(nodes[0])
+                if model == "ptap1" and net.lower() in RAILS and net.lower() != gnd.lower():
+                    # the pad ring's guard band on the other domain's ground (fidrail.layout.bands:
+                    # an lv cell carries an iovss p-tap line, an hv cell a vss one): a tie would join
+                    # that ground to this cell's substrate node, which the benches never drive
+                    out.append(f"* LVS-only tap {model} of another domain's ground left out: {s}")
+                    count["tap_other_ground"] += 1
+                    continue
+                if (nodes[0], nodes[1]) in tied:
+                    # a second tap between the same two nodes (a guard band beside a guard ring):
+                    # its 1 mOhm would only sit in parallel with the first tie
+                    out.append(f"* LVS-only tap {model} between nodes already tied: {s}")
+                    continue
+                tied.add((nodes[0], nodes[1]))
                 out.append(f"* LVS-only tap {model} replaced by a tie: {s}")
                 out.append(f"Rtie_{name} {nodes[0]} {nodes[1]} 1m")
                 count["tap_tied"] += 1
