@@ -175,6 +175,37 @@ def scale_param(text: str, device: str, param: str, factor: float) -> str:
     return rx.sub(lambda g: f"{g.group(1)}{float(g.group(2)) * factor:.10g}{g.group(3)}", text)
 
 
+def parallel_sum(text: str, device: str, param: str) -> float:
+    """`param` summed over the card `device` and every card of the same model between the same two
+    nodes (either way round): KLayout's comparer combines parallel taps (its diode class) into one
+    device whose A and P are the sums, and compares the sums."""
+    cards = [ln.split() for ln in text.splitlines() if ln.strip() and ln[0] not in "*.+"]
+    own = [c for c in cards if c[0].upper() == device.upper()]
+    assert len(own) == 1, f"{len(own)} cards {device}, expected 1"
+    nodes, model = {own[0][1], own[0][2]}, own[0][3]
+    total = 0.0
+    for c in cards:
+        if len(c) > 3 and {c[1], c[2]} == nodes and c[3] == model:
+            val = [w.split("=", 1)[1] for w in c[4:] if w.upper().startswith(param.upper() + "=")]
+            assert len(val) == 1, f"card {c[0]}: {len(val)} values of {param}"
+            m = re.fullmatch(r"([0-9.eE+-]+)([a-z]*)", val[0], re.I)
+            assert m and m.group(2).lower() in SI, f"card {c[0]}: {param}={val[0]} unread"
+            total += float(m.group(1)) * SI[m.group(2).lower()]
+    return total
+
+
+SI = {"": 1.0, "u": 1e-6, "p": 1e-12, "n": 1e-9, "f": 1e-15, "m": 1e-3}
+
+
+def scale_parallel(text: str, device: str, param: str, rel: float) -> str:
+    """`param` of the card `device` moved so that the sum over it and the cards in parallel with it
+    (parallel_sum) moves by the fraction `rel`: the change the comparer sees."""
+    m = re.search(rf"(?im)^{re.escape(device)}\s.*?\s{param}=([0-9.eE+-]+)([a-z]*)(?=\s|$)", text)
+    assert m, f"no card {device} with {param}="
+    own = float(m.group(1)) * SI[m.group(2).lower()]
+    return scale_param(text, device, param, 1 + rel * parallel_sum(text, device, param) / own)
+
+
 def move_lef_rect(text: str, net: str, layer: str, dy: float = 0.0, y: tuple | None = None) -> str:
     """Move the first RECT of pin `net` on `layer` by dy (or to y0..y1 = y)."""
     lines = text.splitlines()

@@ -97,3 +97,23 @@ def what(rail: template.Rail) -> str:
     return f"rail {rail.net} {rail.layer} y {rail.y0:.3f}..{rail.y1:.3f}"
 
 
+def lef_check_refuses_missing_input(check, tmp_path: Path, gds: Path, text: str, top: str = TOP) -> None:
+    """A LEF check (check_lef_pins, check_lef_obs) on inputs it cannot read: an error naming what is
+    missing, never a pass; a LEF without the cell's MACRO is a finding (the check fails), not a pass."""
+    import pytest
+    from fidrail.kit import FidrailError
+    lef = tmp_path / "probe_ok.lef"
+    lef.write_text(text)
+    with pytest.raises(FidrailError, match="cannot read LEF"):
+        check(tmp_path / "missing.lef", gds, top)
+    with pytest.raises(FidrailError, match="not found"):
+        check(lef, tmp_path / "missing.gds", top)
+    with pytest.raises(FidrailError, match="not a GDSII stream"):
+        check(lef, lef, top)
+    not_lef = tmp_path / "probe_text.lef"
+    not_lef.write_text("just some text ;\n")
+    with pytest.raises(FidrailError, match="unknown statement"):
+        check(not_lef, gds, top)
+    other = tmp_path / "probe_other.lef"
+    other.write_text(text.replace(top, "fidrail_other"))
+    assert check(other, gds, top) == [f"{other}: no MACRO {top}"]

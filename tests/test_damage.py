@@ -45,6 +45,7 @@ RUN_BY = {("gds", "drc"): "test_damage.py::test_gds_damage_fails_drc",
 ALONE = {"drc"}                 # the "alone" checks test_cdl_damage_fails_lvs_alone judges
 INSIDE = "inside_tolerance"     # the control copy: no damage, parameters moved by 0.9 times the tolerance
 INSIDE_MOVES = (("MNC", "w", 1), ("MNC", "l", -1), ("RT", "l", 1), ("RP", "A", -1))
+PARALLEL_TAPS = {"RP"}          # a ptap1 the comparer may combine with a guard band's (tap_area_down)
 
 
 def _ids(ds):
@@ -180,7 +181,10 @@ def cdl_lvs(lvs_good, tmp_path_factory) -> dict:
             new = f"{INSIDE}__{cell}"
             text = spec.cdl.read_text()
             for card, param, sign in INSIDE_MOVES:
-                text = damaged.scale_param(text, card, param, 1 + sign * 0.9 * damaged.LVS_REL_TOL)
+                if card in PARALLEL_TAPS:   # the comparer sees the sum over the parallel taps
+                    text = damaged.scale_parallel(text, card, param, sign * 0.9 * damaged.LVS_REL_TOL)
+                else:
+                    text = damaged.scale_param(text, card, param, 1 + sign * 0.9 * damaged.LVS_REL_TOL)
             cdl = tmp / f"{new}.cdl"
             cdl.write_text(damaged.rename_subckt(text, cell, new))
         else:

@@ -32,6 +32,7 @@ from fidrail.verification.views_check import stale_views
 from fidrail.views import lef as lef_view
 from fidrail.views.lef import write_lef
 from fidrail.views.write import write_views
+from frame_probe import lef_check_refuses_missing_input
 
 pytestmark = pytest.mark.boundary
 
@@ -292,23 +293,12 @@ def test_obs_garbled_line_is_an_error(tmp_path, probe, garble):
 
 def test_obs_check_missing_or_unreadable_inputs(tmp_path, probe):
     gds, text = probe
-    lef = _write(tmp_path, text)
-    with pytest.raises(FidrailError, match="cannot read LEF"):
-        check_lef_obs(tmp_path / "missing.lef", gds, TOP)
+    lef_check_refuses_missing_input(check_lef_obs, tmp_path, gds, text, TOP)
     with pytest.raises(FidrailError, match="no MACRO found"):
         check_lef_obs(_write(tmp_path, "VERSION 5.7 ;\nEND LIBRARY\n", "empty.lef"), gds, TOP)
-    with pytest.raises(FidrailError, match="unknown statement"):
-        check_lef_obs(_write(tmp_path, "just some text ;\n", "text.lef"), gds, TOP)
     (tmp_path / "binary.lef").write_bytes(b"\xff\xfe\x00garbage")
     with pytest.raises(FidrailError, match="not text"):
         check_lef_obs(tmp_path / "binary.lef", gds, TOP)
-    with pytest.raises(FidrailError, match="not found"):
-        check_lef_obs(lef, tmp_path / "missing.gds", TOP)
-    with pytest.raises(FidrailError, match="not a GDSII stream"):
-        check_lef_obs(lef, lef, TOP)
-    # a LEF without the cell's macro is a finding (the LEF check fails), not a pass
-    other = _write(tmp_path, text.replace(TOP, "fidrail_other"), "other.lef")
-    assert check_lef_obs(other, gds, TOP) == [f"{other}: no MACRO {TOP}"]
 
 
 def test_obs_check_on_the_command_line(tmp_path, probe, capsys):

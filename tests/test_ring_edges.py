@@ -321,7 +321,7 @@ def test_bands_garbled_input_is_an_error(tmp_path, garble):
         gds, sizes = _hand_ring(tmp_path, labels=garble != "no_rail_labels", garble=drawn)
     words = {"not_gds": "cannot read", "missing": "no ring GDS", "no_rail_labels": "no rail label",
              "label_off_metal": "stands on no TopMetal2", "kit_band_cut": "where the kit's band must be",
-             "unknown_master": "no known size", "no_top": "no top cell"}[garble]
+             "unknown_master": "no known size", "no_top": "has no cell nothing_here"}[garble]
     with pytest.raises(FidrailError, match=words):
         ring_nets.measure(gds, sizes, top="nothing_here" if garble == "no_top" else "ring_piece")
 

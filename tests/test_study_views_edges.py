@@ -229,10 +229,15 @@ def test_liberty_negative_leakage_is_an_error(record, i_leak, ok):
             liberty.liberty_text(CELL, "lv", 1.0, i_leak, "x", corner="ss")
 
 
-def _tiny_gds(path: Path, top: str) -> Path:
+def _tiny_gds(path: Path, top: str, boundary: bool = True) -> Path:
+    """A cell of one Metal1 square; with its prBoundary (the cell size the views write) or without."""
     import klayout.db as db
+    from fidrail.layout import layers
     ly = db.Layout()
-    ly.create_cell(top).shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    cell = ly.create_cell(top)
+    cell.shapes(ly.layer(*layers.DRAWING["Metal1"])).insert(db.Box(0, 0, 1000, 1000))
+    if boundary:
+        cell.shapes(ly.layer(*layers.DRAWING["prBoundary"])).insert(db.Box(0, 0, 1000, 1000))
     ly.write(str(path))
     return path
 
@@ -248,6 +253,16 @@ def test_views_not_written_without_a_corner_leakage(record, tmp_path):
     out.mkdir()
     with pytest.raises(kit.FidrailError, match="no leakage at corner ff") as exc:
         write.write_views(CELL, out, _tiny_gds(tmp_path / "t.gds", CELL))
+    _one_line(str(exc.value))
+    assert list(out.iterdir()) == []
+
+
+def test_views_not_written_without_a_prboundary(record, tmp_path):
+    """A layout without its prBoundary has no cell size: one line, no file written."""
+    out = tmp_path / "views"
+    out.mkdir()
+    with pytest.raises(kit.FidrailError, match=r"no prBoundary \(189/4\)") as exc:
+        write.write_views(CELL, out, _tiny_gds(tmp_path / "t.gds", CELL, boundary=False))
     _one_line(str(exc.value))
     assert list(out.iterdir()) == []
 

@@ -36,6 +36,7 @@ from fidrail.frame import template
 from fidrail.frame.bands import STACK
 from fidrail.kit import FidrailError
 from fidrail.layout import layers
+from fidrail.views.lef import load_top
 
 RAILS = ("VDD", "VSS", "IOVDD", "IOVSS")   # the ring's rails, as the bond-pad labels name them
 SG13G2_PREFIX = "sg13g2_"                  # the kit's IO cells: they carry every band at each edge
@@ -196,18 +197,9 @@ class _Layers:
 
 
 def _read(gds: Path, top: str) -> tuple[db.Layout, db.Cell]:
-    gds = Path(gds)
-    if not gds.is_file():
-        raise FidrailError(f"no ring GDS at {gds}")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as exc:
-        raise FidrailError(f"cannot read the ring GDS {gds}: {str(exc).splitlines()[0]}") from None
-    cell = ly.cell(top)
-    if cell is None:
-        raise FidrailError(f"ring GDS {gds} has no top cell {top}")
-    return ly, cell
+    if not Path(gds).is_file():
+        raise FidrailError(f"no ring GDS at {gds}: build the ring first (make padring)")
+    return load_top(gds, top)       # the one GDS reader: a file that is no GDSII stream is refused
 
 
 def _cells(ly: db.Layout, top: db.Cell, sizes: dict, height: float, names: dict | None, gds: Path) -> list[_Cell]:

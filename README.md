@@ -132,7 +132,8 @@ What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped
   cut, two nets crossed, a guard-ring tie opened (patches applied to a copy of `fidrail/`, the cell
   built from it: kit LVS); the clamp's W and L up and down, the trigger resistor's L up and the ptap
   ring's area down, each by 1.1 times the LVS tolerance (relative 1e-6, KLayout's default: the kit
-  deck sets none for MOS, rppd or taps), and two ports swapped in the `.SUBCKT` line (copies of the
+  deck sets none for MOS, rppd or taps; for the ptap ring, of the area summed with the guard band's
+  tap in parallel with it, which the comparer combines into one device), and two ports swapped in the `.SUBCKT` line (copies of the
   CDL, compared with the good cell's extraction by the kit LVS in its netlist mode: LVS alone fails,
   the layout's DRC is clean; the same sizes 0.9 times the tolerance off still match); the trigger
   resistor shorted (HBM pulse) and an inverter removed (DC leakage); a LEF pin moved off its metal or
