@@ -71,7 +71,7 @@ How long the main commands take on this project's 8-core machine, each run named
 | `python3 -m fidrail.report --cells fidrail_clamp_rc_lv --kinds ''` | one sheet: 31 schematic and kit-clamp runs at tt, ss, ff (+ ff_hot leakage), fresh build (load 9) | 8 | 207 s |
 | `python3 -m fidrail.simulation.extracted --cell fidrail_clamp_rc_lv --kinds magic,kpex --corners tt` | both extractions of one cell (Magic R+C, klayout-pex RC) and the four checks on each at tt, 14 runs (load 4) | 8 | 883 s |
 | `python3 -m fidrail.study --cells fidrail_clamp_rc_lv --samples 200` | one cell's corners (56 runs) and 200-sample Monte Carlo (load 1) | 8 | 21 s |
-| `python3 -m fidrail.verification.padring --cores 3` (`make padring` on 3 cores) | eight cells built (46 s), the Fidrail ring and the kit-only ring placed and their guard-band nets counted (42 s, 21 s: 0 and 0), kit DRC of both at once on 2 + 1 cores (841 s, 752 s), LVS of the Fidrail ring (101 s); exit 1: M1.f in two cells whose guard bands were being redrawn, the kit's IO cells' LVS (Known limits); from the working tree of 356fd5b with the new cell layouts in progress (load 6) | 3 | 1065 s |
+| `python3 -m fidrail.verification.padring --cores 3` (`make padring` on 3 cores) | eight cells built (21 s), the Fidrail ring and the kit-only ring placed and their guard-band nets counted (16 s, 5 s: 0 and 0), kit DRC of both at once on 2 + 1 cores (514 s: 719 markers; 420 s: 870 markers; no rule in the Fidrail ring that the kit-only ring lacks), LVS of the Fidrail ring (46 s); exit 1: the kit's IO cells' LVS (Known limits); commit ec78dc7, fresh `FIDRAIL_BUILD`, a clean-clone CI run sharing the cores (load 1) | 3 | 606 s |
 | `make test` | the whole test suite (`.ci/run` on a clean clone of stop 42's commit, 8cede1e) | 8 | 2533 s |
 
 Not measured whole: `make` (every cell's sheet with both extractions at three corners, then the
@@ -79,7 +79,7 @@ study of ten cells), which is the rows above times the cells, the extractions at
 and the kit clamps' benches (minutes each, see the report's run lines); CI must end within 60
 minutes on 2 cores, and runs the extractions of the rc pair only (`tests/test_extracted.py`).
 The rows above ran on 2026-12-18 from the working tree of commit 8cede1e with the changes of the
-commit that added this table; "load" is the 1-minute load average at the start, other runs
+commit that added this table, the padring row at the commit it names; "load" is the 1-minute load average at the start, other runs
 sharing the cores (the padring and report runs ran side by side).
 
 Exit codes, the same for every entry point (`python3 -m` fidrail.flow, .report, .report.comparison,
@@ -270,6 +270,9 @@ fail. `make release` refuses (exit 2) while the list holds a row.
   driver draws them (fidrail/devices/magic_gen.py) so the resistor exists and the kit LVS sees it.
 - In the pad ring, the ORFS `bondpad_70x70` cell and the kit's pads break the kit's recommended
   pad rules (Pad.kR, Pad.fR); the test asserts that no marker comes from a Fidrail cell beyond what
-  the kit's own pads show.  The kit's IO cells do not match their own CDL in the kit LVS, and the
+  the kit's own pads show.  The recommended pad-to-Activ space Pad.d1R (11.2 um) gives 26 markers
+  in the Fidrail ring and 4 in the kit-only ring (`make padring` at ec78dc7): the guard bands' Activ
+  runs 6 um inside the pad-side edge, as in the kit's pads, and the Fidrail cells' band ends and
+  tie columns near the bond pad give it more edges to measure from.  The kit's IO cells do not match their own CDL in the kit LVS, and the
   kit CDL names its resistors `$[res_rppd]`, which the kit LVS does not read: the ring's LVS test
   asserts the Fidrail cells match and the ring's nets are separate.
