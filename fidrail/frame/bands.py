@@ -42,6 +42,31 @@ STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 
 
+def tap_regions(nwell, activ, psd, poly) -> dict:
+    """The tap Activ of the bands (klayout.db Regions or LayoutToNetlist layers alike): an n-tap is
+    Activ in NWell outside pSD and GatPoly, a p-tap Activ in pSD outside NWell and GatPoly."""
+    return {"ntap": (activ & nwell) - psd - poly, "ptap": (activ & psd) - nwell - poly}
+
+
+def connect_conductors(l2n: db.LayoutToNetlist, layer) -> tuple[dict, dict]:
+    """Set up `l2n` for the bands' nets: the taps registered, each conductor connected to itself,
+    NWell - n-tap - Cont, p-tap - Cont and Cont - Metal1 - ... - TopMetal2 (STACK).  `layer(name)`
+    makes the l2n layer of a drawn layer.  Returns (taps by kind, STACK's layers by name)."""
+    nwell, activ, psd, poly = (layer(n) for n in ("NWell", "Activ", "pSD", "GatPoly"))
+    taps = tap_regions(nwell, activ, psd, poly)
+    for kind, r in taps.items():
+        l2n.register(r, kind)
+    stack = {n: layer(n) for n in STACK}
+    for r in [nwell, *taps.values(), *stack.values()]:
+        l2n.connect(r)
+    for a, b in zip(STACK, STACK[1:]):
+        l2n.connect(stack[a], stack[b])
+    l2n.connect(nwell, taps["ntap"])
+    for r in taps.values():
+        l2n.connect(r, stack["Cont"])
+    return taps, stack
+
+
 def _r(v: float) -> float:
     return round(v, 4)
 
@@ -80,24 +105,13 @@ class _Extraction:
         top.flatten(True)
         self.l2n = l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(work, top, []))
 
-        def layer(name: str, purpose: int = 0):
-            lt = layers.DRAWING[name]
-            return l2n.make_layer(work.layer(lt[0], purpose or lt[1]), f"{name}.{purpose}")
-        nwell, activ, psd, poly = layer("NWell"), layer("Activ"), layer("pSD"), layer("GatPoly")
-        self.ntap = (activ & nwell) - psd - poly
-        self.ptap = (activ & psd) - nwell - poly
-        l2n.register(self.ntap, "ntap")
-        l2n.register(self.ptap, "ptap")
-        stack = [layer(n) for n in STACK]
-        self.metal1 = stack[1]
-        for a, b in zip(stack, stack[1:]):
-            l2n.connect(a, b)
-        l2n.connect(nwell, self.ntap)
-        l2n.connect(self.ntap, stack[0])
-        l2n.connect(self.ptap, stack[0])
+        def layer(name: str):
+            return l2n.make_layer(work.layer(*layers.DRAWING[name]), name)
+        taps, stack = connect_conductors(l2n, layer)
+        self.ntap, self.ptap = taps["ntap"], taps["ptap"]
         for metal in layers.METALS:
             text = l2n.make_text_layer(work.layer(*layers.text(metal)), f"{metal}.text")
-            l2n.connect(stack[STACK.index(metal)], text)
+            l2n.connect(stack[metal], text)
         l2n.extract_netlist()
         self.circuit = next(l2n.netlist().each_circuit_top_down())
 

@@ -33,7 +33,7 @@ from pathlib import Path
 import klayout.db as db
 
 from fidrail.frame import template
-from fidrail.frame.bands import STACK
+from fidrail.frame.bands import connect_conductors, tap_regions
 from fidrail.kit import FidrailError
 from fidrail.layout import layers
 from fidrail.views.lef import load_top
@@ -119,19 +119,7 @@ class _Extraction:
 
         def layer(name: str):
             return l2n.make_layer(ly.layer(*layers.DRAWING[name]), name)
-        nwell, activ, psd, poly = layer("NWell"), layer("Activ"), layer("pSD"), layer("GatPoly")
-        self.tap = {"ntap": (activ & nwell) - psd - poly, "ptap": (activ & psd) - nwell - poly}
-        for k, r in self.tap.items():
-            l2n.register(r, k)
-        stack = [layer(n) for n in STACK]
-        self.metal = dict(zip(STACK, stack))
-        for r in [nwell, *self.tap.values(), *stack]:
-            l2n.connect(r)
-        for a, b in zip(stack, stack[1:]):
-            l2n.connect(a, b)
-        l2n.connect(nwell, self.tap["ntap"])
-        for r in self.tap.values():
-            l2n.connect(r, stack[0])
+        self.tap, self.metal = connect_conductors(l2n, layer)
         l2n.extract_netlist()
         self.ly, self.top = ly, top
 
@@ -185,8 +173,7 @@ class _Layers:
             if li is None:
                 return db.Region()
             return db.Region(cell.begin_shapes_rec_touching(li, outer)) & near
-        nwell, activ, psd, poly = reg("NWell"), reg("Activ"), reg("pSD"), reg("GatPoly")
-        self.regions = {"ntap": (activ & nwell) - psd - poly, "ptap": (activ & psd) - nwell - poly,
+        self.regions = {**tap_regions(reg("NWell"), reg("Activ"), reg("pSD"), reg("GatPoly")),
                         "Metal1": reg("Metal1")}
         self.dbu = dbu
 
