@@ -6,6 +6,7 @@ Coordinates are in um; the layout's database unit is the kit's 1 nm.
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +18,54 @@ from fidrail.layout import layers, rules
 
 DBU = 0.001
 GRID = 0.005        # the kit's manufacturing grid (rule "grid")
+
+
+# Subcell names. Every cell a CellBuilder writes besides its top is named <top>__<code><n>, so that
+# no two Fidrail cells, and no Fidrail cell and a kit cell, share a cell name: a tool that reads
+# several GDS into one layout (ORFS's GDS merge, KLayout reading two files into one Layout) folds
+# cells of the same name into one without a word, and a device cell named only by its parameters
+# (fidrail.devices.magic_gen: kind + parameter hash) was in two of our cells at once.
+# The code says what the cell is (KIND_CODES), n counts the cells of that code in the top, in the
+# order the generator placed them: a name is unique within its top by construction, and the top's
+# name makes it unique between files.
+SUBCELL_SEP = "__"
+KIND_CODES = {"sg13_lv_nmos": "lvn", "sg13_lv_pmos": "lvp", "sg13_hv_nmos": "hvn", "sg13_hv_pmos": "hvp",
+              "rppd": "rppd", "cap_cmim": "cmim"}
+OTHER_CODE = "c"        # a cell the Magic device brought along inside it (none today)
+# Letters, digits and underscore, a letter first: legal in a GDSII structure name, a LEF macro name,
+# a Magic cell name and a SPICE subcircuit name alike (no '$', which KLayout gives its cell
+# variants, no '/', which Magic and SPICE read as a hierarchy separator). At most 32 characters:
+# the GDSII Stream Format Manual (Calma, Release 6.0, STRNAME record) allows no more, and Magic's
+# GDS writer replaces a longer name by a numbered XXXXX<n> under a style that keeps that limit, a
+# name that could then clash between files. The longest registry cell (24 characters) leaves
+# "__" and a code of 6.
+NAME_RE = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+NAME_MAX = 32
+
+
+def name_problems(layout: db.Layout, top: str) -> list[str]:
+    """What keeps the cells of `layout` (the cell `top` and every cell under it) from our naming:
+    an illegal or over-long name, a cell under the top not named <top>__..., a cell outside the
+    top's tree, two names equal but for case (SPICE reads names without case). [] when none."""
+    cell = layout.cell(top)
+    if cell is None:
+        return [f"no cell {top}"]
+    under = set(cell.called_cells())
+    problems, seen = [], {}
+    for c in layout.each_cell():
+        name = c.name
+        if not NAME_RE.fullmatch(name) or len(name) > NAME_MAX:
+            problems.append(f"cell name '{name}' is not a legal name (letters, digits, '_', a letter first, "
+                            f"at most {NAME_MAX} characters)")
+        if c.cell_index() != cell.cell_index():
+            if c.cell_index() not in under:
+                problems.append(f"cell '{name}' is not in {top}'s tree")
+            elif not name.startswith(top + SUBCELL_SEP):
+                problems.append(f"subcell '{name}' of {top} is not named {top}{SUBCELL_SEP}...")
+        other = seen.setdefault(name.lower(), name)
+        if other != name:
+            problems.append(f"cell names '{other}' and '{name}' differ only by case")
+    return problems
 
 
 def snap(v: float) -> float:
@@ -102,6 +151,12 @@ class CellBuilder:
         self.cell = self.layout.create_cell(name)
         self.name = name
         self._device_cells: dict[str, db.Cell] = {}
+        self._code_counts: dict[str, int] = {}
+
+    def _subcell(self, code: str) -> str:
+        """The next free name <top>__<code><n> (see SUBCELL_SEP)."""
+        n = self._code_counts[code] = self._code_counts.get(code, 0) + 1
+        return f"{self.name}{SUBCELL_SEP}{code}{n}"
 
     # -- primitives -------------------------------------------------------------------
     def li(self, spec) -> int:
@@ -128,8 +183,13 @@ class CellBuilder:
             top = src.cell(device.name)
             if top is None:
                 raise kit.FidrailError(f"{gds} has no cell {device.name}: delete it to redraw")
-            dcell = self.layout.create_cell(device.name)
+            # The device's cell takes a name of this top (SUBCELL_SEP), never its cache name, which
+            # every cell using the same device would carry too.
+            dcell = self.layout.create_cell(self._subcell(KIND_CODES.get(device.kind, OTHER_CODE)))
             dcell.copy_tree(top)
+            # copy_tree brought the device's own subcells (if any) under their source names
+            for ci in sorted(dcell.called_cells()):
+                self.layout.rename_cell(ci, self._subcell(OTHER_CODE))
             self._device_cells[device.name] = dcell
         trans = db.DCplxTrans(1.0, rot, False, 0, 0)
         bb = dcell.dbbox().transformed(trans)
@@ -238,7 +298,12 @@ class CellBuilder:
         self.rect("prBoundary", box)
 
     def write(self, path: Path) -> Path:
-        """Write GDS via a temp file so a failed build leaves no half-written GDS."""
+        """Write GDS via a temp file so a failed build leaves no half-written GDS. A cell not named
+        as name_problems asks (one a generator made by hand, a top name too long for its subcells'
+        names) stops the build: the GDS would merge wrongly with another."""
+        problems = name_problems(self.layout, self.name)
+        if problems:
+            raise kit.FidrailError(f"{self.name}: {'; '.join(problems)}")
         path.parent.mkdir(parents=True, exist_ok=True)
         tmp = path.with_name(f".{path.name}.tmp.gds")
         self.layout.write(str(tmp))

@@ -207,8 +207,10 @@ def write_batch(items: dict[str, tuple[Path, str]], run_dir: Path) -> Batch:
     some forty rule tables each reading the layout) is then paid once, not per layout.
 
     The layouts share their cells by name (a cell of the same name is the same cell: the kit's
-    pads, the device cells, a clamp inside its abutment row), so the hierarchical deck checks each
-    cell once; only each layout's top cell is its own. The deck reports a marker in the cell where
+    pads, a clamp and its subcells inside its abutment row), so the hierarchical deck checks each
+    cell once; only each layout's top cell is its own. Our subcells are named after their top
+    (fidrail.layout.toolkit, SUBCELL_SEP), a damaged copy's after the copy's (gds_names.rename_top):
+    no two different cells meet under one name here. The deck reports a marker in the cell where
     it finds it, so a marker counts for every layout holding that cell; a marker on the batch's
     top cell is placed by its location, and one in no layout's box is returned under the key ""."""
     import tempfile

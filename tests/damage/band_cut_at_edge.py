@@ -12,6 +12,7 @@ import klayout.db as db
 
 from fidrail.frame import template
 from fidrail.layout import layers
+from fidrail.verification import gds_names
 
 BAND = 3             # index into the template's bands, bottom up: band 4, vss p-tap
 CUT = 2.0            # um from the right edge: past the band's stub and its tie column
@@ -40,7 +41,7 @@ def damage(gds: Path, top: str, out: Path, new_top: str) -> None:
         cell.shapes(li).clear()
         cell.shapes(li).insert(region - cut)
     assert cleared > 0, f"{top}: no Metal1 of band {BAND + 1} within {CUT} um of its right edge: nothing to cut"
-    ly.rename_cell(cell.cell_index(), new_top)
+    gds_names.rename_top(ly, top, new_top)      # (flattened: no subcell left to follow it)
     save = db.SaveLayoutOptions()
     save.select_cell(cell.cell_index())
     ly.write(str(out), save)

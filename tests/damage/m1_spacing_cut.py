@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from fidrail.layout import layers, rules
+from fidrail.verification import gds_names
 
 GAP = 0.10   # um, below M1.b
 
@@ -32,5 +33,5 @@ def damage(gds: Path, top: str, out: Path, new_top: str) -> None:
     for s in list(cell.shapes(li).each()):
         if b.contains(s.bbox().p1) and b.contains(s.bbox().p2):
             s.transform(db.Trans(-(dx - g), 0))
-    ly.rename_cell(cell.cell_index(), new_top)
+    gds_names.rename_top(ly, top, new_top)      # its subcells follow: none shared with the good cell
     ly.write(str(out))
