@@ -104,10 +104,15 @@ def gds_copy(d: Damage, cell: str, gds: Path, out_dir: Path) -> Path:
 
 
 def rename_top(gds: Path, top: str, new: str, out: Path) -> Path:
+    """A copy of `gds` whose top `top` is named `new`, its subcells following it (<new>__...,
+    fidrail.verification.gds_names.rename_top): the copy shares no cell name with the good cell
+    when both are read into one layout."""
     import klayout.db as db
+
+    from fidrail.verification import gds_names
     ly = db.Layout()
     ly.read(str(gds))
-    ly.rename_cell(ly.cell(top).cell_index(), new)
+    gds_names.rename_top(ly, top, new)
     ly.write(str(out))
     return out
 
@@ -241,4 +246,30 @@ def remove_obs_layer(text: str, layer: str) -> str:
         if not (inside and dropping):
             out.append(ln)
     assert found == 1, f"{found} OBS LAYER {layer} statements, expected 1"
+    return "\n".join(out) + "\n"
+
+
+def remove_lef_ports(text: str, layer: str, where) -> str:
+    """Every PORT (of any pin) whose rectangles are all on `layer` and each satisfy where(x0, y0, x1,
+    y1) removed from the LEF text, the rest kept as written; at least one such port."""
+    lines = text.splitlines()
+    out, port, removed = [], None, 0
+    for ln in lines:
+        w = ln.split()
+        if w[:1] == ["PORT"]:
+            port = [ln]
+            continue
+        if port is not None:
+            port.append(ln)
+            if w[:1] == ["END"]:
+                rects = [tuple(float(v) for v in p.split()[1:5]) for p in port if p.split()[:1] == ["RECT"]]
+                lays = {p.split()[1] for p in port if p.split()[:1] == ["LAYER"]}
+                if rects and lays == {layer} and all(where(*r) for r in rects):
+                    removed += 1
+                else:
+                    out += port
+                port = None
+            continue
+        out.append(ln)
+    assert removed, f"no PORT on {layer} to remove"
     return "\n".join(out) + "\n"

@@ -39,6 +39,7 @@ RUN_BY = {("gds", "drc"): "test_damage.py::test_gds_damage_fails_drc",
           ("cdl", "leakage"): "test_benches.py::test_damage_fails_its_bench",
           ("lef", "lef_pins"): "test_views.py::test_lef_check_catches_damaged_copy",
           ("lef", "lef_obs"): "test_views.py::test_lef_check_catches_damaged_copy",
+          ("lef", "kit_pins"): "test_views.py::test_lef_check_catches_damaged_copy",
           ("gds", "ring_bands"): "test_padring.py::test_damaged_band_end_raises_the_count",
           ("liberty", "views"): "test_gates.py::test_damaged_liberty_is_caught",
           ("deck", "runs"): "test_benches.py::test_deck_damage_is_an_error"}

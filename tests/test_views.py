@@ -14,6 +14,7 @@ from fidrail.cells import registry
 from fidrail.frame import template
 from fidrail.frame.lef_reader import read_lef
 from fidrail.verification import abutment
+from fidrail.verification.kit_pins import check_kit_pins
 from fidrail.verification.lef_check import check_lef_obs, check_lef_pins
 from fidrail.views.lef import main as lef_main
 from fidrail.views.lef import write_lef
@@ -76,11 +77,19 @@ def test_lef_obs_leaves_nothing_open(built_cell, tmp_path):
 def test_lef_check_catches_damaged_copy(built_cell, d, tmp_path):
     """The LEF entries of the damage list, on a copy of every cell's LEF: check_lef_pins reports
     the one rectangle that was moved (off any metal, or onto another net's); check_lef_obs the one
-    layer whose OBS was removed, while the pins still pass."""
-    _, top, gds = built_cell
+    layer whose OBS was removed, while the pins still pass; check_kit_pins the pad net's TopMetal2
+    that is no pin any more, while the pins and the OBS still pass."""
+    vclass, top, gds = built_cell
     lef = _lef(built_cell, tmp_path)
+    assert check_kit_pins(lef, gds, top, vclass) == []
     bad = tmp_path / f"{damaged.name(d, top)}.lef"
     bad.write_text(damaged.apply_text(d, lef.read_text()))
+    if d.check == "kit_pins":
+        assert check_lef_pins(bad, gds, top) == [] and check_lef_obs(bad, gds, top) == []
+        problems = check_kit_pins(bad, gds, top, vclass)
+        net = template.load().pad_pin[vclass]["net"]
+        assert problems and all(f"pin {net} TopMetal2" in p for p in problems), problems
+        return
     if d.check == "lef_obs":
         assert check_lef_pins(bad, gds, top) == []
         problems = check_lef_obs(bad, gds, top)

@@ -44,6 +44,7 @@ class PadFrame:
     pad_net: str
     vclass: str
     pad_box: Box | None = None
+    straps: list[Box] = field(default_factory=list)   # the pad net's TopMetal2 strap fingers
     metal: dict[str, dict[str, db.Region]] = field(default_factory=dict)   # layer -> net -> region
 
     def m3(self, net: str) -> db.Region:
@@ -98,7 +99,8 @@ def draw_frame(b: CellBuilder, frame: Frame, width: float, vclass: str, islands:
             break
         n += 1
     for fx in xs:
-        pf.metal["TopMetal2"][pad["net"]] += reg(Box(fx, pad["y0"], fx + fw, top))
+        pf.straps.append(Box(fx, pad["y0"], fx + fw, top))
+        pf.metal["TopMetal2"][pad["net"]] += reg(pf.straps[-1])
 
     for layer, by_net in pf.metal.items():
         for net, region in by_net.items():
@@ -125,7 +127,8 @@ def draw_frame(b: CellBuilder, frame: Frame, width: float, vclass: str, islands:
 
 
 def rail_pins(b: CellBuilder, frame: Frame, pf: PadFrame) -> None:
-    """Pin shapes and names on every rail of every layer, and on the pad-side pin."""
+    """Pin shapes and names on every rail of every layer, on the pad-side pin, and on the strap
+    fingers where they lie over the pad net's TopMetal1 rails."""
     # Names go near the left edge: rails are whole there (islands keep STACK_MARGIN clear).
     for r in frame.rails:
         at = (min(1.0, r.stub / 2) if r.span == "edge" else 1.0, (r.y0 + r.y1) / 2)
@@ -140,3 +143,16 @@ def rail_pins(b: CellBuilder, frame: Frame, pf: PadFrame) -> None:
     pad = frame.pad_pin[pf.vclass]
     for layer in pad["layers"]:      # the pad-side pin on every layer, as the kit's power pads
         b.pin(layer, pad["net"], pf.pad_box)
+    # The kit's power pads declare their TopMetal2 over their own net's TopMetal1 rails as pins
+    # (sg13g2_IOPadVdd: vdd at 7.5..72.5 x 141.5..156.5 um, over the core-side vdd rail;
+    # sg13g2_IOPadIOVdd: iovdd across the cell over both iovdd rails). A core power ring built with
+    # ORFS's `add_pdn_ring -connect_to_pads` stops its TopMetal2 strap on such a pin; where the
+    # TopMetal2 is no pin it ignores the LEF's OBS, lays its strap over the fingers and drops its
+    # own TopVia2 array onto the TopMetal1 pin below, on top of the cell's (TV2.a / TV2.b).
+    for rail in frame.rails:
+        if rail.layer != "TopMetal1" or rail.net != pad["net"]:
+            continue
+        for f in pf.straps:
+            y0, y1 = max(f.y0, rail.y0), min(f.y1, rail.y1)
+            if y1 > y0:
+                b.pin("TopMetal2", pad["net"], Box(f.x0, y0, f.x1, y1))

@@ -1,5 +1,6 @@
 """Library gates on the views: the committed LEF/Liberty/sizing note equal the regenerated ones, the
-committed LEF leaves no drawn metal or via of the layout open to a router, and no Fidrail cell is a
+committed LEF leaves no drawn metal or via of the layout open to a router and declares its pins
+where the kit's power pad of its class declares them (kit_pins.check_kit_pins), and no Fidrail cell is a
 kit cell or a near-copy of one (XOR on Activ, GatPoly and Metal1 in every orientation, within a
 stated fraction of the union: kit_twins)."""
 from __future__ import annotations
@@ -12,6 +13,7 @@ import klayout.db as db
 from fidrail import kit
 from fidrail.cells import registry
 from fidrail.layout import layers
+from fidrail.verification.kit_pins import check_kit_pins
 from fidrail.verification.lef_check import check_lef_obs
 from fidrail.views.write import write_views
 
@@ -22,14 +24,16 @@ def stale_views(name: str, committed: Path, gds: Path | None = None) -> list[str
     """Files in `committed` that differ from freshly generated views (byte equality: the views
     carry no dates), and each drawn layer the committed LEF leaves open over the layout
     (lef_check.check_lef_obs: equal bytes only say the writer wrote them, not that they block
-    what the cell draws). A committed LEF that is missing is one of the first; one that cannot be
-    read is a FidrailError."""
+    what the cell draws), and each pin of the kit's power pad of the cell's class that the committed
+    LEF does not match (kit_pins.check_kit_pins). A committed LEF that is missing is one of the
+    first; one that cannot be read is a FidrailError."""
     with tempfile.TemporaryDirectory() as tmp:
         problems = compare_views(write_views(name, Path(tmp), gds), committed)
     lef = committed / f"{name}.lef"
     if lef.is_file():
-        problems += [p if p.startswith(f"{lef}:") else f"{lef}: {p}"
-                     for p in check_lef_obs(lef, gds or registry.cell(name).gds(), name)]
+        gds = gds or registry.cell(name).gds()
+        found = check_lef_obs(lef, gds, name) + check_kit_pins(lef, gds, name, registry.cell(name).vclass)
+        problems += [p if p.startswith(f"{lef}:") else f"{lef}: {p}" for p in found]
     return problems
 
 

@@ -70,11 +70,59 @@ MACRO fidrail_clamp_central_hv
     END
     PORT
       LAYER TopMetal2 ;
+        RECT 5.900 66.000 18.935 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 20.935 66.000 33.965 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 35.965 66.000 49.000 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 51.000 66.000 64.035 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 66.035 66.000 79.065 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 81.065 66.000 94.100 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
         RECT 0.000 67.500 3.900 90.000 ;
     END
     PORT
       LAYER TopMetal2 ;
         RECT 96.100 67.500 100.000 90.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 5.900 93.500 18.935 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 20.935 93.500 33.965 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 35.965 93.500 49.000 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 51.000 93.500 64.035 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 66.035 93.500 79.065 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 81.065 93.500 94.100 119.000 ;
     END
     PORT
       LAYER TopMetal2 ;

@@ -183,6 +183,18 @@ MACRO fidrail_clamp_central_lv
       LAYER TopMetal2 ;
         RECT 5.000 0.000 75.000 3.000 ;
     END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 5.900 140.000 27.300 158.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 29.300 140.000 50.700 158.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 52.700 140.000 74.100 158.000 ;
+    END
   END vdd
   PIN vss
     DIRECTION INOUT ;

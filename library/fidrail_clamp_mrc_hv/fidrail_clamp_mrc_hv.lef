@@ -70,11 +70,59 @@ MACRO fidrail_clamp_mrc_hv
     END
     PORT
       LAYER TopMetal2 ;
+        RECT 5.900 66.000 23.265 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 25.265 66.000 42.635 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 44.635 66.000 62.000 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 64.000 66.000 81.365 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 83.365 66.000 100.735 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 102.735 66.000 120.100 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
         RECT 0.000 67.500 3.900 90.000 ;
     END
     PORT
       LAYER TopMetal2 ;
         RECT 122.100 67.500 126.000 90.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 5.900 93.500 23.265 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 25.265 93.500 42.635 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 44.635 93.500 62.000 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 64.000 93.500 81.365 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 83.365 93.500 100.735 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 102.735 93.500 120.100 119.000 ;
     END
     PORT
       LAYER TopMetal2 ;

@@ -70,11 +70,67 @@ MACRO fidrail_clamp_tso_hv
     END
     PORT
       LAYER TopMetal2 ;
+        RECT 5.900 66.000 23.930 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 25.930 66.000 43.955 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 45.955 66.000 63.985 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 65.985 66.000 84.015 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 86.015 66.000 104.045 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 106.045 66.000 124.070 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 126.070 66.000 144.100 91.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
         RECT 0.000 67.500 3.900 90.000 ;
     END
     PORT
       LAYER TopMetal2 ;
         RECT 146.100 67.500 150.000 90.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 5.900 93.500 23.930 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 25.930 93.500 43.955 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 45.955 93.500 63.985 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 65.985 93.500 84.015 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 86.015 93.500 104.045 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 106.045 93.500 124.070 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 126.070 93.500 144.100 119.000 ;
     END
     PORT
       LAYER TopMetal2 ;

@@ -183,6 +183,22 @@ MACRO fidrail_clamp_tso_lv
       LAYER TopMetal2 ;
         RECT 5.000 0.000 75.000 3.000 ;
     END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 5.900 140.000 28.950 158.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 30.950 140.000 54.000 158.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 56.000 140.000 79.050 158.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 81.050 140.000 104.100 158.000 ;
+    END
   END vdd
   PIN vss
     DIRECTION INOUT ;
