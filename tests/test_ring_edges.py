@@ -8,6 +8,7 @@ a time, and garbled inputs an error; the bond-pad line of padring.tcl is README'
 from __future__ import annotations
 
 import dataclasses
+import re
 from pathlib import Path
 
 import pytest
@@ -15,7 +16,7 @@ import pytest
 from fidrail.cells import registry
 from fidrail.kit import FidrailError
 from fidrail.sizing.model import voltage_class
-from fidrail.verification import padring
+from fidrail.verification import block_orfs, padring
 
 # ---------------------------------------------------------------- the pad ring's judgements
 
@@ -148,9 +149,12 @@ def test_ring_def_garbled_is_an_error(tmp_path, garble):
 # 180 um drawn here, each carrying the template's bands (Activ, Cont, Metal1 in NWell or pSD, edge to
 # edge) that `carry` names and tying those `tie` names up to a TopMetal2 square labelled with the
 # band's rail; four lone TopMetal2 squares labelled VDD, VSS, IOVDD, IOVSS beside them, so that the
-# rails are there whatever the cells tie.
+# rails are there whatever the cells tie.  An `order` may also name any cell of the kit's IO GDS
+# (e.g. each of the fillers ORFS's place_io_fill places, 1 to 50 um wide), at its LEF width.
 
 FILLER = "sg13g2_Filler2000"
+KIT_FILLERS = ("sg13g2_Filler200", "sg13g2_Filler400", "sg13g2_Filler1000", "sg13g2_Filler2000",
+               "sg13g2_Filler4000", "sg13g2_Filler10000")
 CELL_W = 20.0
 STACK_UP = ("Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
             "TopVia2", "TopMetal2")
@@ -189,10 +193,31 @@ def _hand_cell(ly, name, carry, tie):
     return cell, stacks
 
 
+def _kit_sizes() -> dict:
+    from fidrail import kit
+    from fidrail.frame.lef_reader import read_lef
+    return {name: m.size for name, m in read_lef(kit.io_lef()).macros.items()}
+
+
+def _cut_band(ly, cell, w, band=1):
+    """`cell` (w um wide) flattened, without `band`'s Activ and Metal1."""
+    import klayout.db as db
+    from fidrail.layout import layers as L
+    b = _bands()[band]
+    cut = db.Region(db.DBox(-1, b.spans[b.well][0], w + 1, b.spans[b.well][1]).to_itype(ly.dbu))
+    cell.flatten(True)
+    for layer in ("Activ", "Metal1"):
+        li = ly.layer(*L.DRAWING[layer])
+        reg = db.Region(cell.shapes(li)) - cut
+        cell.shapes(li).clear()
+        cell.shapes(li).insert(reg)
+
+
 def _hand_ring(tmp_path, left=range(5), right=range(5), tie=range(5), labels=True, garble=None,
-               order=("hand_left", "filler", "hand_right")):
-    """Left cell | kit filler | right cell (or the instances `order` names, side by side); returns
-    (gds, sizes).  `left` / `right`: the bands each cell carries; `tie`: those it ties."""
+               order=("hand_left", "filler", "hand_right"), cut=None):
+    """Left cell | kit filler | right cell (or the instances `order` names, side by side: "filler",
+    "hand_left", "hand_right" or a kit cell by name); returns (gds, sizes).  `left` / `right`: the
+    bands each cell carries; `tie`: those it ties; `cut`: a kit cell drawn without band 2."""
     import klayout.db as db
     from fidrail import kit
     from fidrail.layout import layers as L
@@ -200,24 +225,23 @@ def _hand_ring(tmp_path, left=range(5), right=range(5), tie=range(5), labels=Tru
     ly.read(str(kit.io_gds()))
     filler = ly.cell(FILLER)
     fw = 10.0
+    kit_sizes = _kit_sizes()
     if garble == "kit_band_cut":            # the kit filler without band 2's Activ and Metal1
-        b = _bands()[1]
-        cut = db.Region(db.DBox(-1, b.spans[b.well][0], fw + 1, b.spans[b.well][1]).to_itype(ly.dbu))
-        filler.flatten(True)
-        for layer in ("Activ", "Metal1"):
-            li = ly.layer(*L.DRAWING[layer])
-            reg = db.Region(filler.shapes(li)) - cut
-            filler.shapes(li).clear()
-            filler.shapes(li).insert(reg)
+        _cut_band(ly, filler, fw)
+    if cut is not None:
+        _cut_band(ly, ly.cell(cut), kit_sizes[cut][0])
     top = ly.create_cell("ring_piece")
     sizes = {FILLER: (fw, 180.0), "bondpad_70x70": (70.0, 70.0)}
     tli = ly.layer(*L.text("TopMetal2"))
     x = 0.0
     made = {}
     for name in order:
-        if name == "filler":
-            top.insert(db.DCellInstArray(filler.cell_index(), db.DTrans(x, 0)))
-            x += fw
+        if name == "filler" or name.startswith("sg13g2_"):
+            master = FILLER if name == "filler" else name
+            w = fw if name == "filler" else kit_sizes[master][0]
+            sizes[master] = (w, kit_sizes[master][1])
+            top.insert(db.DCellInstArray(ly.cell(master).cell_index(), db.DTrans(x, 0)))
+            x += w
             continue
         if name not in made:
             made[name] = _hand_cell(ly, name, set(left if name == "hand_left" else right), set(tie))
@@ -304,6 +328,65 @@ def test_bands_carried_but_one_untied_counted_alone(tmp_path):
     assert nets.floating[0].instances == sorted([f"{FILLER}@(20,0)", "hand_left@(0,0)", "hand_right@(30,0)"])
 
 
+# Every filler of the kit in one row, as ORFS's place_io_fill leaves them: each alone between two
+# cells, and a run of them side by side.  The 1 um Filler200 is no wider than the 1 um depth the
+# checker reads at each cell edge, the 2 um Filler400 exactly twice it.
+ALL_FILLERS_ROW = ("hand_left", "sg13g2_Filler200", "hand_right", "sg13g2_Filler400", "hand_left",
+                   "sg13g2_Filler1000", "hand_right", "sg13g2_Filler2000", "hand_left", "sg13g2_Filler4000",
+                   "hand_right", "sg13g2_Filler10000", "hand_left", *KIT_FILLERS, "hand_right")
+
+
+@pytest.mark.boundary
+def test_bands_every_kit_filler_carried_and_tied_pass(tmp_path):
+    """A row holding each of the kit's fillers, alone and abutting each other, between cells that
+    carry and tie every band: read whole, nothing floats, no band end; every band one net."""
+    nets = _measure(*_hand_ring(tmp_path, order=ALL_FILLERS_ROW))
+    assert nets.count == 0 and nets.missing == [], [f.text() for f in nets.floating]
+    assert nets.nets == 5
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("filler", KIT_FILLERS)
+def test_bands_each_kit_filler_alone_counted(tmp_path, filler):
+    """Each filler of the kit, 1 um wide up, between two cells without band 1: that filler's piece
+    floats, counted alone, named, beside both cells (a checker that skipped a narrow cell would
+    count 0); the cells' own band ends listed, at both edges of each."""
+    w = _kit_sizes()[filler][0]
+    others = [1, 2, 3, 4]
+    nets = _measure(*_hand_ring(tmp_path, left=others, right=others, order=("hand_left", filler, "hand_right")))
+    assert nets.count == 1, [f.text() for f in nets.floating]
+    (f,) = nets.floating
+    assert f.band.startswith("band 1 (") and f.instances == [f"{filler}@(20,0)"], f.text()
+    assert f.neighbours == ["hand_left@(0,0)", f"hand_right@({20 + w:g},0)"], f.text()
+    assert len(nets.missing) == 4 and all("band 1 (" in m for m in nets.missing), nets.missing
+
+
+@pytest.mark.boundary
+def test_bands_narrow_fillers_abutting_float_as_one(tmp_path):
+    """The 1 um and 2 um fillers side by side between a cell that stops band 4 and one that carries
+    it untied: the two fillers' pieces and the right cell's are one floating net; the left cell's band
+    ends listed."""
+    nets = _measure(*_hand_ring(tmp_path, left=[0, 1, 2, 4], tie=[0, 1, 2, 4],
+                                order=("hand_left", "sg13g2_Filler200", "sg13g2_Filler400", "hand_right")))
+    assert nets.count == 1, [f.text() for f in nets.floating]
+    (f,) = nets.floating
+    assert f.band.startswith("band 4 (") and f.instances == [
+        "hand_right@(23,0)", "sg13g2_Filler200@(20,0)", "sg13g2_Filler400@(21,0)"], f.text()
+    assert f.neighbours == ["hand_left@(0,0)"], f.text()
+    assert len(nets.missing) == 2 and all("hand_left" in m and "band 4 (" in m for m in nets.missing)
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("filler", ["sg13g2_Filler200", "sg13g2_Filler400"])
+def test_bands_narrow_kit_filler_without_a_band_is_an_error(tmp_path, filler):
+    """A narrow kit filler drawn without band 2 is read, not passed over: an error, as for any kit
+    cell."""
+    from fidrail.verification import ring_nets
+    gds, sizes = _hand_ring(tmp_path, order=("hand_left", filler, "hand_right"), cut=filler)
+    with pytest.raises(FidrailError, match=f"no band 2 .* in the kit's {filler} "):
+        ring_nets.measure(gds, sizes, top="ring_piece")
+
+
 @pytest.mark.boundary
 @pytest.mark.parametrize("garble", ["not_gds", "missing", "no_rail_labels", "label_off_metal", "kit_band_cut",
                                     "unknown_master", "no_top"])
@@ -327,11 +410,20 @@ def test_bands_garbled_input_is_an_error(tmp_path, garble):
 
 
 def test_bond_pad_line_is_the_readme_recipe():
-    """padring.tcl places every bond pad by the one line README.md gives for a design using the
-    cells (the ORFS platform's stock offset), and padring.BOND_LINE is that line."""
+    """padring.tcl places every bond pad by the line README.md gives for a design using the cells
+    (the block's pad.tcl line, the ORFS platform's stock offset), with the platform's IO_BONDPAD_NAME
+    and IO_BONDPAD_SIZE (its config.mk) written out; padring.BOND_LINE is that line."""
     readme = (padring.SCRIPT.parents[3] / "README.md").read_text()
     tcl = padring.SCRIPT.read_text()
     runs = [ln.strip() for ln in tcl.splitlines() if ln.strip().startswith("place_bondpad")]
     assert runs == [padring.BOND_LINE], runs
-    assert padring.BOND_LINE in readme
+    block_line = [ln.strip() for ln in (block_orfs.BLOCK_DIR / "pad.tcl").read_text().splitlines()
+                  if ln.startswith("place_bondpad")]
+    assert len(block_line) == 1 and block_line[0] in readme, block_line
+    platform = (block_orfs.flow_home() / "platforms" / "ihp-sg13g2" / "config.mk").read_text()
+    value = {k: re.search(rf"^export {k} \?= (\S+)$", platform, re.M).group(1)
+             for k in ("IO_BONDPAD_NAME", "IO_BONDPAD_SIZE")}
+    written = (block_line[0].replace("$::env(IO_BONDPAD_NAME)", value["IO_BONDPAD_NAME"])
+               .replace('"5.0 $IO_BONDPAD_Y"', f"{{5.0 -{float(value['IO_BONDPAD_SIZE']):.1f}}}"))
+    assert written == padring.BOND_LINE, (written, padring.BOND_LINE)
     assert padring.BOND_OFFSET == (5.0, -padring.BONDPAD)

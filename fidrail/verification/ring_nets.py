@@ -17,7 +17,9 @@ How (measure()):
     height, not square; the square ones are the corners), for every band of the template, the tap
     Activ and the Metal1 just inside the edge (EPS) and just across it in the neighbouring instance
     (a row cell or a corner), each mapped through the instance's own transformation (the vertical
-    rows are turned by R90); each piece found is probed for its net.
+    rows are turned by R90); each piece found is probed for its net.  Every cell is read at both
+    edges whatever its width: ORFS's place_io_fill fills the rows with the kit's fillers, 1 um
+    (sg13g2_Filler200) to 50 um wide.
 A net holding a piece and none of the rails is floating.  A cell of the kit (name SG13G2_PREFIX) must
 carry every band at each edge (the template is measured from the kit): a probe that finds none there
 is an error; a cell of ours that stops a band is listed (`missing`), and the filler beside it floats
@@ -42,6 +44,7 @@ RAILS = ("VDD", "VSS", "IOVDD", "IOVSS")   # the ring's rails, as the bond-pad l
 SG13G2_PREFIX = "sg13g2_"                  # the kit's IO cells: they carry every band at each edge
 EPS = 0.005                                # um: a probe stands this far from the edge, inside / across
 _EDGE_FRAME = 1.0                          # um: the band layers of a cell are kept this close to its box
+                                           # (all of a cell no wider than two frames: the 1 um Filler200)
 
 
 @dataclass(frozen=True)
@@ -165,8 +168,14 @@ class _Layers:
     def __init__(self, ly: db.Layout, cell: db.Cell, w: float, h: float):
         dbu = ly.dbu
         outer = db.DBox(-_EDGE_FRAME, -_EDGE_FRAME, w + _EDGE_FRAME, h + _EDGE_FRAME).to_itype(dbu)
-        inner = db.DBox(_EDGE_FRAME, _EDGE_FRAME, w - _EDGE_FRAME, h - _EDGE_FRAME).to_itype(dbu)
-        near = db.Region(outer) - db.Region(inner)
+        near = db.Region(outer)
+        # The cell's middle, farther than the frame from every edge, is left out.  A cell no wider
+        # (or taller) than two frames (the kit's 1 um sg13g2_Filler200) has no such middle: it is
+        # all frame.  Not drawn as a box then: DBox sorts its corners, so a box from x = frame to
+        # x = w - frame < frame would turn inside out into the cell's middle strip and cut exactly
+        # the band pieces at both of its edges away.
+        if w > 2 * _EDGE_FRAME and h > 2 * _EDGE_FRAME:
+            near -= db.Region(db.DBox(_EDGE_FRAME, _EDGE_FRAME, w - _EDGE_FRAME, h - _EDGE_FRAME).to_itype(dbu))
 
         def reg(name):
             li = ly.find_layer(*layers.DRAWING[name])
