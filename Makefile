@@ -3,7 +3,7 @@
 PY      ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all library kpex cells views verify datasheets frame padring study test unmet release clean
+.PHONY: all library kpex cells views verify datasheets frame padring block study test unmet release clean
 
 all: library study
 
@@ -34,6 +34,13 @@ frame:
 # ring of the kit's pads only: floating guard-band nets of both, kit DRC of both, LVS of ours.
 padring:
 	$(PY) -m fidrail.verification.padring
+
+# ORFS's gcd padded as the ihp-sg13g2 platform pads it (fidrail/verification/block/), with the Fidrail
+# rc clamps as its VDD and IOVDD pads and with the kit's: ORFS to the final GDS (build/block/), kit DRC
+# of both compared rule by rule, floating guard-band nets of both; reports/block.md. The cells' GDS
+# are built first (the block reads them; LEF and Liberty are the committed ones).
+block: cells
+	$(PY) -m fidrail.verification.block --stage final
 
 # The comparative study: corners and a 200-sample Monte Carlo of every registered cell and the kit
 # clamps (build/study/), then reports/comparison.md and reports/plots/.

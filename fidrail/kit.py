@@ -269,5 +269,10 @@ def lvs_cmd(gds: Path, cdl: Path, top: str, run_dir: Path, layout_netlist: bool 
     return [kit_python(), str(lvs_script()), src, f"--netlist={cdl}", f"--topcell={top}", f"--run_dir={run_dir}"]
 
 
+def openroad_python_cmd(script: Path) -> list[str]:
+    """OpenROAD's own Python (it carries the `odb` module) running `script`, then leaving."""
+    return [tool("openroad"), "-python", "-no_splash", "-exit", str(script)]
+
+
 def ngspice_cmd(deck: Path) -> list[str]:
     return [tool("ngspice"), "-b", str(deck)]

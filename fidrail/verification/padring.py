@@ -8,7 +8,8 @@ OpenROAD places the ring the way the ORFS ihp-sg13g2 platform does (platforms/ih
 our script fidrail/verification/padring/padring.tcl): IO sites at IO_OFFSET from the die edge,
 the pads at fixed places on the rows, sg13g2_Corner in the corners, the kit's IO fillers in the
 gaps, connect_by_abutment, and a bondpad_70x70 (ORFS platform cell) outside every pad, all placed
-by the platform's one line at its stock offset (BOND_LINE, which README.md gives for a design).
+by the platform's one line at its stock offset (BOND_LINE: the bond-pad line README.md gives for a
+design, with the platform's IO_BONDPAD_NAME and IO_BONDPAD_SIZE written out).
 Every cell of fidrail/cells/registry.py stands where a kit power pad would: the lv cells where
 sg13g2_IOPadVdd would (VDD, 1.2 V core supply), the hv cells where sg13g2_IOPadIOVdd would (IOVDD,
 3.3 V), half of each class on a horizontal row and half on a vertical one (the ring turns the
@@ -60,7 +61,8 @@ SCRIPT = Path(__file__).with_name("padring") / "padring.tcl"
 RAIL_PINS = {"vdd": "VDD", "vss": "VSS", "iovdd": "IOVDD", "iovss": "IOVSS"}
 BOND_MASTER = "bondpad_70x70"
 # The one bond-pad line of the ring (padring.tcl runs it as written; README.md, "Using the cells in an
-# ORFS ihp-sg13g2 design", gives it): the ORFS ihp-sg13g2 platform's own line (platforms/ihp-sg13g2/
+# ORFS ihp-sg13g2 design", gives it with the platform's variables in place of the master and size):
+# the ORFS ihp-sg13g2 platform's own line (platforms/ihp-sg13g2/
 # pad.tcl: offset 5.0 um along the pad, -IO_BONDPAD_SIZE across it) with the Fidrail pads' instance
 # pattern beside the kit's.  Our cells' pad-side pin sits at x 5..75 um like the kit's power pads.
 BOND_OFFSET = (5.0, -70.0)

@@ -196,29 +196,64 @@ the kit clamps, keeping the extracted rows of the committed sheets); `python3 -m
 
 ## Using the cells in an ORFS ihp-sg13g2 design
 
-The LEF and Liberty views are committed in `library/<cell>/`; the GDS is built (`make cells`:
-`build/cells/<cell>/<cell>.gds`).  In the design's `config.mk`, for each cell used (here
-`fidrail_clamp_rc_lv`, `FIDRAIL` the folder of this README), beside what the platform adds for its
-own IO cells when `FOOTPRINT_TCL` is set:
+The recipe is a design that runs: `fidrail/verification/block/` holds ORFS's own `gcd` padded as the
+ihp-sg13g2 platform pads it, with `fidrail_clamp_rc_lv` where `sg13g2_IOPadVdd` stands and
+`fidrail_clamp_rc_hv` where `sg13g2_IOPadIOVdd` stands (`make block` runs it to the final GDS,
+`reports/block.md`). Its four files are all a padded design needs:
 
-    export ADDITIONAL_LEFS += $(FIDRAIL)/library/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv.lef
-    export ADDITIONAL_GDS += $(FIDRAIL)/build/cells/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv.gds
-    export ADDITIONAL_TYP_LIBS += $(FIDRAIL)/library/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv.lib
-    export ADDITIONAL_SLOW_LIBS += $(FIDRAIL)/library/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv_ss_125C.lib
-    export ADDITIONAL_FAST_LIBS += $(FIDRAIL)/library/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv_ff_m40C.lib
+- `config.mk`: `DESIGN_NAME` the padded top (`gcd_padded`), `VERILOG_FILES` the core's RTL and the
+  top, `FOOTPRINT_TCL` the design's copy of `pad.tcl`, `DIE_AREA 0 0 2000 2000` and `CORE_AREA 400
+  400 1600 1600` (a pad's core side stands 320 um inside the die edge: the platform's IO offset,
+  `IO_BONDPAD_SIZE` 70 + `IO_SEALRING_OFFSET` 70, plus the pad height, 180; the core starts 80 um
+  inside that, room for the core's power ring and the pads' signal wires), and the instance names
+  of each row in `IO_NORTH_PINS` / `IO_EAST_PINS` / `IO_SOUTH_PINS` / `IO_WEST_PINS`;
+- `gcd_padded.v`: every core port through a kit signal pad, and the power pads as instances with no
+  connection, kept through synthesis: `(* keep *) fidrail_clamp_rc_lv fidrail_clamp_vdd ();`;
+- `pad.tcl`: the platform's `pad.tcl` with one line changed, its bond-pad line, which bonds our pad
+  instances beside the kit's (the platform's own line bonds `sg13g2_IOPad*` only, and with it our
+  cells stay without a bond pad and their net without a pin, with no error);
+  `tests/test_block_design.py` holds the copy equal to the platform's but for that line:
 
-(the platform builds its Liberty lists from `ADDITIONAL_TYP_LIBS` / `_SLOW_` / `_FAST_`, as for its
-own `sg13g2_io` libraries; `ADDITIONAL_LIBS` is not among them on this platform).  A
-`fidrail_clamp_*_lv` cell stands where `sg13g2_IOPadVdd` would, a `fidrail_clamp_*_hv` cell where
-`sg13g2_IOPadIOVdd` would (power pins only: `(* keep *) fidrail_clamp_rc_lv fidrail_clamp_vdd0 ();`),
-placed by the footprint script like the kit's pads; its bond-pad line places every bond pad, the
-kit's and ours, at the platform's stock offset (our pad-side pin is at x 5..75 um, as the kit's):
+      place_bondpad -bond $::env(IO_BONDPAD_NAME) {sg13g2_IOPad* fidrail_clamp_*} -offset "5.0 $IO_BONDPAD_Y"
 
-    place_bondpad -bond bondpad_70x70 {sg13g2_IOPad* fidrail_clamp_*} -offset {5.0 -70.0}
+  (the platform's bond pad and stock offset; our pad-side pin is at x 5..75 um, as the kit's). The
+  patterns match instance names: name our pad instances `fidrail_clamp_*`;
+- `constraint.sdc`: the clock on the `clk` pad's pad pin.
 
-The patterns match instance names, as the platform's own `sg13g2_IOPad*` does: name our pad
-instances `fidrail_clamp_*`.  `make padring` runs this very line
-(`fidrail/verification/padring/padring.tcl`; `tests/test_ring_edges.py` holds the two equal).
+Read order: our LEF names the kit's `sg13g2_ioSite`, so the kit's IO LEF must be read first. The
+platform appends its IO files to `ADDITIONAL_LEFS` after the design's own (ODB-0186, unknown site);
+`config.mk` therefore sets `export LOAD_ADDITIONAL_FILES = 0` and lists the platform's files itself,
+first, then ours (`FIDRAIL` the folder of this README; the GDS is built, `make cells`):
+
+    export LOAD_ADDITIONAL_FILES = 0
+    export ADDITIONAL_LEFS = $(PLATFORM_HOME)/$(PLATFORM)/lef/sg13g2_io.lef \
+                             $(PLATFORM_HOME)/$(PLATFORM)/lef/bondpad_70x70.lef \
+                             $(FIDRAIL)/library/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv.lef
+    export ADDITIONAL_GDS = $(PLATFORM_HOME)/$(PLATFORM)/gds/sg13g2_io.gds \
+                            $(PLATFORM_HOME)/$(PLATFORM)/gds/bondpad_70x70.gds \
+                            $(FIDRAIL)/build/cells/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv.gds
+    export ADDITIONAL_TYP_LIBS = $(PLATFORM_HOME)/$(PLATFORM)/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib \
+                                 $(FIDRAIL)/library/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv.lib
+    export ADDITIONAL_SLOW_LIBS = $(PLATFORM_HOME)/$(PLATFORM)/lib/sg13g2_io_slow_1p08V_3p0V_125C.lib \
+                                  $(FIDRAIL)/library/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv_ss_125C.lib
+    export ADDITIONAL_FAST_LIBS = $(PLATFORM_HOME)/$(PLATFORM)/lib/sg13g2_io_fast_1p32V_3p6V_m40C.lib \
+                                  $(FIDRAIL)/library/fidrail_clamp_rc_lv/fidrail_clamp_rc_lv_ff_m40C.lib
+
+(the platform builds its Liberty lists from `ADDITIONAL_TYP_LIBS` / `_SLOW_` / `_FAST_`;
+`ADDITIONAL_LIBS` is not among them on this platform). A `fidrail_clamp_*_lv` cell stands where
+`sg13g2_IOPadVdd` would, a `fidrail_clamp_*_hv` cell where `sg13g2_IOPadIOVdd` would, power pins
+only. Our cells' pins are where the kit's power pad of the class has them, the core-side TopMetal2
+of the pad net among them (`fidrail/verification/kit_pins.py`): the platform's power grid (`pdn.tcl`,
+`add_pdn_ring ... -connect_to_pads`) reads no pad's OBS and straps the core's ring to what it finds
+as a pin, so a pad that drew TopMetal2 there without declaring it would get the grid's own strap
+and TopVia2 array on top of its own (CI runs the block through its power grid and checks that the
+grid lands on our cells' pins only, `tests/test_block_floorplan.py`).
+
+Widths: the kit's pads are 80 um wide (`IO_WIDTH`); ours are 80 um (rc_lv, mrc_lv, central_lv),
+100 um (rc_hv, central_hv), 110 um (tso_lv), 126 um (mrc_hv) and 150 um (tso_hv). A row holds the
+die side less twice the IO offset and the corner (2 x (140 + 180) um): 1360 um on the 2 mm die, 17
+kit pads. Each wider cell of ours takes that much more of its row: a row of them needs a larger die
+or fewer pads per side (the block's west row, 14 kit pads and rc_hv, is 1220 um).
 
 ## Runs that repeat
 
