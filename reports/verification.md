@@ -4,11 +4,11 @@ Kit DRC (run_drc.py --no_density, markers counted in the lyrdb, which must agree
 
 | cell | size (um) | DRC markers | DRC time | kit LVS | port order | LVS time | commit | cores |
 |---|---|---|---|---|---|---|---|---|
-| fidrail_clamp_rc_lv | 80 x 180 | 0 | 77 s | match | as the LEF | 10 s | 83d400b | 1 |
-| fidrail_clamp_rc_hv | 100 x 180 | 0 | 90 s | match | as the LEF | 9 s | 83d400b | 1 |
-| fidrail_clamp_tso_lv | 110 x 180 | 0 | 100 s | match | as the LEF | 10 s | 83d400b | 1 |
-| fidrail_clamp_tso_hv | 150 x 180 | 0 | 115 s | match | as the LEF | 11 s | 83d400b | 1 |
-| fidrail_clamp_mrc_lv | 80 x 180 | 0 | 83 s | match | as the LEF | 10 s | 83d400b | 1 |
-| fidrail_clamp_mrc_hv | 126 x 180 | 0 | 104 s | match | as the LEF | 11 s | 83d400b | 1 |
-| fidrail_clamp_central_lv | 80 x 180 | 0 | 84 s | match | as the LEF | 10 s | 83d400b | 1 |
-| fidrail_clamp_central_hv | 100 x 180 | 0 | 100 s | match | as the LEF | 9 s | 83d400b | 1 |
+| fidrail_clamp_rc_lv | 80 x 180 | 0 | 96 s | match | as the LEF | 16 s | c1063b9 | 1 |
+| fidrail_clamp_rc_hv | 100 x 180 | 0 | 111 s | match | as the LEF | 15 s | c1063b9 | 1 |
+| fidrail_clamp_tso_lv | 110 x 180 | 0 | 120 s | match | as the LEF | 17 s | c1063b9 | 1 |
+| fidrail_clamp_tso_hv | 150 x 180 | 0 | 151 s | match | as the LEF | 20 s | c1063b9 | 1 |
+| fidrail_clamp_mrc_lv | 80 x 180 | 0 | 98 s | match | as the LEF | 16 s | c1063b9 | 1 |
+| fidrail_clamp_mrc_hv | 126 x 180 | 0 | 135 s | match | as the LEF | 18 s | c1063b9 | 1 |
+| fidrail_clamp_central_lv | 80 x 180 | 0 | 101 s | match | as the LEF | 16 s | c1063b9 | 1 |
+| fidrail_clamp_central_hv | 100 x 180 | 0 | 118 s | match | as the LEF | 16 s | c1063b9 | 1 |
