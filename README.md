@@ -137,9 +137,16 @@ What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped
   CDL, compared with the good cell's extraction by the kit LVS in its netlist mode: LVS alone fails,
   the layout's DRC is clean; the same sizes 0.9 times the tolerance off still match); the trigger
   resistor shorted (HBM pulse) and an inverter removed (DC leakage); a LEF pin moved off its metal or
-  onto another net's (LEF check), the LEF's Metal4 OBS removed (LEF OBS check), a guard band cut at
+  onto another net's (LEF check), the LEF's Metal4 OBS removed (LEF OBS check), the pad net's
+  TopMetal2 ports inside the cell removed (the comparison with the kit's power pad of the class), a guard band cut at
   one edge (the ring's floating guard-band count) and a Liberty leakage halved (view check). The product holds no
   damage switch: `tests/damaged.py` applies the list;
+- the cells in ORFS's own flow (`tests/test_block_floorplan.py`): the padded gcd of `make block`
+  through synthesis, floorplan and the platform's power grid, with our rc pair and with the kit's
+  power pads, and the grid's straps and vias landing on the cells' pins only
+  (`fidrail/verification/pin_landing.py`): on ours, on the kit's pads, and failing on a copy of our
+  LEF without the TopMetal2 ports; the eight GDS merged with the kit's IO and standard cells and
+  ORFS's bond pad hold no cell name twice (`tests/test_gds_names.py`);
 - the extracted benches on the rc pair (`CI_PLAN` in `tests/test_extracted.py`): on the Magic R+C
   netlists the four checks at tt on the nominal HBM tester and the leakage at tt and ss against the
   Liberty; on the klayout-pex RC netlists the HBM pulse (typical tester) and the leakage at tt, every
@@ -190,6 +197,9 @@ guard bands and reach none of the rails VDD, VSS, IOVDD, IOVSS are counted
 cores shared, and every DRC rule of the Fidrail ring that the kit-only ring does not show named;
 the kit's LVS of the Fidrail ring; exit 1 on a floating guard-band net, such a DRC rule, a DRC
 marker or an LVS mismatch; `--reference` builds and checks the kit-only ring alone);
+`make block` (ORFS's gcd padded with the rc pair and with the kit's power pads, ORFS to the final
+GDS in `build/block/`, the kit DRC of both compared rule by rule, mandatory and recommended apart, the
+floating guard-band nets of both, `reports/block.md`; `python3 -m fidrail.verification.block --help`);
 `python3 -m fidrail.simulation.run --cell NAME --netlist PATH --kind schematic --corners tt,ss`
 (the stress benches); `python3 -m fidrail.report --kinds ''` (the datasheets from the schematic and
 the kit clamps, keeping the extracted rows of the committed sheets); `python3 -m fidrail.simulation.network` (the HBM network into a short).
