@@ -4,15 +4,21 @@
   python3 -m fidrail.unmet --release [--file PATH]  exit 2 with a one-line error while it holds a row
 
 Each row is a figure not met, or a cell, view, check or fault of the specification not built yet.
-It is the only source of expected failures: a row whose `where` is a pytest node id marks that test
-strict-xfail (tests/conftest.py), so the day the test passes the run fails (XPASS) and the row must
-go; any other `where` is the command that shows the row (`python3 -m fidrail.…` or `make …`).
+It is the only source of expected failures: a row whose `where` is a pytest node id pins that test's
+failure (`fails`: the runs, terms and kinds of failure the row stands for, with the measured value
+and the factor it may move by), and the test is an expected failure only when it fails exactly so
+(tests/conftest.py, `unmet_pin`, matched by pin_problems): another run, term or kind failing, a
+pinned failure gone or its value moved past its factor fails the test, and so does the test passing,
+until the row goes. Any other `where` is the command that shows the row (`python3 -m fidrail.…` or
+`make …`).
 """
 from __future__ import annotations
 
 import argparse
-import os
 import datetime
+import fnmatch
+import math
+import os
 import importlib.util
 import re
 import textwrap
@@ -29,6 +35,101 @@ KINDS = ("figure", "cell", "view", "check", "fault")
 FIELDS = ("id", "kind", "what", "where", "since")
 FIGURE_FIELDS = ("measured", "limit")
 ID = re.compile(r"[a-z0-9][a-z0-9_.-]{0,47}")
+# The kinds of a pinned failure: a check that ran and judged a figure past its limit (FAIL), a run
+# or check that could not decide (ERROR: a tool that stopped, a result absent, an undecided figure),
+# a part of the specification that is not there to check (ABSENT).
+PIN_KINDS = ("FAIL", "ERROR", "ABSENT")
+PIN_FIELDS = ("run", "term", "kind", "value", "factor")
+
+
+@dataclass(frozen=True)
+class Pin:
+    """One failure a row stands for: the run (a corner and bench, a file, a part) and the term of
+    the verdict that fails there (fnmatch patterns: `library/*_ss_125C.lib` pins the term in every
+    such file), its kind, and for a measured figure its value (SI units) and the factor it may move
+    by either way (1 = exactly; a sign change is always a move)."""
+    run: str
+    term: str
+    kind: str
+    value: float | None = None
+    factor: float | None = None
+
+    def text(self) -> str:
+        v = f" {self.value:g} (x/ {self.factor:g})" if self.value is not None else ""
+        return f"{self.run} {self.term}: {self.kind}{v}"
+
+
+@dataclass(frozen=True)
+class Failure:
+    """One failure a test found: what pin_problems compares with a row's pins."""
+    run: str
+    term: str
+    kind: str
+    value: float | None = None
+
+    def text(self) -> str:
+        return f"{self.run} {self.term}: {self.kind}" + (f" {self.value:g}" if self.value is not None else "")
+
+
+def pin_problems(pins, failures) -> list[str]:
+    """Each way the failures a test found differ from the pins of its row; [] when they are the
+    row's failure exactly: every failure matched by a pin of its run and term (patterns) with its
+    kind, and a pinned value within the pin's factor (v / value within [1/factor, factor]; a value
+    the test did not measure, or of the other sign, is a move); every pin matched by a failure."""
+    out, used = [], set()
+    for f in failures:
+        match = [i for i, p in enumerate(pins) if fnmatch.fnmatchcase(f.run, p.run) and fnmatch.fnmatchcase(f.term, p.term)]
+        if not match:
+            out.append(f"not pinned: {f.text()}")
+            continue
+        # (a run and term pinned with two kinds, a pattern over several runs: the pin of its kind)
+        i = next((j for j in match if pins[j].kind == f.kind), match[0])
+        used.add(i)
+        p = pins[i]
+        if f.kind != p.kind:
+            out.append(f"{f.text()}: the row pins {p.kind} here")
+        elif p.value is not None:
+            v = f.value
+            ok = (v is not None and math.isfinite(v) and v * p.value > 0
+                  and 1.0 / p.factor <= v / p.value <= p.factor)
+            if not ok:
+                out.append(f"{f.text()}: moved past the row's {p.value:g} x/ {p.factor:g}")
+    out += [f"pinned but not found: {p.text()}" for i, p in enumerate(pins) if i not in used]
+    return out
+
+
+def _pins(d, where: str) -> tuple[Pin, ...]:
+    """The row's `fails` entries, checked field by field."""
+    fails = d.get("fails")
+    if not isinstance(fails, list) or not fails:
+        raise kit.FidrailError(f"{where} ({d['id']}): a row naming a test pins its failure: fails is a list of "
+                               f"{{run, term, kind[, value, factor]}}")
+    out = []
+    for j, e in enumerate(fails, 1):
+        at = f"{where} ({d['id']}) fails entry {j}"
+        if not isinstance(e, dict):
+            raise kit.FidrailError(f"{at}: a mapping of {', '.join(PIN_FIELDS)}")
+        extra = sorted(set(e) - set(PIN_FIELDS))
+        if extra:
+            raise kit.FidrailError(f"{at}: unknown field(s) {', '.join(extra)}")
+        missing = [k for k in ("run", "term", "kind") if not str(e.get(k) or "").strip()]
+        if missing:
+            raise kit.FidrailError(f"{at}: missing {', '.join(missing)}")
+        if e["kind"] not in PIN_KINDS:
+            raise kit.FidrailError(f"{at}: kind {e['kind']!r} is not one of {', '.join(PIN_KINDS)}")
+        value, factor = e.get("value"), e.get("factor")
+        if (value is None) != (factor is None):
+            raise kit.FidrailError(f"{at}: value and factor go together")
+        if value is not None:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value == 0:
+                raise kit.FidrailError(f"{at}: value {value!r} is no finite non-zero number")
+            if isinstance(factor, bool) or not isinstance(factor, (int, float)) or not factor >= 1.0:
+                raise kit.FidrailError(f"{at}: factor {factor!r} is no number >= 1")
+        if d.get("kind") == "figure" and e["kind"] == "FAIL" and value is None:
+            raise kit.FidrailError(f"{at}: a figure's FAIL pins its measured value and factor")
+        out.append(Pin(str(e["run"]), str(e["term"]), e["kind"], None if value is None else float(value),
+                       None if factor is None else float(factor)))
+    return tuple(out)
 
 
 @dataclass(frozen=True)
@@ -40,10 +141,11 @@ class Row:
     since: str
     measured: str = ""
     limit: str = ""
+    fails: tuple = ()
 
     @property
     def test_id(self) -> str | None:
-        """The pytest node id this row marks strict-xfail, or None when `where` is a command."""
+        """The pytest node id whose failure this row pins, or None when `where` is a command."""
         return self.where if is_test_id(self.where) else None
 
 
@@ -76,7 +178,7 @@ def load(path: Path | None = None) -> list[Row]:
             missing += [f for f in FIGURE_FIELDS if not str(d.get(f) or "").strip()]
         if missing:
             raise kit.FidrailError(f"{where} ({d.get('id', '?')}): missing {', '.join(missing)}")
-        extra = sorted(set(d) - set(FIELDS) - set(FIGURE_FIELDS))
+        extra = sorted(set(d) - set(FIELDS) - set(FIGURE_FIELDS) - {"fails"})
         if extra:
             raise kit.FidrailError(f"{where} ({d['id']}): unknown field(s) {', '.join(extra)}")
         if not ID.fullmatch(str(d["id"])):
@@ -90,7 +192,12 @@ def load(path: Path | None = None) -> list[Row]:
             datetime.date.fromisoformat(str(d["since"]))
         except ValueError:
             raise kit.FidrailError(f"{where} ({d['id']}): since {d['since']!r} is not a date YYYY-MM-DD") from None
-        rows.append(Row(**{k: " ".join(str(v).split()) for k, v in d.items()}))
+        pins = ()
+        if is_test_id(str(d["where"])):
+            pins = _pins(d, where)
+        elif "fails" in d:
+            raise kit.FidrailError(f"{where} ({d['id']}): fails pins a test's failure; `where` names a command")
+        rows.append(Row(**{k: " ".join(str(v).split()) for k, v in d.items() if k != "fails"}, fails=pins))
     return rows
 
 
@@ -132,9 +239,11 @@ def table(rows: list[Row]) -> str:
     for r in rows:
         out.append(f"{r.id} ({r.kind}, since {r.since})")
         fields = [("what", r.what)] + ([("measured", r.measured), ("limit", r.limit)] if r.kind == "figure" else [])
+        fields += [("pins" if i == 0 else "", p.text()) for i, p in enumerate(r.fails)]
         for name, text in fields:
-            for k, line in enumerate(textwrap.wrap(" ".join(str(text).split()), width, break_on_hyphens=False)):
-                out.append(label.format(f"{name}:" if k == 0 else "") + line)
+            for k, line in enumerate(textwrap.wrap(" ".join(str(text).split()), width, break_on_hyphens=False,
+                                                   break_long_words=False)):
+                out.append(label.format(f"{name}:" if k == 0 and name else "") + line)
         where = ([r.where] if r.test_id else
                  textwrap.wrap(r.where, width - 2, break_on_hyphens=False, break_long_words=False))
         for k, line in enumerate(where):

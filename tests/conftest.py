@@ -1,6 +1,7 @@
 """Shared fixtures: the pad cells built once per session in pytest's tmp folder (never in the repo),
 the pad-ring test chip placed once, and the one kit DRC run that every DRC test of the session reads.
-The expected failures: the tests that unmet.yaml names, marked strict-xfail here and nowhere else.
+The expected failures: the tests that unmet.yaml names, each pinned to its row's failure here and
+nowhere else (unmet_pin).
 
 Other test modules may add fixtures here; keep each one independent.
 """
@@ -29,11 +30,17 @@ def _reads_drc_batch(item) -> bool:
     return "drc_batch" in getattr(item, "fixturenames", ())
 
 
+# The rows of unmet.yaml that name a test, by node id (read at collection)
+PINNED = pytest.StashKey[dict]()
+# Set on a test's item when its failure was matched against its row (unmet_pin)
+PIN_MATCHED = pytest.StashKey[bool]()
+
+
 @pytest.hookimpl(trylast=True)
 def pytest_collection_modifyitems(config, items):
-    """Each test that a row of unmet.yaml names is a strict xfail: it must fail, and the day it
-    passes (XPASS) the run fails until the row goes. tests/test_unmet.py checks that every row
-    names a test that exists or a command.
+    """The rows of unmet.yaml that name a test are read here; each such test pins its failure to its
+    row through the unmet_pin fixture (tests/test_unmet.py checks that every row names a test that
+    exists or a command).
 
     The tests that read the session's DRC runs come last, in their order (the sort is stable and
     runs after pytest's own ordering): the runs (the longest, the pad ring's, 1057-1141 s in the CI
@@ -41,13 +48,51 @@ def pytest_collection_modifyitems(config, items):
     config.stash[DRC_BATCH_WANTED] = any(_reads_drc_batch(it) for it in items)
     items.sort(key=_reads_drc_batch)
     try:
-        rows = {r.test_id: r for r in unmet.load() if r.test_id}
+        config.stash[PINNED] = {r.test_id: r for r in unmet.load() if r.test_id}
     except kit.FidrailError as exc:
         raise pytest.UsageError(str(exc)) from None
-    for item in items:
-        row = rows.get(item.nodeid)
-        if row:
-            item.add_marker(pytest.mark.xfail(strict=True, reason=f"unmet.yaml {row.id}: {row.what}"))
+
+
+@pytest.fixture
+def unmet_pin(request):
+    """expect(failures, explain): the failures the test found (fidrail.unmet.Failure), checked
+    against the row of unmet.yaml that names the test. No failure: the test passes, unless a row
+    names it (the row goes). Failures and no row: the test fails, `explain` saying why. Failures and
+    a row: an expected failure (xfail) when they are the row's pinned failure exactly
+    (unmet.pin_problems), else the test fails naming each difference. The one xfail of the suite."""
+    row = request.config.stash[PINNED].get(request.node.nodeid)
+
+    def expect(failures, explain: str = "") -> None:
+        request.node.stash[PIN_MATCHED] = True
+        failures = list(failures)
+        if not failures:
+            if row is not None:
+                pytest.fail(f"unmet.yaml {row.id} pins a failure of this test and it passed: the row goes")
+            return
+        if row is None:
+            pytest.fail("\n".join(f.text() for f in failures) + (f"\n{explain}" if explain else ""))
+        problems = unmet.pin_problems(row.fails, failures)
+        if problems:
+            pytest.fail(f"unmet.yaml {row.id}: the failure is not the row's:\n" + "\n".join(problems)
+                        + (f"\n{explain}" if explain else ""))
+        pytest.xfail(f"unmet.yaml {row.id}: {row.what}")
+    return expect
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """A test that a row names and that passed without its failure being matched against the row
+    (it does not call unmet_pin, or its checks all held): failed, as a strict XPASS was."""
+    outcome = yield
+    rep = outcome.get_result()
+    if rep.when != "call" or not rep.passed:
+        return
+    row = item.config.stash.get(PINNED, {}).get(item.nodeid)
+    if row is not None:
+        rep.outcome = "failed"
+        how = ("its failure was never matched against the row (the test does not call unmet_pin)"
+               if not item.stash.get(PIN_MATCHED, False) else "it passed")
+        rep.longrepr = f"unmet.yaml {row.id} names this test and {how}: the row goes, or the test pins it"
 
 
 @pytest.fixture(scope="session")

@@ -109,26 +109,40 @@ def kit_pvt(corner: str) -> dict:
     return pvt
 
 
-def pvt_problems(ours: str, where: str, vclass: str, kpvt: dict) -> list[str]:
-    """Our Liberty text's PVT against the kit's: every rail's voltage_map, nom_temperature, and
-    nom_voltage = the kit's voltage of the class's rail (the kit's own nom_voltage is its core vdd,
-    which is the lv class's rail)."""
+def pvt_differences(ours: str, where: str, vclass: str, kpvt: dict) -> list[tuple[str, str, object, float]]:
+    """Our Liberty text's PVT against the kit's, as (where, term, ours, kit): every rail's voltage_map
+    (term "voltage_map VDD" ...), nom_temperature, and nom_voltage = the kit's voltage of the class's
+    rail (the kit's own nom_voltage is its core vdd, which is the lv class's rail). A text that
+    cannot be read gives the term "cannot compare" with the reason as `ours`."""
     try:
         pvt = liberty_pvt(ours, where)
     except SourceError as exc:
-        return [f"cannot compare: {exc}"]
-    kname = Path(kpvt["file"]).name
+        return [(where, "cannot compare", str(exc), float("nan"))]
     out = []
     for rail in ("vdd", "iovdd", "vss", "iovss"):
         o, k = pvt["voltage_map"].get(rail), kpvt["voltage_map"][rail]
         if o != k:
-            out.append(f"{where}: voltage_map {rail.upper()} {o}, kit {kname} {k:g}")
+            out.append((where, f"voltage_map {rail.upper()}", o, k))
     if pvt["nom_temperature"] != kpvt["nom_temperature"]:
-        out.append(f"{where}: nom_temperature {pvt['nom_temperature']:g}, kit {kname} {kpvt['nom_temperature']:g}")
+        out.append((where, "nom_temperature", pvt["nom_temperature"], kpvt["nom_temperature"]))
     rail = model.voltage_class(vclass)["rail"]
     if pvt["nom_voltage"] != kpvt["voltage_map"][rail]:
-        out.append(f"{where}: nom_voltage {pvt['nom_voltage']:g}, kit {kname} voltage_map {rail} "
-                   f"{kpvt['voltage_map'][rail]:g}")
+        out.append((where, f"nom_voltage ({rail})", pvt["nom_voltage"], kpvt["voltage_map"][rail]))
+    return out
+
+
+def pvt_problems(ours: str, where: str, vclass: str, kpvt: dict) -> list[str]:
+    """pvt_differences as lines."""
+    kname = Path(kpvt["file"]).name
+    out = []
+    for w, term, o, k in pvt_differences(ours, where, vclass, kpvt):
+        if term == "cannot compare":
+            out.append(f"cannot compare: {o}")
+        elif term.startswith("nom_voltage"):
+            rail = term[len("nom_voltage ("):-1]
+            out.append(f"{w}: nom_voltage {o:g}, kit {kname} voltage_map {rail} {k:g}")
+        else:
+            out.append(f"{w}: {term} {o if term.startswith('voltage_map') else format(o, 'g')}, kit {kname} {k:g}")
     return out
 
 

@@ -2,8 +2,10 @@
 
 - The schematic clamps must PASS all four checks at every corner the class limits apply to:
   tt/25 C, ss/125 C, ff/-40 C (the Liberty's corners) and ff/125 C (the leakage worst case); the
-  checks a cell does not meet yet are rows of unmet.yaml (strict xfail: the day one passes, its
-  row must go).
+  checks a cell does not meet yet are rows of unmet.yaml, each pinning its runs, terms, kinds and
+  values (failures(): the terms read from the figures and the class limits here, apart from the
+  judge's reasons): another tester, term or corner failing, or a value moved past the row's factor,
+  fails the test; so does the day it passes, until the row goes.
 - The bench entries of the damage list (tests/damage/list.yaml: view cdl, check a bench), applied to
   a copy of every cell's current schematic in pytest's tmp folder, must FAIL their check: RT
   shorted -> pulse; inverter removed -> leakage.
@@ -23,9 +25,11 @@ from pathlib import Path
 import pytest
 
 import damaged
-from fidrail import kit
+from fidrail import kit, unmet
 from fidrail.cells import registry
+from fidrail.unmet import Failure
 from fidrail.simulation import benches, cells, judge, netlist, network
+from fidrail.simulation import figures as figures_mod
 from fidrail.simulation import run as runner
 
 BENCH_DAMAGE = [d for d in damaged.of(view="cdl") if d.check in benches.CHECKS]
@@ -113,13 +117,66 @@ def good() -> dict:
             for cell in CELLS}
 
 
+def failing_terms(r, klass: dict) -> list[tuple[str, float | None]]:
+    """The terms of a run's verdict past their limits, read from its figures and the class limits
+    (voltage_classes.yaml, figures.I_FIRE) here, apart from the judge: (term, value). The terms are
+    the judge's (README, the checks): pulse v_max (the peak rail, the 2 kV run's its own) and response
+    (the clamp current never reached half the pin current); turnoff i_off (clamp current at the bench's
+    end) and t_off_max; staysoff ramp (clamp current on the power-up ramp), noise_gate and
+    noise_current (on the noise step); leakage i_leak_max, either sign."""
+    f, out = r.figures, []
+    if r.check == "pulse":
+        peak = f.get("v_peak_2kv") if r.variant == figures_mod.HBM_2KV else f.get("v_peak")
+        if peak is not None and peak > klass["v_max"]:
+            out.append(("v_max", peak))
+        if r.variant != figures_mod.HBM_2KV and f.get("t_response", 0.0) is None:
+            out.append(("response", None))
+    elif r.check == "turnoff":
+        lim = klass["turn_off"]
+        if f.get("i_clamp_end") is not None and f["i_clamp_end"] >= lim["i_off"]:
+            out.append(("i_off", f["i_clamp_end"]))
+        elif f.get("t_off") is not None and f["t_off"] > lim["t_off_max"]:
+            out.append(("t_off_max", f["t_off"]))
+    elif r.check == "staysoff":
+        if f.get("i_clamp_ramp") is not None and f["i_clamp_ramp"] > figures_mod.I_FIRE:
+            out.append(("ramp", f["i_clamp_ramp"]))
+        if f.get("gate_noise_peak") is not None and f["gate_noise_peak"] >= klass["v_th"]:
+            out.append(("noise_gate", f["gate_noise_peak"]))
+        if f.get("i_clamp_noise") is not None and f["i_clamp_noise"] > figures_mod.I_FIRE:
+            out.append(("noise_current", f["i_clamp_noise"]))
+    elif r.check == "leakage":
+        if f.get("i_leak") is not None and abs(f["i_leak"]) > klass["i_leak_max"]:
+            out.append(("i_leak_max", f["i_leak"]))
+    return out
+
+
+def failures(rs, classes: dict) -> tuple[list[Failure], list[str]]:
+    """The runs' failures as unmet.yaml pins them (run: "<corner> <check>[/<variant>]"): an ERROR
+    run as term "error"; a FAIL run by each term failing_terms finds, and as term "unexplained"
+    when it finds none. Also the disagreements with the judge: a PASS run with a term past its
+    limit (the judge missed it)."""
+    out, disagree = [], []
+    for r in rs:
+        run = f"{r.corner} {r.label}"
+        terms = failing_terms(r, classes[r.klass])
+        if r.verdict == "ERROR":
+            out.append(Failure(run, "error", "ERROR"))
+        elif r.verdict == "FAIL":
+            out += [Failure(run, t, "FAIL", v) for t, v in terms] or [Failure(run, "unexplained", "FAIL")]
+        elif terms:
+            disagree.append(f"{run}: PASS with {', '.join(f'{t} {v!r}' for t, v in terms)} past the limit")
+    return out, disagree
+
+
 @pytest.mark.parametrize("check", benches.CHECKS)
 @pytest.mark.parametrize("corner", GOOD_CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
-def test_good_cell_passes(good, cell, corner, check):
+def test_good_cell_passes(good, cell, corner, check, unmet_pin):
     rs = [r for r in good[cell] if r.corner == corner and r.check == check]
     assert rs, "no bench run"
-    assert all(r.verdict == "PASS" for r in rs), f"{cell} {corner}:\n{_explain(rs)}"
+    found, disagree = failures(rs, benches.load_classes())
+    assert not disagree, f"{cell} {corner}: the judge passed a run past its limit: {disagree}"
+    unmet_pin(found, f"{cell} {corner}:\n{_explain(rs)}")
 
 
 # ---------------------------------------------------------------- damaged copies (ngspice)
@@ -175,3 +232,45 @@ def test_single_run_reused_only_when_same_deck_and_finished(tmp_path):
     benches.remember(job, first)
     job.deck.write_text(job.deck.read_text() + "* edited\n")
     assert benches.cached_result(job) is None
+
+
+# ------------------------------------------------- an expected failure pins its own row (ngspice results)
+
+def _row(row_id: str):
+    return next(r for r in unmet.load() if r.id == row_id)
+
+
+def test_pinned_row_catches_another_tester_failing(good):
+    """The 2 kV row of central_lv at ss pins that run's ERROR alone: judged against a copy of the lv
+    class with v_max lowered to 1.0 V, the typical, slow and fast testers of the same bench fail too,
+    and the row's pins name each of them as not pinned."""
+    row = _row("pulse2kv-ss-central_lv")
+    rs = [r for r in good["fidrail_clamp_central_lv"] if r.corner == "ss" and r.check == "pulse"]
+    classes = benches.load_classes()
+    assert failures(rs, classes)[0] and not unmet_problems(row, failures(rs, classes)[0])
+    low = {**classes, "lv": {**classes["lv"], "v_max": 1.0}}
+    # failures() takes the verdicts as the judge gave them (at the class's own v_max): the runs it
+    # passed are read here against the lowered limit
+    found = failures(rs, low)[0] + [Failure(f"ss {r.label}", t, "FAIL", v)
+                                    for r in rs if r.verdict == "PASS" for t, v in failing_terms(r, low["lv"])]
+    problems = unmet_problems(row, found)
+    for tester in ("typical", "slow", "fast"):
+        assert any(p.startswith(f"not pinned: ss pulse/{tester} v_max") for p in problems), problems
+
+
+@pytest.mark.parametrize("cell", ["fidrail_clamp_mrc_lv", "fidrail_clamp_mrc_hv"])
+def test_pinned_row_catches_another_term_failing(good, cell, monkeypatch):
+    """The mrc pair's stays-off rows pin the noise step's terms: with the firing current set just
+    below the power-up ramp's clamp current of that very run, the ramp term fails too, and the row
+    names it as not pinned."""
+    row = _row(f"staysoff-tt-{cell.split('_')[-2]}_{cell.split('_')[-1]}")
+    (r,) = [r for r in good[cell] if r.corner == "tt" and r.check == "staysoff"]
+    classes = benches.load_classes()
+    assert not unmet_problems(row, failures([r], classes)[0])
+    monkeypatch.setattr(figures_mod, "I_FIRE", r.figures["i_clamp_ramp"] * 0.999)
+    problems = unmet_problems(row, failures([r], classes)[0])
+    assert any(p.startswith("not pinned: tt staysoff ramp") for p in problems), problems
+
+
+def unmet_problems(row, found):
+    return unmet.pin_problems(row.fails, found)

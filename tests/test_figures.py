@@ -20,6 +20,7 @@ import re
 import pytest
 
 from fidrail.cells import registry
+from fidrail.unmet import Failure
 from fidrail.simulation import benches, cells, figures
 
 # The pin-current bound of a safe power-up under the definitions before fidrail/simulation/figures.py:
@@ -90,20 +91,30 @@ def reporting(rs: list[benches.Result], key: str) -> list[benches.Result]:
 # ---------------------------------------------------------------- convergence (ngspice)
 
 @pytest.mark.parametrize("cell, key", [(c, k) for c, checks in CONV.items() for k in figure_keys(checks)])
-def test_converges(runs, cell, key):
+def test_converges(runs, cell, key, unmet_pin):
+    """Every run reporting `key` moves by less than the tolerance at half the time step. Its failures
+    as unmet.yaml pins them: a run that did not finish, at either step, as term "error" (ERROR:
+    nothing to judge); a move at or past the tolerance as term `key` with the move (FAIL)."""
     half = {(r.corner, r.check, r.variant): r for r in pick(runs, cell, 0.5)}
     pairs = [(r, half[(r.corner, r.check, r.variant)]) for r in reporting(pick(runs, cell), key)]
     assert pairs, f"no run of {cell} reports {key}"
-    lines, worst, moves = [], 0.0, []
+    lines, found, moves = [], [], []
     for full, halved in pairs:
-        finished(full, halved)
+        run = f"{full.corner} {full.label}"
+        if full.verdict == "ERROR" or halved.verdict == "ERROR":
+            found.append(Failure(run, "error", "ERROR"))
+            lines.append(f"{run}: did not finish: {'; '.join(full.reasons + halved.reasons)}")
+            continue
         a, b = full.figures[key], halved.figures.get(key)
         change = figures.step_change(key, a, b)
-        worst = max(worst, change)
         moves.append((a, b))
-        lines.append(f"{full.corner} {full.label}: {a!r} -> {b!r} ({change:.2%})")
-    assert figures.converged(key, moves), (f"{cell} {key} moves by {worst:.2%} at half the time step "
-                                           f"(tolerance {figures.CONVERGENCE_TOL:.0%}):\n" + "\n".join(lines))
+        lines.append(f"{run}: {a!r} -> {b!r} ({change:.2%})")
+        if change >= figures.CONVERGENCE_TOL:
+            found.append(Failure(run, key, "FAIL", change))
+    # the product's verdict over the finished pairs agrees with the moves found here
+    assert figures.converged(key, moves) == (not [f for f in found if f.kind == "FAIL"]), lines
+    unmet_pin(found, f"{cell} {key} at half the time step (tolerance {figures.CONVERGENCE_TOL:.0%}):\n"
+              + "\n".join(lines))
 
 
 # ------------------------------------------- the figures measure the clamp, not the tester (ngspice)

@@ -33,6 +33,7 @@ import damaged
 from fidrail.cells import registry
 from fidrail.sizing.model import voltage_class
 from fidrail.verification import padring
+from fidrail.unmet import Failure
 
 
 @pytest.fixture(scope="module")
@@ -92,11 +93,20 @@ def test_lvs_top_nets(ring):
     assert padring.net_problems(ring.lvs) == []
 
 
-def test_lvs_chip_matches(ring):
+def test_lvs_chip_matches(ring, unmet_pin):
     """The whole chip matches its netlist in the kit LVS, top included: what a pad ring of these cells
     must show at sign-off. It does not yet (a row of unmet.yaml: the kit's IO cells fail against the
-    kit's own CDL, so the top is skipped)."""
-    assert ring.lvs.match, f"chip LVS: {ring.lvs.failing()}; see {ring.lvs.log}"
+    kit's own CDL, so the top is skipped). Its failures as the row pins them: each circuit of the
+    .lvsdb's cross-reference not matched, a mismatch or a circuit without its counterpart (NoMatch)
+    a FAIL, any other state (Skipped: not compared) an ERROR; a chip the kit calls no match with every circuit matched, a FAIL of the top."""
+    failing = ring.lvs.failing()
+    found = [Failure(c, "lvs", "FAIL" if status in ("Mismatch", "NoMatch") else "ERROR")
+             for c, status in sorted(failing.items())]
+    if not ring.lvs.match and not found:
+        found = [Failure(padring.TOP, "lvs", "FAIL")]
+    if ring.lvs.match:
+        assert not found, failing
+    unmet_pin(found, f"chip LVS: {failing}; see {ring.lvs.log}")
 
 
 # ---------------------------------------------------------------- guard bands

@@ -21,7 +21,7 @@ are rendered into pytest's tmp folder and read.
 | devices l_min_um (lv 0.13, hv 0.45) | kit DRC rule values Gat_a1..a4 (SG13G2 Layout Rules Rev. 0.4, sect. 5.8) | test_gate_length_is_the_kits_rule |
 | the comparers themselves: a Liberty rail off, a key path, a kit library file without sections | -- | test_comparers_of_the_kits_files_at_their_edge |
 
-Failing today, each a row of unmet.yaml (strict xfail): test_liberty_pvt_is_the_kits[ss] and [ff], the
+Failing today, each a row of unmet.yaml pinning its terms: test_liberty_pvt_is_the_kits[ss] and [ff], the
 views stating the nominal rails (1.2 V / 3.3 V) at every corner where the kit's slow and fast PVTs are
 1.08 V / 3.0 V and 1.32 V / 3.6 V. A Liberty view's nom_voltage is compared with the kit's voltage of
 the class's rail (vdd for lv, iovdd for hv): the kit's own nom_voltage is its core vdd, the lv rail.
@@ -46,7 +46,8 @@ from fidrail.layout import layers, rules, toolkit
 from fidrail.simulation import benches, cells, network
 from fidrail.verification import padring
 from fidrail.views import liberty
-from kit_sources import KIT_IO_LIB, differences, kit_pvt, lib_sections, models_dir, params, pvt_problems
+from fidrail.unmet import Failure
+from kit_sources import KIT_IO_LIB, differences, kit_pvt, lib_sections, models_dir, params, pvt_differences, pvt_problems
 from spec_sources import SourceError, check_table
 
 pytestmark = pytest.mark.spec
@@ -231,28 +232,32 @@ def test_corner_temperatures_are_the_kits():
 # ---------------------------------------------------------------- the Liberty views' PVT against the kit's
 
 @pytest.mark.parametrize("corner", sorted(liberty.CORNERS), ids=sorted(liberty.CORNERS))
-def test_liberty_pvt_is_the_kits(corner):
+def test_liberty_pvt_is_the_kits(corner, unmet_pin):
     """Our Liberty views of `corner` -- liberty_text for an lv and an hv cell, and every committed
     library/<cell>/ file of the corner (8 cells) -- state the kit IO library's PVT of that corner:
     voltage_map VDD / IOVDD / VSS / IOVSS, nom_temperature, and nom_voltage the kit's voltage of the
-    class's rail. Read from the kit file's contents (voltage_map, nom_*, operating_conditions)."""
+    class's rail. Read from the kit file's contents (voltage_map, nom_*, operating_conditions). Each
+    difference is a failure as unmet.yaml pins it: the file (or liberty_text(cell, corner)), the term,
+    FAIL, our value; a text that cannot be read, or a committed file missing, an ERROR."""
     kpvt = kit_pvt(corner)
-    problems = []
+    found = []
     for cell in ("fidrail_clamp_rc_lv", "fidrail_clamp_rc_hv"):
         vclass = registry.cell(cell).vclass
         text = liberty.liberty_text(cell, vclass, 1.0, 0.0, "a test", corner=corner)
-        problems += pvt_problems(text, f"liberty_text({cell}, {corner})", vclass, kpvt)
+        found += pvt_differences(text, f"liberty_text({cell}, {corner})", vclass, kpvt)
     files = 0
     for name in sorted(registry.CELLS):
         path = liberty.LIBRARY / name / liberty.file_name(name, corner)
         if not path.is_file():
-            problems.append(f"{kit.display_path(path)} missing: no committed Liberty view to compare")
+            found.append((kit.display_path(path), "missing", None, None))
             continue
         files += 1
-        problems += pvt_problems(path.read_text(), kit.display_path(path), registry.cell(name).vclass, kpvt)
+        found += pvt_differences(path.read_text(), kit.display_path(path), registry.cell(name).vclass, kpvt)
     assert files == len(registry.CELLS) == 8, f"{files} committed {corner} Liberty files, {len(registry.CELLS)} cells"
-    assert problems == [], \
-        f"{len(problems)} differences from the kit's {Path(kpvt['file']).name}:\n" + "\n".join(problems)
+    failures = [Failure(w, term, "FAIL", float(o)) if isinstance(o, (int, float)) else Failure(w, term, "ERROR")
+                for w, term, o, _k in found]
+    unmet_pin(failures, f"{len(found)} differences from the kit's {Path(kpvt['file']).name}:\n"
+              + "\n".join(f"{w}: {t} ours {o}, kit {k}" for w, t, o, k in found))
 
 
 # ---------------------------------------------------------------- the frame template against the kit's LEF
@@ -375,3 +380,23 @@ def test_comparers_of_the_kits_files_at_their_edge(tmp_path):
 def test_table_names_existing_tests():
     """Every test the module docstring's table names exists (here, or in the file it names)."""
     check_table(sys.modules[__name__], 15)
+
+
+def test_liberty_row_catches_a_temperature_planted():
+    """The Liberty rows pin the voltages only: a copy of a committed ss view whose nom_temperature
+    is 25 (the writer printing the typical temperature) adds a term the row does not pin."""
+    from fidrail import unmet
+    row = next(r for r in unmet.load() if r.id == "liberty-pvt-ss")
+    kpvt = kit_pvt("ss")
+    name = "fidrail_clamp_rc_lv"
+    path = liberty.LIBRARY / name / liberty.file_name(name, "ss")
+    text = path.read_text()
+    good = [Failure(w, t, "FAIL", float(o)) for w, t, o, _k in
+            pvt_differences(text, kit.display_path(path), "lv", kpvt)]
+    assert good and not [p for p in unmet.pin_problems(row.fails, good) if not p.startswith("pinned but not found")]
+    planted, n = re.subn(r"(nom_temperature\s*:\s*)125(\.0*)?\s*;", r"\g<1>25 ;", text)
+    assert n == 1
+    bad = [Failure(w, t, "FAIL", float(o)) for w, t, o, _k in
+           pvt_differences(planted, kit.display_path(path), "lv", kpvt)]
+    problems = unmet.pin_problems(row.fails, bad)
+    assert any(p.startswith("not pinned:") and "nom_temperature" in p for p in problems), problems

@@ -1,7 +1,9 @@
 """The parts of the specification not built yet, each held by its own acceptance test.
 
-Each part is a row of unmet.yaml naming its test here (a strict xfail), so the day the part is built
-and does what the test asks, the test passes (XPASS) and the run fails until the row goes. Each test
+Each part is a row of unmet.yaml naming its test here, pinned to the part's absence (kind ABSENT: the
+cell, the module, the variants or the tests that are not there; unmet_pin): a part half built fails
+on what it does wrong, not as the row's absence, and the day the part is built and does what the test
+asks, the test passes and the run fails until the row goes. Each test
 checks what the part must do, not that a file or a module exists; the work that builds a part may
 sharpen its test (a name, an option) in the same change, never weaken what it asks.
 
@@ -15,6 +17,7 @@ sharpen its test (a name, an option) in the same change, never weaken what it as
 """
 from __future__ import annotations
 
+import importlib.util
 import re
 import subprocess
 import sys
@@ -25,6 +28,7 @@ import pytest
 from fidrail import kit
 from fidrail.cells import registry
 from fidrail.simulation import figures
+from fidrail.unmet import Failure
 
 CLAMPS = sorted(n for n in registry.CELLS if n.startswith("fidrail_clamp_"))
 DIODE_MODELS = {"dantenna", "dpantenna", "pnpmpa"}
@@ -82,12 +86,14 @@ def _strings(edges, src: str, dst: str) -> list[list[str]]:
 BREAKER = "fidrail_breaker_lv"
 
 
-def test_bridge_cell_spans_two_domains():
+def test_bridge_cell_spans_two_domains(unmet_pin):
     """The breaker cell between two core domains (vdd/vss | vdd_b/vss_b, iovdd/iovss running through):
     in its schematic CDL a string of at least two diodes from each supply to the other, a diode each
     way between the grounds, and PMOS bias devices on the inner nodes of the strings (the cladded
     bias network)."""
-    assert BREAKER in registry.CELLS, f"no registered cell {BREAKER} (registered: {', '.join(registry.CELLS)})"
+    if BREAKER not in registry.CELLS:
+        unmet_pin([Failure("registry", BREAKER, "ABSENT")],
+                  f"no registered cell {BREAKER} (registered: {', '.join(registry.CELLS)})")
     cdl = registry.cell(BREAKER).cdl.read_text()
     m = re.search(rf"^\.SUBCKT\s+{BREAKER}\s+(.+)$", cdl, re.M | re.I)
     assert m, f"{BREAKER}.cdl has no .SUBCKT {BREAKER}"
@@ -107,11 +113,13 @@ def test_bridge_cell_spans_two_domains():
 
 # ------------------------------------------------------------------ the sweep generator
 
-def test_sweep_screens_simulates_and_ranks(tmp_path):
+def test_sweep_screens_simulates_and_ranks(tmp_path, unmet_pin):
     """`python3 -m fidrail.sweep` on its small grid: it writes its report, which gives the counts of
     every stage (screened, simulated, drawn) and ranks the constructs on response delay, on-time
     during stress, current capability and area."""
     out = tmp_path / "sweep"
+    if importlib.util.find_spec("fidrail.sweep") is None:
+        unmet_pin([Failure("python3 -m fidrail.sweep", "fidrail.sweep", "ABSENT")], "no module fidrail.sweep")
     proc = subprocess.run([sys.executable, "-m", "fidrail.sweep", "--small", "--out", str(out)], cwd=kit.REPO,
                           capture_output=True, text=True, timeout=3600)
     assert proc.returncode == 0, proc.stderr.strip().splitlines()[-1:] or proc.returncode
@@ -123,12 +131,15 @@ def test_sweep_screens_simulates_and_ranks(tmp_path):
 
 # ------------------------------------------------------------------ latch-up and guard-ring variants
 
-def _variants(suffix: str) -> dict[str, str]:
+def _variants(suffix: str, unmet_pin) -> dict[str, str]:
     """Base clamp -> its registered variant `<base>_<suffix>`; every base clamp must have one, drawn
-    by the same generator for the same class."""
+    by the same generator for the same class. Absent variants are failures of kind ABSENT, one per
+    base clamp (run "registry", term the variant's name)."""
     bases = [n for n in CLAMPS if not re.search(r"_(lu|gr)$", n)]
     missing = [b for b in bases if f"{b}_{suffix}" not in registry.CELLS]
-    assert not missing, f"no _{suffix} variant of: {', '.join(missing)}"
+    if missing:
+        unmet_pin([Failure("registry", f"{b}_{suffix}", "ABSENT") for b in missing],
+                  f"no _{suffix} variant of: {', '.join(missing)}")
     for b in bases:
         v = registry.cell(f"{b}_{suffix}")
         assert (v.generator, v.vclass) == (registry.cell(b).generator, registry.cell(b).vclass), v.name
@@ -163,10 +174,10 @@ def _ptap_area_um2(gds, top: str) -> float:
     return ((act & psd) - nw).area() * dbu * dbu
 
 
-def test_latchup_variant_of_every_clamp(request):
+def test_latchup_variant_of_every_clamp(request, unmet_pin):
     """A latch-up spacing variant of every clamp: the same circuit, drawn by the same generator with
     its n+ devices farther from any NWell than the base cell's."""
-    pairs = _variants("lu")
+    pairs = _variants("lu", unmet_pin)
     library = request.getfixturevalue("library")
     closer = [f"{v}: {_nmos_to_nwell_um(library[v], v):.2f} um <= {b}'s {_nmos_to_nwell_um(library[b], b):.2f} um"
               for b, v in pairs.items()
@@ -174,10 +185,10 @@ def test_latchup_variant_of_every_clamp(request):
     assert not closer, "; ".join(closer)
 
 
-def test_guardring_variant_of_every_clamp(request):
+def test_guardring_variant_of_every_clamp(request, unmet_pin):
     """A guard-ring variant of every clamp: the same circuit, drawn by the same generator with more
     p+ guard ring (tap area) than the base cell."""
-    pairs = _variants("gr")
+    pairs = _variants("gr", unmet_pin)
     library = request.getfixturevalue("library")
     less = [f"{v}: {_ptap_area_um2(library[v], v):.1f} um² <= {b}'s {_ptap_area_um2(library[b], b):.1f} um²"
             for b, v in pairs.items() if _ptap_area_um2(library[v], v) <= _ptap_area_um2(library[b], b)]
@@ -190,11 +201,13 @@ def test_guardring_variant_of_every_clamp(request):
 LIBERTY_ENTRIES = ("area", "cell_leakage_power", "voltage_map", "nom_temperature", "nom_voltage")
 
 
-def test_every_figure_has_a_second_path():
+def test_every_figure_has_a_second_path(unmet_pin):
     """Every figure of fidrail/simulation/figures.py and every Liberty entry type has a test marked
     `independent` that names it (its id), each comparing it with a separately written simulation."""
     proc = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-m", "independent", "tests"],
                           cwd=kit.REPO, capture_output=True, text=True)
+    assert proc.returncode in (0, 5), proc.stdout[-2000:] + proc.stderr[-2000:]      # 5: none collected
     ids = [ln.strip() for ln in proc.stdout.splitlines() if "::" in ln]
     missing = [k for k in (*figures.BY_KEY, *LIBERTY_ENTRIES) if not any(k in i for i in ids)]
-    assert not missing, f"no test marked independent names: {', '.join(missing)}"
+    unmet_pin([Failure("tests -m independent", k, "ABSENT") for k in missing],
+              f"no test marked independent names: {', '.join(missing)}")

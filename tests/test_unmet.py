@@ -225,3 +225,128 @@ def test_rows_give_the_clamp_width_of_the_cdl():
         assert float(m.group(1)) == float(w.group(1)), (r.id, m.group(1), w.group(1))
         named += 1
     assert named >= 4
+
+
+# ------------------------------------------------------------------ pinned failures
+
+def _row_text(fails: str, kind: str = "figure") -> str:
+    extra = "measured: 2 V, limit: 1 V, " if kind == "figure" else ""
+    return (f"- {{id: p, kind: {kind}, what: w, {extra}where: 'tests/test_x.py::test_y', since: 2026-12-17, "
+            f"fails: {fails}}}\n")
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("fails, message", [
+    ("[]", "pins its failure"),
+    ("x", "pins its failure"),
+    ("[{run: r, term: t}]", "missing kind"),
+    ("[{run: r, term: t, kind: WRONG}]", "kind 'WRONG'"),
+    ("[{run: r, term: t, kind: FAIL, value: 1.0}]", "value and factor go together"),
+    ("[{run: r, term: t, kind: FAIL, value: 1.0, factor: 0.999}]", "factor 0.999"),
+    ("[{run: r, term: t, kind: FAIL, value: 0, factor: 2}]", "no finite non-zero number"),
+    ("[{run: r, term: t, kind: FAIL, value: .nan, factor: 2}]", "no finite non-zero number"),
+    ("[{run: r, term: t, kind: FAIL}]", "pins its measured value"),
+    ("[{run: r, term: t, kind: FAIL, value: 1.0, factor: 2, note: x}]", "unknown field"),
+])
+def test_fails_malformed_is_an_error(tmp_path, fails, message):
+    f = tmp_path / "unmet.yaml"
+    f.write_text(_row_text(fails))
+    with pytest.raises(kit.FidrailError, match=re.escape(message)):
+        unmet.load(f)
+
+
+@pytest.mark.boundary
+def test_fails_where_they_belong(tmp_path):
+    """A test row without `fails` is refused; a command row with it too; factor 1 (exactly) and a
+    check row's FAIL without a value are read."""
+    f = tmp_path / "unmet.yaml"
+    f.write_text("- {id: p, kind: check, what: w, where: 'tests/test_x.py::test_y', since: 2026-12-17}\n")
+    with pytest.raises(kit.FidrailError, match="pins its failure"):
+        unmet.load(f)
+    f.write_text("- {id: p, kind: check, what: w, where: make test, since: 2026-12-17, "
+                 "fails: [{run: r, term: t, kind: ERROR}]}\n")
+    with pytest.raises(kit.FidrailError, match="names a command"):
+        unmet.load(f)
+    f.write_text(_row_text("[{run: r, term: t, kind: FAIL, value: -2.5, factor: 1}]"))
+    (row,) = unmet.load(f)
+    assert row.fails == (unmet.Pin("r", "t", "FAIL", -2.5, 1.0),)
+    f.write_text(_row_text("[{run: r, term: t, kind: FAIL}]", kind="check"))
+    assert unmet.load(f)[0].fails == (unmet.Pin("r", "t", "FAIL"),)
+
+
+P = unmet.Pin
+F = unmet.Failure
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("value, ok", [(2.0, True), (1.0, True), (4.0, True), (0.999999, False), (4.000001, False),
+                                       (-2.0, False), (None, False), (float("inf"), False)])
+def test_pin_value_at_its_factor(value, ok):
+    """A pinned value 2 x/ 2: 1 and 4 inside, a hair past either end, the other sign, no value or an
+    infinite one outside."""
+    problems = unmet.pin_problems([P("tt pulse/typical", "v_max", "FAIL", 2.0, 2.0)],
+                                  [F("tt pulse/typical", "v_max", "FAIL", value)])
+    assert (problems == []) == ok, problems
+
+
+@pytest.mark.boundary
+def test_pin_each_term_of_the_match():
+    """The row's failure exactly passes; each way of differing is named alone: another run (another
+    tester, another corner), another term, the other kind (ERROR for FAIL and the reverse), a pin
+    no failure meets; patterns match the run and the term."""
+    pins = [P("ss pulse/typical_2kv", "error", "ERROR"), P("library/*_ss.lib", "voltage_map *", "FAIL", 1.2, 1.0)]
+    right = [F("ss pulse/typical_2kv", "error", "ERROR"), F("library/a_ss.lib", "voltage_map VDD", "FAIL", 1.2),
+             F("library/b_ss.lib", "voltage_map IOVDD", "FAIL", 1.2)]
+    assert unmet.pin_problems(pins, right) == []
+    cases = {
+        "another tester": right + [F("ss pulse/typical", "v_max", "FAIL", 1.1)],
+        "another corner": right + [F("tt pulse/typical_2kv", "error", "ERROR")],
+        "another term": right + [F("library/a_ss.lib", "nom_temperature", "FAIL", 25.0)],
+        "kind swapped": [F("ss pulse/typical_2kv", "error", "FAIL")] + right[1:],
+        "pin not met": right[1:],
+    }
+    for why, found in cases.items():
+        problems = unmet.pin_problems(pins, found)
+        assert len(problems) == 1, (why, problems)
+    assert unmet.pin_problems([P("r", "t", "FAIL")], [F("r", "t", "ERROR")]) != []
+    assert unmet.pin_problems([P("r", "t", "ERROR")], [F("r", "t", "FAIL")]) != []
+
+
+def test_every_test_row_pins_its_failure():
+    """Every row naming a test pins at least one failure; a figure row's FAIL pins carry its value."""
+    for r in unmet.load():
+        if r.test_id:
+            assert r.fails, r.id
+            if r.kind == "figure":
+                assert all(p.value is not None for p in r.fails if p.kind == "FAIL"), r.id
+        else:
+            assert not r.fails, r.id
+
+
+def _outcome(args: list[str], env: dict | None = None) -> str:
+    import os
+    proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rfExX", "-p", "no:cacheprovider", *args],
+                          cwd=kit.REPO, capture_output=True, text=True, timeout=900,
+                          env=None if env is None else {**os.environ, **env})
+    return proc.stdout + proc.stderr
+
+
+def test_row_without_its_failure_kit_is_no_expected_failure(tmp_path):
+    """With PDK_ROOT at an empty folder the Liberty PVT tests cannot read the kit: they fail, never
+    pass as the row's expected failure."""
+    empty = tmp_path / "nokit"
+    empty.mkdir()
+    out = _outcome(["tests/test_spec_kit.py::test_liberty_pvt_is_the_kits"], {"PDK_ROOT": str(empty)})
+    assert "3 failed" in out and "xfail" not in out.lower(), out[-3000:]
+
+
+@pytest.mark.boundary
+def test_pin_one_pattern_with_two_kinds():
+    """A pattern pinned as FAIL and as ERROR (the kit's IO cells in the ring's LVS: mismatched, or
+    skipped): each failure meets the pin of its kind; a kind of the two gone is named."""
+    pins = [P("sg13g2_*", "lvs", "FAIL"), P("sg13g2_*", "lvs", "ERROR")]
+    both = [F("sg13g2_Corner", "lvs", "FAIL"), F("sg13g2_IOPadIn", "lvs", "ERROR")]
+    assert unmet.pin_problems(pins, both) == []
+    assert unmet.pin_problems(pins, both[:1]) == ["pinned but not found: sg13g2_* lvs: ERROR"]
+    assert unmet.pin_problems(pins, both + [F("fidrail_clamp_rc_lv", "lvs", "FAIL")]) == \
+        ["not pinned: fidrail_clamp_rc_lv lvs: FAIL"]

@@ -127,7 +127,10 @@ What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped
   order against the LEF's pin order, `fidrail/verification/lvs.py`), LEF/Liberty/frame checks, the
   schematic benches at tt, ss, ff and ff/125 C; a 5-seed Monte Carlo of rc_lv and rc_hv;
 - every entry of the damage list (`tests/damage/list.yaml`) on every cell, each damaged copy in
-  pytest's tmp folder under the name `damaged_<id>__<cell>`, failing the check the entry names: a
+  pytest's tmp folder under the name `damaged_<id>__<cell>` (the bench entries' CDL copies too, as
+  `damaged_<id>__<cell>.cdl` with the cell's own `.SUBCKT` name; the netlist, decks, logs and results
+  the benches write from them go where every bench run's go, to `build/sim/<cell>/damaged_<id>/`),
+  failing the check the entry names: a
   Metal1 spacing cut below M1.b (kit DRC, in the cell's DRC run of the session); a contact removed, the rc node
   cut, two nets crossed, a guard-ring tie opened (patches applied to a copy of `fidrail/`, the cell
   built from it: kit LVS); the clamp's W and L up and down, the trigger resistor's L up and the ptap
@@ -185,7 +188,8 @@ What the tests run, within the CI budget (60 min on 2 cores); nothing is skipped
   frame template re-measured from the kit's LEF and GDS (rails, pad pins, guard bands), the kit's layer numbers and rules, and the Liberty
   views' PVT against the kit's IO library (ss and ff differ today: rows of `unmet.yaml`);
 - the parts of the specification not built yet (`tests/test_spec_parts.py`): each an acceptance test
-  of what the part must do, a strict xfail held by its `spec-*` row of `unmet.yaml`.
+  of what the part must do, an expected failure pinned to the part's absence by its `spec-*` row of
+  `unmet.yaml`.
 
 Other entry points: `make study` (corners and a 200-sample Monte Carlo of every cell of
 `fidrail/cells/registry.py` and the kit's sg13g2_IOPadVdd / IOPadIOVdd on the same benches, into
@@ -290,8 +294,13 @@ klayout-pex are pinned (`requirements.txt`, `fidrail/verification/install_kpex.s
 
 `unmet.yaml` is the one list of every figure not met and every part of the specification not built yet
 (the extracted checks CI does not run, one row per cell and netlist kind, among them), each row with
-the test or the command that shows it. It is the only source of expected failures: a row naming a
-test makes it a strict xfail, so the day the test passes the run fails until the row goes.
+the test or the command that shows it. It is the only source of expected failures, and each one
+hides only its row: a row naming a test pins the failure it stands for (`fails`: the run, the term
+of the verdict and the kind of failure, FAIL, ERROR or ABSENT, and for a measured figure its value
+and the factor it may move by), and the test is an expected failure only when it fails exactly so
+(`tests/conftest.py`, `unmet_pin`; `fidrail.unmet.pin_problems`). Another tester, term or corner
+failing, a FAIL where the row pins an ERROR or the reverse, a pinned failure gone or its value moved
+past the factor fails the test; so does the day it passes, until the row goes.
 `python3 -m fidrail.unmet` (`make unmet`) prints it; `.ci/run` prints it last, also when the tests
 fail. `make release` refuses (exit 2) while the list holds a row.
 
