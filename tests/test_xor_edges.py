@@ -13,7 +13,7 @@ import pytest
 from fidrail import kit
 from fidrail.kit import FidrailError
 from fidrail.layout import layers
-from fidrail.verification.views_check import XOR_FRACTION, XOR_LAYERS, kit_twins
+from fidrail.verification.views_check import XOR_FRACTION, XOR_LAYERS, kit_comparisons, kit_twins
 
 from frame_probe import DBU, TOP
 
@@ -155,7 +155,8 @@ def test_xor_kit_cell_inside_a_larger_cell_is_a_twin(tmp_path):
     """The kit pad set into a larger cell of ours: a Metal1 ring (0.16 um wide) 1 um around its
     Activ/GatPoly/Metal1, a Metal2 ring (2 um wide) 3 um around its whole box. Our box holds the kit
     cell's with 5 um to spare on each side, our XOR box is 2.32 um wider and taller than its (within
-    the size tolerance), and the ring's Metal1 is under the fraction of the union: a twin."""
+    the size tolerance), and the ring's Metal1 is under the fraction of the union: a twin. The kit
+    cells the pad is built of (its own subcells in the kit's GDS) are found inside it too."""
     io = kit.io_gds()
 
     def ring(ly, c, layer, around: db.Box, gap: int, width: int):
@@ -178,15 +179,20 @@ def test_xor_kit_cell_inside_a_larger_cell_is_a_twin(tmp_path):
     assert ours == theirs.enlarged(5000, 5000)
     assert 0 < _fraction(gds, "Metal1", KIT_IO_CELL, io) < XOR_FRACTION
     assert max(_fraction(gds, layer, KIT_IO_CELL, io) for layer in ("Activ", "GatPoly")) == 0
-    assert kit_twins(gds, TOP, [io]) == [f"{io.name}:{KIT_IO_CELL}"]
+    # the kit pad whole, and the kit cells it is built of that stand unchanged in their own box:
+    # sg13g2_LevelDown, also inside, is crossed by the pad's own Metal1 in its box (1.2 % of the
+    # union on Metal1), no twin there
+    held = sorted(src.cell(ci).name for ci in src.cell(KIT_IO_CELL).called_cells())
+    assert held == ["sg13g2_DCNDiode", "sg13g2_DCPDiode", "sg13g2_LevelDown", "sg13g2_SecondaryProtection"]
+    assert sorted(kit_twins(gds, TOP, [io])) == sorted(
+        f"{io.name}:{n}" for n in [KIT_IO_CELL, "sg13g2_DCNDiode", "sg13g2_DCPDiode", "sg13g2_SecondaryProtection"])
 
 
 @pytest.mark.boundary
 def test_xor_kit_block_in_a_taller_cell_is_found(tmp_path):
     """The kit's clamp block sg13g2_Clamp_N43N43D4R (81.2 x 25.7 um) copied whole into a pad-height
     cell of ours, 180 um tall, above it our own Metal1 plate: the kit block is in our cell
-    unchanged, so the gate must name it. It does not yet: the search compares cells within
-    SIZE_TOLERANCE of ours (a row of unmet.yaml)."""
+    unchanged, so the gate must name it (the search inside a larger cell, views_check._inside_twin)."""
     io = kit.io_gds()
     block = "sg13g2_Clamp_N43N43D4R"
 
@@ -275,3 +281,73 @@ def test_xor_garbled_input_is_no_pass(tmp_path, garble):
     assert str(ours if "kit" not in garble else kit_gds) in str(err.value)
 
 
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("extra, twin", [(0.99, True), (1.01, False)], ids=["just_under", "just_over"])
+def test_xor_inside_window_at_the_fraction(tmp_path, extra, twin):
+    """The kit block inside a taller cell of ours (as above) with a Metal1 box of ours added inside
+    the block's box, apart from its Metal1: with A the block's Metal1 area and x the box's, the XOR
+    is x of a union A + x, at the fraction when x = A f / (1 - f); the box 0.99 of that (a twin) or
+    1.01 (not)."""
+    io = kit.io_gds()
+    block = "sg13g2_Clamp_N43N43D4R"
+    m1 = _kit_layer("Metal1", block, io)
+    x = extra * m1.area() * XOR_FRACTION / (1 - XOR_FRACTION)
+
+    def edit(ly, c):
+        bb = c.bbox()
+        li = ly.layer(*layers.DRAWING["Metal1"])
+        window = _xor_box_of(ly, c)
+        spot = None
+        for h in (1000, 2000, 3000, 4000):
+            w = round(x / h)
+            for y in range(window.bottom, window.top - h, 250):
+                for x0 in range(window.left, window.right - w, 250):
+                    box = db.Box(x0, y, x0 + w, y + h)
+                    if not m1.interacting(db.Region(box.enlarged(10, 10))).count():
+                        spot = box
+                        break
+                if spot:
+                    break
+            if spot:
+                break
+        assert spot is not None, "no free spot for the box"
+        assert abs(spot.area() / x - 1) < 1e-3
+        c.shapes(li).insert(spot)
+        c.shapes(li).insert(db.Box(bb.left, bb.top + 2000, bb.right, bb.bottom + 180000))
+    gds = _kit_copy(tmp_path / "extra.gds", edit, cell=block, source=io)
+    assert (f"{io.name}:{block}" in kit_twins(gds, TOP, [io])) == twin
+
+
+@pytest.mark.boundary
+def test_xor_compared_with_nothing_is_undecided(tmp_path):
+    """A cell that no kit cell is near in size and none fits inside (a 1 x 1 um Metal1 square against
+    the kit's IO cells): the XOR decided nothing, an error, never "no twin". The same cell 0.1 um
+    larger than the kit's smallest IO cell in each direction holds it: compared, and no twin."""
+    io = kit.io_gds()
+    src = db.Layout()
+    src.read(str(io))
+    small = min((c for c in src.each_cell() if not _xor_box_of(src, c).empty()),
+                key=lambda c: _xor_box_of(src, c).area())
+    box = _xor_box_of(src, small)
+    for name, size in (("tiny", (1000, 1000)), ("holds", (box.width() + 100, box.height() + 100))):
+        ly = db.Layout()
+        ly.dbu = DBU
+        c = ly.create_cell(TOP)
+        c.shapes(ly.layer(*layers.DRAWING["Metal1"])).insert(db.Box(0, 0, *size))
+        path = tmp_path / f"{name}.gds"
+        ly.write(str(path))
+        if name == "tiny":
+            with pytest.raises(FidrailError, match="compared with no kit cell"):
+                kit_twins(path, TOP, [io])
+        else:
+            twins, compared = kit_comparisons(path, TOP, [io])
+            assert twins == [] and compared >= 1, (twins, compared)
+
+
+def _xor_box_of(ly, cell) -> db.Box:
+    box = db.Box()
+    for layer in XOR_LAYERS:
+        box += _merged(ly, cell, layer).bbox()
+    return box

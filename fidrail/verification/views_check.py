@@ -170,12 +170,87 @@ def _is_twin(mine: _Geometry, theirs: _Geometry) -> bool:
                for shift in _placements(mine, theirs))
 
 
-def kit_twins(gds: Path, top: str, kit_gds: list[Path]) -> list[str]:
-    """The kit cells ("<kit GDS>:<cell>") that are twins of the Fidrail cell `top` of `gds`: in one
-    of the 8 orientations and one of the placements tried (_placements), each of Activ, GatPoly and
-    Metal1 XORs to at most XOR_FRACTION of its union.  Only kit cells within SIZE_TOLERANCE of our
-    size in that orientation whose areas allow it (_areas_allow_twin) are XORed.  A missing or
-    unreadable GDS, a missing cell, or a cell with nothing to compare is a FidrailError."""
+# The search for a kit cell inside a larger cell of ours. A kit cell whose XOR box fits inside ours
+# (in one orientation) but is not within SIZE_TOLERANCE of it is looked for by its own polygons: each
+# merged polygon of the kit cell, on each XOR layer, is matched with ours of the same size (to
+# INSIDE_BIN either way, so a copy grown or shrunk by a few nm still matches) and the shift between
+# their centres is a candidate placement; a placement where at least INSIDE_VOTES of the kit cell's
+# polygons find one of ours centred there is XORed, in the window of the kit cell's XOR box, against
+# XOR_FRACTION as above. INSIDE_SEEDS of its rarest polygons propose the placements: a copy keeps
+# them whole unless every one is altered. A kit cell whose every polygon is merged into larger
+# shapes of ours offers no placement (a kit filler's band strips along our own bands, which every
+# pad cell carries by the frame template).
+INSIDE_BIN = 20           # dbu (nm)
+INSIDE_SEEDS = 3
+INSIDE_VOTES = 0.5
+
+
+def _polys(r: db.Region) -> list[tuple[int, int, int, int]]:
+    """(width, height, 2 x centre x, 2 x centre y) of each polygon's box (dbu)."""
+    return [(b.width(), b.height(), b.left + b.right, b.bottom + b.top) for b in (p.bbox() for p in r.each())]
+
+
+class _Index:
+    """Our merged polygons by layer and size bin, and their centres, for the inside search."""
+
+    def __init__(self, mine: _Geometry):
+        self.by_size: dict[str, dict[tuple[int, int], list[tuple[int, int]]]] = {}
+        self.centres: dict[str, set[tuple[int, int]]] = {}
+        for lay, r in mine.regions.items():
+            bins: dict = {}
+            for w, h, cx, cy in _polys(r):
+                bins.setdefault((w // INSIDE_BIN, h // INSIDE_BIN), []).append((cx, cy))
+            self.by_size[lay] = bins
+            self.centres[lay] = {c for cs in bins.values() for c in cs}
+
+    def matches(self, lay: str, w: int, h: int) -> list[tuple[int, int]]:
+        bins, out = self.by_size[lay], []
+        for i in (-1, 0, 1):
+            for j in (-1, 0, 1):
+                out += bins.get((w // INSIDE_BIN + i, h // INSIDE_BIN + j), [])
+        return out
+
+
+def _inside_shifts(index: _Index, theirs: _Geometry) -> list[db.Vector]:
+    """The candidate placements of the (oriented) kit cell inside ours, most votes first."""
+    polys = [(lay, *p) for lay, r in theirs.regions.items() for p in _polys(r)]
+    if not polys:
+        return []
+    counted = sorted(((len(index.matches(lay, w, h)), lay, w, h, cx, cy) for lay, w, h, cx, cy in polys))
+    seeds = [c for c in counted if c[0] > 0][:INSIDE_SEEDS]
+    shifts = set()
+    for _n, lay, w, h, cx, cy in seeds:
+        for mx, my in index.matches(lay, w, h):
+            if (mx - cx) % 2 == 0 and (my - cy) % 2 == 0:
+                shifts.add(((mx - cx) // 2, (my - cy) // 2))
+    need = INSIDE_VOTES * len(polys)
+    voted = []
+    for dx, dy in shifts:
+        votes = sum((cx + 2 * dx, cy + 2 * dy) in index.centres[lay] for lay, _w, _h, cx, cy in polys)
+        if votes >= need:
+            voted.append((-votes, dx, dy))
+    return [db.Vector(dx, dy) for _v, dx, dy in sorted(voted)]
+
+
+def _inside_twin(mine: _Geometry, index: _Index, theirs: _Geometry) -> bool:
+    """The kit cell (oriented) found inside ours: at a candidate placement, our XOR layers within its
+    XOR box XOR to at most XOR_FRACTION of the union on each layer."""
+    for shift in _inside_shifts(index, theirs):
+        window = db.Region(theirs.boxes()[0].moved(shift))
+        clip = _Geometry({lay: r & window for lay, r in mine.regions.items()})
+        if all(_layer_within(clip, theirs, lay, shift) for lay in XOR_LAYERS):
+            return True
+    return False
+
+
+def kit_comparisons(gds: Path, top: str, kit_gds: list[Path]) -> tuple[list[str], int]:
+    """The kit cells ("<kit GDS>:<cell>") that are twins of the Fidrail cell `top` of `gds`, and how
+    many kit cells were compared with it. A kit cell within SIZE_TOLERANCE of our size in one
+    orientation is compared whole: in one of the 8 orientations and one of the placements tried
+    (_placements), each of Activ, GatPoly and Metal1 XORs to at most XOR_FRACTION of its union (kit
+    cells whose areas do not allow it, _areas_allow_twin, are decided by the areas). A smaller kit cell
+    that fits inside ours is searched for inside it (_inside_twin). A missing or unreadable GDS, a
+    missing cell, or a cell with nothing to compare is a FidrailError."""
     ours = _read(gds, "GDS")
     cell = ours.cell(top)
     if cell is None:
@@ -184,17 +259,42 @@ def kit_twins(gds: Path, top: str, kit_gds: list[Path]) -> list[str]:
     size = mine.boxes()[0]
     if size.empty():
         raise kit.FidrailError(f"{gds}: cell {top} has no shape on {', '.join(XOR_LAYERS)}, nothing to compare")
-    twins = []
+    index = None
+    twins, compared = [], 0
     for path in kit_gds:
         ly = _read(path, "kit GDS")
         if abs(ly.dbu - ours.dbu) > 1e-12:
             raise kit.FidrailError(f"{path}: database unit {ly.dbu} differs from ours ({ours.dbu})")
         for kc in ly.each_cell():
             box = _xor_box(ly, kc)
-            turns = [t for t in ORIENTATIONS if not box.empty() and _near_size(box.transformed(t), size)]
-            if not turns:
+            if box.empty():
                 continue
+            turns = [t for t in ORIENTATIONS if _near_size(box.transformed(t), size)]
+            inside = [t for t in ORIENTATIONS if t not in turns and _fits(box.transformed(t), size)]
+            if not turns and not inside:
+                continue
+            compared += 1
             theirs = _Geometry.of(ly, kc)
-            if _areas_allow_twin(mine, theirs) and any(_is_twin(mine, theirs.transformed(t)) for t in turns):
+            whole = bool(turns) and _areas_allow_twin(mine, theirs) and any(
+                _is_twin(mine, theirs.transformed(t)) for t in turns)
+            if not whole and inside and all(theirs.areas[lay] <= mine.areas[lay] for lay in XOR_LAYERS):
+                index = index or _Index(mine)
+                whole = any(_inside_twin(mine, index, theirs.transformed(t)) for t in inside)
+            if whole:
                 twins.append(f"{path.name}:{kc.name}")
+    return twins, compared
+
+
+def _fits(a: db.Box, b: db.Box) -> bool:
+    return a.width() <= b.width() and a.height() <= b.height()
+
+
+def kit_twins(gds: Path, top: str, kit_gds: list[Path]) -> list[str]:
+    """The twins of kit_comparisons. A cell compared with no kit cell at all (none within
+    SIZE_TOLERANCE of its size nor small enough to lie inside it) is undecided: a FidrailError, never
+    "no twin"."""
+    twins, compared = kit_comparisons(gds, top, kit_gds)
+    if compared == 0:
+        raise kit.FidrailError(f"{gds}: {top} was compared with no kit cell of {', '.join(Path(p).name for p in kit_gds)} "
+                               f"(none near its size nor inside it): the XOR decided nothing")
     return twins
