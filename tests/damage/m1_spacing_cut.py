@@ -1,6 +1,7 @@
-# Deliberate test bug: one top-level Metal1 wire of the cell moved sideways until it lies 0.10 um
-# from its nearest neighbour on the same row, below the kit's Metal1 space M1.b; the kit DRC must
-# fail with M1.b markers.
+# Deliberate test bug: one top-level Metal1 wire of the cell moved sideways: of the pairs of
+# rectangular top-level Metal1 wires side by side (overlapping in y, at least M1.b and less than
+# 2 um apart), the closest pair's right wire moved left until it lies 0.10 um from the other, below
+# the kit's Metal1 space M1.b; the kit DRC must fail with M1.b markers.
 from __future__ import annotations
 
 from pathlib import Path

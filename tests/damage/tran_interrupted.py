@@ -1,8 +1,10 @@
 # Deliberate test bug: in a copy of a bench deck, the deck's first transient is stopped at 1 ns
 # (ngspice's `stop when`, removed again after that run), so one run ends long before its stop time
-# with no error line in the log while every later run of the deck (the bisection steps, the other
-# rises) finishes; the bench's count of finished runs must make it an ERROR, never a verdict read
-# from the partial plot.
+# while every later run of the deck (the bisection steps, the other rises) finishes. ngspice writes
+# no error line for the stop itself (it says the tran simulation was interrupted); the `meas` lines
+# that read the stopped run past its end may write errors of their own. The bench's count of
+# finished runs must make it an ERROR that says a run did not reach its stop time, never a verdict
+# read from the partial plot.
 import re
 
 from damaged import regex_edit
