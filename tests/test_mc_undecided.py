@@ -6,13 +6,16 @@ counts it, and a cell with one such sample is not eligible, the reason naming ho
 samples lack is counted beside n ('missing'), shown in the comparison's Monte Carlo table and notes,
 and a class limit whose Monte Carlo point comes from fewer samples than were run is not checked in
 full: not eligible, naming the count. A Monte Carlo of fewer seeds than its mismatch check needs is
-an error naming that check, in the Monte Carlo and in the study before any corner runs.
+an error naming that check, in the Monte Carlo and in the study before any corner runs. The mismatch
+check at its edges: one figure alone one ulp apart between two seeds is a spread; equal to the last bit
+in every figure, a figure's values over one sample, or samples removed or NaN are none (MismatchOff).
 
 Every input is synthetic (a few lines of ngspice output, small summary dicts): nothing here runs
 ngspice or builds a cell.
 """
 from __future__ import annotations
 
+import math
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -256,3 +259,97 @@ def test_stats_state_the_missing_count():
     assert (st["n"], st["missing"]) == (3, 2)
     assert montecarlo.stats(np.array([]), missing=4) == {"n": 0, "missing": 4}
     assert montecarlo.stats(np.array([1.0]))["missing"] == 0
+
+
+# ------------------------------------------------------------------ the mismatch check at its edges
+# montecarlo.check_spread: at least MIN_SEEDS seeds (too few: TooFewSeeds), and at least one figure of
+# montecarlo.FIGURES with two values or more that are not all equal (none: MismatchOff). Just inside: two
+# values one ulp apart (either one the larger); just past: equal to the last bit. Each figure alone
+# spreading passes; a figure's spread over fewer than two values is none; samples removed or garbled
+# (NaN) show no spread and fail.
+
+def _spread_result(values: dict[str, list], seeds: list[int] | None = None) -> montecarlo.McResult:
+    """A Monte Carlo result whose samples hold, per figure, the values given (one per seed; None: the
+    sample has no value of it); every other figure of montecarlo.FIGURES equal in every sample."""
+    n = len(next(iter(values.values()))) if values else 2
+    seeds = seeds or list(range(1, n + 1))
+    res = montecarlo.McResult(cell=CELL, corner="mc", seeds=seeds)
+    for i, seed in enumerate(seeds):
+        for key in montecarlo.FIGURES:
+            check = figures.BY_KEY[key].check
+            v = values[key][i] if key in values else 1e-6
+            res.samples.setdefault(check, {}).setdefault(seed, {"verdict": "PASS"})[key] = v
+    return res
+
+
+@pytest.mark.parametrize("order", ["larger_second", "larger_first"])
+@pytest.mark.parametrize("key", montecarlo.FIGURES)
+def test_spread_of_one_ulp_in_one_figure_alone_passes(key, order):
+    """Just inside: two seeds, one figure alone differing by one ulp between them (the others equal to
+    the last bit): the mismatch shows."""
+    a = 1.25e-6
+    pair = [a, math.nextafter(a, math.inf)]
+    montecarlo.check_spread(_spread_result({key: pair if order == "larger_second" else pair[::-1]}))
+
+
+@pytest.mark.parametrize("n", [montecarlo.MIN_SEEDS, 5])
+def test_no_spread_in_any_figure_is_mismatch_off(n):
+    """Just past: every figure equal to the last bit in every sample: MismatchOff, one line."""
+    with pytest.raises(montecarlo.MismatchOff) as exc:
+        montecarlo.check_spread(_spread_result({k: [1.25e-6] * n for k in montecarlo.FIGURES}))
+    _one_line(str(exc.value))
+    assert f"gave identical figures for all {n} seeds" in str(exc.value)
+
+
+@pytest.mark.parametrize("seeds, ok", [(montecarlo.MIN_SEEDS - 1, False), (montecarlo.MIN_SEEDS, True)])
+def test_seed_count_edge_with_a_spread(seeds, ok):
+    """MIN_SEEDS seeds whose samples spread pass; one seed fewer is TooFewSeeds, whatever its samples."""
+    res = _spread_result({"i_leak": [1e-7 * (1 + i) for i in range(max(seeds, 2))]}, list(range(1, seeds + 1)))
+    if ok:
+        montecarlo.check_spread(res)
+    else:
+        with pytest.raises(montecarlo.TooFewSeeds):
+            montecarlo.check_spread(res)
+
+
+@pytest.mark.parametrize("key", montecarlo.FIGURES)
+def test_spread_over_one_value_is_no_spread(key):
+    """A figure that differs between samples but that one sample of two lacks (None) has one value:
+    no spread, MismatchOff; with the value there, it passes."""
+    with pytest.raises(montecarlo.MismatchOff):
+        montecarlo.check_spread(_spread_result({key: [1e-6, None]}))
+    montecarlo.check_spread(_spread_result({key: [1e-6, 2e-6]}))
+
+
+@pytest.mark.parametrize("garble", ["no_samples", "one_check_only_equal", "nan", "nan_in_one"])
+def test_samples_removed_or_garbled_show_no_spread(garble):
+    """Samples removed (none at all; one check's samples only, equal) or garbled (NaN in every sample
+    or in one of two): no spread is shown, MismatchOff, never a pass."""
+    if garble == "no_samples":
+        res = montecarlo.McResult(cell=CELL, corner="mc", seeds=[1, 2])
+    elif garble == "one_check_only_equal":
+        res = _spread_result({})
+        res.samples = {"leakage": res.samples["leakage"]}
+    else:
+        vals = [math.nan, math.nan] if garble == "nan" else [math.nan, 1e-6]
+        res = _spread_result({k: vals for k in montecarlo.FIGURES})
+    with pytest.raises(montecarlo.MismatchOff):
+        montecarlo.check_spread(res)
+
+
+def test_mc_run_of_two_equal_seeds_fails_the_mismatch_check(tmp_path, monkeypatch):
+    """Through montecarlo.run: two seeds whose leakage decks printed the same figures (a deck without
+    the mismatch sections) fail; one ulp of leakage apart, they pass."""
+    def out(ileak2):
+        return "\n".join(["Circuit: * leakage"] + [
+            line for k, ileak in ((1, 1e-7), (2, ileak2)) for line in
+            (f"FIDRAIL sample = {k}", f"FIDRAIL ileak = {ileak!r}", "FIDRAIL icl = 5e-08", "FIDRAIL vg = 0.0",
+             "FIDRAIL vrc = 1.2")]) + "\n"
+    job = _leak_job(tmp_path, range(1, 3))
+    monkeypatch.setattr(montecarlo, "_run_deck", lambda j: (out(1e-7), 0.1))
+    with pytest.raises(montecarlo.MismatchOff) as exc:
+        montecarlo.run({CELL: [job]}, workers=1)
+    _one_line(str(exc.value))
+    monkeypatch.setattr(montecarlo, "_run_deck", lambda j: (out(math.nextafter(1e-7, 1.0)), 0.1))
+    res = montecarlo.run({CELL: [job]}, workers=1)[CELL]
+    assert np.ptp(res.values("i_leak")) > 0

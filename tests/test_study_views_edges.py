@@ -501,3 +501,14 @@ def test_report_reads_the_class_file(tmp_path, monkeypatch):
     copy.write_text(yaml.safe_dump(raw))
     monkeypatch.setattr(simcells, "CLASSES_YAML", copy)
     assert eligible()
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("key", list(comparison.MC_LIMITS))
+def test_mc_point_not_a_number_is_not_eligible(key):
+    """A Monte Carlo point that is NaN (a garbled summary) is no value within the limit: not
+    eligible, the reason naming the figure (NaN compares false both ways and would pass)."""
+    s = _summary("lv", mc={key: {"n": 20, "p1": float("nan"), "median": float("nan"), "p99": float("nan"),
+                                 "max": float("nan")}})
+    why = comparison.problems(s, CLASSES["lv"])
+    assert len(why) == 1 and "is no value" in why[0] and figures.BY_KEY[key].label in why[0], why

@@ -16,7 +16,7 @@ this file (WORST_END), apart from the product's figure table, so that an end swa
 | Monte Carlo min, 1 %, median, 99 %, max | study.montecarlo.stats, summary | test_mc_stats_in_both_orders, test_mc_summary_in_both_orders |
 | the Monte Carlo point at a figure's worst end | report.comparison._mc_worst | test_mc_worst_point_in_both_orders |
 | eligibility, each Monte Carlo limit and each check | report.comparison.problems, rank | test_eligibility_each_mc_limit_in_both_orders, test_eligibility_each_check_in_both_orders, test_study_verdicts_each_check_alone |
-| the ranking on each criterion, ties | report.comparison.rank, criterion_ranks | test_rank_each_criterion_in_both_orders, test_rank_ties_by_the_stated_rule, test_criterion_ranks_share_ties |
+| the ranking on each criterion, ties | report.comparison.rank, criterion_ranks | test_rank_each_criterion_in_both_orders, test_rank_ties_by_the_stated_rule, test_criterion_ranks_share_ties, test_rank_one_ulp_better_on_one_criterion_alone, test_rank_equal_to_the_last_bit_is_a_tie, test_criterion_ranks_one_ulp_and_shared, test_equal_sums_go_to_the_area_one_ulp_smaller, test_eligibility_before_every_criterion, test_rank_of_a_summary_removed_or_garbled_is_an_error |
 | the recommended cell | report.comparison.verdict | test_verdict_names_the_first_ranked, test_verdict_without_eligible_cell_names_fewest_failures |
 | the datasheet's "at a glance" worst | report.datasheet.worst_text, glance | test_datasheet_worst_in_both_orders, test_glance_worst_over_netlists_in_both_orders |
 | the Liberty leakage per corner | views.liberty.simulated_leakage | test_liberty_leakage_per_corner_in_both_orders, test_liberty_leakage_netlist_precedence_in_both_orders |
@@ -33,6 +33,7 @@ import math
 import numpy as np
 import pytest
 
+from fidrail import kit
 from fidrail.report import comparison, datasheet
 from fidrail.simulation import benches, extracted, figures, network
 from fidrail.simulation import cells as simcells
@@ -307,10 +308,12 @@ def _better_and_worse(criterion: str) -> tuple[dict, dict]:
             _summary(worse, corner_values={key: {c: bad if c == "ss" else good for c in corners.CORNERS}}))
 
 
+@pytest.mark.boundary
 def test_ranking_criteria_are_the_stated_ones():
     assert set(comparison.criteria(_summary())) == set(CRITERIA)
 
 
+@pytest.mark.boundary
 @pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("criterion", list(CRITERIA))
 def test_rank_each_criterion_in_both_orders(criterion, order):
@@ -320,6 +323,7 @@ def test_rank_each_criterion_in_both_orders(criterion, order):
     assert [r["cell"] for r in rows] == [better["cell"], worse["cell"]], [(r["cell"], r["score"]) for r in rows]
 
 
+@pytest.mark.boundary
 @pytest.mark.parametrize("order", ORDERS)
 def test_rank_noise_never_fired_is_best(order):
     """A cell that no step up to v_max fires (None at every corner) ranks before one that fires."""
@@ -329,12 +333,14 @@ def test_rank_noise_never_fired_is_best(order):
     assert [r["cell"] for r in rows] == ["fidrail_clamp_z_lv", "fidrail_clamp_a_lv"]
 
 
+@pytest.mark.boundary
 def test_criterion_ranks_share_ties():
     assert comparison.criterion_ranks({"a": 1.0, "b": 1.0, "c": 2.0}) == {"a": 1, "b": 1, "c": 3}
     assert comparison.criterion_ranks({"c": 2.0, "b": 1.0, "a": 1.0}) == {"a": 1, "b": 1, "c": 3}
     assert comparison.criterion_ranks({"a": math.inf, "b": math.inf}) == {"a": 1, "b": 1}
 
 
+@pytest.mark.boundary
 @pytest.mark.parametrize("order", ORDERS + ["middle_first"])
 def test_rank_ties_by_the_stated_rule(order):
     """Equal sums of ranks go to the smaller area, equal areas to the cell name (alphabetical),
@@ -347,6 +353,135 @@ def test_rank_ties_by_the_stated_rule(order):
     rows = comparison.rank(_ordered((a, small), "low_first" if order == "low_first" else "high_first"),
                            CLASSES["lv"])
     assert [r["cell"] for r in rows] == ["fidrail_clamp_z_lv", "fidrail_clamp_a_lv"]
+
+
+# ------------------------------------------------------------------ the ranking at its edges
+# Each criterion ranks by value alone, no tolerance: one ulp better is a better rank, equal to the last
+# bit a shared one (1, 2, 2, 4); equal sums go to the smaller area (one ulp smaller is smaller), equal
+# areas to the name; eligibility comes before all of them. A summary without what a criterion reads, or
+# no summary at all, is an error.
+
+def _one_ulp(criterion: str, better: bool) -> dict:
+    """A summary of cell "fidrail_clamp_<a|z>_lv" whose `criterion` is one ulp better (better) or at
+    the common value (not better) at every corner, or at its Monte Carlo point; every other criterion
+    the same. The better one has the later name."""
+    cell = "fidrail_clamp_z_lv" if better else "fidrail_clamp_a_lv"
+    if criterion == "area":
+        return _summary(cell, area=math.nextafter(5000.0, 0.0) if better else 5000.0)
+    key = CRITERIA[criterion]
+    if criterion == "leak99":
+        v = CLASSES["lv"]["i_leak_max"] / 2
+        v = math.nextafter(v, 0.0) if better else v
+        return _summary(cell, mc={key: {"n": 20, "min": v, "p1": v, "median": v, "p99": v, "max": v}})
+    base = 1e-6 if key == "t_safe_rise" else 1.5
+    # a better figure is a smaller one, but for the smallest firing noise step (worst = min)
+    toward = math.inf if WORST_END[key] is min else 0.0
+    v = math.nextafter(base, toward) if better else base
+    return _summary(cell, corner_values={key: {c: v for c in corners.CORNERS}})
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("criterion", list(CRITERIA))
+def test_rank_one_ulp_better_on_one_criterion_alone(criterion, order):
+    """Two eligible cells equal on every criterion but one, on which one is one ulp better: it ranks
+    first (its name the later, its area not smaller), in both orders; its criterion rank 1, the
+    other's 2."""
+    better, worse = _one_ulp(criterion, True), _one_ulp(criterion, False)
+    rows = comparison.rank(_ordered((worse, better), order), CLASSES["lv"])
+    assert all(r["eligible"] for r in rows), [r["why"] for r in rows]
+    assert [r["cell"] for r in rows] == [better["cell"], worse["cell"]], [(r["cell"], r["score"]) for r in rows]
+    assert rows[1]["score"] - rows[0]["score"] == 1
+    crit = {s["cell"]: comparison.criteria(s)[criterion] for s in (better, worse)}
+    assert comparison.criterion_ranks(crit) == {better["cell"]: 1, worse["cell"]: 2}
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("criterion", list(CRITERIA))
+def test_rank_equal_to_the_last_bit_is_a_tie(criterion):
+    """The same two cells equal on that criterion too: equal scores, the name decides (a before z)."""
+    a = _one_ulp(criterion, False)
+    z = dict(_one_ulp(criterion, False), cell="fidrail_clamp_z_lv")
+    for given in ([a, z], [z, a]):
+        rows = comparison.rank(given, CLASSES["lv"])
+        assert [r["cell"] for r in rows] == [a["cell"], z["cell"]] and rows[0]["score"] == rows[1]["score"]
+
+
+@pytest.mark.boundary
+def test_criterion_ranks_one_ulp_and_shared():
+    """1 + the number strictly better: 1, 2, 2, 4 with a tie one ulp above the first."""
+    x = 1.0
+    up = math.nextafter(x, math.inf)
+    assert comparison.criterion_ranks({"a": x, "b": up, "c": up, "d": math.nextafter(up, math.inf)}) == \
+        {"a": 1, "b": 2, "c": 2, "d": 4}
+    assert comparison.criterion_ranks({"a": x, "b": x}) == {"a": 1, "b": 1}
+
+
+def _equal_sums(area_a: float, area_z: float) -> tuple[dict, dict]:
+    """Cells a and z with equal sums of ranks: z better on the peak voltage, a on the area when its
+    area is smaller (equal areas: a tie there, and z's peak makes its sum smaller)."""
+    a = _summary("fidrail_clamp_a_lv", area=area_a)
+    z = _summary("fidrail_clamp_z_lv", area=area_z, corner_values={"v_peak": {c: 0.5 for c in corners.CORNERS}})
+    return a, z
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("smaller", ["a", "z"])
+def test_equal_sums_go_to_the_area_one_ulp_smaller(order, smaller):
+    """Equal sums of ranks: the cell whose area is one ulp smaller ranks first, whichever its name and
+    the order given. (Here z is better on the peak voltage and a one ulp smaller: equal sums.)"""
+    area = 5000.0
+    if smaller == "a":
+        a, z = _equal_sums(math.nextafter(area, 0.0), area)
+        rows = comparison.rank(_ordered((a, z), order), CLASSES["lv"])
+        assert rows[0]["score"] == rows[1]["score"]
+        assert [r["cell"] for r in rows] == [a["cell"], z["cell"]]
+    else:
+        # z smaller and better on the peak: its sum is the smaller, it ranks first on the sum itself
+        a, z = _equal_sums(area, math.nextafter(area, 0.0))
+        rows = comparison.rank(_ordered((a, z), order), CLASSES["lv"])
+        assert rows[0]["score"] < rows[1]["score"] and [r["cell"] for r in rows] == [z["cell"], a["cell"]]
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("order", ORDERS)
+def test_eligibility_before_every_criterion(order):
+    """A cell better on every criterion but failing one check at one gating corner ranks after an
+    eligible cell worse on every criterion; the same failure at the informative corner (ff_hot) does not
+    count."""
+    best = {c: 0.5 for c in corners.CORNERS}
+    strong = _summary("fidrail_clamp_a_lv", area=1.0, not_passing={"pulse": ["ss FAIL"]},
+                      corner_values={"v_peak": best, "t_response": best,
+                                     "t_safe_rise": {c: 1e-7 for c in corners.CORNERS},
+                                     "v_fire_noise": {c: 1.9 for c in corners.CORNERS}})
+    weak = _summary("fidrail_clamp_z_lv", area=9e9)
+    rows = comparison.rank(_ordered((strong, weak), order), CLASSES["lv"])
+    assert [(r["cell"], r["eligible"]) for r in rows] == [(weak["cell"], True), (strong["cell"], False)]
+    assert rows[1]["score"] < rows[0]["score"]
+    informative = dict(strong, not_passing={"pulse": ["ff_hot FAIL"]})
+    rows = comparison.rank(_ordered((informative, weak), order), CLASSES["lv"])
+    assert [r["cell"] for r in rows] == [strong["cell"], weak["cell"]] and rows[0]["eligible"]
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("garble", ["no_summary", "no_area", "no_corner_figure", "no_mc_figures"])
+def test_rank_of_a_summary_removed_or_garbled_is_an_error(garble):
+    """No summary, or a summary without what a criterion reads: an error, never a ranking."""
+    good = _summary("fidrail_clamp_b_lv")
+    bad = _summary("fidrail_clamp_a_lv")
+    if garble == "no_summary":
+        given = []
+    else:
+        if garble == "no_area":
+            del bad["area_um2"]
+        elif garble == "no_corner_figure":
+            del bad["corners"]["t_response"]
+        else:
+            del bad["mc"]["figures"]
+        given = [good, bad]
+    with pytest.raises((KeyError, StopIteration)):
+        comparison.rank(given, CLASSES["lv"])
 
 
 @pytest.mark.parametrize("order", ORDERS)
@@ -503,3 +638,13 @@ def test_comparison_tables_put_each_point_in_its_column(order):
         sc = figures.BY_KEY[key].scale
         got = [c.strip() for c in line.split("|")[4:7]]
         assert got == [comparison._u(v, sc, 4) for v in (1.09, 9.91, 10.0)], (key, line)
+
+
+@pytest.mark.boundary
+def test_rank_of_a_criterion_not_a_number_is_an_error():
+    """A criterion value that is NaN cannot be ranked (it would compare false both ways and tie with
+    the best): an error naming the cell, never a ranking."""
+    with pytest.raises(kit.FidrailError, match="fidrail_clamp_a_lv"):
+        comparison.criterion_ranks({"fidrail_clamp_a_lv": float("nan"), "fidrail_clamp_b_lv": 1.0})
+    assert comparison.criterion_ranks({"fidrail_clamp_a_lv": 2.0, "fidrail_clamp_b_lv": 1.0}) == \
+        {"fidrail_clamp_a_lv": 2, "fidrail_clamp_b_lv": 1}

@@ -134,7 +134,9 @@ def draw(b: CellBuilder, frame: Frame, width: float, vclass: str, clamp: Device,
     bars0 = sorted(placed[0].gate_bars(), key=lambda g: g.y0)
     pitch = bars0[-1].y0 - bars0[0].y0
     stack_h = cbb.h + (rows - 1) * pitch
-    if stack_h + 2 * GAP > 2 * rules.rule("LU_b"):
+    # compared on the kit's 1 nm grid: a stack exactly at the limit is within it (a float sum in um
+    # would put 38.8 + 1.2 a hair past 40.0)
+    if round((stack_h + 2 * GAP) * 1000) > round(2 * rules.rule("LU_b") * 1000):
         raise kit.FidrailError(f"{rows} clamp rows ({stack_h:.1f} um) leave a finger farther than LU.b from the ring")
     inner_w = cbb.w + GATE_GAP + GAP
     cx0 = (width - inner_w) / 2

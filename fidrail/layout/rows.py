@@ -245,7 +245,7 @@ def body_trigger(b: CellBuilder, body: ClampBody, rows: list[list[tuple[str, str
     # over the rows: the gate leaves the rows on their own spine and joins the body's gate spine
     # on a track above them.
     y = placer.top() + 0.6
-    if y + 0.3 + rules.rule("M1_b") > body.ring.y0:
+    if round((y + 0.3 + rules.rule("M1_b")) * 1000) > round(body.ring.y0 * 1000):      # on the 1 nm grid
         raise kit.FidrailError(f"the gate track at y {y:.2f} comes closer than M1.b to the clamp's ring "
                                f"(y {body.ring.y0:.2f})")
     sp = placer.net_spines["gate"]

@@ -35,6 +35,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -132,6 +133,9 @@ def problems(s: dict, klass: dict, study: Path | None = None) -> list[str]:
         if v is None:
             # a limit that cannot be checked is not met: no Monte Carlo sample has the figure
             out.append(f"{point} {f.label}: no Monte Carlo value")
+        elif not math.isfinite(v):
+            # (NaN compares false both ways: it would pass the limit)
+            out.append(f"{point} {f.label}: {v!r} is no value")
         # the limit itself is within it, past it by the figure's worst end
         elif (v > lim) if f.worst is max else (v < lim):
             out.append(f"{point} {f.label} {_u(v, f.scale, 4, ' ' + f.unit)} {past} "
@@ -159,6 +163,10 @@ def criterion_ranks(values: dict[str, float]) -> dict[str, int]:
     """Rank of each cell on one criterion, smaller value better: 1 + the number of cells strictly
     better (equal values share a rank, the next rank is skipped: 1, 2, 2, 4), so a tie is never
     broken by the order the summaries were read in."""
+    bad = sorted(c for c, v in values.items() if v != v)
+    if bad:
+        # NaN compares false both ways: it would tie with the best
+        raise kit.FidrailError(f"a criterion value of {', '.join(bad)} is not a number: nothing to rank")
     return {c: 1 + sum(w < v for w in values.values()) for c, v in values.items()}
 
 
