@@ -38,9 +38,11 @@ padring:
 # ORFS's gcd padded as the ihp-sg13g2 platform pads it (fidrail/verification/block/), with the Fidrail
 # rc clamps as its VDD and IOVDD pads and with the kit's: ORFS to the final GDS (build/block/), kit DRC
 # of both compared rule by rule, floating guard-band nets of both; reports/block.md. The cells' GDS
-# are built first (the block reads them; LEF and Liberty are the committed ones).
+# are built first (the block reads them; LEF and Liberty are the committed ones). Each ORFS run takes
+# BLOCK_CORES, the two DRC runs share them (a DRC run of a block takes most of an hour on 2 cores).
+BLOCK_CORES ?= $(shell nproc)
 block: cells
-	$(PY) -m fidrail.verification.block --stage final
+	$(PY) -m fidrail.verification.block --stage final --cores $(BLOCK_CORES)
 
 # The comparative study: corners and a 200-sample Monte Carlo of every registered cell and the kit
 # clamps (build/study/), then reports/comparison.md and reports/plots/.

@@ -57,6 +57,12 @@ class Comparison:
         return "more in the Fidrail block" if f > k else "fewer in the Fidrail block" if f < k else "equal"
 
 
+# Hang guard of the kit DRC of one final block layout (the 2 x 2 mm die, its metal fill included):
+# the Fidrail block took 2989 s on 2 cores beside the kit block's run (make block at c1063b9), which
+# passed the cells' DRC_TIMEOUT. Firing it is an error of the run, never a count.
+BLOCK_DRC_TIMEOUT = 4 * 3600
+
+
 def drc_both(gds: dict[str, Path], run_dirs: dict[str, Path], cores: int, say) -> dict[str, DrcResult]:
     """The kit's DRC (fidrail.verification.drc.run_drc, --no_density) of both final layouts at once,
     the cores shared between them."""
@@ -65,7 +71,8 @@ def drc_both(gds: dict[str, Path], run_dirs: dict[str, Path], cores: int, say) -
     say("kit DRC of " + " and ".join(f"the {n} block ({split[n]} core(s))" for n in names) + " at once")
     out = {}
     with ThreadPoolExecutor(max_workers=len(names)) as pool:
-        jobs = {n: pool.submit(run_drc, gds[n], TOP_CELL, run_dirs[n], split[n]) for n in names}
+        jobs = {n: pool.submit(run_drc, gds[n], TOP_CELL, run_dirs[n], split[n], timeout=BLOCK_DRC_TIMEOUT)
+                for n in names}
         for n, job in jobs.items():
             out[n] = job.result()
             say(f"DRC of the {n} block: {out[n].markers} markers in {out[n].seconds:.0f} s")

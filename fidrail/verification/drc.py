@@ -59,7 +59,7 @@ def _say(msg: str) -> None:
     print(f"[drc {time.strftime('%H:%M:%S')}] {msg}", flush=True)
 
 
-def run_drc(gds: Path, top: str, run_dir: Path, cores: int = 1, say=_say) -> DrcResult:
+def run_drc(gds: Path, top: str, run_dir: Path, cores: int = 1, say=_say, timeout: float = DRC_TIMEOUT) -> DrcResult:
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     log = run_dir / "drc.log"
@@ -72,7 +72,7 @@ def run_drc(gds: Path, top: str, run_dir: Path, cores: int = 1, say=_say) -> Drc
     for crashes in range(CRASH_RERUNS + 1):
         for old in run_dir.glob("*.lyrdb"):
             old.unlink()
-        proc = kit.run(cmd, cwd=run_dir, log=log, env=env, timeout=DRC_TIMEOUT)
+        proc = kit.run(cmd, cwd=run_dir, log=log, env=env, timeout=timeout)
         crash = CRASH.search(proc.stdout or "")
         if not crash or crashes == CRASH_RERUNS:
             break
