@@ -33,7 +33,7 @@ TIMEOUT = 120
 ENTRY_POINTS = ("fidrail.flow", "fidrail.report", "fidrail.report.comparison", "fidrail.study",
                 "fidrail.verification.padring", "fidrail.verification.lef_check", "fidrail.simulation.run",
                 "fidrail.simulation.extracted", "fidrail.simulation.network", "fidrail.unmet",
-                "fidrail.frame.measure", "fidrail.views.lef")
+                "fidrail.frame.measure", "fidrail.views.lef", "fidrail.verification.block")
 INTERNAL = ("fidrail.verification.kpex_driver",)
 
 # Runs that need the kit, with arguments that are good otherwise; `{tmp}` is the test's tmp folder,
@@ -49,6 +49,8 @@ KIT_RUNS = {
     "extracted": ("fidrail.simulation.extracted", ["--cell", CELL, "--kinds", "magic", "--corners", "tt"]),
     "network": ("fidrail.simulation.network", []),
     "measure": ("fidrail.frame.measure", ["--out", "{tmp}/frame.yaml"]),
+    "block": ("fidrail.verification.block", ["--stage", "floorplan", "--variants", "fidrail", "--run-dir",
+                                             "{tmp}/block"]),
 }
 
 
@@ -205,7 +207,8 @@ TOOL_RUNS = {
     "ngspice": ["flow", "report", "study", "padring", "run", "run-kit-clamp", "network"],
     "magic": ["flow", "padring", "report-magic", "extracted"],
     "klayout": ["flow-report", "report-kpex"],
-    "openroad": ["padring"],
+    "openroad": ["padring", "block"],
+    "yosys": ["block"],
 }
 MORE_RUNS = {
     "report-magic": ("fidrail.report", ["--cells", CELL, "--corners", "tt", "--kinds", "magic",
@@ -243,6 +246,12 @@ UNKNOWN = {
     "extracted-corner": ("fidrail.simulation.extracted", ["--cell", CELL, "--corners", "xx"], "unknown corner 'xx'"),
     "padring-cores": ("fidrail.verification.padring", ["--cores", "0", "--run-dir", "{tmp}/padring"],
                       "--cores 0: give at least 1"),
+    "block-cores": ("fidrail.verification.block", ["--cores", "0", "--run-dir", "{tmp}/block"],
+                    "--cores 0: give at least 1"),
+    "block-variant": ("fidrail.verification.block", ["--variants", "gcd", "--run-dir", "{tmp}/block"],
+                      "unknown variant 'gcd'"),
+    "block-final-one-variant": ("fidrail.verification.block", ["--variants", "kit", "--run-dir", "{tmp}/block"],
+                                "--stage final compares the two blocks"),
 }
 
 
@@ -250,6 +259,8 @@ UNKNOWN = {
 def test_unknown_name(case, tmp_path, kit_here):
     module, args, message = UNKNOWN[case]
     assert_one_line_error(cli(module, args, tmp_path), message, tmp=tmp_path)
+    for run_dir in ("padring", "block"):
+        assert not (tmp_path / run_dir).exists(), f"{case}: {run_dir}/ written"
 
 
 @pytest.fixture
