@@ -91,6 +91,35 @@ def test_check1_no_response_is_a_term():
     assert v == "FAIL" and fig["t_response"] is None and len(why) == 1 and "never reached" in why[0]
 
 
+def largest_step_at(t: float) -> float:
+    """The largest time step of the pulse bench at time `t` (the product's settings, figures.STEPS, at
+    full scale): inside the breakpoint window from the relay's closure the breakpoint spacing, else
+    the bench's tmax."""
+    t0 = NET["relay"]["t_close"]
+    inside = t0 <= t <= t0 + figures.STEPS["pulse"]["brk_window"]
+    return figures.STEPS["pulse"]["brk_step" if inside else "tmax"]
+
+
+@pytest.mark.parametrize("where, tdet", [("breakpoint_window", 1.1e-9), ("after_it", 20e-9)])
+@pytest.mark.parametrize("before, expect", [(0.0, "PASS"), (IN, "PASS"), (PAST, "ERROR"), (2.0, "ERROR")],
+                         ids=["at_detection", "inside_its_step", "one_step_past", "two_steps"])
+def test_check1_response_before_detection(where, tdet, before, expect):
+    """The deck's response search starts at the detection: tresp is tdet itself, or interpolated
+    within the time step that holds tdet (a response within the detection's step: a delay of 0), never
+    a whole step before it. A tresp that far before tdet contradicts the deck: the response delay is
+    undecided, an ERROR, never a delay of 0. Here tresp = tdet - `before` x the bench's largest step at
+    tdet (the breakpoint spacing near the relay's closure, tmax later)."""
+    k = CLASSES["lv"]
+    res = dict(good("pulse", k), tdet=tdet, tresp=tdet - before * largest_step_at(tdet))
+    v, fig, why = verdict("pulse", res, k, "typical")
+    assert v == expect, (v, why)
+    if expect == "PASS":
+        assert why == [] and fig["t_response"] == 0.0, (fig, why)
+    else:
+        assert "t_response" not in fig and len(why) == 1 and why[0].startswith("response delay undecided"), why
+        assert f"tdet = {tdet:g}" in why[0], why
+
+
 # ---------------------------------------------------------------- check 2: turn-off
 
 @pytest.mark.parametrize("vclass", sorted(CLASSES))

@@ -107,7 +107,7 @@ def test_mc_run_fails_on_a_seed_in_error(tmp_path, monkeypatch):
     ngspice is replaced by the output it would print."""
     jobs = [_leak_job(tmp_path / "a", range(1, 4)), _leak_job(tmp_path / "b", range(4, 7))]
     outs = {jobs[0].deck: _output(range(1, 4)), jobs[1].deck: _output(range(4, 7), error={5: "Error: no convergence"})}
-    monkeypatch.setattr(montecarlo, "_run_deck", lambda job: (outs[job.deck], 0.1))
+    monkeypatch.setattr(montecarlo, "_run_deck", lambda job: (outs[job.deck], 0.1, 0))
     with pytest.raises(montecarlo.SamplesUnfinished) as exc:
         montecarlo.run({"fidrail_clamp_rc_lv": jobs}, workers=1)
     _one_line(str(exc.value))
@@ -512,3 +512,90 @@ def test_mc_point_not_a_number_is_not_eligible(key):
                                  "max": float("nan")}})
     why = comparison.problems(s, CLASSES["lv"])
     assert len(why) == 1 and "is no value" in why[0] and figures.BY_KEY[key].label in why[0], why
+
+
+# ------------------------------------------------------------------ the study's summary: a figure never reached
+
+def _finished_corners(jobs, never_at: str, none_first: bool) -> list[benches.Result]:
+    """The corner runs of the study as they would finish (ngspice replaced): every corner figure has a
+    value that grows with the corner's place in the list, but at corner `never_at` the pulse never
+    responded and the turn-off run never turned off, its gate still on at the bench's end (each a
+    FAIL), and the noise step never fired (None at the figure's best end). The runs of that corner
+    come first in the list, or last."""
+    place = {c: i for i, c in enumerate(corners.CORNERS)}
+    out = []
+    for j in jobs:
+        v = 1e-6 * (1 + place[j.corner])
+        figs = {"pulse": {"v_peak": 1.0 + v, "t_response": v, "on_time_hbm": v},
+                "turnoff": {"t_off": v, "on_time_powered": v},
+                "leakage": {"i_leak": v * 1e-3},
+                "ramplimit": {"t_safe_rise": v, "below_bracket": False, "above_bracket": False},
+                "noiselimit": {"v_fire_noise": 1.5 + v},
+                "staysoff": {"i_clamp_ramp": v * 1e-3}}.get(j.check, {})
+        verdict = "PASS"
+        if j.corner == never_at:
+            figs = dict(figs, **{"pulse": {"t_response": None}, "turnoff": {"t_off": None, "on_time_powered": None},
+                                 "noiselimit": {"v_fire_noise": None}}.get(j.check, {}))
+            verdict = "FAIL" if j.check in ("pulse", "turnoff") else "PASS"
+        out.append(benches.Result(cell=j.cell.name, kind="schematic", klass="lv", netlist="x.cdl", corner=j.corner,
+                                  temp=25.0, check=j.check, variant=j.variant, verdict=verdict, figures=figs))
+    mine = [r for r in out if r.corner == never_at]
+    rest = [r for r in out if r.corner != never_at]
+    return mine + rest if none_first else rest + mine
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("none_first", [True, False], ids=["none_first", "none_last"])
+def test_study_summary_worst_of_a_figure_never_reached(tmp_path, monkeypatch, none_first):
+    """The study's summary.json (what the study writes; the bench runs and the Monte Carlo replaced by
+    their results): the response delay, the turn-off time and the powered on-time never reached at
+    one corner (its runs first or last) have that corner as their worst, value None, saying what was
+    found with the bench's length (the class's turn-off bench, the corners' HBM transient); every
+    other corner keeps its value; the noise step that never fired there is no worst: the least
+    firing step is."""
+    from fidrail.study import __main__ as study
+    monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(study, "OUT", tmp_path / "study")
+    cell, never_at, tstop = "fidrail_clamp_rc_lv", "sf", 4e-6
+    monkeypatch.setattr(benches, "run_all", lambda jobs, *a, **kw: _finished_corners(jobs, never_at, none_first))
+
+    def mc_run(jobs_by_cell, *a, **kw):
+        res = montecarlo.McResult(cell=cell, corner="mc", seeds=[1, 2])
+        for seed in (1, 2):
+            for key in montecarlo.FIGURES:
+                check = figures.BY_KEY[key].check
+                res.samples.setdefault(check, {}).setdefault(seed, {"verdict": "PASS", "below_bracket": False,
+                                                                    "above_bracket": False})[key] = 1e-6 * seed
+        return {cell: res}
+    monkeypatch.setattr(montecarlo, "run", mc_run)
+    study.run([cell], samples=2, prefer="schematic", workers=1, quiet=True, corner_list=("tt", "ss", never_at),
+              pulse_tstop=tstop)
+    s = json.loads((tmp_path / "study" / cell / "summary.json").read_text())
+    t_stop = CLASSES["lv"]["turn_off"]["t_stop"]
+    bench = {"t_response": f"the {tstop * 1e6:g} µs bench", "t_off": f"the {t_stop * 1e6:g} µs bench",
+             "on_time_powered": f"the {t_stop * 1e6:g} µs bench"}
+    for key, length in bench.items():
+        assert s["worst"][key] == {"corner": never_at, "value": None,
+                                   "never": figures.BY_KEY[key].never.format(bench=length)}, (key, s["worst"][key])
+        assert s["corners"][key] == {"tt": 1e-6, "ss": 2e-6, never_at: None}, (key, s["corners"][key])
+    # the noise step that never fired at sf: the least firing step, at tt
+    assert s["worst"]["v_fire_noise"] == {"corner": "tt", "value": 1.5 + 1e-6}
+    # a figure measured there as usual: that corner's value is the highest
+    assert s["worst"]["v_peak"] == {"corner": never_at, "value": 1.0 + 1e-6 * (1 + corners.CORNERS.index(never_at))}
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("code", [0, 1, -11])
+def test_mc_deck_exit_code_leaves_every_seed_in_error(tmp_path, code):
+    """A Monte Carlo deck whose ngspice exited non-zero leaves every seed of it in ERROR naming the
+    exit code, whatever it printed (its whole results here); exit 0 is judged."""
+    seeds = range(1, 4)
+    job = _leak_job(tmp_path, seeds)
+    res = montecarlo.McResult(cell="fidrail_clamp_rc_lv", corner="mc", seeds=list(seeds))
+    montecarlo.judge_deck(res, job, _output(seeds), job.deck.read_text(), CLASSES["lv"], network.load(),
+                          exit_code=code)
+    if code:
+        assert sorted(res.errors["leakage"]) == list(seeds) and not res.samples.get("leakage")
+        assert all(f"ngspice exit code {code}" in why[0] for why in res.errors["leakage"].values())
+    else:
+        assert not res.errors.get("leakage") and sorted(res.samples["leakage"]) == list(seeds)

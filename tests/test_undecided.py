@@ -224,6 +224,25 @@ def test_pulse_response_that_never_came_fails(values, tmp_path):
     assert len(why) == 1 and "never reached" in why[0], why
 
 
+@pytest.mark.parametrize("tresp, expect", [("1.75122E-09", "PASS"), ("1.74122E-09", "PASS"),
+                                            ("1.72122E-09", "ERROR"), ("1.00000E-09", "ERROR")],
+                         ids=["at_detection", "10ps_before", "30ps_before", "750ps_before"])
+def test_pulse_response_before_detection(tresp, expect, tmp_path):
+    """The real output detects the pin current at 1.75122 ns, inside the breakpoint window of the
+    relay's closure (a time point every 20 ps, figures.STEPS["pulse"]["brk_step"]): the deck's tresp is
+    tdet or inside the step that holds it. 10 ps before tdet is such a step (a delay of 0); 30 ps or
+    750 ps before it contradicts the deck: the response delay undecided, an ERROR, never a delay of 0
+    (max(0, tresp - tdet) once read it as one)."""
+    assert figures.STEPS["pulse"]["brk_step"] == 20e-12
+    v, fig, why = judged("pulse", tmp_path, with_values(PULSE_TYPICAL, tresp=tresp))
+    assert v == expect, (v, why)
+    if expect == "PASS":
+        assert why == [] and fig["t_response"] == 0.0
+    else:
+        assert fig.get("t_response") is None and len(why) == 1
+        assert why[0].startswith("response delay undecided: tdet = 1.75122e-09, tresp = "), why
+
+
 def test_pulse_gate_still_on_at_the_end_is_no_error(tmp_path):
     """ton found, the gate above vto at the bench's end (toff of a bounce, or -1): no on-time within
     the bench, said so; the verdict is the peak voltage's."""

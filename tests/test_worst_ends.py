@@ -17,6 +17,7 @@ this file (WORST_END), apart from the product's figure table, so that an end swa
 | the Monte Carlo point at a figure's worst end | report.comparison._mc_worst | test_mc_worst_point_in_both_orders |
 | eligibility, each Monte Carlo limit and each check | report.comparison.problems, rank | test_eligibility_each_mc_limit_in_both_orders, test_eligibility_each_check_in_both_orders, test_study_verdicts_each_check_alone |
 | the ranking on each criterion, ties | report.comparison.rank, criterion_ranks | test_rank_each_criterion_in_both_orders, test_rank_ties_by_the_stated_rule, test_criterion_ranks_share_ties, test_rank_one_ulp_better_on_one_criterion_alone, test_rank_equal_to_the_last_bit_is_a_tie, test_criterion_ranks_one_ulp_and_shared, test_equal_sums_go_to_the_area_one_ulp_smaller, test_eligibility_before_every_criterion, test_rank_of_a_summary_removed_or_garbled_is_an_error |
+| a figure never reached at its worst end (no response, never off, still on): the worst, said so, ranked last; a None at the best end keeps its meaning | figures.worst, study.corners.worst, worst_entry, report.comparison._worst, _wc, rank | test_figure_worst_never_reached_in_both_orders, test_figure_none_at_the_best_end_keeps_its_meaning, test_figure_none_of_a_run_in_error_is_no_finding, test_study_worst_corner_never_reached_in_both_orders, test_study_worst_corner_none_at_the_best_end_keeps_its_meaning, test_comparison_worst_never_reached_in_both_orders, test_comparison_worst_none_at_the_best_end_keeps_its_meaning, test_rank_delay_never_reached_is_last_in_both_orders, test_rank_noise_never_fired_at_one_corner_keeps_its_meaning |
 | the recommended cell | report.comparison.verdict | test_verdict_names_the_first_ranked, test_verdict_without_eligible_cell_names_fewest_failures |
 | the datasheet's "at a glance" worst | report.datasheet.worst_text, glance | test_datasheet_worst_in_both_orders, test_glance_worst_over_netlists_in_both_orders |
 | the Liberty leakage per corner | views.liberty.simulated_leakage | test_liberty_leakage_per_corner_in_both_orders, test_liberty_leakage_netlist_precedence_in_both_orders |
@@ -27,6 +28,7 @@ Every input is synthetic: nothing here runs ngspice or builds a cell.
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 
@@ -522,21 +524,38 @@ def test_datasheet_worst_in_both_orders(key, order):
 def test_glance_worst_over_netlists_in_both_orders(key, order):
     """The glance table's row of each figure: its worst over our netlists (schematic, Magic R+C) at
     the sign-off corners, naming the netlist and corner it comes from; leakage per corner, each row
-    its own corner's worst."""
+    its own corner's worst: every leakage corner is given its own value (increasing over the corners,
+    then decreasing), so a row that took the worst over all corners, or another corner's, fails."""
     extra = {"vdd_nom": 1.2, "v_max": 2.0}
-    corner = "ss" if figures.BY_KEY[key].check == "leakage" else "tt"
+    f = figures.BY_KEY[key]
     lo_k, hi_k = _ordered(("schematic", "magic"), order)
-    lo, hi = _run(key, 1.3, corner, kind=lo_k, **extra), _run(key, 1.6, corner, kind=hi_k, **extra)
-    runs = {r.kind: [r] for r in (lo, hi)}
-    md = datasheet.glance(runs, ["schematic", "magic"], ["tt", "ss"], {"w": 80, "h": 180, "source": "x"}, None, None)
-    name = datasheet._name(figures.BY_KEY[key])
-    if figures.BY_KEY[key].check == "leakage":
-        name += f", {corner} ("
-    (row,) = [ln for ln in md if ln.startswith(f"| {name}")]
-    want = _expected(key, lo, hi)
-    cells = [c.strip() for c in row.strip("|").split("|")]
-    assert cells[2] == datasheet._value(figures.BY_KEY[key], want, want.figures[key]), row
-    assert cells[3].startswith(f"{datasheet.netlist_label(want.kind)}, {corner}"), row
+    area = {"w": 80, "h": 180, "source": "x"}
+    if f.check != "leakage":
+        lo, hi = _run(key, 1.3, "tt", kind=lo_k, **extra), _run(key, 1.6, "tt", kind=hi_k, **extra)
+        runs = {r.kind: [r] for r in (lo, hi)}
+        md = datasheet.glance(runs, ["schematic", "magic"], ["tt", "ss"], area, None, None)
+        (row,) = [ln for ln in md if ln.startswith(f"| {datasheet._name(f)}")]
+        want = _expected(key, lo, hi)
+        cells = [c.strip() for c in row.strip("|").split("|")]
+        assert cells[2] == datasheet._value(f, want, want.figures[key]), row
+        assert cells[3].startswith(f"{datasheet.netlist_label(want.kind)}, tt"), row
+        return
+    corners_ = list(figures.LEAKAGE_CORNERS)
+    assert len(corners_) >= 3, corners_
+    base = dict(zip(corners_, _ordered([1.3 * (i + 1) for i in range(len(corners_))], order)))
+    pairs = {c: (_run(key, base[c], c, kind=lo_k, **extra), _run(key, base[c] * 1.1, c, kind=hi_k, **extra))
+             for c in corners_}
+    runs = {k: _ordered([p[j] for p in pairs.values()], order) for j, k in enumerate((lo_k, hi_k))}
+    md = datasheet.glance(runs, ["schematic", "magic"], ["tt", "ss"], area, None, None)
+    shown = set()
+    for corner, (lo, hi) in pairs.items():
+        (row,) = [ln for ln in md if ln.startswith(f"| {datasheet._name(f)}, {corner} (")]
+        want = _expected(key, lo, hi)
+        cells = [c.strip() for c in row.strip("|").split("|")]
+        assert cells[2] == datasheet._value(f, want, want.figures[key]), (corner, row)
+        assert cells[3].startswith(f"{datasheet.netlist_label(want.kind)}, {corner}"), (corner, row)
+        shown.add(cells[2])
+    assert len(shown) == len(corners_), shown        # every row its own value
 
 
 # ------------------------------------------------------------------ the Liberty leakage per corner
@@ -648,3 +667,192 @@ def test_rank_of_a_criterion_not_a_number_is_an_error():
         comparison.criterion_ranks({"fidrail_clamp_a_lv": float("nan"), "fidrail_clamp_b_lv": 1.0})
     assert comparison.criterion_ranks({"fidrail_clamp_a_lv": 2.0, "fidrail_clamp_b_lv": 1.0}) == \
         {"fidrail_clamp_a_lv": 2, "fidrail_clamp_b_lv": 1}
+
+
+# ------------------------------------------------------------------ a figure never reached at its worst end
+# A finished run that never came to a figure holds it as None. For the response delay (no response),
+# the powered on-time (still on at the bench's end) and the turn-off time (never off) that is the worst
+# there is, beyond every value: the worst over runs, the study's worst corner, the comparison's worst
+# column and its ranking all take it, written as what it is with the bench's length. For the on-time
+# under HBM (still on: longer than the bench) and the smallest firing noise step (never fired up to
+# v_max) a None lies at the figure's best end and is no worst. Stated here apart from the product's
+# figure table (figures.Figure.never), so that a figure moved in or out of it there fails.
+NEVER_IS_WORST = ("t_response", "on_time_powered", "t_off")
+NONE_AT_THE_BEST_END = ("on_time_hbm", "v_fire_noise")
+POSITIONS = ["none_first", "none_last"]
+
+
+def _placed(finite: list, never, position: str) -> list:
+    """The never-reached item first or last among the finite ones."""
+    return [never, *finite] if position == "none_first" else [*finite, never]
+
+
+def _judged(key: str, value, corner: str, verdict: str) -> benches.Result:
+    """A run of figure `key` (as _run) with this verdict."""
+    return dataclasses.replace(_run(key, value, corner), verdict=verdict)
+
+
+def _bench_length(key: str, klass: dict, pulse_tstop: float) -> str:
+    """The length of the figure's bench as a report writes it: the turn-off bench runs to the class's
+    turn_off.t_stop, the HBM pulse to the transient length the study was given."""
+    t = klass["turn_off"]["t_stop"] if figures.BY_KEY[key].check == "turnoff" else pulse_tstop
+    return f"{t * 1e9:g} ns" if t < 1e-6 else f"{t * 1e6:g} µs"
+
+
+@pytest.mark.boundary
+def test_the_figures_a_none_makes_worst_are_the_stated_ones():
+    stated = {f.key for f in figures.FIGURES if f.never is not None}
+    assert stated == set(NEVER_IS_WORST), stated ^ set(NEVER_IS_WORST)
+    # each of them at its highest end: never reached is beyond the highest value
+    assert all(WORST_END[k] is max for k in NEVER_IS_WORST)
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("position", POSITIONS)
+@pytest.mark.parametrize("key", NEVER_IS_WORST)
+def test_figure_worst_never_reached_in_both_orders(key, position):
+    """figures.worst: a run that never came to the figure, first or last among runs with values (the
+    higher of them far above the lower), is the worst: that run, value None."""
+    never = _judged(key, None, "ff", "FAIL")
+    runs = _placed([_run(key, 1.0, "tt"), _run(key, 9.0, "ss")], never, position)
+    got_run, got = figures.worst(runs, key)
+    assert got_run is never and got is None, (got_run.corner, got)
+    assert figures.never_reached(key, never)
+    # only the corners asked for: without the never-reached one, the highest value
+    assert figures.worst(runs, key, ("tt", "ss"))[1] == 9.0
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("position", POSITIONS)
+@pytest.mark.parametrize("key", NONE_AT_THE_BEST_END)
+def test_figure_none_at_the_best_end_keeps_its_meaning(key, position):
+    """The on-time under HBM still on at the bench's end and the noise step that never fired are no
+    worst: the worst is the least value, in both orders; no run with a value, no worst at all."""
+    never = _run(key, None, "ff")
+    runs = _placed([_run(key, 1.0, "tt"), _run(key, 2.0, "ss")], never, position)
+    got_run, got = figures.worst(runs, key)
+    assert (got_run.corner, got) == ("tt", 1.0)
+    assert not figures.never_reached(key, never)
+    assert figures.worst([never], key) is None
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("position", POSITIONS)
+@pytest.mark.parametrize("key", NEVER_IS_WORST)
+def test_figure_none_of_a_run_in_error_is_no_finding(key, position):
+    """A run in ERROR holds a figure it could not decide as None: that is no 'never reached' and no
+    worst (the study refuses such a run: benches.unfinished); the worst is the others' highest."""
+    undecided = _judged(key, None, "ff", "ERROR")
+    runs = _placed([_run(key, 1.0, "tt"), _run(key, 2.0, "ss")], undecided, position)
+    assert not figures.never_reached(key, undecided)
+    assert figures.worst(runs, key)[1] == 2.0
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("position", POSITIONS)
+@pytest.mark.parametrize("key", NEVER_IS_WORST)
+def test_study_worst_corner_never_reached_in_both_orders(key, position):
+    """The study's worst corner (study.corners.worst, and the summary's worst entry): the corner where
+    the figure was never reached, value None, the entry saying what was found with the bench's length;
+    that corner's own value is None (study.corners.figure)."""
+    klass = CLASSES["lv"]
+    never = _judged(key, None, "ff", "FAIL")
+    runs = _placed([_run(key, 1.0, "tt"), _run(key, 3.0, "ss")], never, position)
+    assert corners.worst(runs, key) == ("ff", None)
+    assert corners.figure(runs, "ff", key) is None and corners.figure(runs, "ss", key) == 3.0
+    entry = corners.worst_entry(runs, key, corners.CORNERS, klass, 3e-6)
+    assert entry["corner"] == "ff" and entry["value"] is None, entry
+    assert entry["never"].endswith(f"the {_bench_length(key, klass, 3e-6)} bench"), entry
+    # the corners asked for without it: the highest value, nothing never reached
+    assert corners.worst_entry(runs, key, ("tt", "ss"), klass) == {"corner": "ss", "value": 3.0}
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("position", POSITIONS)
+@pytest.mark.parametrize("key", NONE_AT_THE_BEST_END)
+def test_study_worst_corner_none_at_the_best_end_keeps_its_meaning(key, position):
+    runs = _placed([_run(key, 1.0, "tt"), _run(key, 3.0, "ss")], _run(key, None, "ff"), position)
+    assert corners.worst(runs, key) == ("tt", 1.0)
+    assert corners.worst_entry(runs, key, corners.CORNERS, CLASSES["lv"]) == {"corner": "tt", "value": 1.0}
+
+
+def _summary_never(key: str, position: str, cell: str = "fidrail_clamp_a_lv", where: str = "ss",
+                   others: float = 1.0, worst_value: float = 9.0) -> dict:
+    """A summary whose figure `key` is None at corner `where`, `worst_value` at tt and `others` at the
+    rest, the None corner first or last in the summary's corner order (every figure's order the same)."""
+    per = {c: others for c in corners.CORNERS}
+    per["tt"] = worst_value
+    per[where] = None
+    s = _summary(cell, corner_values={key: per})
+    order = [c for c in corners.CORNERS if c != where]
+    order = [where, *order] if position == "none_first" else [*order, where]
+    s["corners"] = {k: {c: v[c] for c in order} for k, v in s["corners"].items()}
+    return s
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("position", POSITIONS)
+@pytest.mark.parametrize("key", NEVER_IS_WORST)
+def test_comparison_worst_never_reached_in_both_orders(key, position):
+    """The comparison's worst gating corner and its worst column: the gating corner where the figure
+    was never reached, first or last in the summary's order, written as what was found, with the
+    bench's length and the corner; at the informative corner (ff_hot) it does not count."""
+    klass = CLASSES["lv"]
+    s = dict(_summary_never(key, position), corner_pulse_tstop_s=4e-6)
+    assert comparison._worst(s, key) == ("ss", None)
+    text = comparison._wc(s, key, klass)
+    bench = f"the {_bench_length(key, klass, 4e-6)} bench"
+    assert text == figures.BY_KEY[key].never.format(bench=bench) + " (ss)", text
+    # in the table, in the figure's column
+    (row,) = comparison.rank([dict(s, netlist="schematic CDL")], klass)
+    head, _, line = comparison.table([row], klass)
+    heads = [h.strip() for h in head.strip("|").split("|")]
+    cells = [c.strip() for c in line.strip("|").split("|")]
+    (i,) = [n for n, h in enumerate(heads) if h.startswith(figures.BY_KEY[key].label + " ")]
+    assert cells[i].endswith(text), cells[i]
+    informative = _summary_never(key, position, where="ff_hot")
+    assert comparison._worst(informative, key) == ("tt", 9.0)
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("position", POSITIONS)
+@pytest.mark.parametrize("key", NONE_AT_THE_BEST_END)
+def test_comparison_worst_none_at_the_best_end_keeps_its_meaning(key, position):
+    """A None at a gating corner of the on-time under HBM or of the smallest firing noise step is no
+    worst: the least value is, in both orders."""
+    s = _summary_never(key, position, others=2.0, worst_value=0.5)
+    assert comparison._worst(s, key) == ("tt", 0.5)
+    assert comparison._wc(s, key, CLASSES["lv"]).endswith("(tt)")
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("position", POSITIONS)
+def test_rank_delay_never_reached_is_last_in_both_orders(position, order):
+    """A cell that did not respond within the bench at one gating corner ranks last on the response
+    delay, behind cells with the slowest finite delays, however fast it is elsewhere; with every
+    other criterion equal it ranks last, whatever the order given and the None's place."""
+    fast = _summary("fidrail_clamp_a_lv", corner_values={"t_response": {c: 2.0 for c in corners.CORNERS}})
+    slow = _summary("fidrail_clamp_b_lv", corner_values={"t_response": {c: 5.0 for c in corners.CORNERS}})
+    never = _summary_never("t_response", position, cell="fidrail_clamp_z_lv", others=0.1, worst_value=0.1)
+    assert comparison.criteria(never)["delay"] == np.inf
+    crit = {s["cell"]: comparison.criteria(s)["delay"] for s in (fast, slow, never)}
+    assert comparison.criterion_ranks(crit) == {fast["cell"]: 1, slow["cell"]: 2, never["cell"]: 3}
+    given = [fast, slow, never] if order == "low_first" else [never, slow, fast]
+    rows = comparison.rank(given, CLASSES["lv"])
+    assert [r["cell"] for r in rows] == [fast["cell"], slow["cell"], never["cell"]], \
+        [(r["cell"], r["score"]) for r in rows]
+
+
+@pytest.mark.boundary
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("position", POSITIONS)
+def test_rank_noise_never_fired_at_one_corner_keeps_its_meaning(position, order):
+    """The noise step that never fired at one gating corner is no worst: the cell ranks on its least
+    firing step at the other corners, before a cell that fires lower and behind one that fires higher."""
+    low = _summary("fidrail_clamp_a_lv", corner_values={"v_fire_noise": {c: 1.4 for c in corners.CORNERS}})
+    high = _summary("fidrail_clamp_b_lv", corner_values={"v_fire_noise": {c: 1.9 for c in corners.CORNERS}})
+    mid = _summary_never("v_fire_noise", position, cell="fidrail_clamp_z_lv", others=1.8, worst_value=1.6)
+    assert comparison.criteria(mid)["noise"] == -1.6
+    given = [low, high, mid] if order == "low_first" else [mid, high, low]
+    assert [r["cell"] for r in comparison.rank(given, CLASSES["lv"])] == [high["cell"], mid["cell"], low["cell"]]

@@ -24,7 +24,8 @@ Ranking (Rivière, thesis, ch. III.2.1; Ilin et al., automated generation of ESD
 2. Among cells of equal eligibility, the sum of the cell's ranks on Ilin et al.'s criteria for
    dynamic clamps -- response delay, current capability (peak rail voltage at the stress current),
    footprint (area) -- and on the thesis's critical values (99 % leakage, worst fastest safe rise,
-   worst smallest firing noise step; a cell that no step up to v_max fires ranks best on it). On
+   worst smallest firing noise step; a cell that no step up to v_max fires ranks best on it, one
+   that did not respond within the bench at a gating corner last on the response delay). On
    each criterion equal values share a rank (1, 2, 2, 4); equal sums go to the smaller area, then
    to the cell name in alphabetical order, never to the order the summaries were read in.
    On-times, turn-off and the power-up clamp current are shown, not ranked: the on-time must cover
@@ -65,8 +66,15 @@ def gating(s: dict) -> list[str]:
 
 
 def _worst(s: dict, key: str):
-    """(corner, value) of the worst gating corner of a figure, by the figure's own worst end."""
+    """(corner, value) of the worst gating corner of a figure, by the figure's own worst end. A
+    figure whose None is its worst (figures.Figure.never) and that the study holds as None at a
+    gating corner never came about there (study.corners.figure): that corner is its worst, beyond
+    every value, (corner, None), the first such corner in the summary's order."""
     vals = [(c, s["corners"][key].get(c)) for c in gating(s)]
+    if figures.BY_KEY[key].never is not None:
+        never = [c for c, v in vals if v is None and c in s["corners"][key]]
+        if never:
+            return never[0], None
     vals = [(c, v) for c, v in vals if v is not None]
     if not vals:
         return None, None
@@ -146,6 +154,8 @@ def problems(s: dict, klass: dict, study: Path | None = None) -> list[str]:
 def criteria(s: dict) -> dict:
     """The ranked figures of one cell, each oriented so that smaller is better."""
     def worst_or(key, never):
+        # None: no gating corner has a value, or (a figure whose None is its worst) one never came
+        # to it (_worst): np.inf ranks it last, the v_fire_noise that never fired best (negated)
         v = _worst(s, key)[1]
         return never if v is None else v
 
@@ -153,6 +163,7 @@ def criteria(s: dict) -> dict:
     return {"area": s["area_um2"],
             "leak99": np.inf if leak99 is None else leak99,
             "v_peak": worst_or("v_peak", np.inf),
+            # a clamp that never responded at a gating corner: the worst delay there is, ranked last
             "delay": worst_or("t_response", np.inf),
             "ramp": worst_or("t_safe_rise", np.inf),
             # None: no step up to v_max fired at any gating corner, the best there is
@@ -191,11 +202,21 @@ def _u(v, scale, nd=3, unit=""):
     return f"{v * scale:.{nd}g}{unit}"
 
 
+def _never(s: dict, key: str, klass: dict) -> str:
+    """What a figure whose bench never came to it at a corner found (figures.never_text), with the
+    bench's length: the class's turn-off bench, the study's corner HBM transient."""
+    f = figures.BY_KEY[key]
+    return figures.never_text(key, figures.bench_length(f.check, klass, s.get("corner_pulse_tstop_s")))
+
+
 def _wc(s: dict, key: str, klass: dict) -> str:
-    """The worst gating corner's value of a figure, the corner in brackets."""
+    """The worst gating corner's value of a figure, the corner in brackets (a figure never reached
+    there: what was found, _never)."""
     c, v = _worst(s, key)
     if c is None and key == "v_fire_noise":
         return f"none ≤ {klass['v_max']:g}"
+    if c is not None and v is None:
+        return f"{_never(s, key, klass)} ({c})"
     return f"{_u(v, figures.BY_KEY[key].scale)} ({c})" if c else "n/a"
 
 
@@ -389,7 +410,8 @@ def write(study: Path = STUDY, out: Path | None = None) -> Path:
              "What each figure measures: fidrail/simulation/figures.py (worst corner = the figure's worst end "
              "over the gating corners).",
              "",
-             *[f"- {f.label} ({f.unit}, worst = {'highest' if f.worst is max else 'lowest'}): {f.definition}"
+             *[f"- {f.label} ({f.unit}, worst = {'highest' if f.worst is max else 'lowest'}"
+               + (f"; worse still: {f.never.format(bench='the bench')}" if f.never else "") + f"): {f.definition}"
                for f in map(figures.BY_KEY.get, corners.FIGURES)],
              "",
              f"Fastest safe rise: bisection in log scale, corners over {figures.RAMP_BRACKET[0] * 1e9:g} ns.."

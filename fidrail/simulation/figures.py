@@ -32,6 +32,12 @@ Definitions (each measures the clamp, never the tester or the time step):
   through turn_off.r_source (voltage_classes.yaml), so each timer's own hold time shows.
 - Turn-off: the time after the supply step's start from which the clamp current stays below the class's
   turn_off.i_off.
+- Never reached: a run that finished without a response, without turning off, or with the gate still
+  above the threshold at the bench's end (powered) holds that figure as None, and that is the figure's
+  worst, beyond every value of its other runs (Figure.never, the one place that says so; worst()). It
+  is written as what it is, with the bench's length (never_text), and ranked last on its criterion.
+  A None at the other end is no worst: an on-time under HBM longer than the bench, a noise step that
+  never fired up to v_max.
 - False trigger on power-up: clamp current above I_FIRE during a 0 -> vdd_nom ramp. Reported as the
   fastest safe rise time (bisection by count, RAMP_BRACKET / RAMP_STEPS, log scale; the run at that
   rise also gives its peak clamp and pin currents, `i_clamp_safe`, `i_pin_safe`) and, at each rise
@@ -154,6 +160,13 @@ class Figure:
     scale: float             # SI value x scale = value in `unit`
     worst: Callable          # max or min: which end of a corner / variant set is the worst
     variants: tuple | None = None   # pulse only: the HBM variants it is taken over (None: all)
+    # What a finished run that holds the figure as None found, where that is the figure's worst: its
+    # bench never came to it (no response, never off, still on at the bench's end), which lies beyond
+    # every value at the worst end. Written with `{bench}`, the bench and its length (never_text).
+    # None: a None is no value and is left out of the worst (the on-time under HBM still on at the
+    # bench's end and the noise step that never fired are at the figure's best end, not its worst).
+    # The one place that says which figures a None makes worst: worst(), the study, the comparison.
+    never: str | None = None
 
 
 STRESS_VARIANTS = ("typical", "slow", "fast")
@@ -168,15 +181,17 @@ FIGURES = (
            "peak rail voltage, typical tester at a true 2 kV precharge", "V", 1, max, (HBM_2KV,)),
     Figure("t_response", "pulse", "response delay",
            f"pin current > {I_DETECT * 1e3:g} mA -> clamp current ≥ {RESPONSE_FRACTION:.0%} of the pin current",
-           "ns", 1e9, max, STRESS_VARIANTS),
+           "ns", 1e9, max, STRESS_VARIANTS, never="no response within {bench}"),
     Figure("t_tester_rise", "pulse", "tester's rise (not a clamp figure)",
            f"relay closure -> pin current at {TESTER_FRACTION:.0%} of i_stress", "ns", 1e9, max, STRESS_VARIANTS),
     Figure("on_time_hbm", "pulse", "on-time under HBM",
            "clamp gate above the clamp threshold (PSP vto) after the HBM pulse", "µs", 1e6, min, STRESS_VARIANTS),
     Figure("on_time_powered", "turnoff", "on-time powered",
-           "clamp gate above the clamp threshold after a 10 ns supply step 0 -> vdd_nom", "µs", 1e6, max),
+           "clamp gate above the clamp threshold after a 10 ns supply step 0 -> vdd_nom", "µs", 1e6, max,
+           never="still on at the end of {bench}"),
     Figure("t_off", "turnoff", "turn-off time",
-           "after the supply step, the clamp current stays below i_off from then on (check 2)", "µs", 1e6, max),
+           "after the supply step, the clamp current stays below i_off from then on (check 2)", "µs", 1e6, max,
+           never="never off within {bench}"),
     Figure("t_safe_rise", "ramplimit", "fastest safe power-up rise",
            f"fastest 0 -> vdd_nom rise with the clamp current ≤ {I_FIRE * 1e3:g} mA (bisection)", "µs", 1e6, max),
     Figure("v_fire_noise", "noiselimit", "smallest supply step that fires",
@@ -208,8 +223,45 @@ def taken_over(results, key: str, corners=None) -> list:
             and (f.variants is None or r.variant in f.variants)]
 
 
+def never_reached(key: str, r) -> bool:
+    """Whether run `r` found that its bench never came to figure `key` where that is the figure's
+    worst (Figure.never): it holds the figure as None and finished (PASS or FAIL). An ERROR run's
+    None is no finding (the judge could not decide the figure: its results contradict each other),
+    and a run without the key never measured it."""
+    return (BY_KEY[key].never is not None and key in r.figures and r.figures[key] is None
+            and r.verdict != "ERROR")
+
+
+def bench_length(check: str, klass: dict, pulse_tstop: float | None = PULSE_TSTOP) -> float | None:
+    """The length of bench `check`'s transient, as benches.prepare gives its deck: the turn-off bench
+    runs to the class's turn_off.t_stop, the HBM pulse to `pulse_tstop` (PULSE_TSTOP unless the run
+    was given another; None: not known)."""
+    if check == "turnoff":
+        return klass["turn_off"]["t_stop"]
+    if check == "pulse":
+        return pulse_tstop
+    raise ValueError(f"no stated length of the {check} bench")
+
+
+def duration(t: float) -> str:
+    """A time as a report writes it: ns below 1 µs, else µs."""
+    return f"{t * 1e9:g} ns" if t < 1e-6 else f"{t * 1e6:g} µs"
+
+
+def never_text(key: str, length: float | None) -> str:
+    """What a run that never came to figure `key` (never_reached) found, with its bench's `length`
+    (None: not known): e.g. 'never off within the 50 µs bench'."""
+    return BY_KEY[key].never.format(bench=f"the {duration(length)} bench" if length else "the bench")
+
+
 def worst(results, key: str, corners=None):
     """(result, value) of the worst run for figure `key` over `results` (optionally only these
-    corners), by the figure's own worst end; None when no run has it."""
-    cand = [(r, r.figures[key]) for r in taken_over(results, key, corners) if r.figures.get(key) is not None]
+    corners), by the figure's own worst end; None when no run has it. A run whose bench never came
+    to a figure whose None is its worst (never_reached) is that worst, beyond every value: (that
+    run, None), the first such run in the order given."""
+    runs = taken_over(results, key, corners)
+    never = next((r for r in runs if never_reached(key, r)), None)
+    if never is not None:
+        return never, None
+    cand = [(r, r.figures[key]) for r in runs if r.figures.get(key) is not None]
     return BY_KEY[key].worst(cand, key=lambda rv: rv[1]) if cand else None

@@ -148,7 +148,19 @@ def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]
         # t50 is no preset crossing: a tester that never reaches it fails its `meas` (an ERROR of the log)
         fig["t_tester_rise"] = res["t50"] - t_close
         tdet, tresp = found("tdet"), found("tresp")
-        # tresp interpolates inside the time step that holds tdet: never before it
+        # What the deck makes certain of tresp (templates/pulse.cir.j2, its response block): when the
+        # clamp already carries its share at tdet, tresp is tdet itself; else tresp is the first rise
+        # through 0 of dafter, which holds dresp's (negative) value at tdet on every time point before
+        # tdet and follows dresp from tdet on. ngspice interpolates that crossing between two time
+        # points, and only the step that holds tdet joins a held point to a free one: tresp may land
+        # before tdet inside that step (the clamp reached its share within the time step of the
+        # detection, a delay of 0), but never a whole step before it, where every point holds the
+        # negative value. A tresp a step or more before tdet (the largest step the bench takes at
+        # tdet, _pulse_step_at, plus what the printed digits may round) contradicts the deck: the
+        # response delay is undecided, never a delay of 0.
+        if tdet is not None and tresp is not None and \
+                tdet - tresp >= _pulse_step_at(tdet, net) + ECHO_ROUNDING * (tdet + tresp):
+            return undecided("response delay", "tdet", "tresp")
         fig["t_response"] = max(0.0, tresp - tdet) if tdet is not None and tresp is not None else None
         if fig["t_response"] is None:
             ok = False
@@ -283,6 +295,21 @@ def judge(job: Job, res: dict, klass: dict, net: dict) -> tuple[str, dict, list]
             return "FAIL", fig, why
         return "PASS", fig, why
     raise AssertionError(job.check)
+
+
+# A deck's `echo "FIDRAIL name = $&name"` prints six significant digits (1.75122E-09): each value may be
+# off by half a unit of its sixth digit, 5e-6 of itself.
+ECHO_ROUNDING = 5e-6
+
+
+def _pulse_step_at(t: float, net: dict) -> float:
+    """The largest time step the pulse bench takes around time `t` (figures.STEPS["pulse"] at full
+    scale; the convergence test only halves them): brk_step inside the breakpoint window from the
+    relay's closure (benches.prepare puts a breakpoint every brk_step there, and ngspice a time point
+    on each), tmax elsewhere."""
+    t0, brk = net["relay"]["t_close"], figures.step("pulse", "brk_step")
+    last = t0 + round(figures.STEPS["pulse"]["brk_window"] / brk) * brk     # as benches._breakpoints
+    return brk if t0 <= t <= last else figures.step("pulse", "tmax")
 
 
 def _ramp_bracket(deck: Path) -> tuple[float, float]:

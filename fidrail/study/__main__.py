@@ -24,6 +24,7 @@ from pathlib import Path
 
 from fidrail import kit
 from fidrail.simulation import benches, figures
+from fidrail.simulation.cells import load_classes
 from fidrail.study import cells as studycells
 from fidrail.study import corners, montecarlo
 
@@ -106,10 +107,11 @@ def run(names: list[str], samples: int, seed: int = 1, prefer: str = "auto", wor
         r = montecarlo.run({c.name: jobs}, workers, None if quiet else progress)[c.name]
         (d / "mc.json").write_text(json.dumps(asdict(r), indent=0))
         w, h, area_src = studycells.area(c.name)
+        klass = load_classes()[c.klass]
         s = {"cell": c.name, "key": key, "klass": c.klass, "kind": c.spec.kind, "netlist": c.netlist_note,
              "area_um2": w * h, "size_um": [w, h], "area_source": area_src,
              "corners": {fk: {cn: corners.figure(rs, cn, fk) for cn in cl} for fk in corners.FIGURES},
-             "worst": {fk: dict(zip(("corner", "value"), corners.worst(rs, fk, cl))) for fk in corners.FIGURES},
+             "worst": {fk: corners.worst_entry(rs, fk, cl, klass, pulse_tstop) for fk in corners.FIGURES},
              "ramp_cost": {cn: corners.ramp_cost(rs, cn) for cn in cl},
              "corners_skipped": [cn for cn in corner_list if cn not in cl],
              "corner_pulse_tstop_s": pulse_tstop,

@@ -42,15 +42,32 @@ def prepare(spec: CellSpec, corners=CORNERS, pulse_tstop: float = figures.PULSE_
 
 
 def figure(results: list[benches.Result], corner: str, key: str):
-    """The corner's value of a figure (over the HBM variants: the worst one), or None."""
+    """The corner's value of a figure (over the HBM variants: the worst one), or None: no run has it,
+    or, for a figure whose None is its worst (figures.Figure.never), a run of the corner never came
+    to it (figures.worst) -- the summary's None at a corner of such a figure says the latter, as the
+    study keeps no run in ERROR (benches.unfinished)."""
     w = figures.worst(results, key, (corner,))
     return None if w is None else w[1]
 
 
 def worst(results: list[benches.Result], key: str, corners=CORNERS) -> tuple[str | None, float | None]:
-    """(corner, value) of the worst corner of a figure."""
+    """(corner, value) of the worst corner of a figure; (corner, None) when a run there never came to
+    a figure whose None is its worst (figures.worst), (None, None) when no run has the figure."""
     w = figures.worst(results, key, corners)
     return (None, None) if w is None else (w[0].corner, w[1])
+
+
+def worst_entry(results: list[benches.Result], key: str, corners, klass: dict,
+                pulse_tstop: float = figures.PULSE_TSTOP) -> dict:
+    """The summary's worst of a figure: {"corner", "value"}, and for a figure its bench never came to
+    at that corner (value None there) "never": what was found, with the bench's length
+    (figures.never_text), so that the None is read as the worst it is."""
+    c, v = worst(results, key, corners)
+    out = {"corner": c, "value": v}
+    if c is not None and v is None and figures.BY_KEY[key].never is not None:
+        f = figures.BY_KEY[key]
+        out["never"] = figures.never_text(key, figures.bench_length(f.check, klass, pulse_tstop))
+    return out
 
 
 def ramp_cost(results: list[benches.Result], corner: str) -> dict:

@@ -136,11 +136,11 @@ def prepare(spec: CellSpec, seeds: range, t_safe_nominal: float, parts: int,
     return jobs
 
 
-def _run_deck(job: benches.Job) -> tuple[str, float]:
+def _run_deck(job: benches.Job) -> tuple[str, float, int]:
     t = time.monotonic()
     proc = kit.run(kit.ngspice_cmd(job.deck), cwd=job.deck.parent, log=job.deck.with_suffix(".log"),
                    env=kit.spice_env(), timeout=6 * 3600)
-    return proc.stdout, time.monotonic() - t
+    return proc.stdout, time.monotonic() - t, proc.returncode
 
 
 def run(jobs_by_cell: dict[str, list[benches.Job]], workers: int | None = None,
@@ -163,9 +163,9 @@ def run(jobs_by_cell: dict[str, list[benches.Job]], workers: int | None = None,
         futs = {i: pool.submit(_run_deck, flat[i][1]) for i in order}
         for i in order:
             cell, job = flat[i]
-            text, secs = futs[i].result()
+            text, secs, code = futs[i].result()
             res = out[cell]
-            judge_deck(res, job, text, job.deck.read_text(), classes[job.cell.klass], net)
+            judge_deck(res, job, text, job.deck.read_text(), classes[job.cell.klass], net, exit_code=code)
             res.seconds[job.check] = res.seconds.get(job.check, 0.0) + secs
             res.wall = time.monotonic() - t0
             if progress:
@@ -178,10 +178,17 @@ def run(jobs_by_cell: dict[str, list[benches.Job]], workers: int | None = None,
     return out
 
 
-def judge_deck(res: McResult, job: benches.Job, text: str, deck: str, klass: dict, net: dict) -> None:
+def judge_deck(res: McResult, job: benches.Job, text: str, deck: str, klass: dict, net: dict,
+               exit_code: int = 0) -> None:
     """Judge every seed of one Monte Carlo deck from what ngspice printed (`text`) into `res`: a
-    sample's figures, or its reasons when it ended in ERROR or printed nothing."""
+    sample's figures, or its reasons when it ended in ERROR or printed nothing. An ngspice that
+    exited non-zero leaves every seed of the deck in ERROR, whatever it printed (as a bench run's)."""
     logs = benches.sample_logs(text)
+    if exit_code != 0:
+        for seed in _seeds_of(job):
+            res.errors.setdefault(job.check, {})[seed] = [
+                f"ngspice exit code {exit_code} (see {job.deck.with_suffix('.log')})"]
+        return
     for seed in _seeds_of(job):
         if seed not in logs:
             res.errors.setdefault(job.check, {})[seed] = [f"no output (see {job.deck.with_suffix('.log')})"]
