@@ -57,8 +57,11 @@ def verify(names) -> list[dict]:
     """The kit DRC and LVS of each cell, all at once (the cores shared among them); their rows of
     reports/verification.md replaced, every other row left as it was (fidrail.verification.summary)."""
     report = REPORTS / "verification.md"
-    # before the first kit run: a report whose rows cannot be kept stops the step at once
+    # before the first kit run: a report whose rows cannot be kept stops the step at once, and so does
+    # a checkout whose commit cannot be named (each row names the commit it was made at: outside a
+    # git checkout, an error, never a row of "unknown")
     kept = summary.rows(report, every=set(registry.CELLS) <= set(names))
+    commit = kit.report_commit()
     cores = max(1, kit.cores() // max(1, len(names)))
 
     def one(name):
@@ -72,7 +75,6 @@ def verify(names) -> list[dict]:
 
     with ThreadPoolExecutor(max_workers=len(names)) as pool:
         results = list(pool.map(one, names))
-    commit = kit.source_commit()
     new = {r["cell"]: summary.row(r["cell"], cell_box(registry.cell(r["cell"]).gds(), r["cell"]), r["drc"],
                                   r["lvs"], commit, cores) for r in results}
     summary.write(report, kept, new, list(registry.CELLS))
@@ -108,6 +110,7 @@ def main(argv=None) -> int:
             kit.tool(t)
         if "verify" in steps:
             kit.kit_python()
+            kit.report_commit()         # the report's rows name it: none, and nothing is run
         if "report" in steps:
             from fidrail.verification import pex
             pex.kpex_exe()

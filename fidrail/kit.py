@@ -154,15 +154,35 @@ def tool(name: str) -> str:
     return path
 
 
-def source_commit() -> str:
-    """The commit of the sources a report is made from (`git describe --always --dirty`), for the
-    report to name its run; "unknown" outside a git checkout."""
+def _git(*args: str) -> subprocess.CompletedProcess:
+    return subprocess.run(["git", "-C", str(REPO), *args], capture_output=True, text=True, timeout=30)
+
+
+def report_commit() -> str:
+    """The commit of the sources a report row is made from (`git describe --always --dirty`: the
+    commit, "-dirty" when the working tree holds changes), checked to name a commit of the checkout.
+    Outside a git checkout, without git, or with an answer that names no commit: a FidrailError (one
+    line), for a report row must name the commit it was made at.  Every report writer asks here."""
+    why = None
     try:
-        proc = subprocess.run(["git", "-C", str(REPO), "describe", "--always", "--dirty"], capture_output=True,
-                              text=True, timeout=30)
-    except (OSError, subprocess.TimeoutExpired):
-        return "unknown"
-    return proc.stdout.strip() if proc.returncode == 0 and proc.stdout.strip() else "unknown"
+        proc = _git("describe", "--always", "--dirty")
+        name = proc.stdout.strip()
+        if proc.returncode != 0 or not name:
+            why = (f"`git describe` exited {proc.returncode}"
+                   + (f": {' '.join(proc.stderr.split())[:160]}" if proc.stderr.strip() else ""))
+        else:
+            ref = name.removesuffix("-dirty")
+            check = _git("rev-parse", "--verify", "--quiet", f"{ref}^{{commit}}")
+            if check.returncode != 0 or not check.stdout.strip():
+                why = f"`git describe` answered {name!r}, which names no commit of the checkout"
+    except OSError as exc:
+        why = f"git cannot run ({exc.strerror or exc})"
+    except subprocess.TimeoutExpired:
+        why = "git did not answer within 30 s"
+    if why:
+        raise FidrailError(f"no commit of the sources in {REPO} to name in the report ({why}): run from a git "
+                           f"checkout")
+    return name
 
 
 def kit_python() -> str:

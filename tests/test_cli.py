@@ -557,3 +557,11 @@ def test_padring_flow_home_before_the_run_folder(flow_home, words, tmp_path, kit
     proc = cli("fidrail.verification.padring", ["--run-dir", "{tmp}/padring"], tmp_path, **env)
     assert_refused(proc, tmp_path, before, words)
     assert not (tmp_path / "padring").exists()
+
+
+def test_flow_verify_outside_git(tmp_path, kit_here):
+    """The sources outside a git checkout (GIT_DIR pointing nowhere): the report's rows could name no
+    commit, so `flow verify` stops with one line before the kit DRC starts, and writes nothing."""
+    before = tree(tmp_path)
+    proc = cli("fidrail.flow", ["verify", "--cells", CELL], tmp_path, GIT_DIR=str(tmp_path / "nogit"))
+    assert_refused(proc, tmp_path, before, "no commit of the sources", "run from a git checkout")

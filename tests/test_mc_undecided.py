@@ -219,7 +219,7 @@ def test_mc_of_one_seed_fails_the_mismatch_check(tmp_path, monkeypatch):
     """A one-seed Monte Carlo cannot show that the mismatch was on: montecarlo.run fails, one line
     naming the check; two seeds that spread pass."""
     job = _leak_job(tmp_path, range(1, 2))
-    monkeypatch.setattr(montecarlo, "_run_deck", lambda j: (_leak_output(range(1, 2)), 0.1))
+    monkeypatch.setattr(montecarlo, "_run_deck", lambda j: (_leak_output(range(1, 2)), 0.1, 0))
     with pytest.raises(montecarlo.TooFewSeeds) as exc:
         montecarlo.run({CELL: [job]}, workers=1)
     msg = str(exc.value)
@@ -228,7 +228,7 @@ def test_mc_of_one_seed_fails_the_mismatch_check(tmp_path, monkeypatch):
                    "this Monte Carlo has 1"), msg
     assert isinstance(exc.value, kit.FidrailError)
     two = _leak_job(tmp_path / "two", range(1, 3))
-    monkeypatch.setattr(montecarlo, "_run_deck", lambda j: (_leak_output(range(1, 3)), 0.1))
+    monkeypatch.setattr(montecarlo, "_run_deck", lambda j: (_leak_output(range(1, 3)), 0.1, 0))
     assert sorted(montecarlo.run({CELL: [two]}, workers=1)[CELL].samples["leakage"]) == [1, 2]
 
 
@@ -346,10 +346,10 @@ def test_mc_run_of_two_equal_seeds_fails_the_mismatch_check(tmp_path, monkeypatc
             (f"FIDRAIL sample = {k}", f"FIDRAIL ileak = {ileak!r}", "FIDRAIL icl = 5e-08", "FIDRAIL vg = 0.0",
              "FIDRAIL vrc = 1.2")]) + "\n"
     job = _leak_job(tmp_path, range(1, 3))
-    monkeypatch.setattr(montecarlo, "_run_deck", lambda j: (out(1e-7), 0.1))
+    monkeypatch.setattr(montecarlo, "_run_deck", lambda j: (out(1e-7), 0.1, 0))
     with pytest.raises(montecarlo.MismatchOff) as exc:
         montecarlo.run({CELL: [job]}, workers=1)
     _one_line(str(exc.value))
-    monkeypatch.setattr(montecarlo, "_run_deck", lambda j: (out(math.nextafter(1e-7, 1.0)), 0.1))
+    monkeypatch.setattr(montecarlo, "_run_deck", lambda j: (out(math.nextafter(1e-7, 1.0)), 0.1, 0))
     res = montecarlo.run({CELL: [job]}, workers=1)[CELL]
     assert np.ptp(res.values("i_leak")) > 0

@@ -300,6 +300,42 @@ def _conditions(klass: dict, net: dict) -> list[str]:
         "waveforms under build/sim/<cell>/<netlist>/).", ""]
 
 
+NOT_MEASURED = "not measured"
+
+
+def extraction_counts(ex: dict) -> str:
+    """An extraction record's R and C counts, total C and time as the sheet prints them: a figure
+    the record lacks (a record of another form, an extraction stood in for) is "not measured",
+    never 0."""
+    st = ex.get("stats") or {}
+
+    def fig(key, fmt, what):
+        v = st.get(key) if key != "seconds" else ex.get("seconds")
+        return fmt(v) if isinstance(v, (int, float)) and not isinstance(v, bool) else f"{what} {NOT_MEASURED}"
+    return (f"{fig('n_r', lambda v: f'{v} R', 'R count')}, {fig('n_c', lambda v: f'{v} C', 'C count')}, "
+            f"{fig('c_total_f', lambda v: f'{v * 1e15:.0f} fF total', 'total C')}; "
+            f"{fig('seconds', lambda v: f'{v:.0f} s', 'time')}")
+
+
+# The files write_library makes in a cell's folder (beside the views): the sheet, the leakage record
+# and the plots the sheet links (any other plot is removed when a sheet is written).
+SHEET = "datasheet.md"
+LEAKAGE_RECORD = "leakage.json"
+PLOTS = "plots"
+
+
+def made_files(folder: Path) -> set[Path]:
+    """The files of `folder` that write_library makes: SHEET, LEAKAGE_RECORD and every plot SHEET
+    links (read from the sheet in the folder; without a sheet, no plot)."""
+    folder = Path(folder)
+    made = {folder / SHEET, folder / LEAKAGE_RECORD}
+    sheet = folder / SHEET
+    if sheet.is_file():
+        import re
+        made |= {folder / PLOTS / m for m in re.findall(rf"\]\({PLOTS}/([^)/]+\.png)\)", sheet.read_text())}
+    return made
+
+
 def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out: Path,
                   area: dict, extractions: dict[str, dict], corners: list[str],
                   ref_cell: str | None = None, carried: legacy.Legacy | None = None) -> Path:
@@ -312,7 +348,7 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
     klass = cells.load_classes()[klass_name]
     net = network.load()
     out.mkdir(parents=True, exist_ok=True)
-    plots = out / "plots"
+    plots = out / PLOTS
     plots.mkdir(exist_ok=True)
     for old in plots.glob("*.png"):
         old.unlink()
@@ -360,10 +396,8 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
         ex = extractions.get(k)
         if not ex:
             continue
-        st = ex.get("stats", {})
         line = (f"- **{netlist_label(k)}**: `{shown(ex['netlist'])}` from the layout "
-                f"({st.get('n_r', 0)} R, {st.get('n_c', 0)} C, {st.get('c_total_f', 0) * 1e15:.0f} fF total; "
-                f"{ex.get('seconds', 0):.0f} s). Clamp gate probed at `{ex['probe']['gate_node']}` "
+                f"({extraction_counts(ex)}). Clamp gate probed at `{ex['probe']['gate_node']}` "
                 + (f"({ex['probe']['gate_r_from_driver_ohm']:g} Ω of gate wiring from the inverter output, the "
                    f"farthest of {ex['probe']['gate_nodes']} finger gates)" if ex['probe']['gate_nodes'] > 1 else
                    f"(one node for all {ex['probe']['clamp_fingers']} finger gates: no wire resistance)")
@@ -424,10 +458,10 @@ def write_library(cell: str, klass_name: str, runs: dict[str, list[Result]], out
     md += ["## Conditions", ""] + _conditions(klass, net)
     if carried:
         md += legacy.section(carried)
-    path = out / "datasheet.md"
+    path = out / SHEET
     path.write_text("\n".join(md))
     notes = {k: {"mode": extractions[k].get("mode"), "rc_outcome": extractions[k].get("rc_outcome")}
              for k in extractions if k.startswith("kpex")}
     rec = leakage_record(cell, klass_name, runs, notes, carried.leakage if carried else None)
-    (out / "leakage.json").write_text(json.dumps(rec, indent=1) + "\n")
+    (out / LEAKAGE_RECORD).write_text(json.dumps(rec, indent=1) + "\n")
     return path

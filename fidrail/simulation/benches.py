@@ -323,8 +323,11 @@ def run_job(job: Job, klass: dict, net: dict) -> Result:
     except kit.FidrailError as exc:
         return Result(**base, verdict="ERROR", reasons=[str(exc)], seconds=time.monotonic() - t)
     verdict, fig, why = judge.judge_output(job, proc.stdout, job.deck.read_text(), klass, net)
-    if verdict == "ERROR" and proc.returncode != 0:
-        why.append(f"ngspice exit code {proc.returncode}")
+    # ngspice that exits non-zero did not finish as its deck says, whatever results it printed before
+    # it stopped: the run is an ERROR with that reason, never a PASS or FAIL read from a partial output
+    if proc.returncode != 0:
+        why.append(f"ngspice exit code {proc.returncode} (see {kit.display_path(log)})")
+        verdict = "ERROR"
     return remember(job, Result(**base, verdict=verdict, figures=fig, reasons=why, seconds=time.monotonic() - t),
                     klass, net)
 

@@ -135,9 +135,18 @@ def _sha(paths: list[Path], extra: str = "") -> str:
 
 
 def cache_key(kind: str, gds: Path, cdl: Path) -> str:
+    """The extraction's cache key: the GDS, the CDL (kpex), every extraction code file (PEX_CODE) and
+    the settings. A code file that is missing is an error naming it, never a key made without it
+    (which would match a netlist extracted by other code)."""
+    missing = [p for p in [Path(gds), *([Path(cdl)] if kind.startswith("kpex") else []), *PEX_CODE]
+               if not p.is_file()]
+    if missing:
+        raise kit.FidrailError(f"extraction input(s) missing, the cache key cannot be made: "
+                               f"{', '.join(display(p) for p in missing)}")
     settings = json.dumps({"kind": kind, "kpex_r": _kpex_r_settings(), "reduce": REDUCE, "probe": 1},
                           sort_keys=True, default=list)
-    inputs = [gds] + ([cdl] if kind == "kpex" else []) + [p for p in PEX_CODE if p.exists()]
+    # (kind is "kpex_RC" / "kpex_CC" as extract() asks: the CDL kpex reads is in every kpex key)
+    inputs = [gds] + ([cdl] if kind.startswith("kpex") else []) + list(PEX_CODE)
     return _sha(inputs, settings)
 
 
@@ -171,6 +180,10 @@ def _load_cache(cell: str, kind: str, key: str) -> Extraction | None:
     except (OSError, ValueError, TypeError):
         return None
     if ex.key != key or not Path(ex.bench_netlist).is_file() or not Path(ex.netlist).is_file():
+        return None
+    # a record whose probe left finger gates out (made before find_probes refused that) is no answer:
+    # extracted anew, where find_probes says which gates it does not reach
+    if ex.probe.get("gate_nodes_reached") != ex.probe.get("gate_nodes"):
         return None
     ex.cached = True
     return ex
@@ -352,14 +365,13 @@ def find_probes(lines: list[str], klass: dict) -> dict:
     named = sorted({t for w in elems for t in w[1:] if node_net(t).lower() == "rc"})
     if named:
         rc_node = "rc" if "rc" in named else named[0]
-    # resistance from the driver to each finger gate (Dijkstra over the R elements)
+    # resistance from the driver to each finger gate (Dijkstra over the R elements); an R whose value
+    # cannot be read is an error naming its line (pex.element_value), never a resistor left out of
+    # the graph, which would move the probe to another finger gate
     adj: dict[str, list[tuple[str, float]]] = defaultdict(list)
     for w in elems:
-        if w[0][0].upper() == "R" and len(w) >= 4:
-            try:
-                r = pex._value(w[3])
-            except ValueError:
-                continue
+        if w[0][0].upper() == "R":
+            r = pex.element_value(w)
             adj[w[1]].append((w[2], r))
             adj[w[2]].append((w[1], r))
     dist = {n: 0.0 for n in drivers}
@@ -372,15 +384,19 @@ def find_probes(lines: list[str], klass: dict) -> dict:
             if dd + r < dist.get(m, float("inf")):
                 dist[m] = dd + r
                 heapq.heappush(heap, (dd + r, m))
-    reach = [(dist[n], n) for n in finger_gates if n in dist]
-    if reach:
-        r_gate, gate_node = max(reach, key=lambda t: (t[0], t[1]))
-    else:   # gate terminals not joined by resistors to the driver (C-only netlist: one node)
-        r_gate, gate_node = 0.0, sorted(finger_gates)[0]
+    # Every finger gate must be reached from the driver: through the R elements, or by being the
+    # driver's own node (a C-only netlist holds the gate net as one node). One that is not would be
+    # left out of the probe (the farthest finger gate might be it): an error naming it.
+    unreached = sorted(n for n in finger_gates if n not in dist)
+    if unreached:
+        raise kit.FidrailError(
+            f"{len(unreached)} of the {len(finger_gates)} clamp-finger gate node(s) of net {gate_net} are reached "
+            f"through no R element from the inverter output ({', '.join(sorted(drivers)[:3])}): "
+            f"{', '.join(unreached[:5])}{' ...' if len(unreached) > 5 else ''}; the gate probe would leave them out")
+    r_gate, gate_node = max(((dist[n], n) for n in finger_gates), key=lambda t: (t[0], t[1]))
     return {"gate_net": gate_net, "gate_node": gate_node, "gate_r_from_driver_ohm": round(r_gate, 3),
             "clamp_fingers": n_fingers, "gate_nodes": len(finger_gates),
-            # with no R elements (C-only netlist) the gate net is one node, reached by definition
-            "gate_nodes_reached": len(reach) if adj else len(finger_gates), "rc_node": rc_node,
+            "gate_nodes_reached": len(finger_gates), "rc_node": rc_node,
             "driver_nodes": sorted(drivers)}
 
 

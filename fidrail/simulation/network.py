@@ -151,6 +151,9 @@ def simulate_short(name: str, net: dict | None = None, workdir: Path | None = No
     deck.write_text(SHORT_DECK.format(name=name, vc=vc, cards=cards(net, name, vc, "pin")))
     proc = kit.run(kit.ngspice_cmd(deck), cwd=workdir, log=workdir / "short.log",
                    env=kit.spice_env(), timeout=SHORT_TIMEOUT)
+    if proc.returncode != 0:
+        raise kit.FidrailError(f"HBM short-circuit run of '{name}': ngspice exit code {proc.returncode}; see "
+                               f"{workdir / 'short.log'}")
     res = parse_results(proc.stdout)
     missing = [k for k in ("ipk", "ipk_at", "t10", "t90", "t37") if k not in res]
     if missing:

@@ -91,6 +91,10 @@ def _ngspice(vclass: str, tag: str, deck_text: str, parse: Callable[[str, Path],
     deck.write_text(deck_text)
     proc = kit.run(kit.ngspice_cmd(deck), cwd=work, env=kit.spice_env(), log=deck.with_suffix(".log"),
                    timeout=NGSPICE_TIMEOUT)
+    if proc.returncode != 0:
+        # (kept out of the cache: the run folder stays under its temporary name)
+        raise kit.FidrailError(f"ngspice exit code {proc.returncode} in the sizing run {tag}; see "
+                               f"{deck.with_suffix('.log')}")
     value = parse(proc.stdout, deck.with_suffix(".log"))
     try:
         work.rename(done)

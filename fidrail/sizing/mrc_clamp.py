@@ -1,5 +1,6 @@
-"""Sizing of the multi-RC-triggered clamp (Rivière, thesis, ch. II.1.2, Fig. II.9; Li et al., EOS/ESD 2006)
-for one voltage class.
+"""Sizing of the multi-RC-triggered clamp (Rivière, thesis, ch. II.1.2, Fig. II.9; Li et al., "Design and
+characterization of a multi-RC-triggered MOSFET-based power clamp for on-chip ESD protection", EOS/ESD
+Symposium 2006, as Rivière's bibliography gives it) for one voltage class.
 
 Method (also written into the cell's sizing note):
   * Configuration: detection separated from holding.  A fast RC (RT, MCT) detects the event on

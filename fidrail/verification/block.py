@@ -117,6 +117,7 @@ def main(argv=None) -> int:
         if run_dir.exists() and not run_dir.is_dir():
             raise FidrailError(f"--run-dir {run_dir} is a file, not a folder")
         views = orfs.check_inputs(args.stage)          # every input before any folder is made
+        commit = kit.report_commit()                    # the report names it: no run without one
         run_dir.mkdir(parents=True, exist_ok=True)
         library, cells, digests = orfs.snapshot_views(views, run_dir / "views")
         log(f"our views copied into {kit.display_path(run_dir / 'views')} (FIDRAIL_LIBRARY, FIDRAIL_CELLS)")
@@ -130,7 +131,7 @@ def main(argv=None) -> int:
     faults = [f"floorplan check: {p}" for p in fp.get("fidrail", [])]
     if final is not None:
         faults += checks.verdict(final["cmp"], final["bands"])
-    info = {"command": command, "cores": args.cores, "stage": args.stage, "digests": digests,
+    info = {"command": command, "commit": commit, "cores": args.cores, "stage": args.stage, "digests": digests,
             "seconds": time.time() - t_start, "floorplan": fp}
     errors = [f"floating guard-band nets of the {v} block could not be counted: {e}"
               for v, e in (final or {}).get("band_errors", {}).items()]

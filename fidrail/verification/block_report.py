@@ -24,7 +24,7 @@ def write(out: Path, runs: dict, final: dict | None, faults: list[str], errors: 
          "(`fidrail/verification/block/`: config.mk, pad.tcl, gcd_padded.v, constraint.sdc).  Variant "
          "`fidrail`: `fidrail_clamp_rc_lv` in place of sg13g2_IOPadVdd (east row), `fidrail_clamp_rc_hv` in "
          "place of sg13g2_IOPadIOVdd (west row); variant `kit`: the kit's four power pads.", "",
-         f"Run: commit {kit.source_commit()}, `{info['command']}`, {info['cores']} core(s) per ORFS run "
+         f"Run: commit {info['commit']}, `{info['command']}`, {info['cores']} core(s) per ORFS run "
          f"(the two DRC runs share them), {time.strftime('%Y-%m-%d')}, 1-minute load {_load()} at the end, "
          f"{info['seconds']:.0f} s in all.", "",
          "Our views as the run read them (copied at its start; sha256, first 12 digits): "

@@ -437,13 +437,19 @@ def _top_transforms(ly: db.Layout, top: db.Cell) -> dict[int, list[db.DCplxTrans
 
 def drc_findings(gds: Path, lyrdb: Path, top_alias: str | None = None) -> list[Finding]:
     """Each DRC marker, flattened to the top, with the ring instances it touches.
-    `lyrdb` may come from a run over a larger layout holding the ring (drc.write_batch, drc.check_batch): its top
-    is then named `top_alias` there, a marker in a context variant of a cell ("cell$2") belongs to
-    that cell, and a marker in a cell the ring does not hold is another layout's."""
+    `lyrdb` may come from a run over a batch holding the ring alone (drc.write_batch, drc.check_batch;
+    the test session puts the ring in a batch of its own): its top is then named `top_alias` there,
+    and a marker in a context variant of a cell ("cell$2") belongs to that cell.  Every marker of the
+    report is the ring's: one in a cell that neither the cell's name nor its variant's base name finds
+    in the ring (another layout's, the batch's top cell, a garbled report), one in a cell placed
+    nowhere under the ring's top, and one that carries no geometry are each an error
+    (kit.FidrailError naming the marker), never a marker left out of the findings."""
     import klayout.rdb as rdb
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(TOP)
+    if top is None:
+        raise FidrailError(f"{gds}: no cell {TOP}")
     places = [(ly.cell(i.cell_index).name, i.dbbox()) for i in top.each_inst()]
     where = _top_transforms(ly, top)
     rep = rdb.ReportDatabase("")
@@ -456,7 +462,14 @@ def drc_findings(gds: Path, lyrdb: Path, top_alias: str | None = None) -> list[F
         if top_alias and cname.split("$")[0] == top_alias:
             cname = TOP
         cell = ly.cell(cname) or ly.cell(cname.rsplit("$", 1)[0])
-        trans = where.get(cell.cell_index(), []) if cell is not None else []
+        if cell is None:
+            raise FidrailError(f"{lyrdb}: a {rule} marker in cell {cname}, which the ring {gds} does not hold "
+                               f"(nor a cell of its base name {cname.rsplit('$', 1)[0]}): it cannot be placed "
+                               f"in the ring")
+        trans = where.get(cell.cell_index(), [])
+        if not trans:
+            raise FidrailError(f"{lyrdb}: a {rule} marker in cell {cell.name}, which is placed nowhere under "
+                               f"{TOP} in {gds}: it cannot be placed in the ring")
         for t in trans:
             box, space = db.DBox(), None
             for v in item.each_value():
@@ -470,8 +483,11 @@ def drc_findings(gds: Path, lyrdb: Path, top_alias: str | None = None) -> list[F
                     box += v.box().transformed(t)
                 elif v.is_edge():
                     box += v.edge().transformed(t).bbox()
+                elif v.is_path():
+                    box += v.path().transformed(t).bbox()
             if box.empty():
-                continue
+                raise FidrailError(f"{lyrdb}: a {rule} marker in cell {cell.name} carries no geometry (an empty "
+                                   f"box): it cannot be placed in the ring")
             c = box.center()
             # depth across the pad edge: the north/south rows run along x, east/west along y
             across = box.height() if (c.y < mid_lo or c.y > mid_hi) else box.width()

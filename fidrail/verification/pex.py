@@ -92,13 +92,29 @@ def _value(tok: str) -> float:
     m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", tok)
     if not m:
         raise ValueError(tok)
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+    scale = {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
              "meg": 1e6, "g": 1e9, "t": 1e12}
     unit = m.group(2).lower()
-    for key in ("meg", "f", "p", "n", "u", "m", "k", "g", "t"):
+    # (ngspice's scale factors, atto among them: "2a" is 2e-18, never 2)
+    for key in ("meg", "a", "f", "p", "n", "u", "m", "k", "g", "t"):
         if unit.startswith(key):
             return float(m.group(1)) * scale[key]
     return float(m.group(1))
+
+
+def element_value(words: list[str]) -> float:
+    """The value of an R or C element line (its fourth word, a number with an optional SPICE scale
+    suffix). A line without one, or one this reader cannot read as a number (a parameter, an
+    expression, a garbled token), is an error naming the line: never an element counted without its
+    value, nor one left out of a total."""
+    kind = {"R": "an R", "C": "a C"}.get(words[0][0].upper(), f"a {words[0][0].upper()}")
+    if len(words) < 4:
+        raise FidrailError(f"{kind} element without a value: {' '.join(words)[:120]!r}")
+    try:
+        return _value(words[3])
+    except ValueError:
+        raise FidrailError(f"{kind} element whose value {words[3]!r} is not a number: "
+                           f"{' '.join(words)[:120]!r}") from None
 
 
 def _stats(body: list[str]) -> dict:
@@ -110,18 +126,12 @@ def _stats(body: list[str]) -> dict:
         if kind == "X":
             model = _instance_model(w)
             devices[model] = devices.get(model, 0) + 1
-        elif kind == "R" and len(w) >= 4:
+        elif kind == "R":
+            r_total += element_value(w)
             n_r += 1
-            try:
-                r_total += _value(w[3])
-            except ValueError:
-                pass
-        elif kind == "C" and len(w) >= 4:
+        elif kind == "C":
+            c_total += element_value(w)
             n_c += 1
-            try:
-                c_total += _value(w[3])
-            except ValueError:
-                pass
         elif kind == "M":
             model = w[5] if len(w) > 5 else "?"
             devices[model] = devices.get(model, 0) + 1
@@ -130,13 +140,17 @@ def _stats(body: list[str]) -> dict:
 
 
 def netlist_stats(path: Path, top: str | None = None) -> dict:
-    """Counts in the top .subckt of a PEX netlist: devices per model, R, C, total C (F)."""
+    """Counts in the top .subckt of a PEX netlist: devices per model, R, C, total C (F). An R or C
+    whose value cannot be read is an error naming the netlist and the line (element_value)."""
     lines = logical_lines(Path(path).read_text())
     if top is None:
         top = next((ln.split()[1] for ln in lines
                     if ln.split() and ln.split()[0].lower() == ".subckt"), "")
     s, e = _find_top(lines, top)
-    st = _stats(lines[s + 1:e])
+    try:
+        st = _stats(lines[s + 1:e])
+    except FidrailError as exc:
+        raise FidrailError(f"{path}: {exc}") from None
     st["ports"] = lines[s].split()[2:]
     return st
 
@@ -201,11 +215,17 @@ def _finish(raw: Path, dst: Path, top: str, tool: str, notes: list[str], need_r:
                      + " ".join(f"{a}->{b}" for a, b in sorted(split.items()))
                      + (f" ({dropped} C between joined pieces dropped)" if dropped else ""))
     if tool == "magic":
-        body, moved = _magic_float_bodies(body, raw.with_suffix(".ext"))
+        try:
+            body, moved = _magic_float_bodies(body, raw.with_suffix(".ext"))
+        except FidrailError as exc:
+            raise FidrailError(f"{tool}: {exc} ({raw}){see}") from None
         if moved:
             notes.append(f"{moved} resistor-body node(s) carried only capacitors (Magic's rppd/rsil/"
                          "rhigh body node): each such C was split half to each resistor terminal")
-    st = _stats(body)
+    try:
+        st = _stats(body)
+    except FidrailError as exc:
+        raise FidrailError(f"{tool}: {exc} ({raw}){see}") from None
     if st["n_devices"] == 0:
         raise FidrailError(f"{tool}: no devices found in '.subckt {top}' (wrong cell, or layers not recognised)")
     unknown = sorted(m for m in st["devices"] if m not in KIT_MODELS)
@@ -296,7 +316,7 @@ def _magic_float_bodies(body: list[str], ext: Path) -> tuple[list[str], int]:
         w = _strip_comment(ln).split()
         if w and w[0][0].upper() == "C" and len(w) >= 4 and (w[1] in target or w[2] in target):
             ends = [[(t, 0.5) for t in target[n]] if n in target else [(n, 1.0)] for n in w[1:3]]
-            val = _value(w[3])
+            val = element_value(w)
             k = 0
             for n1, f1 in ends[0]:
                 for n2, f2 in ends[1]:

@@ -14,7 +14,9 @@ How (measure()):
   * the rails: the ring's top-level labels VDD, VSS, IOVDD, IOVSS on TopMetal2's text layer (the
     bond-pad labels fidrail.verification.padring writes), each probed on TopMetal2 where it stands;
   * the band pieces: at every edge of every cell of a pad row (a top-level instance of the template's
-    height, not square; the square ones are the corners), for every band of the template, the tap
+    height, not square; the square ones are the corners; a cell of ours or the kit's pad, filler or
+    corner of another height is refused, every other instance of another height, a bond pad, a
+    core's cell, is passed over and counted in the summary), for every band of the template, the tap
     Activ and the Metal1 just inside the edge (EPS) and just across it in the neighbouring instance
     (a row cell or a corner), each mapped through the instance's own transformation (the vertical
     rows are turned by R90); each piece found is probed for its net.  Every cell is read at both
@@ -29,7 +31,7 @@ a label on no TopMetal2, an instance of no known size) is an error (kit.FidrailE
 from __future__ import annotations
 
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -42,9 +44,20 @@ from fidrail.views.lef import load_top
 
 RAILS = ("VDD", "VSS", "IOVDD", "IOVSS")   # the ring's rails, as the bond-pad labels name them
 SG13G2_PREFIX = "sg13g2_"                  # the kit's IO cells: they carry every band at each edge
+OURS_PREFIX = "fidrail_"                   # a Fidrail cell: a pad-row cell, whatever the ring
+# The kit's cells of a pad row by role (the kit's IO LEF: CLASS PAD ... of every sg13g2_IOPad*, the
+# fillers and the corner, CLASS PAD SPACER): a pad, a filler, a corner.  The kit's other sg13g2_
+# cells (its standard cells in a block's core) are no pad-row cells.
+KIT_ROW_ROLES = ("sg13g2_IOPad", "sg13g2_Filler", "sg13g2_Corner")
 EPS = 0.005                                # um: a probe stands this far from the edge, inside / across
 _EDGE_FRAME = 1.0                          # um: the band layers of a cell are kept this close to its box
                                            # (all of a cell no wider than two frames: the 1 um Filler200)
+
+
+def is_row_cell(master: str) -> bool:
+    """A cell that stands in a pad row (or a corner) wherever it is placed: ours, or the kit's pad,
+    filler or corner (KIT_ROW_ROLES)."""
+    return master.startswith(OURS_PREFIX) or master.startswith(KIT_ROW_ROLES)
 
 
 @dataclass(frozen=True)
@@ -88,14 +101,21 @@ class RingNets:
     pieces: int                   # band pieces probed (found)
     seconds: float
     nets: int = 0                 # distinct nets holding a band piece
+    # the top-level instances off the pad rows, passed over (bond pads, a core's cells, fill): master -> count
+    passed: dict[str, int] = field(default_factory=dict)
 
     @property
     def count(self) -> int:
         return len(self.floating)
 
     def summary(self) -> str:
+        n = sum(self.passed.values())
+        most = sorted(self.passed.items(), key=lambda kv: (-kv[1], kv[0]))
+        off = (f"{n} top-level instance(s) of {len(most)} cell(s) off the pad rows passed over ("
+               + ", ".join(f"{m} {k}" for m, k in most[:4]) + (", ..." if len(most) > 4 else "") + ")"
+               if n else "no top-level instance off the pad rows")
         return (f"{self.count} floating guard-band net(s) of {self.nets} holding the {self.pieces} band pieces "
-                f"probed; {len(self.missing)} band end(s) at a cell edge")
+                f"probed; {len(self.missing)} band end(s) at a cell edge; {off}")
 
 
 @dataclass
@@ -198,7 +218,12 @@ def _read(gds: Path, top: str) -> tuple[db.Layout, db.Cell]:
     return load_top(gds, top)       # the one GDS reader: a file that is no GDSII stream is refused
 
 
-def _cells(ly: db.Layout, top: db.Cell, sizes: dict, height: float, names: dict | None, gds: Path) -> list[_Cell]:
+def _cells(ly: db.Layout, top: db.Cell, sizes: dict, height: float, names: dict | None, gds: Path,
+           passed: dict[str, int] | None = None) -> list[_Cell]:
+    """The ring's pad-row cells and corners: every top-level instance of the frame's height.  A cell
+    that stands in a pad row (is_row_cell: ours, the kit's pads, fillers, corner) of another height is
+    refused; any other instance off that height (a bond pad, a core's cell, fill) is passed over and
+    counted in `passed` (master -> instances)."""
     out = []
     for inst in top.each_inst():
         master = ly.cell(inst.cell_index).name
@@ -206,7 +231,13 @@ def _cells(ly: db.Layout, top: db.Cell, sizes: dict, height: float, names: dict 
             raise FidrailError(f"ring GDS {gds}: instance of {master}, a cell of no known size (LEF)")
         w, h = sizes[master]
         if abs(h - height) > 1e-6:
-            continue                                  # a bond pad, or anything else off the rows
+            if is_row_cell(master):
+                raise FidrailError(f"ring GDS {gds}: {master} is {h:g} um high, not the pad row's {height:g} um: "
+                                   f"a {'Fidrail' if master.startswith(OURS_PREFIX) else 'kit IO'} cell of a pad "
+                                   f"row off the row height")
+            if passed is not None:                    # a bond pad, or anything else off the rows
+                passed[master] = passed.get(master, 0) + inst.size()
+            continue
         if inst.is_regular_array() and inst.size() > 1:
             raise FidrailError(f"ring GDS {gds}: an array of {master} in the ring, not single cells")
         t = inst.dcplx_trans
@@ -251,7 +282,8 @@ def measure(gds: Path, sizes: dict[str, tuple[float, float]], top: str = "fidrai
     if not bands:
         raise FidrailError("the frame template holds no guard band")
     ly, topc = _read(gds, top)
-    cells = _cells(ly, topc, sizes, frame.height, names, gds)
+    passed: dict[str, int] = {}
+    cells = _cells(ly, topc, sizes, frame.height, names, gds, passed)
     ex = _Extraction(ly, topc, cores)
     rail_keys, rails = _rails(ly, topc, ex, gds)
 
@@ -330,5 +362,5 @@ def measure(gds: Path, sizes: dict[str, tuple[float, float]], top: str = "fidrai
             sorted(net_across.get(key, set()) - names_)))
     floating.sort(key=lambda f: (f.box[1], f.box[0], f.band))
     return RingNets(Path(gds), floating, sorted(set(missing)), rails,
-                    sum(len(v) for v in net_pieces.values()), time.time() - t0, len(net_pieces))
+                    sum(len(v) for v in net_pieces.values()), time.time() - t0, len(net_pieces), passed)
 

@@ -25,6 +25,10 @@ HEAD = ["| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
 _ROW = re.compile(r"^\| (\S+) \|" + r"[^|\n]*\|" * (len(COLUMNS) - 1) + r"$")
 
 
+# a commit as `git describe --always --dirty` names it (kit.report_commit)
+_COMMIT = re.compile(r"[0-9a-f]{7,40}(-dirty)?|[\w.+/-]+-\d+-g[0-9a-f]{7,40}(-dirty)?")
+
+
 def row(cell: str, size: tuple[float, float], drc, lvs, commit: str, cores: int) -> str:
     """One cell's row from its DrcResult and LvsResult."""
     w, h = size
@@ -54,6 +58,12 @@ def rows(path: Path, every: bool) -> dict[str, str]:
             raise kit.FidrailError(f"{kit.display_path(path)}: a table row not in the form written here: "
                                    f"{line[:80]!r}; run `python3 -m fidrail.flow verify` on every cell to write "
                                    "the report anew; nothing was run")
+        commit = [c.strip() for c in line.strip().strip("|").split("|")][COLUMNS.index("commit")]
+        if not _COMMIT.fullmatch(commit):
+            # a row that names no commit says nothing of the run that made it: never kept
+            raise kit.FidrailError(f"{kit.display_path(path)}: the row of {m.group(1)} names no commit "
+                                   f"({commit!r}); run `python3 -m fidrail.flow verify --cells {m.group(1)}` to "
+                                   "write it anew; nothing was run")
         out[m.group(1)] = line
     return out
 

@@ -22,11 +22,11 @@ XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
 
 def stale_views(name: str, committed: Path, gds: Path | None = None) -> list[str]:
     """Files in `committed` that differ from freshly generated views (byte equality: the views
-    carry no dates), and each drawn layer the committed LEF leaves open over the layout
-    (lef_check.check_lef_obs: equal bytes only say the writer wrote them, not that they block
-    what the cell draws), and each pin of the kit's power pad of the cell's class that the committed
-    LEF does not match (kit_pins.check_kit_pins). A committed LEF that is missing is one of the
-    first; one that cannot be read is a FidrailError."""
+    carry no dates) and those no writer makes (compare_views), and each drawn layer the committed
+    LEF leaves open over the layout (lef_check.check_lef_obs: equal bytes only say the writer wrote
+    them, not that they block what the cell draws), and each pin of the kit's power pad of the
+    cell's class that the committed LEF does not match (kit_pins.check_kit_pins). A committed LEF
+    that is missing is one of the first; one that cannot be read is a FidrailError."""
     with tempfile.TemporaryDirectory() as tmp:
         problems = compare_views(write_views(name, Path(tmp), gds), committed)
     lef = committed / f"{name}.lef"
@@ -39,7 +39,11 @@ def stale_views(name: str, committed: Path, gds: Path | None = None) -> list[str
 
 def compare_views(fresh: list[Path], committed: Path) -> list[str]:
     """The files of `committed` that are missing or not byte-equal to the `fresh` views of the
-    same name; nothing to compare is a failure, not an agreement."""
+    same name, then every file of `committed` (its subfolders too) that no writer makes: neither a
+    view of `fresh` nor a file of the datasheet writer (datasheet.made_files: the sheet, its leakage
+    record, the plots the sheet links), e.g. a view of a corner no longer written or a plot no sheet
+    links; nothing to compare is a failure, not an agreement."""
+    from fidrail.report import datasheet
     if not fresh:
         return [f"{committed}: no regenerated views to compare with"]
     problems = []
@@ -49,6 +53,12 @@ def compare_views(fresh: list[Path], committed: Path) -> list[str]:
             problems.append(f"{old} missing (run `make views`)")
         elif old.read_bytes() != new.read_bytes():
             problems.append(f"{old} differs from the regenerated view (run `make views` and commit)")
+    made = {committed / new.name for new in fresh} | datasheet.made_files(committed)
+    if Path(committed).is_dir():
+        for f in sorted(p for p in Path(committed).rglob("*") if not p.is_dir()):
+            if f not in made:
+                problems.append(f"{f}: a file no writer makes (not a view, nor the datasheet, its leakage "
+                                f"record or a plot it links): stale, remove it")
     return problems
 
 

@@ -46,7 +46,8 @@ Voltage class **{vclass}**: {vc['description']}; nominal {vc['vdd_nom']} V, stre
 | cell | | {width:.1f} um x {height:.1f} um = {width * height:.0f} um^2 |
 
 {sections}## ESD current rule (fidrail/layout/esd_current.yaml)
-Kit DC electromigration limits (SG13G2_os_process_spec.pdf, 2.15) times an assumed pulse factor
+Kit DC electromigration limits (IHP, "SG13G2 Process Specification", Rev. 1.2, section 2.15,
+Maximum Current Densities) times an assumed pulse factor
 of {esd['pulse_factor']}.  Clamp source/drain Metal2 straps: {straps} per net x {strap_w:.2f} um =
 {have:.1f} um; the rule asks {need:.1f} um for {vc['i_stress']} A: the layout **{verdict}** the rule.
 """
