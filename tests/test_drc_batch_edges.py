@@ -186,3 +186,21 @@ def test_report_garbled_is_an_error(batch, monkeypatch, garble):
                         drc.DrcResult(top, 1, {RULE: 1}, 1.0, report))
     with pytest.raises(RuntimeError):
         drc.check_batch(batch, 1, say=lambda msg: None)
+
+
+@pytest.mark.parametrize("where", ["no geometry", "at its origin", "in b's box", "in c's box", "between"])
+@pytest.mark.parametrize("cell, holders", [("a_only$1", {"a"}), ("shared$2", {"a", "b"})])
+def test_marker_in_a_variant_counts_for_its_owners_wherever_it_lies(batch, monkeypatch, cell, holders, where):
+    """A marker the deck reports in a context variant "<cell>$<n>" counts for the layouts holding
+    <cell> (the name before the "$"), found by the name alone: wherever its geometry lies (none, or
+    in the variant's own coordinates at a point inside another layout's box or between the layouts),
+    it is never placed by its location, never counted for another layout nor kept between."""
+    mid = (batch.boxes["b"].right + batch.boxes["c"].left) / 2
+    geom = {"no geometry": None, "at its origin": _at(0.0, 0.0),
+            "in b's box": _at(batch.boxes["b"].center().x, batch.boxes["b"].center().y),
+            "in c's box": _at(batch.boxes["c"].center().x, batch.boxes["c"].center().y),
+            "between": _at(mid, 2.5)}[where]
+    assert cell.rsplit("$", 1)[0] in batch.owners and cell not in batch.owners
+    res = _check(batch, [(cell, geom)], monkeypatch)
+    assert _counts(res) == {k: int(k in holders) for k in ("a", "b", "c", "")}
+    assert all(res[k].by_rule == {RULE: 1} for k in holders)

@@ -213,6 +213,31 @@ def test_frame_template_copy_loads_equal(tmp_path):
     assert template.load(copy) == FRAME
 
 
+@pytest.mark.boundary
+@pytest.mark.parametrize("past", [0.0, DBU], ids=["at_the_edges", "1nm_past"])
+def test_frame_template_rail_at_each_edge_of_the_cell(tmp_path, past):
+    """A copy of the template with its lowest rail moved down to start at y = 0 and its highest
+    moved up to end at the cell's height: a rail may reach each edge of the cell, so the copy loads
+    with those rails as written. 1 nm past either edge (one at a time) is outside the cell: refused."""
+    text = template.TEMPLATE.read_text()
+    low, high = min(FRAME.rails, key=lambda r: r.y0), max(FRAME.rails, key=lambda r: r.y1)
+    assert low.y0 > 0 and high.y1 < FRAME.height, (low, high)
+    edits = {"bottom": (f"y0: {low.y0}\n", f"y0: {0.0 - past:.3f}\n"),
+             "top": (f"y1: {high.y1}\n", f"y1: {FRAME.height + past:.3f}\n")}
+    if past == 0.0:
+        copy = tmp_path / "frame.yaml"
+        copy.write_text(_yaml_edit(_yaml_edit(text, *edits["bottom"]), *edits["top"]))
+        frame = template.load(copy)
+        assert min(r.y0 for r in frame.rails) == 0.0 and max(r.y1 for r in frame.rails) == FRAME.height
+        assert len(frame.rails) == len(FRAME.rails) and frame.bands == FRAME.bands
+        return
+    for side, edit in edits.items():
+        bad = tmp_path / f"frame_{side}.yaml"
+        bad.write_text(_yaml_edit(text, *edit))
+        with pytest.raises(FidrailError, match="outside the cell"):
+            template.load(bad)
+
+
 # ---------------------------------------------------------------- guard bands at the cell edges
 # One band (the lowest n-tap line, iovdd: Activ, Metal1 and NWell at the edge; the p-tap line of
 # iovss: Metal1 and pSD) wrong at one edge while every other band and rail is right.

@@ -123,9 +123,12 @@ def _listed(nets) -> str:
 
 def test_ring_has_no_floating_guard_band(ring_bands, padring_kit_only):
     """No net of the chip holds a piece of the kit's guard bands and none of the ring's rails: every
-    kit filler between two of our cells keeps its bands tied (issue 34), as it is in the same ring
-    of the kit's pads only."""
+    kit filler between two of our cells keeps its bands tied, as it is in the same ring of the kit's
+    pads only.  The requirement: a cell that stands in the kit's IO ring carries the kit's guard bands
+    to both its edges and ties them to their nets, since the kit's fillers tie nothing themselves.
+    A count of 0 holds only over a ring where band pieces and their nets were found."""
     kit_only = padring_kit_only.bands.count
+    assert ring_bands.pieces > 0 and ring_bands.nets > 0, ring_bands.summary()
     assert ring_bands.count == 0, (f"{ring_bands.count} floating guard-band net(s) in the Fidrail ring "
                                    f"(the kit-only ring: {kit_only}): {_listed(ring_bands)}")
 

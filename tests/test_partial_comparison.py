@@ -3,9 +3,9 @@
 `python3 -m fidrail.report.comparison` without --out writes reports/ only from a whole study: a
 summary for every cell the full study covers (fidrail.study.cells.names(): every registered cell and
 the kit clamps), all from the same seeds. From part of it (`fidrail.study --cells X` writes X's
-summary only, or summaries of other seeds mixed in) it writes under build/comparison-partial/, saying
-where, that the committed report was left as it is and what the study lacks. An --out given is
-written as given.
+summary only, or summaries of another draw mixed in: other seeds, or the same seeds with other
+samples per check) it writes under build/comparison-partial/, saying where, that the committed
+report was left as it is and what the study lacks. An --out given is written as given.
 
 The committed reports/ is copied into pytest's tmp folder and the comparison pointed at the copy
 (comparison.REPORTS), the build folder at another (kit.BUILD): every byte of the copy is compared
@@ -39,9 +39,12 @@ def _klass(cell: str) -> str:
     return simcells.KIT_REFS[cell]["klass"] if cell in simcells.KIT_REFS else cell.rsplit("_", 1)[-1]
 
 
-def _study_cell(study: Path, cell: str, seeds: range = range(1, 21)) -> None:
+def _study_cell(study: Path, cell: str, seeds: range = range(1, 21), per_check: dict[str, int] | None = None) -> None:
     """summary.json and mc.json of one cell as the study writes them: every corner figure and every
-    Monte Carlo sample within the class limits (half of each, spread by 1 %)."""
+    Monte Carlo sample within the class limits (half of each, spread by 1 %). `per_check`: checks
+    judged on the first so many seeds only (the transient checks may run fewer seeds than the
+    leakage), every seed for the others."""
+    per_check = per_check or {}
     kname = _klass(cell)
     klass = CLASSES[kname]
     d = study / cell
@@ -52,12 +55,14 @@ def _study_cell(study: Path, cell: str, seeds: range = range(1, 21)) -> None:
     assert set(value) == set(corners.FIGURES)
     rng = np.random.default_rng(len(cell))
     res = montecarlo.McResult(cell=cell, corner="mc", seeds=list(seeds))
-    for seed in seeds:
+    for i, seed in enumerate(seeds):
         for check in montecarlo.CHECKS:
-            res.samples.setdefault(check, {})[seed] = {"verdict": "PASS", "reasons": [], "below_bracket": False,
-                                                       "above_bracket": False}
+            if i < per_check.get(check, len(seeds)):
+                res.samples.setdefault(check, {})[seed] = {"verdict": "PASS", "reasons": [],
+                                                           "below_bracket": False, "above_bracket": False}
         for key in montecarlo.FIGURES:
-            res.samples[figures.BY_KEY[key].check][seed][key] = value[key] * (1 + 0.01 * rng.normal())
+            if seed in res.samples.get(figures.BY_KEY[key].check, {}):
+                res.samples[figures.BY_KEY[key].check][seed][key] = value[key] * (1 + 0.01 * rng.normal())
     res.seconds = {c: 1.0 for c in montecarlo.CHECKS}
     (d / "mc.json").write_text(json.dumps(asdict(res), indent=0))
     cs = [c for c in corners.CORNERS if c not in corners.CAP_CORNERS]
@@ -137,6 +142,32 @@ def test_whole_study_of_other_seeds_is_partial(tmp_path, committed, capsys):
     assert (tmp_path / "build" / comparison.PARTIAL / "comparison.md").is_file()
     out = capsys.readouterr().out
     assert "was left as it is: summaries from different seeds: " in out and f"{odd}: seeds 1..10, 10 seed(s)" in out
+
+
+@pytest.mark.parametrize("fewer", ["one cell", "every cell"])
+def test_whole_study_of_other_samples_per_check(tmp_path, committed, capsys, fewer):
+    """The same seeds (first, last, how many) in every summary, the pulse check judged on fewer of
+    them: in one cell only, the draws differ and the comparison is partial, naming the samples per
+    check of both draws; in every cell alike, the draws are the same and the report is committed."""
+    copy, before = committed
+    study = tmp_path / "study"
+    odd = studycells.names()[-1]
+    for cell in studycells.names():
+        _study_cell(study, cell, per_check={"pulse": 10} if fewer == "every cell" or cell == odd else None)
+    s = json.loads((study / odd / "summary.json").read_text())["mc"]
+    assert s["n_seeds"] == 20 and s["seeds"] == [1, 20] and s["n_samples"]["pulse"] == 10, s["n_samples"]
+    assert comparison.main(["--study", str(study)]) == 0
+    out = capsys.readouterr().out
+    if fewer == "every cell":
+        assert (copy / "comparison.md").read_bytes() != before["comparison.md"]
+        assert not (tmp_path / "build" / comparison.PARTIAL).exists() and "left as it is" not in out, out
+        return
+    assert _files(copy) == before, "the committed report was changed by a comparison of two draws"
+    assert (tmp_path / "build" / comparison.PARTIAL / "comparison.md").is_file()
+    assert "was left as it is: summaries from different seeds: " in out, out
+    full = {c: 20 for c in montecarlo.CHECKS}
+    assert f"{odd}: seeds 1..20, 20 seed(s), samples per check {dict(sorted(dict(full, pulse=10).items()))}" in out, out
+    assert f"seeds 1..20, 20 seed(s), samples per check {dict(sorted(full.items()))}" in out, out
 
 
 @pytest.mark.parametrize("where", ["elsewhere", "the committed folder"])

@@ -174,13 +174,27 @@ def test_report_on_a_whole_sheet_writes_library(tmp_path, fake_benches, capsys):
 # --- LEF and Liberty views ------------------------------------------------------------------------------
 
 def test_views_of_one_cell_write_its_views_only(tmp_path, library, monkeypatch):
+    """The run writes the cell's views (each equal, byte for byte, to a fresh render of the same
+    layout into a folder of its own) and nothing else.  The copy's views of the cell are removed
+    before the run: a run that writes nothing leaves them missing, not equal to what was committed."""
+    from fidrail.views.write import write_views
     before = _copy(tmp_path, "library", "reports")
     monkeypatch.setattr(kit, "BUILD", tmp_path / "build")
     gds = registry.cell(CELL).gds()
     gds.parent.mkdir(parents=True)
     gds.symlink_to(library[CELL])
+    fresh = tmp_path / "fresh"
+    fresh.mkdir()
+    rendered = {p.name: p.read_bytes() for p in write_views(CELL, fresh, gds=library[CELL])}
+    assert f"{CELL}.lef" in rendered and "sizing.md" in rendered and len(rendered) >= 5, sorted(rendered)
+    views = tmp_path / "library" / CELL
+    for name in rendered:
+        (views / name).unlink()
     monkeypatch.setattr(flow, "LIBRARY", tmp_path / "library")
     assert flow.main(["views", "--cells", CELL]) == 0
+    for name, data in rendered.items():
+        assert (views / name).is_file(), f"{name} not written by the run"
+        assert (views / name).read_bytes() == data, f"{name} differs from a fresh render"
     changed = _changed(before, _bytes(tmp_path, "library", "reports"))
     # the views are regenerated from the same layout and leakage record: nothing may differ at all
     # (tests/test_views.py compares them one by one); whatever does is this cell's view files only

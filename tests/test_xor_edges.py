@@ -351,3 +351,20 @@ def _xor_box_of(ly, cell) -> db.Box:
     for layer in XOR_LAYERS:
         box += _merged(ly, cell, layer).bbox()
     return box
+
+
+@pytest.mark.boundary
+def test_xor_copy_whose_activ_reaches_past_its_metal1_is_a_twin(tmp_path):
+    """A copy of the kit's sg13g2_io_tie, whose Activ reaches past its Metal1: a twin. Our size is
+    the box of all XOR layers (the first of the reference boxes), not that of one layer: sized by
+    its Metal1 alone, the kit cell is neither near our size nor small enough to lie inside it, and
+    the copy of a kit cell is not found as its twin."""
+    io = kit.io_gds()
+    cell = "sg13g2_io_tie"
+    gds = _kit_copy(tmp_path / "tie.gds", cell=cell, source=io)
+    ly = db.Layout()
+    ly.read(str(gds))
+    activ, metal1 = (_merged(ly, ly.cell(TOP), layer).bbox() for layer in ("Activ", "Metal1"))
+    assert not activ.empty() and not metal1.empty() and (activ + metal1) != metal1, (activ, metal1)
+    twins, compared = kit_comparisons(gds, TOP, [io])
+    assert f"{io.name}:{cell}" in twins and compared >= 1, (twins, compared)

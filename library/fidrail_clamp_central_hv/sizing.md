@@ -104,6 +104,7 @@ Class limit v_max = 5.3 V: **C_D = 37.7 nF**.
 | V_out peak = R_F I_pk / (1 + C_D / C_F) | 1.702 V (= 2.01 V_sw) |
 
 ## ESD current rule (fidrail/layout/esd_current.yaml)
-Kit DC electromigration limits (SG13G2_os_process_spec.pdf, 2.15) times an assumed pulse factor
+Kit DC electromigration limits (IHP, "SG13G2 Process Specification", Rev. 1.2, section 2.15,
+Maximum Current Densities) times an assumed pulse factor
 of 25.  Clamp source/drain Metal2 straps: 30 per net x 0.94 um =
 28.2 um; the rule asks 26.6 um for 1.33 A: the layout **meets** the rule.

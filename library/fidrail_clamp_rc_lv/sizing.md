@@ -49,6 +49,7 @@ Voltage class **lv**: 1.2 V core domain, sg13_lv devices, clamps vdd -> vss; nom
 | cell | | 80.0 um x 180.0 um = 14400 um^2 |
 
 ## ESD current rule (fidrail/layout/esd_current.yaml)
-Kit DC electromigration limits (SG13G2_os_process_spec.pdf, 2.15) times an assumed pulse factor
+Kit DC electromigration limits (IHP, "SG13G2 Process Specification", Rev. 1.2, section 2.15,
+Maximum Current Densities) times an assumed pulse factor
 of 25.  Clamp source/drain Metal2 straps: 30 per net x 0.94 um =
 28.2 um; the rule asks 26.6 um for 1.33 A: the layout **meets** the rule.
