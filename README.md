@@ -72,6 +72,7 @@ How long the main commands take on this project's 8-core machine, each run named
 | `python3 -m fidrail.simulation.extracted --cell fidrail_clamp_rc_lv --kinds magic,kpex --corners tt` | both extractions of one cell (Magic R+C, klayout-pex RC) and the four checks on each at tt, 14 runs (load 4) | 8 | 883 s |
 | `python3 -m fidrail.study --cells fidrail_clamp_rc_lv --samples 200` | one cell's corners (56 runs) and 200-sample Monte Carlo (load 1) | 8 | 21 s |
 | `python3 -m fidrail.verification.padring --cores 3` (`make padring` on 3 cores) | eight cells built (21 s), the Fidrail ring and the kit-only ring placed and their guard-band nets counted (16 s, 5 s: 0 and 0), kit DRC of both at once on 2 + 1 cores (514 s: 719 markers; 420 s: 870 markers; no rule in the Fidrail ring that the kit-only ring lacks), LVS of the Fidrail ring (46 s); exit 1: the kit's IO cells' LVS (Known limits); commit ec78dc7, fresh `FIDRAIL_BUILD`, a clean-clone CI run sharing the cores (load 1) | 3 | 606 s |
+| `make block` (`python3 -m fidrail.verification.block --stage final --cores 8`) | ORFS's padded gcd with the rc clamps and with the kit's power pads, synth to the final GDS (526 s and 704 s, route 186 s and 314 s), the kit DRC of both at once on 4 + 4 cores (3601 s: 1090 markers; 4222 s: 1098 markers; none mandatory in either), floating guard-band nets of both (49 s, 37 s: 0 and 0); `reports/block.md`; a clean-clone CI run shared the machine during the DRC (load 6 to 3) | 8 | 5554 s |
 | `make test` | the whole test suite (`.ci/run` on a clean clone of commit 8cede1e) | 8 | 2533 s |
 
 Not measured whole: `make` (every cell's sheet with both extractions at three corners, then the
@@ -80,7 +81,7 @@ and the kit clamps' benches (minutes each, see the report's run lines); CI must 
 minutes on 2 cores, and runs the extractions of the rc pair only (`tests/test_extracted.py`).
 The rows above ran on 2026-12-18 from the working tree of commit 8cede1e with the changes of the
 commit that added this table, the padring row at the commit it names; "load" is the 1-minute load average at the start, other runs
-sharing the cores (the padring and report runs ran side by side).
+sharing the cores (the padring and report runs ran side by side). The block row ran on 2026-12-19 at the commit `reports/block.md` names (3f391d6; its product code is e640f40's, where the run started).
 
 Exit codes, the same for every entry point (`python3 -m` fidrail.flow, .report, .report.comparison,
 .study, .verification.padring, .simulation.run, .simulation.network, .simulation.extracted, .unmet,
