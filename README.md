@@ -73,7 +73,7 @@ How long the main commands take on this project's 8-core machine, each run named
 | `python3 -m fidrail.study --cells fidrail_clamp_rc_lv --samples 200` | one cell's corners (56 runs) and 200-sample Monte Carlo (load 1) | 8 | 21 s |
 | `python3 -m fidrail.verification.padring --cores 3` (`make padring` on 3 cores) | eight cells built (21 s), the Fidrail ring and the kit-only ring placed and their guard-band nets counted (16 s, 5 s: 0 and 0), kit DRC of both at once on 2 + 1 cores (514 s: 719 markers; 420 s: 870 markers; no rule in the Fidrail ring that the kit-only ring lacks), LVS of the Fidrail ring (46 s); exit 1: the kit's IO cells' LVS (Known limits); commit ec78dc7, fresh `FIDRAIL_BUILD`, a clean-clone CI run sharing the cores (load 1) | 3 | 606 s |
 | `make block` (`python3 -m fidrail.verification.block --stage final --cores 8`) | ORFS's padded gcd with the rc clamps and with the kit's power pads, synth to the final GDS (526 s and 704 s, route 186 s and 314 s), the kit DRC of both at once on 4 + 4 cores (3601 s: 1090 markers; 4222 s: 1098 markers; none mandatory in either), floating guard-band nets of both (49 s, 37 s: 0 and 0); `reports/block.md`; a clean-clone CI run shared the machine during the DRC (load 6 to 3) | 8 | 5554 s |
-| `make test` | the whole test suite (`.ci/run` on a clean clone of commit 8cede1e) | 8 | 2533 s |
+| `make test` | the whole test suite (`.ci/run` on a clean clone of d43fb48; with the install, 64 min: past the 60-minute CI budget, a row of `unmet.yaml`) | 8 | 3765 s |
 
 Not measured whole: `make` (every cell's sheet with both extractions at three corners, then the
 study of ten cells), which is the rows above times the cells, the extractions at three corners
