@@ -26,6 +26,7 @@ klayout-pex RC, extraction and the tt pulse (typical tester) and leakage: lv 249
 from __future__ import annotations
 
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
@@ -171,16 +172,8 @@ def test_find_probes_picks_the_far_finger():
     """Clamp gate = the gate net of the NMOS fingers between rail and ground; probe = the finger
     gate with the most resistance from the inverter output; RC node = the inverter's input."""
     klass = cells.load_classes()["lv"]
-    lines = """X1 vdd.t1 g.t1 vss.t1 vss.t2 sg13_lv_nmos w=1u l=0.13u
-X2 vss.t3 g.t2 vdd.t2 vss.t2 sg13_lv_nmos w=1u l=0.13u
-X3 vdd.t3 g.t3 vss.t4 vss.t2 sg13_lv_nmos w=1u l=0.13u
-X4 g.t0 a_5_5.t1 vdd.t4 vdd.t5 sg13_lv_pmos w=5u l=0.13u
-X5 g.t0 a_5_5.t2 vss.t5 vss.t2 sg13_lv_nmos w=5u l=0.13u
-R1 g.t0 g.t1 10
-R2 g.t1 g.t2 20
-R3 g.t0 g.t3 25
-R4 a_5_5.t1 a_5_5.t2 1
-C1 g.t2 vss 1f""".splitlines()
+    lines = [ln for ln in (Path(__file__).parent / "cases" / "probe_network.spice").read_text().splitlines()
+             if not ln.startswith("*")]
     p = extracted.find_probes(lines, klass)
     assert p["gate_net"] == "g" and p["clamp_fingers"] == 3 and p["gate_nodes"] == 3
     assert p["gate_nodes_reached"] == 3
